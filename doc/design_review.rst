@@ -1,0 +1,187 @@
+Design review
+=============
+
+This table keeps the findings of the architecture's design review (1 to 11) and the four cases of the
+second review in issue 4 (12 to 15), each with its fix and the test or run that covers it. Where the
+part that a finding concerns is not built yet, the row names the part that will bring its test, and
+``signoff/pending`` carries that part as a ``study:`` row until it is built.
+
+Test names are GoogleTest names in ``tests/unit`` (``test_search.cpp``, ``test_simulation.cpp``,
+``test_ledger.cpp`` and ``test_liberty.cpp``), and make targets are those of the ``Makefile``. Slews are given as data/clock
+in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 34 24
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - 1
+     - high
+     - At DFFHQNx1 setup with D rising and slews of 20/40, QN never falls at offsets of 5.6 ps or
+       less, nor at −189 ps. A missing crossing counted as an error, so the far-side probe and the
+       first midpoint stopped the search, no push-out table could be written, and the reference and
+       replay gates passed with nothing compared.
+     - Every run ends in pass, fail or error (``judge_constraint_run`` in
+       ``src/search/constraint.cpp``). A missing output edge is a fail, except in the runs that
+       must switch (baseline, flatness run and quarter-period probe), where it is an error. The
+       quarter-period probe must pass and the far-side probe, a quarter period past the edge, must
+       fail, otherwise the entry is an error. The replay gate (``make replay``) fails an entry of
+       its fixed list that has no written value.
+     - ``JudgeConstraintRun.FarSideWithoutOutputEdgeFails``,
+       ``JudgeConstraintRun.MustSwitchWithoutOutputEdgeIsError``,
+       ``JudgeConstraintRun.RunCutShortIsError`` and
+       ``KitTest.ReplayOfEntryWithoutWrittenValueFails``. The linear reference is not built yet,
+       and it brings the test of its own gate on an uncompared entry.
+   * - 2
+     - high
+     - The period rule gave T = 3.9 ns at 320/320 with a 1 ps step everywhere, so one run took 4.6
+       to 5.7 s. The CI sample alone needed 78 to 128 minutes on 2 cores, and the study about 1,100
+       core-hours of linear reference.
+     - T = 4 × max(100 ps, (data ramp + clock ramp) / 2 + 2 × nominal delay), doubled up to three
+       times until the baseline is flat (a run 20 ps further out within 0.1%). Only the test edge
+       has the table's clock slew, and the store edge and the edge between use the fastest ramp of
+       the grid. The window ends 4 nominal delays after the test edge, or half the clock ramp plus
+       3 delays if that is later, and at least 3 delays after the end of the data ramp. The step is
+       capped at a tenth of the fastest ramp in the run and at 2 ps. CI re-measures five entries of
+       each sample table.
+     - Not covered yet. The measured per-entry cost across the grid and the CI time on two cores
+       go into ``reports/benchmark.md``, which is not written yet.
+   * - 3
+     - high
+     - At 50% duty a 35 ps high pulse loses the value in the shift register, while the
+       setup-limited period is about 65 ps, so both criteria would be judged on the clock pulse.
+       Push-out minus pass-fail is only 2.75 ps at 20/40, which is within the 10% path error.
+     - A longer FF1-to-FF2 wire makes setup bind with 30% margin over the pulse widths, the high
+       phase is held at 1.3 times the measured pulse width, and a run with a wider pulse is made at
+       the period found. The criterion-only period comes from ngspice's own arrivals (row 12).
+     - Not built yet. The shift register bench brings the wider-pulse run, which must fail at the
+       period found, and the report's pulse-limited period. The pulse-width measurement brings the
+       widths it needs.
+   * - 4
+     - medium
+     - The unseen-point gate checked the same midpoints that grid refinement had already driven
+       under half the bound, so it could never fail.
+     - The gate uses its own points at one third and two thirds of every interval in both axes,
+       the last interval included, and refinement never sees them.
+     - Not built yet. Grid refinement and the unseen-point gate bring a table in ``tests/cases``
+       whose error lies between the midpoints and must fail the gate.
+   * - 5
+     - medium
+     - Constraints have no gate against the kit's tables. At DFFHQNx1 D rising, 20/40, the kit
+       gives 10.64 ps, pass-fail 5.65 ps (−47%) and push-out 8.4 ps (−21%).
+     - None. The two criteria differ from each other by a third there, so no model could lie
+       within 25% of the kit under both. The median per criterion is the ``[[goal]]`` figure
+       ``kit_median_error_tt_constraints_pct`` in both ``signoff/*.limits.toml``, recorded without a
+       bound. Delays and slews stay gated at 25% by signoff.
+     - ``signoff run`` of each criterion (``make signoff``) records the figure. The study report,
+       which gives both medians with the run that made them, is not built yet.
+   * - 6
+     - high
+     - The half-step rerun moved a push-out baseline by +0.05%, so DFFHQNx1 at 5/5 went from 4.946%
+       to 5.014% and from 4.988% to 5.021%. The rule that the result must still pass then failed,
+       and both sample setup tables were lost.
+     - ``ConstraintSearch::converged`` reruns the baseline at half step, and the offsets 0.5 ps on
+       either side of the result. The farther one must pass and the nearer one must fail, otherwise
+       the entry is written as unconverged and its table is left out.
+     - ``Simulation.PushOutConvergesBothWays`` measures setup_rising.D.rise at 5/5 and expects the
+       result to converge, and to fail with the result moved 0.6 ps out or in.
+   * - 7
+     - high
+     - In ICGx1 setup with ENA falling at 5 ps slews, the glitch goes from 10.3 mV at 26.00 ps to
+       423 mV at 25.97 ps, so the band from 4.5 to 5.5% is about 3 fs wide. Bisection ends at
+       0.145%, and the convergence and replay gates on degradation both fail.
+     - Glitch arcs are judged by offset. The written offset must pass and 0.5 ps nearer must fail,
+       and the report states that push-out and pass-fail coincide there.
+     - Not built yet. The ICGx1_ASAP7_75t_L cell brings the glitch judgement and the replay of its
+       ENA setup by offset. The replay that exists now checks the degradation band as well, so it
+       cannot serve glitch arcs as it stands.
+   * - 8
+     - medium
+     - The cache key held the deck, the models and the ngspice version but not the measuring code.
+       A fault planted in the measuring code got every run from the cache, so replay saw 4.95% and
+       4.99% where the patched code gives 6.55% and 3.47%. Fixes to the measuring code also left
+       stale ledgers for cells outside the sample.
+     - The key is the SHA-256 of the standalone deck text, the model files' hashes, the ngspice
+       version and a hash of ``src/measure``, ``src/search`` and ``src/spice/deck.*``, which CMake
+       computes. A run that ngspice stops with an error is not cached. Every ledger part carries the
+       measure hash, and ``pushout join`` refuses parts whose hashes differ (row 15).
+     - ``make fault-check`` re-measures the faulty entries with the sample's cache present (row 9).
+       ``make sample`` re-measures DFFHQNx1 from an empty cache. The spot check of one entry of every
+       other cell comes with those cells, which are not built yet. No unit test covers the key
+       itself.
+   * - 9
+     - high
+     - With the baseline taken from the opposite Q edge at a 320 ps clock slew, the rise and fall
+       delays are 88.24 and 88.03 ps, so the faulty threshold gives 5.25% or 4.75%. Both lie inside
+       5 ± 0.5%, and the fault hides. At 5 ps the delays are 46.89 and 45.40 ps, far enough apart
+       for the fault to show.
+     - The fault's check uses the 5/5 push-out setup entries, rise and fall. signoff applies the
+       patch to a copy of the project, and ``make fault-check`` there rebuilds the tool from the
+       patched sources, re-measures those entries with the sample's cache present, and
+       replays them in batch ngspice, where the faulty baseline leaves the degradation outside
+       5 ± 0.5%.
+     - The ``[[fault]]`` entry ``pushout_baseline_opposite_edge`` in ``signoff/pushout.toml``, with
+       ``tests/faults/pushout_baseline_opposite_edge.patch`` and ``make fault-check``.
+   * - 10
+     - medium
+     - Grid refinement had no limit on inserted points, against the rule that limits are set by
+       count.
+     - At most three points are inserted on an axis. A table that still misses is left out and
+       listed with its error.
+     - Not built yet. Grid refinement brings a case in ``tests/cases`` that needs a fourth point and
+       must end as a listed miss.
+   * - 11
+     - high
+     - Replay at every written push-out entry in CI meant 1,764 entries and about 54 minutes on 2
+       cores.
+     - CI replays a fixed list of two entries per push-out table, 5/5 and 40/40 of each of the four
+       DFFHQNx1 tables (``REPLAY_ENTRIES`` in the ``Makefile``). The study replays every entry.
+     - Not covered yet. The CI time on two cores goes into ``reports/benchmark.md``, which is not
+       written yet. The replay of every entry comes with the study report, which is not built yet.
+   * - 12
+     - high
+     - The criterion-only period leaves out FF2's clock arrival, so an optimistic setup is reported
+       as safe. With the clock at FF1 at 5 ps and at FF2 at 10 ps, data at FF2's D at 100 ps and a
+       setup of 6 ps, the sum of arrival and setup is 106 ps, while the period this setup allows is
+       100 + 6 − 10 = 96 ps.
+     - The criterion-only period is ngspice's arrival at FF2's D plus the library's setup minus
+       ngspice's clock arrival at FF2's CLK, both from the same source edge. The rule goes into the
+       shift register's description.
+     - Not built yet. The shift register bench brings a test with unequal clock arrivals.
+   * - 13
+     - medium
+     - The plan allows a whole class of arcs up to twice the specified bound, which the
+       requirements forbid.
+     - No class of arcs gets a wider bound, now or later, and the project does not follow the
+       sentence of the architecture that allows one. An arc that misses the specification's bound
+       is left out of the library and listed with its measured error.
+     - Not covered yet. The locked ``signoff/*.limits.toml`` hold the specification's bounds only.
+       ``LibertyWriter.LeavesOutTableWithErrorEntry`` covers leaving out a table without a value,
+       and the listing of a missed bound with its error comes with the gates that are not built
+       yet.
+   * - 14
+     - high
+     - The unseen-point gate has no place in CI and cannot fit there as defined, with 1,152 points
+       for DFFHQNx1 and about 35 minutes on 2 cores.
+     - CI runs a fixed, budgeted list of unseen points that includes last intervals. The study's
+       full results are committed with the ledger's hash, and CI fails when they are missing,
+       stale or over the bound.
+     - Not built yet. The unseen-point gate brings the CI list and its tests for missing, stale and
+       out-of-bound results.
+   * - 15
+     - high
+     - Parallel jobs wrote the same ledger file, so new results could be lost or replaced by old
+       ones.
+     - Each make job (one cell, one criterion and one group such as setup_rising.D.rise) writes its
+       own part under ``build/parts``. ``pushout join`` joins them and fails on a missing, duplicate
+       or unexpected group, a part of another cell or criterion, parts with differing measure or
+       cell-description hashes, and duplicate rows.
+     - ``LedgerJoin.MissingGroupFails``, ``LedgerJoin.DuplicateGroupFails``,
+       ``LedgerJoin.UnexpectedGroupFails``, ``LedgerJoin.OtherCellFails``,
+       ``LedgerJoin.OtherCriterionFails``, ``LedgerJoin.MeasureHashDiffersInBothOrders``,
+       ``LedgerJoin.CellHashDiffersInBothOrders``, ``LedgerJoin.OutdatedPartNamedAgainstMajority``
+       and ``LedgerJoin.DuplicateRowAcrossPartsFails``.

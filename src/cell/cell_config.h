@@ -1,0 +1,46 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace pl {
+
+struct PinConfig {
+  std::string name;
+  std::string direction;  // input or output
+  bool clock = false;
+  std::string function;   // outputs only
+};
+
+struct ArcConfig {
+  std::string kind;         // delay or constraint
+  std::string pin;          // output for delay, constrained pin for constraint
+  std::string related_pin;  // the clock
+  std::string timing_type;  // rising_edge, setup_rising, hold_rising, ...
+  std::string timing_sense; // delay arcs
+};
+
+struct CellConfig {
+  std::string path;
+  std::string name;
+  std::string flavour;          // RVT, LVT, SLVT
+  std::string netlist;          // file name under $PDK_ROOT/asap7/netlist
+  std::string liberty;          // file name under $FLOW_HOME/platforms/asap7/lib/NLDM
+  std::string lef;              // file name under $FLOW_HOME/platforms/asap7/lef
+  std::string storage;          // ff
+  std::vector<std::string> storage_variables;  // IQN, IQNN
+  std::string clocked_on;
+  std::string next_state;
+  std::string output;           // the output that the constraint runs watch
+  bool output_inverted = false; // output shows the complement of the stored D
+  double nominal_delay_ps = 0;  // sizes the period and window only
+  std::vector<PinConfig> pins;
+  std::vector<ArcConfig> arcs;
+
+  const PinConfig& pin(const std::string& name) const;
+  std::vector<std::string> groups() const;  // one ledger part each
+};
+
+CellConfig read_cell_config(const std::string& path);
+
+}  // namespace pl

@@ -1,0 +1,54 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace pl {
+
+struct TableTemplate {
+  std::string name;
+  std::string group;                     // lu_table_template or power_lut_template
+  std::vector<std::string> variables;    // variable_1, variable_2, ...
+  std::vector<std::vector<double>> indices;
+};
+
+struct OperatingConditions {
+  std::string name;
+  double process = 0;
+  double temperature = 0;
+  double voltage = 0;
+};
+
+// The shipped library's header: everything before its first cell group
+struct LibertyHeader {
+  std::string path;
+  std::string library_name;
+  std::map<std::string, std::string> attributes;  // simple attributes, values unquoted
+  std::map<std::string, int> attribute_lines;
+  std::map<std::string, double> voltage_map;
+  double capacitive_load_scale = 1;               // capacitive_load_unit (1,ff)
+  std::string capacitive_load_unit = "ff";
+  std::vector<OperatingConditions> operating_conditions;
+  std::map<std::string, TableTemplate> templates;
+
+  double number(const std::string& attribute) const;  // throws naming the file when absent
+  const TableTemplate& table_template(const std::string& name) const;
+  const OperatingConditions& default_conditions() const;
+};
+
+LibertyHeader read_liberty_header(const std::string& path);
+
+// Values of one timing table of a shipped cell, for comparisons in reports
+struct KitTable {
+  std::vector<double> index_1;
+  std::vector<double> index_2;
+  std::vector<std::vector<double>> values;  // [index_1][index_2]; a one-axis table is one row
+};
+
+// cell / pin / related_pin / timing_type / table name (cell_rise, rise_constraint, ...)
+KitTable read_kit_table(const std::string& path, const std::string& cell, const std::string& pin,
+                        const std::string& related_pin, const std::string& timing_type,
+                        const std::string& table);
+
+}  // namespace pl

@@ -1,0 +1,587 @@
+#include "liberty/writer.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstddef>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <sstream>
+#include <tuple>
+#include <utility>
+
+#include "common/error.h"
+
+namespace pl {
+
+namespace {
+
+struct ArcKind {
+  std::string name;
+  std::vector<std::string> tables;
+  std::string variable_1;
+  std::string variable_2;
+  bool index_2_is_load;
+};
+
+const ArcKind delay_kind{"delay",
+                         {"cell_rise", "rise_transition", "cell_fall", "fall_transition"},
+                         "input_net_transition",
+                         "total_output_net_capacitance",
+                         true};
+
+const ArcKind constraint_kind{"constraint",
+                              {"rise_constraint", "fall_constraint"},
+                              "constrained_pin_transition",
+                              "related_pin_transition",
+                              false};
+
+const std::vector<std::string> capacitance_tables = {"capacitance", "rise_capacitance",
+                                                     "fall_capacitance"};
+
+const std::vector<std::string> unit_attributes = {"time_unit", "voltage_unit", "current_unit",
+                                                  "pulling_resistance_unit",
+                                                  "leakage_power_unit"};
+
+const std::vector<std::string> numeric_attributes = {
+    "input_threshold_pct_rise",      "input_threshold_pct_fall",
+    "output_threshold_pct_rise",     "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",      "nom_process",
+    "nom_temperature",               "nom_voltage"};
+
+// pin, related_pin, timing_type, table
+using TableKey = std::tuple<std::string, std::string, std::string, std::string>;
+using Entries = std::vector<const LedgerRow*>;
+
+struct Table {
+  std::string name;
+  std::vector<double> index_1;
+  std::vector<double> index_2;
+  std::vector<std::vector<double>> values;  // [index_1][index_2]
+  std::string template_name;
+};
+
+struct TimingGroup {
+  const ArcConfig* arc;
+  std::vector<Table> tables;
+};
+
+struct TemplateText {
+  std::string variable_1;
+  std::string variable_2;
+  std::vector<double> index_1;
+  std::vector<double> index_2;
+};
+
+bool contains(const std::vector<std::string>& list, const std::string& item) {
+  return std::find(list.begin(), list.end(), item) != list.end();
+}
+
+std::string format(const char* pattern, double value) {
+  if (value == 0) value = 0;  // prints -0 as 0
+  char text[64];
+  std::snprintf(text, sizeof text, pattern, value);
+  return text;
+}
+
+std::string number(double value) { return format("%.6g", value); }
+
+std::string number_list(const std::vector<double>& values) {
+  std::string text;
+  for (std::size_t i = 0; i < values.size(); ++i) {
+    if (i > 0) text += ", ";
+    text += number(values[i]);
+  }
+  return text;
+}
+
+std::string count_of(std::size_t count, const std::string& one, const std::string& many) {
+  return std::to_string(count) + " " + (count == 1 ? one : many);
+}
+
+bool is_identifier(const std::string& text) {
+  if (text.empty()) return false;
+  return std::all_of(text.begin(), text.end(), [](unsigned char c) {
+    return std::isalnum(c) || c == '_';
+  });
+}
+
+bool has_quote(const std::string& text) {
+  return text.find('"') != std::string::npos || text.find('\n') != std::string::npos;
+}
+
+std::string lower(std::string text) {
+  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+bool parse_number(const std::string& text, double& value) {
+  if (text.empty()) return false;
+  char* end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  while (end && std::isspace(static_cast<unsigned char>(*end))) ++end;
+  return end && *end == '\0' && std::isfinite(value);
+}
+
+bool same_axis(const std::vector<double>& a, const std::vector<double>& b) {
+  if (a.size() != b.size()) return false;
+  for (std::size_t i = 0; i < a.size(); ++i) {
+    double scale = std::max({1.0, std::fabs(a[i]), std::fabs(b[i])});
+    if (std::fabs(a[i] - b[i]) > 1e-9 * scale) return false;
+  }
+  return true;
+}
+
+// Header access
+
+std::string header_name(const LibertyHeader& header) {
+  return header.path.empty() ? std::string("library header") : header.path;
+}
+
+const std::string& attribute(const LibertyHeader& header, const std::string& name) {
+  auto found = header.attributes.find(name);
+  if (found == header.attributes.end() || found->second.empty())
+    throw input_error(header_name(header), 0, "library attribute " + name + " is missing");
+  return found->second;
+}
+
+double numeric_attribute(const LibertyHeader& header, const std::string& name) {
+  const std::string& text = attribute(header, name);
+  double value = 0;
+  if (!parse_number(text, value))
+    throw input_error(header_name(header), 0,
+                      "library attribute " + name + " is not a number: \"" + text + "\"");
+  return value;
+}
+
+// Picoseconds in one library time unit (time_unit "1ns" gives 1000)
+double picoseconds_per_unit(const LibertyHeader& header) {
+  const std::string& text = attribute(header, "time_unit");
+  char* end = nullptr;
+  double scale = std::strtod(text.c_str(), &end);
+  std::string suffix = lower(end ? std::string(end) : std::string());
+  static const std::map<std::string, double> suffixes = {
+      {"fs", 1e-3}, {"ps", 1}, {"ns", 1e3}, {"us", 1e6}};
+  auto found = suffixes.find(suffix);
+  if (end == text.c_str() || !std::isfinite(scale) || scale <= 0 || found == suffixes.end())
+    throw input_error(header_name(header), 0, "time_unit \"" + text + "\" is not understood");
+  return scale * found->second;
+}
+
+// Femtofarads in one capacitive load unit ((1,pf) gives 1000)
+double femtofarads_per_unit(const LibertyHeader& header) {
+  static const std::map<std::string, double> units = {{"ff", 1}, {"pf", 1e3}};
+  auto found = units.find(lower(header.capacitive_load_unit));
+  if (found == units.end() || !std::isfinite(header.capacitive_load_scale) ||
+      header.capacitive_load_scale <= 0)
+    throw input_error(header_name(header), 0,
+                      "capacitive_load_unit (" + number(header.capacitive_load_scale) + "," +
+                          header.capacitive_load_unit + ") is not understood");
+  return header.capacitive_load_scale * found->second;
+}
+
+std::string header_text(const LibertyHeader& header) {
+  std::ostringstream out;
+  out << "  delay_model : table_lookup;\n";
+  for (const std::string& name : unit_attributes) {
+    const std::string& value = attribute(header, name);
+    if (has_quote(value))
+      throw input_error(header_name(header), 0, "library attribute " + name + " is garbled");
+    out << "  " << name << " : \"" << value << "\";\n";
+  }
+  out << "  capacitive_load_unit (" << number(header.capacitive_load_scale) << ","
+      << lower(header.capacitive_load_unit) << ");\n";
+
+  for (const char* rail : {"VDD", "VSS"})
+    if (!header.voltage_map.count(rail))
+      throw input_error(header_name(header), 0, std::string("voltage_map has no ") + rail);
+  for (const auto& [name, voltage] : header.voltage_map) {
+    if (!is_identifier(name) || !std::isfinite(voltage))
+      throw input_error(header_name(header), 0, "voltage_map entry " + name + " is garbled");
+    out << "  voltage_map (" << name << ", " << number(voltage) << ");\n";
+  }
+
+  for (const std::string& name : numeric_attributes) {
+    numeric_attribute(header, name);
+    out << "  " << name << " : " << attribute(header, name) << ";\n";
+  }
+
+  const std::string& default_conditions = attribute(header, "default_operating_conditions");
+  bool default_found = false;
+  for (const OperatingConditions& conditions : header.operating_conditions) {
+    if (!is_identifier(conditions.name))
+      throw input_error(header_name(header), 0,
+                        "operating_conditions name \"" + conditions.name + "\" is garbled");
+    out << "  operating_conditions (" << conditions.name << ") {\n"
+        << "    process : " << number(conditions.process) << ";\n"
+        << "    temperature : " << number(conditions.temperature) << ";\n"
+        << "    voltage : " << number(conditions.voltage) << ";\n"
+        << "  }\n";
+    default_found = default_found || conditions.name == default_conditions;
+  }
+  if (!default_found)
+    throw input_error(header_name(header), 0,
+                      "default_operating_conditions " + default_conditions +
+                          " names no operating_conditions group");
+  out << "  default_operating_conditions : " << default_conditions << ";\n";
+  return out.str();
+}
+
+// Cell checks
+
+void check_cell(const CellConfig& cell) {
+  auto fail = [&](const std::string& what) { return input_error(cell.path, 0, what); };
+
+  if (!is_identifier(cell.name)) throw fail("cell name \"" + cell.name + "\" is garbled");
+  if (cell.storage != "ff")
+    throw fail("storage kind \"" + cell.storage + "\" is not supported, only ff");
+  if (cell.storage_variables.size() != 2)
+    throw fail("ff needs exactly 2 storage variables, has " +
+               std::to_string(cell.storage_variables.size()));
+  for (const std::string& variable : cell.storage_variables)
+    if (!is_identifier(variable)) throw fail("storage variable \"" + variable + "\" is garbled");
+  if (cell.clocked_on.empty() || cell.next_state.empty())
+    throw fail("ff needs clocked_on and next_state");
+  if (has_quote(cell.clocked_on) || has_quote(cell.next_state))
+    throw fail("ff clocked_on or next_state contains a quote");
+
+  std::set<std::string> names;
+  for (const PinConfig& pin : cell.pins) {
+    if (!is_identifier(pin.name)) throw fail("pin name \"" + pin.name + "\" is garbled");
+    if (!names.insert(pin.name).second) throw fail("pin " + pin.name + " appears twice");
+    if (pin.direction != "input" && pin.direction != "output")
+      throw fail("pin " + pin.name + " has direction \"" + pin.direction +
+                 "\", expected input or output");
+    if (pin.direction == "output" && pin.function.empty())
+      throw fail("output pin " + pin.name + " has no function");
+    if (has_quote(pin.function)) throw fail("function of pin " + pin.name + " contains a quote");
+  }
+
+  auto direction_of = [&](const std::string& name) -> std::string {
+    for (const PinConfig& pin : cell.pins)
+      if (pin.name == name) return pin.direction;
+    return "";
+  };
+
+  std::set<std::tuple<std::string, std::string, std::string>> arcs;
+  for (const ArcConfig& arc : cell.arcs) {
+    std::string label = arc.pin + "/" + arc.related_pin + "/" + arc.timing_type;
+    if (arc.kind != delay_kind.name && arc.kind != constraint_kind.name)
+      throw fail("arc " + label + " has kind \"" + arc.kind + "\", expected delay or constraint");
+    std::string expected = arc.kind == delay_kind.name ? "output" : "input";
+    if (direction_of(arc.pin) != expected)
+      throw fail("arc " + label + ": pin " + arc.pin + " is not an " + expected + " of the cell");
+    if (direction_of(arc.related_pin) != "input")
+      throw fail("arc " + label + ": related pin " + arc.related_pin +
+                 " is not an input of the cell");
+    if (!is_identifier(arc.timing_type)) throw fail("arc " + label + " has a garbled timing_type");
+    if (!arc.timing_sense.empty() && !is_identifier(arc.timing_sense))
+      throw fail("arc " + label + " has a garbled timing_sense");
+    if (!arcs.emplace(arc.pin, arc.related_pin, arc.timing_type).second)
+      throw fail("arc " + label + " appears twice");
+  }
+}
+
+const ArcKind& kind_of(const ArcConfig& arc) {
+  return arc.kind == delay_kind.name ? delay_kind : constraint_kind;
+}
+
+bool belongs_to_cell(const CellConfig& cell, const LedgerRow& row) {
+  if (row.timing_type.empty() && row.related_pin.empty() &&
+      contains(capacitance_tables, row.table)) {
+    for (const PinConfig& pin : cell.pins)
+      if (pin.name == row.pin && pin.direction == "input") return true;
+    return false;
+  }
+  for (const ArcConfig& arc : cell.arcs)
+    if (arc.pin == row.pin && arc.related_pin == row.related_pin &&
+        arc.timing_type == row.timing_type && contains(kind_of(arc).tables, row.table))
+      return true;
+  return false;
+}
+
+std::string describe(const LedgerRow& row) {
+  return "group " + row.group + ", pin " + row.pin + ", related_pin " + row.related_pin +
+         ", timing_type " + row.timing_type + ", table " + row.table;
+}
+
+// Why an entry cannot be written, or empty when it can
+std::string entry_problem(const LedgerRow& row) {
+  if (!row.has_value) return "without value";
+  if (row.status != "ok") return "not ok";
+  if (!std::isfinite(row.value)) return "with a value that is not finite";
+  return "";
+}
+
+std::string status_text(const LedgerRow& row) {
+  return row.status.empty() ? std::string("no status") : row.status;
+}
+
+// Fills the table from its entries; returns why it cannot be written, or empty
+std::string fill_table(const Entries& entries, const std::string& where, Table& table) {
+  if (entries.empty()) return "no ledger rows";
+
+  std::set<double> firsts;
+  std::set<double> seconds;
+  std::map<std::pair<double, double>, const LedgerRow*> grid;
+  for (const LedgerRow* row : entries) {
+    if (!std::isfinite(row->index_1) || !std::isfinite(row->index_2))
+      throw InputError(where + ": an entry has an index that is not a finite number");
+    if (!grid.emplace(std::make_pair(row->index_1, row->index_2), row).second)
+      throw InputError(where + ": two entries at index_1 " + number(row->index_1) +
+                       ", index_2 " + number(row->index_2));
+    firsts.insert(row->index_1);
+    seconds.insert(row->index_2);
+  }
+
+  // Problems, with the first example of each
+  std::map<std::string, std::pair<std::size_t, std::string>> problems;
+  std::size_t holes = 0;
+  std::string first_hole;
+  table.index_1.assign(firsts.begin(), firsts.end());
+  table.index_2.assign(seconds.begin(), seconds.end());
+  table.values.assign(table.index_1.size(), std::vector<double>(table.index_2.size(), 0));
+  for (std::size_t i = 0; i < table.index_1.size(); ++i) {
+    for (std::size_t j = 0; j < table.index_2.size(); ++j) {
+      auto found = grid.find({table.index_1[i], table.index_2[j]});
+      if (found == grid.end()) {
+        if (holes++ == 0)
+          first_hole = "index_1 " + number(table.index_1[i]) + ", index_2 " +
+                       number(table.index_2[j]);
+        continue;
+      }
+      const LedgerRow& row = *found->second;
+      std::string problem = entry_problem(row);
+      if (problem.empty()) {
+        table.values[i][j] = row.value;
+        continue;
+      }
+      auto& [count, example] = problems[problem];
+      if (count++ == 0) example = status_text(row);
+    }
+  }
+
+  std::vector<std::string> reasons;
+  for (const auto& [problem, tally] : problems)
+    reasons.push_back(count_of(tally.first, "entry", "entries") + " " + problem + " (" +
+                      tally.second + ")");
+  if (holes > 0)
+    reasons.push_back(count_of(holes, "hole", "holes") + " in the " +
+                      std::to_string(table.index_1.size()) + "x" +
+                      std::to_string(table.index_2.size()) + " grid (first at " + first_hole +
+                      ")");
+
+  std::string reason;
+  for (const std::string& part : reasons) reason += (reason.empty() ? "" : "; ") + part;
+  return reason;
+}
+
+void scale(std::vector<double>& values, double divisor) {
+  for (double& value : values) value /= divisor;
+}
+
+class TemplateNames {
+ public:
+  explicit TemplateNames(const LibertyHeader& header) : header_(header) {}
+
+  std::string name_for(const ArcKind& kind, const Table& table) {
+    auto key = std::make_tuple(kind.name, table.index_1, table.index_2);
+    auto known = names_.find(key);
+    if (known != names_.end()) return known->second;
+
+    std::string name = from_header(kind, table);
+    if (name.empty()) {
+      std::string base = kind.name + "_template_" + std::to_string(table.index_1.size()) + "x" +
+                         std::to_string(table.index_2.size());
+      name = base;
+      for (int suffix = 2; header_.templates.count(name) || written_.count(name); ++suffix)
+        name = base + "_" + std::to_string(suffix);
+    }
+
+    names_[key] = name;
+    written_[name] = {kind.variable_1, kind.variable_2, table.index_1, table.index_2};
+    return name;
+  }
+
+  const std::map<std::string, TemplateText>& written() const { return written_; }
+
+ private:
+  std::string from_header(const ArcKind& kind, const Table& table) const {
+    for (const auto& [name, candidate] : header_.templates) {
+      if (written_.count(name)) continue;
+      if (candidate.group != "lu_table_template") continue;
+      if (candidate.variables != std::vector<std::string>{kind.variable_1, kind.variable_2})
+        continue;
+      if (candidate.indices.size() != 2) continue;
+      if (same_axis(candidate.indices[0], table.index_1) &&
+          same_axis(candidate.indices[1], table.index_2))
+        return name;
+    }
+    return "";
+  }
+
+  const LibertyHeader& header_;
+  std::map<std::tuple<std::string, std::vector<double>, std::vector<double>>, std::string> names_;
+  std::map<std::string, TemplateText> written_;
+};
+
+void write_table(std::ostream& out, const Table& table, const std::string& indent) {
+  out << indent << table.name << " (" << table.template_name << ") {\n"
+      << indent << "  index_1 (\"" << number_list(table.index_1) << "\");\n"
+      << indent << "  index_2 (\"" << number_list(table.index_2) << "\");\n"
+      << indent << "  values ( \\\n";
+  for (std::size_t i = 0; i < table.values.size(); ++i)
+    out << indent << "    \"" << number_list(table.values[i]) << "\""
+        << (i + 1 < table.values.size() ? ", \\\n" : " \\\n");
+  out << indent << "  );\n" << indent << "}\n";
+}
+
+void write_timing_group(std::ostream& out, const TimingGroup& group) {
+  const ArcConfig& arc = *group.arc;
+  out << "      timing () {\n"
+      << "        related_pin : \"" << arc.related_pin << "\";\n";
+  if (!arc.timing_sense.empty()) out << "        timing_sense : " << arc.timing_sense << ";\n";
+  out << "        timing_type : " << arc.timing_type << ";\n";
+  for (const Table& table : group.tables) write_table(out, table, "        ");
+  out << "      }\n";
+}
+
+}  // namespace
+
+std::string write_cell_library(const LibertyHeader& header, const CellConfig& cell,
+                               const CellSize& size, const std::vector<LedgerRow>& rows,
+                               const std::string& criterion, const std::string& generator,
+                               std::vector<std::string>* left_out) {
+  std::vector<std::string> omitted;
+  std::string ledger = "ledger of " + cell.name + " (" + criterion + ")";
+
+  // Inputs
+  if (!is_identifier(criterion))
+    throw InputError("criterion \"" + criterion +
+                     "\" must be letters, digits and underscores to name a library");
+  if (generator.find("*/") != std::string::npos || generator.find('\n') != std::string::npos)
+    throw InputError("generator text \"" + generator + "\" cannot go in a Liberty comment");
+  check_cell(cell);
+  double area = size.area_um2();
+  if (!std::isfinite(area) || area <= 0)
+    throw input_error(cell.path, 0, "cell " + cell.name + " has no positive area");
+
+  std::string header_section = header_text(header);
+  double time_divisor = picoseconds_per_unit(header);
+  double load_divisor = femtofarads_per_unit(header);
+
+  // Rows by table
+  std::map<TableKey, Entries> entries;
+  for (const LedgerRow& row : rows) {
+    if (!belongs_to_cell(cell, row))
+      throw InputError(ledger + ": row (" + describe(row) + ") belongs to no arc of the cell");
+    entries[{row.pin, row.related_pin, row.timing_type, row.table}].push_back(&row);
+  }
+  auto entries_of = [&](const TableKey& key) -> const Entries& {
+    static const Entries none;
+    auto found = entries.find(key);
+    return found == entries.end() ? none : found->second;
+  };
+
+  // Timing tables, in the order of the cell config
+  TemplateNames templates(header);
+  std::map<const ArcConfig*, TimingGroup> groups;
+  for (const ArcConfig& arc : cell.arcs) {
+    const ArcKind& kind = kind_of(arc);
+    TimingGroup group{&arc, {}};
+    for (const std::string& name : kind.tables) {
+      std::string label = arc.pin + "/" + arc.timing_type + "/" + name;
+      Table table;
+      table.name = name;
+      std::string reason = fill_table(entries_of({arc.pin, arc.related_pin, arc.timing_type, name}),
+                                      ledger + ": " + label, table);
+      if (!reason.empty()) {
+        omitted.push_back(label + ": " + reason);
+        continue;
+      }
+      scale(table.index_1, time_divisor);
+      scale(table.index_2, kind.index_2_is_load ? load_divisor : time_divisor);
+      for (auto& line : table.values) scale(line, time_divisor);
+      table.template_name = templates.name_for(kind, table);
+      group.tables.push_back(std::move(table));
+    }
+    if (!group.tables.empty()) groups.emplace(&arc, std::move(group));
+  }
+
+  // Pins
+  std::ostringstream pins;
+  for (const PinConfig& pin : cell.pins) {
+    pins << "    pin (" << pin.name << ") {\n"
+         << "      direction : " << pin.direction << ";\n";
+    if (pin.clock) pins << "      clock : true;\n";
+    pins << "      related_power_pin : VDD;\n"
+         << "      related_ground_pin : VSS;\n";
+
+    if (pin.direction == "output") {
+      pins << "      function : \"" << pin.function << "\";\n";
+    } else {
+      for (const std::string& name : capacitance_tables) {
+        const Entries& found = entries_of({pin.name, "", "", name});
+        std::string label = pin.name + "/" + name;
+        if (found.size() > 1)
+          throw InputError(ledger + ": " + label + " appears " + std::to_string(found.size()) +
+                           " times");
+        if (found.empty()) {
+          omitted.push_back(label + ": no ledger row");
+          continue;
+        }
+        std::string problem = entry_problem(*found.front());
+        if (!problem.empty()) {
+          omitted.push_back(label + ": " + problem + " (" + status_text(*found.front()) + ")");
+          continue;
+        }
+        pins << "      " << name << " : " << number(found.front()->value / load_divisor) << ";\n";
+      }
+    }
+
+    for (const ArcConfig& arc : cell.arcs) {
+      auto group = groups.find(&arc);
+      if (arc.pin == pin.name && group != groups.end()) write_timing_group(pins, group->second);
+    }
+    pins << "    }\n";
+  }
+
+  // Library
+  std::ostringstream out;
+  out << "/* Generated by " << generator << " from the ledger; do not edit. */\n"
+      << "library (pushout_ledger_" << criterion << "_" << cell.name << ") {\n"
+      << header_section;
+  for (const auto& [name, text] : templates.written())
+    out << "  lu_table_template (" << name << ") {\n"
+        << "    variable_1 : " << text.variable_1 << ";\n"
+        << "    variable_2 : " << text.variable_2 << ";\n"
+        << "    index_1 (\"" << number_list(text.index_1) << "\");\n"
+        << "    index_2 (\"" << number_list(text.index_2) << "\");\n"
+        << "  }\n";
+
+  out << "  cell (" << cell.name << ") {\n"
+      << "    area : " << format("%.10g", area) << ";\n"
+      << "    pg_pin (VDD) {\n"
+      << "      pg_type : primary_power;\n"
+      << "      voltage_name : \"VDD\";\n"
+      << "    }\n"
+      << "    pg_pin (VSS) {\n"
+      << "      pg_type : primary_ground;\n"
+      << "      voltage_name : \"VSS\";\n"
+      << "    }\n"
+      << "    ff (" << cell.storage_variables[0] << "," << cell.storage_variables[1] << ") {\n"
+      << "      clocked_on : \"" << cell.clocked_on << "\";\n"
+      << "      next_state : \"" << cell.next_state << "\";\n"
+      << "    }\n"
+      << pins.str() << "  }\n"
+      << "}\n";
+
+  if (left_out) left_out->insert(left_out->end(), omitted.begin(), omitted.end());
+  return out.str();
+}
+
+}  // namespace pl

@@ -1,0 +1,303 @@
+#include "search/constraint.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+#include "common/error.h"
+
+namespace pl {
+
+Criterion parse_criterion(const std::string& name) {
+  if (name == "pushout") return Criterion::PushOut;
+  if (name == "passfail") return Criterion::PassFail;
+  throw InputError("unknown criterion '" + name + "' (pushout or passfail)");
+}
+
+std::string criterion_name(Criterion criterion) {
+  return criterion == Criterion::PushOut ? "pushout" : "passfail";
+}
+
+std::string outcome_name(Outcome outcome) {
+  switch (outcome) {
+    case Outcome::Pass: return "pass";
+    case Outcome::Fail: return "fail";
+    default: return "error";
+  }
+}
+
+static std::string number(double value, const char* format = "%.4g") {
+  char text[64];
+  std::snprintf(text, sizeof text, format, value);
+  return text;
+}
+
+bool ConstraintTable::setup() const { return timing_type.rfind("setup", 0) == 0; }
+
+bool ConstraintTable::clock_rising() const {
+  return timing_type.size() > 7 && timing_type.substr(timing_type.size() - 7) == "_rising";
+}
+
+std::string ConstraintTable::table_name() const {
+  return data_rising ? "rise_constraint" : "fall_constraint";
+}
+
+std::string ConstraintTable::group() const {
+  return timing_type + "." + pin + "." + (data_rising ? "rise" : "fall");
+}
+
+ConstraintTable parse_constraint_group(const CellConfig& cell, const std::string& group) {
+  for (const auto& arc : cell.arcs) {
+    if (arc.kind != "constraint") continue;
+    for (bool rising : {true, false}) {
+      ConstraintTable table{arc.timing_type, arc.pin, arc.related_pin, rising};
+      if (table.group() == group) return table;
+    }
+  }
+  throw InputError(cell.path + ": no constraint group '" + group + "' in this cell");
+}
+
+Judgement judge_constraint_run(const ConstraintPoint& point, const RunFigures& run, double vdd,
+                               const Thresholds& thresholds, Criterion criterion,
+                               double baseline_delay_ps, bool must_switch) {
+  if (run.error) return {Outcome::Error, -1, run.reason};
+
+  NodeFigures output = run.node(point.spec.output);
+  NodeFigures clock = run.node(point.spec.saved.front());
+  double low = vdd * thresholds.lower_pct / 100;
+  double high = vdd * thresholds.upper_pct / 100;
+
+  // Ended between the rails: the window was too short to call it
+  double final_value = output.final_value;
+  if (final_value > low && final_value < high) {
+    return {Outcome::Error, -1, "output ends the window between the rails at " + number(final_value) + " V"};
+  }
+  bool ends_high = final_value >= high;
+
+  bool clock_rising = point.spec.inputs.at(point.spec.saved.front()).start_high == false;
+  double from = point.test_edge_ps - point.clock_ramp_ps / 2 - 1;
+  double clock_time = first_crossing(clock.mid, clock_rising, from);
+  if (clock_time < 0) return {Outcome::Error, -1, "test clock edge missing"};
+
+  double output_time = last_crossing(output.mid, point.output_rising, from);
+  if (output_time < 0) {
+    if (must_switch) return {Outcome::Error, -1, "no output edge in a run that must switch"};
+    return {Outcome::Fail, -1, "output stayed on its old rail"};
+  }
+  double delay = output_time - clock_time;
+  if (ends_high != point.output_rising) {
+    if (must_switch) return {Outcome::Error, delay, "output ended on the wrong rail in a run that must switch"};
+    return {Outcome::Fail, delay, "output ended on the wrong rail"};
+  }
+  if (criterion == Criterion::PassFail || baseline_delay_ps <= 0) return {Outcome::Pass, delay, ""};
+
+  double degradation = delay / baseline_delay_ps - 1;
+  if (degradation > kPushOutLimit) {
+    return {Outcome::Fail, delay, "push-out " + number(degradation * 100, "%.3f") + "%"};
+  }
+  return {Outcome::Pass, delay, ""};
+}
+
+ConstraintSearch::ConstraintSearch(const CellContext& context, Runner& runner, ConstraintTable table)
+    : context_(context), runner_(runner), table_(std::move(table)) {}
+
+double ConstraintSearch::initial_period(double data_slew, double clock_slew) const {
+  double ramps = (context_.ramp(data_slew) + context_.ramp(clock_slew)) / 2;
+  return 4 * std::max(100.0, ramps + 2 * context_.cell.nominal_delay_ps);
+}
+
+ConstraintPoint ConstraintSearch::point(double data_slew, double clock_slew, double offset_ps,
+                                        double period_ps, int step_divisor, bool data_rising) const {
+  const auto& cell = context_.cell;
+  double fast = context_.fastest_ramp();
+  double clock_ramp = context_.ramp(clock_slew);
+  double data_ramp = context_.ramp(data_slew);
+  double nominal = cell.nominal_delay_ps;
+  bool active_rising = table_.clock_rising();
+
+  // Store edge, opposite edge, test edge
+  double store_edge = 20 + fast / 2;
+  double test_edge = store_edge + period_ps;
+  Stimulus clock;
+  clock.start_high = !active_rising;
+  clock.edges = {{store_edge, fast, active_rising},
+                 {store_edge + period_ps / 2, fast, !active_rising},
+                 {test_edge, clock_ramp, active_rising}};
+
+  // Setup: the stored value, then the new one at the offset before the test edge.
+  // Hold: the new value is set up half a period early and taken back at the offset after it.
+  Stimulus data;
+  double data_edge;
+  bool captured;
+  if (table_.setup()) {
+    data.start_high = !data_rising;
+    data_edge = test_edge - offset_ps;
+    data.edges = {{data_edge, data_ramp, data_rising}};
+    captured = data_rising;
+  } else {
+    bool stored = data_rising;
+    data.start_high = stored;
+    data_edge = test_edge + offset_ps;
+    data.edges = {{test_edge - period_ps / 2 + fast, fast, !stored}, {data_edge, data_ramp, stored}};
+    captured = !stored;
+  }
+
+  ConstraintPoint result;
+  result.test_edge_ps = test_edge;
+  result.clock_ramp_ps = clock_ramp;
+  result.output_rising = cell.output_inverted ? !captured : captured;
+  result.offset_ps = offset_ps;
+  result.period_ps = period_ps;
+
+  auto& spec = result.spec;
+  spec.setup = &context_.setup;
+  spec.netlist = &context_.netlist;
+  spec.title = "pushout-ledger constraint run: " + cell.name + " " + table_.group() +
+               (data_rising == table_.data_rising ? "" : " (opposite data edge)") + ", data slew " +
+               number(data_slew) + " ps, clock slew " + number(clock_slew) + " ps, offset " +
+               number(offset_ps, "%.4f") + " ps, period " + number(period_ps, "%.2f") + " ps";
+  spec.inputs[table_.related_pin] = clock;
+  spec.inputs[table_.pin] = data;
+  spec.output = cell.output;
+  spec.load_ff = context_.delay_index_2.front();
+  spec.stop_ps = std::max(test_edge + std::max(4 * nominal, clock_ramp / 2 + 3 * nominal),
+                          data_edge + data_ramp / 2 + 3 * nominal);
+  spec.max_step_ps = std::min(2.0, std::min({fast, clock_ramp, data_ramp}) / 10) / step_divisor;
+  spec.saved = {table_.related_pin, table_.pin, cell.output};
+
+  // Standalone figures: the second active clock edge is the test edge
+  std::string threshold = number(context_.setup.vdd * context_.thresholds.delay_pct / 100, "%.6g");
+  std::string clock_node = "v(" + table_.related_pin + ")";
+  std::string output_node = "v(" + cell.output + ")";
+  spec.measures = {
+      ".meas tran t_clk when " + clock_node + "=" + threshold + (active_rising ? " rise=2" : " fall=2"),
+      ".meas tran t_out when " + output_node + "=" + threshold +
+          (result.output_rising ? " rise=last" : " fall=last"),
+      ".meas tran out_final find " + output_node + " at=" + format_ps(spec.stop_ps),
+      ".meas tran clk_to_out param='t_out-t_clk'"};
+  return result;
+}
+
+Judgement ConstraintSearch::run_and_judge(const ConstraintPoint& point, Criterion criterion,
+                                          double baseline_ps, bool must_switch) {
+  RunFigures run = runner_.run(point.spec);
+  return judge_constraint_run(point, run, context_.setup.vdd, context_.thresholds, criterion,
+                              baseline_ps, must_switch);
+}
+
+Baseline ConstraintSearch::baseline(double data_slew, double clock_slew, int step_divisor,
+                                    double fixed_period) {
+  // Same output edge as the one pushed out
+  bool baseline_edge = table_.data_rising;
+
+  double period = fixed_period > 0 ? fixed_period : initial_period(data_slew, clock_slew);
+  for (int doubling = 0; doubling <= kMaxPeriodDoublings; ++doubling, period *= 2) {
+    auto base_point = point(data_slew, clock_slew, period / 4, period, step_divisor, baseline_edge);
+    auto base = run_and_judge(base_point, Criterion::PushOut, 0, true);
+    if (base.outcome != Outcome::Pass) return {false, "baseline: " + base.reason, period, 0};
+    if (fixed_period > 0) return {true, "", period, base.delay_ps};
+
+    auto flat_point =
+        point(data_slew, clock_slew, period / 4 + kFlatnessShiftPs, period, step_divisor, baseline_edge);
+    auto flat = run_and_judge(flat_point, Criterion::PushOut, 0, true);
+    if (flat.outcome != Outcome::Pass) return {false, "flatness run: " + flat.reason, period, 0};
+    if (std::abs(flat.delay_ps - base.delay_ps) <= kFlatnessTolerance * base.delay_ps) {
+      return {true, "", period, base.delay_ps};
+    }
+  }
+  return {false, "baseline not flat after " + std::to_string(kMaxPeriodDoublings) + " period doublings",
+          period, 0};
+}
+
+EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Criterion criterion,
+                                      std::optional<double> warm_start) {
+  int runs_before = runner_.runs();
+  int hits_before = runner_.cache_hits();
+  EntryResult result;
+  auto finish = [&](const std::string& status) {
+    result.ok = status == "ok";
+    result.status = status;
+    result.runs = runner_.runs() - runs_before;
+    result.cache_hits = runner_.cache_hits() - hits_before;
+    return result;
+  };
+
+  Baseline base = baseline(data_slew, clock_slew, 1);
+  if (!base.ok) return finish("error: " + base.reason);
+  double period = base.period_ps;
+  result.period_ps = period;
+  result.baseline_ps = base.delay_ps;
+
+  // Both ends of the search must behave before bisection
+  double pass = period / 4;
+  double fail = -period / 4;
+  auto quarter = run_and_judge(point(data_slew, clock_slew, pass, period), criterion, base.delay_ps, true);
+  if (quarter.outcome != Outcome::Pass) {
+    return finish("error: quarter-period probe " + outcome_name(quarter.outcome) + " " + quarter.reason);
+  }
+  auto far = run_and_judge(point(data_slew, clock_slew, fail, period), criterion, base.delay_ps, false);
+  if (far.outcome == Outcome::Error) return finish("error: far-side probe " + far.reason);
+  if (far.outcome == Outcome::Pass) return finish("error: no failing offset within a quarter period");
+
+  // Warm bracket around a neighbour's result, widened until its ends pass and fail
+  if (warm_start) {
+    for (double width = 10; *warm_start + width < pass; width *= 2) {
+      double offset = *warm_start + width;
+      auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, base.delay_ps, false);
+      if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
+      if (probe.outcome == Outcome::Pass) {
+        pass = offset;
+        break;
+      }
+      fail = std::max(fail, offset);
+    }
+    for (double width = 10; *warm_start - width > fail; width *= 2) {
+      double offset = *warm_start - width;
+      if (offset >= pass) continue;
+      auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, base.delay_ps, false);
+      if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
+      if (probe.outcome == Outcome::Fail) {
+        fail = offset;
+        break;
+      }
+      pass = std::min(pass, offset);
+    }
+  }
+
+  // Bisection; the passing end is the result
+  while (pass - fail > kResolutionPs) {
+    double offset = (pass + fail) / 2;
+    auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, base.delay_ps, false);
+    if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
+    if (probe.outcome == Outcome::Pass) {
+      pass = offset;
+    } else {
+      fail = offset;
+    }
+  }
+  result.value_ps = pass;
+
+  std::string convergence = converged(data_slew, clock_slew, criterion, pass, period);
+  if (!convergence.empty()) return finish("unconverged: " + convergence);
+  return finish("ok");
+}
+
+}  // namespace pl
+
+namespace pl {
+
+std::string ConstraintSearch::converged(double data_slew, double clock_slew, Criterion criterion,
+                                        double value_ps, double period_ps) {
+  // Half-step rerun: the baseline, then 0.5 ps either side of the result
+  Baseline half = baseline(data_slew, clock_slew, 2, period_ps);
+  if (!half.ok) return "half-step " + half.reason;
+  auto outer = run_and_judge(point(data_slew, clock_slew, value_ps + kConvergenceProbePs, period_ps, 2),
+                             criterion, half.delay_ps, false);
+  auto inner = run_and_judge(point(data_slew, clock_slew, value_ps - kConvergenceProbePs, period_ps, 2),
+                             criterion, half.delay_ps, false);
+  if (outer.outcome == Outcome::Pass && inner.outcome == Outcome::Fail) return "";
+  return "half step gives " + outcome_name(outer.outcome) + " at +0.5 ps and " + outcome_name(inner.outcome) +
+         " at -0.5 ps from " + number(value_ps, "%.4f") + " ps";
+}
+
+}  // namespace pl

@@ -1,0 +1,115 @@
+#pragma once
+
+#include <optional>
+#include <string>
+
+#include "search/context.h"
+#include "search/runner.h"
+
+namespace pl {
+
+enum class Criterion { PassFail, PushOut };
+enum class Outcome { Pass, Fail, Error };
+
+Criterion parse_criterion(const std::string& name);
+std::string criterion_name(Criterion criterion);
+std::string outcome_name(Outcome outcome);
+
+// Degradation that ends a push-out pass
+inline constexpr double kPushOutLimit = 0.05;
+// Bisection resolution, half-step probe distance and baseline flatness
+inline constexpr double kResolutionPs = 0.1;
+inline constexpr double kConvergenceProbePs = 0.5;
+inline constexpr double kFlatnessShiftPs = 20;
+inline constexpr double kFlatnessTolerance = 0.001;
+inline constexpr int kMaxPeriodDoublings = 3;
+
+// One constraint table: timing type, constrained pin and data edge
+struct ConstraintTable {
+  std::string timing_type;  // setup_rising, hold_rising, setup_falling, hold_falling
+  std::string pin;
+  std::string related_pin;
+  bool data_rising = true;
+
+  bool setup() const;
+  bool clock_rising() const;
+  std::string table_name() const;  // rise_constraint or fall_constraint
+  std::string group() const;       // setup_rising.D.rise
+};
+
+ConstraintTable parse_constraint_group(const CellConfig& cell, const std::string& group);
+
+// A planned run: its deck and where its test edge lies
+struct ConstraintPoint {
+  DeckSpec spec;
+  double test_edge_ps = 0;  // planned 50% time of the test clock edge
+  double clock_ramp_ps = 0;
+  bool output_rising = true;
+  double offset_ps = 0;
+  double period_ps = 0;
+};
+
+struct Judgement {
+  Outcome outcome = Outcome::Error;
+  double delay_ps = -1;  // CLK-to-output delay of the expected edge, when present
+  std::string reason;
+};
+
+// Judges a run; must_switch marks the runs whose output edge must exist (baseline, flatness)
+Judgement judge_constraint_run(const ConstraintPoint& point, const RunFigures& run, double vdd,
+                               const Thresholds& thresholds, Criterion criterion,
+                               double baseline_delay_ps, bool must_switch);
+
+struct Baseline {
+  bool ok = false;
+  std::string reason;
+  double period_ps = 0;
+  double delay_ps = 0;
+};
+
+struct EntryResult {
+  bool ok = false;
+  double value_ps = 0;
+  int runs = 0;
+  int cache_hits = 0;
+  std::string status;  // ok, error: ..., unconverged: ...
+  double baseline_ps = 0;
+  double period_ps = 0;
+};
+
+class ConstraintSearch {
+ public:
+  ConstraintSearch(const CellContext& context, Runner& runner, ConstraintTable table);
+
+  double initial_period(double data_slew, double clock_slew) const;
+  ConstraintPoint point(double data_slew, double clock_slew, double offset_ps, double period_ps,
+                        int step_divisor, bool data_rising) const;
+  ConstraintPoint point(double data_slew, double clock_slew, double offset_ps, double period_ps,
+                        int step_divisor = 1) const {
+    return point(data_slew, clock_slew, offset_ps, period_ps, step_divisor, table_.data_rising);
+  }
+
+  // Baseline at a quarter period, proven flat by a run 20 ps further out; with a fixed
+  // period, the baseline run alone
+  Baseline baseline(double data_slew, double clock_slew, int step_divisor, double fixed_period = 0);
+
+  EntryResult measure(double data_slew, double clock_slew, Criterion criterion,
+                      std::optional<double> warm_start);
+
+  // Half-step proof of a result: empty when the offset 0.5 ps farther passes and 0.5 ps nearer
+  // fails against a half-step baseline, otherwise what was seen
+  std::string converged(double data_slew, double clock_slew, Criterion criterion, double value_ps,
+                        double period_ps);
+
+  const ConstraintTable& table() const { return table_; }
+
+ private:
+  Judgement run_and_judge(const ConstraintPoint& point, Criterion criterion, double baseline_ps,
+                          bool must_switch);
+
+  const CellContext& context_;
+  Runner& runner_;
+  ConstraintTable table_;
+};
+
+}  // namespace pl

@@ -1,0 +1,47 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "ledger/ledger.h"
+#include "search/context.h"
+#include "search/runner.h"
+
+namespace pl {
+
+// CLK-to-output delay and transition of both output edges at one clock slew and load
+struct DelayPoint {
+  DeckSpec spec;
+  double rise_edge_ps = 0;  // test edge whose output edge rises
+  double fall_edge_ps = 0;
+  double clock_ramp_ps = 0;
+};
+
+struct DelayFigures {
+  bool ok = false;
+  std::string reason;
+  double cell_rise = 0;
+  double cell_fall = 0;
+  double rise_transition = 0;
+  double fall_transition = 0;
+};
+
+DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double clock_slew, double load_ff);
+DelayFigures judge_delay_run(const CellContext& context, const DelayPoint& point, const RunFigures& run);
+
+// Rows of one delay arc over the delay template's grid
+std::vector<LedgerRow> measure_delay_arc(const CellContext& context, Runner& runner, const ArcConfig& arc,
+                                         const std::string& group, bool progress);
+
+// Input pin capacitance by charge over swing, in a state where the output holds
+struct CapacitancePoint {
+  DeckSpec spec;
+  std::string rise_window;
+  std::string fall_window;
+};
+
+CapacitancePoint capacitance_point(const CellContext& context, const std::string& pin);
+std::vector<LedgerRow> measure_pin_capacitances(const CellContext& context, Runner& runner,
+                                                const std::string& group);
+
+}  // namespace pl

@@ -1,0 +1,204 @@
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "cell/cell_config.h"
+#include "common/error.h"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string kFlop = std::string(PROJECT_ROOT) + "/cells/DFFHQNx1_ASAP7_75t_R.toml";
+const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/cells/";
+
+template <typename Call>
+void expect_input_error(Call call, const std::string& part) {
+  try {
+    call();
+    FAIL() << "no error, expected one mentioning " << part;
+  } catch (const pl::InputError& error) {
+    EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+  }
+}
+
+// Variants of the real flop description with one line changed
+class CellVariant : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
+    folder_ = fs::temp_directory_path() /
+              ("pushout_cell_" + std::string(info->name()) + "_" + std::to_string(getpid()));
+    fs::remove_all(folder_);
+    fs::create_directories(folder_);
+    std::ifstream in(kFlop);
+    std::stringstream text;
+    text << in.rdbuf();
+    original_ = text.str();
+  }
+  void TearDown() override { fs::remove_all(folder_); }
+
+  // Replaces the last occurrence of `from`, so that the hold arc is the one changed
+  std::string variant(const std::string& from, const std::string& to) {
+    std::string text = original_;
+    std::size_t at = text.rfind(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    if (at != std::string::npos) text.replace(at, from.size(), to);
+    std::string path = (folder_ / "cell.toml").string();
+    std::ofstream(path) << text;
+    return path;
+  }
+
+  fs::path folder_;
+  std::string original_;
+};
+
+}  // namespace
+
+TEST(CellConfig, ReadsFlopDescription) {
+  pl::CellConfig cell = pl::read_cell_config(kFlop);
+  EXPECT_EQ(cell.path, kFlop);
+  EXPECT_EQ(cell.name, "DFFHQNx1_ASAP7_75t_R");
+  EXPECT_EQ(cell.flavour, "RVT");
+  EXPECT_EQ(cell.netlist, "asap7sc7p5t_28_R.sp");
+  EXPECT_EQ(cell.liberty, "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib");
+  EXPECT_EQ(cell.lef, "asap7sc7p5t_28_R_1x_220121a.lef");
+  EXPECT_EQ(cell.output, "QN");
+  EXPECT_TRUE(cell.output_inverted);
+  EXPECT_DOUBLE_EQ(cell.nominal_delay_ps, 48);
+  EXPECT_EQ(cell.storage, "ff");
+  EXPECT_EQ(cell.storage_variables, (std::vector<std::string>{"IQN", "IQNN"}));
+  EXPECT_EQ(cell.clocked_on, "CLK");
+  EXPECT_EQ(cell.next_state, "!D");
+
+  ASSERT_EQ(cell.pins.size(), 3u);
+  EXPECT_TRUE(cell.pin("CLK").clock);
+  EXPECT_FALSE(cell.pin("D").clock);
+  EXPECT_EQ(cell.pin("D").direction, "input");
+  EXPECT_EQ(cell.pin("QN").direction, "output");
+  EXPECT_EQ(cell.pin("QN").function, "IQN");
+
+  ASSERT_EQ(cell.arcs.size(), 3u);
+  EXPECT_EQ(cell.arcs[0].kind, "delay");
+  EXPECT_EQ(cell.arcs[0].timing_sense, "non_unate");
+  EXPECT_EQ(cell.arcs[1].timing_type, "setup_rising");
+  EXPECT_EQ(cell.arcs[2].timing_type, "hold_rising");
+
+  EXPECT_EQ(cell.groups(), (std::vector<std::string>{"setup_rising.D.rise", "setup_rising.D.fall",
+                                                     "hold_rising.D.rise", "hold_rising.D.fall",
+                                                     "delay.CLK.QN", "pins"}));
+}
+
+TEST(CellConfig, UnknownPinThrows) {
+  pl::CellConfig cell = pl::read_cell_config(kFlop);
+  expect_input_error([&] { cell.pin("SE"); }, "SE");
+}
+
+TEST(CellConfig, MissingFileFails) {
+  expect_input_error([] { pl::read_cell_config(kCases + "absent.toml"); }, "absent.toml");
+}
+
+TEST(CellConfig, GarbledTomlFails) {
+  expect_input_error([] { pl::read_cell_config(kCases + "garbled.toml"); }, "garbled.toml:4:");
+}
+
+TEST(CellConfig, MissingKeyFails) {
+  try {
+    pl::read_cell_config(kCases + "missing_key.toml");
+    FAIL() << "missing netlist key was accepted";
+  } catch (const pl::InputError& error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find("missing_key.toml"), std::string::npos) << message;
+    EXPECT_NE(message.find("'netlist'"), std::string::npos) << message;
+  }
+}
+
+TEST(CellConfig, UndeclaredArcPinFails) {
+  expect_input_error([] { pl::read_cell_config(kCases + "undeclared_pin.toml"); },
+                     "undeclared_pin.toml:47:");
+}
+
+TEST(CellConfig, ZeroNominalDelayFails) {
+  expect_input_error([] { pl::read_cell_config(kCases + "zero_delay.toml"); }, "zero_delay.toml:10:");
+}
+
+TEST(CellConfig, SmallNominalDelayPasses) {
+  EXPECT_DOUBLE_EQ(pl::read_cell_config(kCases + "small_delay.toml").nominal_delay_ps, 0.001);
+}
+
+TEST_F(CellVariant, NegativeNominalDelayFails) {
+  std::string path = variant("nominal_delay_ps = 48", "nominal_delay_ps = -1");
+  expect_input_error([&] { pl::read_cell_config(path); }, "nominal_delay_ps");
+}
+
+TEST_F(CellVariant, WrongTypeFails) {
+  std::string path = variant("nominal_delay_ps = 48", "nominal_delay_ps = \"48\"");
+  expect_input_error([&] { pl::read_cell_config(path); }, "cell.toml:10:");
+  path = variant("output_inverted = true", "output_inverted = 1");
+  expect_input_error([&] { pl::read_cell_config(path); }, "output_inverted");
+  path = variant("clock = true", "clock = \"yes\"");
+  expect_input_error([&] { pl::read_cell_config(path); }, "clock");
+}
+
+TEST_F(CellVariant, Flavours) {
+  for (const char* flavour : {"LVT", "SLVT", "SRAM"})
+    EXPECT_EQ(pl::read_cell_config(variant("\"RVT\"", std::string("\"") + flavour + "\"")).flavour,
+              flavour);
+  expect_input_error([&] { pl::read_cell_config(variant("\"RVT\"", "\"HVT\"")); }, "flavour");
+  expect_input_error([&] { pl::read_cell_config(variant("\"RVT\"", "\"rvt\"")); }, "flavour");
+}
+
+TEST_F(CellVariant, UnknownArcKindFails) {
+  std::string path = variant("kind = \"constraint\"", "kind = \"removal\"");
+  expect_input_error([&] { pl::read_cell_config(path); }, "kind");
+}
+
+TEST_F(CellVariant, ConstraintTimingTypes) {
+  for (const char* type : {"setup_falling", "hold_falling"})
+    EXPECT_NO_THROW(pl::read_cell_config(
+        variant("timing_type = \"hold_rising\"", std::string("timing_type = \"") + type + "\"")));
+  expect_input_error(
+      [&] { pl::read_cell_config(variant("timing_type = \"hold_rising\"", "timing_type = \"rising_edge\"")); },
+      "timing_type");
+  expect_input_error(
+      [&] { pl::read_cell_config(variant("timing_type = \"hold_rising\"", "timing_type = \"recovery_rising\"")); },
+      "timing_type");
+}
+
+TEST_F(CellVariant, DelayTimingTypes) {
+  EXPECT_NO_THROW(pl::read_cell_config(variant("\"rising_edge\"", "\"falling_edge\"")));
+  expect_input_error([&] { pl::read_cell_config(variant("\"rising_edge\"", "\"setup_rising\"")); },
+                     "timing_type");
+}
+
+TEST_F(CellVariant, OutputMustBeDeclaredOutput) {
+  expect_input_error([&] { pl::read_cell_config(variant("output = \"QN\"", "output = \"D\"")); },
+                     "cell.toml:7:");
+  expect_input_error([&] { pl::read_cell_config(variant("output = \"QN\"", "output = \"Q\"")); },
+                     "cell.toml:7:");
+}
+
+TEST_F(CellVariant, RelatedPinMustBeClock) {
+  std::string path = variant("related_pin = \"CLK\"", "related_pin = \"D\"");
+  expect_input_error([&] { pl::read_cell_config(path); }, "related_pin");
+}
+
+TEST_F(CellVariant, DuplicateArcFails) {
+  std::string path = variant("timing_type = \"hold_rising\"", "timing_type = \"setup_rising\"");
+  expect_input_error([&] { pl::read_cell_config(path); }, "setup_rising.D.rise");
+}
+
+TEST_F(CellVariant, UnknownKeyFails) {
+  std::string path = variant("clock = true", "clok = true");
+  expect_input_error([&] { pl::read_cell_config(path); }, "clok");
+}
+
+TEST_F(CellVariant, MissingStorageKeyFails) {
+  std::string path = variant("next_state = \"!D\"\n", "");
+  expect_input_error([&] { pl::read_cell_config(path); }, "next_state");
+}

@@ -1,0 +1,837 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <unistd.h>
+
+#include "common/error.h"
+#include "liberty/merge.h"
+#include "liberty/writer.h"
+
+namespace pl {
+namespace {
+
+const std::string cases = std::string(PROJECT_ROOT) + "/tests/cases/liberty/";
+const std::string generator = "pushout liberty 0.1, ledger/pushout/DFFHQNx1_ASAP7_75t_R.csv";
+const std::string shipped_liberty =
+    "/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib";
+
+// Small library header
+
+LibertyHeader small_header() {
+  LibertyHeader header;
+  header.path = "small_header.lib";
+  header.library_name = "small";
+  header.attributes = {{"time_unit", "1ps"},
+                       {"voltage_unit", "1V"},
+                       {"current_unit", "1mA"},
+                       {"pulling_resistance_unit", "1kohm"},
+                       {"leakage_power_unit", "1pW"},
+                       {"input_threshold_pct_rise", "50"},
+                       {"input_threshold_pct_fall", "50"},
+                       {"output_threshold_pct_rise", "50"},
+                       {"output_threshold_pct_fall", "50"},
+                       {"slew_lower_threshold_pct_rise", "10"},
+                       {"slew_lower_threshold_pct_fall", "10"},
+                       {"slew_upper_threshold_pct_rise", "90"},
+                       {"slew_upper_threshold_pct_fall", "90"},
+                       {"slew_derate_from_library", "1"},
+                       {"nom_process", "1"},
+                       {"nom_temperature", "25"},
+                       {"nom_voltage", "0.7"},
+                       {"default_operating_conditions", "PVT_0P7V_25C"}};
+  header.voltage_map = {{"VDD", 0.7}, {"VSS", 0}};
+  header.operating_conditions = {{"PVT_0P7V_25C", 1, 25, 0.7}};
+  header.templates["constraint_template_2x2"] = {
+      "constraint_template_2x2",
+      "lu_table_template",
+      {"constrained_pin_transition", "related_pin_transition"},
+      {{5, 20}, {5, 20}}};
+  header.templates["delay_template_2x2"] = {
+      "delay_template_2x2",
+      "lu_table_template",
+      {"input_net_transition", "total_output_net_capacitance"},
+      {{5, 20}, {0.72, 1.44}}};
+  return header;
+}
+
+CellConfig flop() {
+  CellConfig cell;
+  cell.path = "cells/DFFHQNx1_ASAP7_75t_R.toml";
+  cell.name = "DFFHQNx1_ASAP7_75t_R";
+  cell.storage = "ff";
+  cell.storage_variables = {"IQN", "IQNN"};
+  cell.clocked_on = "CLK";
+  cell.next_state = "!D";
+  cell.output = "QN";
+  cell.pins = {{"CLK", "input", true, ""},
+               {"D", "input", false, ""},
+               {"QN", "output", false, "IQN"}};
+  cell.arcs = {{"delay", "QN", "CLK", "rising_edge", "non_unate"},
+               {"constraint", "D", "CLK", "setup_rising", ""},
+               {"constraint", "D", "CLK", "hold_rising", ""}};
+  return cell;
+}
+
+const CellSize flop_size{1.08, 0.27};
+
+void add_table(std::vector<LedgerRow>& rows, const std::string& pin, const std::string& timing_type,
+               const std::string& table, const std::vector<double>& index_1,
+               const std::vector<double>& index_2, const std::vector<std::vector<double>>& values) {
+  for (std::size_t i = 0; i < index_1.size(); ++i)
+    for (std::size_t j = 0; j < index_2.size(); ++j) {
+      LedgerRow row;
+      row.group = timing_type + "." + pin;
+      row.pin = pin;
+      row.related_pin = "CLK";
+      row.timing_type = timing_type;
+      row.table = table;
+      row.index_1 = index_1[i];
+      row.index_2 = index_2[j];
+      row.has_value = true;
+      row.value = values[i][j];
+      row.runs = 1;
+      row.status = "ok";
+      rows.push_back(row);
+    }
+}
+
+void add_capacitance(std::vector<LedgerRow>& rows, const std::string& pin, const std::string& table,
+                     double value) {
+  LedgerRow row;
+  row.group = "pins";
+  row.pin = pin;
+  row.table = table;
+  row.has_value = true;
+  row.value = value;
+  row.status = "ok";
+  rows.push_back(row);
+}
+
+std::vector<LedgerRow> flop_rows() {
+  std::vector<LedgerRow> rows;
+  add_capacitance(rows, "CLK", "capacitance", 0.474736);
+  add_capacitance(rows, "CLK", "rise_capacitance", 0.474467);
+  add_capacitance(rows, "CLK", "fall_capacitance", 0.474736);
+  add_capacitance(rows, "D", "capacitance", 0.558822);
+  add_capacitance(rows, "D", "rise_capacitance", 0.558822);
+  add_capacitance(rows, "D", "fall_capacitance", 0.555706);
+
+  std::vector<double> slews = {5, 20};
+  std::vector<double> loads = {0.72, 1.44};
+  add_table(rows, "QN", "rising_edge", "cell_rise", slews, loads,
+            {{51.286, 56.4726}, {56.3661, 61.5683}});
+  add_table(rows, "QN", "rising_edge", "rise_transition", slews, loads, {{10.5, 14.25}, {11, 15}});
+  add_table(rows, "QN", "rising_edge", "cell_fall", slews, loads, {{45.5, 49.75}, {47, 51.125}});
+  add_table(rows, "QN", "rising_edge", "fall_transition", slews, loads, {{8.5, 12}, {9, 12.5}});
+  add_table(rows, "D", "setup_rising", "rise_constraint", slews, slews,
+            {{11.5, 12.25}, {13, 14.125}});
+  add_table(rows, "D", "setup_rising", "fall_constraint", slews, slews,
+            {{21.5, 22.25}, {23, 24.125}});
+  add_table(rows, "D", "hold_rising", "rise_constraint", slews, slews,
+            {{-3.5, -4.25}, {-2, -1.125}});
+  add_table(rows, "D", "hold_rising", "fall_constraint", slews, slews,
+            {{-7.5, -8.25}, {-6, -5.125}});
+  return rows;
+}
+
+std::string write_flop(const std::vector<LedgerRow>& rows, std::vector<std::string>* left_out,
+                  const LibertyHeader& header = small_header(), const CellConfig& cell = flop()) {
+  return write_cell_library(header, cell, flop_size, rows, "pushout10", generator, left_out);
+}
+
+bool has(const std::string& text, const std::string& part) {
+  return text.find(part) != std::string::npos;
+}
+
+std::size_t occurrences(const std::string& text, const std::string& part) {
+  std::size_t count = 0;
+  for (std::size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1))
+    ++count;
+  return count;
+}
+
+// Text of the timing group of D with this timing_type, or empty
+std::string timing_group(const std::string& text, const std::string& timing_type) {
+  std::size_t type = text.find("timing_type : " + timing_type + ";");
+  if (type == std::string::npos) return "";
+  std::size_t start = text.rfind("timing () {", type);
+  std::size_t end = text.find("\n      }\n", type);
+  return text.substr(start, end - start);
+}
+
+std::vector<LedgerRow> without(std::vector<LedgerRow> rows, const std::string& timing_type,
+                               const std::string& table, double index_1, double index_2) {
+  rows.erase(std::remove_if(rows.begin(), rows.end(),
+                            [&](const LedgerRow& row) {
+                              return row.timing_type == timing_type && row.table == table &&
+                                     row.index_1 == index_1 && row.index_2 == index_2;
+                            }),
+             rows.end());
+  return rows;
+}
+
+LedgerRow& find_row(std::vector<LedgerRow>& rows, const std::string& timing_type,
+                    const std::string& table, double index_1, double index_2) {
+  for (LedgerRow& row : rows)
+    if (row.timing_type == timing_type && row.table == table && row.index_1 == index_1 &&
+        row.index_2 == index_2)
+      return row;
+  throw std::logic_error("no such row");
+}
+
+std::string scratch_dir() {
+  auto dir = std::filesystem::temp_directory_path() /
+             ("pushout_liberty_test_" + std::to_string(::getpid()));
+  std::filesystem::create_directories(dir);
+  return dir.string();
+}
+
+void save(const std::string& path, const std::string& text) {
+  std::ofstream out(path);
+  out << text;
+  ASSERT_TRUE(out.good()) << path;
+}
+
+// Output and errors of a shell command; a missing tool shows as status 127
+std::string run(const std::string& command, int& status) {
+  FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
+  if (!pipe) {
+    status = -1;
+    return "";
+  }
+  std::string output;
+  char buffer[4096];
+  while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
+  status = ::pclose(pipe);
+  return output;
+}
+
+std::string run_sta(const std::string& library, int& status) {
+  std::string script = scratch_dir() + "/read.tcl";
+  save(script, "read_liberty " + library + "\nputs \"cells: [llength [get_lib_cells */*]]\"\n");
+  return run("sta -no_init -exit " + script, status);
+}
+
+// Writer
+
+TEST(LibertyWriter, WritesGroupsAndNumbers) {
+  std::vector<std::string> left_out;
+  std::string text = write_flop(flop_rows(), &left_out);
+
+  EXPECT_TRUE(left_out.empty());
+  EXPECT_EQ(text.substr(0, text.find('\n')),
+            "/* Generated by " + generator + " from the ledger; do not edit. */");
+  EXPECT_TRUE(has(text, "\nlibrary (pushout_ledger_pushout10_DFFHQNx1_ASAP7_75t_R) {\n"));
+  EXPECT_TRUE(has(text, "  delay_model : table_lookup;\n"));
+  EXPECT_TRUE(has(text, "  time_unit : \"1ps\";\n"));
+  EXPECT_TRUE(has(text, "  capacitive_load_unit (1,ff);\n"));
+  EXPECT_TRUE(has(text, "  voltage_map (VDD, 0.7);\n"));
+  EXPECT_TRUE(has(text, "  slew_upper_threshold_pct_fall : 90;\n"));
+  EXPECT_TRUE(has(text, "  nom_voltage : 0.7;\n"));
+  EXPECT_TRUE(has(text, "  operating_conditions (PVT_0P7V_25C) {\n    process : 1;\n"
+                        "    temperature : 25;\n    voltage : 0.7;\n  }\n"));
+  EXPECT_TRUE(has(text, "  default_operating_conditions : PVT_0P7V_25C;\n"));
+  EXPECT_TRUE(has(text, "  lu_table_template (constraint_template_2x2) {\n"
+                        "    variable_1 : constrained_pin_transition;\n"
+                        "    variable_2 : related_pin_transition;\n"
+                        "    index_1 (\"5, 20\");\n    index_2 (\"5, 20\");\n  }\n"));
+  EXPECT_TRUE(has(text, "  lu_table_template (delay_template_2x2) {\n"
+                        "    variable_1 : input_net_transition;\n"
+                        "    variable_2 : total_output_net_capacitance;\n"
+                        "    index_1 (\"5, 20\");\n    index_2 (\"0.72, 1.44\");\n  }\n"));
+
+  EXPECT_TRUE(has(text, "  cell (DFFHQNx1_ASAP7_75t_R) {\n    area : 0.2916;\n"));
+  EXPECT_TRUE(has(text, "    pg_pin (VDD) {\n      pg_type : primary_power;\n"
+                        "      voltage_name : \"VDD\";\n    }\n"));
+  EXPECT_TRUE(has(text, "    pg_pin (VSS) {\n      pg_type : primary_ground;\n"
+                        "      voltage_name : \"VSS\";\n    }\n"));
+  EXPECT_TRUE(has(text, "    ff (IQN,IQNN) {\n      clocked_on : \"CLK\";\n"
+                        "      next_state : \"!D\";\n    }\n"));
+  EXPECT_TRUE(has(text, "    pin (CLK) {\n      direction : input;\n      clock : true;\n"
+                        "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+                        "      capacitance : 0.474736;\n      rise_capacitance : 0.474467;\n"
+                        "      fall_capacitance : 0.474736;\n    }\n"));
+  EXPECT_TRUE(has(text, "      fall_capacitance : 0.555706;\n"));
+  EXPECT_TRUE(has(text, "    pin (QN) {\n      direction : output;\n"
+                        "      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+                        "      function : \"IQN\";\n      timing () {\n"
+                        "        related_pin : \"CLK\";\n        timing_sense : non_unate;\n"
+                        "        timing_type : rising_edge;\n"
+                        "        cell_rise (delay_template_2x2) {\n"
+                        "          index_1 (\"5, 20\");\n"
+                        "          index_2 (\"0.72, 1.44\");\n"
+                        "          values ( \\\n"
+                        "            \"51.286, 56.4726\", \\\n"
+                        "            \"56.3661, 61.5683\" \\\n"
+                        "          );\n        }\n"));
+  EXPECT_EQ(occurrences(text, "clock : true;"), 1u);
+
+  std::string setup = timing_group(text, "setup_rising");
+  EXPECT_TRUE(has(setup, "related_pin : \"CLK\";\n        timing_type : setup_rising;\n"
+                         "        rise_constraint (constraint_template_2x2) {\n"));
+  EXPECT_TRUE(has(setup, "\"11.5, 12.25\", \\\n            \"13, 14.125\" \\\n"));
+  EXPECT_TRUE(has(setup, "fall_constraint (constraint_template_2x2)"));
+  EXPECT_FALSE(has(setup, "timing_sense"));
+  std::string hold = timing_group(text, "hold_rising");
+  EXPECT_TRUE(has(hold, "\"-3.5, -4.25\", \\\n            \"-2, -1.125\" \\\n"));
+
+  // Delay tables in the Liberty order
+  std::size_t cell_rise = text.find("cell_rise (");
+  std::size_t rise_transition = text.find("rise_transition (");
+  std::size_t cell_fall = text.find("cell_fall (");
+  std::size_t fall_transition = text.find("fall_transition (");
+  EXPECT_LT(cell_rise, rise_transition);
+  EXPECT_LT(rise_transition, cell_fall);
+  EXPECT_LT(cell_fall, fall_transition);
+
+  EXPECT_FALSE(has(text, "date"));
+  EXPECT_FALSE(has(text, "Date"));
+  EXPECT_EQ(text.back(), '\n');
+  EXPECT_EQ(occurrences(text, "{"), occurrences(text, "}"));
+}
+
+TEST(LibertyWriter, SameOutputForAnyRowOrder) {
+  std::vector<LedgerRow> rows = flop_rows();
+  std::string forward = write_flop(rows, nullptr);
+
+  std::reverse(rows.begin(), rows.end());
+  EXPECT_EQ(write_flop(rows, nullptr), forward);
+
+  std::rotate(rows.begin(), rows.begin() + 7, rows.end());
+  EXPECT_EQ(write_flop(rows, nullptr), forward);
+}
+
+TEST(LibertyWriter, SixSignificantDigits) {
+  std::vector<LedgerRow> rows = flop_rows();
+  find_row(rows, "setup_rising", "rise_constraint", 5, 5).value = 12.3456789;
+  find_row(rows, "setup_rising", "rise_constraint", 5, 20).value = 1234567.0;
+  find_row(rows, "setup_rising", "rise_constraint", 20, 5).value = -0.0;
+  std::string setup = timing_group(write_flop(rows, nullptr), "setup_rising");
+  EXPECT_TRUE(has(setup, "\"12.3457, 1.23457e+06\", \\\n            \"0, 14.125\""));
+}
+
+TEST(LibertyWriter, LeavesOutTableWithErrorEntry) {
+  std::vector<LedgerRow> rows = flop_rows();
+  LedgerRow& failed = find_row(rows, "setup_rising", "rise_constraint", 20, 5);
+  failed.has_value = false;
+  failed.status = "error: no output transition";
+
+  std::vector<std::string> left_out;
+  std::string text = write_flop(rows, &left_out);
+  ASSERT_EQ(left_out.size(), 1u);
+  EXPECT_EQ(left_out[0], "D/setup_rising/rise_constraint: 1 entry without value "
+                         "(error: no output transition)");
+
+  std::string setup = timing_group(text, "setup_rising");
+  EXPECT_FALSE(has(setup, "rise_constraint"));
+  EXPECT_TRUE(has(setup, "fall_constraint (constraint_template_2x2)"));
+  EXPECT_TRUE(has(timing_group(text, "hold_rising"), "rise_constraint"));
+  EXPECT_EQ(occurrences(text, "cell_rise ("), 1u);
+}
+
+TEST(LibertyWriter, LeavesOutTableWithStatusNotOk) {
+  std::vector<LedgerRow> rows = flop_rows();
+  find_row(rows, "rising_edge", "fall_transition", 5, 0.72).status = "unconverged: 12 runs";
+  find_row(rows, "rising_edge", "fall_transition", 20, 1.44).status = "unconverged: 9 runs";
+
+  std::vector<std::string> left_out;
+  std::string text = write_flop(rows, &left_out);
+  ASSERT_EQ(left_out.size(), 1u);
+  EXPECT_EQ(left_out[0], "QN/rising_edge/fall_transition: 2 entries not ok "
+                         "(unconverged: 12 runs)");
+  EXPECT_FALSE(has(text, "fall_transition ("));
+  EXPECT_TRUE(has(text, "cell_fall ("));
+}
+
+TEST(LibertyWriter, LeavesOutTableWithHole) {
+  std::vector<LedgerRow> rows = without(flop_rows(), "hold_rising", "fall_constraint", 20, 5);
+
+  std::vector<std::string> left_out;
+  std::string text = write_flop(rows, &left_out);
+  ASSERT_EQ(left_out.size(), 1u);
+  EXPECT_EQ(left_out[0], "D/hold_rising/fall_constraint: 1 hole in the 2x2 grid "
+                         "(first at index_1 20, index_2 5)");
+  std::string hold = timing_group(text, "hold_rising");
+  EXPECT_TRUE(has(hold, "rise_constraint"));
+  EXPECT_FALSE(has(hold, "fall_constraint"));
+}
+
+TEST(LibertyWriter, CompleteGridIsWritten) {
+  // One entry short of a 2x3 grid is a hole; the full 2x3 grid gets its own template
+  std::vector<LedgerRow> rows = flop_rows();
+  add_table(rows, "D", "hold_rising", "fall_constraint", {5, 20}, {40}, {{-9}, {-7}});
+  std::vector<std::string> left_out;
+  std::string text = write_flop(rows, &left_out);
+  EXPECT_TRUE(left_out.empty());
+  EXPECT_TRUE(has(text, "lu_table_template (constraint_template_2x3) {"));
+  EXPECT_TRUE(has(timing_group(text, "hold_rising"), "fall_constraint (constraint_template_2x3)"));
+
+  left_out.clear();
+  write_flop(without(rows, "hold_rising", "fall_constraint", 20, 40), &left_out);
+  ASSERT_EQ(left_out.size(), 1u);
+  EXPECT_EQ(left_out[0], "D/hold_rising/fall_constraint: 1 hole in the 2x3 grid "
+                         "(first at index_1 20, index_2 40)");
+}
+
+TEST(LibertyWriter, DropsTimingGroupWithoutTables) {
+  std::vector<LedgerRow> rows = flop_rows();
+  find_row(rows, "hold_rising", "rise_constraint", 5, 5).has_value = false;
+  rows = without(rows, "hold_rising", "fall_constraint", 5, 20);
+
+  std::vector<std::string> left_out;
+  std::string text = write_flop(rows, &left_out);
+  EXPECT_EQ(left_out.size(), 2u);
+  EXPECT_TRUE(timing_group(text, "hold_rising").empty());
+  EXPECT_FALSE(timing_group(text, "setup_rising").empty());
+}
+
+TEST(LibertyWriter, ReportsTableWithoutRows) {
+  std::vector<LedgerRow> rows = flop_rows();
+  rows.erase(std::remove_if(rows.begin(), rows.end(),
+                            [](const LedgerRow& row) { return row.table == "cell_fall"; }),
+             rows.end());
+  std::vector<std::string> left_out;
+  std::string text = write_flop(rows, &left_out);
+  ASSERT_EQ(left_out.size(), 1u);
+  EXPECT_EQ(left_out[0], "QN/rising_edge/cell_fall: no ledger rows");
+  EXPECT_FALSE(has(text, "cell_fall ("));
+}
+
+TEST(LibertyWriter, LeavesOutMissingCapacitance) {
+  std::vector<LedgerRow> rows = flop_rows();
+  rows.erase(std::remove_if(rows.begin(), rows.end(),
+                            [](const LedgerRow& row) {
+                              return row.pin == "D" && row.table == "rise_capacitance";
+                            }),
+             rows.end());
+  for (LedgerRow& row : rows)
+    if (row.pin == "CLK" && row.table == "capacitance") {
+      row.has_value = false;
+      row.status = "error: no current";
+    }
+
+  std::vector<std::string> left_out;
+  std::string text = write_flop(rows, &left_out);
+  ASSERT_EQ(left_out.size(), 2u);
+  EXPECT_EQ(left_out[0], "CLK/capacitance: without value (error: no current)");
+  EXPECT_EQ(left_out[1], "D/rise_capacitance: no ledger row");
+  EXPECT_TRUE(has(text, "      clock : true;\n      related_power_pin : VDD;\n"
+                        "      related_ground_pin : VSS;\n      rise_capacitance : 0.474467;\n"));
+  EXPECT_TRUE(has(text, "      capacitance : 0.558822;\n      fall_capacitance : 0.555706;\n"));
+}
+
+TEST(LibertyWriter, UnknownArcRowThrows) {
+  std::vector<LedgerRow> rows = flop_rows();
+  add_table(rows, "D", "removal_rising", "rise_constraint", {5, 20}, {5, 20}, {{1, 2}, {3, 4}});
+  EXPECT_THROW(write_flop(rows, nullptr), InputError);
+
+  rows = flop_rows();
+  add_table(rows, "D", "setup_rising", "cell_rise", {5, 20}, {5, 20}, {{1, 2}, {3, 4}});
+  EXPECT_THROW(write_flop(rows, nullptr), InputError);
+
+  rows = flop_rows();
+  add_table(rows, "Q", "rising_edge", "cell_rise", {5, 20}, {0.72, 1.44}, {{1, 2}, {3, 4}});
+  EXPECT_THROW(write_flop(rows, nullptr), InputError);
+
+  rows = flop_rows();
+  add_capacitance(rows, "QN", "capacitance", 0.5);
+  EXPECT_THROW(write_flop(rows, nullptr), InputError);
+
+  rows = flop_rows();
+  rows[0].related_pin = "CLK";
+  EXPECT_THROW(write_flop(rows, nullptr), InputError);
+}
+
+TEST(LibertyWriter, DuplicateEntryThrows) {
+  std::vector<LedgerRow> rows = flop_rows();
+  rows.push_back(find_row(rows, "setup_rising", "fall_constraint", 5, 20));
+  EXPECT_THROW(write_flop(rows, nullptr), InputError);
+
+  rows = flop_rows();
+  add_capacitance(rows, "D", "capacitance", 0.6);
+  EXPECT_THROW(write_flop(rows, nullptr), InputError);
+}
+
+TEST(LibertyWriter, MissingHeaderAttributeThrows) {
+  std::vector<LedgerRow> rows = flop_rows();
+  for (const char* name : {"time_unit", "slew_derate_from_library", "nom_temperature",
+                           "input_threshold_pct_fall", "default_operating_conditions"}) {
+    LibertyHeader header = small_header();
+    header.attributes.erase(name);
+    EXPECT_THROW(write_flop(rows, nullptr, header), InputError) << name;
+  }
+
+  LibertyHeader header = small_header();
+  header.voltage_map.erase("VSS");
+  EXPECT_THROW(write_flop(rows, nullptr, header), InputError);
+
+  header = small_header();
+  header.operating_conditions.clear();
+  EXPECT_THROW(write_flop(rows, nullptr, header), InputError);
+}
+
+TEST(LibertyWriter, GarbledHeaderAttributeThrows) {
+  std::vector<LedgerRow> rows = flop_rows();
+  LibertyHeader header = small_header();
+  header.attributes["nom_voltage"] = "0.7V";
+  EXPECT_THROW(write_flop(rows, nullptr, header), InputError);
+
+  header = small_header();
+  header.attributes["time_unit"] = "1parsec";
+  EXPECT_THROW(write_flop(rows, nullptr, header), InputError);
+
+  header = small_header();
+  header.capacitive_load_unit = "nf";
+  EXPECT_THROW(write_flop(rows, nullptr, header), InputError);
+
+  header = small_header();
+  header.attributes["default_operating_conditions"] = "PVT_0P7V_100C";
+  EXPECT_THROW(write_flop(rows, nullptr, header), InputError);
+
+  try {
+    header = small_header();
+    header.attributes["slew_derate_from_library"] = "one";
+    write_flop(rows, nullptr, header);
+    FAIL() << "no exception";
+  } catch (const InputError& error) {
+    EXPECT_TRUE(has(error.what(), "small_header.lib"));
+    EXPECT_TRUE(has(error.what(), "slew_derate_from_library"));
+  }
+}
+
+TEST(LibertyWriter, ConvertsToLibraryUnits) {
+  LibertyHeader header = small_header();
+  header.attributes["time_unit"] = "1ns";
+  header.capacitive_load_unit = "pf";
+  header.templates.clear();
+  std::string text = write_flop(flop_rows(), nullptr, header);
+  EXPECT_TRUE(has(text, "  time_unit : \"1ns\";\n"));
+  EXPECT_TRUE(has(text, "  capacitive_load_unit (1,pf);\n"));
+  EXPECT_TRUE(has(text, "      capacitance : 0.000474736;\n"));
+  EXPECT_TRUE(has(text, "          index_1 (\"0.005, 0.02\");\n"
+                        "          index_2 (\"0.00072, 0.00144\");\n"));
+  EXPECT_TRUE(has(timing_group(text, "setup_rising"), "\"0.0115, 0.01225\""));
+}
+
+TEST(LibertyWriter, TemplateNamesFollowTheGrid) {
+  // The header grid keeps the header name whichever arc comes first; another grid of the same
+  // size gets a name of its own
+  for (bool setup_off_grid : {true, false}) {
+    std::string moved = setup_off_grid ? "setup_rising" : "hold_rising";
+    std::string kept = setup_off_grid ? "hold_rising" : "setup_rising";
+    std::vector<LedgerRow> rows = flop_rows();
+    for (LedgerRow& row : rows)
+      if (row.timing_type == moved && row.index_2 == 20) row.index_2 = 40;
+
+    std::string text = write_flop(rows, nullptr);
+    EXPECT_TRUE(has(timing_group(text, kept), "rise_constraint (constraint_template_2x2) {"))
+        << moved;
+    EXPECT_TRUE(has(timing_group(text, moved), "rise_constraint (constraint_template_2x2_2) {"))
+        << moved;
+    EXPECT_TRUE(has(text, "  lu_table_template (constraint_template_2x2_2) {\n"
+                          "    variable_1 : constrained_pin_transition;\n"
+                          "    variable_2 : related_pin_transition;\n"
+                          "    index_1 (\"5, 20\");\n    index_2 (\"5, 40\");\n  }\n"))
+        << moved;
+    EXPECT_EQ(occurrences(text, "lu_table_template ("), 3u) << moved;
+  }
+}
+
+TEST(LibertyWriter, TemplateMatchTolerance) {
+  // A millionth of a picosecond apart is a different grid; a rounding error is not
+  std::vector<LedgerRow> rows = flop_rows();
+  for (LedgerRow& row : rows)
+    if (row.timing_type == "setup_rising" && row.index_1 == 20) row.index_1 = 20 * (1 + 1e-12);
+  EXPECT_TRUE(has(write_flop(rows, nullptr), "rise_constraint (constraint_template_2x2) {"));
+
+  LibertyHeader header = small_header();
+  header.templates["constraint_template_2x2"].indices[0][1] = 20.000001;
+  std::string text = write_flop(flop_rows(), nullptr, header);
+  EXPECT_TRUE(has(text, "rise_constraint (constraint_template_2x2_2) {"));
+  EXPECT_FALSE(has(text, "rise_constraint (constraint_template_2x2) {"));
+}
+
+TEST(LibertyWriter, NewGridGetsSizedName) {
+  LibertyHeader header = small_header();
+  header.templates.clear();
+  std::vector<LedgerRow> rows;
+  for (const LedgerRow& row : flop_rows())
+    if (row.timing_type != "rising_edge") rows.push_back(row);
+  std::vector<double> slews = {5, 10, 20};
+  std::vector<double> loads = {0.72, 1.44};
+  for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+    add_table(rows, "QN", "rising_edge", table, slews, loads, {{1, 2}, {3, 4}, {5, 6}});
+
+  std::string text = write_flop(rows, nullptr, header);
+  EXPECT_TRUE(has(text, "  lu_table_template (delay_template_3x2) {\n"
+                        "    variable_1 : input_net_transition;\n"
+                        "    variable_2 : total_output_net_capacitance;\n"
+                        "    index_1 (\"5, 10, 20\");\n    index_2 (\"0.72, 1.44\");\n  }\n"));
+  EXPECT_EQ(occurrences(text, "(delay_template_3x2) {"), 5u);
+  EXPECT_EQ(occurrences(text, "(constraint_template_2x2) {"), 5u);
+}
+
+TEST(LibertyWriter, AreaLimit) {
+  std::vector<LedgerRow> rows = flop_rows();
+  EXPECT_TRUE(has(write_cell_library(small_header(), flop(), CellSize{0.001, 0.001}, rows,
+                                     "pushout10", generator, nullptr),
+                  "    area : 1e-06;\n"));
+  EXPECT_THROW(write_cell_library(small_header(), flop(), CellSize{0, 0.27}, rows, "pushout10",
+                                  generator, nullptr),
+               InputError);
+}
+
+TEST(LibertyWriter, GarbledNamesThrow) {
+  std::vector<LedgerRow> rows = flop_rows();
+  EXPECT_THROW(write_cell_library(small_header(), flop(), flop_size, rows, "push out", generator,
+                                  nullptr),
+               InputError);
+  EXPECT_THROW(write_cell_library(small_header(), flop(), flop_size, rows, "", generator, nullptr),
+               InputError);
+  EXPECT_THROW(write_cell_library(small_header(), flop(), flop_size, rows, "pushout10",
+                                  "ledger */ x", nullptr),
+               InputError);
+}
+
+TEST(LibertyWriter, GarbledCellConfigThrows) {
+  std::vector<LedgerRow> rows = flop_rows();
+
+  CellConfig cell = flop();
+  cell.arcs[1].pin = "Q";
+  EXPECT_THROW(write_flop(rows, nullptr, small_header(), cell), InputError);
+
+  cell = flop();
+  cell.arcs[0].kind = "constraint";
+  EXPECT_THROW(write_flop(rows, nullptr, small_header(), cell), InputError);
+
+  cell = flop();
+  cell.arcs.push_back(cell.arcs[2]);
+  EXPECT_THROW(write_flop(rows, nullptr, small_header(), cell), InputError);
+
+  cell = flop();
+  cell.storage = "latch";
+  EXPECT_THROW(write_flop(rows, nullptr, small_header(), cell), InputError);
+
+  cell = flop();
+  cell.storage_variables = {"IQN"};
+  EXPECT_THROW(write_flop(rows, nullptr, small_header(), cell), InputError);
+
+  cell = flop();
+  cell.pins[2].function.clear();
+  EXPECT_THROW(write_flop(rows, nullptr, small_header(), cell), InputError);
+
+  cell = flop();
+  cell.pins[1].direction = "inout";
+  EXPECT_THROW(write_flop(rows, nullptr, small_header(), cell), InputError);
+}
+
+// OpenSTA
+
+TEST(LibertyWriter, StaReadsWrittenAndMergedLibraries) {
+  std::string dir = scratch_dir();
+  std::string first = dir + "/flop_x1.lib";
+  std::string second = dir + "/flop_x2.lib";
+  std::string merged = dir + "/merged.lib";
+
+  save(first, write_flop(flop_rows(), nullptr));
+  CellConfig larger = flop();
+  larger.name = "DFFHQNx2_ASAP7_75t_R";
+  save(second, write_cell_library(small_header(), larger, CellSize{1.188, 0.27}, flop_rows(),
+                                  "pushout10", generator, nullptr));
+  save(merged, merge_libraries({first, second}, "pushout_ledger_pushout10", "pushout merge 0.1"));
+
+  for (const std::string& library : {first, merged}) {
+    int status = 0;
+    std::string output = run_sta(library, status);
+    EXPECT_EQ(status, 0) << output;
+    EXPECT_FALSE(has(output, "Error")) << output;
+    EXPECT_FALSE(has(output, "Warning")) << output;
+    EXPECT_TRUE(has(output, library == merged ? "cells: 2" : "cells: 1")) << output;
+  }
+  std::filesystem::remove_all(dir);
+}
+
+TEST(LibertyWriter, StaReadsLibraryOnShippedHeader) {
+  LibertyHeader header = read_liberty_header(shipped_liberty);
+  std::vector<LedgerRow> rows;
+  add_capacitance(rows, "CLK", "capacitance", 0.474736);
+  add_capacitance(rows, "CLK", "rise_capacitance", 0.474467);
+  add_capacitance(rows, "CLK", "fall_capacitance", 0.474736);
+  add_capacitance(rows, "D", "capacitance", 0.558822);
+  add_capacitance(rows, "D", "rise_capacitance", 0.558822);
+  add_capacitance(rows, "D", "fall_capacitance", 0.555706);
+  std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320};
+  std::vector<double> loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
+  std::vector<std::vector<double>> values(7, std::vector<double>(7));
+  for (std::size_t i = 0; i < 7; ++i)
+    for (std::size_t j = 0; j < 7; ++j) values[i][j] = 40 + 2.5 * i + 4.0 * j;
+  for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+    add_table(rows, "QN", "rising_edge", table, slews, loads, values);
+  for (const char* type : {"setup_rising", "hold_rising"})
+    for (const char* table : {"rise_constraint", "fall_constraint"})
+      add_table(rows, "D", type, table, slews, slews, values);
+
+  std::string text = write_cell_library(header, flop(), flop_size, rows, "pushout10", generator,
+                                        nullptr);
+  EXPECT_TRUE(has(text, "rise_constraint (constraint_template_7x7) {"));
+  EXPECT_TRUE(has(text, "cell_rise (delay_template_7x7) {"));
+  EXPECT_TRUE(has(text, "  voltage_map (GND, 0);\n"));
+
+  std::string dir = scratch_dir();
+  std::string path = dir + "/shipped_header.lib";
+  save(path, text);
+  int status = 0;
+  std::string output = run_sta(path, status);
+  EXPECT_EQ(status, 0) << output;
+  EXPECT_FALSE(has(output, "Error")) << output;
+  EXPECT_FALSE(has(output, "Warning")) << output;
+  EXPECT_TRUE(has(output, "cells: 1")) << output;
+  std::filesystem::remove_all(dir);
+}
+
+TEST(LibertyWriter, YosysReadsWrittenLibrary) {
+  std::string dir = scratch_dir();
+  std::string path = dir + "/flop_x1.lib";
+  save(path, write_flop(flop_rows(), nullptr));
+
+  int status = 0;
+  std::string output = run("yosys -p 'read_liberty -lib " + path + "; read_liberty " + path + "'",
+                           status);
+  EXPECT_EQ(status, 0) << output;
+  EXPECT_FALSE(has(output, "ERROR")) << output;
+  EXPECT_FALSE(has(output, "Warning")) << output;
+  EXPECT_EQ(occurrences(output, "Imported 1 cell types"), 2u) << output;
+  std::filesystem::remove_all(dir);
+}
+
+// Merge
+
+TEST(LibertyMerge, EqualHeadersMerge) {
+  std::string text = merge_libraries({cases + "cell_a.lib", cases + "cell_b.lib"},
+                                     "pushout_ledger_pushout10", "pushout merge 0.1");
+  EXPECT_EQ(text.substr(0, text.find('\n')),
+            "/* Generated by pushout merge 0.1 from 2 cell libraries; do not edit. */");
+  EXPECT_TRUE(has(text, "\nlibrary (pushout_ledger_pushout10) {\n  delay_model : table_lookup;\n"));
+  EXPECT_EQ(occurrences(text, "time_unit : \"1ps\";"), 1u);
+  EXPECT_EQ(occurrences(text, "operating_conditions (PVT_0P7V_25C) {"), 1u);
+  EXPECT_EQ(occurrences(text, "lu_table_template (constraint_template_2x2) {"), 1u);
+  EXPECT_EQ(occurrences(text, "lu_table_template (delay_template_2x2) {"), 1u);
+  EXPECT_EQ(occurrences(text, "library ("), 1u);
+  EXPECT_EQ(occurrences(text, "{"), occurrences(text, "}"));
+
+  std::size_t templates = text.find("lu_table_template");
+  std::size_t cell_a = text.find("  cell (CELL_A) {\n    area : 0.2916;\n");
+  std::size_t cell_b = text.find("  cell (CELL_B) {\n    area : 0.2916;\n");
+  ASSERT_NE(cell_a, std::string::npos);
+  ASSERT_NE(cell_b, std::string::npos);
+  EXPECT_LT(templates, cell_a);
+  EXPECT_LT(cell_a, cell_b);
+  EXPECT_TRUE(has(text, "timing_type : setup_rising;"));
+  EXPECT_TRUE(has(text, "timing_type : hold_rising;"));
+  EXPECT_EQ(text.substr(text.size() - 6), "  }\n}\n");
+}
+
+TEST(LibertyMerge, SameInputSameOutput) {
+  std::vector<std::string> paths = {cases + "cell_a.lib", cases + "cell_b.lib"};
+  EXPECT_EQ(merge_libraries(paths, "merged", "pushout merge 0.1"),
+            merge_libraries(paths, "merged", "pushout merge 0.1"));
+}
+
+TEST(LibertyMerge, DifferingTimeUnitThrows) {
+  // Either order names both files and the line
+  for (bool ns_first : {false, true}) {
+    std::string a = cases + "cell_a.lib";
+    std::string b = cases + "cell_b_ns.lib";
+    std::vector<std::string> paths = ns_first ? std::vector<std::string>{b, a}
+                                              : std::vector<std::string>{a, b};
+    try {
+      merge_libraries(paths, "merged", "pushout merge 0.1");
+      FAIL() << "no exception";
+    } catch (const InputError& error) {
+      std::string message = error.what();
+      EXPECT_TRUE(has(message, paths[1] + ":4:")) << message;
+      EXPECT_TRUE(has(message, paths[0] + ":4")) << message;
+      EXPECT_TRUE(has(message, "time_unit : \"1ns\";")) << message;
+      EXPECT_TRUE(has(message, "time_unit : \"1ps\";")) << message;
+    }
+  }
+}
+
+TEST(LibertyMerge, ExtraHeaderLineThrows) {
+  for (bool extra_first : {false, true}) {
+    std::string a = cases + "cell_a.lib";
+    std::string f = cases + "cell_f_extra_line.lib";
+    std::vector<std::string> paths = extra_first ? std::vector<std::string>{f, a}
+                                                 : std::vector<std::string>{a, f};
+    try {
+      merge_libraries(paths, "merged", "pushout merge 0.1");
+      FAIL() << "no exception";
+    } catch (const InputError& error) {
+      std::string message = error.what();
+      EXPECT_TRUE(has(message, paths[0])) << message;
+      EXPECT_TRUE(has(message, paths[1])) << message;
+      EXPECT_TRUE(has(message, "slew_derate_from_library : 1;")) << message;
+      EXPECT_TRUE(has(message, "the end of the header")) << message;
+    }
+  }
+}
+
+TEST(LibertyMerge, DifferingTemplateThrows) {
+  for (bool changed_first : {false, true}) {
+    std::string a = cases + "cell_a.lib";
+    std::string c = cases + "cell_c_template.lib";
+    std::vector<std::string> paths = changed_first ? std::vector<std::string>{c, a}
+                                                   : std::vector<std::string>{a, c};
+    try {
+      merge_libraries(paths, "merged", "pushout merge 0.1");
+      FAIL() << "no exception";
+    } catch (const InputError& error) {
+      std::string message = error.what();
+      EXPECT_TRUE(has(message, paths[1] + ":21:")) << message;
+      EXPECT_TRUE(has(message, paths[0] + ":21")) << message;
+      EXPECT_TRUE(has(message, "constraint_template_2x2")) << message;
+    }
+  }
+}
+
+TEST(LibertyMerge, DuplicateCellThrows) {
+  try {
+    merge_libraries({cases + "cell_a.lib", cases + "cell_b.lib", cases + "cell_a_again.lib"},
+                    "merged", "pushout merge 0.1");
+    FAIL() << "no exception";
+  } catch (const InputError& error) {
+    std::string message = error.what();
+    EXPECT_TRUE(has(message, cases + "cell_a_again.lib:27:")) << message;
+    EXPECT_TRUE(has(message, cases + "cell_a.lib:27")) << message;
+    EXPECT_TRUE(has(message, "CELL_A")) << message;
+  }
+  EXPECT_THROW(merge_libraries({cases + "cell_a.lib", cases + "cell_a.lib"}, "merged", "merge"),
+               InputError);
+}
+
+TEST(LibertyMerge, MissingFileThrows) {
+  EXPECT_THROW(merge_libraries({cases + "cell_a.lib", cases + "nokit_cell.lib"}, "merged", "merge"),
+               InputError);
+  EXPECT_THROW(merge_libraries({}, "merged", "merge"), InputError);
+}
+
+TEST(LibertyMerge, GarbledFileThrows) {
+  EXPECT_THROW(merge_libraries({cases + "header_only.lib"}, "merged", "merge"), InputError);
+  EXPECT_THROW(
+      merge_libraries({cases + "cell_a.lib", cases + "header_only.lib"}, "merged", "merge"),
+      InputError);
+  EXPECT_THROW(merge_libraries({cases + "cell_d_unclosed.lib"}, "merged", "merge"), InputError);
+  EXPECT_THROW(merge_libraries({cases + "cell_e_trailing.lib"}, "merged", "merge"), InputError);
+  EXPECT_THROW(merge_libraries({cases + "cell_a.lib"}, "merged library", "merge"), InputError);
+  EXPECT_NO_THROW(merge_libraries({cases + "cell_a.lib"}, "merged", "merge"));
+}
+
+}  // namespace
+}  // namespace pl

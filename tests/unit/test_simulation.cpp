@@ -1,0 +1,415 @@
+#include <gtest/gtest.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "cache/cache.h"
+#include "common/error.h"
+#include "ledger/ledger.h"
+#include "measure/waveform.h"
+#include "search/constraint.h"
+#include "search/context.h"
+#include "search/replay.h"
+#include "search/runner.h"
+#include "spice/deck.h"
+#include "spice/session.h"
+
+namespace fs = std::filesystem;
+
+namespace pl {
+namespace {
+
+const std::string kCell = std::string(PROJECT_ROOT) + "/cells/DFFHQNx1_ASAP7_75t_R.toml";
+const std::string kGroup = "setup_rising.D.rise";
+
+// Kit locations as the Makefile exports them, unless the caller set its own
+void kit_environment() {
+  setenv("PDK_ROOT", "/opt/pdk", 0);
+  setenv("FLOW_HOME", "/opt/orfs/flow", 0);
+}
+
+double seconds_since(std::chrono::steady_clock::time_point start) {
+  return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+// Sets or clears one environment variable and puts the old value back at the end of the scope
+class EnvironmentOverride {
+ public:
+  EnvironmentOverride(const char* name, const char* value) : name_(name) {
+    const char* old = std::getenv(name);
+    if (old) old_ = old;
+    if (value) {
+      setenv(name, value, 1);
+    } else {
+      unsetenv(name);
+    }
+  }
+  ~EnvironmentOverride() {
+    if (old_) {
+      setenv(name_.c_str(), old_->c_str(), 1);
+    } else {
+      unsetenv(name_.c_str());
+    }
+  }
+
+ private:
+  std::string name_;
+  std::optional<std::string> old_;
+};
+
+template <typename Call>
+std::string input_error_of(Call&& call) {
+  try {
+    call();
+  } catch (const InputError& error) {
+    return error.what();
+  }
+  ADD_FAILURE() << "no InputError thrown";
+  return "";
+}
+
+template <typename Call>
+std::string simulation_error_of(Call&& call) {
+  try {
+    call();
+  } catch (const SimulationError& error) {
+    return error.what();
+  }
+  ADD_FAILURE() << "no SimulationError thrown";
+  return "";
+}
+
+// Every test gets its own folder, and with it its own run cache
+class KitTest : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    kit_environment();
+    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
+    folder_ = fs::temp_directory_path() / ("pushout_" + std::string(info->test_suite_name()) + "_" +
+                                           std::string(info->name()) + "_" + std::to_string(getpid()));
+    fs::remove_all(folder_);
+    fs::create_directories(folder_);
+  }
+  void TearDown() override { fs::remove_all(folder_); }
+
+  std::string file(const std::string& name) const { return (folder_ / name).string(); }
+
+  fs::path folder_;
+};
+
+// Session: an RC low-pass with tau = 10 ps, driven by a 10 ps ramp from 10 ps
+
+const std::vector<std::string> kLowPass = {"* rc low-pass", "v1 in 0 pwl(0 0 10p 0 20p 0.7)", "r1 in out 1k",
+                                           "c1 out 0 10f"};
+const char* kLowPassTran = "tran 0.1p 100p";
+
+class Session : public KitTest {
+ protected:
+  void SetUp() override {
+    KitTest::SetUp();
+    osdi_ = kit_path("PDK_ROOT", "asap7/models/osdi/bsimcmg.osdi");
+  }
+
+  std::string osdi_;
+};
+
+TEST_F(Session, LowPassRun) {
+  SpiceSession session(osdi_);
+  EXPECT_EQ(session.version().rfind("ngspice-", 0), 0u) << session.version();
+  session.load(kLowPass);
+  Waveforms waves = session.transient(kLowPassTran, {"out"}, 100e-12);
+
+  const auto& time = waves.at("time");
+  const auto& out = waves.at("out");
+  ASSERT_EQ(time.size(), out.size());
+  EXPECT_NEAR(time.back(), 100e-12, 1e-15);
+
+  // After the ramp, v = 0.7 - 0.07 x 10 ps x (e - 1) x exp(-t'/10 ps), which is 0.35 V at t' = 12.3448 ps
+  auto found = crossings(time, out, 0.35);
+  ASSERT_EQ(found.size(), 1u);
+  EXPECT_NEAR(found[0].time_ps, 22.3448, 0.05);
+  EXPECT_NEAR(out.back(), 0.7, 0.001);
+}
+
+TEST_F(Session, StopTimePastTheTranIsCutShort) {
+  SpiceSession session(osdi_);
+  session.load(kLowPass);
+
+  std::string message =
+      simulation_error_of([&] { session.transient(kLowPassTran, {"out"}, 100e-12 + 2e-15); });
+  EXPECT_NE(message.find("cut short"), std::string::npos) << message;
+
+  // Within the 1 fs that the printed stop time can lose, and the session still serves the next run
+  EXPECT_NO_THROW(session.transient(kLowPassTran, {"out"}, 100e-12 + 0.5e-15));
+  EXPECT_THROW(session.transient(kLowPassTran, {"out"}, 200e-12), SimulationError);
+}
+
+TEST_F(Session, UnknownSubcircuitThrows) {
+  SpiceSession session(osdi_);
+  std::string message = simulation_error_of(
+      [&] { session.load({"* unknown cell", "v1 in 0 0.7", "x1 in out nokit_cell", "r1 out 0 1k"}); });
+  EXPECT_NE(message.find("loading the circuit"), std::string::npos) << message;
+  EXPECT_NE(message.find("nokit_cell"), std::string::npos) << message;
+
+  // A good circuit loads afterwards
+  session.load(kLowPass);
+  EXPECT_NO_THROW(session.transient(kLowPassTran, {"out"}, 100e-12));
+}
+
+TEST_F(Session, MissingVectorThrows) {
+  SpiceSession session(osdi_);
+  session.load(kLowPass);
+  std::string message = simulation_error_of([&] { session.transient(kLowPassTran, {"out", "nokit_node"}, 100e-12); });
+  EXPECT_NE(message.find("nokit_node"), std::string::npos) << message;
+
+  Waveforms waves = session.transient(kLowPassTran, {"out"}, 100e-12);
+  EXPECT_THROW(waves.at("nokit_node"), SimulationError);
+  EXPECT_THROW(waves.at("in"), SimulationError);
+}
+
+TEST_F(Session, MissingOsdiThrows) {
+  EXPECT_THROW(SpiceSession(file("nokit.osdi")), SimulationError);
+}
+
+// Constraint search on the kit flop
+
+class Simulation : public KitTest {
+ protected:
+  void SetUp() override {
+    KitTest::SetUp();
+    context_ = load_cell_context(kCell);
+    cache_ = file("runs.sqlite");
+  }
+
+  void record_seconds(const char* name, double seconds) {
+    RecordProperty(name, std::to_string(seconds));
+    std::printf("  %s: %.1f s\n", name, seconds);
+  }
+
+  void record_figure(const char* name, double value) {
+    RecordProperty(name, std::to_string(value));
+    std::printf("  %s: %.4f\n", name, value);
+  }
+
+  CellContext context_;
+  std::string cache_;
+};
+
+TEST_F(Simulation, PushOutConvergesBothWays) {
+  Runner runner(context_.setup, context_.thresholds, cache_);
+  ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
+
+  auto start = std::chrono::steady_clock::now();
+  EntryResult result = search.measure(5, 5, Criterion::PushOut, std::nullopt);
+  record_seconds("measure_seconds", seconds_since(start));
+  ASSERT_EQ(result.status, "ok");
+  EXPECT_TRUE(result.ok);
+  record_figure("value_ps", result.value_ps);
+  record_figure("baseline_ps", result.baseline_ps);
+  record_figure("runs", result.runs);
+  EXPECT_GT(result.baseline_ps, 0);
+  EXPECT_GT(result.value_ps, -result.period_ps / 4);
+  EXPECT_LT(result.value_ps, result.period_ps / 4);
+
+  start = std::chrono::steady_clock::now();
+  EXPECT_EQ(search.converged(5, 5, Criterion::PushOut, result.value_ps, result.period_ps), "");
+
+  // Moved out, both probes pass; moved in, both fail
+  std::string outer = search.converged(5, 5, Criterion::PushOut, result.value_ps + 0.6, result.period_ps);
+  EXPECT_NE(outer, "");
+  EXPECT_NE(outer.find("pass at +0.5 ps and pass at -0.5 ps"), std::string::npos) << outer;
+  std::string inner = search.converged(5, 5, Criterion::PushOut, result.value_ps - 0.6, result.period_ps);
+  EXPECT_NE(inner, "");
+  EXPECT_NE(inner.find("fail at +0.5 ps and fail at -0.5 ps"), std::string::npos) << inner;
+  record_seconds("converged_seconds", seconds_since(start));
+}
+
+TEST_F(Simulation, BatchRunAgreesWithLibrary) {
+  Runner runner(context_.setup, context_.thresholds, cache_);
+  ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
+  auto start = std::chrono::steady_clock::now();
+  EntryResult result = search.measure(5, 5, Criterion::PushOut, std::nullopt);
+  record_seconds("measure_seconds", seconds_since(start));
+  ASSERT_EQ(result.status, "ok");
+
+  // Written offset and baseline, each as a standalone deck in batch ngspice
+  start = std::chrono::steady_clock::now();
+  ConstraintPoint written = search.point(5, 5, result.value_ps, result.period_ps);
+  ConstraintPoint baseline = search.point(5, 5, result.period_ps / 4, result.period_ps);
+  auto batch = run_batch(standalone_deck(written.spec), file("batch"), "written");
+  auto batch_baseline = run_batch(standalone_deck(baseline.spec), file("batch"), "baseline");
+  record_seconds("batch_seconds", seconds_since(start));
+  ASSERT_EQ(batch.count("clk_to_out"), 1u) << "see " << file("batch/written.out");
+  ASSERT_EQ(batch_baseline.count("clk_to_out"), 1u) << "see " << file("batch/baseline.out");
+  ASSERT_EQ(batch.count("out_final"), 1u);
+  EXPECT_LE(batch.at("out_final"), context_.setup.vdd * context_.thresholds.lower_pct / 100);
+
+  double degradation = batch.at("clk_to_out") / batch_baseline.at("clk_to_out") - 1;
+  record_figure("batch_degradation_pct", degradation * 100);
+  EXPECT_NEAR(degradation, kPushOutLimit, 0.005)
+      << "batch " << batch.at("clk_to_out") * 1e12 << " ps against " << batch_baseline.at("clk_to_out") * 1e12
+      << " ps";
+
+  // The same point through libngspice
+  Judgement library = judge_constraint_run(written, runner.run(written.spec), context_.setup.vdd,
+                                           context_.thresholds, Criterion::PushOut, result.baseline_ps, false);
+  EXPECT_EQ(library.outcome, Outcome::Pass) << library.reason;
+  record_figure("library_minus_batch_ps", library.delay_ps - batch.at("clk_to_out") * 1e12);
+  EXPECT_NEAR(library.delay_ps, batch.at("clk_to_out") * 1e12, 0.05);
+
+  Judgement library_baseline = judge_constraint_run(baseline, runner.run(baseline.spec), context_.setup.vdd,
+                                                    context_.thresholds, Criterion::PushOut, 0, true);
+  EXPECT_NEAR(library_baseline.delay_ps, result.baseline_ps, 1e-9);
+  record_figure("baseline_library_minus_batch_ps",
+                library_baseline.delay_ps - batch_baseline.at("clk_to_out") * 1e12);
+  EXPECT_NEAR(library_baseline.delay_ps, batch_baseline.at("clk_to_out") * 1e12, 0.05);
+}
+
+TEST_F(Simulation, RunsCountedAgainstTheCache) {
+  EntryResult first;
+  {
+    Runner runner(context_.setup, context_.thresholds, cache_);
+    ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
+    auto start = std::chrono::steady_clock::now();
+    first = search.measure(5, 5, Criterion::PushOut, std::nullopt);
+    record_seconds("measure_seconds", seconds_since(start));
+  }
+  ASSERT_EQ(first.status, "ok");
+  EXPECT_GT(first.runs, first.cache_hits);
+  EXPECT_EQ(first.runs - first.cache_hits, RunCache(cache_).count());
+
+  // A second search of the same entry, from a fresh runner, simulates nothing
+  Runner runner(context_.setup, context_.thresholds, cache_);
+  ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
+  auto start = std::chrono::steady_clock::now();
+  EntryResult second = search.measure(5, 5, Criterion::PushOut, std::nullopt);
+  record_seconds("cached_measure_seconds", seconds_since(start));
+  EXPECT_EQ(second.status, "ok");
+  EXPECT_EQ(second.runs, first.runs);
+  EXPECT_EQ(second.cache_hits, second.runs);
+  EXPECT_DOUBLE_EQ(second.value_ps, first.value_ps);
+  EXPECT_EQ(RunCache(cache_).count(), first.runs - first.cache_hits);
+}
+
+// Kit lookup
+
+TEST_F(KitTest, WrongKitNetlistNameThrows) {
+  std::string message =
+      input_error_of([] { load_cell_context(std::string(PROJECT_ROOT) + "/tests/cases/search/nokit_netlist.toml"); });
+  EXPECT_NE(message.find("nokit.sp"), std::string::npos) << message;
+  EXPECT_NE(message.find("PDK_ROOT"), std::string::npos) << message;
+}
+
+TEST_F(KitTest, UnsetPdkRootThrows) {
+  std::string before = std::getenv("PDK_ROOT");
+  {
+    EnvironmentOverride unset("PDK_ROOT", nullptr);
+    std::string message = input_error_of([] { load_cell_context(kCell); });
+    EXPECT_NE(message.find("PDK_ROOT"), std::string::npos) << message;
+  }
+  {
+    EnvironmentOverride empty("PDK_ROOT", "");
+    std::string message = input_error_of([] { load_cell_context(kCell); });
+    EXPECT_NE(message.find("PDK_ROOT"), std::string::npos) << message;
+  }
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr);
+  EXPECT_EQ(std::getenv("PDK_ROOT"), before);
+  EXPECT_NO_THROW(load_cell_context(kCell));
+}
+
+TEST_F(KitTest, PdkRootWithoutKitThrows) {
+  EnvironmentOverride elsewhere("PDK_ROOT", folder_.c_str());
+  std::string message = input_error_of([] { load_cell_context(kCell); });
+  EXPECT_NE(message.find(folder_.string()), std::string::npos) << message;
+  EXPECT_NE(message.find("asap7sc7p5t_28_R.sp"), std::string::npos) << message;
+}
+
+TEST_F(KitTest, UnsetFlowHomeThrows) {
+  EnvironmentOverride unset("FLOW_HOME", nullptr);
+  std::string message = input_error_of([] { load_cell_context(kCell); });
+  EXPECT_NE(message.find("FLOW_HOME"), std::string::npos) << message;
+}
+
+// The tool binary: the replay gate on a ledger without the listed entries
+
+std::string tool_path() {
+  // The pushout binary of the same build, else the project's own build
+  std::error_code error;
+  fs::path self = fs::read_symlink("/proc/self/exe", error);
+  if (!error && fs::exists(self.parent_path() / "pushout")) return (self.parent_path() / "pushout").string();
+  fs::path project = fs::path(PROJECT_ROOT) / "build" / "pushout";
+  if (fs::exists(project)) return project.string();
+  return "";
+}
+
+struct ToolRun {
+  int status = -1;
+  std::string output;
+};
+
+ToolRun run_tool(const std::string& arguments) {
+  ToolRun result;
+  std::string command = "'" + tool_path() + "' " + arguments + " 2>&1";
+  FILE* pipe = popen(command.c_str(), "r");
+  if (!pipe) return result;
+  char buffer[4096];
+  size_t count;
+  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) result.output.append(buffer, count);
+  int status = pclose(pipe);
+  if (WIFEXITED(status)) result.status = WEXITSTATUS(status);
+  return result;
+}
+
+TEST_F(KitTest, ReplayOfEntryWithoutWrittenValueFails) {
+  ASSERT_FALSE(tool_path().empty()) << "no pushout binary next to the test binary or in " << PROJECT_ROOT << "/build";
+
+  // 20:20 has a value but is not listed, 10:10 is listed without a value, 5:5 is absent
+  LedgerRow measured;
+  measured.group = kGroup;
+  measured.pin = "D";
+  measured.related_pin = "CLK";
+  measured.timing_type = "setup_rising";
+  measured.table = "rise_constraint";
+  measured.index_1 = 20;
+  measured.index_2 = 20;
+  measured.has_value = true;
+  measured.value = 12.5;
+  measured.runs = 14;
+  measured.status = "ok";
+  LedgerRow failed = measured;
+  failed.index_1 = 10;
+  failed.index_2 = 10;
+  failed.has_value = false;
+  failed.value = 0;
+  failed.status = "error: baseline: no output edge in a run that must switch";
+  write_ledger(file("ledger.csv"), {measured, failed});
+  ASSERT_EQ(read_ledger(file("ledger.csv")).size(), 2u);
+
+  ToolRun run = run_tool("replay --cell '" + kCell + "' --group " + kGroup + " --ledger '" + file("ledger.csv") +
+                         "' --entries 5:5,10:10 --folder '" + file("replay") + "' --report '" +
+                         file("replay/report.txt") + "'");
+  EXPECT_EQ(run.status, 1) << run.output;
+  EXPECT_NE(run.output.find("FAIL setup_rising.D.rise 5:5 has no written value"), std::string::npos) << run.output;
+  EXPECT_NE(run.output.find("FAIL setup_rising.D.rise 10:10 has no written value"), std::string::npos)
+      << run.output;
+  EXPECT_EQ(run.output.find("PASS"), std::string::npos) << run.output;
+}
+
+TEST_F(KitTest, ReplayOfMissingLedgerFails) {
+  ASSERT_FALSE(tool_path().empty()) << "no pushout binary next to the test binary or in " << PROJECT_ROOT << "/build";
+  ToolRun run = run_tool("replay --cell '" + kCell + "' --group " + kGroup + " --ledger '" + file("absent.csv") +
+                         "' --entries 5:5 --folder '" + file("replay") + "'");
+  EXPECT_EQ(run.status, 2) << run.output;
+  EXPECT_NE(run.output.find("absent.csv"), std::string::npos) << run.output;
+}
+
+}  // namespace
+}  // namespace pl

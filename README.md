@@ -1,0 +1,52 @@
+# pushout-ledger
+
+pushout-ledger measures setup and hold of the ASAP7 sequential cells under two criteria and writes one Liberty library for each. The pass-fail criterion (`passfail`) asks whether the right value reaches the output. The push-out criterion (`pushout`) takes the offset at which the 50%-to-50% clock-to-output delay has grown 5% over its baseline, as in Register Cell Design and Timing Characteristics, section "Setup time/Hold time measurement". A C++17 tool drives libngspice through its shared API. It loads the kit's BSIM-CMG model and the cell's extracted netlist once for each job, finds every table entry by bisection, caches the raw figures of each run under the hash of its standalone deck, and records the values in a ledger. Liberty is written from the ledger alone.
+
+## Commands
+
+On a fresh machine of this project's kind, two commands do all set-up (missing Debian packages are installed first):
+
+| command | what it does |
+|---|---|
+| `make` | the study: measures every cell under both criteria with `make -j` jobs, joins the ledger parts, writes `lib/CRITERION/CELL.lib` and the merged `build/lib/CRITERION/tt/pushout_ledger_CRITERION_tt.lib` |
+| `make test` | unit tests, the libraries rewritten from the committed ledger, the fixed sample measured afresh, the push-out replay, both `signoff run`s and the unmet list |
+
+`.ci/run` calls `make test`. `LAUNCH="srun -c1" make -j64` sends the same jobs to a Slurm cluster.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off (`signoff run signoff/pushout.toml`, `signoff run signoff/passfail.toml`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on `signoff/pending` with its reason. |
+| ngspice 45 with libngspice (`/usr/local`) | every simulation, through the shared API and in batch for standalone decks |
+| OpenSTA (`sta`) and Yosys | read the written libraries in the tests and in signoff |
+| ASAP7 in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME` | the extracted netlists, the BSIM-CMG models, the shipped Liberty headers and the LEF |
+
+## Cells
+
+The plan covers six cells. DFFHQNx1_ASAP7_75t_R is built now, and the other five stand on `signoff/pending`. Users asked for ASYNC_DFFHx1_ASAP7_75t_R, but the kit on this machine has no such cell in its netlists or libraries. DFFASRHQNx1_ASAP7_75t_R, its only asynchronous flop, will stand in for it.
+
+## How an entry is measured
+
+Every constraint run stores a value at a first clock edge, waits one period and moves D relative to the second (test) edge. Only the test edge has the table's clock slew. Each run ends as a pass, a fail or an error, and only an error stops the search. The baseline is taken a quarter period from the edge on the same output edge, and a run 20 ps further out must agree within 0.1%. Bisection stops at 0.1 ps and writes the passing end. The result is then rerun at half the time step, where 0.5 ps farther must pass and 0.5 ps nearer must fail. An entry that errs or does not converge gets no value, and its table is left out of the library.
+
+Any point can be written as a standalone deck that batch ngspice runs, printing the same figures with `.meas`:
+
+```
+build/pushout deck --cell cells/DFFHQNx1_ASAP7_75t_R.toml --group setup_rising.D.rise \
+  --data-slew 20 --clock-slew 40 --offset 8.4 --out setup.sp
+ngspice -b setup.sp
+```
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `src/` | the tool: `kit/` readers, `spice/` session and decks, `measure/`, `search/`, `cache/`, `ledger/`, `liberty/` |
+| `cells/` | one description per cell |
+| `ledger/`, `lib/`, `reports/` | committed results (generated; `lib/` files say so in their first line) |
+| `signoff/` | sign-off configurations, the locked limits (copied from the specification's lock with `make lock`), and `pending`, the unmet list |
+| `tests/` | unit tests, `tests/cases/` for inputs we wrote, `tests/faults/` for planted faults |
+| `doc/` | `design_review.rst` |
+
+Results and their commands are in `reports/results.md` and `reports/benchmark.md`.

@@ -17,9 +17,9 @@ APT_PACKAGES := cmake g++ make pkg-config patch libsqlite3-dev libssl-dev libtom
 	nlohmann-json3-dev libcli11-dev libgtest-dev libeigen3-dev
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h' -o -name '*.in') CMakeLists.txt
 
-.PHONY: all deps tool ledger libs test unit sample replay signoff pending clean
+.PHONY: all deps tool ledger libs test unit sample replay replay-all signoff pending clean
 
-all: libs
+all: libs replay-all
 
 # Set-up
 deps: $(BUILD)/.deps
@@ -122,6 +122,17 @@ $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(eval $(call repla
 replay: $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(BUILD)/replay/$(cell)/$(group).txt))
 	@cat $^
 
+# The study replays every written push-out entry
+define replay_all_rules
+$(BUILD)/replay-all/$(1)/$(2).txt: $(TOOL) ledger/pushout/$(1).csv
+	$(TOOL) replay --cell cells/$(1).toml --group $(2) --ledger ledger/pushout/$(1).csv \
+	  --entries all --folder $(BUILD)/replay-all/$(1) --report $$@
+endef
+$(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(eval $(call replay_all_rules,$(cell),$(group)))))
+
+replay-all: $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(BUILD)/replay-all/$(cell)/$(group).txt))
+	@grep -c '^PASS' $^
+
 # Planted-fault check: the tool is built afresh from these sources and re-measures the
 # 5 ps / 5 ps push-out setup entries with the sample's cache present, then replays them.
 FAULT := $(BUILD)/fault
@@ -136,9 +147,12 @@ fault-check:
 	    --ledger $(FAULT)/$$group.csv --entries 5:5 --folder $(FAULT)/replay || exit 1; \
 	done
 
+# Both sign-offs run whole; either failing fails the target
 signoff: rebuilt sample replay
-	signoff run signoff/pushout.toml
-	signoff run signoff/passfail.toml
+	status=0; \
+	signoff run signoff/pushout.toml || status=1; \
+	signoff run signoff/passfail.toml || status=1; \
+	exit $$status
 
 pending:
 	@echo "Unmet list (signoff/pending):"
@@ -147,11 +161,16 @@ pending:
 test: $(BUILD)/.deps
 	$(MAKE) unit
 	$(MAKE) -j$(JOBS) rebuilt sample replay
-	$(MAKE) signoff
-	$(MAKE) pending
+	status=0; $(MAKE) signoff || status=1; $(MAKE) pending; exit $$status
 .PHONY: fault-check rebuilt
 
 # Equal copies of the specification's locked files (a developer step; CI never reads shared/)
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 .PHONY: lock
+
+# Committed reports from the last sign-off runs (not part of the tests)
+kit-report:
+	python3 reports/kit_comparison.py --criterion pushout=$(BUILD)/signoff/pushout \
+	  --criterion passfail=$(BUILD)/signoff/passfail > reports/kit_comparison.md
+.PHONY: kit-report

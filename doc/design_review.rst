@@ -48,8 +48,9 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        3 delays if that is later, and at least 3 delays after the end of the data ramp. The step is
        capped at a tenth of the fastest ramp in the run and at 2 ps. CI re-measures five entries of
        each sample table.
-     - Not covered yet. The measured per-entry cost across the grid and the CI time on two cores
-       go into ``reports/benchmark.md``, which is not written yet.
+     - ``reports/benchmark.md`` gives the measured runs and seconds of an entry at 5/5, 40/40 and
+       320/320, the runs per entry of each criterion, the whole study on 8 cores and ``make test``
+       on two cores (``taskset -c 0,1``), each with the command that made it.
    * - 3
      - high
      - At 50% duty a 35 ps high pulse loses the value in the shift register, while the
@@ -111,8 +112,8 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        measure hash, and ``pushout join`` refuses parts whose hashes differ (row 15).
      - ``make fault-check`` re-measures the faulty entries with the sample's cache present (row 9).
        ``make sample`` re-measures DFFHQNx1 from an empty cache. The spot check of one entry of every
-       other cell comes with those cells, which are not built yet. No unit test covers the key
-       itself.
+       other cell comes with those cells, which are not built yet. ``CacheKey.FollowsDeckTextAndMeasureHash``
+       checks that the key follows the deck text and carries the measuring code's hash.
    * - 9
      - high
      - With the baseline taken from the opposite Q edge at a 320 ps clock slew, the rise and fall
@@ -140,8 +141,9 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        cores.
      - CI replays a fixed list of two entries per push-out table, 5/5 and 40/40 of each of the four
        DFFHQNx1 tables (``REPLAY_ENTRIES`` in the ``Makefile``). The study replays every entry.
-     - Not covered yet. The CI time on two cores goes into ``reports/benchmark.md``, which is not
-       written yet. The replay of every entry comes with the study report, which is not built yet.
+     - ``make replay`` in CI, and the time of ``make test`` on two cores in
+       ``reports/benchmark.md``. The replay of every entry comes with the study report, which is
+       not built yet.
    * - 12
      - high
      - The criterion-only period leaves out FF2's clock arrival, so an optimistic setup is reported

@@ -18,7 +18,7 @@
 #include "search/constraint.h"
 #include "search/context.h"
 #include "search/delay.h"
-#include "search/replay.h"
+#include "check/replay.h"
 #include "search/runner.h"
 
 namespace {
@@ -57,6 +57,16 @@ std::vector<LedgerRow> read_rows(const std::string& path) {
   std::getline(file, first);
   if (first.rfind("# part", 0) == 0) return read_ledger_part(path).rows;
   return read_ledger(path);
+}
+
+const LedgerRow* find_row(const std::vector<LedgerRow>& rows, const std::string& group, const Entry& entry) {
+  for (const auto& row : rows) {
+    if (row.group == group && std::abs(row.index_1 - entry.data_slew) < 1e-9 &&
+        std::abs(row.index_2 - entry.clock_slew) < 1e-9) {
+      return &row;
+    }
+  }
+  return nullptr;
 }
 
 bool on_grid(const std::vector<double>& grid, double value) {
@@ -226,14 +236,12 @@ int sample(const std::string& cell_path, const std::string& criterion_text, cons
   std::ostringstream lines;
   int misses = 0;
   for (const auto& entry : parse_entries(entries_text)) {
-    const LedgerRow* ledger = nullptr;
-    for (const auto& row : rows) {
-      if (row.group == group && std::abs(row.index_1 - entry.data_slew) < 1e-9 &&
-          std::abs(row.index_2 - entry.clock_slew) < 1e-9) ledger = &row;
-    }
+    const LedgerRow* ledger = find_row(rows, group, entry);
     if (!ledger) throw InputError(ledger_path + ": no entry " + group + " " + format(entry.data_slew, "%g") + ":" +
                                   format(entry.clock_slew, "%g"));
+    auto entry_start = std::chrono::steady_clock::now();
     auto result = search.measure(entry.data_slew, entry.clock_slew, criterion, std::nullopt);
+    double seconds = seconds_since(entry_start);
     bool agree;
     std::string detail;
     if (!ledger->has_value || !result.ok) {
@@ -242,14 +250,15 @@ int sample(const std::string& cell_path, const std::string& criterion_text, cons
                (result.ok ? format(result.value_ps) : result.status);
     } else {
       double difference = result.value_ps - ledger->value;
-      agree = std::abs(difference) <= tolerance;
+      agree = sample_agrees(ledger->value, result.value_ps, tolerance);
       detail = "ledger " + format(ledger->value) + " ps, fresh " + format(result.value_ps) + " ps, difference " +
                format(difference) + " ps";
     }
     misses += !agree;
     std::string line = std::string(agree ? "PASS" : "FAIL") + " " + criterion_name(criterion) + " " + group + " " +
                        format(entry.data_slew, "%g") + ":" + format(entry.clock_slew, "%g") + " " + detail + " (" +
-                       std::to_string(result.runs) + " runs, " + std::to_string(result.cache_hits) + " cached)";
+                       std::to_string(result.runs) + " runs, " + std::to_string(result.cache_hits) + " cached, " +
+                       format(seconds, "%.1f") + " s)";
     std::fprintf(stderr, "%s\n", line.c_str());
     lines << line << "\n";
   }
@@ -265,14 +274,21 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
   Runner runner(context.setup, context.thresholds, folder + "/unused-cache.sqlite");
   ConstraintSearch search(context, runner, table);
 
+  // "all" replays every entry of the table that the ledger holds
+  std::vector<Entry> entries;
+  if (entries_text == "all") {
+    for (const auto& row : rows) {
+      if (row.group == group) entries.push_back({row.index_1, row.index_2});
+    }
+    if (entries.empty()) throw InputError(ledger_path + ": no entries of " + group);
+  } else {
+    entries = parse_entries(entries_text);
+  }
+
   std::ostringstream lines;
   int misses = 0;
-  for (const auto& entry : parse_entries(entries_text)) {
-    const LedgerRow* ledger = nullptr;
-    for (const auto& row : rows) {
-      if (row.group == group && std::abs(row.index_1 - entry.data_slew) < 1e-9 &&
-          std::abs(row.index_2 - entry.clock_slew) < 1e-9) ledger = &row;
-    }
+  for (const auto& entry : entries) {
+    const LedgerRow* ledger = find_row(rows, group, entry);
     std::string name = group + " " + format(entry.data_slew, "%g") + ":" + format(entry.clock_slew, "%g");
     if (!ledger || !ledger->has_value) {
       // An entry of the fixed list that was not compared fails the gate
@@ -389,7 +405,7 @@ int main(int argc, char** argv) {
   replay_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
   replay_command->add_option("--group", group)->required();
   replay_command->add_option("--ledger", ledger)->required();
-  replay_command->add_option("--entries", entries)->required();
+  replay_command->add_option("--entries", entries, "DATA:CLOCK slews, or all")->required();
   replay_command->add_option("--folder", folder);
   replay_command->add_option("--report", report);
 

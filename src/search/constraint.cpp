@@ -98,6 +98,17 @@ Judgement judge_constraint_run(const ConstraintPoint& point, const RunFigures& r
   return {Outcome::Pass, delay, ""};
 }
 
+bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation) {
+  double width = pass_ps - fail_ps;
+  if (width > kResolutionPs) return false;
+  if (criterion == Criterion::PassFail || width <= kFinestBracketPs) return true;
+  return pass_degradation >= kPushOutLimit - kPushOutBand;
+}
+
+bool baseline_flat(double baseline_ps, double further_ps) {
+  return std::abs(further_ps - baseline_ps) <= kFlatnessTolerance * baseline_ps;
+}
+
 ConstraintSearch::ConstraintSearch(const CellContext& context, Runner& runner, ConstraintTable table)
     : context_(context), runner_(runner), table_(std::move(table)) {}
 
@@ -201,7 +212,7 @@ Baseline ConstraintSearch::baseline(double data_slew, double clock_slew, int ste
         point(data_slew, clock_slew, period / 4 + kFlatnessShiftPs, period, step_divisor, baseline_edge);
     auto flat = run_and_judge(flat_point, Criterion::PushOut, 0, true);
     if (flat.outcome != Outcome::Pass) return {false, "flatness run: " + flat.reason, period, 0};
-    if (std::abs(flat.delay_ps - base.delay_ps) <= kFlatnessTolerance * base.delay_ps) {
+    if (baseline_flat(base.delay_ps, flat.delay_ps)) {
       return {true, "", period, base.delay_ps};
     }
   }
@@ -235,6 +246,7 @@ EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Crite
   if (quarter.outcome != Outcome::Pass) {
     return finish("error: quarter-period probe " + outcome_name(quarter.outcome) + " " + quarter.reason);
   }
+  double pass_delay = quarter.delay_ps;
   auto far = run_and_judge(point(data_slew, clock_slew, fail, period), criterion, base.delay_ps, false);
   if (far.outcome == Outcome::Error) return finish("error: far-side probe " + far.reason);
   if (far.outcome == Outcome::Pass) return finish("error: no failing offset within a quarter period");
@@ -247,6 +259,7 @@ EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Crite
       if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
       if (probe.outcome == Outcome::Pass) {
         pass = offset;
+        pass_delay = probe.delay_ps;
         break;
       }
       fail = std::max(fail, offset);
@@ -260,17 +273,19 @@ EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Crite
         fail = offset;
         break;
       }
-      pass = std::min(pass, offset);
+      pass = offset;
+      pass_delay = probe.delay_ps;
     }
   }
 
   // Bisection; the passing end is the result
-  while (pass - fail > kResolutionPs) {
+  while (!bracket_done(pass, fail, criterion, pass_delay / base.delay_ps - 1)) {
     double offset = (pass + fail) / 2;
     auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, base.delay_ps, false);
     if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
     if (probe.outcome == Outcome::Pass) {
       pass = offset;
+      pass_delay = probe.delay_ps;
     } else {
       fail = offset;
     }

@@ -17,8 +17,11 @@ std::string outcome_name(Outcome outcome);
 
 // Degradation that ends a push-out pass
 inline constexpr double kPushOutLimit = 0.05;
+// Band around the push-out limit that a written push-out entry must lie in
+inline constexpr double kPushOutBand = 0.005;
 // Bisection resolution, half-step probe distance and baseline flatness
 inline constexpr double kResolutionPs = 0.1;
+inline constexpr double kFinestBracketPs = 0.001;
 inline constexpr double kConvergenceProbePs = 0.5;
 inline constexpr double kFlatnessShiftPs = 20;
 inline constexpr double kFlatnessTolerance = 0.001;
@@ -59,6 +62,13 @@ struct Judgement {
 Judgement judge_constraint_run(const ConstraintPoint& point, const RunFigures& run, double vdd,
                                const Thresholds& thresholds, Criterion criterion,
                                double baseline_delay_ps, bool must_switch);
+
+// Bisection ends at 0.1 ps. Where the delay climbs faster than 5% a picosecond, a push-out
+// bracket keeps halving, down to 1 fs, until its passing end lies within 0.5% of the limit.
+bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation);
+
+// The run 20 ps further out agrees with the baseline within 0.1%
+bool baseline_flat(double baseline_ps, double further_ps);
 
 struct Baseline {
   bool ok = false;

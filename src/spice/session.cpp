@@ -3,9 +3,10 @@
 #include <dlfcn.h>
 #include <ngspice/sharedspice.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstring>
-#include <mutex>
+#include <deque>
 
 namespace pl {
 
@@ -22,6 +23,7 @@ struct SpiceSession::State {
   VecInfoFn vec_info = nullptr;
   bool exited = false;
   std::vector<std::string> errors;
+  std::deque<std::string> recent;  // last lines printed, which carry an error's cause
   std::string version;
 };
 
@@ -36,6 +38,11 @@ int on_output(char* text, int, void* user) {
     auto at = line.find("ngspice-");
     auto end = line.find_first_of(" :", at);
     state->version = line.substr(at, end == std::string::npos ? std::string::npos : end - at);
+  }
+
+  if (!line.empty()) {
+    state->recent.push_back(line);
+    if (state->recent.size() > 8) state->recent.pop_front();
   }
 
   // BSIM-CMG model cards carry HSPICE-only parameters that ngspice ignores with a warning
@@ -73,7 +80,15 @@ const std::vector<double>& Waveforms::at(const std::string& name) const {
   return found->second;
 }
 
-SpiceSession::SpiceSession(std::string osdi_path) : osdi_path_(std::move(osdi_path)) { start(); }
+SpiceSession::SpiceSession(std::string osdi_path) : osdi_path_(std::move(osdi_path)) {
+  // A failed start must not leave a used copy of the library for the next session
+  try {
+    start();
+  } catch (...) {
+    stop();
+    throw;
+  }
+}
 
 SpiceSession::~SpiceSession() { stop(); }
 
@@ -99,7 +114,7 @@ void SpiceSession::start() {
 
 void SpiceSession::stop() {
   if (library_) {
-    if (!state_->exited) state_->command(const_cast<char*>("quit"));
+    if (state_ && !state_->exited && state_->command) state_->command(const_cast<char*>("quit"));
     dlclose(library_);
     library_ = nullptr;
   }
@@ -108,8 +123,14 @@ void SpiceSession::stop() {
 void SpiceSession::fail(const std::string& what) {
   std::string message = what;
   for (const auto& line : state_->errors) message += "\n  " + line;
+  for (const auto& line : state_->recent) {
+    if (std::find(state_->errors.begin(), state_->errors.end(), line) == state_->errors.end()) {
+      message += "\n  " + line;
+    }
+  }
   bool exited = state_->exited;
   state_->errors.clear();
+  state_->recent.clear();
   if (exited) {
     // The library asked to be unloaded; a fresh copy serves the next point
     stop();
@@ -130,6 +151,7 @@ void SpiceSession::load(const std::vector<std::string>& circuit) {
   if (circuit_.empty() || circuit_.back() != ".end") circuit_.push_back(".end");
   command("remcirc");
   state_->errors.clear();
+  state_->recent.clear();
   std::vector<std::string> copies = circuit_;
   std::vector<char*> lines;
   for (auto& line : copies) lines.push_back(line.data());
@@ -141,6 +163,7 @@ void SpiceSession::load(const std::vector<std::string>& circuit) {
 Waveforms SpiceSession::transient(const std::string& tran_line,
                                   const std::vector<std::string>& vectors, double stop_time) {
   state_->errors.clear();
+  state_->recent.clear();
   command(tran_line);
   if (!state_->errors.empty()) fail("'" + tran_line + "' did not complete");
 

@@ -6,7 +6,7 @@
 
 #include "search/context.h"
 #include "search/delay.h"
-#include "search/replay.h"
+#include "check/replay.h"
 #include "search/runner.h"
 
 namespace fs = std::filesystem;

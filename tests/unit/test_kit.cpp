@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "test_support.h"
+
 #include <chrono>
 #include <cstdlib>
 #include <filesystem>
@@ -36,17 +38,6 @@ std::string kit_lef() {
 
 #define REQUIRE_KIT_FILE(path) \
   ASSERT_TRUE(std::filesystem::exists(path)) << "kit file not installed: " << (path)
-
-template <typename Call>
-std::string input_error_of(Call&& call) {
-  try {
-    call();
-  } catch (const InputError& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no InputError thrown";
-  return "";
-}
 
 std::vector<std::string> lines_of(const std::string& text) {
   std::vector<std::string> lines;

@@ -10,7 +10,7 @@
 #include "common/error.h"
 #include "measure/waveform.h"
 #include "search/constraint.h"
-#include "search/replay.h"
+#include "check/replay.h"
 #include "search/runner.h"
 #include "spice/deck.h"
 
@@ -197,6 +197,16 @@ TEST(JudgeConstraintRun, LastOutputEdgeIsTheOneJudged) {
   Judgement result = judge(flop_point(false), run);
   EXPECT_EQ(result.outcome, Outcome::Pass) << result.reason;
   EXPECT_NEAR(result.delay_ps, 41, 1e-9);
+}
+
+TEST(JudgeConstraintRun, FirstClockEdgeInTheWindowIsTheTestEdge) {
+  // A clock that rises again 30 ps later: the delay runs from the first of the two
+  RunFigures run = switched(false, 40);
+  run.figures["nodes"]["clk"] =
+      to_json(node({{30, true}, {165, false}, {kTestEdge, true}, {kTestEdge + 20, false}, {kTestEdge + 30, true}}, kVdd));
+  Judgement result = judge(flop_point(false), run);
+  EXPECT_EQ(result.outcome, Outcome::Pass) << result.reason;
+  EXPECT_NEAR(result.delay_ps, 40, 1e-9);
 }
 
 TEST(JudgeConstraintRun, OutputEdgesBeforeTheTestClockAreIgnored) {

@@ -1,4 +1,6 @@
 #include <gtest/gtest.h>
+
+#include "test_support.h"
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -7,6 +9,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <optional>
 #include <string>
 #include <vector>
@@ -17,7 +20,7 @@
 #include "measure/waveform.h"
 #include "search/constraint.h"
 #include "search/context.h"
-#include "search/replay.h"
+#include "check/replay.h"
 #include "search/runner.h"
 #include "spice/deck.h"
 #include "spice/session.h"
@@ -64,28 +67,6 @@ class EnvironmentOverride {
   std::string name_;
   std::optional<std::string> old_;
 };
-
-template <typename Call>
-std::string input_error_of(Call&& call) {
-  try {
-    call();
-  } catch (const InputError& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no InputError thrown";
-  return "";
-}
-
-template <typename Call>
-std::string simulation_error_of(Call&& call) {
-  try {
-    call();
-  } catch (const SimulationError& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no SimulationError thrown";
-  return "";
-}
 
 // Every test gets its own folder, and with it its own run cache
 class KitTest : public ::testing::Test {
@@ -175,8 +156,56 @@ TEST_F(Session, MissingVectorThrows) {
   EXPECT_THROW(waves.at("in"), SimulationError);
 }
 
-TEST_F(Session, MissingOsdiThrows) {
-  EXPECT_THROW(SpiceSession(file("nokit.osdi")), SimulationError);
+TEST_F(Session, UnknownModelNamedInError) {
+  SpiceSession session(osdi_);
+  std::string message = simulation_error_of(
+      [&] { session.load({"* unknown model", "v1 in 0 0.7", "r1 in out 1k", "n1 out in 0 0 nokit_model l=2e-08 nfin=2"}); });
+  EXPECT_NE(message.find("nokit_model"), std::string::npos) << message;
+}
+
+// A session whose start fails is run in a child process, so that a library it leaves loaded
+// cannot reach the sessions of later tests
+
+bool library_loaded() {
+  std::ifstream maps("/proc/self/maps");
+  for (std::string line; std::getline(maps, line);) {
+    if (line.find("libngspice") != std::string::npos) return true;
+  }
+  return false;
+}
+
+std::string absent_osdi() { return (fs::temp_directory_path() / "pushout_no_such_folder" / "nokit.osdi").string(); }
+
+TEST(SessionDeathTest, MissingOsdiThrows) {
+  GTEST_FLAG_SET(death_test_style, "threadsafe");
+  kit_environment();
+  EXPECT_EXIT(
+      {
+        try {
+          SpiceSession session(absent_osdi());
+        } catch (const SimulationError& error) {
+          std::fprintf(stderr, "%s\n", error.what());
+          std::exit(0);
+        }
+        std::exit(1);
+      },
+      ::testing::ExitedWithCode(0), "nokit.osdi");
+}
+
+TEST(SessionDeathTest, FailedStartUnloadsTheLibrary) {
+  // A copy left loaded is reused by the next session, and there the OSDI models are not found
+  GTEST_FLAG_SET(death_test_style, "threadsafe");
+  kit_environment();
+  EXPECT_EXIT(
+      {
+        try {
+          SpiceSession session(absent_osdi());
+        } catch (const SimulationError&) {
+        }
+        std::exit(library_loaded() ? 1 : 0);
+      },
+      ::testing::ExitedWithCode(0), "")
+      << "libngspice is still loaded after a session failed to start";
 }
 
 // Constraint search on the kit flop
@@ -202,6 +231,30 @@ class Simulation : public KitTest {
   CellContext context_;
   std::string cache_;
 };
+
+TEST_F(Simulation, SessionRestartAfterExit) {
+  Runner runner(context_.setup, context_.thresholds, cache_);
+  ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
+  double period = search.initial_period(5, 5);
+  ConstraintPoint point = search.point(5, 5, period / 4, period);
+  std::vector<std::string> saved = {"clk", "d", "qn"};
+  double stop = point.spec.stop_ps * 1e-12;
+
+  SpiceSession session(context_.setup.osdi_path);
+  session.load(circuit_lines(point.spec));
+  for (const auto& line : alter_lines(point.spec)) session.command(line);
+  Waveforms before = session.transient(tran_line(point.spec), saved, stop);
+
+  // ngspice calls its exit on quit; the session loads a fresh copy and the flop again
+  std::string message = simulation_error_of([&] { session.command("quit"); });
+  EXPECT_NE(message.find("exit"), std::string::npos) << message;
+  EXPECT_EQ(session.restarts(), 1);
+
+  for (const auto& line : alter_lines(point.spec)) session.command(line);
+  Waveforms after = session.transient(tran_line(point.spec), saved, stop);
+  EXPECT_EQ(after.at("time"), before.at("time"));
+  EXPECT_EQ(after.at("qn"), before.at("qn"));
+}
 
 TEST_F(Simulation, PushOutConvergesBothWays) {
   Runner runner(context_.setup, context_.thresholds, cache_);

@@ -1,7 +1,7 @@
 /* A small library in the layout of the kit's
    sequential libraries */
 library (small_SEQ_TT) {
-  /* Models written by hand */
+  /* Small header for the reader tests */
   comment : "";
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);

@@ -1,4 +1,4 @@
-#include "search/replay.h"
+#include "check/replay.h"
 
 #include <cmath>
 #include <cstdio>
@@ -12,7 +12,13 @@
 
 namespace pl {
 
-inline constexpr double kReplayBand = 0.005;
+bool within_replay_band(double degradation_pct) {
+  return std::abs(degradation_pct / 100 - kPushOutLimit) <= kPushOutBand;
+}
+
+bool sample_agrees(double ledger_ps, double fresh_ps, double tolerance_ps) {
+  return std::abs(fresh_ps - ledger_ps) <= tolerance_ps;
+}
 
 std::map<std::string, double> parse_measures(const std::string& output) {
   std::map<std::string, double> figures;
@@ -105,7 +111,7 @@ ReplayResult replay_pushout(const ConstraintSearch& search, double data_slew, do
     result.nearer_outcome = result.nearer_degradation_pct > kPushOutLimit * 100 ? "fail" : "pass";
   }
 
-  bool in_band = std::abs(result.degradation_pct / 100 - kPushOutLimit) <= kReplayBand;
+  bool in_band = within_replay_band(result.degradation_pct);
   if (!in_band) {
     char text[128];
     std::snprintf(text, sizeof text, "degradation %.3f%% outside 5 +- 0.5%%", result.degradation_pct);

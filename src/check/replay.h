@@ -7,6 +7,12 @@
 
 namespace pl {
 
+// Replay band around the push-out limit: 5 +- 0.5 %
+bool within_replay_band(double degradation_pct);
+
+// A fresh measurement agrees with the ledger within the tolerance, in either direction
+bool sample_agrees(double ledger_ps, double fresh_ps, double tolerance_ps);
+
 // Figures that batch ngspice printed with .meas, by name; a failed measure is absent
 std::map<std::string, double> parse_measures(const std::string& output);
 

@@ -102,11 +102,15 @@ std::string csv_field(const std::string& text) {
   return quoted + "\"";
 }
 
-double parse_number(const std::string& text, const std::string& column, const std::string& path,
-                    int number) {
+void check_field(const std::string& text, const std::string& column, const std::string& path, int number) {
   if (text.empty()) throw input_error(path, number, column + " is empty");
   if (std::isspace(static_cast<unsigned char>(text.front())))
     throw input_error(path, number, column + " starts with white space: '" + text + "'");
+}
+
+double parse_number(const std::string& text, const std::string& column, const std::string& path,
+                    int number) {
+  check_field(text, column, path, number);
   errno = 0;
   char* end = nullptr;
   double value = std::strtod(text.c_str(), &end);
@@ -117,9 +121,7 @@ double parse_number(const std::string& text, const std::string& column, const st
 
 int parse_count(const std::string& text, const std::string& column, const std::string& path,
                 int number) {
-  if (text.empty()) throw input_error(path, number, column + " is empty");
-  if (std::isspace(static_cast<unsigned char>(text.front())))
-    throw input_error(path, number, column + " starts with white space: '" + text + "'");
+  check_field(text, column, path, number);
   errno = 0;
   char* end = nullptr;
   long value = std::strtol(text.c_str(), &end, 10);

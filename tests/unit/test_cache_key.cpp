@@ -1,7 +1,5 @@
 #include <gtest/gtest.h>
 
-#include <cstdlib>
-#include <filesystem>
 #include <string>
 
 #include "build_info.h"
@@ -9,20 +7,17 @@
 #include "search/constraint.h"
 #include "search/context.h"
 #include "search/runner.h"
-
-namespace fs = std::filesystem;
+#include "test_support.h"
 
 namespace pl {
 namespace {
 
+class CacheKey : public FolderTest {};
+
 // The key follows the standalone deck text to its last digit and carries the measuring code's hash
-TEST(CacheKey, FollowsDeckTextAndMeasureHash) {
-  setenv("PDK_ROOT", "/opt/pdk", 0);
-  setenv("FLOW_HOME", "/opt/orfs/flow", 0);
-  auto folder = fs::temp_directory_path() / ("pushout-key-" + std::to_string(getpid()));
-  fs::remove_all(folder);
-  CellContext context = load_cell_context(std::string(PROJECT_ROOT) + "/cells/DFFHQNx1_ASAP7_75t_R.toml");
-  Runner runner(context.setup, context.thresholds, (folder / "cache.sqlite").string());
+TEST_F(CacheKey, FollowsDeckTextAndMeasureHash) {
+  CellContext context = kit_flop_context();
+  Runner runner(context.setup, context.thresholds, file("cache.sqlite"));
   ConstraintSearch search(context, runner, parse_constraint_group(context.cell, "setup_rising.D.rise"));
   double period = search.initial_period(5, 5);
 
@@ -41,7 +36,6 @@ TEST(CacheKey, FollowsDeckTextAndMeasureHash) {
   EXPECT_EQ(runner.key(first), expected);
   EXPECT_EQ(std::string(kMeasureHash).size(), 64u);
   EXPECT_NE(runner.ngspice_version().find("ngspice-"), std::string::npos) << runner.ngspice_version();
-  fs::remove_all(folder);
 }
 
 }  // namespace

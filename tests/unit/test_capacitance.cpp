@@ -1,28 +1,23 @@
 #include <gtest/gtest.h>
 
-#include <cstdlib>
-#include <filesystem>
 #include <string>
 
 #include "search/context.h"
 #include "search/delay.h"
 #include "check/replay.h"
 #include "search/runner.h"
-
-namespace fs = std::filesystem;
+#include "test_support.h"
 
 namespace pl {
 namespace {
 
+class PinCapacitance : public FolderTest {};
+
 // Pin capacitance is judged only roughly by signoff, so each pin's figure is compared here
 // with a second simulation: batch ngspice integrating the same source current with .meas
-TEST(PinCapacitance, AgreesWithBatchIntegral) {
-  setenv("PDK_ROOT", "/opt/pdk", 0);
-  setenv("FLOW_HOME", "/opt/orfs/flow", 0);
-  auto folder = fs::temp_directory_path() / ("pushout-capacitance-" + std::to_string(getpid()));
-  fs::remove_all(folder);
-  CellContext context = load_cell_context(std::string(PROJECT_ROOT) + "/cells/DFFHQNx1_ASAP7_75t_R.toml");
-  Runner runner(context.setup, context.thresholds, (folder / "cache.sqlite").string());
+TEST_F(PinCapacitance, AgreesWithBatchIntegral) {
+  CellContext context = kit_flop_context();
+  Runner runner(context.setup, context.thresholds, file("cache.sqlite"));
 
   auto rows = measure_pin_capacitances(context, runner, "pins");
   ASSERT_EQ(rows.size(), 6u);
@@ -31,7 +26,7 @@ TEST(PinCapacitance, AgreesWithBatchIntegral) {
     if (row.table == "capacitance") continue;
 
     auto point = capacitance_point(context, row.pin);
-    auto figures = run_batch(standalone_deck(point.spec), (folder / row.pin).string(), "capacitance");
+    auto figures = run_batch(standalone_deck(point.spec), file(row.pin), "capacitance");
     bool rise = row.table == "rise_capacitance";
     const char* name = rise ? "q_rise" : "q_fall";
     ASSERT_TRUE(figures.count(name)) << row.pin << ": batch deck printed no " << name;
@@ -42,7 +37,6 @@ TEST(PinCapacitance, AgreesWithBatchIntegral) {
     EXPECT_GT(row.value, 0.1) << row.pin;
     EXPECT_LT(row.value, 5.0) << row.pin;
   }
-  fs::remove_all(folder);
 }
 
 }  // namespace

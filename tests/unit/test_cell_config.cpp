@@ -1,7 +1,5 @@
 #include <gtest/gtest.h>
-#include <unistd.h>
 
-#include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <string>
@@ -9,39 +7,25 @@
 
 #include "cell/cell_config.h"
 #include "common/error.h"
-
-namespace fs = std::filesystem;
+#include "test_support.h"
 
 namespace {
+
+using pl::expect_input_error;
 
 const std::string kFlop = std::string(PROJECT_ROOT) + "/cells/DFFHQNx1_ASAP7_75t_R.toml";
 const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/cells/";
 
-template <typename Call>
-void expect_input_error(Call call, const std::string& part) {
-  try {
-    call();
-    FAIL() << "no error, expected one mentioning " << part;
-  } catch (const pl::InputError& error) {
-    EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-  }
-}
-
 // Variants of the real flop description with one line changed
-class CellVariant : public ::testing::Test {
+class CellVariant : public pl::FolderTest {
  protected:
   void SetUp() override {
-    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-    folder_ = fs::temp_directory_path() /
-              ("pushout_cell_" + std::string(info->name()) + "_" + std::to_string(getpid()));
-    fs::remove_all(folder_);
-    fs::create_directories(folder_);
+    FolderTest::SetUp();
     std::ifstream in(kFlop);
     std::stringstream text;
     text << in.rdbuf();
     original_ = text.str();
   }
-  void TearDown() override { fs::remove_all(folder_); }
 
   // Replaces the last occurrence of `from`, so that the hold arc is the one changed
   std::string variant(const std::string& from, const std::string& to) {
@@ -49,12 +33,11 @@ class CellVariant : public ::testing::Test {
     std::size_t at = text.rfind(from);
     EXPECT_NE(at, std::string::npos) << from;
     if (at != std::string::npos) text.replace(at, from.size(), to);
-    std::string path = (folder_ / "cell.toml").string();
+    std::string path = file("cell.toml");
     std::ofstream(path) << text;
     return path;
   }
 
-  fs::path folder_;
   std::string original_;
 };
 

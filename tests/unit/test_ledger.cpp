@@ -1,5 +1,4 @@
 #include <gtest/gtest.h>
-#include <unistd.h>
 
 #include <filesystem>
 #include <fstream>
@@ -9,34 +8,24 @@
 
 #include "common/error.h"
 #include "ledger/ledger.h"
+#include "test_support.h"
 
 namespace fs = std::filesystem;
 
 namespace {
 
+using pl::expect_input_error;
+
 const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/ledger/";
 const std::string kHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status";
 
-class LedgerTest : public ::testing::Test {
+class LedgerTest : public pl::FolderTest {
  protected:
-  void SetUp() override {
-    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-    folder_ = fs::temp_directory_path() /
-              ("pushout_ledger_" + std::string(info->name()) + "_" + std::to_string(getpid()));
-    fs::remove_all(folder_);
-    fs::create_directories(folder_);
-  }
-  void TearDown() override { fs::remove_all(folder_); }
-
-  std::string file(const std::string& name) const { return (folder_ / name).string(); }
-
   std::string write_text(const std::string& name, const std::string& text) const {
     std::ofstream(file(name), std::ios::binary) << text;
     return file(name);
   }
-
-  fs::path folder_;
 };
 
 std::string read_text(const std::string& path) {
@@ -44,17 +33,6 @@ std::string read_text(const std::string& path) {
   std::stringstream text;
   text << in.rdbuf();
   return text.str();
-}
-
-// Expects InputError whose message contains `part` (file and line, or a name)
-template <typename Call>
-void expect_input_error(Call call, const std::string& part) {
-  try {
-    call();
-    FAIL() << "no error, expected one mentioning " << part;
-  } catch (const pl::InputError& error) {
-    EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
-  }
 }
 
 pl::LedgerRow row(const std::string& group, const std::string& table, double index_1,

@@ -114,14 +114,18 @@ void add_capacitance(std::vector<LedgerRow>& rows, const std::string& pin, const
   rows.push_back(row);
 }
 
-std::vector<LedgerRow> flop_rows() {
-  std::vector<LedgerRow> rows;
+void add_flop_capacitances(std::vector<LedgerRow>& rows) {
   add_capacitance(rows, "CLK", "capacitance", 0.474736);
   add_capacitance(rows, "CLK", "rise_capacitance", 0.474467);
   add_capacitance(rows, "CLK", "fall_capacitance", 0.474736);
   add_capacitance(rows, "D", "capacitance", 0.558822);
   add_capacitance(rows, "D", "rise_capacitance", 0.558822);
   add_capacitance(rows, "D", "fall_capacitance", 0.555706);
+}
+
+std::vector<LedgerRow> flop_rows() {
+  std::vector<LedgerRow> rows;
+  add_flop_capacitances(rows);
 
   std::vector<double> slews = {5, 20};
   std::vector<double> loads = {0.72, 1.44};
@@ -661,12 +665,7 @@ TEST(LibertyWriter, StaReadsWrittenAndMergedLibraries) {
 TEST(LibertyWriter, StaReadsLibraryOnShippedHeader) {
   LibertyHeader header = read_liberty_header(shipped_liberty);
   std::vector<LedgerRow> rows;
-  add_capacitance(rows, "CLK", "capacitance", 0.474736);
-  add_capacitance(rows, "CLK", "rise_capacitance", 0.474467);
-  add_capacitance(rows, "CLK", "fall_capacitance", 0.474736);
-  add_capacitance(rows, "D", "capacitance", 0.558822);
-  add_capacitance(rows, "D", "rise_capacitance", 0.558822);
-  add_capacitance(rows, "D", "fall_capacitance", 0.555706);
+  add_flop_capacitances(rows);
   std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320};
   std::vector<double> loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
   std::vector<std::vector<double>> values(7, std::vector<double>(7));
@@ -713,6 +712,24 @@ TEST(LibertyWriter, YosysReadsWrittenLibrary) {
 
 // Merge
 
+// Merges the pair in both orders, and hands each error message to `check` together with the
+// paths in the order of that merge
+template <typename Check>
+void expect_merge_error_both_orders(const std::string& first, const std::string& second,
+                                    Check check) {
+  for (bool swapped : {false, true}) {
+    std::vector<std::string> paths = swapped ? std::vector<std::string>{second, first}
+                                             : std::vector<std::string>{first, second};
+    SCOPED_TRACE(paths[0] + " first");
+    try {
+      merge_libraries(paths, "merged", "pushout merge 0.1");
+      FAIL() << "no exception";
+    } catch (const InputError& error) {
+      check(paths, std::string(error.what()));
+    }
+  }
+}
+
 TEST(LibertyMerge, EqualHeadersMerge) {
   std::string text = merge_libraries({cases + "cell_a.lib", cases + "cell_b.lib"},
                                      "pushout_ledger_pushout10", "pushout merge 0.1");
@@ -746,59 +763,35 @@ TEST(LibertyMerge, SameInputSameOutput) {
 
 TEST(LibertyMerge, DifferingTimeUnitThrows) {
   // Either order names both files and the line
-  for (bool ns_first : {false, true}) {
-    std::string a = cases + "cell_a.lib";
-    std::string b = cases + "cell_b_ns.lib";
-    std::vector<std::string> paths = ns_first ? std::vector<std::string>{b, a}
-                                              : std::vector<std::string>{a, b};
-    try {
-      merge_libraries(paths, "merged", "pushout merge 0.1");
-      FAIL() << "no exception";
-    } catch (const InputError& error) {
-      std::string message = error.what();
-      EXPECT_TRUE(has(message, paths[1] + ":4:")) << message;
-      EXPECT_TRUE(has(message, paths[0] + ":4")) << message;
-      EXPECT_TRUE(has(message, "time_unit : \"1ns\";")) << message;
-      EXPECT_TRUE(has(message, "time_unit : \"1ps\";")) << message;
-    }
-  }
+  expect_merge_error_both_orders(
+      cases + "cell_a.lib", cases + "cell_b_ns.lib",
+      [](const std::vector<std::string>& paths, const std::string& message) {
+        EXPECT_TRUE(has(message, paths[1] + ":4:")) << message;
+        EXPECT_TRUE(has(message, paths[0] + ":4")) << message;
+        EXPECT_TRUE(has(message, "time_unit : \"1ns\";")) << message;
+        EXPECT_TRUE(has(message, "time_unit : \"1ps\";")) << message;
+      });
 }
 
 TEST(LibertyMerge, ExtraHeaderLineThrows) {
-  for (bool extra_first : {false, true}) {
-    std::string a = cases + "cell_a.lib";
-    std::string f = cases + "cell_f_extra_line.lib";
-    std::vector<std::string> paths = extra_first ? std::vector<std::string>{f, a}
-                                                 : std::vector<std::string>{a, f};
-    try {
-      merge_libraries(paths, "merged", "pushout merge 0.1");
-      FAIL() << "no exception";
-    } catch (const InputError& error) {
-      std::string message = error.what();
-      EXPECT_TRUE(has(message, paths[0])) << message;
-      EXPECT_TRUE(has(message, paths[1])) << message;
-      EXPECT_TRUE(has(message, "slew_derate_from_library : 1;")) << message;
-      EXPECT_TRUE(has(message, "the end of the header")) << message;
-    }
-  }
+  expect_merge_error_both_orders(
+      cases + "cell_a.lib", cases + "cell_f_extra_line.lib",
+      [](const std::vector<std::string>& paths, const std::string& message) {
+        EXPECT_TRUE(has(message, paths[0])) << message;
+        EXPECT_TRUE(has(message, paths[1])) << message;
+        EXPECT_TRUE(has(message, "slew_derate_from_library : 1;")) << message;
+        EXPECT_TRUE(has(message, "the end of the header")) << message;
+      });
 }
 
 TEST(LibertyMerge, DifferingTemplateThrows) {
-  for (bool changed_first : {false, true}) {
-    std::string a = cases + "cell_a.lib";
-    std::string c = cases + "cell_c_template.lib";
-    std::vector<std::string> paths = changed_first ? std::vector<std::string>{c, a}
-                                                   : std::vector<std::string>{a, c};
-    try {
-      merge_libraries(paths, "merged", "pushout merge 0.1");
-      FAIL() << "no exception";
-    } catch (const InputError& error) {
-      std::string message = error.what();
-      EXPECT_TRUE(has(message, paths[1] + ":21:")) << message;
-      EXPECT_TRUE(has(message, paths[0] + ":21")) << message;
-      EXPECT_TRUE(has(message, "constraint_template_2x2")) << message;
-    }
-  }
+  expect_merge_error_both_orders(
+      cases + "cell_a.lib", cases + "cell_c_template.lib",
+      [](const std::vector<std::string>& paths, const std::string& message) {
+        EXPECT_TRUE(has(message, paths[1] + ":21:")) << message;
+        EXPECT_TRUE(has(message, paths[0] + ":21")) << message;
+        EXPECT_TRUE(has(message, "constraint_template_2x2")) << message;
+      });
 }
 
 TEST(LibertyMerge, DuplicateCellThrows) {

@@ -33,12 +33,6 @@ namespace {
 const std::string kCell = std::string(PROJECT_ROOT) + "/cells/DFFHQNx1_ASAP7_75t_R.toml";
 const std::string kGroup = "setup_rising.D.rise";
 
-// Kit locations as the Makefile exports them, unless the caller set its own
-void kit_environment() {
-  setenv("PDK_ROOT", "/opt/pdk", 0);
-  setenv("FLOW_HOME", "/opt/orfs/flow", 0);
-}
-
 double seconds_since(std::chrono::steady_clock::time_point start) {
   return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
@@ -69,21 +63,12 @@ class EnvironmentOverride {
 };
 
 // Every test gets its own folder, and with it its own run cache
-class KitTest : public ::testing::Test {
+class KitTest : public FolderTest {
  protected:
   void SetUp() override {
     kit_environment();
-    const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-    folder_ = fs::temp_directory_path() / ("pushout_" + std::string(info->test_suite_name()) + "_" +
-                                           std::string(info->name()) + "_" + std::to_string(getpid()));
-    fs::remove_all(folder_);
-    fs::create_directories(folder_);
+    FolderTest::SetUp();
   }
-  void TearDown() override { fs::remove_all(folder_); }
-
-  std::string file(const std::string& name) const { return (folder_ / name).string(); }
-
-  fs::path folder_;
 };
 
 // Session: an RC low-pass with tau = 10 ps, driven by a 10 ps ramp from 10 ps
@@ -228,6 +213,14 @@ class Simulation : public KitTest {
     std::printf("  %s: %.4f\n", name, value);
   }
 
+  // Push-out search of the 5:5 entry, its time recorded under `name`
+  EntryResult timed_measure(ConstraintSearch& search, const char* name) {
+    auto start = std::chrono::steady_clock::now();
+    EntryResult result = search.measure(5, 5, Criterion::PushOut, std::nullopt);
+    record_seconds(name, seconds_since(start));
+    return result;
+  }
+
   CellContext context_;
   std::string cache_;
 };
@@ -260,9 +253,7 @@ TEST_F(Simulation, PushOutConvergesBothWays) {
   Runner runner(context_.setup, context_.thresholds, cache_);
   ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
 
-  auto start = std::chrono::steady_clock::now();
-  EntryResult result = search.measure(5, 5, Criterion::PushOut, std::nullopt);
-  record_seconds("measure_seconds", seconds_since(start));
+  EntryResult result = timed_measure(search, "measure_seconds");
   ASSERT_EQ(result.status, "ok");
   EXPECT_TRUE(result.ok);
   record_figure("value_ps", result.value_ps);
@@ -272,7 +263,7 @@ TEST_F(Simulation, PushOutConvergesBothWays) {
   EXPECT_GT(result.value_ps, -result.period_ps / 4);
   EXPECT_LT(result.value_ps, result.period_ps / 4);
 
-  start = std::chrono::steady_clock::now();
+  auto start = std::chrono::steady_clock::now();
   EXPECT_EQ(search.converged(5, 5, Criterion::PushOut, result.value_ps, result.period_ps), "");
 
   // Moved out, both probes pass; moved in, both fail
@@ -288,13 +279,11 @@ TEST_F(Simulation, PushOutConvergesBothWays) {
 TEST_F(Simulation, BatchRunAgreesWithLibrary) {
   Runner runner(context_.setup, context_.thresholds, cache_);
   ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
-  auto start = std::chrono::steady_clock::now();
-  EntryResult result = search.measure(5, 5, Criterion::PushOut, std::nullopt);
-  record_seconds("measure_seconds", seconds_since(start));
+  EntryResult result = timed_measure(search, "measure_seconds");
   ASSERT_EQ(result.status, "ok");
 
   // Written offset and baseline, each as a standalone deck in batch ngspice
-  start = std::chrono::steady_clock::now();
+  auto start = std::chrono::steady_clock::now();
   ConstraintPoint written = search.point(5, 5, result.value_ps, result.period_ps);
   ConstraintPoint baseline = search.point(5, 5, result.period_ps / 4, result.period_ps);
   auto batch = run_batch(standalone_deck(written.spec), file("batch"), "written");
@@ -331,9 +320,7 @@ TEST_F(Simulation, RunsCountedAgainstTheCache) {
   {
     Runner runner(context_.setup, context_.thresholds, cache_);
     ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
-    auto start = std::chrono::steady_clock::now();
-    first = search.measure(5, 5, Criterion::PushOut, std::nullopt);
-    record_seconds("measure_seconds", seconds_since(start));
+    first = timed_measure(search, "measure_seconds");
   }
   ASSERT_EQ(first.status, "ok");
   EXPECT_GT(first.runs, first.cache_hits);
@@ -342,9 +329,7 @@ TEST_F(Simulation, RunsCountedAgainstTheCache) {
   // A second search of the same entry, from a fresh runner, simulates nothing
   Runner runner(context_.setup, context_.thresholds, cache_);
   ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
-  auto start = std::chrono::steady_clock::now();
-  EntryResult second = search.measure(5, 5, Criterion::PushOut, std::nullopt);
-  record_seconds("cached_measure_seconds", seconds_since(start));
+  EntryResult second = timed_measure(search, "cached_measure_seconds");
   EXPECT_EQ(second.status, "ok");
   EXPECT_EQ(second.runs, first.runs);
   EXPECT_EQ(second.cache_hits, second.runs);

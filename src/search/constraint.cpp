@@ -184,7 +184,8 @@ ConstraintPoint ConstraintSearch::point(double data_slew, double clock_slew, dou
       ".meas tran t_clk when " + clock_node + "=" + threshold + (active_rising ? " rise=2" : " fall=2"),
       ".meas tran t_out when " + output_node + "=" + threshold +
           (result.output_rising ? " rise=last" : " fall=last"),
-      ".meas tran out_final find " + output_node + " at=" + format_ps(spec.stop_ps),
+      // A find at the stop time itself can fall outside the run by rounding, so it reads 10 fs earlier
+      ".meas tran out_final find " + output_node + " at=" + format_ps(spec.stop_ps - 0.01),
       ".meas tran clk_to_out param='t_out-t_clk'"};
   return result;
 }

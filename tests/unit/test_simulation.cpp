@@ -451,3 +451,22 @@ TEST_F(KitTest, ReplayOfMissingLedgerFails) {
 
 }  // namespace
 }  // namespace pl
+
+namespace pl {
+namespace {
+
+// Hold at data 5 ps, clock 10 ps, offset 14.1875 ps: the stop time of this deck rounds so that a
+// .meas find at the stop time itself falls outside the run, which the replay once read as a fail
+TEST_F(Simulation, StandaloneDeckPrintsFinalLevelAtRoundedStop) {
+  Runner runner(context_.setup, context_.thresholds, cache_);
+  ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, "hold_rising.D.fall"));
+  double period = search.initial_period(5, 10);
+  auto point = search.point(5, 10, 14.1875, period);
+  auto figures = run_batch(standalone_deck(point.spec), file("batch"), "hold");
+  ASSERT_TRUE(figures.count("out_final")) << "the deck printed no out_final";
+  ASSERT_TRUE(figures.count("clk_to_out"));
+  EXPECT_LT(figures["out_final"], context_.setup.vdd * 0.1);
+}
+
+}  // namespace
+}  // namespace pl

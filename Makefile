@@ -108,9 +108,9 @@ endef
 $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(CONSTRAINT_GROUPS),\
   $(eval $(call sample_rules,$(cell),$(criterion),$(group))))))
 
-sample: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(CONSTRAINT_GROUPS),\
+SAMPLE_REPORTS := $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(CONSTRAINT_GROUPS),\
   $(SAMPLE)/$(cell)/$(criterion)/$(group).txt)))
-	@cat $^
+sample: $(SAMPLE_REPORTS)
 
 define replay_rules
 $(BUILD)/replay/$(1)/$(2).txt: $(TOOL) ledger/pushout/$(1).csv
@@ -119,8 +119,8 @@ $(BUILD)/replay/$(1)/$(2).txt: $(TOOL) ledger/pushout/$(1).csv
 endef
 $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(eval $(call replay_rules,$(cell),$(group)))))
 
-replay: $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(BUILD)/replay/$(cell)/$(group).txt))
-	@cat $^
+REPLAY_REPORTS := $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(BUILD)/replay/$(cell)/$(group).txt))
+replay: $(REPLAY_REPORTS)
 
 # The study replays every written push-out entry
 define replay_all_rules
@@ -148,7 +148,7 @@ fault-check:
 	done
 
 # Both sign-offs run whole; either failing fails the target
-signoff: rebuilt sample replay
+signoff: rebuilt $(SAMPLE_REPORTS) $(REPLAY_REPORTS)
 	status=0; \
 	signoff run signoff/pushout.toml || status=1; \
 	signoff run signoff/passfail.toml || status=1; \

@@ -38,6 +38,8 @@ def main():
     parser.add_argument("--study-command", required=True)
     parser.add_argument("--test-seconds", type=float, required=True, help="wall time of make test on two cores")
     parser.add_argument("--test-command", required=True)
+    parser.add_argument("--study-note", default="")
+    parser.add_argument("--test-note", default="")
     parser.add_argument("--cores", type=int, default=8)
     parser.add_argument("--parts", default="build/parts", help="folder of the study's ledger parts and progress logs")
     args = parser.parse_args()
@@ -91,11 +93,11 @@ def main():
     out.append("")
     out.append("## Whole runs")
     out.append("")
-    out.append("| run | command | wall time |")
-    out.append("|---|---|---|")
+    out.append("| run | command | wall time | notes |")
+    out.append("|---|---|---|---|")
     out.append(f"| full DFFHQNx1 characterisation, both criteria, {args.cores} cores | `{args.study_command}` |"
-               f" {args.study_seconds / 60:.1f} min |")
-    out.append(f"| `make test` on two cores | `{args.test_command}` | {args.test_seconds / 60:.1f} min |")
+               f" {args.study_seconds / 60:.1f} min | {args.study_note} |")
+    out.append(f"| `make test` on two cores | `{args.test_command}` | {args.test_seconds / 60:.1f} min | {args.test_note} |")
     print("\n".join(out))
 
 

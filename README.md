@@ -44,9 +44,23 @@ ngspice -b setup.sp
 |---|---|
 | `src/` | the tool: `kit/` readers, `spice/` session and decks, `measure/`, `search/`, `cache/`, `ledger/`, `liberty/` |
 | `cells/` | one description per cell |
-| `ledger/`, `lib/`, `reports/` | committed results (generated; `lib/` files say so in their first line) |
+| `ledger/`, `lib/`, `reports/` | committed results (generated; `lib/` files say so in their first line, and each report names its generator) |
 | `signoff/` | sign-off configurations, the locked limits (copied from the specification's lock with `make lock`), and `pending`, the unmet list |
 | `tests/` | unit tests, `tests/cases/` for inputs we wrote, `tests/faults/` for planted faults |
 | `doc/` | `design_review.rst` |
 
-Results and their commands are in `reports/results.md` and `reports/benchmark.md`.
+## Results
+
+DFFHQNx1_ASAP7_75t_R is characterised under both criteria on the shipped 7 x 7 grids, and every entry of the ledger has a value. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the setup is 8.44 ps under push-out and 5.63 ps under pass-fail, where the kit's library gives 10.64 ps.
+
+| figure | value | command |
+|---|---|---|
+| sign-off of the push-out library | SIGNOFF PASS, with the planted baseline fault caught | `signoff run signoff/pushout.toml` (in `make test`) |
+| sign-off of the pass-fail library | SIGNOFF PASS | `signoff run signoff/passfail.toml` (in `make test`) |
+| median error of delays and slews against the kit | 3.97% | signoff's `kit_median_error_tt_plain_pct` |
+| median error of constraints against the kit, push-out | 29.17% | signoff's `kit_median_error_tt_constraints_pct` |
+| median error of constraints against the kit, pass-fail | 36.24% | signoff's `kit_median_error_tt_constraints_pct` |
+| CI sample, 40 entries from an empty cache | all within 0.5 ps of the ledger, largest difference 0.058 ps | `make sample` |
+| replay of every push-out entry in batch ngspice | 196 of 196 pass, degradation 4.508% to 5.000% | `make` (target `replay-all`) |
+
+`reports/kit_comparison.md` breaks the comparison with the kit down by table, and `reports/benchmark.md` gives the cost of an entry across the grid, the whole study on 8 cores and `make test` on two cores. Both name the commands that made them.

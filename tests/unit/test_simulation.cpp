@@ -470,3 +470,34 @@ TEST_F(Simulation, StandaloneDeckPrintsFinalLevelAtRoundedStop) {
 
 }  // namespace
 }  // namespace pl
+
+namespace pl {
+namespace {
+
+// A run that ngspice cannot complete is an error and leaves nothing in the cache, so the same
+// point is simulated again next time instead of being read back
+TEST_F(Simulation, ErrorRunIsNotCached) {
+  Runner runner(context_.setup, context_.thresholds, cache_);
+  ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
+  PreparedNetlist broken = context_.netlist;
+  broken.cell = "nokit_cell";
+  auto point = search.point(5, 5, 10.0, search.initial_period(5, 5));
+  point.spec.netlist = &broken;
+
+  for (int attempt = 0; attempt < 2; ++attempt) {
+    RunFigures run = runner.run(point.spec);
+    EXPECT_TRUE(run.error);
+    EXPECT_FALSE(run.from_cache);
+  }
+  EXPECT_EQ(runner.runs(), 2);
+  EXPECT_EQ(runner.cache_hits(), 0);
+  EXPECT_EQ(RunCache(cache_).count(), 0);
+
+  // The session still serves a good point afterwards
+  auto good = search.point(5, 5, 10.0, search.initial_period(5, 5));
+  EXPECT_FALSE(runner.run(good.spec).error);
+  EXPECT_EQ(RunCache(cache_).count(), 1);
+}
+
+}  // namespace
+}  // namespace pl

@@ -4,6 +4,8 @@
 #include <sqlite3.h>
 
 #include <array>
+#include <chrono>
+#include <thread>
 #include <filesystem>
 #include <fstream>
 #include <memory>
@@ -99,6 +101,9 @@ std::string sha256_file(const std::string& path) {
   return digest.hex();
 }
 
+// 600 attempts 50 ms apart
+constexpr int kWalAttempts = 600;
+
 RunCache::RunCache(const std::string& path) : path_(path) {
   // Parent folders
   std::filesystem::path parent = std::filesystem::path(path).parent_path();
@@ -124,8 +129,17 @@ RunCache::RunCache(const std::string& path) : path_(path) {
     // instead of failing at once.
     if (sqlite3_busy_timeout(db_, 60000) != SQLITE_OK) fail(db_, path_, "busy timeout");
 
+    // SQLite reports a lock on the switch to WAL at once, without its busy handler, while a
+    // parallel job creates the same file, so the switch is retried a bounded number of times.
     Statement journal = prepare(db_, path_, "PRAGMA journal_mode=WAL");
-    if (sqlite3_step(journal.get()) != SQLITE_ROW) fail(db_, path_, "set WAL mode");
+    for (int attempt = 0;; ++attempt) {
+      int step = sqlite3_step(journal.get());
+      if (step == SQLITE_ROW) break;
+      bool locked = step == SQLITE_BUSY || step == SQLITE_LOCKED;
+      if (!locked || attempt >= kWalAttempts) fail(db_, path_, "set WAL mode");
+      sqlite3_reset(journal.get());
+      std::this_thread::sleep_for(std::chrono::milliseconds(50));
+    }
     const unsigned char* mode = sqlite3_column_text(journal.get(), 0);
     std::string mode_text = mode ? reinterpret_cast<const char*>(mode) : "";
     if (mode_text != "wal")

@@ -271,7 +271,7 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
   CellContext context = load_cell_context(cell_path);
   ConstraintTable table = parse_constraint_group(context.cell, group);
   auto rows = read_rows(ledger_path);
-  Runner runner(context.setup, context.thresholds, folder + "/unused-cache.sqlite");
+  Runner runner(context.setup, context.thresholds, kPrivateCache);
   ConstraintSearch search(context, runner, table);
 
   // "all" replays every entry of the table that the ledger holds
@@ -317,7 +317,7 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
 int deck(const std::string& cell_path, const std::string& group, double data_slew, double clock_slew,
          double offset, double load, int step_divisor, const std::string& out) {
   CellContext context = load_cell_context(cell_path);
-  Runner runner(context.setup, context.thresholds, std::filesystem::path(out).parent_path().string() + "/.deck-cache.sqlite");
+  Runner runner(context.setup, context.thresholds, kPrivateCache);
   std::string text;
   if (group.rfind("delay.", 0) == 0) {
     for (const auto& arc : context.cell.arcs) {

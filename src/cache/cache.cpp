@@ -107,7 +107,7 @@ constexpr int kWalAttempts = 600;
 RunCache::RunCache(const std::string& path) : path_(path) {
   // Parent folders
   std::filesystem::path parent = std::filesystem::path(path).parent_path();
-  if (!parent.empty()) {
+  if (!parent.empty() && path != kPrivateCache) {
     std::error_code error;
     std::filesystem::create_directories(parent, error);
     if (error)
@@ -129,6 +129,12 @@ RunCache::RunCache(const std::string& path) : path_(path) {
     // instead of failing at once.
     if (sqlite3_busy_timeout(db_, 60000) != SQLITE_OK) fail(db_, path_, "busy timeout");
 
+    // A private in-memory cache serves commands that only write decks; it has no journal to share
+    if (path_ == kPrivateCache) {
+      create_table();
+      return;
+    }
+
     // SQLite reports a lock on the switch to WAL at once, without its busy handler, while a
     // parallel job creates the same file, so the switch is retried a bounded number of times.
     Statement journal = prepare(db_, path_, "PRAGMA journal_mode=WAL");
@@ -147,19 +153,23 @@ RunCache::RunCache(const std::string& path) : path_(path) {
                                mode_text + ")");
     journal.reset();
 
-    char* message = nullptr;
-    const char* schema =
-        "CREATE TABLE IF NOT EXISTS runs("
-        "key TEXT PRIMARY KEY, figures TEXT NOT NULL, created TEXT)";
-    if (sqlite3_exec(db_, schema, nullptr, nullptr, &message) != SQLITE_OK) {
-      std::string text = message ? message : "unknown error";
-      sqlite3_free(message);
-      throw std::runtime_error("run cache " + path_ + ": create table: " + text);
-    }
+    create_table();
   } catch (...) {
     sqlite3_close_v2(db_);
     db_ = nullptr;
     throw;
+  }
+}
+
+void RunCache::create_table() {
+  char* message = nullptr;
+  const char* schema =
+      "CREATE TABLE IF NOT EXISTS runs("
+      "key TEXT PRIMARY KEY, figures TEXT NOT NULL, created TEXT)";
+  if (sqlite3_exec(db_, schema, nullptr, nullptr, &message) != SQLITE_OK) {
+    std::string text = message ? message : "unknown error";
+    sqlite3_free(message);
+    throw std::runtime_error("run cache " + path_ + ": create table: " + text);
   }
 }
 

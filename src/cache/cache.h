@@ -11,6 +11,9 @@ namespace pl {
 std::string sha256_hex(const std::string& text);
 std::string sha256_file(const std::string& path);  // throws InputError when unreadable
 
+// SQLite's in-memory database: a cache that lives and dies with one process
+inline constexpr const char* kPrivateCache = ":memory:";
+
 // Raw figures of completed runs, keyed by hash; WAL mode so that parallel jobs share one file
 class RunCache {
  public:
@@ -24,6 +27,8 @@ class RunCache {
   std::int64_t count();
 
  private:
+  void create_table();
+
   sqlite3* db_ = nullptr;
   std::string path_;
 };

@@ -125,3 +125,18 @@ TEST_F(CacheTest, GarbledDatabaseFails) {
     EXPECT_NE(std::string(error.what()).find(file("cache.sqlite")), std::string::npos) << error.what();
   }
 }
+
+// The private cache keeps rows for its own lifetime only and writes no file
+TEST_F(CacheTest, PrivateCacheWritesNoFile) {
+  fs::current_path(file(""));
+  {
+    pl::RunCache cache(pl::kPrivateCache);
+    cache.put("a", "{}");
+    EXPECT_EQ(cache.count(), 1);
+    EXPECT_EQ(cache.get("a").value_or(""), "{}");
+  }
+  pl::RunCache fresh(pl::kPrivateCache);
+  EXPECT_EQ(fresh.count(), 0);
+  EXPECT_TRUE(fs::is_empty(file("")));
+  fs::current_path(PROJECT_ROOT);
+}

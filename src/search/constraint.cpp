@@ -222,7 +222,7 @@ Baseline ConstraintSearch::baseline(double data_slew, double clock_slew, int ste
 }
 
 EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Criterion criterion,
-                                      std::optional<double> warm_start) {
+                                      std::optional<double> warm_start, const SearchOptions& options) {
   int runs_before = runner_.runs();
   int hits_before = runner_.cache_hits();
   EntryResult result;
@@ -254,7 +254,7 @@ EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Crite
 
   // Warm bracket around a neighbour's result, widened until its ends pass and fail
   if (warm_start) {
-    for (double width = 10; *warm_start + width < pass; width *= 2) {
+    for (double width = options.warm_width_ps; *warm_start + width < pass; width *= 2) {
       double offset = *warm_start + width;
       auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, base.delay_ps, false);
       if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
@@ -265,7 +265,7 @@ EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Crite
       }
       fail = std::max(fail, offset);
     }
-    for (double width = 10; *warm_start - width > fail; width *= 2) {
+    for (double width = options.warm_width_ps; *warm_start - width > fail; width *= 2) {
       double offset = *warm_start - width;
       if (offset >= pass) continue;
       auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, base.delay_ps, false);
@@ -292,15 +292,12 @@ EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Crite
     }
   }
   result.value_ps = pass;
+  if (!options.convergence) return finish("ok");
 
   std::string convergence = converged(data_slew, clock_slew, criterion, pass, period);
   if (!convergence.empty()) return finish("unconverged: " + convergence);
   return finish("ok");
 }
-
-}  // namespace pl
-
-namespace pl {
 
 std::string ConstraintSearch::converged(double data_slew, double clock_slew, Criterion criterion,
                                         double value_ps, double period_ps) {

@@ -77,6 +77,12 @@ struct Baseline {
   double delay_ps = 0;
 };
 
+// Bisection settings: the half width of a warm bracket, and whether the half-step proof runs
+struct SearchOptions {
+  double warm_width_ps = 10;
+  bool convergence = true;
+};
+
 struct EntryResult {
   bool ok = false;
   double value_ps = 0;
@@ -104,7 +110,7 @@ class ConstraintSearch {
   Baseline baseline(double data_slew, double clock_slew, int step_divisor, double fixed_period = 0);
 
   EntryResult measure(double data_slew, double clock_slew, Criterion criterion,
-                      std::optional<double> warm_start);
+                      std::optional<double> warm_start, const SearchOptions& options = {});
 
   // Half-step proof of a result: empty when the offset 0.5 ps farther passes and 0.5 ps nearer
   // fails against a half-step baseline, otherwise what was seen
@@ -112,6 +118,8 @@ class ConstraintSearch {
                         double period_ps);
 
   const ConstraintTable& table() const { return table_; }
+  const CellContext& context() const { return context_; }
+  Runner& runner() const { return runner_; }
 
  private:
   Judgement run_and_judge(const ConstraintPoint& point, Criterion criterion, double baseline_ps,

@@ -1,0 +1,699 @@
+#include "grid/unseen.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <limits>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <tuple>
+
+#include "common/error.h"
+#include "measure/interpolate.h"
+
+namespace pl {
+
+namespace {
+
+const char* const kPrefix = "# unseen ";
+const char* const kHeader =
+    "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status";
+constexpr std::size_t kFieldCount = 12;
+
+// The error column is rounded on its own, so it may differ from direct - interpolated of the
+// rounded columns by up to three half units of the last decimal.
+constexpr double kErrorSlack = 2e-4;
+
+constexpr double kConstraintBound = 2.0;
+constexpr double kDelayShare = 0.05;
+constexpr double kConstraintAgreement = 0.5;
+constexpr double kDelayAgreement = 0.01;
+
+// Table kinds
+
+enum class Kind { Constraint, DelayOrSlew, Unknown };
+
+Kind kind_of(const std::string& table) {
+  if (table == "rise_constraint" || table == "fall_constraint") return Kind::Constraint;
+  if (table == "cell_rise" || table == "cell_fall" || table == "rise_transition" ||
+      table == "fall_transition")
+    return Kind::DelayOrSlew;
+  return Kind::Unknown;
+}
+
+Kind known_kind(const std::string& table, const char* caller) {
+  Kind kind = kind_of(table);
+  if (kind == Kind::Unknown)
+    throw std::invalid_argument(std::string(caller) + ": no unseen-point bound for table '" +
+                                table + "'");
+  return kind;
+}
+
+// Numbers and text
+
+std::string format_number(const char* format, double value) {
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, format, value);
+  return buffer;
+}
+
+std::string point_text(double index_1, double index_2) {
+  return format_number("%.5g", index_1) + ":" + format_number("%.5g", index_2);
+}
+
+void check_axis(const std::vector<double>& axis, const char* name) {
+  if (axis.size() < 2)
+    throw std::invalid_argument(std::string(name) + ": needs at least 2 points, has " +
+                                std::to_string(axis.size()));
+  for (std::size_t i = 0; i < axis.size(); ++i) {
+    if (!std::isfinite(axis[i]))
+      throw std::invalid_argument(std::string(name) + ": point " + std::to_string(i) +
+                                  " is not a finite number");
+    if (i > 0 && !(axis[i] > axis[i - 1]))
+      throw std::invalid_argument(std::string(name) + ": point " + std::to_string(i) +
+                                  " does not increase");
+  }
+}
+
+UnseenPoint point_in(const std::vector<double>& shipped_1, const std::vector<double>& shipped_2,
+                     std::size_t i, std::size_t j, int third) {
+  UnseenPoint point;
+  point.cell_1 = i;
+  point.cell_2 = j;
+  point.third = third;
+  point.index_1 = shipped_1[i] + third * (shipped_1[i + 1] - shipped_1[i]) / 3;
+  point.index_2 = shipped_2[j] + third * (shipped_2[j + 1] - shipped_2[j]) / 3;
+  return point;
+}
+
+// CSV fields, quoted where they hold a comma or a quote
+
+std::vector<std::string> split_csv(const std::string& line, const std::string& path, int number) {
+  std::vector<std::string> fields;
+  std::string field;
+  std::size_t i = 0;
+  while (true) {
+    field.clear();
+    if (i < line.size() && line[i] == '"') {
+      ++i;
+      while (true) {
+        if (i >= line.size()) throw input_error(path, number, "unterminated quoted field");
+        if (line[i] == '"') {
+          if (i + 1 < line.size() && line[i + 1] == '"') {
+            field += '"';
+            i += 2;
+            continue;
+          }
+          ++i;
+          break;
+        }
+        field += line[i++];
+      }
+      if (i < line.size() && line[i] != ',')
+        throw input_error(path, number, "text after a closing quote");
+    } else {
+      while (i < line.size() && line[i] != ',') {
+        if (line[i] == '"') throw input_error(path, number, "quote inside an unquoted field");
+        field += line[i++];
+      }
+    }
+    fields.push_back(field);
+    if (i >= line.size()) break;
+    ++i;
+  }
+  return fields;
+}
+
+std::string csv_field(const std::string& text) {
+  if (text.find_first_of(",\"") == std::string::npos) return text;
+  std::string quoted = "\"";
+  for (char c : text) {
+    if (c == '"') quoted += '"';
+    quoted += c;
+  }
+  return quoted + "\"";
+}
+
+double parse_number(const std::string& text, const std::string& column, const std::string& path,
+                    int number) {
+  if (text.empty()) throw input_error(path, number, column + " is empty");
+  errno = 0;
+  char* end = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  if (std::isspace(static_cast<unsigned char>(text.front())) || end != text.c_str() + text.size() ||
+      errno == ERANGE || !std::isfinite(value))
+    throw input_error(path, number, column + " is not a number: '" + text + "'");
+  return value;
+}
+
+int parse_count(const std::string& text, const std::string& column, const std::string& path,
+                int number) {
+  if (text.empty()) throw input_error(path, number, column + " is empty");
+  errno = 0;
+  char* end = nullptr;
+  long value = std::strtol(text.c_str(), &end, 10);
+  if (std::isspace(static_cast<unsigned char>(text.front())) || end != text.c_str() + text.size() ||
+      errno == ERANGE || value < 0 || value > std::numeric_limits<int>::max())
+    throw input_error(path, number, column + " is not a count: '" + text + "'");
+  return static_cast<int>(value);
+}
+
+void strip_cr(std::string& line) {
+  if (!line.empty() && line.back() == '\r') line.pop_back();
+}
+
+bool blank(const std::string& line) { return line.find_first_not_of(" \t") == std::string::npos; }
+
+bool is_sha256(const std::string& text) {
+  return text.size() == 64 && text.find_first_not_of("0123456789abcdef") == std::string::npos;
+}
+
+// Rows
+
+std::string row_problem(const UnseenResult& row) {
+  if (row.group.empty()) return "empty group";
+  if (row.pin.empty()) return "empty pin";
+  if (row.related_pin.empty()) return "empty related_pin";
+  if (row.timing_type.empty()) return "empty timing_type";
+  if (kind_of(row.table) == Kind::Unknown)
+    return "table '" + row.table + "' is not a constraint, delay or slew table";
+  if (!std::isfinite(row.index_1) || !std::isfinite(row.index_2)) return "index is not a finite number";
+  if (!std::isfinite(row.interpolated)) return "interpolated is not a finite number";
+  if (row.direct && !std::isfinite(*row.direct)) return "direct is not a finite number";
+  if (row.runs < 0) return "negative runs";
+  if (row.status == "ok") {
+    if (!row.direct) return "status ok but no direct value";
+  } else if (row.status.rfind("error:", 0) == 0) {
+    if (row.direct) return "direct value given with status '" + row.status + "'";
+  } else {
+    return "unknown status '" + row.status + "' (expected ok or error: ...)";
+  }
+  return "";
+}
+
+using PointKey = std::tuple<std::string, std::string, double, double>;
+
+PointKey point_key(const UnseenResult& row) {
+  return std::make_tuple(row.group, row.table, row.index_1, row.index_2);
+}
+
+std::string row_name(const UnseenResult& row) {
+  return row.group + " " + row.table + " at " + point_text(row.index_1, row.index_2);
+}
+
+std::string file_name(const UnseenFile& file) {
+  if (!file.path.empty()) return file.path;
+  std::string name = "unseen results of " + file.cell + " " + file.criterion;
+  if (!file.group.empty()) name += " group " + file.group;
+  return name;
+}
+
+// First line
+
+const std::vector<std::string>& required_keys() {
+  static const std::vector<std::string> keys = {"cell", "criterion", "ledger_sha256"};
+  return keys;
+}
+
+void read_first_line(std::istream& in, const std::string& path, UnseenFile& file) {
+  const std::string expected =
+      "expected '# unseen cell=... criterion=... ledger_sha256=...' (and group=... in a part)";
+  std::string line;
+  if (!std::getline(in, line)) throw input_error(path, 1, "empty file, " + expected);
+  strip_cr(line);
+  if (line.rfind(kPrefix, 0) != 0) throw input_error(path, 1, expected);
+
+  std::map<std::string, std::string> values;
+  std::istringstream tokens(line.substr(std::string(kPrefix).size()));
+  std::string token;
+  while (tokens >> token) {
+    std::size_t equals = token.find('=');
+    if (equals == std::string::npos || equals == 0)
+      throw input_error(path, 1, "'" + token + "' is not key=value");
+    std::string key = token.substr(0, equals);
+    if (key != "group" &&
+        std::find(required_keys().begin(), required_keys().end(), key) == required_keys().end())
+      throw input_error(path, 1, "unknown key '" + key + "' in the first line");
+    if (!values.emplace(key, token.substr(equals + 1)).second)
+      throw input_error(path, 1, "key '" + key + "' given twice in the first line");
+  }
+  for (const std::string& key : required_keys()) {
+    auto found = values.find(key);
+    if (found == values.end() || found->second.empty())
+      throw input_error(path, 1, "first line has no " + key);
+  }
+  if (values.count("group") && values["group"].empty())
+    throw input_error(path, 1, "group is empty");
+
+  file.cell = values["cell"];
+  file.criterion = values["criterion"];
+  file.ledger_sha256 = values["ledger_sha256"];
+  file.group = values.count("group") ? values["group"] : std::string();
+  if (!is_sha256(file.ledger_sha256))
+    throw input_error(path, 1, "ledger_sha256 is not 64 lowercase hex digits: '" +
+                                   file.ledger_sha256 + "'");
+}
+
+UnseenResult parse_row(const std::string& line, const std::string& path, int number) {
+  std::vector<std::string> fields = split_csv(line, path, number);
+  if (fields.size() != kFieldCount)
+    throw input_error(path, number,
+                      std::to_string(fields.size()) + " fields, expected " +
+                          std::to_string(kFieldCount));
+
+  UnseenResult row;
+  row.group = fields[0];
+  row.pin = fields[1];
+  row.related_pin = fields[2];
+  row.timing_type = fields[3];
+  row.table = fields[4];
+  row.index_1 = parse_number(fields[5], "index_1", path, number);
+  row.index_2 = parse_number(fields[6], "index_2", path, number);
+  row.interpolated = parse_number(fields[7], "interpolated", path, number);
+  if (!fields[8].empty()) row.direct = parse_number(fields[8], "direct", path, number);
+  row.runs = parse_count(fields[10], "runs", path, number);
+  row.status = fields[11];
+
+  std::string problem = row_problem(row);
+  if (!problem.empty()) throw input_error(path, number, problem);
+
+  if (row.direct) {
+    double error = parse_number(fields[9], "error", path, number);
+    if (std::fabs(error - row.error()) > kErrorSlack)
+      throw input_error(path, number,
+                        "error " + fields[9] + " is not direct - interpolated (" +
+                            format_number("%.4f", row.error()) + ")");
+  } else if (!fields[9].empty()) {
+    throw input_error(path, number, "error given without a direct value");
+  }
+  return row;
+}
+
+// A partly written file only ever exists under a temporary name, so a join running beside
+// a job never reads half a part.
+void write_text(const std::string& path, const std::string& text) {
+  std::filesystem::path target(path);
+  std::error_code error;
+  if (!target.parent_path().empty()) std::filesystem::create_directories(target.parent_path(), error);
+
+  std::string temporary = path + ".tmp";
+  {
+    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+    if (!out) throw std::runtime_error("unseen results " + path + ": cannot open " + temporary);
+    out << text;
+    out.flush();
+    if (!out) throw std::runtime_error("unseen results " + path + ": write error");
+  }
+  std::filesystem::rename(temporary, target, error);
+  if (error)
+    throw std::runtime_error("unseen results " + path + ": cannot rename " + temporary + ": " +
+                             error.message());
+}
+
+}  // namespace
+
+// Points
+
+std::vector<UnseenPoint> unseen_points(const std::vector<double>& shipped_1,
+                                       const std::vector<double>& shipped_2) {
+  check_axis(shipped_1, "shipped index_1");
+  check_axis(shipped_2, "shipped index_2");
+
+  std::vector<UnseenPoint> points;
+  for (std::size_t i = 0; i + 1 < shipped_1.size(); ++i)
+    for (std::size_t j = 0; j + 1 < shipped_2.size(); ++j)
+      for (int third : {1, 2}) points.push_back(point_in(shipped_1, shipped_2, i, j, third));
+  return points;
+}
+
+std::vector<UnseenPoint> unseen_ci_points(const std::vector<double>& shipped_1,
+                                          const std::vector<double>& shipped_2) {
+  check_axis(shipped_1, "shipped index_1");
+  check_axis(shipped_2, "shipped index_2");
+
+  std::vector<UnseenPoint> points;
+  for (int third : {1, 2}) points.push_back(point_in(shipped_1, shipped_2, 0, 0, third));
+
+  // A grid of one cell has no separate last cell
+  std::size_t last_1 = shipped_1.size() - 2;
+  std::size_t last_2 = shipped_2.size() - 2;
+  if (last_1 > 0 || last_2 > 0)
+    for (int third : {1, 2}) points.push_back(point_in(shipped_1, shipped_2, last_1, last_2, third));
+  return points;
+}
+
+// Ledger table
+
+UnseenTable table_from_rows(const std::vector<LedgerRow>& rows, const std::string& group,
+                            const std::string& table, const std::string& source) {
+  const std::string name = "group " + group + " table " + table;
+  UnseenTable result;
+  result.group = group;
+  result.table = table;
+
+  std::vector<const LedgerRow*> entries;
+  for (const LedgerRow& row : rows)
+    if (row.group == group && row.table == table) entries.push_back(&row);
+  if (entries.empty()) throw input_error(source, 0, name + " has no rows");
+
+  const LedgerRow& first = *entries.front();
+  result.pin = first.pin;
+  result.related_pin = first.related_pin;
+  result.timing_type = first.timing_type;
+
+  std::set<double> axis_1, axis_2;
+  std::map<std::pair<double, double>, const LedgerRow*> by_point;
+  for (const LedgerRow* row : entries) {
+    if (row->pin != first.pin || row->related_pin != first.related_pin ||
+        row->timing_type != first.timing_type)
+      throw input_error(source, 0,
+                        name + " mixes pins or timing types: " + first.pin + "/" +
+                            first.related_pin + "/" + first.timing_type + " and " + row->pin +
+                            "/" + row->related_pin + "/" + row->timing_type);
+    if (!std::isfinite(row->index_1) || !std::isfinite(row->index_2))
+      throw input_error(source, 0, name + " has an index that is not a finite number");
+    if (!by_point.emplace(std::make_pair(row->index_1, row->index_2), row).second)
+      throw input_error(source, 0,
+                        name + " has the entry at " + point_text(row->index_1, row->index_2) +
+                            " twice");
+    axis_1.insert(row->index_1);
+    axis_2.insert(row->index_2);
+  }
+  if (axis_1.size() < 2 || axis_2.size() < 2)
+    throw input_error(source, 0,
+                      name + " is " + std::to_string(axis_1.size()) + " x " +
+                          std::to_string(axis_2.size()) + ", needs at least 2 x 2 points");
+
+  result.index_1.assign(axis_1.begin(), axis_1.end());
+  result.index_2.assign(axis_2.begin(), axis_2.end());
+  result.values.assign(result.index_1.size(), std::vector<double>(result.index_2.size()));
+  for (std::size_t i = 0; i < result.index_1.size(); ++i) {
+    for (std::size_t j = 0; j < result.index_2.size(); ++j) {
+      auto found = by_point.find(std::make_pair(result.index_1[i], result.index_2[j]));
+      std::string where = point_text(result.index_1[i], result.index_2[j]);
+      if (found == by_point.end())
+        throw input_error(source, 0, name + " has no entry at " + where);
+      const LedgerRow& row = *found->second;
+      if (!row.has_value || !std::isfinite(row.value))
+        throw input_error(source, 0,
+                          name + " has no value at " + where + " (status '" + row.status + "')");
+      result.values[i][j] = row.value;
+    }
+  }
+  return result;
+}
+
+double interpolate_unseen(const UnseenTable& table, double index_1, double index_2) {
+  return bilinear(table.index_1, table.index_2, table.values, index_1, index_2);
+}
+
+std::vector<UnseenResult> plan_unseen(const UnseenTable& table,
+                                      const std::vector<UnseenPoint>& points) {
+  std::vector<UnseenResult> results;
+  for (const UnseenPoint& point : points) {
+    // The gate judges interpolation, so a point beyond the table would judge extrapolation.
+    if (table.index_1.empty() || table.index_2.empty() || point.index_1 < table.index_1.front() ||
+        point.index_1 > table.index_1.back() || point.index_2 < table.index_2.front() ||
+        point.index_2 > table.index_2.back())
+      throw input_error("ledger group " + table.group + " table " + table.table, 0,
+                        "unseen point " + point_text(point.index_1, point.index_2) +
+                            " lies outside the table");
+
+    UnseenResult result;
+    result.group = table.group;
+    result.pin = table.pin;
+    result.related_pin = table.related_pin;
+    result.timing_type = table.timing_type;
+    result.table = table.table;
+    result.index_1 = point.index_1;
+    result.index_2 = point.index_2;
+    result.interpolated = interpolate_unseen(table, point.index_1, point.index_2);
+    result.status = "error: not measured";
+    results.push_back(result);
+  }
+  return results;
+}
+
+// Results file
+
+double UnseenResult::error() const {
+  if (!direct) throw std::logic_error("unseen result " + row_name(*this) + " has no direct value");
+  return *direct - interpolated;
+}
+
+UnseenFile read_unseen(const std::string& path) {
+  std::error_code error;
+  if (!std::filesystem::exists(path, error))
+    throw input_error(path, 0, "unseen results file not found");
+  if (std::filesystem::is_directory(path, error))
+    throw input_error(path, 0, "is a folder, not an unseen results file");
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw input_error(path, 0, "cannot open unseen results file");
+
+  UnseenFile file;
+  file.path = path;
+  read_first_line(in, path, file);
+
+  std::string line;
+  int number = 2;
+  if (!std::getline(in, line)) throw input_error(path, number, "missing header line");
+  strip_cr(line);
+  if (line != kHeader)
+    throw input_error(path, number, "wrong header, expected '" + std::string(kHeader) + "'");
+
+  std::map<PointKey, int> seen;
+  while (std::getline(in, line)) {
+    ++number;
+    strip_cr(line);
+    if (blank(line)) continue;
+
+    UnseenResult row = parse_row(line, path, number);
+    if (!file.group.empty() && row.group != file.group)
+      throw input_error(path, number,
+                        "row group '" + row.group + "' differs from the part group '" +
+                            file.group + "'");
+    auto [found, added] = seen.emplace(point_key(row), number);
+    if (!added)
+      throw input_error(path, number,
+                        row_name(row) + " is also on line " + std::to_string(found->second));
+    file.rows.push_back(row);
+  }
+  if (in.bad()) throw input_error(path, number, "read error");
+  return file;
+}
+
+void write_unseen(const std::string& path, const UnseenFile& file) {
+  auto fail = [&](const std::string& what) {
+    throw std::runtime_error("unseen results " + path + ": " + what);
+  };
+
+  std::ostringstream out;
+  out << kPrefix;
+  const std::vector<std::pair<std::string, const std::string*>> keys = {
+      {"cell", &file.cell}, {"criterion", &file.criterion}, {"ledger_sha256", &file.ledger_sha256}};
+  for (std::size_t i = 0; i < keys.size(); ++i) {
+    const std::string& value = *keys[i].second;
+    if (value.empty() || value.find_first_of(" \t\r\n") != std::string::npos)
+      fail(keys[i].first + " '" + value + "' is empty or contains white space");
+    out << (i ? " " : "") << keys[i].first << '=' << value;
+  }
+  if (!is_sha256(file.ledger_sha256)) fail("ledger_sha256 is not 64 lowercase hex digits");
+  if (!file.group.empty()) {
+    if (file.group.find_first_of(" \t\r\n") != std::string::npos) fail("group contains white space");
+    out << " group=" << file.group;
+  }
+  out << '\n' << kHeader << '\n';
+
+  std::set<PointKey> seen;
+  for (std::size_t i = 0; i < file.rows.size(); ++i) {
+    UnseenResult row = file.rows[i];
+
+    // Simulator messages can span lines, but a row must stay on one.
+    std::replace(row.status.begin(), row.status.end(), '\n', ' ');
+    std::replace(row.status.begin(), row.status.end(), '\r', ' ');
+
+    std::string problem = row_problem(row);
+    for (const std::string* text : {&row.group, &row.pin, &row.related_pin, &row.timing_type})
+      if (text->find_first_of("\r\n") != std::string::npos) problem = "line break in a text field";
+    if (problem.empty() && !file.group.empty() && row.group != file.group)
+      problem = "row group differs from the part group " + file.group;
+    if (problem.empty() && !seen.insert(point_key(row)).second) problem = "point given twice";
+    if (!problem.empty())
+      fail("row " + std::to_string(i + 1) + " (" + row_name(row) + "): " + problem);
+
+    out << csv_field(row.group) << ',' << csv_field(row.pin) << ',' << csv_field(row.related_pin)
+        << ',' << csv_field(row.timing_type) << ',' << csv_field(row.table) << ','
+        << format_number("%.10g", row.index_1) << ',' << format_number("%.10g", row.index_2) << ','
+        << format_number("%.4f", row.interpolated) << ','
+        << (row.direct ? format_number("%.4f", *row.direct) : std::string()) << ','
+        << (row.direct ? format_number("%.4f", row.error()) : std::string()) << ',' << row.runs
+        << ',' << csv_field(row.status) << '\n';
+  }
+  write_text(path, out.str());
+}
+
+UnseenFile join_unseen(const std::vector<UnseenFile>& parts) {
+  if (parts.empty()) throw InputError("unseen results: no parts to join");
+
+  const UnseenFile& first = parts.front();
+  for (const UnseenFile& part : parts) {
+    if (part.group.empty())
+      throw input_error(file_name(part), 0, "is not a job part (no group in the first line)");
+    if (part.cell != first.cell)
+      throw input_error(file_name(part), 0,
+                        "cell " + part.cell + " differs from cell " + first.cell + " of " +
+                            file_name(first));
+    if (part.criterion != first.criterion)
+      throw input_error(file_name(part), 0,
+                        "criterion " + part.criterion + " differs from criterion " +
+                            first.criterion + " of " + file_name(first));
+    if (part.ledger_sha256 != first.ledger_sha256)
+      throw input_error(file_name(part), 0,
+                        "ledger_sha256 " + part.ledger_sha256 + " differs from " +
+                            first.ledger_sha256 + " of " + file_name(first) +
+                            ", so one of them judged another ledger");
+  }
+
+  // Parts in group order, so the joined file does not depend on the order of the jobs
+  std::vector<const UnseenFile*> ordered;
+  for (const UnseenFile& part : parts) ordered.push_back(&part);
+  std::stable_sort(ordered.begin(), ordered.end(),
+                   [](const UnseenFile* a, const UnseenFile* b) { return a->group < b->group; });
+
+  UnseenFile joined;
+  joined.cell = first.cell;
+  joined.criterion = first.criterion;
+  joined.ledger_sha256 = first.ledger_sha256;
+  std::map<PointKey, const UnseenFile*> seen;
+  for (const UnseenFile* part : ordered) {
+    for (const UnseenResult& row : part->rows) {
+      if (row.group != part->group)
+        throw input_error(file_name(*part), 0,
+                          "row group " + row.group + " differs from the part group " + part->group);
+      auto [found, added] = seen.emplace(point_key(row), part);
+      if (!added)
+        throw input_error(file_name(*part), 0,
+                          row_name(row) + " is also in " + file_name(*found->second));
+      joined.rows.push_back(row);
+    }
+  }
+  return joined;
+}
+
+// Gate
+
+double unseen_bound_ps(const std::string& table, double direct_ps) {
+  if (known_kind(table, "unseen_bound_ps") == Kind::Constraint) return kConstraintBound;
+  return std::max(kDelayShare * std::fabs(direct_ps), kConstraintBound);
+}
+
+bool within_unseen_bound(const std::string& table, double error_ps, double direct_ps) {
+  double bound = unseen_bound_ps(table, direct_ps);
+  return std::isfinite(error_ps) && std::isfinite(direct_ps) && std::fabs(error_ps) <= bound;
+}
+
+std::vector<UnseenVerdict> judge_unseen(
+    const UnseenFile& file, const std::string& ledger_sha256,
+    const std::vector<std::pair<std::string, std::string>>& expected_tables,
+    std::size_t points_per_table) {
+  if (expected_tables.empty()) throw std::invalid_argument("judge_unseen: no expected tables");
+  if (points_per_table == 0) throw std::invalid_argument("judge_unseen: zero points per table");
+  for (const auto& [group, table] : expected_tables) known_kind(table, "judge_unseen");
+
+  const std::string name = file_name(file);
+  const int first_line = file.path.empty() ? 0 : 1;
+  if (file.ledger_sha256 != ledger_sha256)
+    throw input_error(name, first_line,
+                      "stale: results judged ledger " + file.ledger_sha256 + ", ledger is now " +
+                          ledger_sha256);
+  if (!file.group.empty())
+    throw input_error(name, first_line, "is a job part of group " + file.group + ", join the parts first");
+
+  std::map<std::pair<std::string, std::string>, std::vector<const UnseenResult*>> by_table;
+  for (const auto& key : expected_tables)
+    if (!by_table.emplace(key, std::vector<const UnseenResult*>()).second)
+      throw std::invalid_argument("judge_unseen: table " + key.first + " " + key.second +
+                                  " expected twice");
+  for (const UnseenResult& row : file.rows) {
+    auto found = by_table.find(std::make_pair(row.group, row.table));
+    if (found == by_table.end())
+      throw input_error(name, 0,
+                        "holds table " + row.group + " " + row.table + ", which is not expected");
+    found->second.push_back(&row);
+  }
+
+  std::vector<UnseenVerdict> verdicts;
+  for (const auto& key : expected_tables) {
+    const std::vector<const UnseenResult*>& rows = by_table[key];
+    if (rows.size() != points_per_table)
+      throw input_error(name, 0,
+                        "table " + key.first + " " + key.second + " has " +
+                            std::to_string(rows.size()) + " unseen points, expected " +
+                            std::to_string(points_per_table) +
+                            (rows.size() < points_per_table ? " (missing points)" : ""));
+
+    UnseenVerdict verdict;
+    verdict.group = key.first;
+    verdict.table = key.second;
+    verdict.points = rows.size();
+
+    // Worst relative to its own bound, which differs between points of a delay table
+    double worst_share = -1;
+    double worst_bound = 0;
+    std::size_t out_of_bound = 0;
+    std::size_t without_direct = 0;
+    const UnseenResult* first_without = nullptr;
+    for (const UnseenResult* row : rows) {
+      if (!row->direct) {
+        if (!first_without) first_without = row;
+        ++without_direct;
+        continue;
+      }
+      double error = row->error();
+      double bound = unseen_bound_ps(row->table, *row->direct);
+      if (!within_unseen_bound(row->table, error, *row->direct)) ++out_of_bound;
+      double share = std::fabs(error) / bound;
+      if (share > worst_share) {
+        worst_share = share;
+        worst_bound = bound;
+        verdict.worst_error_ps = error;
+        verdict.worst_index_1 = row->index_1;
+        verdict.worst_index_2 = row->index_2;
+      }
+    }
+
+    std::vector<std::string> reasons;
+    if (out_of_bound > 0)
+      reasons.push_back("unseen points " + format_number("%.2f", std::fabs(verdict.worst_error_ps)) +
+                        " ps over " + format_number("%.2f", worst_bound) + " ps at " +
+                        point_text(verdict.worst_index_1, verdict.worst_index_2) + " (" +
+                        std::to_string(out_of_bound) + " of " + std::to_string(rows.size()) +
+                        " points out of bound)");
+    if (without_direct > 0)
+      reasons.push_back(std::to_string(without_direct) + " of " + std::to_string(rows.size()) +
+                        " points without a direct value, first at " +
+                        point_text(first_without->index_1, first_without->index_2) + " (" +
+                        first_without->status + ")");
+    verdict.pass = reasons.empty();
+    for (std::size_t i = 0; i < reasons.size(); ++i) verdict.reason += (i ? "; " : "") + reasons[i];
+    verdicts.push_back(verdict);
+  }
+  return verdicts;
+}
+
+bool unseen_agrees(const std::string& table, double committed_ps, double fresh_ps) {
+  Kind kind = known_kind(table, "unseen_agrees");
+  if (!std::isfinite(committed_ps) || !std::isfinite(fresh_ps)) return false;
+  double difference = std::fabs(fresh_ps - committed_ps);
+  if (kind == Kind::Constraint) return difference <= kConstraintAgreement;
+  return difference <= kDelayAgreement * std::fabs(committed_ps);
+}
+
+}  // namespace pl

@@ -1,0 +1,114 @@
+#pragma once
+
+#include <cstddef>
+#include <optional>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "ledger/ledger.h"
+
+namespace pl {
+
+// Points that grid refinement never sees
+
+// A point one third (third = 1) or two thirds (third = 2) of the way through both axes of
+// the shipped cell (cell_1, cell_2)
+struct UnseenPoint {
+  double index_1 = 0, index_2 = 0;
+  std::size_t cell_1 = 0, cell_2 = 0;
+  int third = 1;
+};
+
+// Two points in every cell of the shipped grid, by cell (index_1 first), third 1 before third 2.
+// Throws std::invalid_argument on an axis with fewer than two points or one that does not increase.
+std::vector<UnseenPoint> unseen_points(const std::vector<double>& shipped_1,
+                                       const std::vector<double>& shipped_2);
+
+// The points that CI measures again: both points of the first and of the last cell
+std::vector<UnseenPoint> unseen_ci_points(const std::vector<double>& shipped_1,
+                                          const std::vector<double>& shipped_2);
+
+// Ledger table
+
+struct UnseenTable {
+  std::string group, pin, related_pin, timing_type, table;
+  std::vector<double> index_1, index_2;
+  std::vector<std::vector<double>> values;  // values[i][j] belongs to index_1[i] and index_2[j]
+};
+
+// The full grid of one table of the ledger, refined or not. Throws InputError naming `source`
+// when the table has no rows, rows disagree on pin or timing type, an entry is given twice,
+// an entry of the grid is missing or has no value, or an axis has fewer than two points.
+UnseenTable table_from_rows(const std::vector<LedgerRow>& rows, const std::string& group,
+                            const std::string& table, const std::string& source = "ledger");
+
+double interpolate_unseen(const UnseenTable& table, double index_1, double index_2);
+
+// Results file
+
+struct UnseenResult {
+  std::string group, pin, related_pin, timing_type, table;
+  double index_1 = 0, index_2 = 0;
+  double interpolated = 0;
+  std::optional<double> direct;
+  int runs = 0;
+  std::string status;  // ok when direct is present, otherwise error: ...
+  double error() const;  // direct - interpolated; throws std::logic_error without a direct value
+};
+
+// Results with the interpolated value filled in and the direct value still to be measured
+// (status "error: not measured"). Throws InputError when a point lies outside the table.
+std::vector<UnseenResult> plan_unseen(const UnseenTable& table,
+                                      const std::vector<UnseenPoint>& points);
+
+// ledger/CRITERION/CELL.unseen.csv, or a job part of it when group is set
+struct UnseenFile {
+  std::string cell, criterion, ledger_sha256;
+  std::string group;  // job parts only
+  std::string path;   // set by read_unseen
+  std::vector<UnseenResult> rows;
+};
+
+// Throws InputError with file and line on a missing file, a garbled first line, a wrong header,
+// a row that does not parse, a bad number, an error column that is not direct - interpolated,
+// a point given twice, or a row of another group than the part's.
+UnseenFile read_unseen(const std::string& path);
+
+// Writes under a temporary name, then renames. Throws std::runtime_error on a row or key that
+// cannot be written as it is.
+void write_unseen(const std::string& path, const UnseenFile& file);
+
+// Merges job parts into one file. Throws InputError when there are no parts, a file is not a
+// part, the parts differ in cell, criterion or ledger_sha256, or a point comes twice.
+UnseenFile join_unseen(const std::vector<UnseenFile>& parts);
+
+// Gate
+
+// Constraints: 2 ps. Delays and slews: 5% of |direct|, at least 2 ps.
+// Throws std::invalid_argument on any other table.
+double unseen_bound_ps(const std::string& table, double direct_ps);
+bool within_unseen_bound(const std::string& table, double error_ps, double direct_ps);
+
+struct UnseenVerdict {
+  std::string group, table;
+  std::size_t points = 0;
+  bool pass = false;
+  double worst_error_ps = 0;  // signed error of the point furthest out relative to its bound
+  double worst_index_1 = 0, worst_index_2 = 0;
+  std::string reason;  // empty on a pass
+};
+
+// One verdict per expected table, in the order given. Throws InputError naming the file when
+// its ledger_sha256 is not `ledger_sha256` (stale), when it is a job part, when an expected
+// table does not have exactly points_per_table points, or when it holds a table not expected.
+std::vector<UnseenVerdict> judge_unseen(
+    const UnseenFile& file, const std::string& ledger_sha256,
+    const std::vector<std::pair<std::string, std::string>>& expected_tables,
+    std::size_t points_per_table);
+
+// CI measures the fixed list again from an empty cache and compares with the committed direct
+// value: constraints within 0.5 ps, delays and slews within 1% of the committed value
+bool unseen_agrees(const std::string& table, double committed_ps, double fresh_ps);
+
+}  // namespace pl

@@ -10,10 +10,12 @@
 #include <fstream>
 #include <limits>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 #include <tuple>
+#include <utility>
 
 #include "common/error.h"
 
@@ -22,9 +24,15 @@ namespace pl {
 namespace {
 
 const char* const kHeader =
-    "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status";
-constexpr std::size_t kFieldCount = 11;
+    "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,"
+    "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status";
+constexpr std::size_t kFieldCount = 17;
 const char* const kPartPrefix = "# part ";
+
+const char* const kReferenceHeader =
+    "index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,status";
+constexpr std::size_t kReferenceFieldCount = 10;
+const char* const kReferencePrefix = "# reference ";
 
 // Row checks
 
@@ -32,7 +40,63 @@ bool status_known(const std::string& status) {
   return status == "ok" || status.rfind("error:", 0) == 0 || status.rfind("unconverged:", 0) == 0;
 }
 
-std::string row_problem(const LedgerRow& row) {
+bool starts_with(const std::string& text, const std::string& prefix) {
+  return text.rfind(prefix, 0) == 0;
+}
+
+std::string format_number(const char* format, double value) {
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, format, value);
+  return buffer;
+}
+
+std::string entry_text(const std::string& group, double index_1, double index_2) {
+  return group + " (" + format_number("%g", index_1) + ", " + format_number("%g", index_2) + ")";
+}
+
+bool has_reference_figures(const LedgerRow& row) {
+  return row.reference_ps || row.reference_origin_ps || row.reference_coarse_ps ||
+         row.reference_fine_ps || row.reference_runs || !row.reference_status.empty();
+}
+
+// The figures that a ledger part, a non-constraint row and a constraint row may carry
+std::string reference_problem(const LedgerRow& row, bool in_part) {
+  if (in_part) {
+    if (has_reference_figures(row)) return "reference figures in a ledger part, which is written before any sweep";
+    return "";
+  }
+  if (!is_constraint_table(row.table)) {
+    if (has_reference_figures(row))
+      return "reference figures on a " + row.table + " row, but only constraint rows carry them";
+    return "";
+  }
+  if (row.reference_status.empty()) return "constraint row has no reference figures (reference_status is empty)";
+
+  const std::vector<std::pair<const std::optional<double>*, const char*>> numbers = {
+      {&row.reference_ps, "reference"},
+      {&row.reference_origin_ps, "reference_origin"},
+      {&row.reference_coarse_ps, "reference_coarse"},
+      {&row.reference_fine_ps, "reference_fine"}};
+  for (const auto& [number, column] : numbers)
+    if (*number && !std::isfinite(**number)) return std::string(column) + " is not a finite number";
+  if (row.reference_coarse_ps && *row.reference_coarse_ps <= 0) return "reference_coarse is not positive";
+  if (row.reference_fine_ps && *row.reference_fine_ps <= 0) return "reference_fine is not positive";
+  if (row.reference_runs && *row.reference_runs < 0) return "negative reference_runs";
+
+  if (row.reference_status == "ok") {
+    for (const auto& [number, column] : numbers)
+      if (!*number) return "reference_status ok but no " + std::string(column);
+    if (!row.reference_runs) return "reference_status ok but no reference_runs";
+  } else if (starts_with(row.reference_status, "error:")) {
+    if (row.reference_ps)
+      return "reference given with reference_status '" + row.reference_status + "'";
+  } else {
+    return "unknown reference_status '" + row.reference_status + "' (expected ok or error: ...)";
+  }
+  return "";
+}
+
+std::string row_problem(const LedgerRow& row, bool in_part) {
   if (row.group.empty()) return "empty group";
   if (row.pin.empty()) return "empty pin";
   if (row.table.empty()) return "empty table";
@@ -44,6 +108,33 @@ std::string row_problem(const LedgerRow& row) {
     return "unknown status '" + row.status + "' (expected ok, error: ... or unconverged: ...)";
   if (row.status == "ok" && !row.has_value) return "status ok but no value";
   if (row.status != "ok" && row.has_value) return "value given with status '" + row.status + "'";
+  return reference_problem(row, in_part);
+}
+
+std::string entry_problem(const ReferenceEntry& entry) {
+  if (!std::isfinite(entry.index_1) || !std::isfinite(entry.index_2)) return "index is not a finite number";
+  const std::vector<std::pair<const std::optional<double>*, const char*>> numbers = {
+      {&entry.origin_ps, "origin"},
+      {&entry.coarse_ps, "coarse"},
+      {&entry.fine_ps, "fine"},
+      {&entry.passfail_ps, "passfail"},
+      {&entry.pushout_ps, "pushout"}};
+  for (const auto& [number, column] : numbers)
+    if (*number && !std::isfinite(**number)) return std::string(column) + " is not a finite number";
+  if (entry.coarse_ps && *entry.coarse_ps <= 0) return "coarse is not positive";
+  if (entry.fine_ps && *entry.fine_ps <= 0) return "fine is not positive";
+  if (entry.runs < 0) return "negative runs";
+  if (entry.cache_hits < 0) return "negative cache_hits";
+
+  if (entry.status == "ok") {
+    for (const auto& [number, column] : numbers)
+      if (!*number) return "status ok but no " + std::string(column);
+  } else if (starts_with(entry.status, "error:")) {
+    if (entry.passfail_ps) return "passfail given with status '" + entry.status + "'";
+    if (entry.pushout_ps) return "pushout given with status '" + entry.status + "'";
+  } else {
+    return "unknown status '" + entry.status + "' (expected ok or error: ...)";
+  }
   return "";
 }
 
@@ -131,13 +222,30 @@ int parse_count(const std::string& text, const std::string& column, const std::s
   return static_cast<int>(value);
 }
 
-std::string format_number(const char* format, double value) {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, format, value);
-  return buffer;
+std::optional<double> parse_optional_number(const std::string& text, const std::string& column,
+                                           const std::string& path, int number) {
+  if (text.empty()) return std::nullopt;
+  return parse_number(text, column, path, number);
 }
 
-// Ledger body
+std::optional<int> parse_optional_count(const std::string& text, const std::string& column,
+                                        const std::string& path, int number) {
+  if (text.empty()) return std::nullopt;
+  return parse_count(text, column, path, number);
+}
+
+std::string optional_number(const char* format, const std::optional<double>& value) {
+  return value ? format_number(format, *value) : std::string();
+}
+
+// Simulator messages can span lines, but a row must stay on one.
+std::string one_line(std::string text) {
+  std::replace(text.begin(), text.end(), '\n', ' ');
+  std::replace(text.begin(), text.end(), '\r', ' ');
+  return text;
+}
+
+// Lines
 
 void strip_cr(std::string& line) {
   if (!line.empty() && line.back() == '\r') line.pop_back();
@@ -147,16 +255,23 @@ bool blank(const std::string& line) {
   return line.find_first_not_of(" \t") == std::string::npos;
 }
 
-std::vector<LedgerRow> read_body(std::istream& in, const std::string& path, int& number,
-                                 const std::string* group = nullptr) {
+void read_header(std::istream& in, const std::string& path, int& number, const char* header) {
   std::string line;
   if (!std::getline(in, line)) throw input_error(path, number + 1, "missing header line");
   ++number;
   strip_cr(line);
-  if (line != kHeader)
-    throw input_error(path, number, "wrong header, expected '" + std::string(kHeader) + "'");
+  if (line != header)
+    throw input_error(path, number, "wrong header, expected '" + std::string(header) + "'");
+}
+
+// Ledger body
+
+std::vector<LedgerRow> read_body(std::istream& in, const std::string& path, int& number,
+                                 const std::string* group = nullptr) {
+  read_header(in, path, number, kHeader);
 
   std::vector<LedgerRow> rows;
+  std::string line;
   while (std::getline(in, line)) {
     ++number;
     strip_cr(line);
@@ -181,8 +296,14 @@ std::vector<LedgerRow> read_body(std::istream& in, const std::string& path, int&
     row.runs = parse_count(fields[8], "runs", path, number);
     row.cache_hits = parse_count(fields[9], "cache_hits", path, number);
     row.status = fields[10];
+    row.reference_ps = parse_optional_number(fields[11], "reference", path, number);
+    row.reference_origin_ps = parse_optional_number(fields[12], "reference_origin", path, number);
+    row.reference_coarse_ps = parse_optional_number(fields[13], "reference_coarse", path, number);
+    row.reference_fine_ps = parse_optional_number(fields[14], "reference_fine", path, number);
+    row.reference_runs = parse_optional_count(fields[15], "reference_runs", path, number);
+    row.reference_status = fields[16];
 
-    std::string problem = row_problem(row);
+    std::string problem = row_problem(row, group != nullptr);
     if (!problem.empty()) throw input_error(path, number, problem);
     if (group && row.group != *group)
       throw input_error(path, number,
@@ -193,17 +314,15 @@ std::vector<LedgerRow> read_body(std::istream& in, const std::string& path, int&
   return rows;
 }
 
-void write_body(std::ostream& out, const std::string& path, std::vector<LedgerRow> rows) {
+void write_body(std::ostream& out, const std::string& path, std::vector<LedgerRow> rows, bool in_part) {
   sort_rows(rows);
   out << kHeader << '\n';
   for (std::size_t i = 0; i < rows.size(); ++i) {
     LedgerRow row = rows[i];
+    row.status = one_line(row.status);
+    row.reference_status = one_line(row.reference_status);
 
-    // Simulator messages can span lines, but a ledger row must stay on one.
-    std::replace(row.status.begin(), row.status.end(), '\n', ' ');
-    std::replace(row.status.begin(), row.status.end(), '\r', ' ');
-
-    std::string problem = row_problem(row);
+    std::string problem = row_problem(row, in_part);
     for (const std::string* text : {&row.group, &row.pin, &row.related_pin, &row.timing_type, &row.table})
       if (text->find_first_of("\r\n") != std::string::npos) problem = "line break in a text field";
     if (!problem.empty())
@@ -216,9 +335,17 @@ void write_body(std::ostream& out, const std::string& path, std::vector<LedgerRo
         << ',' << csv_field(row.timing_type) << ',' << csv_field(row.table) << ','
         << format_number("%.10g", row.index_1) << ',' << format_number("%.10g", row.index_2) << ','
         << (row.has_value ? format_number(value_format, row.value) : std::string()) << ','
-        << row.runs << ',' << row.cache_hits << ',' << csv_field(row.status) << '\n';
+        << row.runs << ',' << row.cache_hits << ',' << csv_field(row.status) << ','
+        << optional_number("%.4f", row.reference_ps) << ','
+        << optional_number("%.4f", row.reference_origin_ps) << ','
+        << optional_number("%g", row.reference_coarse_ps) << ','
+        << optional_number("%g", row.reference_fine_ps) << ','
+        << (row.reference_runs ? std::to_string(*row.reference_runs) : std::string()) << ','
+        << csv_field(row.reference_status) << '\n';
   }
 }
+
+// Files
 
 // A partly written file only ever exists under a temporary name, so a join running beside
 // a job never reads half a part.
@@ -239,16 +366,16 @@ void write_file(const std::string& path, const std::string& text) {
   if (error) throw std::runtime_error("ledger " + path + ": cannot rename " + temporary + ": " + error.message());
 }
 
-std::ifstream open_input(const std::string& path) {
+std::ifstream open_input(const std::string& path, const std::string& kind = "ledger file") {
   std::error_code error;
-  if (!std::filesystem::exists(path, error)) throw input_error(path, 0, "ledger file not found");
-  if (std::filesystem::is_directory(path, error)) throw input_error(path, 0, "is a folder, not a ledger file");
+  if (!std::filesystem::exists(path, error)) throw input_error(path, 0, kind + " not found");
+  if (std::filesystem::is_directory(path, error)) throw input_error(path, 0, "is a folder, not a " + kind);
   std::ifstream in(path, std::ios::binary);
-  if (!in) throw input_error(path, 0, "cannot open ledger file");
+  if (!in) throw input_error(path, 0, "cannot open " + kind);
   return in;
 }
 
-// Part header
+// Key lines
 
 bool is_hex(const std::string& text) {
   return !text.empty() && text.find_first_not_of("0123456789abcdef") == std::string::npos;
@@ -260,12 +387,78 @@ const std::vector<std::string>& part_keys() {
   return keys;
 }
 
+const std::vector<std::string>& reference_keys() {
+  static const std::vector<std::string> keys = {"cell", "group", "measure_hash", "cell_hash"};
+  return keys;
+}
+
+std::map<std::string, std::string> read_key_line(std::istream& in, const std::string& path,
+                                                 const std::string& prefix,
+                                                 const std::vector<std::string>& keys,
+                                                 const std::string& kind) {
+  std::string pattern = prefix;
+  for (const std::string& key : keys) pattern += key + "=... ";
+  pattern.pop_back();
+
+  std::string line;
+  if (!std::getline(in, line)) throw input_error(path, 1, "empty file, expected a '# " + kind + "' line");
+  strip_cr(line);
+  if (line.rfind(prefix, 0) != 0) throw input_error(path, 1, "expected '" + pattern + "'");
+
+  std::map<std::string, std::string> values;
+  std::istringstream tokens(line.substr(prefix.size()));
+  std::string token;
+  while (tokens >> token) {
+    std::size_t equals = token.find('=');
+    if (equals == std::string::npos || equals == 0)
+      throw input_error(path, 1, "'" + token + "' is not key=value");
+    std::string key = token.substr(0, equals);
+    if (std::find(keys.begin(), keys.end(), key) == keys.end())
+      throw input_error(path, 1, "unknown key '" + key + "' in the " + kind + " line");
+    if (!values.emplace(key, token.substr(equals + 1)).second)
+      throw input_error(path, 1, "key '" + key + "' given twice in the " + kind + " line");
+  }
+  for (const std::string& key : keys) {
+    auto found = values.find(key);
+    if (found == values.end() || found->second.empty())
+      throw input_error(path, 1, kind + " line has no " + key);
+  }
+  for (const char* key : {"measure_hash", "cell_hash"})
+    if (!is_hex(values[key])) throw input_error(path, 1, std::string(key) + " is not lowercase hex");
+  return values;
+}
+
+void write_key_line(std::ostream& out, const std::string& path, const std::string& prefix,
+                    const std::vector<std::string>& keys,
+                    const std::vector<const std::string*>& values, const std::string& kind) {
+  out << prefix;
+  for (std::size_t i = 0; i < values.size(); ++i) {
+    const std::string& value = *values[i];
+    if (value.empty() || value.find_first_of(" \t\r\n") != std::string::npos)
+      throw std::runtime_error(kind + " " + path + ": " + keys[i] + " '" + value +
+                               "' is empty or contains white space");
+    out << (i ? " " : "") << keys[i] << '=' << value;
+  }
+  out << '\n';
+}
+
 std::string part_name(const LedgerPart& part) {
   if (!part.path.empty()) return part.path;
   return "part " + part.group;
 }
 
+std::string reference_name(const ReferencePart& part) {
+  if (!part.path.empty()) return part.path;
+  return "reference part " + part.group;
+}
+
 }  // namespace
+
+bool is_constraint_table(const std::string& table) {
+  return table == "rise_constraint" || table == "fall_constraint";
+}
+
+// Joined ledger
 
 std::vector<LedgerRow> read_ledger(const std::string& path) {
   std::ifstream in = open_input(path);
@@ -275,46 +468,23 @@ std::vector<LedgerRow> read_ledger(const std::string& path) {
 
 void write_ledger(const std::string& path, const std::vector<LedgerRow>& rows) {
   std::ostringstream out;
-  write_body(out, path, rows);
+  write_body(out, path, rows, false);
   write_file(path, out.str());
 }
+
+// Ledger part
 
 LedgerPart read_ledger_part(const std::string& path) {
   std::ifstream in = open_input(path);
   LedgerPart part;
   part.path = path;
 
-  std::string line;
-  if (!std::getline(in, line)) throw input_error(path, 1, "empty file, expected a '# part' line");
-  strip_cr(line);
-  if (line.rfind(kPartPrefix, 0) != 0)
-    throw input_error(path, 1, "expected '# part cell=... criterion=... group=... measure_hash=... cell_hash=...'");
-
-  std::map<std::string, std::string> values;
-  std::istringstream tokens(line.substr(std::string(kPartPrefix).size()));
-  std::string token;
-  while (tokens >> token) {
-    std::size_t equals = token.find('=');
-    if (equals == std::string::npos || equals == 0)
-      throw input_error(path, 1, "'" + token + "' is not key=value");
-    std::string key = token.substr(0, equals);
-    if (std::find(part_keys().begin(), part_keys().end(), key) == part_keys().end())
-      throw input_error(path, 1, "unknown key '" + key + "' in the part line");
-    if (!values.emplace(key, token.substr(equals + 1)).second)
-      throw input_error(path, 1, "key '" + key + "' given twice in the part line");
-  }
-  for (const std::string& key : part_keys()) {
-    auto found = values.find(key);
-    if (found == values.end() || found->second.empty())
-      throw input_error(path, 1, "part line has no " + key);
-  }
+  auto values = read_key_line(in, path, kPartPrefix, part_keys(), "part");
   part.cell = values["cell"];
   part.criterion = values["criterion"];
   part.group = values["group"];
   part.measure_hash = values["measure_hash"];
   part.cell_hash = values["cell_hash"];
-  if (!is_hex(part.measure_hash)) throw input_error(path, 1, "measure_hash is not lowercase hex");
-  if (!is_hex(part.cell_hash)) throw input_error(path, 1, "cell_hash is not lowercase hex");
 
   int number = 1;
   part.rows = read_body(in, path, number, &part.group);
@@ -323,28 +493,112 @@ LedgerPart read_ledger_part(const std::string& path) {
 
 void write_ledger_part(const std::string& path, const LedgerPart& part) {
   std::ostringstream out;
-  out << kPartPrefix;
-  const std::vector<const std::string*> values = {&part.cell, &part.criterion, &part.group,
-                                                  &part.measure_hash, &part.cell_hash};
-  for (std::size_t i = 0; i < values.size(); ++i) {
-    const std::string& value = *values[i];
-    if (value.empty() || value.find_first_of(" \t\r\n") != std::string::npos)
-      throw std::runtime_error("ledger part " + path + ": " + part_keys()[i] + " '" + value +
-                               "' is empty or contains white space");
-    out << (i ? " " : "") << part_keys()[i] << '=' << value;
-  }
-  out << '\n';
+  write_key_line(out, path, kPartPrefix, part_keys(),
+                 {&part.cell, &part.criterion, &part.group, &part.measure_hash, &part.cell_hash},
+                 "ledger part");
 
   for (const LedgerRow& row : part.rows)
     if (row.group != part.group)
       throw std::runtime_error("ledger part " + path + ": row group '" + row.group +
                                "' differs from the part group '" + part.group + "'");
-  write_body(out, path, part.rows);
+  write_body(out, path, part.rows, true);
   write_file(path, out.str());
 }
 
+// Reference part
+
+ReferencePart read_reference_part(const std::string& path) {
+  std::ifstream in = open_input(path, "reference part");
+  ReferencePart part;
+  part.path = path;
+
+  auto values = read_key_line(in, path, kReferencePrefix, reference_keys(), "reference");
+  part.cell = values["cell"];
+  part.group = values["group"];
+  part.measure_hash = values["measure_hash"];
+  part.cell_hash = values["cell_hash"];
+
+  int number = 1;
+  read_header(in, path, number, kReferenceHeader);
+
+  std::map<std::pair<double, double>, int> lines;
+  std::string line;
+  while (std::getline(in, line)) {
+    ++number;
+    strip_cr(line);
+    if (blank(line)) continue;
+
+    std::vector<std::string> fields = split_csv(line, path, number);
+    if (fields.size() != kReferenceFieldCount)
+      throw input_error(path, number,
+                        std::to_string(fields.size()) + " fields, expected " +
+                            std::to_string(kReferenceFieldCount));
+
+    ReferenceEntry entry;
+    entry.index_1 = parse_number(fields[0], "index_1", path, number);
+    entry.index_2 = parse_number(fields[1], "index_2", path, number);
+    entry.origin_ps = parse_optional_number(fields[2], "origin", path, number);
+    entry.coarse_ps = parse_optional_number(fields[3], "coarse", path, number);
+    entry.fine_ps = parse_optional_number(fields[4], "fine", path, number);
+    entry.runs = parse_count(fields[5], "runs", path, number);
+    entry.cache_hits = parse_count(fields[6], "cache_hits", path, number);
+    entry.passfail_ps = parse_optional_number(fields[7], "passfail", path, number);
+    entry.pushout_ps = parse_optional_number(fields[8], "pushout", path, number);
+    entry.status = fields[9];
+
+    std::string problem = entry_problem(entry);
+    if (!problem.empty()) throw input_error(path, number, problem);
+    auto [found, added] = lines.emplace(std::make_pair(entry.index_1, entry.index_2), number);
+    if (!added)
+      throw input_error(path, number,
+                        "entry " + entry_text(part.group, entry.index_1, entry.index_2) +
+                            " is also on line " + std::to_string(found->second));
+    part.entries.push_back(entry);
+  }
+  if (in.bad()) throw input_error(path, number, "read error");
+  return part;
+}
+
+void write_reference_part(const std::string& path, const ReferencePart& part) {
+  std::ostringstream out;
+  write_key_line(out, path, kReferencePrefix, reference_keys(),
+                 {&part.cell, &part.group, &part.measure_hash, &part.cell_hash}, "reference part");
+  for (const std::string* hash : {&part.measure_hash, &part.cell_hash})
+    if (!is_hex(*hash))
+      throw std::runtime_error("reference part " + path + ": '" + *hash + "' is not lowercase hex");
+
+  std::vector<ReferenceEntry> entries = part.entries;
+  std::stable_sort(entries.begin(), entries.end(), [](const ReferenceEntry& a, const ReferenceEntry& b) {
+    return std::tie(a.index_1, a.index_2) < std::tie(b.index_1, b.index_2);
+  });
+
+  out << kReferenceHeader << '\n';
+  for (std::size_t i = 0; i < entries.size(); ++i) {
+    ReferenceEntry entry = entries[i];
+    entry.status = one_line(entry.status);
+
+    std::string problem = entry_problem(entry);
+    if (problem.empty() && i > 0 && entry.index_1 == entries[i - 1].index_1 &&
+        entry.index_2 == entries[i - 1].index_2)
+      problem = "given twice";
+    if (!problem.empty())
+      throw std::runtime_error("reference part " + path + ": entry " +
+                               entry_text(part.group, entry.index_1, entry.index_2) + ": " + problem);
+
+    out << format_number("%.10g", entry.index_1) << ',' << format_number("%.10g", entry.index_2) << ','
+        << optional_number("%.4f", entry.origin_ps) << ',' << optional_number("%g", entry.coarse_ps)
+        << ',' << optional_number("%g", entry.fine_ps) << ',' << entry.runs << ','
+        << entry.cache_hits << ',' << optional_number("%.4f", entry.passfail_ps) << ','
+        << optional_number("%.4f", entry.pushout_ps) << ',' << csv_field(entry.status) << '\n';
+  }
+  write_file(path, out.str());
+}
+
+// Join
+
 std::vector<LedgerRow> join_ledger_parts(const std::vector<LedgerPart>& parts,
-                                         const std::vector<std::string>& expected_groups) {
+                                         const std::vector<std::string>& expected_groups,
+                                         const std::vector<ReferencePart>& references) {
   std::set<std::string> expected(expected_groups.begin(), expected_groups.end());
   if (expected.size() != expected_groups.size())
     throw std::invalid_argument("join_ledger_parts: expected groups contain a duplicate");
@@ -413,6 +667,46 @@ std::vector<LedgerRow> join_ledger_parts(const std::vector<LedgerPart>& parts,
   check_hash("measure_hash", &LedgerPart::measure_hash);
   check_hash("cell_hash", &LedgerPart::cell_hash);
 
+  // Reference entries of the same cell, code and cell description
+  using EntryKey = std::tuple<std::string, double, double>;
+  std::map<EntryKey, std::pair<const ReferenceEntry*, const ReferencePart*>> reference_of;
+  for (const ReferencePart& reference : references) {
+    std::string name = reference_name(reference);
+    if (!parts.empty()) {
+      const LedgerPart& first = parts.front();
+      if (reference.cell != first.cell)
+        throw input_error(name, 0,
+                          "reference part of cell " + reference.cell + ", but the ledger parts are of cell " +
+                              first.cell);
+      if (reference.measure_hash != first.measure_hash)
+        throw input_error(name, 0,
+                          "measure_hash " + reference.measure_hash + " differs from " + first.measure_hash +
+                              " of the ledger parts, so the reference part is outdated");
+      if (reference.cell_hash != first.cell_hash)
+        throw input_error(name, 0,
+                          "cell_hash " + reference.cell_hash + " differs from " + first.cell_hash +
+                              " of the ledger parts, so the reference part is outdated");
+    }
+    for (const ReferenceEntry& entry : reference.entries) {
+      std::string label = entry_text(reference.group, entry.index_1, entry.index_2);
+      std::string problem = entry_problem(entry);
+      if (!problem.empty()) throw input_error(name, 0, "reference entry " + label + ": " + problem);
+      auto [found, added] = reference_of.emplace(EntryKey(reference.group, entry.index_1, entry.index_2),
+                                                 std::make_pair(&entry, &reference));
+      if (!added)
+        throw input_error(name, 0,
+                          "reference entry " + label + " is also in " + reference_name(*found->second.second));
+    }
+  }
+
+  // The sweep gives both criteria; each ledger takes its own
+  auto reference_for = [](const LedgerPart& part, const ReferenceEntry& entry) {
+    if (part.criterion == "passfail") return entry.passfail_ps;
+    if (part.criterion == "pushout") return entry.pushout_ps;
+    throw input_error(part_name(part), 0,
+                      "criterion " + part.criterion + " is neither passfail nor pushout, so no reference applies");
+  };
+
   // Rows
   std::vector<LedgerRow> rows;
   std::map<std::tuple<std::string, std::string, std::string, std::string, double, double>,
@@ -423,16 +717,33 @@ std::vector<LedgerRow> join_ledger_parts(const std::vector<LedgerPart>& parts,
       if (row.group != part.group)
         throw input_error(part_name(part), 0,
                           "row group " + row.group + " differs from the part group " + part.group);
+      std::string label = row.pin + " " + row.related_pin + " " + row.timing_type + " " + row.table +
+                          " (" + format_number("%g", row.index_1) + ", " +
+                          format_number("%g", row.index_2) + ")";
       auto key = std::make_tuple(row.pin, row.related_pin, row.timing_type, row.table, row.index_1,
                                  row.index_2);
       auto [found, added] = seen.emplace(key, &part);
       if (!added)
+        throw input_error(part_name(part), 0, "row " + label + " is also in " + part_name(*found->second));
+      if (has_reference_figures(row))
         throw input_error(part_name(part), 0,
-                          "row " + row.pin + " " + row.related_pin + " " + row.timing_type + " " +
-                              row.table + " (" + format_number("%g", row.index_1) + ", " +
-                              format_number("%g", row.index_2) + ") is also in " +
-                              part_name(*found->second));
-      rows.push_back(row);
+                          "row " + label + " has reference figures, which a ledger part never holds");
+
+      LedgerRow joined = row;
+      if (is_constraint_table(row.table)) {
+        auto reference = reference_of.find(EntryKey(row.group, row.index_1, row.index_2));
+        if (reference == reference_of.end())
+          throw input_error(part_name(part), 0,
+                            "no reference entry for " + entry_text(row.group, row.index_1, row.index_2));
+        const ReferenceEntry& entry = *reference->second.first;
+        joined.reference_ps = reference_for(part, entry);
+        joined.reference_origin_ps = entry.origin_ps;
+        joined.reference_coarse_ps = entry.coarse_ps;
+        joined.reference_fine_ps = entry.fine_ps;
+        joined.reference_runs = entry.runs;
+        joined.reference_status = entry.status;
+      }
+      rows.push_back(joined);
     }
   }
   sort_rows(rows);

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -19,6 +20,15 @@ struct LedgerRow {
   int runs = 0;
   int cache_hits = 0;
   std::string status;       // ok, error: ..., unconverged: ...
+
+  // Linear reference of a constraint entry under this row's criterion; empty on other rows
+  // and in ledger parts
+  std::optional<double> reference_ps;
+  std::optional<double> reference_origin_ps;  // T/4
+  std::optional<double> reference_coarse_ps;
+  std::optional<double> reference_fine_ps;
+  std::optional<int> reference_runs;
+  std::string reference_status;  // ok, error: ...
 };
 
 struct LedgerPart {
@@ -31,14 +41,35 @@ struct LedgerPart {
   std::string path;  // set by read_ledger_part, names the part in join errors
 };
 
+// One entry's linear sweep, which serves both criteria
+struct ReferenceEntry {
+  double index_1 = 0, index_2 = 0;
+  std::optional<double> origin_ps, coarse_ps, fine_ps;
+  int runs = 0, cache_hits = 0;
+  std::optional<double> passfail_ps, pushout_ps;
+  std::string status;  // ok, error: ...
+};
+
+struct ReferencePart {
+  std::string cell, group, measure_hash, cell_hash, path;  // path is set by read_reference_part
+  std::vector<ReferenceEntry> entries;
+};
+
+bool is_constraint_table(const std::string& table);
+
 std::vector<LedgerRow> read_ledger(const std::string& path);
 void write_ledger(const std::string& path, const std::vector<LedgerRow>& rows);
 
 LedgerPart read_ledger_part(const std::string& path);
 void write_ledger_part(const std::string& path, const LedgerPart& part);
 
-// Joins the parts of one cell and criterion; throws on a missing, duplicate or outdated group
+ReferencePart read_reference_part(const std::string& path);
+void write_reference_part(const std::string& path, const ReferencePart& part);
+
+// Joins the parts of one cell and criterion and fills every constraint row with its reference
+// figures; throws on a missing, duplicate or outdated group or reference entry
 std::vector<LedgerRow> join_ledger_parts(const std::vector<LedgerPart>& parts,
-                                         const std::vector<std::string>& expected_groups);
+                                         const std::vector<std::string>& expected_groups,
+                                         const std::vector<ReferencePart>& references);
 
 }  // namespace pl

@@ -18,13 +18,25 @@ using pl::expect_input_error;
 
 const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/ledger/";
 const std::string kHeader =
-    "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status";
+    "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,"
+    "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status";
+const std::string kReferenceHeader =
+    "index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,status";
+
+// Ok reference figures for a constraint row of a joined ledger
+const std::string kOkReference = ",12.2500,102.2500,5,1,25,ok";
+const std::string kNoReference = ",,,,,,";
 
 class LedgerTest : public pl::FolderTest {
  protected:
   std::string write_text(const std::string& name, const std::string& text) const {
     std::ofstream(file(name), std::ios::binary) << text;
     return file(name);
+  }
+
+  // A joined ledger of one row
+  std::string write_row(const std::string& name, const std::string& line) const {
+    return write_text(name, kHeader + "\n" + line + "\n");
   }
 };
 
@@ -53,17 +65,56 @@ pl::LedgerRow row(const std::string& group, const std::string& table, double ind
   return entry;
 }
 
+pl::LedgerRow with_reference(pl::LedgerRow entry, double reference) {
+  entry.reference_ps = reference;
+  entry.reference_origin_ps = 102.25;
+  entry.reference_coarse_ps = 5;
+  entry.reference_fine_ps = 1;
+  entry.reference_runs = 25;
+  entry.reference_status = "ok";
+  return entry;
+}
+
 pl::LedgerPart part(const std::string& group, const std::string& measure_hash = "aa01",
                     const std::string& cell_hash = "cc01") {
   pl::LedgerPart entry;
   entry.cell = "DFFHQNx1_ASAP7_75t_R";
-  entry.criterion = "pushout10";
+  entry.criterion = "pushout";
   entry.group = group;
   entry.measure_hash = measure_hash;
   entry.cell_hash = cell_hash;
   std::string table = group.find(".rise") != std::string::npos ? "rise_constraint" : "fall_constraint";
   entry.rows.push_back(row(group, table, 20, 10, 5.5));
   entry.rows.push_back(row(group, table, 10, 10, 7.25));
+  return entry;
+}
+
+pl::ReferenceEntry reference_entry(double index_1, double index_2, double passfail, double pushout) {
+  pl::ReferenceEntry entry;
+  entry.index_1 = index_1;
+  entry.index_2 = index_2;
+  entry.origin_ps = 102.25;
+  entry.coarse_ps = 5;
+  entry.fine_ps = 1;
+  entry.runs = 25;
+  entry.cache_hits = 3;
+  entry.passfail_ps = passfail;
+  entry.pushout_ps = pushout;
+  entry.status = "ok";
+  return entry;
+}
+
+// Pass-fail lies below push-out at (20, 10) and above it at (10, 10)
+pl::ReferencePart reference(const std::string& group, const std::string& measure_hash = "aa01",
+                            const std::string& cell_hash = "cc01") {
+  pl::ReferencePart entry;
+  entry.cell = "DFFHQNx1_ASAP7_75t_R";
+  entry.group = group;
+  entry.measure_hash = measure_hash;
+  entry.cell_hash = cell_hash;
+  entry.path = "reference_" + group + ".csv";
+  entry.entries.push_back(reference_entry(20, 10, 4.25, 6.25));
+  entry.entries.push_back(reference_entry(10, 10, 7.25, 5.25));
   return entry;
 }
 
@@ -74,6 +125,19 @@ std::vector<pl::LedgerPart> all_parts() {
   std::vector<pl::LedgerPart> parts;
   for (const std::string& group : kGroups) parts.push_back(part(group));
   return parts;
+}
+
+std::vector<pl::ReferencePart> all_references() {
+  std::vector<pl::ReferencePart> references;
+  for (const std::string& group : kGroups) references.push_back(reference(group));
+  return references;
+}
+
+const pl::LedgerRow& find_row(const std::vector<pl::LedgerRow>& rows, const std::string& group,
+                              double index_1, double index_2) {
+  for (const auto& entry : rows)
+    if (entry.group == group && entry.index_1 == index_1 && entry.index_2 == index_2) return entry;
+  throw std::runtime_error("no row " + group);
 }
 
 }  // namespace
@@ -99,6 +163,24 @@ TEST(LedgerRead, ReadsGoodFile) {
   EXPECT_EQ(rows[3].related_pin, "");
   EXPECT_EQ(rows[3].table, "capacitance");
   EXPECT_EQ(rows[4].status, "error: ngspice stopped, no convergence");
+
+  // Reference figures on constraint rows only
+  ASSERT_TRUE(rows[1].reference_ps && rows[1].reference_origin_ps && rows[1].reference_coarse_ps &&
+              rows[1].reference_fine_ps && rows[1].reference_runs);
+  EXPECT_DOUBLE_EQ(*rows[1].reference_ps, 12.25);
+  EXPECT_DOUBLE_EQ(*rows[1].reference_origin_ps, 102.25);
+  EXPECT_DOUBLE_EQ(*rows[1].reference_coarse_ps, 5);
+  EXPECT_DOUBLE_EQ(*rows[1].reference_fine_ps, 1);
+  EXPECT_EQ(*rows[1].reference_runs, 25);
+  EXPECT_EQ(rows[1].reference_status, "ok");
+  EXPECT_EQ(rows[0].reference_ps, 9.25);
+  EXPECT_EQ(rows[4].reference_runs, 24);
+  for (int index : {2, 3}) {
+    EXPECT_FALSE(rows[index].reference_ps || rows[index].reference_origin_ps ||
+                 rows[index].reference_coarse_ps || rows[index].reference_fine_ps ||
+                 rows[index].reference_runs);
+    EXPECT_EQ(rows[index].reference_status, "");
+  }
 }
 
 TEST(LedgerRead, MissingFileFails) {
@@ -109,30 +191,38 @@ TEST(LedgerRead, WrongHeaderFails) {
   expect_input_error([] { pl::read_ledger(kCases + "wrong_header.csv"); }, "wrong_header.csv:1:");
 }
 
-TEST(LedgerRead, TenFieldsFails) {
-  expect_input_error([] { pl::read_ledger(kCases + "ten_fields.csv"); }, "ten_fields.csv:3:");
+TEST(LedgerRead, OldElevenColumnFileFails) {
+  expect_input_error([] { pl::read_ledger(kCases + "old_header.csv"); }, "old_header.csv:1: wrong header");
 }
 
-TEST(LedgerRead, TwelveFieldsFails) {
-  expect_input_error([] { pl::read_ledger(kCases + "twelve_fields.csv"); }, "twelve_fields.csv:3:");
+TEST(LedgerRead, SixteenFieldsFails) {
+  expect_input_error([] { pl::read_ledger(kCases + "sixteen_fields.csv"); },
+                     "sixteen_fields.csv:3: 16 fields, expected 17");
+}
+
+TEST(LedgerRead, EighteenFieldsFails) {
+  expect_input_error([] { pl::read_ledger(kCases + "eighteen_fields.csv"); },
+                     "eighteen_fields.csv:3: 18 fields, expected 17");
 }
 
 TEST(LedgerRead, NonNumberFails) {
-  expect_input_error([] { pl::read_ledger(kCases + "bad_number.csv"); }, "bad_number.csv:2:");
+  expect_input_error([] { pl::read_ledger(kCases + "bad_number.csv"); },
+                     "bad_number.csv:2: index_1 is not a number");
 }
 
 TEST(LedgerRead, UnknownStatusFails) {
-  expect_input_error([] { pl::read_ledger(kCases + "unknown_status.csv"); }, "unknown_status.csv:2:");
+  expect_input_error([] { pl::read_ledger(kCases + "unknown_status.csv"); },
+                     "unknown_status.csv:2: unknown status 'done'");
 }
 
 TEST(LedgerRead, OkWithoutValueFails) {
   expect_input_error([] { pl::read_ledger(kCases + "ok_without_value.csv"); },
-                     "ok_without_value.csv:2:");
+                     "ok_without_value.csv:2: status ok but no value");
 }
 
 TEST(LedgerRead, ValueWithErrorStatusFails) {
   expect_input_error([] { pl::read_ledger(kCases + "value_with_error.csv"); },
-                     "value_with_error.csv:2:");
+                     "value_with_error.csv:2: value given with status");
 }
 
 TEST_F(LedgerTest, EmptyFileFails) {
@@ -147,27 +237,27 @@ TEST_F(LedgerTest, HeaderOnlyGivesNoRows) {
 
 TEST_F(LedgerTest, NegativeCountFailsZeroPasses) {
   std::string base = "pins,D,,,capacitance,0,0,0.52,";
-  EXPECT_NO_THROW(pl::read_ledger(write_text("zero.csv", kHeader + "\n" + base + "0,0,ok\n")));
-  expect_input_error([&] { pl::read_ledger(write_text("runs.csv", kHeader + "\n" + base + "-1,0,ok\n")); },
+  EXPECT_NO_THROW(pl::read_ledger(write_row("zero.csv", base + "0,0,ok" + kNoReference)));
+  expect_input_error([&] { pl::read_ledger(write_row("runs.csv", base + "-1,0,ok" + kNoReference)); },
                      "runs.csv:2:");
-  expect_input_error([&] { pl::read_ledger(write_text("hits.csv", kHeader + "\n" + base + "0,-1,ok\n")); },
+  expect_input_error([&] { pl::read_ledger(write_row("hits.csv", base + "0,-1,ok" + kNoReference)); },
                      "hits.csv:2:");
-  expect_input_error([&] { pl::read_ledger(write_text("word.csv", kHeader + "\n" + base + "two,0,ok\n")); },
+  expect_input_error([&] { pl::read_ledger(write_row("word.csv", base + "two,0,ok" + kNoReference)); },
                      "word.csv:2:");
 }
 
 TEST_F(LedgerTest, StatusWords) {
   std::string base = "pins,D,,,capacitance,0,0,,1,0,";
-  EXPECT_NO_THROW(pl::read_ledger(write_text("a.csv", kHeader + "\n" + base + "error: stopped\n")));
-  EXPECT_NO_THROW(pl::read_ledger(write_text("b.csv", kHeader + "\n" + base + "unconverged: x\n")));
-  expect_input_error([&] { pl::read_ledger(write_text("c.csv", kHeader + "\n" + base + "error\n")); },
+  EXPECT_NO_THROW(pl::read_ledger(write_row("a.csv", base + "error: stopped" + kNoReference)));
+  EXPECT_NO_THROW(pl::read_ledger(write_row("b.csv", base + "unconverged: x" + kNoReference)));
+  expect_input_error([&] { pl::read_ledger(write_row("c.csv", base + "error" + kNoReference)); },
                      "c.csv:2:");
-  expect_input_error([&] { pl::read_ledger(write_text("d.csv", kHeader + "\n" + base + "\n")); },
+  expect_input_error([&] { pl::read_ledger(write_row("d.csv", base + kNoReference)); },
                      "d.csv:2:");
 }
 
 TEST_F(LedgerTest, NonFiniteNumberFails) {
-  std::string path = write_text("nan.csv", kHeader + "\npins,D,,,capacitance,0,0,nan,1,0,ok\n");
+  std::string path = write_row("nan.csv", "pins,D,,,capacitance,0,0,nan,1,0,ok" + kNoReference);
   expect_input_error([&] { pl::read_ledger(path); }, "nan.csv:2:");
 }
 
@@ -175,6 +265,97 @@ TEST_F(LedgerTest, UnterminatedQuoteFails) {
   std::string path =
       write_text("quote.csv", kHeader + "\npins,D,,,capacitance,0,0,,1,0,\"error: a, b\n");
   expect_input_error([&] { pl::read_ledger(path); }, "quote.csv:2:");
+}
+
+// Reference figures in a joined ledger
+
+const std::string kConstraintRow =
+    "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok";
+const std::string kDelayRow = "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,ok";
+
+TEST_F(LedgerTest, ConstraintRowWithoutReferenceFails) {
+  EXPECT_NO_THROW(pl::read_ledger(write_row("good.csv", kConstraintRow + kOkReference)));
+  expect_input_error([&] { pl::read_ledger(write_row("bare.csv", kConstraintRow + kNoReference)); },
+                     "bare.csv:2: constraint row has no reference figures");
+
+  // Figures without a status, and a fall_constraint row
+  expect_input_error(
+      [&] { pl::read_ledger(write_row("nostatus.csv", kConstraintRow + ",12.2500,102.2500,5,1,25,")); },
+      "nostatus.csv:2: constraint row has no reference figures");
+  std::string fall = "setup_rising.D.fall,D,CLK,setup_rising,fall_constraint,5,10,12.3456,14,2,ok";
+  expect_input_error([&] { pl::read_ledger(write_row("fall.csv", fall + kNoReference)); },
+                     "fall.csv:2: constraint row has no reference figures");
+}
+
+TEST_F(LedgerTest, ReferenceFiguresOnOtherRowsFail) {
+  const std::vector<std::string> rows = {
+      kDelayRow,
+      "delay.CLK.QN,QN,CLK,rising_edge,rise_transition,5,0.72,20.5000,1,1,ok",
+      "pins,D,,,capacitance,0,0,0.520000,1,0,ok",
+  };
+  const std::vector<std::string> figures = {",12.2500,,,,,", ",,102.2500,,,,", ",,,5,,,",
+                                            ",,,,1,,",       ",,,,,25,",       ",,,,,,ok"};
+  for (const std::string& line : rows) {
+    EXPECT_NO_THROW(pl::read_ledger(write_row("good.csv", line + kNoReference)));
+    for (const std::string& figure : figures)
+      expect_input_error([&] { pl::read_ledger(write_row("bad.csv", line + figure)); },
+                         "bad.csv:2: reference figures on a");
+  }
+}
+
+TEST_F(LedgerTest, GarbledReferenceNumberFails) {
+  const std::vector<std::pair<std::string, std::string>> cases = {
+      {",12.25ps,102.2500,5,1,25,ok", "reference is not a number: '12.25ps'"},
+      {",12.2500,x,5,1,25,ok", "reference_origin is not a number: 'x'"},
+      {",12.2500,102.2500,5ps,1,25,ok", "reference_coarse is not a number: '5ps'"},
+      {",12.2500,102.2500,5, 1,25,ok", "reference_fine starts with white space"},
+      {",12.2500,102.2500,5,1,2.5,ok", "reference_runs is not a count: '2.5'"},
+      {",12.2500,102.2500,5,1,-1,ok", "reference_runs is not a count: '-1'"},
+      {",inf,102.2500,5,1,25,ok", "reference is not a number: 'inf'"},
+  };
+  for (const auto& [figures, message] : cases)
+    expect_input_error([&] { pl::read_ledger(write_row("bad.csv", kConstraintRow + figures)); },
+                       "bad.csv:2: " + message);
+}
+
+TEST_F(LedgerTest, ReferenceStatusWords) {
+  auto read = [&](const std::string& figures) {
+    return pl::read_ledger(write_row("ledger.csv", kConstraintRow + figures));
+  };
+
+  // Error with the sweep settings kept, or with nothing else
+  auto kept = read(",,102.2500,5,1,110,error: at 3.0000 ps output ends the window between the rails");
+  EXPECT_FALSE(kept[0].reference_ps);
+  EXPECT_EQ(kept[0].reference_runs, 110);
+  EXPECT_EQ(kept[0].reference_status, "error: at 3.0000 ps output ends the window between the rails");
+  EXPECT_NO_THROW(read(",,,,,,error: no baseline"));
+
+  expect_input_error([&] { read(",12.2500,102.2500,5,1,25,error: stopped"); },
+                     "ledger.csv:2: reference given with reference_status 'error: stopped'");
+  for (const char* status : {"done", "error", "OK", " ok"})
+    expect_input_error([&] { read(",12.2500,102.2500,5,1,25," + std::string(status)); },
+                       "ledger.csv:2: unknown reference_status '" + std::string(status) + "'");
+
+  // Status ok needs every figure
+  const std::vector<std::pair<std::string, std::string>> incomplete = {
+      {",,102.2500,5,1,25,ok", "reference"},
+      {",12.2500,,5,1,25,ok", "reference_origin"},
+      {",12.2500,102.2500,,1,25,ok", "reference_coarse"},
+      {",12.2500,102.2500,5,,25,ok", "reference_fine"},
+      {",12.2500,102.2500,5,1,,ok", "reference_runs"},
+  };
+  for (const auto& [figures, column] : incomplete)
+    expect_input_error([&] { read(figures); }, "ledger.csv:2: reference_status ok but no " + column);
+}
+
+TEST_F(LedgerTest, ReferenceStepsMustBePositive) {
+  auto read = [&](const std::string& figures) {
+    return pl::read_ledger(write_row("ledger.csv", kConstraintRow + figures));
+  };
+  EXPECT_NO_THROW(read(",12.2500,102.2500,0.001,0.001,25,ok"));
+  expect_input_error([&] { read(",12.2500,102.2500,0,1,25,ok"); }, "reference_coarse is not positive");
+  expect_input_error([&] { read(",12.2500,102.2500,5,0,25,ok"); }, "reference_fine is not positive");
+  expect_input_error([&] { read(",12.2500,102.2500,5,-1,25,ok"); }, "reference_fine is not positive");
 }
 
 // Ledger writing
@@ -207,16 +388,26 @@ TEST_F(LedgerTest, WriteSortsAndRoundTrips) {
 }
 
 TEST_F(LedgerTest, WriteFormatsNumbers) {
-  pl::LedgerRow entry = row("setup_rising.D.rise", "rise_constraint", 5, 2.5, 12.345678);
+  pl::LedgerRow entry = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 2.5, 12.345678),
+                                       11.123456);
+  entry.reference_origin_ps = 102.123456;
+  entry.reference_coarse_ps = 2.5;
+  entry.reference_fine_ps = 0.5;
   pl::LedgerRow empty = row("setup_rising.D.rise", "rise_constraint", 40, 80, 0);
   empty.has_value = false;
   empty.status = "unconverged: no pass\nafter 20 runs";
-  pl::write_ledger(file("out.csv"), {entry, empty});
+  empty.reference_origin_ps = 496;
+  empty.reference_runs = 110;
+  empty.reference_status = "error: at 3 ps, output ends\nbetween the rails";
+  pl::LedgerRow capacitance = row("pins", "capacitance", 0, 0, 0.52123456);
+  pl::write_ledger(file("out.csv"), {entry, empty, capacitance});
   EXPECT_EQ(read_text(file("out.csv")),
-            kHeader + "\n" +
-                "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,2.5,12.3457,10,0,ok\n"
+            kHeader + "\n" + "pins,D,CLK,pins,capacitance,0,0,0.521235,10,0,ok,,,,,,\n" +
+                "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,2.5,12.3457,10,0,ok,"
+                "11.1235,102.1235,2.5,0.5,25,ok\n"
                 "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,40,80,,10,0,"
-                "unconverged: no pass after 20 runs\n");
+                "unconverged: no pass after 20 runs,,496.0000,,,110,"
+                "\"error: at 3 ps, output ends between the rails\"\n");
 }
 
 TEST_F(LedgerTest, WriteRejectsOkWithoutValue) {
@@ -226,12 +417,62 @@ TEST_F(LedgerTest, WriteRejectsOkWithoutValue) {
   EXPECT_FALSE(fs::exists(file("out.csv")));
 }
 
+TEST_F(LedgerTest, RoundTripKeepsReferences) {
+  pl::LedgerRow measured = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5), 11.25);
+  pl::LedgerRow failed = row("setup_rising.D.rise", "rise_constraint", 320, 320, 0);
+  failed.has_value = false;
+  failed.status = "error: stopped";
+  failed.reference_origin_ps = 496;
+  failed.reference_runs = 3;
+  failed.reference_status = "error: no output edge, baseline";
+  pl::LedgerRow delay = row("delay.CLK.QN", "cell_rise", 5, 0.72, 40.125);
+  pl::write_ledger(file("out.csv"), {measured, failed, delay});
+
+  auto read = pl::read_ledger(file("out.csv"));
+  ASSERT_EQ(read.size(), 3u);
+  const pl::LedgerRow& ok = find_row(read, "setup_rising.D.rise", 5, 10);
+  EXPECT_EQ(ok.reference_ps, 11.25);
+  EXPECT_EQ(ok.reference_origin_ps, 102.25);
+  EXPECT_EQ(ok.reference_coarse_ps, 5);
+  EXPECT_EQ(ok.reference_fine_ps, 1);
+  EXPECT_EQ(ok.reference_runs, 25);
+  EXPECT_EQ(ok.reference_status, "ok");
+  const pl::LedgerRow& error = find_row(read, "setup_rising.D.rise", 320, 320);
+  EXPECT_FALSE(error.reference_ps);
+  EXPECT_EQ(error.reference_origin_ps, 496);
+  EXPECT_FALSE(error.reference_coarse_ps);
+  EXPECT_FALSE(error.reference_fine_ps);
+  EXPECT_EQ(error.reference_runs, 3);
+  EXPECT_EQ(error.reference_status, "error: no output edge, baseline");
+  const pl::LedgerRow& other = find_row(read, "delay.CLK.QN", 5, 0.72);
+  EXPECT_FALSE(other.reference_ps || other.reference_origin_ps || other.reference_runs);
+  EXPECT_EQ(other.reference_status, "");
+
+  pl::write_ledger(file("again.csv"), read);
+  EXPECT_EQ(read_text(file("out.csv")), read_text(file("again.csv")));
+}
+
+TEST_F(LedgerTest, WriteRejectsMisplacedReferences) {
+  pl::LedgerRow bare = row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5);
+  EXPECT_THROW(pl::write_ledger(file("bare.csv"), {bare}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("bare.csv")));
+
+  pl::LedgerRow delay = with_reference(row("delay.CLK.QN", "cell_rise", 5, 0.72, 40.125), 1);
+  EXPECT_THROW(pl::write_ledger(file("delay.csv"), {delay}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("delay.csv")));
+
+  pl::LedgerPart written = part("setup_rising.D.rise");
+  written.rows[0].reference_status = "ok";
+  EXPECT_THROW(pl::write_ledger_part(file("part.csv"), written), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("part.csv")));
+}
+
 // Ledger parts
 
 TEST(LedgerPartRead, ReadsCaseFile) {
   auto read = pl::read_ledger_part(kCases + "part_setup_rise.csv");
   EXPECT_EQ(read.cell, "DFFHQNx1_ASAP7_75t_R");
-  EXPECT_EQ(read.criterion, "pushout10");
+  EXPECT_EQ(read.criterion, "pushout");
   EXPECT_EQ(read.group, "setup_rising.D.rise");
   EXPECT_EQ(read.measure_hash, "5d1e07a9");
   EXPECT_EQ(read.cell_hash, "c3b2a190");
@@ -288,10 +529,183 @@ TEST_F(LedgerTest, PartWriteRejectsRowOfOtherGroup) {
   EXPECT_THROW(pl::write_ledger_part(file("part.csv"), written), std::runtime_error);
 }
 
+TEST(LedgerPartRead, ReferenceFiguresFail) {
+  expect_input_error([] { pl::read_ledger_part(kCases + "part_with_reference.csv"); },
+                     "part_with_reference.csv:4: reference figures in a ledger part");
+}
+
+TEST_F(LedgerTest, PartWithAnyReferenceFigureFails) {
+  const std::string head =
+      "# part cell=C criterion=pushout group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kHeader +
+      "\n" + kConstraintRow;
+  EXPECT_NO_THROW(pl::read_ledger_part(write_text("good.csv", head + kNoReference + "\n")));
+  for (const std::string& figure : std::vector<std::string>{",12.2500,,,,,", ",,102.2500,,,,", ",,,5,,,", ",,,,1,,",
+                                                            ",,,,,25,", ",,,,,,ok", kOkReference})
+    expect_input_error(
+        [&] { pl::read_ledger_part(write_text("bad.csv", head + figure + "\n")); },
+        "bad.csv:3: reference figures in a ledger part");
+}
+
+// Reference parts
+
+TEST(ReferencePartRead, ReadsCaseFile) {
+  auto read = pl::read_reference_part(kCases + "reference_setup_rise.csv");
+  EXPECT_EQ(read.cell, "DFFHQNx1_ASAP7_75t_R");
+  EXPECT_EQ(read.group, "setup_rising.D.rise");
+  EXPECT_EQ(read.measure_hash, "5d1e07a9");
+  EXPECT_EQ(read.cell_hash, "c3b2a190");
+  EXPECT_EQ(read.path, kCases + "reference_setup_rise.csv");
+  ASSERT_EQ(read.entries.size(), 3u);
+
+  const pl::ReferenceEntry& ok = read.entries[0];
+  EXPECT_EQ(ok.index_1, 5);
+  EXPECT_EQ(ok.index_2, 10);
+  EXPECT_EQ(ok.origin_ps, 102.25);
+  EXPECT_EQ(ok.coarse_ps, 5);
+  EXPECT_EQ(ok.fine_ps, 1);
+  EXPECT_EQ(ok.runs, 25);
+  EXPECT_EQ(ok.cache_hits, 1);
+  EXPECT_EQ(ok.passfail_ps, 10.25);
+  EXPECT_EQ(ok.pushout_ps, 12.25);
+  EXPECT_EQ(ok.status, "ok");
+
+  const pl::ReferenceEntry& error = read.entries[2];
+  EXPECT_EQ(error.index_1, 320);
+  EXPECT_EQ(error.origin_ps, 496);
+  EXPECT_EQ(error.runs, 110);
+  EXPECT_FALSE(error.passfail_ps);
+  EXPECT_FALSE(error.pushout_ps);
+  EXPECT_EQ(error.status, "error: at 3.0000 ps output ends the window between the rails");
+}
+
+TEST(ReferencePartRead, MissingFileFails) {
+  expect_input_error([] { pl::read_reference_part(kCases + "absent_reference.csv"); },
+                     "absent_reference.csv: reference part not found");
+}
+
+TEST(ReferencePartRead, DuplicateEntryFails) {
+  expect_input_error([] { pl::read_reference_part(kCases + "reference_duplicate.csv"); },
+                     "reference_duplicate.csv:5: entry setup_rising.D.rise (5, 10) is also on line 3");
+}
+
+TEST_F(LedgerTest, ReferencePartRoundTrip) {
+  pl::ReferencePart written = reference("hold_rising.D.fall", "0123abcd", "4567ef89");
+  pl::ReferenceEntry error;
+  error.index_1 = 320;
+  error.index_2 = 5;
+  error.runs = 2;
+  error.cache_hits = 1;
+  error.status = "error: no baseline,\nno output edge";
+  written.entries.push_back(error);
+  pl::write_reference_part(file("reference.csv"), written);
+  EXPECT_EQ(read_text(file("reference.csv")),
+            "# reference cell=DFFHQNx1_ASAP7_75t_R group=hold_rising.D.fall measure_hash=0123abcd "
+            "cell_hash=4567ef89\n" +
+                kReferenceHeader + "\n" +
+                "10,10,102.2500,5,1,25,3,7.2500,5.2500,ok\n"
+                "20,10,102.2500,5,1,25,3,4.2500,6.2500,ok\n"
+                "320,5,,,,2,1,,,\"error: no baseline, no output edge\"\n");
+
+  auto read = pl::read_reference_part(file("reference.csv"));
+  EXPECT_EQ(read.cell, written.cell);
+  EXPECT_EQ(read.group, written.group);
+  EXPECT_EQ(read.measure_hash, written.measure_hash);
+  EXPECT_EQ(read.cell_hash, written.cell_hash);
+  EXPECT_EQ(read.path, file("reference.csv"));
+  ASSERT_EQ(read.entries.size(), 3u);
+  EXPECT_EQ(read.entries[1].index_1, 20);
+  EXPECT_EQ(read.entries[1].passfail_ps, 4.25);
+  EXPECT_EQ(read.entries[1].pushout_ps, 6.25);
+  EXPECT_EQ(read.entries[1].cache_hits, 3);
+  EXPECT_FALSE(read.entries[2].origin_ps);
+  EXPECT_EQ(read.entries[2].status, "error: no baseline, no output edge");
+
+  pl::write_reference_part(file("again.csv"), read);
+  EXPECT_EQ(read_text(file("reference.csv")), read_text(file("again.csv")));
+}
+
+TEST_F(LedgerTest, GarbledReferenceLineFails) {
+  const std::string good = "# reference cell=C group=setup_rising.D.rise measure_hash=ab cell_hash=cd";
+  EXPECT_NO_THROW(pl::read_reference_part(write_text("good.csv", good + "\n" + kReferenceHeader + "\n")));
+  for (const std::string& line : {
+           std::string("# reference cell=C group=setup_rising.D.rise measure_hash=ab"),
+           std::string("# reference cell=C group=setup_rising.D.rise measure_hash=AB cell_hash=cd"),
+           std::string("# reference cell=C group=setup_rising.D.rise measure_hash=ab cell_hash=c-d"),
+           std::string("# reference cell= group=setup_rising.D.rise measure_hash=ab cell_hash=cd"),
+           std::string("# part cell=C group=setup_rising.D.rise measure_hash=ab cell_hash=cd"),
+           good + " criterion=pushout",
+           good + " group=hold_rising.D.rise",
+           good + " stray",
+       })
+    expect_input_error(
+        [&] { pl::read_reference_part(write_text("bad.csv", line + "\n" + kReferenceHeader + "\n")); },
+        "bad.csv:1:");
+
+  expect_input_error([&] { pl::read_reference_part(write_text("empty.csv", "")); }, "empty.csv:1:");
+  expect_input_error([&] { pl::read_reference_part(write_text("alone.csv", good + "\n")); },
+                     "alone.csv:2: missing header line");
+  expect_input_error([&] { pl::read_reference_part(write_text("ledger.csv", good + "\n" + kHeader + "\n")); },
+                     "ledger.csv:2: wrong header");
+}
+
+TEST_F(LedgerTest, GarbledReferenceEntryFails) {
+  const std::string head =
+      "# reference cell=C group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kReferenceHeader + "\n";
+  for (const char* line : {"5,5,102.2500,5,1,25,1,5.2500,8.2500,ok", "5,5,,,,3,0,,,error: no baseline",
+                                  "5,5,102.2500,5,1,3,0,,,error: no baseline"})
+    EXPECT_NO_THROW(pl::read_reference_part(write_text("good.csv", head + line + "\n"))) << line;
+
+  const std::vector<std::pair<std::string, std::string>> cases = {
+      {"5ps,5,102.2500,5,1,25,1,5.2500,8.2500,ok", "index_1 is not a number"},
+      {"5,,102.2500,5,1,25,1,5.2500,8.2500,ok", "index_2 is empty"},
+      {"5,5,x,5,1,25,1,5.2500,8.2500,ok", "origin is not a number: 'x'"},
+      {"5,5,102.2500,5ps,1,25,1,5.2500,8.2500,ok", "coarse is not a number: '5ps'"},
+      {"5,5,102.2500,5,1ps,25,1,5.2500,8.2500,ok", "fine is not a number: '1ps'"},
+      {"5,5,102.2500,5,1,-1,1,5.2500,8.2500,ok", "runs is not a count: '-1'"},
+      {"5,5,102.2500,5,1,25,1.5,5.2500,8.2500,ok", "cache_hits is not a count: '1.5'"},
+      {"5,5,102.2500,5,1,25,1,5.25ps,8.2500,ok", "passfail is not a number: '5.25ps'"},
+      {"5,5,102.2500,5,1,25,1,5.2500,nan,ok", "pushout is not a number: 'nan'"},
+      {"5,5,102.2500,0,1,25,1,5.2500,8.2500,ok", "coarse is not positive"},
+      {"5,5,102.2500,5,0,25,1,5.2500,8.2500,ok", "fine is not positive"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500", "9 fields, expected 10"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,ok,", "11 fields, expected 10"},
+      {",5,102.2500,5,1,25,1,5.2500,8.2500,ok", "index_1 is empty"},
+      {"5,5,,5,1,25,1,5.2500,8.2500,ok", "status ok but no origin"},
+      {"5,5,102.2500,,1,25,1,5.2500,8.2500,ok", "status ok but no coarse"},
+      {"5,5,102.2500,5,,25,1,5.2500,8.2500,ok", "status ok but no fine"},
+      {"5,5,102.2500,5,1,25,1,,8.2500,ok", "status ok but no passfail"},
+      {"5,5,102.2500,5,1,25,1,5.2500,,ok", "status ok but no pushout"},
+      {"5,5,102.2500,5,1,25,1,5.2500,,error: late", "passfail given with status 'error: late'"},
+      {"5,5,102.2500,5,1,25,1,,8.2500,error: late", "pushout given with status 'error: late'"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,done", "unknown status 'done'"},
+      {"5,5,102.2500,5,1,25,1,,,", "unknown status ''"},
+      {"5,5,102.2500,5,1,25,1,,,unconverged: x", "unknown status 'unconverged: x'"},
+  };
+  for (const auto& [line, message] : cases)
+    expect_input_error([&] { pl::read_reference_part(write_text("bad.csv", head + line + "\n")); },
+                       "bad.csv:3: " + message);
+}
+
+TEST_F(LedgerTest, ReferencePartWriteRejectsBadEntry) {
+  pl::ReferencePart written = reference("setup_rising.D.rise");
+  written.entries[1].pushout_ps.reset();
+  EXPECT_THROW(pl::write_reference_part(file("a.csv"), written), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("a.csv")));
+
+  written = reference("setup_rising.D.rise");
+  written.entries.push_back(written.entries[0]);
+  EXPECT_THROW(pl::write_reference_part(file("b.csv"), written), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("b.csv")));
+
+  written = reference("setup_rising.D.rise", "AA01");
+  EXPECT_THROW(pl::write_reference_part(file("c.csv"), written), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("c.csv")));
+}
+
 // Joining parts
 
 TEST(LedgerJoin, JoinsAllGroupsSorted) {
-  auto rows = pl::join_ledger_parts(all_parts(), kGroups);
+  auto rows = pl::join_ledger_parts(all_parts(), kGroups, all_references());
   ASSERT_EQ(rows.size(), 8u);
   EXPECT_EQ(rows[0].group, "hold_rising.D.fall");
   EXPECT_DOUBLE_EQ(rows[0].index_1, 10);
@@ -302,40 +716,47 @@ TEST(LedgerJoin, JoinsAllGroupsSorted) {
 
 TEST(LedgerJoin, JoinsPartsReadFromFiles) {
   auto read = pl::read_ledger_part(kCases + "part_setup_rise.csv");
+  auto read_reference = pl::read_reference_part(kCases + "reference_setup_rise.csv");
   pl::LedgerPart other = part("setup_rising.D.fall", read.measure_hash, read.cell_hash);
-  auto rows = pl::join_ledger_parts({read, other}, {"setup_rising.D.rise", "setup_rising.D.fall"});
-  EXPECT_EQ(rows.size(), 4u);
+  pl::ReferencePart other_reference = reference("setup_rising.D.fall", read.measure_hash, read.cell_hash);
+  auto rows = pl::join_ledger_parts({read, other}, {"setup_rising.D.rise", "setup_rising.D.fall"},
+                                    {read_reference, other_reference});
+  ASSERT_EQ(rows.size(), 4u);
+  const pl::LedgerRow& joined = find_row(rows, "setup_rising.D.rise", 5, 20);
+  ASSERT_TRUE(joined.reference_ps);
+  EXPECT_DOUBLE_EQ(*joined.reference_ps, 11.25);
+  EXPECT_EQ(joined.reference_runs, 24);
 }
 
 TEST(LedgerJoin, MissingGroupFails) {
   auto parts = all_parts();
   parts.erase(parts.begin() + 2);
-  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups); }, "hold_rising.D.rise");
+  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups, all_references()); }, "hold_rising.D.rise");
 }
 
 TEST(LedgerJoin, DuplicateGroupFails) {
   auto parts = all_parts();
   parts.push_back(part("setup_rising.D.fall"));
   parts.back().rows.clear();
-  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups); }, "setup_rising.D.fall");
+  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups, all_references()); }, "setup_rising.D.fall");
 }
 
 TEST(LedgerJoin, UnexpectedGroupFails) {
   auto parts = all_parts();
   parts.push_back(part("setup_falling.D.rise"));
-  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups); }, "setup_falling.D.rise");
+  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups, all_references()); }, "setup_falling.D.rise");
 }
 
 TEST(LedgerJoin, OtherCellFails) {
   auto parts = all_parts();
   parts[1].cell = "DFFHQNx2_ASAP7_75t_R";
-  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups); }, "DFFHQNx2_ASAP7_75t_R");
+  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups, all_references()); }, "DFFHQNx2_ASAP7_75t_R");
 }
 
 TEST(LedgerJoin, OtherCriterionFails) {
   auto parts = all_parts();
   parts[3].criterion = "pushout20";
-  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups); }, "pushout20");
+  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups, all_references()); }, "pushout20");
 }
 
 TEST(LedgerJoin, MeasureHashDiffersInBothOrders) {
@@ -344,8 +765,8 @@ TEST(LedgerJoin, MeasureHashDiffersInBothOrders) {
   std::vector<pl::LedgerPart> other = {one[1], one[0]};
   std::vector<std::string> groups = {"setup_rising.D.rise", "setup_rising.D.fall"};
   for (const auto& parts : {one, other}) {
-    expect_input_error([&] { pl::join_ledger_parts(parts, groups); }, "aa01");
-    expect_input_error([&] { pl::join_ledger_parts(parts, groups); }, "aa02");
+    expect_input_error([&] { pl::join_ledger_parts(parts, groups, all_references()); }, "aa01");
+    expect_input_error([&] { pl::join_ledger_parts(parts, groups, all_references()); }, "aa02");
   }
 }
 
@@ -355,8 +776,8 @@ TEST(LedgerJoin, CellHashDiffersInBothOrders) {
   std::vector<pl::LedgerPart> other = {one[1], one[0]};
   std::vector<std::string> groups = {"setup_rising.D.rise", "setup_rising.D.fall"};
   for (const auto& parts : {one, other}) {
-    expect_input_error([&] { pl::join_ledger_parts(parts, groups); }, "cc01");
-    expect_input_error([&] { pl::join_ledger_parts(parts, groups); }, "cc02");
+    expect_input_error([&] { pl::join_ledger_parts(parts, groups, all_references()); }, "cc01");
+    expect_input_error([&] { pl::join_ledger_parts(parts, groups, all_references()); }, "cc02");
   }
 }
 
@@ -367,7 +788,7 @@ TEST(LedgerJoin, OutdatedPartNamedAgainstMajority) {
     parts[position].measure_hash = "bb99";
     std::string odd = parts[position].group;
     try {
-      pl::join_ledger_parts(parts, kGroups);
+      pl::join_ledger_parts(parts, kGroups, all_references());
       FAIL() << "outdated part at " << position << " was accepted";
     } catch (const pl::InputError& error) {
       std::string message = error.what();
@@ -387,9 +808,167 @@ TEST(LedgerJoin, DuplicateRowAcrossPartsFails) {
   pl::LedgerRow copy = parts[0].rows[0];
   copy.group = parts[1].group;
   parts[1].rows.push_back(copy);
-  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups); }, "setup_rising.D.rise");
+  auto references = all_references();
+  references[1].entries.push_back(reference_entry(20, 20, 3.25, 4.25));
+  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups, references); }, "setup_rising.D.rise");
 
   // Another index_2 is a different entry
   parts[1].rows.back().index_2 = 20;
-  EXPECT_NO_THROW(pl::join_ledger_parts(parts, kGroups));
+  EXPECT_NO_THROW(pl::join_ledger_parts(parts, kGroups, references));
+}
+
+// Joining reference figures
+
+TEST(LedgerJoin, TakesReferenceOfTheCriterion) {
+  for (const char* criterion : {"pushout", "passfail"}) {
+    auto parts = all_parts();
+    for (auto& entry : parts) entry.criterion = criterion;
+    auto rows = pl::join_ledger_parts(parts, kGroups, all_references());
+    ASSERT_EQ(rows.size(), 8u);
+    bool pushout = criterion == std::string("pushout");
+    for (const std::string& group : kGroups) {
+      const pl::LedgerRow& below = find_row(rows, group, 20, 10);
+      const pl::LedgerRow& above = find_row(rows, group, 10, 10);
+      EXPECT_EQ(below.reference_ps, pushout ? 6.25 : 4.25) << criterion << " " << group;
+      EXPECT_EQ(above.reference_ps, pushout ? 5.25 : 7.25) << criterion << " " << group;
+      EXPECT_EQ(below.reference_origin_ps, 102.25);
+      EXPECT_EQ(below.reference_coarse_ps, 5);
+      EXPECT_EQ(below.reference_fine_ps, 1);
+      EXPECT_EQ(below.reference_runs, 25);
+      EXPECT_EQ(below.reference_status, "ok");
+      EXPECT_EQ(below.runs, 10);
+    }
+  }
+}
+
+TEST_F(LedgerTest, JoinCopiesErrorEntry) {
+  auto references = all_references();
+  pl::ReferenceEntry& failed = references[0].entries[1];
+  failed.passfail_ps.reset();
+  failed.pushout_ps.reset();
+  failed.coarse_ps.reset();
+  failed.runs = 7;
+  failed.status = "error: at 3.0000 ps output ends the window between the rails";
+  auto rows = pl::join_ledger_parts(all_parts(), kGroups, references);
+
+  const pl::LedgerRow& joined = find_row(rows, "setup_rising.D.rise", 10, 10);
+  EXPECT_FALSE(joined.reference_ps);
+  EXPECT_EQ(joined.reference_origin_ps, 102.25);
+  EXPECT_FALSE(joined.reference_coarse_ps);
+  EXPECT_EQ(joined.reference_runs, 7);
+  EXPECT_EQ(joined.reference_status, failed.status);
+
+  pl::write_ledger(file("ledger.csv"), rows);
+  EXPECT_EQ(pl::read_ledger(file("ledger.csv")).size(), 8u);
+}
+
+TEST(LedgerJoin, OtherRowsKeepEmptyReferences) {
+  auto parts = all_parts();
+  pl::LedgerPart delay = part("delay.CLK.QN");
+  delay.rows = {row("delay.CLK.QN", "cell_rise", 5, 0.72, 40.125)};
+  pl::LedgerPart pins = part("pins");
+  pins.rows = {row("pins", "capacitance", 0, 0, 0.52)};
+  parts.push_back(delay);
+  parts.push_back(pins);
+  std::vector<std::string> groups = kGroups;
+  groups.push_back("delay.CLK.QN");
+  groups.push_back("pins");
+
+  auto rows = pl::join_ledger_parts(parts, groups, all_references());
+  ASSERT_EQ(rows.size(), 10u);
+  for (const auto& entry : rows) {
+    if (pl::is_constraint_table(entry.table)) {
+      EXPECT_EQ(entry.reference_status, "ok");
+      continue;
+    }
+    EXPECT_FALSE(entry.reference_ps || entry.reference_origin_ps || entry.reference_coarse_ps ||
+                 entry.reference_fine_ps || entry.reference_runs)
+        << entry.group;
+    EXPECT_EQ(entry.reference_status, "") << entry.group;
+  }
+}
+
+TEST(LedgerJoin, MissingReferenceEntryFails) {
+  auto references = all_references();
+  references[0].entries.pop_back();
+  expect_input_error([&] { pl::join_ledger_parts(all_parts(), kGroups, references); },
+                     "no reference entry for setup_rising.D.rise (10, 10)");
+
+  // A whole reference part missing
+  references = all_references();
+  references.pop_back();
+  expect_input_error([&] { pl::join_ledger_parts(all_parts(), kGroups, references); },
+                     "no reference entry for hold_rising.D.fall (20, 10)");
+
+  // Another entry of the same group does not stand in
+  references = all_references();
+  references[0].entries[1].index_2 = 20;
+  expect_input_error([&] { pl::join_ledger_parts(all_parts(), kGroups, references); },
+                     "no reference entry for setup_rising.D.rise (10, 10)");
+}
+
+TEST(LedgerJoin, ExtraReferenceEntryIsAllowed) {
+  auto references = all_references();
+  references[2].entries.push_back(reference_entry(40, 80, 1.25, 2.25));
+  EXPECT_EQ(pl::join_ledger_parts(all_parts(), kGroups, references).size(), 8u);
+}
+
+TEST(LedgerJoin, DuplicateReferenceEntryFailsInBothOrders) {
+  pl::ReferencePart extra = reference("setup_rising.D.rise");
+  extra.path = "extra.csv";
+  extra.entries = {reference_entry(20, 10, 4.25, 6.25)};
+  for (bool extra_first : {true, false}) {
+    auto references = all_references();
+    references.insert(extra_first ? references.begin() : references.end(), extra);
+    std::string message =
+        pl::input_error_of([&] { pl::join_ledger_parts(all_parts(), kGroups, references); });
+    EXPECT_NE(message.find("setup_rising.D.rise (20, 10)"), std::string::npos) << message;
+    EXPECT_NE(message.find("extra.csv"), std::string::npos) << message;
+    EXPECT_NE(message.find("reference_setup_rising.D.rise.csv"), std::string::npos) << message;
+  }
+}
+
+TEST(LedgerJoin, OutdatedReferencePartFails) {
+  auto references = all_references();
+  references[2].measure_hash = "aa02";
+  std::string message = pl::input_error_of([&] { pl::join_ledger_parts(all_parts(), kGroups, references); });
+  EXPECT_NE(message.find("reference_hold_rising.D.rise.csv"), std::string::npos) << message;
+  EXPECT_NE(message.find("aa02"), std::string::npos) << message;
+  EXPECT_NE(message.find("outdated"), std::string::npos) << message;
+
+  references = all_references();
+  references[3].cell_hash = "cc02";
+  message = pl::input_error_of([&] { pl::join_ledger_parts(all_parts(), kGroups, references); });
+  EXPECT_NE(message.find("reference_hold_rising.D.fall.csv"), std::string::npos) << message;
+  EXPECT_NE(message.find("cc02"), std::string::npos) << message;
+  EXPECT_NE(message.find("outdated"), std::string::npos) << message;
+}
+
+TEST(LedgerJoin, ReferencePartOfOtherCellFails) {
+  auto references = all_references();
+  references[1].cell = "DFFHQNx2_ASAP7_75t_R";
+  std::string message = pl::input_error_of([&] { pl::join_ledger_parts(all_parts(), kGroups, references); });
+  EXPECT_NE(message.find("reference_setup_rising.D.fall.csv"), std::string::npos) << message;
+  EXPECT_NE(message.find("DFFHQNx2_ASAP7_75t_R"), std::string::npos) << message;
+}
+
+TEST(LedgerJoin, BadReferenceEntryFails) {
+  auto references = all_references();
+  references[1].entries[0].pushout_ps.reset();
+  expect_input_error([&] { pl::join_ledger_parts(all_parts(), kGroups, references); },
+                     "status ok but no pushout");
+}
+
+TEST(LedgerJoin, PartRowWithReferenceFiguresFails) {
+  auto parts = all_parts();
+  parts[2].rows[1] = with_reference(parts[2].rows[1], 3.25);
+  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups, all_references()); },
+                     "has reference figures, which a ledger part never holds");
+}
+
+TEST(LedgerJoin, CriterionWithoutReferenceFails) {
+  auto parts = all_parts();
+  for (auto& entry : parts) entry.criterion = "pushout10";
+  expect_input_error([&] { pl::join_ledger_parts(parts, kGroups, all_references()); },
+                     "criterion pushout10 is neither passfail nor pushout");
 }

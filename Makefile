@@ -17,9 +17,10 @@ APT_PACKAGES := cmake g++ make pkg-config patch libsqlite3-dev libssl-dev libtom
 	nlohmann-json3-dev libcli11-dev libgtest-dev libeigen3-dev
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h' -o -name '*.in') CMakeLists.txt
 
-.PHONY: all deps tool ledger libs test unit sample replay replay-all signoff pending clean
+.PHONY: all deps tool ledger unseen kit-implied libs test unit sample replay replay-all reference-ci unseen-ci \
+	accuracy-check signoff pending clean
 
-all: libs replay-all
+all: libs replay-all kit-implied reports/accuracy.md
 
 # Set-up
 deps: $(BUILD)/.deps
@@ -44,26 +45,66 @@ $(BUILD)/groups.mk: $(TOOL) $(wildcard cells/*.toml)
 	  echo "GROUPS_$$cell := $$($(TOOL) groups --cell cells/$$cell.toml | tr '\n' ' ')"; \
 	done > $@
 
-ifneq ($(filter all ledger libs,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all ledger libs unseen kit-implied,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/groups.mk
 endif
+
+# Each group's reference sweeps are split over shards, so that a table keeps several cores busy
+SHARDS := 1 2 3 4 5 6 7 8
+constraint_groups = $(filter-out delay.% pins,$(GROUPS_$(1)))
+timing_groups = $(filter-out pins,$(GROUPS_$(1)))
 
 define cell_rules
 $(BUILD)/parts/$(2)/$(1)/%.csv: $(TOOL) cells/$(1).toml
 	@mkdir -p $$(@D)
-	$(LAUNCH) $(TOOL) characterise --cell cells/$(1).toml --criterion $(2) --group $$* --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+	$(LAUNCH) $(TOOL) characterise --cell cells/$(1).toml --criterion $(2) --group $$* --refine --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
 
-ledger/$(2)/$(1).csv: $$(foreach group,$$(GROUPS_$(1)),$(BUILD)/parts/$(2)/$(1)/$$(group).csv)
-	$(TOOL) join --cell cells/$(1).toml --criterion $(2) --out $$@ $$^
+ledger/$(2)/$(1).csv: $$(foreach group,$$(GROUPS_$(1)),$(BUILD)/parts/$(2)/$(1)/$$(group).csv) \
+    $$(foreach group,$$(call constraint_groups,$(1)),$$(foreach shard,$(SHARDS),$(BUILD)/reference/$(1)/$$(group)/$$(shard).csv))
+	$(TOOL) join --cell cells/$(1).toml --criterion $(2) --out $$@ \
+	  --references $$(filter $(BUILD)/reference/%,$$^) -- $$(filter $(BUILD)/parts/%,$$^)
 
-lib/$(2)/$(1).lib: ledger/$(2)/$(1).csv $(TOOL)
-	$(TOOL) liberty --cell cells/$(1).toml --criterion $(2) --ledger $$< --out $$@
+$(BUILD)/unseen/$(2)/$(1)/%.csv: ledger/$(2)/$(1).csv $(TOOL)
+	@mkdir -p $$(@D)
+	$(LAUNCH) $(TOOL) unseen --cell cells/$(1).toml --criterion $(2) --group $$* --ledger $$< --points all \
+	  --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+
+ledger/$(2)/$(1).unseen.csv: ledger/$(2)/$(1).csv $$(foreach group,$$(call timing_groups,$(1)),$(BUILD)/unseen/$(2)/$(1)/$$(group).csv)
+	$(TOOL) unseen-join --ledger $$< --out $$@ $$(filter $(BUILD)/unseen/%,$$^)
+
+lib/$(2)/$(1).lib: ledger/$(2)/$(1).csv ledger/$(2)/$(1).unseen.csv $(TOOL)
+	$(TOOL) liberty --cell cells/$(1).toml --criterion $(2) --ledger $$< --unseen ledger/$(2)/$(1).unseen.csv \
+	  --omitted $(BUILD)/lib/$(2)/$(1).omitted --out $$@
 endef
 $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(eval $(call cell_rules,$(cell),$(criterion)))))
 
-ledger: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).csv))
+# One sweep serves both criteria: it covers the entries of both criteria's parts
+define reference_rules
+$(BUILD)/reference/$(1)/$(2)/%.csv: $(TOOL) $(foreach criterion,$(CRITERIA),$(BUILD)/parts/$(criterion)/$(1)/$(2).csv)
+	@mkdir -p $$(@D)
+	$(LAUNCH) $(TOOL) reference --cell cells/$(1).toml --group $(2) --shard $$*/$(words $(SHARDS)) \
+	  --parts $(foreach criterion,$(CRITERIA),$(BUILD)/parts/$(criterion)/$(1)/$(2).csv) \
+	  --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+endef
+$(foreach cell,$(CELLS),$(foreach group,$(call constraint_groups,$(cell)),$(eval $(call reference_rules,$(cell),$(group)))))
 
-libs: ledger $(foreach criterion,$(CRITERIA),$(BUILD)/lib/$(criterion)/tt/pushout_ledger_$(criterion)_tt.lib)
+# The kit's own constraints judged by our push-out, for the kit comparison
+define kit_rules
+$(BUILD)/kit/$(1)/$(2).csv: $(TOOL) $(foreach criterion,$(CRITERIA),$(BUILD)/parts/$(criterion)/$(1)/$(2).csv)
+	@mkdir -p $$(@D)
+	$(LAUNCH) $(TOOL) kit-implied --cell cells/$(1).toml --group $(2) --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+endef
+$(foreach cell,$(CELLS),$(foreach group,$(call constraint_groups,$(cell)),$(eval $(call kit_rules,$(cell),$(group)))))
+
+ledger: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).csv))
+unseen: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).unseen.csv))
+kit-implied: $(foreach cell,$(CELLS),$(foreach group,$(call constraint_groups,$(cell)),$(BUILD)/kit/$(cell)/$(group).csv))
+
+libs: ledger unseen $(foreach criterion,$(CRITERIA),$(BUILD)/lib/$(criterion)/tt/pushout_ledger_$(criterion)_tt.lib)
+
+reports/accuracy.md: $(TOOL) $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).csv ledger/$(criterion)/$(cell).unseen.csv))
+	$(TOOL) accuracy --markdown $@ $(foreach cell,$(CELLS),--cell cells/$(cell).toml) \
+	  $(foreach criterion,$(CRITERIA),--criterion $(criterion)) --ledgers ledger
 
 define merge_rules
 $(BUILD)/lib/$(1)/tt/pushout_ledger_$(1)_tt.lib: $(TOOL) $(foreach cell,$(CELLS),lib/$(1)/$(cell).lib)
@@ -82,10 +123,14 @@ SAMPLE := $(BUILD)/sample
 
 unit: $(TOOL)
 	cd $(BUILD) && ctest --output-on-failure -j$(JOBS)
+	@echo "Known misses (each stands on signoff/pending as study:miss):"
+	$(BUILD)/known_misses --gtest_brief=1 --gtest_output=json:$(BUILD)/known_misses.json || true
+	@test -s $(BUILD)/known_misses.json || { echo "known_misses wrote no report"; exit 1; }
 
 define rebuilt_rules
-$(BUILD)/lib/$(1)/cells/%.lib: ledger/$(1)/%.csv $(TOOL)
-	$(TOOL) liberty --cell cells/$$*.toml --criterion $(1) --ledger $$< --out $$@
+$(BUILD)/lib/$(1)/cells/%.lib: ledger/$(1)/%.csv ledger/$(1)/%.unseen.csv $(TOOL)
+	$(TOOL) liberty --cell cells/$$*.toml --criterion $(1) --ledger $$< --unseen ledger/$(1)/$$*.unseen.csv \
+	  --omitted $(BUILD)/lib/$(1)/cells/$$*.omitted --out $$@
 
 $(BUILD)/lib/$(1)/rebuilt.stamp: $(foreach cell,$(CELLS),$(BUILD)/lib/$(1)/cells/$(cell).lib)
 	$(TOOL) merge --name pushout_ledger_$(1)_tt --out $(BUILD)/lib/$(1)/tt/pushout_ledger_$(1)_tt.lib $$^
@@ -147,6 +192,45 @@ fault-check:
 	    --ledger $(FAULT)/$$group.csv --entries 5:5 --folder $(FAULT)/replay || exit 1; \
 	done
 
+# The linear reference afresh: a plain 1 ps sweep of the smallest slews of every table, from an
+# empty cache, must give exactly the committed offsets and lie within 2 ps of bisection
+REFERENCE_CI := $(BUILD)/reference-ci
+$(REFERENCE_CI)/.empty: $(TOOL)
+	rm -rf $(REFERENCE_CI) && mkdir -p $(REFERENCE_CI) && touch $@
+
+define reference_ci_rules
+$(REFERENCE_CI)/$(1)/$(2).txt: $(REFERENCE_CI)/.empty $(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(1).csv)
+	@mkdir -p $$(@D)
+	$(TOOL) reference --cell cells/$(1).toml --group $(2) --entries 5:5 --coarse-steps 1 \
+	  --cache $(REFERENCE_CI)/cache.sqlite --out $$(@:.txt=.csv) \
+	  $(foreach criterion,$(CRITERIA),--compare ledger/$(criterion)/$(1).csv) --report $$@
+endef
+$(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(eval $(call reference_ci_rules,$(cell),$(group)))))
+reference-ci: $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(REFERENCE_CI)/$(cell)/$(group).txt))
+
+# Unseen points afresh: both points of the first and the last cell of every table, from an
+# empty cache, against the committed direct values
+UNSEEN_CI := $(BUILD)/unseen-ci
+$(UNSEEN_CI)/.empty: $(TOOL)
+	rm -rf $(UNSEEN_CI) && mkdir -p $(UNSEEN_CI) && touch $@
+
+define unseen_ci_rules
+$(UNSEEN_CI)/$(1)/$(2)/$(3).txt: $(UNSEEN_CI)/.empty ledger/$(2)/$(1).csv ledger/$(2)/$(1).unseen.csv
+	@mkdir -p $$(@D)
+	$(TOOL) unseen --cell cells/$(1).toml --criterion $(2) --group $(3) --ledger ledger/$(2)/$(1).csv --points ci \
+	  --compare ledger/$(2)/$(1).unseen.csv --cache $(UNSEEN_CI)/cache.sqlite --out $$(@:.txt=.csv) --report $$@
+endef
+UNSEEN_GROUPS := $(CONSTRAINT_GROUPS) delay.CLK.QN
+$(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(UNSEEN_GROUPS),\
+  $(eval $(call unseen_ci_rules,$(cell),$(criterion),$(group))))))
+unseen-ci: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(UNSEEN_GROUPS),\
+  $(UNSEEN_CI)/$(cell)/$(criterion)/$(group).txt)))
+
+# The accuracy gates from the committed ledger and unseen results
+accuracy-check: $(TOOL)
+	$(TOOL) accuracy $(foreach cell,$(CELLS),--cell cells/$(cell).toml) \
+	  $(foreach criterion,$(CRITERIA),--criterion $(criterion)) --ledgers ledger
+
 # Both sign-offs run whole; either failing fails the target
 signoff: rebuilt $(SAMPLE_REPORTS) $(REPLAY_REPORTS)
 	status=0; \
@@ -154,14 +238,19 @@ signoff: rebuilt $(SAMPLE_REPORTS) $(REPLAY_REPORTS)
 	signoff run signoff/passfail.toml || status=1; \
 	exit $$status
 
-pending:
+# The unmet list, and the check that it holds every left-out table and known miss and no
+# accuracy check of a built cell
+pending: $(TOOL)
 	@echo "Unmet list (signoff/pending):"
 	@cat signoff/pending
+	$(TOOL) pending-check --pending signoff/pending $(foreach cell,$(CELLS),--built $(cell)) \
+	  $(foreach criterion,$(CRITERIA),--omitted $(criterion)=$(BUILD)/lib/$(criterion)/cells) \
+	  --misses $(BUILD)/known_misses.json
 
 test: $(BUILD)/.deps
 	$(MAKE) unit
-	$(MAKE) -j$(JOBS) rebuilt sample replay
-	status=0; $(MAKE) signoff || status=1; $(MAKE) pending; exit $$status
+	$(MAKE) -j$(JOBS) rebuilt sample replay reference-ci unseen-ci accuracy-check
+	status=0; $(MAKE) signoff || status=1; $(MAKE) pending || status=1; exit $$status
 .PHONY: fault-check rebuilt
 
 # Equal copies of the specification's locked files (a developer step; CI never reads shared/)
@@ -172,5 +261,7 @@ lock:
 # Committed reports from the last sign-off runs (not part of the tests)
 kit-report:
 	python3 reports/kit_comparison.py --criterion pushout=$(BUILD)/signoff/pushout \
-	  --criterion passfail=$(BUILD)/signoff/passfail > reports/kit_comparison.md
+	  --criterion passfail=$(BUILD)/signoff/passfail \
+	  $(foreach group,$(CONSTRAINT_GROUPS),--implied $(BUILD)/kit/DFFHQNx1_ASAP7_75t_R/$(group).csv) > reports/kit_comparison.md.tmp
+	mv reports/kit_comparison.md.tmp reports/kit_comparison.md
 .PHONY: kit-report

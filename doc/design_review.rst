@@ -1,13 +1,15 @@
 Design review
 =============
 
-This table keeps the findings of the architecture's design review (1 to 11) and the four cases of the
-second review in issue 4 (12 to 15), each with its fix and the test or run that covers it. Where the
+This table keeps the findings of the architecture's design review (1 to 11), the four cases of the
+second review in issue 4 (12 to 15) and the review of the revised linear reference, unseen points,
+refinement and budgets (16 to 20), each with its fix and the test or run that covers it. Where the
 part that a finding concerns is not built yet, the row names the part that will bring its test, and
 ``signoff/pending`` carries that part as a ``study:`` row until it is built.
 
 Test names are GoogleTest names in ``tests/unit`` (``test_search.cpp``, ``test_simulation.cpp``,
-``test_ledger.cpp`` and ``test_liberty.cpp``), and make targets are those of the ``Makefile``. Slews are given as data/clock
+``test_ledger.cpp``, ``test_liberty.cpp``, ``test_linear.cpp``, ``test_refine.cpp``, ``test_unseen.cpp``,
+``test_accuracy.cpp`` and ``test_pending.cpp``), and make targets are those of the ``Makefile``. Slews are given as data/clock
 in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
 
 .. list-table::
@@ -187,3 +189,59 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        ``LedgerJoin.OtherCriterionFails``, ``LedgerJoin.MeasureHashDiffersInBothOrders``,
        ``LedgerJoin.CellHashDiffersInBothOrders``, ``LedgerJoin.OutdatedPartNamedAgainstMajority``
        and ``LedgerJoin.DuplicateRowAcrossPartsFails``.
+   * - 16
+     - high, wrong as stated
+     - The store edge's 6.25 ps ramp caps the step at 0.625 ps in every run, so at about 1 ms a step
+       a run at 320/320 would take at least 3.7 s rather than the 1.48 s of the budget, and CI would
+       reach its 60 minutes.
+     - None. The budget's run times were measured by the project's own runs with that cap, and the
+       1 ms a step came from fixed-step runs of the first review. The cap stays a lever for a faster
+       study.
+     - ``reports/benchmark.md`` gives the measured cost of a bisection entry, of a reference entry
+       and of the unseen points, the study on 8 cores and ``make test`` on two cores
+       (``taskset -c 0,1``), each with its command.
+   * - 17
+     - high
+     - ICGx1 ENA setup with ENA falling at 5/5: the quarter-period probe rightly leaves GCLK low, but
+       it is a run that must switch, so every entry is an error. The same holds for the SE table of
+       that arc and both DHLx1 hold tables.
+     - The three checking runs are defined per arc class. On glitch arcs they must stay on the rail
+       with a glitch under 5% of the swing, flatness is the glitch peak within 1 mV, and an output
+       transition there is the error.
+     - Not built yet. DHLx1_ASAP7_75t_SL and ICGx1_ASAP7_75t_L bring the glitch arcs with a test
+       where a checking run that stays low passes and one that pulses is an error. DFFHQNx1 has
+       delay arcs only, whose checking runs must switch (``JudgeConstraintRun.MustSwitchWithoutOutputEdgeIsError``).
+   * - 18
+     - high
+     - CI sweeps DFFHQNx1 setup rise at 5/5 in 1 ps steps from T/4 = 102.25 ps and must agree with the
+       study's sweep, but the ledger held no reference offset and the cache is empty in CI, so
+       nothing could be compared.
+     - Every constraint row of the ledger keeps its reference offset under that criterion, the
+       origin T/4, the coarse and fine steps, the runs and the sweep's status. Both sweeps put every
+       offset at T/4 minus a whole number of 1 ps steps (``linear_sweep`` in
+       ``src/search/linear.cpp``), so CI's plain sweep must give the committed offset exactly. The
+       2 ps agreement with bisection is a separate check.
+     - ``make reference-ci`` (in ``make test``) sweeps the 5/5 entry of all four tables from an
+       empty cache and compares both criteria with the committed offsets and with bisection.
+       ``LinearSweep.CoarseThenFineEqualsPlainOnMonotoneResponse``,
+       ``LinearSweep.EveryOffsetLiesOnTheLatticeFromTheOrigin``, and the ledger's tests that a
+       constraint row without reference figures fails (``test_ledger.cpp``).
+   * - 19
+     - high
+     - SDFHx1 SE setup rise at 5/5 is 29.9 ps with D=1, SI=0 and 19.0 ps with D=0, SI=1 in the kit's
+       table. With no level in the ledger, a replay on the wrong level passes 0.5 ps nearer, and the
+       SE arcs would be left out of both libraries.
+     - One ledger row per level with a column naming the level that sets the value. Replay,
+       convergence and the reference run on that level, the value must pass on the other, and
+       unseen points take the worse of two bisections.
+     - Not built yet. SDFHx1_ASAP7_75t_R brings the level column, the replay on the setting level
+       and a test where the other level is the worse.
+   * - 20
+     - high
+     - ``make -j32 LAUNCH="srun -c1"`` opens one WAL database from several hosts, which SQLite does
+       not support, so lock or I/O errors or a corrupt cache stop every job.
+     - With ``LAUNCH`` set, each job reads the shared cache and writes its new runs to its own
+       node-local file, which make merges after the jobs end.
+     - Not built yet. The Slurm repair brings per-job caches, their merge with its tests, and a
+       one-node Slurm run in ``make test``. Until then the README's Slurm line holds only for jobs
+       on one host.

@@ -1,5 +1,6 @@
 #include <CLI/CLI.hpp>
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -8,6 +9,7 @@
 #include <iostream>
 #include <map>
 #include <optional>
+#include <set>
 #include <sstream>
 
 #include "build_info.h"
@@ -18,7 +20,12 @@
 #include "search/constraint.h"
 #include "search/context.h"
 #include "search/delay.h"
+#include "search/linear.h"
 #include "check/replay.h"
+#include "grid/refine.h"
+#include "grid/unseen.h"
+#include "check/accuracy.h"
+#include "check/pending.h"
 #include "search/runner.h"
 
 namespace {
@@ -128,8 +135,91 @@ LedgerRow constraint_row(const ConstraintTable& table, const Entry& entry, const
   return row;
 }
 
+// Sorted axes and values of one table of a group's rows
+struct GridTable {
+  std::vector<double> index_1;
+  std::vector<double> index_2;
+  std::vector<std::vector<double>> values;
+  bool complete = true;
+};
+
+GridTable grid_table(const std::vector<LedgerRow>& rows, const std::string& table) {
+  std::map<std::pair<double, double>, const LedgerRow*> entries;
+  std::set<double> firsts;
+  std::set<double> seconds;
+  for (const auto& row : rows) {
+    if (row.table != table) continue;
+    entries[{row.index_1, row.index_2}] = &row;
+    firsts.insert(row.index_1);
+    seconds.insert(row.index_2);
+  }
+  GridTable grid;
+  grid.index_1.assign(firsts.begin(), firsts.end());
+  grid.index_2.assign(seconds.begin(), seconds.end());
+  for (double first : grid.index_1) {
+    grid.values.emplace_back();
+    for (double second : grid.index_2) {
+      auto found = entries.find({first, second});
+      bool ok = found != entries.end() && found->second->has_value;
+      grid.complete = grid.complete && ok;
+      grid.values.back().push_back(ok ? found->second->value : 0);
+    }
+  }
+  return grid;
+}
+
+std::vector<double> merged(std::vector<double> axis, const std::vector<double>& inserted) {
+  axis.insert(axis.end(), inserted.begin(), inserted.end());
+  std::sort(axis.begin(), axis.end());
+  return axis;
+}
+
+std::string axis_text(const std::vector<double>& points) {
+  std::string text;
+  for (double point : points) text += (text.empty() ? "" : ", ") + format(point, "%g");
+  return text.empty() ? "none" : text;
+}
+
+// Plans refinement of every table of a group on its shipped grid; the plans' midpoints are
+// merged, because one run or one bisection serves all tables of the group
+struct GroupPlan {
+  std::vector<double> insert_1;
+  std::vector<double> insert_2;
+  std::string stop;  // why refinement ends here, empty while it goes on
+};
+
+GroupPlan plan_group(const std::vector<LedgerRow>& rows, const std::vector<std::string>& tables,
+                     const std::vector<double>& shipped_1, const std::vector<double>& shipped_2,
+                     const ErrorBound& bound, const std::string& group) {
+  GroupPlan result;
+  std::set<double> insert_1;
+  std::set<double> insert_2;
+  for (const auto& name : tables) {
+    GridTable grid = grid_table(rows, name);
+    if (!grid.complete) {
+      result.stop = name + " has an entry without value";
+      return result;
+    }
+    RefinementPlan plan = plan_refinement(shipped_1, shipped_2, grid.index_1, grid.index_2, grid.values, bound);
+    std::fprintf(stderr, "refinement %s %s: largest estimate %.3f ps against %.3f ps on axis %d in [%g, %g]%s\n",
+                 group.c_str(), name.c_str(), plan.largest.estimate_ps, plan.largest.half_bound_ps,
+                 plan.largest.axis, plan.largest.from, plan.largest.to,
+                 plan.misses ? (", " + plan.reason).c_str() : "");
+    if (plan.misses) {
+      result.stop = name + ": " + plan.reason;
+      return result;
+    }
+    insert_1.insert(plan.insert_1.begin(), plan.insert_1.end());
+    insert_2.insert(plan.insert_2.begin(), plan.insert_2.end());
+  }
+  result.insert_1.assign(insert_1.begin(), insert_1.end());
+  result.insert_2.assign(insert_2.begin(), insert_2.end());
+  if (result.insert_1.empty() && result.insert_2.empty()) result.stop = "no interval needs a point";
+  return result;
+}
+
 int characterise(const std::string& cell_path, const std::string& criterion_text, const std::string& group,
-                 const std::string& out, const std::string& entries_text, const std::string& cache) {
+                 const std::string& out, const std::string& entries_text, const std::string& cache, bool refine) {
   auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
   Criterion criterion = parse_criterion(criterion_text);
@@ -151,28 +241,82 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
     }
     if (!arc) throw InputError(cell_path + ": no delay group '" + group + "'");
     part.rows = measure_delay_arc(context, runner, *arc, group, true);
+
+    // Every run gives all four tables, so the refined grid is measured whole; known points come from the cache
+    CellContext refined = context;
+    for (int round = 0; refine; ++round) {
+      GroupPlan plan = plan_group(part.rows, {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
+                                  context.delay_index_1, context.delay_index_2, delay_bound(), group);
+      if (!plan.stop.empty()) {
+        std::fprintf(stderr, "refinement %s ends after %d rounds: %s\n", group.c_str(), round, plan.stop.c_str());
+        break;
+      }
+      std::fprintf(stderr, "refinement %s round %d inserts slews %s and loads %s\n", group.c_str(), round + 1,
+                   axis_text(plan.insert_1).c_str(), axis_text(plan.insert_2).c_str());
+      refined.delay_index_1 = merged(refined.delay_index_1, plan.insert_1);
+      refined.delay_index_2 = merged(refined.delay_index_2, plan.insert_2);
+      part.rows = measure_delay_arc(refined, runner, *arc, group, true);
+    }
   } else {
     ConstraintTable table = parse_constraint_group(context.cell, group);
     ConstraintSearch search(context, runner, table);
     std::vector<Entry> order = entries_text.empty() ? snake(context) : parse_entries(entries_text);
     std::optional<double> warm;
+    std::map<std::pair<double, double>, double> known;
     size_t done = 0;
+    auto measure_entry = [&](const Entry& entry, size_t total) {
+      auto entry_start = std::chrono::steady_clock::now();
+      EntryResult result = search.measure(entry.data_slew, entry.clock_slew, criterion,
+                                          entries_text.empty() ? warm : std::nullopt);
+      part.rows.push_back(constraint_row(table, entry, result));
+      if (result.ok) {
+        warm = result.value_ps;
+        known[{entry.data_slew, entry.clock_slew}] = result.value_ps;
+      }
+      ++done;
+      std::fprintf(stderr, "[%zu/%zu] %s %s data %g ps clock %g ps: %s (%d runs, %d cached, %.1f s) %s\n", done,
+                   total, part.criterion.c_str(), group.c_str(), entry.data_slew, entry.clock_slew,
+                   result.ok ? (format(result.value_ps) + " ps").c_str() : "no value", result.runs,
+                   result.cache_hits, seconds_since(entry_start), result.status.c_str());
+    };
     for (const auto& entry : order) {
       if (!on_grid(context.constraint_index_1, entry.data_slew) ||
           !on_grid(context.constraint_index_2, entry.clock_slew)) {
         throw InputError("entry " + format(entry.data_slew, "%g") + ":" + format(entry.clock_slew, "%g") +
                          " is not on the constraint grid of " + context.liberty_path);
       }
-      auto entry_start = std::chrono::steady_clock::now();
-      EntryResult result = search.measure(entry.data_slew, entry.clock_slew, criterion,
-                                          entries_text.empty() ? warm : std::nullopt);
-      part.rows.push_back(constraint_row(table, entry, result));
-      if (result.ok) warm = result.value_ps;
-      ++done;
-      std::fprintf(stderr, "[%zu/%zu] %s %s data %g ps clock %g ps: %s (%d runs, %d cached, %.1f s) %s\n", done,
-                   order.size(), part.criterion.c_str(), group.c_str(), entry.data_slew, entry.clock_slew,
-                   result.ok ? (format(result.value_ps) + " ps").c_str() : "no value", result.runs,
-                   result.cache_hits, seconds_since(entry_start), result.status.c_str());
+      measure_entry(entry, order.size());
+    }
+
+    // New entries in snake order over the refined grid, each warm from the entry before it
+    CellContext refined = context;
+    for (int round = 0; refine && entries_text.empty(); ++round) {
+      GroupPlan plan = plan_group(part.rows, {table.table_name()}, context.constraint_index_1,
+                                  context.constraint_index_2, constraint_bound(), group);
+      if (!plan.stop.empty()) {
+        std::fprintf(stderr, "refinement %s ends after %d rounds: %s\n", group.c_str(), round, plan.stop.c_str());
+        break;
+      }
+      std::fprintf(stderr, "refinement %s round %d inserts data slews %s and clock slews %s\n", group.c_str(),
+                   round + 1, axis_text(plan.insert_1).c_str(), axis_text(plan.insert_2).c_str());
+      refined.constraint_index_1 = merged(refined.constraint_index_1, plan.insert_1);
+      refined.constraint_index_2 = merged(refined.constraint_index_2, plan.insert_2);
+      std::vector<Entry> fresh;
+      std::set<std::pair<double, double>> measured;
+      for (const auto& row : part.rows) measured.insert({row.index_1, row.index_2});
+      for (const auto& entry : snake(refined)) {
+        if (!measured.count({entry.data_slew, entry.clock_slew})) fresh.push_back(entry);
+      }
+      warm.reset();
+      for (const auto& entry : snake(refined)) {
+        if (measured.count({entry.data_slew, entry.clock_slew})) {
+          auto found = known.find({entry.data_slew, entry.clock_slew});
+          if (found != known.end()) warm = found->second;
+          continue;
+        }
+        measure_entry(entry, order.size() + fresh.size());
+      }
+      order.insert(order.end(), fresh.begin(), fresh.end());
     }
   }
 
@@ -184,8 +328,414 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
   return 0;
 }
 
+// "2/7": the second of seven shards
+std::pair<int, int> parse_shard(const std::string& text) {
+  auto slash = text.find('/');
+  int index = 0;
+  int count = 0;
+  try {
+    if (slash == std::string::npos) throw std::invalid_argument(text);
+    index = std::stoi(text.substr(0, slash));
+    count = std::stoi(text.substr(slash + 1));
+  } catch (const std::exception&) {
+    throw InputError("shard '" + text + "' is not K/N");
+  }
+  if (count < 1 || index < 1 || index > count) throw InputError("shard '" + text + "' is not K/N with 1 <= K <= N");
+  return {index, count};
+}
+
+// Bisection and reference agree within this at every entry
+constexpr double kReferenceAgreementPs = 2;
+
+// "pushout=ledger/pushout/CELL.csv"
+std::pair<std::string, std::string> named_path(const std::string& text) {
+  auto equals = text.find('=');
+  if (equals == std::string::npos || equals == 0 || equals + 1 == text.size())
+    throw InputError("'" + text + "' is not CRITERION=PATH");
+  return {text.substr(0, equals), text.substr(equals + 1)};
+}
+
+// Entries of both criteria's parts of a group, refined ones included, in table order
+std::vector<Entry> part_entries(const std::vector<std::string>& parts, const std::string& group) {
+  std::set<std::pair<double, double>> entries;
+  for (const auto& path : parts) {
+    LedgerPart part = read_ledger_part(path);
+    if (part.group != group) throw InputError(path + ": part of group " + part.group + ", not " + group);
+    for (const auto& row : part.rows) entries.insert({row.index_1, row.index_2});
+  }
+  std::vector<Entry> list;
+  for (const auto& [data, clock] : entries) list.push_back({data, clock});
+  return list;
+}
+
+// One linear reference sweep serves both criteria of an entry
+int reference(const std::string& cell_path, const std::string& group, const std::string& entries_text,
+              const std::vector<std::string>& parts, const std::string& shard_text, int coarse_steps,
+              const std::string& cache, const std::string& out, const std::vector<std::string>& compare,
+              const std::string& report) {
+  auto start = std::chrono::steady_clock::now();
+  CellContext context = load_cell_context(cell_path);
+  ConstraintTable table = parse_constraint_group(context.cell, group);
+  Runner runner(context.setup, context.thresholds, cache);
+  ConstraintSearch search(context, runner, table);
+
+  std::vector<Entry> entries = !parts.empty()          ? part_entries(parts, group)
+                               : entries_text.empty() ? snake(context)
+                                                      : parse_entries(entries_text);
+  if (!shard_text.empty()) {
+    auto [index, count] = parse_shard(shard_text);
+    std::vector<Entry> mine;
+    for (size_t i = 0; i < entries.size(); ++i) {
+      if (static_cast<int>(i % count) == index - 1) mine.push_back(entries[i]);
+    }
+    entries = mine;
+  }
+  std::vector<std::pair<Criterion, std::vector<LedgerRow>>> ledgers;
+  for (const auto& item : compare) {
+    auto [name, path] = named_path(item);
+    ledgers.push_back({parse_criterion(name), read_ledger(path)});
+  }
+
+  ReferencePart part;
+  part.cell = context.cell.name;
+  part.group = group;
+  part.measure_hash = kMeasureHash;
+  part.cell_hash = sha256_file(cell_path);
+  std::ostringstream lines;
+  int misses = 0;
+  size_t done = 0;
+  for (const auto& entry : entries) {
+    auto entry_start = std::chrono::steady_clock::now();
+    SweepResult result = sweep_entry(search, entry.data_slew, entry.clock_slew, coarse_steps);
+    ReferenceEntry item;
+    item.index_1 = entry.data_slew;
+    item.index_2 = entry.clock_slew;
+    if (result.origin_ps > 0) {
+      item.origin_ps = result.origin_ps;
+      item.coarse_ps = result.coarse_ps;
+      item.fine_ps = result.fine_ps;
+    }
+    item.runs = result.runs;
+    item.cache_hits = result.cache_hits;
+    if (result.ok) {
+      item.passfail_ps = result.passfail_ps;
+      item.pushout_ps = result.pushout_ps;
+    }
+    item.status = result.status;
+    part.entries.push_back(item);
+    ++done;
+    std::fprintf(stderr, "[%zu/%zu] reference %s data %g ps clock %g ps: passfail %s, pushout %s (%d runs, %d cached, %.1f s) %s\n",
+                 done, entries.size(), group.c_str(), entry.data_slew, entry.clock_slew,
+                 result.ok ? (format(result.passfail_ps) + " ps").c_str() : "none",
+                 result.ok ? (format(result.pushout_ps) + " ps").c_str() : "none", result.runs, result.cache_hits,
+                 seconds_since(entry_start), result.status.c_str());
+
+    // Against the committed ledger: the same lattice offset exactly, and bisection within 2 ps
+    for (const auto& [criterion, rows] : ledgers) {
+      std::string name = criterion_name(criterion) + " " + group + " " + format(entry.data_slew, "%g") + ":" +
+                         format(entry.clock_slew, "%g");
+      const LedgerRow* row = find_row(rows, group, entry);
+      std::string verdict;
+      if (!result.ok) {
+        verdict = "FAIL " + name + " sweep gave no reference (" + result.status + ")";
+      } else if (!row || !row->reference_ps || !row->reference_origin_ps) {
+        verdict = "FAIL " + name + " the ledger has no reference figures for this entry";
+      } else {
+        double fresh = result.reference(criterion);
+        bool same = format(fresh) == format(*row->reference_ps) && format(result.origin_ps) == format(*row->reference_origin_ps);
+        verdict = std::string(same ? "PASS" : "FAIL") + " " + name + " plain sweep " + format(fresh) + " ps from " +
+                  format(result.origin_ps) + " ps, committed " + format(*row->reference_ps) + " ps from " +
+                  format(*row->reference_origin_ps) + " ps";
+        if (same) {
+          lines << verdict << "\n";
+          std::fprintf(stderr, "%s\n", verdict.c_str());
+          double difference = fresh - row->value;
+          bool near = row->has_value && std::abs(difference) <= kReferenceAgreementPs;
+          verdict = std::string(near ? "PASS" : "FAIL") + " " + name + " plain sweep " + format(fresh) +
+                    " ps against bisection " + (row->has_value ? format(row->value) + " ps, difference " +
+                                                                     format(difference) + " ps" : "without value");
+        }
+      }
+      misses += verdict.rfind("FAIL", 0) == 0;
+      lines << verdict << "\n";
+      std::fprintf(stderr, "%s\n", verdict.c_str());
+    }
+  }
+  write_reference_part(out, part);
+  if (!report.empty()) write_text(report, lines.str());
+  std::fprintf(stderr, "%s: %zu entries, %d runs, %d cached, %.1f s\n", out.c_str(), entries.size(), runner.runs(),
+               runner.cache_hits(), seconds_since(start));
+  return misses == 0 ? 0 : 1;
+}
+
+// The kit's own constraint at every entry of its table, judged against our same-edge baseline
+int kit_implied(const std::string& cell_path, const std::string& group, const std::string& cache, const std::string& out) {
+  CellContext context = load_cell_context(cell_path);
+  ConstraintTable table = parse_constraint_group(context.cell, group);
+  Runner runner(context.setup, context.thresholds, cache);
+  ConstraintSearch search(context, runner, table);
+  KitTable kit = read_kit_table(context.liberty_path, context.cell.name, table.pin, table.related_pin,
+                                table.timing_type, table.table_name());
+  double time_scale = library_picoseconds(context.header);
+
+  std::ostringstream text;
+  text << "# kit-implied cell=" << context.cell.name << " group=" << group << " kit=" << context.liberty_path << "\n"
+       << "index_1,index_2,kit,baseline,delay,degradation_pct,captured,status\n";
+  size_t total = kit.index_1.size() * kit.index_2.size();
+  size_t done = 0;
+  for (size_t i = 0; i < kit.index_1.size(); ++i) {
+    for (size_t j = 0; j < kit.index_2.size(); ++j) {
+      double data_slew = kit.index_1[i] * time_scale;
+      double clock_slew = kit.index_2[j] * time_scale;
+      double kit_ps = kit.values[i][j] * time_scale;
+      Baseline base = search.baseline(data_slew, clock_slew, 1);
+      std::string line = format(data_slew, "%g") + "," + format(clock_slew, "%g") + "," + format(kit_ps) + ",";
+      std::string summary;
+      if (!base.ok) {
+        line += ",,,,error: " + base.reason;
+        summary = "error: " + base.reason;
+      } else {
+        ConstraintPoint point = search.point(data_slew, clock_slew, kit_ps, base.period_ps);
+        RunFigures run = runner.run(point.spec);
+        Judgement capture = judge_constraint_run(point, run, context.setup.vdd, context.thresholds,
+                                                 Criterion::PassFail, base.delay_ps, false);
+        if (capture.outcome == Outcome::Error) {
+          line += format(base.delay_ps) + ",,,,error: " + capture.reason;
+          summary = "error: " + capture.reason;
+        } else if (capture.outcome == Outcome::Fail) {
+          line += format(base.delay_ps) + ",,,no,fails to capture (" + capture.reason + ")";
+          summary = "fails to capture";
+        } else {
+          double degradation = (capture.delay_ps / base.delay_ps - 1) * 100;
+          line += format(base.delay_ps) + "," + format(capture.delay_ps) + "," + format(degradation, "%.3f") + ",yes,ok";
+          summary = "push-out " + format(degradation, "%.3f") + "%";
+        }
+      }
+      std::replace(line.begin(), line.end(), '\n', ' ');
+      text << line << "\n";
+      std::fprintf(stderr, "[%zu/%zu] kit %s data %g ps clock %g ps at %.4f ps: %s\n", ++done, total, group.c_str(),
+                   data_slew, clock_slew, kit_ps, summary.c_str());
+    }
+  }
+  write_text(out, text.str());
+  return 0;
+}
+
+// The shipped grids of the cell's templates
+ShippedGrids shipped_grids(const CellContext& context) {
+  return {context.constraint_index_1, context.constraint_index_2, context.delay_index_1, context.delay_index_2};
+}
+
+const ArcConfig& delay_arc(const CellContext& context, const std::string& group) {
+  for (const auto& arc : context.cell.arcs) {
+    if (arc.kind == "delay" && "delay." + arc.related_pin + "." + arc.pin == group) return arc;
+  }
+  throw InputError(context.cell.path + ": no delay group '" + group + "'");
+}
+
+bool same_point(double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(1.0, std::abs(a)); }
+
+// Direct runs at the unseen points of one group: a bisection from +-2.5 ps around the
+// interpolated value for a constraint, one delay run for the four tables of a delay arc
+int unseen(const std::string& cell_path, const std::string& criterion_text, const std::string& group,
+           const std::string& ledger_path, const std::string& points_text, const std::string& cache,
+           const std::string& out, const std::string& compare, const std::string& report) {
+  auto start = std::chrono::steady_clock::now();
+  CellContext context = load_cell_context(cell_path);
+  Criterion criterion = parse_criterion(criterion_text);
+  auto rows = read_ledger(ledger_path);
+  Runner runner(context.setup, context.thresholds, cache);
+  if (points_text != "all" && points_text != "ci") throw InputError("--points is all or ci, not '" + points_text + "'");
+  bool all = points_text == "all";
+
+  UnseenFile part;
+  part.cell = context.cell.name;
+  part.criterion = criterion_name(criterion);
+  part.ledger_sha256 = sha256_file(ledger_path);
+  part.group = group;
+
+  if (group.rfind("delay.", 0) == 0) {
+    const ArcConfig& arc = delay_arc(context, group);
+    auto points = all ? unseen_points(context.delay_index_1, context.delay_index_2)
+                      : unseen_ci_points(context.delay_index_1, context.delay_index_2);
+    const char* names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+    std::vector<std::vector<UnseenResult>> planned;
+    for (const char* name : names) planned.push_back(plan_unseen(table_from_rows(rows, group, name, ledger_path), points));
+    for (size_t k = 0; k < points.size(); ++k) {
+      auto point_start = std::chrono::steady_clock::now();
+      int runs_before = runner.runs();
+      auto delay = delay_point(context, arc, points[k].index_1, points[k].index_2);
+      DelayFigures figures = judge_delay_run(context, delay, runner.run(delay.spec));
+      const double values[] = {figures.cell_rise, figures.cell_fall, figures.rise_transition, figures.fall_transition};
+      for (size_t t = 0; t < planned.size(); ++t) {
+        UnseenResult& result = planned[t][k];
+        result.runs = runner.runs() - runs_before;
+        result.status = figures.ok ? "ok" : "error: " + figures.reason;
+        if (figures.ok) result.direct = values[t];
+        part.rows.push_back(result);
+      }
+      std::fprintf(stderr, "[%zu/%zu] unseen %s slew %g ps load %g fF: %s (%.1f s)\n", k + 1, points.size(),
+                   group.c_str(), points[k].index_1, points[k].index_2,
+                   figures.ok ? ("cell_rise " + format(figures.cell_rise) + " ps against " +
+                                 format(planned[0][k].interpolated) + " ps").c_str()
+                              : figures.reason.c_str(),
+                   seconds_since(point_start));
+    }
+  } else {
+    ConstraintTable table = parse_constraint_group(context.cell, group);
+    ConstraintSearch search(context, runner, table);
+    auto points = all ? unseen_points(context.constraint_index_1, context.constraint_index_2)
+                      : unseen_ci_points(context.constraint_index_1, context.constraint_index_2);
+    auto planned = plan_unseen(table_from_rows(rows, group, table.table_name(), ledger_path), points);
+    SearchOptions options;
+    options.warm_width_ps = 2.5;
+    options.convergence = false;
+    for (size_t k = 0; k < planned.size(); ++k) {
+      auto point_start = std::chrono::steady_clock::now();
+      UnseenResult& result = planned[k];
+      EntryResult entry = search.measure(result.index_1, result.index_2, criterion, result.interpolated, options);
+      result.runs = entry.runs;
+      result.status = entry.status;
+      if (entry.ok) result.direct = entry.value_ps;
+      part.rows.push_back(result);
+      std::fprintf(stderr, "[%zu/%zu] unseen %s %s data %g ps clock %g ps: interpolated %s ps, direct %s (%d runs, %d cached, %.1f s) %s\n",
+                   k + 1, planned.size(), part.criterion.c_str(), group.c_str(), result.index_1, result.index_2,
+                   format(result.interpolated).c_str(), entry.ok ? (format(entry.value_ps) + " ps").c_str() : "none",
+                   entry.runs, entry.cache_hits, seconds_since(point_start), entry.status.c_str());
+    }
+  }
+  write_unseen(out, part);
+
+  // CI: the fresh direct values against the committed ones
+  int misses = 0;
+  if (!compare.empty()) {
+    UnseenFile committed = read_unseen(compare);
+    if (committed.ledger_sha256 != part.ledger_sha256) {
+      throw InputError(compare + ": stale: results judged ledger " + committed.ledger_sha256 + ", ledger is now " +
+                       part.ledger_sha256);
+    }
+    std::ostringstream lines;
+    for (const auto& fresh : part.rows) {
+      const UnseenResult* found = nullptr;
+      for (const auto& row : committed.rows) {
+        if (row.group == fresh.group && row.table == fresh.table && same_point(row.index_1, fresh.index_1) &&
+            same_point(row.index_2, fresh.index_2))
+          found = &row;
+      }
+      std::string name = part.criterion + " " + fresh.group + " " + fresh.table + " " + format(fresh.index_1, "%g") +
+                         ":" + format(fresh.index_2, "%g");
+      std::string line;
+      if (!found || !found->direct) {
+        line = "FAIL " + name + " has no committed direct value";
+      } else if (!fresh.direct) {
+        line = "FAIL " + name + " fresh run gave no value (" + fresh.status + ")";
+      } else {
+        bool agree = unseen_agrees(fresh.table, *found->direct, *fresh.direct);
+        line = std::string(agree ? "PASS " : "FAIL ") + name + " committed " + format(*found->direct) + ", fresh " +
+               format(*fresh.direct) + ", difference " + format(*fresh.direct - *found->direct);
+      }
+      misses += line.rfind("FAIL", 0) == 0;
+      std::fprintf(stderr, "%s\n", line.c_str());
+      lines << line << "\n";
+    }
+    if (!report.empty()) write_text(report, lines.str());
+  }
+  std::fprintf(stderr, "%s: %zu results, %d runs, %d cached, %.1f s\n", out.c_str(), part.rows.size(), runner.runs(),
+               runner.cache_hits(), seconds_since(start));
+  return misses == 0 ? 0 : 1;
+}
+
+int unseen_join(const std::string& ledger_path, const std::vector<std::string>& inputs, const std::string& out) {
+  std::vector<UnseenFile> parts;
+  for (const auto& path : inputs) parts.push_back(read_unseen(path));
+  UnseenFile joined = join_unseen(parts);
+  std::string hash = sha256_file(ledger_path);
+  if (joined.ledger_sha256 != hash) {
+    throw InputError(inputs.front() + ": stale: results judged ledger " + joined.ledger_sha256 + ", " + ledger_path +
+                     " is now " + hash);
+  }
+  write_unseen(out, joined);
+  return 0;
+}
+
+// The accuracy of every table of a ledger, from the committed ledger and unseen results
+std::vector<TableAccuracy> assess_ledger(const CellContext& context, const std::string& ledger_path,
+                                         const std::string& unseen_path) {
+  auto rows = read_ledger(ledger_path);
+  return assess_tables(rows, shipped_grids(context), read_unseen(unseen_path), sha256_file(ledger_path));
+}
+
+std::string points_text(const std::vector<double>& points) {
+  std::string text;
+  for (double point : points) text += (text.empty() ? "" : ", ") + format(point, "%g");
+  return text.empty() ? "none" : text;
+}
+
+int accuracy(const std::vector<std::string>& cells, const std::vector<std::string>& criteria,
+             const std::string& ledgers, const std::string& markdown) {
+  std::ostringstream text;
+  text << "<!-- Generated by `build/pushout accuracy` from the committed ledgers and unseen results; do not edit. -->\n"
+       << "# Accuracy\n\n"
+       << "Every table is judged three ways from the committed ledger (`ledger/CRITERION/CELL.csv`) and its unseen "
+          "results (`ledger/CRITERION/CELL.unseen.csv`). Bisection minus the linear reference is given at the entry "
+          "where it is largest, within 2 ps. The unseen error is the direct run minus the bilinear interpolation at the "
+          "third point where it is largest against its bound (2 ps for constraints, 5% or 2 ps for delays and slews). "
+          "The refinement estimate is h^2/8 times the curvature of the table's own second differences, and the "
+          "inserted points are those the study added to the shipped grid. A table that misses any of the three is "
+          "left out of its library and stands on `signoff/pending`.\n\n"
+       << "| cell | criterion | group | table | entries | bisection - reference (ps) | at | unseen error (ps) | at | "
+          "inserted index_1 | inserted index_2 | largest estimate (ps) / half bound | verdict |\n"
+       << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  int missed = 0;
+  for (const auto& cell_path : cells) {
+    CellContext context = load_cell_context(cell_path);
+    for (const auto& criterion : criteria) {
+      std::string base = ledgers + "/" + criterion + "/" + context.cell.name;
+      for (const auto& table : assess_ledger(context, base + ".csv", base + ".unseen.csv")) {
+        auto misses = table.misses();
+        missed += !misses.empty();
+        std::string verdict;
+        for (const auto& miss : misses) verdict += (verdict.empty() ? "" : "; ") + miss;
+        text << "| " << context.cell.name << " | " << criterion << " | " << table.group << " | " << table.table
+             << " | " << table.entries << " | "
+             << (table.constraint ? format(table.worst_reference_ps, "%+.3f") : std::string("")) << " | "
+             << (table.constraint ? format(table.worst_reference_1, "%g") + ":" + format(table.worst_reference_2, "%g")
+                                  : std::string(""))
+             << " | " << format(table.unseen.worst_error_ps, "%+.3f") << " | "
+             << format(table.unseen.worst_index_1, "%.4g") << ":" << format(table.unseen.worst_index_2, "%.4g")
+             << " | " << points_text(table.inserted_1) << " | " << points_text(table.inserted_2) << " | "
+             << format(table.largest.estimate_ps, "%.3f") << " / " << format(table.largest.half_bound_ps, "%.3g")
+             << " | " << (misses.empty() ? "pass" : "left out: " + verdict) << " |\n";
+        std::fprintf(stderr, "%s %s %s %s: %s\n", context.cell.name.c_str(), criterion.c_str(), table.group.c_str(),
+                     table.table.c_str(), misses.empty() ? "pass" : verdict.c_str());
+      }
+    }
+  }
+  std::fprintf(stderr, "%d tables miss a gate; each must be left out of its library and listed\n", missed);
+  if (!markdown.empty()) write_text(markdown, text.str());
+  return 0;
+}
+
+// The unmet list against the built cells, the libraries' left-out tables and the known misses
+int pending_check(const std::string& pending_path, const std::vector<std::string>& built,
+                  const std::vector<std::string>& omitted_folders, const std::string& misses_path) {
+  std::map<std::string, std::vector<OmittedTable>> omitted;
+  for (const auto& item : omitted_folders) {
+    auto [criterion, folder] = named_path(item);
+    for (const auto& cell : built) {
+      auto tables = read_omitted(folder + "/" + cell + ".omitted");
+      auto& list = omitted[criterion];
+      list.insert(list.end(), tables.begin(), tables.end());
+    }
+  }
+  auto problems = pending_problems(read_pending(pending_path), built, omitted, read_gtest_report(misses_path));
+  for (const auto& problem : problems) std::fprintf(stderr, "pending: %s\n", problem.c_str());
+  if (problems.empty()) std::fprintf(stderr, "pending: every row stands, every left-out table and known miss is listed\n");
+  return problems.empty() ? 0 : 1;
+}
+
 int join(const std::string& cell_path, const std::string& criterion, const std::vector<std::string>& inputs,
-         const std::string& out) {
+         const std::vector<std::string>& reference_paths, const std::string& out) {
   CellConfig cell = read_cell_config(cell_path);
   std::vector<LedgerPart> parts;
   for (const auto& path : inputs) parts.push_back(read_ledger_part(path));
@@ -198,23 +748,27 @@ int join(const std::string& cell_path, const std::string& criterion, const std::
       throw InputError("ledger part " + part.group + " was measured from another version of " + cell_path);
     }
   }
-  write_ledger(out, join_ledger_parts(parts, cell.groups()));
+  std::vector<ReferencePart> references;
+  for (const auto& path : reference_paths) references.push_back(read_reference_part(path));
+  write_ledger(out, join_ledger_parts(parts, cell.groups(), references));
   return 0;
 }
 
 int liberty(const std::string& cell_path, const std::string& criterion, const std::string& ledger_path,
-            const std::string& out) {
-  CellContext context;
-  context.cell = read_cell_config(cell_path);
-  context.liberty_path = kit_path("FLOW_HOME", "platforms/asap7/lib/NLDM/" + context.cell.liberty);
-  context.header = read_liberty_header(context.liberty_path);
-  context.size = read_lef_size(kit_path("FLOW_HOME", "platforms/asap7/lef/" + context.cell.lef), context.cell.name);
+            const std::string& unseen_path, const std::string& omitted_path, const std::string& out) {
+  CellContext context = load_cell_context(cell_path);
   auto rows = read_ledger(ledger_path);
+  auto misses = accuracy_misses(assess_ledger(context, ledger_path, unseen_path));
   std::vector<std::string> left_out;
   std::string text = write_cell_library(context.header, context.cell, context.size, rows, criterion,
-                                        std::string(kVersion) + ", " + ledger_path, &left_out);
+                                        std::string(kVersion) + ", " + ledger_path, &left_out, misses);
   write_text(out, text);
-  for (const auto& item : left_out) std::fprintf(stderr, "left out of %s: %s\n", out.c_str(), item.c_str());
+  std::string omitted;
+  for (const auto& item : left_out) {
+    std::fprintf(stderr, "left out of %s: %s\n", out.c_str(), item.c_str());
+    omitted += omitted_line(context.cell.name, item) + "\n";
+  }
+  if (!omitted_path.empty()) write_text(omitted_path, omitted);
   return 0;
 }
 
@@ -373,11 +927,15 @@ int main(int argc, char** argv) {
   characterise_command->add_option("--out", out, "ledger part")->required();
   characterise_command->add_option("--entries", entries, "DATA:CLOCK slews, comma separated; default the grid");
   characterise_command->add_option("--cache", cache, "run cache");
+  bool refine = false;
+  characterise_command->add_flag("--refine", refine, "insert midpoints where the bilinear estimate needs them");
 
   auto* join_command = app.add_subcommand("join", "join the ledger parts of one cell and criterion");
   join_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
   join_command->add_option("--criterion", criterion)->required();
   join_command->add_option("--out", out)->required();
+  std::vector<std::string> reference_parts;
+  join_command->add_option("--references", reference_parts, "reference parts of the cell's constraint groups");
   join_command->add_option("parts", inputs)->required();
 
   auto* liberty_command = app.add_subcommand("liberty", "write a cell's library from its ledger");
@@ -385,6 +943,10 @@ int main(int argc, char** argv) {
   liberty_command->add_option("--criterion", criterion)->required();
   liberty_command->add_option("--ledger", ledger)->required();
   liberty_command->add_option("--out", out)->required();
+  std::string unseen_path;
+  std::string omitted_path;
+  liberty_command->add_option("--unseen", unseen_path, "committed unseen results of the ledger")->required();
+  liberty_command->add_option("--omitted", omitted_path, "where the left-out tables are listed");
 
   auto* merge_command = app.add_subcommand("merge", "merge per-cell libraries whose headers agree");
   merge_command->add_option("--name", name)->required();
@@ -409,6 +971,66 @@ int main(int argc, char** argv) {
   replay_command->add_option("--folder", folder);
   replay_command->add_option("--report", report);
 
+  std::string shard;
+  int coarse_steps = kReferenceCoarseSteps;
+  auto* reference_command = app.add_subcommand("reference", "linear reference sweeps of constraint entries");
+  reference_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
+  reference_command->add_option("--group", group)->required();
+  reference_command->add_option("--entries", entries, "DATA:CLOCK slews, comma separated; default the grid");
+  reference_command->add_option("--shard", shard, "K/N: every N-th entry from the K-th");
+  reference_command->add_option("--coarse-steps", coarse_steps, "1 ps steps a coarse step; 1 is the plain sweep");
+  reference_command->add_option("--cache", cache, "run cache");
+  reference_command->add_option("--out", out, "reference part")->required();
+  std::vector<std::string> parts;
+  std::vector<std::string> compare;
+  reference_command->add_option("--parts", parts, "ledger parts whose entries are swept");
+  reference_command->add_option("--compare", compare, "CRITERION=LEDGER whose committed references must agree");
+  reference_command->add_option("--report", report);
+
+  auto* kit_command = app.add_subcommand("kit-implied", "push-out of the kit's own constraints");
+  kit_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
+  kit_command->add_option("--group", group)->required();
+  kit_command->add_option("--cache", cache, "run cache");
+  kit_command->add_option("--out", out)->required();
+
+  std::string points = "all";
+  std::string compare_path;
+  auto* unseen_command = app.add_subcommand("unseen", "direct runs at the unseen points of one group");
+  unseen_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
+  unseen_command->add_option("--criterion", criterion)->required();
+  unseen_command->add_option("--group", group)->required();
+  unseen_command->add_option("--ledger", ledger)->required();
+  unseen_command->add_option("--points", points, "all, or ci for the first and last cell");
+  unseen_command->add_option("--cache", cache, "run cache");
+  unseen_command->add_option("--out", out, "unseen part")->required();
+  unseen_command->add_option("--compare", compare_path, "committed results that the fresh values must agree with");
+  unseen_command->add_option("--report", report);
+
+  auto* unseen_join_command = app.add_subcommand("unseen-join", "join unseen parts against their ledger");
+  unseen_join_command->add_option("--ledger", ledger)->required();
+  unseen_join_command->add_option("--out", out)->required();
+  unseen_join_command->add_option("parts", inputs)->required();
+
+  std::vector<std::string> cells;
+  std::vector<std::string> criteria;
+  std::string ledgers = "ledger";
+  std::string markdown;
+  auto* accuracy_command = app.add_subcommand("accuracy", "judge every table by reference, unseen points and refinement");
+  accuracy_command->add_option("--cell", cells)->required();
+  accuracy_command->add_option("--criterion", criteria)->required();
+  accuracy_command->add_option("--ledgers", ledgers, "folder of CRITERION/CELL.csv and CELL.unseen.csv");
+  accuracy_command->add_option("--markdown", markdown, "report to write");
+
+  std::string pending_path;
+  std::vector<std::string> built;
+  std::vector<std::string> omitted_folders;
+  std::string misses_path;
+  auto* pending_command = app.add_subcommand("pending-check", "check the unmet list");
+  pending_command->add_option("--pending", pending_path)->required();
+  pending_command->add_option("--built", built, "cells that are built")->required();
+  pending_command->add_option("--omitted", omitted_folders, "CRITERION=FOLDER of CELL.omitted files")->required();
+  pending_command->add_option("--misses", misses_path, "JSON report of the known-miss tests")->required();
+
   auto* groups_command = app.add_subcommand("groups", "print the ledger groups of a cell, one job each");
   groups_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
 
@@ -424,12 +1046,20 @@ int main(int argc, char** argv) {
 
   CLI11_PARSE(app, argc, argv);
   try {
-    if (*characterise_command) return characterise(cell, criterion, group, out, entries, cache);
-    if (*join_command) return join(cell, criterion, inputs, out);
-    if (*liberty_command) return liberty(cell, criterion, ledger, out);
+    if (*characterise_command) return characterise(cell, criterion, group, out, entries, cache, refine);
+    if (*join_command) return join(cell, criterion, inputs, reference_parts, out);
+    if (*liberty_command) return liberty(cell, criterion, ledger, unseen_path, omitted_path, out);
     if (*merge_command) return merge(inputs, name, out);
     if (*sample_command) return sample(cell, criterion, group, ledger, entries, tolerance, cache, report);
     if (*replay_command) return replay(cell, group, ledger, entries, folder, report);
+    if (*reference_command)
+      return reference(cell, group, entries, parts, shard, coarse_steps, cache, out, compare, report);
+    if (*kit_command) return kit_implied(cell, group, cache, out);
+    if (*unseen_command)
+      return unseen(cell, criterion, group, ledger, points, cache, out, compare_path, report);
+    if (*unseen_join_command) return unseen_join(ledger, inputs, out);
+    if (*accuracy_command) return accuracy(cells, criteria, ledgers, markdown);
+    if (*pending_command) return pending_check(pending_path, built, omitted_folders, misses_path);
     if (*groups_command) {
       for (const auto& item : read_cell_config(cell).groups()) std::printf("%s\n", item.c_str());
       return 0;

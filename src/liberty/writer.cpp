@@ -452,10 +452,13 @@ void write_timing_group(std::ostream& out, const TimingGroup& group) {
 
 }  // namespace
 
+double library_picoseconds(const LibertyHeader& header) { return picoseconds_per_unit(header); }
+
 std::string write_cell_library(const LibertyHeader& header, const CellConfig& cell,
                                const CellSize& size, const std::vector<LedgerRow>& rows,
                                const std::string& criterion, const std::string& generator,
-                               std::vector<std::string>* left_out) {
+                               std::vector<std::string>* left_out,
+                               const std::map<std::string, std::string>& misses) {
   std::vector<std::string> omitted;
   std::string ledger = "ledger of " + cell.name + " (" + criterion + ")";
 
@@ -495,6 +498,11 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
     TimingGroup group{&arc, {}};
     for (const std::string& name : kind.tables) {
       std::string label = arc.pin + "/" + arc.timing_type + "/" + name;
+      auto missed = misses.find(label);
+      if (missed != misses.end()) {
+        omitted.push_back(label + ": " + missed->second);
+        continue;
+      }
       Table table;
       table.name = name;
       std::string reason = fill_table(entries_of({arc.pin, arc.related_pin, arc.timing_type, name}),

@@ -422,6 +422,7 @@ TEST_F(KitTest, ReplayOfEntryWithoutWrittenValueFails) {
   measured.value = 12.5;
   measured.runs = 14;
   measured.status = "ok";
+  measured.reference_status = "error: no sweep in this test";
   LedgerRow failed = measured;
   failed.index_1 = 10;
   failed.index_2 = 10;

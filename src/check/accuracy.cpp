@@ -1,0 +1,179 @@
+#include "check/accuracy.h"
+
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <set>
+#include <stdexcept>
+
+#include "common/error.h"
+
+namespace pl {
+
+namespace {
+
+std::string number(double value, const char* pattern = "%.4g") {
+  char text[64];
+  std::snprintf(text, sizeof text, pattern, value);
+  return text;
+}
+
+bool is_constraint(const std::string& table) { return table == "rise_constraint" || table == "fall_constraint"; }
+
+bool is_delay(const std::string& table) {
+  return table == "cell_rise" || table == "cell_fall" || table == "rise_transition" || table == "fall_transition";
+}
+
+std::vector<double> added(const std::vector<double>& axis, const std::vector<double>& shipped) {
+  std::vector<double> points;
+  for (double point : axis) {
+    bool known = false;
+    for (double ship : shipped) known |= std::abs(ship - point) < 1e-9;
+    if (!known) points.push_back(point);
+  }
+  return points;
+}
+
+}  // namespace
+
+std::string TableAccuracy::label() const { return pin + "/" + timing_type + "/" + table; }
+
+std::string TableAccuracy::arc(const std::string& cell) const {
+  std::string edge = table == "rise_constraint" ? "rise" : table == "fall_constraint" ? "fall" : table;
+  return cell + "/" + timing_type + "/" + pin + "/" + edge;
+}
+
+std::vector<std::string> TableAccuracy::misses() const {
+  std::vector<std::string> list;
+  for (const std::string* reason : {&refinement_miss, &reference_miss, &unseen.reason}) {
+    if (!reason->empty()) list.push_back(*reason);
+  }
+  return list;
+}
+
+std::vector<std::pair<std::string, std::string>> timing_tables(const std::vector<LedgerRow>& rows) {
+  std::vector<std::pair<std::string, std::string>> tables;
+  std::set<std::pair<std::string, std::string>> seen;
+  for (const auto& row : rows) {
+    if (!is_constraint(row.table) && !is_delay(row.table)) continue;
+    if (seen.insert({row.group, row.table}).second) tables.push_back({row.group, row.table});
+  }
+  return tables;
+}
+
+std::vector<TableAccuracy> assess_tables(const std::vector<LedgerRow>& rows, const ShippedGrids& grids,
+                                         const UnseenFile& unseen, const std::string& ledger_sha256) {
+  auto tables = timing_tables(rows);
+  std::size_t points = unseen_points(grids.constraint_1, grids.constraint_2).size();
+  if (unseen_points(grids.delay_1, grids.delay_2).size() != points)
+    throw InputError("constraint and delay grids give different numbers of unseen points");
+  std::vector<UnseenVerdict> verdicts = judge_unseen(unseen, ledger_sha256, tables, points);
+
+  std::vector<TableAccuracy> result;
+  for (std::size_t k = 0; k < tables.size(); ++k) {
+    const auto& [group, name] = tables[k];
+    TableAccuracy accuracy;
+    accuracy.group = group;
+    accuracy.table = name;
+    accuracy.constraint = is_constraint(name);
+    accuracy.unseen = verdicts[k];
+    for (const auto& row : rows) {
+      if (row.group != group || row.table != name) continue;
+      accuracy.pin = row.pin;
+      accuracy.related_pin = row.related_pin;
+      accuracy.timing_type = row.timing_type;
+      ++accuracy.entries;
+    }
+
+    // Refinement: the committed table against the estimate, with no run
+    const auto& shipped_1 = accuracy.constraint ? grids.constraint_1 : grids.delay_1;
+    const auto& shipped_2 = accuracy.constraint ? grids.constraint_2 : grids.delay_2;
+    bool complete = true;
+    for (const auto& row : rows) {
+      if (row.group == group && row.table == name) complete = complete && row.has_value;
+    }
+    if (complete) {
+      UnseenTable table = table_from_rows(rows, group, name);
+      accuracy.inserted_1 = added(table.index_1, shipped_1);
+      accuracy.inserted_2 = added(table.index_2, shipped_2);
+      RefinementPlan plan = plan_refinement(shipped_1, shipped_2, table.index_1, table.index_2, table.values,
+                                            accuracy.constraint ? constraint_bound() : delay_bound());
+      accuracy.largest = plan.largest;
+      if (plan.misses) {
+        accuracy.refinement_miss = plan.reason;
+      } else if (!plan.done()) {
+        accuracy.refinement_miss = "refinement not finished: estimate " + number(plan.largest.estimate_ps) +
+                                   " ps over " + number(plan.largest.half_bound_ps) + " ps in [" +
+                                   number(plan.largest.from, "%g") + ", " + number(plan.largest.to, "%g") +
+                                   "] on axis " + std::to_string(plan.largest.axis);
+      }
+    }
+
+    // Linear reference at every entry
+    if (accuracy.constraint) {
+      bool first = true;
+      for (const auto& row : rows) {
+        if (row.group != group || row.table != name || !row.has_value) continue;
+        std::string entry = number(row.index_1, "%g") + ":" + number(row.index_2, "%g");
+        if (row.reference_status != "ok" || !row.reference_ps) {
+          if (accuracy.reference_miss.empty())
+            accuracy.reference_miss = "no linear reference at " + entry + " (" + row.reference_status + ")";
+          continue;
+        }
+        double difference = row.value - *row.reference_ps;
+        if (first || std::abs(difference) > std::abs(accuracy.worst_reference_ps)) {
+          first = false;
+          accuracy.worst_reference_ps = difference;
+          accuracy.worst_reference_1 = row.index_1;
+          accuracy.worst_reference_2 = row.index_2;
+        }
+      }
+      if (accuracy.reference_miss.empty() && std::abs(accuracy.worst_reference_ps) > kReferenceBoundPs) {
+        accuracy.reference_miss = "linear reference " + number(std::abs(accuracy.worst_reference_ps), "%.2f") +
+                                  " ps over 2 ps at " + number(accuracy.worst_reference_1, "%g") + ":" +
+                                  number(accuracy.worst_reference_2, "%g");
+      }
+    }
+    result.push_back(accuracy);
+  }
+  return result;
+}
+
+std::map<std::string, std::string> accuracy_misses(const std::vector<TableAccuracy>& tables) {
+  std::map<std::string, std::string> misses;
+  for (const auto& table : tables) {
+    std::string reason;
+    for (const auto& miss : table.misses()) reason += (reason.empty() ? "" : "; ") + miss;
+    if (!reason.empty()) misses[table.label()] = reason;
+  }
+  return misses;
+}
+
+std::string omitted_line(const std::string& cell, const std::string& item) {
+  auto colon = item.find(": ");
+  if (colon == std::string::npos) throw std::runtime_error("left-out item '" + item + "' gives no reason");
+  std::string label = item.substr(0, colon);
+  std::string reason = item.substr(colon + 2);
+  std::vector<std::string> parts;
+  std::size_t from = 0;
+  for (std::size_t slash; (slash = label.find('/', from)) != std::string::npos; from = slash + 1)
+    parts.push_back(label.substr(from, slash - from));
+  parts.push_back(label.substr(from));
+  for (const auto& part : parts)
+    if (part.empty()) throw std::runtime_error("left-out item '" + item + "' names no table");
+
+  std::string arc;
+  if (parts.size() == 3) {
+    std::string edge = parts[2] == "rise_constraint" ? "rise" : parts[2] == "fall_constraint" ? "fall" : parts[2];
+    arc = cell + "/" + parts[1] + "/" + parts[0] + "/" + edge;
+  } else if (parts.size() == 2) {
+    arc = cell + "/pin/" + parts[0] + "/" + parts[1];
+  } else {
+    throw std::runtime_error("left-out item '" + item + "' names no table");
+  }
+  for (char& c : reason)
+    if (c == '\t' || c == '\n' || c == '\r') c = ' ';
+  return arc + "\t" + reason;
+}
+
+}  // namespace pl

@@ -1,0 +1,61 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "grid/refine.h"
+#include "grid/unseen.h"
+#include "ledger/ledger.h"
+
+namespace pl {
+
+// Bisection and the linear reference agree within this at every constraint entry
+inline constexpr double kReferenceBoundPs = 2;
+
+// The shipped grids that refinement started from and unseen points are placed in
+struct ShippedGrids {
+  std::vector<double> constraint_1, constraint_2;
+  std::vector<double> delay_1, delay_2;
+};
+
+// Every accuracy figure of one table of a ledger
+struct TableAccuracy {
+  std::string group, pin, related_pin, timing_type, table;
+  bool constraint = false;
+
+  // Refinement
+  std::vector<double> inserted_1, inserted_2;
+  IntervalEstimate largest;
+  std::string refinement_miss;
+
+  // Linear reference (constraints)
+  std::size_t entries = 0;
+  double worst_reference_ps = 0;  // bisection - reference, largest in magnitude
+  double worst_reference_1 = 0, worst_reference_2 = 0;
+  std::string reference_miss;
+
+  // Unseen points
+  UnseenVerdict unseen;
+
+  std::string label() const;                        // PIN/TIMING_TYPE/TABLE, as the Liberty writer names it
+  std::string arc(const std::string& cell) const;   // CELL/TIMING_TYPE/PIN/EDGE, as signoff/pending names it
+  std::vector<std::string> misses() const;
+};
+
+// Tables of the ledger by group and table name, constraint and delay tables only
+std::vector<std::pair<std::string, std::string>> timing_tables(const std::vector<LedgerRow>& rows);
+
+// Judges every timing table of one ledger. Throws InputError when the unseen results are
+// stale against the ledger's hash, lack a table or a point, or do not parse.
+std::vector<TableAccuracy> assess_tables(const std::vector<LedgerRow>& rows, const ShippedGrids& grids,
+                                         const UnseenFile& unseen, const std::string& ledger_sha256);
+
+// Reason of each table that misses a gate, keyed by its label, for the Liberty writer
+std::map<std::string, std::string> accuracy_misses(const std::vector<TableAccuracy>& tables);
+
+// A left-out item of the Liberty writer ("D/setup_rising/rise_constraint: reason") as a line
+// of the omitted file, CELL/TIMING_TYPE/PIN/EDGE, a tab and the reason
+std::string omitted_line(const std::string& cell, const std::string& item);
+
+}  // namespace pl

@@ -1,0 +1,184 @@
+#include <gtest/gtest.h>
+
+#include <string>
+#include <vector>
+
+#include "check/accuracy.h"
+#include "common/error.h"
+#include "test_support.h"
+
+namespace pl {
+namespace {
+
+const std::vector<double> kAxis = {5, 10, 20};
+const std::string kHash = std::string(64, 'a');
+
+double plane(double x1, double x2) { return 3 + 0.5 * x1 + 0.25 * x2; }
+
+LedgerRow constraint_row(double x1, double x2, double value, double reference) {
+  LedgerRow row;
+  row.group = "setup_rising.D.rise";
+  row.pin = "D";
+  row.related_pin = "CLK";
+  row.timing_type = "setup_rising";
+  row.table = "rise_constraint";
+  row.index_1 = x1;
+  row.index_2 = x2;
+  row.has_value = true;
+  row.value = value;
+  row.runs = 17;
+  row.status = "ok";
+  row.reference_ps = reference;
+  row.reference_origin_ps = 102.25;
+  row.reference_coarse_ps = 5;
+  row.reference_fine_ps = 1;
+  row.reference_runs = 30;
+  row.reference_status = "ok";
+  return row;
+}
+
+// A plane of constraint values whose references lie 0.3 ps above bisection
+std::vector<LedgerRow> plane_rows() {
+  std::vector<LedgerRow> rows;
+  for (double x1 : kAxis)
+    for (double x2 : kAxis) rows.push_back(constraint_row(x1, x2, plane(x1, x2), plane(x1, x2) + 0.3));
+  return rows;
+}
+
+LedgerRow& entry(std::vector<LedgerRow>& rows, double x1, double x2) {
+  for (auto& row : rows)
+    if (row.index_1 == x1 && row.index_2 == x2) return row;
+  throw std::logic_error("no entry");
+}
+
+// Unseen results whose direct values differ from the interpolation by `error` at the last point
+UnseenFile unseen_of(const std::vector<LedgerRow>& rows, double error = 0) {
+  UnseenFile file;
+  file.cell = "DFFHQNx1_ASAP7_75t_R";
+  file.criterion = "pushout";
+  file.ledger_sha256 = kHash;
+  auto results = plan_unseen(table_from_rows(rows, "setup_rising.D.rise", "rise_constraint"), unseen_points(kAxis, kAxis));
+  for (auto& result : results) {
+    result.direct = result.interpolated;
+    result.status = "ok";
+    result.runs = 10;
+  }
+  *results.back().direct += error;
+  file.rows = results;
+  return file;
+}
+
+ShippedGrids grids() { return {kAxis, kAxis, kAxis, kAxis}; }
+
+TableAccuracy assess(const std::vector<LedgerRow>& rows, double unseen_error = 0) {
+  auto tables = assess_tables(rows, grids(), unseen_of(rows, unseen_error), kHash);
+  EXPECT_EQ(tables.size(), 1u);
+  return tables.front();
+}
+
+TEST(Accuracy, PlaneWithNearReferencesPasses) {
+  TableAccuracy table = assess(plane_rows());
+  EXPECT_TRUE(table.misses().empty());
+  EXPECT_EQ(table.entries, 9u);
+  EXPECT_NEAR(table.worst_reference_ps, -0.3, 1e-12);
+  EXPECT_EQ(table.label(), "D/setup_rising/rise_constraint");
+  EXPECT_EQ(table.arc("DFFHQNx1_ASAP7_75t_R"), "DFFHQNx1_ASAP7_75t_R/setup_rising/D/rise");
+  EXPECT_TRUE(table.inserted_1.empty());
+  EXPECT_TRUE(table.inserted_2.empty());
+}
+
+TEST(Accuracy, ReferenceJustPastTwoPicosecondsMisses) {
+  auto rows = plane_rows();
+  entry(rows, 10, 20).reference_ps = entry(rows, 10, 20).value + 2.01;
+  TableAccuracy table = assess(rows);
+  ASSERT_EQ(table.misses().size(), 1u);
+  EXPECT_EQ(table.reference_miss, "linear reference 2.01 ps over 2 ps at 10:20");
+
+  entry(rows, 10, 20).reference_ps = entry(rows, 10, 20).value + 1.99;
+  EXPECT_TRUE(assess(rows).misses().empty());
+}
+
+TEST(Accuracy, WorstReferenceInBothOrders) {
+  auto rows = plane_rows();
+  entry(rows, 5, 10).reference_ps = entry(rows, 5, 10).value + 1.5;
+  entry(rows, 20, 5).reference_ps = entry(rows, 20, 5).value - 1.8;
+  TableAccuracy forward = assess(rows);
+  EXPECT_NEAR(forward.worst_reference_ps, 1.8, 1e-9);
+  EXPECT_EQ(forward.worst_reference_1, 20);
+  EXPECT_EQ(forward.worst_reference_2, 5);
+
+  entry(rows, 5, 10).reference_ps = entry(rows, 5, 10).value - 1.8;
+  entry(rows, 20, 5).reference_ps = entry(rows, 20, 5).value + 1.5;
+  TableAccuracy backward = assess(rows);
+  EXPECT_NEAR(backward.worst_reference_ps, 1.8, 1e-9);
+  EXPECT_EQ(backward.worst_reference_1, 5);
+  EXPECT_EQ(backward.worst_reference_2, 10);
+}
+
+TEST(Accuracy, EntryWithoutReferenceMisses) {
+  auto rows = plane_rows();
+  auto& row = entry(rows, 20, 20);
+  row.reference_ps.reset();
+  row.reference_status = "error: at 3.2500 ps output ends the window between the rails";
+  TableAccuracy table = assess(rows);
+  EXPECT_EQ(table.reference_miss,
+            "no linear reference at 20:20 (error: at 3.2500 ps output ends the window between the rails)");
+}
+
+TEST(Accuracy, UnseenErrorJustPastTheBoundMisses) {
+  EXPECT_FALSE(assess(plane_rows(), 2.01).unseen.pass);
+  EXPECT_FALSE(assess(plane_rows(), 2.01).misses().empty());
+  EXPECT_TRUE(assess(plane_rows(), 1.99).misses().empty());
+}
+
+TEST(Accuracy, StaleUnseenResultsFail) {
+  auto rows = plane_rows();
+  expect_input_error([&] { assess_tables(rows, grids(), unseen_of(rows), std::string(64, 'b')); }, "stale");
+}
+
+TEST(Accuracy, UnseenResultsWithoutTheTableFail) {
+  auto rows = plane_rows();
+  UnseenFile file = unseen_of(rows);
+  file.rows.pop_back();
+  expect_input_error([&] { assess_tables(rows, grids(), file, kHash); }, "");
+}
+
+TEST(Accuracy, TableThatStillNeedsAPointMisses) {
+  // A bend of 40 ps in the middle of axis 2, so the estimate there is far over 1 ps
+  auto rows = plane_rows();
+  for (double x1 : kAxis) {
+    entry(rows, x1, 10).value += 40;
+    entry(rows, x1, 10).reference_ps = entry(rows, x1, 10).value;
+  }
+  TableAccuracy table = assess(rows);
+  EXPECT_NE(table.refinement_miss.find("refinement not finished"), std::string::npos) << table.refinement_miss;
+  EXPECT_EQ(table.largest.axis, 2);
+}
+
+TEST(Accuracy, MissesJoinForTheWriter) {
+  auto rows = plane_rows();
+  entry(rows, 10, 20).reference_ps = entry(rows, 10, 20).value + 3;
+  auto tables = assess_tables(rows, grids(), unseen_of(rows, 2.5), kHash);
+  auto misses = accuracy_misses(tables);
+  ASSERT_EQ(misses.size(), 1u);
+  const std::string& reason = misses.at("D/setup_rising/rise_constraint");
+  EXPECT_NE(reason.find("linear reference 3.00 ps over 2 ps at 10:20; unseen points"), std::string::npos) << reason;
+}
+
+TEST(OmittedLine, NamesTheArcAsTheUnmetListDoes) {
+  EXPECT_EQ(omitted_line("DFFHQNx1_ASAP7_75t_R", "D/hold_rising/fall_constraint: unseen points 3.1 ps over 2 ps"),
+            "DFFHQNx1_ASAP7_75t_R/hold_rising/D/fall\tunseen points 3.1 ps over 2 ps");
+  EXPECT_EQ(omitted_line("DFFHQNx1_ASAP7_75t_R", "QN/rising_edge/cell_rise: 1 entry without value (error: x)"),
+            "DFFHQNx1_ASAP7_75t_R/rising_edge/QN/cell_rise\t1 entry without value (error: x)");
+  EXPECT_EQ(omitted_line("DFFHQNx1_ASAP7_75t_R", "D/capacitance: no ledger row"),
+            "DFFHQNx1_ASAP7_75t_R/pin/D/capacitance\tno ledger row");
+}
+
+TEST(OmittedLine, GarbledItemFails) {
+  EXPECT_THROW(omitted_line("DFFHQNx1_ASAP7_75t_R", "D/hold_rising/fall_constraint"), std::runtime_error);
+  EXPECT_THROW(omitted_line("DFFHQNx1_ASAP7_75t_R", "D//fall_constraint: x"), std::runtime_error);
+  EXPECT_THROW(omitted_line("DFFHQNx1_ASAP7_75t_R", "a/b/c/d: x"), std::runtime_error);
+}
+
+}  // namespace
+}  // namespace pl

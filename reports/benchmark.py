@@ -13,6 +13,43 @@ LINE = re.compile(
 
 CONSTRAINT = re.compile(r"^\[\d+/\d+\] (pushout|passfail) ")
 
+REFERENCE = re.compile(
+    r"^\[\d+/\d+\] reference (?P<group>\S+) data (?P<data>[\d.]+) ps clock (?P<clock>[\d.]+) ps: "
+    r".* \((?P<runs>\d+) runs, (?P<cached>\d+) cached, (?P<seconds>[\d.]+) s\) (?P<status>.*)$")
+
+UNSEEN_CONSTRAINT = re.compile(
+    r"^\[\d+/\d+\] unseen (?P<criterion>\w+) (?P<group>\S+) data (?P<data>[\d.]+) ps clock (?P<clock>[\d.]+) ps: "
+    r".* \((?P<runs>\d+) runs, (?P<cached>\d+) cached, (?P<seconds>[\d.]+) s\) (?P<status>.*)$")
+
+UNSEEN_DELAY = re.compile(
+    r"^\[\d+/\d+\] unseen (?P<group>delay\.\S+) slew (?P<data>[\d.]+) ps load (?P<clock>[\d.]+) fF: .* \((?P<seconds>[\d.]+) s\)$")
+
+ANY_PROGRESS = re.compile(r"^\[\d+/\d+\] (reference|unseen) ")
+
+
+def read_lines(paths, patterns):
+    """Entries of every line that one of the patterns matches; a progress line that none matches fails."""
+    entries = []
+    for path in paths:
+        with open(path) as log:
+            for text in log:
+                text = text.strip()
+                for pattern in patterns:
+                    match = pattern.match(text)
+                    if match:
+                        entry = match.groupdict()
+                        for key in ("data", "clock", "seconds"):
+                            entry[key] = float(entry[key])
+                        for key in ("runs", "cached"):
+                            if key in entry:
+                                entry[key] = int(entry[key])
+                        entries.append(entry)
+                        break
+                else:
+                    if ANY_PROGRESS.match(text):
+                        sys.exit(f"{path}: unparsed progress line: {text}")
+    return entries
+
 
 def read_entries(paths):
     entries = []
@@ -42,6 +79,8 @@ def main():
     parser.add_argument("--test-note", default="")
     parser.add_argument("--cores", type=int, default=8)
     parser.add_argument("--parts", default="build/parts", help="folder of the study's ledger parts and progress logs")
+    parser.add_argument("--reference", default="build/reference", help="folder of the reference sweeps' progress logs")
+    parser.add_argument("--unseen", default="build/unseen", help="folder of the unseen points' progress logs")
     args = parser.parse_args()
 
     logs = sorted(glob.glob(f"{args.parts}/*/*/*.progress"))
@@ -90,6 +129,56 @@ def main():
         failed = sum(1 for e in chosen if e["status"] != "ok")
         out.append(f"| {criterion} | {len(chosen)} | {statistics.mean(runs):.1f} | {min(runs)} | {max(runs)} |"
                    f" {statistics.mean(e['seconds'] for e in chosen):.1f} | {failed} |")
+    references = read_lines(sorted(glob.glob(f"{args.reference}/*/*/*.progress")), [REFERENCE])
+    if not references:
+        sys.exit(f"{args.reference}: no reference sweeps in the progress logs")
+    out.append("")
+    out.append("## Linear reference")
+    out.append("")
+    out.append("One sweep serves both criteria of an entry: 5 ps steps from the quarter period toward the edge until the"
+               " first pass-fail failure, then 1 ps steps toward each criterion's first failure."
+               f" The sweeps ran as {len(set(e['group'] for e in references))} tables of shards, from"
+               " the cache that bisection had filled, so the baselines and some offsets were cache hits.")
+    out.append("")
+    out.append("| entries | mean runs | least | most | mean seconds | core-hours | entries without reference |")
+    out.append("|---|---|---|---|---|---|---|")
+    runs = [e["runs"] for e in references]
+    out.append(f"| {len(references)} | {statistics.mean(runs):.1f} | {min(runs)} | {max(runs)} |"
+               f" {statistics.mean(e['seconds'] for e in references):.1f} |"
+               f" {sum(e['seconds'] for e in references) / 3600:.2f} |"
+               f" {sum(1 for e in references if e['status'] != 'ok')} |")
+    out.append("")
+    out.append("| data slew (ps) | clock slew (ps) | mean runs | mean seconds |")
+    out.append("|---|---|---|---|")
+    for slew in (5.0, 40.0, 320.0):
+        chosen = [e for e in references if e["data"] == slew and e["clock"] == slew]
+        if not chosen:
+            sys.exit(f"reference {slew}:{slew}: no entries")
+        out.append(f"| {slew:g} | {slew:g} | {statistics.mean(e['runs'] for e in chosen):.1f} |"
+                   f" {statistics.mean(e['seconds'] for e in chosen):.1f} |")
+
+    unseen = read_lines(sorted(glob.glob(f"{args.unseen}/*/*/*.progress")), [UNSEEN_CONSTRAINT, UNSEEN_DELAY])
+    constraint_points = [e for e in unseen if "criterion" in e]
+    delay_points = [e for e in unseen if "criterion" not in e]
+    if not constraint_points or not delay_points:
+        sys.exit(f"{args.unseen}: no unseen points in the progress logs")
+    out.append("")
+    out.append("## Unseen points")
+    out.append("")
+    out.append("Constraint points are bisections from +-2.5 ps around the interpolated value, without the half-step proof."
+               " A delay point is one run, which gives all four delay and slew tables of the arc; each criterion's"
+               " ledger has its own delay points, and the second criterion's come from the cache.")
+    out.append("")
+    out.append("| kind | criterion | points | mean runs | least | most | mean seconds | core-hours |")
+    out.append("|---|---|---|---|---|---|---|---|")
+    for criterion in sorted({e["criterion"] for e in constraint_points}):
+        chosen = [e for e in constraint_points if e["criterion"] == criterion]
+        runs = [e["runs"] for e in chosen]
+        out.append(f"| constraint | {criterion} | {len(chosen)} | {statistics.mean(runs):.1f} | {min(runs)} | {max(runs)} |"
+                   f" {statistics.mean(e['seconds'] for e in chosen):.1f} | {sum(e['seconds'] for e in chosen) / 3600:.2f} |")
+    out.append(f"| delay | both | {len(delay_points)} | 1 | 1 | 1 |"
+               f" {statistics.mean(e['seconds'] for e in delay_points):.2f} |"
+               f" {sum(e['seconds'] for e in delay_points) / 3600:.3f} |")
     out.append("")
     out.append("## Whole runs")
     out.append("")

@@ -21,6 +21,9 @@
 #include "search/constraint.h"
 #include "search/context.h"
 #include "check/replay.h"
+#include "search/delay.h"
+#include "grid/unseen.h"
+#include "search/linear.h"
 #include "search/runner.h"
 #include "spice/deck.h"
 #include "spice/session.h"
@@ -313,6 +316,95 @@ TEST_F(Simulation, BatchRunAgreesWithLibrary) {
   record_figure("baseline_library_minus_batch_ps",
                 library_baseline.delay_ps - batch_baseline.at("clk_to_out") * 1e12);
   EXPECT_NEAR(library_baseline.delay_ps, batch_baseline.at("clk_to_out") * 1e12, 0.05);
+}
+
+// Reference offsets against batch ngspice: at each criterion's offset the standalone deck passes
+// by its own .meas figures, and one lattice step nearer it fails
+TEST_F(Simulation, ReferenceOffsetsAgreeWithBatchRuns) {
+  Runner runner(context_.setup, context_.thresholds, cache_);
+  ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
+  auto start = std::chrono::steady_clock::now();
+  SweepResult sweep = sweep_entry(search, 5, 5, kReferenceCoarseSteps);
+  record_seconds("sweep_seconds", seconds_since(start));
+  ASSERT_TRUE(sweep.ok) << sweep.status;
+  record_figure("passfail_reference_ps", sweep.passfail_ps);
+  record_figure("pushout_reference_ps", sweep.pushout_ps);
+  EXPECT_DOUBLE_EQ(sweep.origin_ps, sweep.period_ps / 4);
+  EXPECT_LT(sweep.passfail_ps, sweep.pushout_ps);
+
+  auto batch = [&](double offset, const std::string& name) {
+    auto figures = run_batch(standalone_deck(search.point(5, 5, offset, sweep.period_ps).spec), file("batch"), name);
+    EXPECT_EQ(figures.count("out_final"), 1u) << "see " << file("batch/" + name + ".out");
+    return figures;
+  };
+  auto baseline = batch(sweep.origin_ps, "baseline");
+  ASSERT_EQ(baseline.count("clk_to_out"), 1u);
+  double low = context_.setup.vdd * context_.thresholds.lower_pct / 100;
+
+  // D rises, so QN must fall: captured means QN ends low with its edge after the test edge
+  auto captured = [&](std::map<std::string, double>& figures) {
+    return figures.count("clk_to_out") == 1 && figures.at("out_final") <= low;
+  };
+  auto pushed_out = [&](std::map<std::string, double>& figures) {
+    return !captured(figures) || figures.at("clk_to_out") / baseline.at("clk_to_out") - 1 > kPushOutLimit;
+  };
+  auto passfail_at = batch(sweep.passfail_ps, "passfail");
+  auto passfail_nearer = batch(sweep.passfail_ps - kReferenceFinePs, "passfail_nearer");
+  EXPECT_TRUE(captured(passfail_at));
+  EXPECT_FALSE(captured(passfail_nearer));
+  auto pushout_at = batch(sweep.pushout_ps, "pushout");
+  auto pushout_nearer = batch(sweep.pushout_ps - kReferenceFinePs, "pushout_nearer");
+  EXPECT_FALSE(pushed_out(pushout_at)) << pushout_at.at("clk_to_out") / baseline.at("clk_to_out") - 1;
+  EXPECT_TRUE(pushed_out(pushout_nearer));
+}
+
+// Direct values at unseen points against batch ngspice: a constraint point's offset passes and
+// 0.1 ps nearer fails there; a delay point's four figures agree with .meas
+TEST_F(Simulation, UnseenDirectValuesAgreeWithBatchRuns) {
+  Runner runner(context_.setup, context_.thresholds, cache_);
+  ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
+  UnseenPoint point = unseen_ci_points(context_.constraint_index_1, context_.constraint_index_2).front();
+  SearchOptions options;
+  options.warm_width_ps = 2.5;
+  options.convergence = false;
+  EntryResult result = search.measure(point.index_1, point.index_2, Criterion::PushOut, 12.0, options);
+  ASSERT_TRUE(result.ok) << result.status;
+  record_figure("unseen_direct_ps", result.value_ps);
+
+  auto batch = [&](double offset, const std::string& name) {
+    return run_batch(standalone_deck(search.point(point.index_1, point.index_2, offset, result.period_ps).spec),
+                     file("batch"), name);
+  };
+  auto baseline = batch(result.period_ps / 4, "baseline");
+  auto at = batch(result.value_ps, "direct");
+  auto nearer = batch(result.value_ps - kResolutionPs, "nearer");
+  ASSERT_EQ(baseline.count("clk_to_out"), 1u);
+  ASSERT_EQ(at.count("clk_to_out"), 1u);
+  EXPECT_LE(at.at("clk_to_out") / baseline.at("clk_to_out") - 1, kPushOutLimit);
+  bool nearer_fails = nearer.count("clk_to_out") == 0 ||
+                      nearer.at("clk_to_out") / baseline.at("clk_to_out") - 1 > kPushOutLimit;
+  EXPECT_TRUE(nearer_fails);
+
+  const ArcConfig* arc = nullptr;
+  for (const auto& candidate : context_.cell.arcs)
+    if (candidate.kind == "delay") arc = &candidate;
+  ASSERT_NE(arc, nullptr);
+  UnseenPoint delay = unseen_ci_points(context_.delay_index_1, context_.delay_index_2).back();
+  DelayPoint delay_run = delay_point(context_, *arc, delay.index_1, delay.index_2);
+  DelayFigures library = judge_delay_run(context_, delay_run, runner.run(delay_run.spec));
+  ASSERT_TRUE(library.ok) << library.reason;
+  auto figures = run_batch(standalone_deck(delay_run.spec), file("batch"), "delay");
+  // QN falls at the first test edge and rises at the second
+  double derate = context_.header.number("slew_derate_from_library");
+  ASSERT_EQ(figures.count("delay_a"), 1u);
+  ASSERT_EQ(figures.count("delay_b"), 1u);
+  ASSERT_EQ(figures.count("slew_a"), 1u);
+  ASSERT_EQ(figures.count("slew_b"), 1u);
+  record_figure("unseen_cell_fall_ps", library.cell_fall);
+  EXPECT_NEAR(library.cell_fall, figures.at("delay_a") * 1e12, 0.005 * library.cell_fall);
+  EXPECT_NEAR(library.cell_rise, figures.at("delay_b") * 1e12, 0.005 * library.cell_rise);
+  EXPECT_NEAR(library.fall_transition, figures.at("slew_a") * 1e12 / derate, 0.005 * library.fall_transition);
+  EXPECT_NEAR(library.rise_transition, figures.at("slew_b") * 1e12 / derate, 0.005 * library.rise_transition);
 }
 
 TEST_F(Simulation, RunsCountedAgainstTheCache) {

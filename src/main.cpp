@@ -26,6 +26,7 @@
 #include "grid/unseen.h"
 #include "check/accuracy.h"
 #include "check/pending.h"
+#include "check/kit_implied.h"
 #include "search/runner.h"
 
 namespace {
@@ -468,6 +469,14 @@ int reference(const std::string& cell_path, const std::string& group, const std:
   return misses == 0 ? 0 : 1;
 }
 
+// A CSV field, quoted where it holds a comma or a quote
+std::string csv_quoted(const std::string& text) {
+  if (text.find_first_of(",\"") == std::string::npos) return text;
+  std::string result = "\"";
+  for (char c : text) result += c == '"' ? std::string("\"\"") : std::string(1, c);
+  return result + "\"";
+}
+
 // The kit's own constraint at every entry of its table, judged against our same-edge baseline
 int kit_implied(const std::string& cell_path, const std::string& group, const std::string& cache, const std::string& out) {
   CellContext context = load_cell_context(cell_path);
@@ -488,29 +497,12 @@ int kit_implied(const std::string& cell_path, const std::string& group, const st
       double data_slew = kit.index_1[i] * time_scale;
       double clock_slew = kit.index_2[j] * time_scale;
       double kit_ps = kit.values[i][j] * time_scale;
-      Baseline base = search.baseline(data_slew, clock_slew, 1);
-      std::string line = format(data_slew, "%g") + "," + format(clock_slew, "%g") + "," + format(kit_ps) + ",";
-      std::string summary;
-      if (!base.ok) {
-        line += ",,,,error: " + base.reason;
-        summary = "error: " + base.reason;
-      } else {
-        ConstraintPoint point = search.point(data_slew, clock_slew, kit_ps, base.period_ps);
-        RunFigures run = runner.run(point.spec);
-        Judgement capture = judge_constraint_run(point, run, context.setup.vdd, context.thresholds,
-                                                 Criterion::PassFail, base.delay_ps, false);
-        if (capture.outcome == Outcome::Error) {
-          line += format(base.delay_ps) + ",,,,error: " + capture.reason;
-          summary = "error: " + capture.reason;
-        } else if (capture.outcome == Outcome::Fail) {
-          line += format(base.delay_ps) + ",,,no,fails to capture (" + capture.reason + ")";
-          summary = "fails to capture";
-        } else {
-          double degradation = (capture.delay_ps / base.delay_ps - 1) * 100;
-          line += format(base.delay_ps) + "," + format(capture.delay_ps) + "," + format(degradation, "%.3f") + ",yes,ok";
-          summary = "push-out " + format(degradation, "%.3f") + "%";
-        }
-      }
+      KitImplied entry = kit_implied_entry(search, data_slew, clock_slew, kit_ps);
+      std::string line = format(data_slew, "%g") + "," + format(clock_slew, "%g") + "," + format(kit_ps) + "," +
+                         (entry.baseline_ps > 0 ? format(entry.baseline_ps) : "") + "," +
+                         (entry.captured ? format(entry.delay_ps) + "," + format(entry.degradation_pct, "%.3f") : ",") +
+                         "," + (entry.ok ? (entry.captured ? "yes" : "no") : "") + "," + csv_quoted(entry.status);
+      std::string summary = entry.captured ? "push-out " + format(entry.degradation_pct, "%.3f") + "%" : entry.status;
       std::replace(line.begin(), line.end(), '\n', ' ');
       text << line << "\n";
       std::fprintf(stderr, "[%zu/%zu] kit %s data %g ps clock %g ps at %.4f ps: %s\n", ++done, total, group.c_str(),

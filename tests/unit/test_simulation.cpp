@@ -21,6 +21,9 @@
 #include "search/constraint.h"
 #include "search/context.h"
 #include "check/replay.h"
+#include "check/kit_implied.h"
+#include "kit/liberty_header.h"
+#include "liberty/writer.h"
 #include "search/delay.h"
 #include "grid/unseen.h"
 #include "search/linear.h"
@@ -405,6 +408,40 @@ TEST_F(Simulation, UnseenDirectValuesAgreeWithBatchRuns) {
   EXPECT_NEAR(library.cell_rise, figures.at("delay_b") * 1e12, 0.005 * library.cell_rise);
   EXPECT_NEAR(library.fall_transition, figures.at("slew_a") * 1e12 / derate, 0.005 * library.fall_transition);
   EXPECT_NEAR(library.rise_transition, figures.at("slew_b") * 1e12 / derate, 0.005 * library.rise_transition);
+}
+
+// The kit's implied push-out at one entry against batch ngspice of the same two decks
+TEST_F(Simulation, KitImpliedPushOutAgreesWithBatchRuns) {
+  Runner runner(context_.setup, context_.thresholds, cache_);
+  ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
+  KitTable kit = read_kit_table(context_.liberty_path, context_.cell.name, "D", "CLK", "setup_rising", "rise_constraint");
+  double scale = library_picoseconds(context_.header);
+  double data_slew = kit.index_1[2] * scale;
+  double clock_slew = kit.index_2[3] * scale;
+  double kit_ps = kit.values[2][3] * scale;
+  KitImplied implied = kit_implied_entry(search, data_slew, clock_slew, kit_ps);
+  ASSERT_TRUE(implied.captured) << implied.status;
+  record_figure("kit_implied_pct", implied.degradation_pct);
+
+  double period = search.initial_period(data_slew, clock_slew);
+  auto baseline = run_batch(standalone_deck(search.point(data_slew, clock_slew, period / 4, period).spec),
+                            file("batch"), "baseline");
+  auto at_kit = run_batch(standalone_deck(search.point(data_slew, clock_slew, kit_ps, period).spec), file("batch"), "kit");
+  ASSERT_EQ(baseline.count("clk_to_out"), 1u);
+  ASSERT_EQ(at_kit.count("clk_to_out"), 1u);
+  double batch_pct = (at_kit.at("clk_to_out") / baseline.at("clk_to_out") - 1) * 100;
+  record_figure("batch_pct", batch_pct);
+  EXPECT_NEAR(implied.degradation_pct, batch_pct, 0.05);
+  EXPECT_NEAR(implied.baseline_ps, baseline.at("clk_to_out") * 1e12, 0.05);
+}
+
+TEST_F(Simulation, KitImpliedOfAFlopThatDoesNotCaptureIsAFail) {
+  Runner runner(context_.setup, context_.thresholds, cache_);
+  ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, kGroup));
+  KitImplied implied = kit_implied_entry(search, 5, 5, -20);
+  EXPECT_TRUE(implied.ok);
+  EXPECT_FALSE(implied.captured);
+  EXPECT_EQ(implied.status.rfind("fails to capture", 0), 0u) << implied.status;
 }
 
 TEST_F(Simulation, RunsCountedAgainstTheCache) {

@@ -8,10 +8,10 @@ On a fresh machine of this project's kind, two commands do all set-up (missing D
 
 | command | what it does |
 |---|---|
-| `make` | the study: measures every cell under both criteria with `make -j` jobs, joins the ledger parts, writes `lib/CRITERION/CELL.lib` and the merged `build/lib/CRITERION/tt/pushout_ledger_CRITERION_tt.lib` |
-| `make test` | unit tests, the libraries rewritten from the committed ledger, the fixed sample measured afresh, the push-out replay, both `signoff run`s and the unmet list |
+| `make` | the study: bisection with refinement of every table under both criteria, the linear reference of every constraint entry, the unseen points, the kit's implied push-out, the ledger parts joined, `lib/CRITERION/CELL.lib`, the merged `build/lib/CRITERION/tt/pushout_ledger_CRITERION_tt.lib`, the replay of every push-out entry and `reports/accuracy.md`, all as `make -j` jobs |
+| `make test` | unit tests and the known misses, the libraries rewritten from the committed ledger and unseen results, the fixed sample, the plain reference sweeps and the fixed unseen points measured afresh, the push-out replay, the accuracy gates, both `signoff run`s and the unmet list |
 
-`.ci/run` calls `make test`. `LAUNCH="srun -c1" make -j64` sends the same jobs to a Slurm cluster.
+`.ci/run` calls `make test`. `LAUNCH="srun -c1" make -j64` sends the same jobs to Slurm, but until per-job caches are built (`study:slurm_job_caches` on `signoff/pending`) the jobs must share one host, because they open one SQLite cache in WAL mode.
 
 ## Tools the project needs
 
@@ -29,6 +29,16 @@ The plan covers six cells. DFFHQNx1_ASAP7_75t_R is built now, and the other five
 ## How an entry is measured
 
 Every constraint run stores a value at a first clock edge, waits one period and moves D relative to the second (test) edge. Only the test edge has the table's clock slew. Each run ends as a pass, a fail or an error, and only an error stops the search. The baseline is taken a quarter period from the edge on the same output edge, and a run 20 ps further out must agree within 0.1%. Bisection stops at 0.1 ps and writes the passing end. The result is then rerun at half the time step, where 0.5 ps farther must pass and 0.5 ps nearer must fail. An entry that errs or does not converge gets no value, and its table is left out of the library.
+
+## How the tables are checked
+
+Every constraint entry is also found by a plain linear sweep, the reference. It starts at the quarter period and steps toward the edge, 5 ps at a time until the first pass-fail failure, then 1 ps at a time toward each criterion's first failure, so one sweep serves both libraries. The last passing 1 ps offset is the reference, and bisection must lie within 2 ps of it at every entry. Every offset of a sweep is the quarter period minus a whole number of picoseconds, so the plain 1 ps sweep that CI runs from an empty cache must give the committed offset exactly. A sweep cannot see a failing window narrower than its step, 5 ps far from the limit and 1 ps near it.
+
+After a table is measured, the bilinear error of every interval is estimated from the table's own second differences (h²/8 times the curvature). Where the estimate is over half the bound (1 ps for constraints, 2.5% or 1 ps for delays and slews), the interval's midpoint is measured and added, at most three points on an axis. A refined table gets its own template, named after its size.
+
+The unseen points are the points one third and two thirds of the way through both axes of every cell of the shipped grid, 72 a table, which refinement never sees. Each is measured directly (a bisection from ±2.5 ps around the interpolated value, or one delay run) and compared with the interpolation of the ledger's table. The worst error must be within 2 ps for constraints and within 5% or 2 ps, whichever is larger, for delays and slews. The results are committed beside the ledger with the ledger's SHA-256, and CI measures both points of the first and the last cell of every table again.
+
+A table that misses any of these checks is left out of its library and stands on `signoff/pending` as `study:arc:CELL/TIMING_TYPE/PIN/EDGE` with its measured error. `make pending` prints the list and fails when a left-out table or a known miss has no row there, when a row stands for a table that every library writes, or when a row names an accuracy check (kit median, linear reference, unseen points, timed paths) of a built cell.
 
 Any point can be written as a standalone deck that batch ngspice runs, printing the same figures with `.meas`:
 

@@ -1,20 +1,15 @@
 #include "grid/unseen.h"
 
 #include <algorithm>
-#include <cctype>
-#include <cerrno>
 #include <cmath>
-#include <cstdio>
-#include <cstdlib>
-#include <filesystem>
 #include <fstream>
-#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 #include <tuple>
 
+#include "common/csv.h"
 #include "common/error.h"
 #include "measure/interpolate.h"
 
@@ -58,12 +53,6 @@ Kind known_kind(const std::string& table, const char* caller) {
 
 // Numbers and text
 
-std::string format_number(const char* format, double value) {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, format, value);
-  return buffer;
-}
-
 std::string point_text(double index_1, double index_2) {
   return format_number("%.5g", index_1) + ":" + format_number("%.5g", index_2);
 }
@@ -92,84 +81,6 @@ UnseenPoint point_in(const std::vector<double>& shipped_1, const std::vector<dou
   point.index_2 = shipped_2[j] + third * (shipped_2[j + 1] - shipped_2[j]) / 3;
   return point;
 }
-
-// CSV fields, quoted where they hold a comma or a quote
-
-std::vector<std::string> split_csv(const std::string& line, const std::string& path, int number) {
-  std::vector<std::string> fields;
-  std::string field;
-  std::size_t i = 0;
-  while (true) {
-    field.clear();
-    if (i < line.size() && line[i] == '"') {
-      ++i;
-      while (true) {
-        if (i >= line.size()) throw input_error(path, number, "unterminated quoted field");
-        if (line[i] == '"') {
-          if (i + 1 < line.size() && line[i + 1] == '"') {
-            field += '"';
-            i += 2;
-            continue;
-          }
-          ++i;
-          break;
-        }
-        field += line[i++];
-      }
-      if (i < line.size() && line[i] != ',')
-        throw input_error(path, number, "text after a closing quote");
-    } else {
-      while (i < line.size() && line[i] != ',') {
-        if (line[i] == '"') throw input_error(path, number, "quote inside an unquoted field");
-        field += line[i++];
-      }
-    }
-    fields.push_back(field);
-    if (i >= line.size()) break;
-    ++i;
-  }
-  return fields;
-}
-
-std::string csv_field(const std::string& text) {
-  if (text.find_first_of(",\"") == std::string::npos) return text;
-  std::string quoted = "\"";
-  for (char c : text) {
-    if (c == '"') quoted += '"';
-    quoted += c;
-  }
-  return quoted + "\"";
-}
-
-double parse_number(const std::string& text, const std::string& column, const std::string& path,
-                    int number) {
-  if (text.empty()) throw input_error(path, number, column + " is empty");
-  errno = 0;
-  char* end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  if (std::isspace(static_cast<unsigned char>(text.front())) || end != text.c_str() + text.size() ||
-      errno == ERANGE || !std::isfinite(value))
-    throw input_error(path, number, column + " is not a number: '" + text + "'");
-  return value;
-}
-
-int parse_count(const std::string& text, const std::string& column, const std::string& path,
-                int number) {
-  if (text.empty()) throw input_error(path, number, column + " is empty");
-  errno = 0;
-  char* end = nullptr;
-  long value = std::strtol(text.c_str(), &end, 10);
-  if (std::isspace(static_cast<unsigned char>(text.front())) || end != text.c_str() + text.size() ||
-      errno == ERANGE || value < 0 || value > std::numeric_limits<int>::max())
-    throw input_error(path, number, column + " is not a count: '" + text + "'");
-  return static_cast<int>(value);
-}
-
-void strip_cr(std::string& line) {
-  if (!line.empty() && line.back() == '\r') line.pop_back();
-}
-
-bool blank(const std::string& line) { return line.find_first_not_of(" \t") == std::string::npos; }
 
 bool is_sha256(const std::string& text) {
   return text.size() == 64 && text.find_first_not_of("0123456789abcdef") == std::string::npos;
@@ -230,28 +141,8 @@ void read_first_line(std::istream& in, const std::string& path, UnseenFile& file
   strip_cr(line);
   if (line.rfind(kPrefix, 0) != 0) throw input_error(path, 1, expected);
 
-  std::map<std::string, std::string> values;
-  std::istringstream tokens(line.substr(std::string(kPrefix).size()));
-  std::string token;
-  while (tokens >> token) {
-    std::size_t equals = token.find('=');
-    if (equals == std::string::npos || equals == 0)
-      throw input_error(path, 1, "'" + token + "' is not key=value");
-    std::string key = token.substr(0, equals);
-    if (key != "group" &&
-        std::find(required_keys().begin(), required_keys().end(), key) == required_keys().end())
-      throw input_error(path, 1, "unknown key '" + key + "' in the first line");
-    if (!values.emplace(key, token.substr(equals + 1)).second)
-      throw input_error(path, 1, "key '" + key + "' given twice in the first line");
-  }
-  for (const std::string& key : required_keys()) {
-    auto found = values.find(key);
-    if (found == values.end() || found->second.empty())
-      throw input_error(path, 1, "first line has no " + key);
-  }
-  if (values.count("group") && values["group"].empty())
-    throw input_error(path, 1, "group is empty");
-
+  auto values = parse_key_values(line.substr(std::string(kPrefix).size()), path, 1,
+                                 required_keys(), {"group"}, "first line");
   file.cell = values["cell"];
   file.criterion = values["criterion"];
   file.ledger_sha256 = values["ledger_sha256"];
@@ -261,13 +152,7 @@ void read_first_line(std::istream& in, const std::string& path, UnseenFile& file
                                    file.ledger_sha256 + "'");
 }
 
-UnseenResult parse_row(const std::string& line, const std::string& path, int number) {
-  std::vector<std::string> fields = split_csv(line, path, number);
-  if (fields.size() != kFieldCount)
-    throw input_error(path, number,
-                      std::to_string(fields.size()) + " fields, expected " +
-                          std::to_string(kFieldCount));
-
+UnseenResult parse_row(const std::vector<std::string>& fields, const std::string& path, int number) {
   UnseenResult row;
   row.group = fields[0];
   row.pin = fields[1];
@@ -277,7 +162,7 @@ UnseenResult parse_row(const std::string& line, const std::string& path, int num
   row.index_1 = parse_number(fields[5], "index_1", path, number);
   row.index_2 = parse_number(fields[6], "index_2", path, number);
   row.interpolated = parse_number(fields[7], "interpolated", path, number);
-  if (!fields[8].empty()) row.direct = parse_number(fields[8], "direct", path, number);
+  row.direct = parse_optional_number(fields[8], "direct", path, number);
   row.runs = parse_count(fields[10], "runs", path, number);
   row.status = fields[11];
 
@@ -294,27 +179,6 @@ UnseenResult parse_row(const std::string& line, const std::string& path, int num
     throw input_error(path, number, "error given without a direct value");
   }
   return row;
-}
-
-// A partly written file only ever exists under a temporary name, so a join running beside
-// a job never reads half a part.
-void write_text(const std::string& path, const std::string& text) {
-  std::filesystem::path target(path);
-  std::error_code error;
-  if (!target.parent_path().empty()) std::filesystem::create_directories(target.parent_path(), error);
-
-  std::string temporary = path + ".tmp";
-  {
-    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-    if (!out) throw std::runtime_error("unseen results " + path + ": cannot open " + temporary);
-    out << text;
-    out.flush();
-    if (!out) throw std::runtime_error("unseen results " + path + ": write error");
-  }
-  std::filesystem::rename(temporary, target, error);
-  if (error)
-    throw std::runtime_error("unseen results " + path + ": cannot rename " + temporary + ": " +
-                             error.message());
 }
 
 }  // namespace
@@ -449,32 +313,19 @@ double UnseenResult::error() const {
 }
 
 UnseenFile read_unseen(const std::string& path) {
-  std::error_code error;
-  if (!std::filesystem::exists(path, error))
-    throw input_error(path, 0, "unseen results file not found");
-  if (std::filesystem::is_directory(path, error))
-    throw input_error(path, 0, "is a folder, not an unseen results file");
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw input_error(path, 0, "cannot open unseen results file");
+  std::ifstream in = open_input(path, "unseen results file");
 
   UnseenFile file;
   file.path = path;
   read_first_line(in, path, file);
 
-  std::string line;
-  int number = 2;
-  if (!std::getline(in, line)) throw input_error(path, number, "missing header line");
-  strip_cr(line);
-  if (line != kHeader)
-    throw input_error(path, number, "wrong header, expected '" + std::string(kHeader) + "'");
+  int number = 1;
+  read_csv_header(in, path, number, kHeader);
 
   std::map<PointKey, int> seen;
-  while (std::getline(in, line)) {
-    ++number;
-    strip_cr(line);
-    if (blank(line)) continue;
-
-    UnseenResult row = parse_row(line, path, number);
+  std::vector<std::string> fields;
+  while (read_csv_row(in, path, number, kFieldCount, fields)) {
+    UnseenResult row = parse_row(fields, path, number);
     if (!file.group.empty() && row.group != file.group)
       throw input_error(path, number,
                         "row group '" + row.group + "' differs from the part group '" +
@@ -485,7 +336,6 @@ UnseenFile read_unseen(const std::string& path) {
                         row_name(row) + " is also on line " + std::to_string(found->second));
     file.rows.push_back(row);
   }
-  if (in.bad()) throw input_error(path, number, "read error");
   return file;
 }
 
@@ -514,10 +364,7 @@ void write_unseen(const std::string& path, const UnseenFile& file) {
   std::set<PointKey> seen;
   for (std::size_t i = 0; i < file.rows.size(); ++i) {
     UnseenResult row = file.rows[i];
-
-    // Simulator messages can span lines, but a row must stay on one.
-    std::replace(row.status.begin(), row.status.end(), '\n', ' ');
-    std::replace(row.status.begin(), row.status.end(), '\r', ' ');
+    row.status = one_line(row.status);
 
     std::string problem = row_problem(row);
     for (const std::string* text : {&row.group, &row.pin, &row.related_pin, &row.timing_type})
@@ -532,11 +379,11 @@ void write_unseen(const std::string& path, const UnseenFile& file) {
         << ',' << csv_field(row.timing_type) << ',' << csv_field(row.table) << ','
         << format_number("%.10g", row.index_1) << ',' << format_number("%.10g", row.index_2) << ','
         << format_number("%.4f", row.interpolated) << ','
-        << (row.direct ? format_number("%.4f", *row.direct) : std::string()) << ','
+        << optional_number("%.4f", row.direct) << ','
         << (row.direct ? format_number("%.4f", row.error()) : std::string()) << ',' << row.runs
         << ',' << csv_field(row.status) << '\n';
   }
-  write_text(path, out.str());
+  write_via_temporary(path, out.str(), "unseen results");
 }
 
 UnseenFile join_unseen(const std::vector<UnseenFile>& parts) {

@@ -1,14 +1,8 @@
 #include "ledger/ledger.h"
 
 #include <algorithm>
-#include <cctype>
-#include <cerrno>
 #include <cmath>
-#include <cstdio>
-#include <cstdlib>
-#include <filesystem>
 #include <fstream>
-#include <limits>
 #include <map>
 #include <optional>
 #include <set>
@@ -17,6 +11,7 @@
 #include <tuple>
 #include <utility>
 
+#include "common/csv.h"
 #include "common/error.h"
 
 namespace pl {
@@ -42,12 +37,6 @@ bool status_known(const std::string& status) {
 
 bool starts_with(const std::string& text, const std::string& prefix) {
   return text.rfind(prefix, 0) == 0;
-}
-
-std::string format_number(const char* format, double value) {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, format, value);
-  return buffer;
 }
 
 std::string entry_text(const std::string& group, double index_1, double index_2) {
@@ -145,144 +134,15 @@ bool row_less(const LedgerRow& a, const LedgerRow& b) {
 
 void sort_rows(std::vector<LedgerRow>& rows) { std::stable_sort(rows.begin(), rows.end(), row_less); }
 
-// CSV fields
-
-std::vector<std::string> split_csv(const std::string& line, const std::string& path, int number) {
-  std::vector<std::string> fields;
-  std::string field;
-  std::size_t i = 0;
-  while (true) {
-    field.clear();
-    if (i < line.size() && line[i] == '"') {
-      ++i;
-      while (true) {
-        if (i >= line.size()) throw input_error(path, number, "unterminated quoted field");
-        if (line[i] == '"') {
-          if (i + 1 < line.size() && line[i + 1] == '"') {
-            field += '"';
-            i += 2;
-            continue;
-          }
-          ++i;
-          break;
-        }
-        field += line[i++];
-      }
-      if (i < line.size() && line[i] != ',')
-        throw input_error(path, number, "text after a closing quote");
-    } else {
-      while (i < line.size() && line[i] != ',') {
-        if (line[i] == '"') throw input_error(path, number, "quote inside an unquoted field");
-        field += line[i++];
-      }
-    }
-    fields.push_back(field);
-    if (i >= line.size()) break;
-    ++i;
-  }
-  return fields;
-}
-
-std::string csv_field(const std::string& text) {
-  if (text.find_first_of(",\"") == std::string::npos) return text;
-  std::string quoted = "\"";
-  for (char c : text) {
-    if (c == '"') quoted += '"';
-    quoted += c;
-  }
-  return quoted + "\"";
-}
-
-void check_field(const std::string& text, const std::string& column, const std::string& path, int number) {
-  if (text.empty()) throw input_error(path, number, column + " is empty");
-  if (std::isspace(static_cast<unsigned char>(text.front())))
-    throw input_error(path, number, column + " starts with white space: '" + text + "'");
-}
-
-double parse_number(const std::string& text, const std::string& column, const std::string& path,
-                    int number) {
-  check_field(text, column, path, number);
-  errno = 0;
-  char* end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  if (end != text.c_str() + text.size() || errno == ERANGE || !std::isfinite(value))
-    throw input_error(path, number, column + " is not a number: '" + text + "'");
-  return value;
-}
-
-int parse_count(const std::string& text, const std::string& column, const std::string& path,
-                int number) {
-  check_field(text, column, path, number);
-  errno = 0;
-  char* end = nullptr;
-  long value = std::strtol(text.c_str(), &end, 10);
-  if (end != text.c_str() + text.size() || errno == ERANGE || value < 0 ||
-      value > std::numeric_limits<int>::max())
-    throw input_error(path, number, column + " is not a count: '" + text + "'");
-  return static_cast<int>(value);
-}
-
-std::optional<double> parse_optional_number(const std::string& text, const std::string& column,
-                                           const std::string& path, int number) {
-  if (text.empty()) return std::nullopt;
-  return parse_number(text, column, path, number);
-}
-
-std::optional<int> parse_optional_count(const std::string& text, const std::string& column,
-                                        const std::string& path, int number) {
-  if (text.empty()) return std::nullopt;
-  return parse_count(text, column, path, number);
-}
-
-std::string optional_number(const char* format, const std::optional<double>& value) {
-  return value ? format_number(format, *value) : std::string();
-}
-
-// Simulator messages can span lines, but a row must stay on one.
-std::string one_line(std::string text) {
-  std::replace(text.begin(), text.end(), '\n', ' ');
-  std::replace(text.begin(), text.end(), '\r', ' ');
-  return text;
-}
-
-// Lines
-
-void strip_cr(std::string& line) {
-  if (!line.empty() && line.back() == '\r') line.pop_back();
-}
-
-bool blank(const std::string& line) {
-  return line.find_first_not_of(" \t") == std::string::npos;
-}
-
-void read_header(std::istream& in, const std::string& path, int& number, const char* header) {
-  std::string line;
-  if (!std::getline(in, line)) throw input_error(path, number + 1, "missing header line");
-  ++number;
-  strip_cr(line);
-  if (line != header)
-    throw input_error(path, number, "wrong header, expected '" + std::string(header) + "'");
-}
-
 // Ledger body
 
 std::vector<LedgerRow> read_body(std::istream& in, const std::string& path, int& number,
                                  const std::string* group = nullptr) {
-  read_header(in, path, number, kHeader);
+  read_csv_header(in, path, number, kHeader);
 
   std::vector<LedgerRow> rows;
-  std::string line;
-  while (std::getline(in, line)) {
-    ++number;
-    strip_cr(line);
-    if (blank(line)) continue;
-
-    std::vector<std::string> fields = split_csv(line, path, number);
-    if (fields.size() != kFieldCount)
-      throw input_error(path, number,
-                        std::to_string(fields.size()) + " fields, expected " +
-                            std::to_string(kFieldCount));
-
+  std::vector<std::string> fields;
+  while (read_csv_row(in, path, number, kFieldCount, fields)) {
     LedgerRow row;
     row.group = fields[0];
     row.pin = fields[1];
@@ -310,7 +170,6 @@ std::vector<LedgerRow> read_body(std::istream& in, const std::string& path, int&
                         "row group '" + row.group + "' differs from the part group '" + *group + "'");
     rows.push_back(row);
   }
-  if (in.bad()) throw input_error(path, number, "read error");
   return rows;
 }
 
@@ -345,36 +204,6 @@ void write_body(std::ostream& out, const std::string& path, std::vector<LedgerRo
   }
 }
 
-// Files
-
-// A partly written file only ever exists under a temporary name, so a join running beside
-// a job never reads half a part.
-void write_file(const std::string& path, const std::string& text) {
-  std::filesystem::path target(path);
-  std::error_code error;
-  if (!target.parent_path().empty()) std::filesystem::create_directories(target.parent_path(), error);
-
-  std::string temporary = path + ".tmp";
-  {
-    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-    if (!out) throw std::runtime_error("ledger " + path + ": cannot open " + temporary + " for writing");
-    out << text;
-    out.flush();
-    if (!out) throw std::runtime_error("ledger " + path + ": write error");
-  }
-  std::filesystem::rename(temporary, target, error);
-  if (error) throw std::runtime_error("ledger " + path + ": cannot rename " + temporary + ": " + error.message());
-}
-
-std::ifstream open_input(const std::string& path, const std::string& kind = "ledger file") {
-  std::error_code error;
-  if (!std::filesystem::exists(path, error)) throw input_error(path, 0, kind + " not found");
-  if (std::filesystem::is_directory(path, error)) throw input_error(path, 0, "is a folder, not a " + kind);
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw input_error(path, 0, "cannot open " + kind);
-  return in;
-}
-
 // Key lines
 
 bool is_hex(const std::string& text) {
@@ -405,24 +234,7 @@ std::map<std::string, std::string> read_key_line(std::istream& in, const std::st
   strip_cr(line);
   if (line.rfind(prefix, 0) != 0) throw input_error(path, 1, "expected '" + pattern + "'");
 
-  std::map<std::string, std::string> values;
-  std::istringstream tokens(line.substr(prefix.size()));
-  std::string token;
-  while (tokens >> token) {
-    std::size_t equals = token.find('=');
-    if (equals == std::string::npos || equals == 0)
-      throw input_error(path, 1, "'" + token + "' is not key=value");
-    std::string key = token.substr(0, equals);
-    if (std::find(keys.begin(), keys.end(), key) == keys.end())
-      throw input_error(path, 1, "unknown key '" + key + "' in the " + kind + " line");
-    if (!values.emplace(key, token.substr(equals + 1)).second)
-      throw input_error(path, 1, "key '" + key + "' given twice in the " + kind + " line");
-  }
-  for (const std::string& key : keys) {
-    auto found = values.find(key);
-    if (found == values.end() || found->second.empty())
-      throw input_error(path, 1, kind + " line has no " + key);
-  }
+  auto values = parse_key_values(line.substr(prefix.size()), path, 1, keys, {}, kind + " line");
   for (const char* key : {"measure_hash", "cell_hash"})
     if (!is_hex(values[key])) throw input_error(path, 1, std::string(key) + " is not lowercase hex");
   return values;
@@ -461,7 +273,7 @@ bool is_constraint_table(const std::string& table) {
 // Joined ledger
 
 std::vector<LedgerRow> read_ledger(const std::string& path) {
-  std::ifstream in = open_input(path);
+  std::ifstream in = open_input(path, "ledger file");
   int number = 0;
   return read_body(in, path, number);
 }
@@ -469,13 +281,13 @@ std::vector<LedgerRow> read_ledger(const std::string& path) {
 void write_ledger(const std::string& path, const std::vector<LedgerRow>& rows) {
   std::ostringstream out;
   write_body(out, path, rows, false);
-  write_file(path, out.str());
+  write_via_temporary(path, out.str(), "ledger");
 }
 
 // Ledger part
 
 LedgerPart read_ledger_part(const std::string& path) {
-  std::ifstream in = open_input(path);
+  std::ifstream in = open_input(path, "ledger file");
   LedgerPart part;
   part.path = path;
 
@@ -502,7 +314,7 @@ void write_ledger_part(const std::string& path, const LedgerPart& part) {
       throw std::runtime_error("ledger part " + path + ": row group '" + row.group +
                                "' differs from the part group '" + part.group + "'");
   write_body(out, path, part.rows, true);
-  write_file(path, out.str());
+  write_via_temporary(path, out.str(), "ledger");
 }
 
 // Reference part
@@ -519,21 +331,11 @@ ReferencePart read_reference_part(const std::string& path) {
   part.cell_hash = values["cell_hash"];
 
   int number = 1;
-  read_header(in, path, number, kReferenceHeader);
+  read_csv_header(in, path, number, kReferenceHeader);
 
   std::map<std::pair<double, double>, int> lines;
-  std::string line;
-  while (std::getline(in, line)) {
-    ++number;
-    strip_cr(line);
-    if (blank(line)) continue;
-
-    std::vector<std::string> fields = split_csv(line, path, number);
-    if (fields.size() != kReferenceFieldCount)
-      throw input_error(path, number,
-                        std::to_string(fields.size()) + " fields, expected " +
-                            std::to_string(kReferenceFieldCount));
-
+  std::vector<std::string> fields;
+  while (read_csv_row(in, path, number, kReferenceFieldCount, fields)) {
     ReferenceEntry entry;
     entry.index_1 = parse_number(fields[0], "index_1", path, number);
     entry.index_2 = parse_number(fields[1], "index_2", path, number);
@@ -555,7 +357,6 @@ ReferencePart read_reference_part(const std::string& path) {
                             " is also on line " + std::to_string(found->second));
     part.entries.push_back(entry);
   }
-  if (in.bad()) throw input_error(path, number, "read error");
   return part;
 }
 
@@ -591,7 +392,7 @@ void write_reference_part(const std::string& path, const ReferencePart& part) {
         << entry.cache_hits << ',' << optional_number("%.4f", entry.passfail_ps) << ','
         << optional_number("%.4f", entry.pushout_ps) << ',' << csv_field(entry.status) << '\n';
   }
-  write_file(path, out.str());
+  write_via_temporary(path, out.str(), "ledger");
 }
 
 // Join

@@ -203,7 +203,7 @@ $(REFERENCE_CI)/$(1)/$(2).txt: $(REFERENCE_CI)/.empty $(foreach criterion,$(CRIT
 	@mkdir -p $$(@D)
 	$(TOOL) reference --cell cells/$(1).toml --group $(2) --entries 5:5 --coarse-steps 1 \
 	  --cache $(REFERENCE_CI)/cache.sqlite --out $$(@:.txt=.csv) \
-	  $(foreach criterion,$(CRITERIA),--compare ledger/$(criterion)/$(1).csv) --report $$@
+	  $(foreach criterion,$(CRITERIA),--compare $(criterion)=ledger/$(criterion)/$(1).csv) --report $$@
 endef
 $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(eval $(call reference_ci_rules,$(cell),$(group)))))
 reference-ci: $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(REFERENCE_CI)/$(cell)/$(group).txt))

@@ -98,10 +98,11 @@ def main():
     out.append("# Benchmark")
     out.append("")
     out.append(f"These figures come from one study of DFFHQNx1_ASAP7_75t_R from an empty cache (`{args.study_command}`),"
-               f" read from its progress logs (`build/parts/*/*/*.progress`). Each job ran on its own core, {args.cores} at a time."
-               " Within a table the entries are measured in snake order, and each starts from its neighbour's"
-               " result, so only the first entry of a table starts cold. Seconds are wall time of one job"
-               " while the other jobs ran beside it.")
+               f" read from its progress logs. Each job ran on its own core, {args.cores} at a time, and seconds are"
+               " wall time of one job while the other jobs ran beside it. Within a table the entries are measured in"
+               " snake order, and each starts from its neighbour's result, so only the first entry of a table starts"
+               f" cold. The bisection figures below are read from `{args.parts}`, the linear reference from"
+               f" `{args.reference}` and the unseen points from `{args.unseen}`.")
     out.append("")
     out.append("## Cost of a constraint entry across the grid")
     out.append("")

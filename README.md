@@ -61,16 +61,20 @@ ngspice -b setup.sp
 
 ## Results
 
-DFFHQNx1_ASAP7_75t_R is characterised under both criteria on the shipped 7 x 7 grids, and every entry of the ledger has a value. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the setup is 8.44 ps under push-out and 5.63 ps under pass-fail, where the kit's library gives 10.64 ps.
+DFFHQNx1_ASAP7_75t_R is characterised under both criteria. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the setup is 8.44 ps under push-out and 5.63 ps under pass-fail, where the kit's library gives 10.64 ps. Refinement added a clock slew of 240 ps to four tables and 60, 120 and 240 ps to the push-out setup with D falling. That table still needs a fourth point, because its push-out setup jumps by about 12 ps between clock slews of 80 and 120 ps, and its unseen points miss by up to 3.2 ps, so it is left out of the push-out library and stands on `signoff/pending`.
 
 | figure | value | command |
 |---|---|---|
 | sign-off of the push-out library | SIGNOFF PASS, with the planted baseline fault caught | `signoff run signoff/pushout.toml` (in `make test`) |
 | sign-off of the pass-fail library | SIGNOFF PASS | `signoff run signoff/passfail.toml` (in `make test`) |
 | median error of delays and slews against the kit | 3.97% | signoff's `kit_median_error_tt_plain_pct` |
-| median error of constraints against the kit, push-out | 29.17% | signoff's `kit_median_error_tt_constraints_pct` |
-| median error of constraints against the kit, pass-fail | 36.24% | signoff's `kit_median_error_tt_constraints_pct` |
-| CI sample, 40 entries from an empty cache | all within 0.5 ps of the ledger, largest difference 0.058 ps | `make sample` |
-| replay of every push-out entry in batch ngspice | 196 of 196 pass, degradation 4.508% to 5.000% | `make` (target `replay-all`) |
+| median error of constraints against the kit, push-out | 22.69% | signoff's `kit_median_error_tt_constraints_pct` |
+| median error of constraints against the kit, pass-fail | 34.93% | signoff's `kit_median_error_tt_constraints_pct` |
+| bisection against the linear reference, every constraint entry (231 push-out, 210 pass-fail) | largest difference 0.988 ps (push-out) and 0.968 ps (pass-fail), every entry with a reference | `make` (the reference sweeps and `reports/accuracy.md`) |
+| plain 1 ps sweep at 5/5 of each table from an empty cache | equal to the committed offset in all eight cases, within 0.90 ps of bisection | `make reference-ci` |
+| unseen points, worst error of a written table | 0.86 ps (constraints), 1.14 ps (cell_fall at 213 ps slew, 3.84 fF) | `make` (the unseen jobs and `reports/accuracy.md`) |
+| unseen points, push-out setup with D falling | 3.20 ps at 13.3 ps / 106.7 ps, left out | `reports/accuracy.md` |
+| kit's implied push-out, median per table | setup D rising 7.12%, setup D falling 8.77%, hold D rising 0.60%, hold D falling 9.89%; 24 of 196 kit entries fail to capture | `make kit-implied`, then `make kit-report` |
+| replay of every push-out entry in batch ngspice | 231 of 231 pass, degradation 4.508% to 5.000% | `make` (target `replay-all`) |
 
-`reports/kit_comparison.md` breaks the comparison with the kit down by table, and `reports/benchmark.md` gives the cost of an entry across the grid, the whole study on 8 cores and `make test` on two cores. Both name the commands that made them.
+`reports/accuracy.md` gives every table's reference difference, unseen error and inserted points. `reports/kit_comparison.md` breaks the comparison with the kit down by table and gives the kit's implied push-out, and `reports/benchmark.md` gives the cost of bisection, reference and unseen entries, the whole study on 8 cores and `make test` on two cores. Each names the commands that made it.

@@ -5,26 +5,36 @@ Each `signoff run signoff/CRITERION.toml` writes the kit's value beside ours for
 
 | criterion | timing type | table | entries | median error (%) | median difference (ps) | largest error (%) |
 |---|---|---|---|---|---|---|
-| pushout | hold_rising | fall_constraint | 49 | 16.0 | +4.00 | 1719.4 |
+| pushout | hold_rising | fall_constraint | 56 | 16.8 | +5.60 | 1719.4 |
 | pushout | hold_rising | rise_constraint | 49 | 36.5 | -0.63 | 459.1 |
 | pushout | rising_edge | cell_fall | 49 | 5.4 | +5.81 | 11.0 |
 | pushout | rising_edge | cell_rise | 49 | 3.7 | +4.28 | 10.5 |
 | pushout | rising_edge | fall_transition | 49 | 4.0 | +2.04 | 4.9 |
 | pushout | rising_edge | rise_transition | 49 | 2.4 | +1.45 | 3.2 |
-| pushout | setup_rising | fall_constraint | 49 | 88.1 | +5.63 | 778.1 |
-| pushout | setup_rising | rise_constraint | 49 | 21.7 | +1.33 | 5939.9 |
-| passfail | hold_rising | fall_constraint | 49 | 22.8 | -3.31 | 2817.9 |
+| pushout | setup_rising | rise_constraint | 56 | 22.3 | +1.01 | 5939.9 |
+| passfail | hold_rising | fall_constraint | 56 | 17.5 | -3.17 | 2817.9 |
 | passfail | hold_rising | rise_constraint | 49 | 52.5 | -1.67 | 429.8 |
 | passfail | rising_edge | cell_fall | 49 | 5.4 | +5.81 | 11.0 |
 | passfail | rising_edge | cell_rise | 49 | 3.7 | +4.28 | 10.5 |
 | passfail | rising_edge | fall_transition | 49 | 4.0 | +2.04 | 4.9 |
 | passfail | rising_edge | rise_transition | 49 | 2.4 | +1.45 | 3.2 |
-| passfail | setup_rising | fall_constraint | 49 | 34.9 | -4.69 | 972.8 |
+| passfail | setup_rising | fall_constraint | 56 | 35.0 | -5.00 | 972.8 |
 | passfail | setup_rising | rise_constraint | 49 | 28.9 | -2.72 | 8640.5 |
 
 | criterion | signoff figure | value (%) |
 |---|---|---|
 | pushout | `kit_median_error_tt_plain_pct` | 3.97 |
-| pushout | `kit_median_error_tt_constraints_pct` | 29.17 |
+| pushout | `kit_median_error_tt_constraints_pct` | 22.69 |
 | passfail | `kit_median_error_tt_plain_pct` | 3.97 |
-| passfail | `kit_median_error_tt_constraints_pct` | 36.24 |
+| passfail | `kit_median_error_tt_constraints_pct` | 34.93 |
+
+## The kit's implied push-out
+
+At every entry of the kit's own constraint tables of DFFHQNx1_ASAP7_75t_R, one run puts D at the kit's value and judges it against the same baseline as our push-out search (the same output edge, a quarter period out). A flop that captures gives the CLK-to-QN degradation there, and one that does not capture is a fail. Our push-out criterion sits at 5%, so a median near 5% would say the kit follows push-out, and a fail would say the kit's value is nearer the edge than pass-fail allows. The runs come from `build/pushout kit-implied` (`make kit-implied`).
+
+| group | entries | captured | degradation, lower quartile (%) | median (%) | upper quartile (%) | fails to capture |
+|---|---|---|---|---|---|---|
+| setup_rising.D.rise | 49 | 44 | 0.66 | 7.12 | 12.56 | 160:40, 160:160, 320:10, 320:40, 320:160 |
+| setup_rising.D.fall | 49 | 49 | 6.55 | 8.77 | 11.98 | none |
+| hold_rising.D.rise | 49 | 40 | -0.09 | 0.60 | 2.51 | 5:160, 5:320, 10:160, 10:320, 20:160, 20:320, 40:320, 80:320, 160:320 |
+| hold_rising.D.fall | 49 | 39 | 9.05 | 9.89 | 10.89 | 5:160, 5:320, 10:80, 10:160, 10:320, 20:160, 20:320, 40:320, 80:320, 160:320 |

@@ -155,6 +155,23 @@ TEST(Accuracy, TableThatStillNeedsAPointMisses) {
   EXPECT_EQ(table.largest.axis, 2);
 }
 
+TEST(Accuracy, TableThatNeedsAFourthPointMisses) {
+  // Three points already inserted on axis 2, and a bend of 40 ps at 10 ps still over the bound
+  std::vector<LedgerRow> rows;
+  for (double x1 : kAxis) {
+    for (double x2 : {5.0, 6.25, 7.5, 8.75, 10.0, 20.0}) {
+      double value = plane(x1, x2) + (x2 == 10 ? 40 : 0);
+      rows.push_back(constraint_row(x1, x2, value, value));
+    }
+  }
+  TableAccuracy table = assess(rows);
+  EXPECT_NE(table.refinement_miss.find("axis 2"), std::string::npos) << table.refinement_miss;
+  EXPECT_EQ(table.refinement_miss.find("not finished"), std::string::npos) << table.refinement_miss;
+  EXPECT_EQ(table.inserted_2, (std::vector<double>{6.25, 7.5, 8.75}));
+  EXPECT_TRUE(table.inserted_1.empty());
+  EXPECT_EQ(accuracy_misses({table}).count("D/setup_rising/rise_constraint"), 1u);
+}
+
 TEST(Accuracy, MissesJoinForTheWriter) {
   auto rows = plane_rows();
   entry(rows, 10, 20).reference_ps = entry(rows, 10, 20).value + 3;

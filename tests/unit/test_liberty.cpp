@@ -340,6 +340,18 @@ TEST(LibertyWriter, LeavesOutTableWithErrorEntry) {
   EXPECT_EQ(occurrences(text, "cell_rise ("), 1u);
 }
 
+TEST(LibertyWriter, LeavesOutTableThatMissesAnAccuracyGate) {
+  std::vector<std::string> left_out;
+  std::string text = write_cell_library(small_header(), flop(), flop_size, flop_rows(), "pushout10", generator,
+                                        &left_out, {{"D/hold_rising/fall_constraint", "unseen points 3.10 ps over 2 ps"}});
+  ASSERT_EQ(left_out.size(), 1u);
+  EXPECT_EQ(left_out[0], "D/hold_rising/fall_constraint: unseen points 3.10 ps over 2 ps");
+  std::string hold = timing_group(text, "hold_rising");
+  EXPECT_FALSE(has(hold, "fall_constraint"));
+  EXPECT_TRUE(has(hold, "rise_constraint"));
+  EXPECT_TRUE(has(timing_group(text, "setup_rising"), "fall_constraint"));
+}
+
 TEST(LibertyWriter, LeavesOutTableWithStatusNotOk) {
   std::vector<LedgerRow> rows = flop_rows();
   find_row(rows, "rising_edge", "fall_transition", 5, 0.72).status = "unconverged: 12 runs";

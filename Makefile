@@ -240,7 +240,7 @@ signoff: rebuilt $(SAMPLE_REPORTS) $(REPLAY_REPORTS)
 
 # The unmet list, and the check that it holds every left-out table and known miss and no
 # accuracy check of a built cell
-pending: $(TOOL)
+pending: $(TOOL) rebuilt
 	@echo "Unmet list (signoff/pending):"
 	@cat signoff/pending
 	$(TOOL) pending-check --pending signoff/pending $(foreach cell,$(CELLS),--built $(cell)) \

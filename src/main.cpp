@@ -27,6 +27,7 @@
 #include "check/accuracy.h"
 #include "check/pending.h"
 #include "check/kit_implied.h"
+#include "common/csv.h"
 #include "search/runner.h"
 
 namespace {
@@ -136,49 +137,23 @@ LedgerRow constraint_row(const ConstraintTable& table, const Entry& entry, const
   return row;
 }
 
-// Sorted axes and values of one table of a group's rows
-struct GridTable {
-  std::vector<double> index_1;
-  std::vector<double> index_2;
-  std::vector<std::vector<double>> values;
-  bool complete = true;
-};
-
-GridTable grid_table(const std::vector<LedgerRow>& rows, const std::string& table) {
-  std::map<std::pair<double, double>, const LedgerRow*> entries;
-  std::set<double> firsts;
-  std::set<double> seconds;
-  for (const auto& row : rows) {
-    if (row.table != table) continue;
-    entries[{row.index_1, row.index_2}] = &row;
-    firsts.insert(row.index_1);
-    seconds.insert(row.index_2);
-  }
-  GridTable grid;
-  grid.index_1.assign(firsts.begin(), firsts.end());
-  grid.index_2.assign(seconds.begin(), seconds.end());
-  for (double first : grid.index_1) {
-    grid.values.emplace_back();
-    for (double second : grid.index_2) {
-      auto found = entries.find({first, second});
-      bool ok = found != entries.end() && found->second->has_value;
-      grid.complete = grid.complete && ok;
-      grid.values.back().push_back(ok ? found->second->value : 0);
-    }
-  }
-  return grid;
-}
-
 std::vector<double> merged(std::vector<double> axis, const std::vector<double>& inserted) {
   axis.insert(axis.end(), inserted.begin(), inserted.end());
   std::sort(axis.begin(), axis.end());
   return axis;
 }
 
-std::string axis_text(const std::vector<double>& points) {
+std::string points_text(const std::vector<double>& points) {
   std::string text;
   for (double point : points) text += (text.empty() ? "" : ", ") + format(point, "%g");
   return text.empty() ? "none" : text;
+}
+
+const ArcConfig& delay_arc(const CellContext& context, const std::string& group) {
+  for (const auto& arc : context.cell.arcs) {
+    if (arc.kind == "delay" && "delay." + arc.related_pin + "." + arc.pin == group) return arc;
+  }
+  throw InputError(context.cell.path + ": no delay group '" + group + "'");
 }
 
 // Plans refinement of every table of a group on its shipped grid; the plans' midpoints are
@@ -196,11 +171,11 @@ GroupPlan plan_group(const std::vector<LedgerRow>& rows, const std::vector<std::
   std::set<double> insert_1;
   std::set<double> insert_2;
   for (const auto& name : tables) {
-    GridTable grid = grid_table(rows, name);
-    if (!grid.complete) {
+    if (!table_complete(rows, group, name)) {
       result.stop = name + " has an entry without value";
       return result;
     }
+    UnseenTable grid = table_from_rows(rows, group, name);
     RefinementPlan plan = plan_refinement(shipped_1, shipped_2, grid.index_1, grid.index_2, grid.values, bound);
     std::fprintf(stderr, "refinement %s %s: largest estimate %.3f ps against %.3f ps on axis %d in [%g, %g]%s\n",
                  group.c_str(), name.c_str(), plan.largest.estimate_ps, plan.largest.half_bound_ps,
@@ -236,12 +211,8 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
   if (group == "pins") {
     part.rows = measure_pin_capacitances(context, runner, group);
   } else if (group.rfind("delay.", 0) == 0) {
-    const ArcConfig* arc = nullptr;
-    for (const auto& candidate : context.cell.arcs) {
-      if (candidate.kind == "delay" && "delay." + candidate.related_pin + "." + candidate.pin == group) arc = &candidate;
-    }
-    if (!arc) throw InputError(cell_path + ": no delay group '" + group + "'");
-    part.rows = measure_delay_arc(context, runner, *arc, group, true);
+    const ArcConfig& arc = delay_arc(context, group);
+    part.rows = measure_delay_arc(context, runner, arc, group, true);
 
     // Every run gives all four tables, so the refined grid is measured whole; known points come from the cache
     CellContext refined = context;
@@ -253,10 +224,10 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
         break;
       }
       std::fprintf(stderr, "refinement %s round %d inserts slews %s and loads %s\n", group.c_str(), round + 1,
-                   axis_text(plan.insert_1).c_str(), axis_text(plan.insert_2).c_str());
+                   points_text(plan.insert_1).c_str(), points_text(plan.insert_2).c_str());
       refined.delay_index_1 = merged(refined.delay_index_1, plan.insert_1);
       refined.delay_index_2 = merged(refined.delay_index_2, plan.insert_2);
-      part.rows = measure_delay_arc(refined, runner, *arc, group, true);
+      part.rows = measure_delay_arc(refined, runner, arc, group, true);
     }
   } else {
     ConstraintTable table = parse_constraint_group(context.cell, group);
@@ -299,7 +270,7 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
         break;
       }
       std::fprintf(stderr, "refinement %s round %d inserts data slews %s and clock slews %s\n", group.c_str(),
-                   round + 1, axis_text(plan.insert_1).c_str(), axis_text(plan.insert_2).c_str());
+                   round + 1, points_text(plan.insert_1).c_str(), points_text(plan.insert_2).c_str());
       refined.constraint_index_1 = merged(refined.constraint_index_1, plan.insert_1);
       refined.constraint_index_2 = merged(refined.constraint_index_2, plan.insert_2);
       std::vector<Entry> fresh;
@@ -344,9 +315,6 @@ std::pair<int, int> parse_shard(const std::string& text) {
   if (count < 1 || index < 1 || index > count) throw InputError("shard '" + text + "' is not K/N with 1 <= K <= N");
   return {index, count};
 }
-
-// Bisection and reference agree within this at every entry
-constexpr double kReferenceAgreementPs = 2;
 
 // "pushout=ledger/pushout/CELL.csv"
 std::pair<std::string, std::string> named_path(const std::string& text) {
@@ -451,7 +419,7 @@ int reference(const std::string& cell_path, const std::string& group, const std:
           lines << verdict << "\n";
           std::fprintf(stderr, "%s\n", verdict.c_str());
           double difference = fresh - row->value;
-          bool near = row->has_value && std::abs(difference) <= kReferenceAgreementPs;
+          bool near = row->has_value && std::abs(difference) <= kReferenceBoundPs;
           verdict = std::string(near ? "PASS" : "FAIL") + " " + name + " plain sweep " + format(fresh) +
                     " ps against bisection " + (row->has_value ? format(row->value) + " ps, difference " +
                                                                      format(difference) + " ps" : "without value");
@@ -467,14 +435,6 @@ int reference(const std::string& cell_path, const std::string& group, const std:
   std::fprintf(stderr, "%s: %zu entries, %d runs, %d cached, %.1f s\n", out.c_str(), entries.size(), runner.runs(),
                runner.cache_hits(), seconds_since(start));
   return misses == 0 ? 0 : 1;
-}
-
-// A CSV field, quoted where it holds a comma or a quote
-std::string csv_quoted(const std::string& text) {
-  if (text.find_first_of(",\"") == std::string::npos) return text;
-  std::string result = "\"";
-  for (char c : text) result += c == '"' ? std::string("\"\"") : std::string(1, c);
-  return result + "\"";
 }
 
 // The kit's own constraint at every entry of its table, judged against our same-edge baseline
@@ -501,7 +461,7 @@ int kit_implied(const std::string& cell_path, const std::string& group, const st
       std::string line = format(data_slew, "%g") + "," + format(clock_slew, "%g") + "," + format(kit_ps) + "," +
                          (entry.baseline_ps > 0 ? format(entry.baseline_ps) : "") + "," +
                          (entry.captured ? format(entry.delay_ps) + "," + format(entry.degradation_pct, "%.3f") : ",") +
-                         "," + (entry.ok ? (entry.captured ? "yes" : "no") : "") + "," + csv_quoted(entry.status);
+                         "," + (entry.ok ? (entry.captured ? "yes" : "no") : "") + "," + csv_field(entry.status);
       std::string summary = entry.captured ? "push-out " + format(entry.degradation_pct, "%.3f") + "%" : entry.status;
       std::replace(line.begin(), line.end(), '\n', ' ');
       text << line << "\n";
@@ -516,13 +476,6 @@ int kit_implied(const std::string& cell_path, const std::string& group, const st
 // The shipped grids of the cell's templates
 ShippedGrids shipped_grids(const CellContext& context) {
   return {context.constraint_index_1, context.constraint_index_2, context.delay_index_1, context.delay_index_2};
-}
-
-const ArcConfig& delay_arc(const CellContext& context, const std::string& group) {
-  for (const auto& arc : context.cell.arcs) {
-    if (arc.kind == "delay" && "delay." + arc.related_pin + "." + arc.pin == group) return arc;
-  }
-  throw InputError(context.cell.path + ": no delay group '" + group + "'");
 }
 
 bool same_point(double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(1.0, std::abs(a)); }
@@ -655,12 +608,6 @@ std::vector<TableAccuracy> assess_ledger(const CellContext& context, const std::
                                          const std::string& unseen_path) {
   auto rows = read_ledger(ledger_path);
   return assess_tables(rows, shipped_grids(context), read_unseen(unseen_path), sha256_file(ledger_path));
-}
-
-std::string points_text(const std::vector<double>& points) {
-  std::string text;
-  for (double point : points) text += (text.empty() ? "" : ", ") + format(point, "%g");
-  return text.empty() ? "none" : text;
 }
 
 int accuracy(const std::vector<std::string>& cells, const std::vector<std::string>& criteria,
@@ -866,11 +813,7 @@ int deck(const std::string& cell_path, const std::string& group, double data_sle
   Runner runner(context.setup, context.thresholds, kPrivateCache);
   std::string text;
   if (group.rfind("delay.", 0) == 0) {
-    for (const auto& arc : context.cell.arcs) {
-      if (arc.kind == "delay" && "delay." + arc.related_pin + "." + arc.pin == group) {
-        text = standalone_deck(delay_point(context, arc, clock_slew, load).spec);
-      }
-    }
+    text = standalone_deck(delay_point(context, delay_arc(context, group), clock_slew, load).spec);
   } else if (group == "pins") {
     throw InputError("pins group has one deck per pin; name the pin's group as pins.PIN");
   } else if (group.rfind("pins.", 0) == 0) {

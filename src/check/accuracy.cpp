@@ -88,11 +88,7 @@ std::vector<TableAccuracy> assess_tables(const std::vector<LedgerRow>& rows, con
     // Refinement: the committed table against the estimate, with no run
     const auto& shipped_1 = accuracy.constraint ? grids.constraint_1 : grids.delay_1;
     const auto& shipped_2 = accuracy.constraint ? grids.constraint_2 : grids.delay_2;
-    bool complete = true;
-    for (const auto& row : rows) {
-      if (row.group == group && row.table == name) complete = complete && row.has_value;
-    }
-    if (complete) {
+    if (table_complete(rows, group, name)) {
       UnseenTable table = table_from_rows(rows, group, name);
       accuracy.inserted_1 = added(table.index_1, shipped_1);
       accuracy.inserted_2 = added(table.index_2, shipped_2);

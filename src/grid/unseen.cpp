@@ -215,6 +215,13 @@ std::vector<UnseenPoint> unseen_ci_points(const std::vector<double>& shipped_1,
 
 // Ledger table
 
+bool table_complete(const std::vector<LedgerRow>& rows, const std::string& group, const std::string& table) {
+  for (const auto& row : rows) {
+    if (row.group == group && row.table == table && !row.has_value) return false;
+  }
+  return true;
+}
+
 UnseenTable table_from_rows(const std::vector<LedgerRow>& rows, const std::string& group,
                             const std::string& table, const std::string& source) {
   const std::string name = "group " + group + " table " + table;

@@ -40,6 +40,9 @@ struct UnseenTable {
 // The full grid of one table of the ledger, refined or not. Throws InputError naming `source`
 // when the table has no rows, rows disagree on pin or timing type, an entry is given twice,
 // an entry of the grid is missing or has no value, or an axis has fewer than two points.
+// Every entry of the table that the rows hold has a value
+bool table_complete(const std::vector<LedgerRow>& rows, const std::string& group, const std::string& table);
+
 UnseenTable table_from_rows(const std::vector<LedgerRow>& rows, const std::string& group,
                             const std::string& table, const std::string& source = "ledger");
 

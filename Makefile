@@ -15,7 +15,7 @@ JOBS ?= $(shell nproc)
 
 APT_PACKAGES := cmake g++ make pkg-config patch libsqlite3-dev libssl-dev libtomlplusplus-dev \
 	nlohmann-json3-dev libcli11-dev libgtest-dev libeigen3-dev
-SOURCES := $(shell find src -name '*.cpp' -o -name '*.h' -o -name '*.in') CMakeLists.txt
+SOURCES := $(shell find src -name '*.cpp' -o -name '*.h' -o -name '*.in') $(wildcard decks/*.sp) CMakeLists.txt
 
 .PHONY: all deps tool ledger unseen kit-implied libs test unit sample replay replay-all reference-ci unseen-ci \
 	accuracy-check signoff pending clean

@@ -177,16 +177,17 @@ ConstraintPoint ConstraintSearch::point(double data_slew, double clock_slew, dou
   spec.saved = {table_.related_pin, table_.pin, cell.output};
 
   // Standalone figures: the second active clock edge is the test edge
-  std::string threshold = number(context_.setup.vdd * context_.thresholds.delay_pct / 100, "%.6g");
-  std::string clock_node = "v(" + table_.related_pin + ")";
-  std::string output_node = "v(" + cell.output + ")";
-  spec.measures = {
-      ".meas tran t_clk when " + clock_node + "=" + threshold + (active_rising ? " rise=2" : " fall=2"),
-      ".meas tran t_out when " + output_node + "=" + threshold +
-          (result.output_rising ? " rise=last" : " fall=last"),
+  spec.kind = "constraint";
+  spec.clock_pin = table_.related_pin;
+  spec.data_pin = table_.pin;
+  spec.fields = {
+      {"clock_pin", table_.related_pin},
+      {"output_pin", cell.output},
+      {"mid", number(context_.setup.vdd * context_.thresholds.delay_pct / 100, "%.6g")},
+      {"clock_edge", active_rising ? "rise" : "fall"},
+      {"output_edge", result.output_rising ? "rise" : "fall"},
       // A find at the stop time itself can fall outside the run by rounding, so it reads 10 fs earlier
-      ".meas tran out_final find " + output_node + " at=" + format_ps(spec.stop_ps - 0.01),
-      ".meas tran clk_to_out param='t_out-t_clk'"};
+      {"final_at", format_ps(spec.stop_ps - 0.01)}};
   return result;
 }
 

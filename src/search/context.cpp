@@ -78,6 +78,27 @@ CellContext load_cell_context(const std::string& cell_toml) {
   context.constraint_index_2 = constraint.indices[1];
   context.delay_index_1 = delay_table.indices[0];
   context.delay_index_2 = delay_table.indices[1];
+
+  // The shipped cell's own grids: a x2 cell's loads are twice the template's
+  bool delay_read = false;
+  bool constraint_read = false;
+  for (const auto& arc : cell.arcs) {
+    bool delay = arc.kind == "delay";
+    KitTable shipped = read_kit_table(context.liberty_path, cell.name, arc.pin, arc.related_pin, arc.timing_type,
+                                      delay ? "cell_rise" : "rise_constraint");
+    auto& index_1 = delay ? context.delay_index_1 : context.constraint_index_1;
+    auto& index_2 = delay ? context.delay_index_2 : context.constraint_index_2;
+    if (shipped.index_1.size() < 2 || shipped.index_2.size() < 2)
+      throw InputError(context.liberty_path + ": " + cell.name + " " + arc.timing_type + " table of " + arc.pin +
+                       " has no two-axis grid");
+    bool& read = delay ? delay_read : constraint_read;
+    if (read && (index_1 != shipped.index_1 || index_2 != shipped.index_2))
+      throw InputError(context.liberty_path + ": " + cell.name + " " + arc.timing_type + " table of " + arc.pin +
+                       " has another grid than the cell's other " + arc.kind + " arcs");
+    index_1 = shipped.index_1;
+    index_2 = shipped.index_2;
+    read = true;
+  }
   return context;
 }
 

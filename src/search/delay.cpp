@@ -69,25 +69,21 @@ DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double 
 
   const auto& thresholds = context.thresholds;
   double vdd = context.setup.vdd;
-  std::string mid = number(vdd * thresholds.delay_pct / 100, "%.6g");
   std::string low = number(vdd * thresholds.lower_pct / 100, "%.6g");
   std::string high = number(vdd * thresholds.upper_pct / 100, "%.6g");
-  std::string clock_node = "v(" + arc.related_pin + ")";
-  std::string output_node = "v(" + arc.pin + ")";
-  std::string active = active_rising ? "rise" : "fall";
-  std::string a_dir = a_high ? "rise" : "fall";
-  std::string b_dir = a_high ? "fall" : "rise";
-  spec.measures = {
-      ".meas tran t_clk_a when " + clock_node + "=" + mid + " " + active + "=2",
-      ".meas tran t_clk_b when " + clock_node + "=" + mid + " " + active + "=3",
-      ".meas tran t_out_a when " + output_node + "=" + mid + " " + a_dir + "=last",
-      ".meas tran t_out_b when " + output_node + "=" + mid + " " + b_dir + "=last",
-      ".meas tran delay_a param='t_out_a-t_clk_a'",
-      ".meas tran delay_b param='t_out_b-t_clk_b'",
-      ".meas tran slew_a trig " + output_node + " val=" + (a_high ? low : high) + " " + a_dir +
-          "=last targ " + output_node + " val=" + (a_high ? high : low) + " " + a_dir + "=last",
-      ".meas tran slew_b trig " + output_node + " val=" + (a_high ? high : low) + " " + b_dir +
-          "=last targ " + output_node + " val=" + (a_high ? low : high) + " " + b_dir + "=last"};
+  spec.kind = "delay";
+  spec.clock_pin = arc.related_pin;
+  spec.data_pin = data_pin;
+  spec.fields = {{"clock_pin", arc.related_pin},
+                 {"output_pin", arc.pin},
+                 {"mid", number(vdd * thresholds.delay_pct / 100, "%.6g")},
+                 {"clock_edge", active_rising ? "rise" : "fall"},
+                 {"a_edge", a_high ? "rise" : "fall"},
+                 {"b_edge", a_high ? "fall" : "rise"},
+                 {"a_from", a_high ? low : high},
+                 {"a_to", a_high ? high : low},
+                 {"b_from", a_high ? high : low},
+                 {"b_to", a_high ? low : high}};
   return result;
 }
 
@@ -229,12 +225,14 @@ CapacitancePoint capacitance_point(const CellContext& context, const std::string
   result.fall_window = "fall";
   spec.charges = {{"rise", pin, rise_at - ramp / 2 - 1, rise_at + settle * 0.8},
                   {"fall", pin, fall_at - ramp / 2 - 1, fall_at + settle * 0.8}};
-  std::string current = "i(" + source_name(pin) + ")";
-  spec.measures = {
-      ".meas tran q_rise integ " + current + " from=" + format_ps(spec.charges[0].from_ps) + " to=" +
-          format_ps(spec.charges[0].to_ps),
-      ".meas tran q_fall integ " + current + " from=" + format_ps(spec.charges[1].from_ps) + " to=" +
-          format_ps(spec.charges[1].to_ps)};
+  spec.kind = "capacitance";
+  spec.clock_pin = clock_pin;
+  spec.data_pin = data_pin;
+  spec.fields = {{"measured_node", source_name(pin).substr(1)},
+                 {"rise_from", format_ps(spec.charges[0].from_ps)},
+                 {"rise_to", format_ps(spec.charges[0].to_ps)},
+                 {"fall_from", format_ps(spec.charges[1].from_ps)},
+                 {"fall_to", format_ps(spec.charges[1].to_ps)}};
   return result;
 }
 

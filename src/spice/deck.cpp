@@ -5,6 +5,9 @@
 #include <cstdio>
 #include <stdexcept>
 
+#include "common/error.h"
+#include "spice/deck_template.h"
+
 namespace pl {
 
 std::string format_ps(double ps) {
@@ -44,43 +47,82 @@ std::string pwl_values(const Stimulus& stimulus, double vdd) {
   return text;
 }
 
-std::vector<std::string> circuit_lines(const DeckSpec& spec) {
+static std::map<std::string, std::string> deck_values(const DeckSpec& spec) {
   const auto& setup = *spec.setup;
-  std::vector<std::string> lines;
-  lines.push_back("* " + spec.title);
-  lines.push_back(".option klu method=gear reltol=1e-3");
-  lines.push_back(".temp " + format_number(setup.temperature));
-  lines.push_back(".include " + setup.model_path);
+  auto input = [&](const std::string& pin, const char* role) -> const Stimulus& {
+    auto found = spec.inputs.find(pin);
+    if (pin.empty() || found == spec.inputs.end())
+      throw std::logic_error(spec.kind + " deck has no stimulus for its " + role + " pin '" + pin + "'");
+    return found->second;
+  };
+  if (spec.inputs.size() != 2) throw std::logic_error(spec.kind + " deck drives two inputs, not " +
+                                                      std::to_string(spec.inputs.size()));
 
-  std::string text = spec.netlist->text;
-  size_t begin = 0;
-  while (begin < text.size()) {
-    size_t end = text.find('\n', begin);
-    if (end == std::string::npos) end = text.size();
-    lines.push_back(text.substr(begin, end - begin));
+  std::string netlist = spec.netlist->text;
+  if (!netlist.empty() && netlist.back() == '\n') netlist.pop_back();
+  std::string ports;
+  for (const auto& port : spec.netlist->ports) ports += (ports.empty() ? "" : " ") + lower(port);
+
+  std::map<std::string, std::string> values = spec.fields;
+  values["title"] = spec.title;
+  values["temperature"] = format_number(setup.temperature);
+  values["models"] = setup.model_path;
+  values["netlist"] = netlist;
+  values["vdd"] = format_number(setup.vdd);
+  values["clock_node"] = lower(spec.clock_pin);
+  values["clock_pwl"] = pwl_values(input(spec.clock_pin, "clock"), setup.vdd);
+  values["data_node"] = lower(spec.data_pin);
+  values["data_pwl"] = pwl_values(input(spec.data_pin, "data"), setup.vdd);
+  values["ports"] = ports;
+  values["cell"] = spec.netlist->cell;
+  values["output_node"] = lower(spec.output);
+  values["load_ff"] = format_number(spec.load_ff);
+  values["step"] = format_ps(spec.max_step_ps / 10);
+  values["stop"] = format_ps(spec.stop_ps);
+  values["max_step"] = format_ps(spec.max_step_ps);
+  values["osdi"] = setup.osdi_path;
+  return values;
+}
+
+std::string standalone_deck(const DeckSpec& spec) {
+  const DeckTemplate& deck = deck_template(spec.kind);
+  auto values = deck_values(spec);
+  const auto& fields = deck_fields(spec.kind);
+  for (const auto& [name, value] : values)
+    if (!fields.count(name)) throw std::logic_error(deck.name + " has no field {" + name + "}");
+  return fill_deck_template(deck, values);
+}
+
+std::vector<std::string> circuit_lines(const DeckSpec& spec) {
+  std::string deck = standalone_deck(spec);
+  std::vector<std::string> lines;
+  std::size_t begin = 0;
+  while (begin < deck.size()) {
+    std::size_t end = deck.find('\n', begin);
+    if (end == std::string::npos) end = deck.size();
+    std::string line = deck.substr(begin, end - begin);
+    if (line.rfind(".tran ", 0) == 0) break;
+    lines.push_back(line);
     begin = end + 1;
   }
 
-  // Supplies
-  lines.push_back("vvdd vdd 0 " + format_number(setup.vdd));
-  lines.push_back("vvss vss 0 0");
-
-  // Stimulus
+  // The session alters sources and load by name, so the template must name them so
   for (const auto& [pin, stimulus] : spec.inputs) {
-    lines.push_back(source_name(pin) + " " + lower(pin) + " 0 pwl(" +
-                    pwl_values(stimulus, setup.vdd) + ")");
+    std::string source = source_name(pin) + " ";
+    if (std::none_of(lines.begin(), lines.end(), [&](const std::string& line) { return line.rfind(source, 0) == 0; }))
+      throw InputError(deck_template(spec.kind).name + ": no source " + source_name(pin) + " for pin " + pin);
   }
-
-  std::string instance = "xdut";
-  for (const auto& port : spec.netlist->ports) instance += " " + lower(port);
-  lines.push_back(instance + " " + spec.netlist->cell);
-  lines.push_back("cload " + lower(spec.output) + " 0 " + format_number(spec.load_ff) + "f");
+  if (std::none_of(lines.begin(), lines.end(), [](const std::string& line) { return line.rfind("cload ", 0) == 0; }))
+    throw InputError(deck_template(spec.kind).name + ": no load capacitor cload");
   return lines;
 }
 
 std::string tran_line(const DeckSpec& spec) {
-  return "tran " + format_ps(spec.max_step_ps / 10) + " " + format_ps(spec.stop_ps) + " 0 " +
-         format_ps(spec.max_step_ps);
+  std::string deck = standalone_deck(spec);
+  std::size_t at = deck.find("\n.tran ");
+  if (at == std::string::npos) throw InputError(deck_template(spec.kind).name + ": no .tran line");
+  std::size_t end = deck.find('\n', at + 1);
+  return deck.substr(at + 2, end - at - 2);
 }
 
 std::vector<std::string> alter_lines(const DeckSpec& spec) {
@@ -91,19 +133,6 @@ std::vector<std::string> alter_lines(const DeckSpec& spec) {
   }
   lines.push_back("alter cload = " + format_number(spec.load_ff * 1e-15));
   return lines;
-}
-
-std::string standalone_deck(const DeckSpec& spec) {
-  std::string deck;
-  for (const auto& line : circuit_lines(spec)) deck += line + "\n";
-  deck += "." + tran_line(spec) + "\n";
-  for (const auto& line : spec.measures) deck += line + "\n";
-  deck += ".control\n";
-  deck += "pre_osdi " + spec.setup->osdi_path + "\n";
-  deck += "set num_threads=1\n";
-  deck += ".endc\n";
-  deck += ".end\n";
-  return deck;
 }
 
 }  // namespace pl

@@ -36,16 +36,19 @@ struct ChargeWindow {
 };
 
 struct DeckSpec {
+  std::string kind;  // template in decks/: constraint, delay, capacitance
   std::string title;
   const SimulationSetup* setup = nullptr;
   const PreparedNetlist* netlist = nullptr;
   std::map<std::string, Stimulus> inputs;  // by pin
+  std::string clock_pin;                   // the two inputs that the templates drive
+  std::string data_pin;
   std::string output;
   double load_ff = 0;
   double stop_ps = 0;
   double max_step_ps = 0;
   std::vector<std::string> saved;     // vectors the measurement reads
-  std::vector<std::string> measures;  // .meas lines of the standalone deck
+  std::map<std::string, std::string> fields;  // the kind's own fields (thresholds, edges, windows)
   std::vector<ChargeWindow> charges;
 };
 
@@ -53,12 +56,13 @@ std::string format_ps(double ps);
 std::string source_name(const std::string& pin);
 std::string pwl_values(const Stimulus& stimulus, double vdd);
 
-// Circuit without analysis: what the session loads
+// The filled template: the point for batch ngspice, printing its figures with .meas
+std::string standalone_deck(const DeckSpec& spec);
+// The deck's lines before .tran: what the session loads
 std::vector<std::string> circuit_lines(const DeckSpec& spec);
+// The deck's .tran line as a command
 std::string tran_line(const DeckSpec& spec);
 // Source values of this point, applied to a loaded circuit of the same cell
 std::vector<std::string> alter_lines(const DeckSpec& spec);
-// The same point for batch ngspice, printing its figures with .meas
-std::string standalone_deck(const DeckSpec& spec);
 
 }  // namespace pl

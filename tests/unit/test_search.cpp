@@ -303,21 +303,27 @@ class DeckText : public ::testing::Test {
     setup_.vdd = 0.7;
     setup_.temperature = 25;
 
-    netlist_.cell = "INVa";
-    netlist_.ports = {"VSS", "VDD", "A", "Y"};
-    netlist_.text = ".SUBCKT INVa VSS VDD A Y\nNM0 Y A VSS VSS nmos_rvt l=2e-08 nfin=2\n.ENDS";
+    netlist_.cell = "DFFa";
+    netlist_.ports = {"VSS", "VDD", "CLK", "D", "QN"};
+    netlist_.text = ".SUBCKT DFFa VSS VDD CLK D QN\nNM0 QN D VSS VSS nmos_rvt l=2e-08 nfin=2\n.ENDS";
 
-    spec_.title = "inverter deck A to Y";
+    spec_.kind = "constraint";
+    spec_.title = "flop deck CLK to QN";
     spec_.setup = &setup_;
     spec_.netlist = &netlist_;
-    spec_.inputs["A"].edges = {{100, 10, true}};
-    spec_.output = "Y";
+    spec_.inputs["CLK"].edges = {{100, 10, true}};
+    spec_.inputs["D"].edges = {{60, 20, true}};
+    spec_.clock_pin = "CLK";
+    spec_.data_pin = "D";
+    spec_.output = "QN";
     spec_.load_ff = 0.72;
     spec_.stop_ps = 500;
     spec_.max_step_ps = 2;
-    spec_.saved = {"A", "Y"};
-    spec_.measures = {".meas tran t_a when v(A)=0.35 rise=1", ".meas tran t_y when v(Y)=0.35 fall=last",
-                      ".meas tran a_to_y param='t_y-t_a'"};
+    spec_.saved = {"CLK", "D", "QN"};
+    spec_.fields = {{"clock_pin", "CLK"}, {"output_pin", "QN"}, {"mid", "0.35"}, {"clock_edge", "rise"},
+                    {"output_edge", "fall"}, {"final_at", "499.9900p"}};
+    measures_ = {".meas tran t_clk when v(CLK)=0.35 rise=2", ".meas tran t_out when v(QN)=0.35 fall=last",
+                 ".meas tran out_final find v(QN) at=499.9900p", ".meas tran clk_to_out param='t_out-t_clk'"};
   }
 
   static std::vector<std::string> lines(const std::string& text) {
@@ -342,6 +348,7 @@ class DeckText : public ::testing::Test {
   SimulationSetup setup_;
   PreparedNetlist netlist_;
   DeckSpec spec_;
+  std::vector<std::string> measures_;
 };
 
 TEST_F(DeckText, TranLine) {
@@ -354,14 +361,15 @@ TEST_F(DeckText, StandaloneDeckContents) {
   ASSERT_FALSE(deck.empty());
 
   // Title first, because SPICE reads the first line as the title
-  EXPECT_EQ(deck.front(), "* inverter deck A to Y");
+  EXPECT_EQ(deck.front(), "* flop deck CLK to QN");
   EXPECT_EQ(deck.back(), ".end");
   EXPECT_EQ(deck[1].rfind(".option klu", 0), 0u) << deck[1];
 
   for (const std::string& line :
        {std::string(".temp 25"), std::string(".include /models/7nm_TT.pm"), std::string("vvdd vdd 0 0.7"),
-        std::string("vvss vss 0 0"), std::string("va a 0 pwl(0 0 95.0000p 0 105.0000p 0.7)"),
-        std::string("xdut vss vdd a y INVa"), std::string("cload y 0 0.72f")}) {
+        std::string("vvss vss 0 0"), std::string("vclk clk 0 pwl(0 0 95.0000p 0 105.0000p 0.7)"),
+        std::string("vd d 0 pwl(0 0 50.0000p 0 70.0000p 0.7)"), std::string("xdut vss vdd clk d qn DFFa"),
+        std::string("cload qn 0 0.72f")}) {
     EXPECT_GE(line_of(deck, line), 0) << line << "\n" << text;
   }
 
@@ -369,7 +377,7 @@ TEST_F(DeckText, StandaloneDeckContents) {
   int tran = line_of(deck, ".tran 0.2000p 500.0000p 0 2.0000p");
   ASSERT_GE(tran, 0) << text;
   int previous = tran;
-  for (const auto& measure : spec_.measures) {
+  for (const auto& measure : measures_) {
     int at = line_of(deck, measure);
     EXPECT_GT(at, previous) << measure << "\n" << text;
     previous = at;
@@ -393,13 +401,14 @@ TEST_F(DeckText, NetlistTextIncludedWhole) {
 TEST_F(DeckText, AlterLinesCarryThePoint) {
   spec_.load_ff = 1.44;
   auto alter = alter_lines(spec_);
-  ASSERT_EQ(alter.size(), 2u);
-  EXPECT_EQ(alter[0], "alter @va[pwl] = [ 0 0 95.0000p 0 105.0000p 0.7 ]");
-  EXPECT_EQ(alter[1], "alter cload = 1.44e-15");
+  ASSERT_EQ(alter.size(), 3u);
+  EXPECT_EQ(alter[0], "alter @vclk[pwl] = [ 0 0 95.0000p 0 105.0000p 0.7 ]");
+  EXPECT_EQ(alter[1], "alter @vd[pwl] = [ 0 0 50.0000p 0 70.0000p 0.7 ]");
+  EXPECT_EQ(alter[2], "alter cload = 1.44e-15");
 }
 
 TEST_F(DeckText, OverlappingStimulusRefused) {
-  spec_.inputs["A"].edges = {{100, 10, true}, {102, 10, false}};
+  spec_.inputs["CLK"].edges = {{100, 10, true}, {102, 10, false}};
   EXPECT_THROW(standalone_deck(spec_), std::logic_error);
   EXPECT_THROW(alter_lines(spec_), std::logic_error);
 }

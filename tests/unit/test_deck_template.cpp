@@ -1,0 +1,156 @@
+#include <fstream>
+#include <sstream>
+
+#include "search/constraint.h"
+#include "search/delay.h"
+#include "spice/deck_template.h"
+#include "test_support.h"
+
+namespace pl {
+namespace {
+
+std::string read_text(const std::string& path) {
+  std::ifstream in(path);
+  EXPECT_TRUE(in.good()) << path;
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::string case_deck(const std::string& name) {
+  return read_text(std::string(PROJECT_ROOT) + "/tests/cases/decks/" + name);
+}
+
+DeckTemplate parse_case(const std::string& name) {
+  return parse_deck_template(name, case_deck(name), deck_fields("constraint"));
+}
+
+// Parsing
+
+TEST(DeckTemplate, GoodTemplateParses) {
+  DeckTemplate deck = parse_case("good_constraint.sp");
+  EXPECT_EQ(deck.name, "good_constraint.sp");
+  EXPECT_EQ(deck.lines.front(), "* {title}");
+  EXPECT_EQ(deck.lines.back(), ".end");
+}
+
+TEST(DeckTemplate, BuiltInTemplatesParse) {
+  for (const char* kind : {"constraint", "delay", "capacitance"}) {
+    const DeckTemplate& deck = deck_template(kind);
+    EXPECT_EQ(deck.name, std::string("decks/") + kind + ".sp");
+    EXPECT_EQ(deck.lines.front(), "* {title}");
+  }
+  expect_input_error([] { deck_template("latch"); }, "no deck template of kind 'latch'");
+}
+
+TEST(DeckTemplate, BuiltInTemplatesAreTheFilesInDecks) {
+  for (const char* kind : {"constraint", "delay", "capacitance"}) {
+    std::string text = read_text(std::string(PROJECT_ROOT) + "/decks/" + kind + ".sp");
+    EXPECT_EQ(parse_deck_template(kind, text, deck_fields(kind)).lines, deck_template(kind).lines) << kind;
+  }
+}
+
+TEST(DeckTemplate, UnknownFieldFails) {
+  expect_input_error([] { parse_case("unknown_field.sp"); }, "unknown_field.sp:15: unknown field {final_time}");
+}
+
+TEST(DeckTemplate, NoTitleLineFails) {
+  expect_input_error([] { parse_case("no_title.sp"); }, "no_title.sp:1: no title line");
+  expect_input_error([] { parse_case("title_without_field.sp"); }, "title_without_field.sp:1: no title line");
+  expect_input_error([] { parse_deck_template("empty.sp", "", deck_fields("constraint")); },
+                     "empty.sp:1: no title line");
+}
+
+TEST(DeckTemplate, UnclosedFieldFails) {
+  expect_input_error([] { parse_case("unclosed_field.sp"); }, "unclosed_field.sp:9: field opened at column 32");
+}
+
+TEST(DeckTemplate, StrayClosingBraceFails) {
+  expect_input_error([] { parse_case("stray_brace.sp"); }, "stray_brace.sp:6: '}' without an opening '{'");
+}
+
+TEST(DeckTemplate, FieldNeverUsedFails) {
+  expect_input_error([] { parse_case("unused_field.sp"); }, "field {final_at} is never used");
+}
+
+TEST(DeckTemplate, MeasureBeforeTranFails) {
+  expect_input_error([] { parse_case("meas_before_tran.sp"); }, "meas_before_tran.sp:12: .meas before the .tran line");
+}
+
+TEST(DeckTemplate, NoTranLineFails) {
+  expect_input_error([] { parse_case("no_tran.sp"); }, "no_tran.sp:12: no .tran line");
+}
+
+// Filling
+
+TEST(DeckTemplate, FieldLeftUnfilledFails) {
+  DeckTemplate deck = parse_case("good_constraint.sp");
+  std::map<std::string, std::string> values;
+  for (const auto& field : deck_fields("constraint")) values[field] = "x";
+  EXPECT_NO_THROW(fill_deck_template(deck, values));
+  values.erase("final_at");
+  expect_input_error([&] { fill_deck_template(deck, values); }, "good_constraint.sp:15: field {final_at} left unfilled");
+}
+
+TEST(DeckTemplate, FillReplacesEveryField) {
+  DeckTemplate deck = parse_deck_template("two.sp", "* {title} {title}\n.tran {step} 1p\n.end\n", {"title", "step"});
+  EXPECT_EQ(fill_deck_template(deck, {{"title", "a"}, {"step", "0.1p"}}), "* a a\n.tran 0.1p 1p\n.end\n");
+}
+
+// The decks written before the templates, by `pushout deck` of the same points, kept in
+// tests/fixtures/previous_decks; the filled templates must give the same text
+class PreviousDecks : public ::testing::Test {
+ protected:
+  static void SetUpTestSuite() {
+    context_ = new CellContext(load_cell_context(std::string(PROJECT_ROOT) + "/cells/DFFHQNx1_ASAP7_75t_R.toml"));
+  }
+  static void TearDownTestSuite() {
+    delete context_;
+    context_ = nullptr;
+  }
+
+  static std::string previous(const std::string& name) {
+    std::string text = read_text(std::string(PROJECT_ROOT) + "/tests/fixtures/previous_decks/" + name);
+    // The fixtures were written with the kit in /opt/pdk
+    std::string root = std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "/opt/pdk";
+    for (std::size_t at = text.find("/opt/pdk/"); root != "/opt/pdk" && at != std::string::npos;
+         at = text.find("/opt/pdk/", at + root.size()))
+      text.replace(at, 8, root);
+    return text;
+  }
+
+  static std::string constraint(const std::string& group, double data_slew, double clock_slew, double offset,
+                                int step_divisor) {
+    Runner runner(context_->setup, context_->thresholds, ":memory:");
+    ConstraintSearch search(*context_, runner, parse_constraint_group(context_->cell, group));
+    double period = search.initial_period(data_slew, clock_slew);
+    return standalone_deck(search.point(data_slew, clock_slew, offset, period, step_divisor).spec);
+  }
+
+  static CellContext* context_;
+};
+CellContext* PreviousDecks::context_ = nullptr;
+
+TEST_F(PreviousDecks, SetupPointUnchanged) {
+  EXPECT_EQ(constraint("setup_rising.D.rise", 20, 40, 8.4, 1), previous("setup_rising.D.rise_20_40_8.4.sp"));
+}
+
+TEST_F(PreviousDecks, HalfStepHoldPointUnchanged) {
+  EXPECT_EQ(constraint("hold_rising.D.fall", 10, 80, 3.25, 2), previous("hold_rising.D.fall_10_80_3.25_half.sp"));
+}
+
+TEST_F(PreviousDecks, DelayPointUnchanged) {
+  const ArcConfig* arc = nullptr;
+  for (const auto& candidate : context_->cell.arcs)
+    if (candidate.kind == "delay") arc = &candidate;
+  ASSERT_NE(arc, nullptr);
+  EXPECT_EQ(standalone_deck(delay_point(*context_, *arc, 20, 2.88).spec), previous("delay.CLK.QN_20_2.88.sp"));
+}
+
+TEST_F(PreviousDecks, CapacitancePointsUnchanged) {
+  EXPECT_EQ(standalone_deck(capacitance_point(*context_, "D").spec), previous("pins.D.sp"));
+  EXPECT_EQ(standalone_deck(capacitance_point(*context_, "CLK").spec), previous("pins.CLK.sp"));
+}
+
+}  // namespace
+}  // namespace pl

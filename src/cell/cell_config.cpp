@@ -1,6 +1,7 @@
 #include "cell/cell_config.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <filesystem>
 #include <set>
@@ -126,6 +127,17 @@ class Fields {
   int line_;  // for missing keys, 0 at the top level
 };
 
+bool falling_type(const std::string& timing_type) {
+  return timing_type == "falling_edge" || timing_type == "setup_falling" || timing_type == "hold_falling";
+}
+
+// A Liberty pin name, so that expressions such as "CLK & EN" or "!!CLK" are refused
+bool plain_pin_name(const std::string& text) {
+  return !text.empty() && std::all_of(text.begin(), text.end(), [](char letter) {
+    return std::isalnum(static_cast<unsigned char>(letter)) || letter == '_';
+  });
+}
+
 toml::table parse(const std::string& path) {
   std::error_code error;
   if (!std::filesystem::exists(path, error)) throw input_error(path, 0, "cell description not found");
@@ -217,6 +229,23 @@ CellConfig read_cell_config(const std::string& path) {
   if (cell.pin(cell.output).direction != "output")
     throw input_error(path, top.line("output"), "output " + cell.output + " is not an output pin");
 
+  // Storage clock
+  int clocked_on_line = storage.line("clocked_on");
+  std::string clock_name = cell.clocked_on;
+  cell.storage_clock.falling = clock_name.front() == '!';
+  if (cell.storage_clock.falling) clock_name.erase(0, 1);
+  if (!plain_pin_name(clock_name))
+    throw input_error(path, clocked_on_line,
+                      "clocked_on \"" + cell.clocked_on +
+                          "\" must be one clock pin or its complement, e.g. \"CLK\" or \"!CLK\"");
+  if (!pin_names.count(clock_name))
+    throw input_error(path, clocked_on_line,
+                      "clocked_on names pin " + clock_name + ", which is not declared");
+  if (!cell.pin(clock_name).clock)
+    throw input_error(path, clocked_on_line,
+                      "clocked_on names pin " + clock_name + ", which is not a clock pin");
+  cell.storage_clock.pin = clock_name;
+
   // Arcs
   for (const toml::table* table : top.tables("arc")) {
     std::string where = " in [[arc]] at line " + std::to_string(line_of(*table));
@@ -249,6 +278,17 @@ CellConfig read_cell_config(const std::string& path) {
       if (cell.pin(arc.pin).direction != "input")
         throw input_error(path, fields.line("pin"),
                           "constraint arc pin " + arc.pin + " is not an input" + where);
+    }
+
+    // The arc must time the edge that loads the storage
+    bool storage_edge = falling_type(arc.timing_type) == cell.storage_clock.falling;
+    if (arc.related_pin == cell.storage_clock.pin && !storage_edge) {
+      std::string edge = cell.storage_clock.falling ? "falling" : "rising";
+      throw input_error(path, fields.line("timing_type"),
+                        "timing_type " + arc.timing_type + " disagrees with clocked_on \"" +
+                            cell.clocked_on + "\", which stores on the " + edge + " edge of " +
+                            cell.storage_clock.pin + ", so arcs from it must be " + edge + "_edge, setup_" +
+                            edge + " or hold_" + edge + where);
     }
     cell.arcs.push_back(arc);
   }

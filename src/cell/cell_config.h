@@ -20,6 +20,12 @@ struct ArcConfig {
   std::string timing_sense; // delay arcs
 };
 
+// Pin and active edge named by [storage] clocked_on ("CLK" or "!CLK")
+struct StorageClock {
+  std::string pin;
+  bool falling = false;
+};
+
 struct CellConfig {
   std::string path;
   std::string name;
@@ -30,6 +36,7 @@ struct CellConfig {
   std::string storage;          // ff
   std::vector<std::string> storage_variables;  // IQN, IQNN
   std::string clocked_on;
+  StorageClock storage_clock;   // from clocked_on, checked against the arcs
   std::string next_state;
   std::string output;           // the output that the constraint runs watch
   bool output_inverted = false; // output shows the complement of the stored D

@@ -15,13 +15,18 @@ using pl::expect_input_error;
 
 const std::string kFlop = std::string(PROJECT_ROOT) + "/cells/DFFHQNx1_ASAP7_75t_R.toml";
 const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/cells/";
+const std::string kFallingFlop = kCases + "falling_flop.toml";
 
 // Variants of the real flop description with one line changed
 class CellVariant : public pl::FolderTest {
  protected:
   void SetUp() override {
     FolderTest::SetUp();
-    std::ifstream in(kFlop);
+    start_from(kFlop);
+  }
+
+  void start_from(const std::string& source) {
+    std::ifstream in(source);
     std::stringstream text;
     text << in.rdbuf();
     original_ = text.str();
@@ -57,6 +62,8 @@ TEST(CellConfig, ReadsFlopDescription) {
   EXPECT_EQ(cell.storage, "ff");
   EXPECT_EQ(cell.storage_variables, (std::vector<std::string>{"IQN", "IQNN"}));
   EXPECT_EQ(cell.clocked_on, "CLK");
+  EXPECT_EQ(cell.storage_clock.pin, "CLK");
+  EXPECT_FALSE(cell.storage_clock.falling);
   EXPECT_EQ(cell.next_state, "!D");
 
   ASSERT_EQ(cell.pins.size(), 3u);
@@ -143,8 +150,12 @@ TEST_F(CellVariant, UnknownArcKindFails) {
 
 TEST_F(CellVariant, ConstraintTimingTypes) {
   for (const char* type : {"setup_falling", "hold_falling"})
-    EXPECT_NO_THROW(pl::read_cell_config(
-        variant("timing_type = \"hold_rising\"", std::string("timing_type = \"") + type + "\"")));
+    expect_input_error(
+        [&] {
+          pl::read_cell_config(
+              variant("timing_type = \"hold_rising\"", std::string("timing_type = \"") + type + "\""));
+        },
+        "cell.toml:49:");
   expect_input_error(
       [&] { pl::read_cell_config(variant("timing_type = \"hold_rising\"", "timing_type = \"rising_edge\"")); },
       "timing_type");
@@ -154,7 +165,8 @@ TEST_F(CellVariant, ConstraintTimingTypes) {
 }
 
 TEST_F(CellVariant, DelayTimingTypes) {
-  EXPECT_NO_THROW(pl::read_cell_config(variant("\"rising_edge\"", "\"falling_edge\"")));
+  expect_input_error([&] { pl::read_cell_config(variant("\"rising_edge\"", "\"falling_edge\"")); },
+                     "cell.toml:36:");
   expect_input_error([&] { pl::read_cell_config(variant("\"rising_edge\"", "\"setup_rising\"")); },
                      "timing_type");
 }
@@ -184,4 +196,93 @@ TEST_F(CellVariant, UnknownKeyFails) {
 TEST_F(CellVariant, MissingStorageKeyFails) {
   std::string path = variant("next_state = \"!D\"\n", "");
   expect_input_error([&] { pl::read_cell_config(path); }, "next_state");
+}
+
+// Falling-edge storage
+TEST(CellConfig, ReadsFallingEdgeFlop) {
+  pl::CellConfig cell = pl::read_cell_config(kFallingFlop);
+  EXPECT_EQ(cell.name, "DFFLQNx2_ASAP7_75t_L");
+  EXPECT_EQ(cell.flavour, "LVT");
+  EXPECT_EQ(cell.clocked_on, "!CLK");
+  EXPECT_EQ(cell.storage_clock.pin, "CLK");
+  EXPECT_TRUE(cell.storage_clock.falling);
+  EXPECT_EQ(cell.next_state, "!D");
+
+  ASSERT_EQ(cell.arcs.size(), 3u);
+  EXPECT_EQ(cell.arcs[0].timing_type, "falling_edge");
+  EXPECT_EQ(cell.arcs[1].timing_type, "setup_falling");
+  EXPECT_EQ(cell.arcs[2].timing_type, "hold_falling");
+  EXPECT_EQ(cell.groups(), (std::vector<std::string>{"setup_falling.D.rise", "setup_falling.D.fall",
+                                                     "hold_falling.D.rise", "hold_falling.D.fall",
+                                                     "delay.CLK.QN", "pins"}));
+}
+
+TEST(CellConfig, SetupRisingOnFallingFlopFails) {
+  std::string message =
+      pl::input_error_of([] { pl::read_cell_config(kCases + "falling_setup_rising.toml"); });
+  EXPECT_NE(message.find("falling_setup_rising.toml:43:"), std::string::npos) << message;
+  EXPECT_NE(message.find("setup_rising"), std::string::npos) << message;
+  EXPECT_NE(message.find("falling_edge, setup_falling or hold_falling"), std::string::npos) << message;
+}
+
+TEST(CellConfig, RisingEdgeOnFallingFlopFails) {
+  std::string message =
+      pl::input_error_of([] { pl::read_cell_config(kCases + "falling_rising_edge.toml"); });
+  EXPECT_NE(message.find("falling_rising_edge.toml:36:"), std::string::npos) << message;
+  EXPECT_NE(message.find("falling edge of CLK"), std::string::npos) << message;
+}
+
+TEST(CellConfig, FallingEdgeOnRisingFlopFails) {
+  std::string message =
+      pl::input_error_of([] { pl::read_cell_config(kCases + "rising_falling_edge.toml"); });
+  EXPECT_NE(message.find("rising_falling_edge.toml:36:"), std::string::npos) << message;
+  EXPECT_NE(message.find("rising_edge, setup_rising or hold_rising"), std::string::npos) << message;
+}
+
+TEST_F(CellVariant, RisingArcsOnFallingFlopFail) {
+  start_from(kFallingFlop);
+  expect_input_error(
+      [&] { pl::read_cell_config(variant("\"hold_falling\"", "\"hold_rising\"")); }, "cell.toml:49:");
+  expect_input_error(
+      [&] { pl::read_cell_config(variant("\"setup_falling\"", "\"setup_rising\"")); }, "cell.toml:43:");
+  expect_input_error(
+      [&] { pl::read_cell_config(variant("clocked_on = \"!CLK\"", "clocked_on = \"CLK\"")); },
+      "cell.toml:36:");
+}
+
+TEST(CellConfig, ClockedOnUndeclaredPinFails) {
+  std::string message = pl::input_error_of([] { pl::read_cell_config(kCases + "clock_undeclared.toml"); });
+  EXPECT_NE(message.find("clock_undeclared.toml:15:"), std::string::npos) << message;
+  EXPECT_NE(message.find("CK, which is not declared"), std::string::npos) << message;
+}
+
+TEST(CellConfig, ClockedOnNonClockPinFails) {
+  std::string message = pl::input_error_of([] { pl::read_cell_config(kCases + "clock_not_clock.toml"); });
+  EXPECT_NE(message.find("clock_not_clock.toml:15:"), std::string::npos) << message;
+  EXPECT_NE(message.find("D, which is not a clock pin"), std::string::npos) << message;
+}
+
+TEST(CellConfig, ClockedOnBareComplementFails) {
+  expect_input_error([] { pl::read_cell_config(kCases + "clock_bare_not.toml"); }, "clock_bare_not.toml:15:");
+}
+
+TEST(CellConfig, ClockedOnExpressionFails) {
+  expect_input_error([] { pl::read_cell_config(kCases + "clock_expression.toml"); },
+                     "clock_expression.toml:15:");
+}
+
+TEST_F(CellVariant, ClockedOnJustPastOnePin) {
+  for (const char* garbled : {"!!CLK", " CLK", "CLK ", "CLK'", "!CLK & D", "(CLK)"})
+    expect_input_error(
+        [&] {
+          std::string line = std::string("clocked_on = \"") + garbled + "\"";
+          pl::read_cell_config(variant("clocked_on = \"CLK\"", line));
+        },
+        "cell.toml:15:");
+  expect_input_error([&] { pl::read_cell_config(variant("clocked_on = \"CLK\"", "clocked_on = \"!D\"")); },
+                     "not a clock pin");
+  expect_input_error([&] { pl::read_cell_config(variant("clocked_on = \"CLK\"", "clocked_on = \"!CK\"")); },
+                     "not declared");
+  expect_input_error([&] { pl::read_cell_config(variant("clocked_on = \"CLK\"", "clocked_on = \"clk\"")); },
+                     "not declared");
 }

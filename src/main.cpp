@@ -490,8 +490,13 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
   Criterion criterion = parse_criterion(criterion_text);
   auto rows = read_ledger(ledger_path);
   Runner runner(context.setup, context.thresholds, cache);
-  if (points_text != "all" && points_text != "ci") throw InputError("--points is all or ci, not '" + points_text + "'");
-  bool all = points_text == "all";
+  if (points_text != "all" && points_text != "ci" && points_text != "last")
+    throw InputError("--points is all, ci or last, not '" + points_text + "'");
+  auto select = [&](const std::vector<double>& index_1, const std::vector<double>& index_2) {
+    if (points_text == "all") return unseen_points(index_1, index_2);
+    if (points_text == "ci") return unseen_ci_points(index_1, index_2);
+    return std::vector<UnseenPoint>{unseen_last_point(index_1, index_2)};
+  };
 
   UnseenFile part;
   part.cell = context.cell.name;
@@ -501,8 +506,7 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
 
   if (group.rfind("delay.", 0) == 0) {
     const ArcConfig& arc = delay_arc(context, group);
-    auto points = all ? unseen_points(context.delay_index_1, context.delay_index_2)
-                      : unseen_ci_points(context.delay_index_1, context.delay_index_2);
+    auto points = select(context.delay_index_1, context.delay_index_2);
     const char* names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
     std::vector<std::vector<UnseenResult>> planned;
     for (const char* name : names) planned.push_back(plan_unseen(table_from_rows(rows, group, name, ledger_path), points));
@@ -529,8 +533,7 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
   } else {
     ConstraintTable table = parse_constraint_group(context.cell, group);
     ConstraintSearch search(context, runner, table);
-    auto points = all ? unseen_points(context.constraint_index_1, context.constraint_index_2)
-                      : unseen_ci_points(context.constraint_index_1, context.constraint_index_2);
+    auto points = select(context.constraint_index_1, context.constraint_index_2);
     auto planned = plan_unseen(table_from_rows(rows, group, table.table_name(), ledger_path), points);
     SearchOptions options;
     options.warm_width_ps = 2.5;
@@ -935,7 +938,7 @@ int main(int argc, char** argv) {
   unseen_command->add_option("--criterion", criterion)->required();
   unseen_command->add_option("--group", group)->required();
   unseen_command->add_option("--ledger", ledger)->required();
-  unseen_command->add_option("--points", points, "all, or ci for the first and last cell");
+  unseen_command->add_option("--points", points, "all, ci for both points of the first and last cell, or last for the two-thirds point of the last cell");
   unseen_command->add_option("--cache", cache, "run cache");
   unseen_command->add_option("--out", out, "unseen part")->required();
   unseen_command->add_option("--compare", compare_path, "committed results that the fresh values must agree with");

@@ -213,6 +213,12 @@ std::vector<UnseenPoint> unseen_ci_points(const std::vector<double>& shipped_1,
   return points;
 }
 
+UnseenPoint unseen_last_point(const std::vector<double>& shipped_1, const std::vector<double>& shipped_2) {
+  check_axis(shipped_1, "shipped index_1");
+  check_axis(shipped_2, "shipped index_2");
+  return point_in(shipped_1, shipped_2, shipped_1.size() - 2, shipped_2.size() - 2, 2);
+}
+
 // Ledger table
 
 bool table_complete(const std::vector<LedgerRow>& rows, const std::string& group, const std::string& table) {

@@ -29,6 +29,9 @@ std::vector<UnseenPoint> unseen_points(const std::vector<double>& shipped_1,
 std::vector<UnseenPoint> unseen_ci_points(const std::vector<double>& shipped_1,
                                           const std::vector<double>& shipped_2);
 
+// The two-thirds point of the last cell, for a cell whose CI measures one point a table
+UnseenPoint unseen_last_point(const std::vector<double>& shipped_1, const std::vector<double>& shipped_2);
+
 // Ledger table
 
 struct UnseenTable {

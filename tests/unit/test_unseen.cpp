@@ -177,6 +177,20 @@ TEST(UnseenPoints, CiListHasBothPointsOfFirstAndLastCell) {
   }
 }
 
+TEST(UnseenPoints, LastPointIsTwoThirdsOfTheLastCell) {
+  std::vector<pl::UnseenPoint> all = pl::unseen_points(kSlews, kLoads);
+  pl::UnseenPoint last = pl::unseen_last_point(kSlews, kLoads);
+  EXPECT_EQ(last.cell_1, kSlews.size() - 2);
+  EXPECT_EQ(last.cell_2, kLoads.size() - 2);
+  EXPECT_EQ(last.third, 2);
+  EXPECT_DOUBLE_EQ(last.index_1, all.back().index_1);
+  EXPECT_DOUBLE_EQ(last.index_2, all.back().index_2);
+  EXPECT_DOUBLE_EQ(last.index_1, kSlews[kSlews.size() - 2] + (kSlews.back() - kSlews[kSlews.size() - 2]) * 2 / 3);
+  EXPECT_DOUBLE_EQ(last.index_2, kLoads[kLoads.size() - 2] + (kLoads.back() - kLoads[kLoads.size() - 2]) * 2 / 3);
+  EXPECT_THROW(pl::unseen_last_point({5}, {1, 2}), std::invalid_argument);
+  EXPECT_THROW(pl::unseen_last_point({5, 10}, {2, 2}), std::invalid_argument);
+}
+
 TEST(UnseenPoints, GridOfOneCellHasTwoCiPoints) {
   EXPECT_EQ(pl::unseen_points({5, 10}, {1, 2}).size(), 2u);
   EXPECT_EQ(pl::unseen_ci_points({5, 10}, {1, 2}).size(), 2u);

@@ -6,7 +6,9 @@
 #include <fstream>
 #include <map>
 #include <regex>
+#include <set>
 #include <sstream>
+#include <stdexcept>
 
 #include "common/error.h"
 
@@ -23,6 +25,12 @@ struct Line {
 struct Group {
   std::string name;
   std::vector<Line> lines;
+};
+
+// A table group naming its template, by its line in the cell group
+struct Reference {
+  std::size_t line = 0;
+  std::string name;
 };
 
 struct LibraryFile {
@@ -62,17 +70,23 @@ std::string strip_comments(const std::string& text, bool& in_comment) {
   return trim(code);
 }
 
-// Opened minus closed braces, outside quoted strings
-int brace_balance(const std::string& code) {
-  int balance = 0;
+// Braces opened and closed outside quoted strings
+std::pair<int, int> braces(const std::string& code) {
+  int opened = 0;
+  int closed = 0;
   bool in_string = false;
   for (char c : code) {
     if (c == '"') in_string = !in_string;
     if (in_string) continue;
-    if (c == '{') ++balance;
-    if (c == '}') --balance;
+    if (c == '{') ++opened;
+    if (c == '}') ++closed;
   }
-  return balance;
+  return {opened, closed};
+}
+
+int brace_balance(const std::string& code) {
+  auto [opened, closed] = braces(code);
+  return opened - closed;
 }
 
 std::vector<Line> read_lines(const std::string& path) {
@@ -177,6 +191,77 @@ std::vector<std::string> codes(const std::vector<Line>& lines) {
 
 int last_number(const std::vector<Line>& lines) { return lines.empty() ? 0 : lines.back().number; }
 
+// Same template apart from its name
+bool same_template(const Group& a, const Group& b) {
+  std::vector<std::string> a_codes = codes(a.lines);
+  std::vector<std::string> b_codes = codes(b.lines);
+  if (a_codes.size() != b_codes.size() || a_codes.empty()) return false;
+  auto kind = [](const std::string& code) { return code.substr(0, code.find_first_of(" \t(")); };
+  return kind(a_codes.front()) == kind(b_codes.front()) &&
+         std::equal(a_codes.begin() + 1, a_codes.end(), b_codes.begin() + 1);
+}
+
+// The opening line of a group with its one argument replaced by name
+Line with_argument(const Line& line, const std::string& name) {
+  std::string keyword = line.code.substr(0, line.code.find_first_of(" \t("));
+  Line renamed = line;
+  renamed.code = keyword + " (" + name + ") {";
+  renamed.raw = line.raw.substr(0, line.raw.find_first_not_of(" \t")) + renamed.code;
+  return renamed;
+}
+
+// Table groups of a cell, which are the groups with a values attribute of their own
+std::vector<Reference> table_references(const std::string& path, const Group& cell) {
+  static const std::regex opening(R"re(^\w+\s*\(\s*"?([A-Za-z0-9_.]*)"?\s*\)\s*\{$)re");
+  static const std::regex values(R"re(^values\s*\()re");
+
+  struct Open {
+    std::size_t line;
+    std::string argument;
+    bool table;
+  };
+  std::vector<Open> open;
+  std::vector<Reference> references;
+  for (std::size_t index = 0; index < cell.lines.size(); ++index) {
+    const Line& line = cell.lines[index];
+    auto [opened, closed] = braces(line.code);
+    int balance = opened - closed;
+    std::smatch match;
+
+    // A group closed on the line that opens it would hide its template from the renaming
+    if (opened > 0 && closed > 0)
+      throw input_error(path, line.number,
+                        "group opens and closes on one line: \"" + line.code + "\"");
+
+    if (balance > 0) {
+      bool named = std::regex_match(line.code, match, opening);
+      open.push_back({index, named ? match[1].str() : std::string(), false});
+      for (int extra = 1; extra < balance; ++extra) open.push_back({index, "", false});
+    } else if (!open.empty() && std::regex_search(line.code, values)) {
+      open.back().table = true;
+    }
+
+    for (int count = 0; count < closed && !open.empty(); ++count) {
+      Open group = open.back();
+      open.pop_back();
+      if (!group.table) continue;
+      const Line& start = cell.lines[group.line];
+      if (group.argument.empty())
+        throw input_error(path, start.number,
+                          "table group \"" + start.code + "\" names no template");
+      references.push_back({group.line, group.argument});
+    }
+  }
+  return references;
+}
+
+std::string first_free(const std::string& name, const std::set<std::string>& taken) {
+  for (int suffix = 2;; ++suffix) {
+    std::string candidate = name + "_" + std::to_string(suffix);
+    if (!taken.count(candidate)) return candidate;
+  }
+}
+
 void check_header(const LibraryFile& first, const LibraryFile& other) {
   std::size_t count = std::max(first.header.size(), other.header.size());
   for (std::size_t i = 0; i < count; ++i) {
@@ -218,21 +303,59 @@ std::string merge_libraries(const std::vector<std::string>& paths, const std::st
   std::vector<LibraryFile> files;
   for (const std::string& path : paths) files.push_back(read_library(path));
 
+  // Every template name of every file, so a new name takes none of them
+  std::set<std::string> taken;
+  for (const LibraryFile& file : files)
+    for (const Group& group : file.templates) taken.insert(group.name);
+
   // Agreement
-  std::map<std::string, std::pair<const LibraryFile*, const Group*>> templates;
+  std::map<std::string, Group> templates;                       // by the name written
+  std::map<std::string, std::vector<std::string>> written_as;  // file's name, names written
   std::map<std::string, std::pair<const LibraryFile*, const Group*>> cells;
-  for (const LibraryFile& file : files) {
+  for (LibraryFile& file : files) {
     check_header(files.front(), file);
 
+    // A template whose name an earlier file gave to another grid is renamed in this file
+    std::map<std::string, std::string> names;
     for (const Group& group : file.templates) {
-      auto [known, added] = templates.emplace(group.name, std::make_pair(&file, &group));
-      if (!added && codes(known->second.second->lines) != codes(group.lines))
+      if (names.count(group.name))
         throw input_error(file.path, group.lines.front().number,
-                          "template " + group.name + " differs from the one at " +
-                              location(*known->second.first, *known->second.second));
+                          "template " + group.name + " is defined twice");
+      std::vector<std::string>& variants = written_as[group.name];
+      auto same = std::find_if(variants.begin(), variants.end(), [&](const std::string& name) {
+        return same_template(templates.at(name), group);
+      });
+      if (same != variants.end()) {
+        names[group.name] = *same;
+        continue;
+      }
+
+      std::string name = variants.empty() ? group.name : first_free(group.name, taken);
+      taken.insert(name);
+      variants.push_back(name);
+      names[group.name] = name;
+      Group kept = group;
+      if (name != group.name) {
+        kept.name = name;
+        kept.lines.front() = with_argument(group.lines.front(), name);
+      }
+      if (!templates.emplace(name, std::move(kept)).second)
+        throw std::logic_error("merge gave template name " + name + " twice");
     }
 
-    for (const Group& group : file.cells) {
+    for (Group& group : file.cells) {
+      for (const Reference& reference : table_references(file.path, group)) {
+        Line& line = group.lines[reference.line];
+        auto name = names.find(reference.name);
+        if (name == names.end()) {
+          if (reference.name == "scalar") continue;
+          throw input_error(file.path, line.number,
+                            "table refers to template " + reference.name +
+                                ", which this file does not define");
+        }
+        if (name->second != reference.name) line = with_argument(line, name->second);
+      }
+
       auto [known, added] = cells.emplace(group.name, std::make_pair(&file, &group));
       if (!added)
         throw input_error(file.path, group.lines.front().number,
@@ -247,8 +370,8 @@ std::string merge_libraries(const std::vector<std::string>& paths, const std::st
       << " cell libraries; do not edit. */\n"
       << "library (" << library_name << ") {\n";
   for (const Line& line : files.front().header) out << line.raw << "\n";
-  for (const auto& [name, source] : templates)
-    for (const Line& line : source.second->lines) out << line.raw << "\n";
+  for (const auto& [name, group] : templates)
+    for (const Line& line : group.lines) out << line.raw << "\n";
   for (const LibraryFile& file : files)
     for (const Group& cell : file.cells)
       for (const Line& line : cell.lines) out << line.raw << "\n";

@@ -205,10 +205,9 @@ std::string header_text(const LibertyHeader& header) {
     out << "  voltage_map (" << name << ", " << number(voltage) << ");\n";
   }
 
-  for (const std::string& name : numeric_attributes) {
-    numeric_attribute(header, name);
-    out << "  " << name << " : " << attribute(header, name) << ";\n";
-  }
+  // Printed like every other number, so equal values give equal lines in every cell library
+  for (const std::string& name : numeric_attributes)
+    out << "  " << name << " : " << number(numeric_attribute(header, name)) << ";\n";
 
   const std::string& default_conditions = attribute(header, "default_operating_conditions");
   bool default_found = false;

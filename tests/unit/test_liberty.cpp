@@ -13,6 +13,7 @@
 #include "common/error.h"
 #include "liberty/merge.h"
 #include "liberty/writer.h"
+#include "test_support.h"
 
 namespace pl {
 namespace {
@@ -21,6 +22,8 @@ const std::string cases = std::string(PROJECT_ROOT) + "/tests/cases/liberty/";
 const std::string generator = "pushout liberty 0.1, ledger/pushout/DFFHQNx1_ASAP7_75t_R.csv";
 const std::string shipped_liberty =
     "/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib";
+const std::string shipped_lvt_liberty =
+    "/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib";
 
 // Small library header
 
@@ -168,6 +171,35 @@ std::string timing_group(const std::string& text, const std::string& timing_type
   std::size_t start = text.rfind("timing () {", type);
   std::size_t end = text.find("\n      }\n", type);
   return text.substr(start, end - start);
+}
+
+// Text of a group opened by `opening` at the indent of `indent`, up to its closing brace
+std::string group_text(const std::string& text, const std::string& opening,
+                       const std::string& indent) {
+  std::size_t start = text.find("\n" + indent + opening + " {\n");
+  if (start == std::string::npos) return "";
+  std::size_t end = text.find("\n" + indent + "}\n", start);
+  return text.substr(start + 1, end - start + indent.size() + 2);
+}
+
+std::string cell_text(const std::string& text, const std::string& cell) {
+  return group_text(text, "cell (" + cell + ")", "  ");
+}
+
+std::string template_text(const std::string& text, const std::string& name) {
+  return group_text(text, "lu_table_template (" + name + ")", "  ");
+}
+
+// Lines of a written library between the library line and its first template
+std::vector<std::string> written_header(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream in(text.substr(text.find("\nlibrary (") + 1));
+  std::string line;
+  std::getline(in, line);
+  while (std::getline(in, line) && line.rfind("  lu_table_template", 0) != 0 &&
+         line.rfind("  cell (", 0) != 0)
+    lines.push_back(line);
+  return lines;
 }
 
 std::vector<LedgerRow> without(std::vector<LedgerRow> rows, const std::string& timing_type,
@@ -522,6 +554,17 @@ TEST(LibertyWriter, GarbledHeaderAttributeThrows) {
   }
 }
 
+TEST(LibertyWriter, HeaderNumbersPrintedAlike) {
+  // Two kit headers that spell one value differently give the same line
+  LibertyHeader header = small_header();
+  header.attributes["nom_voltage"] = "0.70";
+  header.attributes["slew_lower_threshold_pct_rise"] = "10.0";
+  std::string text = write_flop(flop_rows(), nullptr, header);
+  EXPECT_TRUE(has(text, "  nom_voltage : 0.7;\n"));
+  EXPECT_TRUE(has(text, "  slew_lower_threshold_pct_rise : 10;\n"));
+  EXPECT_EQ(written_header(text), written_header(write_flop(flop_rows(), nullptr)));
+}
+
 TEST(LibertyWriter, ConvertsToLibraryUnits) {
   LibertyHeader header = small_header();
   header.attributes["time_unit"] = "1ns";
@@ -707,6 +750,162 @@ TEST(LibertyWriter, StaReadsLibraryOnShippedHeader) {
   std::filesystem::remove_all(dir);
 }
 
+TEST(LibertyMerge, StaReadsMergedLibraryWithRenamedTemplates) {
+  // The x1 flop writes constraint_template_2x2 and _2; the x2 flop writes the same _2, its own
+  // constraint_template_2x2 and a delay_template_2x2 for twice the loads
+  LibertyHeader header = small_header();
+  header.templates.clear();
+  std::vector<LedgerRow> x1_rows = flop_rows();
+  for (LedgerRow& row : x1_rows)
+    if (row.timing_type == "hold_rising" && row.index_2 == 20) row.index_2 = 40;
+  std::vector<LedgerRow> x2_rows = flop_rows();
+  for (LedgerRow& row : x2_rows) {
+    if (row.timing_type == "setup_rising" && row.index_2 == 20) row.index_2 = 80;
+    if (row.timing_type == "hold_rising" && row.index_2 == 20) row.index_2 = 40;
+    if (row.timing_type == "rising_edge") row.index_2 *= 2;
+  }
+  CellConfig larger = flop();
+  larger.name = "DFFHQNx2_ASAP7_75t_R";
+
+  std::string dir = scratch_dir();
+  std::string first = dir + "/flop_x1.lib";
+  std::string second = dir + "/flop_x2.lib";
+  std::string merged = dir + "/merged.lib";
+  save(first, write_flop(x1_rows, nullptr, header));
+  save(second, write_cell_library(header, larger, CellSize{1.188, 0.27}, x2_rows, "pushout10",
+                                  generator, nullptr));
+  std::string text =
+      merge_libraries({first, second}, "pushout_ledger_pushout10", "pushout merge 0.1");
+  save(merged, text);
+
+  EXPECT_EQ(occurrences(text, "lu_table_template ("), 5u) << text;
+  EXPECT_TRUE(has(template_text(text, "constraint_template_2x2_3"), "index_2 (\"5, 80\");"))
+      << text;
+  EXPECT_TRUE(has(template_text(text, "delay_template_2x2_2"), "index_2 (\"1.44, 2.88\");"))
+      << text;
+  std::string x1 = cell_text(text, "DFFHQNx1_ASAP7_75t_R");
+  EXPECT_TRUE(has(timing_group(x1, "setup_rising"), "rise_constraint (constraint_template_2x2) {"));
+  EXPECT_TRUE(
+      has(timing_group(x1, "hold_rising"), "rise_constraint (constraint_template_2x2_2) {"));
+  EXPECT_TRUE(has(x1, "cell_rise (delay_template_2x2) {"));
+  std::string x2 = cell_text(text, "DFFHQNx2_ASAP7_75t_R");
+  EXPECT_TRUE(
+      has(timing_group(x2, "setup_rising"), "rise_constraint (constraint_template_2x2_3) {"));
+  EXPECT_TRUE(
+      has(timing_group(x2, "setup_rising"), "fall_constraint (constraint_template_2x2_3) {"));
+  EXPECT_TRUE(
+      has(timing_group(x2, "hold_rising"), "rise_constraint (constraint_template_2x2_2) {"));
+  for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+    EXPECT_TRUE(has(x2, std::string(table) + " (delay_template_2x2_2) {")) << table;
+
+  int status = 0;
+  std::string output = run_sta(merged, status);
+  EXPECT_EQ(status, 0) << output;
+  EXPECT_FALSE(has(output, "Error")) << output;
+  EXPECT_FALSE(has(output, "Warning")) << output;
+  EXPECT_TRUE(has(output, "cells: 2")) << output;
+  std::filesystem::remove_all(dir);
+}
+
+// Rows of every table of the cell on the given grids, with made-up values
+std::vector<LedgerRow> grid_rows(const CellConfig& cell, const std::vector<double>& loads,
+                                 const std::vector<double>& related_slews) {
+  std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320};
+  auto values = [&](const std::vector<double>& second) {
+    std::vector<std::vector<double>> table(slews.size(), std::vector<double>(second.size()));
+    for (std::size_t i = 0; i < slews.size(); ++i)
+      for (std::size_t j = 0; j < second.size(); ++j) table[i][j] = 40 + 2.5 * i + 4.0 * j;
+    return table;
+  };
+  std::vector<LedgerRow> rows;
+  add_flop_capacitances(rows);
+  for (const ArcConfig& arc : cell.arcs) {
+    bool delay = arc.kind == "delay";
+    const std::vector<double>& second = delay ? loads : related_slews;
+    std::vector<std::string> tables =
+        delay ? std::vector<std::string>{"cell_rise", "rise_transition", "cell_fall",
+                                         "fall_transition"}
+              : std::vector<std::string>{"rise_constraint", "fall_constraint"};
+    for (const std::string& table : tables)
+      add_table(rows, arc.pin, arc.timing_type, table, slews, second, values(second));
+  }
+  return rows;
+}
+
+TEST(LibertyMerge, KitHeadersOfBothFlavoursAgree) {
+  // The x1 flop is written on the RVT header and the x2 flop on the LVT header, each with a
+  // refined constraint grid of the same size and the x2 flop with twice the kit loads
+  CellConfig x1 = flop();
+  CellConfig x2 = flop();
+  x2.path = "test config of DFFLQNx2_ASAP7_75t_L";
+  x2.name = "DFFLQNx2_ASAP7_75t_L";
+  x2.clocked_on = "!CLK";
+  x2.arcs = {{"delay", "QN", "CLK", "falling_edge", "non_unate"},
+             {"constraint", "D", "CLK", "setup_falling", ""},
+             {"constraint", "D", "CLK", "hold_falling", ""}};
+  std::vector<double> loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
+  std::vector<double> doubled = {1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16};
+
+  std::string rvt_text =
+      write_cell_library(read_liberty_header(shipped_liberty), x1, flop_size,
+                         grid_rows(x1, loads, {5, 10, 20, 30, 40, 80, 160, 320}), "pushout10",
+                         generator, nullptr);
+  std::string lvt_text =
+      write_cell_library(read_liberty_header(shipped_lvt_liberty), x2, CellSize{1.134, 0.27},
+                         grid_rows(x2, doubled, {5, 10, 20, 40, 60, 80, 160, 320}), "pushout10",
+                         generator, nullptr);
+
+  // Written headers, line by line
+  std::vector<std::string> rvt_header = written_header(rvt_text);
+  std::vector<std::string> lvt_header = written_header(lvt_text);
+  EXPECT_GT(rvt_header.size(), 20u);
+  std::string differences;
+  for (std::size_t i = 0; i < std::max(rvt_header.size(), lvt_header.size()); ++i) {
+    std::string rvt = i < rvt_header.size() ? rvt_header[i] : "(none)";
+    std::string lvt = i < lvt_header.size() ? lvt_header[i] : "(none)";
+    if (rvt != lvt) differences += "RVT \"" + rvt + "\", LVT \"" + lvt + "\"\n";
+  }
+  EXPECT_EQ(differences, "");
+
+  // Merged, with the LVT flop's differing grids renamed
+  std::string dir = scratch_dir();
+  std::string first = dir + "/rvt_x1.lib";
+  std::string second = dir + "/lvt_x2.lib";
+  std::string merged = dir + "/merged.lib";
+  save(first, rvt_text);
+  save(second, lvt_text);
+  std::string text =
+      merge_libraries({first, second}, "pushout_ledger_pushout10", "pushout merge 0.1");
+  save(merged, text);
+
+  EXPECT_TRUE(has(template_text(text, "constraint_template_7x8"),
+                  "index_2 (\"5, 10, 20, 30, 40, 80, 160, 320\");"))
+      << text;
+  EXPECT_TRUE(has(template_text(text, "constraint_template_7x8_2"),
+                  "index_2 (\"5, 10, 20, 40, 60, 80, 160, 320\");"))
+      << text;
+  EXPECT_TRUE(has(template_text(text, "delay_template_7x7"),
+                  "index_2 (\"0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08\");"))
+      << text;
+  EXPECT_TRUE(has(template_text(text, "delay_template_7x7_2"),
+                  "index_2 (\"1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16\");"))
+      << text;
+  std::string rvt_cell = cell_text(text, "DFFHQNx1_ASAP7_75t_R");
+  std::string lvt_cell = cell_text(text, "DFFLQNx2_ASAP7_75t_L");
+  EXPECT_EQ(occurrences(rvt_cell, "(constraint_template_7x8) {"), 4u);
+  EXPECT_EQ(occurrences(rvt_cell, "(delay_template_7x7) {"), 4u);
+  EXPECT_EQ(occurrences(lvt_cell, "(constraint_template_7x8_2) {"), 4u);
+  EXPECT_EQ(occurrences(lvt_cell, "(delay_template_7x7_2) {"), 4u);
+
+  int status = 0;
+  std::string output = run_sta(merged, status);
+  EXPECT_EQ(status, 0) << output;
+  EXPECT_FALSE(has(output, "Error")) << output;
+  EXPECT_FALSE(has(output, "Warning")) << output;
+  EXPECT_TRUE(has(output, "cells: 2")) << output;
+  std::filesystem::remove_all(dir);
+}
+
 TEST(LibertyWriter, YosysReadsWrittenLibrary) {
   std::string dir = scratch_dir();
   std::string path = dir + "/flop_x1.lib";
@@ -796,14 +995,151 @@ TEST(LibertyMerge, ExtraHeaderLineThrows) {
       });
 }
 
-TEST(LibertyMerge, DifferingTemplateThrows) {
+TEST(LibertyMerge, WrittenHeadersThatAgreeMerge) {
+  std::string text = merge_libraries({cases + "full_a.lib", cases + "full_b.lib"},
+                                     "pushout_ledger_pushout10", "pushout merge 0.1");
+  EXPECT_EQ(occurrences(text, "  slew_lower_threshold_pct_rise : 10;\n"), 1u);
+  EXPECT_EQ(occurrences(text, "  voltage_map (GND, 0);\n  voltage_map (VDD, 0.7);\n"
+                              "  voltage_map (VSS, 0);\n"),
+            1u);
+  EXPECT_EQ(occurrences(text, "  nom_voltage : 0.7;\n"), 1u);
+  EXPECT_EQ(occurrences(text, "  operating_conditions (PVT_0P7V_25C) {\n    process : 1;\n"
+                              "    temperature : 25;\n    voltage : 0.7;\n  }\n"),
+            1u);
+  EXPECT_EQ(occurrences(text, "lu_table_template ("), 1u);
+  EXPECT_FALSE(cell_text(text, "CELL_A").empty());
+  EXPECT_FALSE(cell_text(text, "CELL_B").empty());
+}
+
+TEST(LibertyMerge, DifferingSlewThresholdThrows) {
   expect_merge_error_both_orders(
-      cases + "cell_a.lib", cases + "cell_c_template.lib",
+      cases + "full_a.lib", cases + "full_b_slew.lib",
       [](const std::vector<std::string>& paths, const std::string& message) {
-        EXPECT_TRUE(has(message, paths[1] + ":21:")) << message;
-        EXPECT_TRUE(has(message, paths[0] + ":21")) << message;
-        EXPECT_TRUE(has(message, "constraint_template_2x2")) << message;
+        EXPECT_TRUE(has(message, paths[1] + ":17:")) << message;
+        EXPECT_TRUE(has(message, paths[0] + ":17")) << message;
+        EXPECT_TRUE(has(message, "slew_lower_threshold_pct_rise : 20;")) << message;
+        EXPECT_TRUE(has(message, "slew_lower_threshold_pct_rise : 10;")) << message;
       });
+}
+
+TEST(LibertyMerge, DifferingVoltageThrows) {
+  struct Case {
+    std::string file;
+    int line;
+    std::string kept;
+    std::string changed;
+  };
+  for (const Case& each : {Case{"full_b_vdd.lib", 11, "voltage_map (VDD, 0.7);",
+                                "voltage_map (VDD, 0.8);"},
+                           Case{"full_b_nom_voltage.lib", 24, "nom_voltage : 0.7;",
+                                "nom_voltage : 0.8;"},
+                           Case{"full_b_conditions.lib", 28, "voltage : 0.7;", "voltage : 0.8;"}}) {
+    SCOPED_TRACE(each.file);
+    expect_merge_error_both_orders(
+        cases + "full_b.lib", cases + each.file,
+        [&](const std::vector<std::string>& paths, const std::string& message) {
+          std::string line = std::to_string(each.line);
+          EXPECT_TRUE(has(message, paths[1] + ":" + line + ":")) << message;
+          EXPECT_TRUE(has(message, paths[0] + ":" + line)) << message;
+          EXPECT_TRUE(has(message, "\"" + each.kept + "\"")) << message;
+          EXPECT_TRUE(has(message, "\"" + each.changed + "\"")) << message;
+        });
+  }
+}
+
+TEST(LibertyMerge, DifferingTemplateIsRenamed) {
+  // The second file's template is renamed whichever file comes first
+  const std::string first_grid = "    index_2 (\"5, 20\");\n";
+  const std::string second_grid = "    index_2 (\"5, 40\");\n";
+  for (bool swapped : {false, true}) {
+    std::string a = cases + "cell_a.lib";
+    std::string c = cases + "cell_c_template.lib";
+    std::string first_cell = swapped ? "CELL_C" : "CELL_A";
+    std::string second_cell = swapped ? "CELL_A" : "CELL_C";
+    SCOPED_TRACE(first_cell + " first");
+    std::string text = merge_libraries(swapped ? std::vector<std::string>{c, a}
+                                               : std::vector<std::string>{a, c},
+                                       "merged", "pushout merge 0.1");
+
+    EXPECT_EQ(occurrences(text, "lu_table_template ("), 2u) << text;
+    EXPECT_TRUE(has(template_text(text, "constraint_template_2x2"),
+                    swapped ? second_grid : first_grid))
+        << text;
+    EXPECT_TRUE(has(template_text(text, "constraint_template_2x2_2"),
+                    swapped ? first_grid : second_grid))
+        << text;
+    EXPECT_TRUE(has(cell_text(text, first_cell), "rise_constraint (constraint_template_2x2) {"))
+        << text;
+    EXPECT_TRUE(has(cell_text(text, second_cell),
+                    "        rise_constraint (constraint_template_2x2_2) {\n"))
+        << text;
+    EXPECT_FALSE(has(cell_text(text, second_cell), "(constraint_template_2x2) {")) << text;
+    EXPECT_EQ(occurrences(text, "{"), occurrences(text, "}"));
+  }
+}
+
+TEST(LibertyMerge, RenamedTemplateTakesNoNameOfAnotherFile) {
+  // cell_g_suffix.lib has constraint_template_2x2_2 of its own, written by the writer for a
+  // second grid, so no other file's template may become constraint_template_2x2_2
+  std::string text = merge_libraries(
+      {cases + "cell_a.lib", cases + "cell_c_template.lib", cases + "cell_g_suffix.lib"}, "merged",
+      "pushout merge 0.1");
+  EXPECT_EQ(occurrences(text, "lu_table_template ("), 4u) << text;
+  EXPECT_TRUE(has(template_text(text, "constraint_template_2x2"), "\"5, 20\"")) << text;
+  EXPECT_TRUE(has(template_text(text, "constraint_template_2x2_2"), "\"5, 40\"")) << text;
+  EXPECT_TRUE(has(template_text(text, "constraint_template_2x2_3"), "\"5, 40\"")) << text;
+  EXPECT_TRUE(has(template_text(text, "constraint_template_2x2_4"), "\"5, 80\"")) << text;
+  EXPECT_TRUE(has(cell_text(text, "CELL_A"), "(constraint_template_2x2) {")) << text;
+  EXPECT_TRUE(has(cell_text(text, "CELL_C"), "(constraint_template_2x2_3) {")) << text;
+  std::string cell_g = cell_text(text, "CELL_G");
+  EXPECT_TRUE(has(cell_g, "rise_constraint (constraint_template_2x2_4) {\n"
+                          "          index_1 (\"5, 20\");\n          index_2 (\"5, 80\");"))
+      << text;
+  EXPECT_TRUE(has(cell_g, "rise_constraint (constraint_template_2x2_2) {\n"
+                          "          index_1 (\"5, 20\");\n          index_2 (\"5, 40\");"))
+      << text;
+
+  // Reversed, the first free name skips the suffix cell_g_suffix.lib uses
+  text = merge_libraries({cases + "cell_g_suffix.lib", cases + "cell_a.lib"}, "merged",
+                         "pushout merge 0.1");
+  EXPECT_EQ(occurrences(text, "lu_table_template ("), 3u) << text;
+  EXPECT_TRUE(has(template_text(text, "constraint_template_2x2_3"), "\"5, 20\"")) << text;
+  EXPECT_TRUE(has(cell_text(text, "CELL_A"), "(constraint_template_2x2_3) {")) << text;
+  EXPECT_TRUE(has(cell_text(text, "CELL_G"), "(constraint_template_2x2) {")) << text;
+  EXPECT_TRUE(has(cell_text(text, "CELL_G"), "(constraint_template_2x2_2) {")) << text;
+}
+
+TEST(LibertyMerge, IdenticalTemplatesKeptOnce) {
+  std::string text = merge_libraries({cases + "cell_a.lib", cases + "cell_b.lib"}, "merged",
+                                     "pushout merge 0.1");
+  EXPECT_EQ(occurrences(text, "lu_table_template (constraint_template_2x2) {"), 1u);
+  EXPECT_FALSE(has(text, "constraint_template_2x2_2"));
+  EXPECT_TRUE(has(cell_text(text, "CELL_B"), "(constraint_template_2x2) {"));
+
+  // A third file with the grid of an earlier renamed template takes that template
+  text = merge_libraries(
+      {cases + "cell_a.lib", cases + "cell_c_template.lib", cases + "cell_i_template.lib"},
+      "merged", "pushout merge 0.1");
+  EXPECT_EQ(occurrences(text, "lu_table_template ("), 2u) << text;
+  EXPECT_FALSE(has(text, "constraint_template_2x2_3")) << text;
+  EXPECT_TRUE(has(cell_text(text, "CELL_C"), "rise_constraint (constraint_template_2x2_2) {"))
+      << text;
+  EXPECT_TRUE(has(cell_text(text, "CELL_I"), "fall_constraint (constraint_template_2x2_2) {"))
+      << text;
+}
+
+TEST(LibertyMerge, UndefinedTemplateThrows) {
+  // cell_b.lib defines delay_template_2x2, but a table names a template of its own file
+  std::string undefined = cases + "cell_h_undefined.lib";
+  for (const std::vector<std::string>& paths :
+       {std::vector<std::string>{undefined},
+        std::vector<std::string>{cases + "cell_a.lib", undefined},
+        std::vector<std::string>{undefined, cases + "cell_a.lib"},
+        std::vector<std::string>{cases + "cell_b.lib", undefined}}) {
+    std::string message = input_error_of([&] { merge_libraries(paths, "merged", "merge"); });
+    EXPECT_TRUE(has(message, undefined + ":50:")) << message;
+    EXPECT_TRUE(has(message, "delay_template_2x2")) << message;
+  }
 }
 
 TEST(LibertyMerge, DuplicateCellThrows) {
@@ -834,6 +1170,12 @@ TEST(LibertyMerge, GarbledFileThrows) {
       InputError);
   EXPECT_THROW(merge_libraries({cases + "cell_d_unclosed.lib"}, "merged", "merge"), InputError);
   EXPECT_THROW(merge_libraries({cases + "cell_e_trailing.lib"}, "merged", "merge"), InputError);
+  expect_input_error([] { merge_libraries({cases + "cell_k_twice.lib"}, "merged", "merge"); },
+                     cases + "cell_k_twice.lib:27:");
+  expect_input_error([] { merge_libraries({cases + "cell_l_unnamed.lib"}, "merged", "merge"); },
+                     cases + "cell_l_unnamed.lib:38:");
+  expect_input_error([] { merge_libraries({cases + "cell_m_one_line.lib"}, "merged", "merge"); },
+                     cases + "cell_m_one_line.lib:38:");
   EXPECT_THROW(merge_libraries({cases + "cell_a.lib"}, "merged library", "merge"), InputError);
   EXPECT_NO_THROW(merge_libraries({cases + "cell_a.lib"}, "merged", "merge"));
 }

@@ -34,7 +34,7 @@ Every constraint run stores a value at a first clock edge, waits one period and 
 
 Every constraint entry is also found by a plain linear sweep, the reference. It starts at the quarter period and steps toward the edge, 5 ps at a time until the first pass-fail failure, then 1 ps at a time toward each criterion's first failure, so one sweep serves both libraries. The last passing 1 ps offset is the reference, and bisection must lie within 2 ps of it at every entry. Every offset of a sweep is the quarter period minus a whole number of picoseconds, so the plain 1 ps sweep that CI runs from an empty cache must give the committed offset exactly. A sweep cannot see a failing window narrower than its step, 5 ps far from the limit and 1 ps near it.
 
-After a table is measured, the bilinear error of every interval is estimated from the table's own second differences (h²/8 times the curvature). Where the estimate is over half the bound (1 ps for constraints, 2.5% or 1 ps for delays and slews), the interval's midpoint is measured and added, at most three points on an axis. A refined table gets its own template, named after its size.
+After a table is measured, the bilinear error of every interval is estimated from the table's own second differences (h²/8 times the curvature). Where the estimate is over half the bound (1 ps for constraints, 2.5% or 1 ps for delays and slews), the interval's midpoint is measured and added, at most three points on an axis. A refined table gets its own template, named after its size. When the cell libraries of a criterion are merged, their headers must agree line for line, so an RVT and an LVT cell can share a library only while the two kit headers give the same units, thresholds and voltages. A template name that an earlier cell's library gives to a different grid is renamed to the first free NAME_2, NAME_3, ... together with the tables that use it.
 
 The unseen points are the points one third and two thirds of the way through both axes of every cell of the shipped grid, 72 a table, which refinement never sees. Each is measured directly (a bisection from ±2.5 ps around the interpolated value, or one delay run) and compared with the interpolation of the ledger's table. The worst error must be within 2 ps for constraints and within 5% or 2 ps, whichever is larger, for delays and slews. The results are committed beside the ledger with the ledger's SHA-256, and CI measures both points of the first and the last cell of every table again.
 

@@ -5,7 +5,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-CELLS := DFFHQNx1_ASAP7_75t_R
+CELLS := DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_L
 CRITERIA := pushout passfail
 BUILD := build
 TOOL := $(BUILD)/pushout
@@ -116,9 +116,17 @@ clean:
 	rm -rf $(BUILD)
 
 # Tests: unit tests, rebuilt libraries, the fixed sample, replay, both sign-offs, the unmet list
-SAMPLE_ENTRIES := 5:5,40:40,320:320,20:80,160:320
+# Fixed CI lists of each cell; the groups follow the clock edge of its constraint arcs
+EDGE_DFFHQNx1_ASAP7_75t_R := rising
+EDGE_DFFLQNx2_ASAP7_75t_L := falling
+cell_constraint_groups = setup_$(EDGE_$(1)).D.rise setup_$(EDGE_$(1)).D.fall hold_$(EDGE_$(1)).D.rise hold_$(EDGE_$(1)).D.fall
+SAMPLE_ENTRIES_DFFHQNx1_ASAP7_75t_R := 5:5,40:40,320:320,20:80,160:320
+SAMPLE_ENTRIES_DFFLQNx2_ASAP7_75t_L := 5:5
+REFERENCE_CI_GROUPS_DFFHQNx1_ASAP7_75t_R := $(call cell_constraint_groups,DFFHQNx1_ASAP7_75t_R)
+REFERENCE_CI_GROUPS_DFFLQNx2_ASAP7_75t_L := setup_falling.D.rise
+UNSEEN_CI_POINTS_DFFHQNx1_ASAP7_75t_R := ci
+UNSEEN_CI_POINTS_DFFLQNx2_ASAP7_75t_L := last
 REPLAY_ENTRIES := 5:5,40:40
-CONSTRAINT_GROUPS := setup_rising.D.rise setup_rising.D.fall hold_rising.D.rise hold_rising.D.fall
 SAMPLE := $(BUILD)/sample
 
 unit: $(TOOL)
@@ -148,12 +156,12 @@ define sample_rules
 $(SAMPLE)/$(1)/$(2)/$(3).txt: $(SAMPLE)/.empty ledger/$(2)/$(1).csv
 	@mkdir -p $$(@D)
 	$(TOOL) sample --cell cells/$(1).toml --criterion $(2) --group $(3) --ledger ledger/$(2)/$(1).csv \
-	  --entries $(SAMPLE_ENTRIES) --tolerance 0.5 --cache $(SAMPLE)/cache.sqlite --report $$@
+	  --entries $(SAMPLE_ENTRIES_$(1)) --tolerance 0.5 --cache $(SAMPLE)/cache.sqlite --report $$@
 endef
-$(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(CONSTRAINT_GROUPS),\
+$(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(call cell_constraint_groups,$(cell)),\
   $(eval $(call sample_rules,$(cell),$(criterion),$(group))))))
 
-SAMPLE_REPORTS := $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(CONSTRAINT_GROUPS),\
+SAMPLE_REPORTS := $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(call cell_constraint_groups,$(cell)),\
   $(SAMPLE)/$(cell)/$(criterion)/$(group).txt)))
 sample: $(SAMPLE_REPORTS)
 
@@ -162,9 +170,9 @@ $(BUILD)/replay/$(1)/$(2).txt: $(TOOL) ledger/pushout/$(1).csv
 	$(TOOL) replay --cell cells/$(1).toml --group $(2) --ledger ledger/pushout/$(1).csv \
 	  --entries $(REPLAY_ENTRIES) --folder $(BUILD)/replay/$(1) --report $$@
 endef
-$(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(eval $(call replay_rules,$(cell),$(group)))))
+$(foreach cell,$(CELLS),$(foreach group,$(call cell_constraint_groups,$(cell)),$(eval $(call replay_rules,$(cell),$(group)))))
 
-REPLAY_REPORTS := $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(BUILD)/replay/$(cell)/$(group).txt))
+REPLAY_REPORTS := $(foreach cell,$(CELLS),$(foreach group,$(call cell_constraint_groups,$(cell)),$(BUILD)/replay/$(cell)/$(group).txt))
 replay: $(REPLAY_REPORTS)
 
 # The study replays every written push-out entry
@@ -173,9 +181,9 @@ $(BUILD)/replay-all/$(1)/$(2).txt: $(TOOL) ledger/pushout/$(1).csv
 	$(TOOL) replay --cell cells/$(1).toml --group $(2) --ledger ledger/pushout/$(1).csv \
 	  --entries all --folder $(BUILD)/replay-all/$(1) --report $$@
 endef
-$(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(eval $(call replay_all_rules,$(cell),$(group)))))
+$(foreach cell,$(CELLS),$(foreach group,$(call cell_constraint_groups,$(cell)),$(eval $(call replay_all_rules,$(cell),$(group)))))
 
-replay-all: $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(BUILD)/replay-all/$(cell)/$(group).txt))
+replay-all: $(foreach cell,$(CELLS),$(foreach group,$(call cell_constraint_groups,$(cell)),$(BUILD)/replay-all/$(cell)/$(group).txt))
 	@grep -c '^PASS' $^
 
 # Planted-fault check: the tool is built afresh from these sources and re-measures the
@@ -205,8 +213,8 @@ $(REFERENCE_CI)/$(1)/$(2).txt: $(REFERENCE_CI)/.empty $(foreach criterion,$(CRIT
 	  --cache $(REFERENCE_CI)/cache.sqlite --out $$(@:.txt=.csv) \
 	  $(foreach criterion,$(CRITERIA),--compare $(criterion)=ledger/$(criterion)/$(1).csv) --report $$@
 endef
-$(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(eval $(call reference_ci_rules,$(cell),$(group)))))
-reference-ci: $(foreach cell,$(CELLS),$(foreach group,$(CONSTRAINT_GROUPS),$(REFERENCE_CI)/$(cell)/$(group).txt))
+$(foreach cell,$(CELLS),$(foreach group,$(REFERENCE_CI_GROUPS_$(cell)),$(eval $(call reference_ci_rules,$(cell),$(group)))))
+reference-ci: $(foreach cell,$(CELLS),$(foreach group,$(REFERENCE_CI_GROUPS_$(cell)),$(REFERENCE_CI)/$(cell)/$(group).txt))
 
 # Unseen points afresh: both points of the first and the last cell of every table, from an
 # empty cache, against the committed direct values
@@ -217,13 +225,14 @@ $(UNSEEN_CI)/.empty: $(TOOL)
 define unseen_ci_rules
 $(UNSEEN_CI)/$(1)/$(2)/$(3).txt: $(UNSEEN_CI)/.empty ledger/$(2)/$(1).csv ledger/$(2)/$(1).unseen.csv
 	@mkdir -p $$(@D)
-	$(TOOL) unseen --cell cells/$(1).toml --criterion $(2) --group $(3) --ledger ledger/$(2)/$(1).csv --points ci \
+	$(TOOL) unseen --cell cells/$(1).toml --criterion $(2) --group $(3) --ledger ledger/$(2)/$(1).csv \
+	  --points $(UNSEEN_CI_POINTS_$(1)) \
 	  --compare ledger/$(2)/$(1).unseen.csv --cache $(UNSEEN_CI)/cache.sqlite --out $$(@:.txt=.csv) --report $$@
 endef
-UNSEEN_GROUPS := $(CONSTRAINT_GROUPS) delay.CLK.QN
-$(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(UNSEEN_GROUPS),\
+unseen_ci_groups = $(call cell_constraint_groups,$(1)) delay.CLK.QN
+$(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(call unseen_ci_groups,$(cell)),\
   $(eval $(call unseen_ci_rules,$(cell),$(criterion),$(group))))))
-unseen-ci: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(UNSEEN_GROUPS),\
+unseen-ci: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(call unseen_ci_groups,$(cell)),\
   $(UNSEEN_CI)/$(cell)/$(criterion)/$(group).txt)))
 
 # The accuracy gates from the committed ledger and unseen results
@@ -262,6 +271,7 @@ lock:
 kit-report:
 	python3 reports/kit_comparison.py --criterion pushout=$(BUILD)/signoff/pushout \
 	  --criterion passfail=$(BUILD)/signoff/passfail \
-	  $(foreach group,$(CONSTRAINT_GROUPS),--implied $(BUILD)/kit/DFFHQNx1_ASAP7_75t_R/$(group).csv) > reports/kit_comparison.md.tmp
+	  $(foreach cell,$(CELLS),$(foreach group,$(call cell_constraint_groups,$(cell)),--implied $(BUILD)/kit/$(cell)/$(group).csv)) \
+	  > reports/kit_comparison.md.tmp
 	mv reports/kit_comparison.md.tmp reports/kit_comparison.md
 .PHONY: kit-report

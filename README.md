@@ -24,11 +24,15 @@ On a fresh machine of this project's kind, two commands do all set-up (missing D
 
 ## Cells
 
-The plan covers six cells. DFFHQNx1_ASAP7_75t_R is built now, and the other five stand on `signoff/pending`. Users asked for ASYNC_DFFHx1_ASAP7_75t_R, but the kit on this machine has no such cell in its netlists or libraries. DFFASRHQNx1_ASAP7_75t_R, its only asynchronous flop, will stand in for it.
+The plan covers six cells. DFFHQNx1_ASAP7_75t_R (RVT, rising edge) and DFFLQNx2_ASAP7_75t_L (LVT, falling edge) are built now, and the other four stand on `signoff/pending`. Each cell is measured on the shipped cell's own grid, so the x2 flop's loads run from 1.44 to 92.16 fF where the x1 flop's run from 0.72 to 46.08 fF. Users asked for ASYNC_DFFHx1_ASAP7_75t_R, but the kit on this machine has no such cell in its netlists or libraries. DFFASRHQNx1_ASAP7_75t_R, its only asynchronous flop, will stand in for it.
 
 ## How an entry is measured
 
 Every constraint run stores a value at a first clock edge, waits one period and moves D relative to the second (test) edge. Only the test edge has the table's clock slew. Each run ends as a pass, a fail or an error, and only an error stops the search. The baseline is taken a quarter period from the edge on the same output edge, and a run 20 ps further out must agree within 0.1%. Bisection stops at 0.1 ps and writes the passing end. The result is then rerun at half the time step, where 0.5 ps farther must pass and 0.5 ps nearer must fail. An entry that errs or does not converge gets no value, and its table is left out of the library.
+
+A cell whose storage is clocked on `!CLK` stores and tests on falling CLK edges, and its offsets are taken from CLK's falling 50% point. The reader refuses an arc whose timing type disagrees with the storage clock (a `setup_rising` arc on a `!CLK` flop) and names the file and line.
+
+The testbenches are SPICE deck templates in `decks/` (`constraint.sp`, `delay.sp` and `capacitance.sp`), built into the tool. Each holds its title line, the model include, the netlist, the supplies, the stimulus sources, the load, the `.tran` line and the `.meas` lines, with named fields such as `{clock_pwl}` and `{final_at}` that the tool fills. The filled template is the standalone deck, and its hash is the run's cache key. The session loads the lines before `.tran` and alters the sources and the load from one point to the next. A template without its title line, with an unknown or unclosed field, or with a field that the tool leaves unfilled is refused with the template's name and line. Every later testbench will be a template too. The move from decks built in C++ changed no deck: the filled templates give byte for byte the decks that the previous code wrote for five points of DFFHQNx1 (`tests/fixtures/previous_decks`, test `PreviousDecks`).
 
 ## How the tables are checked
 
@@ -52,7 +56,8 @@ ngspice -b setup.sp
 
 | folder | contents |
 |---|---|
-| `src/` | the tool: `kit/` readers, `spice/` session and decks, `measure/`, `search/`, `cache/`, `ledger/`, `liberty/` |
+| `src/` | the tool: `kit/` readers, `spice/` session and deck filling, `measure/`, `search/`, `cache/`, `ledger/`, `liberty/` |
+| `decks/` | the SPICE deck templates of the testbenches |
 | `cells/` | one description per cell |
 | `ledger/`, `lib/`, `reports/` | committed results (generated; `lib/` files say so in their first line, and each report names its generator) |
 | `signoff/` | sign-off configurations, the locked limits (copied from the specification's lock with `make lock`), and `pending`, the unmet list |

@@ -631,3 +631,88 @@ TEST_F(Simulation, ErrorRunIsNotCached) {
 
 }  // namespace
 }  // namespace pl
+
+namespace pl {
+namespace {
+
+// The falling-edge flop's setup entry under both criteria against batch ngspice: the written
+// offset passes by the standalone deck's own .meas figures, and 0.5 ps nearer the edge fails
+TEST_F(Simulation, FallingEdgeEntryAgreesWithBatchRuns) {
+  CellContext context = load_cell_context(std::string(PROJECT_ROOT) + "/cells/DFFLQNx2_ASAP7_75t_L.toml");
+  ASSERT_TRUE(context.cell.storage_clock.falling);
+  double vdd = context.setup.vdd;
+  double low = vdd * context.thresholds.lower_pct / 100;
+  double high = vdd * context.thresholds.upper_pct / 100;
+
+  for (Criterion criterion : {Criterion::PassFail, Criterion::PushOut}) {
+    std::string name = criterion_name(criterion);
+    SCOPED_TRACE(name);
+    std::string cache = file(name + ".sqlite");
+    Runner runner(context.setup, context.thresholds, cache);
+    ConstraintSearch search(context, runner, parse_constraint_group(context.cell, "setup_falling.D.rise"));
+    ASSERT_EQ(RunCache(cache).count(), 0);
+
+    // The quarter-period probe repeats the baseline run, so a search hits its own cache once
+    auto start = std::chrono::steady_clock::now();
+    EntryResult result = search.measure(5, 5, criterion, std::nullopt);
+    record_seconds((name + "_measure_seconds").c_str(), seconds_since(start));
+    ASSERT_EQ(result.status, "ok");
+    EXPECT_EQ(RunCache(cache).count(), result.runs - result.cache_hits);
+    record_figure((name + "_runs").c_str(), result.runs);
+    record_figure((name + "_value_ps").c_str(), result.value_ps);
+    record_figure((name + "_baseline_ps").c_str(), result.baseline_ps);
+    record_figure((name + "_period_ps").c_str(), result.period_ps);
+
+    std::string folder = file("batch_" + name);
+    auto point_at = [&](double offset) { return search.point(5, 5, offset, result.period_ps); };
+    auto batch = [&](double offset, const std::string& run) {
+      auto figures = run_batch(standalone_deck(point_at(offset).spec), folder, run);
+      EXPECT_EQ(figures.count("out_final"), 1u) << "see " << folder << "/" << run << ".out";
+      return figures;
+    };
+    auto baseline = batch(result.period_ps / 4, "baseline");
+    auto written = batch(result.value_ps, "written");
+    auto nearer = batch(result.value_ps - kConvergenceProbePs, "nearer");
+    ASSERT_EQ(baseline.count("clk_to_out"), 1u) << "see " << folder << "/baseline.out";
+    record_figure((name + "_batch_baseline_ps").c_str(), baseline.at("clk_to_out") * 1e12);
+
+    // D rises, so QN must fall to its new rail after the falling test edge
+    bool output_rising = point_at(result.value_ps).output_rising;
+    EXPECT_FALSE(output_rising);
+    auto captured = [&](std::map<std::string, double>& figures) {
+      if (!figures.count("clk_to_out") || !figures.count("out_final")) return false;
+      return output_rising ? figures.at("out_final") >= high : figures.at("out_final") <= low;
+    };
+    auto degradation = [&](std::map<std::string, double>& figures) {
+      return figures.at("clk_to_out") / baseline.at("clk_to_out") - 1;
+    };
+    auto passes = [&](std::map<std::string, double>& figures) {
+      if (!captured(figures)) return false;
+      return criterion == Criterion::PassFail || degradation(figures) <= kPushOutLimit;
+    };
+
+    ASSERT_TRUE(captured(written)) << "see " << folder << "/written.out";
+    record_figure((name + "_batch_written_ps").c_str(), written.at("clk_to_out") * 1e12);
+    record_figure((name + "_batch_written_pct").c_str(), degradation(written) * 100);
+    if (captured(nearer)) {
+      record_figure((name + "_batch_nearer_ps").c_str(), nearer.at("clk_to_out") * 1e12);
+      record_figure((name + "_batch_nearer_pct").c_str(), degradation(nearer) * 100);
+    } else {
+      std::printf("  %s_batch_nearer: output stays on its old rail\n", name.c_str());
+    }
+    EXPECT_TRUE(passes(written)) << degradation(written) * 100 << "%";
+    EXPECT_FALSE(passes(nearer));
+
+    // The library's delay at the written offset is the batch clk_to_out
+    ConstraintPoint point = point_at(result.value_ps);
+    Judgement library = judge_constraint_run(point, runner.run(point.spec), vdd, context.thresholds, criterion,
+                                             result.baseline_ps, false);
+    EXPECT_EQ(library.outcome, Outcome::Pass) << library.reason;
+    record_figure((name + "_library_minus_batch_ps").c_str(), library.delay_ps - written.at("clk_to_out") * 1e12);
+    EXPECT_NEAR(library.delay_ps, written.at("clk_to_out") * 1e12, 0.05);
+    EXPECT_NEAR(result.baseline_ps, baseline.at("clk_to_out") * 1e12, 0.05);
+  }
+}
+
+}  // namespace
+}  // namespace pl

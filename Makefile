@@ -131,6 +131,7 @@ SAMPLE := $(BUILD)/sample
 
 unit: $(TOOL)
 	cd $(BUILD) && ctest --output-on-failure -j$(JOBS)
+	python3 -m unittest discover -s tests/reports
 	@echo "Known misses (each stands on signoff/pending as study:miss):"
 	$(BUILD)/known_misses --gtest_brief=1 --gtest_output=json:$(BUILD)/known_misses.json || true
 	@test -s $(BUILD)/known_misses.json || { echo "known_misses wrote no report"; exit 1; }

@@ -1,0 +1,24 @@
+#include <gtest/gtest.h>
+
+#include "search/context.h"
+#include "search/delay.h"
+
+namespace pl {
+namespace {
+
+// The capacitance testbench takes the clock's active edge from the cell's delay arc and
+// assumes a rising one when the cell has none, so a !CLK flop without a delay arc gets a
+// clock that starts low and stores on the wrong edge
+TEST(CapacitanceEdgeMiss, FallingFlopWithoutDelayArcStartsItsClockHigh) {
+  CellContext context =
+      load_cell_context(std::string(PROJECT_ROOT) + "/tests/cases/cells/falling_flop_no_delay_arc.toml");
+  ASSERT_TRUE(context.cell.storage_clock.falling);
+  CapacitancePoint point = capacitance_point(context, "CLK");
+  const Stimulus& clock = point.spec.inputs.at("CLK");
+  EXPECT_TRUE(clock.start_high);
+  ASSERT_FALSE(clock.edges.empty());
+  EXPECT_FALSE(clock.edges.front().rising);
+}
+
+}  // namespace
+}  // namespace pl

@@ -16,6 +16,8 @@ def read_rows(path):
     if not rows:
         sys.exit(f"{path}: no rows")
     for row in rows:
+        if not row.get("cell"):
+            sys.exit(f"{path}: row without a cell name {row}")
         try:
             row["own_ps"] = float(row["own_ps"])
             row["kit_ps"] = float(row["kit_ps"])
@@ -34,13 +36,13 @@ def main():
            "# Comparison with the kit's tables",
            "",
            "Each `signoff run signoff/CRITERION.toml` writes the kit's value beside ours for every table entry of"
-           " DFFHQNx1_ASAP7_75t_R at the typical corner. The error of an entry is |ours - kit| / |kit|, and the"
+           " every cell of the library at the typical corner. The error of an entry is |ours - kit| / |kit|, and the"
            " difference is ours - kit. signoff's own figures are the medians it computes over all delays and slews"
            " (`kit_median_error_tt_plain_pct`, bounded at 25%) and over all constraints"
-           " (`kit_median_error_tt_constraints_pct`, recorded without a bound).",
+           " (`kit_median_error_tt_constraints_pct`, recorded without a bound), over both cells together.",
            "",
-           "| criterion | timing type | table | entries | median error (%) | median difference (ps) | largest error (%) |",
-           "|---|---|---|---|---|---|---|"]
+           "| criterion | cell | timing type | table | entries | median error (%) | median difference (ps) | largest error (%) |",
+           "|---|---|---|---|---|---|---|---|"]
     figures = []
     for item in args.criterion:
         name, folder = item.split("=", 1)
@@ -50,12 +52,13 @@ def main():
                 report_figures = json.load(report)["figures"]
         except (OSError, KeyError, ValueError) as error:
             sys.exit(f"{folder}/report.json: {error}")
-        groups = sorted({(row["timing_type"], row["table"]) for row in rows})
-        for timing_type, table in groups:
-            chosen = [row for row in rows if row["timing_type"] == timing_type and row["table"] == table]
+        groups = sorted({(row["cell"], row["timing_type"], row["table"]) for row in rows})
+        for cell, timing_type, table in groups:
+            chosen = [row for row in rows
+                      if row["cell"] == cell and row["timing_type"] == timing_type and row["table"] == table]
             errors = [abs(row["own_ps"] - row["kit_ps"]) / abs(row["kit_ps"]) * 100 for row in chosen if row["kit_ps"] != 0]
             differences = [row["own_ps"] - row["kit_ps"] for row in chosen]
-            out.append(f"| {name} | {timing_type} | {table} | {len(chosen)} | {statistics.median(errors):.1f} |"
+            out.append(f"| {name} | {cell} | {timing_type} | {table} | {len(chosen)} | {statistics.median(errors):.1f} |"
                        f" {statistics.median(differences):+.2f} | {max(errors):.1f} |")
         for key in ("kit_median_error_tt_plain_pct", "kit_median_error_tt_constraints_pct"):
             if key not in report_figures:
@@ -78,17 +81,20 @@ def quartiles(values):
 
 def implied_section(paths):
     out = ["", "## The kit's implied push-out", "",
-           "At every entry of the kit's own constraint tables of DFFHQNx1_ASAP7_75t_R, one run puts D at the kit's value"
+           "At every entry of the kit's own constraint tables of each cell, one run puts D at the kit's value"
            " and judges it against the same baseline as our push-out search (the same output edge, a quarter period out)."
            " A flop that captures gives the CLK-to-QN degradation there, and one that does not capture is a fail."
            " Our push-out criterion sits at 5%, so a median near 5% would say the kit follows push-out, and a fail would"
            " say the kit's value is nearer the edge than pass-fail allows. The runs come from"
            " `build/pushout kit-implied` (`make kit-implied`).",
            "",
-           "| group | entries | captured | degradation, lower quartile (%) | median (%) | upper quartile (%) | fails to capture |",
-           "|---|---|---|---|---|---|---|"]
+           "| cell | group | entries | captured | degradation, lower quartile (%) | median (%) | upper quartile (%) | fails to capture |",
+           "|---|---|---|---|---|---|---|---|"]
     for path in paths:
-        group = path.rsplit("/", 1)[-1].removesuffix(".csv")
+        parts = path.split("/")
+        if len(parts) < 2:
+            sys.exit(f"{path}: expected CELL/GROUP.csv")
+        cell, group = parts[-2], parts[-1].removesuffix(".csv")
         try:
             with open(path) as table:
                 lines = [line for line in table if not line.startswith("#")]
@@ -116,7 +122,7 @@ def implied_section(paths):
         else:
             figures = "- | - | -"
         failed = ", ".join(fails) if fails else "none"
-        out.append(f"| {group} | {len(rows)} | {len(degradations)} | {figures} | {failed} |")
+        out.append(f"| {cell} | {group} | {len(rows)} | {len(degradations)} | {figures} | {failed} |")
     return out
 
 

@@ -185,10 +185,7 @@ CapacitancePoint capacitance_point(const CellContext& context, const std::string
     }
   }
   if (clock_pin.empty()) throw InputError(cell.path + ": no constraint arc names the clock and data pins");
-  bool active_rising = true;
-  for (const auto& arc : cell.arcs) {
-    if (arc.kind == "delay") active_rising = arc.timing_type == "rising_edge";
-  }
+  bool active_rising = !cell.storage_clock.falling;
 
   // The output must hold: D moves while the master only follows it, and CLK toggles with
   // D equal to the stored value

@@ -97,8 +97,8 @@ TEST(DeckTemplate, FillReplacesEveryField) {
   EXPECT_EQ(fill_deck_template(deck, {{"title", "a"}, {"step", "0.1p"}}), "* a a\n.tran 0.1p 1p\n.end\n");
 }
 
-// The decks written before the templates, by `pushout deck` of the same points, kept in
-// tests/fixtures/previous_decks; the filled templates must give the same text
+// The decks written before the templates, by `pushout deck` of the same points (commit 00f18f1),
+// kept in tests/fixtures/previous_decks; the filled templates must give the same text
 class PreviousDecks : public ::testing::Test {
  protected:
   static void SetUpTestSuite() {
@@ -150,6 +150,24 @@ TEST_F(PreviousDecks, DelayPointUnchanged) {
 TEST_F(PreviousDecks, CapacitancePointsUnchanged) {
   EXPECT_EQ(standalone_deck(capacitance_point(*context_, "D").spec), previous("pins.D.sp"));
   EXPECT_EQ(standalone_deck(capacitance_point(*context_, "CLK").spec), previous("pins.CLK.sp"));
+}
+
+// DFFLQNx2's decks as the tool of its study wrote them (commit de3417e)
+class StudyDecks : public PreviousDecks {
+ protected:
+  static void SetUpTestSuite() {
+    context_ = new CellContext(load_cell_context(std::string(PROJECT_ROOT) + "/cells/DFFLQNx2_ASAP7_75t_L.toml"));
+  }
+};
+
+TEST_F(StudyDecks, FallingFlopDecksUnchanged) {
+  EXPECT_EQ(constraint("setup_falling.D.rise", 20, 40, 8.4, 1), previous("DFFLQNx2.setup_falling.D.rise_20_40_8.4.sp"));
+  const ArcConfig* arc = nullptr;
+  for (const auto& candidate : context_->cell.arcs)
+    if (candidate.kind == "delay") arc = &candidate;
+  ASSERT_NE(arc, nullptr);
+  EXPECT_EQ(standalone_deck(delay_point(*context_, *arc, 20, 5.76).spec), previous("DFFLQNx2.delay.CLK.QN_20_5.76.sp"));
+  EXPECT_EQ(standalone_deck(capacitance_point(*context_, "CLK").spec), previous("DFFLQNx2.pins.CLK.sp"));
 }
 
 }  // namespace

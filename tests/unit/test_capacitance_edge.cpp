@@ -6,10 +6,9 @@
 namespace pl {
 namespace {
 
-// The capacitance testbench takes the clock's active edge from the cell's delay arc and
-// assumes a rising one when the cell has none, so a !CLK flop without a delay arc gets a
-// clock that starts low and stores on the wrong edge
-TEST(CapacitanceEdgeMiss, FallingFlopWithoutDelayArcStartsItsClockHigh) {
+// The capacitance testbench takes the clock's active edge from the storage clock, so a !CLK
+// flop without a delay arc still starts its clock high and stores on the falling edge
+TEST(CapacitanceEdge, FallingFlopWithoutDelayArcStartsItsClockHigh) {
   CellContext context =
       load_cell_context(std::string(PROJECT_ROOT) + "/tests/cases/cells/falling_flop_no_delay_arc.toml");
   ASSERT_TRUE(context.cell.storage_clock.falling);

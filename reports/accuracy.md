@@ -21,3 +21,19 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | DFFHQNx1_ASAP7_75t_R | passfail | hold_rising.D.rise | rise_constraint | 49 | -0.968 | 5:80 | -0.391 | 213.3:6.667 | none | none | 0.742 / 1 | pass |
 | DFFHQNx1_ASAP7_75t_R | passfail | setup_rising.D.fall | fall_constraint | 56 | -0.933 | 320:40 | -0.547 | 6.667:106.7 | none | 240 | 0.964 / 1 | pass |
 | DFFHQNx1_ASAP7_75t_R | passfail | setup_rising.D.rise | rise_constraint | 49 | -0.967 | 80:10 | +0.469 | 213.3:6.667 | none | none | 0.846 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | cell_fall | 49 |  |  | +0.921 | 213.3:7.68 | none | none | 0.972 / 1.89 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | cell_rise | 49 |  |  | +0.841 | 213.3:7.68 | none | none | 0.981 / 1.83 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | fall_transition | 49 |  |  | +0.169 | 106.7:3.84 | none | none | 0.650 / 3.76 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | rise_transition | 49 |  |  | +0.175 | 106.7:3.84 | none | none | 0.581 / 4.59 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | hold_falling.D.fall | fall_constraint | 49 | -0.978 | 80:20 | -0.234 | 213.3:6.667 | none | none | 0.312 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | hold_falling.D.rise | rise_constraint | 56 | -0.920 | 40:320 | +0.703 | 213.3:106.7 | none | 240 | 0.677 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | setup_falling.D.fall | fall_constraint | 49 | -0.960 | 80:320 | -0.352 | 106.7:213.3 | none | none | 0.677 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | setup_falling.D.rise | rise_constraint | 64 | -0.904 | 40:5 | -1.250 | 106.7:106.7 | 240 | 240 | 0.635 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | cell_fall | 49 |  |  | +0.921 | 213.3:7.68 | none | none | 0.972 / 1.89 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | cell_rise | 49 |  |  | +0.841 | 213.3:7.68 | none | none | 0.981 / 1.83 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | fall_transition | 49 |  |  | +0.169 | 106.7:3.84 | none | none | 0.650 / 3.76 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | rise_transition | 49 |  |  | +0.175 | 106.7:3.84 | none | none | 0.581 / 4.59 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | hold_falling.D.fall | fall_constraint | 49 | -0.957 | 80:40 | +0.312 | 106.7:213.3 | none | none | 0.352 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | hold_falling.D.rise | rise_constraint | 56 | -0.968 | 5:160 | +0.547 | 106.7:106.7 | none | 240 | 0.573 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | setup_falling.D.fall | fall_constraint | 49 | -0.981 | 320:10 | -0.312 | 106.7:213.3 | none | none | 0.508 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | setup_falling.D.rise | rise_constraint | 56 | -0.919 | 20:240 | -0.469 | 66.67:133.3 | none | 240 | 0.690 / 1 | pass |

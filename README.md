@@ -70,16 +70,28 @@ DFFHQNx1_ASAP7_75t_R is characterised under both criteria. At a data slew of 20 
 
 | figure | value | command |
 |---|---|---|
-| sign-off of the push-out library | SIGNOFF PASS, with the planted baseline fault caught | `signoff run signoff/pushout.toml` (in `make test`) |
-| sign-off of the pass-fail library | SIGNOFF PASS | `signoff run signoff/passfail.toml` (in `make test`) |
-| median error of delays and slews against the kit | 3.97% | signoff's `kit_median_error_tt_plain_pct` |
-| median error of constraints against the kit, push-out | 22.69% | signoff's `kit_median_error_tt_constraints_pct` |
-| median error of constraints against the kit, pass-fail | 34.93% | signoff's `kit_median_error_tt_constraints_pct` |
+| sign-off of the push-out library, both cells | SIGNOFF PASS, with the planted baseline fault caught | `signoff run signoff/pushout.toml` (in `make test`) |
+| sign-off of the pass-fail library, both cells | SIGNOFF PASS | `signoff run signoff/passfail.toml` (in `make test`) |
+| median error of delays and slews against the kit, DFFHQNx1 alone | 3.97% | signoff's `kit_median_error_tt_plain_pct`, when the libraries held DFFHQNx1 alone (commit 00f18f1) |
+| median error of constraints against the kit, push-out, DFFHQNx1 alone | 22.69% | signoff's `kit_median_error_tt_constraints_pct`, when the libraries held DFFHQNx1 alone (commit 00f18f1) |
+| median error of constraints against the kit, pass-fail, DFFHQNx1 alone | 34.93% | signoff's `kit_median_error_tt_constraints_pct`, when the libraries held DFFHQNx1 alone (commit 00f18f1) |
 | bisection against the linear reference, every constraint entry (231 push-out, 210 pass-fail) | largest difference 0.988 ps (push-out) and 0.968 ps (pass-fail), every entry with a reference | `make` (the reference sweeps and `reports/accuracy.md`) |
 | plain 1 ps sweep at 5/5 of each table from an empty cache | equal to the committed offset in all eight cases, within 0.90 ps of bisection | `make reference-ci` |
 | unseen points, worst error of a written table | 0.86 ps (constraints), 1.14 ps (cell_fall at 213 ps slew, 3.84 fF) | `make` (the unseen jobs and `reports/accuracy.md`) |
 | unseen points, push-out setup with D falling | 3.20 ps at 13.3 ps / 106.7 ps, left out | `reports/accuracy.md` |
 | kit's implied push-out, median per table | setup D rising 7.12%, setup D falling 8.77%, hold D rising 0.60%, hold D falling 9.89%; 24 of 196 kit entries fail to capture | `make kit-implied`, then `make kit-report` |
 | replay of every push-out entry in batch ngspice | 231 of 231 pass, degradation 4.508% to 5.000% | `make` (target `replay-all`) |
+
+DFFLQNx2_ASAP7_75t_L, the falling-edge flop, is characterised under both criteria, and every one of its tables passes every gate, so both libraries hold all of its arcs. At a data slew of 20 ps and a clock slew of 40 ps (D rising), its setup is -3.15 ps under push-out and -11.40 ps under pass-fail, where the kit's library gives -6.09 ps. Refinement added a slew of 240 ps to the clock axis of three tables and to both axes of the push-out setup with D rising.
+
+| figure (DFFLQNx2_ASAP7_75t_L) | value | command |
+|---|---|---|
+| setup at 20 ps / 40 ps, D rising | -3.15 ps (push-out), -11.40 ps (pass-fail), kit -6.09 ps | `make` (row `setup_falling.D.rise` 20, 40 of `ledger/CRITERION/DFFLQNx2_ASAP7_75t_L.csv`), kit value from signoff's `models/reference.tt.csv` |
+| bisection against the linear reference, every constraint entry (218 push-out, 210 pass-fail) | largest difference 0.978 ps (push-out) and 0.981 ps (pass-fail), every entry with a reference | `make` (the reference sweeps and `reports/accuracy.md`) |
+| unseen points, worst error | 1.25 ps (constraints, push-out setup with D rising at 106.7 ps / 106.7 ps), 0.92 ps (cell_fall at 213 ps slew, 7.68 fF) | `make` (the unseen jobs and `reports/accuracy.md`) |
+| replay of every push-out entry in batch ngspice | 218 of 218 pass, degradation 4.507% to 5.000% | `make` (target `replay-all`) |
+| kit's implied push-out, median per table | setup D rising 9.72%, setup D falling 3.14%, hold D rising 4.30%, hold D falling 4.24%; 12 of 196 kit entries fail to capture | `make kit-implied`, then `make kit-report` |
+
+With both cells in the libraries, signoff's median error against the kit is 3.16% for delays and slews, and 19.02% (push-out) and 28.19% (pass-fail) for constraints. `reports/kit_comparison.md` gives each cell's medians by table.
 
 `reports/accuracy.md` gives every table's reference difference, unseen error and inserted points. `reports/kit_comparison.md` breaks the comparison with the kit down by table and gives the kit's implied push-out, and `reports/benchmark.md` gives the cost of bisection, reference and unseen entries, the whole study on 8 cores and `make test` on two cores. Each names the commands that made it.

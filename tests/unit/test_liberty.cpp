@@ -255,6 +255,16 @@ std::string run_sta(const std::string& library, int& status) {
   return run("sta -no_init -exit " + script, status);
 }
 
+// OpenSTA reads the library without an error or warning and finds `cells` cells
+void expect_sta_reads(const std::string& library, int cells) {
+  int status = 0;
+  std::string output = run_sta(library, status);
+  EXPECT_EQ(status, 0) << output;
+  EXPECT_FALSE(has(output, "Error")) << output;
+  EXPECT_FALSE(has(output, "Warning")) << output;
+  EXPECT_TRUE(has(output, "cells: " + std::to_string(cells))) << output;
+}
+
 // Writer
 
 TEST(LibertyWriter, WritesGroupsAndNumbers) {
@@ -706,14 +716,8 @@ TEST(LibertyWriter, StaReadsWrittenAndMergedLibraries) {
                                   "pushout10", generator, nullptr));
   save(merged, merge_libraries({first, second}, "pushout_ledger_pushout10", "pushout merge 0.1"));
 
-  for (const std::string& library : {first, merged}) {
-    int status = 0;
-    std::string output = run_sta(library, status);
-    EXPECT_EQ(status, 0) << output;
-    EXPECT_FALSE(has(output, "Error")) << output;
-    EXPECT_FALSE(has(output, "Warning")) << output;
-    EXPECT_TRUE(has(output, library == merged ? "cells: 2" : "cells: 1")) << output;
-  }
+  expect_sta_reads(first, 1);
+  expect_sta_reads(merged, 2);
   std::filesystem::remove_all(dir);
 }
 
@@ -741,12 +745,7 @@ TEST(LibertyWriter, StaReadsLibraryOnShippedHeader) {
   std::string dir = scratch_dir();
   std::string path = dir + "/shipped_header.lib";
   save(path, text);
-  int status = 0;
-  std::string output = run_sta(path, status);
-  EXPECT_EQ(status, 0) << output;
-  EXPECT_FALSE(has(output, "Error")) << output;
-  EXPECT_FALSE(has(output, "Warning")) << output;
-  EXPECT_TRUE(has(output, "cells: 1")) << output;
+  expect_sta_reads(path, 1);
   std::filesystem::remove_all(dir);
 }
 
@@ -798,12 +797,7 @@ TEST(LibertyMerge, StaReadsMergedLibraryWithRenamedTemplates) {
   for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
     EXPECT_TRUE(has(x2, std::string(table) + " (delay_template_2x2_2) {")) << table;
 
-  int status = 0;
-  std::string output = run_sta(merged, status);
-  EXPECT_EQ(status, 0) << output;
-  EXPECT_FALSE(has(output, "Error")) << output;
-  EXPECT_FALSE(has(output, "Warning")) << output;
-  EXPECT_TRUE(has(output, "cells: 2")) << output;
+  expect_sta_reads(merged, 2);
   std::filesystem::remove_all(dir);
 }
 
@@ -897,12 +891,7 @@ TEST(LibertyMerge, KitHeadersOfBothFlavoursAgree) {
   EXPECT_EQ(occurrences(lvt_cell, "(constraint_template_7x8_2) {"), 4u);
   EXPECT_EQ(occurrences(lvt_cell, "(delay_template_7x7_2) {"), 4u);
 
-  int status = 0;
-  std::string output = run_sta(merged, status);
-  EXPECT_EQ(status, 0) << output;
-  EXPECT_FALSE(has(output, "Error")) << output;
-  EXPECT_FALSE(has(output, "Warning")) << output;
-  EXPECT_TRUE(has(output, "cells: 2")) << output;
+  expect_sta_reads(merged, 2);
   std::filesystem::remove_all(dir);
 }
 

@@ -77,13 +77,20 @@ class Sections(unittest.TestCase):
         self.assertIn("| 15.0 min |", section_of(after, FALLING))
 
     def test_committed_report_keeps_its_sections(self):
+        # Rewriting each cell of the committed report, from the test logs, leaves the other cells' sections alone
         shutil.copy(os.path.join(ROOT, "reports/benchmark.md"), self.into)
         committed = read(self.into)
-        appended = self.write(FALLING)
-        replaced = self.write(FALLING, study_seconds="900")
-        self.assertEqual(appended[:len(committed)], committed)
-        self.assertEqual(replaced[:len(committed)], committed)
-        self.assertEqual(replaced.count(f"<!-- begin {FALLING} "), 1)
+        for cell in (RISING, FALLING):
+            shutil.copy(os.path.join(ROOT, "reports/benchmark.md"), self.into)
+            rewritten = self.write(cell)
+            other = FALLING if cell == RISING else RISING
+            if f"<!-- begin {other} " in committed:
+                self.assertEqual(section_of(rewritten, other), section_of(committed, other))
+            self.assertEqual(rewritten.replace(section_of(rewritten, cell), ""),
+                             committed.replace(section_of(committed, cell), "") if f"<!-- begin {cell} " in committed
+                             else committed)
+            self.assertEqual(rewritten.count(f"<!-- begin {cell} "), 1)
+            self.assertIn("| 10.0 min |", section_of(rewritten, cell))
 
     def test_figures_of_each_cell(self):
         self.write(RISING)

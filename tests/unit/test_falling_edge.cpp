@@ -162,34 +162,31 @@ TEST_F(FallingEdge, StorageClockedOnNotClockGetsFallingTestEdges) { check_cell(k
 
 TEST_F(FallingEdge, StorageClockedOnClockGetsRisingTestEdges) { check_cell(kRisingFlop, false); }
 
-// The x2 flop's loads are twice its template's, so its grid must come from its own tables
-TEST_F(FallingEdge, FallingFlopDelayGridIsTheCellsOwn) {
-  kit_environment();
-  CellContext context = load_cell_context(kFallingFlop);
+// The tool reads cell_rise; the shipped cell_fall table must have the same grid
+void expect_shipped_grid(const CellContext& context, const std::string& timing_type, double first_load,
+                         double last_load) {
   ASSERT_GE(context.delay_index_2.size(), 2u);
-  EXPECT_DOUBLE_EQ(context.delay_index_2.front(), 1.44);
-  EXPECT_DOUBLE_EQ(context.delay_index_2.back(), 92.16);
-
-  const auto& template_loads = context.header.table_template(context.delay_template).indices.at(1);
-  EXPECT_NE(context.delay_index_2, template_loads);
-  EXPECT_EQ(context.delay_index_2.size(), template_loads.size());
-
-  // The tool reads cell_rise; the shipped cell_fall table has the same grid
-  KitTable fall = read_kit_table(context.liberty_path, context.cell.name, "QN", "CLK", "falling_edge", "cell_fall");
+  EXPECT_DOUBLE_EQ(context.delay_index_2.front(), first_load);
+  EXPECT_DOUBLE_EQ(context.delay_index_2.back(), last_load);
+  KitTable fall = read_kit_table(context.liberty_path, context.cell.name, "QN", "CLK", timing_type, "cell_fall");
   EXPECT_EQ(context.delay_index_1, fall.index_1);
   EXPECT_EQ(context.delay_index_2, fall.index_2);
 }
 
+// The x2 flop's loads are twice its template's, so its grid must come from its own tables
+TEST_F(FallingEdge, FallingFlopDelayGridIsTheCellsOwn) {
+  kit_environment();
+  CellContext context = load_cell_context(kFallingFlop);
+  expect_shipped_grid(context, "falling_edge", 1.44, 92.16);
+
+  const auto& template_loads = context.header.table_template(context.delay_template).indices.at(1);
+  EXPECT_NE(context.delay_index_2, template_loads);
+  EXPECT_EQ(context.delay_index_2.size(), template_loads.size());
+}
+
 TEST_F(FallingEdge, RisingFlopDelayGridIsTheCellsOwn) {
   kit_environment();
-  CellContext context = load_cell_context(kRisingFlop);
-  ASSERT_GE(context.delay_index_2.size(), 2u);
-  EXPECT_DOUBLE_EQ(context.delay_index_2.front(), 0.72);
-  EXPECT_DOUBLE_EQ(context.delay_index_2.back(), 46.08);
-
-  KitTable fall = read_kit_table(context.liberty_path, context.cell.name, "QN", "CLK", "rising_edge", "cell_fall");
-  EXPECT_EQ(context.delay_index_1, fall.index_1);
-  EXPECT_EQ(context.delay_index_2, fall.index_2);
+  expect_shipped_grid(load_cell_context(kRisingFlop), "rising_edge", 0.72, 46.08);
 }
 
 }  // namespace

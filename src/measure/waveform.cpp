@@ -1,5 +1,6 @@
 #include "measure/waveform.h"
 
+#include <algorithm>
 #include <stdexcept>
 
 namespace pl {
@@ -47,6 +48,40 @@ double integral(const std::vector<double>& time_s, const std::vector<double>& va
     sum += 0.5 * (value_at(i, start) + value_at(i, end)) * (end - start);
   }
   return sum;
+}
+
+Extremes window_extremes(const std::vector<double>& time_s, const std::vector<double>& values, double from_ps,
+                         double to_ps) {
+  if (time_s.size() != values.size() || time_s.size() < 2) {
+    throw std::invalid_argument("waveform needs matching time and value vectors of 2 or more points");
+  }
+  double from = from_ps * 1e-12;
+  double to = to_ps * 1e-12;
+  if (from < time_s.front() || to > time_s.back() || to <= from) {
+    throw std::invalid_argument("extremes window lies outside the run");
+  }
+  auto value_at = [&](double t) {
+    size_t i = 1;
+    while (i + 1 < time_s.size() && time_s[i] < t) ++i;
+    double fraction = (t - time_s[i - 1]) / (time_s[i] - time_s[i - 1]);
+    return values[i - 1] + fraction * (values[i] - values[i - 1]);
+  };
+
+  Extremes extremes;
+  extremes.minimum = extremes.maximum = value_at(from);
+  double last = value_at(to);
+  extremes.minimum = std::min(extremes.minimum, last);
+  extremes.maximum = std::max(extremes.maximum, last);
+  for (size_t i = 0; i < time_s.size(); ++i) {
+    if (time_s[i] <= from || time_s[i] >= to) continue;
+    extremes.minimum = std::min(extremes.minimum, values[i]);
+    extremes.maximum = std::max(extremes.maximum, values[i]);
+  }
+  return extremes;
+}
+
+double glitch_peak(const Extremes& extremes, double rail) {
+  return std::max({extremes.maximum - rail, rail - extremes.minimum, 0.0});
 }
 
 NodeFigures node_figures(const std::vector<double>& time_s, const std::vector<double>& values,

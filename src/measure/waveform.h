@@ -42,6 +42,17 @@ NodeFigures node_figures(const std::vector<double>& time_s, const std::vector<do
 nlohmann::json to_json(const NodeFigures& figures);
 NodeFigures node_figures_from_json(const nlohmann::json& json);
 
+// Least and greatest value over [from_ps, to_ps], the window's ends interpolated
+struct Extremes {
+  double minimum = 0;
+  double maximum = 0;
+};
+Extremes window_extremes(const std::vector<double>& time_s, const std::vector<double>& values, double from_ps,
+                         double to_ps);
+
+// Largest excursion from a rail, toward either side
+double glitch_peak(const Extremes& extremes, double rail);
+
 // The last crossing in the given direction at or after from_ps; negative when there is none
 double last_crossing(const std::vector<Crossing>& crossings, bool rising, double from_ps);
 double first_crossing(const std::vector<Crossing>& crossings, bool rising, double from_ps);

@@ -32,6 +32,14 @@ static std::string number(double value, const char* format = "%.4g") {
   return text;
 }
 
+std::string arc_class_name(ArcClass arc_class) {
+  switch (arc_class) {
+    case ArcClass::ClosingEdge: return "closing edge";
+    case ArcClass::Glitch: return "glitch";
+    default: return "edge";
+  }
+}
+
 bool ConstraintTable::setup() const { return timing_type.rfind("setup", 0) == 0; }
 
 bool ConstraintTable::clock_rising() const {
@@ -46,62 +54,125 @@ std::string ConstraintTable::group() const {
   return timing_type + "." + pin + "." + (data_rising ? "rise" : "fall");
 }
 
+ArcClass constraint_arc_class(const CellConfig& cell, const std::string& timing_type,
+                              const std::string& related_pin) {
+  if (cell.storage != "latch" || related_pin != cell.storage_clock.pin) return ArcClass::Edge;
+  bool falling = timing_type.size() > 8 && timing_type.substr(timing_type.size() - 8) == "_falling";
+  if (falling != cell.storage_clock.falling) return ArcClass::Edge;
+  return timing_type.rfind("setup", 0) == 0 ? ArcClass::ClosingEdge : ArcClass::Glitch;
+}
+
 ConstraintTable parse_constraint_group(const CellConfig& cell, const std::string& group) {
   for (const auto& arc : cell.arcs) {
     if (arc.kind != "constraint") continue;
     for (bool rising : {true, false}) {
-      ConstraintTable table{arc.timing_type, arc.pin, arc.related_pin, rising};
+      ConstraintTable table{arc.timing_type, arc.pin, arc.related_pin, rising,
+                            constraint_arc_class(cell, arc.timing_type, arc.related_pin)};
       if (table.group() == group) return table;
     }
   }
   throw InputError(cell.path + ": no constraint group '" + group + "' in this cell");
 }
 
+static Judgement judge_glitch_run(const ConstraintPoint& point, const RunFigures& run, double vdd,
+                                  const Thresholds& thresholds, Criterion criterion, double baseline_v,
+                                  bool checking) {
+  NodeFigures output = run.node(point.spec.output);
+  double low = vdd * thresholds.lower_pct / 100;
+  double high = vdd * thresholds.upper_pct / 100;
+  double final_value = output.final_value;
+  if (final_value > low && final_value < high) {
+    return {Outcome::Error, -1, -1, "output ends the window between the rails at " + number(final_value) + " V"};
+  }
+  bool ends_right = point.output_rising ? final_value >= high : final_value <= low;
+
+  Judgement judgement;
+  judgement.glitch_v = glitch_peak(run.extremes("window"), point.output_rising ? vdd : 0);
+  std::string glitch = "glitch " + number(judgement.glitch_v * 1000, "%.2f") + " mV";
+  bool moved = first_crossing(output.mid, !point.output_rising, point.window_from_ps) >= 0;
+
+  // Checking runs must hold the output near its rail
+  if (checking) {
+    if (moved || !ends_right) {
+      judgement.reason = "output transition in a checking run of a glitch arc";
+    } else if (judgement.glitch_v >= kGlitchChecking * vdd) {
+      judgement.reason = glitch + " in a checking run, at or over 5% of the swing";
+    } else {
+      judgement.outcome = Outcome::Pass;
+    }
+    return judgement;
+  }
+
+  judgement.outcome = Outcome::Fail;
+  if (!ends_right) {
+    judgement.reason = "output ended on the wrong rail";
+  } else if (judgement.glitch_v >= kGlitchPassFail * vdd) {
+    judgement.reason = "output left its rail, " + glitch;
+  } else if (criterion == Criterion::PushOut && judgement.glitch_v >= baseline_v + kGlitchPushOut * vdd) {
+    judgement.reason = glitch + " against the baseline's " + number(baseline_v * 1000, "%.2f") + " mV";
+  } else {
+    judgement.outcome = Outcome::Pass;
+  }
+  return judgement;
+}
+
 Judgement judge_constraint_run(const ConstraintPoint& point, const RunFigures& run, double vdd,
-                               const Thresholds& thresholds, Criterion criterion,
-                               double baseline_delay_ps, bool must_switch) {
-  if (run.error) return {Outcome::Error, -1, run.reason};
+                               const Thresholds& thresholds, Criterion criterion, double baseline,
+                               bool checking) {
+  if (run.error) return {Outcome::Error, -1, -1, run.reason};
+  if (point.arc_class == ArcClass::Glitch)
+    return judge_glitch_run(point, run, vdd, thresholds, criterion, baseline, checking);
 
   NodeFigures output = run.node(point.spec.output);
-  NodeFigures clock = run.node(point.spec.saved.front());
   double low = vdd * thresholds.lower_pct / 100;
   double high = vdd * thresholds.upper_pct / 100;
 
   // Ended between the rails: the window was too short to call it
   double final_value = output.final_value;
   if (final_value > low && final_value < high) {
-    return {Outcome::Error, -1, "output ends the window between the rails at " + number(final_value) + " V"};
+    return {Outcome::Error, -1, -1, "output ends the window between the rails at " + number(final_value) + " V"};
   }
   bool ends_high = final_value >= high;
 
-  bool clock_rising = point.spec.inputs.at(point.spec.saved.front()).start_high == false;
-  double from = point.test_edge_ps - point.clock_ramp_ps / 2 - 1;
-  double clock_time = first_crossing(clock.mid, clock_rising, from);
-  if (clock_time < 0) return {Outcome::Error, -1, "test clock edge missing"};
+  // A flop's delay runs from the test clock edge, a latch's closing-edge delay from the data edge
+  double from = 0;
+  double start_time = 0;
+  if (point.arc_class == ArcClass::ClosingEdge) {
+    NodeFigures data = run.node(point.spec.data_pin);
+    from = point.data_edge_ps - point.data_ramp_ps / 2 - 1;
+    start_time = first_crossing(data.mid, point.data_rising, from);
+    if (start_time < 0) return {Outcome::Error, -1, -1, "data edge missing"};
+  } else {
+    NodeFigures clock = run.node(point.spec.saved.front());
+    bool clock_rising = point.spec.inputs.at(point.spec.saved.front()).start_high == false;
+    from = point.test_edge_ps - point.clock_ramp_ps / 2 - 1;
+    start_time = first_crossing(clock.mid, clock_rising, from);
+    if (start_time < 0) return {Outcome::Error, -1, -1, "test clock edge missing"};
+  }
 
   double output_time = last_crossing(output.mid, point.output_rising, from);
   if (output_time < 0) {
-    if (must_switch) return {Outcome::Error, -1, "no output edge in a run that must switch"};
-    return {Outcome::Fail, -1, "output stayed on its old rail"};
+    if (checking) return {Outcome::Error, -1, -1, "no output edge in a run that must switch"};
+    return {Outcome::Fail, -1, -1, "output stayed on its old rail"};
   }
-  double delay = output_time - clock_time;
+  double delay = output_time - start_time;
   if (ends_high != point.output_rising) {
-    if (must_switch) return {Outcome::Error, delay, "output ended on the wrong rail in a run that must switch"};
-    return {Outcome::Fail, delay, "output ended on the wrong rail"};
+    if (checking) return {Outcome::Error, delay, -1, "output ended on the wrong rail in a run that must switch"};
+    return {Outcome::Fail, delay, -1, "output ended on the wrong rail"};
   }
-  if (criterion == Criterion::PassFail || baseline_delay_ps <= 0) return {Outcome::Pass, delay, ""};
+  if (criterion == Criterion::PassFail || baseline <= 0) return {Outcome::Pass, delay, -1, ""};
 
-  double degradation = delay / baseline_delay_ps - 1;
+  double degradation = delay / baseline - 1;
   if (degradation > kPushOutLimit) {
-    return {Outcome::Fail, delay, "push-out " + number(degradation * 100, "%.3f") + "%"};
+    return {Outcome::Fail, delay, -1, "push-out " + number(degradation * 100, "%.3f") + "%"};
   }
-  return {Outcome::Pass, delay, ""};
+  return {Outcome::Pass, delay, -1, ""};
 }
 
-bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation) {
+bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation, bool by_offset) {
   double width = pass_ps - fail_ps;
   if (width > kResolutionPs) return false;
-  if (criterion == Criterion::PassFail || width <= kFinestBracketPs) return true;
+  if (by_offset || criterion == Criterion::PassFail || width <= kFinestBracketPs) return true;
   return pass_degradation >= kPushOutLimit - kPushOutBand;
 }
 
@@ -154,8 +225,12 @@ ConstraintPoint ConstraintSearch::point(double data_slew, double clock_slew, dou
   }
 
   ConstraintPoint result;
+  result.arc_class = table_.arc_class;
   result.test_edge_ps = test_edge;
   result.clock_ramp_ps = clock_ramp;
+  result.data_edge_ps = data_edge;
+  result.data_ramp_ps = data_ramp;
+  result.data_rising = data_rising;
   result.output_rising = cell.output_inverted ? !captured : captured;
   result.offset_ps = offset_ps;
   result.period_ps = period_ps;
@@ -176,18 +251,44 @@ ConstraintPoint ConstraintSearch::point(double data_slew, double clock_slew, dou
   spec.max_step_ps = std::min(2.0, std::min({fast, clock_ramp, data_ramp}) / 10) / step_divisor;
   spec.saved = {table_.related_pin, table_.pin, cell.output};
 
-  // Standalone figures: the second active clock edge is the test edge
-  spec.kind = "constraint";
+  // Standalone figures. A find at the stop time itself can fall outside the run by rounding, so
+  // the last value is read 10 fs earlier.
   spec.clock_pin = table_.related_pin;
   spec.data_pin = table_.pin;
-  spec.fields = {
-      {"clock_pin", table_.related_pin},
-      {"output_pin", cell.output},
-      {"mid", number(context_.setup.vdd * context_.thresholds.delay_pct / 100, "%.6g")},
-      {"clock_edge", active_rising ? "rise" : "fall"},
-      {"output_edge", result.output_rising ? "rise" : "fall"},
-      // A find at the stop time itself can fall outside the run by rounding, so it reads 10 fs earlier
-      {"final_at", format_ps(spec.stop_ps - 0.01)}};
+  std::string mid = number(context_.setup.vdd * context_.thresholds.delay_pct / 100, "%.6g");
+  std::string final_at = format_ps(spec.stop_ps - 0.01);
+  switch (table_.arc_class) {
+    case ArcClass::Edge:
+      // The second active clock edge is the test edge
+      spec.kind = "constraint";
+      spec.fields = {{"clock_pin", table_.related_pin},
+                     {"output_pin", cell.output},
+                     {"mid", mid},
+                     {"clock_edge", active_rising ? "rise" : "fall"},
+                     {"output_edge", result.output_rising ? "rise" : "fall"},
+                     {"final_at", final_at}};
+      break;
+    case ArcClass::ClosingEdge:
+      // D has one edge in a setup run
+      spec.kind = "closing";
+      spec.fields = {{"data_pin", table_.pin},
+                     {"output_pin", cell.output},
+                     {"mid", mid},
+                     {"data_edge", data_rising ? "rise" : "fall"},
+                     {"output_edge", result.output_rising ? "rise" : "fall"},
+                     {"final_at", final_at}};
+      break;
+    case ArcClass::Glitch: {
+      // The window opens with the closing edge, or with D where D moves first
+      result.window_from_ps = std::min(test_edge - clock_ramp / 2, data_edge - data_ramp / 2) - 1;
+      spec.kind = "glitch";
+      spec.extremes = {{"window", cell.output, result.window_from_ps, spec.stop_ps - 0.01}};
+      spec.fields = {{"output_pin", cell.output},
+                     {"window_from", format_ps(result.window_from_ps)},
+                     {"final_at", final_at}};
+      break;
+    }
+  }
   return result;
 }
 
@@ -207,19 +308,19 @@ Baseline ConstraintSearch::baseline(double data_slew, double clock_slew, int ste
   for (int doubling = 0; doubling <= kMaxPeriodDoublings; ++doubling, period *= 2) {
     auto base_point = point(data_slew, clock_slew, period / 4, period, step_divisor, baseline_edge);
     auto base = run_and_judge(base_point, Criterion::PushOut, 0, true);
-    if (base.outcome != Outcome::Pass) return {false, "baseline: " + base.reason, period, 0};
-    if (fixed_period > 0) return {true, "", period, base.delay_ps};
+    if (base.outcome != Outcome::Pass) return {false, "baseline: " + base.reason, period};
+    if (fixed_period > 0) return {true, "", period, base.delay_ps, base.glitch_v};
 
     auto flat_point =
         point(data_slew, clock_slew, period / 4 + kFlatnessShiftPs, period, step_divisor, baseline_edge);
     auto flat = run_and_judge(flat_point, Criterion::PushOut, 0, true);
-    if (flat.outcome != Outcome::Pass) return {false, "flatness run: " + flat.reason, period, 0};
-    if (baseline_flat(base.delay_ps, flat.delay_ps)) {
-      return {true, "", period, base.delay_ps};
-    }
+    if (flat.outcome != Outcome::Pass) return {false, "flatness run: " + flat.reason, period};
+    bool flat_enough = table_.by_offset() ? std::abs(flat.glitch_v - base.glitch_v) <= kGlitchFlatnessV
+                                          : baseline_flat(base.delay_ps, flat.delay_ps);
+    if (flat_enough) return {true, "", period, base.delay_ps, base.glitch_v};
   }
   return {false, "baseline not flat after " + std::to_string(kMaxPeriodDoublings) + " period doublings",
-          period, 0};
+          period};
 }
 
 EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Criterion criterion,
@@ -238,18 +339,20 @@ EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Crite
   Baseline base = baseline(data_slew, clock_slew, 1);
   if (!base.ok) return finish("error: " + base.reason);
   double period = base.period_ps;
+  double reference = base.figure(table_.arc_class);
   result.period_ps = period;
   result.baseline_ps = base.delay_ps;
+  result.baseline_glitch_v = base.glitch_v;
 
   // Both ends of the search must behave before bisection
   double pass = period / 4;
   double fail = -period / 4;
-  auto quarter = run_and_judge(point(data_slew, clock_slew, pass, period), criterion, base.delay_ps, true);
+  auto quarter = run_and_judge(point(data_slew, clock_slew, pass, period), criterion, reference, true);
   if (quarter.outcome != Outcome::Pass) {
     return finish("error: quarter-period probe " + outcome_name(quarter.outcome) + " " + quarter.reason);
   }
   double pass_delay = quarter.delay_ps;
-  auto far = run_and_judge(point(data_slew, clock_slew, fail, period), criterion, base.delay_ps, false);
+  auto far = run_and_judge(point(data_slew, clock_slew, fail, period), criterion, reference, false);
   if (far.outcome == Outcome::Error) return finish("error: far-side probe " + far.reason);
   if (far.outcome == Outcome::Pass) return finish("error: no failing offset within a quarter period");
 
@@ -257,7 +360,7 @@ EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Crite
   if (warm_start) {
     for (double width = options.warm_width_ps; *warm_start + width < pass; width *= 2) {
       double offset = *warm_start + width;
-      auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, base.delay_ps, false);
+      auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, reference, false);
       if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
       if (probe.outcome == Outcome::Pass) {
         pass = offset;
@@ -269,7 +372,7 @@ EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Crite
     for (double width = options.warm_width_ps; *warm_start - width > fail; width *= 2) {
       double offset = *warm_start - width;
       if (offset >= pass) continue;
-      auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, base.delay_ps, false);
+      auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, reference, false);
       if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
       if (probe.outcome == Outcome::Fail) {
         fail = offset;
@@ -281,9 +384,9 @@ EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Crite
   }
 
   // Bisection; the passing end is the result
-  while (!bracket_done(pass, fail, criterion, pass_delay / base.delay_ps - 1)) {
+  while (!bracket_done(pass, fail, criterion, pass_delay / base.delay_ps - 1, table_.by_offset())) {
     double offset = (pass + fail) / 2;
-    auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, base.delay_ps, false);
+    auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, reference, false);
     if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
     if (probe.outcome == Outcome::Pass) {
       pass = offset;
@@ -306,9 +409,9 @@ std::string ConstraintSearch::converged(double data_slew, double clock_slew, Cri
   Baseline half = baseline(data_slew, clock_slew, 2, period_ps);
   if (!half.ok) return "half-step " + half.reason;
   auto outer = run_and_judge(point(data_slew, clock_slew, value_ps + kConvergenceProbePs, period_ps, 2),
-                             criterion, half.delay_ps, false);
+                             criterion, half.figure(table_.arc_class), false);
   auto inner = run_and_judge(point(data_slew, clock_slew, value_ps - kConvergenceProbePs, period_ps, 2),
-                             criterion, half.delay_ps, false);
+                             criterion, half.figure(table_.arc_class), false);
   if (outer.outcome == Outcome::Pass && inner.outcome == Outcome::Fail) return "";
   return "half step gives " + outcome_name(outer.outcome) + " at +0.5 ps and " + outcome_name(inner.outcome) +
          " at -0.5 ps from " + number(value_ps, "%.4f") + " ps";

@@ -11,6 +11,11 @@ namespace pl {
 enum class Criterion { PassFail, PushOut };
 enum class Outcome { Pass, Fail, Error };
 
+// What the test edge does to the output: a flop's edge moves it, a latch's closing edge keeps the
+// value that D carried through, and after a latch has closed a data edge must leave it alone
+enum class ArcClass { Edge, ClosingEdge, Glitch };
+std::string arc_class_name(ArcClass arc_class);
+
 Criterion parse_criterion(const std::string& name);
 std::string criterion_name(Criterion criterion);
 std::string outcome_name(Outcome outcome);
@@ -26,6 +31,12 @@ inline constexpr double kConvergenceProbePs = 0.5;
 inline constexpr double kFlatnessShiftPs = 20;
 inline constexpr double kFlatnessTolerance = 0.001;
 inline constexpr int kMaxPeriodDoublings = 3;
+// Glitch arcs, as shares of the swing: push-out over the baseline's glitch, pass-fail, and the
+// most that a checking run may show; the flatness run's glitch within 1 mV of the baseline's
+inline constexpr double kGlitchPushOut = 0.05;
+inline constexpr double kGlitchPassFail = 0.5;
+inline constexpr double kGlitchChecking = 0.05;
+inline constexpr double kGlitchFlatnessV = 0.001;
 
 // One constraint table: timing type, constrained pin and data edge
 struct ConstraintTable {
@@ -33,39 +44,54 @@ struct ConstraintTable {
   std::string pin;
   std::string related_pin;
   bool data_rising = true;
+  ArcClass arc_class = ArcClass::Edge;
 
   bool setup() const;
+  bool by_offset() const { return arc_class == ArcClass::Glitch; }
   bool clock_rising() const;
   std::string table_name() const;  // rise_constraint or fall_constraint
   std::string group() const;       // setup_rising.D.rise
 };
 
+// Latch arcs at the closing edge: setup is a closing-edge arc, hold a glitch arc
+ArcClass constraint_arc_class(const CellConfig& cell, const std::string& timing_type,
+                              const std::string& related_pin);
 ConstraintTable parse_constraint_group(const CellConfig& cell, const std::string& group);
 
 // A planned run: its deck and where its test edge lies
 struct ConstraintPoint {
   DeckSpec spec;
+  ArcClass arc_class = ArcClass::Edge;
   double test_edge_ps = 0;  // planned 50% time of the test clock edge
   double clock_ramp_ps = 0;
-  bool output_rising = true;
+  double data_edge_ps = 0;  // planned 50% time of the data edge that the table times
+  double data_ramp_ps = 0;
+  bool data_rising = true;
+  bool output_rising = true;  // glitch arcs: the output holds the high rail
+  double window_from_ps = 0;  // glitch arcs: where the glitch window opens
   double offset_ps = 0;
   double period_ps = 0;
 };
 
 struct Judgement {
   Outcome outcome = Outcome::Error;
-  double delay_ps = -1;  // CLK-to-output delay of the expected edge, when present
+  double delay_ps = -1;  // CLK-to-output (closing edge: D-to-output) delay of the expected edge
+  double glitch_v = -1;  // glitch arcs: the largest excursion from the held rail
   std::string reason;
 };
 
-// Judges a run; must_switch marks the runs whose output edge must exist (baseline, flatness)
+// Judges a run against the baseline's figure: its delay in ps, or on glitch arcs its glitch
+// peak in V. checking marks the baseline, flatness and quarter-period runs: on delay arcs their
+// output edge must exist, on glitch arcs the output must stay on its rail.
 Judgement judge_constraint_run(const ConstraintPoint& point, const RunFigures& run, double vdd,
-                               const Thresholds& thresholds, Criterion criterion,
-                               double baseline_delay_ps, bool must_switch);
+                               const Thresholds& thresholds, Criterion criterion, double baseline,
+                               bool checking);
 
 // Bisection ends at 0.1 ps. Where the delay climbs faster than 5% a picosecond, a push-out
 // bracket keeps halving, down to 1 fs, until its passing end lies within 0.5% of the limit.
-bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation);
+// Glitch arcs are judged by offset alone.
+bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation,
+                  bool by_offset = false);
 
 // The run 20 ps further out agrees with the baseline within 0.1%
 bool baseline_flat(double baseline_ps, double further_ps);
@@ -75,6 +101,9 @@ struct Baseline {
   std::string reason;
   double period_ps = 0;
   double delay_ps = 0;
+  double glitch_v = 0;
+
+  double figure(ArcClass arc_class) const { return arc_class == ArcClass::Glitch ? glitch_v : delay_ps; }
 };
 
 // Bisection settings: the half width of a warm bracket, and whether the half-step proof runs
@@ -90,6 +119,7 @@ struct EntryResult {
   int cache_hits = 0;
   std::string status;  // ok, error: ..., unconverged: ...
   double baseline_ps = 0;
+  double baseline_glitch_v = 0;
   double period_ps = 0;
 };
 

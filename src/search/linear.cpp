@@ -114,10 +114,11 @@ SweepResult sweep_entry(ConstraintSearch& search, double data_slew, double clock
   SweepResult result = linear_sweep(origin, kReferenceFinePs, coarse_steps, last_step, [&](double offset, bool first) {
     ConstraintPoint point = search.point(data_slew, clock_slew, offset, base.period_ps);
     RunFigures run = runner.run(point.spec);
+    double reference = base.figure(search.table().arc_class);
     Judgement passfail = judge_constraint_run(point, run, context.setup.vdd, context.thresholds, Criterion::PassFail,
-                                              base.delay_ps, first);
+                                              reference, first);
     Judgement pushout = judge_constraint_run(point, run, context.setup.vdd, context.thresholds, Criterion::PushOut,
-                                             base.delay_ps, first);
+                                             reference, first);
     SweepJudgement verdict;
     verdict.passfail = passfail.outcome;
     verdict.pushout = pushout.outcome;

@@ -21,6 +21,11 @@ double RunFigures::charge(const std::string& name) const {
   return figures.at("charges").at(name).get<double>();
 }
 
+Extremes RunFigures::extremes(const std::string& name) const {
+  const auto& pair = figures.at("extremes").at(name);
+  return {pair.at(0).get<double>(), pair.at(1).get<double>()};
+}
+
 Runner::Runner(const SimulationSetup& setup, const Thresholds& thresholds,
                const std::string& cache_path)
     : setup_(setup), thresholds_(thresholds), cache_(cache_path) {
@@ -68,6 +73,7 @@ RunFigures Runner::run(const DeckSpec& spec) {
     std::vector<std::string> vectors;
     for (const auto& name : spec.saved) vectors.push_back(lower(name));
     for (const auto& window : spec.charges) vectors.push_back(source_name(window.pin) + "#branch");
+    for (const auto& window : spec.extremes) vectors.push_back(lower(window.node));
     std::sort(vectors.begin(), vectors.end());
     vectors.erase(std::unique(vectors.begin(), vectors.end()), vectors.end());
 
@@ -84,6 +90,14 @@ RunFigures Runner::run(const DeckSpec& spec) {
           -integral(time, waves.at(source_name(window.pin) + "#branch"), window.from_ps, window.to_ps);
     }
     result.figures = {{"nodes", nodes}, {"charges", charges}, {"stop_ps", time.back() * 1e12}};
+    if (!spec.extremes.empty()) {
+      nlohmann::json extremes = nlohmann::json::object();
+      for (const auto& window : spec.extremes) {
+        Extremes found = window_extremes(time, waves.at(lower(window.node)), window.from_ps, window.to_ps);
+        extremes[window.name] = {found.minimum, found.maximum};
+      }
+      result.figures["extremes"] = extremes;
+    }
   } catch (const SimulationError& error) {
     loaded_shape_.clear();
     result.error = true;

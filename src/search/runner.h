@@ -17,10 +17,12 @@ struct RunFigures {
   bool error = false;
   std::string reason;
   bool from_cache = false;
-  nlohmann::json figures;  // nodes: {clk: NodeFigures, d: ..., qn: ...}, charges: {name: coulomb}
+  nlohmann::json figures;  // nodes: {clk: NodeFigures, d: ..., qn: ...}, charges: {name: coulomb},
+                           // extremes: {name: [min, max]}
 
   NodeFigures node(const std::string& name) const;
   double charge(const std::string& name) const;
+  Extremes extremes(const std::string& name) const;
 };
 
 // Runs decks through one session, with the cache in front

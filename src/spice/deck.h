@@ -35,8 +35,16 @@ struct ChargeWindow {
   double to_ps = 0;
 };
 
+// Least and greatest value of a node over a window, for glitch peaks
+struct ExtremeWindow {
+  std::string name;
+  std::string node;
+  double from_ps = 0;
+  double to_ps = 0;
+};
+
 struct DeckSpec {
-  std::string kind;  // template in decks/: constraint, delay, capacitance
+  std::string kind;  // template in decks/: constraint, closing, glitch, delay, capacitance
   std::string title;
   const SimulationSetup* setup = nullptr;
   const PreparedNetlist* netlist = nullptr;
@@ -50,6 +58,7 @@ struct DeckSpec {
   std::vector<std::string> saved;     // vectors the measurement reads
   std::map<std::string, std::string> fields;  // the kind's own fields (thresholds, edges, windows)
   std::vector<ChargeWindow> charges;
+  std::vector<ExtremeWindow> extremes;
 };
 
 std::string format_ps(double ps);

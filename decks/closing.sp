@@ -1,0 +1,21 @@
+* {title}
+.option klu method=gear reltol=1e-3
+.temp {temperature}
+.include {models}
+{netlist}
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+v{clock_node} {clock_node} 0 pwl({clock_pwl})
+v{data_node} {data_node} 0 pwl({data_pwl})
+xdut {ports} {cell}
+cload {output_node} 0 {load_ff}f
+.tran {step} {stop} 0 {max_step}
+.meas tran t_data when v({data_pin})={mid} {data_edge}=1
+.meas tran t_out when v({output_pin})={mid} {output_edge}=last
+.meas tran out_final find v({output_pin}) at={final_at}
+.meas tran data_to_out param='t_out-t_data'
+.control
+pre_osdi {osdi}
+set num_threads=1
+.endc
+.end

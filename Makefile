@@ -119,13 +119,20 @@ clean:
 # Fixed CI lists of each cell; the groups follow the clock edge of its constraint arcs
 EDGE_DFFHQNx1_ASAP7_75t_R := rising
 EDGE_DFFLQNx2_ASAP7_75t_L := falling
+EDGE_DHLx1_ASAP7_75t_SL := falling
+DELAY_GROUPS_DFFHQNx1_ASAP7_75t_R := delay.CLK.QN
+DELAY_GROUPS_DFFLQNx2_ASAP7_75t_L := delay.CLK.QN
+DELAY_GROUPS_DHLx1_ASAP7_75t_SL := delay.CLK.Q delay.D.Q
 cell_constraint_groups = setup_$(EDGE_$(1)).D.rise setup_$(EDGE_$(1)).D.fall hold_$(EDGE_$(1)).D.rise hold_$(EDGE_$(1)).D.fall
 SAMPLE_ENTRIES_DFFHQNx1_ASAP7_75t_R := 5:5,40:40,320:320,20:80,160:320
 SAMPLE_ENTRIES_DFFLQNx2_ASAP7_75t_L := 5:5
+SAMPLE_ENTRIES_DHLx1_ASAP7_75t_SL := 5:5
 REFERENCE_CI_GROUPS_DFFHQNx1_ASAP7_75t_R := $(call cell_constraint_groups,DFFHQNx1_ASAP7_75t_R)
 REFERENCE_CI_GROUPS_DFFLQNx2_ASAP7_75t_L := setup_falling.D.rise
+REFERENCE_CI_GROUPS_DHLx1_ASAP7_75t_SL := hold_falling.D.rise
 UNSEEN_CI_POINTS_DFFHQNx1_ASAP7_75t_R := ci
 UNSEEN_CI_POINTS_DFFLQNx2_ASAP7_75t_L := last
+UNSEEN_CI_POINTS_DHLx1_ASAP7_75t_SL := last
 REPLAY_ENTRIES := 5:5,40:40
 SAMPLE := $(BUILD)/sample
 
@@ -230,7 +237,7 @@ $(UNSEEN_CI)/$(1)/$(2)/$(3).txt: $(UNSEEN_CI)/.empty ledger/$(2)/$(1).csv ledger
 	  --points $(UNSEEN_CI_POINTS_$(1)) \
 	  --compare ledger/$(2)/$(1).unseen.csv --cache $(UNSEEN_CI)/cache.sqlite --out $$(@:.txt=.csv) --report $$@
 endef
-unseen_ci_groups = $(call cell_constraint_groups,$(1)) delay.CLK.QN
+unseen_ci_groups = $(call cell_constraint_groups,$(1)) $(DELAY_GROUPS_$(1))
 $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(call unseen_ci_groups,$(cell)),\
   $(eval $(call unseen_ci_rules,$(cell),$(criterion),$(group))))))
 unseen-ci: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(call unseen_ci_groups,$(cell)),\

@@ -159,6 +159,11 @@ const PinConfig& CellConfig::pin(const std::string& pin_name) const {
   throw input_error(path, 0, "cell " + name + " has no pin " + pin_name);
 }
 
+bool CellConfig::idle_high() const {
+  // A flop rests where its active edge starts, a latch where it is closed
+  return storage == "latch" ? !storage_clock.falling : storage_clock.falling;
+}
+
 std::vector<std::string> CellConfig::groups() const {
   std::vector<std::string> list;
   for (const ArcConfig& arc : arcs) {
@@ -195,14 +200,31 @@ CellConfig read_cell_config(const std::string& path) {
   // Storage
   const toml::table& storage_table = top.table("storage");
   Fields storage(path, storage_table, " in [storage]", line_of(storage_table));
-  storage.only({"kind", "variables", "clocked_on", "next_state"});
-  cell.storage = storage.text("kind");
+  cell.storage = storage.word("kind", {"ff", "latch"});
+  bool latch = cell.storage == "latch";
+  const std::vector<const char*> flop_keys = {"clocked_on", "next_state"};
+  const std::vector<const char*> latch_keys = {"enable", "data_in"};
+  for (const char* key : latch ? flop_keys : latch_keys)
+    if (storage.find(key))
+      throw input_error(path, storage.line(key),
+                        "key '" + std::string(key) + "' belongs to kind " + (latch ? "ff" : "latch") +
+                            ", not to kind " + cell.storage + " in [storage]");
+  if (latch) {
+    storage.only({"kind", "variables", "enable", "data_in"});
+  } else {
+    storage.only({"kind", "variables", "clocked_on", "next_state"});
+  }
   cell.storage_variables = storage.texts("variables");
   if (cell.storage_variables.size() != 2)
     throw input_error(path, storage.line("variables"),
                       "[storage] variables must name exactly two variables, e.g. [\"IQN\", \"IQNN\"]");
-  cell.clocked_on = storage.text("clocked_on");
-  cell.next_state = storage.text("next_state");
+  if (latch) {
+    cell.enable = storage.text("enable");
+    cell.data_in = storage.text("data_in");
+  } else {
+    cell.clocked_on = storage.text("clocked_on");
+    cell.next_state = storage.text("next_state");
+  }
 
   // Pins
   std::set<std::string> pin_names;
@@ -230,21 +252,34 @@ CellConfig read_cell_config(const std::string& path) {
     throw input_error(path, top.line("output"), "output " + cell.output + " is not an output pin");
 
   // Storage clock
-  int clocked_on_line = storage.line("clocked_on");
-  std::string clock_name = cell.clocked_on;
-  cell.storage_clock.falling = clock_name.front() == '!';
-  if (cell.storage_clock.falling) clock_name.erase(0, 1);
+  std::string clock_key = latch ? "enable" : "clocked_on";
+  const std::string& clock_text = latch ? cell.enable : cell.clocked_on;
+  int clock_line = storage.line(clock_key);
+  bool complement = clock_text.front() == '!';
+  std::string clock_name = complement ? clock_text.substr(1) : clock_text;
   if (!plain_pin_name(clock_name))
-    throw input_error(path, clocked_on_line,
-                      "clocked_on \"" + cell.clocked_on +
+    throw input_error(path, clock_line,
+                      clock_key + " \"" + clock_text +
                           "\" must be one clock pin or its complement, e.g. \"CLK\" or \"!CLK\"");
   if (!pin_names.count(clock_name))
-    throw input_error(path, clocked_on_line,
-                      "clocked_on names pin " + clock_name + ", which is not declared");
+    throw input_error(path, clock_line, clock_key + " names pin " + clock_name + ", which is not declared");
   if (!cell.pin(clock_name).clock)
-    throw input_error(path, clocked_on_line,
-                      "clocked_on names pin " + clock_name + ", which is not a clock pin");
+    throw input_error(path, clock_line, clock_key + " names pin " + clock_name + ", which is not a clock pin");
   cell.storage_clock.pin = clock_name;
+
+  // A latch enabled by "CLK" is open while CLK is high, so it stores on the falling edge
+  cell.storage_clock.falling = latch ? !complement : complement;
+
+  // Latch data
+  if (latch) {
+    int line = storage.line("data_in");
+    if (!pin_names.count(cell.data_in))
+      throw input_error(path, line, "data_in names pin " + cell.data_in + ", which is not declared");
+    if (cell.pin(cell.data_in).direction != "input")
+      throw input_error(path, line, "data_in names pin " + cell.data_in + ", which is not an input");
+    if (cell.pin(cell.data_in).clock)
+      throw input_error(path, line, "data_in names pin " + cell.data_in + ", which is a clock pin");
+  }
 
   // Arcs
   for (const toml::table* table : top.tables("arc")) {
@@ -260,12 +295,9 @@ CellConfig read_cell_config(const std::string& path) {
       if (!pin_names.count(pin_name))
         throw input_error(path, fields.line(key), "pin " + pin_name + " is not declared" + where);
     }
-    if (!cell.pin(arc.related_pin).clock)
-      throw input_error(path, fields.line("related_pin"),
-                        "related_pin " + arc.related_pin + " is not a clock pin" + where);
 
     if (arc.kind == "delay") {
-      arc.timing_type = fields.word("timing_type", {"rising_edge", "falling_edge"});
+      arc.timing_type = fields.word("timing_type", {"rising_edge", "falling_edge", "combinational"});
       arc.timing_sense = fields.word("timing_sense", {"positive_unate", "negative_unate", "non_unate"});
       if (cell.pin(arc.pin).direction != "output")
         throw input_error(path, fields.line("pin"), "delay arc pin " + arc.pin + " is not an output" + where);
@@ -280,15 +312,45 @@ CellConfig read_cell_config(const std::string& path) {
                           "constraint arc pin " + arc.pin + " is not an input" + where);
     }
 
-    // The arc must time the edge that loads the storage
-    bool storage_edge = falling_type(arc.timing_type) == cell.storage_clock.falling;
-    if (arc.related_pin == cell.storage_clock.pin && !storage_edge) {
-      std::string edge = cell.storage_clock.falling ? "falling" : "rising";
-      throw input_error(path, fields.line("timing_type"),
-                        "timing_type " + arc.timing_type + " disagrees with clocked_on \"" +
-                            cell.clocked_on + "\", which stores on the " + edge + " edge of " +
-                            cell.storage_clock.pin + ", so arcs from it must be " + edge + "_edge, setup_" +
-                            edge + " or hold_" + edge + where);
+    // Data through an open latch
+    bool combinational = arc.timing_type == "combinational";
+    if (combinational) {
+      if (!latch)
+        throw input_error(path, fields.line("timing_type"),
+                          "timing_type combinational needs [storage] kind = \"latch\", not \"" + cell.storage +
+                              "\"" + where);
+      if (arc.related_pin != cell.data_in)
+        throw input_error(path, fields.line("related_pin"),
+                          "related_pin " + arc.related_pin + " of a combinational arc must be data_in " +
+                              cell.data_in + where);
+      if (arc.timing_sense == "non_unate")
+        throw input_error(path, fields.line("timing_sense"),
+                          "a combinational arc is positive_unate or negative_unate, not non_unate" + where);
+    } else if (!cell.pin(arc.related_pin).clock) {
+      throw input_error(path, fields.line("related_pin"),
+                        "related_pin " + arc.related_pin + " is not a clock pin" + where);
+    }
+
+    // The arc must time the edge that loads the storage, or a latch's delay arc the edge that opens it
+    if (!combinational && arc.related_pin == cell.storage_clock.pin) {
+      bool opening = latch && arc.kind == "delay";
+      bool expected_falling = cell.storage_clock.falling != opening;
+      if (falling_type(arc.timing_type) != expected_falling) {
+        std::string store = cell.storage_clock.falling ? "falling" : "rising";
+        std::string open = cell.storage_clock.falling ? "rising" : "falling";
+        if (latch)
+          throw input_error(path, fields.line("timing_type"),
+                            "timing_type " + arc.timing_type + " disagrees with enable \"" + cell.enable +
+                                "\", which opens the latch on the " + open + " edge of " +
+                                cell.storage_clock.pin + " and closes it on the " + store +
+                                " edge, so delay arcs from it must be " + open + "_edge and constraint arcs setup_" +
+                                store + " or hold_" + store + where);
+        throw input_error(path, fields.line("timing_type"),
+                          "timing_type " + arc.timing_type + " disagrees with clocked_on \"" +
+                              cell.clocked_on + "\", which stores on the " + store + " edge of " +
+                              cell.storage_clock.pin + ", so arcs from it must be " + store + "_edge, setup_" +
+                              store + " or hold_" + store + where);
+      }
     }
     cell.arcs.push_back(arc);
   }

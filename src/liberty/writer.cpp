@@ -236,17 +236,29 @@ void check_cell(const CellConfig& cell) {
   auto fail = [&](const std::string& what) { return input_error(cell.path, 0, what); };
 
   if (!is_identifier(cell.name)) throw fail("cell name \"" + cell.name + "\" is garbled");
-  if (cell.storage != "ff")
-    throw fail("storage kind \"" + cell.storage + "\" is not supported, only ff");
+  bool latch = cell.storage == "latch";
+  if (cell.storage != "ff" && !latch)
+    throw fail("storage kind \"" + cell.storage + "\" is not supported, only ff and latch");
   if (cell.storage_variables.size() != 2)
-    throw fail("ff needs exactly 2 storage variables, has " +
+    throw fail(cell.storage + " needs exactly 2 storage variables, has " +
                std::to_string(cell.storage_variables.size()));
   for (const std::string& variable : cell.storage_variables)
     if (!is_identifier(variable)) throw fail("storage variable \"" + variable + "\" is garbled");
-  if (cell.clocked_on.empty() || cell.next_state.empty())
-    throw fail("ff needs clocked_on and next_state");
-  if (has_quote(cell.clocked_on) || has_quote(cell.next_state))
-    throw fail("ff clocked_on or next_state contains a quote");
+  if (latch) {
+    if (cell.enable.empty() || cell.data_in.empty()) throw fail("latch needs enable and data_in");
+    std::string enable_pin = cell.enable.front() == '!' ? cell.enable.substr(1) : cell.enable;
+    if (!is_identifier(enable_pin)) throw fail("latch enable \"" + cell.enable + "\" is garbled");
+    if (!is_identifier(cell.data_in)) throw fail("latch data_in \"" + cell.data_in + "\" is garbled");
+    if (!cell.clocked_on.empty() || !cell.next_state.empty())
+      throw fail("latch has clocked_on or next_state, which belong to an ff");
+  } else {
+    if (cell.clocked_on.empty() || cell.next_state.empty())
+      throw fail("ff needs clocked_on and next_state");
+    if (has_quote(cell.clocked_on) || has_quote(cell.next_state))
+      throw fail("ff clocked_on or next_state contains a quote");
+    if (!cell.enable.empty() || !cell.data_in.empty())
+      throw fail("ff has enable or data_in, which belong to a latch");
+  }
 
   std::set<std::string> names;
   for (const PinConfig& pin : cell.pins) {
@@ -282,6 +294,20 @@ void check_cell(const CellConfig& cell) {
       throw fail("arc " + label + " has a garbled timing_sense");
     if (!arcs.emplace(arc.pin, arc.related_pin, arc.timing_type).second)
       throw fail("arc " + label + " appears twice");
+    if (arc.timing_type == "combinational") {
+      if (arc.kind != delay_kind.name || !latch || arc.related_pin != cell.data_in)
+        throw fail("arc " + label + ": a combinational arc runs from a latch's data_in to an output");
+      if (arc.timing_sense.empty()) throw fail("arc " + label + " has no timing_sense");
+    }
+  }
+
+  // The storage's own pins
+  if (latch) {
+    std::string enable_pin = cell.enable.front() == '!' ? cell.enable.substr(1) : cell.enable;
+    if (direction_of(enable_pin) != "input")
+      throw fail("latch enable " + enable_pin + " is not an input of the cell");
+    if (direction_of(cell.data_in) != "input")
+      throw fail("latch data_in " + cell.data_in + " is not an input of the cell");
   }
 }
 
@@ -580,11 +606,16 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
       << "      pg_type : primary_ground;\n"
       << "      voltage_name : \"VSS\";\n"
       << "    }\n"
-      << "    ff (" << cell.storage_variables[0] << "," << cell.storage_variables[1] << ") {\n"
-      << "      clocked_on : \"" << cell.clocked_on << "\";\n"
-      << "      next_state : \"" << cell.next_state << "\";\n"
-      << "    }\n"
-      << pins.str() << "  }\n"
+      << "    " << cell.storage << " (" << cell.storage_variables[0] << "," << cell.storage_variables[1]
+      << ") {\n";
+  if (cell.storage == "latch") {
+    out << "      enable : \"" << cell.enable << "\";\n"
+        << "      data_in : \"" << cell.data_in << "\";\n";
+  } else {
+    out << "      clocked_on : \"" << cell.clocked_on << "\";\n"
+        << "      next_state : \"" << cell.next_state << "\";\n";
+  }
+  out << "    }\n" << pins.str() << "  }\n"
       << "}\n";
 
   if (left_out) left_out->insert(left_out->end(), omitted.begin(), omitted.end());

@@ -15,7 +15,9 @@ static std::string number(double value, const char* format = "%.4g") {
   return text;
 }
 
-DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double clock_slew, double load_ff) {
+namespace {
+
+DelayPoint clock_delay_point(const CellContext& context, const ArcConfig& arc, double clock_slew, double load_ff) {
   const auto& cell = context.cell;
   double fast = context.fastest_ramp();
   double clock_ramp = context.ramp(clock_slew);
@@ -43,6 +45,7 @@ DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double 
   for (const auto& other : cell.arcs) {
     if (other.kind == "constraint" && other.related_pin == arc.related_pin) data_pin = other.pin;
   }
+  if (data_pin.empty()) data_pin = cell.data_in;
   if (data_pin.empty()) throw InputError(cell.path + ": delay arc has no constrained data pin to drive");
   Stimulus data;
   data.start_high = false;
@@ -50,9 +53,12 @@ DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double 
 
   DelayPoint result;
   bool a_high = cell.output_inverted ? false : true;
+  result.input_pin = arc.related_pin;
   result.rise_edge_ps = a_high ? edge_a : edge_b;
   result.fall_edge_ps = a_high ? edge_b : edge_a;
-  result.clock_ramp_ps = clock_ramp;
+  result.rise_input_rising = active_rising;
+  result.fall_input_rising = active_rising;
+  result.input_ramp_ps = clock_ramp;
 
   auto& spec = result.spec;
   spec.setup = &context.setup;
@@ -87,34 +93,110 @@ DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double 
   return result;
 }
 
+DelayPoint transparent_point(const CellContext& context, const ArcConfig& arc, double input_slew, double load_ff) {
+  const auto& cell = context.cell;
+  if (cell.storage != "latch" || arc.related_pin != cell.data_in)
+    throw InputError(cell.path + ": combinational arc " + arc.related_pin + " to " + arc.pin +
+                     " is not the data path of a latch");
+  if (arc.timing_sense != "positive_unate" && arc.timing_sense != "negative_unate")
+    throw InputError(cell.path + ": combinational arc " + arc.related_pin + " to " + arc.pin + " is " +
+                     arc.timing_sense + ", expected positive_unate or negative_unate");
+  double fast = context.fastest_ramp();
+  double input_ramp = context.ramp(input_slew);
+  double nominal = cell.nominal_delay_ps;
+
+  double settle = 2 * nominal + 10 * load_ff;
+  double period = 4 * std::max(100.0, (fast + input_ramp) / 2 + settle);
+
+  // The latch opens once and stays open
+  bool idle_high = cell.idle_high();
+  double open_at = 20 + fast / 2;
+  Stimulus clock;
+  clock.start_high = idle_high;
+  clock.edges = {{open_at, fast, !idle_high}};
+
+  // D rises, then falls, each edge half a period after the last
+  double edge_a = open_at + period / 2;
+  double edge_b = open_at + period;
+  Stimulus data;
+  data.start_high = false;
+  data.edges = {{edge_a, input_ramp, true}, {edge_b, input_ramp, false}};
+
+  DelayPoint result;
+  bool a_high = arc.timing_sense == "positive_unate";
+  result.input_pin = arc.related_pin;
+  result.rise_edge_ps = a_high ? edge_a : edge_b;
+  result.fall_edge_ps = a_high ? edge_b : edge_a;
+  result.rise_input_rising = a_high;
+  result.fall_input_rising = !a_high;
+  result.input_ramp_ps = input_ramp;
+
+  auto& spec = result.spec;
+  spec.setup = &context.setup;
+  spec.netlist = &context.netlist;
+  spec.title = "pushout-ledger transparent delay run: " + cell.name + " " + arc.related_pin + " to " + arc.pin +
+               ", input slew " + number(input_slew) + " ps, load " + number(load_ff) + " fF";
+  spec.inputs[cell.storage_clock.pin] = clock;
+  spec.inputs[arc.related_pin] = data;
+  spec.output = arc.pin;
+  spec.load_ff = load_ff;
+  spec.stop_ps = edge_b + input_ramp / 2 + settle + 4 * nominal;
+  spec.max_step_ps = std::min(2.0, std::min(fast, input_ramp) / 10);
+  spec.saved = {arc.related_pin, arc.pin};
+
+  const auto& thresholds = context.thresholds;
+  double vdd = context.setup.vdd;
+  std::string low = number(vdd * thresholds.lower_pct / 100, "%.6g");
+  std::string high = number(vdd * thresholds.upper_pct / 100, "%.6g");
+  spec.kind = "transparent";
+  spec.clock_pin = cell.storage_clock.pin;
+  spec.data_pin = arc.related_pin;
+  spec.fields = {{"input_pin", arc.related_pin},
+                 {"output_pin", arc.pin},
+                 {"mid", number(vdd * thresholds.delay_pct / 100, "%.6g")},
+                 {"a_edge", a_high ? "rise" : "fall"},
+                 {"b_edge", a_high ? "fall" : "rise"},
+                 {"a_from", a_high ? low : high},
+                 {"a_to", a_high ? high : low},
+                 {"b_from", a_high ? high : low},
+                 {"b_to", a_high ? low : high}};
+  return result;
+}
+
+}  // namespace
+
+DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double input_slew, double load_ff) {
+  if (arc.kind != "delay") throw InputError(context.cell.path + ": " + arc.timing_type + " arc is not a delay arc");
+  if (arc.timing_type == "combinational") return transparent_point(context, arc, input_slew, load_ff);
+  return clock_delay_point(context, arc, input_slew, load_ff);
+}
+
 DelayFigures judge_delay_run(const CellContext& context, const DelayPoint& point, const RunFigures& run) {
   DelayFigures figures;
   if (run.error) {
     figures.reason = run.reason;
     return figures;
   }
-  const auto& clock_pin = point.spec.saved.front();
-  bool clock_rising = !point.spec.inputs.at(clock_pin).start_high;
-  NodeFigures clock = run.node(clock_pin);
+  NodeFigures input = run.node(point.input_pin);
   NodeFigures output = run.node(point.spec.output);
   double derate = context.header.number("slew_derate_from_library");
 
-  auto edge = [&](double planned, bool rising, double& delay, double& transition) {
-    double from = planned - point.clock_ramp_ps / 2 - 1;
-    double clock_time = first_crossing(clock.mid, clock_rising, from);
+  auto edge = [&](double planned, bool input_rising, bool rising, double& delay, double& transition) {
+    double from = planned - point.input_ramp_ps / 2 - 1;
+    double input_time = first_crossing(input.mid, input_rising, from);
     double output_mid = first_crossing(output.mid, rising, from);
     double output_low = first_crossing(rising ? output.low : output.high, rising, from);
     double output_high = first_crossing(rising ? output.high : output.low, rising, from);
-    if (clock_time < 0 || output_mid < 0 || output_low < 0 || output_high < 0) return false;
-    delay = output_mid - clock_time;
+    if (input_time < 0 || output_mid < 0 || output_low < 0 || output_high < 0) return false;
+    delay = output_mid - input_time;
     transition = (output_high - output_low) / derate;
     return true;
   };
-  if (!edge(point.rise_edge_ps, true, figures.cell_rise, figures.rise_transition)) {
+  if (!edge(point.rise_edge_ps, point.rise_input_rising, true, figures.cell_rise, figures.rise_transition)) {
     figures.reason = "rising output edge incomplete";
     return figures;
   }
-  if (!edge(point.fall_edge_ps, false, figures.cell_fall, figures.fall_transition)) {
+  if (!edge(point.fall_edge_ps, point.fall_input_rising, false, figures.cell_fall, figures.fall_transition)) {
     figures.reason = "falling output edge incomplete";
     return figures;
   }
@@ -185,24 +267,25 @@ CapacitancePoint capacitance_point(const CellContext& context, const std::string
     }
   }
   if (clock_pin.empty()) throw InputError(cell.path + ": no constraint arc names the clock and data pins");
-  bool active_rising = !cell.storage_clock.falling;
+  bool idle_high = cell.idle_high();
 
-  // The output must hold: D moves while the master only follows it, and CLK toggles with
-  // D equal to the stored value
+  // The output must hold: the clock rests where the cell holds its state, D moves while only the
+  // master of a flop or the closed input of a latch sees it, and CLK toggles with D equal to the
+  // stored value
   double first = 20 + ramp / 2;
   double rise_at = 0;
   double fall_at = 0;
   Stimulus clock;
   Stimulus data;
-  clock.start_high = !active_rising;
+  clock.start_high = idle_high;
   data.start_high = false;
   if (config.clock) {
-    clock.edges = {{first, ramp, active_rising},
-                   {first + settle, ramp, !active_rising},
-                   {first + 2 * settle, ramp, active_rising},
-                   {first + 3 * settle, ramp, !active_rising}};
-    rise_at = active_rising ? first + 2 * settle : first + 3 * settle;
-    fall_at = active_rising ? first + 3 * settle : first + 2 * settle;
+    clock.edges = {{first, ramp, !idle_high},
+                   {first + settle, ramp, idle_high},
+                   {first + 2 * settle, ramp, !idle_high},
+                   {first + 3 * settle, ramp, idle_high}};
+    rise_at = idle_high ? first + 3 * settle : first + 2 * settle;
+    fall_at = idle_high ? first + 2 * settle : first + 3 * settle;
   } else {
     data.edges = {{first + settle, ramp, true}, {first + 2 * settle, ramp, false}};
     rise_at = first + settle;
@@ -256,7 +339,11 @@ std::vector<LedgerRow> measure_pin_capacitances(const CellContext& context, Runn
       auto output = run.node(context.cell.output);
       double from = std::min(point.spec.charges[0].from_ps, point.spec.charges[1].from_ps);
       output_held = first_crossing(output.mid, true, from) < 0 && first_crossing(output.mid, false, from) < 0;
+      double vdd = context.setup.vdd;
+      bool on_rail = output.final_value <= vdd * context.thresholds.lower_pct / 100 ||
+                     output.final_value >= vdd * context.thresholds.upper_pct / 100;
       if (!output_held) status = "error: output switched during the capacitance run";
+      else if (!on_rail) status = "error: output ends the capacitance run between the rails";
       else if (rise <= 0 || fall <= 0) status = "error: charge of the wrong sign";
     }
     bool ok = status == "ok";

@@ -9,12 +9,16 @@
 
 namespace pl {
 
-// CLK-to-output delay and transition of both output edges at one clock slew and load
+// Delay and transition of both output edges at one input slew and load: CLK to output, or D to
+// Q through an open latch
 struct DelayPoint {
   DeckSpec spec;
-  double rise_edge_ps = 0;  // test edge whose output edge rises
+  std::string input_pin;           // the arc's related pin, whose edges are timed
+  double rise_edge_ps = 0;         // input edge whose output edge rises
   double fall_edge_ps = 0;
-  double clock_ramp_ps = 0;
+  bool rise_input_rising = true;   // direction of each of those input edges
+  bool fall_input_rising = true;
+  double input_ramp_ps = 0;
 };
 
 struct DelayFigures {
@@ -26,7 +30,8 @@ struct DelayFigures {
   double fall_transition = 0;
 };
 
-DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double clock_slew, double load_ff);
+// Dispatches on the arc's timing_type: rising_edge and falling_edge, or combinational
+DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double input_slew, double load_ff);
 DelayFigures judge_delay_run(const CellContext& context, const DelayPoint& point, const RunFigures& run);
 
 // Rows of one delay arc over the delay template's grid

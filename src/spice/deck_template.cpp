@@ -54,7 +54,9 @@ const std::map<std::string, std::set<std::string>>& kind_fields() {
       {"constraint", with_common({"clock_pin", "output_pin", "mid", "clock_edge", "output_edge", "final_at"})},
       {"delay", with_common({"clock_pin", "output_pin", "mid", "clock_edge", "a_edge", "b_edge", "a_from",
                              "a_to", "b_from", "b_to"})},
-      {"capacitance", with_common({"measured_node", "rise_from", "rise_to", "fall_from", "fall_to"})}};
+      {"capacitance", with_common({"measured_node", "rise_from", "rise_to", "fall_from", "fall_to"})},
+      {"transparent", with_common({"input_pin", "output_pin", "mid", "a_edge", "b_edge", "a_from", "a_to",
+                                   "b_from", "b_to"})}};
   return fields;
 }
 

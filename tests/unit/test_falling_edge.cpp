@@ -111,8 +111,8 @@ class FallingEdge : public FolderTest {
     double second_test = std::max(delay.rise_edge_ps, delay.fall_edge_ps);
     EXPECT_DOUBLE_EQ(nth_edge(delay_clock, active_rising, 2), first_test) << what;
     EXPECT_DOUBLE_EQ(nth_edge(delay_clock, active_rising, 3), second_test) << what;
-    EXPECT_DOUBLE_EQ(delay_clock.edges[2].ramp, delay.clock_ramp_ps) << what;
-    EXPECT_DOUBLE_EQ(delay_clock.edges[4].ramp, delay.clock_ramp_ps) << what;
+    EXPECT_DOUBLE_EQ(delay_clock.edges[2].ramp, delay.input_ramp_ps) << what;
+    EXPECT_DOUBLE_EQ(delay_clock.edges[4].ramp, delay.input_ramp_ps) << what;
 
     // The inverted output falls at the first test edge, after D rose
     EXPECT_DOUBLE_EQ(delay.fall_edge_ps, first_test) << what;

@@ -286,3 +286,170 @@ TEST_F(CellVariant, ClockedOnJustPastOnePin) {
   expect_input_error([&] { pl::read_cell_config(variant("clocked_on = \"CLK\"", "clocked_on = \"clk\"")); },
                      "not declared");
 }
+
+// Latch storage
+
+namespace {
+
+const std::string kLatch = std::string(PROJECT_ROOT) + "/cells/DHLx1_ASAP7_75t_SL.toml";
+
+// Message of the refusal of one case file, which must name the file and line
+void expect_case_refused(const std::string& name, int line, const std::string& part) {
+  std::string message = pl::input_error_of([&] { pl::read_cell_config(kCases + name); });
+  EXPECT_NE(message.find(name + ":" + std::to_string(line) + ":"), std::string::npos) << message;
+  EXPECT_NE(message.find(part), std::string::npos) << message;
+}
+
+}  // namespace
+
+TEST(CellConfig, ReadsLatchDescription) {
+  pl::CellConfig cell = pl::read_cell_config(kLatch);
+  EXPECT_EQ(cell.name, "DHLx1_ASAP7_75t_SL");
+  EXPECT_EQ(cell.flavour, "SLVT");
+  EXPECT_EQ(cell.netlist, "asap7sc7p5t_28_SL.sp");
+  EXPECT_EQ(cell.liberty, "asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib");
+  EXPECT_EQ(cell.lef, "asap7sc7p5t_28_SL_1x_220121a.lef");
+  EXPECT_EQ(cell.output, "Q");
+  EXPECT_FALSE(cell.output_inverted);
+  EXPECT_EQ(cell.storage, "latch");
+  EXPECT_EQ(cell.storage_variables, (std::vector<std::string>{"IQ", "IQN"}));
+  EXPECT_EQ(cell.enable, "CLK");
+  EXPECT_EQ(cell.data_in, "D");
+  EXPECT_TRUE(cell.clocked_on.empty());
+  EXPECT_TRUE(cell.next_state.empty());
+  EXPECT_EQ(cell.storage_clock.pin, "CLK");
+  EXPECT_TRUE(cell.storage_clock.falling);
+  EXPECT_FALSE(cell.idle_high());
+  EXPECT_EQ(cell.pin("Q").function, "IQ");
+
+  ASSERT_EQ(cell.arcs.size(), 4u);
+  EXPECT_EQ(cell.arcs[0].timing_type, "rising_edge");
+  EXPECT_EQ(cell.arcs[0].related_pin, "CLK");
+  EXPECT_EQ(cell.arcs[1].timing_type, "combinational");
+  EXPECT_EQ(cell.arcs[1].related_pin, "D");
+  EXPECT_EQ(cell.arcs[1].timing_sense, "positive_unate");
+  EXPECT_EQ(cell.arcs[2].timing_type, "setup_falling");
+  EXPECT_EQ(cell.arcs[3].timing_type, "hold_falling");
+  EXPECT_EQ(cell.groups(), (std::vector<std::string>{"setup_falling.D.rise", "setup_falling.D.fall",
+                                                     "hold_falling.D.rise", "hold_falling.D.fall",
+                                                     "delay.CLK.Q", "delay.D.Q", "pins"}));
+}
+
+TEST(CellConfig, IdleLevelOfEachStorage) {
+  EXPECT_FALSE(pl::read_cell_config(kFlop).idle_high());
+  EXPECT_TRUE(pl::read_cell_config(kFallingFlop).idle_high());
+  EXPECT_FALSE(pl::read_cell_config(kLatch).idle_high());
+}
+
+TEST(CellConfig, LatchWithoutEnableFails) {
+  expect_case_refused("latch_no_enable.toml", 13, "missing key 'enable' in [storage]");
+}
+
+TEST(CellConfig, LatchWithoutDataInFails) {
+  expect_case_refused("latch_no_data_in.toml", 13, "missing key 'data_in' in [storage]");
+}
+
+TEST(CellConfig, UnknownStorageKindFails) {
+  expect_case_refused("latch_unknown_kind.toml", 14, "expected one of ff, latch");
+}
+
+TEST(CellConfig, FlopKeyOnLatchFails) {
+  expect_case_refused("latch_with_next_state.toml", 18, "key 'next_state' belongs to kind ff");
+}
+
+TEST(CellConfig, LatchKeyOnFlopFails) {
+  expect_case_refused("flop_with_enable.toml", 17, "key 'enable' belongs to kind latch");
+}
+
+TEST(CellConfig, CombinationalArcOnFlopFails) {
+  expect_case_refused("flop_combinational.toml", 55, "combinational needs [storage] kind = \"latch\"");
+}
+
+TEST(CellConfig, CombinationalArcFromEnableFails) {
+  expect_case_refused("latch_combinational_from_clock.toml", 43, "must be data_in D");
+}
+
+TEST(CellConfig, LatchDelayArcOnClosingEdgeFails) {
+  expect_case_refused("latch_falling_edge.toml", 37, "opens the latch on the rising edge of CLK");
+}
+
+TEST(CellConfig, LatchSetupOnOpeningEdgeFails) {
+  expect_case_refused("latch_setup_rising.toml", 51, "constraint arcs setup_falling or hold_falling");
+}
+
+// Variants of the latch with one line changed
+class LatchVariant : public CellVariant {
+ protected:
+  void SetUp() override {
+    CellVariant::SetUp();
+    start_from(kLatch);
+  }
+};
+
+TEST_F(LatchVariant, ComplementEnableOpensOnTheFallingEdge) {
+  // With enable "!CLK" every arc from CLK must turn over
+  std::string path = variant("enable = \"CLK\"", "enable = \"!CLK\"");
+  expect_input_error([&] { pl::read_cell_config(path); }, "cell.toml:37:");
+
+  std::string text = original_;
+  for (auto [from, to] : {std::pair<std::string, std::string>{"\"rising_edge\"", "\"falling_edge\""},
+                          {"\"setup_falling\"", "\"setup_rising\""},
+                          {"\"hold_falling\"", "\"hold_rising\""},
+                          {"enable = \"CLK\"", "enable = \"!CLK\""}})
+    text.replace(text.find(from), from.size(), to);
+  std::ofstream(file("turned.toml")) << text;
+  pl::CellConfig cell = pl::read_cell_config(file("turned.toml"));
+  EXPECT_EQ(cell.storage_clock.pin, "CLK");
+  EXPECT_FALSE(cell.storage_clock.falling);
+  EXPECT_TRUE(cell.idle_high());
+}
+
+TEST_F(LatchVariant, HoldOnOpeningEdgeFails) {
+  expect_input_error([&] { pl::read_cell_config(variant("\"hold_falling\"", "\"hold_rising\"")); },
+                     "cell.toml:57:");
+}
+
+TEST_F(LatchVariant, EnableIsOneClockPin) {
+  for (const char* garbled : {"!!CLK", "CLK ", "!CLK & D", ""})
+    expect_input_error(
+        [&] {
+          pl::read_cell_config(variant("enable = \"CLK\"", std::string("enable = \"") + garbled + "\""));
+        },
+        "cell.toml:16:");
+  expect_input_error([&] { pl::read_cell_config(variant("enable = \"CLK\"", "enable = \"D\"")); },
+                     "enable names pin D, which is not a clock pin");
+  expect_input_error([&] { pl::read_cell_config(variant("enable = \"CLK\"", "enable = \"!EN\"")); },
+                     "enable names pin EN, which is not declared");
+}
+
+TEST_F(LatchVariant, DataInIsADeclaredInput) {
+  expect_input_error([&] { pl::read_cell_config(variant("data_in = \"D\"", "data_in = \"E\"")); },
+                     "cell.toml:17:");
+  expect_input_error([&] { pl::read_cell_config(variant("data_in = \"D\"", "data_in = \"Q\"")); },
+                     "which is not an input");
+  expect_input_error([&] { pl::read_cell_config(variant("data_in = \"D\"", "data_in = \"CLK\"")); },
+                     "which is a clock pin");
+}
+
+TEST_F(LatchVariant, CombinationalArcNeedsAUnateSense) {
+  expect_input_error(
+      [&] { pl::read_cell_config(variant("\"positive_unate\"", "\"non_unate\"")); }, "cell.toml:45:");
+  expect_input_error([&] { pl::read_cell_config(variant("timing_sense = \"positive_unate\"\n", "")); },
+                     "missing key 'timing_sense'");
+  EXPECT_EQ(pl::read_cell_config(variant("\"positive_unate\"", "\"negative_unate\"")).arcs[1].timing_sense,
+            "negative_unate");
+}
+
+TEST_F(LatchVariant, CombinationalArcEndsAtAnOutput) {
+  std::string text = original_;
+  std::string from = "pin = \"Q\"\nrelated_pin = \"D\"";
+  text.replace(text.find(from), from.size(), "pin = \"D\"\nrelated_pin = \"D\"");
+  std::ofstream(file("to_input.toml")) << text;
+  expect_input_error([&] { pl::read_cell_config(file("to_input.toml")); }, "to_input.toml:42:");
+}
+
+TEST_F(LatchVariant, CombinationalIsNoConstraintType) {
+  expect_input_error(
+      [&] { pl::read_cell_config(variant("timing_type = \"hold_falling\"", "timing_type = \"combinational\"")); },
+      "cell.toml:57:");
+}

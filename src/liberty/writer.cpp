@@ -278,6 +278,15 @@ void check_cell(const CellConfig& cell) {
     return "";
   };
 
+  // The storage's own pins
+  if (latch) {
+    std::string enable_pin = cell.enable.front() == '!' ? cell.enable.substr(1) : cell.enable;
+    if (direction_of(enable_pin) != "input")
+      throw fail("latch enable " + enable_pin + " is not an input of the cell");
+    if (direction_of(cell.data_in) != "input")
+      throw fail("latch data_in " + cell.data_in + " is not an input of the cell");
+  }
+
   std::set<std::tuple<std::string, std::string, std::string>> arcs;
   for (const ArcConfig& arc : cell.arcs) {
     std::string label = arc.pin + "/" + arc.related_pin + "/" + arc.timing_type;
@@ -299,15 +308,6 @@ void check_cell(const CellConfig& cell) {
         throw fail("arc " + label + ": a combinational arc runs from a latch's data_in to an output");
       if (arc.timing_sense.empty()) throw fail("arc " + label + " has no timing_sense");
     }
-  }
-
-  // The storage's own pins
-  if (latch) {
-    std::string enable_pin = cell.enable.front() == '!' ? cell.enable.substr(1) : cell.enable;
-    if (direction_of(enable_pin) != "input")
-      throw fail("latch enable " + enable_pin + " is not an input of the cell");
-    if (direction_of(cell.data_in) != "input")
-      throw fail("latch data_in " + cell.data_in + " is not an input of the cell");
   }
 }
 

@@ -86,13 +86,14 @@ const CellSize flop_size{1.08, 0.27};
 
 void add_table(std::vector<LedgerRow>& rows, const std::string& pin, const std::string& timing_type,
                const std::string& table, const std::vector<double>& index_1,
-               const std::vector<double>& index_2, const std::vector<std::vector<double>>& values) {
+               const std::vector<double>& index_2, const std::vector<std::vector<double>>& values,
+               const std::string& related_pin = "CLK") {
   for (std::size_t i = 0; i < index_1.size(); ++i)
     for (std::size_t j = 0; j < index_2.size(); ++j) {
       LedgerRow row;
       row.group = timing_type + "." + pin;
       row.pin = pin;
-      row.related_pin = "CLK";
+      row.related_pin = related_pin;
       row.timing_type = timing_type;
       row.table = table;
       row.index_1 = index_1[i];
@@ -821,7 +822,7 @@ std::vector<LedgerRow> grid_rows(const CellConfig& cell, const std::vector<doubl
                                          "fall_transition"}
               : std::vector<std::string>{"rise_constraint", "fall_constraint"};
     for (const std::string& table : tables)
-      add_table(rows, arc.pin, arc.timing_type, table, slews, second, values(second));
+      add_table(rows, arc.pin, arc.timing_type, table, slews, second, values(second), arc.related_pin);
   }
   return rows;
 }
@@ -1167,6 +1168,204 @@ TEST(LibertyMerge, GarbledFileThrows) {
                      cases + "cell_m_one_line.lib:38:");
   EXPECT_THROW(merge_libraries({cases + "cell_a.lib"}, "merged library", "merge"), InputError);
   EXPECT_NO_THROW(merge_libraries({cases + "cell_a.lib"}, "merged", "merge"));
+}
+
+}  // namespace
+}  // namespace pl
+
+namespace pl {
+namespace {
+
+const std::string shipped_slvt_liberty =
+    "/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib";
+
+CellConfig latch() {
+  CellConfig cell;
+  cell.path = "cells/DHLx1_ASAP7_75t_SL.toml";
+  cell.name = "DHLx1_ASAP7_75t_SL";
+  cell.storage = "latch";
+  cell.storage_variables = {"IQ", "IQN"};
+  cell.enable = "CLK";
+  cell.data_in = "D";
+  cell.output = "Q";
+  cell.pins = {{"CLK", "input", true, ""}, {"D", "input", false, ""}, {"Q", "output", false, "IQ"}};
+  cell.arcs = {{"delay", "Q", "CLK", "rising_edge", "non_unate"},
+               {"delay", "Q", "D", "combinational", "positive_unate"},
+               {"constraint", "D", "CLK", "setup_falling", ""},
+               {"constraint", "D", "CLK", "hold_falling", ""}};
+  return cell;
+}
+
+const CellSize latch_size{0.81, 0.27};
+
+std::vector<LedgerRow> latch_rows() {
+  std::vector<LedgerRow> rows;
+  add_flop_capacitances(rows);
+  std::vector<double> slews = {5, 20};
+  std::vector<double> loads = {0.72, 1.44};
+  for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+    add_table(rows, "Q", "rising_edge", table, slews, loads, {{24.25, 26.88}, {27.02, 29.65}});
+    add_table(rows, "Q", "combinational", table, slews, loads, {{14.7, 17.37}, {15.9, 18.54}}, "D");
+  }
+  for (const char* type : {"setup_falling", "hold_falling"})
+    for (const char* table : {"rise_constraint", "fall_constraint"})
+      add_table(rows, "D", type, table, slews, slews, {{8.5, 9.25}, {10, 11.125}});
+  return rows;
+}
+
+std::string write_latch(const std::vector<LedgerRow>& rows, const CellConfig& cell = latch(),
+                        const LibertyHeader& header = small_header()) {
+  return write_cell_library(header, cell, latch_size, rows, "pushout10", generator, nullptr);
+}
+
+// Timing group of Q from this related pin
+std::string timing_group_from(const std::string& text, const std::string& related_pin) {
+  std::size_t related = text.find("related_pin : \"" + related_pin + "\";\n        timing_sense");
+  if (related == std::string::npos) return "";
+  std::size_t start = text.rfind("timing () {", related);
+  std::size_t end = text.find("\n      }\n", related);
+  return text.substr(start, end - start);
+}
+
+TEST(LibertyWriter, WritesLatchGroupAndCombinationalArc) {
+  std::vector<std::string> left_out;
+  std::string text =
+      write_cell_library(small_header(), latch(), latch_size, latch_rows(), "pushout10", generator, &left_out);
+  EXPECT_TRUE(left_out.empty());
+  EXPECT_TRUE(has(text, "    latch (IQ,IQN) {\n      enable : \"CLK\";\n      data_in : \"D\";\n    }\n    pin (CLK) {\n"))
+      << text;
+  EXPECT_FALSE(has(text, "ff ("));
+  EXPECT_FALSE(has(text, "clocked_on"));
+  EXPECT_FALSE(has(text, "next_state"));
+  EXPECT_TRUE(has(text, "      function : \"IQ\";\n"));
+
+  std::string clock = timing_group_from(text, "CLK");
+  EXPECT_TRUE(has(clock, "timing_sense : non_unate;\n        timing_type : rising_edge;\n")) << clock;
+  EXPECT_TRUE(has(clock, "\"24.25, 26.88\""));
+  std::string data = timing_group_from(text, "D");
+  EXPECT_TRUE(has(data, "related_pin : \"D\";\n        timing_sense : positive_unate;\n"
+                        "        timing_type : combinational;\n        cell_rise (delay_template_2x2) {\n"))
+      << data;
+  EXPECT_TRUE(has(data, "\"14.7, 17.37\", \\\n            \"15.9, 18.54\""));
+  EXPECT_EQ(occurrences(data, "_transition (delay_template_2x2) {"), 2u);
+  EXPECT_TRUE(has(timing_group(text, "setup_falling"), "rise_constraint (constraint_template_2x2) {"));
+  EXPECT_TRUE(has(timing_group(text, "hold_falling"), "fall_constraint (constraint_template_2x2) {"));
+  EXPECT_EQ(occurrences(text, "timing () {"), 4u);
+  EXPECT_EQ(occurrences(text, "{"), occurrences(text, "}"));
+
+  // A complement enable is written as it stands
+  CellConfig low = latch();
+  low.enable = "!CLK";
+  EXPECT_TRUE(has(write_latch(latch_rows(), low), "      enable : \"!CLK\";\n"));
+}
+
+TEST(LibertyWriter, LatchCombinationalTableLeftOutAlone) {
+  std::vector<LedgerRow> rows = latch_rows();
+  for (LedgerRow& row : rows)
+    if (row.timing_type == "combinational" && row.table == "cell_fall" && row.index_1 == 20 && row.index_2 == 1.44) {
+      row.has_value = false;
+      row.status = "error: falling output edge incomplete";
+    }
+  std::vector<std::string> left_out;
+  std::string text = write_cell_library(small_header(), latch(), latch_size, rows, "pushout10", generator, &left_out);
+  ASSERT_EQ(left_out.size(), 1u);
+  EXPECT_EQ(left_out[0], "Q/combinational/cell_fall: 1 entry without value (error: falling output edge incomplete)");
+  EXPECT_FALSE(has(timing_group_from(text, "D"), "cell_fall ("));
+  EXPECT_TRUE(has(timing_group_from(text, "CLK"), "cell_fall ("));
+}
+
+TEST(LibertyWriter, GarbledLatchThrows) {
+  std::vector<LedgerRow> rows = latch_rows();
+  EXPECT_NO_THROW(write_latch(rows));
+  auto refused = [&](CellConfig cell, const std::string& part) {
+    std::string message = error_of<InputError>([&] { write_latch(rows, cell); });
+    EXPECT_TRUE(has(message, "cells/DHLx1_ASAP7_75t_SL.toml")) << message;
+    EXPECT_TRUE(has(message, part)) << message;
+  };
+
+  CellConfig cell = latch();
+  cell.enable.clear();
+  refused(cell, "latch needs enable and data_in");
+  cell = latch();
+  cell.data_in.clear();
+  refused(cell, "latch needs enable and data_in");
+  for (const char* garbled : {"!!CLK", "CLK\"", "!", "CLK & D"}) {
+    cell = latch();
+    cell.enable = garbled;
+    refused(cell, "is garbled");
+  }
+  cell = latch();
+  cell.data_in = "D\"";
+  refused(cell, "is garbled");
+  cell = latch();
+  cell.enable = "EN";
+  refused(cell, "latch enable EN is not an input");
+  cell = latch();
+  cell.data_in = "Q";
+  refused(cell, "latch data_in Q is not an input");
+  cell = latch();
+  cell.clocked_on = "CLK";
+  refused(cell, "belong to an ff");
+  cell = latch();
+  cell.storage_variables = {"IQ"};
+  refused(cell, "latch needs exactly 2 storage variables");
+  cell = latch();
+  cell.storage = "statetable";
+  refused(cell, "only ff and latch");
+
+  // The combinational arc runs from data_in, with its sense
+  cell = latch();
+  cell.arcs[1].timing_sense.clear();
+  refused(cell, "Q/D/combinational has no timing_sense");
+  cell = latch();
+  cell.data_in = "CLK";
+  refused(cell, "Q/D/combinational: a combinational arc runs from a latch's data_in");
+  cell = latch();
+  cell.arcs[1].kind = "constraint";
+  cell.arcs[1].pin = "D";
+  refused(cell, "D/D/combinational");
+}
+
+TEST(LibertyWriter, GarbledFlopWithLatchPartsThrows) {
+  std::vector<LedgerRow> rows = flop_rows();
+  CellConfig cell = flop();
+  cell.enable = "CLK";
+  EXPECT_THROW(write_flop(rows, nullptr, small_header(), cell), InputError);
+  cell = flop();
+  cell.data_in = "D";
+  EXPECT_THROW(write_flop(rows, nullptr, small_header(), cell), InputError);
+
+  cell = flop();
+  cell.arcs.push_back({"delay", "QN", "D", "combinational", "negative_unate"});
+  std::string message = error_of<InputError>([&] { write_flop(rows, nullptr, small_header(), cell); });
+  EXPECT_TRUE(has(message, "QN/D/combinational: a combinational arc runs from a latch's data_in")) << message;
+}
+
+TEST(LibertyWriter, StaReadsWrittenAndMergedLatchLibraries) {
+  std::string dir = scratch_dir() + "/latch";
+  std::filesystem::create_directories(dir);
+  std::string latch_path = dir + "/latch.lib";
+  std::string flop_path = dir + "/flop.lib";
+  std::string merged = dir + "/merged.lib";
+  save(latch_path, write_latch(latch_rows()));
+  save(flop_path, write_flop(flop_rows(), nullptr));
+  std::string text = merge_libraries({flop_path, latch_path}, "pushout_ledger_pushout10", "pushout merge 0.1");
+  save(merged, text);
+  EXPECT_TRUE(has(cell_text(text, "DHLx1_ASAP7_75t_SL"), "    latch (IQ,IQN) {\n")) << text;
+  EXPECT_TRUE(has(cell_text(text, "DFFHQNx1_ASAP7_75t_R"), "    ff (IQN,IQNN) {\n")) << text;
+
+  expect_sta_reads(latch_path, 1);
+  expect_sta_reads(merged, 2);
+
+  // On the shipped SLVT header with its 7x7 grids
+  std::string shipped = dir + "/latch_shipped_header.lib";
+  std::vector<double> loads = {0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08};
+  std::vector<double> slews = {5, 10, 20, 40, 80, 160, 320};
+  std::string shipped_text = write_latch(grid_rows(latch(), loads, slews), latch(), read_liberty_header(shipped_slvt_liberty));
+  EXPECT_TRUE(has(timing_group_from(shipped_text, "D"), "cell_rise (delay_template_7x7) {"));
+  save(shipped, shipped_text);
+  expect_sta_reads(shipped, 1);
+  std::filesystem::remove_all(dir);
 }
 
 }  // namespace

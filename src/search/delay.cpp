@@ -4,6 +4,7 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <limits>
 
 #include "common/error.h"
 
@@ -181,13 +182,18 @@ DelayFigures judge_delay_run(const CellContext& context, const DelayPoint& point
   NodeFigures output = run.node(point.spec.output);
   double derate = context.header.number("slew_derate_from_library");
 
+  // An output edge counts only before the next test edge starts, so that a swapped or missing
+  // edge is never timed against the wrong input edge
   auto edge = [&](double planned, bool input_rising, bool rising, double& delay, double& transition) {
     double from = planned - point.input_ramp_ps / 2 - 1;
+    double other = planned == point.rise_edge_ps ? point.fall_edge_ps : point.rise_edge_ps;
+    double until = other > planned ? other - point.input_ramp_ps / 2 : std::numeric_limits<double>::infinity();
     double input_time = first_crossing(input.mid, input_rising, from);
     double output_mid = first_crossing(output.mid, rising, from);
     double output_low = first_crossing(rising ? output.low : output.high, rising, from);
     double output_high = first_crossing(rising ? output.high : output.low, rising, from);
     if (input_time < 0 || output_mid < 0 || output_low < 0 || output_high < 0) return false;
+    if (input_time >= until || output_mid >= until || output_high >= until) return false;
     delay = output_mid - input_time;
     transition = (output_high - output_low) / derate;
     return true;

@@ -55,8 +55,8 @@ RunFigures Runner::run(const DeckSpec& spec) {
     return result;
   }
 
-  // Same sources and edge counts: alter the loaded circuit, otherwise load it afresh
-  std::string shape = spec.netlist->cell;
+  // Same template, sources and edge counts: alter the loaded circuit, otherwise load it afresh
+  std::string shape = spec.kind + " " + spec.netlist->cell;
   for (const auto& [pin, stimulus] : spec.inputs) {
     shape += " " + pin + ":" + std::to_string(stimulus.edges.size());
   }

@@ -80,16 +80,8 @@ def quartiles(values):
 
 
 def implied_section(paths):
-    out = ["", "## The kit's implied push-out", "",
-           "At every entry of the kit's own constraint tables of each cell, one run puts D at the kit's value"
-           " and judges it against the same baseline as our push-out search (the same output edge, a quarter period out)."
-           " A flop that captures gives the CLK-to-QN degradation there, and one that does not capture is a fail."
-           " Our push-out criterion sits at 5%, so a median near 5% would say the kit follows push-out, and a fail would"
-           " say the kit's value is nearer the edge than pass-fail allows. The runs come from"
-           " `build/pushout kit-implied` (`make kit-implied`).",
-           "",
-           "| cell | group | entries | captured | degradation, lower quartile (%) | median (%) | upper quartile (%) | fails to capture |",
-           "|---|---|---|---|---|---|---|---|"]
+    delay_lines = []
+    glitch_lines = []
     for path in paths:
         parts = path.split("/")
         if len(parts) < 2:
@@ -103,26 +95,55 @@ def implied_section(paths):
         rows = list(csv.DictReader(lines))
         if not rows:
             sys.exit(f"{path}: no rows")
-        degradations = []
+
+        # Files from before the latch arcs have no arc_class column; all their rows are delay arcs
+        classes = {row.get("arc_class") or "edge" for row in rows}
+        if len(classes) > 1:
+            sys.exit(f"{path}: rows of several arc classes {sorted(classes)}")
+        glitch = classes == {"glitch"}
+        column = "glitch_over_baseline_pct_of_swing" if glitch else "degradation_pct"
+        figures = []
         fails = []
         for row in rows:
             status = row.get("status") or ""
             if status == "ok":
                 try:
-                    degradations.append(float(row["degradation_pct"]))
-                except (KeyError, ValueError):
+                    figures.append(float(row[column]))
+                except (KeyError, TypeError, ValueError):
                     sys.exit(f"{path}: unparsed row {row}")
             elif status.startswith("fails to capture"):
                 fails.append(f"{row['index_1']}:{row['index_2']}")
             else:
                 sys.exit(f"{path}: entry {row.get('index_1')}:{row.get('index_2')} has no outcome ({status})")
-        if degradations:
-            low, middle, high = quartiles(sorted(degradations))
-            figures = f"{low:.2f} | {middle:.2f} | {high:.2f}"
+        if figures:
+            low, middle, high = quartiles(sorted(figures))
+            quartile_text = f"{low:.2f} | {middle:.2f} | {high:.2f}"
         else:
-            figures = "- | - | -"
+            quartile_text = "- | - | -"
         failed = ", ".join(fails) if fails else "none"
-        out.append(f"| {cell} | {group} | {len(rows)} | {len(degradations)} | {figures} | {failed} |")
+        line = f"| {cell} | {group} | {len(rows)} | {len(figures)} | {quartile_text} | {failed} |"
+        (glitch_lines if glitch else delay_lines).append(line)
+
+    out = ["", "## The kit's implied push-out", "",
+           "At every entry of the kit's own constraint tables of each cell, one run puts D at the kit's value"
+           " and judges it against the same baseline as our push-out search (the same output edge, a quarter period out)."
+           " A flop that captures gives the CLK-to-QN degradation there, and one that does not capture is a fail."
+           " A latch's setup at its closing edge gives the D-to-Q degradation in the same way."
+           " Our push-out criterion sits at 5%, so a median near 5% would say the kit follows push-out, and a fail would"
+           " say the kit's value is nearer the edge than pass-fail allows. The runs come from"
+           " `build/pushout kit-implied` (`make kit-implied`)."]
+    if delay_lines:
+        out += ["",
+                "| cell | group | entries | captured | degradation, lower quartile (%) | median (%) | upper quartile (%) | fails to capture |",
+                "|---|---|---|---|---|---|---|---|"] + delay_lines
+    if glitch_lines:
+        out += ["",
+                "A latch's hold has no output edge, so no delay can degrade. There the figure is the glitch on the held"
+                " output at the kit's value minus the baseline's glitch, as a share of the supply swing; our push-out"
+                " limit is 5% of the swing. A fail means the output did not hold its value.",
+                "",
+                "| cell | group | entries | held | glitch over the baseline's, lower quartile (% of swing) | median (% of swing) | upper quartile (% of swing) | fails to capture |",
+                "|---|---|---|---|---|---|---|---|"] + glitch_lines
     return out
 
 

@@ -449,7 +449,7 @@ int kit_implied(const std::string& cell_path, const std::string& group, const st
 
   std::ostringstream text;
   text << "# kit-implied cell=" << context.cell.name << " group=" << group << " kit=" << context.liberty_path << "\n"
-       << "index_1,index_2,kit,baseline,delay,degradation_pct,captured,status\n";
+       << kit_implied_columns() << "\n";
   size_t total = kit.index_1.size() * kit.index_2.size();
   size_t done = 0;
   for (size_t i = 0; i < kit.index_1.size(); ++i) {
@@ -458,12 +458,11 @@ int kit_implied(const std::string& cell_path, const std::string& group, const st
       double clock_slew = kit.index_2[j] * time_scale;
       double kit_ps = kit.values[i][j] * time_scale;
       KitImplied entry = kit_implied_entry(search, data_slew, clock_slew, kit_ps);
-      std::string line = format(data_slew, "%g") + "," + format(clock_slew, "%g") + "," + format(kit_ps) + "," +
-                         (entry.baseline_ps > 0 ? format(entry.baseline_ps) : "") + "," +
-                         (entry.captured ? format(entry.delay_ps) + "," + format(entry.degradation_pct, "%.3f") : ",") +
-                         "," + (entry.ok ? (entry.captured ? "yes" : "no") : "") + "," + csv_field(entry.status);
-      std::string summary = entry.captured ? "push-out " + format(entry.degradation_pct, "%.3f") + "%" : entry.status;
-      std::replace(line.begin(), line.end(), '\n', ' ');
+      std::string line = kit_implied_row(data_slew, clock_slew, entry);
+      std::string summary = !entry.captured                         ? entry.status
+                            : entry.arc_class == ArcClass::Glitch ? "glitch " + format(entry.glitch_over_baseline_pct, "%.3f") +
+                                                                        "% of the swing over the baseline's"
+                                                                  : "push-out " + format(entry.degradation_pct, "%.3f") + "%";
       text << line << "\n";
       std::fprintf(stderr, "[%zu/%zu] kit %s data %g ps clock %g ps at %.4f ps: %s\n", ++done, total, group.c_str(),
                    data_slew, clock_slew, kit_ps, summary.c_str());
@@ -799,10 +798,7 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
     auto result = replay_pushout(search, entry.data_slew, entry.clock_slew, ledger->value, context.setup.vdd,
                                  context.thresholds, run_folder);
     misses += !result.pass;
-    std::string line = std::string(result.pass ? "PASS " : "FAIL ") + name + " written " + format(result.written_ps) +
-                       " ps, baseline " + format(result.baseline_ps, "%.3f") + " ps, degradation " +
-                       format(result.degradation_pct, "%.3f") + "%, 0.5 ps nearer " + result.nearer_outcome +
-                       (result.reason.empty() ? "" : " (" + result.reason + ")");
+    std::string line = replay_line(name, result);
     std::fprintf(stderr, "%s\n", line.c_str());
     lines << line << "\n";
   }

@@ -8,7 +8,9 @@
 #include <regex>
 #include <sstream>
 
+#include "measure/waveform.h"
 #include "search/runner.h"
+#include "spice/deck.h"
 
 namespace pl {
 
@@ -20,7 +22,7 @@ bool sample_agrees(double ledger_ps, double fresh_ps, double tolerance_ps) {
   return std::abs(fresh_ps - ledger_ps) <= tolerance_ps;
 }
 
-std::map<std::string, double> parse_measures(const std::string& output) {
+Measures parse_measures(const std::string& output) {
   std::map<std::string, double> figures;
   static const std::regex line(R"(^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)(\s.*)?$)");
   std::istringstream stream(output);
@@ -40,7 +42,7 @@ std::map<std::string, double> parse_measures(const std::string& output) {
   return figures;
 }
 
-std::map<std::string, double> run_batch(const std::string& deck_text, const std::string& folder,
+Measures run_batch(const std::string& deck_text, const std::string& folder,
                                         const std::string& name) {
   std::filesystem::create_directories(folder);
   std::string deck = folder + "/" + name + ".sp";
@@ -59,68 +61,197 @@ std::map<std::string, double> run_batch(const std::string& deck_text, const std:
   return parse_measures(text.str());
 }
 
+std::string replay_delay_measure(ArcClass arc_class) {
+  return arc_class == ArcClass::ClosingEdge ? "data_to_out" : "clk_to_out";
+}
+
+static std::string text(const char* format, double value) {
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, format, value);
+  return buffer;
+}
+
+DeckJudgement judge_replay_deck(ArcClass arc_class, const Measures& figures, bool output_rising, double vdd,
+                                const Thresholds& thresholds, double baseline, bool checking) {
+  auto missing = [&](const std::string& name) {
+    return DeckJudgement{Outcome::Error, -1, "the deck printed no " + name};
+  };
+  auto final_value = figures.find("out_final");
+  if (final_value == figures.end()) return missing("out_final");
+  double low = vdd * thresholds.lower_pct / 100;
+  double high = vdd * thresholds.upper_pct / 100;
+  double level = final_value->second;
+  if (level > low && level < high)
+    return {Outcome::Error, -1, "output ends the window between the rails at " + text("%.4g", level) + " V"};
+  bool ends_right = output_rising ? level >= high : level <= low;
+
+  // Glitch arcs: the largest excursion from the held rail
+  if (arc_class == ArcClass::Glitch) {
+    auto maximum = figures.find("out_max");
+    auto minimum = figures.find("out_min");
+    if (maximum == figures.end()) return missing("out_max");
+    if (minimum == figures.end()) return missing("out_min");
+    DeckJudgement judgement;
+    judgement.figure = glitch_peak({minimum->second, maximum->second}, output_rising ? vdd : 0);
+    std::string glitch = "glitch " + text("%.2f", judgement.figure * 1000) + " mV";
+    if (checking) {
+      if (!ends_right || judgement.figure >= kGlitchPassFail * vdd) {
+        judgement.reason = "output transition in a checking run of a glitch arc";
+      } else if (judgement.figure >= kGlitchChecking * vdd) {
+        judgement.reason = glitch + " in a checking run, at or over 5% of the swing";
+      } else {
+        judgement.outcome = Outcome::Pass;
+      }
+      return judgement;
+    }
+    judgement.outcome = Outcome::Fail;
+    if (!ends_right) {
+      judgement.reason = "output ended on the wrong rail";
+    } else if (judgement.figure >= kGlitchPassFail * vdd) {
+      judgement.reason = "output left its rail, " + glitch;
+    } else if (judgement.figure >= baseline + kGlitchPushOut * vdd) {
+      judgement.reason = glitch + " against the baseline's " + text("%.2f", baseline * 1000) + " mV";
+    } else {
+      judgement.outcome = Outcome::Pass;
+      judgement.reason = glitch;
+    }
+    return judgement;
+  }
+
+  // Delay arcs: the expected output edge and its delay
+  std::string name = replay_delay_measure(arc_class);
+  auto delay = figures.find(name);
+  if (delay == figures.end()) {
+    if (checking) return {Outcome::Error, -1, "no " + name + " in a deck that must switch"};
+    return {Outcome::Fail, -1, "output stayed on its old rail"};
+  }
+  double delay_ps = delay->second * 1e12;
+  if (!ends_right) {
+    if (checking) return {Outcome::Error, delay_ps, "output ended on the wrong rail in a deck that must switch"};
+    return {Outcome::Fail, delay_ps, "output ended on the wrong rail"};
+  }
+  if (baseline > 0 && delay_ps / baseline - 1 > kPushOutLimit)
+    return {Outcome::Fail, delay_ps, "push-out " + text("%.3f", (delay_ps / baseline - 1) * 100) + "%"};
+  return {Outcome::Pass, delay_ps, ""};
+}
+
+bool replay_baseline_flat(ArcClass arc_class, const Measures& baseline, const Measures& flatness,
+                          bool output_rising, double vdd, const Thresholds& thresholds) {
+  auto base = judge_replay_deck(arc_class, baseline, output_rising, vdd, thresholds, 0, true);
+  auto flat = judge_replay_deck(arc_class, flatness, output_rising, vdd, thresholds, 0, true);
+  if (base.outcome != Outcome::Pass || flat.outcome != Outcome::Pass) return false;
+  if (arc_class == ArcClass::Glitch) return std::abs(flat.figure - base.figure) <= kGlitchFlatnessV;
+  return baseline_flat(base.figure, flat.figure);
+}
+
+ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool output_rising, double vdd,
+                          const Thresholds& thresholds) {
+  ReplayResult result;
+  result.arc_class = arc_class;
+  bool glitch = arc_class == ArcClass::Glitch;
+
+  // Checking decks
+  auto base = judge_replay_deck(arc_class, decks.baseline, output_rising, vdd, thresholds, 0, true);
+  auto flat = judge_replay_deck(arc_class, decks.flatness, output_rising, vdd, thresholds, 0, true);
+  result.baseline = base.figure;
+  result.flatness = flat.figure;
+  if (base.outcome != Outcome::Pass) {
+    result.reason = "baseline: " + base.reason;
+    return result;
+  }
+  if (flat.outcome != Outcome::Pass) {
+    result.reason = "flatness deck: " + flat.reason;
+    return result;
+  }
+  if (!replay_baseline_flat(arc_class, decks.baseline, decks.flatness, output_rising, vdd, thresholds)) {
+    result.reason = glitch ? "baseline glitch not flat within 1 mV after " + std::to_string(kMaxPeriodDoublings) +
+                                 " period doublings"
+                           : "baseline not flat within 0.1% after " + std::to_string(kMaxPeriodDoublings) +
+                                 " period doublings";
+    return result;
+  }
+
+  // Written offset and 0.5 ps nearer
+  auto written = judge_replay_deck(arc_class, decks.written, output_rising, vdd, thresholds,
+                                   glitch ? base.figure : 0, false);
+  auto nearer = judge_replay_deck(arc_class, decks.nearer, output_rising, vdd, thresholds, base.figure, false);
+  result.at_written = written.figure;
+  result.at_nearer = nearer.figure;
+  result.written_outcome = outcome_name(written.outcome);
+  result.nearer_outcome = outcome_name(nearer.outcome);
+  if (glitch) result.glitch_bound_v = base.figure + kGlitchPushOut * vdd;
+  if (written.outcome != Outcome::Pass) {
+    result.reason = "the written offset gives " + result.written_outcome + ": " + written.reason;
+    return result;
+  }
+  if (!glitch) {
+    result.degradation_pct = (written.figure / base.figure - 1) * 100;
+    result.nearer_degradation_pct = nearer.figure > 0 ? (nearer.figure / base.figure - 1) * 100 : NAN;
+    if (!within_replay_band(result.degradation_pct)) {
+      result.reason = text("degradation %.3f%% outside 5 +- 0.5%%", result.degradation_pct);
+      return result;
+    }
+  }
+  if (nearer.outcome == Outcome::Error) {
+    result.reason = "0.5 ps nearer the edge: " + nearer.reason;
+    return result;
+  }
+  if (nearer.outcome == Outcome::Pass) {
+    result.reason = "0.5 ps nearer the edge still passes";
+    return result;
+  }
+  result.pass = true;
+  return result;
+}
+
 ReplayResult replay_pushout(const ConstraintSearch& search, double data_slew, double clock_slew,
                             double written_ps, double vdd, const Thresholds& thresholds,
                             const std::string& folder) {
-  ReplayResult result;
-  result.written_ps = written_ps;
+  ArcClass arc_class = search.table().arc_class;
   double period = search.initial_period(data_slew, clock_slew);
   auto measure = [&](double offset, const std::string& name) {
     auto point = search.point(data_slew, clock_slew, offset, period);
     return run_batch(standalone_deck(point.spec), folder, name);
   };
+  bool output_rising = search.point(data_slew, clock_slew, written_ps, period).output_rising;
 
   // The period follows the same flatness rule as the measurement, judged by .meas
-  std::map<std::string, double> base;
+  ReplayDecks decks;
   for (int doubling = 0;; ++doubling, period *= 2) {
-    base = measure(period / 4, "baseline");
-    auto flat = measure(period / 4 + kFlatnessShiftPs, "flatness");
-    if (!base.count("clk_to_out") || !flat.count("clk_to_out")) break;
-    double change = std::abs(flat["clk_to_out"] / base["clk_to_out"] - 1);
-    if (change <= kFlatnessTolerance || doubling == kMaxPeriodDoublings) break;
+    decks.baseline = measure(period / 4, "baseline");
+    decks.flatness = measure(period / 4 + kFlatnessShiftPs, "flatness");
+    if (doubling == kMaxPeriodDoublings ||
+        replay_baseline_flat(arc_class, decks.baseline, decks.flatness, output_rising, vdd, thresholds))
+      break;
   }
-  auto written = measure(written_ps, "written");
-  auto nearer = measure(written_ps - 0.5, "nearer");
+  decks.written = measure(written_ps, "written");
+  decks.nearer = measure(written_ps - kConvergenceProbePs, "nearer");
 
-  if (!base.count("clk_to_out")) {
-    result.reason = "baseline deck printed no clk_to_out";
-    return result;
-  }
-  result.baseline_ps = base["clk_to_out"] * 1e12;
-
-  // Output rail at the end of the window, from the deck's own figure
-  bool output_rising = search.point(data_slew, clock_slew, written_ps, period).output_rising;
-  auto on_right_rail = [&](std::map<std::string, double>& figures) {
-    if (!figures.count("out_final")) return false;
-    double level = figures["out_final"];
-    return output_rising ? level >= vdd * thresholds.upper_pct / 100 : level <= vdd * thresholds.lower_pct / 100;
-  };
-
-  if (!written.count("clk_to_out") || !on_right_rail(written)) {
-    result.reason = "the written offset does not switch the output to the right rail";
-    return result;
-  }
-  result.delay_ps = written["clk_to_out"] * 1e12;
-  result.degradation_pct = (result.delay_ps / result.baseline_ps - 1) * 100;
-
-  if (!nearer.count("clk_to_out") || !on_right_rail(nearer)) {
-    result.nearer_outcome = "fail";
-    result.nearer_degradation_pct = NAN;
-  } else {
-    result.nearer_degradation_pct = (nearer["clk_to_out"] * 1e12 / result.baseline_ps - 1) * 100;
-    result.nearer_outcome = result.nearer_degradation_pct > kPushOutLimit * 100 ? "fail" : "pass";
-  }
-
-  bool in_band = within_replay_band(result.degradation_pct);
-  if (!in_band) {
-    char text[128];
-    std::snprintf(text, sizeof text, "degradation %.3f%% outside 5 +- 0.5%%", result.degradation_pct);
-    result.reason = text;
-  } else if (result.nearer_outcome != "fail") {
-    result.reason = "0.5 ps nearer the edge still passes";
-  }
-  result.pass = in_band && result.nearer_outcome == "fail";
+  ReplayResult result = judge_replay(arc_class, decks, output_rising, vdd, thresholds);
+  result.written_ps = written_ps;
+  result.period_ps = period;
   return result;
+}
+
+std::string replay_line(const std::string& name, const ReplayResult& result) {
+  std::string line = std::string(result.pass ? "PASS " : "FAIL ") + name + " (" + arc_class_name(result.arc_class) +
+                     ") written " + text("%.4f", result.written_ps) + " ps, period " +
+                     text("%.2f", result.period_ps) + " ps, ";
+  if (result.arc_class == ArcClass::Glitch) {
+    auto millivolts = [](double volts) { return volts < 0 ? std::string("none") : text("%.2f", volts * 1000) + " mV"; };
+    line += "baseline glitch " + millivolts(result.baseline) + " (flatness " + millivolts(result.flatness) +
+            "), written glitch " + millivolts(result.at_written) + " against " +
+            millivolts(result.glitch_bound_v > 0 ? result.glitch_bound_v : -1) + ", 0.5 ps nearer " +
+            (result.nearer_outcome.empty() ? "not judged" : result.nearer_outcome) + " (glitch " +
+            millivolts(result.at_nearer) + ")";
+  } else {
+    std::string measure = replay_delay_measure(result.arc_class);
+    line += measure + " baseline " + text("%.3f", result.baseline) + " ps, written " +
+            text("%.3f", result.at_written) + " ps, degradation " + text("%.3f", result.degradation_pct) +
+            "%, 0.5 ps nearer " + (result.nearer_outcome.empty() ? "not judged" : result.nearer_outcome);
+  }
+  if (!result.reason.empty()) line += " (" + result.reason + ")";
+  return line;
 }
 
 }  // namespace pl

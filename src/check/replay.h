@@ -14,27 +14,68 @@ bool within_replay_band(double degradation_pct);
 bool sample_agrees(double ledger_ps, double fresh_ps, double tolerance_ps);
 
 // Figures that batch ngspice printed with .meas, by name; a failed measure is absent
-std::map<std::string, double> parse_measures(const std::string& output);
+using Measures = std::map<std::string, double>;
+Measures parse_measures(const std::string& output);
 
 // Runs a standalone deck in batch ngspice in its own folder and returns its .meas figures
-std::map<std::string, double> run_batch(const std::string& deck_text, const std::string& folder,
-                                        const std::string& name);
+Measures run_batch(const std::string& deck_text, const std::string& folder, const std::string& name);
+
+// The delay that a deck of the class prints: clk_to_out, or data_to_out at a latch's closing edge
+std::string replay_delay_measure(ArcClass arc_class);
+
+// One standalone deck judged as the search judges a run. The figure is the delay in ps, or on
+// glitch arcs the glitch peak in V; the baseline is the same kind of figure. checking marks the
+// baseline and flatness decks.
+struct DeckJudgement {
+  Outcome outcome = Outcome::Error;
+  double figure = -1;
+  std::string reason;
+};
+DeckJudgement judge_replay_deck(ArcClass arc_class, const Measures& figures, bool output_rising, double vdd,
+                                const Thresholds& thresholds, double baseline, bool checking);
+
+struct ReplayDecks {
+  Measures baseline;
+  Measures flatness;
+  Measures written;
+  Measures nearer;
+};
 
 struct ReplayResult {
+  ArcClass arc_class = ArcClass::Edge;
   bool pass = false;
   double written_ps = 0;
-  double baseline_ps = 0;
-  double delay_ps = 0;
-  double degradation_pct = 0;
+  double period_ps = 0;
+  double baseline = -1;  // delay in ps, or glitch in V
+  double flatness = -1;
+  double at_written = -1;
+  double at_nearer = -1;
+  double degradation_pct = 0;  // delay arcs
   double nearer_degradation_pct = 0;
+  double glitch_bound_v = 0;   // glitch arcs: the baseline's glitch plus 5% of the swing
+  std::string written_outcome;
   std::string nearer_outcome;
   std::string reason;
 };
 
-// Replay of a written push-out constraint: degradation within 5 +- 0.5 % against a fresh
-// same-edge baseline, and 0.5 ps nearer the edge must fail
+// Verdict from the four decks of one entry. Delay arcs: a switching, flat baseline, degradation
+// within 5 +- 0.5 % at the written offset, and a fail 0.5 ps nearer. Glitch arcs are judged by
+// offset: a baseline on its rail whose glitch is flat within 1 mV, a pass at the written offset
+// and a fail 0.5 ps nearer.
+ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool output_rising, double vdd,
+                          const Thresholds& thresholds);
+
+// Baseline and flatness decks agree, so the period can stay
+bool replay_baseline_flat(ArcClass arc_class, const Measures& baseline, const Measures& flatness,
+                          bool output_rising, double vdd, const Thresholds& thresholds);
+
+// Replay of a written push-out constraint in batch ngspice against a fresh same-edge baseline,
+// its period doubled as the search doubles it
 ReplayResult replay_pushout(const ConstraintSearch& search, double data_slew, double clock_slew,
                             double written_ps, double vdd, const Thresholds& thresholds,
                             const std::string& folder);
+
+// The report line of one entry, from PASS or FAIL onward
+std::string replay_line(const std::string& name, const ReplayResult& result);
 
 }  // namespace pl

@@ -1,0 +1,60 @@
+import os
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "reports"))
+import kit_comparison  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests/cases/reports/kit")
+FLOP = os.path.join(CASES, "DFFHQNx1_ASAP7_75t_R/setup_rising.D.rise.csv")
+SETUP = os.path.join(CASES, "DHLx1_ASAP7_75t_SL/setup_falling.D.rise.csv")
+HOLD = os.path.join(CASES, "DHLx1_ASAP7_75t_SL/hold_falling.D.rise.csv")
+
+
+def row_of(lines, cell, group):
+    found = [line for line in lines if line.startswith(f"| {cell} | {group} |")]
+    assert len(found) == 1, found
+    return found[0]
+
+
+class Implied(unittest.TestCase):
+    def test_flop_file_without_arc_class_is_a_delay_arc(self):
+        lines = kit_comparison.implied_section([FLOP])
+        self.assertEqual(row_of(lines, "DFFHQNx1_ASAP7_75t_R", "setup_rising.D.rise"),
+                         "| DFFHQNx1_ASAP7_75t_R | setup_rising.D.rise | 3 | 2 | 5.00 | 5.56 | 6.11 | 10:5 |")
+        self.assertFalse(any("% of swing" in line for line in lines))
+
+    def test_closing_edge_goes_with_the_delay_arcs(self):
+        lines = kit_comparison.implied_section([FLOP, SETUP])
+        delay_header = lines.index(next(line for line in lines if "degradation, lower quartile (%)" in line))
+        self.assertGreater(lines.index(row_of(lines, "DHLx1_ASAP7_75t_SL", "setup_falling.D.rise")), delay_header)
+        self.assertIn("| 2 | 2 | 3.38 | 4.05 | 4.73 | none |", row_of(lines, "DHLx1_ASAP7_75t_SL", "setup_falling.D.rise"))
+
+    def test_glitch_arc_gets_its_own_table_in_percent_of_the_swing(self):
+        lines = kit_comparison.implied_section([HOLD, FLOP])
+        glitch_header = lines.index(next(line for line in lines if "glitch over the baseline's" in line))
+        delay_header = lines.index(next(line for line in lines if "degradation, lower quartile (%)" in line))
+        hold = lines.index(row_of(lines, "DHLx1_ASAP7_75t_SL", "hold_falling.D.rise"))
+        self.assertGreater(hold, glitch_header)
+        self.assertLess(delay_header, glitch_header)
+        self.assertEqual(lines[hold], "| DHLx1_ASAP7_75t_SL | hold_falling.D.rise | 3 | 2 | 0.15 | 0.20 | 0.25 | 10:5 |")
+
+    def test_glitch_row_without_its_figure_fails(self):
+        with self.assertRaises(SystemExit) as caught:
+            kit_comparison.implied_section([os.path.join(CASES, "garbled/DHLx1_ASAP7_75t_SL/hold_falling.D.rise.csv")])
+        self.assertIn("unparsed row", str(caught.exception))
+
+    def test_two_arc_classes_in_one_file_fail(self):
+        with self.assertRaises(SystemExit) as caught:
+            kit_comparison.implied_section([os.path.join(CASES, "mixed/DHLx1_ASAP7_75t_SL/hold_falling.D.rise.csv")])
+        self.assertIn("several arc classes", str(caught.exception))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(SystemExit) as caught:
+            kit_comparison.implied_section([os.path.join(CASES, "DHLx1_ASAP7_75t_SL/absent.csv")])
+        self.assertIn("absent.csv", str(caught.exception))
+
+
+if __name__ == "__main__":
+    unittest.main()

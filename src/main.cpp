@@ -27,6 +27,7 @@
 #include "check/accuracy.h"
 #include "check/pending.h"
 #include "check/kit_implied.h"
+#include "check/recheck.h"
 #include "common/csv.h"
 #include "search/runner.h"
 
@@ -806,6 +807,33 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
   return misses == 0 ? 0 : 1;
 }
 
+// A written library's constraint tables as it states them, re-measured and compared
+int recheck(const std::string& cell_path, const std::string& criterion_text, const std::string& liberty_path,
+            const std::string& entries_text, double tolerance, const std::string& cache, const std::string& report) {
+  auto start = std::chrono::steady_clock::now();
+  CellContext context = load_cell_context(cell_path);
+  Criterion criterion = parse_criterion(criterion_text);
+  Runner runner(context.setup, context.thresholds, cache);
+  std::vector<RecheckEntry> entries;
+  for (const auto& entry : parse_entries(entries_text)) entries.push_back({entry.data_slew, entry.clock_slew});
+
+  auto measure = [&](const ConstraintTable& table, double data_slew, double clock_slew) {
+    ConstraintSearch search(context, runner, table);
+    return search.measure(data_slew, clock_slew, criterion, std::nullopt);
+  };
+  RecheckReport result = recheck_library(liberty_path, context.cell, criterion_name(criterion), entries, tolerance,
+                                         measure);
+  std::string text;
+  for (const auto& line : result.lines) {
+    std::fprintf(stderr, "%s\n", line.c_str());
+    text += line + "\n";
+  }
+  if (!report.empty()) write_text(report, text);
+  std::fprintf(stderr, "recheck %s: %zu lines, %d misses, %d runs, %d cached, %.1f s\n", liberty_path.c_str(),
+               result.lines.size(), result.misses, runner.runs(), runner.cache_hits(), seconds_since(start));
+  return result.misses == 0 ? 0 : 1;
+}
+
 int deck(const std::string& cell_path, const std::string& group, double data_slew, double clock_slew,
          double offset, double load, int step_divisor, const std::string& out) {
   CellContext context = load_cell_context(cell_path);
@@ -905,6 +933,16 @@ int main(int argc, char** argv) {
   replay_command->add_option("--folder", folder);
   replay_command->add_option("--report", report);
 
+  std::string liberty_path;
+  auto* recheck_command = app.add_subcommand("recheck", "re-measure every constraint table that a written library states");
+  recheck_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
+  recheck_command->add_option("--criterion", criterion)->required();
+  recheck_command->add_option("--liberty", liberty_path, "written library of the cell")->required();
+  recheck_command->add_option("--entries", entries, "DATA:CLOCK slews, comma separated")->required();
+  recheck_command->add_option("--tolerance", tolerance, "ps");
+  recheck_command->add_option("--cache", cache)->required();
+  recheck_command->add_option("--report", report);
+
   std::string shard;
   int coarse_steps = kReferenceCoarseSteps;
   auto* reference_command = app.add_subcommand("reference", "linear reference sweeps of constraint entries");
@@ -986,6 +1024,7 @@ int main(int argc, char** argv) {
     if (*merge_command) return merge(inputs, name, out);
     if (*sample_command) return sample(cell, criterion, group, ledger, entries, tolerance, cache, report);
     if (*replay_command) return replay(cell, group, ledger, entries, folder, report);
+    if (*recheck_command) return recheck(cell, criterion, liberty_path, entries, tolerance, cache, report);
     if (*reference_command)
       return reference(cell, group, entries, parts, shard, coarse_steps, cache, out, compare, report);
     if (*kit_command) return kit_implied(cell, group, cache, out);

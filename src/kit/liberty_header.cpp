@@ -513,6 +513,51 @@ LibertyHeader read_liberty_header(const std::string& path) {
   return header;
 }
 
+// Indices and values of one table group of a parsed library
+static KitTable table_values(const std::string& path, const Group& library, const Group& values_group_ref,
+                      const std::string& table) {
+  const Group* values_group = &values_group_ref;
+  // Indices from the table, or else from its template
+  const Group* template_group = nullptr;
+  if (!values_group->names.empty()) {
+    for (const Group& group : library.groups) {
+      if (is_template(group) && group.names.size() == 1 && group.names.front() == values_group->names.front()) {
+        template_group = &group;
+      }
+    }
+  }
+  auto index = [&](const std::string& name) -> std::vector<double> {
+    if (const Attribute* attribute = values_group->attribute(name)) return number_list(path, *attribute);
+    if (template_group) {
+      if (const Attribute* attribute = template_group->attribute(name)) return number_list(path, *attribute);
+    }
+    return {};
+  };
+
+  KitTable result;
+  result.index_1 = index("index_1");
+  result.index_2 = index("index_2");
+
+  const Attribute* values = values_group->attribute("values");
+  if (!values || !values->complex) throw input_error(path, values_group->line, table + " has no values");
+  for (const std::string& row : values->values) {
+    Attribute single{values->name, {row}, true, values->line};
+    result.values.push_back(number_list(path, single));
+  }
+
+  // Shape against the indices
+  size_t rows = result.index_2.empty() ? 1 : result.index_1.size();
+  size_t columns = result.index_2.empty() ? std::max<size_t>(result.index_1.size(), 1) : result.index_2.size();
+  bool fits = result.values.size() == rows;
+  for (const std::vector<double>& row : result.values) fits = fits && row.size() == columns;
+  if (!fits) {
+    throw input_error(path, values->line,
+                      table + " values do not match its indices (" + std::to_string(rows) + " x " +
+                          std::to_string(columns) + " expected)");
+  }
+  return result;
+}
+
 KitTable read_kit_table(const std::string& path, const std::string& cell, const std::string& pin,
                         const std::string& related_pin, const std::string& timing_type,
                         const std::string& table) {
@@ -560,45 +605,56 @@ KitTable read_kit_table(const std::string& path, const std::string& cell, const 
                       "cell " + cell + " pin " + pin + " " + related_pin + "/" + timing_type + " has no " + table);
   }
 
-  // Indices from the table, or else from its template
-  const Group* template_group = nullptr;
-  if (!values_group->names.empty()) {
-    for (const Group& group : library.groups) {
-      if (is_template(group) && group.names.size() == 1 && group.names.front() == values_group->names.front()) {
-        template_group = &group;
+  return table_values(path, library, *values_group, table);
+}
+
+std::vector<LibraryConstraint> read_constraint_tables(const std::string& path, const std::string& cell) {
+  CellFilter filter;
+  filter.wanted = cell;
+  Group library = parse(path, filter);
+
+  const Group* cell_group = nullptr;
+  for (const Group& group : library.groups) {
+    if (group.type == "cell") cell_group = &group;
+  }
+  if (!cell_group) throw input_error(path, 0, "no cell " + cell + " in the library");
+
+  // Every setup and hold group of every pin, with the template variables of each table
+  std::vector<LibraryConstraint> tables;
+  for (const Group& pin : cell_group->groups) {
+    if (pin.type != "pin") continue;
+    for (const Group& timing : pin.groups) {
+      if (timing.type != "timing") continue;
+      std::string timing_type = timing.simple("timing_type", "combinational");
+      if (timing_type.rfind("setup_", 0) != 0 && timing_type.rfind("hold_", 0) != 0) continue;
+      std::string related_pin = timing.simple("related_pin");
+      if (related_pin.empty()) throw input_error(path, timing.line, timing_type + " group has no related_pin");
+      int found = 0;
+      for (const Group& values_group : timing.groups) {
+        if (values_group.type != "rise_constraint" && values_group.type != "fall_constraint") continue;
+        for (const std::string& pin_name : pin.names) {
+          LibraryConstraint item;
+          item.pin = pin_name;
+          item.related_pin = related_pin;
+          item.timing_type = timing_type;
+          item.table = values_group.type;
+          item.line = values_group.line;
+          if (!values_group.names.empty()) {
+            item.template_name = values_group.names.front();
+            for (const Group& group : library.groups) {
+              if (is_template(group) && group.names.size() == 1 && group.names.front() == item.template_name)
+                item.variables = read_template(path, group).variables;
+            }
+          }
+          item.values = table_values(path, library, values_group, values_group.type);
+          tables.push_back(std::move(item));
+        }
+        ++found;
       }
+      if (found == 0) throw input_error(path, timing.line, timing_type + " group has no rise_constraint or fall_constraint");
     }
   }
-  auto index = [&](const std::string& name) -> std::vector<double> {
-    if (const Attribute* attribute = values_group->attribute(name)) return number_list(path, *attribute);
-    if (template_group) {
-      if (const Attribute* attribute = template_group->attribute(name)) return number_list(path, *attribute);
-    }
-    return {};
-  };
-
-  KitTable result;
-  result.index_1 = index("index_1");
-  result.index_2 = index("index_2");
-
-  const Attribute* values = values_group->attribute("values");
-  if (!values || !values->complex) throw input_error(path, values_group->line, table + " has no values");
-  for (const std::string& row : values->values) {
-    Attribute single{values->name, {row}, true, values->line};
-    result.values.push_back(number_list(path, single));
-  }
-
-  // Shape against the indices
-  size_t rows = result.index_2.empty() ? 1 : result.index_1.size();
-  size_t columns = result.index_2.empty() ? std::max<size_t>(result.index_1.size(), 1) : result.index_2.size();
-  bool fits = result.values.size() == rows;
-  for (const std::vector<double>& row : result.values) fits = fits && row.size() == columns;
-  if (!fits) {
-    throw input_error(path, values->line,
-                      table + " values do not match its indices (" + std::to_string(rows) + " x " +
-                          std::to_string(columns) + " expected)");
-  }
-  return result;
+  return tables;
 }
 
 }  // namespace pl

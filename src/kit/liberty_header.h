@@ -51,4 +51,20 @@ KitTable read_kit_table(const std::string& path, const std::string& cell, const 
                         const std::string& related_pin, const std::string& timing_type,
                         const std::string& table);
 
+// One setup or hold table of a cell as a library states it
+struct LibraryConstraint {
+  std::string pin;
+  std::string related_pin;
+  std::string timing_type;
+  std::string table;  // rise_constraint or fall_constraint
+  std::string template_name;
+  std::vector<std::string> variables;  // of its template, empty when it names none
+  KitTable values;
+  int line = 0;
+};
+
+// Every constraint table of one cell, in the library's order; throws naming the file and line
+// when the cell is absent or a table is garbled
+std::vector<LibraryConstraint> read_constraint_tables(const std::string& path, const std::string& cell);
+
 }  // namespace pl

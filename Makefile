@@ -201,6 +201,22 @@ fault-check:
 	    --ledger $(FAULT)/$$group.csv --entries 5:5 --folder $(FAULT)/replay || exit 1; \
 	done
 
+# Latch fault check: the tool is built afresh from these sources, writes the DHLx1 push-out
+# library from the committed ledger and re-measures every constraint table that the library
+# states at 5 ps / 5 ps, with the sample's cache present
+LATCH := DHLx1_ASAP7_75t_SL
+LATCH_FAULT := $(BUILD)/latch-fault
+latch-fault-check:
+	cmake -S . -B $(LATCH_FAULT)/tool -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(LATCH_FAULT)/tool -j$(JOBS) --target pushout >/dev/null
+	@mkdir -p $(LATCH_FAULT)/cache
+	if [ -f $(SAMPLE)/cache.sqlite ]; then cp $(SAMPLE)/cache.sqlite $(LATCH_FAULT)/cache/runs.sqlite; fi
+	$(LATCH_FAULT)/tool/pushout liberty --cell cells/$(LATCH).toml --criterion pushout --ledger ledger/pushout/$(LATCH).csv \
+	  --unseen ledger/pushout/$(LATCH).unseen.csv --omitted $(LATCH_FAULT)/$(LATCH).omitted --out $(LATCH_FAULT)/$(LATCH).lib
+	$(LATCH_FAULT)/tool/pushout recheck --cell cells/$(LATCH).toml --criterion pushout --liberty $(LATCH_FAULT)/$(LATCH).lib \
+	  --entries 5:5 --tolerance 0.5 --cache $(LATCH_FAULT)/cache/runs.sqlite --report $(LATCH_FAULT)/recheck.txt
+.PHONY: latch-fault-check
+
 # The linear reference afresh: a plain 1 ps sweep of the smallest slews of every table, from an
 # empty cache, must give exactly the committed offsets and lie within 2 ps of bisection
 REFERENCE_CI := $(BUILD)/reference-ci

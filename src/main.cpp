@@ -27,6 +27,7 @@
 #include "check/accuracy.h"
 #include "check/pending.h"
 #include "check/kit_implied.h"
+#include "check/recheck.h"
 #include "common/csv.h"
 #include "search/runner.h"
 
@@ -449,7 +450,7 @@ int kit_implied(const std::string& cell_path, const std::string& group, const st
 
   std::ostringstream text;
   text << "# kit-implied cell=" << context.cell.name << " group=" << group << " kit=" << context.liberty_path << "\n"
-       << "index_1,index_2,kit,baseline,delay,degradation_pct,captured,status\n";
+       << kit_implied_columns() << "\n";
   size_t total = kit.index_1.size() * kit.index_2.size();
   size_t done = 0;
   for (size_t i = 0; i < kit.index_1.size(); ++i) {
@@ -458,12 +459,11 @@ int kit_implied(const std::string& cell_path, const std::string& group, const st
       double clock_slew = kit.index_2[j] * time_scale;
       double kit_ps = kit.values[i][j] * time_scale;
       KitImplied entry = kit_implied_entry(search, data_slew, clock_slew, kit_ps);
-      std::string line = format(data_slew, "%g") + "," + format(clock_slew, "%g") + "," + format(kit_ps) + "," +
-                         (entry.baseline_ps > 0 ? format(entry.baseline_ps) : "") + "," +
-                         (entry.captured ? format(entry.delay_ps) + "," + format(entry.degradation_pct, "%.3f") : ",") +
-                         "," + (entry.ok ? (entry.captured ? "yes" : "no") : "") + "," + csv_field(entry.status);
-      std::string summary = entry.captured ? "push-out " + format(entry.degradation_pct, "%.3f") + "%" : entry.status;
-      std::replace(line.begin(), line.end(), '\n', ' ');
+      std::string line = kit_implied_row(data_slew, clock_slew, entry);
+      std::string summary = !entry.captured                         ? entry.status
+                            : entry.arc_class == ArcClass::Glitch ? "glitch " + format(entry.glitch_over_baseline_pct, "%.3f") +
+                                                                        "% of the swing over the baseline's"
+                                                                  : "push-out " + format(entry.degradation_pct, "%.3f") + "%";
       text << line << "\n";
       std::fprintf(stderr, "[%zu/%zu] kit %s data %g ps clock %g ps at %.4f ps: %s\n", ++done, total, group.c_str(),
                    data_slew, clock_slew, kit_ps, summary.c_str());
@@ -799,15 +799,39 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
     auto result = replay_pushout(search, entry.data_slew, entry.clock_slew, ledger->value, context.setup.vdd,
                                  context.thresholds, run_folder);
     misses += !result.pass;
-    std::string line = std::string(result.pass ? "PASS " : "FAIL ") + name + " written " + format(result.written_ps) +
-                       " ps, baseline " + format(result.baseline_ps, "%.3f") + " ps, degradation " +
-                       format(result.degradation_pct, "%.3f") + "%, 0.5 ps nearer " + result.nearer_outcome +
-                       (result.reason.empty() ? "" : " (" + result.reason + ")");
+    std::string line = replay_line(name, result);
     std::fprintf(stderr, "%s\n", line.c_str());
     lines << line << "\n";
   }
   if (!report.empty()) write_text(report, lines.str());
   return misses == 0 ? 0 : 1;
+}
+
+// A written library's constraint tables as it states them, re-measured and compared
+int recheck(const std::string& cell_path, const std::string& criterion_text, const std::string& liberty_path,
+            const std::string& entries_text, double tolerance, const std::string& cache, const std::string& report) {
+  auto start = std::chrono::steady_clock::now();
+  CellContext context = load_cell_context(cell_path);
+  Criterion criterion = parse_criterion(criterion_text);
+  Runner runner(context.setup, context.thresholds, cache);
+  std::vector<RecheckEntry> entries;
+  for (const auto& entry : parse_entries(entries_text)) entries.push_back({entry.data_slew, entry.clock_slew});
+
+  auto measure = [&](const ConstraintTable& table, double data_slew, double clock_slew) {
+    ConstraintSearch search(context, runner, table);
+    return search.measure(data_slew, clock_slew, criterion, std::nullopt);
+  };
+  RecheckReport result = recheck_library(liberty_path, context.cell, criterion_name(criterion), entries, tolerance,
+                                         measure);
+  std::string text;
+  for (const auto& line : result.lines) {
+    std::fprintf(stderr, "%s\n", line.c_str());
+    text += line + "\n";
+  }
+  if (!report.empty()) write_text(report, text);
+  std::fprintf(stderr, "recheck %s: %zu lines, %d misses, %d runs, %d cached, %.1f s\n", liberty_path.c_str(),
+               result.lines.size(), result.misses, runner.runs(), runner.cache_hits(), seconds_since(start));
+  return result.misses == 0 ? 0 : 1;
 }
 
 int deck(const std::string& cell_path, const std::string& group, double data_slew, double clock_slew,
@@ -909,6 +933,16 @@ int main(int argc, char** argv) {
   replay_command->add_option("--folder", folder);
   replay_command->add_option("--report", report);
 
+  std::string liberty_path;
+  auto* recheck_command = app.add_subcommand("recheck", "re-measure every constraint table that a written library states");
+  recheck_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
+  recheck_command->add_option("--criterion", criterion)->required();
+  recheck_command->add_option("--liberty", liberty_path, "written library of the cell")->required();
+  recheck_command->add_option("--entries", entries, "DATA:CLOCK slews, comma separated")->required();
+  recheck_command->add_option("--tolerance", tolerance, "ps");
+  recheck_command->add_option("--cache", cache)->required();
+  recheck_command->add_option("--report", report);
+
   std::string shard;
   int coarse_steps = kReferenceCoarseSteps;
   auto* reference_command = app.add_subcommand("reference", "linear reference sweeps of constraint entries");
@@ -990,6 +1024,7 @@ int main(int argc, char** argv) {
     if (*merge_command) return merge(inputs, name, out);
     if (*sample_command) return sample(cell, criterion, group, ledger, entries, tolerance, cache, report);
     if (*replay_command) return replay(cell, group, ledger, entries, folder, report);
+    if (*recheck_command) return recheck(cell, criterion, liberty_path, entries, tolerance, cache, report);
     if (*reference_command)
       return reference(cell, group, entries, parts, shard, coarse_steps, cache, out, compare, report);
     if (*kit_command) return kit_implied(cell, group, cache, out);

@@ -176,6 +176,12 @@ bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pa
   return pass_degradation >= kPushOutLimit - kPushOutBand;
 }
 
+std::string pushout_short_of_band(Criterion criterion, bool by_offset, double pass_degradation) {
+  if (criterion != Criterion::PushOut || by_offset || pass_degradation >= kPushOutLimit - kPushOutBand) return "";
+  return "push-out " + number(pass_degradation * 100, "%.3f") +
+         "% at the passing end, outside 5 +- 0.5%: the output fails before its delay reaches the limit";
+}
+
 bool baseline_flat(double baseline_ps, double further_ps) {
   return std::abs(further_ps - baseline_ps) <= kFlatnessTolerance * baseline_ps;
 }
@@ -396,6 +402,8 @@ EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Crite
     }
   }
   result.value_ps = pass;
+  std::string short_of_band = pushout_short_of_band(criterion, table_.by_offset(), pass_delay / base.delay_ps - 1);
+  if (!short_of_band.empty()) return finish("unconverged: " + short_of_band + ", at " + number(pass, "%.4f") + " ps");
   if (!options.convergence) return finish("ok");
 
   std::string convergence = converged(data_slew, clock_slew, criterion, pass, period);

@@ -93,6 +93,11 @@ Judgement judge_constraint_run(const ConstraintPoint& point, const RunFigures& r
 bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation,
                   bool by_offset = false);
 
+// A push-out entry of a delay arc whose passing end lies under the band: the output failed
+// before its delay reached the limit, so replay could never see 5 +- 0.5%. Empty when it is
+// in the band, or on glitch arcs and pass-fail.
+std::string pushout_short_of_band(Criterion criterion, bool by_offset, double pass_degradation);
+
 // The run 20 ps further out agrees with the baseline within 0.1%
 bool baseline_flat(double baseline_ps, double further_ps);
 

@@ -241,6 +241,15 @@ TEST(Bisection, GlitchArcsEndOnTheOffsetAlone) {
   EXPECT_FALSE(bracket_done(10.0, 9.85, Criterion::PushOut, 0.01, true));
 }
 
+TEST(Bisection, PushOutShortOfItsBandIsFlagged) {
+  EXPECT_NE(pushout_short_of_band(Criterion::PushOut, false, 0.0449), "");
+  EXPECT_NE(pushout_short_of_band(Criterion::PushOut, false, -0.027), "");
+  EXPECT_EQ(pushout_short_of_band(Criterion::PushOut, false, 0.0451), "");
+  EXPECT_EQ(pushout_short_of_band(Criterion::PushOut, false, 0.05), "");
+  EXPECT_EQ(pushout_short_of_band(Criterion::PassFail, false, -0.027), "");
+  EXPECT_EQ(pushout_short_of_band(Criterion::PushOut, true, -0.027), "");
+}
+
 TEST(ArcClass, LatchArcsAtTheClosingEdgeOnly) {
   CellConfig latch;
   latch.storage = "latch";

@@ -17,7 +17,7 @@ namespace {
 
 // One latch hold entry measured through the session and replayed as standalone decks in batch ngspice
 
-class LatchSimulation : public FolderTest {
+class LatchHoldSimulation : public FolderTest {
  protected:
   void SetUp() override {
     FolderTest::SetUp();
@@ -33,7 +33,7 @@ class LatchSimulation : public FolderTest {
   CellContext context_;
 };
 
-TEST_F(LatchSimulation, HoldEntryAgreesWithBatchRuns) {
+TEST_F(LatchHoldSimulation, HoldEntryAgreesWithBatchRuns) {
   auto start = std::chrono::steady_clock::now();
   Runner runner(context_.setup, context_.thresholds, file("runs.sqlite"));
   ConstraintTable table = parse_constraint_group(context_.cell, "hold_falling.D.rise");

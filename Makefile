@@ -221,6 +221,7 @@ latch-fault-check:
 	$(LATCH_FAULT)/tool/pushout liberty --cell cells/$(LATCH).toml --criterion pushout --ledger ledger/pushout/$(LATCH).csv \
 	  --unseen ledger/pushout/$(LATCH).unseen.csv --omitted $(LATCH_FAULT)/$(LATCH).omitted --out $(LATCH_FAULT)/$(LATCH).lib
 	$(LATCH_FAULT)/tool/pushout recheck --cell cells/$(LATCH).toml --criterion pushout --liberty $(LATCH_FAULT)/$(LATCH).lib \
+	  --omitted $(LATCH_FAULT)/$(LATCH).omitted \
 	  --entries 5:5 --tolerance 0.5 --cache $(LATCH_FAULT)/cache/runs.sqlite --report $(LATCH_FAULT)/recheck.txt
 .PHONY: latch-fault-check
 

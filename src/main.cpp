@@ -809,7 +809,8 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
 
 // A written library's constraint tables as it states them, re-measured and compared
 int recheck(const std::string& cell_path, const std::string& criterion_text, const std::string& liberty_path,
-            const std::string& entries_text, double tolerance, const std::string& cache, const std::string& report) {
+            const std::string& omitted_path, const std::string& entries_text, double tolerance,
+            const std::string& cache, const std::string& report) {
   auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
   Criterion criterion = parse_criterion(criterion_text);
@@ -821,8 +822,10 @@ int recheck(const std::string& cell_path, const std::string& criterion_text, con
     ConstraintSearch search(context, runner, table);
     return search.measure(data_slew, clock_slew, criterion, std::nullopt);
   };
+  std::vector<std::string> omitted_arcs;
+  for (const auto& table : read_omitted(omitted_path)) omitted_arcs.push_back(table.arc);
   RecheckReport result = recheck_library(liberty_path, context.cell, criterion_name(criterion), entries, tolerance,
-                                         measure);
+                                         measure, omitted_arcs);
   std::string text;
   for (const auto& line : result.lines) {
     std::fprintf(stderr, "%s\n", line.c_str());
@@ -938,6 +941,7 @@ int main(int argc, char** argv) {
   recheck_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
   recheck_command->add_option("--criterion", criterion)->required();
   recheck_command->add_option("--liberty", liberty_path, "written library of the cell")->required();
+  recheck_command->add_option("--omitted", omitted_path, "the tables that the writer left out of it")->required();
   recheck_command->add_option("--entries", entries, "DATA:CLOCK slews, comma separated")->required();
   recheck_command->add_option("--tolerance", tolerance, "ps");
   recheck_command->add_option("--cache", cache)->required();
@@ -1024,7 +1028,7 @@ int main(int argc, char** argv) {
     if (*merge_command) return merge(inputs, name, out);
     if (*sample_command) return sample(cell, criterion, group, ledger, entries, tolerance, cache, report);
     if (*replay_command) return replay(cell, group, ledger, entries, folder, report);
-    if (*recheck_command) return recheck(cell, criterion, liberty_path, entries, tolerance, cache, report);
+    if (*recheck_command) return recheck(cell, criterion, liberty_path, omitted_path, entries, tolerance, cache, report);
     if (*reference_command)
       return reference(cell, group, entries, parts, shard, coarse_steps, cache, out, compare, report);
     if (*kit_command) return kit_implied(cell, group, cache, out);

@@ -1,5 +1,7 @@
 #include "check/recheck.h"
 
+#include <algorithm>
+
 #include <cmath>
 #include <cstdio>
 
@@ -89,7 +91,7 @@ static bool is_input(const CellConfig& cell, const std::string& name) {
 
 RecheckReport recheck_library(const std::string& liberty_path, const CellConfig& cell, const std::string& criterion,
                               const std::vector<RecheckEntry>& entries, double tolerance_ps,
-                              const RecheckMeasure& measure) {
+                              const RecheckMeasure& measure, const std::vector<std::string>& omitted_arcs) {
   RecheckReport report;
   auto fail = [&](const std::string& text) {
     report.lines.push_back("FAIL " + criterion + " " + text);
@@ -112,6 +114,21 @@ RecheckReport recheck_library(const std::string& liberty_path, const CellConfig&
   if (entries.empty()) {
     fail(cell.name + ": no entries to re-measure");
     return report;
+  }
+
+  // Tables of the description that are neither stated nor left out
+  for (const auto& arc : cell.arcs) {
+    if (arc.kind != "constraint") continue;
+    for (const char* edge : {"rise", "fall"}) {
+      std::string table_name = std::string(edge) + "_constraint";
+      std::string key = cell.name + "/" + arc.timing_type + "/" + arc.pin + "/" + edge;
+      bool stated = std::any_of(tables.begin(), tables.end(), [&](const LibraryConstraint& written) {
+        return written.pin == arc.pin && written.related_pin == arc.related_pin &&
+               written.timing_type == arc.timing_type && written.table == table_name;
+      });
+      bool left_out = std::find(omitted_arcs.begin(), omitted_arcs.end(), key) != omitted_arcs.end();
+      if (!stated && !left_out) fail(key + ": the library neither states this table nor lists it as left out");
+    }
   }
 
   for (const auto& stated : tables) {

@@ -38,9 +38,10 @@ struct RecheckReport {
 
 // Every constraint table of the cell in a written library, re-measured at the entries and
 // compared with the written values. A library that cannot be read, lacks the cell or states no
-// constraint of it is a miss.
+// constraint of it is a miss, and so is each constraint table of the cell's description that the
+// library neither states nor lists as left out (omitted_arcs, as CELL/TIMING_TYPE/PIN/EDGE).
 RecheckReport recheck_library(const std::string& liberty_path, const CellConfig& cell, const std::string& criterion,
                               const std::vector<RecheckEntry>& entries, double tolerance_ps,
-                              const RecheckMeasure& measure);
+                              const RecheckMeasure& measure, const std::vector<std::string>& omitted_arcs);
 
 }  // namespace pl

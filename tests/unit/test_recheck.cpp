@@ -65,7 +65,17 @@ FakeMeasure as_written() {
 
 RecheckReport run(const std::string& name, FakeMeasure& fake, std::vector<RecheckEntry> entries = {{5, 5}}) {
   return recheck_library(case_path(name), latch(), "pushout", entries, 0.5,
-                         [&](const ConstraintTable& table, double data, double clock) { return fake(table, data, clock); });
+                         [&](const ConstraintTable& table, double data, double clock) { return fake(table, data, clock); },
+                         {});
+}
+
+// The description's own setup and hold arcs, which the library must state or list as left out
+RecheckReport run_described(const std::string& name, FakeMeasure& fake, const std::vector<std::string>& omitted) {
+  CellConfig cell = latch();
+  cell.arcs = {{"constraint", "D", "CLK", "setup_falling", ""}, {"constraint", "D", "CLK", "hold_falling", ""}};
+  return recheck_library(case_path(name), cell, "pushout", {{5, 5}}, 0.5,
+                         [&](const ConstraintTable& table, double data, double clock) { return fake(table, data, clock); },
+                         omitted);
 }
 
 bool any_line_has(const RecheckReport& report, const std::string& part) {
@@ -199,7 +209,8 @@ TEST(RecheckRun, MissingCellIsAMiss) {
   CellConfig other = latch();
   other.name = "LATCHb";
   auto report = recheck_library(case_path("latch.lib"), other, "pushout", {{5, 5}}, 0.5,
-                                [&](const ConstraintTable& table, double data, double clock) { return fake(table, data, clock); });
+                                [&](const ConstraintTable& table, double data, double clock) { return fake(table, data, clock); },
+                                {});
   EXPECT_EQ(report.misses, 1);
   ASSERT_EQ(report.lines.size(), 1u);
   EXPECT_NE(report.lines[0].find("no cell LATCHb in the library"), std::string::npos) << report.lines[0];
@@ -227,9 +238,37 @@ TEST(RecheckRun, PinThatTheCellLacksIsAMiss) {
   CellConfig cell = latch();
   cell.pins[1].name = "DATA";
   auto report = recheck_library(case_path("latch.lib"), cell, "pushout", {{5, 5}}, 0.5,
-                                [&](const ConstraintTable& table, double data, double clock) { return fake(table, data, clock); });
+                                [&](const ConstraintTable& table, double data, double clock) { return fake(table, data, clock); },
+                                {});
   EXPECT_EQ(report.misses, 4);
   EXPECT_TRUE(any_line_has(report, "D or CLK is not an input of LATCHa"));
+}
+
+TEST(RecheckRun, DescribedTablesAllStatedPass) {
+  auto fake = as_written();
+  auto report = run_described("latch.lib", fake, {});
+  EXPECT_EQ(report.misses, 0);
+  EXPECT_EQ(report.lines.size(), 4u);
+}
+
+TEST(RecheckRun, DescribedTableNeitherStatedNorLeftOutIsAMiss) {
+  auto fake = as_written();
+  fake.fresh["setup_rising.D.rise 5:5"] = 5.8594;
+  fake.fresh["setup_rising.D.fall 5:5"] = 8.0391;
+  auto report = run_described("latch_setup_rising.lib", fake, {});
+  EXPECT_EQ(report.misses, 2);
+  EXPECT_TRUE(any_line_has(report, "FAIL pushout LATCHa/setup_falling/D/rise: the library neither states this table"));
+  EXPECT_TRUE(any_line_has(report, "FAIL pushout LATCHa/setup_falling/D/fall: the library neither states this table"));
+}
+
+TEST(RecheckRun, DescribedTableLeftOutIsNoMiss) {
+  auto fake = as_written();
+  fake.fresh["setup_rising.D.rise 5:5"] = 5.8594;
+  fake.fresh["setup_rising.D.fall 5:5"] = 8.0391;
+  auto one = run_described("latch_setup_rising.lib", fake, {"LATCHa/setup_falling/D/fall"});
+  EXPECT_EQ(one.misses, 1);
+  auto both = run_described("latch_setup_rising.lib", fake, {"LATCHa/setup_falling/D/rise", "LATCHa/setup_falling/D/fall"});
+  EXPECT_EQ(both.misses, 0);
 }
 
 }  // namespace

@@ -653,6 +653,38 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
       }
     }
   }
+  // The two criteria side by side, where a cell has both ledgers
+  bool both = std::count(criteria.begin(), criteria.end(), "pushout") && std::count(criteria.begin(), criteria.end(), "passfail");
+  if (both) {
+    text << "\n## Push-out against pass-fail\n\n"
+         << "Push-out minus pass-fail over the entries that both ledgers give a value. On a latch's hold, a glitch "
+            "arc, the output does not switch and push-out is a glitch peak over the baseline's plus 5% of the swing, "
+            "so the two criteria can coincide there. Where the output fails before its delay reaches 5%, push-out "
+            "gives no value and the entry is counted in the last column.\n\n"
+         << "| cell | group | arc class | entries | median (ps) | least (ps) | at | greatest (ps) | at | "
+            "push-out without value |\n"
+         << "|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& cell_path : cells) {
+      CellContext context = load_cell_context(cell_path);
+      std::string name = context.cell.name;
+      auto gaps = criterion_gaps(read_ledger(ledgers + "/pushout/" + name + ".csv"),
+                                 read_ledger(ledgers + "/passfail/" + name + ".csv"));
+      for (const auto& gap : gaps) {
+        ArcClass arc_class = parse_constraint_group(context.cell, gap.group).arc_class;
+        text << "| " << name << " | " << gap.group << " | " << arc_class_name(arc_class) << " | " << gap.pairs << " | ";
+        if (gap.pairs) {
+          text << format(gap.median_ps, "%+.3f") << " | " << format(gap.least_ps, "%+.3f") << " | "
+               << format(gap.least_1, "%g") << ":" << format(gap.least_2, "%g") << " | "
+               << format(gap.greatest_ps, "%+.3f") << " | " << format(gap.greatest_1, "%g") << ":"
+               << format(gap.greatest_2, "%g");
+        } else {
+          text << " |  |  |  | ";
+        }
+        text << " | " << gap.pushout_without_value << " |\n";
+      }
+    }
+  }
+
   std::fprintf(stderr, "%d tables miss a gate; each must be left out of its library and listed\n", missed);
   if (!markdown.empty()) write_text(markdown, text.str());
   return 0;

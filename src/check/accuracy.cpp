@@ -1,10 +1,12 @@
 #include "check/accuracy.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
 #include <set>
 #include <stdexcept>
+#include <tuple>
 
 #include "common/error.h"
 
@@ -170,6 +172,45 @@ std::string omitted_line(const std::string& cell, const std::string& item) {
   for (char& c : reason)
     if (c == '\t' || c == '\n' || c == '\r') c = ' ';
   return arc + "\t" + reason;
+}
+
+std::vector<CriterionGap> criterion_gaps(const std::vector<LedgerRow>& pushout, const std::vector<LedgerRow>& passfail) {
+  std::map<std::tuple<std::string, double, double>, double> passfail_values;
+  for (const auto& row : passfail) {
+    if (is_constraint_table(row.table) && row.has_value)
+      passfail_values[{row.group, row.index_1, row.index_2}] = row.value;
+  }
+
+  std::vector<CriterionGap> gaps;
+  std::map<std::string, std::vector<std::tuple<double, double, double>>> differences;
+  for (const auto& row : pushout) {
+    if (!is_constraint_table(row.table)) continue;
+    auto gap = std::find_if(gaps.begin(), gaps.end(), [&](const CriterionGap& item) { return item.group == row.group; });
+    if (gap == gaps.end()) {
+      gaps.push_back({});
+      gaps.back().group = row.group;
+      gap = gaps.end() - 1;
+    }
+    if (!row.has_value) {
+      ++gap->pushout_without_value;
+      continue;
+    }
+    auto other = passfail_values.find({row.group, row.index_1, row.index_2});
+    if (other != passfail_values.end())
+      differences[row.group].emplace_back(row.value - other->second, row.index_1, row.index_2);
+  }
+
+  for (auto& gap : gaps) {
+    auto& list = differences[gap.group];
+    gap.pairs = list.size();
+    if (list.empty()) continue;
+    std::sort(list.begin(), list.end());
+    std::size_t half = list.size() / 2;
+    gap.median_ps = list.size() % 2 ? std::get<0>(list[half]) : (std::get<0>(list[half - 1]) + std::get<0>(list[half])) / 2;
+    std::tie(gap.least_ps, gap.least_1, gap.least_2) = list.front();
+    std::tie(gap.greatest_ps, gap.greatest_1, gap.greatest_2) = list.back();
+  }
+  return gaps;
 }
 
 }  // namespace pl

@@ -54,6 +54,19 @@ std::vector<TableAccuracy> assess_tables(const std::vector<LedgerRow>& rows, con
 // Reason of each table that misses a gate, keyed by its label, for the Liberty writer
 std::map<std::string, std::string> accuracy_misses(const std::vector<TableAccuracy>& tables);
 
+// Push-out minus pass-fail over the entries of one constraint group that both ledgers give a value
+struct CriterionGap {
+  std::string group;
+  std::size_t pairs = 0;
+  std::size_t pushout_without_value = 0;  // entries of the group that push-out left without a value
+  double median_ps = 0;
+  double least_ps = 0, greatest_ps = 0;
+  double least_1 = 0, least_2 = 0, greatest_1 = 0, greatest_2 = 0;
+};
+
+// One gap for each constraint group of the push-out ledger, in the ledger's order
+std::vector<CriterionGap> criterion_gaps(const std::vector<LedgerRow>& pushout, const std::vector<LedgerRow>& passfail);
+
 // A left-out item of the Liberty writer ("D/setup_rising/rise_constraint: reason") as a line
 // of the omitted file, CELL/TIMING_TYPE/PIN/EDGE, a tab and the reason
 std::string omitted_line(const std::string& cell, const std::string& item);

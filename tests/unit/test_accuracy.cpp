@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -195,6 +197,68 @@ TEST(OmittedLine, GarbledItemFails) {
   EXPECT_THROW(omitted_line("DFFHQNx1_ASAP7_75t_R", "D/hold_rising/fall_constraint"), std::runtime_error);
   EXPECT_THROW(omitted_line("DFFHQNx1_ASAP7_75t_R", "D//fall_constraint: x"), std::runtime_error);
   EXPECT_THROW(omitted_line("DFFHQNx1_ASAP7_75t_R", "a/b/c/d: x"), std::runtime_error);
+}
+
+}  // namespace
+}  // namespace pl
+
+namespace pl {
+namespace {
+
+LedgerRow gap_row(const std::string& group, double x1, double x2, std::optional<double> value) {
+  LedgerRow row;
+  row.group = group;
+  row.pin = "D";
+  row.related_pin = "CLK";
+  row.timing_type = "hold_falling";
+  row.table = "rise_constraint";
+  row.index_1 = x1;
+  row.index_2 = x2;
+  row.has_value = value.has_value();
+  row.value = value.value_or(0);
+  row.status = value ? "ok" : "unconverged: push-out -1.663% at the passing end";
+  return row;
+}
+
+TEST(CriterionGap, MedianLeastAndGreatestInBothOrders) {
+  std::vector<LedgerRow> passfail = {gap_row("g", 5, 5, 1.0), gap_row("g", 5, 10, 2.0), gap_row("g", 10, 5, 3.0)};
+  std::vector<LedgerRow> pushout = {gap_row("g", 5, 5, 4.0), gap_row("g", 5, 10, 2.5), gap_row("g", 10, 5, 3.0)};
+  auto gaps = criterion_gaps(pushout, passfail);
+  ASSERT_EQ(gaps.size(), 1u);
+  EXPECT_EQ(gaps[0].pairs, 3u);
+  EXPECT_DOUBLE_EQ(gaps[0].median_ps, 0.5);
+  EXPECT_DOUBLE_EQ(gaps[0].least_ps, 0.0);
+  EXPECT_DOUBLE_EQ(gaps[0].greatest_ps, 3.0);
+  EXPECT_DOUBLE_EQ(gaps[0].greatest_1, 5);
+  EXPECT_DOUBLE_EQ(gaps[0].greatest_2, 5);
+
+  std::reverse(pushout.begin(), pushout.end());
+  auto reversed = criterion_gaps(pushout, passfail);
+  EXPECT_DOUBLE_EQ(reversed[0].median_ps, 0.5);
+  EXPECT_DOUBLE_EQ(reversed[0].least_ps, 0.0);
+  EXPECT_DOUBLE_EQ(reversed[0].greatest_ps, 3.0);
+}
+
+TEST(CriterionGap, EvenCountTakesTheMiddlePairAndEntriesWithoutValueAreCounted) {
+  std::vector<LedgerRow> passfail = {gap_row("g", 5, 5, 0.0), gap_row("g", 5, 10, 0.0), gap_row("g", 10, 5, 0.0),
+                                     gap_row("g", 10, 10, 0.0), gap_row("g", 20, 20, 0.0)};
+  std::vector<LedgerRow> pushout = {gap_row("g", 5, 5, 1.0), gap_row("g", 5, 10, 2.0), gap_row("g", 10, 5, 4.0),
+                                    gap_row("g", 10, 10, 8.0), gap_row("g", 20, 20, std::nullopt)};
+  auto gaps = criterion_gaps(pushout, passfail);
+  ASSERT_EQ(gaps.size(), 1u);
+  EXPECT_EQ(gaps[0].pairs, 4u);
+  EXPECT_EQ(gaps[0].pushout_without_value, 1u);
+  EXPECT_DOUBLE_EQ(gaps[0].median_ps, 3.0);
+}
+
+TEST(CriterionGap, EntriesMissingFromPassFailArePairedWithNothing) {
+  std::vector<LedgerRow> pushout = {gap_row("g", 5, 5, 1.0), gap_row("h", 5, 5, 2.0)};
+  std::vector<LedgerRow> passfail = {gap_row("g", 5, 5, 0.5)};
+  auto gaps = criterion_gaps(pushout, passfail);
+  ASSERT_EQ(gaps.size(), 2u);
+  EXPECT_EQ(gaps[0].pairs, 1u);
+  EXPECT_EQ(gaps[1].group, "h");
+  EXPECT_EQ(gaps[1].pairs, 0u);
 }
 
 }  // namespace

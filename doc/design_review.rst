@@ -99,9 +99,11 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        0.145%, and the convergence and replay gates on degradation both fail.
      - Glitch arcs are judged by offset. The written offset must pass and 0.5 ps nearer must fail,
        and the report states that push-out and pass-fail coincide there.
-     - Not built yet. The ICGx1_ASAP7_75t_L cell brings the glitch judgement and the replay of its
-       ENA setup by offset. The replay that exists now checks the degradation band as well, so it
-       cannot serve glitch arcs as it stands.
+     - DHLx1_ASAP7_75t_SL brings the glitch judgement: its hold tables end bisection on the offset
+       alone (``Bisection.GlitchArcsEndOnTheOffsetAlone``), and replay judges them by offset
+       (``ReplayGlitch.*`` on synthetic figures, and ``make replay`` on the latch's ledger).
+       ``reports/accuracy.md`` gives push-out minus pass-fail for every constraint group. The ICGx1
+       ENA setup, where the figures above were seen, is not built yet.
    * - 8
      - medium
      - The cache key held the deck, the models and the ngspice version but not the measuring code.
@@ -208,9 +210,12 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
      - The three checking runs are defined per arc class. On glitch arcs they must stay on the rail
        with a glitch under 5% of the swing, flatness is the glitch peak within 1 mV, and an output
        transition there is the error.
-     - Not built yet. DHLx1_ASAP7_75t_SL and ICGx1_ASAP7_75t_L bring the glitch arcs with a test
-       where a checking run that stays low passes and one that pulses is an error. DFFHQNx1 has
-       delay arcs only, whose checking runs must switch (``JudgeConstraintRun.MustSwitchWithoutOutputEdgeIsError``).
+     - ``GlitchJudge.CheckingRunThatStaysLowPasses`` and ``GlitchJudge.CheckingRunThatPulsesIsError``
+       judge checking runs of a glitch arc (DHLx1_ASAP7_75t_SL hold), and
+       ``GlitchJudge.CheckingRunGlitchAtFivePercentIsError`` puts a glitch of 4.99% and 5.01% of the swing
+       either side of the bound. Both DHLx1 hold tables are measured in full in the study. The flops'
+       checking runs must switch (``JudgeConstraintRun.MustSwitchWithoutOutputEdgeIsError``).
+       ICGx1_ASAP7_75t_L is not built yet.
    * - 18
      - high
      - CI sweeps DFFHQNx1 setup rise at 5/5 in 1 ps steps from T/4 = 102.25 ps and must agree with the

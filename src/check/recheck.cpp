@@ -71,6 +71,14 @@ std::optional<double> written_entry(const LibraryConstraint& stated, double ps_p
 
 bool recheck_agrees(double written_ps, const EntryResult& fresh, double tolerance_ps, std::string* detail) {
   if (!fresh.ok) {
+    // Both quarter-period probes passed, so the stated arc's limit lies beyond the far one
+    double far_ps = -fresh.period_ps / 4;
+    if (fresh.status == "error: no failing offset within a quarter period" && fresh.period_ps > 0 &&
+        written_ps - far_ps > tolerance_ps) {
+      *detail = "value outside tolerance " + number(tolerance_ps, "%g") + " ps: written " + number(written_ps) +
+                " ps, re-measured limit below " + number(far_ps) + " ps (no failing offset down to a quarter period)";
+      return false;
+    }
     *detail = "run error: written " + number(written_ps) + " ps, re-measure " + fresh.status;
     return false;
   }

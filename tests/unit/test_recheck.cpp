@@ -166,6 +166,31 @@ TEST(RecheckCompare, RunWithoutValueNeverAgrees) {
   EXPECT_FALSE(recheck_agrees(5.0, unconverged, 0.5, &detail));
 }
 
+TEST(RecheckCompare, NoFailingOffsetBoundsTheLimitBeyondTheFarProbe) {
+  EntryResult none;
+  none.status = "error: no failing offset within a quarter period";
+  none.period_ps = 400;
+  std::string detail;
+  EXPECT_FALSE(recheck_agrees(-0.59, none, 0.5, &detail));
+  EXPECT_NE(detail.find("value outside tolerance 0.5 ps: written -0.5900 ps, re-measured limit below -100.0000 ps"),
+            std::string::npos) << detail;
+
+  // A written value within the tolerance of the far probe gives no bound
+  EXPECT_FALSE(recheck_agrees(-99.6, none, 0.5, &detail));
+  EXPECT_NE(detail.find("run error"), std::string::npos) << detail;
+  EXPECT_FALSE(recheck_agrees(-99.4, none, 0.5, &detail));
+  EXPECT_NE(detail.find("value outside tolerance"), std::string::npos) << detail;
+
+  // Another error, or no period, is a run error
+  none.period_ps = 0;
+  EXPECT_FALSE(recheck_agrees(-0.59, none, 0.5, &detail));
+  EXPECT_NE(detail.find("run error"), std::string::npos) << detail;
+  none.period_ps = 400;
+  none.status = "error: far-side probe output ends the window between the rails at 0.3 V";
+  EXPECT_FALSE(recheck_agrees(-0.59, none, 0.5, &detail));
+  EXPECT_NE(detail.find("run error"), std::string::npos) << detail;
+}
+
 // Whole libraries with a stand-in for bisection
 
 TEST(RecheckRun, CleanLibraryPassesEveryTableAndEntry) {

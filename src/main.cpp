@@ -504,7 +504,21 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
   part.ledger_sha256 = sha256_file(ledger_path);
   part.group = group;
 
-  if (group.rfind("delay.", 0) == 0) {
+  // A table with an entry without value is left out of the library and has no unseen point
+  std::vector<std::string> incomplete;
+  bool delay_group = group.rfind("delay.", 0) == 0;
+  std::vector<std::string> group_tables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+  if (!delay_group) group_tables = {parse_constraint_group(context.cell, group).table_name()};
+  for (const auto& name : group_tables) {
+    std::string entry = first_entry_without_value(rows, group, name);
+    if (!entry.empty()) incomplete.push_back(name + " has no value at " + entry);
+  }
+
+  if (!incomplete.empty()) {
+    for (const auto& text : incomplete)
+      std::fprintf(stderr, "unseen %s %s: %s, so the table has no unseen point\n", part.criterion.c_str(),
+                   group.c_str(), text.c_str());
+  } else if (delay_group) {
     const ArcConfig& arc = delay_arc(context, group);
     auto points = select(context.delay_index_1, context.delay_index_2);
     const char* names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
@@ -563,6 +577,16 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
                        part.ledger_sha256);
     }
     std::ostringstream lines;
+    for (const auto& text : incomplete) {
+      bool committed_rows = std::any_of(committed.rows.begin(), committed.rows.end(),
+                                        [&](const UnseenResult& row) { return row.group == group; });
+      std::string line = std::string(committed_rows ? "FAIL " : "LEFT OUT ") + part.criterion + " " + group + " " +
+                         text + (committed_rows ? ", but the committed results hold points of it"
+                                                : ": no unseen point, as in the committed results");
+      misses += committed_rows;
+      std::fprintf(stderr, "%s\n", line.c_str());
+      lines << line << "\n";
+    }
     for (const auto& fresh : part.rows) {
       const UnseenResult* found = nullptr;
       for (const auto& row : committed.rows) {

@@ -69,7 +69,26 @@ std::vector<TableAccuracy> assess_tables(const std::vector<LedgerRow>& rows, con
   std::size_t points = unseen_points(grids.constraint_1, grids.constraint_2).size();
   if (unseen_points(grids.delay_1, grids.delay_2).size() != points)
     throw InputError("constraint and delay grids give different numbers of unseen points");
-  std::vector<UnseenVerdict> verdicts = judge_unseen(unseen, ledger_sha256, tables, points);
+
+  // A table with an entry without value cannot be interpolated, so it has no unseen point
+  std::vector<std::pair<std::string, std::string>> complete;
+  for (const auto& table : tables)
+    if (table_complete(rows, table.first, table.second)) complete.push_back(table);
+  std::vector<UnseenVerdict> judged = judge_unseen(unseen, ledger_sha256, complete, points);
+  std::vector<UnseenVerdict> verdicts;
+  for (const auto& [group, name] : tables) {
+    auto found = std::find_if(judged.begin(), judged.end(),
+                              [&](const UnseenVerdict& verdict) { return verdict.group == group && verdict.table == name; });
+    if (found != judged.end()) {
+      verdicts.push_back(*found);
+      continue;
+    }
+    UnseenVerdict none;
+    none.group = group;
+    none.table = name;
+    none.reason = "no value at " + first_entry_without_value(rows, group, name) + ", so no unseen point";
+    verdicts.push_back(none);
+  }
 
   std::vector<TableAccuracy> result;
   for (std::size_t k = 0; k < tables.size(); ++k) {

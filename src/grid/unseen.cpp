@@ -1,5 +1,7 @@
 #include "grid/unseen.h"
 
+#include <cstdio>
+
 #include <algorithm>
 #include <cmath>
 #include <fstream>
@@ -226,6 +228,17 @@ bool table_complete(const std::vector<LedgerRow>& rows, const std::string& group
     if (row.group == group && row.table == table && !row.has_value) return false;
   }
   return true;
+}
+
+std::string first_entry_without_value(const std::vector<LedgerRow>& rows, const std::string& group,
+                                      const std::string& table) {
+  for (const auto& row : rows) {
+    if (row.group != group || row.table != table || row.has_value) continue;
+    char text[64];
+    std::snprintf(text, sizeof text, "%g:%g", row.index_1, row.index_2);
+    return std::string(text) + " (" + row.status + ")";
+  }
+  return "";
 }
 
 UnseenTable table_from_rows(const std::vector<LedgerRow>& rows, const std::string& group,
@@ -463,7 +476,6 @@ std::vector<UnseenVerdict> judge_unseen(
     const UnseenFile& file, const std::string& ledger_sha256,
     const std::vector<std::pair<std::string, std::string>>& expected_tables,
     std::size_t points_per_table) {
-  if (expected_tables.empty()) throw std::invalid_argument("judge_unseen: no expected tables");
   if (points_per_table == 0) throw std::invalid_argument("judge_unseen: zero points per table");
   for (const auto& [group, table] : expected_tables) known_kind(table, "judge_unseen");
 

@@ -46,6 +46,10 @@ struct UnseenTable {
 // Every entry of the table that the rows hold has a value
 bool table_complete(const std::vector<LedgerRow>& rows, const std::string& group, const std::string& table);
 
+// The first entry of the table without a value, as "DATA:CLOCK (status)"; empty when complete
+std::string first_entry_without_value(const std::vector<LedgerRow>& rows, const std::string& group,
+                                      const std::string& table);
+
 UnseenTable table_from_rows(const std::vector<LedgerRow>& rows, const std::string& group,
                             const std::string& table, const std::string& source = "ledger");
 
@@ -108,6 +112,7 @@ struct UnseenVerdict {
 // One verdict per expected table, in the order given. Throws InputError naming the file when
 // its ledger_sha256 is not `ledger_sha256` (stale), when it is a job part, when an expected
 // table does not have exactly points_per_table points, or when it holds a table not expected.
+// With no expected table, the file must hold no point.
 std::vector<UnseenVerdict> judge_unseen(
     const UnseenFile& file, const std::string& ledger_sha256,
     const std::vector<std::pair<std::string, std::string>>& expected_tables,

@@ -78,6 +78,31 @@ TableAccuracy assess(const std::vector<LedgerRow>& rows, double unseen_error = 0
   return tables.front();
 }
 
+TEST(Accuracy, TableWithAnEntryWithoutValueHasNoUnseenPointAndMisses) {
+  auto rows = plane_rows();
+  auto& missing = entry(rows, kAxis[1], kAxis[2]);
+  missing.has_value = false;
+  missing.status = "unconverged: push-out -1.663% at the passing end, outside 5 +- 0.5%";
+  UnseenFile none;
+  none.cell = "DFFHQNx1_ASAP7_75t_R";
+  none.criterion = "pushout";
+  none.ledger_sha256 = kHash;
+  auto tables = assess_tables(rows, grids(), none, kHash);
+  ASSERT_EQ(tables.size(), 1u);
+  EXPECT_FALSE(tables[0].unseen.pass);
+  auto misses = tables[0].misses();
+  ASSERT_FALSE(misses.empty());
+  EXPECT_NE(misses.back().find("no value at"), std::string::npos) << misses.back();
+  EXPECT_NE(misses.back().find("unconverged: push-out -1.663%"), std::string::npos) << misses.back();
+}
+
+TEST(Accuracy, UnseenPointsOfATableWithoutValueAreRefused) {
+  auto rows = plane_rows();
+  UnseenFile file = unseen_of(rows);
+  entry(rows, kAxis[0], kAxis[0]).has_value = false;
+  EXPECT_THROW(assess_tables(rows, grids(), file, kHash), InputError);
+}
+
 TEST(Accuracy, PlaneWithNearReferencesPasses) {
   TableAccuracy table = assess(plane_rows());
   EXPECT_TRUE(table.misses().empty());

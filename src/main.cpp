@@ -667,11 +667,17 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
              << (table.constraint ? format(table.worst_reference_ps, "%+.3f") : std::string("")) << " | "
              << (table.constraint ? format(table.worst_reference_1, "%g") + ":" + format(table.worst_reference_2, "%g")
                                   : std::string(""))
-             << " | " << format(table.unseen.worst_error_ps, "%+.3f") << " | "
-             << format(table.unseen.worst_index_1, "%.4g") << ":" << format(table.unseen.worst_index_2, "%.4g")
-             << " | " << points_text(table.inserted_1) << " | " << points_text(table.inserted_2) << " | "
-             << format(table.largest.estimate_ps, "%.3f") << " / " << format(table.largest.half_bound_ps, "%.3g")
-             << " | " << (misses.empty() ? "pass" : "left out: " + verdict) << " |\n";
+             << " | ";
+        // A table without a value at some entry has neither unseen points nor a refinement estimate
+        if (table.unseen.points > 0)
+          text << format(table.unseen.worst_error_ps, "%+.3f") << " | " << format(table.unseen.worst_index_1, "%.4g")
+               << ":" << format(table.unseen.worst_index_2, "%.4g");
+        else
+          text << " | ";
+        text << " | " << points_text(table.inserted_1) << " | " << points_text(table.inserted_2) << " | ";
+        if (table.largest.half_bound_ps > 0)
+          text << format(table.largest.estimate_ps, "%.3f") << " / " << format(table.largest.half_bound_ps, "%.3g");
+        text << " | " << (misses.empty() ? "pass" : "left out: " + verdict) << " |\n";
         std::fprintf(stderr, "%s %s %s %s: %s\n", context.cell.name.c_str(), criterion.c_str(), table.group.c_str(),
                      table.table.c_str(), misses.empty() ? "pass" : verdict.c_str());
       }
@@ -797,7 +803,7 @@ int sample(const std::string& cell_path, const std::string& criterion_text, cons
     bool agree;
     std::string detail;
     if (!ledger->has_value || !result.ok) {
-      agree = !ledger->has_value && !result.ok;
+      agree = !ledger->has_value && !result.ok && misses_agree(ledger->status, result.status);
       detail = "ledger " + (ledger->has_value ? format(ledger->value) : ledger->status) + ", fresh " +
                (result.ok ? format(result.value_ps) : result.status);
     } else {
@@ -842,6 +848,14 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
   for (const auto& entry : entries) {
     const LedgerRow* ledger = find_row(rows, group, entry);
     std::string name = group + " " + format(entry.data_slew, "%g") + ":" + format(entry.clock_slew, "%g");
+    if (ledger && left_out_entry(ledger->has_value, ledger->status)) {
+      // The writer leaves a table with such an entry out, and signoff/pending lists it
+      std::string line = "LEFT OUT " + name + " has no written value (" + ledger->status +
+                         "), so its table is left out of the library";
+      std::fprintf(stderr, "%s\n", line.c_str());
+      lines << line << "\n";
+      continue;
+    }
     if (!ledger || !ledger->has_value) {
       // An entry of the fixed list that was not compared fails the gate
       ++misses;

@@ -22,6 +22,16 @@ bool sample_agrees(double ledger_ps, double fresh_ps, double tolerance_ps) {
   return std::abs(fresh_ps - ledger_ps) <= tolerance_ps;
 }
 
+bool misses_agree(const std::string& ledger_status, const std::string& fresh_status) {
+  auto kind = [](const std::string& status) { return status.substr(0, status.find(':')); };
+  if (ledger_status == "ok" || fresh_status == "ok" || ledger_status.empty() || fresh_status.empty()) return false;
+  return kind(ledger_status) == kind(fresh_status);
+}
+
+bool left_out_entry(bool has_value, const std::string& status) {
+  return !has_value && !status.empty() && status != "ok";
+}
+
 Measures parse_measures(const std::string& output) {
   std::map<std::string, double> figures;
   static const std::regex line(R"(^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)(\s.*)?$)");

@@ -13,6 +13,14 @@ bool within_replay_band(double degradation_pct);
 // A fresh measurement agrees with the ledger within the tolerance, in either direction
 bool sample_agrees(double ledger_ps, double fresh_ps, double tolerance_ps);
 
+// An entry without value comes back without value for the same kind of reason (error,
+// unconverged), which is the status up to its first colon
+bool misses_agree(const std::string& ledger_status, const std::string& fresh_status);
+
+// A ledger entry without value that records why (error, unconverged): its table is left out
+// of the library, so replay has no written value to judge
+bool left_out_entry(bool has_value, const std::string& status);
+
 // Figures that batch ngspice printed with .meas, by name; a failed measure is absent
 using Measures = std::map<std::string, double>;
 Measures parse_measures(const std::string& output);

@@ -219,5 +219,25 @@ TEST(ReplayLine, ClosingEdgeLineGivesDataToOut) {
             "14.800 ps, written 15.540 ps, degradation 5.000%, 0.5 ps nearer fail");
 }
 
+TEST(ReplayLeftOut, OnlyAnEntryThatRecordsItsMissIsLeftOut) {
+  EXPECT_TRUE(left_out_entry(false, "unconverged: push-out -2.729% at the passing end"));
+  EXPECT_TRUE(left_out_entry(false, "error: no failing offset within a quarter period"));
+  EXPECT_FALSE(left_out_entry(false, "ok"));
+  EXPECT_FALSE(left_out_entry(false, ""));
+  EXPECT_FALSE(left_out_entry(true, "ok"));
+}
+
+TEST(SampleMisses, SameKindOfMissAgreesInBothOrders) {
+  std::string unconverged = "unconverged: push-out -2.729% at the passing end";
+  std::string error = "error: no failing offset within a quarter period";
+  EXPECT_TRUE(misses_agree(unconverged, "unconverged: push-out -2.731% at the passing end"));
+  EXPECT_TRUE(misses_agree(error, error));
+  EXPECT_FALSE(misses_agree(unconverged, error));
+  EXPECT_FALSE(misses_agree(error, unconverged));
+  EXPECT_FALSE(misses_agree("ok", unconverged));
+  EXPECT_FALSE(misses_agree(unconverged, "ok"));
+  EXPECT_FALSE(misses_agree("", ""));
+}
+
 }  // namespace
 }  // namespace pl

@@ -5,7 +5,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-CELLS := DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_L
+CELLS := DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_L DHLx1_ASAP7_75t_SL
 CRITERIA := pushout passfail
 BUILD := build
 TOOL := $(BUILD)/pushout
@@ -208,9 +208,10 @@ fault-check:
 	    --ledger $(FAULT)/$$group.csv --entries 5:5 --folder $(FAULT)/replay || exit 1; \
 	done
 
-# Latch fault check: the tool is built afresh from these sources, writes the DHLx1 push-out
+# Latch fault check: the tool is built afresh from these sources, writes the DHLx1 pass-fail
 # library from the committed ledger and re-measures every constraint table that the library
-# states at 5 ps / 5 ps, with the sample's cache present
+# states at 5 ps / 5 ps, with the sample's cache present. The push-out library leaves both latch
+# setup tables out (signoff/pending), so the pass-fail library is the one that states them.
 LATCH := DHLx1_ASAP7_75t_SL
 LATCH_FAULT := $(BUILD)/latch-fault
 latch-fault-check:
@@ -218,9 +219,9 @@ latch-fault-check:
 	cmake --build $(LATCH_FAULT)/tool -j$(JOBS) --target pushout >/dev/null
 	@mkdir -p $(LATCH_FAULT)/cache
 	if [ -f $(SAMPLE)/cache.sqlite ]; then cp $(SAMPLE)/cache.sqlite $(LATCH_FAULT)/cache/runs.sqlite; fi
-	$(LATCH_FAULT)/tool/pushout liberty --cell cells/$(LATCH).toml --criterion pushout --ledger ledger/pushout/$(LATCH).csv \
-	  --unseen ledger/pushout/$(LATCH).unseen.csv --omitted $(LATCH_FAULT)/$(LATCH).omitted --out $(LATCH_FAULT)/$(LATCH).lib
-	$(LATCH_FAULT)/tool/pushout recheck --cell cells/$(LATCH).toml --criterion pushout --liberty $(LATCH_FAULT)/$(LATCH).lib \
+	$(LATCH_FAULT)/tool/pushout liberty --cell cells/$(LATCH).toml --criterion passfail --ledger ledger/passfail/$(LATCH).csv \
+	  --unseen ledger/passfail/$(LATCH).unseen.csv --omitted $(LATCH_FAULT)/$(LATCH).omitted --out $(LATCH_FAULT)/$(LATCH).lib
+	$(LATCH_FAULT)/tool/pushout recheck --cell cells/$(LATCH).toml --criterion passfail --liberty $(LATCH_FAULT)/$(LATCH).lib \
 	  --omitted $(LATCH_FAULT)/$(LATCH).omitted \
 	  --entries 5:5 --tolerance 0.5 --cache $(LATCH_FAULT)/cache/runs.sqlite --report $(LATCH_FAULT)/recheck.txt
 .PHONY: latch-fault-check

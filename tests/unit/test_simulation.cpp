@@ -535,7 +535,7 @@ ToolRun run_tool(const std::string& arguments) {
   return result;
 }
 
-TEST_F(KitTest, ReplayOfEntryWithoutWrittenValueFails) {
+TEST_F(KitTest, ReplayOfEntryWithoutWrittenValueFailsUnlessItsTableIsLeftOut) {
   ASSERT_FALSE(tool_path().empty()) << "no pushout binary next to the test binary or in " << PROJECT_ROOT << "/build";
 
   // 20:20 has a value but is not listed, 10:10 is listed without a value, 5:5 is absent
@@ -566,9 +566,17 @@ TEST_F(KitTest, ReplayOfEntryWithoutWrittenValueFails) {
                          file("replay/report.txt") + "'");
   EXPECT_EQ(run.status, 1) << run.output;
   EXPECT_NE(run.output.find("FAIL setup_rising.D.rise 5:5 has no written value"), std::string::npos) << run.output;
-  EXPECT_NE(run.output.find("FAIL setup_rising.D.rise 10:10 has no written value"), std::string::npos)
+  // An entry that records its error leaves its table out of the library, which the unmet list names
+  EXPECT_NE(run.output.find("LEFT OUT setup_rising.D.rise 10:10 has no written value (error: baseline"),
+            std::string::npos)
       << run.output;
   EXPECT_EQ(run.output.find("PASS"), std::string::npos) << run.output;
+
+  // Without the absent entry, the left-out one alone does not fail the replay
+  ToolRun left_out = run_tool("replay --cell '" + kCell + "' --group " + kGroup + " --ledger '" + file("ledger.csv") +
+                              "' --entries 10:10 --folder '" + file("replay") + "'");
+  EXPECT_EQ(left_out.status, 0) << left_out.output;
+  EXPECT_NE(left_out.output.find("LEFT OUT setup_rising.D.rise 10:10"), std::string::npos) << left_out.output;
 }
 
 TEST_F(KitTest, ReplayOfMissingLedgerFails) {

@@ -32,12 +32,14 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        must switch (baseline, flatness run and quarter-period probe), where it is an error. The
        quarter-period probe must pass and the far-side probe, a quarter period past the edge, must
        fail, otherwise the entry is an error. The replay gate (``make replay``) fails an entry of
-       its fixed list that has no written value.
+       its fixed list that the ledger lacks. An entry that the ledger holds with its error has no
+       written value, its table is left out of the library, and ``make pending`` fails unless
+       ``signoff/pending`` names that table.
      - ``JudgeConstraintRun.FarSideWithoutOutputEdgeFails``,
        ``JudgeConstraintRun.MustSwitchWithoutOutputEdgeIsError``,
        ``JudgeConstraintRun.RunCutShortIsError`` and
-       ``KitTest.ReplayOfEntryWithoutWrittenValueFails``. The linear reference is not built yet,
-       and it brings the test of its own gate on an uncompared entry.
+       ``KitTest.ReplayOfEntryWithoutWrittenValueFailsUnlessItsTableIsLeftOut``. The linear reference
+       is not built yet, and it brings the test of its own gate on an uncompared entry.
    * - 2
      - high
      - The period rule gave T = 3.9 ns at 320/320 with a 1 ps step everywhere, so one run took 4.6

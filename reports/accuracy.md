@@ -37,3 +37,46 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | DFFLQNx2_ASAP7_75t_L | passfail | hold_falling.D.rise | rise_constraint | 56 | -0.968 | 5:160 | +0.547 | 106.7:106.7 | none | 240 | 0.573 / 1 | pass |
 | DFFLQNx2_ASAP7_75t_L | passfail | setup_falling.D.fall | fall_constraint | 49 | -0.981 | 320:10 | -0.312 | 106.7:213.3 | none | none | 0.508 / 1 | pass |
 | DFFLQNx2_ASAP7_75t_L | passfail | setup_falling.D.rise | rise_constraint | 56 | -0.919 | 20:240 | -0.469 | 66.67:133.3 | none | 240 | 0.690 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | delay.CLK.Q | cell_fall | 49 |  |  | +0.514 | 213.3:1.92 | none | none | 0.725 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | delay.CLK.Q | cell_rise | 49 |  |  | +0.438 | 213.3:0.96 | none | none | 0.687 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | delay.CLK.Q | fall_transition | 49 |  |  | -0.120 | 213.3:7.68 | none | none | 0.328 / 3.18 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | delay.CLK.Q | rise_transition | 49 |  |  | -0.053 | 213.3:3.84 | none | none | 0.126 / 3.93 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | delay.D.Q | cell_fall | 49 |  |  | +0.552 | 213.3:3.84 | none | none | 0.551 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | delay.D.Q | cell_rise | 49 |  |  | +0.477 | 213.3:3.84 | none | none | 0.575 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | delay.D.Q | fall_transition | 49 |  |  | -0.404 | 213.3:15.36 | none | none | 0.653 / 3.28 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | delay.D.Q | rise_transition | 49 |  |  | -0.180 | 106.7:7.68 | none | none | 0.474 / 4.06 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | hold_falling.D.fall | fall_constraint | 49 | -0.965 | 5:320 | -0.391 | 213.3:213.3 | none | none | 0.573 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | hold_falling.D.rise | rise_constraint | 56 | -0.922 | 5:160 | +0.312 | 26.67:106.7 | none | 240 | 0.417 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | setup_falling.D.fall | fall_constraint | 49 | -0.977 | 160:160 |  |  | none | none |  | left out: no value at 5:5 (unconverged: push-out -2.729% at the passing end, outside 5 +- 0.5%: the output fails before its delay reaches the limit, at 8.0391 ps), so no unseen point |
+| DHLx1_ASAP7_75t_SL | pushout | setup_falling.D.rise | rise_constraint | 49 | -0.938 | 40:5 |  |  | none | none |  | left out: no value at 20:20 (unconverged: half step gives pass at +0.5 ps and pass at -0.5 ps from 0.8594 ps), so no unseen point |
+| DHLx1_ASAP7_75t_SL | passfail | delay.CLK.Q | cell_fall | 49 |  |  | +0.514 | 213.3:1.92 | none | none | 0.725 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | delay.CLK.Q | cell_rise | 49 |  |  | +0.438 | 213.3:0.96 | none | none | 0.687 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | delay.CLK.Q | fall_transition | 49 |  |  | -0.120 | 213.3:7.68 | none | none | 0.328 / 3.18 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | delay.CLK.Q | rise_transition | 49 |  |  | -0.053 | 213.3:3.84 | none | none | 0.126 / 3.93 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | delay.D.Q | cell_fall | 49 |  |  | +0.552 | 213.3:3.84 | none | none | 0.551 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | delay.D.Q | cell_rise | 49 |  |  | +0.477 | 213.3:3.84 | none | none | 0.575 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | delay.D.Q | fall_transition | 49 |  |  | -0.404 | 213.3:15.36 | none | none | 0.653 / 3.28 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | delay.D.Q | rise_transition | 49 |  |  | -0.180 | 106.7:7.68 | none | none | 0.474 / 4.06 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | hold_falling.D.fall | fall_constraint | 49 | -0.934 | 5:5 | -0.469 | 213.3:213.3 | none | none | 0.534 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | hold_falling.D.rise | rise_constraint | 49 | -0.902 | 5:80 | +0.469 | 53.33:213.3 | none | none | 0.990 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | setup_falling.D.fall | fall_constraint | 49 | -0.926 | 40:320 | +0.312 | 213.3:6.667 | none | none | 0.495 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | setup_falling.D.rise | rise_constraint | 49 | -0.945 | 5:20 | -0.469 | 33.33:266.7 | none | none | 0.990 / 1 | pass |
+
+## Push-out against pass-fail
+
+Push-out minus pass-fail over the entries that both ledgers give a value. On a latch's hold, a glitch arc, the output does not switch and push-out is a glitch peak over the baseline's plus 5% of the swing, so the two criteria can coincide there. Where the output fails before its delay reaches 5%, push-out gives no value and the entry is counted in the last column.
+
+| cell | group | arc class | entries | median (ps) | least (ps) | at | greatest (ps) | at | push-out without value |
+|---|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | hold_rising.D.fall | edge | 56 | +5.539 | +3.235 | 5:320 | +22.375 | 320:80 | 0 |
+| DFFHQNx1_ASAP7_75t_R | hold_rising.D.rise | edge | 49 | +1.027 | +0.363 | 10:320 | +3.546 | 320:5 | 0 |
+| DFFHQNx1_ASAP7_75t_R | setup_rising.D.fall | edge | 56 | +9.143 | +8.049 | 320:5 | +52.659 | 40:320 | 0 |
+| DFFHQNx1_ASAP7_75t_R | setup_rising.D.rise | edge | 49 | +3.825 | +1.091 | 5:320 | +8.747 | 320:5 | 0 |
+| DFFLQNx2_ASAP7_75t_L | hold_falling.D.fall | edge | 49 | +1.198 | +0.261 | 10:320 | +3.933 | 320:5 | 0 |
+| DFFLQNx2_ASAP7_75t_L | hold_falling.D.rise | edge | 56 | +2.500 | +1.329 | 5:320 | +12.110 | 320:40 | 0 |
+| DFFLQNx2_ASAP7_75t_L | setup_falling.D.fall | edge | 49 | +1.372 | +0.083 | 5:320 | +4.692 | 320:5 | 0 |
+| DFFLQNx2_ASAP7_75t_L | setup_falling.D.rise | edge | 56 | +8.053 | +4.499 | 320:5 | +33.874 | 40:320 | 0 |
+| DHLx1_ASAP7_75t_SL | hold_falling.D.fall | glitch | 49 | +6.172 | +4.297 | 5:20 | +16.875 | 320:5 | 0 |
+| DHLx1_ASAP7_75t_SL | hold_falling.D.rise | glitch | 49 | +3.887 | +1.699 | 10:320 | +15.918 | 320:160 | 0 |
+| DHLx1_ASAP7_75t_SL | setup_falling.D.fall | closing edge | 23 | +7.012 | +0.137 | 40:40 | +46.152 | 5:320 | 26 |
+| DHLx1_ASAP7_75t_SL | setup_falling.D.rise | closing edge | 44 | +5.312 | +0.156 | 160:80 | +19.922 | 320:80 | 5 |

@@ -20,6 +20,16 @@ Each `signoff run signoff/CRITERION.toml` writes the kit's value beside ours for
 | pushout | DFFLQNx2_ASAP7_75t_L | hold_falling | rise_constraint | 56 | 3.3 | -0.38 | 19.5 |
 | pushout | DFFLQNx2_ASAP7_75t_L | setup_falling | fall_constraint | 49 | 8.3 | -0.57 | 603.1 |
 | pushout | DFFLQNx2_ASAP7_75t_L | setup_falling | rise_constraint | 64 | 72.9 | +7.38 | 3445.4 |
+| pushout | DHLx1_ASAP7_75t_SL | combinational | cell_fall | 49 | 1.8 | +0.43 | 3.0 |
+| pushout | DHLx1_ASAP7_75t_SL | combinational | cell_rise | 49 | 2.6 | +1.53 | 25.1 |
+| pushout | DHLx1_ASAP7_75t_SL | combinational | fall_transition | 49 | 2.0 | +0.35 | 9.5 |
+| pushout | DHLx1_ASAP7_75t_SL | combinational | rise_transition | 49 | 1.1 | +0.21 | 3.5 |
+| pushout | DHLx1_ASAP7_75t_SL | hold_falling | fall_constraint | 49 | 17.7 | +0.15 | 993.6 |
+| pushout | DHLx1_ASAP7_75t_SL | hold_falling | rise_constraint | 56 | 13.5 | -2.09 | 59.6 |
+| pushout | DHLx1_ASAP7_75t_SL | rising_edge | cell_fall | 49 | 4.1 | +2.52 | 17.3 |
+| pushout | DHLx1_ASAP7_75t_SL | rising_edge | cell_rise | 49 | 3.0 | +1.95 | 13.6 |
+| pushout | DHLx1_ASAP7_75t_SL | rising_edge | fall_transition | 49 | 1.9 | +0.66 | 2.2 |
+| pushout | DHLx1_ASAP7_75t_SL | rising_edge | rise_transition | 49 | 1.2 | +0.52 | 1.7 |
 | passfail | DFFHQNx1_ASAP7_75t_R | hold_rising | fall_constraint | 56 | 17.5 | -3.17 | 2817.9 |
 | passfail | DFFHQNx1_ASAP7_75t_R | hold_rising | rise_constraint | 49 | 52.5 | -1.67 | 429.8 |
 | passfail | DFFHQNx1_ASAP7_75t_R | rising_edge | cell_fall | 49 | 5.4 | +5.81 | 11.0 |
@@ -36,17 +46,29 @@ Each `signoff run signoff/CRITERION.toml` writes the kit's value beside ours for
 | passfail | DFFLQNx2_ASAP7_75t_L | hold_falling | rise_constraint | 56 | 15.8 | -3.62 | 96.3 |
 | passfail | DFFLQNx2_ASAP7_75t_L | setup_falling | fall_constraint | 49 | 21.4 | -1.81 | 1160.5 |
 | passfail | DFFLQNx2_ASAP7_75t_L | setup_falling | rise_constraint | 56 | 23.6 | -2.89 | 4540.4 |
+| passfail | DHLx1_ASAP7_75t_SL | combinational | cell_fall | 49 | 1.8 | +0.43 | 3.0 |
+| passfail | DHLx1_ASAP7_75t_SL | combinational | cell_rise | 49 | 2.6 | +1.53 | 25.1 |
+| passfail | DHLx1_ASAP7_75t_SL | combinational | fall_transition | 49 | 2.0 | +0.35 | 9.5 |
+| passfail | DHLx1_ASAP7_75t_SL | combinational | rise_transition | 49 | 1.1 | +0.21 | 3.5 |
+| passfail | DHLx1_ASAP7_75t_SL | hold_falling | fall_constraint | 49 | 114.0 | -6.96 | 2699.3 |
+| passfail | DHLx1_ASAP7_75t_SL | hold_falling | rise_constraint | 49 | 57.3 | -6.27 | 259.0 |
+| passfail | DHLx1_ASAP7_75t_SL | rising_edge | cell_fall | 49 | 4.1 | +2.52 | 17.3 |
+| passfail | DHLx1_ASAP7_75t_SL | rising_edge | cell_rise | 49 | 3.0 | +1.95 | 13.6 |
+| passfail | DHLx1_ASAP7_75t_SL | rising_edge | fall_transition | 49 | 1.9 | +0.66 | 2.2 |
+| passfail | DHLx1_ASAP7_75t_SL | rising_edge | rise_transition | 49 | 1.2 | +0.52 | 1.7 |
+| passfail | DHLx1_ASAP7_75t_SL | setup_falling | fall_constraint | 49 | 24.9 | -3.38 | 149.4 |
+| passfail | DHLx1_ASAP7_75t_SL | setup_falling | rise_constraint | 49 | 20.3 | -0.78 | 338.7 |
 
 | criterion | signoff figure | value (%) |
 |---|---|---|
-| pushout | `kit_median_error_tt_plain_pct` | 3.16 |
-| pushout | `kit_median_error_tt_constraints_pct` | 19.02 |
-| passfail | `kit_median_error_tt_plain_pct` | 3.16 |
-| passfail | `kit_median_error_tt_constraints_pct` | 28.19 |
+| pushout | `kit_median_error_tt_plain_pct` | 2.62 |
+| pushout | `kit_median_error_tt_constraints_pct` | 17.80 |
+| passfail | `kit_median_error_tt_plain_pct` | 2.62 |
+| passfail | `kit_median_error_tt_constraints_pct` | 31.40 |
 
 ## The kit's implied push-out
 
-At every entry of the kit's own constraint tables of each cell, one run puts D at the kit's value and judges it against the same baseline as our push-out search (the same output edge, a quarter period out). A flop that captures gives the CLK-to-QN degradation there, and one that does not capture is a fail. Our push-out criterion sits at 5%, so a median near 5% would say the kit follows push-out, and a fail would say the kit's value is nearer the edge than pass-fail allows. The runs come from `build/pushout kit-implied` (`make kit-implied`).
+At every entry of the kit's own constraint tables of each cell, one run puts D at the kit's value and judges it against the same baseline as our push-out search (the same output edge, a quarter period out). A flop that captures gives the CLK-to-QN degradation there, and one that does not capture is a fail. A latch's setup at its closing edge gives the D-to-Q degradation in the same way. Our push-out criterion sits at 5%, so a median near 5% would say the kit follows push-out, and a fail would say the kit's value is nearer the edge than pass-fail allows. The runs come from `build/pushout kit-implied` (`make kit-implied`).
 
 | cell | group | entries | captured | degradation, lower quartile (%) | median (%) | upper quartile (%) | fails to capture |
 |---|---|---|---|---|---|---|---|
@@ -58,3 +80,12 @@ At every entry of the kit's own constraint tables of each cell, one run puts D a
 | DFFLQNx2_ASAP7_75t_L | setup_falling.D.fall | 49 | 45 | 1.03 | 3.14 | 4.86 | 5:320, 10:320, 20:320, 80:320 |
 | DFFLQNx2_ASAP7_75t_L | hold_falling.D.rise | 49 | 49 | 3.48 | 4.30 | 5.49 | none |
 | DFFLQNx2_ASAP7_75t_L | hold_falling.D.fall | 49 | 46 | 1.76 | 4.24 | 7.23 | 160:40, 160:320, 320:20 |
+| DHLx1_ASAP7_75t_SL | setup_falling.D.rise | 49 | 32 | 4.72 | 7.00 | 9.07 | 40:20, 40:320, 80:80, 160:5, 160:10, 160:20, 160:40, 160:80, 160:160, 160:320, 320:5, 320:10, 320:20, 320:40, 320:80, 320:160, 320:320 |
+| DHLx1_ASAP7_75t_SL | setup_falling.D.fall | 49 | 47 | -2.15 | -0.02 | 6.58 | 5:40, 40:10 |
+
+A latch's hold has no output edge, so no delay can degrade. There the figure is the glitch on the held output at the kit's value minus the baseline's glitch, as a share of the supply swing; our push-out limit is 5% of the swing. A fail means the output did not hold its value.
+
+| cell | group | entries | held | glitch over the baseline's, lower quartile (% of swing) | median (% of swing) | upper quartile (% of swing) | fails to capture |
+|---|---|---|---|---|---|---|---|
+| DHLx1_ASAP7_75t_SL | hold_falling.D.rise | 49 | 49 | 0.99 | 1.49 | 3.08 | none |
+| DHLx1_ASAP7_75t_SL | hold_falling.D.fall | 49 | 49 | 3.40 | 5.22 | 7.15 | none |

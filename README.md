@@ -24,7 +24,7 @@ On a fresh machine of this project's kind, two commands do all set-up (missing D
 
 ## Cells
 
-The plan covers six cells. DFFHQNx1_ASAP7_75t_R (RVT, rising edge) and DFFLQNx2_ASAP7_75t_L (LVT, falling edge) are built now, and the other four stand on `signoff/pending`. Each cell is measured on the shipped cell's own grid, so the x2 flop's loads run from 1.44 to 92.16 fF where the x1 flop's run from 0.72 to 46.08 fF. Users asked for ASYNC_DFFHx1_ASAP7_75t_R, but the kit on this machine has no such cell in its netlists or libraries. DFFASRHQNx1_ASAP7_75t_R, its only asynchronous flop, will stand in for it.
+The plan covers six cells. DFFHQNx1_ASAP7_75t_R (RVT, rising edge), DFFLQNx2_ASAP7_75t_L (LVT, falling edge) and DHLx1_ASAP7_75t_SL (SLVT, a latch that is open while CLK is high) are built now, and the other three stand on `signoff/pending`. Each cell is measured on the shipped cell's own grid, so the x2 flop's loads run from 1.44 to 92.16 fF where the x1 flop's run from 0.72 to 46.08 fF. Users asked for ASYNC_DFFHx1_ASAP7_75t_R, but the kit on this machine has no such cell in its netlists or libraries. DFFASRHQNx1_ASAP7_75t_R, its only asynchronous flop, will stand in for it.
 
 ## How an entry is measured
 
@@ -32,7 +32,9 @@ Every constraint run stores a value at a first clock edge, waits one period and 
 
 A cell whose storage is clocked on `!CLK` stores and tests on falling CLK edges, and its offsets are taken from CLK's falling 50% point. The reader refuses an arc whose timing type disagrees with the storage clock (a `setup_rising` arc on a `!CLK` flop) and names the file and line.
 
-The testbenches are SPICE deck templates in `decks/` (`constraint.sp`, `delay.sp` and `capacitance.sp`), built into the tool. Each holds its title line, the model include, the netlist, the supplies, the stimulus sources, the load, the `.tran` line and the `.meas` lines, with named fields such as `{clock_pwl}` and `{final_at}` that the tool fills. The filled template is the standalone deck, and its hash is the run's cache key. The session loads the lines before `.tran` and alters the sources and the load from one point to the next. A template without its title line, with an unknown or unclosed field, or with a field that the tool leaves unfilled is refused with the template's name and line. Every later testbench will be a template too. The move from decks built in C++ changed no deck: the filled templates give byte for byte the decks that the previous code wrote for five points of DFFHQNx1 (`tests/fixtures/previous_decks`, test `PreviousDecks`).
+A latch is described by its `latch` group (`enable` and `data_in`), and its arcs fall into three classes. Its CLK-to-Q arc is timed from the opening edge, and its D-to-Q arc (`combinational`) is measured with the latch held open. Setup is taken at the closing edge. D moves while the latch is open, pass-fail asks that Q holds the new value after the latch closes, and push-out takes the offset where the D-to-Q delay has grown 5% over its baseline with D a quarter period before the closing edge. Hold is a glitch arc. D moves after the closing edge and Q must not move, so pass-fail asks that Q stays within 50% of the swing and ends on its rail, and push-out takes the offset where the glitch peak (the largest excursion from the held rail, either way) reaches the baseline's glitch plus 5% of the swing. The three checking runs of a glitch arc (baseline, flatness run and quarter-period probe) must stay within 5% of the swing, the flatness run's glitch must be within 1 mV of the baseline's, and an output transition there is an error. Bisection, convergence and replay judge glitch arcs by the offset alone. A push-out entry of a delay arc whose output fails before its delay reaches 4.5% gets no value, because replay could never see 5 +- 0.5% there (the latch's setup at small clock slews is such a case).
+
+The testbenches are SPICE deck templates in `decks/` (`constraint.sp` for flops, `closing.sp` and `glitch.sp` for the latch's setup and hold, `delay.sp`, `transparent.sp` for D to Q, and `capacitance.sp`), built into the tool. Each holds its title line, the model include, the netlist, the supplies, the stimulus sources, the load, the `.tran` line and the `.meas` lines, with named fields such as `{clock_pwl}` and `{final_at}` that the tool fills. The filled template is the standalone deck, and its hash is the run's cache key. The session loads the lines before `.tran` and alters the sources and the load from one point to the next. A template without its title line, with an unknown or unclosed field, or with a field that the tool leaves unfilled is refused with the template's name and line. Every later testbench will be a template too. The move from decks built in C++ changed no deck: the filled templates give byte for byte the decks that the previous code wrote for five points of DFFHQNx1 (`tests/fixtures/previous_decks`, test `PreviousDecks`).
 
 ## How the tables are checked
 
@@ -70,8 +72,8 @@ DFFHQNx1_ASAP7_75t_R is characterised under both criteria. At a data slew of 20 
 
 | figure | value | command |
 |---|---|---|
-| sign-off of the push-out library, both cells | SIGNOFF PASS, with the planted baseline fault caught | `signoff run signoff/pushout.toml` (in `make test`) |
-| sign-off of the pass-fail library, both cells | SIGNOFF PASS | `signoff run signoff/passfail.toml` (in `make test`) |
+| sign-off of the push-out library, three cells | SIGNOFF PASS, with the planted baseline fault caught | `signoff run signoff/pushout.toml` (in `make test`) |
+| sign-off of the pass-fail library, three cells | SIGNOFF PASS, with the planted latch fault caught | `signoff run signoff/passfail.toml` (in `make test`) |
 | median error of delays and slews against the kit, DFFHQNx1 alone | 3.97% | signoff's `kit_median_error_tt_plain_pct`, when the libraries held DFFHQNx1 alone (commit 00f18f1) |
 | median error of constraints against the kit, push-out, DFFHQNx1 alone | 22.69% | signoff's `kit_median_error_tt_constraints_pct`, when the libraries held DFFHQNx1 alone (commit 00f18f1) |
 | median error of constraints against the kit, pass-fail, DFFHQNx1 alone | 34.93% | signoff's `kit_median_error_tt_constraints_pct`, when the libraries held DFFHQNx1 alone (commit 00f18f1) |
@@ -92,6 +94,19 @@ DFFLQNx2_ASAP7_75t_L, the falling-edge flop, is characterised under both criteri
 | replay of every push-out entry in batch ngspice | 218 of 218 pass, degradation 4.507% to 5.000% | `make` (target `replay-all`) |
 | kit's implied push-out, median per table | setup D rising 9.72%, setup D falling 3.14%, hold D rising 4.30%, hold D falling 4.24%; 12 of 196 kit entries fail to capture | `make kit-implied`, then `make kit-report` |
 
-With both cells in the libraries, signoff's median error against the kit is 3.16% for delays and slews, and 19.02% (push-out) and 28.19% (pass-fail) for constraints. `reports/kit_comparison.md` gives each cell's medians by table.
+DHLx1_ASAP7_75t_SL, the latch, is characterised under both criteria. The pass-fail library holds all of its arcs. The push-out library leaves out both setup tables, which stand on `signoff/pending`. With D falling at every clock slew up to 20 ps (and up to 80 ps at data slews of 80 ps and more), and at four large-slew entries with D rising, the latch stops capturing while its D-to-Q delay is still between -27.6% and +4.0% of its baseline, so push-out has no 5% point there and those entries get no value. One more entry (D rising at 20 ps / 20 ps) does not converge at half step. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the latch's setup is -5.16 ps under push-out (in the ledger, outside the library) and -6.52 ps under pass-fail, where the kit's library gives -6.48 ps. On the hold tables, the glitch arcs, push-out lies 3.89 ps (D rising) and 6.17 ps (D falling) above pass-fail at the median, so on this latch the two criteria do not coincide.
+
+| figure (DHLx1_ASAP7_75t_SL) | value | command |
+|---|---|---|
+| setup at 20 ps / 40 ps, D rising | -5.16 ps (push-out, table left out), -6.52 ps (pass-fail), kit -6.48 ps | `make` (row `setup_falling.D.rise` 20, 40 of `ledger/CRITERION/DHLx1_ASAP7_75t_SL.csv`), kit value from signoff's `models/reference.tt.csv` of the pass-fail run |
+| push-out minus pass-fail on the glitch arcs (hold), median and range | D rising +3.89 ps (+1.70 to +15.92 ps), D falling +6.17 ps (+4.30 to +16.88 ps) | `make` (`reports/accuracy.md`, section "Push-out against pass-fail") |
+| bisection against the linear reference, every constraint entry with a value (172 push-out, 196 pass-fail) | largest difference 0.977 ps (push-out) and 0.945 ps (pass-fail), every entry with a reference | `make` (the reference sweeps and `reports/accuracy.md`) |
+| unseen points, worst error of a written table | 0.47 ps (constraints), 0.55 ps (D-to-Q cell_fall at 213 ps slew, 3.84 fF) | `make` (the unseen jobs and `reports/accuracy.md`) |
+| replay of every push-out entry in batch ngspice | 172 of 172 entries with a value pass (degradation 4.595% to 5.000% on setup, by offset on hold); the 31 entries without value are listed as left out | `make` (target `replay-all`) |
+| kit's implied push-out, median per table | setup D rising 7.00%, setup D falling -0.02% (D-to-Q degradation); hold D rising 1.49%, hold D falling 5.22% of the swing (glitch over the baseline's); 19 of 196 kit entries fail to capture, all on setup | `make kit-implied`, then `make kit-report` |
+| kit medians per table (push-out / pass-fail) | setup D rising -, 20.3%; setup D falling -, 24.9%; hold D rising 13.5%, 57.3%; hold D falling 17.7%, 114.0%; CLK-to-Q cell_rise 3.0%, cell_fall 4.1%; D-to-Q cell_rise 2.6%, cell_fall 1.8% | `make kit-report` (`reports/kit_comparison.md`) |
+| the latch fault (setup written as `setup_rising`) | caught in the pass-fail library: the stated setup_rising has no failing offset down to -100 ps, against the written -0.59 ps (D rising) and 8.11 ps (D falling) | `signoff run signoff/passfail.toml`, fault `latch_setup_edge` (`make latch-fault-check` on the patched copy) |
+
+With the three cells in the libraries, signoff's median error against the kit is 2.62% for delays and slews, and 17.80% (push-out) and 31.40% (pass-fail) for constraints. `reports/kit_comparison.md` gives each cell's medians by table.
 
 `reports/accuracy.md` gives every table's reference difference, unseen error and inserted points. `reports/kit_comparison.md` breaks the comparison with the kit down by table and gives the kit's implied push-out, and `reports/benchmark.md` gives the cost of bisection, reference and unseen entries, the whole study on 8 cores and `make test` on two cores. Each names the commands that made it.

@@ -94,7 +94,7 @@ DFFLQNx2_ASAP7_75t_L, the falling-edge flop, is characterised under both criteri
 | replay of every push-out entry in batch ngspice | 218 of 218 pass, degradation 4.507% to 5.000% | `make` (target `replay-all`) |
 | kit's implied push-out, median per table | setup D rising 9.72%, setup D falling 3.14%, hold D rising 4.30%, hold D falling 4.24%; 12 of 196 kit entries fail to capture | `make kit-implied`, then `make kit-report` |
 
-DHLx1_ASAP7_75t_SL, the latch, is characterised under both criteria. The pass-fail library holds all of its arcs. The push-out library leaves out both setup tables, which stand on `signoff/pending`. With D falling at every clock slew up to 20 ps (and up to 80 ps at data slews of 80 ps and more), and at four large-slew entries with D rising, the latch stops capturing while its D-to-Q delay is still between -27.6% and +4.0% of its baseline, so push-out has no 5% point there and those entries get no value. One more entry (D rising at 20 ps / 20 ps) does not converge at half step. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the latch's setup is -5.16 ps under push-out (in the ledger, outside the library) and -6.52 ps under pass-fail, where the kit's library gives -6.48 ps. On the hold tables, the glitch arcs, push-out lies 3.89 ps (D rising) and 6.17 ps (D falling) above pass-fail at the median, so on this latch the two criteria do not coincide.
+DHLx1_ASAP7_75t_SL, the latch, is characterised under both criteria. The pass-fail library holds all of its arcs. The push-out library leaves out both setup tables, which stand on `signoff/pending`. With D falling at every clock slew up to 20 ps and at five more entries (80 ps / 40 ps, 160 ps / 40 and 80 ps, 320 ps / 40 and 80 ps), and at four large-slew entries with D rising, the latch stops capturing while its D-to-Q delay is still between -27.6% and +4.0% of its baseline, so push-out has no 5% point there and those entries get no value. One more entry (D rising at 20 ps / 20 ps) does not converge at half step. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the latch's setup is -5.16 ps under push-out (in the ledger, outside the library) and -6.52 ps under pass-fail, where the kit's library gives -6.48 ps. On the hold tables, the glitch arcs, push-out lies 3.89 ps (D rising) and 6.17 ps (D falling) above pass-fail at the median, so on this latch the two criteria do not coincide.
 
 | figure (DHLx1_ASAP7_75t_SL) | value | command |
 |---|---|---|

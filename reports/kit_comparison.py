@@ -138,9 +138,9 @@ def implied_section(paths):
                 "|---|---|---|---|---|---|---|---|"] + delay_lines
     if glitch_lines:
         out += ["",
-                "A latch's hold has no output edge, so no delay can degrade. There the figure is the glitch on the held"
-                " output at the kit's value minus the baseline's glitch, as a share of the supply swing; our push-out"
-                " limit is 5% of the swing. A fail means the output did not hold its value.",
+                "A latch's hold has no output edge. Its figure is the glitch on the held output at the kit's value,"
+                " less the baseline's glitch, as a share of the supply swing. The push-out limit is 5% of the swing."
+                " A fail means that the output did not hold its value.",
                 "",
                 "| cell | group | entries | held | glitch over the baseline's, lower quartile (% of swing) | median (% of swing) | upper quartile (% of swing) | fails to capture |",
                 "|---|---|---|---|---|---|---|---|"] + glitch_lines

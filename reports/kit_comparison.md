@@ -83,7 +83,7 @@ At every entry of the kit's own constraint tables of each cell, one run puts D a
 | DHLx1_ASAP7_75t_SL | setup_falling.D.rise | 49 | 32 | 4.72 | 7.00 | 9.07 | 40:20, 40:320, 80:80, 160:5, 160:10, 160:20, 160:40, 160:80, 160:160, 160:320, 320:5, 320:10, 320:20, 320:40, 320:80, 320:160, 320:320 |
 | DHLx1_ASAP7_75t_SL | setup_falling.D.fall | 49 | 47 | -2.15 | -0.02 | 6.58 | 5:40, 40:10 |
 
-A latch's hold has no output edge, so no delay can degrade. There the figure is the glitch on the held output at the kit's value minus the baseline's glitch, as a share of the supply swing; our push-out limit is 5% of the swing. A fail means the output did not hold its value.
+A latch's hold has no output edge. Its figure is the glitch on the held output at the kit's value, less the baseline's glitch, as a share of the supply swing. The push-out limit is 5% of the swing. A fail means that the output did not hold its value.
 
 | cell | group | entries | held | glitch over the baseline's, lower quartile (% of swing) | median (% of swing) | upper quartile (% of swing) | fails to capture |
 |---|---|---|---|---|---|---|---|

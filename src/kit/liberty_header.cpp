@@ -558,18 +558,23 @@ static KitTable table_values(const std::string& path, const Group& library, cons
   return result;
 }
 
+// The one cell that the filtered parse kept
+static const Group& find_cell(const std::string& path, const Group& library, const std::string& cell) {
+  const Group* cell_group = nullptr;
+  for (const Group& group : library.groups) {
+    if (group.type == "cell") cell_group = &group;
+  }
+  if (!cell_group) throw input_error(path, 0, "no cell " + cell + " in the library");
+  return *cell_group;
+}
+
 KitTable read_kit_table(const std::string& path, const std::string& cell, const std::string& pin,
                         const std::string& related_pin, const std::string& timing_type,
                         const std::string& table) {
   CellFilter filter;
   filter.wanted = cell;
   Group library = parse(path, filter);
-
-  const Group* cell_group = nullptr;
-  for (const Group& group : library.groups) {
-    if (group.type == "cell") cell_group = &group;
-  }
-  if (!cell_group) throw input_error(path, 0, "no cell " + cell + " in the library");
+  const Group* cell_group = &find_cell(path, library, cell);
 
   const Group* pin_group = find_pin(*cell_group, pin);
   if (!pin_group) throw input_error(path, cell_group->line, "cell " + cell + " has no pin " + pin);
@@ -612,12 +617,7 @@ std::vector<LibraryConstraint> read_constraint_tables(const std::string& path, c
   CellFilter filter;
   filter.wanted = cell;
   Group library = parse(path, filter);
-
-  const Group* cell_group = nullptr;
-  for (const Group& group : library.groups) {
-    if (group.type == "cell") cell_group = &group;
-  }
-  if (!cell_group) throw input_error(path, 0, "no cell " + cell + " in the library");
+  const Group* cell_group = &find_cell(path, library, cell);
 
   // Every setup and hold group of every pin, with the template variables of each table
   std::vector<LibraryConstraint> tables;

@@ -521,9 +521,9 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
   } else if (delay_group) {
     const ArcConfig& arc = delay_arc(context, group);
     auto points = select(context.delay_index_1, context.delay_index_2);
-    const char* names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
     std::vector<std::vector<UnseenResult>> planned;
-    for (const char* name : names) planned.push_back(plan_unseen(table_from_rows(rows, group, name, ledger_path), points));
+    for (const auto& name : group_tables)
+      planned.push_back(plan_unseen(table_from_rows(rows, group, name, ledger_path), points));
     for (size_t k = 0; k < points.size(); ++k) {
       auto point_start = std::chrono::steady_clock::now();
       int runs_before = runner.runs();
@@ -653,8 +653,9 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
           "inserted index_1 | inserted index_2 | largest estimate (ps) / half bound | verdict |\n"
        << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   int missed = 0;
-  for (const auto& cell_path : cells) {
-    CellContext context = load_cell_context(cell_path);
+  std::vector<CellContext> contexts;
+  for (const auto& cell_path : cells) contexts.push_back(load_cell_context(cell_path));
+  for (const auto& context : contexts) {
     for (const auto& criterion : criteria) {
       std::string base = ledgers + "/" + criterion + "/" + context.cell.name;
       for (const auto& table : assess_ledger(context, base + ".csv", base + ".unseen.csv")) {
@@ -694,8 +695,7 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
          << "| cell | group | arc class | entries | median (ps) | least (ps) | at | greatest (ps) | at | "
             "push-out without value |\n"
          << "|---|---|---|---|---|---|---|---|---|---|\n";
-    for (const auto& cell_path : cells) {
-      CellContext context = load_cell_context(cell_path);
+    for (const auto& context : contexts) {
       std::string name = context.cell.name;
       auto gaps = criterion_gaps(read_ledger(ledgers + "/pushout/" + name + ".csv"),
                                  read_ledger(ledgers + "/passfail/" + name + ".csv"));

@@ -145,13 +145,18 @@ DeckJudgement judge_replay_deck(ArcClass arc_class, const Measures& figures, boo
   return {Outcome::Pass, delay_ps, ""};
 }
 
-bool replay_baseline_flat(ArcClass arc_class, const Measures& baseline, const Measures& flatness,
-                          bool output_rising, double vdd, const Thresholds& thresholds) {
-  auto base = judge_replay_deck(arc_class, baseline, output_rising, vdd, thresholds, 0, true);
-  auto flat = judge_replay_deck(arc_class, flatness, output_rising, vdd, thresholds, 0, true);
+// Two checking decks that both passed agree: the glitch within 1 mV, or the delay within 0.1%
+static bool judgements_flat(ArcClass arc_class, const DeckJudgement& base, const DeckJudgement& flat) {
   if (base.outcome != Outcome::Pass || flat.outcome != Outcome::Pass) return false;
   if (arc_class == ArcClass::Glitch) return std::abs(flat.figure - base.figure) <= kGlitchFlatnessV;
   return baseline_flat(base.figure, flat.figure);
+}
+
+bool replay_baseline_flat(ArcClass arc_class, const Measures& baseline, const Measures& flatness,
+                          bool output_rising, double vdd, const Thresholds& thresholds) {
+  return judgements_flat(arc_class,
+                         judge_replay_deck(arc_class, baseline, output_rising, vdd, thresholds, 0, true),
+                         judge_replay_deck(arc_class, flatness, output_rising, vdd, thresholds, 0, true));
 }
 
 ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool output_rising, double vdd,
@@ -173,7 +178,7 @@ ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool out
     result.reason = "flatness deck: " + flat.reason;
     return result;
   }
-  if (!replay_baseline_flat(arc_class, decks.baseline, decks.flatness, output_rising, vdd, thresholds)) {
+  if (!judgements_flat(arc_class, base, flat)) {
     result.reason = glitch ? "baseline glitch not flat within 1 mV after " + std::to_string(kMaxPeriodDoublings) +
                                  " period doublings"
                            : "baseline not flat within 0.1% after " + std::to_string(kMaxPeriodDoublings) +

@@ -1,9 +1,8 @@
 #include "grid/unseen.h"
 
-#include <cstdio>
-
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <map>
 #include <set>
@@ -223,13 +222,6 @@ UnseenPoint unseen_last_point(const std::vector<double>& shipped_1, const std::v
 
 // Ledger table
 
-bool table_complete(const std::vector<LedgerRow>& rows, const std::string& group, const std::string& table) {
-  for (const auto& row : rows) {
-    if (row.group == group && row.table == table && !row.has_value) return false;
-  }
-  return true;
-}
-
 std::string first_entry_without_value(const std::vector<LedgerRow>& rows, const std::string& group,
                                       const std::string& table) {
   for (const auto& row : rows) {
@@ -239,6 +231,10 @@ std::string first_entry_without_value(const std::vector<LedgerRow>& rows, const 
     return std::string(text) + " (" + row.status + ")";
   }
   return "";
+}
+
+bool table_complete(const std::vector<LedgerRow>& rows, const std::string& group, const std::string& table) {
+  return first_entry_without_value(rows, group, table).empty();
 }
 
 UnseenTable table_from_rows(const std::vector<LedgerRow>& rows, const std::string& group,

@@ -244,9 +244,10 @@ void check_cell(const CellConfig& cell) {
                std::to_string(cell.storage_variables.size()));
   for (const std::string& variable : cell.storage_variables)
     if (!is_identifier(variable)) throw fail("storage variable \"" + variable + "\" is garbled");
+  std::string enable_pin;
   if (latch) {
     if (cell.enable.empty() || cell.data_in.empty()) throw fail("latch needs enable and data_in");
-    std::string enable_pin = cell.enable.front() == '!' ? cell.enable.substr(1) : cell.enable;
+    enable_pin = cell.enable.front() == '!' ? cell.enable.substr(1) : cell.enable;
     if (!is_identifier(enable_pin)) throw fail("latch enable \"" + cell.enable + "\" is garbled");
     if (!is_identifier(cell.data_in)) throw fail("latch data_in \"" + cell.data_in + "\" is garbled");
     if (!cell.clocked_on.empty() || !cell.next_state.empty())
@@ -280,7 +281,6 @@ void check_cell(const CellConfig& cell) {
 
   // The storage's own pins
   if (latch) {
-    std::string enable_pin = cell.enable.front() == '!' ? cell.enable.substr(1) : cell.enable;
     if (direction_of(enable_pin) != "input")
       throw fail("latch enable " + enable_pin + " is not an input of the cell");
     if (direction_of(cell.data_in) != "input")

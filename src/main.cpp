@@ -135,6 +135,7 @@ LedgerRow constraint_row(const ConstraintTable& table, const Entry& entry, const
   row.runs = result.runs;
   row.cache_hits = result.cache_hits;
   row.status = result.status;
+  row.step_divisor = result.step_divisor;
   return row;
 }
 
@@ -295,7 +296,7 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
 
   write_ledger_part(out, part);
   int errors = 0;
-  for (const auto& row : part.rows) errors += row.status != "ok";
+  for (const auto& row : part.rows) errors += !row.has_value;
   std::fprintf(stderr, "%s: %zu rows, %d without value, %d runs, %d cached, %.1f s\n", out.c_str(),
                part.rows.size(), errors, runner.runs(), runner.cache_hits(), seconds_since(start));
   return 0;
@@ -390,15 +391,17 @@ int reference(const std::string& cell_path, const std::string& group, const std:
     if (result.ok) {
       item.passfail_ps = result.passfail_ps;
       item.pushout_ps = result.pushout_ps;
+      item.pushout_nonmonotone = result.pushout_nonmonotone;
     }
     item.status = result.status;
     part.entries.push_back(item);
     ++done;
-    std::fprintf(stderr, "[%zu/%zu] reference %s data %g ps clock %g ps: passfail %s, pushout %s (%d runs, %d cached, %.1f s) %s\n",
+    std::fprintf(stderr, "[%zu/%zu] reference %s data %g ps clock %g ps: passfail %s, pushout %s%s (%d runs, %d cached, %.1f s) %s\n",
                  done, entries.size(), group.c_str(), entry.data_slew, entry.clock_slew,
                  result.ok ? (format(result.passfail_ps) + " ps").c_str() : "none",
-                 result.ok ? (format(result.pushout_ps) + " ps").c_str() : "none", result.runs, result.cache_hits,
-                 seconds_since(entry_start), result.status.c_str());
+                 result.ok ? (format(result.pushout_ps) + " ps").c_str() : "none",
+                 result.ok && result.pushout_nonmonotone ? ", push-out passes again after a failure" : "",
+                 result.runs, result.cache_hits, seconds_since(entry_start), result.status.c_str());
 
     // Against the committed ledger: the same lattice offset exactly, and bisection within 2 ps
     for (const auto& [criterion, rows] : ledgers) {
@@ -559,11 +562,32 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
       result.runs = entry.runs;
       result.status = entry.status;
       if (entry.ok) result.direct = entry.value_ps;
+
+      // Push-out need not be monotone: a failing window farther out than the bracket moves the point
+      std::string guard_text;
+      if (criterion == Criterion::PushOut && entry.ok) {
+        SimulatedEntryProbe probe(search, result.index_1, result.index_2);
+        GuardResult guard = guard_pushout_point(probe, table.arc_class, entry);
+        result.runs += guard.runs;
+        if (guard.status == "moved") {
+          result.guard = "moved";
+          result.found = entry.value_ps;
+          result.direct = guard.value_ps;
+          result.status = guard.value_status;
+          guard_text = ", guard moved it from " + format(entry.value_ps) + " ps (failure at " +
+                       format(guard.failure_ps) + " ps)";
+        } else if (guard.status == "clear") {
+          result.guard = "clear";
+        } else {
+          result.direct.reset();
+          result.status = guard.status;
+        }
+      }
       part.rows.push_back(result);
-      std::fprintf(stderr, "[%zu/%zu] unseen %s %s data %g ps clock %g ps: interpolated %s ps, direct %s (%d runs, %d cached, %.1f s) %s\n",
+      std::fprintf(stderr, "[%zu/%zu] unseen %s %s data %g ps clock %g ps: interpolated %s ps, direct %s%s (%d runs, %d cached, %.1f s) %s\n",
                    k + 1, planned.size(), part.criterion.c_str(), group.c_str(), result.index_1, result.index_2,
-                   format(result.interpolated).c_str(), entry.ok ? (format(entry.value_ps) + " ps").c_str() : "none",
-                   entry.runs, entry.cache_hits, seconds_since(point_start), entry.status.c_str());
+                   format(result.interpolated).c_str(), result.direct ? (format(*result.direct) + " ps").c_str() : "none",
+                   guard_text.c_str(), result.runs, entry.cache_hits, seconds_since(point_start), result.status.c_str());
     }
   }
   write_unseen(out, part);
@@ -808,9 +832,10 @@ int sample(const std::string& cell_path, const std::string& criterion_text, cons
                (result.ok ? format(result.value_ps) : result.status);
     } else {
       double difference = result.value_ps - ledger->value;
-      agree = sample_agrees(ledger->value, result.value_ps, tolerance);
+      agree = sample_agrees(ledger->value, result.value_ps, tolerance) && ledger->status == result.status;
       detail = "ledger " + format(ledger->value) + " ps, fresh " + format(result.value_ps) + " ps, difference " +
                format(difference) + " ps";
+      if (ledger->status != result.status) detail += ", ledger status " + ledger->status + ", fresh " + result.status;
     }
     misses += !agree;
     std::string line = std::string(agree ? "PASS" : "FAIL") + " " + criterion_name(criterion) + " " + group + " " +

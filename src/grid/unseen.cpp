@@ -20,8 +20,12 @@ namespace {
 
 const char* const kPrefix = "# unseen ";
 const char* const kHeader =
+    "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status,guard,found";
+constexpr std::size_t kFieldCount = 14;
+// Results measured before push-out points had their guard sweep
+const char* const kFirstHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status";
-constexpr std::size_t kFieldCount = 12;
+constexpr std::size_t kFirstFieldCount = 12;
 
 // The error column is rounded on its own, so it may differ from direct - interpolated of the
 // rounded columns by up to three half units of the last decimal.
@@ -100,13 +104,22 @@ std::string row_problem(const UnseenResult& row) {
   if (!std::isfinite(row.interpolated)) return "interpolated is not a finite number";
   if (row.direct && !std::isfinite(*row.direct)) return "direct is not a finite number";
   if (row.runs < 0) return "negative runs";
-  if (row.status == "ok") {
-    if (!row.direct) return "status ok but no direct value";
+  if (row.status == "ok" || row.status == "cliff") {
+    if (!row.direct) return "status " + row.status + " but no direct value";
   } else if (row.status.rfind("error:", 0) == 0) {
     if (row.direct) return "direct value given with status '" + row.status + "'";
   } else {
-    return "unknown status '" + row.status + "' (expected ok or error: ...)";
+    return "unknown status '" + row.status + "' (expected ok, cliff or error: ...)";
   }
+  if (row.status == "cliff" && kind_of(row.table) != Kind::Constraint)
+    return "status cliff on a " + row.table + " point";
+  if (!row.guard.empty() && row.guard != "clear" && row.guard != "moved")
+    return "guard is '" + row.guard + "', expected clear, moved or empty";
+  if (!row.guard.empty() && kind_of(row.table) != Kind::Constraint)
+    return "guard on a " + row.table + " point";
+  if (row.guard == "moved" && !row.found) return "guard moved but no found value";
+  if (row.guard != "moved" && row.found) return "found value given without a moved guard";
+  if (row.found && !std::isfinite(*row.found)) return "found is not a finite number";
   return "";
 }
 
@@ -166,6 +179,10 @@ UnseenResult parse_row(const std::vector<std::string>& fields, const std::string
   row.direct = parse_optional_number(fields[8], "direct", path, number);
   row.runs = parse_count(fields[10], "runs", path, number);
   row.status = fields[11];
+  if (fields.size() == kFieldCount) {
+    row.guard = fields[12];
+    row.found = parse_optional_number(fields[13], "found", path, number);
+  }
 
   std::string problem = row_problem(row);
   if (!problem.empty()) throw input_error(path, number, problem);
@@ -342,11 +359,17 @@ UnseenFile read_unseen(const std::string& path) {
   read_first_line(in, path, file);
 
   int number = 1;
-  read_csv_header(in, path, number, kHeader);
+  std::string header;
+  if (!std::getline(in, header)) throw input_error(path, number + 1, "missing header line");
+  ++number;
+  strip_cr(header);
+  bool first_format = header == kFirstHeader;
+  if (!first_format && header != kHeader)
+    throw input_error(path, number, "wrong header, expected '" + std::string(kHeader) + "'");
 
   std::map<PointKey, int> seen;
   std::vector<std::string> fields;
-  while (read_csv_row(in, path, number, kFieldCount, fields)) {
+  while (read_csv_row(in, path, number, first_format ? kFirstFieldCount : kFieldCount, fields)) {
     UnseenResult row = parse_row(fields, path, number);
     if (!file.group.empty() && row.group != file.group)
       throw input_error(path, number,
@@ -403,7 +426,7 @@ void write_unseen(const std::string& path, const UnseenFile& file) {
         << format_number("%.4f", row.interpolated) << ','
         << optional_number("%.4f", row.direct) << ','
         << (row.direct ? format_number("%.4f", row.error()) : std::string()) << ',' << row.runs
-        << ',' << csv_field(row.status) << '\n';
+        << ',' << csv_field(row.status) << ',' << row.guard << ',' << optional_number("%.4f", row.found) << '\n';
   }
   write_via_temporary(path, out.str(), "unseen results");
 }

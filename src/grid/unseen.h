@@ -63,7 +63,11 @@ struct UnseenResult {
   double interpolated = 0;
   std::optional<double> direct;
   int runs = 0;
-  std::string status;  // ok when direct is present, otherwise error: ...
+  std::string status;  // ok or cliff when direct is present, otherwise error: ...
+  // Push-out constraint points: clear, or moved when the guard sweep found a failing window
+  // farther out; empty where no guard ran (pass-fail, delays, results from before the guard)
+  std::string guard;
+  std::optional<double> found;  // moved points: the bisection's value before the move
   double error() const;  // direct - interpolated; throws std::logic_error without a direct value
 };
 

@@ -18,21 +18,43 @@ namespace pl {
 
 namespace {
 
+const char* const kCliff = "cliff";
 const char* const kHeader =
+    "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,step_divisor,"
+    "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status,"
+    "reference_nonmonotone";
+constexpr std::size_t kFieldCount = 19;
+// Ledgers written before entries could be measured again at a finer step, and before the
+// reference recorded non-monotone push-out. Each of their constraint entries was measured at
+// the full step.
+const char* const kFirstHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,"
     "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status";
-constexpr std::size_t kFieldCount = 17;
+constexpr std::size_t kFirstFieldCount = 17;
 const char* const kPartPrefix = "# part ";
 
 const char* const kReferenceHeader =
-    "index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,status";
-constexpr std::size_t kReferenceFieldCount = 10;
+    "index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,pushout_nonmonotone,status";
+constexpr std::size_t kReferenceFieldCount = 11;
 const char* const kReferencePrefix = "# reference ";
 
 // Row checks
 
 bool status_known(const std::string& status) {
-  return status == "ok" || status.rfind("error:", 0) == 0 || status.rfind("unconverged:", 0) == 0;
+  return status_has_value(status) || status.rfind("error:", 0) == 0 || status.rfind("unconverged:", 0) == 0;
+}
+
+std::optional<bool> parse_yes_no(const std::string& text, const std::string& column, const std::string& path,
+                                 int line_number) {
+  if (text.empty()) return std::nullopt;
+  if (text == "yes") return true;
+  if (text == "no") return false;
+  throw input_error(path, line_number, column + " is '" + text + "', expected yes, no or empty");
+}
+
+std::string yes_no(const std::optional<bool>& value) {
+  if (!value) return "";
+  return *value ? "yes" : "no";
 }
 
 bool starts_with(const std::string& text, const std::string& prefix) {
@@ -45,7 +67,8 @@ std::string entry_text(const std::string& group, double index_1, double index_2)
 
 bool has_reference_figures(const LedgerRow& row) {
   return row.reference_ps || row.reference_origin_ps || row.reference_coarse_ps ||
-         row.reference_fine_ps || row.reference_runs || !row.reference_status.empty();
+         row.reference_fine_ps || row.reference_runs || !row.reference_status.empty() ||
+         !row.reference_nonmonotone.empty();
 }
 
 // The figures that a ledger part, a non-constraint row and a constraint row may carry
@@ -72,6 +95,8 @@ std::string reference_problem(const LedgerRow& row, bool in_part) {
   if (row.reference_fine_ps && *row.reference_fine_ps <= 0) return "reference_fine is not positive";
   if (row.reference_runs && *row.reference_runs < 0) return "negative reference_runs";
 
+  if (!row.reference_nonmonotone.empty() && row.reference_nonmonotone != "yes" && row.reference_nonmonotone != "no")
+    return "reference_nonmonotone is '" + row.reference_nonmonotone + "', expected yes, no or empty";
   if (row.reference_status == "ok") {
     for (const auto& [number, column] : numbers)
       if (!*number) return "reference_status ok but no " + std::string(column);
@@ -79,6 +104,8 @@ std::string reference_problem(const LedgerRow& row, bool in_part) {
   } else if (starts_with(row.reference_status, "error:")) {
     if (row.reference_ps)
       return "reference given with reference_status '" + row.reference_status + "'";
+    if (!row.reference_nonmonotone.empty())
+      return "reference_nonmonotone given with reference_status '" + row.reference_status + "'";
   } else {
     return "unknown reference_status '" + row.reference_status + "' (expected ok or error: ...)";
   }
@@ -94,9 +121,17 @@ std::string row_problem(const LedgerRow& row, bool in_part) {
   if (row.runs < 0) return "negative runs";
   if (row.cache_hits < 0) return "negative cache_hits";
   if (!status_known(row.status))
-    return "unknown status '" + row.status + "' (expected ok, error: ... or unconverged: ...)";
-  if (row.status == "ok" && !row.has_value) return "status ok but no value";
-  if (row.status != "ok" && row.has_value) return "value given with status '" + row.status + "'";
+    return "unknown status '" + row.status + "' (expected ok, cliff, error: ... or unconverged: ...)";
+  if (status_has_value(row.status) && !row.has_value) return "status " + row.status + " but no value";
+  if (!status_has_value(row.status) && row.has_value) return "value given with status '" + row.status + "'";
+  if (row.status == kCliff && !is_constraint_table(row.table)) return "status cliff on a " + row.table + " row";
+  if (is_constraint_table(row.table)) {
+    if (!row.step_divisor) return "constraint row has no step_divisor";
+    int divisor = *row.step_divisor;
+    if (divisor < 1 || (divisor & (divisor - 1)) != 0) return "step_divisor " + std::to_string(divisor) + " is not 1, 2, 4, ...";
+  } else if (row.step_divisor) {
+    return "step_divisor on a " + row.table + " row, but only constraint rows carry it";
+  }
   return reference_problem(row, in_part);
 }
 
@@ -118,9 +153,11 @@ std::string entry_problem(const ReferenceEntry& entry) {
   if (entry.status == "ok") {
     for (const auto& [number, column] : numbers)
       if (!*number) return "status ok but no " + std::string(column);
+    if (!entry.pushout_nonmonotone) return "status ok but no pushout_nonmonotone";
   } else if (starts_with(entry.status, "error:")) {
     if (entry.passfail_ps) return "passfail given with status '" + entry.status + "'";
     if (entry.pushout_ps) return "pushout given with status '" + entry.status + "'";
+    if (entry.pushout_nonmonotone) return "pushout_nonmonotone given with status '" + entry.status + "'";
   } else {
     return "unknown status '" + entry.status + "' (expected ok or error: ...)";
   }
@@ -138,11 +175,22 @@ void sort_rows(std::vector<LedgerRow>& rows) { std::stable_sort(rows.begin(), ro
 
 std::vector<LedgerRow> read_body(std::istream& in, const std::string& path, int& number,
                                  const std::string* group = nullptr) {
-  read_csv_header(in, path, number, kHeader);
+  std::string header;
+  if (!std::getline(in, header)) throw input_error(path, number + 1, "missing header line");
+  ++number;
+  strip_cr(header);
+  bool first_format = header == kFirstHeader;
+  if (!first_format && header != kHeader)
+    throw input_error(path, number, "wrong header, expected '" + std::string(kHeader) + "'");
 
   std::vector<LedgerRow> rows;
   std::vector<std::string> fields;
-  while (read_csv_row(in, path, number, kFieldCount, fields)) {
+  while (read_csv_row(in, path, number, first_format ? kFirstFieldCount : kFieldCount, fields)) {
+    if (first_format) {
+      bool constraint = is_constraint_table(fields[4]);
+      fields.insert(fields.begin() + 11, constraint ? "1" : "");
+      fields.push_back("");
+    }
     LedgerRow row;
     row.group = fields[0];
     row.pin = fields[1];
@@ -156,12 +204,14 @@ std::vector<LedgerRow> read_body(std::istream& in, const std::string& path, int&
     row.runs = parse_count(fields[8], "runs", path, number);
     row.cache_hits = parse_count(fields[9], "cache_hits", path, number);
     row.status = fields[10];
-    row.reference_ps = parse_optional_number(fields[11], "reference", path, number);
-    row.reference_origin_ps = parse_optional_number(fields[12], "reference_origin", path, number);
-    row.reference_coarse_ps = parse_optional_number(fields[13], "reference_coarse", path, number);
-    row.reference_fine_ps = parse_optional_number(fields[14], "reference_fine", path, number);
-    row.reference_runs = parse_optional_count(fields[15], "reference_runs", path, number);
-    row.reference_status = fields[16];
+    row.step_divisor = parse_optional_count(fields[11], "step_divisor", path, number);
+    row.reference_ps = parse_optional_number(fields[12], "reference", path, number);
+    row.reference_origin_ps = parse_optional_number(fields[13], "reference_origin", path, number);
+    row.reference_coarse_ps = parse_optional_number(fields[14], "reference_coarse", path, number);
+    row.reference_fine_ps = parse_optional_number(fields[15], "reference_fine", path, number);
+    row.reference_runs = parse_optional_count(fields[16], "reference_runs", path, number);
+    row.reference_status = fields[17];
+    row.reference_nonmonotone = fields[18];
 
     std::string problem = row_problem(row, group != nullptr);
     if (!problem.empty()) throw input_error(path, number, problem);
@@ -195,12 +245,13 @@ void write_body(std::ostream& out, const std::string& path, std::vector<LedgerRo
         << format_number("%.10g", row.index_1) << ',' << format_number("%.10g", row.index_2) << ','
         << (row.has_value ? format_number(value_format, row.value) : std::string()) << ','
         << row.runs << ',' << row.cache_hits << ',' << csv_field(row.status) << ','
+        << (row.step_divisor ? std::to_string(*row.step_divisor) : std::string()) << ','
         << optional_number("%.4f", row.reference_ps) << ','
         << optional_number("%.4f", row.reference_origin_ps) << ','
         << optional_number("%g", row.reference_coarse_ps) << ','
         << optional_number("%g", row.reference_fine_ps) << ','
         << (row.reference_runs ? std::to_string(*row.reference_runs) : std::string()) << ','
-        << csv_field(row.reference_status) << '\n';
+        << csv_field(row.reference_status) << ',' << row.reference_nonmonotone << '\n';
   }
 }
 
@@ -265,6 +316,8 @@ std::string reference_name(const ReferencePart& part) {
 }
 
 }  // namespace
+
+bool status_has_value(const std::string& status) { return status == "ok" || status == kCliff; }
 
 bool is_constraint_table(const std::string& table) {
   return table == "rise_constraint" || table == "fall_constraint";
@@ -346,7 +399,8 @@ ReferencePart read_reference_part(const std::string& path) {
     entry.cache_hits = parse_count(fields[6], "cache_hits", path, number);
     entry.passfail_ps = parse_optional_number(fields[7], "passfail", path, number);
     entry.pushout_ps = parse_optional_number(fields[8], "pushout", path, number);
-    entry.status = fields[9];
+    entry.pushout_nonmonotone = parse_yes_no(fields[9], "pushout_nonmonotone", path, number);
+    entry.status = fields[10];
 
     std::string problem = entry_problem(entry);
     if (!problem.empty()) throw input_error(path, number, problem);
@@ -390,7 +444,8 @@ void write_reference_part(const std::string& path, const ReferencePart& part) {
         << optional_number("%.4f", entry.origin_ps) << ',' << optional_number("%g", entry.coarse_ps)
         << ',' << optional_number("%g", entry.fine_ps) << ',' << entry.runs << ','
         << entry.cache_hits << ',' << optional_number("%.4f", entry.passfail_ps) << ','
-        << optional_number("%.4f", entry.pushout_ps) << ',' << csv_field(entry.status) << '\n';
+        << optional_number("%.4f", entry.pushout_ps) << ',' << yes_no(entry.pushout_nonmonotone) << ','
+        << csv_field(entry.status) << '\n';
   }
   write_via_temporary(path, out.str(), "ledger");
 }
@@ -543,6 +598,7 @@ std::vector<LedgerRow> join_ledger_parts(const std::vector<LedgerPart>& parts,
         joined.reference_fine_ps = entry.fine_ps;
         joined.reference_runs = entry.runs;
         joined.reference_status = entry.status;
+        if (part.criterion == "pushout") joined.reference_nonmonotone = yes_no(entry.pushout_nonmonotone);
       }
       rows.push_back(joined);
     }

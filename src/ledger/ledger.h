@@ -19,7 +19,8 @@ struct LedgerRow {
   double value = 0;         // ps or fF
   int runs = 0;
   int cache_hits = 0;
-  std::string status;       // ok, error: ..., unconverged: ...
+  std::string status;       // ok, cliff, error: ..., unconverged: ...
+  std::optional<int> step_divisor;  // constraint rows: the time-step cap was divided by this
 
   // Linear reference of a constraint entry under this row's criterion; empty on other rows
   // and in ledger parts
@@ -29,7 +30,11 @@ struct LedgerRow {
   std::optional<double> reference_fine_ps;
   std::optional<int> reference_runs;
   std::string reference_status;  // ok, error: ...
+  std::string reference_nonmonotone;  // push-out rows: yes when push-out passed again nearer the edge
 };
+
+// A constraint or delay status that carries a value
+bool status_has_value(const std::string& status);
 
 struct LedgerPart {
   std::string cell;
@@ -47,6 +52,7 @@ struct ReferenceEntry {
   std::optional<double> origin_ps, coarse_ps, fine_ps;
   int runs = 0, cache_hits = 0;
   std::optional<double> passfail_ps, pushout_ps;
+  std::optional<bool> pushout_nonmonotone;  // push-out passed again nearer the edge after a failure
   std::string status;  // ok, error: ...
 };
 

@@ -337,7 +337,7 @@ std::string describe(const LedgerRow& row) {
 // Why an entry cannot be written, or empty when it can
 std::string entry_problem(const LedgerRow& row) {
   if (!row.has_value) return "without value";
-  if (row.status != "ok") return "not ok";
+  if (!status_has_value(row.status)) return "not ok";
   if (!std::isfinite(row.value)) return "with a value that is not finite";
   return "";
 }

@@ -160,13 +160,13 @@ Judgement judge_constraint_run(const ConstraintPoint& point, const RunFigures& r
     if (checking) return {Outcome::Error, delay, -1, "output ended on the wrong rail in a run that must switch"};
     return {Outcome::Fail, delay, -1, "output ended on the wrong rail"};
   }
-  if (criterion == Criterion::PassFail || baseline <= 0) return {Outcome::Pass, delay, -1, ""};
+  if (criterion == Criterion::PassFail || baseline <= 0) return {Outcome::Pass, delay, -1, "", true};
 
   double degradation = delay / baseline - 1;
   if (degradation > kPushOutLimit) {
-    return {Outcome::Fail, delay, -1, "push-out " + number(degradation * 100, "%.3f") + "%"};
+    return {Outcome::Fail, delay, -1, "push-out " + number(degradation * 100, "%.3f") + "%", true};
   }
-  return {Outcome::Pass, delay, -1, ""};
+  return {Outcome::Pass, delay, -1, "", true};
 }
 
 bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation, bool by_offset) {
@@ -176,10 +176,12 @@ bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pa
   return pass_degradation >= kPushOutLimit - kPushOutBand;
 }
 
-std::string pushout_short_of_band(Criterion criterion, bool by_offset, double pass_degradation) {
-  if (criterion != Criterion::PushOut || by_offset || pass_degradation >= kPushOutLimit - kPushOutBand) return "";
-  return "push-out " + number(pass_degradation * 100, "%.3f") +
-         "% at the passing end, outside 5 +- 0.5%: the output fails before its delay reaches the limit";
+std::string closed_bracket_status(Criterion criterion, bool by_offset, double pass_degradation,
+                                  bool fail_captured) {
+  if (criterion != Criterion::PushOut || by_offset || pass_degradation >= kPushOutLimit - kPushOutBand) return "ok";
+  if (!fail_captured) return kCliffStatus;
+  return "unconverged: push-out " + number(pass_degradation * 100, "%.3f") +
+         "% at the passing end, outside 5 +- 0.5%: the delay jumps past the limit within 1 fs";
 }
 
 bool baseline_flat(double baseline_ps, double further_ps) {
@@ -305,6 +307,12 @@ Judgement ConstraintSearch::run_and_judge(const ConstraintPoint& point, Criterio
                               baseline_ps, must_switch);
 }
 
+Judgement ConstraintSearch::judge_at(double data_slew, double clock_slew, double offset_ps, double period_ps,
+                                     int step_divisor, Criterion criterion, double reference, bool checking) {
+  return run_and_judge(point(data_slew, clock_slew, offset_ps, period_ps, step_divisor), criterion, reference,
+                       checking);
+}
+
 Baseline ConstraintSearch::baseline(double data_slew, double clock_slew, int step_divisor,
                                     double fixed_period) {
   // Same output edge as the one pushed out
@@ -329,100 +337,190 @@ Baseline ConstraintSearch::baseline(double data_slew, double clock_slew, int ste
           period};
 }
 
-EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Criterion criterion,
-                                      std::optional<double> warm_start, const SearchOptions& options) {
-  int runs_before = runner_.runs();
-  int hits_before = runner_.cache_hits();
-  EntryResult result;
-  auto finish = [&](const std::string& status) {
-    result.ok = status == "ok";
-    result.status = status;
-    result.runs = runner_.runs() - runs_before;
-    result.cache_hits = runner_.cache_hits() - hits_before;
-    return result;
+namespace {
+
+std::string step_name(int step_divisor) {
+  switch (step_divisor) {
+    case 1: return "full step";
+    case 2: return "half step";
+    case 4: return "quarter step";
+    case 8: return "eighth step";
+    default: return "step / " + std::to_string(step_divisor);
+  }
+}
+
+// One bisection of an entry at one step: baseline, both probes, warm bracket, halving
+struct Search {
+  std::string error;
+  Baseline base;
+  Bracket bracket;
+};
+
+Search search_entry(EntryProbe& probe, ArcClass arc_class, Criterion criterion, std::optional<double> warm_start,
+                    double warm_width_ps, int step_divisor) {
+  Search found;
+  found.base = probe.baseline(step_divisor, 0);
+  if (!found.base.ok) {
+    found.error = "error: " + found.base.reason;
+    return found;
+  }
+  double period = found.base.period_ps;
+  double reference = found.base.figure(arc_class);
+  Bracket& bracket = found.bracket;
+  auto judge = [&](double offset, bool checking) {
+    return probe.judge(offset, period, step_divisor, criterion, reference, checking);
   };
 
-  Baseline base = baseline(data_slew, clock_slew, 1);
-  if (!base.ok) return finish("error: " + base.reason);
-  double period = base.period_ps;
-  double reference = base.figure(table_.arc_class);
-  result.period_ps = period;
-  result.baseline_ps = base.delay_ps;
-  result.baseline_glitch_v = base.glitch_v;
-
   // Both ends of the search must behave before bisection
-  double pass = period / 4;
-  double fail = -period / 4;
-  auto quarter = run_and_judge(point(data_slew, clock_slew, pass, period), criterion, reference, true);
+  bracket.pass_ps = period / 4;
+  bracket.fail_ps = -period / 4;
+  auto quarter = judge(bracket.pass_ps, true);
   if (quarter.outcome != Outcome::Pass) {
-    return finish("error: quarter-period probe " + outcome_name(quarter.outcome) + " " + quarter.reason);
+    found.error = "error: quarter-period probe " + outcome_name(quarter.outcome) + " " + quarter.reason;
+    return found;
   }
-  double pass_delay = quarter.delay_ps;
-  auto far = run_and_judge(point(data_slew, clock_slew, fail, period), criterion, reference, false);
-  if (far.outcome == Outcome::Error) return finish("error: far-side probe " + far.reason);
-  if (far.outcome == Outcome::Pass) return finish("error: no failing offset within a quarter period");
+  bracket.pass_delay_ps = quarter.delay_ps;
+  auto far = judge(bracket.fail_ps, false);
+  if (far.outcome == Outcome::Error) {
+    found.error = "error: far-side probe " + far.reason;
+    return found;
+  }
+  if (far.outcome == Outcome::Pass) {
+    found.error = "error: no failing offset within a quarter period";
+    return found;
+  }
+  bracket.fail_captured = far.captured;
 
   // Warm bracket around a neighbour's result, widened until its ends pass and fail
   if (warm_start) {
-    for (double width = options.warm_width_ps; *warm_start + width < pass; width *= 2) {
+    for (double width = warm_width_ps; *warm_start + width < bracket.pass_ps; width *= 2) {
       double offset = *warm_start + width;
-      auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, reference, false);
-      if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
-      if (probe.outcome == Outcome::Pass) {
-        pass = offset;
-        pass_delay = probe.delay_ps;
+      auto probe_run = judge(offset, false);
+      if (probe_run.outcome == Outcome::Error) {
+        found.error = "error: at " + number(offset) + " ps " + probe_run.reason;
+        return found;
+      }
+      if (probe_run.outcome == Outcome::Pass) {
+        bracket.pass_ps = offset;
+        bracket.pass_delay_ps = probe_run.delay_ps;
         break;
       }
-      fail = std::max(fail, offset);
+      if (offset > bracket.fail_ps) {
+        bracket.fail_ps = offset;
+        bracket.fail_captured = probe_run.captured;
+      }
     }
-    for (double width = options.warm_width_ps; *warm_start - width > fail; width *= 2) {
+    for (double width = warm_width_ps; *warm_start - width > bracket.fail_ps; width *= 2) {
       double offset = *warm_start - width;
-      if (offset >= pass) continue;
-      auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, reference, false);
-      if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
-      if (probe.outcome == Outcome::Fail) {
-        fail = offset;
+      if (offset >= bracket.pass_ps) continue;
+      auto probe_run = judge(offset, false);
+      if (probe_run.outcome == Outcome::Error) {
+        found.error = "error: at " + number(offset) + " ps " + probe_run.reason;
+        return found;
+      }
+      if (probe_run.outcome == Outcome::Fail) {
+        bracket.fail_ps = offset;
+        bracket.fail_captured = probe_run.captured;
         break;
       }
-      pass = offset;
-      pass_delay = probe.delay_ps;
+      bracket.pass_ps = offset;
+      bracket.pass_delay_ps = probe_run.delay_ps;
     }
   }
 
-  // Bisection; the passing end is the result
-  while (!bracket_done(pass, fail, criterion, pass_delay / base.delay_ps - 1, table_.by_offset())) {
-    double offset = (pass + fail) / 2;
-    auto probe = run_and_judge(point(data_slew, clock_slew, offset, period), criterion, reference, false);
-    if (probe.outcome == Outcome::Error) return finish("error: at " + number(offset) + " ps " + probe.reason);
-    if (probe.outcome == Outcome::Pass) {
-      pass = offset;
-      pass_delay = probe.delay_ps;
+  found.error = bisect_bracket(probe, arc_class, criterion, found.base, step_divisor, bracket);
+  return found;
+}
+
+}  // namespace
+
+std::string bisect_bracket(EntryProbe& probe, ArcClass arc_class, Criterion criterion, const Baseline& base,
+                           int step_divisor, Bracket& bracket) {
+  bool by_offset = arc_class == ArcClass::Glitch;
+  double reference = base.figure(arc_class);
+  while (!bracket_done(bracket.pass_ps, bracket.fail_ps, criterion, bracket.pass_delay_ps / base.delay_ps - 1,
+                       by_offset)) {
+    double offset = (bracket.pass_ps + bracket.fail_ps) / 2;
+    auto run = probe.judge(offset, base.period_ps, step_divisor, criterion, reference, false);
+    if (run.outcome == Outcome::Error) return "error: at " + number(offset) + " ps " + run.reason;
+    if (run.outcome == Outcome::Pass) {
+      bracket.pass_ps = offset;
+      bracket.pass_delay_ps = run.delay_ps;
     } else {
-      fail = offset;
+      bracket.fail_ps = offset;
+      bracket.fail_captured = run.captured;
     }
   }
-  result.value_ps = pass;
-  std::string short_of_band = pushout_short_of_band(criterion, table_.by_offset(), pass_delay / base.delay_ps - 1);
-  if (!short_of_band.empty()) return finish("unconverged: " + short_of_band + ", at " + number(pass, "%.4f") + " ps");
-  if (!options.convergence) return finish("ok");
+  return "";
+}
 
-  std::string convergence = converged(data_slew, clock_slew, criterion, pass, period);
-  if (!convergence.empty()) return finish("unconverged: " + convergence);
-  return finish("ok");
+EntryResult measure_entry(EntryProbe& probe, ArcClass arc_class, Criterion criterion,
+                          std::optional<double> warm_start, const SearchOptions& options) {
+  int runs_before = probe.runs();
+  int hits_before = probe.cache_hits();
+  EntryResult result;
+  auto finish = [&](const std::string& status) {
+    result.ok = status == "ok" || status == kCliffStatus;
+    result.status = status;
+    result.runs = probe.runs() - runs_before;
+    result.cache_hits = probe.cache_hits() - hits_before;
+    return result;
+  };
+
+  // A failed proof sends the entry back to bisection at half the step, warm from its result
+  bool by_offset = arc_class == ArcClass::Glitch;
+  std::optional<double> warm = warm_start;
+  double warm_width = options.warm_width_ps;
+  std::string unproven;
+  for (int retry = 0, divisor = 1;; ++retry, divisor *= 2) {
+    result.step_divisor = divisor;
+    Search found = search_entry(probe, arc_class, criterion, warm, warm_width, divisor);
+    result.period_ps = found.base.period_ps;
+    result.baseline_ps = found.base.delay_ps;
+    result.baseline_glitch_v = found.base.glitch_v;
+    if (!found.error.empty()) return finish(found.error);
+
+    const Bracket& bracket = found.bracket;
+    result.value_ps = bracket.pass_ps;
+    std::string status = closed_bracket_status(criterion, by_offset,
+                                               bracket.pass_delay_ps / found.base.delay_ps - 1,
+                                               bracket.fail_captured);
+    if (status.rfind("unconverged", 0) == 0) return finish(status + ", at " + number(bracket.pass_ps, "%.4f") + " ps");
+    if (!options.convergence) return finish(status);
+
+    std::string proof = converged_entry(probe, arc_class, criterion, bracket.pass_ps, found.base.period_ps,
+                                        2 * divisor);
+    if (proof.empty()) return finish(status);
+    unproven += (unproven.empty() ? "" : "; measured again at " + step_name(divisor) + ", ") + proof;
+    if (retry == kMaxStepRetries) return finish("unconverged: " + unproven);
+    warm = bracket.pass_ps;
+    warm_width = kRetryWarmWidthPs;
+  }
+}
+
+std::string converged_entry(EntryProbe& probe, ArcClass arc_class, Criterion criterion, double value_ps,
+                            double period_ps, int step_divisor) {
+  // The baseline, then 0.5 ps either side of the result
+  Baseline base = probe.baseline(step_divisor, period_ps);
+  if (!base.ok) return step_name(step_divisor) + " " + base.reason;
+  double reference = base.figure(arc_class);
+  auto outer = probe.judge(value_ps + kConvergenceProbePs, period_ps, step_divisor, criterion, reference, false);
+  auto inner = probe.judge(value_ps - kConvergenceProbePs, period_ps, step_divisor, criterion, reference, false);
+  if (outer.outcome == Outcome::Pass && inner.outcome == Outcome::Fail) return "";
+  return step_name(step_divisor) + " gives " + outcome_name(outer.outcome) + " at +0.5 ps and " +
+         outcome_name(inner.outcome) + " at -0.5 ps from " + number(value_ps, "%.4f") + " ps";
+}
+
+EntryResult ConstraintSearch::measure(double data_slew, double clock_slew, Criterion criterion,
+                                      std::optional<double> warm_start, const SearchOptions& options) {
+  SimulatedEntryProbe entry(*this, data_slew, clock_slew);
+  return measure_entry(entry, table_.arc_class, criterion, warm_start, options);
 }
 
 std::string ConstraintSearch::converged(double data_slew, double clock_slew, Criterion criterion,
-                                        double value_ps, double period_ps) {
-  // Half-step rerun: the baseline, then 0.5 ps either side of the result
-  Baseline half = baseline(data_slew, clock_slew, 2, period_ps);
-  if (!half.ok) return "half-step " + half.reason;
-  auto outer = run_and_judge(point(data_slew, clock_slew, value_ps + kConvergenceProbePs, period_ps, 2),
-                             criterion, half.figure(table_.arc_class), false);
-  auto inner = run_and_judge(point(data_slew, clock_slew, value_ps - kConvergenceProbePs, period_ps, 2),
-                             criterion, half.figure(table_.arc_class), false);
-  if (outer.outcome == Outcome::Pass && inner.outcome == Outcome::Fail) return "";
-  return "half step gives " + outcome_name(outer.outcome) + " at +0.5 ps and " + outcome_name(inner.outcome) +
-         " at -0.5 ps from " + number(value_ps, "%.4f") + " ps";
+                                        double value_ps, double period_ps, int step_divisor) {
+  SimulatedEntryProbe entry(*this, data_slew, clock_slew);
+  return converged_entry(entry, table_.arc_class, criterion, value_ps, period_ps, step_divisor);
 }
 
 }  // namespace pl

@@ -37,6 +37,11 @@ inline constexpr double kGlitchPushOut = 0.05;
 inline constexpr double kGlitchPassFail = 0.5;
 inline constexpr double kGlitchChecking = 0.05;
 inline constexpr double kGlitchFlatnessV = 0.001;
+// An entry whose half-step proof fails is measured again at half the step, at most this often
+inline constexpr int kMaxStepRetries = 2;
+inline constexpr double kRetryWarmWidthPs = 2.5;
+// Status of a push-out entry whose limit is the capture cliff
+inline constexpr const char* kCliffStatus = "cliff";
 
 // One constraint table: timing type, constrained pin and data edge
 struct ConstraintTable {
@@ -78,6 +83,7 @@ struct Judgement {
   double delay_ps = -1;  // CLK-to-output (closing edge: D-to-output) delay of the expected edge
   double glitch_v = -1;  // glitch arcs: the largest excursion from the held rail
   std::string reason;
+  bool captured = false;  // delay arcs: the expected edge came and the output ended on its rail
 };
 
 // Judges a run against the baseline's figure: its delay in ps, or on glitch arcs its glitch
@@ -93,10 +99,11 @@ Judgement judge_constraint_run(const ConstraintPoint& point, const RunFigures& r
 bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation,
                   bool by_offset = false);
 
-// A push-out entry of a delay arc whose passing end lies under the band: the output failed
-// before its delay reached the limit, so replay could never see 5 +- 0.5%. Empty when it is
-// in the band, or on glitch arcs and pass-fail.
-std::string pushout_short_of_band(Criterion criterion, bool by_offset, double pass_degradation);
+// Status of a closed bracket: ok; cliff, where push-out on a delay arc stops short of the band
+// because the nearer end does not capture; unconverged: ..., where the nearer end captures late
+// and the delay jumps past the limit within the finest bracket
+std::string closed_bracket_status(Criterion criterion, bool by_offset, double pass_degradation,
+                                  bool fail_captured);
 
 // The run 20 ps further out agrees with the baseline within 0.1%
 bool baseline_flat(double baseline_ps, double further_ps);
@@ -118,15 +125,50 @@ struct SearchOptions {
 };
 
 struct EntryResult {
-  bool ok = false;
+  bool ok = false;  // has a value: status ok or cliff
   double value_ps = 0;
   int runs = 0;
   int cache_hits = 0;
-  std::string status;  // ok, error: ..., unconverged: ...
+  std::string status;  // ok, cliff, error: ..., unconverged: ...
+  int step_divisor = 1;  // the time-step cap was divided by this
   double baseline_ps = 0;
   double baseline_glitch_v = 0;
   double period_ps = 0;
 };
+
+// One entry as the search sees it: a baseline and judged runs at a step divisor. The
+// simulator stands behind it in the study, a synthetic response in the tests.
+class EntryProbe {
+ public:
+  virtual ~EntryProbe() = default;
+  // Quarter-period baseline proven flat, or with fixed_period > 0 that period's baseline alone
+  virtual Baseline baseline(int step_divisor, double fixed_period) = 0;
+  virtual Judgement judge(double offset_ps, double period_ps, int step_divisor, Criterion criterion,
+                          double reference, bool checking) = 0;
+  virtual int runs() const = 0;
+  virtual int cache_hits() const = 0;
+};
+
+// Bisection of one entry, with its half-step proof. An entry whose proof fails is measured
+// again at half the step and proven at a quarter, at most kMaxStepRetries times.
+EntryResult measure_entry(EntryProbe& probe, ArcClass arc_class, Criterion criterion,
+                          std::optional<double> warm_start, const SearchOptions& options = {});
+
+// Proof of a result at a step divisor: empty when the offset 0.5 ps farther passes and 0.5 ps
+// nearer fails against a baseline at that step, otherwise what was seen
+std::string converged_entry(EntryProbe& probe, ArcClass arc_class, Criterion criterion, double value_ps,
+                            double period_ps, int step_divisor);
+
+// An open bracket whose ends pass and fail, halved until bracket_done
+struct Bracket {
+  double pass_ps = 0;
+  double fail_ps = 0;
+  double pass_delay_ps = 0;
+  bool fail_captured = false;
+};
+// Halves the bracket at the entry's period and step against its baseline; empty, or "error: ..."
+std::string bisect_bracket(EntryProbe& probe, ArcClass arc_class, Criterion criterion, const Baseline& base,
+                           int step_divisor, Bracket& bracket);
 
 class ConstraintSearch {
  public:
@@ -147,10 +189,13 @@ class ConstraintSearch {
   EntryResult measure(double data_slew, double clock_slew, Criterion criterion,
                       std::optional<double> warm_start, const SearchOptions& options = {});
 
-  // Half-step proof of a result: empty when the offset 0.5 ps farther passes and 0.5 ps nearer
-  // fails against a half-step baseline, otherwise what was seen
+  // Proof of a result at a step divisor (half step by default), as converged_entry
   std::string converged(double data_slew, double clock_slew, Criterion criterion, double value_ps,
-                        double period_ps);
+                        double period_ps, int step_divisor = 2);
+
+  // One run at a point, judged
+  Judgement judge_at(double data_slew, double clock_slew, double offset_ps, double period_ps, int step_divisor,
+                     Criterion criterion, double reference, bool checking);
 
   const ConstraintTable& table() const { return table_; }
   const CellContext& context() const { return context_; }
@@ -163,6 +208,29 @@ class ConstraintSearch {
   const CellContext& context_;
   Runner& runner_;
   ConstraintTable table_;
+};
+
+// The simulator behind one entry of a table
+class SimulatedEntryProbe : public EntryProbe {
+ public:
+  SimulatedEntryProbe(ConstraintSearch& search, double data_slew, double clock_slew)
+      : search_(search), data_slew_(data_slew), clock_slew_(clock_slew) {}
+
+  Baseline baseline(int step_divisor, double fixed_period) override {
+    return search_.baseline(data_slew_, clock_slew_, step_divisor, fixed_period);
+  }
+  Judgement judge(double offset_ps, double period_ps, int step_divisor, Criterion criterion, double reference,
+                  bool checking) override {
+    return search_.judge_at(data_slew_, clock_slew_, offset_ps, period_ps, step_divisor, criterion, reference,
+                            checking);
+  }
+  int runs() const override { return search_.runner().runs(); }
+  int cache_hits() const override { return search_.runner().cache_hits(); }
+
+ private:
+  ConstraintSearch& search_;
+  double data_slew_;
+  double clock_slew_;
 };
 
 }  // namespace pl

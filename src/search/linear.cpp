@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <stdexcept>
 
 namespace pl {
 
@@ -84,6 +85,9 @@ SweepResult linear_sweep(double origin_ps, double fine_ps, int coarse_steps, int
   if (!approach(passfail_last_pass, passfail_fail, false, result.passfail_ps)) return result;
   if (!approach(pushout_last_pass, pushout_fail, true, result.pushout_ps)) return result;
 
+  std::vector<std::pair<double, Outcome>> pushout;
+  for (const auto& [step, verdict] : seen) pushout.emplace_back(offset(step), verdict.pushout);
+  result.pushout_nonmonotone = passes_after_failure(pushout);
   result.ok = true;
   result.status = "ok";
   return result;
@@ -127,6 +131,88 @@ SweepResult sweep_entry(ConstraintSearch& search, double data_slew, double clock
   });
   result.period_ps = base.period_ps;
   return finish(result);
+}
+
+bool passes_after_failure(std::vector<std::pair<double, Outcome>> outcomes) {
+  for (const auto& [offset, outcome] : outcomes) {
+    if (!std::isfinite(offset)) throw std::invalid_argument("sweep offset is not a finite number");
+    if (outcome == Outcome::Error) throw std::invalid_argument("sweep run at " + offset_text(offset) + " is an error");
+  }
+  std::sort(outcomes.begin(), outcomes.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
+  bool failed = false;
+  for (std::size_t i = 0; i < outcomes.size(); ++i) {
+    if (i > 0 && outcomes[i].first == outcomes[i - 1].first)
+      throw std::invalid_argument("sweep offset " + offset_text(outcomes[i].first) + " is given twice");
+    if (outcomes[i].second == Outcome::Fail) failed = true;
+    else if (failed) return true;
+  }
+  return false;
+}
+
+GuardResult guard_pushout_point(EntryProbe& probe, ArcClass arc_class, const EntryResult& found) {
+  GuardResult result;
+  int runs_before = probe.runs();
+  int hits_before = probe.cache_hits();
+  auto finish = [&](const std::string& status) {
+    result.status = status;
+    result.runs = probe.runs() - runs_before;
+    result.cache_hits = probe.cache_hits() - hits_before;
+    return result;
+  };
+  result.value_ps = found.value_ps;
+  if (!found.ok) return finish("error: no found value to guard (" + found.status + ")");
+
+  // The same baseline, period and step as the bisection
+  Baseline base;
+  base.ok = true;
+  base.period_ps = found.period_ps;
+  base.delay_ps = found.baseline_ps;
+  base.glitch_v = found.baseline_glitch_v;
+  double reference = base.figure(arc_class);
+  int divisor = found.step_divisor;
+  double quarter = found.period_ps / 4;
+  double step = kReferenceFinePs * kReferenceCoarseSteps;
+  auto judge = [&](double offset) {
+    return probe.judge(offset, found.period_ps, divisor, Criterion::PushOut, reference, offset >= quarter);
+  };
+
+  // Farthest first; the quarter period passed in the bisection and bounds the sweep
+  Bracket bracket;
+  bool have_pass = false;
+  for (int k = static_cast<int>(std::lround(kGuardSpanPs / step)); k >= 1; --k) {
+    double offset = found.value_ps + k * step;
+    if (offset >= quarter) continue;
+    auto run = judge(offset);
+    if (run.outcome == Outcome::Error) return finish("error: guard sweep at " + offset_text(offset) + " " + run.reason);
+    if (run.outcome == Outcome::Pass) {
+      have_pass = true;
+      bracket.pass_ps = offset;
+      bracket.pass_delay_ps = run.delay_ps;
+      continue;
+    }
+
+    // A failing window farther out: its limit is the point's value
+    if (!have_pass) {
+      auto top = judge(quarter);
+      if (top.outcome != Outcome::Pass)
+        return finish("error: guard's quarter-period run gives " + outcome_name(top.outcome) + " " + top.reason);
+      bracket.pass_ps = quarter;
+      bracket.pass_delay_ps = top.delay_ps;
+    }
+    bracket.fail_ps = offset;
+    bracket.fail_captured = run.captured;
+    result.failure_ps = offset;
+    std::string error = bisect_bracket(probe, arc_class, Criterion::PushOut, base, divisor, bracket);
+    if (!error.empty()) return finish(error);
+    std::string status = closed_bracket_status(Criterion::PushOut, arc_class == ArcClass::Glitch,
+                                               bracket.pass_delay_ps / base.delay_ps - 1, bracket.fail_captured);
+    if (status != "ok" && status != kCliffStatus) return finish("error: guard window " + status);
+    result.value_ps = bracket.pass_ps;
+    result.value_status = status;
+    return finish("moved");
+  }
+  result.value_status = found.status;
+  return finish("clear");
 }
 
 }  // namespace pl

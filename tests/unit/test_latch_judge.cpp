@@ -241,13 +241,19 @@ TEST(Bisection, GlitchArcsEndOnTheOffsetAlone) {
   EXPECT_FALSE(bracket_done(10.0, 9.85, Criterion::PushOut, 0.01, true));
 }
 
-TEST(Bisection, PushOutShortOfItsBandIsFlagged) {
-  EXPECT_NE(pushout_short_of_band(Criterion::PushOut, false, 0.0449), "");
-  EXPECT_NE(pushout_short_of_band(Criterion::PushOut, false, -0.027), "");
-  EXPECT_EQ(pushout_short_of_band(Criterion::PushOut, false, 0.0451), "");
-  EXPECT_EQ(pushout_short_of_band(Criterion::PushOut, false, 0.05), "");
-  EXPECT_EQ(pushout_short_of_band(Criterion::PassFail, false, -0.027), "");
-  EXPECT_EQ(pushout_short_of_band(Criterion::PushOut, true, -0.027), "");
+TEST(Bisection, PushOutShortOfItsBandIsACliffWhereTheNearerEndDoesNotCapture) {
+  EXPECT_EQ(closed_bracket_status(Criterion::PushOut, false, 0.0449, false), "cliff");
+  EXPECT_EQ(closed_bracket_status(Criterion::PushOut, false, -0.027, false), "cliff");
+  EXPECT_EQ(closed_bracket_status(Criterion::PushOut, false, 0.0451, false), "ok");
+  EXPECT_EQ(closed_bracket_status(Criterion::PushOut, false, 0.046, false), "ok");
+  EXPECT_EQ(closed_bracket_status(Criterion::PushOut, false, 0.05, true), "ok");
+  EXPECT_EQ(closed_bracket_status(Criterion::PassFail, false, -0.027, false), "ok");
+  EXPECT_EQ(closed_bracket_status(Criterion::PushOut, true, -0.027, false), "ok");
+}
+
+TEST(Bisection, PushOutShortOfItsBandWithACapturingNearerEndIsUnconverged) {
+  std::string status = closed_bracket_status(Criterion::PushOut, false, 0.0449, true);
+  EXPECT_EQ(status.rfind("unconverged: push-out 4.490%", 0), 0u) << status;
 }
 
 TEST(ArcClass, LatchArcsAtTheClosingEdgeOnly) {

@@ -14,6 +14,7 @@ struct Response {
   double passfail_limit = 4.3;
   double pushout_limit = 7.6;
   std::vector<std::pair<double, double>> failing_windows;  // [from, to] in ps, both criteria
+  std::vector<std::pair<double, double>> pushout_windows;  // [from, to] in ps, push-out alone
   bool error_below = false;
   double error_at = 0;
   int calls = 0;
@@ -25,7 +26,9 @@ struct Response {
     bool in_window = false;
     for (const auto& [from, to] : failing_windows) in_window |= offset >= from && offset <= to;
     verdict.passfail = offset >= passfail_limit && !in_window ? Outcome::Pass : Outcome::Fail;
-    verdict.pushout = offset >= pushout_limit && !in_window ? Outcome::Pass : Outcome::Fail;
+    bool in_hump = false;
+    for (const auto& [from, to] : pushout_windows) in_hump |= offset >= from && offset <= to;
+    verdict.pushout = offset >= pushout_limit && !in_window && !in_hump ? Outcome::Pass : Outcome::Fail;
     return verdict;
   }
 };
@@ -116,6 +119,48 @@ TEST(LinearSweep, PlainSweepFindsANarrowWindowFarFromTheEdge) {
   ASSERT_TRUE(result.ok) << result.status;
   EXPECT_DOUBLE_EQ(result.passfail_ps, 46.25);
   EXPECT_DOUBLE_EQ(result.pushout_ps, 46.25);
+}
+
+// Push-out that passes again nearer the edge after a failure
+
+using Outcomes = std::vector<std::pair<double, Outcome>>;
+
+Outcomes reversed(Outcomes outcomes) { return Outcomes(outcomes.rbegin(), outcomes.rend()); }
+
+TEST(NonMonotone, PassFailPassFailIsFlaggedInBothOrders) {
+  Outcomes descending = {{20, Outcome::Pass}, {15, Outcome::Fail}, {10, Outcome::Pass}, {5, Outcome::Fail}};
+  EXPECT_TRUE(passes_after_failure(descending));
+  EXPECT_TRUE(passes_after_failure(reversed(descending)));
+}
+
+TEST(NonMonotone, PassPassFailIsNotFlaggedInBothOrders) {
+  Outcomes descending = {{20, Outcome::Pass}, {15, Outcome::Pass}, {10, Outcome::Fail}};
+  EXPECT_FALSE(passes_after_failure(descending));
+  EXPECT_FALSE(passes_after_failure(reversed(descending)));
+}
+
+TEST(NonMonotone, FailThenPassFartherOutIsNotFlagged) {
+  EXPECT_FALSE(passes_after_failure({{5, Outcome::Fail}, {10, Outcome::Pass}, {4, Outcome::Fail}}));
+}
+
+TEST(NonMonotone, GarbledSweepFails) {
+  EXPECT_THROW(passes_after_failure({{20, Outcome::Pass}, {NAN, Outcome::Fail}}), std::invalid_argument);
+  EXPECT_THROW(passes_after_failure({{20, Outcome::Pass}, {20, Outcome::Fail}}), std::invalid_argument);
+  EXPECT_THROW(passes_after_failure({{20, Outcome::Pass}, {15, Outcome::Error}}), std::invalid_argument);
+}
+
+TEST(NonMonotone, SweepRecordsAPushOutHumpBeforeThePassFailFailure) {
+  Response response;
+  response.pushout_windows = {{30, 38}};
+  SweepResult result = sweep(response, kReferenceCoarseSteps);
+  ASSERT_TRUE(result.ok) << result.status;
+  EXPECT_TRUE(result.pushout_nonmonotone);
+  EXPECT_DOUBLE_EQ(result.pushout_ps, 38.25);
+
+  Response monotone;
+  SweepResult plain = sweep(monotone, kReferenceCoarseSteps);
+  ASSERT_TRUE(plain.ok) << plain.status;
+  EXPECT_FALSE(plain.pushout_nonmonotone);
 }
 
 }  // namespace

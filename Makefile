@@ -208,21 +208,23 @@ fault-check:
 	    --ledger $(FAULT)/$$group.csv --entries 5:5 --folder $(FAULT)/replay || exit 1; \
 	done
 
-# Latch fault check: the tool is built afresh from these sources, writes the DHLx1 pass-fail
-# library from the committed ledger and re-measures every constraint table that the library
-# states at 5 ps / 5 ps, with the sample's cache present. The push-out library leaves both latch
-# setup tables out (signoff/pending), so the pass-fail library is the one that states them.
+# Latch fault check: the tool is built afresh from these sources, writes the DHLx1 library of
+# LATCH_CRITERION from the committed ledger and re-measures every constraint table that the
+# library states at 5 ps / 5 ps, with the sample's cache present. Both libraries state the latch's
+# setup, so each sign-off runs the check on its own library.
 LATCH := DHLx1_ASAP7_75t_SL
-LATCH_FAULT := $(BUILD)/latch-fault
+LATCH_CRITERION ?= passfail
+LATCH_FAULT := $(BUILD)/latch-fault/$(LATCH_CRITERION)
 latch-fault-check:
 	cmake -S . -B $(LATCH_FAULT)/tool -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(LATCH_FAULT)/tool -j$(JOBS) --target pushout >/dev/null
 	@mkdir -p $(LATCH_FAULT)/cache
 	if [ -f $(SAMPLE)/cache.sqlite ]; then cp $(SAMPLE)/cache.sqlite $(LATCH_FAULT)/cache/runs.sqlite; fi
-	$(LATCH_FAULT)/tool/pushout liberty --cell cells/$(LATCH).toml --criterion passfail --ledger ledger/passfail/$(LATCH).csv \
-	  --unseen ledger/passfail/$(LATCH).unseen.csv --omitted $(LATCH_FAULT)/$(LATCH).omitted --out $(LATCH_FAULT)/$(LATCH).lib
-	$(LATCH_FAULT)/tool/pushout recheck --cell cells/$(LATCH).toml --criterion passfail --liberty $(LATCH_FAULT)/$(LATCH).lib \
-	  --omitted $(LATCH_FAULT)/$(LATCH).omitted \
+	$(LATCH_FAULT)/tool/pushout liberty --cell cells/$(LATCH).toml --criterion $(LATCH_CRITERION) \
+	  --ledger ledger/$(LATCH_CRITERION)/$(LATCH).csv --unseen ledger/$(LATCH_CRITERION)/$(LATCH).unseen.csv \
+	  --omitted $(LATCH_FAULT)/$(LATCH).omitted --out $(LATCH_FAULT)/$(LATCH).lib
+	$(LATCH_FAULT)/tool/pushout recheck --cell cells/$(LATCH).toml --criterion $(LATCH_CRITERION) \
+	  --liberty $(LATCH_FAULT)/$(LATCH).lib --omitted $(LATCH_FAULT)/$(LATCH).omitted \
 	  --entries 5:5 --tolerance 0.5 --cache $(LATCH_FAULT)/cache/runs.sqlite --report $(LATCH_FAULT)/recheck.txt
 .PHONY: latch-fault-check
 

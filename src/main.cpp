@@ -891,8 +891,10 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
     }
     std::string run_folder = folder + "/" + group + "_" + format(entry.data_slew, "%g") + "_" +
                              format(entry.clock_slew, "%g");
+    if (!ledger->step_divisor) throw InputError(ledger_path + ": " + name + " has no step_divisor");
     auto result = replay_pushout(search, entry.data_slew, entry.clock_slew, ledger->value, context.setup.vdd,
-                                 context.thresholds, run_folder);
+                                 context.thresholds, run_folder, *ledger->step_divisor,
+                                 ledger->status == kCliffStatus);
     misses += !result.pass;
     std::string line = replay_line(name, result);
     std::fprintf(stderr, "%s\n", line.c_str());

@@ -160,10 +160,15 @@ bool replay_baseline_flat(ArcClass arc_class, const Measures& baseline, const Me
 }
 
 ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool output_rising, double vdd,
-                          const Thresholds& thresholds) {
+                          const Thresholds& thresholds, bool cliff) {
   ReplayResult result;
   result.arc_class = arc_class;
   bool glitch = arc_class == ArcClass::Glitch;
+  if (cliff && glitch) {
+    result.reason = "a glitch arc has no cliff entry";
+    return result;
+  }
+  result.cliff = cliff;
 
   // Checking decks
   auto base = judge_replay_deck(arc_class, decks.baseline, output_rising, vdd, thresholds, 0, true);
@@ -186,10 +191,11 @@ ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool out
     return result;
   }
 
-  // Written offset and 0.5 ps nearer
+  // Written offset and 0.5 ps nearer; at a cliff, nearer must not capture at all
   auto written = judge_replay_deck(arc_class, decks.written, output_rising, vdd, thresholds,
                                    glitch ? base.figure : 0, false);
-  auto nearer = judge_replay_deck(arc_class, decks.nearer, output_rising, vdd, thresholds, base.figure, false);
+  auto nearer = judge_replay_deck(arc_class, decks.nearer, output_rising, vdd, thresholds,
+                                  cliff ? 0 : base.figure, false);
   result.at_written = written.figure;
   result.at_nearer = nearer.figure;
   result.written_outcome = outcome_name(written.outcome);
@@ -202,7 +208,12 @@ ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool out
   if (!glitch) {
     result.degradation_pct = (written.figure / base.figure - 1) * 100;
     result.nearer_degradation_pct = nearer.figure > 0 ? (nearer.figure / base.figure - 1) * 100 : NAN;
-    if (!within_replay_band(result.degradation_pct)) {
+    // 5.5% itself fails, also where the two delays' rounding puts it a hair under
+    if (cliff && !(result.degradation_pct < (kPushOutLimit + kPushOutBand) * 100 - 1e-9)) {
+      result.reason = text("degradation %.3f%% at a cliff entry, not under 5.5%%", result.degradation_pct);
+      return result;
+    }
+    if (!cliff && !within_replay_band(result.degradation_pct)) {
       result.reason = text("degradation %.3f%% outside 5 +- 0.5%%", result.degradation_pct);
       return result;
     }
@@ -212,7 +223,7 @@ ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool out
     return result;
   }
   if (nearer.outcome == Outcome::Pass) {
-    result.reason = "0.5 ps nearer the edge still passes";
+    result.reason = cliff ? "0.5 ps nearer the edge still captures" : "0.5 ps nearer the edge still passes";
     return result;
   }
   result.pass = true;
@@ -221,11 +232,11 @@ ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool out
 
 ReplayResult replay_pushout(const ConstraintSearch& search, double data_slew, double clock_slew,
                             double written_ps, double vdd, const Thresholds& thresholds,
-                            const std::string& folder) {
+                            const std::string& folder, int step_divisor, bool cliff) {
   ArcClass arc_class = search.table().arc_class;
   double period = search.initial_period(data_slew, clock_slew);
   auto measure = [&](double offset, const std::string& name) {
-    auto point = search.point(data_slew, clock_slew, offset, period);
+    auto point = search.point(data_slew, clock_slew, offset, period, step_divisor);
     return run_batch(standalone_deck(point.spec), folder, name);
   };
   bool output_rising = search.point(data_slew, clock_slew, written_ps, period).output_rising;
@@ -242,16 +253,18 @@ ReplayResult replay_pushout(const ConstraintSearch& search, double data_slew, do
   decks.written = measure(written_ps, "written");
   decks.nearer = measure(written_ps - kConvergenceProbePs, "nearer");
 
-  ReplayResult result = judge_replay(arc_class, decks, output_rising, vdd, thresholds);
+  ReplayResult result = judge_replay(arc_class, decks, output_rising, vdd, thresholds, cliff);
   result.written_ps = written_ps;
   result.period_ps = period;
+  result.step_divisor = step_divisor;
   return result;
 }
 
 std::string replay_line(const std::string& name, const ReplayResult& result) {
   std::string line = std::string(result.pass ? "PASS " : "FAIL ") + name + " (" + arc_class_name(result.arc_class) +
-                     ") written " + text("%.4f", result.written_ps) + " ps, period " +
-                     text("%.2f", result.period_ps) + " ps, ";
+                     (result.cliff ? ", cliff" : "") + ") written " + text("%.4f", result.written_ps) +
+                     " ps, period " + text("%.2f", result.period_ps) + " ps, " +
+                     (result.step_divisor > 1 ? "step / " + std::to_string(result.step_divisor) + ", " : "");
   if (result.arc_class == ArcClass::Glitch) {
     auto millivolts = [](double volts) { return volts < 0 ? std::string("none") : text("%.2f", volts * 1000) + " mV"; };
     line += "baseline glitch " + millivolts(result.baseline) + " (flatness " + millivolts(result.flatness) +

@@ -51,6 +51,8 @@ struct ReplayDecks {
 
 struct ReplayResult {
   ArcClass arc_class = ArcClass::Edge;
+  bool cliff = false;  // the entry's limit is the capture cliff
+  int step_divisor = 1;
   bool pass = false;
   double written_ps = 0;
   double period_ps = 0;
@@ -67,11 +69,12 @@ struct ReplayResult {
 };
 
 // Verdict from the four decks of one entry. Delay arcs: a switching, flat baseline, degradation
-// within 5 +- 0.5 % at the written offset, and a fail 0.5 ps nearer. Glitch arcs are judged by
-// offset: a baseline on its rail whose glitch is flat within 1 mV, a pass at the written offset
-// and a fail 0.5 ps nearer.
+// within 5 +- 0.5 % at the written offset, and a fail 0.5 ps nearer. A cliff entry instead asks
+// for a capture under 5.5 % at the written offset and no capture 0.5 ps nearer. Glitch arcs are
+// judged by offset: a baseline on its rail whose glitch is flat within 1 mV, a pass at the
+// written offset and a fail 0.5 ps nearer.
 ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool output_rising, double vdd,
-                          const Thresholds& thresholds);
+                          const Thresholds& thresholds, bool cliff = false);
 
 // Baseline and flatness decks agree, so the period can stay
 bool replay_baseline_flat(ArcClass arc_class, const Measures& baseline, const Measures& flatness,
@@ -81,7 +84,7 @@ bool replay_baseline_flat(ArcClass arc_class, const Measures& baseline, const Me
 // its period doubled as the search doubles it
 ReplayResult replay_pushout(const ConstraintSearch& search, double data_slew, double clock_slew,
                             double written_ps, double vdd, const Thresholds& thresholds,
-                            const std::string& folder);
+                            const std::string& folder, int step_divisor = 1, bool cliff = false);
 
 // The report line of one entry, from PASS or FAIL onward
 std::string replay_line(const std::string& name, const ReplayResult& result);

@@ -67,6 +67,60 @@ TEST(ReplayClosingEdge, CliffWithoutPushOutFails) {
   EXPECT_NE(result.reason.find("degradation -2.703% outside"), std::string::npos) << result.reason;
 }
 
+// A cliff entry: a capture under 5.5% at the written offset and none 0.5 ps nearer
+
+ReplayResult judge_cliff(const ReplayDecks& decks) {
+  return judge_replay(ArcClass::ClosingEdge, decks, true, kVdd, kThresholds, true);
+}
+
+ReplayDecks cliff_decks(double written_ps) {
+  auto decks = closing_decks(written_ps, 14.5);
+  decks.nearer["out_final"] = 0;
+  return decks;
+}
+
+TEST(ReplayCliff, CaptureUnderTheBoundAndNoCaptureNearerPasses) {
+  auto result = judge_cliff(cliff_decks(14.4));
+  EXPECT_TRUE(result.pass) << result.reason;
+  EXPECT_TRUE(result.cliff);
+  EXPECT_NEAR(result.degradation_pct, -2.703, 0.001);
+}
+
+TEST(ReplayCliff, DegradationJustUnderFivePointFivePercentPassesAndAtItFails) {
+  auto under = judge_cliff(cliff_decks(14.8 * 1.054));
+  EXPECT_TRUE(under.pass) << under.reason;
+  auto at = judge_cliff(cliff_decks(14.8 * 1.055));
+  EXPECT_FALSE(at.pass);
+  EXPECT_NE(at.reason.find("not under 5.5%"), std::string::npos) << at.reason;
+}
+
+TEST(ReplayCliff, NearerThatStillCapturesFails) {
+  // 0.5 ps nearer captures late, which fails push-out but is no cliff
+  auto decks = closing_decks(14.4, 14.8 * 1.2);
+  auto result = judge_cliff(decks);
+  EXPECT_FALSE(result.pass);
+  EXPECT_EQ(result.reason, "0.5 ps nearer the edge still captures");
+  EXPECT_TRUE(judge(ArcClass::ClosingEdge, closing_decks(15.54, 14.8 * 1.2)).pass);
+}
+
+TEST(ReplayCliff, WrittenOffsetThatDoesNotCaptureFails) {
+  auto decks = cliff_decks(14.4);
+  decks.written["out_final"] = 0;
+  auto result = judge_cliff(decks);
+  EXPECT_FALSE(result.pass);
+  EXPECT_NE(result.reason.find("the written offset gives fail"), std::string::npos) << result.reason;
+}
+
+TEST(ReplayCliff, OrdinaryRuleStillAsksForTheBand) {
+  EXPECT_FALSE(judge(ArcClass::ClosingEdge, cliff_decks(14.4)).pass);
+}
+
+TEST(ReplayCliff, GlitchArcHasNoCliff) {
+  auto result = judge_replay(ArcClass::Glitch, low_glitch_decks(0.02, 0.05), false, kVdd, kThresholds, true);
+  EXPECT_FALSE(result.pass);
+  EXPECT_EQ(result.reason, "a glitch arc has no cliff entry");
+}
+
 TEST(ReplayClosingEdge, NearerThatStillPassesFails) {
   auto result = judge(ArcClass::ClosingEdge, closing_decks(15.54, 15.5));
   EXPECT_FALSE(result.pass);

@@ -2,14 +2,16 @@ Design review
 =============
 
 This table keeps the findings of the architecture's design review (1 to 11), the four cases of the
-second review in issue 4 (12 to 15) and the review of the revised linear reference, unseen points,
-refinement and budgets (16 to 20), each with its fix and the test or run that covers it. Where the
+second review in issue 4 (12 to 15), the review of the revised linear reference, unseen points,
+refinement and budgets (16 to 20) and the first finding of the review of push-out at the cliff and
+on humps (21), each with its fix and the test or run that covers it. Where the
 part that a finding concerns is not built yet, the row names the part that will bring its test, and
 ``signoff/pending`` carries that part as a ``study:`` row until it is built.
 
 Test names are GoogleTest names in ``tests/unit`` (``test_search.cpp``, ``test_simulation.cpp``,
 ``test_ledger.cpp``, ``test_liberty.cpp``, ``test_linear.cpp``, ``test_refine.cpp``, ``test_unseen.cpp``,
-``test_accuracy.cpp`` and ``test_pending.cpp``), and make targets are those of the ``Makefile``. Slews are given as data/clock
+``test_accuracy.cpp``, ``test_pending.cpp`` and ``test_pushout_limit.cpp``) or in ``tests/misses``
+for known misses, and make targets are those of the ``Makefile``. Slews are given as data/clock
 in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
 
 .. list-table::
@@ -252,3 +254,22 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
      - Not built yet. The Slurm repair brings per-job caches, their merge with its tests, and a
        one-node Slurm run in ``make test``. Until then the README's Slurm line holds only for jobs
        on one host.
+   * - 21
+     - high
+     - DFFHQNx1 push-out setup with D falling at an unseen point between clock slews 100 and 120:
+       the point's bisection starts ±2.5 ps around the interpolated value c, whose ends fail and
+       pass, so it converges to c, although the hump's farther 5% crossing near c + 12 ps is the
+       push-out limit. The gate would pass and the table would be written about 12 ps optimistic
+       there.
+     - After the bisection of a push-out unseen point, a sweep in the reference's 5 ps step from
+       30 ps above the found value toward it looks for an earlier failure (``guard_pushout_point``
+       in ``src/search/linear.cpp``). A failure moves the direct value to the farthest failing
+       window's limit, bisected in that window, and the point is flagged ``moved`` in the unseen
+       results. A window narrower than 5 ps or farther than 30 ps stays unseen. Grid and inserted
+       entries have the linear reference as their guard, which records every entry whose push-out
+       passes again nearer the edge.
+     - ``UnseenGuard.HumpTwelvePsAboveMovesTheValueToItsLimit``,
+       ``UnseenGuard.CurveWithoutHumpLeavesTheValue`` and the known miss
+       ``UnseenGuardMiss.HumpThirtyFivePsAboveIsFound`` (``signoff/pending``). The push-out unseen
+       results of DFFHQNx1 and DFFLQNx2 were measured again with the guard, and
+       ``reports/accuracy.md`` lists the moved points. ``NonMonotone.*`` test the reference's flag.

@@ -169,10 +169,11 @@ Judgement judge_constraint_run(const ConstraintPoint& point, const RunFigures& r
   return {Outcome::Pass, delay, -1, "", true};
 }
 
-bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation, bool by_offset) {
+bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation, bool by_offset,
+                  bool fail_captured) {
   double width = pass_ps - fail_ps;
   if (width > kResolutionPs) return false;
-  if (by_offset || criterion == Criterion::PassFail || width <= kFinestBracketPs) return true;
+  if (by_offset || criterion == Criterion::PassFail || !fail_captured || width <= kFinestBracketPs) return true;
   return pass_degradation >= kPushOutLimit - kPushOutBand;
 }
 
@@ -439,7 +440,7 @@ std::string bisect_bracket(EntryProbe& probe, ArcClass arc_class, Criterion crit
   bool by_offset = arc_class == ArcClass::Glitch;
   double reference = base.figure(arc_class);
   while (!bracket_done(bracket.pass_ps, bracket.fail_ps, criterion, bracket.pass_delay_ps / base.delay_ps - 1,
-                       by_offset)) {
+                       by_offset, bracket.fail_captured)) {
     double offset = (bracket.pass_ps + bracket.fail_ps) / 2;
     auto run = probe.judge(offset, base.period_ps, step_divisor, criterion, reference, false);
     if (run.outcome == Outcome::Error) return "error: at " + number(offset) + " ps " + run.reason;

@@ -94,10 +94,12 @@ Judgement judge_constraint_run(const ConstraintPoint& point, const RunFigures& r
                                bool checking);
 
 // Bisection ends at 0.1 ps. Where the delay climbs faster than 5% a picosecond, a push-out
-// bracket keeps halving, down to 1 fs, until its passing end lies within 0.5% of the limit.
-// Glitch arcs are judged by offset alone.
+// bracket keeps halving, down to 1 fs, until its passing end lies within 0.5% of the limit. A
+// bracket whose nearer end does not capture ends at 0.1 ps all the same, because halving
+// toward a capture cliff only brings the runs nearer its metastable point, where the output
+// can end the window between the rails. Glitch arcs are judged by offset alone.
 bool bracket_done(double pass_ps, double fail_ps, Criterion criterion, double pass_degradation,
-                  bool by_offset = false);
+                  bool by_offset = false, bool fail_captured = true);
 
 // Status of a closed bracket: ok; cliff, where push-out on a delay arc stops short of the band
 // because the nearer end does not capture; unconverged: ..., where the nearer end captures late

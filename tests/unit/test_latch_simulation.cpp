@@ -6,6 +6,7 @@
 #include <string>
 
 #include "check/replay.h"
+#include "ledger/ledger.h"
 #include "search/constraint.h"
 #include "search/context.h"
 #include "search/runner.h"
@@ -84,6 +85,30 @@ TEST_F(LatchHoldSimulation, HoldEntryAgreesWithBatchRuns) {
   if (session_nearer.glitch_v >= 0 && nearer.figure >= 0) EXPECT_NEAR(nearer.figure, session_nearer.glitch_v, 0.02e-3);
 
   std::printf("  seconds: %.1f\n", std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+}
+
+// The committed push-out setup with D falling at 5/5 is a cliff entry: in batch ngspice the
+// written offset captures with a D-to-Q delay under 5.5% over its baseline and 0.5 ps nearer
+// does not capture
+TEST_F(LatchHoldSimulation, CliffEntryCapturesInBatchAndNotHalfAPicosecondNearer) {
+  auto rows = read_ledger(std::string(PROJECT_ROOT) + "/ledger/pushout/DHLx1_ASAP7_75t_SL.csv");
+  const LedgerRow* row = nullptr;
+  for (const auto& item : rows)
+    if (item.group == "setup_falling.D.fall" && item.index_1 == 5 && item.index_2 == 5) row = &item;
+  ASSERT_NE(row, nullptr);
+  ASSERT_EQ(row->status, "cliff");
+  ASSERT_TRUE(row->has_value && row->step_divisor);
+
+  Runner runner(context_.setup, context_.thresholds, file("runs.sqlite"));
+  ConstraintSearch search(context_, runner, parse_constraint_group(context_.cell, "setup_falling.D.fall"));
+  ReplayResult result = replay_pushout(search, 5, 5, row->value, context_.setup.vdd, context_.thresholds,
+                                       file("batch"), *row->step_divisor, true);
+  EXPECT_TRUE(result.pass) << replay_line("setup_falling.D.fall 5:5", result);
+  EXPECT_EQ(result.written_outcome, "pass");
+  EXPECT_EQ(result.nearer_outcome, "fail");
+  EXPECT_LT(result.degradation_pct, 5.5);
+  record_figure("written_ps", row->value);
+  record_figure("batch_degradation_pct", result.degradation_pct);
 }
 
 }  // namespace

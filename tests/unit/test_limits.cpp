@@ -51,6 +51,10 @@ TEST(BracketDone, ResolutionAndPushOutBand) {
   EXPECT_FALSE(bracket_done(10.0999, 10.0, Criterion::PushOut, 0.0449));
   EXPECT_FALSE(bracket_done(10.0011, 10.0, Criterion::PushOut, 0.0449));
   EXPECT_TRUE(bracket_done(10.0009, 10.0, Criterion::PushOut, 0.0449));
+  // A nearer end that does not capture closes the bracket at 0.1 ps
+  EXPECT_TRUE(bracket_done(10.0999, 10.0, Criterion::PushOut, 0.0449, false, false));
+  EXPECT_FALSE(bracket_done(10.1001, 10.0, Criterion::PushOut, 0.0449, false, false));
+  EXPECT_FALSE(bracket_done(10.0999, 10.0, Criterion::PushOut, 0.0449, false, true));
 }
 
 }  // namespace

@@ -679,10 +679,15 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
   int missed = 0;
   std::vector<CellContext> contexts;
   for (const auto& cell_path : cells) contexts.push_back(load_cell_context(cell_path));
+  std::vector<std::pair<std::string, UnseenFile>> unseen_files;
   for (const auto& context : contexts) {
     for (const auto& criterion : criteria) {
       std::string base = ledgers + "/" + criterion + "/" + context.cell.name;
-      for (const auto& table : assess_ledger(context, base + ".csv", base + ".unseen.csv")) {
+      UnseenFile unseen = read_unseen(base + ".unseen.csv");
+      auto tables =
+          assess_tables(read_ledger(base + ".csv"), shipped_grids(context), unseen, sha256_file(base + ".csv"));
+      unseen_files.emplace_back(context.cell.name, std::move(unseen));
+      for (const auto& table : tables) {
         auto misses = table.misses();
         missed += !misses.empty();
         std::string verdict;
@@ -714,11 +719,17 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
     text << "\n## Push-out against pass-fail\n\n"
          << "Push-out minus pass-fail over the entries that both ledgers give a value. On a latch's hold, a glitch "
             "arc, the output does not switch and push-out is a glitch peak over the baseline's plus 5% of the swing, "
-            "so the two criteria can coincide there. Where the output fails before its delay reaches 5%, push-out "
-            "gives no value and the entry is counted in the last column.\n\n"
+            "so the two criteria can coincide there. Push-out entries that are left without a value (unconverged "
+            "or in error) are counted in their own column.\n\n"
+            "A cliff entry is a push-out entry whose bracket closes on the capture cliff. Its nearer end does not "
+            "capture while the passing end is still under 4.5%, so the value is the last capturing offset, where "
+            "push-out and pass-fail coincide. An entry is ill-conditioned when push-out passes again nearer the edge "
+            "after a failure in the linear reference's sweep, so its 5% limit is not a single crossing and can jump "
+            "between neighbouring entries. Ill-conditioned entries are listed as DATA:CLOCK, and a ledger written "
+            "before the reference recorded them shows \"not recorded\".\n\n"
          << "| cell | group | arc class | entries | median (ps) | least (ps) | at | greatest (ps) | at | "
-            "push-out without value |\n"
-         << "|---|---|---|---|---|---|---|---|---|---|\n";
+            "push-out without value | cliff | ill-conditioned (5%) |\n"
+         << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& context : contexts) {
       std::string name = context.cell.name;
       auto gaps = criterion_gaps(read_ledger(ledgers + "/pushout/" + name + ".csv"),
@@ -734,8 +745,48 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
         } else {
           text << " |  |  |  | ";
         }
-        text << " | " << gap.pushout_without_value << " |\n";
+        text << " | " << gap.pushout_without_value << " | " << gap.cliff << " | ";
+        if (!gap.nonmonotone_recorded) {
+          text << "not recorded";
+        } else if (gap.ill_conditioned.empty()) {
+          text << "none";
+        } else {
+          text << gap.ill_conditioned.size() << ":";
+          for (std::size_t k = 0; k < gap.ill_conditioned.size(); ++k)
+            text << (k ? ", " : " ") << format(gap.ill_conditioned[k].first, "%g") << ":"
+                 << format(gap.ill_conditioned[k].second, "%g");
+        }
+        text << " |\n";
       }
+    }
+  }
+
+  // Guard sweeps of the unseen push-out points
+  if (std::count(criteria.begin(), criteria.end(), "pushout")) {
+    std::vector<std::pair<std::string, GuardCount>> counts;
+    for (const auto& [cell, file] : unseen_files) counts.emplace_back(cell, unseen_guard(file));
+    text << "\n## Unseen points moved by the guard\n\n"
+         << "The guard checks each unseen push-out constraint point with a descending 5 ps sweep from 30 ps above the "
+            "bisection's value (found), and where the sweep finds a failing window farther out, the direct value "
+            "moves to that window's limit. The second table counts the points that had the guard, so results "
+            "measured before the guard show as not guarded.\n\n"
+         << "| cell | criterion | group | point | interpolated (ps) | found (ps) | direct (ps) | error (ps) |\n"
+         << "|---|---|---|---|---|---|---|---|\n";
+    for (std::size_t k = 0; k < counts.size(); ++k) {
+      for (const auto& point : counts[k].second.moved) {
+        text << "| " << counts[k].first << " | " << unseen_files[k].second.criterion << " | " << point.group << " | "
+             << format(point.index_1, "%.4g") << ":" << format(point.index_2, "%.4g") << " | "
+             << format(point.interpolated, "%.3f") << " | " << format(*point.found, "%.3f") << " | "
+             << format(*point.direct, "%.3f") << " | " << format(point.error(), "%+.3f") << " |\n";
+      }
+    }
+    text << "\n| cell | criterion | push-out constraint points with the guard | moved |\n"
+         << "|---|---|---|---|\n";
+    for (std::size_t k = 0; k < counts.size(); ++k) {
+      const auto& [cell, count] = counts[k];
+      if (unseen_files[k].second.criterion != "pushout") continue;
+      text << "| " << cell << " | pushout | " << count.guarded << " of " << count.points
+           << (count.guarded == 0 ? ", not guarded" : "") << " | " << count.moved.size() << " |\n";
     }
   }
 

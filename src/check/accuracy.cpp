@@ -202,6 +202,7 @@ std::vector<CriterionGap> criterion_gaps(const std::vector<LedgerRow>& pushout, 
 
   std::vector<CriterionGap> gaps;
   std::map<std::string, std::vector<std::tuple<double, double, double>>> differences;
+  std::map<std::string, std::pair<std::size_t, std::size_t>> flagged_of;  // swept rows with and without a flag
   for (const auto& row : pushout) {
     if (!is_constraint_table(row.table)) continue;
     auto gap = std::find_if(gaps.begin(), gaps.end(), [&](const CriterionGap& item) { return item.group == row.group; });
@@ -210,6 +211,15 @@ std::vector<CriterionGap> criterion_gaps(const std::vector<LedgerRow>& pushout, 
       gaps.back().group = row.group;
       gap = gaps.end() - 1;
     }
+
+    // A reference that ended in error has no flag in any format, so only swept entries count
+    if (row.reference_status == "ok") {
+      auto& [given, missing] = flagged_of[row.group];
+      ++(row.reference_nonmonotone.empty() ? missing : given);
+    }
+    if (row.reference_nonmonotone == "yes") gap->ill_conditioned.emplace_back(row.index_1, row.index_2);
+    if (row.status == "cliff") ++gap->cliff;
+
     if (!row.has_value) {
       ++gap->pushout_without_value;
       continue;
@@ -220,6 +230,14 @@ std::vector<CriterionGap> criterion_gaps(const std::vector<LedgerRow>& pushout, 
   }
 
   for (auto& gap : gaps) {
+    auto [given, missing] = flagged_of[gap.group];
+    if (given && missing) {
+      throw InputError("push-out group " + gap.group + ": reference_nonmonotone given on " + std::to_string(given) +
+                       " entries and empty on " + std::to_string(missing) + ", so the table cannot be judged");
+    }
+    gap.nonmonotone_recorded = given > 0;
+    std::sort(gap.ill_conditioned.begin(), gap.ill_conditioned.end());
+
     auto& list = differences[gap.group];
     gap.pairs = list.size();
     if (list.empty()) continue;
@@ -230,6 +248,28 @@ std::vector<CriterionGap> criterion_gaps(const std::vector<LedgerRow>& pushout, 
     std::tie(gap.greatest_ps, gap.greatest_1, gap.greatest_2) = list.back();
   }
   return gaps;
+}
+
+GuardCount unseen_guard(const UnseenFile& file) {
+  GuardCount count;
+  std::string name = file.path.empty() ? file.cell + "/" + file.criterion + " unseen results" : file.path;
+  for (const auto& row : file.rows) {
+    std::string point = row.group + " " + row.table + " " + number(row.index_1, "%g") + ":" + number(row.index_2, "%g");
+    if (file.criterion != "pushout") {
+      if (!row.guard.empty())
+        throw InputError(name + ": guard " + row.guard + " at " + point + ", but only push-out points have one");
+      continue;
+    }
+    if (!is_constraint_table(row.table)) continue;
+    ++count.points;
+    if (row.guard.empty()) continue;
+    ++count.guarded;
+    if (row.guard != "moved") continue;
+    if (!row.direct || !row.found)
+      throw InputError(name + ": guard moved at " + point + ", but no direct or found value (" + row.status + ")");
+    count.moved.push_back(row);
+  }
+  return count;
 }
 
 }  // namespace pl

@@ -62,10 +62,29 @@ struct CriterionGap {
   double median_ps = 0;
   double least_ps = 0, greatest_ps = 0;
   double least_1 = 0, least_2 = 0, greatest_1 = 0, greatest_2 = 0;
+
+  std::size_t cliff = 0;  // push-out entries with status cliff
+  // False for a ledger written before the reference recorded reference_nonmonotone
+  bool nonmonotone_recorded = false;
+  // Entries whose reference saw push-out pass again after a failure, by index_1, then index_2
+  std::vector<std::pair<double, double>> ill_conditioned;
 };
 
-// One gap for each constraint group of the push-out ledger, in the ledger's order
+// One gap for each constraint group of the push-out ledger, in the ledger's order. Throws
+// InputError naming the group when some of its rows with a reference give reference_nonmonotone
+// and others do not.
 std::vector<CriterionGap> criterion_gaps(const std::vector<LedgerRow>& pushout, const std::vector<LedgerRow>& passfail);
+
+// Push-out constraint points of one unseen results file and their guard sweeps
+struct GuardCount {
+  std::size_t points = 0;
+  std::size_t guarded = 0;  // guard clear or moved
+  std::vector<UnseenResult> moved;  // in the file's order
+};
+
+// Throws InputError naming the file and point when a moved point has no direct or found value,
+// or when a file of another criterion gives a guard
+GuardCount unseen_guard(const UnseenFile& file);
 
 // A left-out item of the Liberty writer ("D/setup_rising/rise_constraint: reason") as a line
 // of the omitted file, CELL/TIMING_TYPE/PIN/EDGE, a tab and the reason

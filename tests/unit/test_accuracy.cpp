@@ -288,3 +288,153 @@ TEST(CriterionGap, EntriesMissingFromPassFailArePairedWithNothing) {
 
 }  // namespace
 }  // namespace pl
+
+namespace pl {
+namespace {
+
+// A push-out row whose linear reference ran, with its non-monotone flag (empty before it was recorded)
+LedgerRow swept_row(const std::string& group, double x1, double x2, const std::string& flag,
+                    const std::string& status = "ok") {
+  LedgerRow row = gap_row(group, x1, x2, 1.0);
+  row.status = status;
+  row.reference_ps = 1.3;
+  row.reference_status = "ok";
+  row.reference_nonmonotone = flag;
+  return row;
+}
+
+std::string entries_text(const std::vector<std::pair<double, double>>& entries) {
+  std::string text;
+  for (const auto& [x1, x2] : entries)
+    text += (text.empty() ? "" : " ") + std::to_string(int(x1)) + ":" + std::to_string(int(x2));
+  return text;
+}
+
+TEST(CriterionGap, CliffEntriesAreCountedPerGroupAndPaired) {
+  std::vector<LedgerRow> pushout = {swept_row("g", 5, 5, "no", "cliff"), swept_row("g", 5, 10, "no"),
+                                    swept_row("g", 10, 5, "no", "cliff"), swept_row("h", 5, 5, "no", "cliff"),
+                                    gap_row("g", 10, 10, std::nullopt)};
+  std::vector<LedgerRow> passfail = {gap_row("g", 5, 5, 1.0), gap_row("g", 5, 10, 0.5), gap_row("g", 10, 5, 1.0),
+                                     gap_row("g", 10, 10, 0.5), gap_row("h", 5, 5, 1.0)};
+  auto gaps = criterion_gaps(pushout, passfail);
+  ASSERT_EQ(gaps.size(), 2u);
+  EXPECT_EQ(gaps[0].cliff, 2u);
+  EXPECT_EQ(gaps[0].pairs, 3u);
+  EXPECT_EQ(gaps[0].pushout_without_value, 1u);
+  EXPECT_EQ(gaps[1].cliff, 1u);
+
+  // Cliff is a push-out status, so pass-fail rows never add to it
+  passfail[1].status = "cliff";
+  EXPECT_EQ(criterion_gaps(pushout, passfail)[0].cliff, 2u);
+}
+
+TEST(CriterionGap, IllConditionedEntriesComeInTableOrderEitherWay) {
+  std::vector<LedgerRow> pushout = {swept_row("g", 5, 5, "no"),   swept_row("g", 5, 10, "yes"),
+                                    swept_row("g", 10, 5, "yes"), swept_row("g", 10, 10, "no"),
+                                    swept_row("g", 20, 5, "yes"), swept_row("g", 20, 10, "no")};
+  auto forward = criterion_gaps(pushout, {});
+  ASSERT_EQ(forward.size(), 1u);
+  EXPECT_TRUE(forward[0].nonmonotone_recorded);
+  EXPECT_EQ(entries_text(forward[0].ill_conditioned), "5:10 10:5 20:5");
+
+  std::reverse(pushout.begin(), pushout.end());
+  auto backward = criterion_gaps(pushout, {});
+  EXPECT_EQ(entries_text(backward[0].ill_conditioned), "5:10 10:5 20:5");
+}
+
+TEST(CriterionGap, TableWithoutFlagsIsNotRecorded) {
+  std::vector<LedgerRow> pushout = {swept_row("g", 5, 5, ""), swept_row("g", 5, 10, ""), swept_row("h", 5, 5, "no"),
+                                    swept_row("h", 5, 10, "no")};
+  auto gaps = criterion_gaps(pushout, {});
+  ASSERT_EQ(gaps.size(), 2u);
+  EXPECT_FALSE(gaps[0].nonmonotone_recorded);
+  EXPECT_TRUE(gaps[0].ill_conditioned.empty());
+  EXPECT_TRUE(gaps[1].nonmonotone_recorded);
+  EXPECT_TRUE(gaps[1].ill_conditioned.empty());
+}
+
+TEST(CriterionGap, ReferenceErrorCarriesNoFlagAndDoesNotHalfRecordTheTable) {
+  LedgerRow failed = swept_row("g", 10, 10, "");
+  failed.reference_ps.reset();
+  failed.reference_status = "error: at 3.2500 ps output ends the window between the rails";
+  auto gaps = criterion_gaps({swept_row("g", 5, 5, "yes"), failed}, {});
+  ASSERT_EQ(gaps.size(), 1u);
+  EXPECT_TRUE(gaps[0].nonmonotone_recorded);
+  EXPECT_EQ(entries_text(gaps[0].ill_conditioned), "5:5");
+}
+
+TEST(CriterionGap, HalfRecordedTableFailsNamingTheGroup) {
+  std::vector<LedgerRow> pushout = {swept_row("g", 5, 5, "no"), swept_row("setup_rising.D.fall", 5, 5, "yes"),
+                                    swept_row("setup_rising.D.fall", 5, 10, "")};
+  expect_input_error([&] { criterion_gaps(pushout, {}); }, "setup_rising.D.fall");
+  std::reverse(pushout.begin(), pushout.end());
+  expect_input_error([&] { criterion_gaps(pushout, {}); }, "setup_rising.D.fall");
+}
+
+UnseenResult unseen_row(const std::string& table, double x1, double x2, const std::string& guard,
+                        std::optional<double> found = std::nullopt) {
+  UnseenResult row;
+  row.group = table == "cell_rise" ? "delay.CLK.QN" : "setup_rising.D.rise";
+  row.table = table;
+  row.index_1 = x1;
+  row.index_2 = x2;
+  row.interpolated = 8;
+  row.direct = 8.5;
+  row.status = "ok";
+  row.guard = guard;
+  row.found = found;
+  return row;
+}
+
+UnseenFile guard_file(std::vector<UnseenResult> rows, const std::string& criterion = "pushout") {
+  UnseenFile file;
+  file.cell = "DFFHQNx1_ASAP7_75t_R";
+  file.criterion = criterion;
+  file.ledger_sha256 = kHash;
+  file.rows = std::move(rows);
+  return file;
+}
+
+TEST(GuardCount, ListsOnlyMovedPoints) {
+  auto count = unseen_guard(guard_file({unseen_row("rise_constraint", 6.667, 6.667, "clear"),
+                                        unseen_row("rise_constraint", 6.667, 13.33, "moved", 2.5),
+                                        unseen_row("rise_constraint", 13.33, 6.667, "clear"),
+                                        unseen_row("rise_constraint", 13.33, 13.33, "moved", 3.0),
+                                        unseen_row("cell_rise", 6.667, 0.96, "")}));
+  EXPECT_EQ(count.points, 4u);
+  EXPECT_EQ(count.guarded, 4u);
+  ASSERT_EQ(count.moved.size(), 2u);
+  EXPECT_EQ(count.moved[0].index_2, 13.33);
+  EXPECT_EQ(*count.moved[0].found, 2.5);
+  EXPECT_EQ(count.moved[1].index_1, 13.33);
+  EXPECT_EQ(*count.moved[1].found, 3.0);
+}
+
+TEST(GuardCount, ResultsFromBeforeTheGuardAreNotGuarded) {
+  auto count = unseen_guard(
+      guard_file({unseen_row("rise_constraint", 6.667, 6.667, ""), unseen_row("rise_constraint", 13.33, 13.33, "")}));
+  EXPECT_EQ(count.points, 2u);
+  EXPECT_EQ(count.guarded, 0u);
+  EXPECT_TRUE(count.moved.empty());
+
+  auto passfail = unseen_guard(guard_file({unseen_row("rise_constraint", 6.667, 6.667, "")}, "passfail"));
+  EXPECT_EQ(passfail.points, 0u);
+}
+
+TEST(GuardCount, GarbledGuardFails) {
+  auto moved = unseen_row("rise_constraint", 6.667, 13.33, "moved", 2.5);
+  moved.direct.reset();
+  moved.status = "error: not measured";
+  expect_input_error([&] { unseen_guard(guard_file({moved})); }, "6.667:13.33");
+  auto passfail = guard_file({unseen_row("rise_constraint", 6.667, 6.667, "clear")}, "passfail");
+  expect_input_error([&] { unseen_guard(passfail); }, "only push-out points");
+}
+
+TEST(GuardCount, MissingLedgerOrUnseenFileFails) {
+  std::string folder = std::string(PROJECT_ROOT) + "/tests/cases/ledger/";
+  expect_input_error([&] { read_ledger(folder + "no_such_cell.csv"); }, "no_such_cell.csv");
+  expect_input_error([&] { read_unseen(folder + "no_such_cell.unseen.csv"); }, "no_such_cell.unseen.csv");
+}
+
+}  // namespace
+}  // namespace pl

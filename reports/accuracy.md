@@ -64,19 +64,34 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 
 ## Push-out against pass-fail
 
-Push-out minus pass-fail over the entries that both ledgers give a value. On a latch's hold, a glitch arc, the output does not switch and push-out is a glitch peak over the baseline's plus 5% of the swing, so the two criteria can coincide there. Where the output fails before its delay reaches 5%, push-out gives no value and the entry is counted in the last column.
+Push-out minus pass-fail over the entries that both ledgers give a value. On a latch's hold, a glitch arc, the output does not switch and push-out is a glitch peak over the baseline's plus 5% of the swing, so the two criteria can coincide there. Push-out entries that are left without a value (unconverged or in error) are counted in their own column.
 
-| cell | group | arc class | entries | median (ps) | least (ps) | at | greatest (ps) | at | push-out without value |
-|---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | hold_rising.D.fall | edge | 56 | +5.539 | +3.235 | 5:320 | +22.375 | 320:80 | 0 |
-| DFFHQNx1_ASAP7_75t_R | hold_rising.D.rise | edge | 49 | +1.027 | +0.363 | 10:320 | +3.546 | 320:5 | 0 |
-| DFFHQNx1_ASAP7_75t_R | setup_rising.D.fall | edge | 56 | +9.143 | +8.049 | 320:5 | +52.659 | 40:320 | 0 |
-| DFFHQNx1_ASAP7_75t_R | setup_rising.D.rise | edge | 49 | +3.825 | +1.091 | 5:320 | +8.747 | 320:5 | 0 |
-| DFFLQNx2_ASAP7_75t_L | hold_falling.D.fall | edge | 49 | +1.198 | +0.261 | 10:320 | +3.933 | 320:5 | 0 |
-| DFFLQNx2_ASAP7_75t_L | hold_falling.D.rise | edge | 56 | +2.500 | +1.329 | 5:320 | +12.110 | 320:40 | 0 |
-| DFFLQNx2_ASAP7_75t_L | setup_falling.D.fall | edge | 49 | +1.372 | +0.083 | 5:320 | +4.692 | 320:5 | 0 |
-| DFFLQNx2_ASAP7_75t_L | setup_falling.D.rise | edge | 56 | +8.053 | +4.499 | 320:5 | +33.874 | 40:320 | 0 |
-| DHLx1_ASAP7_75t_SL | hold_falling.D.fall | glitch | 49 | +6.172 | +4.297 | 5:20 | +16.875 | 320:5 | 0 |
-| DHLx1_ASAP7_75t_SL | hold_falling.D.rise | glitch | 49 | +3.887 | +1.699 | 10:320 | +15.918 | 320:160 | 0 |
-| DHLx1_ASAP7_75t_SL | setup_falling.D.fall | closing edge | 23 | +7.012 | +0.137 | 40:40 | +46.152 | 5:320 | 26 |
-| DHLx1_ASAP7_75t_SL | setup_falling.D.rise | closing edge | 44 | +5.312 | +0.156 | 160:80 | +19.922 | 320:80 | 5 |
+A cliff entry is a push-out entry whose bracket closes on the capture cliff. Its nearer end does not capture while the passing end is still under 4.5%, so the value is the last capturing offset, where push-out and pass-fail coincide. An entry is ill-conditioned when push-out passes again nearer the edge after a failure in the linear reference's sweep, so its 5% limit is not a single crossing and can jump between neighbouring entries. Ill-conditioned entries are listed as DATA:CLOCK, and a ledger written before the reference recorded them shows "not recorded".
+
+| cell | group | arc class | entries | median (ps) | least (ps) | at | greatest (ps) | at | push-out without value | cliff | ill-conditioned (5%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | hold_rising.D.fall | edge | 56 | +5.539 | +3.235 | 5:320 | +22.375 | 320:80 | 0 | 0 | not recorded |
+| DFFHQNx1_ASAP7_75t_R | hold_rising.D.rise | edge | 49 | +1.027 | +0.363 | 10:320 | +3.546 | 320:5 | 0 | 0 | not recorded |
+| DFFHQNx1_ASAP7_75t_R | setup_rising.D.fall | edge | 56 | +9.143 | +8.049 | 320:5 | +52.659 | 40:320 | 0 | 0 | not recorded |
+| DFFHQNx1_ASAP7_75t_R | setup_rising.D.rise | edge | 49 | +3.825 | +1.091 | 5:320 | +8.747 | 320:5 | 0 | 0 | not recorded |
+| DFFLQNx2_ASAP7_75t_L | hold_falling.D.fall | edge | 49 | +1.198 | +0.261 | 10:320 | +3.933 | 320:5 | 0 | 0 | not recorded |
+| DFFLQNx2_ASAP7_75t_L | hold_falling.D.rise | edge | 56 | +2.500 | +1.329 | 5:320 | +12.110 | 320:40 | 0 | 0 | not recorded |
+| DFFLQNx2_ASAP7_75t_L | setup_falling.D.fall | edge | 49 | +1.372 | +0.083 | 5:320 | +4.692 | 320:5 | 0 | 0 | not recorded |
+| DFFLQNx2_ASAP7_75t_L | setup_falling.D.rise | edge | 56 | +8.053 | +4.499 | 320:5 | +33.874 | 40:320 | 0 | 0 | not recorded |
+| DHLx1_ASAP7_75t_SL | hold_falling.D.fall | glitch | 49 | +6.172 | +4.297 | 5:20 | +16.875 | 320:5 | 0 | 0 | not recorded |
+| DHLx1_ASAP7_75t_SL | hold_falling.D.rise | glitch | 49 | +3.887 | +1.699 | 10:320 | +15.918 | 320:160 | 0 | 0 | not recorded |
+| DHLx1_ASAP7_75t_SL | setup_falling.D.fall | closing edge | 23 | +7.012 | +0.137 | 40:40 | +46.152 | 5:320 | 26 | 0 | not recorded |
+| DHLx1_ASAP7_75t_SL | setup_falling.D.rise | closing edge | 44 | +5.312 | +0.156 | 160:80 | +19.922 | 320:80 | 5 | 0 | not recorded |
+
+## Unseen points moved by the guard
+
+The guard checks each unseen push-out constraint point with a descending 5 ps sweep from 30 ps above the bisection's value (found), and where the sweep finds a failing window farther out, the direct value moves to that window's limit. The second table counts the points that had the guard, so results measured before the guard show as not guarded.
+
+| cell | criterion | group | point | interpolated (ps) | found (ps) | direct (ps) | error (ps) |
+|---|---|---|---|---|---|---|---|
+
+| cell | criterion | push-out constraint points with the guard | moved |
+|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | pushout | 0 of 288, not guarded | 0 |
+| DFFLQNx2_ASAP7_75t_L | pushout | 0 of 288, not guarded | 0 |
+| DHLx1_ASAP7_75t_SL | pushout | 0 of 144, not guarded | 0 |

@@ -25,6 +25,7 @@
 #include "grid/refine.h"
 #include "grid/unseen.h"
 #include "check/accuracy.h"
+#include "check/curve.h"
 #include "check/pending.h"
 #include "check/kit_implied.h"
 #include "check/recheck.h"
@@ -470,6 +471,37 @@ int kit_implied(const std::string& cell_path, const std::string& group, const st
     }
   }
   write_text(out, text.str());
+  return 0;
+}
+
+// Delay and capture of one entry from a quarter period to the cliff, step by step
+int curve(const std::string& cell_path, const std::string& group, double data_slew, double clock_slew,
+          double step, const std::string& cache, const std::string& out) {
+  auto start = std::chrono::steady_clock::now();
+  CellContext context = load_cell_context(cell_path);
+  ConstraintTable table = parse_constraint_group(context.cell, group);
+  Runner runner(context.setup, context.thresholds, cache);
+  ConstraintSearch search(context, runner, table);
+
+  int done = 0;
+  CurveSweep result = measure_curve(search, data_slew, clock_slew, step, [&](const CurvePoint& point) {
+    std::fprintf(stderr, "[%d] curve %s data %g ps clock %g ps at %.4f ps: delay %s, degradation %s, %s\n", ++done,
+                 group.c_str(), data_slew, clock_slew, point.offset_ps,
+                 point.delay_ps ? (format(*point.delay_ps) + " ps").c_str() : "none",
+                 point.degradation_pct ? (format(*point.degradation_pct, "%.3f") + "%").c_str() : "none",
+                 point.captured ? "captured" : "not captured");
+  });
+  std::string entry = context.cell.name + " " + group + " data " + format(data_slew, "%g") + " ps clock " +
+                      format(clock_slew, "%g") + " ps";
+  if (!result.ok) throw std::runtime_error(entry + ": " + result.status);
+
+  write_curve(out, result.curve);
+  const auto& points = result.curve.points;
+  std::fprintf(stderr, "%s: %s, baseline %.4f ps, %zu offsets, last capture %.4f ps, first failure %.4f ps, "
+               "%d runs, %d cached, %.1f s\n",
+               out.c_str(), entry.c_str(), result.curve.baseline_ps, points.size(),
+               points[points.size() - 2].offset_ps, points.back().offset_ps, result.runs, result.cache_hits,
+               seconds_since(start));
   return 0;
 }
 
@@ -1039,6 +1071,16 @@ int main(int argc, char** argv) {
   kit_command->add_option("--cache", cache, "run cache");
   kit_command->add_option("--out", out)->required();
 
+  double step = 0;
+  auto* curve_command = app.add_subcommand("curve", "delay and capture of one entry from a quarter period to the cliff");
+  curve_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
+  curve_command->add_option("--group", group, "constraint group of a delay arc")->required();
+  curve_command->add_option("--data-slew", data_slew, "ps")->required();
+  curve_command->add_option("--clock-slew", clock_slew, "ps")->required();
+  curve_command->add_option("--step", step, "offset step in ps")->required();
+  curve_command->add_option("--cache", cache, "run cache");
+  curve_command->add_option("--out", out, "curve CSV")->required();
+
   std::string points = "all";
   std::string compare_path;
   auto* unseen_command = app.add_subcommand("unseen", "direct runs at the unseen points of one group");
@@ -1102,6 +1144,7 @@ int main(int argc, char** argv) {
     if (*reference_command)
       return reference(cell, group, entries, parts, shard, coarse_steps, cache, out, compare, report);
     if (*kit_command) return kit_implied(cell, group, cache, out);
+    if (*curve_command) return curve(cell, group, data_slew, clock_slew, step, cache, out);
     if (*unseen_command)
       return unseen(cell, criterion, group, ledger, points, cache, out, compare_path, report);
     if (*unseen_join_command) return unseen_join(ledger, inputs, out);

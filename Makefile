@@ -301,3 +301,33 @@ kit-report:
 	  > reports/kit_comparison.md.tmp
 	mv reports/kit_comparison.md.tmp reports/kit_comparison.md
 .PHONY: kit-report
+
+# Degradation against offset near the setup cliff, from the curve runs (not part of all or test).
+# The plot runs under Debian's python3, which has matplotlib; CI's python3 does not.
+CURVES := $(BUILD)/curves
+CURVE_STEP := 0.5
+CURVE_FLOP := DFFHQNx1_ASAP7_75t_R
+CURVE_LATCH := DHLx1_ASAP7_75t_SL
+CURVE_FILES := $(foreach slew,80 90 100 110 120,$(CURVES)/$(CURVE_FLOP)/setup_rising.D.fall_5_$(slew).csv) \
+	$(CURVES)/$(CURVE_LATCH)/setup_falling.D.fall_5_5.csv
+
+define curve_rules
+$(CURVES)/$(1)/$(2)_$(3)_$(4).csv: $(TOOL) cells/$(1).toml
+	@mkdir -p $$(@D)
+	@status=0; $(TOOL) curve --cell cells/$(1).toml --group $(2) --data-slew $(3) --clock-slew $(4) \
+	  --step $(CURVE_STEP) --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress) || status=$$$$?; \
+	tail -n 1 $$(@:.csv=.progress); exit $$$$status
+endef
+$(foreach slew,80 90 100 110 120,$(eval $(call curve_rules,$(CURVE_FLOP),setup_rising.D.fall,5,$(slew))))
+$(eval $(call curve_rules,$(CURVE_LATCH),setup_falling.D.fall,5,5))
+
+plot-deps:
+	@dpkg -s python3-matplotlib >/dev/null 2>&1 || { \
+	  echo "installing python3-matplotlib"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-matplotlib; \
+	}
+
+plots: plot-deps $(CURVE_FILES)
+	/usr/bin/python3 reports/degradation_plot.py --png reports/degradation.png --markdown reports/degradation.md \
+	  $(CURVE_FILES)
+.PHONY: plots plot-deps

@@ -13,8 +13,14 @@ HEADER = "offset,delay,degradation_pct,captured"
 LIMIT_PCT = 5.0
 
 # A hump must rise this far above the quarter-period run and above some later point. The flat
-# stretch far from the edge ripples by a few thousandths of a percent, which is not a hump.
-PROMINENCE_PCT = 0.1
+# stretch far from the edge climbs in steps of the file's 0.0001% rounding, which is not a hump,
+# and the smallest real hump seen (DFFHQNx1 at 5 / 80 ps) stands 0.078% over its dip.
+PROMINENCE_PCT = 0.01
+
+# Plot ranges: the degradation scale stops at Y_CLIP_PCT, and the flat stretch where the
+# degradation stays under X_FROM_PCT is left off the offset axis
+Y_CLIP_PCT = 8.0
+X_FROM_PCT = 0.1
 
 Row = namedtuple("Row", "offset delay degradation captured")
 Curve = namedtuple("Curve", "path cell group data_slew clock_slew step baseline period rows")
@@ -148,9 +154,9 @@ def markdown(curves):
            f" test edge and moves toward it in steps of {', '.join(f'{step:g}' for step in steps)} ps, and the sweep ends"
            " at the first offset where the output does not capture. The degradation at an offset is the delay that"
            " push-out times (CLK to output on a flop, D to output at a latch's closing edge) over the baseline from"
-           " the flat quarter-period run, less one. The push-out criterion stops at the first offset past 5%, so"
-           " every crossing of 5% is listed, with rising meaning that the degradation goes above 5% as D moves"
-           " toward the edge. A hump is the largest local maximum before the rise into the cliff that stands at"
+           " the flat quarter-period run, less one. A curve with a hump can cross the 5% push-out limit more than"
+           " once, so every crossing is listed, interpolated between steps, and rising means that the degradation"
+           " goes above 5% as D moves toward the edge. A hump is the largest local maximum before the rise into the cliff that stands at"
            f" least {PROMINENCE_PCT:g}% above the quarter-period run and above a later point. The minimum is taken"
            " after the hump, or over the whole curve when there is none. `degradation.png` plots the same curves.",
            "",
@@ -159,12 +165,12 @@ def markdown(curves):
            "|---|---|---|---|---|---|---|---|---|---|---|"]
     for curve in curves:
         found = figures(curve)
-        hump = f"{found.hump.degradation:.3f} | {found.hump.offset:.2f}" if found.hump else "none | -"
-        crossings = ", ".join(f"{crossing.offset:.2f} ({'rising' if crossing.rising else 'falling'})"
+        hump = f"{found.hump.degradation:.3f} | {found.hump.offset:.3f}" if found.hump else "none | -"
+        crossings = ", ".join(f"{crossing.offset:.3f} ({'rising' if crossing.rising else 'falling'})"
                               for crossing in found.crossings) or "none"
         out.append(f"| {curve.cell} | {curve.group} | {slews(curve)} | {curve.baseline:.3f} | {hump} |"
-                   f" {found.minimum.degradation:.3f} | {found.minimum.offset:.2f} | {crossings} |"
-                   f" {found.last_capture:.2f} | {found.first_failure:.2f} |")
+                   f" {found.minimum.degradation:.3f} | {found.minimum.offset:.3f} | {crossings} |"
+                   f" {found.last_capture:.3f} | {found.first_failure:.3f} |")
     out += ["", "Each curve is made by", "", "```"]
     for curve in curves:
         out.append(f"build/pushout curve --cell cells/{curve.cell}.toml --group {curve.group} --data-slew {curve.data_slew:g}"
@@ -186,21 +192,44 @@ def plot(curves, png):
     from matplotlib import pyplot
 
     grouped = panels(curves)
-    figure, axes = pyplot.subplots(1, len(grouped), figsize=(6.5 * len(grouped), 5), squeeze=False)
+    figure, axes = pyplot.subplots(1, len(grouped), figsize=(6.5 * len(grouped), 5.2), squeeze=False)
     for axis, ((cell, group), members) in zip(axes[0], grouped):
+        captured = {curve.path: [row for row in curve.rows if row.captured] for curve in members}
+        rows = [row for curve in members for row in captured[curve.path]]
+
+        # The last step into the cliff can add tens of percent, which would flatten the hump near
+        # 5%, so the scale stops at Y_CLIP_PCT and a last capture above it is marked at the top
+        low = min(min(row.degradation for row in rows), 0) - 0.5
+        high = max(LIMIT_PCT + 1, min(max(row.degradation for row in rows), Y_CLIP_PCT))
+        right = max(row.offset for row in rows if abs(row.degradation) >= X_FROM_PCT) + 5
+        left = min(curve.rows[-1].offset for curve in members) - 2
+
+        clipped = False
         for curve in members:
-            captured = [row for row in curve.rows if row.captured]
-            line, = axis.plot([row.offset for row in captured], [row.degradation for row in captured],
+            points = captured[curve.path]
+            line, = axis.plot([row.offset for row in points], [row.degradation for row in points],
                               linewidth=1.2, label=f"{slews(curve)} ps")
-            axis.plot(captured[-1].offset, captured[-1].degradation, "o", color=line.get_color(), markersize=6)
+            last = points[-1]
+            if last.degradation <= high:
+                axis.plot(last.offset, last.degradation, "o", color=line.get_color(), markersize=6)
+            else:
+                clipped = True
+                axis.plot(last.offset, high, "^", color=line.get_color(), markersize=7, clip_on=False)
+                axis.annotate(f"{last.degradation:.1f}%", (last.offset, high), textcoords="offset points",
+                              xytext=(-3, -6), ha="right", va="top", rotation=90, fontsize=7,
+                              color=line.get_color())
         axis.axhline(LIMIT_PCT, color="grey", linestyle="--", linewidth=1)
         axis.plot([], [], "o", color="grey", label="last capture")
+        if clipped:
+            axis.plot([], [], "^", color="grey", label=f"last capture over {Y_CLIP_PCT:g}%")
         axis.plot([], [], "--", color="grey", label="5% push-out limit")
-        axis.set_title(f"{cell}\n{group}", fontsize=10)
+        axis.set_xlim(left, right)
+        axis.set_ylim(low, high)
+        axis.set_title(f"{cell} {group}", fontsize=10)
         axis.set_xlabel("offset of D before the edge (ps)")
         axis.set_ylabel("degradation (%)")
         axis.grid(True, linewidth=0.4, alpha=0.5)
-        axis.legend(title="data / clock slew", fontsize=8, title_fontsize=8)
+        axis.legend(title="data / clock slew", fontsize=8, title_fontsize=8, loc="lower left")
     figure.tight_layout()
     figure.savefig(png, dpi=120, format="png")
 

@@ -158,7 +158,12 @@ def markdown(curves):
            " once, so every crossing is listed, interpolated between steps, and rising means that the degradation"
            " goes above 5% as D moves toward the edge. A hump is the largest local maximum before the rise into the cliff that stands at"
            f" least {PROMINENCE_PCT:g}% above the quarter-period run and above a later point. The minimum is taken"
-           " after the hump, or over the whole curve when there is none. `degradation.png` plots the same curves.",
+           " after the hump, or over the whole curve when there is none.",
+           "",
+           "`degradation.png` plots the same curves. The flat stretch where the degradation stays under"
+           f" {X_FROM_PCT:g}% is left off, and the scale stops at {Y_CLIP_PCT:g}%, because the rise into the cliff"
+           " would otherwise flatten the hump near 5%. A last capture above that is drawn at the top, and its value"
+           " is given in the legend.",
            "",
            "| cell | group | data / clock slew (ps) | baseline (ps) | hump maximum (%) | at (ps) | minimum (%) | at (ps) |"
            " 5% crossings (ps) | last capture (ps) | first failure (ps) |",
@@ -199,27 +204,31 @@ def plot(curves, png):
 
         # The last step into the cliff can add tens of percent, which would flatten the hump near
         # 5%, so the scale stops at Y_CLIP_PCT and a last capture above it is marked at the top
+        # with its value in the legend
         low = min(min(row.degradation for row in rows), 0) - 0.5
         high = max(LIMIT_PCT + 1, min(max(row.degradation for row in rows), Y_CLIP_PCT))
         right = max(row.offset for row in rows if abs(row.degradation) >= X_FROM_PCT) + 5
         left = min(curve.rows[-1].offset for curve in members) - 2
 
         clipped = False
+        marked = False
         for curve in members:
             points = captured[curve.path]
-            line, = axis.plot([row.offset for row in points], [row.degradation for row in points],
-                              linewidth=1.2, label=f"{slews(curve)} ps")
             last = points[-1]
+            label = f"{slews(curve)} ps"
+            if last.degradation > high:
+                clipped = True
+                label += f", last capture {last.degradation:.1f}%"
+            line, = axis.plot([row.offset for row in points], [row.degradation for row in points],
+                              linewidth=1.2, label=label)
             if last.degradation <= high:
+                marked = True
                 axis.plot(last.offset, last.degradation, "o", color=line.get_color(), markersize=6)
             else:
-                clipped = True
                 axis.plot(last.offset, high, "^", color=line.get_color(), markersize=7, clip_on=False)
-                axis.annotate(f"{last.degradation:.1f}%", (last.offset, high), textcoords="offset points",
-                              xytext=(-3, -6), ha="right", va="top", rotation=90, fontsize=7,
-                              color=line.get_color())
         axis.axhline(LIMIT_PCT, color="grey", linestyle="--", linewidth=1)
-        axis.plot([], [], "o", color="grey", label="last capture")
+        if marked:
+            axis.plot([], [], "o", color="grey", label="last capture")
         if clipped:
             axis.plot([], [], "^", color="grey", label=f"last capture over {Y_CLIP_PCT:g}%")
         axis.plot([], [], "--", color="grey", label="5% push-out limit")
@@ -229,7 +238,7 @@ def plot(curves, png):
         axis.set_xlabel("offset of D before the edge (ps)")
         axis.set_ylabel("degradation (%)")
         axis.grid(True, linewidth=0.4, alpha=0.5)
-        axis.legend(title="data / clock slew", fontsize=8, title_fontsize=8, loc="lower left")
+        axis.legend(title="data / clock slew", fontsize=8, title_fontsize=8, loc="best")
     figure.tight_layout()
     figure.savefig(png, dpi=120, format="png")
 

@@ -103,7 +103,6 @@ TEST(CurveSweep, HumpOverFivePercentIsSweptThrough) {
 }
 
 TEST(CurveSweep, DelayOfARunThatDoesNotCaptureIsKept) {
-  Response response;
   CurveSweep result = curve_sweep(10, 1, -10, 20, [&](double offset, bool) {
     CurveRun run;
     run.outcome = offset < 2.5 ? Outcome::Fail : Outcome::Pass;

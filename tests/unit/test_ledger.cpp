@@ -18,14 +18,20 @@ using pl::expect_input_error;
 
 const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/ledger/";
 const std::string kHeader =
+    "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,step_divisor,"
+    "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status,"
+    "reference_nonmonotone";
+const std::string kFirstHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,"
     "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status";
 const std::string kReferenceHeader =
-    "index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,status";
+    "index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,pushout_nonmonotone,status";
 
 // Ok reference figures for a constraint row of a joined ledger
-const std::string kOkReference = ",12.2500,102.2500,5,1,25,ok";
-const std::string kNoReference = ",,,,,,";
+const std::string kOkReference = ",12.2500,102.2500,5,1,25,ok,no";
+const std::string kNoReference = ",,,,,,,";
+// Delay, slew and capacitance rows: no step_divisor and no reference figures
+const std::string kBareTail = "," + kNoReference;
 
 class LedgerTest : public pl::FolderTest {
  protected:
@@ -62,6 +68,7 @@ pl::LedgerRow row(const std::string& group, const std::string& table, double ind
   entry.runs = 10;
   entry.cache_hits = 0;
   entry.status = "ok";
+  if (pl::is_constraint_table(table)) entry.step_divisor = 1;
   return entry;
 }
 
@@ -89,7 +96,8 @@ pl::LedgerPart part(const std::string& group, const std::string& measure_hash = 
   return entry;
 }
 
-pl::ReferenceEntry reference_entry(double index_1, double index_2, double passfail, double pushout) {
+pl::ReferenceEntry reference_entry(double index_1, double index_2, double passfail, double pushout,
+                                   bool nonmonotone = false) {
   pl::ReferenceEntry entry;
   entry.index_1 = index_1;
   entry.index_2 = index_2;
@@ -100,11 +108,13 @@ pl::ReferenceEntry reference_entry(double index_1, double index_2, double passfa
   entry.cache_hits = 3;
   entry.passfail_ps = passfail;
   entry.pushout_ps = pushout;
+  entry.pushout_nonmonotone = nonmonotone;
   entry.status = "ok";
   return entry;
 }
 
-// Pass-fail lies below push-out at (20, 10) and above it at (10, 10)
+// Pass-fail lies below push-out at (20, 10) and above it at (10, 10). Push-out passed again
+// nearer the edge at (20, 10) only
 pl::ReferencePart reference(const std::string& group, const std::string& measure_hash = "aa01",
                             const std::string& cell_hash = "cc01") {
   pl::ReferencePart entry;
@@ -113,8 +123,8 @@ pl::ReferencePart reference(const std::string& group, const std::string& measure
   entry.measure_hash = measure_hash;
   entry.cell_hash = cell_hash;
   entry.path = "reference_" + group + ".csv";
-  entry.entries.push_back(reference_entry(20, 10, 4.25, 6.25));
-  entry.entries.push_back(reference_entry(10, 10, 7.25, 5.25));
+  entry.entries.push_back(reference_entry(20, 10, 4.25, 6.25, true));
+  entry.entries.push_back(reference_entry(10, 10, 7.25, 5.25, false));
   return entry;
 }
 
@@ -237,27 +247,27 @@ TEST_F(LedgerTest, HeaderOnlyGivesNoRows) {
 
 TEST_F(LedgerTest, NegativeCountFailsZeroPasses) {
   std::string base = "pins,D,,,capacitance,0,0,0.52,";
-  EXPECT_NO_THROW(pl::read_ledger(write_row("zero.csv", base + "0,0,ok" + kNoReference)));
-  expect_input_error([&] { pl::read_ledger(write_row("runs.csv", base + "-1,0,ok" + kNoReference)); },
+  EXPECT_NO_THROW(pl::read_ledger(write_row("zero.csv", base + "0,0,ok" + kBareTail)));
+  expect_input_error([&] { pl::read_ledger(write_row("runs.csv", base + "-1,0,ok" + kBareTail)); },
                      "runs.csv:2:");
-  expect_input_error([&] { pl::read_ledger(write_row("hits.csv", base + "0,-1,ok" + kNoReference)); },
+  expect_input_error([&] { pl::read_ledger(write_row("hits.csv", base + "0,-1,ok" + kBareTail)); },
                      "hits.csv:2:");
-  expect_input_error([&] { pl::read_ledger(write_row("word.csv", base + "two,0,ok" + kNoReference)); },
+  expect_input_error([&] { pl::read_ledger(write_row("word.csv", base + "two,0,ok" + kBareTail)); },
                      "word.csv:2:");
 }
 
 TEST_F(LedgerTest, StatusWords) {
   std::string base = "pins,D,,,capacitance,0,0,,1,0,";
-  EXPECT_NO_THROW(pl::read_ledger(write_row("a.csv", base + "error: stopped" + kNoReference)));
-  EXPECT_NO_THROW(pl::read_ledger(write_row("b.csv", base + "unconverged: x" + kNoReference)));
-  expect_input_error([&] { pl::read_ledger(write_row("c.csv", base + "error" + kNoReference)); },
+  EXPECT_NO_THROW(pl::read_ledger(write_row("a.csv", base + "error: stopped" + kBareTail)));
+  EXPECT_NO_THROW(pl::read_ledger(write_row("b.csv", base + "unconverged: x" + kBareTail)));
+  expect_input_error([&] { pl::read_ledger(write_row("c.csv", base + "error" + kBareTail)); },
                      "c.csv:2:");
-  expect_input_error([&] { pl::read_ledger(write_row("d.csv", base + kNoReference)); },
+  expect_input_error([&] { pl::read_ledger(write_row("d.csv", base + kBareTail)); },
                      "d.csv:2:");
 }
 
 TEST_F(LedgerTest, NonFiniteNumberFails) {
-  std::string path = write_row("nan.csv", "pins,D,,,capacitance,0,0,nan,1,0,ok" + kNoReference);
+  std::string path = write_row("nan.csv", "pins,D,,,capacitance,0,0,nan,1,0,ok" + kBareTail);
   expect_input_error([&] { pl::read_ledger(path); }, "nan.csv:2:");
 }
 
@@ -270,8 +280,8 @@ TEST_F(LedgerTest, UnterminatedQuoteFails) {
 // Reference figures in a joined ledger
 
 const std::string kConstraintRow =
-    "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok";
-const std::string kDelayRow = "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,ok";
+    "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok,1";
+const std::string kDelayRow = "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,ok,";
 
 TEST_F(LedgerTest, ConstraintRowWithoutReferenceFails) {
   EXPECT_NO_THROW(pl::read_ledger(write_row("good.csv", kConstraintRow + kOkReference)));
@@ -280,9 +290,9 @@ TEST_F(LedgerTest, ConstraintRowWithoutReferenceFails) {
 
   // Figures without a status, and a fall_constraint row
   expect_input_error(
-      [&] { pl::read_ledger(write_row("nostatus.csv", kConstraintRow + ",12.2500,102.2500,5,1,25,")); },
+      [&] { pl::read_ledger(write_row("nostatus.csv", kConstraintRow + ",12.2500,102.2500,5,1,25,,")); },
       "nostatus.csv:2: constraint row has no reference figures");
-  std::string fall = "setup_rising.D.fall,D,CLK,setup_rising,fall_constraint,5,10,12.3456,14,2,ok";
+  std::string fall = "setup_rising.D.fall,D,CLK,setup_rising,fall_constraint,5,10,12.3456,14,2,ok,1";
   expect_input_error([&] { pl::read_ledger(write_row("fall.csv", fall + kNoReference)); },
                      "fall.csv:2: constraint row has no reference figures");
 }
@@ -290,11 +300,11 @@ TEST_F(LedgerTest, ConstraintRowWithoutReferenceFails) {
 TEST_F(LedgerTest, ReferenceFiguresOnOtherRowsFail) {
   const std::vector<std::string> rows = {
       kDelayRow,
-      "delay.CLK.QN,QN,CLK,rising_edge,rise_transition,5,0.72,20.5000,1,1,ok",
-      "pins,D,,,capacitance,0,0,0.520000,1,0,ok",
+      "delay.CLK.QN,QN,CLK,rising_edge,rise_transition,5,0.72,20.5000,1,1,ok,",
+      "pins,D,,,capacitance,0,0,0.520000,1,0,ok,",
   };
-  const std::vector<std::string> figures = {",12.2500,,,,,", ",,102.2500,,,,", ",,,5,,,",
-                                            ",,,,1,,",       ",,,,,25,",       ",,,,,,ok"};
+  const std::vector<std::string> figures = {",12.2500,,,,,,", ",,102.2500,,,,,", ",,,5,,,,", ",,,,1,,,",
+                                            ",,,,,25,,",      ",,,,,,ok,",        ",,,,,,,yes", ",,,,,,,no"};
   for (const std::string& line : rows) {
     EXPECT_NO_THROW(pl::read_ledger(write_row("good.csv", line + kNoReference)));
     for (const std::string& figure : figures)
@@ -305,13 +315,13 @@ TEST_F(LedgerTest, ReferenceFiguresOnOtherRowsFail) {
 
 TEST_F(LedgerTest, GarbledReferenceNumberFails) {
   const std::vector<std::pair<std::string, std::string>> cases = {
-      {",12.25ps,102.2500,5,1,25,ok", "reference is not a number: '12.25ps'"},
-      {",12.2500,x,5,1,25,ok", "reference_origin is not a number: 'x'"},
-      {",12.2500,102.2500,5ps,1,25,ok", "reference_coarse is not a number: '5ps'"},
-      {",12.2500,102.2500,5, 1,25,ok", "reference_fine starts with white space"},
-      {",12.2500,102.2500,5,1,2.5,ok", "reference_runs is not a count: '2.5'"},
-      {",12.2500,102.2500,5,1,-1,ok", "reference_runs is not a count: '-1'"},
-      {",inf,102.2500,5,1,25,ok", "reference is not a number: 'inf'"},
+      {",12.25ps,102.2500,5,1,25,ok,", "reference is not a number: '12.25ps'"},
+      {",12.2500,x,5,1,25,ok,", "reference_origin is not a number: 'x'"},
+      {",12.2500,102.2500,5ps,1,25,ok,", "reference_coarse is not a number: '5ps'"},
+      {",12.2500,102.2500,5, 1,25,ok,", "reference_fine starts with white space"},
+      {",12.2500,102.2500,5,1,2.5,ok,", "reference_runs is not a count: '2.5'"},
+      {",12.2500,102.2500,5,1,-1,ok,", "reference_runs is not a count: '-1'"},
+      {",inf,102.2500,5,1,25,ok,", "reference is not a number: 'inf'"},
   };
   for (const auto& [figures, message] : cases)
     expect_input_error([&] { pl::read_ledger(write_row("bad.csv", kConstraintRow + figures)); },
@@ -324,25 +334,25 @@ TEST_F(LedgerTest, ReferenceStatusWords) {
   };
 
   // Error with the sweep settings kept, or with nothing else
-  auto kept = read(",,102.2500,5,1,110,error: at 3.0000 ps output ends the window between the rails");
+  auto kept = read(",,102.2500,5,1,110,error: at 3.0000 ps output ends the window between the rails,");
   EXPECT_FALSE(kept[0].reference_ps);
   EXPECT_EQ(kept[0].reference_runs, 110);
   EXPECT_EQ(kept[0].reference_status, "error: at 3.0000 ps output ends the window between the rails");
-  EXPECT_NO_THROW(read(",,,,,,error: no baseline"));
+  EXPECT_NO_THROW(read(",,,,,,error: no baseline,"));
 
-  expect_input_error([&] { read(",12.2500,102.2500,5,1,25,error: stopped"); },
+  expect_input_error([&] { read(",12.2500,102.2500,5,1,25,error: stopped,"); },
                      "ledger.csv:2: reference given with reference_status 'error: stopped'");
   for (const char* status : {"done", "error", "OK", " ok"})
-    expect_input_error([&] { read(",12.2500,102.2500,5,1,25," + std::string(status)); },
+    expect_input_error([&] { read(",12.2500,102.2500,5,1,25," + std::string(status) + ","); },
                        "ledger.csv:2: unknown reference_status '" + std::string(status) + "'");
 
   // Status ok needs every figure
   const std::vector<std::pair<std::string, std::string>> incomplete = {
-      {",,102.2500,5,1,25,ok", "reference"},
-      {",12.2500,,5,1,25,ok", "reference_origin"},
-      {",12.2500,102.2500,,1,25,ok", "reference_coarse"},
-      {",12.2500,102.2500,5,,25,ok", "reference_fine"},
-      {",12.2500,102.2500,5,1,,ok", "reference_runs"},
+      {",,102.2500,5,1,25,ok,", "reference"},
+      {",12.2500,,5,1,25,ok,", "reference_origin"},
+      {",12.2500,102.2500,,1,25,ok,", "reference_coarse"},
+      {",12.2500,102.2500,5,,25,ok,", "reference_fine"},
+      {",12.2500,102.2500,5,1,,ok,", "reference_runs"},
   };
   for (const auto& [figures, column] : incomplete)
     expect_input_error([&] { read(figures); }, "ledger.csv:2: reference_status ok but no " + column);
@@ -352,10 +362,10 @@ TEST_F(LedgerTest, ReferenceStepsMustBePositive) {
   auto read = [&](const std::string& figures) {
     return pl::read_ledger(write_row("ledger.csv", kConstraintRow + figures));
   };
-  EXPECT_NO_THROW(read(",12.2500,102.2500,0.001,0.001,25,ok"));
-  expect_input_error([&] { read(",12.2500,102.2500,0,1,25,ok"); }, "reference_coarse is not positive");
-  expect_input_error([&] { read(",12.2500,102.2500,5,0,25,ok"); }, "reference_fine is not positive");
-  expect_input_error([&] { read(",12.2500,102.2500,5,-1,25,ok"); }, "reference_fine is not positive");
+  EXPECT_NO_THROW(read(",12.2500,102.2500,0.001,0.001,25,ok,"));
+  expect_input_error([&] { read(",12.2500,102.2500,0,1,25,ok,"); }, "reference_coarse is not positive");
+  expect_input_error([&] { read(",12.2500,102.2500,5,0,25,ok,"); }, "reference_fine is not positive");
+  expect_input_error([&] { read(",12.2500,102.2500,5,-1,25,ok,"); }, "reference_fine is not positive");
 }
 
 // Ledger writing
@@ -393,8 +403,10 @@ TEST_F(LedgerTest, WriteFormatsNumbers) {
   entry.reference_origin_ps = 102.123456;
   entry.reference_coarse_ps = 2.5;
   entry.reference_fine_ps = 0.5;
+  entry.reference_nonmonotone = "yes";
   pl::LedgerRow empty = row("setup_rising.D.rise", "rise_constraint", 40, 80, 0);
   empty.has_value = false;
+  empty.step_divisor = 4;
   empty.status = "unconverged: no pass\nafter 20 runs";
   empty.reference_origin_ps = 496;
   empty.reference_runs = 110;
@@ -402,12 +414,12 @@ TEST_F(LedgerTest, WriteFormatsNumbers) {
   pl::LedgerRow capacitance = row("pins", "capacitance", 0, 0, 0.52123456);
   pl::write_ledger(file("out.csv"), {entry, empty, capacitance});
   EXPECT_EQ(read_text(file("out.csv")),
-            kHeader + "\n" + "pins,D,CLK,pins,capacitance,0,0,0.521235,10,0,ok,,,,,,\n" +
-                "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,2.5,12.3457,10,0,ok,"
-                "11.1235,102.1235,2.5,0.5,25,ok\n"
+            kHeader + "\n" + "pins,D,CLK,pins,capacitance,0,0,0.521235,10,0,ok,,,,,,,,\n" +
+                "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,2.5,12.3457,10,0,ok,1,"
+                "11.1235,102.1235,2.5,0.5,25,ok,yes\n"
                 "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,40,80,,10,0,"
-                "unconverged: no pass after 20 runs,,496.0000,,,110,"
-                "\"error: at 3 ps, output ends between the rails\"\n");
+                "unconverged: no pass after 20 runs,4,,496.0000,,,110,"
+                "\"error: at 3 ps, output ends between the rails\",\n");
 }
 
 TEST_F(LedgerTest, WriteRejectsOkWithoutValue) {
@@ -437,6 +449,7 @@ TEST_F(LedgerTest, RoundTripKeepsReferences) {
   EXPECT_EQ(ok.reference_fine_ps, 1);
   EXPECT_EQ(ok.reference_runs, 25);
   EXPECT_EQ(ok.reference_status, "ok");
+  EXPECT_EQ(ok.step_divisor, 1);
   const pl::LedgerRow& error = find_row(read, "setup_rising.D.rise", 320, 320);
   EXPECT_FALSE(error.reference_ps);
   EXPECT_EQ(error.reference_origin_ps, 496);
@@ -447,6 +460,7 @@ TEST_F(LedgerTest, RoundTripKeepsReferences) {
   const pl::LedgerRow& other = find_row(read, "delay.CLK.QN", 5, 0.72);
   EXPECT_FALSE(other.reference_ps || other.reference_origin_ps || other.reference_runs);
   EXPECT_EQ(other.reference_status, "");
+  EXPECT_FALSE(other.step_divisor);
 
   pl::write_ledger(file("again.csv"), read);
   EXPECT_EQ(read_text(file("out.csv")), read_text(file("again.csv")));
@@ -478,6 +492,7 @@ TEST(LedgerPartRead, ReadsCaseFile) {
   EXPECT_EQ(read.cell_hash, "c3b2a190");
   EXPECT_EQ(read.rows.size(), 2u);
   EXPECT_EQ(read.path, kCases + "part_setup_rise.csv");
+  for (const auto& entry : read.rows) EXPECT_EQ(entry.step_divisor, 1);
 }
 
 TEST(LedgerPartRead, RowOfOtherGroupFails) {
@@ -521,6 +536,7 @@ TEST_F(LedgerTest, PartRoundTrip) {
   ASSERT_EQ(read.rows.size(), 2u);
   EXPECT_DOUBLE_EQ(read.rows[0].index_1, 10);
   EXPECT_DOUBLE_EQ(read.rows[0].value, 7.25);
+  EXPECT_EQ(read.rows[0].step_divisor, 1);
 }
 
 TEST_F(LedgerTest, PartWriteRejectsRowOfOtherGroup) {
@@ -539,8 +555,9 @@ TEST_F(LedgerTest, PartWithAnyReferenceFigureFails) {
       "# part cell=C criterion=pushout group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kHeader +
       "\n" + kConstraintRow;
   EXPECT_NO_THROW(pl::read_ledger_part(write_text("good.csv", head + kNoReference + "\n")));
-  for (const std::string& figure : std::vector<std::string>{",12.2500,,,,,", ",,102.2500,,,,", ",,,5,,,", ",,,,1,,",
-                                                            ",,,,,25,", ",,,,,,ok", kOkReference})
+  for (const std::string& figure :
+       std::vector<std::string>{",12.2500,,,,,,", ",,102.2500,,,,,", ",,,5,,,,", ",,,,1,,,", ",,,,,25,,",
+                                ",,,,,,ok,", ",,,,,,,yes", ",,,,,,,no", kOkReference})
     expect_input_error(
         [&] { pl::read_ledger_part(write_text("bad.csv", head + figure + "\n")); },
         "bad.csv:3: reference figures in a ledger part");
@@ -567,7 +584,9 @@ TEST(ReferencePartRead, ReadsCaseFile) {
   EXPECT_EQ(ok.cache_hits, 1);
   EXPECT_EQ(ok.passfail_ps, 10.25);
   EXPECT_EQ(ok.pushout_ps, 12.25);
+  EXPECT_EQ(ok.pushout_nonmonotone, false);
   EXPECT_EQ(ok.status, "ok");
+  EXPECT_EQ(read.entries[1].pushout_nonmonotone, true);
 
   const pl::ReferenceEntry& error = read.entries[2];
   EXPECT_EQ(error.index_1, 320);
@@ -575,6 +594,7 @@ TEST(ReferencePartRead, ReadsCaseFile) {
   EXPECT_EQ(error.runs, 110);
   EXPECT_FALSE(error.passfail_ps);
   EXPECT_FALSE(error.pushout_ps);
+  EXPECT_FALSE(error.pushout_nonmonotone);
   EXPECT_EQ(error.status, "error: at 3.0000 ps output ends the window between the rails");
 }
 
@@ -602,9 +622,9 @@ TEST_F(LedgerTest, ReferencePartRoundTrip) {
             "# reference cell=DFFHQNx1_ASAP7_75t_R group=hold_rising.D.fall measure_hash=0123abcd "
             "cell_hash=4567ef89\n" +
                 kReferenceHeader + "\n" +
-                "10,10,102.2500,5,1,25,3,7.2500,5.2500,ok\n"
-                "20,10,102.2500,5,1,25,3,4.2500,6.2500,ok\n"
-                "320,5,,,,2,1,,,\"error: no baseline, no output edge\"\n");
+                "10,10,102.2500,5,1,25,3,7.2500,5.2500,no,ok\n"
+                "20,10,102.2500,5,1,25,3,4.2500,6.2500,yes,ok\n"
+                "320,5,,,,2,1,,,,\"error: no baseline, no output edge\"\n");
 
   auto read = pl::read_reference_part(file("reference.csv"));
   EXPECT_EQ(read.cell, written.cell);
@@ -617,6 +637,9 @@ TEST_F(LedgerTest, ReferencePartRoundTrip) {
   EXPECT_EQ(read.entries[1].passfail_ps, 4.25);
   EXPECT_EQ(read.entries[1].pushout_ps, 6.25);
   EXPECT_EQ(read.entries[1].cache_hits, 3);
+  EXPECT_EQ(read.entries[0].pushout_nonmonotone, false);
+  EXPECT_EQ(read.entries[1].pushout_nonmonotone, true);
+  EXPECT_FALSE(read.entries[2].pushout_nonmonotone);
   EXPECT_FALSE(read.entries[2].origin_ps);
   EXPECT_EQ(read.entries[2].status, "error: no baseline, no output edge");
 
@@ -651,35 +674,35 @@ TEST_F(LedgerTest, GarbledReferenceLineFails) {
 TEST_F(LedgerTest, GarbledReferenceEntryFails) {
   const std::string head =
       "# reference cell=C group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kReferenceHeader + "\n";
-  for (const char* line : {"5,5,102.2500,5,1,25,1,5.2500,8.2500,ok", "5,5,,,,3,0,,,error: no baseline",
-                                  "5,5,102.2500,5,1,3,0,,,error: no baseline"})
+  for (const char* line : {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "5,5,,,,3,0,,,,error: no baseline",
+                           "5,5,102.2500,5,1,3,0,,,,error: no baseline"})
     EXPECT_NO_THROW(pl::read_reference_part(write_text("good.csv", head + line + "\n"))) << line;
 
   const std::vector<std::pair<std::string, std::string>> cases = {
-      {"5ps,5,102.2500,5,1,25,1,5.2500,8.2500,ok", "index_1 is not a number"},
-      {"5,,102.2500,5,1,25,1,5.2500,8.2500,ok", "index_2 is empty"},
-      {"5,5,x,5,1,25,1,5.2500,8.2500,ok", "origin is not a number: 'x'"},
-      {"5,5,102.2500,5ps,1,25,1,5.2500,8.2500,ok", "coarse is not a number: '5ps'"},
-      {"5,5,102.2500,5,1ps,25,1,5.2500,8.2500,ok", "fine is not a number: '1ps'"},
-      {"5,5,102.2500,5,1,-1,1,5.2500,8.2500,ok", "runs is not a count: '-1'"},
-      {"5,5,102.2500,5,1,25,1.5,5.2500,8.2500,ok", "cache_hits is not a count: '1.5'"},
-      {"5,5,102.2500,5,1,25,1,5.25ps,8.2500,ok", "passfail is not a number: '5.25ps'"},
-      {"5,5,102.2500,5,1,25,1,5.2500,nan,ok", "pushout is not a number: 'nan'"},
-      {"5,5,102.2500,0,1,25,1,5.2500,8.2500,ok", "coarse is not positive"},
-      {"5,5,102.2500,5,0,25,1,5.2500,8.2500,ok", "fine is not positive"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500", "9 fields, expected 10"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,ok,", "11 fields, expected 10"},
-      {",5,102.2500,5,1,25,1,5.2500,8.2500,ok", "index_1 is empty"},
-      {"5,5,,5,1,25,1,5.2500,8.2500,ok", "status ok but no origin"},
-      {"5,5,102.2500,,1,25,1,5.2500,8.2500,ok", "status ok but no coarse"},
-      {"5,5,102.2500,5,,25,1,5.2500,8.2500,ok", "status ok but no fine"},
-      {"5,5,102.2500,5,1,25,1,,8.2500,ok", "status ok but no passfail"},
-      {"5,5,102.2500,5,1,25,1,5.2500,,ok", "status ok but no pushout"},
-      {"5,5,102.2500,5,1,25,1,5.2500,,error: late", "passfail given with status 'error: late'"},
-      {"5,5,102.2500,5,1,25,1,,8.2500,error: late", "pushout given with status 'error: late'"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,done", "unknown status 'done'"},
-      {"5,5,102.2500,5,1,25,1,,,", "unknown status ''"},
-      {"5,5,102.2500,5,1,25,1,,,unconverged: x", "unknown status 'unconverged: x'"},
+      {"5ps,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_1 is not a number"},
+      {"5,,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_2 is empty"},
+      {"5,5,x,5,1,25,1,5.2500,8.2500,no,ok", "origin is not a number: 'x'"},
+      {"5,5,102.2500,5ps,1,25,1,5.2500,8.2500,no,ok", "coarse is not a number: '5ps'"},
+      {"5,5,102.2500,5,1ps,25,1,5.2500,8.2500,no,ok", "fine is not a number: '1ps'"},
+      {"5,5,102.2500,5,1,-1,1,5.2500,8.2500,no,ok", "runs is not a count: '-1'"},
+      {"5,5,102.2500,5,1,25,1.5,5.2500,8.2500,no,ok", "cache_hits is not a count: '1.5'"},
+      {"5,5,102.2500,5,1,25,1,5.25ps,8.2500,no,ok", "passfail is not a number: '5.25ps'"},
+      {"5,5,102.2500,5,1,25,1,5.2500,nan,no,ok", "pushout is not a number: 'nan'"},
+      {"5,5,102.2500,0,1,25,1,5.2500,8.2500,no,ok", "coarse is not positive"},
+      {"5,5,102.2500,5,0,25,1,5.2500,8.2500,no,ok", "fine is not positive"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no", "10 fields, expected 11"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok,", "12 fields, expected 11"},
+      {",5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_1 is empty"},
+      {"5,5,,5,1,25,1,5.2500,8.2500,no,ok", "status ok but no origin"},
+      {"5,5,102.2500,,1,25,1,5.2500,8.2500,no,ok", "status ok but no coarse"},
+      {"5,5,102.2500,5,,25,1,5.2500,8.2500,no,ok", "status ok but no fine"},
+      {"5,5,102.2500,5,1,25,1,,8.2500,no,ok", "status ok but no passfail"},
+      {"5,5,102.2500,5,1,25,1,5.2500,,no,ok", "status ok but no pushout"},
+      {"5,5,102.2500,5,1,25,1,5.2500,,,error: late", "passfail given with status 'error: late'"},
+      {"5,5,102.2500,5,1,25,1,,8.2500,,error: late", "pushout given with status 'error: late'"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no,done", "unknown status 'done'"},
+      {"5,5,102.2500,5,1,25,1,,,,", "unknown status ''"},
+      {"5,5,102.2500,5,1,25,1,,,,unconverged: x", "unknown status 'unconverged: x'"},
   };
   for (const auto& [line, message] : cases)
     expect_input_error([&] { pl::read_reference_part(write_text("bad.csv", head + line + "\n")); },
@@ -726,6 +749,8 @@ TEST(LedgerJoin, JoinsPartsReadFromFiles) {
   ASSERT_TRUE(joined.reference_ps);
   EXPECT_DOUBLE_EQ(*joined.reference_ps, 11.25);
   EXPECT_EQ(joined.reference_runs, 24);
+  EXPECT_EQ(joined.reference_nonmonotone, "yes");
+  EXPECT_EQ(find_row(rows, "setup_rising.D.rise", 5, 10).reference_nonmonotone, "no");
 }
 
 TEST(LedgerJoin, MissingGroupFails) {
@@ -846,6 +871,7 @@ TEST_F(LedgerTest, JoinCopiesErrorEntry) {
   pl::ReferenceEntry& failed = references[0].entries[1];
   failed.passfail_ps.reset();
   failed.pushout_ps.reset();
+  failed.pushout_nonmonotone.reset();
   failed.coarse_ps.reset();
   failed.runs = 7;
   failed.status = "error: at 3.0000 ps output ends the window between the rails";
@@ -857,6 +883,7 @@ TEST_F(LedgerTest, JoinCopiesErrorEntry) {
   EXPECT_FALSE(joined.reference_coarse_ps);
   EXPECT_EQ(joined.reference_runs, 7);
   EXPECT_EQ(joined.reference_status, failed.status);
+  EXPECT_EQ(joined.reference_nonmonotone, "");
 
   pl::write_ledger(file("ledger.csv"), rows);
   EXPECT_EQ(pl::read_ledger(file("ledger.csv")).size(), 8u);
@@ -885,6 +912,8 @@ TEST(LedgerJoin, OtherRowsKeepEmptyReferences) {
                  entry.reference_fine_ps || entry.reference_runs)
         << entry.group;
     EXPECT_EQ(entry.reference_status, "") << entry.group;
+    EXPECT_EQ(entry.reference_nonmonotone, "") << entry.group;
+    EXPECT_FALSE(entry.step_divisor) << entry.group;
   }
 }
 

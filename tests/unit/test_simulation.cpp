@@ -551,6 +551,7 @@ TEST_F(KitTest, ReplayOfEntryWithoutWrittenValueFailsUnlessItsTableIsLeftOut) {
   measured.value = 12.5;
   measured.runs = 14;
   measured.status = "ok";
+  measured.step_divisor = 1;
   measured.reference_status = "error: no sweep in this test";
   LedgerRow failed = measured;
   failed.index_1 = 10;

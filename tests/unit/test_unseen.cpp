@@ -25,6 +25,8 @@ const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/unseen/";
 const std::string kHashOne = "898992b8a9cf5f1107b3ad22e6dd25cfa5dba94e73764edee996765983af435b";
 const std::string kHashTwo = "cfdaca55fdf968f6c81c1d8e9554340ae73c5f39c84e0f80902cf7f860f15b38";
 const std::string kHeader =
+    "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status,guard,found";
+const std::string kFirstHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status";
 
 const std::vector<double> kSlews = {5, 10, 20, 40, 80, 160, 320};
@@ -336,9 +338,9 @@ TEST_F(UnseenFileTest, WritesTheCommittedFormat) {
             "# unseen cell=DFFHQNx1_ASAP7_75t_R criterion=pushout ledger_sha256=" + kHashOne + "\n" +
                 kHeader + "\n" +
                 "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,6.666666667,6.666666667,"
-                "12.5000,12.3120,-0.1880,11,ok\n"
+                "12.5000,12.3120,-0.1880,11,ok,,\n"
                 "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,8.333333333,8.333333333,"
-                "12.7000,,,0,\"error: no convergence, after 3 runs\"\n");
+                "12.7000,,,0,\"error: no convergence, after 3 runs\",,\n");
   EXPECT_FALSE(fs::exists(file("out.csv.tmp")));
 }
 
@@ -420,7 +422,7 @@ TEST_F(UnseenFileTest, ErrorColumnThatIsNotDirectMinusInterpolatedFails) {
 TEST_F(UnseenFileTest, InconsistentRowsFail) {
   const std::string first = "# unseen cell=A criterion=pushout ledger_sha256=" + kHashOne;
   const std::string row =
-      "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,51.2000,51.0100,-0.1900,1,ok";
+      "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,51.2000,51.0100,-0.1900,1,ok,,";
   expect_input_error(
       [&] {
         pl::read_unseen(
@@ -431,14 +433,14 @@ TEST_F(UnseenFileTest, InconsistentRowsFail) {
       [&] {
         pl::read_unseen(write_text("okempty.csv", first + "\n" + kHeader + "\n" +
                                                       "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,"
-                                                      "51.2000,,,1,ok\n"));
+                                                      "51.2000,,,1,ok,,\n"));
       },
       "okempty.csv:3: status ok but no direct value");
   expect_input_error(
       [&] {
         pl::read_unseen(write_text("capacitance.csv", first + "\n" + kHeader + "\n" +
                                                           "pins,D,CLK,x,capacitance,0,0,0.5000,0.5000,"
-                                                          "0.0000,1,ok\n"));
+                                                          "0.0000,1,ok,,\n"));
       },
       "capacitance.csv:3: table 'capacitance' is not a constraint, delay or slew table");
   expect_input_error(

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -1000,4 +1001,307 @@ TEST(LedgerJoin, CriterionWithoutReferenceFails) {
   for (auto& entry : parts) entry.criterion = "pushout10";
   expect_input_error([&] { pl::join_ledger_parts(parts, kGroups, all_references()); },
                      "criterion pushout10 is neither passfail nor pushout");
+}
+
+// First format
+
+TEST_F(LedgerTest, FirstFormatIsReadAtTheFullStep) {
+  std::string text = read_text(kCases + "good.csv");
+  ASSERT_EQ(text.substr(0, text.find('\n')), kFirstHeader);
+  auto rows = pl::read_ledger(kCases + "good.csv");
+  ASSERT_EQ(rows.size(), 5u);
+
+  // Constraint rows with ok, unconverged and error status alike
+  for (const auto& entry : rows) {
+    if (pl::is_constraint_table(entry.table))
+      EXPECT_EQ(entry.step_divisor, 1) << entry.status;
+    else
+      EXPECT_FALSE(entry.step_divisor) << entry.table;
+    EXPECT_EQ(entry.reference_nonmonotone, "") << entry.table;
+  }
+
+  // Written back in the current format
+  pl::write_ledger(file("out.csv"), rows);
+  std::string written = read_text(file("out.csv"));
+  EXPECT_EQ(written.substr(0, written.find('\n')), kHeader);
+  for (const std::string& line : {
+           std::string("delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,ok,,,,,,,,"),
+           std::string("pins,D,,,capacitance,0,0,0.520000,1,0,ok,,,,,,,,"),
+           std::string("setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok,1,"
+                       "12.2500,102.2500,5,1,25,ok,"),
+           std::string("setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,20,,9,0,"
+                       "unconverged: window too narrow,1,9.2500,102.2500,5,1,22,ok,"),
+           std::string("setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,10,10,,3,0,"
+                       "\"error: ngspice stopped, no convergence\",1,11.2500,102.2500,5,1,24,ok,"),
+       })
+    EXPECT_NE(written.find("\n" + line + "\n"), std::string::npos) << line << "\n" << written;
+
+  auto again = pl::read_ledger(file("out.csv"));
+  ASSERT_EQ(again.size(), rows.size());
+  for (const auto& entry : again)
+    EXPECT_EQ(entry.step_divisor, pl::is_constraint_table(entry.table) ? std::optional<int>(1) : std::nullopt);
+}
+
+TEST_F(LedgerTest, FieldCountFollowsTheHeader) {
+  std::string current = kConstraintRow + kOkReference;
+  std::string first = "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok,"
+                      "12.2500,102.2500,5,1,25,ok";
+  EXPECT_NO_THROW(pl::read_ledger(write_text("current.csv", kHeader + "\n" + current + "\n")));
+  EXPECT_NO_THROW(pl::read_ledger(write_text("first.csv", kFirstHeader + "\n" + first + "\n")));
+  expect_input_error([&] { pl::read_ledger(write_text("a.csv", kHeader + "\n" + first + "\n")); },
+                     "a.csv:2: 17 fields, expected 19");
+  expect_input_error([&] { pl::read_ledger(write_text("b.csv", kFirstHeader + "\n" + current + "\n")); },
+                     "b.csv:2: 19 fields, expected 17");
+  expect_input_error([&] { pl::read_ledger(write_text("c.csv", kHeader + "\n" + current + ",\n")); },
+                     "c.csv:2: 20 fields, expected 19");
+  std::string short_row = current.substr(0, current.rfind(','));
+  expect_input_error([&] { pl::read_ledger(write_text("d.csv", kHeader + "\n" + short_row + "\n")); },
+                     "d.csv:2: 18 fields, expected 19");
+}
+
+TEST_F(LedgerTest, ReadsCurrentFormatCaseFile) {
+  auto rows = pl::read_ledger(kCases + "cliff_and_step.csv");
+  ASSERT_EQ(rows.size(), 6u);
+
+  const pl::LedgerRow& cliff = find_row(rows, "setup_rising.D.fall", 5, 10);
+  EXPECT_EQ(cliff.status, "cliff");
+  ASSERT_TRUE(cliff.has_value);
+  EXPECT_DOUBLE_EQ(cliff.value, 9.5);
+  EXPECT_EQ(cliff.step_divisor, 2);
+  EXPECT_EQ(cliff.reference_ps, 9.25);
+  EXPECT_EQ(cliff.reference_nonmonotone, "yes");
+
+  const pl::LedgerRow& ok = find_row(rows, "setup_rising.D.rise", 5, 10);
+  EXPECT_EQ(ok.step_divisor, 1);
+  EXPECT_EQ(ok.reference_nonmonotone, "no");
+  const pl::LedgerRow& unproven = find_row(rows, "setup_rising.D.rise", 5, 20);
+  EXPECT_FALSE(unproven.has_value);
+  EXPECT_EQ(unproven.step_divisor, 4);
+  EXPECT_EQ(unproven.reference_nonmonotone, "");
+  const pl::LedgerRow& finer = find_row(rows, "setup_rising.D.rise", 10, 10);
+  EXPECT_EQ(finer.step_divisor, 4);
+  EXPECT_EQ(finer.reference_nonmonotone, "");
+  for (const auto& entry : rows) {
+    if (pl::is_constraint_table(entry.table)) continue;
+    EXPECT_FALSE(entry.step_divisor) << entry.group;
+    EXPECT_EQ(entry.reference_nonmonotone, "") << entry.group;
+  }
+
+  pl::write_ledger(file("out.csv"), rows);
+  EXPECT_EQ(read_text(file("out.csv")), read_text(kCases + "cliff_and_step.csv"));
+}
+
+// Cliff status
+
+TEST_F(LedgerTest, CliffRowCarriesItsValue) {
+  const std::string cliff = "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,cliff,1";
+  std::string path = write_row("cliff.csv", cliff + kOkReference);
+  auto rows = pl::read_ledger(path);
+  ASSERT_EQ(rows.size(), 1u);
+  EXPECT_EQ(rows[0].status, "cliff");
+  ASSERT_TRUE(rows[0].has_value);
+  EXPECT_DOUBLE_EQ(rows[0].value, 12.3456);
+  pl::write_ledger(file("again.csv"), rows);
+  EXPECT_EQ(read_text(file("again.csv")), read_text(path));
+
+  // In a ledger part too
+  const std::string head =
+      "# part cell=C criterion=pushout group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kHeader + "\n";
+  auto part_rows = pl::read_ledger_part(write_text("part.csv", head + cliff + kNoReference + "\n")).rows;
+  ASSERT_EQ(part_rows.size(), 1u);
+  EXPECT_EQ(part_rows[0].status, "cliff");
+  EXPECT_TRUE(part_rows[0].has_value);
+}
+
+TEST_F(LedgerTest, CliffRowWithoutValueOrOffConstraintFails) {
+  expect_input_error(
+      [&] {
+        pl::read_ledger(write_row(
+            "bare.csv", "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,,14,2,cliff,1" + kOkReference));
+      },
+      "bare.csv:2: status cliff but no value");
+  for (const std::string& line : {
+           std::string("delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,cliff,"),
+           std::string("delay.CLK.QN,QN,CLK,rising_edge,rise_transition,5,0.72,20.5000,1,1,cliff,"),
+           std::string("pins,D,,,capacitance,0,0,0.520000,1,0,cliff,"),
+       })
+    expect_input_error([&] { pl::read_ledger(write_row("delay.csv", line + kNoReference)); },
+                       "delay.csv:2: status cliff on a");
+  for (const char* status : {"cliffs", "Cliff", "cliff:"})
+    expect_input_error(
+        [&] {
+          pl::read_ledger(write_row("word.csv", "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,"
+                                                "12.3456,14,2," + std::string(status) + ",1" + kOkReference));
+        },
+        "word.csv:2: unknown status '" + std::string(status) + "'");
+
+  // The writer refuses the same rows
+  pl::LedgerRow bare = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 10, 0), 1);
+  bare.has_value = false;
+  bare.status = "cliff";
+  EXPECT_THROW(pl::write_ledger(file("bare_out.csv"), {bare}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("bare_out.csv")));
+  pl::LedgerRow delay = row("delay.CLK.QN", "cell_rise", 5, 0.72, 40.125);
+  delay.status = "cliff";
+  EXPECT_THROW(pl::write_ledger(file("delay_out.csv"), {delay}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("delay_out.csv")));
+}
+
+// Step divisor
+
+TEST_F(LedgerTest, StepDivisorOnConstraintRowsOnly) {
+  const std::string constraint = "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok,";
+  for (int divisor : {1, 2, 4}) {
+    auto rows = pl::read_ledger(write_row("good.csv", constraint + std::to_string(divisor) + kOkReference));
+    EXPECT_EQ(rows.at(0).step_divisor, divisor);
+  }
+
+  expect_input_error([&] { pl::read_ledger(write_row("missing.csv", constraint + kOkReference)); },
+                     "missing.csv:2: constraint row has no step_divisor");
+  const std::string unconverged =
+      "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,,14,2,unconverged: x,";
+  expect_input_error([&] { pl::read_ledger(write_row("unconverged.csv", unconverged + kOkReference)); },
+                     "unconverged.csv:2: constraint row has no step_divisor");
+  const std::vector<std::pair<std::string, std::string>> bad = {
+      {"3", "step_divisor 3 is not 1, 2, 4"},      {"0", "step_divisor 0 is not 1, 2, 4"},
+      {"6", "step_divisor 6 is not 1, 2, 4"},      {"-2", "step_divisor is not a count: '-2'"},
+      {"2.0", "step_divisor is not a count: '2.0'"}, {"x", "step_divisor is not a count: 'x'"},
+  };
+  for (const auto& [divisor, message] : bad)
+    expect_input_error([&] { pl::read_ledger(write_row("bad.csv", constraint + divisor + kOkReference)); },
+                       "bad.csv:2: " + message);
+
+  for (const std::string& line : {
+           std::string("delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,ok,1"),
+           std::string("delay.CLK.QN,QN,CLK,rising_edge,fall_transition,5,0.72,20.5000,1,1,ok,1"),
+           std::string("pins,D,,,capacitance,0,0,0.520000,1,0,ok,1"),
+       })
+    expect_input_error([&] { pl::read_ledger(write_row("other.csv", line + kNoReference)); },
+                       "other.csv:2: step_divisor on a");
+
+  // A ledger part needs it as well
+  const std::string head =
+      "# part cell=C criterion=pushout group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kHeader + "\n";
+  expect_input_error([&] { pl::read_ledger_part(write_text("part.csv", head + constraint + kNoReference + "\n")); },
+                     "part.csv:3: constraint row has no step_divisor");
+
+  // The writer refuses the same rows
+  pl::LedgerRow without = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5), 12.25);
+  without.step_divisor.reset();
+  pl::LedgerRow three = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5), 12.25);
+  three.step_divisor = 3;
+  pl::LedgerRow delay = row("delay.CLK.QN", "cell_rise", 5, 0.72, 40.125);
+  delay.step_divisor = 1;
+  for (const auto& entry : {without, three, delay}) {
+    EXPECT_THROW(pl::write_ledger(file("out.csv"), {entry}), std::runtime_error);
+    EXPECT_FALSE(fs::exists(file("out.csv")));
+  }
+}
+
+// Non-monotone push-out in a joined ledger
+
+TEST_F(LedgerTest, ReferenceNonmonotoneWords) {
+  auto path = [&](const std::string& figures) { return write_row("ledger.csv", kConstraintRow + figures); };
+  for (const char* word : {"yes", "no", ""}) {
+    std::string written = path(",12.2500,102.2500,5,1,25,ok," + std::string(word));
+    auto rows = pl::read_ledger(written);
+    EXPECT_EQ(rows.at(0).reference_nonmonotone, word);
+    pl::write_ledger(file("again.csv"), rows);
+    EXPECT_EQ(read_text(file("again.csv")), read_text(written)) << word;
+  }
+
+  for (const char* word : {"maybe", "y", "Yes"})
+    expect_input_error([&] { pl::read_ledger(path(",12.2500,102.2500,5,1,25,ok," + std::string(word))); },
+                       "ledger.csv:2: reference_nonmonotone is '" + std::string(word) + "', expected yes, no or empty");
+  for (const char* word : {"yes", "no"})
+    expect_input_error([&] { pl::read_ledger(path(",,102.2500,5,1,110,error: stopped," + std::string(word))); },
+                       "ledger.csv:2: reference_nonmonotone given with reference_status 'error: stopped'");
+
+  pl::LedgerRow failed = row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5);
+  failed.reference_runs = 3;
+  failed.reference_status = "error: stopped";
+  failed.reference_nonmonotone = "no";
+  EXPECT_THROW(pl::write_ledger(file("out.csv"), {failed}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("out.csv")));
+}
+
+// Non-monotone push-out in a reference part
+
+TEST_F(LedgerTest, ReferencePartNonmonotoneFlag) {
+  const std::string head =
+      "# reference cell=C group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kReferenceHeader + "\n";
+  std::string path = write_text("good.csv", head +
+                                                "5,5,102.2500,5,1,25,1,5.2500,8.2500,yes,ok\n"
+                                                "5,10,102.2500,5,1,25,1,5.2500,8.2500,no,ok\n"
+                                                "5,20,,,,3,0,,,,error: no baseline\n");
+  auto read = pl::read_reference_part(path);
+  ASSERT_EQ(read.entries.size(), 3u);
+  EXPECT_EQ(read.entries[0].pushout_nonmonotone, true);
+  EXPECT_EQ(read.entries[1].pushout_nonmonotone, false);
+  EXPECT_FALSE(read.entries[2].pushout_nonmonotone);
+  pl::write_reference_part(file("again.csv"), read);
+  EXPECT_EQ(read_text(file("again.csv")), read_text(path));
+
+  const std::vector<std::pair<std::string, std::string>> cases = {
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,,ok", "status ok but no pushout_nonmonotone"},
+      {"5,5,,,,3,0,,,no,error: no baseline", "pushout_nonmonotone given with status 'error: no baseline'"},
+      {"5,5,,,,3,0,,,yes,error: no baseline", "pushout_nonmonotone given with status 'error: no baseline'"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,y,ok", "pushout_nonmonotone is 'y', expected yes, no or empty"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,YES,ok", "pushout_nonmonotone is 'YES', expected yes, no or empty"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,1,ok", "pushout_nonmonotone is '1', expected yes, no or empty"},
+  };
+  for (const auto& [line, message] : cases)
+    expect_input_error([&] { pl::read_reference_part(write_text("bad.csv", head + line + "\n")); },
+                       "bad.csv:3: " + message);
+
+  // The writer and the join refuse the same entries
+  pl::ReferencePart unflagged = reference("setup_rising.D.rise");
+  unflagged.entries[1].pushout_nonmonotone.reset();
+  EXPECT_THROW(pl::write_reference_part(file("a.csv"), unflagged), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("a.csv")));
+  pl::ReferencePart flagged_error = reference("setup_rising.D.rise");
+  flagged_error.entries[0].passfail_ps.reset();
+  flagged_error.entries[0].pushout_ps.reset();
+  flagged_error.entries[0].status = "error: no baseline";
+  EXPECT_THROW(pl::write_reference_part(file("b.csv"), flagged_error), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("b.csv")));
+
+  auto references = all_references();
+  references[2].entries[0].pushout_nonmonotone.reset();
+  expect_input_error([&] { pl::join_ledger_parts(all_parts(), kGroups, references); },
+                     "status ok but no pushout_nonmonotone");
+}
+
+TEST_F(LedgerTest, JoinTakesNonmonotoneOnPushOutRowsOnly) {
+  // The flags differ between the two entries of a group and from one group to the next, and
+  // each assignment is also tried the other way round
+  for (bool flag : {true, false}) {
+    auto references = all_references();
+    for (std::size_t k = 0; k < references.size(); ++k) {
+      bool first = (k % 2 == 0) == flag;
+      references[k].entries[0].pushout_nonmonotone = first;   // (20, 10)
+      references[k].entries[1].pushout_nonmonotone = !first;  // (10, 10)
+    }
+
+    for (const char* criterion : {"pushout", "passfail"}) {
+      auto parts = all_parts();
+      for (auto& entry : parts) entry.criterion = criterion;
+      auto rows = pl::join_ledger_parts(parts, kGroups, references);
+      pl::write_ledger(file("ledger.csv"), rows);
+      auto read = pl::read_ledger(file("ledger.csv"));
+
+      bool pushout = criterion == std::string("pushout");
+      for (std::size_t k = 0; k < kGroups.size(); ++k) {
+        bool first = (k % 2 == 0) == flag;
+        std::string below = pushout ? (first ? "yes" : "no") : "";
+        std::string above = pushout ? (first ? "no" : "yes") : "";
+        for (const auto* joined : {&rows, &read}) {
+          EXPECT_EQ(find_row(*joined, kGroups[k], 20, 10).reference_nonmonotone, below)
+              << criterion << " " << kGroups[k] << " flag " << flag;
+          EXPECT_EQ(find_row(*joined, kGroups[k], 10, 10).reference_nonmonotone, above)
+              << criterion << " " << kGroups[k] << " flag " << flag;
+        }
+      }
+    }
+  }
 }

@@ -470,6 +470,131 @@ TEST_F(UnseenFileTest, JoinMergesPartsInGroupOrder) {
   }
 }
 
+// Guard and cliff
+
+TEST_F(UnseenFileTest, FirstFormatReadsWithoutGuard) {
+  std::string text = read_text(kCases + "good.unseen.csv");
+  ASSERT_EQ(text.substr(text.find('\n') + 1, kFirstHeader.size() + 1), kFirstHeader + "\n");
+  pl::UnseenFile read = pl::read_unseen(kCases + "good.unseen.csv");
+  ASSERT_EQ(read.rows.size(), 4u);
+  for (const pl::UnseenResult& row : read.rows) {
+    EXPECT_EQ(row.guard, "") << row.group;
+    EXPECT_FALSE(row.found) << row.group;
+  }
+
+  // Written back in the current format
+  pl::write_unseen(file("out.csv"), read);
+  std::string written = read_text(file("out.csv"));
+  EXPECT_NE(written.find("\n" + kHeader + "\n"), std::string::npos) << written;
+  EXPECT_NE(written.find("\nsetup_rising.D.rise,D,CLK,setup_rising,rise_constraint,6.666666667,6.666666667,"
+                         "12.5000,12.3120,-0.1880,11,ok,,\n"),
+            std::string::npos)
+      << written;
+  pl::UnseenFile again = pl::read_unseen(file("out.csv"));
+  ASSERT_EQ(again.rows.size(), read.rows.size());
+  for (const pl::UnseenResult& row : again.rows) {
+    EXPECT_EQ(row.guard, "");
+    EXPECT_FALSE(row.found);
+  }
+}
+
+TEST_F(UnseenFileTest, FieldCountFollowsTheHeader) {
+  const std::string first = "# unseen cell=A criterion=pushout ledger_sha256=" + kHashOne;
+  const std::string row = "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,51.2000,51.0100,-0.1900,1,ok";
+  EXPECT_NO_THROW(pl::read_unseen(write_text("first.csv", first + "\n" + kFirstHeader + "\n" + row + "\n")));
+  EXPECT_NO_THROW(pl::read_unseen(write_text("current.csv", first + "\n" + kHeader + "\n" + row + ",,\n")));
+  expect_input_error(
+      [&] { pl::read_unseen(write_text("a.csv", first + "\n" + kHeader + "\n" + row + "\n")); },
+      "a.csv:3: 12 fields, expected 14");
+  expect_input_error(
+      [&] { pl::read_unseen(write_text("b.csv", first + "\n" + kHeader + "\n" + row + ",\n")); },
+      "b.csv:3: 13 fields, expected 14");
+  expect_input_error(
+      [&] { pl::read_unseen(write_text("c.csv", first + "\n" + kFirstHeader + "\n" + row + ",,\n")); },
+      "c.csv:3: 14 fields, expected 12");
+}
+
+TEST_F(UnseenFileTest, GuardAndFoundRoundTrip) {
+  pl::UnseenFile read = pl::read_unseen(kCases + "guard.unseen.csv");
+  ASSERT_EQ(read.rows.size(), 5u);
+
+  const pl::UnseenResult& clear = read.rows[0];
+  EXPECT_EQ(clear.guard, "clear");
+  EXPECT_FALSE(clear.found);
+  EXPECT_EQ(clear.status, "ok");
+
+  const pl::UnseenResult& moved = read.rows[1];
+  EXPECT_EQ(moved.guard, "moved");
+  ASSERT_TRUE(moved.found && moved.direct);
+  EXPECT_DOUBLE_EQ(*moved.found, 12.65);
+  EXPECT_DOUBLE_EQ(*moved.direct, 13.9);
+  EXPECT_NEAR(moved.error(), 1.2, 1e-9);
+
+  const pl::UnseenResult& cliff = read.rows[2];
+  EXPECT_EQ(cliff.status, "cliff");
+  ASSERT_TRUE(cliff.direct);
+  EXPECT_DOUBLE_EQ(*cliff.direct, 11.8);
+  EXPECT_EQ(cliff.guard, "clear");
+
+  for (std::size_t k : {3, 4}) {
+    EXPECT_EQ(read.rows[k].guard, "") << k;
+    EXPECT_FALSE(read.rows[k].found) << k;
+  }
+  EXPECT_FALSE(read.rows[3].direct);
+  EXPECT_EQ(read.rows[4].table, "cell_rise");
+
+  pl::write_unseen(file("out.csv"), read);
+  EXPECT_EQ(read_text(file("out.csv")), read_text(kCases + "guard.unseen.csv"));
+}
+
+TEST_F(UnseenFileTest, GuardAndCliffChecks) {
+  const std::string first = "# unseen cell=A criterion=pushout ledger_sha256=" + kHashOne;
+  auto read = [&](const std::string& row) {
+    return pl::read_unseen(write_text("unseen.csv", first + "\n" + kHeader + "\n" + row + "\n"));
+  };
+  const std::string constraint = "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,6.5,6.5,12.5000,";
+  const std::string measured = constraint + "12.3120,-0.1880,11,";
+  const std::string delay = "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,51.2000,51.0100,-0.1900,1,";
+
+  for (const char* tail : {"ok,clear,", "ok,moved,12.1000", "ok,,", "cliff,,", "cliff,clear,"})
+    EXPECT_NO_THROW(read(measured + tail)) << tail;
+  EXPECT_EQ(read(measured + "cliff,,").rows.at(0).status, "cliff");
+
+  const std::vector<std::pair<std::string, std::string>> cases = {
+      {measured + "ok,moved,", "guard moved but no found value"},
+      {measured + "ok,clear,12.1000", "found value given without a moved guard"},
+      {measured + "ok,,12.1000", "found value given without a moved guard"},
+      {measured + "ok,maybe,", "guard is 'maybe', expected clear, moved or empty"},
+      {measured + "ok,Moved,12.1000", "guard is 'Moved', expected clear, moved or empty"},
+      {measured + "ok,moved,12.1ps", "found is not a number: '12.1ps'"},
+      {measured + "ok,moved,nan", "found is not a number: 'nan'"},
+      {delay + "ok,clear,", "guard on a cell_rise point"},
+      {delay + "ok,moved,50.0000", "guard on a cell_rise point"},
+      {constraint + ",,0,cliff,,", "status cliff but no direct value"},
+      {delay + "cliff,,", "status cliff on a cell_rise point"},
+      {measured + "cliffs,,", "unknown status 'cliffs'"},
+  };
+  for (const auto& [row, message] : cases) expect_input_error([&] { read(row); }, "unseen.csv:3: " + message);
+
+  // The writer refuses the same rows
+  pl::UnseenResult unfound = result("rise_constraint", 6.5, 6.5, 12.5, 12.312);
+  unfound.guard = "moved";
+  pl::UnseenResult stray = result("rise_constraint", 6.5, 6.5, 12.5, 12.312);
+  stray.guard = "clear";
+  stray.found = 12.1;
+  pl::UnseenResult guarded_delay = result("cell_rise", 6.5, 0.96, 51.2, 51.01);
+  guarded_delay.guard = "clear";
+  pl::UnseenResult cliff_delay = result("cell_rise", 6.5, 0.96, 51.2, 51.01);
+  cliff_delay.status = "cliff";
+  pl::UnseenResult bare_cliff = result("rise_constraint", 6.5, 6.5, 12.5, 0);
+  bare_cliff.direct.reset();
+  bare_cliff.status = "cliff";
+  for (const auto& row : {unfound, stray, guarded_delay, cliff_delay, bare_cliff}) {
+    EXPECT_THROW(pl::write_unseen(file("out.csv"), results({row})), std::runtime_error) << row.table;
+    EXPECT_FALSE(fs::exists(file("out.csv")));
+  }
+}
+
 TEST(UnseenJoin, PartsWithDifferingHashesFail) {
   std::vector<pl::UnseenFile> parts = {pl::read_unseen(kCases + "part_setup.unseen.csv"),
                                        pl::read_unseen(kCases + "part_delay_other_ledger.unseen.csv")};

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -18,14 +19,20 @@ using pl::expect_input_error;
 
 const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/ledger/";
 const std::string kHeader =
+    "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,step_divisor,"
+    "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status,"
+    "reference_nonmonotone";
+const std::string kFirstHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,"
     "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status";
 const std::string kReferenceHeader =
-    "index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,status";
+    "index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,pushout_nonmonotone,status";
 
 // Ok reference figures for a constraint row of a joined ledger
-const std::string kOkReference = ",12.2500,102.2500,5,1,25,ok";
-const std::string kNoReference = ",,,,,,";
+const std::string kOkReference = ",12.2500,102.2500,5,1,25,ok,no";
+const std::string kNoReference = ",,,,,,,";
+// Delay, slew and capacitance rows: no step_divisor and no reference figures
+const std::string kBareTail = "," + kNoReference;
 
 class LedgerTest : public pl::FolderTest {
  protected:
@@ -62,6 +69,7 @@ pl::LedgerRow row(const std::string& group, const std::string& table, double ind
   entry.runs = 10;
   entry.cache_hits = 0;
   entry.status = "ok";
+  if (pl::is_constraint_table(table)) entry.step_divisor = 1;
   return entry;
 }
 
@@ -89,7 +97,8 @@ pl::LedgerPart part(const std::string& group, const std::string& measure_hash = 
   return entry;
 }
 
-pl::ReferenceEntry reference_entry(double index_1, double index_2, double passfail, double pushout) {
+pl::ReferenceEntry reference_entry(double index_1, double index_2, double passfail, double pushout,
+                                   bool nonmonotone = false) {
   pl::ReferenceEntry entry;
   entry.index_1 = index_1;
   entry.index_2 = index_2;
@@ -100,11 +109,13 @@ pl::ReferenceEntry reference_entry(double index_1, double index_2, double passfa
   entry.cache_hits = 3;
   entry.passfail_ps = passfail;
   entry.pushout_ps = pushout;
+  entry.pushout_nonmonotone = nonmonotone;
   entry.status = "ok";
   return entry;
 }
 
-// Pass-fail lies below push-out at (20, 10) and above it at (10, 10)
+// Pass-fail lies below push-out at (20, 10) and above it at (10, 10). Push-out passed again
+// nearer the edge at (20, 10) only
 pl::ReferencePart reference(const std::string& group, const std::string& measure_hash = "aa01",
                             const std::string& cell_hash = "cc01") {
   pl::ReferencePart entry;
@@ -113,8 +124,8 @@ pl::ReferencePart reference(const std::string& group, const std::string& measure
   entry.measure_hash = measure_hash;
   entry.cell_hash = cell_hash;
   entry.path = "reference_" + group + ".csv";
-  entry.entries.push_back(reference_entry(20, 10, 4.25, 6.25));
-  entry.entries.push_back(reference_entry(10, 10, 7.25, 5.25));
+  entry.entries.push_back(reference_entry(20, 10, 4.25, 6.25, true));
+  entry.entries.push_back(reference_entry(10, 10, 7.25, 5.25, false));
   return entry;
 }
 
@@ -237,27 +248,27 @@ TEST_F(LedgerTest, HeaderOnlyGivesNoRows) {
 
 TEST_F(LedgerTest, NegativeCountFailsZeroPasses) {
   std::string base = "pins,D,,,capacitance,0,0,0.52,";
-  EXPECT_NO_THROW(pl::read_ledger(write_row("zero.csv", base + "0,0,ok" + kNoReference)));
-  expect_input_error([&] { pl::read_ledger(write_row("runs.csv", base + "-1,0,ok" + kNoReference)); },
+  EXPECT_NO_THROW(pl::read_ledger(write_row("zero.csv", base + "0,0,ok" + kBareTail)));
+  expect_input_error([&] { pl::read_ledger(write_row("runs.csv", base + "-1,0,ok" + kBareTail)); },
                      "runs.csv:2:");
-  expect_input_error([&] { pl::read_ledger(write_row("hits.csv", base + "0,-1,ok" + kNoReference)); },
+  expect_input_error([&] { pl::read_ledger(write_row("hits.csv", base + "0,-1,ok" + kBareTail)); },
                      "hits.csv:2:");
-  expect_input_error([&] { pl::read_ledger(write_row("word.csv", base + "two,0,ok" + kNoReference)); },
+  expect_input_error([&] { pl::read_ledger(write_row("word.csv", base + "two,0,ok" + kBareTail)); },
                      "word.csv:2:");
 }
 
 TEST_F(LedgerTest, StatusWords) {
   std::string base = "pins,D,,,capacitance,0,0,,1,0,";
-  EXPECT_NO_THROW(pl::read_ledger(write_row("a.csv", base + "error: stopped" + kNoReference)));
-  EXPECT_NO_THROW(pl::read_ledger(write_row("b.csv", base + "unconverged: x" + kNoReference)));
-  expect_input_error([&] { pl::read_ledger(write_row("c.csv", base + "error" + kNoReference)); },
+  EXPECT_NO_THROW(pl::read_ledger(write_row("a.csv", base + "error: stopped" + kBareTail)));
+  EXPECT_NO_THROW(pl::read_ledger(write_row("b.csv", base + "unconverged: x" + kBareTail)));
+  expect_input_error([&] { pl::read_ledger(write_row("c.csv", base + "error" + kBareTail)); },
                      "c.csv:2:");
-  expect_input_error([&] { pl::read_ledger(write_row("d.csv", base + kNoReference)); },
+  expect_input_error([&] { pl::read_ledger(write_row("d.csv", base + kBareTail)); },
                      "d.csv:2:");
 }
 
 TEST_F(LedgerTest, NonFiniteNumberFails) {
-  std::string path = write_row("nan.csv", "pins,D,,,capacitance,0,0,nan,1,0,ok" + kNoReference);
+  std::string path = write_row("nan.csv", "pins,D,,,capacitance,0,0,nan,1,0,ok" + kBareTail);
   expect_input_error([&] { pl::read_ledger(path); }, "nan.csv:2:");
 }
 
@@ -270,8 +281,8 @@ TEST_F(LedgerTest, UnterminatedQuoteFails) {
 // Reference figures in a joined ledger
 
 const std::string kConstraintRow =
-    "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok";
-const std::string kDelayRow = "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,ok";
+    "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok,1";
+const std::string kDelayRow = "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,ok,";
 
 TEST_F(LedgerTest, ConstraintRowWithoutReferenceFails) {
   EXPECT_NO_THROW(pl::read_ledger(write_row("good.csv", kConstraintRow + kOkReference)));
@@ -280,9 +291,9 @@ TEST_F(LedgerTest, ConstraintRowWithoutReferenceFails) {
 
   // Figures without a status, and a fall_constraint row
   expect_input_error(
-      [&] { pl::read_ledger(write_row("nostatus.csv", kConstraintRow + ",12.2500,102.2500,5,1,25,")); },
+      [&] { pl::read_ledger(write_row("nostatus.csv", kConstraintRow + ",12.2500,102.2500,5,1,25,,")); },
       "nostatus.csv:2: constraint row has no reference figures");
-  std::string fall = "setup_rising.D.fall,D,CLK,setup_rising,fall_constraint,5,10,12.3456,14,2,ok";
+  std::string fall = "setup_rising.D.fall,D,CLK,setup_rising,fall_constraint,5,10,12.3456,14,2,ok,1";
   expect_input_error([&] { pl::read_ledger(write_row("fall.csv", fall + kNoReference)); },
                      "fall.csv:2: constraint row has no reference figures");
 }
@@ -290,11 +301,11 @@ TEST_F(LedgerTest, ConstraintRowWithoutReferenceFails) {
 TEST_F(LedgerTest, ReferenceFiguresOnOtherRowsFail) {
   const std::vector<std::string> rows = {
       kDelayRow,
-      "delay.CLK.QN,QN,CLK,rising_edge,rise_transition,5,0.72,20.5000,1,1,ok",
-      "pins,D,,,capacitance,0,0,0.520000,1,0,ok",
+      "delay.CLK.QN,QN,CLK,rising_edge,rise_transition,5,0.72,20.5000,1,1,ok,",
+      "pins,D,,,capacitance,0,0,0.520000,1,0,ok,",
   };
-  const std::vector<std::string> figures = {",12.2500,,,,,", ",,102.2500,,,,", ",,,5,,,",
-                                            ",,,,1,,",       ",,,,,25,",       ",,,,,,ok"};
+  const std::vector<std::string> figures = {",12.2500,,,,,,", ",,102.2500,,,,,", ",,,5,,,,", ",,,,1,,,",
+                                            ",,,,,25,,",      ",,,,,,ok,",        ",,,,,,,yes", ",,,,,,,no"};
   for (const std::string& line : rows) {
     EXPECT_NO_THROW(pl::read_ledger(write_row("good.csv", line + kNoReference)));
     for (const std::string& figure : figures)
@@ -305,13 +316,13 @@ TEST_F(LedgerTest, ReferenceFiguresOnOtherRowsFail) {
 
 TEST_F(LedgerTest, GarbledReferenceNumberFails) {
   const std::vector<std::pair<std::string, std::string>> cases = {
-      {",12.25ps,102.2500,5,1,25,ok", "reference is not a number: '12.25ps'"},
-      {",12.2500,x,5,1,25,ok", "reference_origin is not a number: 'x'"},
-      {",12.2500,102.2500,5ps,1,25,ok", "reference_coarse is not a number: '5ps'"},
-      {",12.2500,102.2500,5, 1,25,ok", "reference_fine starts with white space"},
-      {",12.2500,102.2500,5,1,2.5,ok", "reference_runs is not a count: '2.5'"},
-      {",12.2500,102.2500,5,1,-1,ok", "reference_runs is not a count: '-1'"},
-      {",inf,102.2500,5,1,25,ok", "reference is not a number: 'inf'"},
+      {",12.25ps,102.2500,5,1,25,ok,", "reference is not a number: '12.25ps'"},
+      {",12.2500,x,5,1,25,ok,", "reference_origin is not a number: 'x'"},
+      {",12.2500,102.2500,5ps,1,25,ok,", "reference_coarse is not a number: '5ps'"},
+      {",12.2500,102.2500,5, 1,25,ok,", "reference_fine starts with white space"},
+      {",12.2500,102.2500,5,1,2.5,ok,", "reference_runs is not a count: '2.5'"},
+      {",12.2500,102.2500,5,1,-1,ok,", "reference_runs is not a count: '-1'"},
+      {",inf,102.2500,5,1,25,ok,", "reference is not a number: 'inf'"},
   };
   for (const auto& [figures, message] : cases)
     expect_input_error([&] { pl::read_ledger(write_row("bad.csv", kConstraintRow + figures)); },
@@ -324,25 +335,25 @@ TEST_F(LedgerTest, ReferenceStatusWords) {
   };
 
   // Error with the sweep settings kept, or with nothing else
-  auto kept = read(",,102.2500,5,1,110,error: at 3.0000 ps output ends the window between the rails");
+  auto kept = read(",,102.2500,5,1,110,error: at 3.0000 ps output ends the window between the rails,");
   EXPECT_FALSE(kept[0].reference_ps);
   EXPECT_EQ(kept[0].reference_runs, 110);
   EXPECT_EQ(kept[0].reference_status, "error: at 3.0000 ps output ends the window between the rails");
-  EXPECT_NO_THROW(read(",,,,,,error: no baseline"));
+  EXPECT_NO_THROW(read(",,,,,,error: no baseline,"));
 
-  expect_input_error([&] { read(",12.2500,102.2500,5,1,25,error: stopped"); },
+  expect_input_error([&] { read(",12.2500,102.2500,5,1,25,error: stopped,"); },
                      "ledger.csv:2: reference given with reference_status 'error: stopped'");
   for (const char* status : {"done", "error", "OK", " ok"})
-    expect_input_error([&] { read(",12.2500,102.2500,5,1,25," + std::string(status)); },
+    expect_input_error([&] { read(",12.2500,102.2500,5,1,25," + std::string(status) + ","); },
                        "ledger.csv:2: unknown reference_status '" + std::string(status) + "'");
 
   // Status ok needs every figure
   const std::vector<std::pair<std::string, std::string>> incomplete = {
-      {",,102.2500,5,1,25,ok", "reference"},
-      {",12.2500,,5,1,25,ok", "reference_origin"},
-      {",12.2500,102.2500,,1,25,ok", "reference_coarse"},
-      {",12.2500,102.2500,5,,25,ok", "reference_fine"},
-      {",12.2500,102.2500,5,1,,ok", "reference_runs"},
+      {",,102.2500,5,1,25,ok,", "reference"},
+      {",12.2500,,5,1,25,ok,", "reference_origin"},
+      {",12.2500,102.2500,,1,25,ok,", "reference_coarse"},
+      {",12.2500,102.2500,5,,25,ok,", "reference_fine"},
+      {",12.2500,102.2500,5,1,,ok,", "reference_runs"},
   };
   for (const auto& [figures, column] : incomplete)
     expect_input_error([&] { read(figures); }, "ledger.csv:2: reference_status ok but no " + column);
@@ -352,10 +363,10 @@ TEST_F(LedgerTest, ReferenceStepsMustBePositive) {
   auto read = [&](const std::string& figures) {
     return pl::read_ledger(write_row("ledger.csv", kConstraintRow + figures));
   };
-  EXPECT_NO_THROW(read(",12.2500,102.2500,0.001,0.001,25,ok"));
-  expect_input_error([&] { read(",12.2500,102.2500,0,1,25,ok"); }, "reference_coarse is not positive");
-  expect_input_error([&] { read(",12.2500,102.2500,5,0,25,ok"); }, "reference_fine is not positive");
-  expect_input_error([&] { read(",12.2500,102.2500,5,-1,25,ok"); }, "reference_fine is not positive");
+  EXPECT_NO_THROW(read(",12.2500,102.2500,0.001,0.001,25,ok,"));
+  expect_input_error([&] { read(",12.2500,102.2500,0,1,25,ok,"); }, "reference_coarse is not positive");
+  expect_input_error([&] { read(",12.2500,102.2500,5,0,25,ok,"); }, "reference_fine is not positive");
+  expect_input_error([&] { read(",12.2500,102.2500,5,-1,25,ok,"); }, "reference_fine is not positive");
 }
 
 // Ledger writing
@@ -393,8 +404,10 @@ TEST_F(LedgerTest, WriteFormatsNumbers) {
   entry.reference_origin_ps = 102.123456;
   entry.reference_coarse_ps = 2.5;
   entry.reference_fine_ps = 0.5;
+  entry.reference_nonmonotone = "yes";
   pl::LedgerRow empty = row("setup_rising.D.rise", "rise_constraint", 40, 80, 0);
   empty.has_value = false;
+  empty.step_divisor = 4;
   empty.status = "unconverged: no pass\nafter 20 runs";
   empty.reference_origin_ps = 496;
   empty.reference_runs = 110;
@@ -402,12 +415,12 @@ TEST_F(LedgerTest, WriteFormatsNumbers) {
   pl::LedgerRow capacitance = row("pins", "capacitance", 0, 0, 0.52123456);
   pl::write_ledger(file("out.csv"), {entry, empty, capacitance});
   EXPECT_EQ(read_text(file("out.csv")),
-            kHeader + "\n" + "pins,D,CLK,pins,capacitance,0,0,0.521235,10,0,ok,,,,,,\n" +
-                "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,2.5,12.3457,10,0,ok,"
-                "11.1235,102.1235,2.5,0.5,25,ok\n"
+            kHeader + "\n" + "pins,D,CLK,pins,capacitance,0,0,0.521235,10,0,ok,,,,,,,,\n" +
+                "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,2.5,12.3457,10,0,ok,1,"
+                "11.1235,102.1235,2.5,0.5,25,ok,yes\n"
                 "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,40,80,,10,0,"
-                "unconverged: no pass after 20 runs,,496.0000,,,110,"
-                "\"error: at 3 ps, output ends between the rails\"\n");
+                "unconverged: no pass after 20 runs,4,,496.0000,,,110,"
+                "\"error: at 3 ps, output ends between the rails\",\n");
 }
 
 TEST_F(LedgerTest, WriteRejectsOkWithoutValue) {
@@ -437,6 +450,7 @@ TEST_F(LedgerTest, RoundTripKeepsReferences) {
   EXPECT_EQ(ok.reference_fine_ps, 1);
   EXPECT_EQ(ok.reference_runs, 25);
   EXPECT_EQ(ok.reference_status, "ok");
+  EXPECT_EQ(ok.step_divisor, 1);
   const pl::LedgerRow& error = find_row(read, "setup_rising.D.rise", 320, 320);
   EXPECT_FALSE(error.reference_ps);
   EXPECT_EQ(error.reference_origin_ps, 496);
@@ -447,6 +461,7 @@ TEST_F(LedgerTest, RoundTripKeepsReferences) {
   const pl::LedgerRow& other = find_row(read, "delay.CLK.QN", 5, 0.72);
   EXPECT_FALSE(other.reference_ps || other.reference_origin_ps || other.reference_runs);
   EXPECT_EQ(other.reference_status, "");
+  EXPECT_FALSE(other.step_divisor);
 
   pl::write_ledger(file("again.csv"), read);
   EXPECT_EQ(read_text(file("out.csv")), read_text(file("again.csv")));
@@ -478,6 +493,7 @@ TEST(LedgerPartRead, ReadsCaseFile) {
   EXPECT_EQ(read.cell_hash, "c3b2a190");
   EXPECT_EQ(read.rows.size(), 2u);
   EXPECT_EQ(read.path, kCases + "part_setup_rise.csv");
+  for (const auto& entry : read.rows) EXPECT_EQ(entry.step_divisor, 1);
 }
 
 TEST(LedgerPartRead, RowOfOtherGroupFails) {
@@ -521,6 +537,7 @@ TEST_F(LedgerTest, PartRoundTrip) {
   ASSERT_EQ(read.rows.size(), 2u);
   EXPECT_DOUBLE_EQ(read.rows[0].index_1, 10);
   EXPECT_DOUBLE_EQ(read.rows[0].value, 7.25);
+  EXPECT_EQ(read.rows[0].step_divisor, 1);
 }
 
 TEST_F(LedgerTest, PartWriteRejectsRowOfOtherGroup) {
@@ -539,8 +556,9 @@ TEST_F(LedgerTest, PartWithAnyReferenceFigureFails) {
       "# part cell=C criterion=pushout group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kHeader +
       "\n" + kConstraintRow;
   EXPECT_NO_THROW(pl::read_ledger_part(write_text("good.csv", head + kNoReference + "\n")));
-  for (const std::string& figure : std::vector<std::string>{",12.2500,,,,,", ",,102.2500,,,,", ",,,5,,,", ",,,,1,,",
-                                                            ",,,,,25,", ",,,,,,ok", kOkReference})
+  for (const std::string& figure :
+       std::vector<std::string>{",12.2500,,,,,,", ",,102.2500,,,,,", ",,,5,,,,", ",,,,1,,,", ",,,,,25,,",
+                                ",,,,,,ok,", ",,,,,,,yes", ",,,,,,,no", kOkReference})
     expect_input_error(
         [&] { pl::read_ledger_part(write_text("bad.csv", head + figure + "\n")); },
         "bad.csv:3: reference figures in a ledger part");
@@ -567,7 +585,9 @@ TEST(ReferencePartRead, ReadsCaseFile) {
   EXPECT_EQ(ok.cache_hits, 1);
   EXPECT_EQ(ok.passfail_ps, 10.25);
   EXPECT_EQ(ok.pushout_ps, 12.25);
+  EXPECT_EQ(ok.pushout_nonmonotone, false);
   EXPECT_EQ(ok.status, "ok");
+  EXPECT_EQ(read.entries[1].pushout_nonmonotone, true);
 
   const pl::ReferenceEntry& error = read.entries[2];
   EXPECT_EQ(error.index_1, 320);
@@ -575,6 +595,7 @@ TEST(ReferencePartRead, ReadsCaseFile) {
   EXPECT_EQ(error.runs, 110);
   EXPECT_FALSE(error.passfail_ps);
   EXPECT_FALSE(error.pushout_ps);
+  EXPECT_FALSE(error.pushout_nonmonotone);
   EXPECT_EQ(error.status, "error: at 3.0000 ps output ends the window between the rails");
 }
 
@@ -602,9 +623,9 @@ TEST_F(LedgerTest, ReferencePartRoundTrip) {
             "# reference cell=DFFHQNx1_ASAP7_75t_R group=hold_rising.D.fall measure_hash=0123abcd "
             "cell_hash=4567ef89\n" +
                 kReferenceHeader + "\n" +
-                "10,10,102.2500,5,1,25,3,7.2500,5.2500,ok\n"
-                "20,10,102.2500,5,1,25,3,4.2500,6.2500,ok\n"
-                "320,5,,,,2,1,,,\"error: no baseline, no output edge\"\n");
+                "10,10,102.2500,5,1,25,3,7.2500,5.2500,no,ok\n"
+                "20,10,102.2500,5,1,25,3,4.2500,6.2500,yes,ok\n"
+                "320,5,,,,2,1,,,,\"error: no baseline, no output edge\"\n");
 
   auto read = pl::read_reference_part(file("reference.csv"));
   EXPECT_EQ(read.cell, written.cell);
@@ -617,6 +638,9 @@ TEST_F(LedgerTest, ReferencePartRoundTrip) {
   EXPECT_EQ(read.entries[1].passfail_ps, 4.25);
   EXPECT_EQ(read.entries[1].pushout_ps, 6.25);
   EXPECT_EQ(read.entries[1].cache_hits, 3);
+  EXPECT_EQ(read.entries[0].pushout_nonmonotone, false);
+  EXPECT_EQ(read.entries[1].pushout_nonmonotone, true);
+  EXPECT_FALSE(read.entries[2].pushout_nonmonotone);
   EXPECT_FALSE(read.entries[2].origin_ps);
   EXPECT_EQ(read.entries[2].status, "error: no baseline, no output edge");
 
@@ -651,35 +675,35 @@ TEST_F(LedgerTest, GarbledReferenceLineFails) {
 TEST_F(LedgerTest, GarbledReferenceEntryFails) {
   const std::string head =
       "# reference cell=C group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kReferenceHeader + "\n";
-  for (const char* line : {"5,5,102.2500,5,1,25,1,5.2500,8.2500,ok", "5,5,,,,3,0,,,error: no baseline",
-                                  "5,5,102.2500,5,1,3,0,,,error: no baseline"})
+  for (const char* line : {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "5,5,,,,3,0,,,,error: no baseline",
+                           "5,5,102.2500,5,1,3,0,,,,error: no baseline"})
     EXPECT_NO_THROW(pl::read_reference_part(write_text("good.csv", head + line + "\n"))) << line;
 
   const std::vector<std::pair<std::string, std::string>> cases = {
-      {"5ps,5,102.2500,5,1,25,1,5.2500,8.2500,ok", "index_1 is not a number"},
-      {"5,,102.2500,5,1,25,1,5.2500,8.2500,ok", "index_2 is empty"},
-      {"5,5,x,5,1,25,1,5.2500,8.2500,ok", "origin is not a number: 'x'"},
-      {"5,5,102.2500,5ps,1,25,1,5.2500,8.2500,ok", "coarse is not a number: '5ps'"},
-      {"5,5,102.2500,5,1ps,25,1,5.2500,8.2500,ok", "fine is not a number: '1ps'"},
-      {"5,5,102.2500,5,1,-1,1,5.2500,8.2500,ok", "runs is not a count: '-1'"},
-      {"5,5,102.2500,5,1,25,1.5,5.2500,8.2500,ok", "cache_hits is not a count: '1.5'"},
-      {"5,5,102.2500,5,1,25,1,5.25ps,8.2500,ok", "passfail is not a number: '5.25ps'"},
-      {"5,5,102.2500,5,1,25,1,5.2500,nan,ok", "pushout is not a number: 'nan'"},
-      {"5,5,102.2500,0,1,25,1,5.2500,8.2500,ok", "coarse is not positive"},
-      {"5,5,102.2500,5,0,25,1,5.2500,8.2500,ok", "fine is not positive"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500", "9 fields, expected 10"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,ok,", "11 fields, expected 10"},
-      {",5,102.2500,5,1,25,1,5.2500,8.2500,ok", "index_1 is empty"},
-      {"5,5,,5,1,25,1,5.2500,8.2500,ok", "status ok but no origin"},
-      {"5,5,102.2500,,1,25,1,5.2500,8.2500,ok", "status ok but no coarse"},
-      {"5,5,102.2500,5,,25,1,5.2500,8.2500,ok", "status ok but no fine"},
-      {"5,5,102.2500,5,1,25,1,,8.2500,ok", "status ok but no passfail"},
-      {"5,5,102.2500,5,1,25,1,5.2500,,ok", "status ok but no pushout"},
-      {"5,5,102.2500,5,1,25,1,5.2500,,error: late", "passfail given with status 'error: late'"},
-      {"5,5,102.2500,5,1,25,1,,8.2500,error: late", "pushout given with status 'error: late'"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,done", "unknown status 'done'"},
-      {"5,5,102.2500,5,1,25,1,,,", "unknown status ''"},
-      {"5,5,102.2500,5,1,25,1,,,unconverged: x", "unknown status 'unconverged: x'"},
+      {"5ps,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_1 is not a number"},
+      {"5,,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_2 is empty"},
+      {"5,5,x,5,1,25,1,5.2500,8.2500,no,ok", "origin is not a number: 'x'"},
+      {"5,5,102.2500,5ps,1,25,1,5.2500,8.2500,no,ok", "coarse is not a number: '5ps'"},
+      {"5,5,102.2500,5,1ps,25,1,5.2500,8.2500,no,ok", "fine is not a number: '1ps'"},
+      {"5,5,102.2500,5,1,-1,1,5.2500,8.2500,no,ok", "runs is not a count: '-1'"},
+      {"5,5,102.2500,5,1,25,1.5,5.2500,8.2500,no,ok", "cache_hits is not a count: '1.5'"},
+      {"5,5,102.2500,5,1,25,1,5.25ps,8.2500,no,ok", "passfail is not a number: '5.25ps'"},
+      {"5,5,102.2500,5,1,25,1,5.2500,nan,no,ok", "pushout is not a number: 'nan'"},
+      {"5,5,102.2500,0,1,25,1,5.2500,8.2500,no,ok", "coarse is not positive"},
+      {"5,5,102.2500,5,0,25,1,5.2500,8.2500,no,ok", "fine is not positive"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no", "10 fields, expected 11"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok,", "12 fields, expected 11"},
+      {",5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_1 is empty"},
+      {"5,5,,5,1,25,1,5.2500,8.2500,no,ok", "status ok but no origin"},
+      {"5,5,102.2500,,1,25,1,5.2500,8.2500,no,ok", "status ok but no coarse"},
+      {"5,5,102.2500,5,,25,1,5.2500,8.2500,no,ok", "status ok but no fine"},
+      {"5,5,102.2500,5,1,25,1,,8.2500,no,ok", "status ok but no passfail"},
+      {"5,5,102.2500,5,1,25,1,5.2500,,no,ok", "status ok but no pushout"},
+      {"5,5,102.2500,5,1,25,1,5.2500,,,error: late", "passfail given with status 'error: late'"},
+      {"5,5,102.2500,5,1,25,1,,8.2500,,error: late", "pushout given with status 'error: late'"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no,done", "unknown status 'done'"},
+      {"5,5,102.2500,5,1,25,1,,,,", "unknown status ''"},
+      {"5,5,102.2500,5,1,25,1,,,,unconverged: x", "unknown status 'unconverged: x'"},
   };
   for (const auto& [line, message] : cases)
     expect_input_error([&] { pl::read_reference_part(write_text("bad.csv", head + line + "\n")); },
@@ -726,6 +750,8 @@ TEST(LedgerJoin, JoinsPartsReadFromFiles) {
   ASSERT_TRUE(joined.reference_ps);
   EXPECT_DOUBLE_EQ(*joined.reference_ps, 11.25);
   EXPECT_EQ(joined.reference_runs, 24);
+  EXPECT_EQ(joined.reference_nonmonotone, "yes");
+  EXPECT_EQ(find_row(rows, "setup_rising.D.rise", 5, 10).reference_nonmonotone, "no");
 }
 
 TEST(LedgerJoin, MissingGroupFails) {
@@ -846,6 +872,7 @@ TEST_F(LedgerTest, JoinCopiesErrorEntry) {
   pl::ReferenceEntry& failed = references[0].entries[1];
   failed.passfail_ps.reset();
   failed.pushout_ps.reset();
+  failed.pushout_nonmonotone.reset();
   failed.coarse_ps.reset();
   failed.runs = 7;
   failed.status = "error: at 3.0000 ps output ends the window between the rails";
@@ -857,6 +884,7 @@ TEST_F(LedgerTest, JoinCopiesErrorEntry) {
   EXPECT_FALSE(joined.reference_coarse_ps);
   EXPECT_EQ(joined.reference_runs, 7);
   EXPECT_EQ(joined.reference_status, failed.status);
+  EXPECT_EQ(joined.reference_nonmonotone, "");
 
   pl::write_ledger(file("ledger.csv"), rows);
   EXPECT_EQ(pl::read_ledger(file("ledger.csv")).size(), 8u);
@@ -885,6 +913,8 @@ TEST(LedgerJoin, OtherRowsKeepEmptyReferences) {
                  entry.reference_fine_ps || entry.reference_runs)
         << entry.group;
     EXPECT_EQ(entry.reference_status, "") << entry.group;
+    EXPECT_EQ(entry.reference_nonmonotone, "") << entry.group;
+    EXPECT_FALSE(entry.step_divisor) << entry.group;
   }
 }
 
@@ -971,4 +1001,307 @@ TEST(LedgerJoin, CriterionWithoutReferenceFails) {
   for (auto& entry : parts) entry.criterion = "pushout10";
   expect_input_error([&] { pl::join_ledger_parts(parts, kGroups, all_references()); },
                      "criterion pushout10 is neither passfail nor pushout");
+}
+
+// First format
+
+TEST_F(LedgerTest, FirstFormatIsReadAtTheFullStep) {
+  std::string text = read_text(kCases + "good.csv");
+  ASSERT_EQ(text.substr(0, text.find('\n')), kFirstHeader);
+  auto rows = pl::read_ledger(kCases + "good.csv");
+  ASSERT_EQ(rows.size(), 5u);
+
+  // Constraint rows with ok, unconverged and error status alike
+  for (const auto& entry : rows) {
+    if (pl::is_constraint_table(entry.table))
+      EXPECT_EQ(entry.step_divisor, 1) << entry.status;
+    else
+      EXPECT_FALSE(entry.step_divisor) << entry.table;
+    EXPECT_EQ(entry.reference_nonmonotone, "") << entry.table;
+  }
+
+  // Written back in the current format
+  pl::write_ledger(file("out.csv"), rows);
+  std::string written = read_text(file("out.csv"));
+  EXPECT_EQ(written.substr(0, written.find('\n')), kHeader);
+  for (const std::string& line : {
+           std::string("delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,ok,,,,,,,,"),
+           std::string("pins,D,,,capacitance,0,0,0.520000,1,0,ok,,,,,,,,"),
+           std::string("setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok,1,"
+                       "12.2500,102.2500,5,1,25,ok,"),
+           std::string("setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,20,,9,0,"
+                       "unconverged: window too narrow,1,9.2500,102.2500,5,1,22,ok,"),
+           std::string("setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,10,10,,3,0,"
+                       "\"error: ngspice stopped, no convergence\",1,11.2500,102.2500,5,1,24,ok,"),
+       })
+    EXPECT_NE(written.find("\n" + line + "\n"), std::string::npos) << line << "\n" << written;
+
+  auto again = pl::read_ledger(file("out.csv"));
+  ASSERT_EQ(again.size(), rows.size());
+  for (const auto& entry : again)
+    EXPECT_EQ(entry.step_divisor, pl::is_constraint_table(entry.table) ? std::optional<int>(1) : std::nullopt);
+}
+
+TEST_F(LedgerTest, FieldCountFollowsTheHeader) {
+  std::string current = kConstraintRow + kOkReference;
+  std::string first = "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok,"
+                      "12.2500,102.2500,5,1,25,ok";
+  EXPECT_NO_THROW(pl::read_ledger(write_text("current.csv", kHeader + "\n" + current + "\n")));
+  EXPECT_NO_THROW(pl::read_ledger(write_text("first.csv", kFirstHeader + "\n" + first + "\n")));
+  expect_input_error([&] { pl::read_ledger(write_text("a.csv", kHeader + "\n" + first + "\n")); },
+                     "a.csv:2: 17 fields, expected 19");
+  expect_input_error([&] { pl::read_ledger(write_text("b.csv", kFirstHeader + "\n" + current + "\n")); },
+                     "b.csv:2: 19 fields, expected 17");
+  expect_input_error([&] { pl::read_ledger(write_text("c.csv", kHeader + "\n" + current + ",\n")); },
+                     "c.csv:2: 20 fields, expected 19");
+  std::string short_row = current.substr(0, current.rfind(','));
+  expect_input_error([&] { pl::read_ledger(write_text("d.csv", kHeader + "\n" + short_row + "\n")); },
+                     "d.csv:2: 18 fields, expected 19");
+}
+
+TEST_F(LedgerTest, ReadsCurrentFormatCaseFile) {
+  auto rows = pl::read_ledger(kCases + "cliff_and_step.csv");
+  ASSERT_EQ(rows.size(), 6u);
+
+  const pl::LedgerRow& cliff = find_row(rows, "setup_rising.D.fall", 5, 10);
+  EXPECT_EQ(cliff.status, "cliff");
+  ASSERT_TRUE(cliff.has_value);
+  EXPECT_DOUBLE_EQ(cliff.value, 9.5);
+  EXPECT_EQ(cliff.step_divisor, 2);
+  EXPECT_EQ(cliff.reference_ps, 9.25);
+  EXPECT_EQ(cliff.reference_nonmonotone, "yes");
+
+  const pl::LedgerRow& ok = find_row(rows, "setup_rising.D.rise", 5, 10);
+  EXPECT_EQ(ok.step_divisor, 1);
+  EXPECT_EQ(ok.reference_nonmonotone, "no");
+  const pl::LedgerRow& unproven = find_row(rows, "setup_rising.D.rise", 5, 20);
+  EXPECT_FALSE(unproven.has_value);
+  EXPECT_EQ(unproven.step_divisor, 4);
+  EXPECT_EQ(unproven.reference_nonmonotone, "");
+  const pl::LedgerRow& finer = find_row(rows, "setup_rising.D.rise", 10, 10);
+  EXPECT_EQ(finer.step_divisor, 4);
+  EXPECT_EQ(finer.reference_nonmonotone, "");
+  for (const auto& entry : rows) {
+    if (pl::is_constraint_table(entry.table)) continue;
+    EXPECT_FALSE(entry.step_divisor) << entry.group;
+    EXPECT_EQ(entry.reference_nonmonotone, "") << entry.group;
+  }
+
+  pl::write_ledger(file("out.csv"), rows);
+  EXPECT_EQ(read_text(file("out.csv")), read_text(kCases + "cliff_and_step.csv"));
+}
+
+// Cliff status
+
+TEST_F(LedgerTest, CliffRowCarriesItsValue) {
+  const std::string cliff = "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,cliff,1";
+  std::string path = write_row("cliff.csv", cliff + kOkReference);
+  auto rows = pl::read_ledger(path);
+  ASSERT_EQ(rows.size(), 1u);
+  EXPECT_EQ(rows[0].status, "cliff");
+  ASSERT_TRUE(rows[0].has_value);
+  EXPECT_DOUBLE_EQ(rows[0].value, 12.3456);
+  pl::write_ledger(file("again.csv"), rows);
+  EXPECT_EQ(read_text(file("again.csv")), read_text(path));
+
+  // In a ledger part too
+  const std::string head =
+      "# part cell=C criterion=pushout group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kHeader + "\n";
+  auto part_rows = pl::read_ledger_part(write_text("part.csv", head + cliff + kNoReference + "\n")).rows;
+  ASSERT_EQ(part_rows.size(), 1u);
+  EXPECT_EQ(part_rows[0].status, "cliff");
+  EXPECT_TRUE(part_rows[0].has_value);
+}
+
+TEST_F(LedgerTest, CliffRowWithoutValueOrOffConstraintFails) {
+  expect_input_error(
+      [&] {
+        pl::read_ledger(write_row(
+            "bare.csv", "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,,14,2,cliff,1" + kOkReference));
+      },
+      "bare.csv:2: status cliff but no value");
+  for (const std::string& line : {
+           std::string("delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,cliff,"),
+           std::string("delay.CLK.QN,QN,CLK,rising_edge,rise_transition,5,0.72,20.5000,1,1,cliff,"),
+           std::string("pins,D,,,capacitance,0,0,0.520000,1,0,cliff,"),
+       })
+    expect_input_error([&] { pl::read_ledger(write_row("delay.csv", line + kNoReference)); },
+                       "delay.csv:2: status cliff on a");
+  for (const char* status : {"cliffs", "Cliff", "cliff:"})
+    expect_input_error(
+        [&] {
+          pl::read_ledger(write_row("word.csv", "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,"
+                                                "12.3456,14,2," + std::string(status) + ",1" + kOkReference));
+        },
+        "word.csv:2: unknown status '" + std::string(status) + "'");
+
+  // The writer refuses the same rows
+  pl::LedgerRow bare = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 10, 0), 1);
+  bare.has_value = false;
+  bare.status = "cliff";
+  EXPECT_THROW(pl::write_ledger(file("bare_out.csv"), {bare}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("bare_out.csv")));
+  pl::LedgerRow delay = row("delay.CLK.QN", "cell_rise", 5, 0.72, 40.125);
+  delay.status = "cliff";
+  EXPECT_THROW(pl::write_ledger(file("delay_out.csv"), {delay}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("delay_out.csv")));
+}
+
+// Step divisor
+
+TEST_F(LedgerTest, StepDivisorOnConstraintRowsOnly) {
+  const std::string constraint = "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok,";
+  for (int divisor : {1, 2, 4}) {
+    auto rows = pl::read_ledger(write_row("good.csv", constraint + std::to_string(divisor) + kOkReference));
+    EXPECT_EQ(rows.at(0).step_divisor, divisor);
+  }
+
+  expect_input_error([&] { pl::read_ledger(write_row("missing.csv", constraint + kOkReference)); },
+                     "missing.csv:2: constraint row has no step_divisor");
+  const std::string unconverged =
+      "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,,14,2,unconverged: x,";
+  expect_input_error([&] { pl::read_ledger(write_row("unconverged.csv", unconverged + kOkReference)); },
+                     "unconverged.csv:2: constraint row has no step_divisor");
+  const std::vector<std::pair<std::string, std::string>> bad = {
+      {"3", "step_divisor 3 is not 1, 2, 4"},      {"0", "step_divisor 0 is not 1, 2, 4"},
+      {"6", "step_divisor 6 is not 1, 2, 4"},      {"-2", "step_divisor is not a count: '-2'"},
+      {"2.0", "step_divisor is not a count: '2.0'"}, {"x", "step_divisor is not a count: 'x'"},
+  };
+  for (const auto& [divisor, message] : bad)
+    expect_input_error([&] { pl::read_ledger(write_row("bad.csv", constraint + divisor + kOkReference)); },
+                       "bad.csv:2: " + message);
+
+  for (const std::string& line : {
+           std::string("delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,ok,1"),
+           std::string("delay.CLK.QN,QN,CLK,rising_edge,fall_transition,5,0.72,20.5000,1,1,ok,1"),
+           std::string("pins,D,,,capacitance,0,0,0.520000,1,0,ok,1"),
+       })
+    expect_input_error([&] { pl::read_ledger(write_row("other.csv", line + kNoReference)); },
+                       "other.csv:2: step_divisor on a");
+
+  // A ledger part needs it as well
+  const std::string head =
+      "# part cell=C criterion=pushout group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kHeader + "\n";
+  expect_input_error([&] { pl::read_ledger_part(write_text("part.csv", head + constraint + kNoReference + "\n")); },
+                     "part.csv:3: constraint row has no step_divisor");
+
+  // The writer refuses the same rows
+  pl::LedgerRow without = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5), 12.25);
+  without.step_divisor.reset();
+  pl::LedgerRow three = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5), 12.25);
+  three.step_divisor = 3;
+  pl::LedgerRow delay = row("delay.CLK.QN", "cell_rise", 5, 0.72, 40.125);
+  delay.step_divisor = 1;
+  for (const auto& entry : {without, three, delay}) {
+    EXPECT_THROW(pl::write_ledger(file("out.csv"), {entry}), std::runtime_error);
+    EXPECT_FALSE(fs::exists(file("out.csv")));
+  }
+}
+
+// Non-monotone push-out in a joined ledger
+
+TEST_F(LedgerTest, ReferenceNonmonotoneWords) {
+  auto path = [&](const std::string& figures) { return write_row("ledger.csv", kConstraintRow + figures); };
+  for (const char* word : {"yes", "no", ""}) {
+    std::string written = path(",12.2500,102.2500,5,1,25,ok," + std::string(word));
+    auto rows = pl::read_ledger(written);
+    EXPECT_EQ(rows.at(0).reference_nonmonotone, word);
+    pl::write_ledger(file("again.csv"), rows);
+    EXPECT_EQ(read_text(file("again.csv")), read_text(written)) << word;
+  }
+
+  for (const char* word : {"maybe", "y", "Yes"})
+    expect_input_error([&] { pl::read_ledger(path(",12.2500,102.2500,5,1,25,ok," + std::string(word))); },
+                       "ledger.csv:2: reference_nonmonotone is '" + std::string(word) + "', expected yes, no or empty");
+  for (const char* word : {"yes", "no"})
+    expect_input_error([&] { pl::read_ledger(path(",,102.2500,5,1,110,error: stopped," + std::string(word))); },
+                       "ledger.csv:2: reference_nonmonotone given with reference_status 'error: stopped'");
+
+  pl::LedgerRow failed = row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5);
+  failed.reference_runs = 3;
+  failed.reference_status = "error: stopped";
+  failed.reference_nonmonotone = "no";
+  EXPECT_THROW(pl::write_ledger(file("out.csv"), {failed}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("out.csv")));
+}
+
+// Non-monotone push-out in a reference part
+
+TEST_F(LedgerTest, ReferencePartNonmonotoneFlag) {
+  const std::string head =
+      "# reference cell=C group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kReferenceHeader + "\n";
+  std::string path = write_text("good.csv", head +
+                                                "5,5,102.2500,5,1,25,1,5.2500,8.2500,yes,ok\n"
+                                                "5,10,102.2500,5,1,25,1,5.2500,8.2500,no,ok\n"
+                                                "5,20,,,,3,0,,,,error: no baseline\n");
+  auto read = pl::read_reference_part(path);
+  ASSERT_EQ(read.entries.size(), 3u);
+  EXPECT_EQ(read.entries[0].pushout_nonmonotone, true);
+  EXPECT_EQ(read.entries[1].pushout_nonmonotone, false);
+  EXPECT_FALSE(read.entries[2].pushout_nonmonotone);
+  pl::write_reference_part(file("again.csv"), read);
+  EXPECT_EQ(read_text(file("again.csv")), read_text(path));
+
+  const std::vector<std::pair<std::string, std::string>> cases = {
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,,ok", "status ok but no pushout_nonmonotone"},
+      {"5,5,,,,3,0,,,no,error: no baseline", "pushout_nonmonotone given with status 'error: no baseline'"},
+      {"5,5,,,,3,0,,,yes,error: no baseline", "pushout_nonmonotone given with status 'error: no baseline'"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,y,ok", "pushout_nonmonotone is 'y', expected yes, no or empty"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,YES,ok", "pushout_nonmonotone is 'YES', expected yes, no or empty"},
+      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,1,ok", "pushout_nonmonotone is '1', expected yes, no or empty"},
+  };
+  for (const auto& [line, message] : cases)
+    expect_input_error([&] { pl::read_reference_part(write_text("bad.csv", head + line + "\n")); },
+                       "bad.csv:3: " + message);
+
+  // The writer and the join refuse the same entries
+  pl::ReferencePart unflagged = reference("setup_rising.D.rise");
+  unflagged.entries[1].pushout_nonmonotone.reset();
+  EXPECT_THROW(pl::write_reference_part(file("a.csv"), unflagged), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("a.csv")));
+  pl::ReferencePart flagged_error = reference("setup_rising.D.rise");
+  flagged_error.entries[0].passfail_ps.reset();
+  flagged_error.entries[0].pushout_ps.reset();
+  flagged_error.entries[0].status = "error: no baseline";
+  EXPECT_THROW(pl::write_reference_part(file("b.csv"), flagged_error), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("b.csv")));
+
+  auto references = all_references();
+  references[2].entries[0].pushout_nonmonotone.reset();
+  expect_input_error([&] { pl::join_ledger_parts(all_parts(), kGroups, references); },
+                     "status ok but no pushout_nonmonotone");
+}
+
+TEST_F(LedgerTest, JoinTakesNonmonotoneOnPushOutRowsOnly) {
+  // The flags differ between the two entries of a group and from one group to the next, and
+  // each assignment is also tried the other way round
+  for (bool flag : {true, false}) {
+    auto references = all_references();
+    for (std::size_t k = 0; k < references.size(); ++k) {
+      bool first = (k % 2 == 0) == flag;
+      references[k].entries[0].pushout_nonmonotone = first;   // (20, 10)
+      references[k].entries[1].pushout_nonmonotone = !first;  // (10, 10)
+    }
+
+    for (const char* criterion : {"pushout", "passfail"}) {
+      auto parts = all_parts();
+      for (auto& entry : parts) entry.criterion = criterion;
+      auto rows = pl::join_ledger_parts(parts, kGroups, references);
+      pl::write_ledger(file("ledger.csv"), rows);
+      auto read = pl::read_ledger(file("ledger.csv"));
+
+      bool pushout = criterion == std::string("pushout");
+      for (std::size_t k = 0; k < kGroups.size(); ++k) {
+        bool first = (k % 2 == 0) == flag;
+        std::string below = pushout ? (first ? "yes" : "no") : "";
+        std::string above = pushout ? (first ? "no" : "yes") : "";
+        for (const auto* joined : {&rows, &read}) {
+          EXPECT_EQ(find_row(*joined, kGroups[k], 20, 10).reference_nonmonotone, below)
+              << criterion << " " << kGroups[k] << " flag " << flag;
+          EXPECT_EQ(find_row(*joined, kGroups[k], 10, 10).reference_nonmonotone, above)
+              << criterion << " " << kGroups[k] << " flag " << flag;
+        }
+      }
+    }
+  }
 }

@@ -25,6 +25,8 @@ const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/unseen/";
 const std::string kHashOne = "898992b8a9cf5f1107b3ad22e6dd25cfa5dba94e73764edee996765983af435b";
 const std::string kHashTwo = "cfdaca55fdf968f6c81c1d8e9554340ae73c5f39c84e0f80902cf7f860f15b38";
 const std::string kHeader =
+    "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status,guard,found";
+const std::string kFirstHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status";
 
 const std::vector<double> kSlews = {5, 10, 20, 40, 80, 160, 320};
@@ -336,9 +338,9 @@ TEST_F(UnseenFileTest, WritesTheCommittedFormat) {
             "# unseen cell=DFFHQNx1_ASAP7_75t_R criterion=pushout ledger_sha256=" + kHashOne + "\n" +
                 kHeader + "\n" +
                 "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,6.666666667,6.666666667,"
-                "12.5000,12.3120,-0.1880,11,ok\n"
+                "12.5000,12.3120,-0.1880,11,ok,,\n"
                 "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,8.333333333,8.333333333,"
-                "12.7000,,,0,\"error: no convergence, after 3 runs\"\n");
+                "12.7000,,,0,\"error: no convergence, after 3 runs\",,\n");
   EXPECT_FALSE(fs::exists(file("out.csv.tmp")));
 }
 
@@ -420,7 +422,7 @@ TEST_F(UnseenFileTest, ErrorColumnThatIsNotDirectMinusInterpolatedFails) {
 TEST_F(UnseenFileTest, InconsistentRowsFail) {
   const std::string first = "# unseen cell=A criterion=pushout ledger_sha256=" + kHashOne;
   const std::string row =
-      "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,51.2000,51.0100,-0.1900,1,ok";
+      "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,51.2000,51.0100,-0.1900,1,ok,,";
   expect_input_error(
       [&] {
         pl::read_unseen(
@@ -431,14 +433,14 @@ TEST_F(UnseenFileTest, InconsistentRowsFail) {
       [&] {
         pl::read_unseen(write_text("okempty.csv", first + "\n" + kHeader + "\n" +
                                                       "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,"
-                                                      "51.2000,,,1,ok\n"));
+                                                      "51.2000,,,1,ok,,\n"));
       },
       "okempty.csv:3: status ok but no direct value");
   expect_input_error(
       [&] {
         pl::read_unseen(write_text("capacitance.csv", first + "\n" + kHeader + "\n" +
                                                           "pins,D,CLK,x,capacitance,0,0,0.5000,0.5000,"
-                                                          "0.0000,1,ok\n"));
+                                                          "0.0000,1,ok,,\n"));
       },
       "capacitance.csv:3: table 'capacitance' is not a constraint, delay or slew table");
   expect_input_error(
@@ -465,6 +467,131 @@ TEST_F(UnseenFileTest, JoinMergesPartsInGroupOrder) {
 
     pl::write_unseen(file("joined.csv"), joined);
     EXPECT_EQ(pl::read_unseen(file("joined.csv")).rows.size(), whole.rows.size());
+  }
+}
+
+// Guard and cliff
+
+TEST_F(UnseenFileTest, FirstFormatReadsWithoutGuard) {
+  std::string text = read_text(kCases + "good.unseen.csv");
+  ASSERT_EQ(text.substr(text.find('\n') + 1, kFirstHeader.size() + 1), kFirstHeader + "\n");
+  pl::UnseenFile read = pl::read_unseen(kCases + "good.unseen.csv");
+  ASSERT_EQ(read.rows.size(), 4u);
+  for (const pl::UnseenResult& row : read.rows) {
+    EXPECT_EQ(row.guard, "") << row.group;
+    EXPECT_FALSE(row.found) << row.group;
+  }
+
+  // Written back in the current format
+  pl::write_unseen(file("out.csv"), read);
+  std::string written = read_text(file("out.csv"));
+  EXPECT_NE(written.find("\n" + kHeader + "\n"), std::string::npos) << written;
+  EXPECT_NE(written.find("\nsetup_rising.D.rise,D,CLK,setup_rising,rise_constraint,6.666666667,6.666666667,"
+                         "12.5000,12.3120,-0.1880,11,ok,,\n"),
+            std::string::npos)
+      << written;
+  pl::UnseenFile again = pl::read_unseen(file("out.csv"));
+  ASSERT_EQ(again.rows.size(), read.rows.size());
+  for (const pl::UnseenResult& row : again.rows) {
+    EXPECT_EQ(row.guard, "");
+    EXPECT_FALSE(row.found);
+  }
+}
+
+TEST_F(UnseenFileTest, FieldCountFollowsTheHeader) {
+  const std::string first = "# unseen cell=A criterion=pushout ledger_sha256=" + kHashOne;
+  const std::string row = "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,51.2000,51.0100,-0.1900,1,ok";
+  EXPECT_NO_THROW(pl::read_unseen(write_text("first.csv", first + "\n" + kFirstHeader + "\n" + row + "\n")));
+  EXPECT_NO_THROW(pl::read_unseen(write_text("current.csv", first + "\n" + kHeader + "\n" + row + ",,\n")));
+  expect_input_error(
+      [&] { pl::read_unseen(write_text("a.csv", first + "\n" + kHeader + "\n" + row + "\n")); },
+      "a.csv:3: 12 fields, expected 14");
+  expect_input_error(
+      [&] { pl::read_unseen(write_text("b.csv", first + "\n" + kHeader + "\n" + row + ",\n")); },
+      "b.csv:3: 13 fields, expected 14");
+  expect_input_error(
+      [&] { pl::read_unseen(write_text("c.csv", first + "\n" + kFirstHeader + "\n" + row + ",,\n")); },
+      "c.csv:3: 14 fields, expected 12");
+}
+
+TEST_F(UnseenFileTest, GuardAndFoundRoundTrip) {
+  pl::UnseenFile read = pl::read_unseen(kCases + "guard.unseen.csv");
+  ASSERT_EQ(read.rows.size(), 5u);
+
+  const pl::UnseenResult& clear = read.rows[0];
+  EXPECT_EQ(clear.guard, "clear");
+  EXPECT_FALSE(clear.found);
+  EXPECT_EQ(clear.status, "ok");
+
+  const pl::UnseenResult& moved = read.rows[1];
+  EXPECT_EQ(moved.guard, "moved");
+  ASSERT_TRUE(moved.found && moved.direct);
+  EXPECT_DOUBLE_EQ(*moved.found, 12.65);
+  EXPECT_DOUBLE_EQ(*moved.direct, 13.9);
+  EXPECT_NEAR(moved.error(), 1.2, 1e-9);
+
+  const pl::UnseenResult& cliff = read.rows[2];
+  EXPECT_EQ(cliff.status, "cliff");
+  ASSERT_TRUE(cliff.direct);
+  EXPECT_DOUBLE_EQ(*cliff.direct, 11.8);
+  EXPECT_EQ(cliff.guard, "clear");
+
+  for (std::size_t k : {3, 4}) {
+    EXPECT_EQ(read.rows[k].guard, "") << k;
+    EXPECT_FALSE(read.rows[k].found) << k;
+  }
+  EXPECT_FALSE(read.rows[3].direct);
+  EXPECT_EQ(read.rows[4].table, "cell_rise");
+
+  pl::write_unseen(file("out.csv"), read);
+  EXPECT_EQ(read_text(file("out.csv")), read_text(kCases + "guard.unseen.csv"));
+}
+
+TEST_F(UnseenFileTest, GuardAndCliffChecks) {
+  const std::string first = "# unseen cell=A criterion=pushout ledger_sha256=" + kHashOne;
+  auto read = [&](const std::string& row) {
+    return pl::read_unseen(write_text("unseen.csv", first + "\n" + kHeader + "\n" + row + "\n"));
+  };
+  const std::string constraint = "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,6.5,6.5,12.5000,";
+  const std::string measured = constraint + "12.3120,-0.1880,11,";
+  const std::string delay = "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,51.2000,51.0100,-0.1900,1,";
+
+  for (const char* tail : {"ok,clear,", "ok,moved,12.1000", "ok,,", "cliff,,", "cliff,clear,"})
+    EXPECT_NO_THROW(read(measured + tail)) << tail;
+  EXPECT_EQ(read(measured + "cliff,,").rows.at(0).status, "cliff");
+
+  const std::vector<std::pair<std::string, std::string>> cases = {
+      {measured + "ok,moved,", "guard moved but no found value"},
+      {measured + "ok,clear,12.1000", "found value given without a moved guard"},
+      {measured + "ok,,12.1000", "found value given without a moved guard"},
+      {measured + "ok,maybe,", "guard is 'maybe', expected clear, moved or empty"},
+      {measured + "ok,Moved,12.1000", "guard is 'Moved', expected clear, moved or empty"},
+      {measured + "ok,moved,12.1ps", "found is not a number: '12.1ps'"},
+      {measured + "ok,moved,nan", "found is not a number: 'nan'"},
+      {delay + "ok,clear,", "guard on a cell_rise point"},
+      {delay + "ok,moved,50.0000", "guard on a cell_rise point"},
+      {constraint + ",,0,cliff,,", "status cliff but no direct value"},
+      {delay + "cliff,,", "status cliff on a cell_rise point"},
+      {measured + "cliffs,,", "unknown status 'cliffs'"},
+  };
+  for (const auto& [row, message] : cases) expect_input_error([&] { read(row); }, "unseen.csv:3: " + message);
+
+  // The writer refuses the same rows
+  pl::UnseenResult unfound = result("rise_constraint", 6.5, 6.5, 12.5, 12.312);
+  unfound.guard = "moved";
+  pl::UnseenResult stray = result("rise_constraint", 6.5, 6.5, 12.5, 12.312);
+  stray.guard = "clear";
+  stray.found = 12.1;
+  pl::UnseenResult guarded_delay = result("cell_rise", 6.5, 0.96, 51.2, 51.01);
+  guarded_delay.guard = "clear";
+  pl::UnseenResult cliff_delay = result("cell_rise", 6.5, 0.96, 51.2, 51.01);
+  cliff_delay.status = "cliff";
+  pl::UnseenResult bare_cliff = result("rise_constraint", 6.5, 6.5, 12.5, 0);
+  bare_cliff.direct.reset();
+  bare_cliff.status = "cliff";
+  for (const auto& row : {unfound, stray, guarded_delay, cliff_delay, bare_cliff}) {
+    EXPECT_THROW(pl::write_unseen(file("out.csv"), results({row})), std::runtime_error) << row.table;
+    EXPECT_FALSE(fs::exists(file("out.csv")));
   }
 }
 

@@ -117,6 +117,7 @@ std::string row_problem(const UnseenResult& row) {
     return "guard is '" + row.guard + "', expected clear, moved or empty";
   if (!row.guard.empty() && kind_of(row.table) != Kind::Constraint)
     return "guard on a " + row.table + " point";
+  if (!row.guard.empty() && !row.direct) return "guard " + row.guard + " on a point without a direct value";
   if (row.guard == "moved" && !row.found) return "guard moved but no found value";
   if (row.guard != "moved" && row.found) return "found value given without a moved guard";
   if (row.found && !std::isfinite(*row.found)) return "found is not a finite number";
@@ -371,6 +372,8 @@ UnseenFile read_unseen(const std::string& path) {
   std::vector<std::string> fields;
   while (read_csv_row(in, path, number, first_format ? kFirstFieldCount : kFieldCount, fields)) {
     UnseenResult row = parse_row(fields, path, number);
+    if (!row.guard.empty() && file.criterion != "pushout")
+      throw input_error(path, number, "guard on a point of a " + file.criterion + " file, but only push-out points have one");
     if (!file.group.empty() && row.group != file.group)
       throw input_error(path, number,
                         "row group '" + row.group + "' differs from the part group '" +
@@ -414,6 +417,8 @@ void write_unseen(const std::string& path, const UnseenFile& file) {
     std::string problem = row_problem(row);
     for (const std::string* text : {&row.group, &row.pin, &row.related_pin, &row.timing_type})
       if (text->find_first_of("\r\n") != std::string::npos) problem = "line break in a text field";
+    if (problem.empty() && !row.guard.empty() && file.criterion != "pushout")
+      problem = "guard on a point of a " + file.criterion + " file";
     if (problem.empty() && !file.group.empty() && row.group != file.group)
       problem = "row group differs from the part group " + file.group;
     if (problem.empty() && !seen.insert(point_key(row)).second) problem = "point given twice";

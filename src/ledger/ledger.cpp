@@ -13,12 +13,15 @@
 
 #include "common/csv.h"
 #include "common/error.h"
+#include "search/constraint.h"
 
 namespace pl {
 
 namespace {
 
 const char* const kCliff = "cliff";
+// The full step, and each retry at half the step before
+constexpr int kMaxStepDivisor = 1 << kMaxStepRetries;
 const char* const kHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,step_divisor,"
     "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status,"
@@ -128,7 +131,8 @@ std::string row_problem(const LedgerRow& row, bool in_part) {
   if (is_constraint_table(row.table)) {
     if (!row.step_divisor) return "constraint row has no step_divisor";
     int divisor = *row.step_divisor;
-    if (divisor < 1 || (divisor & (divisor - 1)) != 0) return "step_divisor " + std::to_string(divisor) + " is not 1, 2, 4, ...";
+    if (divisor < 1 || divisor > kMaxStepDivisor || (divisor & (divisor - 1)) != 0)
+      return "step_divisor " + std::to_string(divisor) + " is not 1, 2 or 4";
   } else if (row.step_divisor) {
     return "step_divisor on a " + row.table + " row, but only constraint rows carry it";
   }

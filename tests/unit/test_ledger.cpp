@@ -1163,8 +1163,9 @@ TEST_F(LedgerTest, StepDivisorOnConstraintRowsOnly) {
   expect_input_error([&] { pl::read_ledger(write_row("unconverged.csv", unconverged + kOkReference)); },
                      "unconverged.csv:2: constraint row has no step_divisor");
   const std::vector<std::pair<std::string, std::string>> bad = {
-      {"3", "step_divisor 3 is not 1, 2, 4"},      {"0", "step_divisor 0 is not 1, 2, 4"},
-      {"6", "step_divisor 6 is not 1, 2, 4"},      {"-2", "step_divisor is not a count: '-2'"},
+      {"3", "step_divisor 3 is not 1, 2 or 4"},    {"0", "step_divisor 0 is not 1, 2 or 4"},
+      {"6", "step_divisor 6 is not 1, 2 or 4"},    {"8", "step_divisor 8 is not 1, 2 or 4"},
+      {"-2", "step_divisor is not a count: '-2'"},
       {"2.0", "step_divisor is not a count: '2.0'"}, {"x", "step_divisor is not a count: 'x'"},
   };
   for (const auto& [divisor, message] : bad)

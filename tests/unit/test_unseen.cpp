@@ -573,8 +573,17 @@ TEST_F(UnseenFileTest, GuardAndCliffChecks) {
       {constraint + ",,0,cliff,,", "status cliff but no direct value"},
       {delay + "cliff,,", "status cliff on a cell_rise point"},
       {measured + "cliffs,,", "unknown status 'cliffs'"},
+      {constraint + ",,0,error: at 2 ps vector holds NaN,moved,12.1000", "guard moved on a point without a direct value"},
+      {constraint + ",,0,error: at 2 ps vector holds NaN,clear,", "guard clear on a point without a direct value"},
   };
   for (const auto& [row, message] : cases) expect_input_error([&] { read(row); }, "unseen.csv:3: " + message);
+
+  // Only push-out points have a guard
+  const std::string passfail = "# unseen cell=A criterion=passfail ledger_sha256=" + kHashOne;
+  expect_input_error(
+      [&] { pl::read_unseen(write_text("passfail.csv", passfail + "\n" + kHeader + "\n" + measured + "ok,clear,\n")); },
+      "passfail.csv:3: guard on a point of a passfail file");
+  EXPECT_NO_THROW(pl::read_unseen(write_text("plain.csv", passfail + "\n" + kHeader + "\n" + measured + "ok,,\n")));
 
   // The writer refuses the same rows
   pl::UnseenResult unfound = result("rise_constraint", 6.5, 6.5, 12.5, 12.312);

@@ -28,21 +28,25 @@ The plan covers six cells. DFFHQNx1_ASAP7_75t_R (RVT, rising edge), DFFLQNx2_ASA
 
 ## How an entry is measured
 
-Every constraint run stores a value at a first clock edge, waits one period and moves D relative to the second (test) edge. Only the test edge has the table's clock slew. Each run ends as a pass, a fail or an error, and only an error stops the search. The baseline is taken a quarter period from the edge on the same output edge, and a run 20 ps further out must agree within 0.1%. Bisection stops at 0.1 ps and writes the passing end. The result is then rerun at half the time step, where 0.5 ps farther must pass and 0.5 ps nearer must fail. An entry that errs or does not converge gets no value, and its table is left out of the library.
+Every constraint run stores a value at a first clock edge, waits one period and moves D relative to the second (test) edge. Only the test edge has the table's clock slew. Each run ends as a pass, a fail or an error, and only an error stops the search. The baseline is taken a quarter period from the edge on the same output edge, and a run 20 ps further out must agree within 0.1%. Bisection stops at 0.1 ps and writes the passing end. The result is then rerun at half the time step, where 0.5 ps farther must pass and 0.5 ps nearer must fail. Where that proof fails, the entry is measured again at half the step and proven at a quarter step, at most twice, and the ledger's `step_divisor` column records the step that the value was measured at. An entry that errs or still does not converge gets no value, and its table is left out of the library.
+
+A failed capture counts as an infinite delay, as a sweep from the quarter period meets it. So the push-out limit is the 5% crossing or the capture cliff, whichever comes first. Where the cell stops capturing while its delay is still under 4.5%, the bracket closes on the cliff at 0.1 ps, and the entry is written with the ledger status `cliff`. There push-out and pass-fail coincide. The bracket is not halved further toward a cliff, because runs within femtoseconds of it end the window metastable, between the rails, which is an error. A 5% crossing within 0.1 ps of the cliff keeps halving down to 1 fs until its passing end lies in the 5 +- 0.5% band. If the nearer end still captures late there, the delay jumps past 5% in one step and the entry is left unconverged.
+
+The degradation against offset need not be monotone. On DFFHQNx1's setup with D falling, a late D edge delays the cell's internal inverted clock, which lifts CLK-to-QN into a hump that peaks near 5% before the data path takes over near the cliff (see "Results"). The push-out limit is then the crossing farthest from the edge.
 
 A cell whose storage is clocked on `!CLK` stores and tests on falling CLK edges, and its offsets are taken from CLK's falling 50% point. The reader refuses an arc whose timing type disagrees with the storage clock (a `setup_rising` arc on a `!CLK` flop) and names the file and line.
 
-A latch is described by its `latch` group (`enable` and `data_in`), and its arcs fall into three classes. Its CLK-to-Q arc is timed from the opening edge, and its D-to-Q arc (`combinational`) is measured with the latch held open. Setup is taken at the closing edge. D moves while the latch is open, pass-fail asks that Q holds the new value after the latch closes, and push-out takes the offset where the D-to-Q delay has grown 5% over its baseline with D a quarter period before the closing edge. Hold is a glitch arc. D moves after the closing edge and Q must not move, so pass-fail asks that Q stays within 50% of the swing and ends on its rail, and push-out takes the offset where the glitch peak (the largest excursion from the held rail, either way) reaches the baseline's glitch plus 5% of the swing. The three checking runs of a glitch arc (baseline, flatness run and quarter-period probe) must stay within 5% of the swing, the flatness run's glitch must be within 1 mV of the baseline's, and an output transition there is an error. Bisection, convergence and replay judge glitch arcs by the offset alone. A push-out entry of a delay arc whose output fails before its delay reaches 4.5% gets no value, because replay could never see 5 +- 0.5% there (the latch's setup at small clock slews is such a case).
+A latch is described by its `latch` group (`enable` and `data_in`), and its arcs fall into three classes. Its CLK-to-Q arc is timed from the opening edge, and its D-to-Q arc (`combinational`) is measured with the latch held open. Setup is taken at the closing edge. D moves while the latch is open, pass-fail asks that Q holds the new value after the latch closes, and push-out takes the offset where the D-to-Q delay has grown 5% over its baseline with D a quarter period before the closing edge. Hold is a glitch arc. D moves after the closing edge and Q must not move, so pass-fail asks that Q stays within 50% of the swing and ends on its rail, and push-out takes the offset where the glitch peak (the largest excursion from the held rail, either way) reaches the baseline's glitch plus 5% of the swing. The three checking runs of a glitch arc (baseline, flatness run and quarter-period probe) must stay within 5% of the swing, the flatness run's glitch must be within 1 mV of the baseline's, and an output transition there is an error. Bisection, convergence and replay judge glitch arcs by the offset alone. The latch's setup with D falling is the plainest cliff: its D-to-Q delay falls by up to 3.9% toward the closing edge while the storage node stalls mid-rail, and capture stops before the delay ever grows, so most of its push-out entries are `cliff` entries.
 
 The testbenches are SPICE deck templates in `decks/` (`constraint.sp` for flops, `closing.sp` and `glitch.sp` for the latch's setup and hold, `delay.sp`, `transparent.sp` for D to Q, and `capacitance.sp`), built into the tool. Each holds its title line, the model include, the netlist, the supplies, the stimulus sources, the load, the `.tran` line and the `.meas` lines, with named fields such as `{clock_pwl}` and `{final_at}` that the tool fills. The filled template is the standalone deck, and its hash is the run's cache key. The session loads the lines before `.tran` and alters the sources and the load from one point to the next. A template without its title line, with an unknown or unclosed field, or with a field that the tool leaves unfilled is refused with the template's name and line. Every later testbench will be a template too. The move from decks built in C++ changed no deck: the filled templates give byte for byte the decks that the previous code wrote for five points of DFFHQNx1 (`tests/fixtures/previous_decks`, test `PreviousDecks`).
 
 ## How the tables are checked
 
-Every constraint entry is also found by a plain linear sweep, the reference. It starts at the quarter period and steps toward the edge, 5 ps at a time until the first pass-fail failure, then 1 ps at a time toward each criterion's first failure, so one sweep serves both libraries. The last passing 1 ps offset is the reference, and bisection must lie within 2 ps of it at every entry. Every offset of a sweep is the quarter period minus a whole number of picoseconds, so the plain 1 ps sweep that CI runs from an empty cache must give the committed offset exactly. A sweep cannot see a failing window narrower than its step, 5 ps far from the limit and 1 ps near it.
+Every constraint entry is also found by a plain linear sweep, the reference. It starts at the quarter period and steps toward the edge, 5 ps at a time until the first pass-fail failure, then 1 ps at a time toward each criterion's first failure, so one sweep serves both libraries. The last passing 1 ps offset is the reference, and bisection must lie within 2 ps of it at every entry. Every offset of a sweep is the quarter period minus a whole number of picoseconds, so the plain 1 ps sweep that CI runs from an empty cache must give the committed offset exactly. A sweep cannot see a failing window narrower than its step, 5 ps far from the limit and 1 ps near it. The sweep also records, in the ledger's `reference_nonmonotone` column, every push-out entry whose outcome passes again nearer the edge after a failure. `reports/accuracy.md` lists those entries per table as ill-conditioned under a 5% criterion, because their limit can jump between neighbouring entries.
 
 After a table is measured, the bilinear error of every interval is estimated from the table's own second differences (h²/8 times the curvature). Where the estimate is over half the bound (1 ps for constraints, 2.5% or 1 ps for delays and slews), the interval's midpoint is measured and added, at most three points on an axis. A refined table gets its own template, named after its size. When the cell libraries of a criterion are merged, their headers must agree line for line, so an RVT and an LVT cell can share a library only while the two kit headers give the same units, thresholds and voltages. A template name that an earlier cell's library gives to a different grid is renamed to the first free NAME_2, NAME_3, ... together with the tables that use it.
 
-The unseen points are the points one third and two thirds of the way through both axes of every cell of the shipped grid, 72 a table, which refinement never sees. Each is measured directly (a bisection from ±2.5 ps around the interpolated value, or one delay run) and compared with the interpolation of the ledger's table. The worst error must be within 2 ps for constraints and within 5% or 2 ps, whichever is larger, for delays and slews. The results are committed beside the ledger with the ledger's SHA-256, and CI measures both points of the first and the last cell of every table again.
+The unseen points are the points one third and two thirds of the way through both axes of every cell of the shipped grid, 72 a table, which refinement never sees. Each is measured directly (a bisection from ±2.5 ps around the interpolated value, or one delay run) and compared with the interpolation of the ledger's table. Because push-out need not be monotone, a push-out point then gets a guard sweep in 5 ps steps from 30 ps above the found value toward it. A failure there moves the direct value to the limit of that failing window, bisected in the window, and the point is flagged `moved` in the results. A window narrower than 5 ps or more than 30 ps away stays unseen (known miss `UnseenGuardMiss.HumpThirtyFivePsAboveIsFound`). The worst error must be within 2 ps for constraints and within 5% or 2 ps, whichever is larger, for delays and slews. The results are committed beside the ledger with the ledger's SHA-256, and CI measures both points of the first and the last cell of every table again.
 
 A table that misses any of these checks is left out of its library and stands on `signoff/pending` as `study:arc:CELL/TIMING_TYPE/PIN/EDGE` with its measured error. `make pending` prints the list and fails when a left-out table or a known miss has no row there, when a row stands for a table that every library writes, or when a row names an accuracy check (kit median, linear reference, unseen points, timed paths) of a built cell.
 
@@ -53,6 +57,17 @@ build/pushout deck --cell cells/DFFHQNx1_ASAP7_75t_R.toml --group setup_rising.D
   --data-slew 20 --clock-slew 40 --offset 8.4 --out setup.sp
 ngspice -b setup.sp
 ```
+
+Replay runs such decks at every written push-out entry, at the step the entry was measured at, against a fresh same-edge baseline. An ordinary entry must show a degradation of 5 +- 0.5% at the written offset and fail 0.5 ps nearer. A `cliff` entry must capture with a degradation under 5.5% at the written offset and must not capture at all 0.5 ps nearer.
+
+One entry's whole curve, from the quarter period to the cliff, is written by `pushout curve` (offset, delay, degradation and capture as CSV):
+
+```
+build/pushout curve --cell cells/DFFHQNx1_ASAP7_75t_R.toml --group setup_rising.D.fall \
+  --data-slew 5 --clock-slew 100 --step 0.5 --out curve.csv
+```
+
+`make plots` sweeps the six curves of `reports/degradation.png` and writes the figure and `reports/degradation.md` with `reports/degradation_plot.py` (Debian's python3-matplotlib, installed when missing).
 
 ## Layout
 

@@ -17,12 +17,12 @@ struct CellResponse {
   double degradation = 0;  // delay / baseline - 1
   bool error = false;
 };
-using Curve = std::function<CellResponse(double offset, int step_divisor)>;
+using ResponseCurve = std::function<CellResponse(double offset, int step_divisor)>;
 
 // A delay arc whose runs follow a curve, judged as the search judges a run
 class SyntheticEntry : public EntryProbe {
  public:
-  explicit SyntheticEntry(Curve curve) : curve_(std::move(curve)) {}
+  explicit SyntheticEntry(ResponseCurve curve) : curve_(std::move(curve)) {}
 
   Baseline baseline(int, double fixed_period) override {
     runs_ += fixed_period > 0 ? 1 : 2;
@@ -58,7 +58,7 @@ class SyntheticEntry : public EntryProbe {
   int cache_hits() const override { return 0; }
 
  private:
-  Curve curve_;
+  ResponseCurve curve_;
   int runs_ = 0;
 };
 
@@ -71,7 +71,7 @@ inline double hump_limit(double centre) {
   return centre + kHumpWidth * std::sqrt(std::log(kHumpPeak / kPushOutLimit));
 }
 
-inline Curve hump_above(double cliff, double centre) {
+inline ResponseCurve hump_above(double cliff, double centre) {
   return [=](double offset, int) -> CellResponse {
     if (offset < cliff) return {false, 0};
     double hump = kHumpPeak * std::exp(-std::pow((offset - centre) / kHumpWidth, 2));

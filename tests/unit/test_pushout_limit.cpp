@@ -11,7 +11,7 @@
 namespace pl {
 namespace {
 
-EntryResult measure(const Curve& curve, Criterion criterion = Criterion::PushOut,
+EntryResult measure(const ResponseCurve& curve, Criterion criterion = Criterion::PushOut,
                     std::optional<double> warm = std::nullopt, SearchOptions options = {}) {
   SyntheticEntry entry(curve);
   return measure_entry(entry, ArcClass::ClosingEdge, criterion, warm, options);
@@ -78,7 +78,7 @@ TEST(PushOutCliff, LateCaptureThatJumpsPastTheLimitIsUnconverged) {
 
 // Half-step retry: the limit moves with the step until it settles
 
-Curve limit_by_step(double at_1, double at_2, double at_4, double at_8) {
+ResponseCurve limit_by_step(double at_1, double at_2, double at_4, double at_8) {
   return [=](double offset, int step_divisor) -> CellResponse {
     double limit = step_divisor == 1 ? at_1 : step_divisor == 2 ? at_2 : step_divisor == 4 ? at_4 : at_8;
     return {offset >= limit, 0};
@@ -125,7 +125,7 @@ struct Guarded {
   GuardResult guard;
 };
 
-Guarded measure_and_guard(const Curve& curve, double interpolated) {
+Guarded measure_and_guard(const ResponseCurve& curve, double interpolated) {
   SyntheticEntry entry(curve);
   SearchOptions options;
   options.warm_width_ps = 2.5;

@@ -138,6 +138,17 @@ void read_csv_header(std::istream& in, const std::string& path, int& line_number
   if (line != header) throw input_error(path, line_number, "wrong header, expected '" + header + "'");
 }
 
+std::size_t read_csv_header_of(std::istream& in, const std::string& path, int& line_number,
+                               const std::vector<std::string>& headers) {
+  std::string line;
+  if (!std::getline(in, line)) throw input_error(path, line_number + 1, "missing header line");
+  ++line_number;
+  strip_cr(line);
+  for (std::size_t i = 0; i < headers.size(); ++i)
+    if (line == headers[i]) return i;
+  throw input_error(path, line_number, "wrong header, expected '" + headers.front() + "'");
+}
+
 bool read_csv_row(std::istream& in, const std::string& path, int& line_number,
                   std::size_t field_count, std::vector<std::string>& fields) {
   std::string line;

@@ -54,6 +54,11 @@ bool blank(const std::string& line);  // empty or only spaces and tabs
 void read_csv_header(std::istream& in, const std::string& path, int& line_number,
                      const std::string& header);
 
+// The same for a file that may still be in an earlier format: returns the index of the header
+// that the line is, and names the first, current one when it is none of them
+std::size_t read_csv_header_of(std::istream& in, const std::string& path, int& line_number,
+                               const std::vector<std::string>& headers);
+
 // Reads the next line that is not blank into `fields` and advances line_number to it.
 // Returns false at the end of the input. Throws on a read error, a bad quote or a line with
 // another number of fields than field_count.

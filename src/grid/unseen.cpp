@@ -360,13 +360,7 @@ UnseenFile read_unseen(const std::string& path) {
   read_first_line(in, path, file);
 
   int number = 1;
-  std::string header;
-  if (!std::getline(in, header)) throw input_error(path, number + 1, "missing header line");
-  ++number;
-  strip_cr(header);
-  bool first_format = header == kFirstHeader;
-  if (!first_format && header != kHeader)
-    throw input_error(path, number, "wrong header, expected '" + std::string(kHeader) + "'");
+  bool first_format = read_csv_header_of(in, path, number, {kHeader, kFirstHeader}) == 1;
 
   std::map<PointKey, int> seen;
   std::vector<std::string> fields;

@@ -179,13 +179,7 @@ void sort_rows(std::vector<LedgerRow>& rows) { std::stable_sort(rows.begin(), ro
 
 std::vector<LedgerRow> read_body(std::istream& in, const std::string& path, int& number,
                                  const std::string* group = nullptr) {
-  std::string header;
-  if (!std::getline(in, header)) throw input_error(path, number + 1, "missing header line");
-  ++number;
-  strip_cr(header);
-  bool first_format = header == kFirstHeader;
-  if (!first_format && header != kHeader)
-    throw input_error(path, number, "wrong header, expected '" + std::string(kHeader) + "'");
+  bool first_format = read_csv_header_of(in, path, number, {kHeader, kFirstHeader}) == 1;
 
   std::vector<LedgerRow> rows;
   std::vector<std::string> fields;

@@ -801,9 +801,14 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
          << "The guard checks each unseen push-out constraint point with a descending 5 ps sweep from 30 ps above the "
             "bisection's value (found), and where the sweep finds a failing window farther out, the direct value "
             "moves to that window's limit. The second table counts the points that had the guard, so results "
-            "measured before the guard show as not guarded.\n\n"
-         << "| cell | criterion | group | point | interpolated (ps) | found (ps) | direct (ps) | error (ps) |\n"
-         << "|---|---|---|---|---|---|---|---|\n";
+            "measured before the guard show as not guarded.\n\n";
+    std::size_t moved = 0;
+    for (const auto& item : counts) moved += item.second.moved.size();
+    if (moved == 0)
+      text << "The guard moved no point.\n";
+    else
+      text << "| cell | criterion | group | point | interpolated (ps) | found (ps) | direct (ps) | error (ps) |\n"
+           << "|---|---|---|---|---|---|---|---|\n";
     for (std::size_t k = 0; k < counts.size(); ++k) {
       for (const auto& point : counts[k].second.moved) {
         text << "| " << counts[k].first << " | " << unseen_files[k].second.criterion << " | " << point.group << " | "

@@ -47,8 +47,8 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | DHLx1_ASAP7_75t_SL | pushout | delay.D.Q | rise_transition | 49 |  |  | -0.180 | 106.7:7.68 | none | none | 0.474 / 4.06 | pass |
 | DHLx1_ASAP7_75t_SL | pushout | hold_falling.D.fall | fall_constraint | 49 | -0.965 | 5:320 | -0.391 | 213.3:213.3 | none | none | 0.573 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | pushout | hold_falling.D.rise | rise_constraint | 56 | -0.922 | 5:160 | +0.312 | 26.67:106.7 | none | 240 | 0.417 / 1 | pass |
-| DHLx1_ASAP7_75t_SL | pushout | setup_falling.D.fall | fall_constraint | 49 | -0.977 | 160:160 |  |  | none | none |  | left out: no value at 5:5 (unconverged: push-out -2.729% at the passing end, outside 5 +- 0.5%: the output fails before its delay reaches the limit, at 8.0391 ps), so no unseen point |
-| DHLx1_ASAP7_75t_SL | pushout | setup_falling.D.rise | rise_constraint | 49 | -0.938 | 40:5 |  |  | none | none |  | left out: no value at 20:20 (unconverged: half step gives pass at +0.5 ps and pass at -0.5 ps from 0.8594 ps), so no unseen point |
+| DHLx1_ASAP7_75t_SL | pushout | setup_falling.D.fall | fall_constraint | 56 | -0.957 | 160:160 | -0.859 | 53.33:213.3 | none | 240 | 0.557 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | setup_falling.D.rise | rise_constraint | 80 | -18.773 | 320:60 | +7.969 | 266.7:66.67 | 240 | 60, 120, 240 | 4.473 / 1 | left out: refinement needs a fourth point on axis 1: estimate 2.461 ps over 1 ps in [160, 240]; refinement needs 7 points past the shipped grid on axis 2: estimate 4.473 ps over 1 ps in [40, 60]; linear reference 18.77 ps over 2 ps at 320:60; unseen points 7.97 ps over 2.00 ps at 266.67:66.667 (3 of 72 points out of bound) |
 | DHLx1_ASAP7_75t_SL | passfail | delay.CLK.Q | cell_fall | 49 |  |  | +0.514 | 213.3:1.92 | none | none | 0.725 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | passfail | delay.CLK.Q | cell_rise | 49 |  |  | +0.438 | 213.3:0.96 | none | none | 0.687 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | passfail | delay.CLK.Q | fall_transition | 49 |  |  | -0.120 | 213.3:7.68 | none | none | 0.328 / 3.18 | pass |
@@ -78,20 +78,19 @@ A cliff entry is a push-out entry whose bracket closes on the capture cliff. Its
 | DFFLQNx2_ASAP7_75t_L | hold_falling.D.rise | edge | 56 | +2.500 | +1.329 | 5:320 | +12.110 | 320:40 | 0 | 0 | not recorded |
 | DFFLQNx2_ASAP7_75t_L | setup_falling.D.fall | edge | 49 | +1.372 | +0.083 | 5:320 | +4.692 | 320:5 | 0 | 0 | not recorded |
 | DFFLQNx2_ASAP7_75t_L | setup_falling.D.rise | edge | 56 | +8.053 | +4.499 | 320:5 | +33.874 | 40:320 | 0 | 0 | not recorded |
-| DHLx1_ASAP7_75t_SL | hold_falling.D.fall | glitch | 49 | +6.172 | +4.297 | 5:20 | +16.875 | 320:5 | 0 | 0 | not recorded |
-| DHLx1_ASAP7_75t_SL | hold_falling.D.rise | glitch | 49 | +3.887 | +1.699 | 10:320 | +15.918 | 320:160 | 0 | 0 | not recorded |
-| DHLx1_ASAP7_75t_SL | setup_falling.D.fall | closing edge | 23 | +7.012 | +0.137 | 40:40 | +46.152 | 5:320 | 26 | 0 | not recorded |
-| DHLx1_ASAP7_75t_SL | setup_falling.D.rise | closing edge | 44 | +5.312 | +0.156 | 160:80 | +19.922 | 320:80 | 5 | 0 | not recorded |
+| DHLx1_ASAP7_75t_SL | hold_falling.D.fall | glitch | 49 | +6.172 | +4.297 | 5:20 | +16.875 | 320:5 | 0 | 0 | none |
+| DHLx1_ASAP7_75t_SL | hold_falling.D.rise | glitch | 49 | +3.887 | +1.699 | 10:320 | +15.918 | 320:160 | 0 | 0 | none |
+| DHLx1_ASAP7_75t_SL | setup_falling.D.fall | closing edge | 49 | +0.000 | +0.000 | 5:5 | +46.172 | 5:320 | 0 | 26 | none |
+| DHLx1_ASAP7_75t_SL | setup_falling.D.rise | closing edge | 49 | +2.773 | +0.000 | 320:160 | +19.922 | 320:80 | 0 | 14 | 8: 160:40, 160:60, 240:40, 240:60, 240:80, 320:40, 320:60, 320:80 |
 
 ## Unseen points moved by the guard
 
 The guard checks each unseen push-out constraint point with a descending 5 ps sweep from 30 ps above the bisection's value (found), and where the sweep finds a failing window farther out, the direct value moves to that window's limit. The second table counts the points that had the guard, so results measured before the guard show as not guarded.
 
-| cell | criterion | group | point | interpolated (ps) | found (ps) | direct (ps) | error (ps) |
-|---|---|---|---|---|---|---|---|
+The guard moved no point.
 
 | cell | criterion | push-out constraint points with the guard | moved |
 |---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | pushout | 0 of 288, not guarded | 0 |
-| DFFLQNx2_ASAP7_75t_L | pushout | 0 of 288, not guarded | 0 |
-| DHLx1_ASAP7_75t_SL | pushout | 0 of 144, not guarded | 0 |
+| DFFHQNx1_ASAP7_75t_R | pushout | 288 of 288 | 0 |
+| DFFLQNx2_ASAP7_75t_L | pushout | 288 of 288 | 0 |
+| DHLx1_ASAP7_75t_SL | pushout | 288 of 288 | 0 |

@@ -83,7 +83,7 @@ build/pushout curve --cell cells/DFFHQNx1_ASAP7_75t_R.toml --group setup_rising.
 
 ## Results
 
-DFFHQNx1_ASAP7_75t_R is characterised under both criteria. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the setup is 8.44 ps under push-out and 5.63 ps under pass-fail, where the kit's library gives 10.64 ps. Refinement added a clock slew of 240 ps to four tables and 60, 120 and 240 ps to the push-out setup with D falling. That table still needs a fourth point, because its push-out setup jumps by about 12 ps between clock slews of 80 and 120 ps, and its unseen points miss by up to 3.2 ps, so it is left out of the push-out library and stands on `signoff/pending`.
+DFFHQNx1_ASAP7_75t_R is characterised under both criteria. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the setup is 8.44 ps under push-out and 5.63 ps under pass-fail, where the kit's library gives 10.64 ps. Refinement added a clock slew of 240 ps to four tables and 60, 120 and 240 ps to the push-out setup with D falling. That table is left out of the push-out library and stands on `signoff/pending`, because its push-out is not monotone against offset. A late falling D delays the cell's internal inverted clock by up to 4 ps, which lifts the CLK-to-QN degradation into a hump before the data path takes over near the cliff (`reports/degradation.png`). At a data slew of 5 ps the hump peaks at 4.75% for a clock slew of 80 ps and at 5.40% for 120 ps, so between 90 and 100 ps the farthest 5% crossing, which is the limit, jumps from -13.41 ps to -1.40 ps. No grid can interpolate that jump: refinement asks for a fourth point and the unseen points miss by up to 3.20 ps. The unseen points were measured again with the guard, which moved none of them, and the crossings agree with the table's bisection within 0.06 ps.
 
 | figure | value | command |
 |---|---|---|
@@ -95,7 +95,8 @@ DFFHQNx1_ASAP7_75t_R is characterised under both criteria. At a data slew of 20 
 | bisection against the linear reference, every constraint entry (231 push-out, 210 pass-fail) | largest difference 0.988 ps (push-out) and 0.968 ps (pass-fail), every entry with a reference | `make` (the reference sweeps and `reports/accuracy.md`) |
 | plain 1 ps sweep at 5/5 of each table from an empty cache | equal to the committed offset in all eight cases, within 0.90 ps of bisection | `make reference-ci` |
 | unseen points, worst error of a written table | 0.86 ps (constraints), 1.14 ps (cell_fall at 213 ps slew, 3.84 fF) | `make` (the unseen jobs and `reports/accuracy.md`) |
-| unseen points, push-out setup with D falling | 3.20 ps at 13.3 ps / 106.7 ps, left out | `reports/accuracy.md` |
+| unseen points, push-out setup with D falling | 3.20 ps at 13.3 ps / 106.7 ps, left out; the guard moved none of the 288 push-out constraint points | `make` (the unseen jobs, measured again with the guard) and `reports/accuracy.md` |
+| push-out setup with D falling at a data slew of 5 ps, clock slews 80 to 120 ps | hump maximum 4.748% to 5.399%; 5% crossings -11.85 ps (80), -13.41 ps (90), -1.40, -8.76 and -14.73 ps (100), -0.38, -13.53 and -15.42 ps (110), +0.23 ps (120); last capture -20.38 to -26.88 ps | `make plots` (`reports/degradation.md`, `reports/degradation.png`) |
 | kit's implied push-out, median per table | setup D rising 7.12%, setup D falling 8.77%, hold D rising 0.60%, hold D falling 9.89%; 24 of 196 kit entries fail to capture | `make kit-implied`, then `make kit-report` |
 | replay of every push-out entry in batch ngspice | 231 of 231 pass, degradation 4.508% to 5.000% | `make` (target `replay-all`) |
 
@@ -109,15 +110,15 @@ DFFLQNx2_ASAP7_75t_L, the falling-edge flop, is characterised under both criteri
 | replay of every push-out entry in batch ngspice | 218 of 218 pass, degradation 4.507% to 5.000% | `make` (target `replay-all`) |
 | kit's implied push-out, median per table | setup D rising 9.72%, setup D falling 3.14%, hold D rising 4.30%, hold D falling 4.24%; 12 of 196 kit entries fail to capture | `make kit-implied`, then `make kit-report` |
 
-DHLx1_ASAP7_75t_SL, the latch, is characterised under both criteria. The pass-fail library holds all of its arcs. The push-out library leaves out both setup tables, which stand on `signoff/pending`. With D falling at every clock slew up to 20 ps and at five more entries (80 ps / 40 ps, 160 ps / 40 and 80 ps, 320 ps / 40 and 80 ps), and at four large-slew entries with D rising, the latch stops capturing while its D-to-Q delay is still between -27.6% and +4.0% of its baseline, so push-out has no 5% point there and those entries get no value. One more entry (D rising at 20 ps / 20 ps) does not converge at half step. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the latch's setup is -5.16 ps under push-out (in the ledger, outside the library) and -6.52 ps under pass-fail, where the kit's library gives -6.48 ps. On the hold tables, the glitch arcs, push-out lies 3.89 ps (D rising) and 6.17 ps (D falling) above pass-fail at the median, so on this latch the two criteria do not coincide.
+DHLx1_ASAP7_75t_SL, the latch, is characterised under both criteria. The pass-fail library holds all of its arcs, and the push-out library holds all but the setup with D rising, which stands on `signoff/pending`. At the closing edge the latch's D-to-Q delay does not grow before capture stops. With D falling it falls by up to 3.9% toward the edge, so 26 of the 56 push-out entries of that table are `cliff` entries, and each lies within 0.04 ps of the pass-fail value. With D rising, 14 of the 80 entries are cliffs. At data slews of 160 to 320 ps and clock slews of 40 to 80 ps the degradation there passes 5% and falls back before the cliff, so the linear reference flags 8 entries as ill-conditioned. At 320 ps / 60 ps bisection lands on the cliff at -5.27 ps, 18.77 ps nearer the edge than the reference's farthest crossing, and the table misses the reference, refinement and unseen-point gates. One entry (D rising at 20 ps / 20 ps) is proven only when measured at half the step, where its setup is 0.08 ps. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the latch's setup is -5.16 ps under push-out (in the ledger, outside the library) and -6.52 ps under pass-fail, where the kit's library gives -6.48 ps. With D falling it is 7.64 ps under push-out and 6.70 ps under pass-fail. On the hold tables, the glitch arcs, push-out lies 3.89 ps (D rising) and 6.17 ps (D falling) above pass-fail at the median, so on this latch the two criteria do not coincide.
 
 | figure (DHLx1_ASAP7_75t_SL) | value | command |
 |---|---|---|
-| setup at 20 ps / 40 ps, D rising | -5.16 ps (push-out, table left out), -6.52 ps (pass-fail), kit -6.48 ps | `make` (row `setup_falling.D.rise` 20, 40 of `ledger/CRITERION/DHLx1_ASAP7_75t_SL.csv`), kit value from signoff's `models/reference.tt.csv` of the pass-fail run |
-| push-out minus pass-fail on the glitch arcs (hold), median and range | D rising +3.89 ps (+1.70 to +15.92 ps), D falling +6.17 ps (+4.30 to +16.88 ps) | `make` (`reports/accuracy.md`, section "Push-out against pass-fail") |
-| bisection against the linear reference, every constraint entry with a value (172 push-out, 196 pass-fail) | largest difference 0.977 ps (push-out) and 0.945 ps (pass-fail), every entry with a reference | `make` (the reference sweeps and `reports/accuracy.md`) |
-| unseen points, worst error of a written table | 0.47 ps (constraints), 0.55 ps (D-to-Q cell_fall at 213 ps slew, 3.84 fF) | `make` (the unseen jobs and `reports/accuracy.md`) |
-| replay of every push-out entry in batch ngspice | 172 of 172 entries with a value pass (degradation 4.595% to 5.000% on setup, by offset on hold); the 31 entries without value are listed as left out | `make` (target `replay-all`) |
+| setup at 20 ps / 40 ps | D rising: -5.16 ps (push-out, table left out), -6.52 ps (pass-fail), kit -6.48 ps. D falling: 7.64 ps (push-out), 6.70 ps (pass-fail) | `make` (rows `setup_falling.D.rise` and `setup_falling.D.fall` 20, 40 of `ledger/CRITERION/DHLx1_ASAP7_75t_SL.csv`), kit value from signoff's `models/reference.tt.csv` of the pass-fail run |
+| push-out minus pass-fail, median and range | hold (glitch arcs): D rising +3.89 ps (+1.70 to +15.92 ps), D falling +6.17 ps (+4.30 to +16.88 ps); setup (closing edge): D falling +0.00 ps (+0.00 to +46.17 ps, 26 cliff entries), D rising +2.77 ps (+0.00 to +19.92 ps, 14 cliff entries) | `make` (`reports/accuracy.md`, section "Push-out against pass-fail") |
+| bisection against the linear reference, every constraint entry (241 push-out, 196 pass-fail) | largest difference 0.965 ps (push-out, written tables) and 0.945 ps (pass-fail), every entry with a reference; 18.77 ps at 320 ps / 60 ps on the push-out setup with D rising, which is left out | `make` (the reference sweeps and `reports/accuracy.md`) |
+| unseen points, worst error of a written table | 0.86 ps (constraints, push-out setup with D falling at 53.3 ps / 213.3 ps), 0.55 ps (D-to-Q cell_fall at 213 ps slew, 3.84 fF); 7.97 ps on the left-out push-out setup with D rising; the guard moved none of the 288 push-out constraint points | `make` (the unseen jobs and `reports/accuracy.md`) |
+| replay of every push-out entry in batch ngspice | 241 of 241 pass: 201 ordinary entries (degradation 4.516% to 5.000% on setup, by offset on hold) and 40 `cliff` entries (degradation -27.67% to +3.97%, no capture 0.5 ps nearer) | `make replay-all CELLS=DHLx1_ASAP7_75t_SL` |
 | kit's implied push-out, median per table | setup D rising 7.00%, setup D falling -0.02% (D-to-Q degradation); hold D rising 1.49%, hold D falling 5.22% of the swing (glitch over the baseline's); 19 of 196 kit entries fail to capture, all on setup | `make kit-implied`, then `make kit-report` |
 | kit medians per table (push-out / pass-fail) | setup D rising -, 20.3%; setup D falling -, 24.9%; hold D rising 13.5%, 57.3%; hold D falling 17.7%, 114.0%; CLK-to-Q cell_rise 3.0%, cell_fall 4.1%; D-to-Q cell_rise 2.6%, cell_fall 1.8% | `make kit-report` (`reports/kit_comparison.md`) |
 | the latch fault (setup written as `setup_rising`) | caught in the pass-fail library: the stated setup_rising has no failing offset down to -100 ps, against the written -0.59 ps (D rising) and 8.11 ps (D falling) | `signoff run signoff/passfail.toml`, fault `latch_setup_edge` (`make latch-fault-check` on the patched copy) |

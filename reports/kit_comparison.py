@@ -39,7 +39,7 @@ def main():
            " every cell of the library at the typical corner. The error of an entry is |ours - kit| / |kit|, and the"
            " difference is ours - kit. signoff's own figures are the medians it computes over all delays and slews"
            " (`kit_median_error_tt_plain_pct`, bounded at 25%) and over all constraints"
-           " (`kit_median_error_tt_constraints_pct`, recorded without a bound), over both cells together.",
+           " (`kit_median_error_tt_constraints_pct`, recorded without a bound), over every cell of the library together.",
            "",
            "| criterion | cell | timing type | table | entries | median error (%) | median difference (ps) | largest error (%) |",
            "|---|---|---|---|---|---|---|---|"]

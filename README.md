@@ -87,7 +87,7 @@ DFFHQNx1_ASAP7_75t_R is characterised under both criteria. At a data slew of 20 
 
 | figure | value | command |
 |---|---|---|
-| sign-off of the push-out library, three cells | SIGNOFF PASS, with the planted baseline fault caught | `signoff run signoff/pushout.toml` (in `make test`) |
+| sign-off of the push-out library, three cells | SIGNOFF PASS, with the planted baseline fault and the latch fault caught | `signoff run signoff/pushout.toml` (in `make test`) |
 | sign-off of the pass-fail library, three cells | SIGNOFF PASS, with the planted latch fault caught | `signoff run signoff/passfail.toml` (in `make test`) |
 | median error of delays and slews against the kit, DFFHQNx1 alone | 3.97% | signoff's `kit_median_error_tt_plain_pct`, when the libraries held DFFHQNx1 alone (commit 00f18f1) |
 | median error of constraints against the kit, push-out, DFFHQNx1 alone | 22.69% | signoff's `kit_median_error_tt_constraints_pct`, when the libraries held DFFHQNx1 alone (commit 00f18f1) |
@@ -119,10 +119,10 @@ DHLx1_ASAP7_75t_SL, the latch, is characterised under both criteria. The pass-fa
 | bisection against the linear reference, every constraint entry (241 push-out, 196 pass-fail) | largest difference 0.965 ps (push-out, written tables) and 0.945 ps (pass-fail), every entry with a reference; 18.77 ps at 320 ps / 60 ps on the push-out setup with D rising, which is left out | `make` (the reference sweeps and `reports/accuracy.md`) |
 | unseen points, worst error of a written table | 0.86 ps (constraints, push-out setup with D falling at 53.3 ps / 213.3 ps), 0.55 ps (D-to-Q cell_fall at 213 ps slew, 3.84 fF); 7.97 ps on the left-out push-out setup with D rising; the guard moved none of the 288 push-out constraint points | `make` (the unseen jobs and `reports/accuracy.md`) |
 | replay of every push-out entry in batch ngspice | 241 of 241 pass: 201 ordinary entries (degradation 4.516% to 5.000% on setup, by offset on hold) and 40 `cliff` entries (degradation -27.67% to +3.97%, no capture 0.5 ps nearer) | `make replay-all CELLS=DHLx1_ASAP7_75t_SL` |
-| kit's implied push-out, median per table | setup D rising 7.00%, setup D falling -0.02% (D-to-Q degradation); hold D rising 1.49%, hold D falling 5.22% of the swing (glitch over the baseline's); 19 of 196 kit entries fail to capture, all on setup | `make kit-implied`, then `make kit-report` |
-| kit medians per table (push-out / pass-fail) | setup D rising -, 20.3%; setup D falling -, 24.9%; hold D rising 13.5%, 57.3%; hold D falling 17.7%, 114.0%; CLK-to-Q cell_rise 3.0%, cell_fall 4.1%; D-to-Q cell_rise 2.6%, cell_fall 1.8% | `make kit-report` (`reports/kit_comparison.md`) |
-| the latch fault (setup written as `setup_rising`) | caught in the pass-fail library: the stated setup_rising has no failing offset down to -100 ps, against the written -0.59 ps (D rising) and 8.11 ps (D falling) | `signoff run signoff/passfail.toml`, fault `latch_setup_edge` (`make latch-fault-check` on the patched copy) |
+| kit's implied push-out, median per table | setup D rising 7.00%, setup D falling -0.02% (D-to-Q degradation); hold D rising 1.49%, hold D falling 5.22% of the swing (glitch over the baseline's); 19 of 196 kit entries fail to capture, all on setup. Measured again with the re-measured tables, every figure the same | the `kit-implied` runs of the four groups, then `make kit-report` |
+| kit medians per table (push-out / pass-fail) | setup D rising -, 20.3%; setup D falling 18.3%, 24.9%; hold D rising 13.5%, 57.3%; hold D falling 17.7%, 114.0%; CLK-to-Q cell_rise 3.0%, cell_fall 4.1%; D-to-Q cell_rise 2.6%, cell_fall 1.8% | both `signoff run`s of `make test`, then `make kit-report` (`reports/kit_comparison.md`) |
+| the latch fault (setup written as `setup_rising`) | caught in both libraries. Pass-fail: the stated setup_rising has no failing offset down to -100 ps, against the written -0.59 ps (D rising) and 8.11 ps (D falling). Push-out: the stated setup_rising with D falling re-measures to -6.54 ps against the written 8.11 ps, and the library no longer states the setup_falling table | `signoff run signoff/passfail.toml` and `signoff run signoff/pushout.toml`, fault `latch_setup_edge` (`make latch-fault-check LATCH_CRITERION=...` on the patched copy) |
 
-With the three cells in the libraries, signoff's median error against the kit is 2.62% for delays and slews, and 17.80% (push-out) and 31.40% (pass-fail) for constraints. `reports/kit_comparison.md` gives each cell's medians by table.
+With the three cells in the libraries, signoff's median error against the kit is 2.62% for delays and slews, and 17.92% (push-out) and 31.40% (pass-fail) for constraints (both `signoff run`s of `make test`). `reports/kit_comparison.md` gives each cell's medians by table.
 
 `reports/accuracy.md` gives every table's reference difference, unseen error and inserted points. `reports/kit_comparison.md` breaks the comparison with the kit down by table and gives the kit's implied push-out, and `reports/benchmark.md` gives the cost of bisection, reference and unseen entries, the whole study on 8 cores and `make test` on two cores. Each names the commands that made it.

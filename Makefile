@@ -13,7 +13,7 @@ CACHE := $(BUILD)/cache/runs.sqlite
 LAUNCH ?=
 JOBS ?= $(shell nproc)
 
-APT_PACKAGES := cmake g++ make pkg-config patch libsqlite3-dev libssl-dev libtomlplusplus-dev \
+APT_PACKAGES := cmake g++ make pkg-config patch ccache libsqlite3-dev libssl-dev libtomlplusplus-dev \
 	nlohmann-json3-dev libcli11-dev libgtest-dev libeigen3-dev
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h' -o -name '*.in') $(wildcard decks/*.sp) CMakeLists.txt
 
@@ -194,36 +194,42 @@ $(foreach cell,$(CELLS),$(foreach group,$(call cell_constraint_groups,$(cell)),$
 replay-all: $(foreach cell,$(CELLS),$(foreach group,$(call cell_constraint_groups,$(cell)),$(BUILD)/replay-all/$(cell)/$(group).txt))
 	@grep -c '^PASS' $^
 
-# Planted-fault check: the tool is built afresh from these sources and re-measures the
+# Planted-fault check: the tool is built from these sources and re-measures the
 # 5 ps / 5 ps push-out setup entries with the sample's cache present, then replays them.
+# signoff builds the tool afresh in every copy that it makes, clean and planted. They all build in
+# the same folder of their copy and ccache takes paths relative to the copy, so each source is
+# compiled once for all of them and a planted fault recompiles only what it touches.
+FAULT_TOOL := $(BUILD)/fault-tool
+fault-tool: $(BUILD)/.deps
+	CCACHE_BASEDIR=$(CURDIR) cmake -S . -B $(FAULT_TOOL) -DCMAKE_BUILD_TYPE=Release \
+	  -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
+	CCACHE_BASEDIR=$(CURDIR) cmake --build $(FAULT_TOOL) -j$(JOBS) --target pushout >/dev/null
+.PHONY: fault-tool
+
 FAULT := $(BUILD)/fault
-fault-check:
-	cmake -S . -B $(FAULT)/tool -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(FAULT)/tool -j$(JOBS) --target pushout >/dev/null
+fault-check: fault-tool
 	@mkdir -p $(FAULT)/cache && test -f $(SAMPLE)/cache.sqlite && cp $(SAMPLE)/cache.sqlite $(FAULT)/cache/runs.sqlite
 	for group in setup_rising.D.rise setup_rising.D.fall; do \
-	  $(FAULT)/tool/pushout characterise --cell cells/DFFHQNx1_ASAP7_75t_R.toml --criterion pushout --group $$group \
+	  $(FAULT_TOOL)/pushout characterise --cell cells/DFFHQNx1_ASAP7_75t_R.toml --criterion pushout --group $$group \
 	    --entries 5:5 --cache $(FAULT)/cache/runs.sqlite --out $(FAULT)/$$group.csv || exit 1; \
-	  $(FAULT)/tool/pushout replay --cell cells/DFFHQNx1_ASAP7_75t_R.toml --group $$group \
+	  $(FAULT_TOOL)/pushout replay --cell cells/DFFHQNx1_ASAP7_75t_R.toml --group $$group \
 	    --ledger $(FAULT)/$$group.csv --entries 5:5 --folder $(FAULT)/replay || exit 1; \
 	done
 
-# Latch fault check: the tool is built afresh from these sources, writes the DHLx1 library of
+# Latch fault check: the tool is built from these sources, writes the DHLx1 library of
 # LATCH_CRITERION from the committed ledger and re-measures every constraint table that the
 # library states at 5 ps / 5 ps, with the sample's cache present. Both libraries state the latch's
 # setup, so each sign-off runs the check on its own library.
 LATCH := DHLx1_ASAP7_75t_SL
 LATCH_CRITERION ?= passfail
 LATCH_FAULT := $(BUILD)/latch-fault/$(LATCH_CRITERION)
-latch-fault-check:
-	cmake -S . -B $(LATCH_FAULT)/tool -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(LATCH_FAULT)/tool -j$(JOBS) --target pushout >/dev/null
+latch-fault-check: fault-tool
 	@mkdir -p $(LATCH_FAULT)/cache
 	if [ -f $(SAMPLE)/cache.sqlite ]; then cp $(SAMPLE)/cache.sqlite $(LATCH_FAULT)/cache/runs.sqlite; fi
-	$(LATCH_FAULT)/tool/pushout liberty --cell cells/$(LATCH).toml --criterion $(LATCH_CRITERION) \
+	$(FAULT_TOOL)/pushout liberty --cell cells/$(LATCH).toml --criterion $(LATCH_CRITERION) \
 	  --ledger ledger/$(LATCH_CRITERION)/$(LATCH).csv --unseen ledger/$(LATCH_CRITERION)/$(LATCH).unseen.csv \
 	  --omitted $(LATCH_FAULT)/$(LATCH).omitted --out $(LATCH_FAULT)/$(LATCH).lib
-	$(LATCH_FAULT)/tool/pushout recheck --cell cells/$(LATCH).toml --criterion $(LATCH_CRITERION) \
+	$(FAULT_TOOL)/pushout recheck --cell cells/$(LATCH).toml --criterion $(LATCH_CRITERION) \
 	  --liberty $(LATCH_FAULT)/$(LATCH).lib --omitted $(LATCH_FAULT)/$(LATCH).omitted \
 	  --entries 5:5 --tolerance 0.5 --cache $(LATCH_FAULT)/cache/runs.sqlite --report $(LATCH_FAULT)/recheck.txt
 .PHONY: latch-fault-check

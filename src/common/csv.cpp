@@ -129,15 +129,6 @@ void strip_cr(std::string& line) {
 
 bool blank(const std::string& line) { return line.find_first_not_of(" \t") == std::string::npos; }
 
-void read_csv_header(std::istream& in, const std::string& path, int& line_number,
-                     const std::string& header) {
-  std::string line;
-  if (!std::getline(in, line)) throw input_error(path, line_number + 1, "missing header line");
-  ++line_number;
-  strip_cr(line);
-  if (line != header) throw input_error(path, line_number, "wrong header, expected '" + header + "'");
-}
-
 std::size_t read_csv_header_of(std::istream& in, const std::string& path, int& line_number,
                                const std::vector<std::string>& headers) {
   std::string line;
@@ -147,6 +138,11 @@ std::size_t read_csv_header_of(std::istream& in, const std::string& path, int& l
   for (std::size_t i = 0; i < headers.size(); ++i)
     if (line == headers[i]) return i;
   throw input_error(path, line_number, "wrong header, expected '" + headers.front() + "'");
+}
+
+void read_csv_header(std::istream& in, const std::string& path, int& line_number,
+                     const std::string& header) {
+  read_csv_header_of(in, path, line_number, {header});
 }
 
 bool read_csv_row(std::istream& in, const std::string& path, int& line_number,

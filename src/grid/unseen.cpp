@@ -124,6 +124,12 @@ std::string row_problem(const UnseenResult& row) {
   return "";
 }
 
+// A file of another criterion holds no guard, because only push-out points get one
+std::string guard_criterion_problem(const UnseenFile& file, const UnseenResult& row) {
+  if (row.guard.empty() || file.criterion == "pushout") return "";
+  return "guard on a point of a " + file.criterion + " file, but only push-out points have one";
+}
+
 using PointKey = std::tuple<std::string, std::string, double, double>;
 
 PointKey point_key(const UnseenResult& row) {
@@ -366,8 +372,8 @@ UnseenFile read_unseen(const std::string& path) {
   std::vector<std::string> fields;
   while (read_csv_row(in, path, number, first_format ? kFirstFieldCount : kFieldCount, fields)) {
     UnseenResult row = parse_row(fields, path, number);
-    if (!row.guard.empty() && file.criterion != "pushout")
-      throw input_error(path, number, "guard on a point of a " + file.criterion + " file, but only push-out points have one");
+    std::string problem = guard_criterion_problem(file, row);
+    if (!problem.empty()) throw input_error(path, number, problem);
     if (!file.group.empty() && row.group != file.group)
       throw input_error(path, number,
                         "row group '" + row.group + "' differs from the part group '" +
@@ -411,8 +417,7 @@ void write_unseen(const std::string& path, const UnseenFile& file) {
     std::string problem = row_problem(row);
     for (const std::string* text : {&row.group, &row.pin, &row.related_pin, &row.timing_type})
       if (text->find_first_of("\r\n") != std::string::npos) problem = "line break in a text field";
-    if (problem.empty() && !row.guard.empty() && file.criterion != "pushout")
-      problem = "guard on a point of a " + file.criterion + " file";
+    if (problem.empty()) problem = guard_criterion_problem(file, row);
     if (problem.empty() && !file.group.empty() && row.group != file.group)
       problem = "row group differs from the part group " + file.group;
     if (problem.empty() && !seen.insert(point_key(row)).second) problem = "point given twice";

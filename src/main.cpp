@@ -236,23 +236,28 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
     ConstraintTable table = parse_constraint_group(context.cell, group);
     ConstraintSearch search(context, runner, table);
     std::vector<Entry> order = entries_text.empty() ? snake(context) : parse_entries(entries_text);
-    std::optional<double> warm;
-    std::map<std::pair<double, double>, double> known;
+    // Each entry starts warm from the entries measured before it, except in a fixed list
+    std::vector<Neighbour> known;
     size_t done = 0;
     auto measure_entry = [&](const Entry& entry, size_t total) {
       auto entry_start = std::chrono::steady_clock::now();
-      EntryResult result = search.measure(entry.data_slew, entry.clock_slew, criterion,
-                                          entries_text.empty() ? warm : std::nullopt);
-      part.rows.push_back(constraint_row(table, entry, result));
-      if (result.ok) {
-        warm = result.value_ps;
-        known[{entry.data_slew, entry.clock_slew}] = result.value_ps;
+      SearchOptions options;
+      std::optional<double> warm;
+      std::string start = "cold bracket";
+      if (entries_text.empty()) {
+        WarmBracket bracket = warm_bracket(entry.data_slew, entry.clock_slew, known);
+        warm = bracket.centre_ps;
+        options.warm_width_ps = bracket.half_width_ps;
+        start = bracket.note;
       }
+      EntryResult result = search.measure(entry.data_slew, entry.clock_slew, criterion, warm, options);
+      part.rows.push_back(constraint_row(table, entry, result));
+      known.push_back({entry.data_slew, entry.clock_slew, result.value_ps, result.ok});
       ++done;
-      std::fprintf(stderr, "[%zu/%zu] %s %s data %g ps clock %g ps: %s (%d runs, %d cached, %.1f s) %s\n", done,
+      std::fprintf(stderr, "[%zu/%zu] %s %s data %g ps clock %g ps: %s (%d runs, %d cached, %.1f s) %s; %s\n", done,
                    total, part.criterion.c_str(), group.c_str(), entry.data_slew, entry.clock_slew,
                    result.ok ? (format(result.value_ps) + " ps").c_str() : "no value", result.runs,
-                   result.cache_hits, seconds_since(entry_start), result.status.c_str());
+                   result.cache_hits, seconds_since(entry_start), result.status.c_str(), start.c_str());
     };
     for (const auto& entry : order) {
       if (!on_grid(context.constraint_index_1, entry.data_slew) ||
@@ -263,7 +268,7 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
       measure_entry(entry, order.size());
     }
 
-    // New entries in snake order over the refined grid, each warm from the entry before it
+    // New entries in snake order over the refined grid
     CellContext refined = context;
     for (int round = 0; refine && entries_text.empty(); ++round) {
       GroupPlan plan = plan_group(part.rows, {table.table_name()}, context.constraint_index_1,
@@ -282,15 +287,7 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
       for (const auto& entry : snake(refined)) {
         if (!measured.count({entry.data_slew, entry.clock_slew})) fresh.push_back(entry);
       }
-      warm.reset();
-      for (const auto& entry : snake(refined)) {
-        if (measured.count({entry.data_slew, entry.clock_slew})) {
-          auto found = known.find({entry.data_slew, entry.clock_slew});
-          if (found != known.end()) warm = found->second;
-          continue;
-        }
-        measure_entry(entry, order.size() + fresh.size());
-      }
+      for (const auto& entry : fresh) measure_entry(entry, order.size() + fresh.size());
       order.insert(order.end(), fresh.begin(), fresh.end());
     }
   }

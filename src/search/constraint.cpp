@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <map>
 
 #include "common/error.h"
 
@@ -192,6 +193,121 @@ bool baseline_flat(double baseline_ps, double further_ps) {
 ConstraintSearch::ConstraintSearch(const CellContext& context, Runner& runner, ConstraintTable table)
     : context_(context), runner_(runner), table_(std::move(table)) {}
 
+namespace {
+
+// Distance on the slew axes, which are geometric
+double slew_distance(double from, double to) { return std::abs(std::log(to / from)); }
+
+// Nearest of the slews, the smaller one on a tie, so that the choice never depends on the order
+std::optional<double> nearest_slew(const std::vector<double>& slews, double target) {
+  std::optional<double> best;
+  for (double slew : slews) {
+    if (!best || slew_distance(slew, target) < slew_distance(*best, target) - 1e-12) best = slew;
+  }
+  return best;
+}
+
+// Two nearest of the slews, in ascending order
+std::optional<std::pair<double, double>> nearest_two(std::vector<double> slews, double target) {
+  if (slews.size() < 2) return std::nullopt;
+  std::stable_sort(slews.begin(), slews.end(), [&](double a, double b) {
+    return slew_distance(a, target) < slew_distance(b, target) - 1e-12;
+  });
+  return std::make_pair(std::min(slews[0], slews[1]), std::max(slews[0], slews[1]));
+}
+
+}  // namespace
+
+WarmBracket warm_bracket(double data_slew, double clock_slew, const std::vector<Neighbour>& known) {
+  WarmBracket result;
+  auto cold = [&](const std::string& why) {
+    result.centre_ps.reset();
+    result.note = "cold bracket: " + why;
+    return result;
+  };
+
+  // Table of values, refusing garbled neighbours
+  std::map<std::pair<double, double>, double> table;
+  for (const auto& neighbour : known) {
+    char where[64];
+    std::snprintf(where, sizeof where, "%g:%g", neighbour.data_slew, neighbour.clock_slew);
+    if (!(neighbour.data_slew > 0) || !(neighbour.clock_slew > 0) || !std::isfinite(neighbour.data_slew) ||
+        !std::isfinite(neighbour.clock_slew))
+      return cold(std::string("neighbour at ") + where + " has no valid slews");
+    if (!neighbour.has_value) continue;
+    if (!std::isfinite(neighbour.value_ps))
+      return cold(std::string("neighbour at ") + where + " has no finite value");
+    auto [at, fresh] = table.emplace(std::make_pair(neighbour.data_slew, neighbour.clock_slew), neighbour.value_ps);
+    if (!fresh && at->second != neighbour.value_ps)
+      return cold(std::string("neighbour at ") + where + " is given twice with different values");
+  }
+  table.erase({data_slew, clock_slew});
+  if (table.empty()) return cold("no neighbour with a value");
+
+  auto value = [&](double data, double clock) -> std::optional<double> {
+    auto found = table.find({data, clock});
+    if (found == table.end()) return std::nullopt;
+    return found->second;
+  };
+  std::vector<double> row;     // clock slews known at this data slew
+  std::vector<double> column;  // data slews known at this clock slew
+  for (const auto& [at, figure] : table) {
+    if (at.first == data_slew) row.push_back(at.second);
+    if (at.second == clock_slew) column.push_back(at.first);
+  }
+  char text[160];
+
+  // Plane through the nearest row neighbour and the two entries beside them in another row
+  if (auto side = nearest_slew(row, clock_slew)) {
+    std::vector<double> rows;
+    for (double other : column) {
+      if (value(other, *side)) rows.push_back(other);
+    }
+    if (auto other = nearest_slew(rows, data_slew)) {
+      result.centre_ps = *value(data_slew, *side) + *value(*other, clock_slew) - *value(*other, *side);
+      result.half_width_ps = kPlaneWarmWidthPs;
+      std::snprintf(text, sizeof text, "plane through %g:%g, %g:%g and %g:%g", data_slew, *side, *other, clock_slew,
+                    *other, *side);
+      result.note = text;
+      return result;
+    }
+  }
+
+  // Line through two neighbours of the row, or else of the column, linear in slew
+  auto line = [&](const std::vector<double>& slews, double target, bool along_row) -> bool {
+    auto two = nearest_two(slews, target);
+    if (!two) return false;
+    auto [a, b] = *two;
+    double value_a = along_row ? *value(data_slew, a) : *value(a, clock_slew);
+    double value_b = along_row ? *value(data_slew, b) : *value(b, clock_slew);
+    double centre = value_a + (value_b - value_a) * (target - a) / (b - a);
+    double nearer = slew_distance(a, target) <= slew_distance(b, target) ? value_a : value_b;
+    result.centre_ps = centre;
+    result.half_width_ps = std::max(kLineWarmWidthPs, std::abs(centre - nearer) / 2);
+    std::snprintf(text, sizeof text, "line through %g:%g and %g:%g", along_row ? data_slew : a,
+                  along_row ? a : clock_slew, along_row ? data_slew : b, along_row ? b : clock_slew);
+    result.note = text;
+    return true;
+  };
+  if (line(row, clock_slew, true) || line(column, data_slew, false)) return result;
+
+  // The nearest neighbour alone
+  std::optional<std::pair<double, double>> best;
+  double best_distance = 0;
+  for (const auto& [at, figure] : table) {
+    double distance = slew_distance(at.first, data_slew) + slew_distance(at.second, clock_slew);
+    if (!best || distance < best_distance - 1e-12) {
+      best = at;
+      best_distance = distance;
+    }
+  }
+  result.centre_ps = table[*best];
+  result.half_width_ps = kNeighbourWarmWidthPs;
+  std::snprintf(text, sizeof text, "neighbour %g:%g", best->first, best->second);
+  result.note = text;
+  return result;
+}
+
 double ConstraintSearch::initial_period(double data_slew, double clock_slew) const {
   double ramps = (context_.ramp(data_slew) + context_.ramp(clock_slew)) / 2;
   return 4 * std::max(100.0, ramps + 2 * context_.cell.nominal_delay_ps);
@@ -257,7 +373,7 @@ ConstraintPoint ConstraintSearch::point(double data_slew, double clock_slew, dou
   spec.load_ff = context_.delay_index_2.front();
   spec.stop_ps = std::max(test_edge + std::max(4 * nominal, clock_ramp / 2 + 3 * nominal),
                           data_edge + data_ramp / 2 + 3 * nominal);
-  spec.max_step_ps = std::min(2.0, std::min({fast, clock_ramp, data_ramp}) / 10) / step_divisor;
+  spec.max_step_ps = step_cap_ps(data_ramp, clock_ramp) / step_divisor;
   spec.saved = {table_.related_pin, table_.pin, cell.output};
 
   // Standalone figures. A find at the stop time itself can fall outside the run by rounding, so
@@ -381,16 +497,24 @@ Search search_entry(EntryProbe& probe, ArcClass arc_class, Criterion criterion, 
     return found;
   }
   bracket.pass_delay_ps = quarter.delay_ps;
-  auto far = judge(bracket.fail_ps, false);
-  if (far.outcome == Outcome::Error) {
-    found.error = "error: far-side probe " + far.reason;
-    return found;
-  }
-  if (far.outcome == Outcome::Pass) {
-    found.error = "error: no failing offset within a quarter period";
-    return found;
-  }
-  bracket.fail_captured = far.captured;
+
+  // The far side is probed only when no nearer offset has failed
+  bool fail_seen = false;
+  auto probe_far_side = [&]() {
+    auto far = judge(bracket.fail_ps, false);
+    if (far.outcome == Outcome::Error) {
+      found.error = "error: far-side probe " + far.reason;
+      return false;
+    }
+    if (far.outcome == Outcome::Pass) {
+      found.error = "error: no failing offset within a quarter period";
+      return false;
+    }
+    bracket.fail_captured = far.captured;
+    fail_seen = true;
+    return true;
+  };
+  if (!warm_start && !probe_far_side()) return found;
 
   // Warm bracket around a neighbour's result, widened until its ends pass and fail
   if (warm_start) {
@@ -409,6 +533,7 @@ Search search_entry(EntryProbe& probe, ArcClass arc_class, Criterion criterion, 
       if (offset > bracket.fail_ps) {
         bracket.fail_ps = offset;
         bracket.fail_captured = probe_run.captured;
+        fail_seen = true;
       }
     }
     for (double width = warm_width_ps; *warm_start - width > bracket.fail_ps; width *= 2) {
@@ -422,11 +547,13 @@ Search search_entry(EntryProbe& probe, ArcClass arc_class, Criterion criterion, 
       if (probe_run.outcome == Outcome::Fail) {
         bracket.fail_ps = offset;
         bracket.fail_captured = probe_run.captured;
+        fail_seen = true;
         break;
       }
       bracket.pass_ps = offset;
       bracket.pass_delay_ps = probe_run.delay_ps;
     }
+    if (!fail_seen && !probe_far_side()) return found;
   }
 
   found.error = bisect_bracket(probe, arc_class, criterion, found.base, step_divisor, bracket);

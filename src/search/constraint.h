@@ -2,6 +2,7 @@
 
 #include <optional>
 #include <string>
+#include <vector>
 
 #include "search/context.h"
 #include "search/runner.h"
@@ -40,6 +41,11 @@ inline constexpr double kGlitchFlatnessV = 0.001;
 // An entry whose half-step proof fails is measured again at half the step, at most this often
 inline constexpr int kMaxStepRetries = 2;
 inline constexpr double kRetryWarmWidthPs = 2.5;
+// Warm brackets: half widths around a plane through three neighbours, around a line through two
+// (at least), and around a single neighbour
+inline constexpr double kPlaneWarmWidthPs = 0.3;
+inline constexpr double kLineWarmWidthPs = 0.75;
+inline constexpr double kNeighbourWarmWidthPs = 10;
 // Status of a push-out entry whose limit is the capture cliff
 inline constexpr const char* kCliffStatus = "cliff";
 
@@ -122,9 +128,27 @@ struct Baseline {
 
 // Bisection settings: the half width of a warm bracket, and whether the half-step proof runs
 struct SearchOptions {
-  double warm_width_ps = 10;
+  double warm_width_ps = kNeighbourWarmWidthPs;
   bool convergence = true;
 };
+
+// A measured entry of the same table, as a warm bracket sees it
+struct Neighbour {
+  double data_slew = 0;
+  double clock_slew = 0;
+  double value_ps = 0;
+  bool has_value = false;  // an entry without value (an error) is never used
+};
+
+// Where the bisection of an entry starts. With three neighbours on the corners of a grid cell the
+// centre lies on their plane, with two in a row or column on their line, with one at its value.
+// No centre means the cold bracket, and note says why.
+struct WarmBracket {
+  std::optional<double> centre_ps;
+  double half_width_ps = kNeighbourWarmWidthPs;
+  std::string note;
+};
+WarmBracket warm_bracket(double data_slew, double clock_slew, const std::vector<Neighbour>& known);
 
 struct EntryResult {
   bool ok = false;  // has a value: status ok or cliff

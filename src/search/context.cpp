@@ -16,6 +16,12 @@ std::string kit_path(const char* variable, const std::string& tail) {
   return path;
 }
 
+double step_cap_ps(double data_ramp_ps, double clock_ramp_ps) {
+  return std::min(kLargestStepPs, kStepRampShare * std::min(data_ramp_ps, clock_ramp_ps));
+}
+
+double step_cap_ps(double input_ramp_ps) { return std::min(kLargestStepPs, kStepRampShare * input_ramp_ps); }
+
 double CellContext::fastest_ramp() const {
   double slew = std::min(*std::min_element(constraint_index_1.begin(), constraint_index_1.end()),
                          *std::min_element(constraint_index_2.begin(), constraint_index_2.end()));

@@ -13,6 +13,14 @@
 namespace pl {
 
 // A cell with everything read from the kit: netlist, header, grids, conditions
+// Time-step cap of a run: a tenth of the ramps that set the measurement, and at most 2 ps. A
+// constraint run follows its data ramp and its test edge's clock ramp, a delay run its input ramp.
+// The store edge's fast ramp is left to its PWL breakpoints and the simulator's error control.
+inline constexpr double kStepRampShare = 0.1;
+inline constexpr double kLargestStepPs = 2;
+double step_cap_ps(double data_ramp_ps, double clock_ramp_ps);
+double step_cap_ps(double input_ramp_ps);
+
 struct CellContext {
   CellConfig cell;
   LibertyHeader header;

@@ -71,7 +71,7 @@ DelayPoint clock_delay_point(const CellContext& context, const ArcConfig& arc, d
   spec.output = arc.pin;
   spec.load_ff = load_ff;
   spec.stop_ps = edge_b + clock_ramp / 2 + settle + 4 * nominal;
-  spec.max_step_ps = std::min(2.0, std::min(fast, clock_ramp) / 10);
+  spec.max_step_ps = step_cap_ps(clock_ramp);
   spec.saved = {arc.related_pin, arc.pin};
 
   const auto& thresholds = context.thresholds;
@@ -142,7 +142,7 @@ DelayPoint transparent_point(const CellContext& context, const ArcConfig& arc, d
   spec.output = arc.pin;
   spec.load_ff = load_ff;
   spec.stop_ps = edge_b + input_ramp / 2 + settle + 4 * nominal;
-  spec.max_step_ps = std::min(2.0, std::min(fast, input_ramp) / 10);
+  spec.max_step_ps = step_cap_ps(input_ramp);
   spec.saved = {arc.related_pin, arc.pin};
 
   const auto& thresholds = context.thresholds;

@@ -119,6 +119,23 @@ class PreviousDecks : public ::testing::Test {
     return text;
   }
 
+  // The previous decks capped every run at a tenth of the 6.25 ps store-edge ramp. The cap now
+  // follows the ramps that set the measurement, so only the .tran line's step and largest step
+  // may differ: this swaps in the hand-calculated pair after checking the old one.
+  static std::string restepped(std::string text, const std::string& old_step, const std::string& old_largest,
+                               const std::string& step, const std::string& largest) {
+    std::size_t at = text.find("\n.tran ");
+    EXPECT_NE(at, std::string::npos);
+    if (at == std::string::npos) return text;
+    std::size_t end = text.find('\n', at + 1);
+    std::istringstream line(text.substr(at + 1, end - at - 1));
+    std::string command, first, stop, zero, last;
+    line >> command >> first >> stop >> zero >> last;
+    EXPECT_EQ(first, old_step);
+    EXPECT_EQ(last, old_largest);
+    return text.substr(0, at + 1) + ".tran " + step + " " + stop + " " + zero + " " + largest + text.substr(end);
+  }
+
   static std::string constraint(const std::string& group, double data_slew, double clock_slew, double offset,
                                 int step_divisor) {
     Runner runner(context_->setup, context_->thresholds, ":memory:");
@@ -132,11 +149,15 @@ class PreviousDecks : public ::testing::Test {
 CellContext* PreviousDecks::context_ = nullptr;
 
 TEST_F(PreviousDecks, SetupPointUnchanged) {
-  EXPECT_EQ(constraint("setup_rising.D.rise", 20, 40, 8.4, 1), previous("setup_rising.D.rise_20_40_8.4.sp"));
+  // 20 ps data slew: a 25 ps ramp, so the 2 ps limit
+  EXPECT_EQ(constraint("setup_rising.D.rise", 20, 40, 8.4, 1),
+            restepped(previous("setup_rising.D.rise_20_40_8.4.sp"), "0.0625p", "0.6250p", "0.2000p", "2.0000p"));
 }
 
 TEST_F(PreviousDecks, HalfStepHoldPointUnchanged) {
-  EXPECT_EQ(constraint("hold_rising.D.fall", 10, 80, 3.25, 2), previous("hold_rising.D.fall_10_80_3.25_half.sp"));
+  // 10 ps data slew: a 12.5 ps ramp, 1.25 ps, halved
+  EXPECT_EQ(constraint("hold_rising.D.fall", 10, 80, 3.25, 2),
+            restepped(previous("hold_rising.D.fall_10_80_3.25_half.sp"), "0.0312p", "0.3125p", "0.0625p", "0.6250p"));
 }
 
 TEST_F(PreviousDecks, DelayPointUnchanged) {
@@ -144,7 +165,8 @@ TEST_F(PreviousDecks, DelayPointUnchanged) {
   for (const auto& candidate : context_->cell.arcs)
     if (candidate.kind == "delay") arc = &candidate;
   ASSERT_NE(arc, nullptr);
-  EXPECT_EQ(standalone_deck(delay_point(*context_, *arc, 20, 2.88).spec), previous("delay.CLK.QN_20_2.88.sp"));
+  EXPECT_EQ(standalone_deck(delay_point(*context_, *arc, 20, 2.88).spec),
+            restepped(previous("delay.CLK.QN_20_2.88.sp"), "0.0625p", "0.6250p", "0.2000p", "2.0000p"));
 }
 
 TEST_F(PreviousDecks, CapacitancePointsUnchanged) {
@@ -161,12 +183,15 @@ class StudyDecks : public PreviousDecks {
 };
 
 TEST_F(StudyDecks, FallingFlopDecksUnchanged) {
-  EXPECT_EQ(constraint("setup_falling.D.rise", 20, 40, 8.4, 1), previous("DFFLQNx2.setup_falling.D.rise_20_40_8.4.sp"));
+  EXPECT_EQ(constraint("setup_falling.D.rise", 20, 40, 8.4, 1),
+            restepped(previous("DFFLQNx2.setup_falling.D.rise_20_40_8.4.sp"), "0.0625p", "0.6250p", "0.2000p",
+                      "2.0000p"));
   const ArcConfig* arc = nullptr;
   for (const auto& candidate : context_->cell.arcs)
     if (candidate.kind == "delay") arc = &candidate;
   ASSERT_NE(arc, nullptr);
-  EXPECT_EQ(standalone_deck(delay_point(*context_, *arc, 20, 5.76).spec), previous("DFFLQNx2.delay.CLK.QN_20_5.76.sp"));
+  EXPECT_EQ(standalone_deck(delay_point(*context_, *arc, 20, 5.76).spec),
+            restepped(previous("DFFLQNx2.delay.CLK.QN_20_5.76.sp"), "0.0625p", "0.6250p", "0.2000p", "2.0000p"));
   EXPECT_EQ(standalone_deck(capacitance_point(*context_, "CLK").spec), previous("DFFLQNx2.pins.CLK.sp"));
 }
 

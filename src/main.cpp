@@ -15,6 +15,7 @@
 #include "build_info.h"
 #include "common/error.h"
 #include "ledger/ledger.h"
+#include "ledger/tool.h"
 #include "liberty/merge.h"
 #include "liberty/writer.h"
 #include "search/constraint.h"
@@ -863,7 +864,32 @@ int join(const std::string& cell_path, const std::string& criterion, const std::
   }
   std::vector<ReferencePart> references;
   for (const auto& path : reference_paths) references.push_back(read_reference_part(path));
-  write_ledger(out, join_ledger_parts(parts, cell.groups(), references));
+  std::vector<LedgerRow> rows = join_ledger_parts(parts, cell.groups(), references);
+
+  // The join has refused parts that differ in either hash, so the first part speaks for all
+  ToolRecord tool;
+  tool.command = "join";
+  tool.cell = cell.name;
+  tool.criterion = criterion;
+  tool.measure_hash = parts.front().measure_hash;
+  tool.cell_hash = parts.front().cell_hash;
+
+  // The ledger goes first, so that when the tool file fails, make's .DELETE_ON_ERROR removes
+  // the new ledger instead of leaving it beside an older tool file.
+  write_ledger(out, rows);
+  write_tool_record(tool_path(out), tool);
+  return 0;
+}
+
+// The tool file of a ledger whose parts are gone, from hashes found elsewhere
+int tool_file(const std::string& cell_path, const std::string& criterion, const std::string& ledger_path,
+              const ToolRecord& given) {
+  read_ledger(ledger_path);
+  ToolRecord tool = given;
+  tool.command = "tool-file";
+  tool.cell = read_cell_config(cell_path).name;
+  tool.criterion = criterion_name(parse_criterion(criterion));
+  write_tool_record(tool_path(ledger_path), tool);
   return 0;
 }
 
@@ -1085,6 +1111,16 @@ int main(int argc, char** argv) {
   join_command->add_option("--references", reference_parts, "reference parts of the cell's constraint groups");
   join_command->add_option("parts", inputs)->required();
 
+  ToolRecord tool;
+  auto* tool_command = app.add_subcommand("tool-file", "write CELL.tool beside a ledger whose parts are gone");
+  tool_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
+  tool_command->add_option("--criterion", criterion)->required();
+  tool_command->add_option("--ledger", ledger, "joined ledger; the tool file takes its stem")->required();
+  tool_command->add_option("--measure-hash", tool.measure_hash, "measure_hash of the ledger's parts")->required();
+  tool_command->add_option("--cell-hash", tool.cell_hash, "cell_hash of the ledger's parts")->required();
+  tool_command->add_option("--ngspice", tool.ngspice, "ngspice version of the measuring runs, where known");
+  tool_command->add_option("--note", tool.note, "one line on where the hashes came from");
+
   auto* liberty_command = app.add_subcommand("liberty", "write a cell's library from its ledger");
   liberty_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
   liberty_command->add_option("--criterion", criterion)->required();
@@ -1216,6 +1252,7 @@ int main(int argc, char** argv) {
   try {
     if (*characterise_command) return characterise(cell, criterion, group, out, entries, cache, refine);
     if (*join_command) return join(cell, criterion, inputs, reference_parts, out);
+    if (*tool_command) return tool_file(cell, criterion, ledger, tool);
     if (*liberty_command) return liberty(cell, criterion, ledger, unseen_path, omitted_path, out);
     if (*merge_command) return merge(inputs, name, out);
     if (*sample_command) return sample(cell, criterion, group, ledger, entries, tolerance, cache, report);

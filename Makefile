@@ -18,7 +18,7 @@ APT_PACKAGES := cmake g++ make pkg-config patch ccache libsqlite3-dev libssl-dev
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h' -o -name '*.in') $(wildcard decks/*.sp) CMakeLists.txt
 
 .PHONY: all deps tool ledger unseen kit-implied libs test unit sample replay replay-all reference-ci unseen-ci \
-	accuracy-check signoff pending clean
+	accuracy-check signoff pending clean compare-tools
 
 all: libs replay-all kit-implied reports/accuracy.md
 
@@ -339,3 +339,59 @@ plots: plot-deps $(CURVE_FILES)
 	/usr/bin/python3 reports/degradation_plot.py --png reports/degradation.png --markdown reports/degradation.md \
 	  $(CURVE_FILES)
 .PHONY: plots plot-deps
+
+# Old tool against new: the CI sample of every cell and constraint table under both criteria, measured
+# by the tool of OLD_COMMIT and by this checkout's tool, each from an empty cache of its own. The old
+# and new jobs of a table are listed side by side, so make -j8 runs them on the same cores at the same
+# time. Both tools read this checkout's cells/. A job that failed runs again with the cache that its tool
+# has filled since, so remove build/compare/*/.empty to measure everything afresh.
+OLD_COMMIT ?= e7c5061
+COMPARE := $(BUILD)/compare
+COMPARE_TOOL_old := $(COMPARE)/old/build/pushout
+COMPARE_TOOL_new := $(TOOL)
+
+# The exported tree follows OLD_COMMIT: the commit file changes only when OLD_COMMIT names another commit
+ifneq ($(filter compare-tools,$(MAKECMDGOALS)),)
+include $(BUILD)/groups.mk
+OLD_HASH := $(shell git rev-parse --verify --quiet '$(OLD_COMMIT)^{commit}')
+ifeq ($(OLD_HASH),)
+$(error OLD_COMMIT=$(OLD_COMMIT) names no commit of this repository)
+endif
+$(shell mkdir -p $(COMPARE)/old && [ "$$(cat $(COMPARE)/old/commit 2>/dev/null)" = $(OLD_HASH) ] || \
+  echo $(OLD_HASH) > $(COMPARE)/old/commit)
+endif
+
+$(COMPARE_TOOL_old): $(BUILD)/.deps $(COMPARE)/old/commit
+	rm -rf $(COMPARE)/old/src && mkdir -p $(COMPARE)/old/src
+	git archive --format=tar --output=$(COMPARE)/old/src.tar $$(cat $(COMPARE)/old/commit)
+	tar -xf $(COMPARE)/old/src.tar -C $(COMPARE)/old/src && rm $(COMPARE)/old/src.tar
+	cmake -S $(COMPARE)/old/src -B $(COMPARE)/old/build -DCMAKE_BUILD_TYPE=Release \
+	  -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
+	cmake --build $(COMPARE)/old/build -j$(JOBS) --target pushout
+	touch $@
+
+# Either tool changing empties both caches, so that the two tools always run side by side.
+# SQLite keeps its write-ahead log beside the cache, so that goes too.
+$(COMPARE)/%/.empty: $(COMPARE_TOOL_old) $(COMPARE_TOOL_new)
+	rm -rf $(COMPARE)/$*/cache.sqlite $(COMPARE)/$*/cache.sqlite-wal $(COMPARE)/$*/cache.sqlite-shm \
+	  $(foreach criterion,$(CRITERIA),$(COMPARE)/$*/$(criterion))
+	mkdir -p $(@D) && touch $@
+
+define compare_rules
+$(COMPARE)/$(1)/$(3)/$(2)/$(4).csv: $(COMPARE)/$(1)/.empty cells/$(2).toml
+	@mkdir -p $$(@D)
+	$(LAUNCH) $(COMPARE_TOOL_$(1)) characterise --cell cells/$(2).toml --criterion $(3) --group $(4) \
+	  --entries $(SAMPLE_ENTRIES_$(2)) --cache $(COMPARE)/$(1)/cache.sqlite --out $$@ 2> $$(@:.csv=.progress)
+endef
+$(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(call constraint_groups,$(cell)),\
+  $(foreach tool,old new,$(eval $(call compare_rules,$(tool),$(cell),$(criterion),$(group)))))))
+
+COMPARE_PARTS := $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(call constraint_groups,$(cell)),\
+  $(foreach tool,old new,$(COMPARE)/$(tool)/$(criterion)/$(cell)/$(group).csv))))
+
+compare-tools: $(COMPARE_PARTS)
+	python3 reports/compare_tools.py --old $(COMPARE)/old --new $(COMPARE)/new \
+	  --old-commit $$(git rev-parse --short $(OLD_HASH)) \
+	  --new-commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- src decks CMakeLists.txt || \
+	    echo ' with uncommitted changes to the tool')" \
+	  --note "$$COMPARE_NOTE" --into reports/benchmark.md

@@ -11,6 +11,13 @@ RISING = "DFFHQNx1_ASAP7_75t_R"
 FALLING = "DFFLQNx2_ASAP7_75t_L"
 
 
+def scratch_folder():
+    # Inside the repository, so that the report can be named by a relative path
+    base = os.path.join(ROOT, "build", "report-tests")
+    os.makedirs(base, exist_ok=True)
+    return tempfile.mkdtemp(dir=base)
+
+
 def run(cell, into, study_seconds="600", **folders):
     logs = {name: f"{CASES}/study/{name}" for name in ("parts", "reference", "unseen")}
     logs.update(folders)
@@ -22,7 +29,7 @@ def run(cell, into, study_seconds="600", **folders):
 
 
 def read(path):
-    with open(path, encoding="utf-8", newline="") as report:
+    with open(os.path.join(ROOT, path), encoding="utf-8", newline="") as report:
         return report.read()
 
 
@@ -34,8 +41,8 @@ def section_of(text, cell):
 
 class Sections(unittest.TestCase):
     def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        self.into = os.path.join(self.folder, "benchmark.md")
+        self.folder = scratch_folder()
+        self.into = os.path.relpath(os.path.join(self.folder, "benchmark.md"), ROOT)
 
     def tearDown(self):
         shutil.rmtree(self.folder)
@@ -78,10 +85,10 @@ class Sections(unittest.TestCase):
 
     def test_committed_report_keeps_its_sections(self):
         # Rewriting each cell of the committed report, from the test logs, leaves the other cells' sections alone
-        shutil.copy(os.path.join(ROOT, "reports/benchmark.md"), self.into)
+        shutil.copy(os.path.join(ROOT, "reports/benchmark.md"), os.path.join(ROOT, self.into))
         committed = read(self.into)
         for cell in (RISING, FALLING):
-            shutil.copy(os.path.join(ROOT, "reports/benchmark.md"), self.into)
+            shutil.copy(os.path.join(ROOT, "reports/benchmark.md"), os.path.join(ROOT, self.into))
             rewritten = self.write(cell)
             other = FALLING if cell == RISING else RISING
             if f"<!-- begin {other} " in committed:
@@ -114,8 +121,8 @@ class Sections(unittest.TestCase):
 
 class Failures(unittest.TestCase):
     def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        self.into = os.path.join(self.folder, "benchmark.md")
+        self.folder = scratch_folder()
+        self.into = os.path.relpath(os.path.join(self.folder, "benchmark.md"), ROOT)
 
     def tearDown(self):
         shutil.rmtree(self.folder)
@@ -123,10 +130,10 @@ class Failures(unittest.TestCase):
     def fails(self, result, text):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn(text, result.stderr)
-        self.assertFalse(os.path.exists(self.into))
+        self.assertFalse(os.path.exists(os.path.join(ROOT, self.into)))
 
     def unclosed(self, case, cell, marker):
-        shutil.copy(os.path.join(ROOT, CASES, case), self.into)
+        shutil.copy(os.path.join(ROOT, CASES, case), os.path.join(ROOT, self.into))
         before = read(self.into)
         result = run(cell, self.into)
         self.assertNotEqual(result.returncode, 0)
@@ -174,6 +181,27 @@ class Failures(unittest.TestCase):
                                  "--test-command", "make test", "--study-note", "ends here -->"],
                                 cwd=ROOT, capture_output=True, text=True)
         self.fails(result, "would break the section marker")
+
+    def test_absolute_log_folder(self):
+        parts = os.path.join(ROOT, CASES, "study/parts")
+        self.fails(run(RISING, self.into, parts=parts), f"--parts {parts}: an absolute path would be recorded")
+
+    def test_absolute_report(self):
+        absolute = os.path.join(ROOT, self.into)
+        result = run(RISING, absolute)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(f"--into {absolute}: an absolute path would be recorded", result.stderr)
+        self.assertFalse(os.path.exists(absolute))
+
+    def test_absolute_path_in_a_note(self):
+        logs = os.path.join(ROOT, "logs")
+        result = subprocess.run([sys.executable, "reports/benchmark.py", "--cell", RISING, "--into", self.into,
+                                 "--study-seconds", "1", "--study-command", "make", "--test-seconds", "1",
+                                 "--test-command", "make test", "--study-note", f"logs kept in {logs}",
+                                 "--parts", f"{CASES}/study/parts", "--reference", f"{CASES}/study/reference",
+                                 "--unseen", f"{CASES}/study/unseen"],
+                                cwd=ROOT, capture_output=True, text=True)
+        self.fails(result, f"section {RISING}, line 1: the absolute path {logs} would be written")
 
 
 if __name__ == "__main__":

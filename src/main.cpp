@@ -30,6 +30,7 @@
 #include "check/kit_implied.h"
 #include "check/recheck.h"
 #include "common/csv.h"
+#include "common/progress.h"
 #include "search/runner.h"
 
 namespace {
@@ -254,10 +255,14 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
       part.rows.push_back(constraint_row(table, entry, result));
       known.push_back({entry.data_slew, entry.clock_slew, result.value_ps, result.ok});
       ++done;
+      double seconds = seconds_since(entry_start);
       std::fprintf(stderr, "[%zu/%zu] %s %s data %g ps clock %g ps: %s (%d runs, %d cached, %.1f s) %s; %s\n", done,
                    total, part.criterion.c_str(), group.c_str(), entry.data_slew, entry.clock_slew,
                    result.ok ? (format(result.value_ps) + " ps").c_str() : "no value", result.runs,
-                   result.cache_hits, seconds_since(entry_start), result.status.c_str(), start.c_str());
+                   result.cache_hits, seconds, result.status.c_str(), start.c_str());
+      print_progress(progress_line(ProgressEntry{context.cell.name, "", part.criterion, group, entry.data_slew,
+                                                 entry.clock_slew, result.ok ? format(result.value_ps) + " ps" : "",
+                                                 result.status, result.runs, seconds, done, total}));
     };
     for (const auto& entry : order) {
       if (!on_grid(context.constraint_index_1, entry.data_slew) ||
@@ -295,8 +300,12 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
   write_ledger_part(out, part);
   int errors = 0;
   for (const auto& row : part.rows) errors += !row.has_value;
+  double seconds = seconds_since(start);
   std::fprintf(stderr, "%s: %zu rows, %d without value, %d runs, %d cached, %.1f s\n", out.c_str(),
-               part.rows.size(), errors, runner.runs(), runner.cache_hits(), seconds_since(start));
+               part.rows.size(), errors, runner.runs(), runner.cache_hits(), seconds);
+  print_progress(progress_line(ProgressGroup{context.cell.name, "", part.criterion, group, part.rows.size(),
+                                             static_cast<size_t>(errors), runner.runs(), runner.cache_hits(),
+                                             seconds}));
   return 0;
 }
 
@@ -373,6 +382,8 @@ int reference(const std::string& cell_path, const std::string& group, const std:
   std::ostringstream lines;
   int misses = 0;
   size_t done = 0;
+  size_t without_value = 0;
+  std::string shown_group = shard_text.empty() ? group : group + " shard " + shard_text;
   for (const auto& entry : entries) {
     auto entry_start = std::chrono::steady_clock::now();
     SweepResult result = sweep_entry(search, entry.data_slew, entry.clock_slew, coarse_steps);
@@ -394,12 +405,22 @@ int reference(const std::string& cell_path, const std::string& group, const std:
     item.status = result.status;
     part.entries.push_back(item);
     ++done;
+    without_value += !result.ok;
+    double seconds = seconds_since(entry_start);
     std::fprintf(stderr, "[%zu/%zu] reference %s data %g ps clock %g ps: passfail %s, pushout %s%s (%d runs, %d cached, %.1f s) %s\n",
                  done, entries.size(), group.c_str(), entry.data_slew, entry.clock_slew,
                  result.ok ? (format(result.passfail_ps) + " ps").c_str() : "none",
                  result.ok ? (format(result.pushout_ps) + " ps").c_str() : "none",
                  result.ok && result.pushout_nonmonotone ? ", push-out passes again after a failure" : "",
-                 result.runs, result.cache_hits, seconds_since(entry_start), result.status.c_str());
+                 result.runs, result.cache_hits, seconds, result.status.c_str());
+    std::string figures;
+    if (result.ok) {
+      figures = "passfail " + format(result.passfail_ps) + " ps, pushout " + format(result.pushout_ps) + " ps" +
+                (result.pushout_nonmonotone ? ", push-out passes again after a failure" : "");
+    }
+    print_progress(progress_line(ProgressEntry{context.cell.name, "reference", "", shown_group, entry.data_slew,
+                                               entry.clock_slew, figures, result.status, result.runs, seconds, done,
+                                               entries.size()}));
 
     // Against the committed ledger: the same lattice offset exactly, and bisection within 2 ps
     for (const auto& [criterion, rows] : ledgers) {
@@ -434,13 +455,17 @@ int reference(const std::string& cell_path, const std::string& group, const std:
   }
   write_reference_part(out, part);
   if (!report.empty()) write_text(report, lines.str());
+  double seconds = seconds_since(start);
   std::fprintf(stderr, "%s: %zu entries, %d runs, %d cached, %.1f s\n", out.c_str(), entries.size(), runner.runs(),
-               runner.cache_hits(), seconds_since(start));
+               runner.cache_hits(), seconds);
+  print_progress(progress_line(ProgressGroup{context.cell.name, "reference", "", shown_group, entries.size(),
+                                             without_value, runner.runs(), runner.cache_hits(), seconds}));
   return misses == 0 ? 0 : 1;
 }
 
 // The kit's own constraint at every entry of its table, judged against our same-edge baseline
 int kit_implied(const std::string& cell_path, const std::string& group, const std::string& cache, const std::string& out) {
+  auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
   ConstraintTable table = parse_constraint_group(context.cell, group);
   Runner runner(context.setup, context.thresholds, cache);
@@ -454,8 +479,11 @@ int kit_implied(const std::string& cell_path, const std::string& group, const st
        << kit_implied_columns() << "\n";
   size_t total = kit.index_1.size() * kit.index_2.size();
   size_t done = 0;
+  size_t without_value = 0;
   for (size_t i = 0; i < kit.index_1.size(); ++i) {
     for (size_t j = 0; j < kit.index_2.size(); ++j) {
+      auto entry_start = std::chrono::steady_clock::now();
+      int runs_before = runner.runs();
       double data_slew = kit.index_1[i] * time_scale;
       double clock_slew = kit.index_2[j] * time_scale;
       double kit_ps = kit.values[i][j] * time_scale;
@@ -468,9 +496,16 @@ int kit_implied(const std::string& cell_path, const std::string& group, const st
       text << line << "\n";
       std::fprintf(stderr, "[%zu/%zu] kit %s data %g ps clock %g ps at %.4f ps: %s\n", ++done, total, group.c_str(),
                    data_slew, clock_slew, kit_ps, summary.c_str());
+      without_value += !entry.captured;
+      print_progress(progress_line(ProgressEntry{
+          context.cell.name, "kit-implied", "pushout", group, data_slew, clock_slew,
+          entry.captured ? "kit " + format(kit_ps) + " ps, " + summary : "", entry.status,
+          runner.runs() - runs_before, seconds_since(entry_start), done, total}));
     }
   }
   write_text(out, text.str());
+  print_progress(progress_line(ProgressGroup{context.cell.name, "kit-implied", "pushout", group, total, without_value,
+                                             runner.runs(), runner.cache_hits(), seconds_since(start)}));
   return 0;
 }
 
@@ -569,12 +604,20 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
         if (figures.ok) result.direct = values[t];
         part.rows.push_back(result);
       }
+      double seconds = seconds_since(point_start);
       std::fprintf(stderr, "[%zu/%zu] unseen %s slew %g ps load %g fF: %s (%.1f s)\n", k + 1, points.size(),
                    group.c_str(), points[k].index_1, points[k].index_2,
                    figures.ok ? ("cell_rise " + format(figures.cell_rise) + " ps against " +
                                  format(planned[0][k].interpolated) + " ps").c_str()
                               : figures.reason.c_str(),
-                   seconds_since(point_start));
+                   seconds);
+      std::string shown = figures.ok ? "cell_rise " + format(figures.cell_rise) + " ps, interpolated " +
+                                           format(planned[0][k].interpolated) + " ps"
+                                     : "";
+      print_progress(progress_line(ProgressEntry{context.cell.name, "unseen", part.criterion, group,
+                                                 points[k].index_1, points[k].index_2, shown,
+                                                 planned[0][k].status, runner.runs() - runs_before, seconds, k + 1,
+                                                 points.size()}));
     }
   } else {
     ConstraintTable table = parse_constraint_group(context.cell, group);
@@ -613,10 +656,17 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
         }
       }
       part.rows.push_back(result);
+      double seconds = seconds_since(point_start);
       std::fprintf(stderr, "[%zu/%zu] unseen %s %s data %g ps clock %g ps: interpolated %s ps, direct %s%s (%d runs, %d cached, %.1f s) %s\n",
                    k + 1, planned.size(), part.criterion.c_str(), group.c_str(), result.index_1, result.index_2,
                    format(result.interpolated).c_str(), result.direct ? (format(*result.direct) + " ps").c_str() : "none",
-                   guard_text.c_str(), result.runs, entry.cache_hits, seconds_since(point_start), result.status.c_str());
+                   guard_text.c_str(), result.runs, entry.cache_hits, seconds, result.status.c_str());
+      std::string shown = result.direct ? "direct " + format(*result.direct) + " ps, interpolated " +
+                                              format(result.interpolated) + " ps" + guard_text
+                                        : "";
+      print_progress(progress_line(ProgressEntry{context.cell.name, "unseen", part.criterion, group, result.index_1,
+                                                 result.index_2, shown, result.status, result.runs, seconds, k + 1,
+                                                 planned.size()}));
     }
   }
   write_unseen(out, part);
@@ -665,8 +715,13 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
     }
     if (!report.empty()) write_text(report, lines.str());
   }
+  double seconds = seconds_since(start);
   std::fprintf(stderr, "%s: %zu results, %d runs, %d cached, %.1f s\n", out.c_str(), part.rows.size(), runner.runs(),
-               runner.cache_hits(), seconds_since(start));
+               runner.cache_hits(), seconds);
+  size_t without_value = std::count_if(part.rows.begin(), part.rows.end(),
+                                       [](const UnseenResult& row) { return !row.direct; });
+  print_progress(progress_line(ProgressGroup{context.cell.name, "unseen", part.criterion, group, part.rows.size(),
+                                             without_value, runner.runs(), runner.cache_hits(), seconds}));
   return misses == 0 ? 0 : 1;
 }
 

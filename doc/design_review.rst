@@ -273,3 +273,24 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        ``UnseenGuardMiss.HumpThirtyFivePsAboveIsFound`` (``signoff/pending``). The push-out unseen
        results of DFFHQNx1 and DFFLQNx2 were measured again with the guard, and
        ``reports/accuracy.md`` lists the moved points. ``NonMonotone.*`` test the reference's flag.
+   * - 22
+     - medium
+     - SDFHx1 D setup fall, refined per side state on the kit's values: SI=1 inserts clock slews 15
+       and 30 ps, SI=0 inserts clock 120 ps and data 30 and 60 ps. The unconditioned entry at 30/15
+       then has a value in neither side state, so the larger of the two is undefined there and the
+       derived entries have no reference.
+     - The side states of one pin and check type are refined together on the union of their flagged
+       intervals, and every side state is measured on every inserted line. Derived entries take the
+       bisection, reference, replay and convergence figures of the side state that sets them.
+     - Not built yet. The scan flop's first part brings a refinement of two side states with
+       different flagged intervals into one shared grid.
+   * - 23
+     - medium
+     - SDFHx1 D setup with SI=1 misses a gate, and SI=0 is written alone under
+       ``when : "!SE & !SI"``. OpenSTA disables a conditional check only when case analysis makes
+       its condition false, so without it the SI=0 values (10.31 ps in the kit at 5/5, D falling)
+       apply everywhere, 7.4 ps under the SI=1 value, with no warning.
+     - The side-state groups of one pin and check type and their unconditioned group are written or
+       left out together, and the unmet list names the whole set.
+     - Not built yet. The scan flop's first part brings a writer test that leaves out both side
+       states when one misses.

@@ -289,3 +289,18 @@ Entries without value in both tools: none.
 
 Entries whose status changed: none.
 <!-- end compare-tools -->
+
+## Cost of one run under the step cap
+
+The setup deck of DFFHQNx1 with D rising at an offset of 30 ps, written by `pushout deck --cell cells/DFFHQNx1_ASAP7_75t_R.toml --group setup_rising.D.rise --data-slew D --clock-slew C --offset 30` with the tool of commit 3f06f8b (old cap, a tenth of the grid's fastest ramp, and the measuring code of e7c5061) and of commit 82dae48 (new cap), and run three times each in batch ngspice on one core (`taskset -c 7 ngspice -b`). The table gives the least of ngspice's "Total analysis time" over the three runs. Helpers' builds shared the machine, so single runs varied by up to 60%. The CLK→QN figure is the deck's `clk_to_out` measure (at 320/5 the output has not switched at this offset, so there is none).
+
+| data slew (ps) | clock slew (ps) | old cap (ps) | new cap (ps) | old run (s) | new run (s) | new/old | CLK→QN old (ps) | CLK→QN new (ps) |
+|---|---|---|---|---|---|---|---|---|
+| 5 | 5 | 0.625 | 0.625 | 0.68 | 0.66 | 0.96 | 48.126 | 48.126 |
+| 5 | 320 | 0.625 | 0.625 | 1.44 | 1.52 | 1.06 | 94.581 | 94.581 |
+| 320 | 5 | 0.625 | 0.625 | 1.67 | 1.70 | 1.02 | none | none |
+| 20 | 20 | 0.625 | 2 | 1.22 | 0.61 | 0.50 | 52.615 | 52.624 |
+| 40 | 40 | 0.625 | 2 | 1.29 | 0.62 | 0.48 | 58.053 | 58.017 |
+| 320 | 320 | 0.625 | 2 | 3.23 | 1.35 | 0.42 | 93.080 | 93.094 |
+
+A run with a 5 ps edge keeps its cost, and every other run costs about half, at most 0.42 at 320/320. Across the 49 grid entries that is about half of the bisection's seconds, as the plan's design review expected. A third would need a lever for the 5 ps row and column too.

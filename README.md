@@ -30,7 +30,7 @@ The plan covers six cells. DFFHQNx1_ASAP7_75t_R (RVT, rising edge), DFFLQNx2_ASA
 
 ## How an entry is measured
 
-Every constraint run stores a value at a first clock edge, waits one period and moves D relative to the second (test) edge. Only the test edge has the table's clock slew. Each run ends as a pass, a fail or an error, and only an error stops the search. The baseline is taken a quarter period from the edge on the same output edge, and a run 20 ps further out must agree within 0.1%. Bisection stops at 0.1 ps and writes the passing end. The result is then rerun at half the time step, where 0.5 ps farther must pass and 0.5 ps nearer must fail. Where that proof fails, the entry is measured again at half the step and proven at a quarter step, at most twice, and the ledger's `step_divisor` column records the step that the value was measured at. An entry that errs or still does not converge gets no value, and its table is left out of the library.
+Every constraint run stores a value at a first clock edge, waits one period and moves D relative to the second (test) edge. Only the test edge has the table's clock slew. Each run ends as a pass, a fail or an error, and only an error stops the search. The baseline is taken a quarter period from the edge on the same output edge, and a run 20 ps further out must agree within 0.1%. The time step of a constraint run is capped at a tenth of the faster of its data ramp and its test edge's clock ramp, and at 2 ps. A delay run is capped at a tenth of its input ramp. The store edge always has the grid's fastest ramp, and its PWL corners are breakpoints, so ngspice's error control resolves it without the cap. Bisection starts from a warm bracket wherever the table already has values. With three neighbours on the corners of a grid cell, the bracket is ±0.3 ps around their plane. With two in a row or column it is at least ±0.75 ps around their line, and with one it is ±10 ps. The bracket is widened by doubling until its ends pass and fail. The first entry of a table, and every entry of a fixed list such as the CI sample, starts cold, between the quarter period and the far side. Bisection stops at 0.1 ps and writes the passing end. The result is then rerun at half the time step, where 0.5 ps farther must pass and 0.5 ps nearer must fail. Where that proof fails, the entry is measured again at half the step and proven at a quarter step, at most twice, and the ledger's `step_divisor` column records the step that the value was measured at. An entry that errs or still does not converge gets no value, and its table is left out of the library.
 
 A failed capture counts as an infinite delay, as a sweep from the quarter period meets it. So the push-out limit is the 5% crossing or the capture cliff, whichever comes first. Where the cell stops capturing while its delay is still under 4.5%, the bracket closes on the cliff at 0.1 ps, and the entry is written with the ledger status `cliff`. There push-out and pass-fail coincide. The bracket is not halved further toward a cliff, because runs within femtoseconds of it end the window metastable, between the rails, which is an error. A 5% crossing within 0.1 ps of the cliff keeps halving down to 1 fs until its passing end lies in the 5 +- 0.5% band. If the nearer end still captures late there, the delay jumps past 5% in one step and the entry is left unconverged.
 
@@ -40,7 +40,7 @@ A cell whose storage is clocked on `!CLK` stores and tests on falling CLK edges,
 
 A latch is described by its `latch` group (`enable` and `data_in`), and its arcs fall into three classes. Its CLK-to-Q arc is timed from the opening edge, and its D-to-Q arc (`combinational`) is measured with the latch held open. Setup is taken at the closing edge. D moves while the latch is open, pass-fail asks that Q holds the new value after the latch closes, and push-out takes the offset where the D-to-Q delay has grown 5% over its baseline with D a quarter period before the closing edge. Hold is a glitch arc. D moves after the closing edge and Q must not move, so pass-fail asks that Q stays within 50% of the swing and ends on its rail, and push-out takes the offset where the glitch peak (the largest excursion from the held rail, either way) reaches the baseline's glitch plus 5% of the swing. The three checking runs of a glitch arc (baseline, flatness run and quarter-period probe) must stay within 5% of the swing, the flatness run's glitch must be within 1 mV of the baseline's, and an output transition there is an error. Bisection, convergence and replay judge glitch arcs by the offset alone. The latch's setup with D falling is the plainest cliff: its D-to-Q delay falls by up to 3.9% toward the closing edge while the storage node stalls mid-rail, and capture stops before the delay ever grows, so most of its push-out entries are `cliff` entries.
 
-The testbenches are SPICE deck templates in `decks/` (`constraint.sp` for flops, `closing.sp` and `glitch.sp` for the latch's setup and hold, `delay.sp`, `transparent.sp` for D to Q, and `capacitance.sp`), built into the tool. Each holds its title line, the model include, the netlist, the supplies, the stimulus sources, the load, the `.tran` line and the `.meas` lines, with named fields such as `{clock_pwl}` and `{final_at}` that the tool fills. The filled template is the standalone deck, and its hash is the run's cache key. The session loads the lines before `.tran` and alters the sources and the load from one point to the next. A template without its title line, with an unknown or unclosed field, or with a field that the tool leaves unfilled is refused with the template's name and line. Every later testbench will be a template too. The move from decks built in C++ changed no deck: the filled templates give byte for byte the decks that the previous code wrote for five points of DFFHQNx1 (`tests/fixtures/previous_decks`, test `PreviousDecks`).
+The testbenches are SPICE deck templates in `decks/` (`constraint.sp` for flops, `closing.sp` and `glitch.sp` for the latch's setup and hold, `delay.sp`, `transparent.sp` for D to Q, and `capacitance.sp`), built into the tool. Each holds its title line, the model include, the netlist, the supplies, the stimulus sources, the load, the `.tran` line and the `.meas` lines, with named fields such as `{clock_pwl}` and `{final_at}` that the tool fills. The filled template is the standalone deck, and its hash is the run's cache key. The session loads the lines before `.tran` and alters the sources and the load from one point to the next. A template without its title line, with an unknown or unclosed field, or with a field that the tool leaves unfilled is refused with the template's name and line. Every later testbench will be a template too. The move from decks built in C++ changed no deck: the filled templates give byte for byte the decks that the previous code wrote for five points of DFFHQNx1 (`tests/fixtures/previous_decks`, test `PreviousDecks`). Since the step cap follows the measured edges, the `.tran` line's step is the one difference, and the test swaps in the step of a hand calculation before it compares.
 
 ## How the tables are checked
 

@@ -100,8 +100,12 @@ class Report(unittest.TestCase):
         self.assertIn(f"| {FLOP} | pushout | hold_rising.D.fall | 320:320 | 3.0000 | 3.5000 | +0.5000 |", section)
 
     def test_earlier_section_is_replaced_and_others_kept(self):
-        shutil.copy(os.path.join(ROOT, "reports/benchmark.md"), os.path.join(ROOT, self.into))
-        committed = read(self.into)
+        # The committed report without a comparison, so that the first run appends one
+        committed = read("reports/benchmark.md")
+        if "<!-- begin compare-tools " in committed:
+            committed = committed.replace(section_of(committed, "compare-tools"), "")
+        with open(os.path.join(ROOT, self.into), "w") as out:
+            out.write(committed)
         first = self.write(f"{CASES}/agree/old", f"{CASES}/agree/new", "--note", "First run.")
         self.assertEqual(first, committed + ("\n" if committed.endswith("\n") else "\n\n")
                          + section_of(first, "compare-tools"))

@@ -49,7 +49,8 @@ ifneq ($(filter all ledger libs unseen kit-implied,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/groups.mk
 endif
 
-# Each group's reference sweeps are split over shards, so that a table keeps several cores busy
+# Each group's reference sweeps are split over shards, so that a table keeps several cores busy. The
+# entries are dealt by period, so each shard gets a share of the slow corner of the grid.
 SHARDS := 1 2 3 4 5 6 7 8
 constraint_groups = $(filter-out delay.% pins,$(GROUPS_$(1)))
 timing_groups = $(filter-out pins,$(GROUPS_$(1)))

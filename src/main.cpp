@@ -31,6 +31,7 @@
 #include "check/kit_implied.h"
 #include "check/recheck.h"
 #include "common/csv.h"
+#include "common/shard.h"
 #include "common/progress.h"
 #include "search/runner.h"
 
@@ -362,11 +363,12 @@ int reference(const std::string& cell_path, const std::string& group, const std:
                                : entries_text.empty() ? snake(context)
                                                       : parse_entries(entries_text);
   if (!shard_text.empty()) {
+    // A sweep's runs and their length both grow with the period, which the slews set
     auto [index, count] = parse_shard(shard_text);
+    std::vector<double> costs;
+    for (const auto& entry : entries) costs.push_back(search.initial_period(entry.data_slew, entry.clock_slew));
     std::vector<Entry> mine;
-    for (size_t i = 0; i < entries.size(); ++i) {
-      if (static_cast<int>(i % count) == index - 1) mine.push_back(entries[i]);
-    }
+    for (size_t position : shard_positions(costs, index, count)) mine.push_back(entries[position]);
     entries = mine;
   }
   std::vector<std::pair<Criterion, std::vector<LedgerRow>>> ledgers;
@@ -1226,7 +1228,7 @@ int main(int argc, char** argv) {
   reference_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
   reference_command->add_option("--group", group)->required();
   reference_command->add_option("--entries", entries, "DATA:CLOCK slews, comma separated; default the grid");
-  reference_command->add_option("--shard", shard, "K/N: every N-th entry from the K-th");
+  reference_command->add_option("--shard", shard, "K/N: the K-th of N shards, dealt by period");
   reference_command->add_option("--coarse-steps", coarse_steps, "1 ps steps a coarse step; 1 is the plain sweep");
   reference_command->add_option("--cache", cache, "run cache");
   reference_command->add_option("--out", out, "reference part")->required();

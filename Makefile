@@ -49,10 +49,11 @@ ifneq ($(filter all ledger libs unseen kit-implied,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/groups.mk
 endif
 
-# Each group's reference sweeps are split over shards, so that a table keeps several cores busy
+# Each constraint group's reference sweeps and unseen points are split over shards, so that a
+# table keeps several cores busy
 SHARDS := 1 2 3 4 5 6 7 8
 constraint_groups = $(filter-out delay.% pins,$(GROUPS_$(1)))
-timing_groups = $(filter-out pins,$(GROUPS_$(1)))
+delay_groups = $(filter delay.%,$(GROUPS_$(1)))
 
 define cell_rules
 $(BUILD)/parts/$(2)/$(1)/%.csv: $(TOOL) cells/$(1).toml
@@ -64,12 +65,15 @@ ledger/$(2)/$(1).csv: $$(foreach group,$$(GROUPS_$(1)),$(BUILD)/parts/$(2)/$(1)/
 	$(TOOL) join --cell cells/$(1).toml --criterion $(2) --out $$@ \
 	  --references $$(filter $(BUILD)/reference/%,$$^) -- $$(filter $(BUILD)/parts/%,$$^)
 
-$(BUILD)/unseen/$(2)/$(1)/%.csv: ledger/$(2)/$(1).csv $(TOOL)
+# A delay group's unseen points take one run each, so they stay one job
+$(BUILD)/unseen/$(2)/$(1)/delay.%.csv: ledger/$(2)/$(1).csv $(TOOL)
 	@mkdir -p $$(@D)
-	$(LAUNCH) $(TOOL) unseen --cell cells/$(1).toml --criterion $(2) --group $$* --ledger $$< --points all \
+	$(LAUNCH) $(TOOL) unseen --cell cells/$(1).toml --criterion $(2) --group delay.$$* --ledger $$< --points all \
 	  --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
 
-ledger/$(2)/$(1).unseen.csv: ledger/$(2)/$(1).csv $$(foreach group,$$(call timing_groups,$(1)),$(BUILD)/unseen/$(2)/$(1)/$$(group).csv)
+ledger/$(2)/$(1).unseen.csv: ledger/$(2)/$(1).csv \
+    $$(foreach group,$$(call delay_groups,$(1)),$(BUILD)/unseen/$(2)/$(1)/$$(group).csv) \
+    $$(foreach group,$$(call constraint_groups,$(1)),$$(foreach shard,$(SHARDS),$(BUILD)/unseen/$(2)/$(1)/$$(group)/$$(shard).csv))
 	$(TOOL) unseen-join --ledger $$< --out $$@ $$(filter $(BUILD)/unseen/%,$$^)
 
 lib/$(2)/$(1).lib: ledger/$(2)/$(1).csv ledger/$(2)/$(1).unseen.csv $(TOOL)
@@ -87,6 +91,15 @@ $(BUILD)/reference/$(1)/$(2)/%.csv: $(TOOL) $(foreach criterion,$(CRITERIA),$(BU
 	  --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
 endef
 $(foreach cell,$(CELLS),$(foreach group,$(call constraint_groups,$(cell)),$(eval $(call reference_rules,$(cell),$(group)))))
+
+define unseen_shard_rules
+$(BUILD)/unseen/$(2)/$(1)/$(3)/%.csv: ledger/$(2)/$(1).csv $(TOOL)
+	@mkdir -p $$(@D)
+	$(LAUNCH) $(TOOL) unseen --cell cells/$(1).toml --criterion $(2) --group $(3) --ledger $$< --points all \
+	  --shard $$*/$(words $(SHARDS)) --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+endef
+$(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(call constraint_groups,$(cell)),\
+  $(eval $(call unseen_shard_rules,$(cell),$(criterion),$(group))))))
 
 # The kit's own constraints judged by our push-out, for the kit comparison
 define kit_rules

@@ -59,13 +59,15 @@ def refuse_absolute_text(where, text):
                      "name folders relative to the repository")
 
 
-def progress_logs(pattern, what):
+def progress_logs(pattern, what, *more):
+    """Logs that match the pattern or any of the further patterns, below the pattern's folder."""
     folder = pattern.split("/*")[0]
     if not os.path.isdir(folder):
         sys.exit(f"{folder}: no such folder of {what} logs")
-    logs = sorted(glob.glob(pattern))
+    patterns = (pattern,) + more
+    logs = sorted({log for each in patterns for log in glob.glob(each)})
     if not logs:
-        sys.exit(f"{pattern}: no {what} progress logs")
+        sys.exit(f"{' or '.join(patterns)}: no {what} progress logs")
     return logs
 
 
@@ -192,7 +194,9 @@ def section(args, command):
         out.append(f"| {slew:g} | {slew:g} | {statistics.mean(e['runs'] for e in chosen):.1f} |"
                    f" {statistics.mean(e['seconds'] for e in chosen):.1f} |")
 
-    unseen_points = read_lines(progress_logs(f"{unseen}/*.progress", "unseen"), [UNSEEN_CONSTRAINT, UNSEEN_DELAY])
+    # A delay group writes one log, a constraint group one log a shard in a folder of its own
+    unseen_logs = progress_logs(f"{unseen}/*.progress", "unseen", f"{unseen}/*/*.progress")
+    unseen_points = read_lines(unseen_logs, [UNSEEN_CONSTRAINT, UNSEEN_DELAY])
     constraint_points = [e for e in unseen_points if "criterion" in e]
     delay_points = [e for e in unseen_points if "criterion" not in e]
     if not constraint_points or not delay_points:

@@ -551,9 +551,13 @@ bool same_point(double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(
 // Direct runs at the unseen points of one group: a bisection from +-2.5 ps around the
 // interpolated value for a constraint, one delay run for the four tables of a delay arc
 int unseen(const std::string& cell_path, const std::string& criterion_text, const std::string& group,
-           const std::string& ledger_path, const std::string& points_text, const std::string& cache,
-           const std::string& out, const std::string& compare, const std::string& report) {
+           const std::string& ledger_path, const std::string& points_text, const std::string& shard_text,
+           const std::string& cache, const std::string& out, const std::string& compare, const std::string& report) {
   auto start = std::chrono::steady_clock::now();
+  UnseenShard shard;
+  if (!shard_text.empty()) shard = parse_unseen_shard(shard_text);
+  if (!shard_text.empty() && !compare.empty())
+    throw InputError("--shard and --compare do not go together: the comparison takes the whole point list");
   CellContext context = load_cell_context(cell_path);
   Criterion criterion = parse_criterion(criterion_text);
   auto rows = read_ledger(ledger_path);
@@ -561,16 +565,18 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
   if (points_text != "all" && points_text != "ci" && points_text != "last")
     throw InputError("--points is all, ci or last, not '" + points_text + "'");
   auto select = [&](const std::vector<double>& index_1, const std::vector<double>& index_2) {
-    if (points_text == "all") return unseen_points(index_1, index_2);
-    if (points_text == "ci") return unseen_ci_points(index_1, index_2);
-    return std::vector<UnseenPoint>{unseen_last_point(index_1, index_2)};
+    if (points_text == "all") return shard_points(unseen_points(index_1, index_2), shard);
+    if (points_text == "ci") return shard_points(unseen_ci_points(index_1, index_2), shard);
+    return shard_points({unseen_last_point(index_1, index_2)}, shard);
   };
+  std::string shown_group = shard_text.empty() ? group : group + " shard " + shard_text;
 
   UnseenFile part;
   part.cell = context.cell.name;
   part.criterion = criterion_name(criterion);
   part.ledger_sha256 = sha256_file(ledger_path);
   part.group = group;
+  part.shard = shard;
 
   // A table with an entry without value is left out of the library and has no unseen point
   std::vector<std::string> incomplete;
@@ -615,7 +621,7 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
       std::string shown = figures.ok ? "cell_rise " + format(figures.cell_rise) + " ps, interpolated " +
                                            format(planned[0][k].interpolated) + " ps"
                                      : "";
-      print_progress(progress_line(ProgressEntry{context.cell.name, "unseen", part.criterion, group,
+      print_progress(progress_line(ProgressEntry{context.cell.name, "unseen", part.criterion, shown_group,
                                                  points[k].index_1, points[k].index_2, shown,
                                                  planned[0][k].status, runner.runs() - runs_before, seconds, k + 1,
                                                  points.size()}));
@@ -665,7 +671,7 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
       std::string shown = result.direct ? "direct " + format(*result.direct) + " ps, interpolated " +
                                               format(result.interpolated) + " ps" + guard_text
                                         : "";
-      print_progress(progress_line(ProgressEntry{context.cell.name, "unseen", part.criterion, group, result.index_1,
+      print_progress(progress_line(ProgressEntry{context.cell.name, "unseen", part.criterion, shown_group, result.index_1,
                                                  result.index_2, shown, result.status, result.runs, seconds, k + 1,
                                                  planned.size()}));
     }
@@ -721,7 +727,7 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
                runner.cache_hits(), seconds);
   size_t without_value = std::count_if(part.rows.begin(), part.rows.end(),
                                        [](const UnseenResult& row) { return !row.direct; });
-  print_progress(progress_line(ProgressGroup{context.cell.name, "unseen", part.criterion, group, part.rows.size(),
+  print_progress(progress_line(ProgressGroup{context.cell.name, "unseen", part.criterion, shown_group, part.rows.size(),
                                              without_value, runner.runs(), runner.cache_hits(), seconds}));
   return misses == 0 ? 0 : 1;
 }
@@ -1260,6 +1266,7 @@ int main(int argc, char** argv) {
   unseen_command->add_option("--group", group)->required();
   unseen_command->add_option("--ledger", ledger)->required();
   unseen_command->add_option("--points", points, "all, ci for both points of the first and last cell, or last for the two-thirds point of the last cell");
+  unseen_command->add_option("--shard", shard, "K/N: every N-th of the selected points from the K-th");
   unseen_command->add_option("--cache", cache, "run cache");
   unseen_command->add_option("--out", out, "unseen part")->required();
   unseen_command->add_option("--compare", compare_path, "committed results that the fresh values must agree with");
@@ -1318,7 +1325,7 @@ int main(int argc, char** argv) {
     if (*kit_command) return kit_implied(cell, group, cache, out);
     if (*curve_command) return curve(cell, group, data_slew, clock_slew, step, cache, out);
     if (*unseen_command)
-      return unseen(cell, criterion, group, ledger, points, cache, out, compare_path, report);
+      return unseen(cell, criterion, group, ledger, points, shard, cache, out, compare_path, report);
     if (*unseen_join_command) return unseen_join(ledger, inputs, out);
     if (*accuracy_command) return accuracy(cells, criteria, ledgers, markdown);
     if (*pending_command) return pending_check(pending_path, built, omitted_folders, misses_path);

@@ -144,7 +144,88 @@ std::string file_name(const UnseenFile& file) {
   if (!file.path.empty()) return file.path;
   std::string name = "unseen results of " + file.cell + " " + file.criterion;
   if (!file.group.empty()) name += " group " + file.group;
+  if (file.shard.count != 0) name += " shard " + unseen_shard_text(file.shard);
   return name;
+}
+
+// Shard parts
+
+// The shards of one group by index (slot 0 unused). Throws InputError when they differ in count,
+// a shard comes twice or one is missing.
+std::vector<const UnseenFile*> complete_shards(const std::string& group,
+                                               const std::vector<const UnseenFile*>& shards) {
+  const UnseenFile& first = *shards.front();
+  const int count = first.shard.count;
+  std::vector<const UnseenFile*> by_index(count + 1, nullptr);
+  for (const UnseenFile* part : shards) {
+    const std::string shard = "shard " + unseen_shard_text(part->shard) + " of group " + group;
+    if (part->shard.count != count)
+      throw input_error(file_name(*part), 0,
+                        shard + " is one of " + std::to_string(part->shard.count) + ", but " +
+                            file_name(first) + " is shard " + unseen_shard_text(first.shard));
+    if (part->shard.index < 1 || part->shard.index > count)
+      throw input_error(file_name(*part), 0, shard + " is not 1 <= K <= N");
+    const UnseenFile*& slot = by_index[part->shard.index];
+    if (slot) throw input_error(file_name(*part), 0, shard + " is also " + file_name(*slot));
+    slot = part;
+  }
+
+  std::string missing, given;
+  for (int index = 1; index <= count; ++index) {
+    if (!by_index[index])
+      missing += (missing.empty() ? "" : ", ") + std::to_string(index);
+    else
+      given += (given.empty() ? "" : ", ") + file_name(*by_index[index]);
+  }
+  if (!missing.empty())
+    throw input_error("unseen results of group " + group, 0,
+                      "shard " + missing + " of " + std::to_string(count) + " missing, given " + given);
+  return by_index;
+}
+
+// Appends the shards' rows in the order of their point list. Shard K holds list positions
+// K-1, K-1+N, ..., so its point count follows from the total. A point is a run of rows at one
+// index pair: one row of a constraint table, or one row of each table of a delay arc.
+void interleave_shards(const std::string& group, const std::vector<const UnseenFile*>& by_index,
+                       std::vector<UnseenResult>& joined) {
+  const std::size_t count = by_index.size() - 1;
+  std::vector<std::vector<std::pair<std::size_t, std::size_t>>> points(count + 1);
+  std::size_t total = 0;
+  for (std::size_t index = 1; index <= count; ++index) {
+    const std::vector<UnseenResult>& rows = by_index[index]->rows;
+    for (std::size_t begin = 0; begin < rows.size();) {
+      std::size_t end = begin + 1;
+      while (end < rows.size() && rows[end].index_1 == rows[begin].index_1 &&
+             rows[end].index_2 == rows[begin].index_2)
+        ++end;
+      points[index].emplace_back(begin, end);
+      begin = end;
+    }
+    total += points[index].size();
+  }
+
+  std::string held, split, files;
+  bool uneven = false;
+  for (std::size_t index = 1; index <= count; ++index) {
+    std::size_t expected = (total + count - index) / count;
+    uneven = uneven || points[index].size() != expected;
+    const std::string separator = index == 1 ? "" : ", ";
+    held += separator + std::to_string(points[index].size());
+    split += separator + std::to_string(expected);
+    files += separator + file_name(*by_index[index]);
+  }
+  if (uneven)
+    throw input_error("unseen results of group " + group, 0,
+                      "shards 1 to " + std::to_string(count) + " hold " + held + " points (" + files +
+                          "), but a list of " + std::to_string(total) + " points splits into " + split +
+                          ", so the shards come from different point lists");
+
+  for (std::size_t position = 0; position < total; ++position) {
+    std::size_t index = position % count + 1;
+    auto [begin, end] = points[index][position / count];
+    const std::vector<UnseenResult>& rows = by_index[index]->rows;
+    joined.insert(joined.end(), rows.begin() + begin, rows.begin() + end);
+  }
 }
 
 // First line
@@ -156,14 +237,15 @@ const std::vector<std::string>& required_keys() {
 
 void read_first_line(std::istream& in, const std::string& path, UnseenFile& file) {
   const std::string expected =
-      "expected '# unseen cell=... criterion=... ledger_sha256=...' (and group=... in a part)";
+      "expected '# unseen cell=... criterion=... ledger_sha256=...' (and group=... in a part, "
+      "then shard=K/N in a shard part)";
   std::string line;
   if (!std::getline(in, line)) throw input_error(path, 1, "empty file, " + expected);
   strip_cr(line);
   if (line.rfind(kPrefix, 0) != 0) throw input_error(path, 1, expected);
 
   auto values = parse_key_values(line.substr(std::string(kPrefix).size()), path, 1,
-                                 required_keys(), {"group"}, "first line");
+                                 required_keys(), {"group", "shard"}, "first line");
   file.cell = values["cell"];
   file.criterion = values["criterion"];
   file.ledger_sha256 = values["ledger_sha256"];
@@ -171,6 +253,14 @@ void read_first_line(std::istream& in, const std::string& path, UnseenFile& file
   if (!is_sha256(file.ledger_sha256))
     throw input_error(path, 1, "ledger_sha256 is not 64 lowercase hex digits: '" +
                                    file.ledger_sha256 + "'");
+  if (values.count("shard")) {
+    if (file.group.empty()) throw input_error(path, 1, "shard=" + values["shard"] + " without group=...");
+    try {
+      file.shard = parse_unseen_shard(values["shard"]);
+    } catch (const InputError& error) {
+      throw input_error(path, 1, error.what());
+    }
+  }
 }
 
 UnseenResult parse_row(const std::vector<std::string>& fields, const std::string& path, int number) {
@@ -242,6 +332,37 @@ UnseenPoint unseen_last_point(const std::vector<double>& shipped_1, const std::v
   check_axis(shipped_1, "shipped index_1");
   check_axis(shipped_2, "shipped index_2");
   return point_in(shipped_1, shipped_2, shipped_1.size() - 2, shipped_2.size() - 2, 2);
+}
+
+// Shards
+
+UnseenShard parse_unseen_shard(const std::string& text) {
+  auto whole = [](const std::string& digits) {
+    return !digits.empty() && digits.size() <= 6 && digits[0] != '0' &&
+           digits.find_first_not_of("0123456789") == std::string::npos;
+  };
+  auto slash = text.find('/');
+  if (slash == std::string::npos || !whole(text.substr(0, slash)) || !whole(text.substr(slash + 1)))
+    throw InputError("shard '" + text + "' is not K/N with whole numbers 1 <= K <= N");
+  UnseenShard shard;
+  shard.index = std::stoi(text.substr(0, slash));
+  shard.count = std::stoi(text.substr(slash + 1));
+  if (shard.index > shard.count)
+    throw InputError("shard '" + text + "' is not K/N with whole numbers 1 <= K <= N");
+  return shard;
+}
+
+std::string unseen_shard_text(const UnseenShard& shard) {
+  return std::to_string(shard.index) + "/" + std::to_string(shard.count);
+}
+
+std::vector<UnseenPoint> shard_points(const std::vector<UnseenPoint>& points, const UnseenShard& shard) {
+  if (shard.count == 0) return points;
+  if (shard.index < 1 || shard.index > shard.count)
+    throw std::invalid_argument("shard_points: shard " + unseen_shard_text(shard) + " is not 1 <= K <= N");
+  std::vector<UnseenPoint> mine;
+  for (std::size_t k = shard.index - 1; k < points.size(); k += shard.count) mine.push_back(points[k]);
+  return mine;
 }
 
 // Ledger table
@@ -407,6 +528,12 @@ void write_unseen(const std::string& path, const UnseenFile& file) {
     if (file.group.find_first_of(" \t\r\n") != std::string::npos) fail("group contains white space");
     out << " group=" << file.group;
   }
+  if (file.shard.count != 0) {
+    if (file.group.empty()) fail("shard " + unseen_shard_text(file.shard) + " without a group");
+    if (file.shard.index < 1 || file.shard.index > file.shard.count)
+      fail("shard " + unseen_shard_text(file.shard) + " is not 1 <= K <= N");
+    out << " shard=" << unseen_shard_text(file.shard);
+  }
   out << '\n' << kHeader << '\n';
 
   std::set<PointKey> seen;
@@ -457,27 +584,48 @@ UnseenFile join_unseen(const std::vector<UnseenFile>& parts) {
                             ", so one of them judged another ledger");
   }
 
-  // Parts in group order, so the joined file does not depend on the order of the jobs
-  std::vector<const UnseenFile*> ordered;
-  for (const UnseenFile& part : parts) ordered.push_back(&part);
-  std::stable_sort(ordered.begin(), ordered.end(),
-                   [](const UnseenFile* a, const UnseenFile* b) { return a->group < b->group; });
+  // Parts by group in name order, so the joined file does not depend on the order of the jobs
+  std::map<std::string, std::vector<const UnseenFile*>> by_group;
+  for (const UnseenFile& part : parts) by_group[part.group].push_back(&part);
 
   UnseenFile joined;
   joined.cell = first.cell;
   joined.criterion = first.criterion;
   joined.ledger_sha256 = first.ledger_sha256;
   std::map<PointKey, const UnseenFile*> seen;
-  for (const UnseenFile* part : ordered) {
-    for (const UnseenResult& row : part->rows) {
-      if (row.group != part->group)
-        throw input_error(file_name(*part), 0,
-                          "row group " + row.group + " differs from the part group " + part->group);
-      auto [found, added] = seen.emplace(point_key(row), part);
-      if (!added)
-        throw input_error(file_name(*part), 0,
-                          row_name(row) + " is also in " + file_name(*found->second));
-      joined.rows.push_back(row);
+  for (const auto& [group, members] : by_group) {
+    std::vector<const UnseenFile*> shards;
+    const UnseenFile* whole = nullptr;
+    for (const UnseenFile* part : members) {
+      if (part->shard.count != 0)
+        shards.push_back(part);
+      else if (!whole)
+        whole = part;
+    }
+    if (whole && !shards.empty())
+      throw input_error(file_name(*whole), 0,
+                        "holds group " + group + " whole, but " + file_name(*shards.front()) +
+                            " holds its shard " + unseen_shard_text(shards.front()->shard));
+    std::vector<const UnseenFile*> by_index;
+    if (!shards.empty()) by_index = complete_shards(group, shards);
+
+    for (const UnseenFile* part : members) {
+      for (const UnseenResult& row : part->rows) {
+        if (row.group != part->group)
+          throw input_error(file_name(*part), 0,
+                            "row group " + row.group + " differs from the part group " + part->group);
+        auto [found, added] = seen.emplace(point_key(row), part);
+        if (!added)
+          throw input_error(file_name(*part), 0,
+                            row_name(row) + " is also in " + file_name(*found->second));
+      }
+    }
+
+    if (shards.empty()) {
+      for (const UnseenFile* part : members)
+        joined.rows.insert(joined.rows.end(), part->rows.begin(), part->rows.end());
+    } else {
+      interleave_shards(group, by_index, joined.rows);
     }
   }
   return joined;

@@ -32,6 +32,20 @@ std::vector<UnseenPoint> unseen_ci_points(const std::vector<double>& shipped_1,
 // The two-thirds point of the last cell, for a cell whose CI measures one point a table
 UnseenPoint unseen_last_point(const std::vector<double>& shipped_1, const std::vector<double>& shipped_2);
 
+// Shard K of N (index K, count N) takes every N-th point of a list from the K-th, so the costly
+// points of the last cells spread over the shards. Count 0 stands for the whole list.
+struct UnseenShard {
+  int index = 0;
+  int count = 0;
+};
+
+// "K/N" with whole numbers 1 <= K <= N. Throws InputError on anything else.
+UnseenShard parse_unseen_shard(const std::string& text);
+std::string unseen_shard_text(const UnseenShard& shard);
+
+// The shard's points in list order; every point for count 0, none when K exceeds the list
+std::vector<UnseenPoint> shard_points(const std::vector<UnseenPoint>& points, const UnseenShard& shard);
+
 // Ledger table
 
 struct UnseenTable {
@@ -80,21 +94,27 @@ std::vector<UnseenResult> plan_unseen(const UnseenTable& table,
 struct UnseenFile {
   std::string cell, criterion, ledger_sha256;
   std::string group;  // job parts only
+  UnseenShard shard;  // shard parts only
   std::string path;   // set by read_unseen
   std::vector<UnseenResult> rows;
 };
 
-// Throws InputError with file and line on a missing file, a garbled first line, a wrong header,
-// a row that does not parse, a bad number, an error column that is not direct - interpolated,
-// a point given twice, or a row of another group than the part's.
+// Throws InputError with file and line on a missing file, a garbled first line (a shard that is
+// not K/N, or one without a group), a wrong header, a row that does not parse, a bad number, an
+// error column that is not direct - interpolated, a point given twice, or a row of another group
+// than the part's. Files from before shards read as whole parts or whole files.
 UnseenFile read_unseen(const std::string& path);
 
-// Writes under a temporary name, then renames. Throws std::runtime_error on a row or key that
-// cannot be written as it is.
+// Writes under a temporary name, then renames. A shard part names its shard after its group in
+// the first line. Throws std::runtime_error on a row or key that cannot be written as it is.
 void write_unseen(const std::string& path, const UnseenFile& file);
 
-// Merges job parts into one file. Throws InputError when there are no parts, a file is not a
-// part, the parts differ in cell, criterion or ledger_sha256, or a point comes twice.
+// Merges job parts into one file, groups in name order. The shards of a group are interleaved
+// back into the order of their point list, so the result does not depend on how a group was
+// split or on the order of the parts. Throws InputError naming the files when there are no
+// parts, a file is not a part, the parts differ in cell, criterion or ledger_sha256, a point
+// comes twice, a group comes both whole and in shards, or the shards of a group differ in
+// count, repeat a shard, lack one, or hold point counts that no single list splits into.
 UnseenFile join_unseen(const std::vector<UnseenFile>& parts);
 
 // Gate

@@ -108,7 +108,9 @@ class Sections(unittest.TestCase):
         self.assertIn("| pushout | 5 | 5 | 19.0 | 2.0 | 16.0 |", rising)
         self.assertIn("| pushout | 7 | 17.4 | 15 | 20 | 30.9 | 1 |", rising)
         self.assertIn("| 7 | 54.1 | 27 | 110 | 138.3 | 0.27 | 0 |", rising)
+        # The push-out setup logs lie in shard folders, the other unseen logs one to a group
         self.assertIn("| constraint | pushout | 3 | 12.0 | 11 | 13 | 20.0 | 0.02 |", rising)
+        self.assertIn("| constraint | passfail | 2 | 12.0 | 12 | 12 | 20.0 | 0.01 |", rising)
         self.assertIn("| delay | both | 4 | 1 | 1 | 1 | 1.65 | 0.002 |", rising)
         self.assertIn(f"| full {RISING} characterisation, passfail and pushout, 8 cores |", rising)
         self.assertIn("(`hold_falling.D.fall`, `setup_falling.D.fall`)", falling)
@@ -157,6 +159,10 @@ class Failures(unittest.TestCase):
     def test_unparsed_unseen_line(self):
         self.fails(run(RISING, self.into, unseen=f"{CASES}/garbled/unseen"),
                    f"{CASES}/garbled/unseen/pushout/{RISING}/setup_rising.D.rise.progress: unparsed progress line")
+
+    def test_unparsed_unseen_line_of_a_shard(self):
+        self.fails(run(RISING, self.into, unseen=f"{CASES}/garbled-shard/unseen"),
+                   f"{CASES}/garbled-shard/unseen/pushout/{RISING}/setup_rising.D.rise/2.progress: unparsed progress line")
 
     def test_cell_without_logs(self):
         self.fails(run(FALLING, self.into, parts=f"{CASES}/gap/parts"),

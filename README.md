@@ -11,7 +11,7 @@ On a fresh machine of this project's kind, two commands do all set-up (missing D
 | `make` | the study: bisection with refinement of every table under both criteria, the linear reference of every constraint entry, the unseen points, the kit's implied push-out, the ledger parts joined, `lib/CRITERION/CELL.lib`, the merged `build/lib/CRITERION/tt/pushout_ledger_CRITERION_tt.lib`, the replay of every push-out entry and `reports/accuracy.md`, all as `make -j` jobs |
 | `make test` | unit tests and the known misses, the libraries rewritten from the committed ledger and unseen results, the fixed sample, the plain reference sweeps and the fixed unseen points measured afresh, the push-out replay, the accuracy gates, both `signoff run`s and the unmet list |
 
-While the study runs, every characterise, reference, unseen and kit job prints one console line for each entry it finishes, with the value (or `no value` and the status), the runs, the seconds and the count done of its table (`17/49`), and a line of totals when the job ends. The characterise job of a delay or pin group prints only its totals. The full log of every job stays in its `.progress` file under `build/`, beside the job's output (`build/parts/CRITERION/CELL/GROUP.progress` for a table).
+While the study runs, every characterise, reference, unseen and kit job prints one console line for each entry it finishes, with the value (or `no value` and the status), the runs, the seconds and the count done of its table (`17/49`), and a line of totals when the job ends. The characterise job of a delay or pin group prints only its totals. The full log of every job stays in its `.progress` file under `build/`, beside the job's output (`build/parts/CRITERION/CELL/GROUP.progress` for a table). Like the reference sweeps of a constraint table, its unseen points under each criterion are split over eight shard jobs (`build/unseen/CRITERION/CELL/GROUP/K.progress` for shard K), and `pushout unseen-join` puts their points back in grid order, while the unseen points of a delay arc take one run each and stay one job.
 
 `.ci/run` calls `make test`. `LAUNCH="srun -c1" make -j64` sends the same jobs to Slurm, but until per-job caches are built (`study:slurm_job_caches` on `signoff/pending`) the jobs must share one host, because they open one SQLite cache in WAL mode.
 

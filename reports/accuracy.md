@@ -21,22 +21,22 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | DFFHQNx1_ASAP7_75t_R | passfail | hold_rising.D.rise | rise_constraint | 49 | -0.968 | 5:80 | -0.391 | 213.3:6.667 | none | none | 0.742 / 1 | pass |
 | DFFHQNx1_ASAP7_75t_R | passfail | setup_rising.D.fall | fall_constraint | 56 | -0.933 | 320:40 | -0.547 | 6.667:106.7 | none | 240 | 0.964 / 1 | pass |
 | DFFHQNx1_ASAP7_75t_R | passfail | setup_rising.D.rise | rise_constraint | 49 | -0.967 | 80:10 | +0.469 | 213.3:6.667 | none | none | 0.846 / 1 | pass |
-| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | cell_fall | 49 |  |  | +0.921 | 213.3:7.68 | none | none | 0.972 / 1.89 | pass |
-| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | cell_rise | 49 |  |  | +0.841 | 213.3:7.68 | none | none | 0.981 / 1.83 | pass |
-| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | fall_transition | 49 |  |  | +0.169 | 106.7:3.84 | none | none | 0.650 / 3.76 | pass |
-| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | rise_transition | 49 |  |  | +0.175 | 106.7:3.84 | none | none | 0.581 / 4.59 | pass |
-| DFFLQNx2_ASAP7_75t_L | pushout | hold_falling.D.fall | fall_constraint | 49 | -0.978 | 80:20 | -0.234 | 213.3:6.667 | none | none | 0.312 / 1 | pass |
-| DFFLQNx2_ASAP7_75t_L | pushout | hold_falling.D.rise | rise_constraint | 56 | -0.920 | 40:320 | +0.703 | 213.3:106.7 | none | 240 | 0.677 / 1 | pass |
-| DFFLQNx2_ASAP7_75t_L | pushout | setup_falling.D.fall | fall_constraint | 49 | -0.960 | 80:320 | -0.352 | 106.7:213.3 | none | none | 0.677 / 1 | pass |
-| DFFLQNx2_ASAP7_75t_L | pushout | setup_falling.D.rise | rise_constraint | 64 | -0.904 | 40:5 | -1.250 | 106.7:106.7 | 240 | 240 | 0.635 / 1 | pass |
-| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | cell_fall | 49 |  |  | +0.921 | 213.3:7.68 | none | none | 0.972 / 1.89 | pass |
-| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | cell_rise | 49 |  |  | +0.841 | 213.3:7.68 | none | none | 0.981 / 1.83 | pass |
-| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | fall_transition | 49 |  |  | +0.169 | 106.7:3.84 | none | none | 0.650 / 3.76 | pass |
-| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | rise_transition | 49 |  |  | +0.175 | 106.7:3.84 | none | none | 0.581 / 4.59 | pass |
-| DFFLQNx2_ASAP7_75t_L | passfail | hold_falling.D.fall | fall_constraint | 49 | -0.957 | 80:40 | +0.312 | 106.7:213.3 | none | none | 0.352 / 1 | pass |
-| DFFLQNx2_ASAP7_75t_L | passfail | hold_falling.D.rise | rise_constraint | 56 | -0.968 | 5:160 | +0.547 | 106.7:106.7 | none | 240 | 0.573 / 1 | pass |
-| DFFLQNx2_ASAP7_75t_L | passfail | setup_falling.D.fall | fall_constraint | 49 | -0.981 | 320:10 | -0.312 | 106.7:213.3 | none | none | 0.508 / 1 | pass |
-| DFFLQNx2_ASAP7_75t_L | passfail | setup_falling.D.rise | rise_constraint | 56 | -0.919 | 20:240 | -0.469 | 66.67:133.3 | none | 240 | 0.690 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | cell_fall | 49 |  |  | +0.921 | 213.3:7.68 | none | none | 0.966 / 1.89 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | cell_rise | 49 |  |  | +0.837 | 213.3:7.68 | none | none | 0.977 / 1.84 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | fall_transition | 49 |  |  | +0.215 | 16.67:4.8 | none | none | 0.658 / 3.76 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | rise_transition | 49 |  |  | +0.204 | 106.7:3.84 | none | none | 0.582 / 4.59 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | hold_falling.D.fall | fall_constraint | 49 | -0.972 | 80:160 | +0.234 | 53.33:26.67 | none | none | 0.293 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | hold_falling.D.rise | rise_constraint | 56 | -0.927 | 5:240 | +0.625 | 106.7:106.7 | none | 240 | 0.703 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | setup_falling.D.fall | fall_constraint | 49 | -0.953 | 80:10 | -0.391 | 106.7:213.3 | none | none | 0.687 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | setup_falling.D.rise | rise_constraint | 64 | -0.959 | 40:5 | -1.328 | 106.7:106.7 | 240 | 240 | 0.666 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | cell_fall | 49 |  |  | +0.921 | 213.3:7.68 | none | none | 0.966 / 1.89 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | cell_rise | 49 |  |  | +0.837 | 213.3:7.68 | none | none | 0.977 / 1.84 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | fall_transition | 49 |  |  | +0.215 | 16.67:4.8 | none | none | 0.658 / 3.76 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | rise_transition | 49 |  |  | +0.204 | 106.7:3.84 | none | none | 0.582 / 4.59 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | hold_falling.D.fall | fall_constraint | 49 | -0.971 | 40:160 | +0.234 | 6.667:213.3 | none | none | 0.381 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | hold_falling.D.rise | rise_constraint | 56 | -0.954 | 5:160 | +0.547 | 106.7:106.7 | none | 240 | 0.555 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | setup_falling.D.fall | fall_constraint | 49 | -0.939 | 40:320 | -0.312 | 106.7:213.3 | none | none | 0.510 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | setup_falling.D.rise | rise_constraint | 56 | -0.959 | 80:240 | -0.469 | 66.67:133.3 | none | 240 | 0.703 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | pushout | delay.CLK.Q | cell_fall | 49 |  |  | +0.514 | 213.3:1.92 | none | none | 0.725 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | pushout | delay.CLK.Q | cell_rise | 49 |  |  | +0.438 | 213.3:0.96 | none | none | 0.687 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | pushout | delay.CLK.Q | fall_transition | 49 |  |  | -0.120 | 213.3:7.68 | none | none | 0.328 / 3.18 | pass |
@@ -74,10 +74,10 @@ A cliff entry is a push-out entry whose bracket closes on the capture cliff. Its
 | DFFHQNx1_ASAP7_75t_R | hold_rising.D.rise | edge | 49 | +1.027 | +0.363 | 10:320 | +3.546 | 320:5 | 0 | 0 | not recorded |
 | DFFHQNx1_ASAP7_75t_R | setup_rising.D.fall | edge | 56 | +9.143 | +8.049 | 320:5 | +52.659 | 40:320 | 0 | 0 | not recorded |
 | DFFHQNx1_ASAP7_75t_R | setup_rising.D.rise | edge | 49 | +3.825 | +1.091 | 5:320 | +8.747 | 320:5 | 0 | 0 | not recorded |
-| DFFLQNx2_ASAP7_75t_L | hold_falling.D.fall | edge | 49 | +1.198 | +0.261 | 10:320 | +3.933 | 320:5 | 0 | 0 | not recorded |
-| DFFLQNx2_ASAP7_75t_L | hold_falling.D.rise | edge | 56 | +2.500 | +1.329 | 5:320 | +12.110 | 320:40 | 0 | 0 | not recorded |
-| DFFLQNx2_ASAP7_75t_L | setup_falling.D.fall | edge | 49 | +1.372 | +0.083 | 5:320 | +4.692 | 320:5 | 0 | 0 | not recorded |
-| DFFLQNx2_ASAP7_75t_L | setup_falling.D.rise | edge | 56 | +8.053 | +4.499 | 320:5 | +33.874 | 40:320 | 0 | 0 | not recorded |
+| DFFLQNx2_ASAP7_75t_L | hold_falling.D.fall | edge | 49 | +1.159 | +0.258 | 10:320 | +3.931 | 320:5 | 0 | 0 | none |
+| DFFLQNx2_ASAP7_75t_L | hold_falling.D.rise | edge | 56 | +2.505 | +1.280 | 5:320 | +12.204 | 320:40 | 0 | 0 | none |
+| DFFLQNx2_ASAP7_75t_L | setup_falling.D.fall | edge | 49 | +1.389 | +0.089 | 10:320 | +4.715 | 320:5 | 0 | 0 | none |
+| DFFLQNx2_ASAP7_75t_L | setup_falling.D.rise | edge | 56 | +7.906 | +4.408 | 320:5 | +33.858 | 40:320 | 0 | 0 | none |
 | DHLx1_ASAP7_75t_SL | hold_falling.D.fall | glitch | 49 | +6.172 | +4.297 | 5:20 | +16.875 | 320:5 | 0 | 0 | none |
 | DHLx1_ASAP7_75t_SL | hold_falling.D.rise | glitch | 49 | +3.887 | +1.699 | 10:320 | +15.918 | 320:160 | 0 | 0 | none |
 | DHLx1_ASAP7_75t_SL | setup_falling.D.fall | closing edge | 49 | +0.000 | +0.000 | 5:5 | +46.172 | 5:320 | 0 | 26 | none |

@@ -121,6 +121,21 @@ class Sections(unittest.TestCase):
         self.assertNotIn("DFFLQNx2", rising)
 
 
+    def test_warm_bracket_tails_and_cliff_entries(self):
+        # Lines of the warm-bracket tool end with where the bracket started; a cliff entry has a value
+        result = run(FALLING, self.into, parts=f"{CASES}/warm/parts")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        falling = section_of(read(self.into), FALLING)
+        self.assertIn("| pushout | 7 | 16.4 | 11 | 23 | 33.6 | 1 |", falling)
+        self.assertIn("| passfail | 6 | 16.5 | 10 | 21 | 36.0 | 1 |", falling)
+        self.assertIn("starts from a warm bracket around the entries measured before it", falling)
+        self.assertNotIn("neighbour's result", falling)
+
+        # Logs of the older tool keep the older sentence
+        older = section_of(self.write(FALLING), FALLING)
+        self.assertIn("each starts from its neighbour's result", older)
+
+
 class Failures(unittest.TestCase):
     def setUp(self):
         self.folder = scratch_folder()

@@ -102,15 +102,17 @@ DFFHQNx1_ASAP7_75t_R is characterised under both criteria. At a data slew of 20 
 | kit's implied push-out, median per table | setup D rising 7.12%, setup D falling 8.77%, hold D rising 0.60%, hold D falling 9.89%; 24 of 196 kit entries fail to capture | `make kit-implied`, then `make kit-report` |
 | replay of every push-out entry in batch ngspice | 231 of 231 pass, degradation 4.508% to 5.000% | `make` (target `replay-all`) |
 
-DFFLQNx2_ASAP7_75t_L, the falling-edge flop, is characterised under both criteria, and every one of its tables passes every gate, so both libraries hold all of its arcs. At a data slew of 20 ps and a clock slew of 40 ps (D rising), its setup is -3.15 ps under push-out and -11.40 ps under pass-fail, where the kit's library gives -6.09 ps. Refinement added a slew of 240 ps to the clock axis of three tables and to both axes of the push-out setup with D rising.
+DFFLQNx2_ASAP7_75t_L, the falling-edge flop, is characterised under both criteria, and every one of its tables passes every gate, so both libraries hold all of its arcs. Its ledgers were measured again from an empty cache by the tool of measure hash a5f5c14d, with the step cap by measured edges and the warm brackets, and each of its 428 constraint entries lies within 0.42 ps of the value that the tool before measured. At a data slew of 20 ps and a clock slew of 40 ps (D rising), its setup is -3.52 ps under push-out and -11.37 ps under pass-fail, where the kit's library gives -6.09 ps. Refinement added a slew of 240 ps to the clock axis of three tables and to both axes of the push-out setup with D rising. No entry of the cell is a cliff entry, and the linear reference finds no ill-conditioned entry.
 
 | figure (DFFLQNx2_ASAP7_75t_L) | value | command |
 |---|---|---|
-| setup at 20 ps / 40 ps, D rising | -3.15 ps (push-out), -11.40 ps (pass-fail), kit -6.09 ps | `make` (row `setup_falling.D.rise` 20, 40 of `ledger/CRITERION/DFFLQNx2_ASAP7_75t_L.csv`), kit value from signoff's `models/reference.tt.csv` |
-| bisection against the linear reference, every constraint entry (218 push-out, 210 pass-fail) | largest difference 0.978 ps (push-out) and 0.981 ps (pass-fail), every entry with a reference | `make` (the reference sweeps and `reports/accuracy.md`) |
-| unseen points, worst error | 1.25 ps (constraints, push-out setup with D rising at 106.7 ps / 106.7 ps), 0.92 ps (cell_fall at 213 ps slew, 7.68 fF) | `make` (the unseen jobs and `reports/accuracy.md`) |
-| replay of every push-out entry in batch ngspice | 218 of 218 pass, degradation 4.507% to 5.000% | `make` (target `replay-all`) |
-| kit's implied push-out, median per table | setup D rising 9.72%, setup D falling 3.14%, hold D rising 4.30%, hold D falling 4.24%; 12 of 196 kit entries fail to capture | `make kit-implied`, then `make kit-report` |
+| setup at 20 ps / 40 ps, D rising | -3.52 ps (push-out), -11.37 ps (pass-fail), kit -6.09 ps | `make` (row `setup_falling.D.rise` 20, 40 of `ledger/CRITERION/DFFLQNx2_ASAP7_75t_L.csv`), kit value from signoff's `models/reference.tt.csv` |
+| the new tool against the one before, every constraint entry | largest difference per table: push-out setup D rising -0.414 ps (80:240), setup D falling +0.126 ps, hold D rising -0.414 ps (320:80), hold D falling -0.288 ps; pass-fail setup D rising +0.229 ps, setup D falling +0.185 ps, hold D rising -0.393 ps, hold D falling -0.239 ps | `python3 reports/ledger_diff.py --old ledger/CRITERION/DFFLQNx2_ASAP7_75t_L.csv --revision e7c5061 --new ledger/CRITERION/DFFLQNx2_ASAP7_75t_L.csv` |
+| bisection against the linear reference, every constraint entry (218 push-out, 210 pass-fail) | largest difference 0.972 ps (push-out) and 0.971 ps (pass-fail), every entry with a reference | `make` (the reference sweeps and `reports/accuracy.md`) |
+| unseen points, worst error | 1.33 ps (constraints, push-out setup with D rising at 106.7 ps / 106.7 ps), 0.92 ps (cell_fall at 213 ps slew, 7.68 fF); the guard moved none of the 288 push-out constraint points | `make` (the unseen jobs and `reports/accuracy.md`) |
+| replay of every push-out entry in batch ngspice | 218 of 218 pass, degradation 4.521% to 5.000% | `make` (target `replay-all`) |
+| the study from an empty cache, every gate, 8 jobs | 61.4 min (65.2 min before the shards were dealt by period and the unseen points sharded), against 75.5 min with the tool before | `make -j8 -k CELLS=DFFLQNx2_ASAP7_75t_L ledger unseen kit-implied lib/pushout/DFFLQNx2_ASAP7_75t_L.lib lib/passfail/DFFLQNx2_ASAP7_75t_L.lib replay-all` (`reports/benchmark.md`) |
+| kit's implied push-out, median per table | KIT_IMPLIED | `make kit-implied`, then `make kit-report` |
 
 DHLx1_ASAP7_75t_SL, the latch, is characterised under both criteria. The pass-fail library holds all of its arcs, and the push-out library holds all but the setup with D rising, which stands on `signoff/pending`. At the closing edge the latch's D-to-Q delay does not grow before capture stops. With D falling it falls by up to 3.9% toward the edge, so 26 of the 56 push-out entries of that table are `cliff` entries, and each lies within 0.04 ps of the pass-fail value. With D rising, 14 of the 80 entries are cliffs. At data slews of 160 to 320 ps and clock slews of 40 to 80 ps the degradation there passes 5% and falls back before the cliff, so the linear reference flags 8 entries as ill-conditioned. At 320 ps / 60 ps bisection lands on the cliff at -5.27 ps, 18.77 ps nearer the edge than the reference's farthest crossing, and the table misses the reference, refinement and unseen-point gates. One entry (D rising at 20 ps / 20 ps) is proven only when measured at half the step, where its setup is 0.08 ps. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the latch's setup is -5.16 ps under push-out (in the ledger, outside the library) and -6.52 ps under pass-fail, where the kit's library gives -6.48 ps. With D falling it is 7.64 ps under push-out and 6.70 ps under pass-fail. On the hold tables, the glitch arcs, push-out lies 3.89 ps (D rising) and 6.17 ps (D falling) above pass-fail at the median, so on this latch the two criteria do not coincide.
 

@@ -304,3 +304,12 @@ The setup deck of DFFHQNx1 with D rising at an offset of 30 ps, written by `push
 | 320 | 320 | 0.625 | 2 | 3.23 | 1.35 | 0.42 | 93.080 | 93.094 |
 
 A run with a 5 ps edge keeps its cost, and every other run costs about half, at most 0.42 at 320/320. Across the 49 grid entries that is about half of the bisection's seconds, as the plan's design review expected. A third would need a lever for the 5 ps row and column too.
+
+The same two tools measured one linear reference entry of DFFLQNx2 (`pushout reference --cell cells/DFFLQNx2_ASAP7_75t_L.toml --group setup_falling.D.fall --entries E` from an empty cache of its own), side by side on two cores of their own while CI ran on two others. The old tool is that of commit e7c5061.
+
+| entry | runs | old (s) | new (s) | new/old |
+|---|---|---|---|---|
+| 5:5 | 29 | 36.6 | 35.1 | 0.96 |
+| 320:320 | 105 | 437.7 | 221.7 | 0.51 |
+
+Both sweeps found the same offsets (6.25 and 8.25 ps at 5:5, 8 and 8 ps at 320:320). Note that the sweeps at 5:5, whose decks the new cap leaves as they were, took 29 runs and 18.1 s on average in the DFFLQNx2 study of commit de3417e, and about twice that on the day of these runs. Times of different days therefore compare only through entries whose deck did not change.

@@ -294,3 +294,23 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        left out together, and the unmet list names the whole set.
      - Not built yet. The scan flop's first part brings a writer test that leaves out both side
        states when one misses.
+   * - 24
+     - medium
+     - The budget's goal of a third of the seconds cannot follow from the named levers: 13 of 49 grid
+       entries have a 5 ps slew (cap unchanged), 11 have 10 ps (at most 2 times), and only 25 have
+       both slews at 20 ps or more (at most 3.2 times at the 2 ps cap). The reference's fixed runs
+       then cost about 38 to 51% of the seconds before, and the three cells about 117 minutes on 8
+       cores, not 80.
+     - The budget states what the step cap alone gives across the grid (about half) and keeps a
+       third as the aim, which needs a lever for the fast-edge row and column, for example a stored
+       state shared by the runs of an entry. The per-run cost at 5/320, 20/20 and 40/40 is measured
+       under the new cap before the goals are committed in the benchmark.
+     - Built with the step cap by measured edges and warm brackets from neighbours; no stored-state
+       lever. ``reports/benchmark.md``, section "Cost of one run under the step cap": one run at
+       20/20 and 40/40 costs 0.50 and 0.48 of its old seconds, 0.42 at 320/320, and unchanged
+       wherever a 5 ps edge takes part (5/5, 5/320, 320/5). Section "Old tool against new tool":
+       the CI sample measured by both tools, 56 entries within 0.30 ps, at 0.52 of the seconds.
+       The section on DFFLQNx2: the study from an empty cache took 61.4 min with 8 jobs, against
+       75.5 min with the tool before on another day, and a bisection entry takes 12.1 runs on
+       average, against 17.0. One reference entry measured by both tools side by side costs 0.96
+       of its old seconds at 5:5 and 0.51 at 320:320, so the aim of a third is not reached.

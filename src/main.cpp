@@ -937,6 +937,14 @@ int join(const std::string& cell_path, const std::string& criterion, const std::
   tool.measure_hash = parts.front().measure_hash;
   tool.cell_hash = parts.front().cell_hash;
 
+  // The step rule is known only for parts of this tool
+  if (tool.measure_hash != kMeasureHash) {
+    throw InputError("ledger part " + parts.front().group + " was measured by the tool of measure_hash " +
+                     tool.measure_hash + ", not by this one (" + kMeasureHash +
+                     "); write its tool file with pushout tool-file");
+  }
+  tool.step_cap = kStepCapMeasuredEdges;
+
   // The ledger goes first, so that when the tool file fails, make's .DELETE_ON_ERROR removes
   // the new ledger instead of leaving it beside an older tool file.
   write_ledger(out, rows);
@@ -1031,6 +1039,23 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
   Runner runner(context.setup, context.thresholds, kPrivateCache);
   ConstraintSearch search(context, runner, table);
 
+  // The replay's decks take the time-step cap of the tool that measured the ledger: a joined
+  // ledger names it in its tool file, a part of this tool's own measuring code follows this tool
+  std::string step_cap;
+  std::ifstream first_line_of(ledger_path);
+  std::string first;
+  std::getline(first_line_of, first);
+  if (first.rfind("# part", 0) == 0 && !std::filesystem::exists(tool_path(ledger_path))) {
+    LedgerPart part = read_ledger_part(ledger_path);
+    if (part.measure_hash != kMeasureHash) {
+      throw InputError(ledger_path + ": part measured by the tool of measure_hash " + part.measure_hash +
+                       ", not by this one, and no tool file " + tool_path(ledger_path) + " names its step cap");
+    }
+    step_cap = kStepCapMeasuredEdges;
+  } else {
+    step_cap = read_tool_record(tool_path(ledger_path)).step_cap;
+  }
+
   // "all" replays every entry of the table that the ledger holds
   std::vector<Entry> entries;
   if (entries_text == "all") {
@@ -1068,7 +1093,7 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
     if (!ledger->step_divisor) throw InputError(ledger_path + ": " + name + " has no step_divisor");
     auto result = replay_pushout(search, entry.data_slew, entry.clock_slew, ledger->value, context.setup.vdd,
                                  context.thresholds, run_folder, *ledger->step_divisor,
-                                 ledger->status == kCliffStatus);
+                                 ledger->status == kCliffStatus, step_cap);
     misses += !result.pass;
     std::string line = replay_line(name, result);
     std::fprintf(stderr, "%s\n", line.c_str());
@@ -1181,6 +1206,8 @@ int main(int argc, char** argv) {
   tool_command->add_option("--ledger", ledger, "joined ledger; the tool file takes its stem")->required();
   tool_command->add_option("--measure-hash", tool.measure_hash, "measure_hash of the ledger's parts")->required();
   tool_command->add_option("--cell-hash", tool.cell_hash, "cell_hash of the ledger's parts")->required();
+  tool_command->add_option("--step-cap", tool.step_cap, "the measuring tool's time-step cap: 'fastest ramp' or 'measured edges'")
+      ->required();
   tool_command->add_option("--ngspice", tool.ngspice, "ngspice version of the measuring runs, where known");
   tool_command->add_option("--note", tool.note, "one line on where the hashes came from");
 

@@ -3,4 +3,5 @@ cell=DFFHQNx1_ASAP7_75t_R
 criterion=pushout
 measure_hash=9101caeb9e98e43a70c0b1867b0216311b241d13abbeb24903262e60afe4bd6c
 cell_hash=5a98b1ce3a45eec778dbc9e8b0255319e6e991fa6a106f8ce6308eb7455b4d75
-note=The parts are gone. measure_hash is that of builds of commit 47bf8cb, whose tool measured this ledger, and of commit 78eff9d, which joined it with the same measuring code.
+step_cap=fastest ramp
+note=The parts are gone. measure_hash is that of builds of commit 47bf8cb, whose tool measured this ledger, and of commit 78eff9d, which joined it with the same measuring code. Its time step was capped at a tenth of the grid's fastest ramp.

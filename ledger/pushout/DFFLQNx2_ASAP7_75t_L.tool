@@ -3,3 +3,4 @@ cell=DFFLQNx2_ASAP7_75t_L
 criterion=pushout
 measure_hash=a5f5c14d972a15be88ef1b1214413dc1e4540e2e2bb0c89548304b0c2b8e7d03
 cell_hash=cf235f6fe2e44fe806b4daab8dafcf44f83ad11005428b4ecc50a9e1f5c67333
+step_cap=measured edges

@@ -1,5 +1,6 @@
 #include "check/replay.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -8,6 +9,7 @@
 #include <regex>
 #include <sstream>
 
+#include "common/error.h"
 #include "measure/waveform.h"
 #include "search/runner.h"
 #include "spice/deck.h"
@@ -230,13 +232,23 @@ ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool out
   return result;
 }
 
+double replay_step_cap_ps(const std::string& step_cap, const CellContext& context, const ConstraintPoint& point,
+                          int step_divisor) {
+  if (step_divisor < 1) throw InputError("replay: step divisor " + std::to_string(step_divisor));
+  if (step_cap == kStepCapMeasuredEdges) return step_cap_ps(point.data_ramp_ps, point.clock_ramp_ps) / step_divisor;
+  if (step_cap == kStepCapFastestRamp)
+    return std::min(kLargestStepPs, kStepRampShare * context.fastest_ramp()) / step_divisor;
+  throw InputError("replay: unknown step cap '" + step_cap + "'");
+}
+
 ReplayResult replay_pushout(const ConstraintSearch& search, double data_slew, double clock_slew,
                             double written_ps, double vdd, const Thresholds& thresholds,
-                            const std::string& folder, int step_divisor, bool cliff) {
+                            const std::string& folder, int step_divisor, bool cliff, const std::string& step_cap) {
   ArcClass arc_class = search.table().arc_class;
   double period = search.initial_period(data_slew, clock_slew);
   auto measure = [&](double offset, const std::string& name) {
     auto point = search.point(data_slew, clock_slew, offset, period, step_divisor);
+    point.spec.max_step_ps = replay_step_cap_ps(step_cap, search.context(), point, step_divisor);
     return run_batch(standalone_deck(point.spec), folder, name);
   };
   bool output_rising = search.point(data_slew, clock_slew, written_ps, period).output_rising;

@@ -3,6 +3,7 @@
 #include <map>
 #include <string>
 
+#include "ledger/tool.h"
 #include "search/constraint.h"
 
 namespace pl {
@@ -80,11 +81,17 @@ ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool out
 bool replay_baseline_flat(ArcClass arc_class, const Measures& baseline, const Measures& flatness,
                           bool output_rising, double vdd, const Thresholds& thresholds);
 
+// The time-step cap of a replay deck under the step rule of the tool that measured the ledger
+// (kStepCapFastestRamp or kStepCapMeasuredEdges of ledger/tool.h); an unknown rule throws
+double replay_step_cap_ps(const std::string& step_cap, const CellContext& context, const ConstraintPoint& point,
+                          int step_divisor);
+
 // Replay of a written push-out constraint in batch ngspice against a fresh same-edge baseline,
-// its period doubled as the search doubles it
+// its period doubled as the search doubles it, at the step rule of the ledger's tool
 ReplayResult replay_pushout(const ConstraintSearch& search, double data_slew, double clock_slew,
                             double written_ps, double vdd, const Thresholds& thresholds,
-                            const std::string& folder, int step_divisor = 1, bool cliff = false);
+                            const std::string& folder, int step_divisor = 1, bool cliff = false,
+                            const std::string& step_cap = kStepCapMeasuredEdges);
 
 // The report line of one entry, from PASS or FAIL onward
 std::string replay_line(const std::string& name, const ReplayResult& result);

@@ -19,7 +19,7 @@ const char* const kFirstSuffix = "`; do not edit.";
 const char* const kKind = "tool file";
 
 // Keys that every file gives, and those that it may leave out
-const std::vector<std::string> kRequired = {"cell", "criterion", "measure_hash", "cell_hash"};
+const std::vector<std::string> kRequired = {"cell", "criterion", "measure_hash", "cell_hash", "step_cap"};
 const std::vector<std::string> kOptional = {"ngspice", "note"};
 
 bool is_sha256(const std::string& text) {
@@ -28,6 +28,10 @@ bool is_sha256(const std::string& text) {
 
 bool is_key(const std::string& text) {
   return !text.empty() && text.find_first_not_of("abcdefghijklmnopqrstuvwxyz_") == std::string::npos;
+}
+
+bool known_step_cap(const std::string& text) {
+  return text == kStepCapFastestRamp || text == kStepCapMeasuredEdges;
 }
 
 bool listed(const std::vector<std::string>& keys, const std::string& key) {
@@ -41,6 +45,7 @@ std::vector<std::pair<std::string, const std::string*>> fields_of(const ToolReco
           {"criterion", &record.criterion},
           {"measure_hash", &record.measure_hash},
           {"cell_hash", &record.cell_hash},
+          {"step_cap", &record.step_cap},
           {"ngspice", &record.ngspice},
           {"note", &record.note}};
 }
@@ -96,11 +101,15 @@ ToolRecord read_tool_record(const std::string& path) {
   for (const char* key : {"measure_hash", "cell_hash"})
     if (!is_sha256(values[key]))
       throw input_error(path, lines[key], std::string(key) + " is not a SHA-256 in lowercase hex");
+  if (!known_step_cap(values["step_cap"]))
+    throw input_error(path, lines["step_cap"], "step_cap '" + values["step_cap"] + "' is neither '" +
+                                                   kStepCapFastestRamp + "' nor '" + kStepCapMeasuredEdges + "'");
 
   record.cell = values["cell"];
   record.criterion = values["criterion"];
   record.measure_hash = values["measure_hash"];
   record.cell_hash = values["cell_hash"];
+  record.step_cap = values["step_cap"];
   record.ngspice = values["ngspice"];
   record.note = values["note"];
   return record;
@@ -122,6 +131,7 @@ void write_tool_record(const std::string& path, const ToolRecord& record) {
     if (value->find_first_of("\r\n") != std::string::npos) refuse(key + " holds a line break");
     if ((key == "measure_hash" || key == "cell_hash") && !is_sha256(*value))
       refuse(key + " '" + *value + "' is not a SHA-256 in lowercase hex");
+    if (key == "step_cap" && !known_step_cap(*value)) refuse("step_cap '" + *value + "' is not known");
     text += key + "=" + *value + "\n";
   }
   write_via_temporary(path, text, kKind);

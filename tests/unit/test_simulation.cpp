@@ -14,9 +14,11 @@
 #include <string>
 #include <vector>
 
+#include "build_info.h"
 #include "cache/cache.h"
 #include "common/error.h"
 #include "ledger/ledger.h"
+#include "ledger/tool.h"
 #include "measure/waveform.h"
 #include "search/constraint.h"
 #include "search/context.h"
@@ -562,6 +564,21 @@ TEST_F(KitTest, ReplayOfEntryWithoutWrittenValueFailsUnlessItsTableIsLeftOut) {
   write_ledger(file("ledger.csv"), {measured, failed});
   ASSERT_EQ(read_ledger(file("ledger.csv")).size(), 2u);
 
+  // Without the tool file beside it, the replay cannot know the step rule and stops
+  ToolRun no_tool = run_tool("replay --cell '" + kCell + "' --group " + kGroup + " --ledger '" + file("ledger.csv") +
+                             "' --entries 10:10 --folder '" + file("replay") + "'");
+  EXPECT_EQ(no_tool.status, 2) << no_tool.output;
+  EXPECT_NE(no_tool.output.find(file("ledger.tool")), std::string::npos) << no_tool.output;
+
+  ToolRecord tool;
+  tool.command = "join";
+  tool.cell = "DFFHQNx1_ASAP7_75t_R";
+  tool.criterion = "pushout";
+  tool.measure_hash = std::string(64, 'a');
+  tool.cell_hash = std::string(64, 'b');
+  tool.step_cap = kStepCapMeasuredEdges;
+  write_tool_record(file("ledger.tool"), tool);
+
   ToolRun run = run_tool("replay --cell '" + kCell + "' --group " + kGroup + " --ledger '" + file("ledger.csv") +
                          "' --entries 5:5,10:10 --folder '" + file("replay") + "' --report '" +
                          file("replay/report.txt") + "'");
@@ -578,6 +595,41 @@ TEST_F(KitTest, ReplayOfEntryWithoutWrittenValueFailsUnlessItsTableIsLeftOut) {
                               "' --entries 10:10 --folder '" + file("replay") + "'");
   EXPECT_EQ(left_out.status, 0) << left_out.output;
   EXPECT_NE(left_out.output.find("LEFT OUT setup_rising.D.rise 10:10"), std::string::npos) << left_out.output;
+}
+
+// A part of this tool's measuring code needs no tool file; a part of another tool does
+TEST_F(KitTest, ReplayOfAPartFollowsItsMeasureHash) {
+  ASSERT_FALSE(tool_path().empty()) << "no pushout binary next to the test binary or in " << PROJECT_ROOT << "/build";
+  LedgerRow failed;
+  failed.group = kGroup;
+  failed.pin = "D";
+  failed.related_pin = "CLK";
+  failed.timing_type = "setup_rising";
+  failed.table = "rise_constraint";
+  failed.index_1 = 10;
+  failed.index_2 = 10;
+  failed.status = "error: baseline: no output edge in a run that must switch";
+  failed.step_divisor = 1;
+  LedgerPart part;
+  part.cell = "DFFHQNx1_ASAP7_75t_R";
+  part.criterion = "pushout";
+  part.group = kGroup;
+  part.measure_hash = kMeasureHash;
+  part.cell_hash = std::string(64, 'b');
+  part.rows = {failed};
+  write_ledger_part(file("own.csv"), part);
+  part.measure_hash = std::string(64, 'c');
+  write_ledger_part(file("other.csv"), part);
+
+  ToolRun own = run_tool("replay --cell '" + kCell + "' --group " + kGroup + " --ledger '" + file("own.csv") +
+                         "' --entries 10:10 --folder '" + file("replay") + "'");
+  EXPECT_EQ(own.status, 0) << own.output;
+  EXPECT_NE(own.output.find("LEFT OUT setup_rising.D.rise 10:10"), std::string::npos) << own.output;
+
+  ToolRun other = run_tool("replay --cell '" + kCell + "' --group " + kGroup + " --ledger '" + file("other.csv") +
+                           "' --entries 10:10 --folder '" + file("replay") + "'");
+  EXPECT_EQ(other.status, 2) << other.output;
+  EXPECT_NE(other.output.find("no tool file " + file("other.tool")), std::string::npos) << other.output;
 }
 
 TEST_F(KitTest, ReplayOfMissingLedgerFails) {

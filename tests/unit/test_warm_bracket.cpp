@@ -4,6 +4,8 @@
 #include <limits>
 #include <vector>
 
+#include "check/replay.h"
+#include "ledger/tool.h"
 #include "search/constraint.h"
 #include "search/context.h"
 #include "search/delay.h"
@@ -200,6 +202,37 @@ TEST(WarmBracket, FarSideIsProbedWhenTheWarmBracketNeverFails) {
   EntryResult result = measure_entry(entry, ArcClass::Edge, Criterion::PushOut, 10.0, options);
   EXPECT_FALSE(result.ok);
   EXPECT_EQ(result.status, "error: no failing offset within a quarter period");
+}
+
+}  // namespace
+}  // namespace pl
+
+namespace pl {
+namespace {
+
+// A replay deck takes the cap of the tool that measured the ledger. The tool before capped every
+// run at a tenth of the 6.25 ps ramp of the grid's 5 ps slew, so 0.625 ps even at 40/40, where
+// this tool's cap is min(2, 50 / 10) = 2 ps.
+class ReplayStepCap : public FolderTest {};
+
+TEST_F(ReplayStepCap, FollowsTheRuleOfTheLedgersTool) {
+  CellContext context = kit_flop_context();
+  Runner runner(context.setup, context.thresholds, file("cache.sqlite"));
+  ConstraintSearch search(context, runner, parse_constraint_group(context.cell, "hold_rising.D.rise"));
+  auto point = search.point(40, 40, -4.4, 584);
+  EXPECT_DOUBLE_EQ(replay_step_cap_ps(kStepCapFastestRamp, context, point, 1), 0.625);
+  EXPECT_DOUBLE_EQ(replay_step_cap_ps(kStepCapFastestRamp, context, point, 2), 0.3125);
+  EXPECT_DOUBLE_EQ(replay_step_cap_ps(kStepCapMeasuredEdges, context, point, 1), 2);
+  EXPECT_DOUBLE_EQ(replay_step_cap_ps(kStepCapMeasuredEdges, context, point, 4), 0.5);
+  EXPECT_DOUBLE_EQ(replay_step_cap_ps(kStepCapMeasuredEdges, context, point, 1), point.spec.max_step_ps);
+
+  // At 5/5 the two rules agree
+  auto fast = search.point(5, 5, 10, 400);
+  EXPECT_DOUBLE_EQ(replay_step_cap_ps(kStepCapFastestRamp, context, fast, 1),
+                   replay_step_cap_ps(kStepCapMeasuredEdges, context, fast, 1));
+
+  EXPECT_THROW(replay_step_cap_ps("fastest edge", context, point, 1), InputError);
+  EXPECT_THROW(replay_step_cap_ps(kStepCapMeasuredEdges, context, point, 0), InputError);
 }
 
 }  // namespace

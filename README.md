@@ -1,6 +1,6 @@
 # pushout-ledger
 
-pushout-ledger measures setup and hold of the ASAP7 sequential cells under two criteria and writes one Liberty library for each. The pass-fail criterion (`passfail`) asks whether the right value reaches the output. The push-out criterion (`pushout`) takes the offset at which the 50%-to-50% clock-to-output delay has grown 5% over its baseline, as in Register Cell Design and Timing Characteristics, section "Setup time/Hold time measurement". A C++17 tool drives libngspice through its shared API. It loads the kit's BSIM-CMG model and the cell's extracted netlist once for each job, finds every table entry by bisection, caches the raw figures of each run under the hash of its standalone deck, and records the values in a ledger. Liberty is written from the ledger alone. Beside each ledger (`ledger/CRITERION/CELL.csv`), `pushout join` writes `CELL.tool`, which names the tool that measured it by the SHA-256 of its measuring code and of the cell description, as the ledger's parts carry them.
+pushout-ledger measures setup and hold of the ASAP7 sequential cells under two criteria and writes one Liberty library for each. The pass-fail criterion (`passfail`) asks whether the right value reaches the output. The push-out criterion (`pushout`) takes the offset at which the 50%-to-50% clock-to-output delay has grown 5% over its baseline, as in Register Cell Design and Timing Characteristics, section "Setup time/Hold time measurement". A C++17 tool drives libngspice through its shared API. It loads the kit's BSIM-CMG model and the cell's extracted netlist once for each job, finds every table entry by bisection, caches the raw figures of each run under the hash of its standalone deck, and records the values in a ledger. Liberty is written from the ledger alone. Beside each ledger (`ledger/CRITERION/CELL.csv`), `pushout join` writes `CELL.tool`, which names the tool that measured it by the SHA-256 of its measuring code and of the cell description, as the ledger's parts carry them. It also names the tool's time-step cap (`step_cap`), either `fastest ramp` for the tools before the cap followed the measured edges or `measured edges`, and the replay builds its batch decks with that cap, so that it runs the decks that measured the ledger.
 
 ## Commands
 

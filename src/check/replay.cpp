@@ -235,7 +235,9 @@ ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool out
 double replay_step_cap_ps(const std::string& step_cap, const CellContext& context, const ConstraintPoint& point,
                           int step_divisor) {
   if (step_divisor < 1) throw InputError("replay: step divisor " + std::to_string(step_divisor));
-  if (step_cap == kStepCapMeasuredEdges) return step_cap_ps(point.data_ramp_ps, point.clock_ramp_ps) / step_divisor;
+  if (step_cap == kStepCapMeasuredEdges)
+    return constraint_step_cap_ps(point.arc_class, context.fastest_ramp(), point.data_ramp_ps, point.clock_ramp_ps) /
+           step_divisor;
   if (step_cap == kStepCapFastestRamp)
     return std::min(kLargestStepPs, kStepRampShare * context.fastest_ramp()) / step_divisor;
   throw InputError("replay: unknown step cap '" + step_cap + "'");

@@ -5,7 +5,8 @@
 namespace pl {
 
 // Time-step caps of the tools that measured the ledgers: a tenth of the grid's fastest ramp, or
-// a tenth of the ramps that set the measurement (the rule of this tool, step_cap_ps)
+// on edge arcs a tenth of the ramps that set the measurement (the rule of this tool,
+// constraint_step_cap_ps)
 inline constexpr const char* kStepCapFastestRamp = "fastest ramp";
 inline constexpr const char* kStepCapMeasuredEdges = "measured edges";
 

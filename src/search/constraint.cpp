@@ -193,6 +193,12 @@ bool baseline_flat(double baseline_ps, double further_ps) {
 ConstraintSearch::ConstraintSearch(const CellContext& context, Runner& runner, ConstraintTable table)
     : context_(context), runner_(runner), table_(std::move(table)) {}
 
+double constraint_step_cap_ps(ArcClass arc_class, double fastest_ramp_ps, double data_ramp_ps,
+                              double clock_ramp_ps) {
+  if (arc_class == ArcClass::Edge) return step_cap_ps(data_ramp_ps, clock_ramp_ps);
+  return step_cap_ps(fastest_ramp_ps);
+}
+
 namespace {
 
 // Distance on the slew axes, which are geometric
@@ -373,7 +379,7 @@ ConstraintPoint ConstraintSearch::point(double data_slew, double clock_slew, dou
   spec.load_ff = context_.delay_index_2.front();
   spec.stop_ps = std::max(test_edge + std::max(4 * nominal, clock_ramp / 2 + 3 * nominal),
                           data_edge + data_ramp / 2 + 3 * nominal);
-  spec.max_step_ps = step_cap_ps(data_ramp, clock_ramp) / step_divisor;
+  spec.max_step_ps = constraint_step_cap_ps(table_.arc_class, fast, data_ramp, clock_ramp) / step_divisor;
   spec.saved = {table_.related_pin, table_.pin, cell.output};
 
   // Standalone figures. A find at the stop time itself can fall outside the run by rounding, so

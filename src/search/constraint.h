@@ -132,6 +132,13 @@ struct SearchOptions {
   bool convergence = true;
 };
 
+// Time-step cap of a constraint run, before any step divisor. An edge arc follows its data ramp
+// and its test edge's clock ramp (step_cap_ps). The latch's closing-edge and glitch arcs keep a
+// tenth of the grid's fastest ramp, because their figure is set by the latch's own internal
+// nodes: at 2 ps a glitch peak at 266.7/266.7 came out 4 mV low and its limit 0.78 ps early.
+double constraint_step_cap_ps(ArcClass arc_class, double fastest_ramp_ps, double data_ramp_ps,
+                              double clock_ramp_ps);
+
 // A measured entry of the same table, as a warm bracket sees it
 struct Neighbour {
   double data_slew = 0;

@@ -54,6 +54,21 @@ TEST_F(StepCap, DelayRunFollowsItsInputRamp) {
   EXPECT_DOUBLE_EQ(delay_point(context, *arc, 320, 0.72).spec.max_step_ps, 2);
 }
 
+TEST_F(StepCap, LatchArcsKeepATenthOfTheFastestRamp) {
+  kit_environment();
+  CellContext context = load_cell_context(std::string(PROJECT_ROOT) + "/cells/DHLx1_ASAP7_75t_SL.toml");
+  ASSERT_DOUBLE_EQ(context.ramp(5), 6.25);
+  Runner runner(context.setup, context.thresholds, file("cache.sqlite"));
+  for (const char* group : {"setup_falling.D.rise", "hold_falling.D.rise"}) {
+    ConstraintSearch search(context, runner, parse_constraint_group(context.cell, group));
+    EXPECT_DOUBLE_EQ(search.point(320, 320, 30, 2000).spec.max_step_ps, 0.625) << group;
+    EXPECT_DOUBLE_EQ(search.point(40, 40, 30, 400, 2).spec.max_step_ps, 0.3125) << group;
+  }
+  EXPECT_DOUBLE_EQ(constraint_step_cap_ps(ArcClass::Edge, 6.25, 400, 400), 2);
+  EXPECT_DOUBLE_EQ(constraint_step_cap_ps(ArcClass::ClosingEdge, 6.25, 400, 400), 0.625);
+  EXPECT_DOUBLE_EQ(constraint_step_cap_ps(ArcClass::Glitch, 6.25, 400, 400), 0.625);
+}
+
 TEST(StepCapLimit, JustPastTheTwoPicosecondLimit) {
   EXPECT_DOUBLE_EQ(step_cap_ps(19.99, 19.99), 1.999);
   EXPECT_DOUBLE_EQ(step_cap_ps(20.01, 20.01), 2);
@@ -230,6 +245,14 @@ TEST_F(ReplayStepCap, FollowsTheRuleOfTheLedgersTool) {
   auto fast = search.point(5, 5, 10, 400);
   EXPECT_DOUBLE_EQ(replay_step_cap_ps(kStepCapFastestRamp, context, fast, 1),
                    replay_step_cap_ps(kStepCapMeasuredEdges, context, fast, 1));
+
+  // A latch arc keeps the fine cap under this tool's rule too
+  kit_environment();
+  CellContext latch = load_cell_context(std::string(PROJECT_ROOT) + "/cells/DHLx1_ASAP7_75t_SL.toml");
+  ConstraintSearch glitch(latch, runner, parse_constraint_group(latch.cell, "hold_falling.D.rise"));
+  auto glitch_point = glitch.point(266.667, 266.667, 43, 1525.33);
+  EXPECT_DOUBLE_EQ(replay_step_cap_ps(kStepCapMeasuredEdges, latch, glitch_point, 1), 0.625);
+  EXPECT_DOUBLE_EQ(replay_step_cap_ps(kStepCapFastestRamp, latch, glitch_point, 1), 0.625);
 
   EXPECT_THROW(replay_step_cap_ps("fastest edge", context, point, 1), InputError);
   EXPECT_THROW(replay_step_cap_ps(kStepCapMeasuredEdges, context, point, 0), InputError);

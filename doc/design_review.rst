@@ -305,8 +305,10 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        third as the aim, which needs a lever for the fast-edge row and column, for example a stored
        state shared by the runs of an entry. The per-run cost at 5/320, 20/20 and 40/40 is measured
        under the new cap before the goals are committed in the benchmark.
-     - Built with the step cap by measured edges and warm brackets from neighbours; no stored-state
-       lever. ``reports/benchmark.md``, section "Cost of one run under the step cap": one run at
+     - Built with the step cap by measured edges on the flops' arcs and warm brackets from
+       neighbours; no stored-state lever. The latch's closing-edge and glitch arcs keep a tenth of
+       the fastest ramp, because at 2 ps a glitch limit moved by 0.78 ps (section "The cap on the
+       latch's arcs"). ``reports/benchmark.md``, section "Cost of one run under the step cap": one run at
        20/20 and 40/40 costs 0.50 and 0.48 of its old seconds, 0.42 at 320/320, and unchanged
        wherever a 5 ps edge takes part (5/5, 5/320, 320/5). Section "Old tool against new tool":
        the CI sample measured by both tools, 56 entries within 0.30 ps, at 0.52 of the seconds.

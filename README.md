@@ -30,7 +30,7 @@ The plan covers six cells. DFFHQNx1_ASAP7_75t_R (RVT, rising edge), DFFLQNx2_ASA
 
 ## How an entry is measured
 
-Every constraint run stores a value at a first clock edge, waits one period and moves D relative to the second (test) edge. Only the test edge has the table's clock slew. Each run ends as a pass, a fail or an error, and only an error stops the search. The baseline is taken a quarter period from the edge on the same output edge, and a run 20 ps further out must agree within 0.1%. The time step of a constraint run is capped at a tenth of the faster of its data ramp and its test edge's clock ramp, and at 2 ps. A delay run is capped at a tenth of its input ramp. The store edge always has the grid's fastest ramp, and its PWL corners are breakpoints, so ngspice's error control resolves it without the cap. Bisection starts from a warm bracket wherever the table already has values. With three neighbours on the corners of a grid cell, the bracket is ±0.3 ps around their plane. With two in a row or column it is at least ±0.75 ps around their line, and with one it is ±10 ps. The bracket is widened by doubling until its ends pass and fail. The first entry of a table, and every entry of a fixed list such as the CI sample, starts cold, between the quarter period and the far side. Bisection stops at 0.1 ps and writes the passing end. The result is then rerun at half the time step, where 0.5 ps farther must pass and 0.5 ps nearer must fail. Where that proof fails, the entry is measured again at half the step and proven at a quarter step, at most twice, and the ledger's `step_divisor` column records the step that the value was measured at. An entry that errs or still does not converge gets no value, and its table is left out of the library.
+Every constraint run stores a value at a first clock edge, waits one period and moves D relative to the second (test) edge. Only the test edge has the table's clock slew. Each run ends as a pass, a fail or an error, and only an error stops the search. The baseline is taken a quarter period from the edge on the same output edge, and a run 20 ps further out must agree within 0.1%. The time step of a flop's constraint run is capped at a tenth of the faster of its data ramp and its test edge's clock ramp, and at 2 ps. A delay run is capped at a tenth of its input ramp. The store edge always has the grid's fastest ramp, and its PWL corners are breakpoints, so ngspice's error control resolves it without the cap. The latch's closing-edge and glitch arcs keep a tenth of the grid's fastest ramp (0.625 ps), because their figure is set by the latch's internal nodes and not by the input ramps. At a 2 ps cap a glitch peak at 266.7 ps / 266.7 ps came out 4 mV low, which moved its hold limit by 0.78 ps, and at 40 ps / 40 ps the closing-edge cliff moved past a written setup value, while a quarter of the step agreed with the fine cap (`reports/benchmark.md`). Bisection starts from a warm bracket wherever the table already has values. With three neighbours on the corners of a grid cell, the bracket is ±0.3 ps around their plane. With two in a row or column it is at least ±0.75 ps around their line, and with one it is ±10 ps. The bracket is widened by doubling until its ends pass and fail. The first entry of a table, and every entry of a fixed list such as the CI sample, starts cold, between the quarter period and the far side. Bisection stops at 0.1 ps and writes the passing end. The result is then rerun at half the time step, where 0.5 ps farther must pass and 0.5 ps nearer must fail. Where that proof fails, the entry is measured again at half the step and proven at a quarter step, at most twice, and the ledger's `step_divisor` column records the step that the value was measured at. An entry that errs or still does not converge gets no value, and its table is left out of the library.
 
 A failed capture counts as an infinite delay, as a sweep from the quarter period meets it. So the push-out limit is the 5% crossing or the capture cliff, whichever comes first. Where the cell stops capturing while its delay is still under 4.5%, the bracket closes on the cliff at 0.1 ps, and the entry is written with the ledger status `cliff`. There push-out and pass-fail coincide. The bracket is not halved further toward a cliff, because runs within femtoseconds of it end the window metastable, between the rails, which is an error. A 5% crossing within 0.1 ps of the cliff keeps halving down to 1 fs until its passing end lies in the 5 +- 0.5% band. If the nearer end still captures late there, the delay jumps past 5% in one step and the entry is left unconverged.
 

@@ -313,3 +313,20 @@ The same two tools measured one linear reference entry of DFFLQNx2 (`pushout ref
 | 320:320 | 105 | 437.7 | 221.7 | 0.51 |
 
 Both sweeps found the same offsets (6.25 and 8.25 ps at 5:5, 8 and 8 ps at 320:320). Note that the sweeps at 5:5, whose decks the new cap leaves as they were, took 29 runs and 18.1 s on average in the DFFLQNx2 study of commit de3417e, and about twice that on the day of these runs. Times of different days therefore compare only through entries whose deck did not change.
+
+### The cap on the latch's arcs
+
+The latch's closing-edge and glitch arcs were first run under the same rule as the flops and then given back the fine cap, because their figures moved with the step. Each deck below was written by `pushout deck` at the offset named, with the step divisor given (1, 2 or 4) by the tool of measure hash a5f5c14d (commits 82dae48 to 1537c35), whose cap was 2 ps at these slews, or by the tool of commit 3f06f8b (0.625 ps), and run in batch ngspice. The baseline is the deck at the quarter period (offset 100 ps at 40/40, 381.33 ps at 266.7/266.7).
+
+| deck | figure | 2 ps | 1 ps | 0.5 ps | 0.625 ps |
+|---|---|---|---|---|---|
+| DHLx1 hold D rise (glitch), 266.7/266.7, offset 43.7239 ps (the committed unseen value) | glitch peak (mV) | 32.76 | | 36.48 | 36.35 |
+| the same at 42.9427 ps (the value found at the 2 ps cap) | glitch peak (mV) | 36.00 | | 40.87 | 40.67 |
+| DHLx1 setup D rise (closing edge), 40/40, offset -3.2812 ps (committed) | D-to-Q degradation | 6.66% | 5.30% | 4.92% | 4.99% |
+| DHLx1 setup D fall (closing edge), 40/40, offset 8.8867 ps (committed) | Q at the end of the run (V) | 0.700, no capture | 0.000 | 0.000 | 0.000 |
+| DFFHQNx1 hold D rise (flop edge), 40/40, offset -4.4064 ps (committed) | CLK-to-QN degradation | 3.66% | 4.69% | 4.98% | 4.92% |
+
+The push-out limit of the glitch arc lies where the peak reaches the baseline's glitch (1.35 mV) plus 35 mV, so at 2 ps the limit came out 0.78 ps nearer the edge than at 0.5 ps, more than the 0.5 ps that the half-step proof can see. The flop's figure moves too, by about 0.2 ps of offset at 40/40, which the half-step proof covers, and the 428 entries of DFFLQNx2 moved by at most 0.42 ps. The replay builds its decks with the cap of the tool that measured the ledger, which its tool file names.
+
+
+The old-against-new comparison above ran the tool of commit 82dae48, before the latch's arcs got the fine cap back. Its latch entries all lie at 5/5, where both rules give 0.625 ps, and a flop's decks are the same under both, so the final tool writes the same decks for every entry of that list. The same holds for the DFFLQNx2 study, whose tool (measure hash a5f5c14d) differs from the final one (443c6f41) only on the latch's arcs.

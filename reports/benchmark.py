@@ -269,6 +269,23 @@ def sections(path, text):
     return lines, found
 
 
+
+def write_section(into, text, lines, found, name, new):
+    """Replaces the named section of the report, or appends it, and writes the report whole."""
+    if name in found:
+        first, last = found[name]
+        result = "".join(lines[:first]) + new + "".join(lines[last + 1:])
+    elif not text:
+        result = HEADER + "\n" + new
+    else:
+        result = text + ("\n" if text.endswith("\n") else "\n\n") + new
+
+    # Write beside the file and rename, to avoid leaving half a report
+    temporary = f"{into}.tmp"
+    with open(temporary, "w", encoding="utf-8", newline="") as report:
+        report.write(result)
+    os.replace(temporary, into)
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cell", required=True, help="cell whose logs are read, e.g. DFFHQNx1_ASAP7_75t_R")
@@ -303,19 +320,7 @@ def main():
     new = section(args, command)
     refuse_absolute_text(f"{args.into} section {args.cell}", new)
 
-    if args.cell in found:
-        first, last = found[args.cell]
-        result = "".join(lines[:first]) + new + "".join(lines[last + 1:])
-    elif not text:
-        result = HEADER + "\n" + new
-    else:
-        result = text + ("\n" if text.endswith("\n") else "\n\n") + new
-
-    # Write beside the file and rename, to avoid leaving half a report
-    temporary = f"{args.into}.tmp"
-    with open(temporary, "w", encoding="utf-8", newline="") as report:
-        report.write(result)
-    os.replace(temporary, args.into)
+    write_section(args.into, text, lines, found, args.cell, new)
 
 
 if __name__ == "__main__":

@@ -264,19 +264,7 @@ def main():
     new, over = section(args, command, rows, job_seconds)
     benchmark.refuse_absolute_text(f"{args.into} section {SECTION}", new)
 
-    if SECTION in found:
-        first, last = found[SECTION]
-        result = "".join(lines[:first]) + new + "".join(lines[last + 1:])
-    elif not text:
-        result = benchmark.HEADER + "\n" + new
-    else:
-        result = text + ("\n" if text.endswith("\n") else "\n\n") + new
-
-    # Write beside the file and rename, to avoid leaving half a report
-    temporary = f"{args.into}.tmp"
-    with open(temporary, "w", encoding="utf-8", newline="") as report:
-        report.write(result)
-    os.replace(temporary, args.into)
+    benchmark.write_section(args.into, text, lines, found, SECTION, new)
 
     if over:
         sys.exit(f"{len(over)} entries differ by more than {TOLERANCE_PS} ps: "

@@ -2,20 +2,13 @@ import os
 import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from report_support import ROOT, read, scratch_folder, section_of
+
 CASES = "tests/cases/reports"
 RISING = "DFFHQNx1_ASAP7_75t_R"
 FALLING = "DFFLQNx2_ASAP7_75t_L"
-
-
-def scratch_folder():
-    # Inside the repository, so that the report can be named by a relative path
-    base = os.path.join(ROOT, "build", "report-tests")
-    os.makedirs(base, exist_ok=True)
-    return tempfile.mkdtemp(dir=base)
 
 
 def run(cell, into, study_seconds="600", **folders):
@@ -26,17 +19,6 @@ def run(cell, into, study_seconds="600", **folders):
                "--test-seconds", "120", "--test-command", "make test",
                "--parts", logs["parts"], "--reference", logs["reference"], "--unseen", logs["unseen"]]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-
-
-def read(path):
-    with open(os.path.join(ROOT, path), encoding="utf-8", newline="") as report:
-        return report.read()
-
-
-def section_of(text, cell):
-    start = text.index(f"<!-- begin {cell} ")
-    end = text.index(f"<!-- end {cell} -->\n") + len(f"<!-- end {cell} -->\n")
-    return text[start:end]
 
 
 class Sections(unittest.TestCase):

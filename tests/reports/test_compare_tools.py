@@ -2,37 +2,19 @@ import os
 import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from report_support import ROOT, read, scratch_folder, section_of
+
 CASES = "tests/cases/reports/compare"
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 LATCH = "DHLx1_ASAP7_75t_SL"
-
-
-def scratch_folder():
-    # Inside the repository, so that the report can be named by a relative path
-    base = os.path.join(ROOT, "build", "report-tests")
-    os.makedirs(base, exist_ok=True)
-    return tempfile.mkdtemp(dir=base)
 
 
 def run(into, old=f"{CASES}/agree/old", new=f"{CASES}/agree/new", *extra):
     command = [sys.executable, "reports/compare_tools.py", "--old", old, "--new", new,
                "--old-commit", "e7c5061", "--new-commit", "82dae48", "--into", into] + list(extra)
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-
-
-def read(path):
-    with open(os.path.join(ROOT, path), encoding="utf-8", newline="") as report:
-        return report.read()
-
-
-def section_of(text, name):
-    start = text.index(f"<!-- begin {name} ")
-    end = text.index(f"<!-- end {name} -->\n") + len(f"<!-- end {name} -->\n")
-    return text[start:end]
 
 
 class Report(unittest.TestCase):

@@ -924,6 +924,13 @@ int join(const std::string& cell_path, const std::string& criterion, const std::
     if (part.cell_hash != sha256_file(cell_path)) {
       throw InputError("ledger part " + part.group + " was measured from another version of " + cell_path);
     }
+
+    // The tool file names this tool's step rule, which is known only for parts of this tool
+    if (part.measure_hash != kMeasureHash) {
+      throw InputError("ledger part " + part.group + " was measured by the tool of measure_hash " +
+                       part.measure_hash + ", not by this one (" + kMeasureHash +
+                       "); write its tool file with pushout tool-file");
+    }
   }
   std::vector<ReferencePart> references;
   for (const auto& path : reference_paths) references.push_back(read_reference_part(path));
@@ -936,13 +943,6 @@ int join(const std::string& cell_path, const std::string& criterion, const std::
   tool.criterion = criterion;
   tool.measure_hash = parts.front().measure_hash;
   tool.cell_hash = parts.front().cell_hash;
-
-  // The step rule is known only for parts of this tool
-  if (tool.measure_hash != kMeasureHash) {
-    throw InputError("ledger part " + parts.front().group + " was measured by the tool of measure_hash " +
-                     tool.measure_hash + ", not by this one (" + kMeasureHash +
-                     "); write its tool file with pushout tool-file");
-  }
   tool.step_cap = kStepCapMeasuredEdges;
 
   // The ledger goes first, so that when the tool file fails, make's .DELETE_ON_ERROR removes

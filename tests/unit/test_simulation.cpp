@@ -632,6 +632,36 @@ TEST_F(KitTest, ReplayOfAPartFollowsItsMeasureHash) {
   EXPECT_NE(other.output.find("no tool file " + file("other.tool")), std::string::npos) << other.output;
 }
 
+// The join writes the step rule of this tool only, so parts of another tool are refused
+TEST_F(KitTest, JoinOfPartsOfAnotherToolFails) {
+  ASSERT_FALSE(tool_path().empty()) << "no pushout binary next to the test binary or in " << PROJECT_ROOT << "/build";
+  LedgerRow failed;
+  failed.group = kGroup;
+  failed.pin = "D";
+  failed.related_pin = "CLK";
+  failed.timing_type = "setup_rising";
+  failed.table = "rise_constraint";
+  failed.index_1 = 10;
+  failed.index_2 = 10;
+  failed.status = "error: baseline: no output edge in a run that must switch";
+  failed.step_divisor = 1;
+  LedgerPart part;
+  part.cell = "DFFHQNx1_ASAP7_75t_R";
+  part.criterion = "pushout";
+  part.group = kGroup;
+  part.measure_hash = std::string(64, 'c');
+  part.cell_hash = sha256_file(kCell);
+  part.rows = {failed};
+  write_ledger_part(file("other.csv"), part);
+
+  ToolRun run = run_tool("join --cell '" + kCell + "' --criterion pushout --out '" + file("ledger.csv") + "' -- '" +
+                         file("other.csv") + "'");
+  EXPECT_EQ(run.status, 2) << run.output;
+  EXPECT_NE(run.output.find("measured by the tool of measure_hash " + std::string(64, 'c')), std::string::npos)
+      << run.output;
+  EXPECT_FALSE(std::filesystem::exists(file("ledger.tool")));
+}
+
 TEST_F(KitTest, ReplayOfMissingLedgerFails) {
   ASSERT_FALSE(tool_path().empty()) << "no pushout binary next to the test binary or in " << PROJECT_ROOT << "/build";
   ToolRun run = run_tool("replay --cell '" + kCell + "' --group " + kGroup + " --ledger '" + file("absent.csv") +

@@ -112,7 +112,7 @@ DFFLQNx2_ASAP7_75t_L, the falling-edge flop, is characterised under both criteri
 | unseen points, worst error | 1.33 ps (constraints, push-out setup with D rising at 106.7 ps / 106.7 ps), 0.92 ps (cell_fall at 213 ps slew, 7.68 fF); the guard moved none of the 288 push-out constraint points | `make` (the unseen jobs and `reports/accuracy.md`) |
 | replay of every push-out entry in batch ngspice | 218 of 218 pass, degradation 4.521% to 5.000% | `make` (target `replay-all`) |
 | the study from an empty cache, every gate, 8 jobs | 61.4 min (65.2 min before the shards were dealt by period and the unseen points sharded), against 75.5 min with the tool before | `make -j8 -k CELLS=DFFLQNx2_ASAP7_75t_L ledger unseen kit-implied lib/pushout/DFFLQNx2_ASAP7_75t_L.lib lib/passfail/DFFLQNx2_ASAP7_75t_L.lib replay-all` (`reports/benchmark.md`) |
-| kit's implied push-out, median per table | KIT_IMPLIED | `make kit-implied`, then `make kit-report` |
+| kit's implied push-out, median per table | setup D rising 9.53%, setup D falling 3.15%, hold D rising 4.13%, hold D falling 3.94%; 12 of 196 kit entries fail to capture | `make kit-implied`, then `make kit-report` |
 
 DHLx1_ASAP7_75t_SL, the latch, is characterised under both criteria. The pass-fail library holds all of its arcs, and the push-out library holds all but the setup with D rising, which stands on `signoff/pending`. At the closing edge the latch's D-to-Q delay does not grow before capture stops. With D falling it falls by up to 3.9% toward the edge, so 26 of the 56 push-out entries of that table are `cliff` entries, and each lies within 0.04 ps of the pass-fail value. With D rising, 14 of the 80 entries are cliffs. At data slews of 160 to 320 ps and clock slews of 40 to 80 ps the degradation there passes 5% and falls back before the cliff, so the linear reference flags 8 entries as ill-conditioned. At 320 ps / 60 ps bisection lands on the cliff at -5.27 ps, 18.77 ps nearer the edge than the reference's farthest crossing, and the table misses the reference, refinement and unseen-point gates. One entry (D rising at 20 ps / 20 ps) is proven only when measured at half the step, where its setup is 0.08 ps. At a data slew of 20 ps and a clock slew of 40 ps (D rising), the latch's setup is -5.16 ps under push-out (in the ledger, outside the library) and -6.52 ps under pass-fail, where the kit's library gives -6.48 ps. With D falling it is 7.64 ps under push-out and 6.70 ps under pass-fail. On the hold tables, the glitch arcs, push-out lies 3.89 ps (D rising) and 6.17 ps (D falling) above pass-fail at the median, so on this latch the two criteria do not coincide.
 
@@ -127,6 +127,6 @@ DHLx1_ASAP7_75t_SL, the latch, is characterised under both criteria. The pass-fa
 | kit medians per table (push-out / pass-fail) | setup D rising -, 20.3%; setup D falling 18.3%, 24.9%; hold D rising 13.5%, 57.3%; hold D falling 17.7%, 114.0%; CLK-to-Q cell_rise 3.0%, cell_fall 4.1%; D-to-Q cell_rise 2.6%, cell_fall 1.8% | both `signoff run`s of `make test`, then `make kit-report` (`reports/kit_comparison.md`) |
 | the latch fault (setup written as `setup_rising`) | caught in both libraries. Pass-fail: the stated setup_rising has no failing offset down to -100 ps, against the written -0.59 ps (D rising) and 8.11 ps (D falling). Push-out: the stated setup_rising with D falling re-measures to -6.54 ps against the written 8.11 ps, and the library no longer states the setup_falling table | `signoff run signoff/passfail.toml` and `signoff run signoff/pushout.toml`, fault `latch_setup_edge` (`make latch-fault-check LATCH_CRITERION=...` on the patched copy) |
 
-With the three cells in the libraries, signoff's median error against the kit is 2.62% for delays and slews, and 17.92% (push-out) and 31.40% (pass-fail) for constraints (both `signoff run`s of `make test`). `reports/kit_comparison.md` gives each cell's medians by table.
+With the three cells in the libraries, signoff's median error against the kit is 2.70% for delays and slews, and 17.91% (push-out) and 31.39% (pass-fail) for constraints (both `signoff run`s of `make test`). The delays and slews of DFFLQNx2 moved with the step cap of its delay runs, by 0.1 to 0.2 points of median error per table. `reports/kit_comparison.md` gives each cell's medians by table.
 
 `reports/accuracy.md` gives every table's reference difference, unseen error and inserted points. `reports/kit_comparison.md` breaks the comparison with the kit down by table and gives the kit's implied push-out, and `reports/benchmark.md` gives the cost of bisection, reference and unseen entries, the whole study on 8 cores and `make test` on two cores. Each names the commands that made it.

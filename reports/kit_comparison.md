@@ -12,14 +12,14 @@ Each `signoff run signoff/CRITERION.toml` writes the kit's value beside ours for
 | pushout | DFFHQNx1_ASAP7_75t_R | rising_edge | fall_transition | 49 | 4.0 | +2.04 | 4.9 |
 | pushout | DFFHQNx1_ASAP7_75t_R | rising_edge | rise_transition | 49 | 2.4 | +1.45 | 3.2 |
 | pushout | DFFHQNx1_ASAP7_75t_R | setup_rising | rise_constraint | 56 | 22.3 | +1.01 | 5939.9 |
-| pushout | DFFLQNx2_ASAP7_75t_L | falling_edge | cell_fall | 49 | 3.7 | +3.28 | 5.3 |
-| pushout | DFFLQNx2_ASAP7_75t_L | falling_edge | cell_rise | 49 | 2.1 | +1.95 | 3.2 |
-| pushout | DFFLQNx2_ASAP7_75t_L | falling_edge | fall_transition | 49 | 2.9 | +1.48 | 3.6 |
-| pushout | DFFLQNx2_ASAP7_75t_L | falling_edge | rise_transition | 49 | 1.6 | +0.95 | 2.1 |
-| pushout | DFFLQNx2_ASAP7_75t_L | hold_falling | fall_constraint | 49 | 16.0 | -0.12 | 1547.9 |
-| pushout | DFFLQNx2_ASAP7_75t_L | hold_falling | rise_constraint | 56 | 3.3 | -0.38 | 19.5 |
-| pushout | DFFLQNx2_ASAP7_75t_L | setup_falling | fall_constraint | 49 | 8.3 | -0.57 | 603.1 |
-| pushout | DFFLQNx2_ASAP7_75t_L | setup_falling | rise_constraint | 64 | 72.9 | +7.38 | 3445.4 |
+| pushout | DFFLQNx2_ASAP7_75t_L | falling_edge | cell_fall | 49 | 3.9 | +3.38 | 5.3 |
+| pushout | DFFLQNx2_ASAP7_75t_L | falling_edge | cell_rise | 49 | 2.2 | +2.03 | 3.2 |
+| pushout | DFFLQNx2_ASAP7_75t_L | falling_edge | fall_transition | 49 | 3.1 | +1.55 | 4.5 |
+| pushout | DFFLQNx2_ASAP7_75t_L | falling_edge | rise_transition | 49 | 1.7 | +0.97 | 3.5 |
+| pushout | DFFLQNx2_ASAP7_75t_L | hold_falling | fall_constraint | 49 | 15.3 | -0.21 | 1758.4 |
+| pushout | DFFLQNx2_ASAP7_75t_L | hold_falling | rise_constraint | 56 | 3.3 | -0.44 | 20.2 |
+| pushout | DFFLQNx2_ASAP7_75t_L | setup_falling | fall_constraint | 49 | 8.6 | -0.55 | 594.8 |
+| pushout | DFFLQNx2_ASAP7_75t_L | setup_falling | rise_constraint | 64 | 72.5 | +7.25 | 3445.4 |
 | pushout | DHLx1_ASAP7_75t_SL | combinational | cell_fall | 49 | 1.8 | +0.43 | 3.0 |
 | pushout | DHLx1_ASAP7_75t_SL | combinational | cell_rise | 49 | 2.6 | +1.53 | 25.1 |
 | pushout | DHLx1_ASAP7_75t_SL | combinational | fall_transition | 49 | 2.0 | +0.35 | 9.5 |
@@ -39,14 +39,14 @@ Each `signoff run signoff/CRITERION.toml` writes the kit's value beside ours for
 | passfail | DFFHQNx1_ASAP7_75t_R | rising_edge | rise_transition | 49 | 2.4 | +1.45 | 3.2 |
 | passfail | DFFHQNx1_ASAP7_75t_R | setup_rising | fall_constraint | 56 | 35.0 | -5.00 | 972.8 |
 | passfail | DFFHQNx1_ASAP7_75t_R | setup_rising | rise_constraint | 49 | 28.9 | -2.72 | 8640.5 |
-| passfail | DFFLQNx2_ASAP7_75t_L | falling_edge | cell_fall | 49 | 3.7 | +3.28 | 5.3 |
-| passfail | DFFLQNx2_ASAP7_75t_L | falling_edge | cell_rise | 49 | 2.1 | +1.95 | 3.2 |
-| passfail | DFFLQNx2_ASAP7_75t_L | falling_edge | fall_transition | 49 | 2.9 | +1.48 | 3.6 |
-| passfail | DFFLQNx2_ASAP7_75t_L | falling_edge | rise_transition | 49 | 1.6 | +0.95 | 2.1 |
-| passfail | DFFLQNx2_ASAP7_75t_L | hold_falling | fall_constraint | 49 | 28.3 | -1.43 | 2674.5 |
-| passfail | DFFLQNx2_ASAP7_75t_L | hold_falling | rise_constraint | 56 | 15.8 | -3.62 | 96.3 |
-| passfail | DFFLQNx2_ASAP7_75t_L | setup_falling | fall_constraint | 49 | 21.4 | -1.81 | 1160.5 |
-| passfail | DFFLQNx2_ASAP7_75t_L | setup_falling | rise_constraint | 56 | 23.6 | -2.89 | 4540.4 |
+| passfail | DFFLQNx2_ASAP7_75t_L | falling_edge | cell_fall | 49 | 3.9 | +3.38 | 5.3 |
+| passfail | DFFLQNx2_ASAP7_75t_L | falling_edge | cell_rise | 49 | 2.2 | +2.03 | 3.2 |
+| passfail | DFFLQNx2_ASAP7_75t_L | falling_edge | fall_transition | 49 | 3.1 | +1.55 | 4.5 |
+| passfail | DFFLQNx2_ASAP7_75t_L | falling_edge | rise_transition | 49 | 1.7 | +0.97 | 3.5 |
+| passfail | DFFLQNx2_ASAP7_75t_L | hold_falling | fall_constraint | 49 | 31.0 | -1.50 | 2810.4 |
+| passfail | DFFLQNx2_ASAP7_75t_L | hold_falling | rise_constraint | 56 | 16.3 | -3.67 | 96.1 |
+| passfail | DFFLQNx2_ASAP7_75t_L | setup_falling | fall_constraint | 49 | 21.2 | -1.73 | 1143.8 |
+| passfail | DFFLQNx2_ASAP7_75t_L | setup_falling | rise_constraint | 56 | 23.2 | -2.95 | 4540.4 |
 | passfail | DHLx1_ASAP7_75t_SL | combinational | cell_fall | 49 | 1.8 | +0.43 | 3.0 |
 | passfail | DHLx1_ASAP7_75t_SL | combinational | cell_rise | 49 | 2.6 | +1.53 | 25.1 |
 | passfail | DHLx1_ASAP7_75t_SL | combinational | fall_transition | 49 | 2.0 | +0.35 | 9.5 |
@@ -62,10 +62,10 @@ Each `signoff run signoff/CRITERION.toml` writes the kit's value beside ours for
 
 | criterion | signoff figure | value (%) |
 |---|---|---|
-| pushout | `kit_median_error_tt_plain_pct` | 2.62 |
-| pushout | `kit_median_error_tt_constraints_pct` | 17.92 |
-| passfail | `kit_median_error_tt_plain_pct` | 2.62 |
-| passfail | `kit_median_error_tt_constraints_pct` | 31.40 |
+| pushout | `kit_median_error_tt_plain_pct` | 2.70 |
+| pushout | `kit_median_error_tt_constraints_pct` | 17.91 |
+| passfail | `kit_median_error_tt_plain_pct` | 2.70 |
+| passfail | `kit_median_error_tt_constraints_pct` | 31.39 |
 
 ## The kit's implied push-out
 
@@ -77,10 +77,10 @@ At every entry of the kit's own constraint tables of each cell, one run puts D a
 | DFFHQNx1_ASAP7_75t_R | setup_rising.D.fall | 49 | 49 | 6.55 | 8.77 | 11.98 | none |
 | DFFHQNx1_ASAP7_75t_R | hold_rising.D.rise | 49 | 40 | -0.09 | 0.60 | 2.51 | 5:160, 5:320, 10:160, 10:320, 20:160, 20:320, 40:320, 80:320, 160:320 |
 | DFFHQNx1_ASAP7_75t_R | hold_rising.D.fall | 49 | 39 | 9.05 | 9.89 | 10.89 | 5:160, 5:320, 10:80, 10:160, 10:320, 20:160, 20:320, 40:320, 80:320, 160:320 |
-| DFFLQNx2_ASAP7_75t_L | setup_falling.D.rise | 49 | 44 | 8.20 | 9.72 | 11.16 | 320:5, 320:10, 320:20, 320:40, 320:80 |
-| DFFLQNx2_ASAP7_75t_L | setup_falling.D.fall | 49 | 45 | 1.03 | 3.14 | 4.86 | 5:320, 10:320, 20:320, 80:320 |
-| DFFLQNx2_ASAP7_75t_L | hold_falling.D.rise | 49 | 49 | 3.48 | 4.30 | 5.49 | none |
-| DFFLQNx2_ASAP7_75t_L | hold_falling.D.fall | 49 | 46 | 1.76 | 4.24 | 7.23 | 160:40, 160:320, 320:20 |
+| DFFLQNx2_ASAP7_75t_L | setup_falling.D.rise | 49 | 43 | 8.17 | 9.53 | 11.07 | 320:5, 320:10, 320:20, 320:40, 320:80, 320:160 |
+| DFFLQNx2_ASAP7_75t_L | setup_falling.D.fall | 49 | 45 | 1.03 | 3.15 | 5.05 | 5:320, 10:320, 20:320, 80:320 |
+| DFFLQNx2_ASAP7_75t_L | hold_falling.D.rise | 49 | 49 | 3.36 | 4.13 | 5.49 | none |
+| DFFLQNx2_ASAP7_75t_L | hold_falling.D.fall | 49 | 47 | 1.66 | 3.94 | 6.89 | 160:320, 320:20 |
 | DHLx1_ASAP7_75t_SL | setup_falling.D.rise | 49 | 32 | 4.72 | 7.00 | 9.07 | 40:20, 40:320, 80:80, 160:5, 160:10, 160:20, 160:40, 160:80, 160:160, 160:320, 320:5, 320:10, 320:20, 320:40, 320:80, 320:160, 320:320 |
 | DHLx1_ASAP7_75t_SL | setup_falling.D.fall | 49 | 47 | -2.15 | -0.02 | 6.58 | 5:40, 40:10 |
 

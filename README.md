@@ -13,6 +13,8 @@ On a fresh machine of this project's kind, two commands do all set-up (missing D
 
 While the study runs, every characterise, reference, unseen and kit job prints one console line for each entry it finishes, with the value (or `no value` and the status), the runs, the seconds and the count done of its table (`17/49`), and a line of totals when the job ends. The characterise job of a delay or pin group prints only its totals. The full log of every job stays in its `.progress` file under `build/`, beside the job's output (`build/parts/CRITERION/CELL/GROUP.progress` for a table). Like the reference sweeps of a constraint table, its unseen points under each criterion are split over eight shard jobs (`build/unseen/CRITERION/CELL/GROUP/K.progress` for shard K), and `pushout unseen-join` puts their points back in grid order, while the unseen points of a delay arc take one run each and stay one job.
 
+Before a change to the measuring code is used for a study, `make -j8 compare-tools OLD_COMMIT=REV` measures the CI sample of every cell with the tool of REV and with this checkout's tool, each from an empty cache of its own, and writes both values, runs and seconds of every entry into `reports/benchmark.md`. It fails when an entry differs by more than 0.5 ps.
+
 `.ci/run` calls `make test`. `LAUNCH="srun -c1" make -j64` sends the same jobs to Slurm, but until per-job caches are built (`study:slurm_job_caches` on `signoff/pending`) the jobs must share one host, because they open one SQLite cache in WAL mode.
 
 ## Tools the project needs

@@ -1,6 +1,5 @@
 #include "check/replay.h"
 
-#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -238,8 +237,7 @@ double replay_step_cap_ps(const std::string& step_cap, const CellContext& contex
   if (step_cap == kStepCapMeasuredEdges)
     return constraint_step_cap_ps(point.arc_class, context.fastest_ramp(), point.data_ramp_ps, point.clock_ramp_ps) /
            step_divisor;
-  if (step_cap == kStepCapFastestRamp)
-    return std::min(kLargestStepPs, kStepRampShare * context.fastest_ramp()) / step_divisor;
+  if (step_cap == kStepCapFastestRamp) return step_cap_ps(context.fastest_ramp()) / step_divisor;
   throw InputError("replay: unknown step cap '" + step_cap + "'");
 }
 

@@ -65,12 +65,29 @@ std::vector<Entry> parse_entries(const std::string& text) {
 }
 
 // A joined ledger, or one job's part of it
-std::vector<LedgerRow> read_rows(const std::string& path) {
+bool is_ledger_part(const std::string& path) {
   std::ifstream file(path);
   std::string first;
   std::getline(file, first);
-  if (first.rfind("# part", 0) == 0) return read_ledger_part(path).rows;
+  return first.rfind("# part", 0) == 0;
+}
+
+std::vector<LedgerRow> read_rows(const std::string& path) {
+  if (is_ledger_part(path)) return read_ledger_part(path).rows;
   return read_ledger(path);
+}
+
+// The time-step cap of the tool that measured a ledger: a joined ledger names it in its tool
+// file, and a part of this tool's own measuring code follows this tool
+std::string measuring_step_cap(const std::string& ledger_path) {
+  if (!is_ledger_part(ledger_path) || std::filesystem::exists(tool_path(ledger_path)))
+    return read_tool_record(tool_path(ledger_path)).step_cap;
+  LedgerPart part = read_ledger_part(ledger_path);
+  if (part.measure_hash != kMeasureHash) {
+    throw InputError(ledger_path + ": part measured by the tool of measure_hash " + part.measure_hash +
+                     ", not by this one, and no tool file " + tool_path(ledger_path) + " names its step cap");
+  }
+  return kStepCapMeasuredEdges;
 }
 
 const LedgerRow* find_row(const std::vector<LedgerRow>& rows, const std::string& group, const Entry& entry) {
@@ -309,22 +326,6 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
                                              static_cast<size_t>(errors), runner.runs(), runner.cache_hits(),
                                              seconds}));
   return 0;
-}
-
-// "2/7": the second of seven shards
-std::pair<int, int> parse_shard(const std::string& text) {
-  auto slash = text.find('/');
-  int index = 0;
-  int count = 0;
-  try {
-    if (slash == std::string::npos) throw std::invalid_argument(text);
-    index = std::stoi(text.substr(0, slash));
-    count = std::stoi(text.substr(slash + 1));
-  } catch (const std::exception&) {
-    throw InputError("shard '" + text + "' is not K/N");
-  }
-  if (count < 1 || index < 1 || index > count) throw InputError("shard '" + text + "' is not K/N with 1 <= K <= N");
-  return {index, count};
 }
 
 // "pushout=ledger/pushout/CELL.csv"
@@ -936,12 +937,12 @@ int join(const std::string& cell_path, const std::string& criterion, const std::
   for (const auto& path : reference_paths) references.push_back(read_reference_part(path));
   std::vector<LedgerRow> rows = join_ledger_parts(parts, cell.groups(), references);
 
-  // The join has refused parts that differ in either hash, so the first part speaks for all
+  // Every part was measured by this tool from this cell description
   ToolRecord tool;
   tool.command = "join";
   tool.cell = cell.name;
   tool.criterion = criterion;
-  tool.measure_hash = parts.front().measure_hash;
+  tool.measure_hash = kMeasureHash;
   tool.cell_hash = parts.front().cell_hash;
   tool.step_cap = kStepCapMeasuredEdges;
 
@@ -1039,22 +1040,8 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
   Runner runner(context.setup, context.thresholds, kPrivateCache);
   ConstraintSearch search(context, runner, table);
 
-  // The replay's decks take the time-step cap of the tool that measured the ledger: a joined
-  // ledger names it in its tool file, a part of this tool's own measuring code follows this tool
-  std::string step_cap;
-  std::ifstream first_line_of(ledger_path);
-  std::string first;
-  std::getline(first_line_of, first);
-  if (first.rfind("# part", 0) == 0 && !std::filesystem::exists(tool_path(ledger_path))) {
-    LedgerPart part = read_ledger_part(ledger_path);
-    if (part.measure_hash != kMeasureHash) {
-      throw InputError(ledger_path + ": part measured by the tool of measure_hash " + part.measure_hash +
-                       ", not by this one, and no tool file " + tool_path(ledger_path) + " names its step cap");
-    }
-    step_cap = kStepCapMeasuredEdges;
-  } else {
-    step_cap = read_tool_record(tool_path(ledger_path)).step_cap;
-  }
+  // The replay's decks take the time-step cap of the tool that measured the ledger
+  std::string step_cap = measuring_step_cap(ledger_path);
 
   // "all" replays every entry of the table that the ledger holds
   std::vector<Entry> entries;

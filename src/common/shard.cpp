@@ -9,6 +9,20 @@
 
 namespace pl {
 
+std::pair<int, int> parse_shard(const std::string& text) {
+  auto whole = [](const std::string& digits) {
+    return !digits.empty() && digits.size() <= 6 && digits[0] != '0' &&
+           digits.find_first_not_of("0123456789") == std::string::npos;
+  };
+  auto slash = text.find('/');
+  if (slash == std::string::npos || !whole(text.substr(0, slash)) || !whole(text.substr(slash + 1)))
+    throw InputError("shard '" + text + "' is not K/N with whole numbers 1 <= K <= N");
+  int index = std::stoi(text.substr(0, slash));
+  int count = std::stoi(text.substr(slash + 1));
+  if (index > count) throw InputError("shard '" + text + "' is not K/N with whole numbers 1 <= K <= N");
+  return {index, count};
+}
+
 std::vector<std::size_t> shard_positions(const std::vector<double>& costs, int index, int count) {
   if (count < 1 || index < 1 || index > count)
     throw InputError("shard " + std::to_string(index) + "/" + std::to_string(count) + " is not K/N with 1 <= K <= N");

@@ -12,6 +12,7 @@
 
 #include "common/csv.h"
 #include "common/error.h"
+#include "common/shard.h"
 #include "measure/interpolate.h"
 
 namespace pl {
@@ -337,18 +338,10 @@ UnseenPoint unseen_last_point(const std::vector<double>& shipped_1, const std::v
 // Shards
 
 UnseenShard parse_unseen_shard(const std::string& text) {
-  auto whole = [](const std::string& digits) {
-    return !digits.empty() && digits.size() <= 6 && digits[0] != '0' &&
-           digits.find_first_not_of("0123456789") == std::string::npos;
-  };
-  auto slash = text.find('/');
-  if (slash == std::string::npos || !whole(text.substr(0, slash)) || !whole(text.substr(slash + 1)))
-    throw InputError("shard '" + text + "' is not K/N with whole numbers 1 <= K <= N");
+  auto [index, count] = parse_shard(text);
   UnseenShard shard;
-  shard.index = std::stoi(text.substr(0, slash));
-  shard.count = std::stoi(text.substr(slash + 1));
-  if (shard.index > shard.count)
-    throw InputError("shard '" + text + "' is not K/N with whole numbers 1 <= K <= N");
+  shard.index = index;
+  shard.count = count;
   return shard;
 }
 

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <limits>
+#include <utility>
 #include <vector>
 
 #include "common/error.h"
@@ -63,6 +64,13 @@ TEST(Shard, MoreShardsThanItemsLeavesTheLastOnesEmpty) {
   EXPECT_EQ(shard_positions(costs, 2, 3), (std::vector<std::size_t>{0}));
   EXPECT_TRUE(shard_positions(costs, 3, 3).empty());
   EXPECT_EQ(shard_positions(costs, 1, 1), (std::vector<std::size_t>{0, 1}));
+}
+
+TEST(Shard, ParsedTextIsWholeNumbersInRange) {
+  EXPECT_EQ(parse_shard("3/8"), std::make_pair(3, 8));
+  EXPECT_EQ(parse_shard("8/8"), std::make_pair(8, 8));
+  for (const char* text : {"9/8", "0/8", "3/8x", "03/8", "3", "", "a/b"})
+    EXPECT_THROW(parse_shard(text), InputError) << text;
 }
 
 TEST(Shard, BadShardOrCostFails) {

@@ -597,9 +597,8 @@ TEST_F(KitTest, ReplayOfEntryWithoutWrittenValueFailsUnlessItsTableIsLeftOut) {
   EXPECT_NE(left_out.output.find("LEFT OUT setup_rising.D.rise 10:10"), std::string::npos) << left_out.output;
 }
 
-// A part of this tool's measuring code needs no tool file; a part of another tool does
-TEST_F(KitTest, ReplayOfAPartFollowsItsMeasureHash) {
-  ASSERT_FALSE(tool_path().empty()) << "no pushout binary next to the test binary or in " << PROJECT_ROOT << "/build";
+// A push-out part of the flop's setup group whose one entry has no value
+LedgerPart part_without_value(const std::string& measure_hash, const std::string& cell_hash) {
   LedgerRow failed;
   failed.group = kGroup;
   failed.pin = "D";
@@ -614,12 +613,17 @@ TEST_F(KitTest, ReplayOfAPartFollowsItsMeasureHash) {
   part.cell = "DFFHQNx1_ASAP7_75t_R";
   part.criterion = "pushout";
   part.group = kGroup;
-  part.measure_hash = kMeasureHash;
-  part.cell_hash = std::string(64, 'b');
+  part.measure_hash = measure_hash;
+  part.cell_hash = cell_hash;
   part.rows = {failed};
-  write_ledger_part(file("own.csv"), part);
-  part.measure_hash = std::string(64, 'c');
-  write_ledger_part(file("other.csv"), part);
+  return part;
+}
+
+// A part of this tool's measuring code needs no tool file; a part of another tool does
+TEST_F(KitTest, ReplayOfAPartFollowsItsMeasureHash) {
+  ASSERT_FALSE(tool_path().empty()) << "no pushout binary next to the test binary or in " << PROJECT_ROOT << "/build";
+  write_ledger_part(file("own.csv"), part_without_value(kMeasureHash, std::string(64, 'b')));
+  write_ledger_part(file("other.csv"), part_without_value(std::string(64, 'c'), std::string(64, 'b')));
 
   ToolRun own = run_tool("replay --cell '" + kCell + "' --group " + kGroup + " --ledger '" + file("own.csv") +
                          "' --entries 10:10 --folder '" + file("replay") + "'");
@@ -635,24 +639,7 @@ TEST_F(KitTest, ReplayOfAPartFollowsItsMeasureHash) {
 // The join writes the step rule of this tool only, so parts of another tool are refused
 TEST_F(KitTest, JoinOfPartsOfAnotherToolFails) {
   ASSERT_FALSE(tool_path().empty()) << "no pushout binary next to the test binary or in " << PROJECT_ROOT << "/build";
-  LedgerRow failed;
-  failed.group = kGroup;
-  failed.pin = "D";
-  failed.related_pin = "CLK";
-  failed.timing_type = "setup_rising";
-  failed.table = "rise_constraint";
-  failed.index_1 = 10;
-  failed.index_2 = 10;
-  failed.status = "error: baseline: no output edge in a run that must switch";
-  failed.step_divisor = 1;
-  LedgerPart part;
-  part.cell = "DFFHQNx1_ASAP7_75t_R";
-  part.criterion = "pushout";
-  part.group = kGroup;
-  part.measure_hash = std::string(64, 'c');
-  part.cell_hash = sha256_file(kCell);
-  part.rows = {failed};
-  write_ledger_part(file("other.csv"), part);
+  write_ledger_part(file("other.csv"), part_without_value(std::string(64, 'c'), sha256_file(kCell)));
 
   ToolRun run = run_tool("join --cell '" + kCell + "' --criterion pushout --out '" + file("ledger.csv") + "' -- '" +
                          file("other.csv") + "'");

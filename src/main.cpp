@@ -218,7 +218,7 @@ GroupPlan plan_group(const std::vector<LedgerRow>& rows, const std::vector<std::
 }
 
 int characterise(const std::string& cell_path, const std::string& criterion_text, const std::string& group,
-                 const std::string& out, const std::string& entries_text, const std::string& cache, bool refine) {
+                 const std::string& out, const std::string& entries_text, const CacheFiles& cache, bool refine) {
   auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
   Criterion criterion = parse_criterion(criterion_text);
@@ -325,6 +325,7 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
   print_progress(progress_line(ProgressGroup{context.cell.name, "", part.criterion, group, part.rows.size(),
                                              static_cast<size_t>(errors), runner.runs(), runner.cache_hits(),
                                              seconds}));
+  runner.hand_back_cache();
   return 0;
 }
 
@@ -352,7 +353,7 @@ std::vector<Entry> part_entries(const std::vector<std::string>& parts, const std
 // One linear reference sweep serves both criteria of an entry
 int reference(const std::string& cell_path, const std::string& group, const std::string& entries_text,
               const std::vector<std::string>& parts, const std::string& shard_text, int coarse_steps,
-              const std::string& cache, const std::string& out, const std::vector<std::string>& compare,
+              const CacheFiles& cache, const std::string& out, const std::vector<std::string>& compare,
               const std::string& report) {
   auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
@@ -464,11 +465,12 @@ int reference(const std::string& cell_path, const std::string& group, const std:
                runner.cache_hits(), seconds);
   print_progress(progress_line(ProgressGroup{context.cell.name, "reference", "", shown_group, entries.size(),
                                              without_value, runner.runs(), runner.cache_hits(), seconds}));
+  runner.hand_back_cache();
   return misses == 0 ? 0 : 1;
 }
 
 // The kit's own constraint at every entry of its table, judged against our same-edge baseline
-int kit_implied(const std::string& cell_path, const std::string& group, const std::string& cache, const std::string& out) {
+int kit_implied(const std::string& cell_path, const std::string& group, const CacheFiles& cache, const std::string& out) {
   auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
   ConstraintTable table = parse_constraint_group(context.cell, group);
@@ -510,12 +512,13 @@ int kit_implied(const std::string& cell_path, const std::string& group, const st
   write_text(out, text.str());
   print_progress(progress_line(ProgressGroup{context.cell.name, "kit-implied", "pushout", group, total, without_value,
                                              runner.runs(), runner.cache_hits(), seconds_since(start)}));
+  runner.hand_back_cache();
   return 0;
 }
 
 // Delay and capture of one entry from a quarter period to the cliff, step by step
 int curve(const std::string& cell_path, const std::string& group, double data_slew, double clock_slew,
-          double step, const std::string& cache, const std::string& out) {
+          double step, const CacheFiles& cache, const std::string& out) {
   auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
   ConstraintTable table = parse_constraint_group(context.cell, group);
@@ -541,6 +544,7 @@ int curve(const std::string& cell_path, const std::string& group, double data_sl
                out.c_str(), entry.c_str(), result.curve.baseline_ps, points.size(),
                points[points.size() - 2].offset_ps, points.back().offset_ps, result.runs, result.cache_hits,
                seconds_since(start));
+  runner.hand_back_cache();
   return 0;
 }
 
@@ -555,7 +559,7 @@ bool same_point(double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(
 // interpolated value for a constraint, one delay run for the four tables of a delay arc
 int unseen(const std::string& cell_path, const std::string& criterion_text, const std::string& group,
            const std::string& ledger_path, const std::string& points_text, const std::string& shard_text,
-           const std::string& cache, const std::string& out, const std::string& compare, const std::string& report) {
+           const CacheFiles& cache, const std::string& out, const std::string& compare, const std::string& report) {
   auto start = std::chrono::steady_clock::now();
   UnseenShard shard;
   if (!shard_text.empty()) shard = parse_unseen_shard(shard_text);
@@ -732,6 +736,7 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
                                        [](const UnseenResult& row) { return !row.direct; });
   print_progress(progress_line(ProgressGroup{context.cell.name, "unseen", part.criterion, shown_group, part.rows.size(),
                                              without_value, runner.runs(), runner.cache_hits(), seconds}));
+  runner.hand_back_cache();
   return misses == 0 ? 0 : 1;
 }
 
@@ -983,6 +988,14 @@ int liberty(const std::string& cell_path, const std::string& criterion, const st
   return 0;
 }
 
+int cache_merge(const std::string& into, const std::vector<std::string>& jobs) {
+  MergeSummary summary = merge_run_caches(into, jobs);
+  std::printf("%s: merged %d job caches, %lld rows, %lld new, %lld already present; %lld rows in all\n", into.c_str(),
+              summary.files, static_cast<long long>(summary.rows), static_cast<long long>(summary.added),
+              static_cast<long long>(summary.present), static_cast<long long>(summary.total));
+  return 0;
+}
+
 int merge(const std::vector<std::string>& inputs, const std::string& name, const std::string& out) {
   write_text(out, merge_libraries(inputs, name, kVersion));
   return 0;
@@ -990,7 +1003,7 @@ int merge(const std::vector<std::string>& inputs, const std::string& name, const
 
 int sample(const std::string& cell_path, const std::string& criterion_text, const std::string& group,
            const std::string& ledger_path, const std::string& entries_text, double tolerance,
-           const std::string& cache, const std::string& report) {
+           const CacheFiles& cache, const std::string& report) {
   CellContext context = load_cell_context(cell_path);
   Criterion criterion = parse_criterion(criterion_text);
   ConstraintTable table = parse_constraint_group(context.cell, group);
@@ -1029,6 +1042,7 @@ int sample(const std::string& cell_path, const std::string& criterion_text, cons
     lines << line << "\n";
   }
   if (!report.empty()) write_text(report, lines.str());
+  runner.hand_back_cache();
   return misses == 0 ? 0 : 1;
 }
 
@@ -1093,7 +1107,7 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
 // A written library's constraint tables as it states them, re-measured and compared
 int recheck(const std::string& cell_path, const std::string& criterion_text, const std::string& liberty_path,
             const std::string& omitted_path, const std::string& entries_text, double tolerance,
-            const std::string& cache, const std::string& report) {
+            const CacheFiles& cache, const std::string& report) {
   auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
   Criterion criterion = parse_criterion(criterion_text);
@@ -1117,6 +1131,7 @@ int recheck(const std::string& cell_path, const std::string& criterion_text, con
   if (!report.empty()) write_text(report, text);
   std::fprintf(stderr, "recheck %s: %zu lines, %d misses, %d runs, %d cached, %.1f s\n", liberty_path.c_str(),
                result.lines.size(), result.misses, runner.runs(), runner.cache_hits(), seconds_since(start));
+  runner.hand_back_cache();
   return result.misses == 0 ? 0 : 1;
 }
 
@@ -1168,6 +1183,15 @@ int main(int argc, char** argv) {
   double load = 0;
   int step_divisor = 1;
 
+  // Cluster mode: the shared cache is only read and the job's new runs are handed back to its own file
+  std::string job_cache;
+  std::string job_cache_dir;
+  auto add_job_cache_options = [&](CLI::App* command) {
+    command->add_option("--job-cache", job_cache, "cluster mode: file that takes this job's new runs");
+    command->add_option("--job-cache-dir", job_cache_dir,
+                        "node-local folder for the job's runs while it runs; default $TMPDIR, else /tmp");
+  };
+
   auto* characterise_command = app.add_subcommand("characterise", "measure one group of a cell into a ledger part");
   characterise_command->add_option("--cell", cell, "cell description")->required()->check(CLI::ExistingFile);
   characterise_command->add_option("--criterion", criterion, "pushout or passfail")->required();
@@ -1175,6 +1199,7 @@ int main(int argc, char** argv) {
   characterise_command->add_option("--out", out, "ledger part")->required();
   characterise_command->add_option("--entries", entries, "DATA:CLOCK slews, comma separated; default the grid");
   characterise_command->add_option("--cache", cache, "run cache");
+  add_job_cache_options(characterise_command);
   bool refine = false;
   characterise_command->add_flag("--refine", refine, "insert midpoints where the bilinear estimate needs them");
 
@@ -1221,6 +1246,7 @@ int main(int argc, char** argv) {
   sample_command->add_option("--entries", entries)->required();
   sample_command->add_option("--tolerance", tolerance, "ps");
   sample_command->add_option("--cache", cache)->required();
+  add_job_cache_options(sample_command);
   sample_command->add_option("--report", report);
 
   auto* replay_command = app.add_subcommand("replay", "replay written push-out entries in batch ngspice");
@@ -1240,6 +1266,7 @@ int main(int argc, char** argv) {
   recheck_command->add_option("--entries", entries, "DATA:CLOCK slews, comma separated")->required();
   recheck_command->add_option("--tolerance", tolerance, "ps");
   recheck_command->add_option("--cache", cache)->required();
+  add_job_cache_options(recheck_command);
   recheck_command->add_option("--report", report);
 
   std::string shard;
@@ -1251,6 +1278,7 @@ int main(int argc, char** argv) {
   reference_command->add_option("--shard", shard, "K/N: the K-th of N shards, dealt by period");
   reference_command->add_option("--coarse-steps", coarse_steps, "1 ps steps a coarse step; 1 is the plain sweep");
   reference_command->add_option("--cache", cache, "run cache");
+  add_job_cache_options(reference_command);
   reference_command->add_option("--out", out, "reference part")->required();
   std::vector<std::string> parts;
   std::vector<std::string> compare;
@@ -1262,6 +1290,7 @@ int main(int argc, char** argv) {
   kit_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
   kit_command->add_option("--group", group)->required();
   kit_command->add_option("--cache", cache, "run cache");
+  add_job_cache_options(kit_command);
   kit_command->add_option("--out", out)->required();
 
   double step = 0;
@@ -1272,6 +1301,7 @@ int main(int argc, char** argv) {
   curve_command->add_option("--clock-slew", clock_slew, "ps")->required();
   curve_command->add_option("--step", step, "offset step in ps")->required();
   curve_command->add_option("--cache", cache, "run cache");
+  add_job_cache_options(curve_command);
   curve_command->add_option("--out", out, "curve CSV")->required();
 
   std::string points = "all";
@@ -1284,6 +1314,7 @@ int main(int argc, char** argv) {
   unseen_command->add_option("--points", points, "all, ci for both points of the first and last cell, or last for the two-thirds point of the last cell");
   unseen_command->add_option("--shard", shard, "K/N: every N-th of the selected points from the K-th");
   unseen_command->add_option("--cache", cache, "run cache");
+  add_job_cache_options(unseen_command);
   unseen_command->add_option("--out", out, "unseen part")->required();
   unseen_command->add_option("--compare", compare_path, "committed results that the fresh values must agree with");
   unseen_command->add_option("--report", report);
@@ -1313,6 +1344,12 @@ int main(int argc, char** argv) {
   pending_command->add_option("--omitted", omitted_folders, "CRITERION=FOLDER of CELL.omitted files")->required();
   pending_command->add_option("--misses", misses_path, "JSON report of the known-miss tests")->required();
 
+  std::string into;
+  auto* cache_merge_command =
+      app.add_subcommand("cache-merge", "fold job caches into the shared cache and leave it readable by other hosts");
+  cache_merge_command->add_option("--into", into, "shared run cache")->required();
+  cache_merge_command->add_option("jobs", inputs, "job caches");
+
   auto* groups_command = app.add_subcommand("groups", "print the ledger groups of a cell, one job each");
   groups_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
 
@@ -1327,21 +1364,27 @@ int main(int argc, char** argv) {
   deck_command->add_option("--out", out)->required();
 
   CLI11_PARSE(app, argc, argv);
+  if (job_cache.empty() && !job_cache_dir.empty()) {
+    std::fprintf(stderr, "pushout: --job-cache-dir needs --job-cache\n");
+    return 2;
+  }
+  CacheFiles cache_files{cache, job_cache, job_cache_dir};
   try {
-    if (*characterise_command) return characterise(cell, criterion, group, out, entries, cache, refine);
+    if (*characterise_command) return characterise(cell, criterion, group, out, entries, cache_files, refine);
     if (*join_command) return join(cell, criterion, inputs, reference_parts, out);
     if (*tool_command) return tool_file(cell, criterion, ledger, tool);
     if (*liberty_command) return liberty(cell, criterion, ledger, unseen_path, omitted_path, out);
     if (*merge_command) return merge(inputs, name, out);
-    if (*sample_command) return sample(cell, criterion, group, ledger, entries, tolerance, cache, report);
+    if (*sample_command) return sample(cell, criterion, group, ledger, entries, tolerance, cache_files, report);
     if (*replay_command) return replay(cell, group, ledger, entries, folder, report);
-    if (*recheck_command) return recheck(cell, criterion, liberty_path, omitted_path, entries, tolerance, cache, report);
+    if (*recheck_command) return recheck(cell, criterion, liberty_path, omitted_path, entries, tolerance, cache_files, report);
     if (*reference_command)
-      return reference(cell, group, entries, parts, shard, coarse_steps, cache, out, compare, report);
-    if (*kit_command) return kit_implied(cell, group, cache, out);
-    if (*curve_command) return curve(cell, group, data_slew, clock_slew, step, cache, out);
+      return reference(cell, group, entries, parts, shard, coarse_steps, cache_files, out, compare, report);
+    if (*kit_command) return kit_implied(cell, group, cache_files, out);
+    if (*curve_command) return curve(cell, group, data_slew, clock_slew, step, cache_files, out);
     if (*unseen_command)
-      return unseen(cell, criterion, group, ledger, points, shard, cache, out, compare_path, report);
+      return unseen(cell, criterion, group, ledger, points, shard, cache_files, out, compare_path, report);
+    if (*cache_merge_command) return cache_merge(into, inputs);
     if (*unseen_join_command) return unseen_join(ledger, inputs, out);
     if (*accuracy_command) return accuracy(cells, criteria, ledgers, markdown);
     if (*pending_command) return pending_check(pending_path, built, omitted_folders, misses_path);

@@ -28,7 +28,10 @@ Extremes RunFigures::extremes(const std::string& name) const {
 
 Runner::Runner(const SimulationSetup& setup, const Thresholds& thresholds,
                const std::string& cache_path)
-    : setup_(setup), thresholds_(thresholds), cache_(cache_path) {
+    : Runner(setup, thresholds, CacheFiles{cache_path, "", ""}) {}
+
+Runner::Runner(const SimulationSetup& setup, const Thresholds& thresholds, const CacheFiles& cache_files)
+    : setup_(setup), thresholds_(thresholds), cache_(cache_files) {
   model_hashes_ = sha256_file(setup.model_path) + " " + sha256_file(setup.osdi_path);
 }
 

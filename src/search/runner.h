@@ -29,6 +29,7 @@ struct RunFigures {
 class Runner {
  public:
   Runner(const SimulationSetup& setup, const Thresholds& thresholds, const std::string& cache_path);
+  Runner(const SimulationSetup& setup, const Thresholds& thresholds, const CacheFiles& cache_files);
 
   RunFigures run(const DeckSpec& spec);
   std::string key(const DeckSpec& spec);
@@ -36,6 +37,7 @@ class Runner {
   int runs() const { return runs_; }
   int cache_hits() const { return cache_hits_; }
   void reset_counts() { runs_ = 0; cache_hits_ = 0; }
+  void hand_back_cache() { cache_.hand_back(); }
   const SimulationSetup& setup() const { return setup_; }
   const Thresholds& thresholds() const { return thresholds_; }
   std::string ngspice_version();

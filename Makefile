@@ -11,6 +11,7 @@ BUILD := build
 TOOL := $(BUILD)/pushout
 CACHE := $(BUILD)/cache/runs.sqlite
 LAUNCH ?=
+JOB_CACHE_DIR ?=
 JOBS ?= $(shell nproc)
 
 APT_PACKAGES := cmake g++ make pkg-config patch ccache libsqlite3-dev libssl-dev libtomlplusplus-dev \
@@ -18,9 +19,9 @@ APT_PACKAGES := cmake g++ make pkg-config patch ccache libsqlite3-dev libssl-dev
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h' -o -name '*.in') $(wildcard decks/*.sp) CMakeLists.txt
 
 .PHONY: all deps tool ledger unseen kit-implied libs test unit sample replay replay-all reference-ci unseen-ci \
-	accuracy-check signoff pending clean compare-tools
+	accuracy-check signoff pending clean compare-tools merge-caches cluster-cache slurm-test
 
-all: libs replay-all kit-implied reports/accuracy.md
+all: libs replay-all kit-implied reports/accuracy.md $(if $(strip $(LAUNCH)),merge-caches)
 
 # Set-up
 deps: $(BUILD)/.deps
@@ -45,9 +46,25 @@ $(BUILD)/groups.mk: $(TOOL) $(wildcard cells/*.toml)
 	  echo "GROUPS_$$cell := $$($(TOOL) groups --cell cells/$$cell.toml | tr '\n' ' ')"; \
 	done > $@
 
-ifneq ($(filter all ledger libs unseen kit-implied,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all ledger libs unseen kit-implied merge-caches,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/groups.mk
 endif
+
+# With LAUNCH set, jobs may run on other hosts, which can't share SQLite's WAL. A job then only reads the
+# shared cache and writes its new runs to a file on node-local disk (JOB_CACHE_DIR, else the node's
+# $TMPDIR), which it hands back beside its output as .runs.sqlite. make merges those files into the
+# shared cache once the jobs of a cell have ended. Before the jobs start, the shared cache is turned to
+# rollback mode, which hosts that only read it can share.
+ifneq ($(strip $(LAUNCH)),)
+cache_options = --cache $(CACHE) --job-cache $(basename $(1)).runs.sqlite $(if $(JOB_CACHE_DIR),--job-cache-dir $(JOB_CACHE_DIR))
+CLUSTER_CACHE := cluster-cache
+else
+cache_options = --cache $(CACHE)
+CLUSTER_CACHE :=
+endif
+
+cluster-cache: $(TOOL)
+	$(TOOL) cache-merge --into $(CACHE)
 
 # Each constraint group's reference sweeps and unseen points are split over shards, so that a
 # table keeps several cores busy. The reference entries are dealt by period, so each shard gets a
@@ -57,9 +74,10 @@ constraint_groups = $(filter-out delay.% pins,$(GROUPS_$(1)))
 delay_groups = $(filter delay.%,$(GROUPS_$(1)))
 
 define cell_rules
-$(BUILD)/parts/$(2)/$(1)/%.csv: $(TOOL) cells/$(1).toml
+$(BUILD)/parts/$(2)/$(1)/%.csv: $(TOOL) cells/$(1).toml | $(CLUSTER_CACHE)
 	@mkdir -p $$(@D)
-	$(LAUNCH) $(TOOL) characterise --cell cells/$(1).toml --criterion $(2) --group $$* --refine --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+	$(LAUNCH) $(TOOL) characterise --cell cells/$(1).toml --criterion $(2) --group $$* --refine \
+	  $$(call cache_options,$$@) --out $$@ 2> $$(@:.csv=.progress)
 
 ledger/$(2)/$(1).csv: $$(foreach group,$$(GROUPS_$(1)),$(BUILD)/parts/$(2)/$(1)/$$(group).csv) \
     $$(foreach group,$$(call constraint_groups,$(1)),$$(foreach shard,$(SHARDS),$(BUILD)/reference/$(1)/$$(group)/$$(shard).csv))
@@ -67,10 +85,10 @@ ledger/$(2)/$(1).csv: $$(foreach group,$$(GROUPS_$(1)),$(BUILD)/parts/$(2)/$(1)/
 	  --references $$(filter $(BUILD)/reference/%,$$^) -- $$(filter $(BUILD)/parts/%,$$^)
 
 # A delay group's unseen points take one run each, so they stay one job
-$(BUILD)/unseen/$(2)/$(1)/delay.%.csv: ledger/$(2)/$(1).csv $(TOOL)
+$(BUILD)/unseen/$(2)/$(1)/delay.%.csv: ledger/$(2)/$(1).csv $(TOOL) | $(CLUSTER_CACHE)
 	@mkdir -p $$(@D)
 	$(LAUNCH) $(TOOL) unseen --cell cells/$(1).toml --criterion $(2) --group delay.$$* --ledger $$< --points all \
-	  --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+	  $$(call cache_options,$$@) --out $$@ 2> $$(@:.csv=.progress)
 
 ledger/$(2)/$(1).unseen.csv: ledger/$(2)/$(1).csv \
     $$(foreach group,$$(call delay_groups,$(1)),$(BUILD)/unseen/$(2)/$(1)/$$(group).csv) \
@@ -85,30 +103,49 @@ $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(eval $(call cell_rules
 
 # One sweep serves both criteria: it covers the entries of both criteria's parts
 define reference_rules
-$(BUILD)/reference/$(1)/$(2)/%.csv: $(TOOL) $(foreach criterion,$(CRITERIA),$(BUILD)/parts/$(criterion)/$(1)/$(2).csv)
+$(BUILD)/reference/$(1)/$(2)/%.csv: $(TOOL) $(foreach criterion,$(CRITERIA),$(BUILD)/parts/$(criterion)/$(1)/$(2).csv) \
+    | $(CLUSTER_CACHE)
 	@mkdir -p $$(@D)
 	$(LAUNCH) $(TOOL) reference --cell cells/$(1).toml --group $(2) --shard $$*/$(words $(SHARDS)) \
 	  --parts $(foreach criterion,$(CRITERIA),$(BUILD)/parts/$(criterion)/$(1)/$(2).csv) \
-	  --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+	  $$(call cache_options,$$@) --out $$@ 2> $$(@:.csv=.progress)
 endef
 $(foreach cell,$(CELLS),$(foreach group,$(call constraint_groups,$(cell)),$(eval $(call reference_rules,$(cell),$(group)))))
 
 define unseen_shard_rules
-$(BUILD)/unseen/$(2)/$(1)/$(3)/%.csv: ledger/$(2)/$(1).csv $(TOOL)
+$(BUILD)/unseen/$(2)/$(1)/$(3)/%.csv: ledger/$(2)/$(1).csv $(TOOL) | $(CLUSTER_CACHE)
 	@mkdir -p $$(@D)
 	$(LAUNCH) $(TOOL) unseen --cell cells/$(1).toml --criterion $(2) --group $(3) --ledger $$< --points all \
-	  --shard $$*/$(words $(SHARDS)) --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+	  --shard $$*/$(words $(SHARDS)) $$(call cache_options,$$@) --out $$@ 2> $$(@:.csv=.progress)
 endef
 $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(call constraint_groups,$(cell)),\
   $(eval $(call unseen_shard_rules,$(cell),$(criterion),$(group))))))
 
 # The kit's own constraints judged by our push-out, for the kit comparison
 define kit_rules
-$(BUILD)/kit/$(1)/$(2).csv: $(TOOL) $(foreach criterion,$(CRITERIA),$(BUILD)/parts/$(criterion)/$(1)/$(2).csv)
+$(BUILD)/kit/$(1)/$(2).csv: $(TOOL) $(foreach criterion,$(CRITERIA),$(BUILD)/parts/$(criterion)/$(1)/$(2).csv) \
+    | $(CLUSTER_CACHE)
 	@mkdir -p $$(@D)
-	$(LAUNCH) $(TOOL) kit-implied --cell cells/$(1).toml --group $(2) --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+	$(LAUNCH) $(TOOL) kit-implied --cell cells/$(1).toml --group $(2) $$(call cache_options,$$@) --out $$@ \
+	  2> $$(@:.csv=.progress)
 endef
 $(foreach cell,$(CELLS),$(foreach group,$(call constraint_groups,$(cell)),$(eval $(call kit_rules,$(cell),$(group)))))
+
+# The job files of a cell go into the shared cache once all of its jobs have ended. Jobs run without
+# LAUNCH leave none, and a cluster job that can't hand its file back fails.
+cell_jobs = $(foreach criterion,$(CRITERIA),$(foreach group,$(GROUPS_$(1)),$(BUILD)/parts/$(criterion)/$(1)/$(group).csv) \
+  $(foreach group,$(call delay_groups,$(1)),$(BUILD)/unseen/$(criterion)/$(1)/$(group).csv) \
+  $(foreach group,$(call constraint_groups,$(1)),$(foreach shard,$(SHARDS),$(BUILD)/unseen/$(criterion)/$(1)/$(group)/$(shard).csv))) \
+  $(foreach group,$(call constraint_groups,$(1)),$(BUILD)/kit/$(1)/$(group).csv \
+    $(foreach shard,$(SHARDS),$(BUILD)/reference/$(1)/$(group)/$(shard).csv))
+
+define cache_merge_rules
+$(BUILD)/cache/merged/$(1): $(TOOL) $(call cell_jobs,$(1))
+	$(TOOL) cache-merge --into $(CACHE) $$(wildcard $$(patsubst %.csv,%.runs.sqlite,$$(filter %.csv,$$^)))
+	@mkdir -p $$(@D) && touch $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call cache_merge_rules,$(cell))))
+merge-caches: $(foreach cell,$(CELLS),$(BUILD)/cache/merged/$(cell))
 
 ledger: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).csv))
 unseen: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).unseen.csv))
@@ -304,10 +341,49 @@ pending: $(TOOL) rebuilt
 	  $(foreach criterion,$(CRITERIA),--omitted $(criterion)=$(BUILD)/lib/$(criterion)/cells) \
 	  --misses $(BUILD)/known_misses.json
 
+# Cluster mode on a one-node Slurm of this machine: the sample entries of one DFFHQNx1 table run under
+# both criteria as one srun job each, from an empty shared cache. The job files are merged, and a second
+# pass must take every run from the merged cache without touching the shared file.
+SLURM := $(BUILD)/slurm
+SLURM_CELL := DFFHQNx1_ASAP7_75t_R
+SLURM_GROUP := setup_rising.D.rise
+SLURM_LAUNCH := srun -c1 -I60 --time=20 --quit-on-interrupt
+SLURM_CACHE := $(SLURM)/cache.sqlite
+comma := ,
+SLURM_ENTRIES := $(subst $(comma), ,$(SAMPLE_ENTRIES_$(SLURM_CELL)))
+slurm_jobs = $(foreach criterion,$(CRITERIA),$(foreach entry,$(SLURM_ENTRIES),$(SLURM)/pass$(1)/$(criterion)/$(subst :,_,$(entry)).txt))
+
+define slurm_job_rules
+$(SLURM)/pass$(1)/$(2)/$(subst :,_,$(3)).txt: $(TOOL) ledger/$(2)/$(SLURM_CELL).csv | $(CLUSTER_CACHE)
+	@mkdir -p $$(@D)
+	$(LAUNCH) $(TOOL) sample --cell cells/$(SLURM_CELL).toml --criterion $(2) --group $(SLURM_GROUP) \
+	  --ledger ledger/$(2)/$(SLURM_CELL).csv --entries $(3) --tolerance 0.5 $$(call cache_options,$$@) --report $$@ \
+	  2> $$(@:.txt=.progress)
+endef
+$(foreach pass,1 2,$(foreach criterion,$(CRITERIA),$(foreach entry,$(SLURM_ENTRIES),\
+  $(eval $(call slurm_job_rules,$(pass),$(criterion),$(entry))))))
+slurm-pass-1: $(call slurm_jobs,1)
+slurm-pass-2: $(call slurm_jobs,2)
+
+slurm-passes:
+	$(MAKE) -j$(JOBS) LAUNCH="$(SLURM_LAUNCH)" CACHE=$(SLURM_CACHE) slurm-pass-1
+	set -o pipefail; $(TOOL) cache-merge --into $(SLURM_CACHE) $(patsubst %.txt,%.runs.sqlite,$(call slurm_jobs,1)) | tee $(SLURM)/merge1.txt
+	sha256sum < $(SLURM_CACHE) > $(SLURM)/cache-before-pass2.sha256
+	$(MAKE) -j$(JOBS) LAUNCH="$(SLURM_LAUNCH)" CACHE=$(SLURM_CACHE) slurm-pass-2
+	sha256sum < $(SLURM_CACHE) > $(SLURM)/cache-after-pass2.sha256
+	set -o pipefail; $(TOOL) cache-merge --into $(SLURM_CACHE) $(patsubst %.txt,%.runs.sqlite,$(call slurm_jobs,2)) | tee $(SLURM)/merge2.txt
+
+slurm-test: $(TOOL)
+	rm -rf $(SLURM)/pass1 $(SLURM)/pass2 $(SLURM)/merge*.txt $(SLURM)/*.sha256 $(SLURM_CACHE)*
+	bash tests/slurm/with_cluster.sh $(SLURM)/cluster -- $(MAKE) --no-print-directory slurm-passes
+	python3 tests/slurm/check_passes.py --folder $(SLURM) --criteria $(CRITERIA) \
+	  --entries $(SAMPLE_ENTRIES_$(SLURM_CELL))
+.PHONY: slurm-pass-1 slurm-pass-2 slurm-passes
+
 test: $(BUILD)/.deps
 	$(MAKE) unit
 	$(MAKE) -j$(JOBS) rebuilt sample replay reference-ci unseen-ci accuracy-check
-	status=0; $(MAKE) signoff || status=1; $(MAKE) pending || status=1; exit $$status
+	status=0; $(MAKE) slurm-test || status=1; $(MAKE) signoff || status=1; $(MAKE) pending || status=1; exit $$status
 .PHONY: fault-check rebuilt
 
 # Equal copies of the specification's locked files (a developer step; CI never reads shared/)
@@ -358,7 +434,8 @@ plots: plot-deps $(CURVE_FILES)
 # by the tool of OLD_COMMIT and by this checkout's tool, each from an empty cache of its own. The old
 # and new jobs of a table are listed side by side, so make -j8 runs them on the same cores at the same
 # time. Both tools read this checkout's cells/. A job that failed runs again with the cache that its tool
-# has filled since, so remove build/compare/*/.empty to measure everything afresh.
+# has filled since, so remove build/compare/*/.empty to measure everything afresh. The jobs compare seconds,
+# so they always run on this machine and never through LAUNCH.
 OLD_COMMIT ?= e7c5061
 COMPARE := $(BUILD)/compare
 COMPARE_TOOL_old := $(COMPARE)/old/build/pushout
@@ -394,7 +471,7 @@ $(COMPARE)/%/.empty: $(COMPARE_TOOL_old) $(COMPARE_TOOL_new)
 define compare_rules
 $(COMPARE)/$(1)/$(3)/$(2)/$(4).csv: $(COMPARE)/$(1)/.empty cells/$(2).toml
 	@mkdir -p $$(@D)
-	$(LAUNCH) $(COMPARE_TOOL_$(1)) characterise --cell cells/$(2).toml --criterion $(3) --group $(4) \
+	$(COMPARE_TOOL_$(1)) characterise --cell cells/$(2).toml --criterion $(3) --group $(4) \
 	  --entries $(SAMPLE_ENTRIES_$(2)) --cache $(COMPARE)/$(1)/cache.sqlite --out $$@ 2> $$(@:.csv=.progress)
 endef
 $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(call constraint_groups,$(cell)),\

@@ -251,9 +251,12 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        not support, so lock or I/O errors or a corrupt cache stop every job.
      - With ``LAUNCH`` set, each job reads the shared cache and writes its new runs to its own
        node-local file, which make merges after the jobs end.
-     - Not built yet. The Slurm repair brings per-job caches, their merge with its tests, and a
-       one-node Slurm run in ``make test``. Until then the README's Slurm line holds only for jobs
-       on one host.
+     - Unit tests ``JobCacheTest`` (merge of equal and conflicting keys in both orders, garbled,
+       cut-short, zero-byte and missing job files, a job file with no rows, the merged row count
+       against the job files' distinct keys, a cluster job that leaves the shared file's size,
+       time and hash unchanged) and ``make slurm-test`` in ``make test``, which runs ten
+       DFFHQNx1 sample jobs through ``srun`` on a one-node Slurm, merges their files and takes
+       a second pass wholly from the merged cache.
    * - 21
      - high
      - DFFHQNx1 push-out setup with D falling at an unseen point between clock slews 100 and 120:

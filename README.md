@@ -17,7 +17,7 @@ Before a change to the measuring code is used for a study, `make -j8 compare-too
 
 `.ci/run` calls `make test`.
 
-`LAUNCH="srun -c1" make -j64` sends the same jobs to Slurm. Jobs on one machine share the SQLite run cache in `build/cache/` in WAL mode, but WAL needs shared memory, which jobs on other hosts can't reach. With `LAUNCH` set, make therefore first turns the shared cache to rollback mode (`pushout cache-merge --into build/cache/runs.sqlite`), and each job only reads it. A job writes its new runs to a SQLite file of its own on node-local disk, in the folder that `JOB_CACHE_DIR` names or else in the node's `$TMPDIR`. When the job ends, the file is copied beside its output (`build/parts/CRITERION/CELL/GROUP.runs.sqlite` for a table), and once every job of a cell has ended, make merges the cell's job files into the shared cache (`make merge-caches` after a partial goal such as `make ledger`). A key already present with the same figures is skipped. The same key with other figures means that a run did not reproduce, and the merge stops with an error that names the key and both files. A garbled or cut-short job file also stops it, and then nothing is merged. The build folder must be on a filesystem that every node sees. `make slurm-test`, part of `make test`, installs Debian's Slurm and munge where they are missing, brings up a one-node Slurm of this machine under `build/slurm/cluster`, runs the five sample entries of DFFHQNx1's `setup_rising.D.rise` under both criteria as one `srun` job each from an empty cache, merges their files, and runs them again. The first pass must match the committed ledger within 0.5 ps, and the second must take every run from the merged cache and leave the shared file untouched.
+`LAUNCH="srun -c1" make -j64` sends the same jobs to Slurm. Jobs on one machine share the SQLite run cache in `build/cache/` in WAL mode, but WAL needs shared memory, which jobs on other hosts can't reach. With `LAUNCH` set, make therefore first turns the shared cache to rollback mode (`pushout cache-merge --into build/cache/runs.sqlite`), and each job only reads it. A job writes its new runs to a SQLite file of its own on node-local disk, in the folder that `JOB_CACHE_DIR` names or else in the node's `$TMPDIR`. When the job ends, the file is copied beside its output (`build/parts/CRITERION/CELL/GROUP.runs.sqlite` for a table), and once every job of a cell has ended, make merges the cell's job files into the shared cache (`make merge-caches` after a partial goal such as `make ledger`). A key already present with the same figures is skipped. The same key with other figures means that a run did not reproduce, and the merge stops with an error that names the key and both files. A garbled or cut-short job file also stops it, and then nothing is merged. The build folder must be on a filesystem that every node sees. A time limit, as in `LAUNCH="srun -c1 --time=60 --quit-on-interrupt"`, ends a hung job with an error, and `--quit-on-interrupt` lets one Ctrl-C stop the jobs. A job that Slurm kills at its limit can't hand its file back, so its new runs stay in the node-local file (`pushout-job-*`) and are not merged. `srun -I` fails a job that has to queue, so it suits only a `-j` no larger than the free CPUs. `make slurm-test`, part of `make test`, installs Debian's Slurm and munge where they are missing, brings up a one-node Slurm of this machine under `build/slurm/cluster`, runs the five sample entries of DFFHQNx1's `setup_rising.D.rise` under both criteria as one `srun` job each from an empty cache, merges their files, and runs them again. The first pass must match the committed ledger within 0.5 ps, and the second must take every run from the merged cache and leave the shared file untouched.
 
 ## Tools the project needs
 

@@ -182,6 +182,15 @@ std::optional<std::string> lookup(sqlite3* db, const std::string& path, const st
   return column_text(query.get(), 0);
 }
 
+void store(sqlite3* db, const std::string& path, const std::string& key, const std::string& figures) {
+  Statement insert = prepare(db, path,
+                             "INSERT OR REPLACE INTO runs(key, figures, created) "
+                             "VALUES(?1, ?2, strftime('%Y-%m-%dT%H:%M:%SZ', 'now'))");
+  bind_text(db, path, insert.get(), 1, key);
+  bind_text(db, path, insert.get(), 2, figures);
+  if (sqlite3_step(insert.get()) != SQLITE_DONE) fail(db, path, "put " + key);
+}
+
 std::string job_folder_or_default(const std::string& folder) {
   if (!folder.empty()) return folder;
   const char* tmpdir = std::getenv("TMPDIR");
@@ -398,13 +407,7 @@ std::optional<std::string> RunCache::get(const std::string& key) {
 }
 
 void RunCache::put(const std::string& key, const std::string& figures_json) {
-  sqlite3* db = writable();
-  Statement insert = prepare(db, path_,
-                             "INSERT OR REPLACE INTO runs(key, figures, created) "
-                             "VALUES(?1, ?2, strftime('%Y-%m-%dT%H:%M:%SZ', 'now'))");
-  bind_text(db, path_, insert.get(), 1, key);
-  bind_text(db, path_, insert.get(), 2, figures_json);
-  if (sqlite3_step(insert.get()) != SQLITE_DONE) fail(db, path_, "put " + key);
+  store(writable(), path_, key, figures_json);
 }
 
 std::int64_t RunCache::count() {
@@ -455,12 +458,7 @@ MergeSummary merge_run_caches(const std::string& shared, const std::vector<std::
         ++summary.present;
         continue;
       }
-      Statement insert = prepare(db.get(), shared,
-                                 "INSERT INTO runs(key, figures, created) "
-                                 "VALUES(?1, ?2, strftime('%Y-%m-%dT%H:%M:%SZ', 'now'))");
-      bind_text(db.get(), shared, insert.get(), 1, key);
-      bind_text(db.get(), shared, insert.get(), 2, row.figures);
-      if (sqlite3_step(insert.get()) != SQLITE_DONE) fail(db.get(), shared, "merge " + key);
+      store(db.get(), shared, key, row.figures);
       ++summary.added;
     }
     execute(db.get(), shared, "COMMIT");

@@ -4,7 +4,9 @@
 #include <cctype>
 #include <cmath>
 #include <filesystem>
+#include <functional>
 #include <set>
+#include <stdexcept>
 #include <utility>
 
 #include <toml++/toml.hpp>
@@ -12,6 +14,178 @@
 #include "common/error.h"
 
 namespace pl {
+
+// Recursive descent over Liberty's operators, loosest first: | +, ^, then & * and juxtaposition
+class BoolParser {
+ public:
+  BoolParser(BoolExpr& expr, const std::string& text) : expr_(expr), text_(text) {}
+
+  int parse() {
+    int root = parse_or();
+    skip();
+    if (at_ < text_.size()) fail("unexpected '" + std::string(1, text_[at_]) + "'");
+    return root;
+  }
+
+ private:
+  [[noreturn]] void fail(const std::string& why) const {
+    throw std::invalid_argument(why + " at column " + std::to_string(at_ + 1) + " of \"" + text_ + "\"");
+  }
+  void skip() {
+    while (at_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[at_]))) ++at_;
+  }
+  int add(char op, int left = -1, int right = -1, std::string name = "", bool constant = false) {
+    BoolExpr::Node node;
+    node.op = op;
+    node.left = left;
+    node.right = right;
+    node.name = std::move(name);
+    node.constant = constant;
+    expr_.nodes_.push_back(node);
+    return static_cast<int>(expr_.nodes_.size()) - 1;
+  }
+  int parse_or() {
+    int left = parse_xor();
+    for (skip(); at_ < text_.size() && (text_[at_] == '|' || text_[at_] == '+'); skip()) {
+      ++at_;
+      left = add('|', left, parse_xor());
+    }
+    return left;
+  }
+  int parse_xor() {
+    int left = parse_and();
+    for (skip(); at_ < text_.size() && text_[at_] == '^'; skip()) {
+      ++at_;
+      left = add('^', left, parse_and());
+    }
+    return left;
+  }
+  bool starts_factor() const {
+    if (at_ >= text_.size()) return false;
+    char c = text_[at_];
+    return c == '!' || c == '(' || std::isalnum(static_cast<unsigned char>(c)) || c == '_';
+  }
+  int parse_and() {
+    int left = parse_unary();
+    for (skip(); at_ < text_.size(); skip()) {
+      if (text_[at_] == '&' || text_[at_] == '*') {
+        ++at_;
+      } else if (!starts_factor()) {
+        break;
+      }
+      left = add('&', left, parse_unary());
+    }
+    return left;
+  }
+  int parse_unary() {
+    skip();
+    if (at_ < text_.size() && text_[at_] == '!') {
+      ++at_;
+      return add('!', parse_unary());
+    }
+    int node = parse_atom();
+    for (skip(); at_ < text_.size() && text_[at_] == '\''; skip()) {
+      ++at_;
+      node = add('!', node);
+    }
+    return node;
+  }
+  int parse_atom() {
+    skip();
+    if (at_ >= text_.size()) fail("expression ends where a pin name was expected");
+    char c = text_[at_];
+    if (c == '(') {
+      ++at_;
+      int inner = parse_or();
+      skip();
+      if (at_ >= text_.size() || text_[at_] != ')') fail("'(' is not closed");
+      ++at_;
+      return inner;
+    }
+    std::size_t begin = at_;
+    while (at_ < text_.size() && (std::isalnum(static_cast<unsigned char>(text_[at_])) || text_[at_] == '_')) ++at_;
+    if (begin == at_) fail("'" + std::string(1, c) + "' where a pin name was expected");
+    std::string word = text_.substr(begin, at_ - begin);
+    if (word == "0" || word == "1") return add('c', -1, -1, "", word == "1");
+    if (std::isdigit(static_cast<unsigned char>(word.front()))) fail("name '" + word + "' starts with a digit");
+    return add('v', -1, -1, word);
+  }
+
+  BoolExpr& expr_;
+  const std::string& text_;
+  std::size_t at_ = 0;
+};
+
+BoolExpr BoolExpr::parse(const std::string& text) {
+  BoolExpr expr;
+  BoolParser parser(expr, text);
+  expr.root_ = parser.parse();
+  return expr;
+}
+
+bool BoolExpr::eval(int index, const std::map<std::string, bool>& values) const {
+  const Node& node = nodes_.at(static_cast<std::size_t>(index));
+  switch (node.op) {
+    case 'c': return node.constant;
+    case 'v': {
+      auto found = values.find(node.name);
+      if (found == values.end()) throw std::invalid_argument("no level for " + node.name);
+      return found->second;
+    }
+    case '!': return !eval(node.left, values);
+    case '&': return eval(node.left, values) && eval(node.right, values);
+    case '|': return eval(node.left, values) || eval(node.right, values);
+    case '^': return eval(node.left, values) != eval(node.right, values);
+  }
+  throw std::logic_error("unknown operator in a Boolean expression");
+}
+
+bool BoolExpr::eval(const std::map<std::string, bool>& values) const { return eval(root_, values); }
+
+std::vector<std::string> BoolExpr::names() const {
+  std::set<std::string> seen;
+  std::vector<std::string> list;
+  for (const Node& node : nodes_)
+    if (node.op == 'v' && seen.insert(node.name).second) list.push_back(node.name);
+  return list;
+}
+
+std::optional<std::vector<std::pair<std::string, bool>>> BoolExpr::product() const {
+  std::vector<std::pair<std::string, bool>> literals;
+  bool ok = true;
+  std::function<void(int)> walk = [&](int index) {
+    const Node& node = nodes_.at(static_cast<std::size_t>(index));
+    if (node.op == '&') {
+      walk(node.left);
+      walk(node.right);
+    } else if (node.op == 'v') {
+      literals.push_back({node.name, true});
+    } else if (node.op == '!' && nodes_.at(static_cast<std::size_t>(node.left)).op == 'v') {
+      literals.push_back({nodes_.at(static_cast<std::size_t>(node.left)).name, false});
+    } else {
+      ok = false;
+    }
+  };
+  walk(root_);
+  if (!ok) return std::nullopt;
+  return literals;
+}
+
+bool SideState::sets(const std::string& pin) const {
+  return std::any_of(levels.begin(), levels.end(), [&](const auto& level) { return level.first == pin; });
+}
+
+bool SideState::level(const std::string& pin) const {
+  for (const auto& [name, high] : levels)
+    if (name == pin) return high;
+  throw std::logic_error("side state \"" + when + "\" does not set pin " + pin);
+}
+
+std::string SideState::label() const {
+  std::string text;
+  for (const auto& [name, high] : levels) text += (text.empty() ? "" : "_") + name + (high ? "1" : "0");
+  return text;
+}
 
 namespace {
 
@@ -177,6 +351,138 @@ std::vector<std::string> CellConfig::groups() const {
   return list;
 }
 
+std::vector<std::string> CellConfig::side_pins(const ArcConfig& arc) const {
+  std::vector<std::string> list;
+  for (const PinConfig& entry : pins) {
+    if (entry.direction != "input" || entry.clock || entry.name == arc.related_pin) continue;
+    if (arc.kind == "constraint" && entry.name == arc.pin) continue;
+    list.push_back(entry.name);
+  }
+  return list;
+}
+
+bool CellConfig::next_state_level(const std::map<std::string, bool>& inputs) const {
+  return next_state_expr.eval(inputs);
+}
+
+namespace {
+
+// The side states of one arc, each a product of levels of the arc's side pins
+std::vector<SideState> read_side_states(const std::string& path, const CellConfig& cell, const ArcConfig& arc,
+                                        const toml::table& arc_table, const std::string& arc_where) {
+  std::vector<SideState> sides;
+  std::vector<std::string> side_pins = cell.side_pins(arc);
+  const toml::node* node = arc_table.get("side");
+  bool moves_output = arc.kind == "constraint" || arc.timing_type != "combinational";
+  if (!node) {
+    if (!side_pins.empty() && moves_output && !(arc.kind == "delay" && side_pins.size() == 1)) {
+      std::string names;
+      for (const auto& pin : side_pins) names += (names.empty() ? "" : ", ") + pin;
+      throw input_error(path, line_of(arc_table),
+                        "the arc lists no side state, but inputs " + names +
+                            " are neither its pin nor a clock; give each state as [[arc.side]] with when and "
+                            "sdf_cond" + arc_where);
+    }
+    return sides;
+  }
+  const toml::array* array = node->as_array();
+  if (!array || !array->is_array_of_tables() || array->empty())
+    throw input_error(path, line_of(*node), "key 'side' must be one or more [[arc.side]] tables" + arc_where);
+  if (!moves_output)
+    throw input_error(path, line_of(*node), "a combinational arc has no side states" + arc_where);
+  std::set<std::string> seen;
+  for (const toml::node& item : *array) {
+    const toml::table& table = *item.as_table();
+    int line = line_of(table);
+    std::string where = " in [[arc.side]] at line " + std::to_string(line);
+    Fields fields(path, table, where, line);
+    fields.only({"when", "sdf_cond"});
+    SideState side;
+    side.when = fields.text("when");
+    side.sdf_cond = fields.text("sdf_cond");
+    side.line = line;
+    int when_line = fields.line("when");
+    if (side.sdf_cond.find('"') != std::string::npos)
+      throw input_error(path, fields.line("sdf_cond"), "sdf_cond contains a quote" + where);
+    BoolExpr expr;
+    try {
+      expr = BoolExpr::parse(side.when);
+    } catch (const std::invalid_argument& failure) {
+      throw input_error(path, when_line, "when: " + std::string(failure.what()) + where);
+    }
+    auto literals = expr.product();
+    if (!literals)
+      throw input_error(path, when_line,
+                        "when \"" + side.when + "\" is not one product of pin levels such as \"!SE & SI\"" + where);
+    std::map<std::string, bool> levels;
+    for (const auto& [pin, high] : *literals) {
+      if (!std::any_of(cell.pins.begin(), cell.pins.end(), [&](const PinConfig& p) { return p.name == pin; }))
+        throw input_error(path, when_line, "when \"" + side.when + "\" names pin " + pin + ", which is not declared" + where);
+      if (arc.kind == "constraint" && pin == arc.pin)
+        throw input_error(path, when_line,
+                          "when \"" + side.when + "\" sets the constrained pin " + pin + " itself" + where);
+      if (pin == arc.related_pin || cell.pin(pin).clock)
+        throw input_error(path, when_line, "when \"" + side.when + "\" sets the clock pin " + pin + where);
+      if (cell.pin(pin).direction != "input")
+        throw input_error(path, when_line, "when \"" + side.when + "\" sets output " + pin + where);
+      if (levels.count(pin))
+        throw input_error(path, when_line, "when \"" + side.when + "\" sets pin " + pin + " twice" + where);
+      levels[pin] = high;
+    }
+    std::vector<std::string> unset;
+    for (const auto& pin : side_pins)
+      if (!levels.count(pin)) unset.push_back(pin);
+    std::string drive;
+    if (arc.kind == "delay") {
+      if (unset.size() != 1) {
+        std::string names;
+        for (const auto& pin : unset) names += (names.empty() ? "" : ", ") + pin;
+        throw input_error(path, when_line,
+                          "when \"" + side.when + "\" of a delay arc must leave exactly one data input to move, "
+                          "not " + (unset.empty() ? std::string("none") : names) + where);
+      }
+      drive = unset.front();
+    } else if (!unset.empty()) {
+      throw input_error(path, when_line,
+                        "when \"" + side.when + "\" does not set input " + unset.front() +
+                            "; a side state holds every input but the clock and " + arc.pin + where);
+    }
+    for (const PinConfig& pin : cell.pins)
+      if (levels.count(pin.name)) side.levels.push_back({pin.name, levels[pin.name]});
+    side.drive = drive;
+
+    // The moving pin must set the next state, in the sense of the output that the runs watch
+    std::string moving = arc.kind == "delay" ? drive : arc.pin;
+    std::map<std::string, bool> low = levels, high = levels;
+    low[moving] = false;
+    high[moving] = true;
+    bool next_low = false, next_high = false;
+    try {
+      next_low = cell.next_state_level(low);
+      next_high = cell.next_state_level(high);
+    } catch (const std::invalid_argument& failure) {
+      throw input_error(path, when_line, "when \"" + side.when + "\": the next state has " +
+                                             std::string(failure.what()) + where);
+    }
+    if (next_low == next_high)
+      throw input_error(path, when_line,
+                        "under when \"" + side.when + "\" pin " + moving + " has no effect on the next state (" +
+                            (next_low ? "1" : "0") + " at either level), so nothing can be measured" + where);
+    if (next_high == cell.output_inverted)
+      throw input_error(path, when_line,
+                        "under when \"" + side.when + "\" a high " + moving +
+                            " stores the level that the output shows " + (cell.output_inverted ? "uninverted" : "inverted") +
+                            ", against output_inverted; such arcs are not built yet" + where);
+    std::string key = side.label();
+    if (!seen.insert(key).second)
+      throw input_error(path, when_line, "side state \"" + side.when + "\" is given twice" + where);
+    sides.push_back(side);
+  }
+  return sides;
+}
+
+}  // namespace
+
 CellConfig read_cell_config(const std::string& path) {
   toml::table document = parse(path);
   CellConfig cell;
@@ -224,6 +530,14 @@ CellConfig read_cell_config(const std::string& path) {
   } else {
     cell.clocked_on = storage.text("clocked_on");
     cell.next_state = storage.text("next_state");
+  }
+
+  // The next state as an expression, checked against the pins below
+  std::string next_key = latch ? "data_in" : "next_state";
+  try {
+    cell.next_state_expr = BoolExpr::parse(latch ? cell.data_in : cell.next_state);
+  } catch (const std::invalid_argument& failure) {
+    throw input_error(path, storage.line(next_key), next_key + ": " + failure.what());
   }
 
   // Pins
@@ -281,11 +595,16 @@ CellConfig read_cell_config(const std::string& path) {
       throw input_error(path, line, "data_in names pin " + cell.data_in + ", which is a clock pin");
   }
 
+  for (const std::string& name : cell.next_state_expr.names())
+    if (!pin_names.count(name) || cell.pin(name).direction != "input" || cell.pin(name).clock)
+      throw input_error(path, storage.line(next_key),
+                        next_key + " names " + name + ", which is not a declared data input");
+
   // Arcs
   for (const toml::table* table : top.tables("arc")) {
     std::string where = " in [[arc]] at line " + std::to_string(line_of(*table));
     Fields fields(path, *table, where, line_of(*table));
-    fields.only({"kind", "pin", "related_pin", "timing_type", "timing_sense"});
+    fields.only({"kind", "pin", "related_pin", "timing_type", "timing_sense", "side"});
     ArcConfig arc;
     arc.kind = fields.word("kind", {"delay", "constraint"});
     arc.pin = fields.text("pin");
@@ -352,6 +671,7 @@ CellConfig read_cell_config(const std::string& path) {
                               store + " or hold_" + store + where);
       }
     }
+    arc.sides = read_side_states(path, cell, arc, *table, where);
     cell.arcs.push_back(arc);
   }
 

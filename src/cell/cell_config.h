@@ -1,6 +1,9 @@
 #pragma once
 
+#include <map>
+#include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace pl {
@@ -12,12 +15,52 @@ struct PinConfig {
   std::string function;   // outputs only
 };
 
+// One state of the other inputs in which an arc is measured, as Liberty's `when` writes it. A
+// constraint's side state sets every input but the clock and the constrained pin; a delay arc's
+// sets every input but the clock and the one data pin that its runs move (drive).
+struct SideState {
+  std::string when;      // as written in the cell description, e.g. "!SE & SI"
+  std::string sdf_cond;  // as written, e.g. "SE == 1'b0 && SI == 1'b1"
+  std::vector<std::pair<std::string, bool>> levels;  // pin and level, in the order of [[pin]]
+  std::string drive;     // delay arcs: the data pin that moves
+  int line = 0;          // of its [[arc.side]] table
+
+  bool level(const std::string& pin) const;  // throws when the state does not set the pin
+  bool sets(const std::string& pin) const;
+  std::string label() const;                 // file-safe name, e.g. SE0_SI1
+};
+
+// Boolean expression over pin and variable names in Liberty syntax: ! and a trailing ' negate,
+// & * and juxtaposition are and, | + or, ^ exclusive or, with parentheses, 0 and 1
+class BoolExpr {
+ public:
+  BoolExpr() = default;
+  static BoolExpr parse(const std::string& text);  // throws std::invalid_argument with the reason
+  bool eval(const std::map<std::string, bool>& values) const;  // throws on a name without a value
+  std::vector<std::string> names() const;
+  // A product of literals (one pin or its complement each), e.g. "!SE & SI"; empty if it is not one
+  std::optional<std::vector<std::pair<std::string, bool>>> product() const;
+
+ private:
+  struct Node {
+    char op = 0;  // 'v' name, 'c' constant, '!', '&', '|', '^'
+    std::string name;
+    bool constant = false;
+    int left = -1, right = -1;
+  };
+  bool eval(int node, const std::map<std::string, bool>& values) const;
+  std::vector<Node> nodes_;
+  int root_ = -1;
+  friend class BoolParser;
+};
+
 struct ArcConfig {
   std::string kind;         // delay or constraint
   std::string pin;          // output for delay, constrained pin for constraint
   std::string related_pin;  // the clock, or a latch's data_in on a combinational arc
   std::string timing_type;  // rising_edge, setup_rising, hold_rising, combinational, ...
   std::string timing_sense; // delay arcs
+  std::vector<SideState> sides;  // empty where the cell has no input besides the clock and the pin
 };
 
 // Pin and storing edge: the active edge of a flop, the closing edge of a latch
@@ -45,12 +88,17 @@ struct CellConfig {
   double nominal_delay_ps = 0;  // sizes the period and window only
   std::vector<PinConfig> pins;
   std::vector<ArcConfig> arcs;
+  BoolExpr next_state_expr;     // next_state, or a latch's data_in
 
   const PinConfig& pin(const std::string& name) const;
   // Clock level at which the cell holds its state, so that an input can move without
   // moving the output
   bool idle_high() const;
   std::vector<std::string> groups() const;  // one ledger part each
+  // Inputs that are neither a clock nor the arc's own pin or related pin: those a side state sets
+  std::vector<std::string> side_pins(const ArcConfig& arc) const;
+  // Level of the stored next state with the inputs at these levels (ff: next_state, latch: data_in)
+  bool next_state_level(const std::map<std::string, bool>& inputs) const;
 };
 
 CellConfig read_cell_config(const std::string& path);

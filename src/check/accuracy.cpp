@@ -53,12 +53,13 @@ std::vector<std::string> TableAccuracy::misses() const {
   return list;
 }
 
-std::vector<std::pair<std::string, std::string>> timing_tables(const std::vector<LedgerRow>& rows) {
-  std::vector<std::pair<std::string, std::string>> tables;
-  std::set<std::pair<std::string, std::string>> seen;
+std::vector<UnseenTableKey> timing_tables(const std::vector<LedgerRow>& rows) {
+  std::vector<UnseenTableKey> tables;
+  std::set<UnseenTableKey> seen;
   for (const auto& row : rows) {
     if (!is_constraint(row.table) && !is_delay(row.table)) continue;
-    if (seen.insert({row.group, row.table}).second) tables.push_back({row.group, row.table});
+    UnseenTableKey key{row.group, row.table, row.when};
+    if (seen.insert(key).second) tables.push_back(key);
   }
   return tables;
 }
@@ -71,46 +72,54 @@ std::vector<TableAccuracy> assess_tables(const std::vector<LedgerRow>& rows, con
     throw InputError("constraint and delay grids give different numbers of unseen points");
 
   // A table with an entry without value cannot be interpolated, so it has no unseen point
-  std::vector<std::pair<std::string, std::string>> complete;
+  std::vector<UnseenTableKey> complete;
   for (const auto& table : tables)
-    if (table_complete(rows, table.first, table.second)) complete.push_back(table);
+    if (table_complete(rows, table.group, table.table, table.when)) complete.push_back(table);
   std::vector<UnseenVerdict> judged = judge_unseen(unseen, ledger_sha256, complete, points);
   std::vector<UnseenVerdict> verdicts;
-  for (const auto& [group, name] : tables) {
-    auto found = std::find_if(judged.begin(), judged.end(),
-                              [&](const UnseenVerdict& verdict) { return verdict.group == group && verdict.table == name; });
+  for (const auto& key : tables) {
+    auto found = std::find_if(judged.begin(), judged.end(), [&](const UnseenVerdict& verdict) {
+      return verdict.group == key.group && verdict.table == key.table && verdict.when == key.when;
+    });
     if (found != judged.end()) {
       verdicts.push_back(*found);
       continue;
     }
     UnseenVerdict none;
-    none.group = group;
-    none.table = name;
-    none.reason = "no value at " + first_entry_without_value(rows, group, name) + ", so no unseen point";
+    none.group = key.group;
+    none.table = key.table;
+    none.when = key.when;
+    none.reason = "no value at " + first_entry_without_value(rows, key.group, key.table, key.when) +
+                  ", so no unseen point";
     verdicts.push_back(none);
   }
 
   std::vector<TableAccuracy> result;
   for (std::size_t k = 0; k < tables.size(); ++k) {
-    const auto& [group, name] = tables[k];
+    const std::string& group = tables[k].group;
+    const std::string& name = tables[k].table;
+    const std::string& when = tables[k].when;
     TableAccuracy accuracy;
     accuracy.group = group;
     accuracy.table = name;
+    accuracy.when = when;
     accuracy.constraint = is_constraint(name);
     accuracy.unseen = verdicts[k];
     for (const auto& row : rows) {
-      if (row.group != group || row.table != name) continue;
+      if (row.group != group || row.table != name || row.when != when) continue;
       accuracy.pin = row.pin;
       accuracy.related_pin = row.related_pin;
       accuracy.timing_type = row.timing_type;
+      if (accuracy.set_by.empty()) accuracy.set_by = row.set_by;
       ++accuracy.entries;
     }
 
-    // Refinement: the committed table against the estimate, with no run
+    // Refinement: the committed table against the estimate, with no run. An unconditioned table
+    // derived from side states is refined through them, on their shared grid.
     const auto& shipped_1 = accuracy.constraint ? grids.constraint_1 : grids.delay_1;
     const auto& shipped_2 = accuracy.constraint ? grids.constraint_2 : grids.delay_2;
-    if (table_complete(rows, group, name)) {
-      UnseenTable table = table_from_rows(rows, group, name);
+    if (accuracy.set_by.empty() && table_complete(rows, group, name, when)) {
+      UnseenTable table = table_from_rows(rows, group, name, "ledger", when);
       accuracy.inserted_1 = added(table.index_1, shipped_1);
       accuracy.inserted_2 = added(table.index_2, shipped_2);
       RefinementPlan plan = plan_refinement(shipped_1, shipped_2, table.index_1, table.index_2, table.values,
@@ -130,7 +139,7 @@ std::vector<TableAccuracy> assess_tables(const std::vector<LedgerRow>& rows, con
     if (accuracy.constraint) {
       bool first = true;
       for (const auto& row : rows) {
-        if (row.group != group || row.table != name || !row.has_value) continue;
+        if (row.group != group || row.table != name || row.when != when || !row.has_value) continue;
         std::string entry = number(row.index_1, "%g") + ":" + number(row.index_2, "%g");
         if (row.reference_status != "ok" || !row.reference_ps) {
           if (accuracy.reference_miss.empty())

@@ -22,6 +22,8 @@ struct ShippedGrids {
 // Every accuracy figure of one table of a ledger
 struct TableAccuracy {
   std::string group, pin, related_pin, timing_type, table;
+  std::string when;    // side state, empty for none and for an unconditioned table
+  std::string set_by;  // unconditioned tables derived from side states: non-empty (the first row's setter)
   bool constraint = false;
 
   // Refinement
@@ -43,8 +45,8 @@ struct TableAccuracy {
   std::vector<std::string> misses() const;
 };
 
-// Tables of the ledger by group and table name, constraint and delay tables only
-std::vector<std::pair<std::string, std::string>> timing_tables(const std::vector<LedgerRow>& rows);
+// Tables of the ledger by group, table name and when, constraint and delay tables only
+std::vector<UnseenTableKey> timing_tables(const std::vector<LedgerRow>& rows);
 
 // Judges every timing table of one ledger. Throws InputError when the unseen results are
 // stale against the ledger's hash, lack a table or a point, or do not parse.

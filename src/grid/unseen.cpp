@@ -21,8 +21,13 @@ namespace {
 
 const char* const kPrefix = "# unseen ";
 const char* const kHeader =
+    "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status,guard,found,"
+    "when,set_by";
+constexpr std::size_t kFieldCount = 16;
+// Results measured before side states
+const char* const kSecondHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status,guard,found";
-constexpr std::size_t kFieldCount = 14;
+constexpr std::size_t kSecondFieldCount = 14;
 // Results measured before push-out points had their guard sweep
 const char* const kFirstHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status";
@@ -105,6 +110,8 @@ std::string row_problem(const UnseenResult& row) {
   if (!std::isfinite(row.interpolated)) return "interpolated is not a finite number";
   if (row.direct && !std::isfinite(*row.direct)) return "direct is not a finite number";
   if (row.runs < 0) return "negative runs";
+  if (!row.when.empty() && !row.set_by.empty()) return "a point with set_by is unconditioned and has no when";
+  if (!row.set_by.empty() && row.runs != 0) return "an unconditioned point costs no run, but runs is not 0";
   if (row.status == "ok" || row.status == "cliff") {
     if (!row.direct) return "status " + row.status + " but no direct value";
   } else if (row.status.rfind("error:", 0) == 0) {
@@ -131,14 +138,15 @@ std::string guard_criterion_problem(const UnseenFile& file, const UnseenResult& 
   return "guard on a point of a " + file.criterion + " file, but only push-out points have one";
 }
 
-using PointKey = std::tuple<std::string, std::string, double, double>;
+using PointKey = std::tuple<std::string, std::string, std::string, double, double>;
 
 PointKey point_key(const UnseenResult& row) {
-  return std::make_tuple(row.group, row.table, row.index_1, row.index_2);
+  return std::make_tuple(row.group, row.table, row.when, row.index_1, row.index_2);
 }
 
 std::string row_name(const UnseenResult& row) {
-  return row.group + " " + row.table + " at " + point_text(row.index_1, row.index_2);
+  return row.group + " " + row.table + (row.when.empty() ? "" : " when \"" + row.when + "\"") + " at " +
+         point_text(row.index_1, row.index_2);
 }
 
 std::string file_name(const UnseenFile& file) {
@@ -277,9 +285,13 @@ UnseenResult parse_row(const std::vector<std::string>& fields, const std::string
   row.direct = parse_optional_number(fields[8], "direct", path, number);
   row.runs = parse_count(fields[10], "runs", path, number);
   row.status = fields[11];
-  if (fields.size() == kFieldCount) {
+  if (fields.size() >= kSecondFieldCount) {
     row.guard = fields[12];
     row.found = parse_optional_number(fields[13], "found", path, number);
+  }
+  if (fields.size() == kFieldCount) {
+    row.when = fields[14];
+    row.set_by = fields[15];
   }
 
   std::string problem = row_problem(row);
@@ -361,9 +373,9 @@ std::vector<UnseenPoint> shard_points(const std::vector<UnseenPoint>& points, co
 // Ledger table
 
 std::string first_entry_without_value(const std::vector<LedgerRow>& rows, const std::string& group,
-                                      const std::string& table) {
+                                      const std::string& table, const std::string& when) {
   for (const auto& row : rows) {
-    if (row.group != group || row.table != table || row.has_value) continue;
+    if (row.group != group || row.table != table || row.when != when || row.has_value) continue;
     char text[64];
     std::snprintf(text, sizeof text, "%g:%g", row.index_1, row.index_2);
     return std::string(text) + " (" + row.status + ")";
@@ -371,20 +383,22 @@ std::string first_entry_without_value(const std::vector<LedgerRow>& rows, const 
   return "";
 }
 
-bool table_complete(const std::vector<LedgerRow>& rows, const std::string& group, const std::string& table) {
-  return first_entry_without_value(rows, group, table).empty();
+bool table_complete(const std::vector<LedgerRow>& rows, const std::string& group, const std::string& table,
+                    const std::string& when) {
+  return first_entry_without_value(rows, group, table, when).empty();
 }
 
 UnseenTable table_from_rows(const std::vector<LedgerRow>& rows, const std::string& group,
-                            const std::string& table, const std::string& source) {
-  const std::string name = "group " + group + " table " + table;
+                            const std::string& table, const std::string& source, const std::string& when) {
+  const std::string name = "group " + group + " table " + table + (when.empty() ? "" : " when \"" + when + "\"");
   UnseenTable result;
   result.group = group;
   result.table = table;
+  result.when = when;
 
   std::vector<const LedgerRow*> entries;
   for (const LedgerRow& row : rows)
-    if (row.group == group && row.table == table) entries.push_back(&row);
+    if (row.group == group && row.table == table && row.when == when) entries.push_back(&row);
   if (entries.empty()) throw input_error(source, 0, name + " has no rows");
 
   const LedgerRow& first = *entries.front();
@@ -456,6 +470,7 @@ std::vector<UnseenResult> plan_unseen(const UnseenTable& table,
     result.related_pin = table.related_pin;
     result.timing_type = table.timing_type;
     result.table = table.table;
+    result.when = table.when;
     result.index_1 = point.index_1;
     result.index_2 = point.index_2;
     result.interpolated = interpolate_unseen(table, point.index_1, point.index_2);
@@ -463,6 +478,59 @@ std::vector<UnseenResult> plan_unseen(const UnseenTable& table,
     results.push_back(result);
   }
   return results;
+}
+
+std::vector<UnseenResult> unconditioned_unseen(const std::vector<UnseenResult>& rows,
+                                               const std::vector<LedgerRow>& ledger, const std::string& group,
+                                               const std::string& table, const std::vector<std::string>& whens) {
+  if (whens.size() < 2) throw std::invalid_argument("unconditioned_unseen: fewer than two side states");
+  const std::string name = "unseen points of " + group + " " + table;
+  using Point = std::pair<double, double>;
+  std::vector<Point> order;
+  std::vector<std::map<Point, const UnseenResult*>> by_state(whens.size());
+  for (const UnseenResult& row : rows) {
+    if (row.group != group || row.table != table || !row.set_by.empty()) continue;
+    auto state = std::find(whens.begin(), whens.end(), row.when);
+    if (state == whens.end())
+      throw InputError(name + ": " + row_name(row) + " has a side state that the cell does not list");
+    std::size_t index = static_cast<std::size_t>(state - whens.begin());
+    if (!by_state[index].emplace(Point(row.index_1, row.index_2), &row).second)
+      throw InputError(name + ": " + row_name(row) + " is given twice");
+    if (index == 0) order.emplace_back(row.index_1, row.index_2);
+  }
+  for (std::size_t i = 0; i < whens.size(); ++i)
+    for (std::size_t j = 0; j < whens.size(); ++j)
+      for (const auto& [point, row] : by_state[i])
+        if (!by_state[j].count(point))
+          throw InputError(name + ": " + point_text(point.first, point.second) + " is measured with \"" +
+                           whens[i] + "\" but not with \"" + whens[j] + "\"");
+
+  UnseenTable unconditioned;
+  bool have_table = false;
+  std::vector<UnseenResult> derived;
+  for (const Point& point : order) {
+    if (!have_table) {
+      unconditioned = table_from_rows(ledger, group, table, "ledger", "");
+      have_table = true;
+    }
+    const UnseenResult* setter = nullptr;
+    for (std::size_t i = 0; i < whens.size(); ++i) {
+      const UnseenResult* row = by_state[i].at(point);
+      if (!row->direct) {
+        setter = row;
+        break;
+      }
+      if (!setter || *row->direct > *setter->direct) setter = row;
+    }
+    UnseenResult result = *setter;
+    result.set_by = setter->when;
+    result.when.clear();
+    result.runs = 0;
+    result.interpolated = interpolate_unseen(unconditioned, point.first, point.second);
+    if (!setter->direct) result.status = "error: no direct value with \"" + setter->when + "\"";
+    derived.push_back(result);
+  }
+  return derived;
 }
 
 // Results file
@@ -480,11 +548,12 @@ UnseenFile read_unseen(const std::string& path) {
   read_first_line(in, path, file);
 
   int number = 1;
-  bool first_format = read_csv_header_of(in, path, number, {kHeader, kFirstHeader}) == 1;
+  int format = read_csv_header_of(in, path, number, {kHeader, kSecondHeader, kFirstHeader});
+  std::size_t count = format == 0 ? kFieldCount : format == 1 ? kSecondFieldCount : kFirstFieldCount;
 
   std::map<PointKey, int> seen;
   std::vector<std::string> fields;
-  while (read_csv_row(in, path, number, first_format ? kFirstFieldCount : kFieldCount, fields)) {
+  while (read_csv_row(in, path, number, count, fields)) {
     UnseenResult row = parse_row(fields, path, number);
     std::string problem = guard_criterion_problem(file, row);
     if (!problem.empty()) throw input_error(path, number, problem);
@@ -535,7 +604,7 @@ void write_unseen(const std::string& path, const UnseenFile& file) {
     row.status = one_line(row.status);
 
     std::string problem = row_problem(row);
-    for (const std::string* text : {&row.group, &row.pin, &row.related_pin, &row.timing_type})
+    for (const std::string* text : {&row.group, &row.pin, &row.related_pin, &row.timing_type, &row.when, &row.set_by})
       if (text->find_first_of("\r\n") != std::string::npos) problem = "line break in a text field";
     if (problem.empty()) problem = guard_criterion_problem(file, row);
     if (problem.empty() && !file.group.empty() && row.group != file.group)
@@ -550,7 +619,8 @@ void write_unseen(const std::string& path, const UnseenFile& file) {
         << format_number("%.4f", row.interpolated) << ','
         << optional_number("%.4f", row.direct) << ','
         << (row.direct ? format_number("%.4f", row.error()) : std::string()) << ',' << row.runs
-        << ',' << csv_field(row.status) << ',' << row.guard << ',' << optional_number("%.4f", row.found) << '\n';
+        << ',' << csv_field(row.status) << ',' << row.guard << ',' << optional_number("%.4f", row.found) << ','
+        << csv_field(row.when) << ',' << csv_field(row.set_by) << '\n';
   }
   write_via_temporary(path, out.str(), "unseen results");
 }
@@ -638,10 +708,13 @@ bool within_unseen_bound(const std::string& table, double error_ps, double direc
 
 std::vector<UnseenVerdict> judge_unseen(
     const UnseenFile& file, const std::string& ledger_sha256,
-    const std::vector<std::pair<std::string, std::string>>& expected_tables,
+    const std::vector<UnseenTableKey>& expected_tables,
     std::size_t points_per_table) {
   if (points_per_table == 0) throw std::invalid_argument("judge_unseen: zero points per table");
-  for (const auto& [group, table] : expected_tables) known_kind(table, "judge_unseen");
+  for (const auto& key : expected_tables) known_kind(key.table, "judge_unseen");
+  auto key_text = [](const UnseenTableKey& key) {
+    return key.group + " " + key.table + (key.when.empty() ? "" : " when \"" + key.when + "\"");
+  };
 
   const std::string name = file_name(file);
   const int first_line = file.path.empty() ? 0 : 1;
@@ -652,16 +725,15 @@ std::vector<UnseenVerdict> judge_unseen(
   if (!file.group.empty())
     throw input_error(name, first_line, "is a job part of group " + file.group + ", join the parts first");
 
-  std::map<std::pair<std::string, std::string>, std::vector<const UnseenResult*>> by_table;
+  std::map<UnseenTableKey, std::vector<const UnseenResult*>> by_table;
   for (const auto& key : expected_tables)
     if (!by_table.emplace(key, std::vector<const UnseenResult*>()).second)
-      throw std::invalid_argument("judge_unseen: table " + key.first + " " + key.second +
-                                  " expected twice");
+      throw std::invalid_argument("judge_unseen: table " + key_text(key) + " expected twice");
   for (const UnseenResult& row : file.rows) {
-    auto found = by_table.find(std::make_pair(row.group, row.table));
+    UnseenTableKey key{row.group, row.table, row.when};
+    auto found = by_table.find(key);
     if (found == by_table.end())
-      throw input_error(name, 0,
-                        "holds table " + row.group + " " + row.table + ", which is not expected");
+      throw input_error(name, 0, "holds table " + key_text(key) + ", which is not expected");
     found->second.push_back(&row);
   }
 
@@ -670,14 +742,15 @@ std::vector<UnseenVerdict> judge_unseen(
     const std::vector<const UnseenResult*>& rows = by_table[key];
     if (rows.size() != points_per_table)
       throw input_error(name, 0,
-                        "table " + key.first + " " + key.second + " has " +
+                        "table " + key_text(key) + " has " +
                             std::to_string(rows.size()) + " unseen points, expected " +
                             std::to_string(points_per_table) +
                             (rows.size() < points_per_table ? " (missing points)" : ""));
 
     UnseenVerdict verdict;
-    verdict.group = key.first;
-    verdict.table = key.second;
+    verdict.group = key.group;
+    verdict.table = key.table;
+    verdict.when = key.when;
     verdict.points = rows.size();
 
     // Worst relative to its own bound, which differs between points of a delay table

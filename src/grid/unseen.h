@@ -3,6 +3,7 @@
 #include <cstddef>
 #include <optional>
 #include <string>
+#include <tuple>
 #include <utility>
 #include <vector>
 
@@ -50,6 +51,7 @@ std::vector<UnseenPoint> shard_points(const std::vector<UnseenPoint>& points, co
 
 struct UnseenTable {
   std::string group, pin, related_pin, timing_type, table;
+  std::string when;  // side state; empty for a table without one and for an unconditioned table
   std::vector<double> index_1, index_2;
   std::vector<std::vector<double>> values;  // values[i][j] belongs to index_1[i] and index_2[j]
 };
@@ -58,14 +60,17 @@ struct UnseenTable {
 // when the table has no rows, rows disagree on pin or timing type, an entry is given twice,
 // an entry of the grid is missing or has no value, or an axis has fewer than two points.
 // Every entry of the table that the rows hold has a value
-bool table_complete(const std::vector<LedgerRow>& rows, const std::string& group, const std::string& table);
+// A table is its group, table name and side state (`when`, empty for none or unconditioned)
+bool table_complete(const std::vector<LedgerRow>& rows, const std::string& group, const std::string& table,
+                    const std::string& when = "");
 
 // The first entry of the table without a value, as "DATA:CLOCK (status)"; empty when complete
 std::string first_entry_without_value(const std::vector<LedgerRow>& rows, const std::string& group,
-                                      const std::string& table);
+                                      const std::string& table, const std::string& when = "");
 
 UnseenTable table_from_rows(const std::vector<LedgerRow>& rows, const std::string& group,
-                            const std::string& table, const std::string& source = "ledger");
+                            const std::string& table, const std::string& source = "ledger",
+                            const std::string& when = "");
 
 double interpolate_unseen(const UnseenTable& table, double index_1, double index_2);
 
@@ -73,6 +78,8 @@ double interpolate_unseen(const UnseenTable& table, double index_1, double index
 
 struct UnseenResult {
   std::string group, pin, related_pin, timing_type, table;
+  std::string when;    // side state of a measured point; empty for none and for unconditioned points
+  std::string set_by;  // unconditioned points: the side state whose direct value is the larger
   double index_1 = 0, index_2 = 0;
   double interpolated = 0;
   std::optional<double> direct;
@@ -89,6 +96,14 @@ struct UnseenResult {
 // (status "error: not measured"). Throws InputError when a point lies outside the table.
 std::vector<UnseenResult> plan_unseen(const UnseenTable& table,
                                       const std::vector<UnseenPoint>& points);
+
+// The unconditioned table's points, from its side states' points without a run: at each point the
+// interpolation of the unconditioned ledger table (rows with set_by) against the larger of the side
+// states' direct values, taking the figures of the state that set it (the first on a tie). A point
+// where a state has no direct value has none either. Throws InputError when the states' points differ.
+std::vector<UnseenResult> unconditioned_unseen(const std::vector<UnseenResult>& rows,
+                                               const std::vector<LedgerRow>& ledger, const std::string& group,
+                                               const std::string& table, const std::vector<std::string>& whens);
 
 // ledger/CRITERION/CELL.unseen.csv, or a job part of it when group is set
 struct UnseenFile {
@@ -125,7 +140,7 @@ double unseen_bound_ps(const std::string& table, double direct_ps);
 bool within_unseen_bound(const std::string& table, double error_ps, double direct_ps);
 
 struct UnseenVerdict {
-  std::string group, table;
+  std::string group, table, when;
   std::size_t points = 0;
   bool pass = false;
   double worst_error_ps = 0;  // signed error of the point furthest out relative to its bound
@@ -137,9 +152,17 @@ struct UnseenVerdict {
 // its ledger_sha256 is not `ledger_sha256` (stale), when it is a job part, when an expected
 // table does not have exactly points_per_table points, or when it holds a table not expected.
 // With no expected table, the file must hold no point.
+// An expected table: group, table name and when (empty for none or unconditioned)
+struct UnseenTableKey {
+  std::string group, table, when;
+  bool operator<(const UnseenTableKey& other) const {
+    return std::tie(group, table, when) < std::tie(other.group, other.table, other.when);
+  }
+};
+
 std::vector<UnseenVerdict> judge_unseen(
     const UnseenFile& file, const std::string& ledger_sha256,
-    const std::vector<std::pair<std::string, std::string>>& expected_tables,
+    const std::vector<UnseenTableKey>& expected_tables,
     std::size_t points_per_table);
 
 // CI measures the fixed list again from an empty cache and compares with the committed direct

@@ -25,8 +25,14 @@ constexpr int kMaxStepDivisor = 1 << kMaxStepRetries;
 const char* const kHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,step_divisor,"
     "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status,"
+    "reference_nonmonotone,when,set_by";
+constexpr std::size_t kFieldCount = 21;
+// Ledgers written before side states: every table had none
+const char* const kSecondHeader =
+    "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,step_divisor,"
+    "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status,"
     "reference_nonmonotone";
-constexpr std::size_t kFieldCount = 19;
+constexpr std::size_t kSecondFieldCount = 19;
 // Ledgers written before entries could be measured again at a finer step, and before the
 // reference recorded non-monotone push-out. Each of their constraint entries was measured at
 // the full step.
@@ -37,8 +43,8 @@ constexpr std::size_t kFirstFieldCount = 17;
 const char* const kPartPrefix = "# part ";
 
 const char* const kReferenceHeader =
-    "index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,pushout_nonmonotone,status";
-constexpr std::size_t kReferenceFieldCount = 11;
+    "when,index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,pushout_nonmonotone,status";
+constexpr std::size_t kReferenceFieldCount = 12;
 const char* const kReferencePrefix = "# reference ";
 
 // Row checks
@@ -122,6 +128,8 @@ std::string row_problem(const LedgerRow& row, bool in_part) {
   if (!std::isfinite(row.index_1) || !std::isfinite(row.index_2)) return "index is not a finite number";
   if (row.has_value && !std::isfinite(row.value)) return "value is not a finite number";
   if (row.runs < 0) return "negative runs";
+  if (!row.set_by.empty() && !row.when.empty()) return "a row with set_by is unconditioned and has no when";
+  if (!row.set_by.empty() && in_part) return "set_by in a ledger part, which holds measured rows only";
   if (row.cache_hits < 0) return "negative cache_hits";
   if (!status_known(row.status))
     return "unknown status '" + row.status + "' (expected ok, cliff, error: ... or unconverged: ...)";
@@ -169,8 +177,8 @@ std::string entry_problem(const ReferenceEntry& entry) {
 }
 
 bool row_less(const LedgerRow& a, const LedgerRow& b) {
-  return std::tie(a.group, a.table, a.index_1, a.index_2, a.pin, a.related_pin, a.timing_type) <
-         std::tie(b.group, b.table, b.index_1, b.index_2, b.pin, b.related_pin, b.timing_type);
+  return std::tie(a.group, a.table, a.when, a.index_1, a.index_2, a.pin, a.related_pin, a.timing_type) <
+         std::tie(b.group, b.table, b.when, b.index_1, b.index_2, b.pin, b.related_pin, b.timing_type);
 }
 
 void sort_rows(std::vector<LedgerRow>& rows) { std::stable_sort(rows.begin(), rows.end(), row_less); }
@@ -179,16 +187,18 @@ void sort_rows(std::vector<LedgerRow>& rows) { std::stable_sort(rows.begin(), ro
 
 std::vector<LedgerRow> read_body(std::istream& in, const std::string& path, int& number,
                                  const std::string* group = nullptr) {
-  bool first_format = read_csv_header_of(in, path, number, {kHeader, kFirstHeader}) == 1;
+  int format = read_csv_header_of(in, path, number, {kHeader, kSecondHeader, kFirstHeader});
+  std::size_t count = format == 0 ? kFieldCount : format == 1 ? kSecondFieldCount : kFirstFieldCount;
 
   std::vector<LedgerRow> rows;
   std::vector<std::string> fields;
-  while (read_csv_row(in, path, number, first_format ? kFirstFieldCount : kFieldCount, fields)) {
-    if (first_format) {
+  while (read_csv_row(in, path, number, count, fields)) {
+    if (format == 2) {
       bool constraint = is_constraint_table(fields[4]);
       fields.insert(fields.begin() + 11, constraint ? "1" : "");
       fields.push_back("");
     }
+    if (format != 0) fields.insert(fields.end(), {"", ""});
     LedgerRow row;
     row.group = fields[0];
     row.pin = fields[1];
@@ -210,6 +220,8 @@ std::vector<LedgerRow> read_body(std::istream& in, const std::string& path, int&
     row.reference_runs = parse_optional_count(fields[16], "reference_runs", path, number);
     row.reference_status = fields[17];
     row.reference_nonmonotone = fields[18];
+    row.when = fields[19];
+    row.set_by = fields[20];
 
     std::string problem = row_problem(row, group != nullptr);
     if (!problem.empty()) throw input_error(path, number, problem);
@@ -230,7 +242,8 @@ void write_body(std::ostream& out, const std::string& path, std::vector<LedgerRo
     row.reference_status = one_line(row.reference_status);
 
     std::string problem = row_problem(row, in_part);
-    for (const std::string* text : {&row.group, &row.pin, &row.related_pin, &row.timing_type, &row.table})
+    for (const std::string* text : {&row.group, &row.pin, &row.related_pin, &row.timing_type, &row.table,
+                                    &row.when, &row.set_by})
       if (text->find_first_of("\r\n") != std::string::npos) problem = "line break in a text field";
     if (!problem.empty())
       throw std::runtime_error("ledger " + path + ": row " + std::to_string(i + 1) + " (" +
@@ -249,7 +262,8 @@ void write_body(std::ostream& out, const std::string& path, std::vector<LedgerRo
         << optional_number("%g", row.reference_coarse_ps) << ','
         << optional_number("%g", row.reference_fine_ps) << ','
         << (row.reference_runs ? std::to_string(*row.reference_runs) : std::string()) << ','
-        << csv_field(row.reference_status) << ',' << row.reference_nonmonotone << '\n';
+        << csv_field(row.reference_status) << ',' << row.reference_nonmonotone << ',' << csv_field(row.when)
+        << ',' << csv_field(row.set_by) << '\n';
   }
 }
 
@@ -302,6 +316,8 @@ void write_key_line(std::ostream& out, const std::string& path, const std::strin
   }
   out << '\n';
 }
+
+std::string when_text(const std::string& when) { return when.empty() ? "" : " when \"" + when + "\""; }
 
 std::string part_name(const LedgerPart& part) {
   if (!part.path.empty()) return part.path;
@@ -384,10 +400,12 @@ ReferencePart read_reference_part(const std::string& path) {
   int number = 1;
   read_csv_header(in, path, number, kReferenceHeader);
 
-  std::map<std::pair<double, double>, int> lines;
+  std::map<std::tuple<std::string, double, double>, int> lines;
   std::vector<std::string> fields;
   while (read_csv_row(in, path, number, kReferenceFieldCount, fields)) {
     ReferenceEntry entry;
+    entry.when = fields.front();
+    fields.erase(fields.begin());
     entry.index_1 = parse_number(fields[0], "index_1", path, number);
     entry.index_2 = parse_number(fields[1], "index_2", path, number);
     entry.origin_ps = parse_optional_number(fields[2], "origin", path, number);
@@ -402,10 +420,10 @@ ReferencePart read_reference_part(const std::string& path) {
 
     std::string problem = entry_problem(entry);
     if (!problem.empty()) throw input_error(path, number, problem);
-    auto [found, added] = lines.emplace(std::make_pair(entry.index_1, entry.index_2), number);
+    auto [found, added] = lines.emplace(std::make_tuple(entry.when, entry.index_1, entry.index_2), number);
     if (!added)
       throw input_error(path, number,
-                        "entry " + entry_text(part.group, entry.index_1, entry.index_2) +
+                        "entry " + entry_text(part.group, entry.index_1, entry.index_2) + when_text(entry.when) +
                             " is also on line " + std::to_string(found->second));
     part.entries.push_back(entry);
   }
@@ -422,7 +440,7 @@ void write_reference_part(const std::string& path, const ReferencePart& part) {
 
   std::vector<ReferenceEntry> entries = part.entries;
   std::stable_sort(entries.begin(), entries.end(), [](const ReferenceEntry& a, const ReferenceEntry& b) {
-    return std::tie(a.index_1, a.index_2) < std::tie(b.index_1, b.index_2);
+    return std::tie(a.when, a.index_1, a.index_2) < std::tie(b.when, b.index_1, b.index_2);
   });
 
   out << kReferenceHeader << '\n';
@@ -431,21 +449,76 @@ void write_reference_part(const std::string& path, const ReferencePart& part) {
     entry.status = one_line(entry.status);
 
     std::string problem = entry_problem(entry);
-    if (problem.empty() && i > 0 && entry.index_1 == entries[i - 1].index_1 &&
+    if (problem.empty() && i > 0 && entry.when == entries[i - 1].when && entry.index_1 == entries[i - 1].index_1 &&
         entry.index_2 == entries[i - 1].index_2)
       problem = "given twice";
     if (!problem.empty())
       throw std::runtime_error("reference part " + path + ": entry " +
                                entry_text(part.group, entry.index_1, entry.index_2) + ": " + problem);
 
-    out << format_number("%.10g", entry.index_1) << ',' << format_number("%.10g", entry.index_2) << ','
-        << optional_number("%.4f", entry.origin_ps) << ',' << optional_number("%g", entry.coarse_ps)
+    if (entry.when.find_first_of("\r\n") != std::string::npos)
+      throw std::runtime_error("reference part " + path + ": line break in a when");
+    out << csv_field(entry.when) << ',' << format_number("%.10g", entry.index_1) << ','
+        << format_number("%.10g", entry.index_2) << ',' << optional_number("%.4f", entry.origin_ps) << ',' << optional_number("%g", entry.coarse_ps)
         << ',' << optional_number("%g", entry.fine_ps) << ',' << entry.runs << ','
         << entry.cache_hits << ',' << optional_number("%.4f", entry.passfail_ps) << ','
         << optional_number("%.4f", entry.pushout_ps) << ',' << yes_no(entry.pushout_nonmonotone) << ','
         << csv_field(entry.status) << '\n';
   }
   write_via_temporary(path, out.str(), "ledger");
+}
+
+// Unconditioned rows
+
+std::vector<LedgerRow> unconditioned_rows(const std::vector<LedgerRow>& rows, const std::string& group,
+                                          const std::string& table, const std::vector<std::string>& whens) {
+  if (whens.size() < 2) throw std::invalid_argument("unconditioned_rows: fewer than two side states");
+  using Point = std::pair<double, double>;
+  std::vector<std::map<Point, const LedgerRow*>> by_state(whens.size());
+  for (const LedgerRow& row : rows) {
+    if (row.group != group || row.table != table) continue;
+    auto state = std::find(whens.begin(), whens.end(), row.when);
+    if (state == whens.end()) {
+      if (row.when.empty() && row.derived()) continue;
+      throw InputError(group + " " + table + ": row at " + entry_text(group, row.index_1, row.index_2) +
+                       " has side state \"" + row.when + "\", which the cell does not list");
+    }
+    auto& points = by_state[static_cast<std::size_t>(state - whens.begin())];
+    if (!points.emplace(Point(row.index_1, row.index_2), &row).second)
+      throw InputError(group + " " + table + ": " + entry_text(group, row.index_1, row.index_2) +
+                       when_text(row.when) + " is given twice");
+  }
+  for (std::size_t i = 0; i < whens.size(); ++i) {
+    if (by_state[i].empty())
+      throw InputError(group + " " + table + ": side state \"" + whens[i] + "\" has no rows");
+    for (std::size_t j = 0; j < whens.size(); ++j)
+      for (const auto& [point, row] : by_state[i])
+        if (!by_state[j].count(point))
+          throw InputError(group + " " + table + ": " + entry_text(group, point.first, point.second) +
+                           " is measured with \"" + whens[i] + "\" but not with \"" + whens[j] +
+                           "\", so the side states do not share one grid");
+  }
+
+  std::vector<LedgerRow> derived;
+  for (const auto& [point, first] : by_state.front()) {
+    const LedgerRow* setter = nullptr;
+    for (std::size_t i = 0; i < whens.size(); ++i) {
+      const LedgerRow* row = by_state[i].at(point);
+      if (!row->has_value) {
+        setter = row;  // the first state without a value names the gap
+        break;
+      }
+      if (!setter || row->value > setter->value) setter = row;
+    }
+    LedgerRow row = *setter;
+    row.set_by = setter->when;
+    row.when.clear();
+    row.runs = 0;
+    row.cache_hits = 0;
+    if (!setter->has_value) row.status = "error: no value with \"" + setter->when + "\"";
+    derived.push_back(row);
+  }
+  return derived;
 }
 
 // Join
@@ -522,7 +595,7 @@ std::vector<LedgerRow> join_ledger_parts(const std::vector<LedgerPart>& parts,
   check_hash("cell_hash", &LedgerPart::cell_hash);
 
   // Reference entries of the same cell, code and cell description
-  using EntryKey = std::tuple<std::string, double, double>;
+  using EntryKey = std::tuple<std::string, std::string, double, double>;
   std::map<EntryKey, std::pair<const ReferenceEntry*, const ReferencePart*>> reference_of;
   for (const ReferencePart& reference : references) {
     std::string name = reference_name(reference);
@@ -542,10 +615,10 @@ std::vector<LedgerRow> join_ledger_parts(const std::vector<LedgerPart>& parts,
                               " of the ledger parts, so the reference part is outdated");
     }
     for (const ReferenceEntry& entry : reference.entries) {
-      std::string label = entry_text(reference.group, entry.index_1, entry.index_2);
+      std::string label = entry_text(reference.group, entry.index_1, entry.index_2) + when_text(entry.when);
       std::string problem = entry_problem(entry);
       if (!problem.empty()) throw input_error(name, 0, "reference entry " + label + ": " + problem);
-      auto [found, added] = reference_of.emplace(EntryKey(reference.group, entry.index_1, entry.index_2),
+      auto [found, added] = reference_of.emplace(EntryKey(reference.group, entry.when, entry.index_1, entry.index_2),
                                                  std::make_pair(&entry, &reference));
       if (!added)
         throw input_error(name, 0,
@@ -563,7 +636,7 @@ std::vector<LedgerRow> join_ledger_parts(const std::vector<LedgerPart>& parts,
 
   // Rows
   std::vector<LedgerRow> rows;
-  std::map<std::tuple<std::string, std::string, std::string, std::string, double, double>,
+  std::map<std::tuple<std::string, std::string, std::string, std::string, std::string, double, double>,
            const LedgerPart*>
       seen;
   for (const LedgerPart& part : parts) {
@@ -573,8 +646,8 @@ std::vector<LedgerRow> join_ledger_parts(const std::vector<LedgerPart>& parts,
                           "row group " + row.group + " differs from the part group " + part.group);
       std::string label = row.pin + " " + row.related_pin + " " + row.timing_type + " " + row.table +
                           " (" + format_number("%g", row.index_1) + ", " +
-                          format_number("%g", row.index_2) + ")";
-      auto key = std::make_tuple(row.pin, row.related_pin, row.timing_type, row.table, row.index_1,
+                          format_number("%g", row.index_2) + ")" + when_text(row.when);
+      auto key = std::make_tuple(row.pin, row.related_pin, row.timing_type, row.table, row.when, row.index_1,
                                  row.index_2);
       auto [found, added] = seen.emplace(key, &part);
       if (!added)
@@ -585,10 +658,11 @@ std::vector<LedgerRow> join_ledger_parts(const std::vector<LedgerPart>& parts,
 
       LedgerRow joined = row;
       if (is_constraint_table(row.table)) {
-        auto reference = reference_of.find(EntryKey(row.group, row.index_1, row.index_2));
+        auto reference = reference_of.find(EntryKey(row.group, row.when, row.index_1, row.index_2));
         if (reference == reference_of.end())
           throw input_error(part_name(part), 0,
-                            "no reference entry for " + entry_text(row.group, row.index_1, row.index_2));
+                            "no reference entry for " + entry_text(row.group, row.index_1, row.index_2) +
+                                when_text(row.when));
         const ReferenceEntry& entry = *reference->second.first;
         joined.reference_ps = reference_for(part, entry);
         joined.reference_origin_ps = entry.origin_ps;

@@ -31,6 +31,12 @@ struct LedgerRow {
   std::optional<int> reference_runs;
   std::string reference_status;  // ok, error: ...
   std::string reference_nonmonotone;  // push-out rows: yes when push-out passed again nearer the edge
+
+  // Side states: a measured row names its state's `when`. An unconditioned row derived from them
+  // has no `when` and names in set_by the state whose value it took; it costs no run.
+  std::string when;
+  std::string set_by;
+  bool derived() const { return !set_by.empty(); }
 };
 
 // A constraint or delay status that carries a value
@@ -48,6 +54,7 @@ struct LedgerPart {
 
 // One entry's linear sweep, which serves both criteria
 struct ReferenceEntry {
+  std::string when;  // side state, empty where the table has none
   double index_1 = 0, index_2 = 0;
   std::optional<double> origin_ps, coarse_ps, fine_ps;
   int runs = 0, cache_hits = 0;
@@ -74,6 +81,13 @@ void write_reference_part(const std::string& path, const ReferencePart& part);
 
 // Joins the parts of one cell and criterion and fills every constraint row with its reference
 // figures; throws on a missing, duplicate or outdated group or reference entry
+// The unconditioned table of one group and table from its side states' rows (in the order of the
+// cell description): at every point the larger value, taking the figures of the state that set it
+// and the first state on a tie. A point where a state has no value has none either, and names that
+// state. Throws InputError when the states were not measured at the same points.
+std::vector<LedgerRow> unconditioned_rows(const std::vector<LedgerRow>& rows, const std::string& group,
+                                          const std::string& table, const std::vector<std::string>& whens);
+
 std::vector<LedgerRow> join_ledger_parts(const std::vector<LedgerPart>& parts,
                                          const std::vector<std::string>& expected_groups,
                                          const std::vector<ReferencePart>& references);

@@ -63,16 +63,56 @@ ArcClass constraint_arc_class(const CellConfig& cell, const std::string& timing_
   return timing_type.rfind("setup", 0) == 0 ? ArcClass::ClosingEdge : ArcClass::Glitch;
 }
 
-ConstraintTable parse_constraint_group(const CellConfig& cell, const std::string& group) {
+static const ArcConfig& constraint_arc(const CellConfig& cell, const std::string& group, bool& rising) {
   for (const auto& arc : cell.arcs) {
     if (arc.kind != "constraint") continue;
-    for (bool rising : {true, false}) {
-      ConstraintTable table{arc.timing_type, arc.pin, arc.related_pin, rising,
-                            constraint_arc_class(cell, arc.timing_type, arc.related_pin)};
-      if (table.group() == group) return table;
+    for (bool edge : {true, false}) {
+      if (arc.timing_type + "." + arc.pin + "." + (edge ? "rise" : "fall") == group) {
+        rising = edge;
+        return arc;
+      }
     }
   }
   throw InputError(cell.path + ": no constraint group '" + group + "' in this cell");
+}
+
+ConstraintTable parse_constraint_group(const CellConfig& cell, const std::string& group) {
+  bool rising = true;
+  const ArcConfig& arc = constraint_arc(cell, group, rising);
+  ConstraintTable table;
+  table.timing_type = arc.timing_type;
+  table.pin = arc.pin;
+  table.related_pin = arc.related_pin;
+  table.data_rising = rising;
+  table.arc_class = constraint_arc_class(cell, arc.timing_type, arc.related_pin);
+  return table;
+}
+
+std::vector<ConstraintTable> constraint_tables(const CellConfig& cell, const std::string& group) {
+  bool rising = true;
+  const ArcConfig& arc = constraint_arc(cell, group, rising);
+  ConstraintTable plain = parse_constraint_group(cell, group);
+  if (arc.sides.empty()) return {plain};
+  std::vector<ConstraintTable> tables;
+  for (const SideState& side : arc.sides) {
+    ConstraintTable table = plain;
+    table.side = side;
+    tables.push_back(table);
+  }
+  return tables;
+}
+
+ConstraintTable constraint_table(const CellConfig& cell, const std::string& group, const std::string& when) {
+  std::vector<ConstraintTable> tables = constraint_tables(cell, group);
+  std::string listed;
+  for (const ConstraintTable& table : tables) {
+    if (!table.side && when.empty()) return table;
+    if (table.side && (table.side->when == when || table.side->label() == when)) return table;
+    if (table.side) listed += (listed.empty() ? "" : ", ") + ("\"" + table.side->when + "\"");
+  }
+  if (listed.empty())
+    throw InputError(cell.path + ": group " + group + " has no side states, so no when \"" + when + "\"");
+  throw InputError(cell.path + ": group " + group + " has no side state \"" + when + "\"; it has " + listed);
 }
 
 static Judgement judge_glitch_run(const ConstraintPoint& point, const RunFigures& run, double vdd,
@@ -370,11 +410,12 @@ ConstraintPoint ConstraintSearch::point(double data_slew, double clock_slew, dou
   spec.setup = &context_.setup;
   spec.netlist = &context_.netlist;
   spec.title = "pushout-ledger constraint run: " + cell.name + " " + table_.group() +
-               (data_rising == table_.data_rising ? "" : " (opposite data edge)") + ", data slew " +
+               (table_.side ? " when " + table_.side->when : "") + (data_rising == table_.data_rising ? "" : " (opposite data edge)") + ", data slew " +
                number(data_slew) + " ps, clock slew " + number(clock_slew) + " ps, offset " +
                number(offset_ps, "%.4f") + " ps, period " + number(period_ps, "%.2f") + " ps";
   spec.inputs[table_.related_pin] = clock;
   spec.inputs[table_.pin] = data;
+  if (table_.side) spec.held = table_.side->levels;
   spec.output = cell.output;
   spec.load_ff = context_.delay_index_2.front();
   spec.stop_ps = std::max(test_edge + std::max(4 * nominal, clock_ramp / 2 + 3 * nominal),

@@ -56,8 +56,10 @@ struct ConstraintTable {
   std::string related_pin;
   bool data_rising = true;
   ArcClass arc_class = ArcClass::Edge;
+  std::optional<SideState> side;  // the other inputs' levels, where the arc lists side states
 
   bool setup() const;
+  std::string when() const { return side ? side->when : ""; }
   bool by_offset() const { return arc_class == ArcClass::Glitch; }
   bool clock_rising() const;
   std::string table_name() const;  // rise_constraint or fall_constraint
@@ -67,7 +69,12 @@ struct ConstraintTable {
 // Latch arcs at the closing edge: setup is a closing-edge arc, hold a glitch arc
 ArcClass constraint_arc_class(const CellConfig& cell, const std::string& timing_type,
                               const std::string& related_pin);
+// The group's arc with no side state chosen: for its timing type, pin, edge and class
 ConstraintTable parse_constraint_group(const CellConfig& cell, const std::string& group);
+// One table a side state, in the order of the cell description, or one table where the arc has none
+std::vector<ConstraintTable> constraint_tables(const CellConfig& cell, const std::string& group);
+// The table of one side state, named by its when or its label (SE0_SI1); empty when the arc has none
+ConstraintTable constraint_table(const CellConfig& cell, const std::string& group, const std::string& when);
 
 // A planned run: its deck and where its test edge lies
 struct ConstraintPoint {

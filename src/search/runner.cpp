@@ -63,6 +63,7 @@ RunFigures Runner::run(const DeckSpec& spec) {
   for (const auto& [pin, stimulus] : spec.inputs) {
     shape += " " + pin + ":" + std::to_string(stimulus.edges.size());
   }
+  for (const auto& [pin, high] : spec.held) shape += " " + pin + "=" + (high ? "1" : "0");
   try {
     auto& simulator = session();
     if (shape != loaded_shape_ || simulator.restarts() != loaded_restarts_) {

@@ -47,6 +47,18 @@ std::string pwl_values(const Stimulus& stimulus, double vdd) {
   return text;
 }
 
+std::string held_source_lines(const DeckSpec& spec) {
+  if (spec.held.empty()) return "";
+  std::string text;
+  for (const auto& [pin, high] : spec.held) {
+    if (pin == spec.clock_pin || pin == spec.data_pin || spec.inputs.count(pin))
+      throw std::logic_error(spec.kind + " deck holds pin '" + pin + "', which it also drives");
+    text += (text.empty() ? "" : "\n") + source_name(pin) + " " + lower(pin) + " 0 " +
+            format_number(high ? spec.setup->vdd : 0);
+  }
+  return text;
+}
+
 static std::map<std::string, std::string> deck_values(const DeckSpec& spec) {
   const auto& setup = *spec.setup;
   auto input = [&](const std::string& pin, const char* role) -> const Stimulus& {
@@ -81,6 +93,7 @@ static std::map<std::string, std::string> deck_values(const DeckSpec& spec) {
   values["stop"] = format_ps(spec.stop_ps);
   values["max_step"] = format_ps(spec.max_step_ps);
   values["osdi"] = setup.osdi_path;
+  values["held_sources"] = held_source_lines(spec);
   return values;
 }
 

@@ -2,6 +2,7 @@
 
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "kit/netlist.h"
@@ -51,6 +52,8 @@ struct DeckSpec {
   std::map<std::string, Stimulus> inputs;  // by pin
   std::string clock_pin;                   // the two inputs that the templates drive
   std::string data_pin;
+  // Every other input, held at its level for the whole run by a source of its own (a side state)
+  std::vector<std::pair<std::string, bool>> held;
   std::string output;
   double load_ff = 0;
   double stop_ps = 0;
@@ -64,6 +67,8 @@ struct DeckSpec {
 std::string format_ps(double ps);
 std::string source_name(const std::string& pin);
 std::string pwl_values(const Stimulus& stimulus, double vdd);
+// One DC source a held input; empty where there is none, which leaves the template's line out
+std::string held_source_lines(const DeckSpec& spec);
 
 // The filled template: the point for batch ngspice, printing its figures with .meas
 std::string standalone_deck(const DeckSpec& spec);

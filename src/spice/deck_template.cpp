@@ -42,7 +42,7 @@ std::vector<Field> fields_of(const std::string& name, int number, const std::str
 const std::set<std::string> kCommonFields = {
     "title", "temperature", "models",     "netlist", "vdd",         "clock_node", "clock_pwl", "data_node",
     "data_pwl", "ports",     "cell",      "output_node", "load_ff", "step",       "stop",      "max_step",
-    "osdi"};
+    "osdi",     "held_sources"};
 
 std::set<std::string> with_common(std::set<std::string> own) {
   own.insert(kCommonFields.begin(), kCommonFields.end());
@@ -110,7 +110,13 @@ std::string fill_deck_template(const DeckTemplate& deck, const std::map<std::str
   for (std::size_t i = 0; i < deck.lines.size(); ++i) {
     const std::string& line = deck.lines[i];
     std::size_t at = 0;
-    for (const Field& field : fields_of(deck.name, static_cast<int>(i) + 1, line)) {
+    // A line that is one field alone, filled with nothing, is left out (no held inputs)
+    std::vector<Field> line_fields = fields_of(deck.name, static_cast<int>(i) + 1, line);
+    if (line_fields.size() == 1 && line_fields.front().begin == 0 && line_fields.front().end == line.size()) {
+      auto value = values.find(line_fields.front().name);
+      if (value != values.end() && value->second.empty()) continue;
+    }
+    for (const Field& field : line_fields) {
       auto value = values.find(field.name);
       if (value == values.end())
         throw template_error(deck.name, static_cast<int>(i) + 1, "field {" + field.name + "} left unfilled");

@@ -98,12 +98,12 @@ pl::UnseenFile results(const std::vector<pl::UnseenResult>& rows, const std::str
   return file;
 }
 
-const std::vector<std::pair<std::string, std::string>> kSetupTable = {
+const std::vector<pl::UnseenTableKey> kSetupTable = {
     {"setup_rising.D.rise", "rise_constraint"}};
-const std::vector<std::pair<std::string, std::string>> kDelayTable = {{"delay.CLK.QN", "cell_rise"}};
+const std::vector<pl::UnseenTableKey> kDelayTable = {{"delay.CLK.QN", "cell_rise"}};
 
 pl::UnseenVerdict judge_one(const pl::UnseenFile& file,
-                            const std::vector<std::pair<std::string, std::string>>& expected) {
+                            const std::vector<pl::UnseenTableKey>& expected) {
   std::vector<pl::UnseenVerdict> verdicts =
       pl::judge_unseen(file, kHashOne, expected, file.rows.size());
   EXPECT_EQ(verdicts.size(), 1u);

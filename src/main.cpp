@@ -23,6 +23,7 @@
 #include "search/delay.h"
 #include "search/linear.h"
 #include "check/replay.h"
+#include "grid/joint.h"
 #include "grid/refine.h"
 #include "grid/unseen.h"
 #include "check/accuracy.h"
@@ -142,9 +143,12 @@ std::vector<Entry> snake(const CellContext& context) {
   return order;
 }
 
+std::string when_suffix(const std::string& when) { return when.empty() ? "" : " when " + when; }
+
 LedgerRow constraint_row(const ConstraintTable& table, const Entry& entry, const EntryResult& result) {
   LedgerRow row;
   row.group = table.group();
+  row.when = table.when();
   row.pin = table.pin;
   row.related_pin = table.related_pin;
   row.timing_type = table.timing_type;
@@ -172,49 +176,19 @@ std::string points_text(const std::vector<double>& points) {
   return text.empty() ? "none" : text;
 }
 
+// The side states of a delay arc by when, or one empty when where it has none
+std::vector<std::string> delay_whens(const ArcConfig& arc) {
+  if (arc.sides.empty()) return {""};
+  std::vector<std::string> whens;
+  for (const SideState& side : arc.sides) whens.push_back(side.when);
+  return whens;
+}
+
 const ArcConfig& delay_arc(const CellContext& context, const std::string& group) {
   for (const auto& arc : context.cell.arcs) {
     if (arc.kind == "delay" && "delay." + arc.related_pin + "." + arc.pin == group) return arc;
   }
   throw InputError(context.cell.path + ": no delay group '" + group + "'");
-}
-
-// Plans refinement of every table of a group on its shipped grid; the plans' midpoints are
-// merged, because one run or one bisection serves all tables of the group
-struct GroupPlan {
-  std::vector<double> insert_1;
-  std::vector<double> insert_2;
-  std::string stop;  // why refinement ends here, empty while it goes on
-};
-
-GroupPlan plan_group(const std::vector<LedgerRow>& rows, const std::vector<std::string>& tables,
-                     const std::vector<double>& shipped_1, const std::vector<double>& shipped_2,
-                     const ErrorBound& bound, const std::string& group) {
-  GroupPlan result;
-  std::set<double> insert_1;
-  std::set<double> insert_2;
-  for (const auto& name : tables) {
-    if (!table_complete(rows, group, name)) {
-      result.stop = name + " has an entry without value";
-      return result;
-    }
-    UnseenTable grid = table_from_rows(rows, group, name);
-    RefinementPlan plan = plan_refinement(shipped_1, shipped_2, grid.index_1, grid.index_2, grid.values, bound);
-    std::fprintf(stderr, "refinement %s %s: largest estimate %.3f ps against %.3f ps on axis %d in [%g, %g]%s\n",
-                 group.c_str(), name.c_str(), plan.largest.estimate_ps, plan.largest.half_bound_ps,
-                 plan.largest.axis, plan.largest.from, plan.largest.to,
-                 plan.misses ? (", " + plan.reason).c_str() : "");
-    if (plan.misses) {
-      result.stop = name + ": " + plan.reason;
-      return result;
-    }
-    insert_1.insert(plan.insert_1.begin(), plan.insert_1.end());
-    insert_2.insert(plan.insert_2.begin(), plan.insert_2.end());
-  }
-  result.insert_1.assign(insert_1.begin(), insert_1.end());
-  result.insert_2.assign(insert_2.begin(), insert_2.end());
-  if (result.insert_1.empty() && result.insert_2.empty()) result.stop = "no interval needs a point";
-  return result;
 }
 
 int characterise(const std::string& cell_path, const std::string& criterion_text, const std::string& group,
@@ -235,13 +209,27 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
     part.rows = measure_pin_capacitances(context, runner, group);
   } else if (group.rfind("delay.", 0) == 0) {
     const ArcConfig& arc = delay_arc(context, group);
-    part.rows = measure_delay_arc(context, runner, arc, group, true);
+    // Each side state is measured whole; the written table is their slower value at every point
+    auto measure_all = [&](const CellContext& grid) {
+      if (arc.sides.empty()) return measure_delay_arc(grid, runner, arc, group, true);
+      std::vector<LedgerRow> rows;
+      for (const SideState& side : arc.sides) {
+        auto state_rows = measure_delay_arc(grid, runner, arc, group, true, &side);
+        rows.insert(rows.end(), state_rows.begin(), state_rows.end());
+      }
+      return rows;
+    };
+    part.rows = measure_all(context);
 
     // Every run gives all four tables, so the refined grid is measured whole; known points come from the cache
     CellContext refined = context;
     for (int round = 0; refine; ++round) {
-      GroupPlan plan = plan_group(part.rows, {"cell_rise", "cell_fall", "rise_transition", "fall_transition"},
-                                  context.delay_index_1, context.delay_index_2, delay_bound(), group);
+      std::vector<GroupTable> tables;
+      for (const std::string& when : delay_whens(arc))
+        for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+          tables.push_back({name, when});
+      GroupPlan plan = plan_group(part.rows, tables, context.delay_index_1, context.delay_index_2, delay_bound(),
+                                  group);
       if (!plan.stop.empty()) {
         std::fprintf(stderr, "refinement %s ends after %d rounds: %s\n", group.c_str(), round, plan.stop.c_str());
         break;
@@ -250,36 +238,42 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
                    points_text(plan.insert_1).c_str(), points_text(plan.insert_2).c_str());
       refined.delay_index_1 = merged(refined.delay_index_1, plan.insert_1);
       refined.delay_index_2 = merged(refined.delay_index_2, plan.insert_2);
-      part.rows = measure_delay_arc(refined, runner, arc, group, true);
+      part.rows = measure_all(refined);
     }
   } else {
-    ConstraintTable table = parse_constraint_group(context.cell, group);
-    ConstraintSearch search(context, runner, table);
+    // Every side state is its own table; all of them are refined together on one grid
+    std::vector<ConstraintTable> tables = constraint_tables(context.cell, group);
+    std::vector<std::unique_ptr<ConstraintSearch>> searches;
+    for (const ConstraintTable& table : tables)
+      searches.push_back(std::make_unique<ConstraintSearch>(context, runner, table));
     std::vector<Entry> order = entries_text.empty() ? snake(context) : parse_entries(entries_text);
-    // Each entry starts warm from the entries measured before it, except in a fixed list
-    std::vector<Neighbour> known;
+    // Each entry starts warm from the entries of its own table measured before it, except in a fixed list
+    std::vector<std::vector<Neighbour>> known(tables.size());
     size_t done = 0;
-    auto measure_entry = [&](const Entry& entry, size_t total) {
+    size_t total = order.size() * tables.size();
+    auto measure_entry = [&](size_t index, const Entry& entry) {
+      const ConstraintTable& table = tables[index];
       auto entry_start = std::chrono::steady_clock::now();
       SearchOptions options;
       std::optional<double> warm;
       std::string start = "cold bracket";
       if (entries_text.empty()) {
-        WarmBracket bracket = warm_bracket(entry.data_slew, entry.clock_slew, known);
+        WarmBracket bracket = warm_bracket(entry.data_slew, entry.clock_slew, known[index]);
         warm = bracket.centre_ps;
         options.warm_width_ps = bracket.half_width_ps;
         start = bracket.note;
       }
-      EntryResult result = search.measure(entry.data_slew, entry.clock_slew, criterion, warm, options);
+      EntryResult result = searches[index]->measure(entry.data_slew, entry.clock_slew, criterion, warm, options);
       part.rows.push_back(constraint_row(table, entry, result));
-      known.push_back({entry.data_slew, entry.clock_slew, result.value_ps, result.ok});
+      known[index].push_back({entry.data_slew, entry.clock_slew, result.value_ps, result.ok});
       ++done;
       double seconds = seconds_since(entry_start);
+      std::string shown = group + when_suffix(table.when());
       std::fprintf(stderr, "[%zu/%zu] %s %s data %g ps clock %g ps: %s (%d runs, %d cached, %.1f s) %s; %s\n", done,
-                   total, part.criterion.c_str(), group.c_str(), entry.data_slew, entry.clock_slew,
+                   total, part.criterion.c_str(), shown.c_str(), entry.data_slew, entry.clock_slew,
                    result.ok ? (format(result.value_ps) + " ps").c_str() : "no value", result.runs,
                    result.cache_hits, seconds, result.status.c_str(), start.c_str());
-      print_progress(progress_line(ProgressEntry{context.cell.name, "", part.criterion, group, entry.data_slew,
+      print_progress(progress_line(ProgressEntry{context.cell.name, "", part.criterion, shown, entry.data_slew,
                                                  entry.clock_slew, result.ok ? format(result.value_ps) + " ps" : "",
                                                  result.status, result.runs, seconds, done, total}));
     };
@@ -289,14 +283,17 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
         throw InputError("entry " + format(entry.data_slew, "%g") + ":" + format(entry.clock_slew, "%g") +
                          " is not on the constraint grid of " + context.liberty_path);
       }
-      measure_entry(entry, order.size());
     }
+    for (size_t index = 0; index < tables.size(); ++index)
+      for (const auto& entry : order) measure_entry(index, entry);
 
-    // New entries in snake order over the refined grid
+    // New entries in snake order over the refined grid, in every side state
     CellContext refined = context;
+    std::vector<GroupTable> group_tables;
+    for (const ConstraintTable& table : tables) group_tables.push_back({table.table_name(), table.when()});
     for (int round = 0; refine && entries_text.empty(); ++round) {
-      GroupPlan plan = plan_group(part.rows, {table.table_name()}, context.constraint_index_1,
-                                  context.constraint_index_2, constraint_bound(), group);
+      GroupPlan plan = plan_group(part.rows, group_tables, context.constraint_index_1, context.constraint_index_2,
+                                  constraint_bound(), group);
       if (!plan.stop.empty()) {
         std::fprintf(stderr, "refinement %s ends after %d rounds: %s\n", group.c_str(), round, plan.stop.c_str());
         break;
@@ -311,7 +308,9 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
       for (const auto& entry : snake(refined)) {
         if (!measured.count({entry.data_slew, entry.clock_slew})) fresh.push_back(entry);
       }
-      for (const auto& entry : fresh) measure_entry(entry, order.size() + fresh.size());
+      total += fresh.size() * tables.size();
+      for (size_t index = 0; index < tables.size(); ++index)
+        for (const auto& entry : fresh) measure_entry(index, entry);
       order.insert(order.end(), fresh.begin(), fresh.end());
     }
   }

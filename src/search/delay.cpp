@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <limits>
+#include <map>
 
 #include "common/error.h"
 
@@ -18,7 +19,8 @@ static std::string number(double value, const char* format = "%.4g") {
 
 namespace {
 
-DelayPoint clock_delay_point(const CellContext& context, const ArcConfig& arc, double clock_slew, double load_ff) {
+DelayPoint clock_delay_point(const CellContext& context, const ArcConfig& arc, double clock_slew, double load_ff,
+                             const SideState* side) {
   const auto& cell = context.cell;
   double fast = context.fastest_ramp();
   double clock_ramp = context.ramp(clock_slew);
@@ -47,6 +49,7 @@ DelayPoint clock_delay_point(const CellContext& context, const ArcConfig& arc, d
     if (other.kind == "constraint" && other.related_pin == arc.related_pin) data_pin = other.pin;
   }
   if (data_pin.empty()) data_pin = cell.data_in;
+  if (side) data_pin = side->drive;
   if (data_pin.empty()) throw InputError(cell.path + ": delay arc has no constrained data pin to drive");
   Stimulus data;
   data.start_high = false;
@@ -65,9 +68,11 @@ DelayPoint clock_delay_point(const CellContext& context, const ArcConfig& arc, d
   spec.setup = &context.setup;
   spec.netlist = &context.netlist;
   spec.title = "pushout-ledger delay run: " + cell.name + " " + arc.related_pin + " to " + arc.pin +
-               ", clock slew " + number(clock_slew) + " ps, load " + number(load_ff) + " fF";
+               (side ? " when " + side->when : "") + ", clock slew " + number(clock_slew) + " ps, load " +
+               number(load_ff) + " fF";
   spec.inputs[arc.related_pin] = clock;
   spec.inputs[data_pin] = data;
+  if (side) spec.held = side->levels;
   spec.output = arc.pin;
   spec.load_ff = load_ff;
   spec.stop_ps = edge_b + clock_ramp / 2 + settle + 4 * nominal;
@@ -166,10 +171,17 @@ DelayPoint transparent_point(const CellContext& context, const ArcConfig& arc, d
 
 }  // namespace
 
-DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double input_slew, double load_ff) {
+DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double input_slew, double load_ff,
+                       const SideState* side) {
   if (arc.kind != "delay") throw InputError(context.cell.path + ": " + arc.timing_type + " arc is not a delay arc");
-  if (arc.timing_type == "combinational") return transparent_point(context, arc, input_slew, load_ff);
-  return clock_delay_point(context, arc, input_slew, load_ff);
+  if (arc.timing_type == "combinational") {
+    if (side) throw InputError(context.cell.path + ": a combinational arc has no side state");
+    return transparent_point(context, arc, input_slew, load_ff);
+  }
+  if (!side && !arc.sides.empty())
+    throw InputError(context.cell.path + ": delay arc " + arc.related_pin + " to " + arc.pin +
+                     " is measured in one of its side states");
+  return clock_delay_point(context, arc, input_slew, load_ff, side);
 }
 
 DelayFigures judge_delay_run(const CellContext& context, const DelayPoint& point, const RunFigures& run) {
@@ -211,7 +223,7 @@ DelayFigures judge_delay_run(const CellContext& context, const DelayPoint& point
 }
 
 std::vector<LedgerRow> measure_delay_arc(const CellContext& context, Runner& runner, const ArcConfig& arc,
-                                         const std::string& group, bool progress) {
+                                         const std::string& group, bool progress, const SideState* side) {
   std::vector<LedgerRow> rows;
   size_t total = context.delay_index_1.size() * context.delay_index_2.size();
   size_t done = 0;
@@ -219,7 +231,7 @@ std::vector<LedgerRow> measure_delay_arc(const CellContext& context, Runner& run
     for (double load : context.delay_index_2) {
       int runs_before = runner.runs();
       int hits_before = runner.cache_hits();
-      auto point = delay_point(context, arc, slew, load);
+      auto point = delay_point(context, arc, slew, load, side);
       auto figures = judge_delay_run(context, point, runner.run(point.spec));
       std::string status = figures.ok ? "ok" : "error: " + figures.reason;
       const std::pair<const char*, double> tables[] = {{"cell_rise", figures.cell_rise},
@@ -233,6 +245,7 @@ std::vector<LedgerRow> measure_delay_arc(const CellContext& context, Runner& run
         row.related_pin = arc.related_pin;
         row.timing_type = arc.timing_type;
         row.table = table;
+        row.when = side ? side->when : "";
         row.index_1 = slew;
         row.index_2 = load;
         row.has_value = figures.ok;
@@ -244,7 +257,8 @@ std::vector<LedgerRow> measure_delay_arc(const CellContext& context, Runner& run
       }
       ++done;
       if (progress) {
-        std::fprintf(stderr, "[%zu/%zu] %s slew %g ps load %g fF: %s\n", done, total, group.c_str(), slew,
+        std::fprintf(stderr, "[%zu/%zu] %s%s slew %g ps load %g fF: %s\n", done, total, group.c_str(),
+                     side ? (" when " + side->when).c_str() : "", slew,
                      load, figures.ok ? ("rise " + number(figures.cell_rise, "%.3f") + " ps fall " +
                                          number(figures.cell_fall, "%.3f") + " ps").c_str()
                                       : status.c_str());
@@ -273,7 +287,38 @@ CapacitancePoint capacitance_point(const CellContext& context, const std::string
     }
   }
   if (clock_pin.empty()) throw InputError(cell.path + ": no constraint arc names the clock and data pins");
+  if (!config.clock && pin != clock_pin) data_pin = pin;
   bool idle_high = cell.idle_high();
+
+  // Held inputs: all low, or the fewest raised that let the moving data pin reach the next state
+  std::vector<std::string> others;
+  for (const auto& entry : cell.pins)
+    if (entry.direction == "input" && !entry.clock && entry.name != clock_pin && entry.name != data_pin)
+      others.push_back(entry.name);
+  std::vector<std::pair<std::string, bool>> held;
+  if (!others.empty()) {
+    std::size_t count = others.size();
+    std::vector<unsigned> masks;
+    for (unsigned mask = 0; mask < (1u << count); ++mask) masks.push_back(mask);
+    std::stable_sort(masks.begin(), masks.end(), [](unsigned a, unsigned b) {
+      return __builtin_popcount(a) < __builtin_popcount(b);
+    });
+    unsigned chosen = 0;
+    for (unsigned mask : masks) {
+      std::map<std::string, bool> levels;
+      for (std::size_t k = 0; k < count; ++k) levels[others[k]] = (mask >> k) & 1u;
+      levels[data_pin] = false;
+      bool low = cell.next_state_level(levels);
+      levels[data_pin] = true;
+      if (cell.next_state_level(levels) != low) {
+        chosen = mask;
+        break;
+      }
+    }
+    for (const auto& entry : cell.pins)
+      for (std::size_t k = 0; k < count; ++k)
+        if (entry.name == others[k]) held.push_back({others[k], ((chosen >> k) & 1u) != 0});
+  }
 
   // The output must hold: the clock rests where the cell holds its state, D moves while only the
   // master of a flop or the closed input of a latch sees it, and CLK toggles with D equal to the
@@ -300,6 +345,7 @@ CapacitancePoint capacitance_point(const CellContext& context, const std::string
   spec.title = "pushout-ledger capacitance run: " + cell.name + " pin " + pin;
   spec.inputs[clock_pin] = clock;
   spec.inputs[data_pin] = data;
+  spec.held = held;
   spec.output = cell.output;
   spec.load_ff = context.delay_index_2.front();
   spec.stop_ps = first + 4 * settle;

@@ -30,13 +30,15 @@ struct DelayFigures {
   double fall_transition = 0;
 };
 
-// Dispatches on the arc's timing_type: rising_edge and falling_edge, or combinational
-DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double input_slew, double load_ff);
+// Dispatches on the arc's timing_type: rising_edge and falling_edge, or combinational. With a side
+// state the clock's arc moves the state's drive pin and holds the others at their levels.
+DelayPoint delay_point(const CellContext& context, const ArcConfig& arc, double input_slew, double load_ff,
+                       const SideState* side = nullptr);
 DelayFigures judge_delay_run(const CellContext& context, const DelayPoint& point, const RunFigures& run);
 
 // Rows of one delay arc over the delay template's grid
 std::vector<LedgerRow> measure_delay_arc(const CellContext& context, Runner& runner, const ArcConfig& arc,
-                                         const std::string& group, bool progress);
+                                         const std::string& group, bool progress, const SideState* side = nullptr);
 
 // Input pin capacitance by charge over swing, in a state where the output holds
 struct CapacitancePoint {
@@ -45,6 +47,8 @@ struct CapacitancePoint {
   std::string fall_window;
 };
 
+// The other data inputs are held low, except that where the pin would not reach the next state
+// the fewest of them are raised that let it (SI needs SE high)
 CapacitancePoint capacitance_point(const CellContext& context, const std::string& pin);
 std::vector<LedgerRow> measure_pin_capacitances(const CellContext& context, Runner& runner,
                                                 const std::string& group);

@@ -93,7 +93,7 @@ $(BUILD)/unseen/$(2)/$(1)/delay.%.csv: ledger/$(2)/$(1).csv $(TOOL) | $(CLUSTER_
 ledger/$(2)/$(1).unseen.csv: ledger/$(2)/$(1).csv \
     $$(foreach group,$$(call delay_groups,$(1)),$(BUILD)/unseen/$(2)/$(1)/$$(group).csv) \
     $$(foreach group,$$(call constraint_groups,$(1)),$$(foreach shard,$(SHARDS),$(BUILD)/unseen/$(2)/$(1)/$$(group)/$$(shard).csv))
-	$(TOOL) unseen-join --ledger $$< --out $$@ $$(filter $(BUILD)/unseen/%,$$^)
+	$(TOOL) unseen-join --cell cells/$(1).toml --ledger $$< --out $$@ $$(filter $(BUILD)/unseen/%,$$^)
 
 lib/$(2)/$(1).lib: ledger/$(2)/$(1).csv ledger/$(2)/$(1).unseen.csv $(TOOL)
 	$(TOOL) liberty --cell cells/$(1).toml --criterion $(2) --ledger $$< --unseen ledger/$(2)/$(1).unseen.csv \

@@ -91,9 +91,10 @@ std::string measuring_step_cap(const std::string& ledger_path) {
   return kStepCapMeasuredEdges;
 }
 
-const LedgerRow* find_row(const std::vector<LedgerRow>& rows, const std::string& group, const Entry& entry) {
+const LedgerRow* find_row(const std::vector<LedgerRow>& rows, const std::string& group, const Entry& entry,
+                          const std::string& when = "") {
   for (const auto& row : rows) {
-    if (row.group == group && std::abs(row.index_1 - entry.data_slew) < 1e-9 &&
+    if (row.group == group && row.when == when && row.set_by.empty() && std::abs(row.index_1 - entry.data_slew) < 1e-9 &&
         std::abs(row.index_2 - entry.clock_slew) < 1e-9) {
       return &row;
     }
@@ -174,6 +175,30 @@ std::string points_text(const std::vector<double>& points) {
   std::string text;
   for (double point : points) text += (text.empty() ? "" : ", ") + format(point, "%g");
   return text.empty() ? "none" : text;
+}
+
+// Every table that has side states, with their whens in the order of the description
+struct SideStateTables {
+  std::string group, table;
+  std::vector<std::string> whens;
+};
+
+std::vector<SideStateTables> side_state_tables(const CellConfig& cell) {
+  std::vector<SideStateTables> list;
+  for (const ArcConfig& arc : cell.arcs) {
+    if (arc.sides.empty()) continue;
+    std::vector<std::string> whens;
+    for (const SideState& side : arc.sides) whens.push_back(side.when);
+    if (arc.kind == "delay") {
+      for (const char* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+        list.push_back({"delay." + arc.related_pin + "." + arc.pin, table, whens});
+    } else {
+      for (bool rising : {true, false})
+        list.push_back({arc.timing_type + "." + arc.pin + "." + (rising ? "rise" : "fall"),
+                        rising ? "rise_constraint" : "fall_constraint", whens});
+    }
+  }
+  return list;
 }
 
 // The side states of a delay arc by when, or one empty when where it has none
@@ -336,16 +361,38 @@ std::pair<std::string, std::string> named_path(const std::string& text) {
   return {text.substr(0, equals), text.substr(equals + 1)};
 }
 
-// Entries of both criteria's parts of a group, refined ones included, in table order
-std::vector<Entry> part_entries(const std::vector<std::string>& parts, const std::string& group) {
-  std::set<std::pair<double, double>> entries;
+// An entry of one side state's table
+struct TableEntry {
+  size_t table = 0;  // index into the group's tables
+  Entry entry;
+};
+
+// Entries of both criteria's parts of a group, refined ones included, in table order, side states in
+// the order of the description
+std::vector<TableEntry> part_entries(const std::vector<std::string>& parts, const std::string& group,
+                                     const std::vector<ConstraintTable>& tables) {
+  std::set<std::tuple<size_t, double, double>> entries;
   for (const auto& path : parts) {
     LedgerPart part = read_ledger_part(path);
     if (part.group != group) throw InputError(path + ": part of group " + part.group + ", not " + group);
-    for (const auto& row : part.rows) entries.insert({row.index_1, row.index_2});
+    for (const auto& row : part.rows) {
+      auto table = std::find_if(tables.begin(), tables.end(),
+                                [&](const ConstraintTable& item) { return item.when() == row.when; });
+      if (table == tables.end())
+        throw InputError(path + ": row with when \"" + row.when + "\", which group " + group + " does not list");
+      entries.insert({static_cast<size_t>(table - tables.begin()), row.index_1, row.index_2});
+    }
   }
-  std::vector<Entry> list;
-  for (const auto& [data, clock] : entries) list.push_back({data, clock});
+  std::vector<TableEntry> list;
+  for (const auto& [table, data, clock] : entries) list.push_back({table, {data, clock}});
+  return list;
+}
+
+// Every entry of a list in every side state of the group
+std::vector<TableEntry> in_every_table(const std::vector<Entry>& entries, size_t tables) {
+  std::vector<TableEntry> list;
+  for (size_t table = 0; table < tables; ++table)
+    for (const auto& entry : entries) list.push_back({table, entry});
   return list;
 }
 
@@ -356,19 +403,22 @@ int reference(const std::string& cell_path, const std::string& group, const std:
               const std::string& report) {
   auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
-  ConstraintTable table = parse_constraint_group(context.cell, group);
+  std::vector<ConstraintTable> tables = constraint_tables(context.cell, group);
   Runner runner(context.setup, context.thresholds, cache);
-  ConstraintSearch search(context, runner, table);
+  std::vector<std::unique_ptr<ConstraintSearch>> searches;
+  for (const ConstraintTable& table : tables)
+    searches.push_back(std::make_unique<ConstraintSearch>(context, runner, table));
 
-  std::vector<Entry> entries = !parts.empty()          ? part_entries(parts, group)
-                               : entries_text.empty() ? snake(context)
-                                                      : parse_entries(entries_text);
+  std::vector<TableEntry> entries =
+      !parts.empty() ? part_entries(parts, group, tables)
+                     : in_every_table(entries_text.empty() ? snake(context) : parse_entries(entries_text), tables.size());
   if (!shard_text.empty()) {
     // A sweep's runs and their length both grow with the period, which the slews set
     auto [index, count] = parse_shard(shard_text);
     std::vector<double> costs;
-    for (const auto& entry : entries) costs.push_back(search.initial_period(entry.data_slew, entry.clock_slew));
-    std::vector<Entry> mine;
+    for (const auto& item : entries)
+      costs.push_back(searches[item.table]->initial_period(item.entry.data_slew, item.entry.clock_slew));
+    std::vector<TableEntry> mine;
     for (size_t position : shard_positions(costs, index, count)) mine.push_back(entries[position]);
     entries = mine;
   }
@@ -388,10 +438,13 @@ int reference(const std::string& cell_path, const std::string& group, const std:
   size_t done = 0;
   size_t without_value = 0;
   std::string shown_group = shard_text.empty() ? group : group + " shard " + shard_text;
-  for (const auto& entry : entries) {
+  for (const auto& [table_index, entry] : entries) {
     auto entry_start = std::chrono::steady_clock::now();
-    SweepResult result = sweep_entry(search, entry.data_slew, entry.clock_slew, coarse_steps);
+    const std::string when = tables[table_index].when();
+    const std::string shown = group + when_suffix(when);
+    SweepResult result = sweep_entry(*searches[table_index], entry.data_slew, entry.clock_slew, coarse_steps);
     ReferenceEntry item;
+    item.when = when;
     item.index_1 = entry.data_slew;
     item.index_2 = entry.clock_slew;
     if (result.origin_ps > 0) {
@@ -412,7 +465,7 @@ int reference(const std::string& cell_path, const std::string& group, const std:
     without_value += !result.ok;
     double seconds = seconds_since(entry_start);
     std::fprintf(stderr, "[%zu/%zu] reference %s data %g ps clock %g ps: passfail %s, pushout %s%s (%d runs, %d cached, %.1f s) %s\n",
-                 done, entries.size(), group.c_str(), entry.data_slew, entry.clock_slew,
+                 done, entries.size(), shown.c_str(), entry.data_slew, entry.clock_slew,
                  result.ok ? (format(result.passfail_ps) + " ps").c_str() : "none",
                  result.ok ? (format(result.pushout_ps) + " ps").c_str() : "none",
                  result.ok && result.pushout_nonmonotone ? ", push-out passes again after a failure" : "",
@@ -422,15 +475,15 @@ int reference(const std::string& cell_path, const std::string& group, const std:
       figures = "passfail " + format(result.passfail_ps) + " ps, pushout " + format(result.pushout_ps) + " ps" +
                 (result.pushout_nonmonotone ? ", push-out passes again after a failure" : "");
     }
-    print_progress(progress_line(ProgressEntry{context.cell.name, "reference", "", shown_group, entry.data_slew,
+    print_progress(progress_line(ProgressEntry{context.cell.name, "reference", "", shown_group + when_suffix(when), entry.data_slew,
                                                entry.clock_slew, figures, result.status, result.runs, seconds, done,
                                                entries.size()}));
 
     // Against the committed ledger: the same lattice offset exactly, and bisection within 2 ps
     for (const auto& [criterion, rows] : ledgers) {
-      std::string name = criterion_name(criterion) + " " + group + " " + format(entry.data_slew, "%g") + ":" +
+      std::string name = criterion_name(criterion) + " " + shown + " " + format(entry.data_slew, "%g") + ":" +
                          format(entry.clock_slew, "%g");
-      const LedgerRow* row = find_row(rows, group, entry);
+      const LedgerRow* row = find_row(rows, group, entry, when);
       std::string verdict;
       if (!result.ok) {
         verdict = "FAIL " + name + " sweep gave no reference (" + result.status + ")";
@@ -472,40 +525,50 @@ int reference(const std::string& cell_path, const std::string& group, const std:
 int kit_implied(const std::string& cell_path, const std::string& group, const CacheFiles& cache, const std::string& out) {
   auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
-  ConstraintTable table = parse_constraint_group(context.cell, group);
   Runner runner(context.setup, context.thresholds, cache);
-  ConstraintSearch search(context, runner, table);
-  KitTable kit = read_kit_table(context.liberty_path, context.cell.name, table.pin, table.related_pin,
-                                table.timing_type, table.table_name());
   double time_scale = library_picoseconds(context.header);
 
+  // Each side state against the kit's table of the same when
   std::ostringstream text;
   text << "# kit-implied cell=" << context.cell.name << " group=" << group << " kit=" << context.liberty_path << "\n"
        << kit_implied_columns() << "\n";
-  size_t total = kit.index_1.size() * kit.index_2.size();
   size_t done = 0;
+  size_t total = 0;
   size_t without_value = 0;
-  for (size_t i = 0; i < kit.index_1.size(); ++i) {
-    for (size_t j = 0; j < kit.index_2.size(); ++j) {
-      auto entry_start = std::chrono::steady_clock::now();
-      int runs_before = runner.runs();
-      double data_slew = kit.index_1[i] * time_scale;
-      double clock_slew = kit.index_2[j] * time_scale;
-      double kit_ps = kit.values[i][j] * time_scale;
-      KitImplied entry = kit_implied_entry(search, data_slew, clock_slew, kit_ps);
-      std::string line = kit_implied_row(data_slew, clock_slew, entry);
-      std::string summary = !entry.captured                         ? entry.status
-                            : entry.arc_class == ArcClass::Glitch ? "glitch " + format(entry.glitch_over_baseline_pct, "%.3f") +
-                                                                        "% of the swing over the baseline's"
-                                                                  : "push-out " + format(entry.degradation_pct, "%.3f") + "%";
-      text << line << "\n";
-      std::fprintf(stderr, "[%zu/%zu] kit %s data %g ps clock %g ps at %.4f ps: %s\n", ++done, total, group.c_str(),
-                   data_slew, clock_slew, kit_ps, summary.c_str());
-      without_value += !entry.captured;
-      print_progress(progress_line(ProgressEntry{
-          context.cell.name, "kit-implied", "pushout", group, data_slew, clock_slew,
-          entry.captured ? "kit " + format(kit_ps) + " ps, " + summary : "", entry.status,
-          runner.runs() - runs_before, seconds_since(entry_start), done, total}));
+  std::vector<ConstraintTable> tables = constraint_tables(context.cell, group);
+  std::vector<KitTable> kits;
+  for (const ConstraintTable& table : tables) {
+    kits.push_back(read_kit_table(context.liberty_path, context.cell.name, table.pin, table.related_pin,
+                                  table.timing_type, table.table_name(), table.when()));
+    total += kits.back().index_1.size() * kits.back().index_2.size();
+  }
+  for (size_t index = 0; index < tables.size(); ++index) {
+    const ConstraintTable& table = tables[index];
+    const KitTable& kit = kits[index];
+    ConstraintSearch search(context, runner, table);
+    std::string shown = group + when_suffix(table.when());
+    for (size_t i = 0; i < kit.index_1.size(); ++i) {
+      for (size_t j = 0; j < kit.index_2.size(); ++j) {
+        auto entry_start = std::chrono::steady_clock::now();
+        int runs_before = runner.runs();
+        double data_slew = kit.index_1[i] * time_scale;
+        double clock_slew = kit.index_2[j] * time_scale;
+        double kit_ps = kit.values[i][j] * time_scale;
+        KitImplied entry = kit_implied_entry(search, data_slew, clock_slew, kit_ps);
+        std::string line = kit_implied_row(data_slew, clock_slew, entry, table.when());
+        std::string summary = !entry.captured                         ? entry.status
+                              : entry.arc_class == ArcClass::Glitch ? "glitch " + format(entry.glitch_over_baseline_pct, "%.3f") +
+                                                                          "% of the swing over the baseline's"
+                                                                    : "push-out " + format(entry.degradation_pct, "%.3f") + "%";
+        text << line << "\n";
+        std::fprintf(stderr, "[%zu/%zu] kit %s data %g ps clock %g ps at %.4f ps: %s\n", ++done, total, shown.c_str(),
+                     data_slew, clock_slew, kit_ps, summary.c_str());
+        without_value += !entry.captured;
+        print_progress(progress_line(ProgressEntry{
+            context.cell.name, "kit-implied", "pushout", shown, data_slew, clock_slew,
+            entry.captured ? "kit " + format(kit_ps) + " ps, " + summary : "", entry.status,
+            runner.runs() - runs_before, seconds_since(entry_start), done, total}));
+      }
     }
   }
   write_text(out, text.str());
@@ -516,11 +579,11 @@ int kit_implied(const std::string& cell_path, const std::string& group, const Ca
 }
 
 // Delay and capture of one entry from a quarter period to the cliff, step by step
-int curve(const std::string& cell_path, const std::string& group, double data_slew, double clock_slew,
-          double step, const CacheFiles& cache, const std::string& out) {
+int curve(const std::string& cell_path, const std::string& group, const std::string& when, double data_slew,
+          double clock_slew, double step, const CacheFiles& cache, const std::string& out) {
   auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
-  ConstraintTable table = parse_constraint_group(context.cell, group);
+  ConstraintTable table = constraint_table(context.cell, group, when);
   Runner runner(context.setup, context.thresholds, cache);
   ConstraintSearch search(context, runner, table);
 
@@ -584,102 +647,149 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
   part.group = group;
   part.shard = shard;
 
-  // A table with an entry without value is left out of the library and has no unseen point
+  // A table with an entry without value is left out of the library and has no unseen point. Each
+  // side state is its own table; the unconditioned one is derived from them by unseen-join.
   std::vector<std::string> incomplete;
+  std::set<std::string> incomplete_whens;
   bool delay_group = group.rfind("delay.", 0) == 0;
   std::vector<std::string> group_tables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-  if (!delay_group) group_tables = {parse_constraint_group(context.cell, group).table_name()};
-  for (const auto& name : group_tables) {
-    std::string entry = first_entry_without_value(rows, group, name);
-    if (!entry.empty()) incomplete.push_back(name + " has no value at " + entry);
+  std::vector<ConstraintTable> constraint_list;
+  std::vector<std::string> whens;
+  if (delay_group) {
+    whens = delay_whens(delay_arc(context, group));
+  } else {
+    constraint_list = constraint_tables(context.cell, group);
+    group_tables = {constraint_list.front().table_name()};
+    for (const auto& table : constraint_list) whens.push_back(table.when());
   }
+  for (const auto& when : whens) {
+    for (const auto& name : group_tables) {
+      std::string entry = first_entry_without_value(rows, group, name, when);
+      if (entry.empty()) continue;
+      incomplete.push_back(name + when_suffix(when) + " has no value at " + entry);
+      incomplete_whens.insert(when);
+    }
+  }
+  for (const auto& text : incomplete)
+    std::fprintf(stderr, "unseen %s %s: %s, so the table has no unseen point\n", part.criterion.c_str(),
+                 group.c_str(), text.c_str());
 
-  if (!incomplete.empty()) {
-    for (const auto& text : incomplete)
-      std::fprintf(stderr, "unseen %s %s: %s, so the table has no unseen point\n", part.criterion.c_str(),
-                   group.c_str(), text.c_str());
-  } else if (delay_group) {
+  if (delay_group) {
     const ArcConfig& arc = delay_arc(context, group);
     auto points = select(context.delay_index_1, context.delay_index_2);
-    std::vector<std::vector<UnseenResult>> planned;
-    for (const auto& name : group_tables)
-      planned.push_back(plan_unseen(table_from_rows(rows, group, name, ledger_path), points));
-    for (size_t k = 0; k < points.size(); ++k) {
+    struct StatePlan {
+      const SideState* side = nullptr;
+      std::string when;
+      std::vector<std::vector<UnseenResult>> planned;
+    };
+    std::vector<StatePlan> states;
+    for (size_t w = 0; w < whens.size(); ++w) {
+      if (incomplete_whens.count(whens[w])) continue;
+      StatePlan state;
+      state.side = arc.sides.empty() ? nullptr : &arc.sides[w];
+      state.when = whens[w];
+      for (const auto& name : group_tables)
+        state.planned.push_back(plan_unseen(table_from_rows(rows, group, name, ledger_path, state.when), points));
+      states.push_back(state);
+    }
+    for (size_t k = 0; k < points.size() && !states.empty(); ++k) {
       auto point_start = std::chrono::steady_clock::now();
       int runs_before = runner.runs();
-      auto delay = delay_point(context, arc, points[k].index_1, points[k].index_2);
-      DelayFigures figures = judge_delay_run(context, delay, runner.run(delay.spec));
-      const double values[] = {figures.cell_rise, figures.cell_fall, figures.rise_transition, figures.fall_transition};
-      for (size_t t = 0; t < planned.size(); ++t) {
-        UnseenResult& result = planned[t][k];
-        result.runs = runner.runs() - runs_before;
-        result.status = figures.ok ? "ok" : "error: " + figures.reason;
-        if (figures.ok) result.direct = values[t];
-        part.rows.push_back(result);
+      std::string shown;
+      std::string status;
+      for (StatePlan& state : states) {
+        int state_runs = runner.runs();
+        auto delay = delay_point(context, arc, points[k].index_1, points[k].index_2, state.side);
+        DelayFigures figures = judge_delay_run(context, delay, runner.run(delay.spec));
+        const double values[] = {figures.cell_rise, figures.cell_fall, figures.rise_transition, figures.fall_transition};
+        for (size_t t = 0; t < state.planned.size(); ++t) {
+          UnseenResult& result = state.planned[t][k];
+          result.runs = runner.runs() - state_runs;
+          result.status = figures.ok ? "ok" : "error: " + figures.reason;
+          if (figures.ok) result.direct = values[t];
+          part.rows.push_back(result);
+        }
+        std::string text = figures.ok ? "cell_rise " + format(figures.cell_rise) + " ps against " +
+                                            format(state.planned[0][k].interpolated) + " ps"
+                                      : figures.reason;
+        shown += (shown.empty() ? "" : "; ") + text + when_suffix(state.when);
+        if (status.empty() || !figures.ok) status = state.planned[0][k].status;
       }
       double seconds = seconds_since(point_start);
       std::fprintf(stderr, "[%zu/%zu] unseen %s slew %g ps load %g fF: %s (%.1f s)\n", k + 1, points.size(),
-                   group.c_str(), points[k].index_1, points[k].index_2,
-                   figures.ok ? ("cell_rise " + format(figures.cell_rise) + " ps against " +
-                                 format(planned[0][k].interpolated) + " ps").c_str()
-                              : figures.reason.c_str(),
-                   seconds);
-      std::string shown = figures.ok ? "cell_rise " + format(figures.cell_rise) + " ps, interpolated " +
-                                           format(planned[0][k].interpolated) + " ps"
-                                     : "";
+                   group.c_str(), points[k].index_1, points[k].index_2, shown.c_str(), seconds);
       print_progress(progress_line(ProgressEntry{context.cell.name, "unseen", part.criterion, shown_group,
-                                                 points[k].index_1, points[k].index_2, shown,
-                                                 planned[0][k].status, runner.runs() - runs_before, seconds, k + 1,
-                                                 points.size()}));
+                                                 points[k].index_1, points[k].index_2, shown, status,
+                                                 runner.runs() - runs_before, seconds, k + 1, points.size()}));
     }
   } else {
-    ConstraintTable table = parse_constraint_group(context.cell, group);
-    ConstraintSearch search(context, runner, table);
     auto points = select(context.constraint_index_1, context.constraint_index_2);
-    auto planned = plan_unseen(table_from_rows(rows, group, table.table_name(), ledger_path), points);
+    struct StatePlan {
+      const ConstraintTable* table = nullptr;
+      std::unique_ptr<ConstraintSearch> search;
+      std::vector<UnseenResult> planned;
+    };
+    std::vector<StatePlan> states;
+    for (const ConstraintTable& table : constraint_list) {
+      if (incomplete_whens.count(table.when())) continue;
+      StatePlan state;
+      state.table = &table;
+      state.search = std::make_unique<ConstraintSearch>(context, runner, table);
+      state.planned = plan_unseen(table_from_rows(rows, group, table.table_name(), ledger_path, table.when()), points);
+      states.push_back(std::move(state));
+    }
     SearchOptions options;
     options.warm_width_ps = 2.5;
     options.convergence = false;
-    for (size_t k = 0; k < planned.size(); ++k) {
-      auto point_start = std::chrono::steady_clock::now();
-      UnseenResult& result = planned[k];
-      EntryResult entry = search.measure(result.index_1, result.index_2, criterion, result.interpolated, options);
-      result.runs = entry.runs;
-      result.status = entry.status;
-      if (entry.ok) result.direct = entry.value_ps;
+    size_t total = points.size() * states.size();
+    size_t done = 0;
+    for (size_t k = 0; k < points.size(); ++k) {
+      for (StatePlan& state : states) {
+        const ConstraintTable& table = *state.table;
+        ConstraintSearch& search = *state.search;
+        auto point_start = std::chrono::steady_clock::now();
+        UnseenResult& result = state.planned[k];
+        EntryResult entry = search.measure(result.index_1, result.index_2, criterion, result.interpolated, options);
+        result.runs = entry.runs;
+        result.status = entry.status;
+        if (entry.ok) result.direct = entry.value_ps;
 
-      // Push-out need not be monotone: a failing window farther out than the bracket moves the point
-      std::string guard_text;
-      if (criterion == Criterion::PushOut && entry.ok) {
-        SimulatedEntryProbe probe(search, result.index_1, result.index_2);
-        GuardResult guard = guard_pushout_point(probe, table.arc_class, entry);
-        result.runs += guard.runs;
-        if (guard.status == "moved") {
-          result.guard = "moved";
-          result.found = entry.value_ps;
-          result.direct = guard.value_ps;
-          result.status = guard.value_status;
-          guard_text = ", guard moved it from " + format(entry.value_ps) + " ps (failure at " +
-                       format(guard.failure_ps) + " ps)";
-        } else if (guard.status == "clear") {
-          result.guard = "clear";
-        } else {
-          result.direct.reset();
-          result.status = guard.status;
+        // Push-out need not be monotone: a failing window farther out than the bracket moves the point
+        std::string guard_text;
+        if (criterion == Criterion::PushOut && entry.ok) {
+          SimulatedEntryProbe probe(search, result.index_1, result.index_2);
+          GuardResult guard = guard_pushout_point(probe, table.arc_class, entry);
+          result.runs += guard.runs;
+          if (guard.status == "moved") {
+            result.guard = "moved";
+            result.found = entry.value_ps;
+            result.direct = guard.value_ps;
+            result.status = guard.value_status;
+            guard_text = ", guard moved it from " + format(entry.value_ps) + " ps (failure at " +
+                         format(guard.failure_ps) + " ps)";
+          } else if (guard.status == "clear") {
+            result.guard = "clear";
+          } else {
+            result.direct.reset();
+            result.status = guard.status;
+          }
         }
+        part.rows.push_back(result);
+        ++done;
+        double seconds = seconds_since(point_start);
+        std::string name = group + when_suffix(table.when());
+        std::fprintf(stderr, "[%zu/%zu] unseen %s %s data %g ps clock %g ps: interpolated %s ps, direct %s%s (%d runs, %d cached, %.1f s) %s\n",
+                     done, total, part.criterion.c_str(), name.c_str(), result.index_1, result.index_2,
+                     format(result.interpolated).c_str(), result.direct ? (format(*result.direct) + " ps").c_str() : "none",
+                     guard_text.c_str(), result.runs, entry.cache_hits, seconds, result.status.c_str());
+        std::string shown = result.direct ? "direct " + format(*result.direct) + " ps, interpolated " +
+                                                format(result.interpolated) + " ps" + guard_text
+                                          : "";
+        print_progress(progress_line(ProgressEntry{context.cell.name, "unseen", part.criterion,
+                                                   shown_group + when_suffix(table.when()), result.index_1,
+                                                   result.index_2, shown, result.status, result.runs, seconds, done,
+                                                   total}));
       }
-      part.rows.push_back(result);
-      double seconds = seconds_since(point_start);
-      std::fprintf(stderr, "[%zu/%zu] unseen %s %s data %g ps clock %g ps: interpolated %s ps, direct %s%s (%d runs, %d cached, %.1f s) %s\n",
-                   k + 1, planned.size(), part.criterion.c_str(), group.c_str(), result.index_1, result.index_2,
-                   format(result.interpolated).c_str(), result.direct ? (format(*result.direct) + " ps").c_str() : "none",
-                   guard_text.c_str(), result.runs, entry.cache_hits, seconds, result.status.c_str());
-      std::string shown = result.direct ? "direct " + format(*result.direct) + " ps, interpolated " +
-                                              format(result.interpolated) + " ps" + guard_text
-                                        : "";
-      print_progress(progress_line(ProgressEntry{context.cell.name, "unseen", part.criterion, shown_group, result.index_1,
-                                                 result.index_2, shown, result.status, result.runs, seconds, k + 1,
-                                                 planned.size()}));
     }
   }
   write_unseen(out, part);
@@ -694,8 +804,9 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
     }
     std::ostringstream lines;
     for (const auto& text : incomplete) {
-      bool committed_rows = std::any_of(committed.rows.begin(), committed.rows.end(),
-                                        [&](const UnseenResult& row) { return row.group == group; });
+      bool committed_rows = std::any_of(committed.rows.begin(), committed.rows.end(), [&](const UnseenResult& row) {
+        return row.group == group && row.set_by.empty() && incomplete_whens.count(row.when);
+      });
       std::string line = std::string(committed_rows ? "FAIL " : "LEFT OUT ") + part.criterion + " " + group + " " +
                          text + (committed_rows ? ", but the committed results hold points of it"
                                                 : ": no unseen point, as in the committed results");
@@ -706,12 +817,12 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
     for (const auto& fresh : part.rows) {
       const UnseenResult* found = nullptr;
       for (const auto& row : committed.rows) {
-        if (row.group == fresh.group && row.table == fresh.table && same_point(row.index_1, fresh.index_1) &&
-            same_point(row.index_2, fresh.index_2))
+        if (row.group == fresh.group && row.table == fresh.table && row.when == fresh.when && row.set_by.empty() &&
+            same_point(row.index_1, fresh.index_1) && same_point(row.index_2, fresh.index_2))
           found = &row;
       }
-      std::string name = part.criterion + " " + fresh.group + " " + fresh.table + " " + format(fresh.index_1, "%g") +
-                         ":" + format(fresh.index_2, "%g");
+      std::string name = part.criterion + " " + fresh.group + " " + fresh.table + when_suffix(fresh.when) + " " +
+                         format(fresh.index_1, "%g") + ":" + format(fresh.index_2, "%g");
       std::string line;
       if (!found || !found->direct) {
         line = "FAIL " + name + " has no committed direct value";
@@ -739,7 +850,9 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
   return misses == 0 ? 0 : 1;
 }
 
-int unseen_join(const std::string& ledger_path, const std::vector<std::string>& inputs, const std::string& out) {
+int unseen_join(const std::string& cell_path, const std::string& ledger_path, const std::vector<std::string>& inputs,
+                const std::string& out) {
+  CellConfig cell = read_cell_config(cell_path);
   std::vector<UnseenFile> parts;
   for (const auto& path : inputs) parts.push_back(read_unseen(path));
   UnseenFile joined = join_unseen(parts);
@@ -748,6 +861,20 @@ int unseen_join(const std::string& ledger_path, const std::vector<std::string>& 
     throw InputError(inputs.front() + ": stale: results judged ledger " + joined.ledger_sha256 + ", " + ledger_path +
                      " is now " + hash);
   }
+
+  // The unconditioned tables' points from their side states' direct values; a table with an
+  // entry without value has none
+  auto rows = read_ledger(ledger_path);
+  std::vector<UnseenResult> derived;
+  for (const SideStateTables& item : side_state_tables(cell)) {
+    bool measured = std::all_of(item.whens.begin(), item.whens.end(), [&](const std::string& when) {
+      return table_complete(rows, item.group, item.table, when);
+    });
+    if (!measured || !table_complete(rows, item.group, item.table, "")) continue;
+    auto points = unconditioned_unseen(joined.rows, rows, item.group, item.table, item.whens);
+    derived.insert(derived.end(), points.begin(), points.end());
+  }
+  joined.rows.insert(joined.rows.end(), derived.begin(), derived.end());
   write_unseen(out, joined);
   return 0;
 }
@@ -941,6 +1068,12 @@ int join(const std::string& cell_path, const std::string& criterion, const std::
   for (const auto& path : reference_paths) references.push_back(read_reference_part(path));
   std::vector<LedgerRow> rows = join_ledger_parts(parts, cell.groups(), references);
 
+  // Unconditioned tables of arcs with side states, derived from them without a run
+  for (const SideStateTables& item : side_state_tables(cell)) {
+    auto derived = unconditioned_rows(rows, item.group, item.table, item.whens);
+    rows.insert(rows.end(), derived.begin(), derived.end());
+  }
+
   // Every part was measured by this tool from this cell description
   ToolRecord tool;
   tool.command = "join";
@@ -1005,19 +1138,23 @@ int sample(const std::string& cell_path, const std::string& criterion_text, cons
            const CacheFiles& cache, const std::string& report) {
   CellContext context = load_cell_context(cell_path);
   Criterion criterion = parse_criterion(criterion_text);
-  ConstraintTable table = parse_constraint_group(context.cell, group);
+  std::vector<ConstraintTable> tables = constraint_tables(context.cell, group);
   auto rows = read_ledger(ledger_path);
   Runner runner(context.setup, context.thresholds, cache);
-  ConstraintSearch search(context, runner, table);
+  std::vector<std::unique_ptr<ConstraintSearch>> searches;
+  for (const ConstraintTable& table : tables)
+    searches.push_back(std::make_unique<ConstraintSearch>(context, runner, table));
 
   std::ostringstream lines;
   int misses = 0;
-  for (const auto& entry : parse_entries(entries_text)) {
-    const LedgerRow* ledger = find_row(rows, group, entry);
-    if (!ledger) throw InputError(ledger_path + ": no entry " + group + " " + format(entry.data_slew, "%g") + ":" +
+  for (const auto& [table_index, entry] : in_every_table(parse_entries(entries_text), tables.size())) {
+    const std::string when = tables[table_index].when();
+    const std::string shown = group + when_suffix(when);
+    const LedgerRow* ledger = find_row(rows, group, entry, when);
+    if (!ledger) throw InputError(ledger_path + ": no entry " + shown + " " + format(entry.data_slew, "%g") + ":" +
                                   format(entry.clock_slew, "%g"));
     auto entry_start = std::chrono::steady_clock::now();
-    auto result = search.measure(entry.data_slew, entry.clock_slew, criterion, std::nullopt);
+    auto result = searches[table_index]->measure(entry.data_slew, entry.clock_slew, criterion, std::nullopt);
     double seconds = seconds_since(entry_start);
     bool agree;
     std::string detail;
@@ -1033,7 +1170,7 @@ int sample(const std::string& cell_path, const std::string& criterion_text, cons
       if (ledger->status != result.status) detail += ", ledger status " + ledger->status + ", fresh " + result.status;
     }
     misses += !agree;
-    std::string line = std::string(agree ? "PASS" : "FAIL") + " " + criterion_name(criterion) + " " + group + " " +
+    std::string line = std::string(agree ? "PASS" : "FAIL") + " " + criterion_name(criterion) + " " + shown + " " +
                        format(entry.data_slew, "%g") + ":" + format(entry.clock_slew, "%g") + " " + detail + " (" +
                        std::to_string(result.runs) + " runs, " + std::to_string(result.cache_hits) + " cached, " +
                        format(seconds, "%.1f") + " s)";
@@ -1048,30 +1185,37 @@ int sample(const std::string& cell_path, const std::string& criterion_text, cons
 int replay(const std::string& cell_path, const std::string& group, const std::string& ledger_path,
            const std::string& entries_text, const std::string& folder, const std::string& report) {
   CellContext context = load_cell_context(cell_path);
-  ConstraintTable table = parse_constraint_group(context.cell, group);
+  std::vector<ConstraintTable> tables = constraint_tables(context.cell, group);
   auto rows = read_rows(ledger_path);
   Runner runner(context.setup, context.thresholds, kPrivateCache);
-  ConstraintSearch search(context, runner, table);
+  std::vector<std::unique_ptr<ConstraintSearch>> searches;
+  for (const ConstraintTable& table : tables)
+    searches.push_back(std::make_unique<ConstraintSearch>(context, runner, table));
 
   // The replay's decks take the time-step cap of the tool that measured the ledger
   std::string step_cap = measuring_step_cap(ledger_path);
 
-  // "all" replays every entry of the table that the ledger holds
-  std::vector<Entry> entries;
+  // "all" replays every measured entry of the group that the ledger holds, in every side state;
+  // an unconditioned entry takes the replay of the side state that set it
+  std::vector<TableEntry> entries;
   if (entries_text == "all") {
-    for (const auto& row : rows) {
-      if (row.group == group) entries.push_back({row.index_1, row.index_2});
-    }
+    for (size_t index = 0; index < tables.size(); ++index)
+      for (const auto& row : rows)
+        if (row.group == group && row.set_by.empty() && row.when == tables[index].when())
+          entries.push_back({index, {row.index_1, row.index_2}});
     if (entries.empty()) throw InputError(ledger_path + ": no entries of " + group);
   } else {
-    entries = parse_entries(entries_text);
+    entries = in_every_table(parse_entries(entries_text), tables.size());
   }
 
   std::ostringstream lines;
   int misses = 0;
-  for (const auto& entry : entries) {
-    const LedgerRow* ledger = find_row(rows, group, entry);
-    std::string name = group + " " + format(entry.data_slew, "%g") + ":" + format(entry.clock_slew, "%g");
+  for (const auto& [table_index, entry] : entries) {
+    const std::string when = tables[table_index].when();
+    ConstraintSearch& search = *searches[table_index];
+    const LedgerRow* ledger = find_row(rows, group, entry, when);
+    std::string name = group + when_suffix(when) + " " + format(entry.data_slew, "%g") + ":" +
+                       format(entry.clock_slew, "%g");
     if (ledger && left_out_entry(ledger->has_value, ledger->status)) {
       // The writer leaves a table with such an entry out, and signoff/pending lists it
       std::string line = "LEFT OUT " + name + " has no written value (" + ledger->status +
@@ -1088,7 +1232,8 @@ int replay(const std::string& cell_path, const std::string& group, const std::st
       lines << line << "\n";
       continue;
     }
-    std::string run_folder = folder + "/" + group + "_" + format(entry.data_slew, "%g") + "_" +
+    std::string label = tables[table_index].side ? "_" + tables[table_index].side->label() : "";
+    std::string run_folder = folder + "/" + group + label + "_" + format(entry.data_slew, "%g") + "_" +
                              format(entry.clock_slew, "%g");
     if (!ledger->step_divisor) throw InputError(ledger_path + ": " + name + " has no step_divisor");
     auto result = replay_pushout(search, entry.data_slew, entry.clock_slew, ledger->value, context.setup.vdd,
@@ -1134,19 +1279,25 @@ int recheck(const std::string& cell_path, const std::string& criterion_text, con
   return result.misses == 0 ? 0 : 1;
 }
 
-int deck(const std::string& cell_path, const std::string& group, double data_slew, double clock_slew,
-         double offset, double load, int step_divisor, const std::string& out) {
+int deck(const std::string& cell_path, const std::string& group, const std::string& when, double data_slew,
+         double clock_slew, double offset, double load, int step_divisor, const std::string& out) {
   CellContext context = load_cell_context(cell_path);
   Runner runner(context.setup, context.thresholds, kPrivateCache);
   std::string text;
   if (group.rfind("delay.", 0) == 0) {
-    text = standalone_deck(delay_point(context, delay_arc(context, group), clock_slew, load).spec);
+    const ArcConfig& arc = delay_arc(context, group);
+    const SideState* side = nullptr;
+    for (const SideState& item : arc.sides)
+      if (item.when == when || item.label() == when) side = &item;
+    if (!arc.sides.empty() && !side) throw InputError(cell_path + ": " + group + " has no side state \"" + when + "\"");
+    if (arc.sides.empty() && !when.empty()) throw InputError(cell_path + ": " + group + " has no side states");
+    text = standalone_deck(delay_point(context, arc, clock_slew, load, side).spec);
   } else if (group == "pins") {
     throw InputError("pins group has one deck per pin; name the pin's group as pins.PIN");
   } else if (group.rfind("pins.", 0) == 0) {
     text = standalone_deck(capacitance_point(context, group.substr(5)).spec);
   } else {
-    ConstraintSearch search(context, runner, parse_constraint_group(context.cell, group));
+    ConstraintSearch search(context, runner, constraint_table(context.cell, group, when));
     double period = search.initial_period(data_slew, clock_slew);
     text = standalone_deck(search.point(data_slew, clock_slew, offset, period, step_divisor).spec);
   }
@@ -1296,6 +1447,8 @@ int main(int argc, char** argv) {
   auto* curve_command = app.add_subcommand("curve", "delay and capture of one entry from a quarter period to the cliff");
   curve_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
   curve_command->add_option("--group", group, "constraint group of a delay arc")->required();
+  std::string when;
+  curve_command->add_option("--when", when, "side state, as its when or its label (SE0_SI1)");
   curve_command->add_option("--data-slew", data_slew, "ps")->required();
   curve_command->add_option("--clock-slew", clock_slew, "ps")->required();
   curve_command->add_option("--step", step, "offset step in ps")->required();
@@ -1319,6 +1472,7 @@ int main(int argc, char** argv) {
   unseen_command->add_option("--report", report);
 
   auto* unseen_join_command = app.add_subcommand("unseen-join", "join unseen parts against their ledger");
+  unseen_join_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
   unseen_join_command->add_option("--ledger", ledger)->required();
   unseen_join_command->add_option("--out", out)->required();
   unseen_join_command->add_option("parts", inputs)->required();
@@ -1355,6 +1509,7 @@ int main(int argc, char** argv) {
   auto* deck_command = app.add_subcommand("deck", "write one point as a standalone deck");
   deck_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
   deck_command->add_option("--group", group)->required();
+  deck_command->add_option("--when", when, "side state, as its when or its label (SE0_SI1)");
   deck_command->add_option("--data-slew", data_slew);
   deck_command->add_option("--clock-slew", clock_slew);
   deck_command->add_option("--offset", offset);
@@ -1380,18 +1535,18 @@ int main(int argc, char** argv) {
     if (*reference_command)
       return reference(cell, group, entries, parts, shard, coarse_steps, cache_files, out, compare, report);
     if (*kit_command) return kit_implied(cell, group, cache_files, out);
-    if (*curve_command) return curve(cell, group, data_slew, clock_slew, step, cache_files, out);
+    if (*curve_command) return curve(cell, group, when, data_slew, clock_slew, step, cache_files, out);
     if (*unseen_command)
       return unseen(cell, criterion, group, ledger, points, shard, cache_files, out, compare_path, report);
     if (*cache_merge_command) return cache_merge(into, inputs);
-    if (*unseen_join_command) return unseen_join(ledger, inputs, out);
+    if (*unseen_join_command) return unseen_join(cell, ledger, inputs, out);
     if (*accuracy_command) return accuracy(cells, criteria, ledgers, markdown);
     if (*pending_command) return pending_check(pending_path, built, omitted_folders, misses_path);
     if (*groups_command) {
       for (const auto& item : read_cell_config(cell).groups()) std::printf("%s\n", item.c_str());
       return 0;
     }
-    if (*deck_command) return deck(cell, group, data_slew, clock_slew, offset, load, step_divisor, out);
+    if (*deck_command) return deck(cell, group, when, data_slew, clock_slew, offset, load, step_divisor, out);
   } catch (const std::exception& error) {
     std::fprintf(stderr, "pushout: %s\n", error.what());
     return 2;

@@ -50,7 +50,7 @@ KitImplied kit_implied_entry(ConstraintSearch& search, double data_slew, double 
 
 std::string kit_implied_columns() {
   return "index_1,index_2,kit,baseline,delay,degradation_pct,captured,status,arc_class,baseline_glitch_mv,"
-         "glitch_mv,glitch_over_baseline_pct_of_swing";
+         "glitch_mv,glitch_over_baseline_pct_of_swing,when";
 }
 
 static std::string number(double value, const char* format = "%.4f") {
@@ -59,7 +59,7 @@ static std::string number(double value, const char* format = "%.4f") {
   return text;
 }
 
-std::string kit_implied_row(double data_slew, double clock_slew, const KitImplied& entry) {
+std::string kit_implied_row(double data_slew, double clock_slew, const KitImplied& entry, const std::string& when) {
   bool glitch = entry.arc_class == ArcClass::Glitch;
   bool based = entry.has_baseline;
   std::string status = entry.status;
@@ -72,6 +72,7 @@ std::string kit_implied_row(double data_slew, double clock_slew, const KitImplie
   line += (glitch && based ? number(entry.baseline_glitch_v * 1000, "%.3f") : "") + ",";
   line += (glitch && entry.captured ? number(entry.glitch_v * 1000, "%.3f") : "") + ",";
   line += glitch && entry.captured ? number(entry.glitch_over_baseline_pct, "%.3f") : "";
+  line += "," + csv_field(when);
   return line;
 }
 

@@ -28,6 +28,7 @@ KitImplied kit_implied_entry(ConstraintSearch& search, double data_slew, double 
 
 // CSV columns and one row of the kit-implied file
 std::string kit_implied_columns();
-std::string kit_implied_row(double data_slew, double clock_slew, const KitImplied& entry);
+std::string kit_implied_row(double data_slew, double clock_slew, const KitImplied& entry,
+                            const std::string& when = "");
 
 }  // namespace pl

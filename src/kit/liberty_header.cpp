@@ -5,8 +5,11 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <map>
+#include <stdexcept>
 #include <sstream>
 
+#include "cell/cell_config.h"
 #include "common/error.h"
 
 namespace pl {
@@ -568,9 +571,24 @@ static const Group& find_cell(const std::string& path, const Group& library, con
   return *cell_group;
 }
 
+bool same_condition(const std::string& a, const std::string& b) {
+  BoolExpr left = BoolExpr::parse(a);
+  BoolExpr right = BoolExpr::parse(b);
+  std::vector<std::string> names = left.names();
+  for (const std::string& name : right.names())
+    if (std::find(names.begin(), names.end(), name) == names.end()) names.push_back(name);
+  if (names.size() > 16) throw std::invalid_argument("conditions over more than 16 pins");
+  for (unsigned mask = 0; mask < (1u << names.size()); ++mask) {
+    std::map<std::string, bool> levels;
+    for (std::size_t k = 0; k < names.size(); ++k) levels[names[k]] = (mask >> k) & 1u;
+    if (left.eval(levels) != right.eval(levels)) return false;
+  }
+  return true;
+}
+
 KitTable read_kit_table(const std::string& path, const std::string& cell, const std::string& pin,
                         const std::string& related_pin, const std::string& timing_type,
-                        const std::string& table) {
+                        const std::string& table, const std::string& when) {
   CellFilter filter;
   filter.wanted = cell;
   Group library = parse(path, filter);
@@ -586,16 +604,24 @@ KitTable read_kit_table(const std::string& path, const std::string& cell, const 
     if (group.type != "timing") continue;
     std::string related = group.simple("related_pin");
     std::string type = group.simple("timing_type", "combinational");
-    if (related == related_pin && type == timing_type) {
+    std::string condition = group.simple("when");
+    bool same_when = false;
+    try {
+      same_when = condition.empty() || when.empty() ? condition == when : same_condition(condition, when);
+    } catch (const std::invalid_argument& failure) {
+      throw input_error(path, group.line, "when \"" + condition + "\": " + failure.what());
+    }
+    if (related == related_pin && type == timing_type && same_when) {
       timing = &group;
       break;
     }
-    arcs += (arcs.empty() ? "" : ", ") + related + "/" + type;
+    arcs += (arcs.empty() ? "" : ", ") + related + "/" + type + (condition.empty() ? "" : " when " + condition);
   }
   if (!timing) {
     throw input_error(path, pin_group->line,
                       "cell " + cell + " pin " + pin + " has no timing group with related_pin " + related_pin +
-                          " and timing_type " + timing_type + " (found: " + (arcs.empty() ? "none" : arcs) + ")");
+                          " and timing_type " + timing_type + (when.empty() ? " without when" : " when " + when) +
+                          " (found: " + (arcs.empty() ? "none" : arcs) + ")");
   }
 
   const Group* values_group = nullptr;

@@ -46,10 +46,15 @@ struct KitTable {
   std::vector<std::vector<double>> values;  // [index_1][index_2]; a one-axis table is one row
 };
 
-// cell / pin / related_pin / timing_type / table name (cell_rise, rise_constraint, ...)
+// cell / pin / related_pin / timing_type / table name (cell_rise, rise_constraint, ...). The timing
+// group is the one whose `when` is the same condition as `when` (compared by truth table, so
+// "(!SE * SI)" matches "!SE & SI"), or the one without a `when` when it is empty.
 KitTable read_kit_table(const std::string& path, const std::string& cell, const std::string& pin,
                         const std::string& related_pin, const std::string& timing_type,
-                        const std::string& table);
+                        const std::string& table, const std::string& when = "");
+
+// Two Liberty conditions that hold for exactly the same levels of their pins
+bool same_condition(const std::string& a, const std::string& b);
 
 // One setup or hold table of a cell as a library states it
 struct LibraryConstraint {

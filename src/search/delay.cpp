@@ -268,7 +268,48 @@ std::vector<LedgerRow> measure_delay_arc(const CellContext& context, Runner& run
   return rows;
 }
 
-CapacitancePoint capacitance_point(const CellContext& context, const std::string& pin) {
+namespace {
+
+// The clock and the data pin that a capacitance run drives, and the inputs it holds
+struct CapacitancePins {
+  std::string clock_pin, data_pin;
+  std::vector<std::string> others;
+};
+
+CapacitancePins capacitance_pins(const CellContext& context, const std::string& pin) {
+  const auto& cell = context.cell;
+  CapacitancePins pins;
+  for (const auto& arc : cell.arcs) {
+    if (arc.kind == "constraint") {
+      pins.clock_pin = arc.related_pin;
+      pins.data_pin = arc.pin;
+    }
+  }
+  if (pins.clock_pin.empty()) throw InputError(cell.path + ": no constraint arc names the clock and data pins");
+  if (!cell.pin(pin).clock && pin != pins.clock_pin) pins.data_pin = pin;
+  for (const auto& entry : cell.pins)
+    if (entry.direction == "input" && !entry.clock && entry.name != pins.clock_pin && entry.name != pins.data_pin)
+      pins.others.push_back(entry.name);
+  return pins;
+}
+
+}  // namespace
+
+std::vector<std::vector<std::pair<std::string, bool>>> capacitance_states(const CellContext& context,
+                                                                          const std::string& pin) {
+  CapacitancePins pins = capacitance_pins(context, pin);
+  std::vector<std::vector<std::pair<std::string, bool>>> states;
+  std::size_t count = pins.others.size();
+  for (unsigned mask = 0; mask < (1u << count); ++mask) {
+    std::vector<std::pair<std::string, bool>> state;
+    for (std::size_t k = 0; k < count; ++k) state.push_back({pins.others[k], ((mask >> k) & 1u) != 0});
+    states.push_back(state);
+  }
+  return states;
+}
+
+CapacitancePoint capacitance_point(const CellContext& context, const std::string& pin,
+                                   const std::vector<std::pair<std::string, bool>>* given, bool start_high) {
   const auto& cell = context.cell;
   const auto& config = cell.pin(pin);
   double ramp = context.fastest_ramp();
@@ -278,25 +319,17 @@ CapacitancePoint capacitance_point(const CellContext& context, const std::string
   spec.setup = &context.setup;
   spec.netlist = &context.netlist;
 
-  std::string clock_pin;
-  std::string data_pin;
-  for (const auto& arc : cell.arcs) {
-    if (arc.kind == "constraint") {
-      clock_pin = arc.related_pin;
-      data_pin = arc.pin;
-    }
-  }
-  if (clock_pin.empty()) throw InputError(cell.path + ": no constraint arc names the clock and data pins");
-  if (!config.clock && pin != clock_pin) data_pin = pin;
+  CapacitancePins pins = capacitance_pins(context, pin);
+  const std::string& clock_pin = pins.clock_pin;
+  const std::string& data_pin = pins.data_pin;
   bool idle_high = cell.idle_high();
 
-  // Held inputs: all low, or the fewest raised that let the moving data pin reach the next state
-  std::vector<std::string> others;
-  for (const auto& entry : cell.pins)
-    if (entry.direction == "input" && !entry.clock && entry.name != clock_pin && entry.name != data_pin)
-      others.push_back(entry.name);
+  // Held inputs: as given, or all low, or the fewest raised that let the moving data pin reach the next state
+  const std::vector<std::string>& others = pins.others;
   std::vector<std::pair<std::string, bool>> held;
-  if (!others.empty()) {
+  if (given) {
+    held = *given;
+  } else if (!others.empty()) {
     std::size_t count = others.size();
     std::vector<unsigned> masks;
     for (unsigned mask = 0; mask < (1u << count); ++mask) masks.push_back(mask);
@@ -315,9 +348,7 @@ CapacitancePoint capacitance_point(const CellContext& context, const std::string
         break;
       }
     }
-    for (const auto& entry : cell.pins)
-      for (std::size_t k = 0; k < count; ++k)
-        if (entry.name == others[k]) held.push_back({others[k], ((chosen >> k) & 1u) != 0});
+    for (std::size_t k = 0; k < count; ++k) held.push_back({others[k], ((chosen >> k) & 1u) != 0});
   }
 
   // The output must hold: the clock rests where the cell holds its state, D moves while only the
@@ -337,6 +368,11 @@ CapacitancePoint capacitance_point(const CellContext& context, const std::string
                    {first + 3 * settle, ramp, idle_high}};
     rise_at = idle_high ? first + 3 * settle : first + 2 * settle;
     fall_at = idle_high ? first + 2 * settle : first + 3 * settle;
+  } else if (start_high) {
+    data.start_high = true;
+    data.edges = {{first + settle, ramp, false}, {first + 2 * settle, ramp, true}};
+    fall_at = first + settle;
+    rise_at = first + 2 * settle;
   } else {
     data.edges = {{first + settle, ramp, true}, {first + 2 * settle, ramp, false}};
     rise_at = first + settle;
@@ -375,28 +411,46 @@ std::vector<LedgerRow> measure_pin_capacitances(const CellContext& context, Runn
     if (pin.direction != "input") continue;
     int runs_before = runner.runs();
     int hits_before = runner.cache_hits();
-    auto point = capacitance_point(context, pin.name);
-    auto run = runner.run(point.spec);
     double swing = context.setup.vdd;
     double rise = 0;
     double fall = 0;
     std::string status = "ok";
-    bool output_held = false;
-    if (run.error) {
-      status = "error: " + run.reason;
-    } else {
+    for (const auto& state : capacitance_states(context, pin.name)) {
+      auto point = capacitance_point(context, pin.name, &state);
+      auto run = runner.run(point.spec);
+      std::string where;
+      for (const auto& [name, high] : state) where += (where.empty() ? " with " : ", ") + name + (high ? "=1" : "=0");
+
+      // ngspice finds no operating point for some states of the scan flop (D, SE high, SI low, CLK
+      // low: singular matrix), so such a run starts with its data pin high and falls first
+      if (run.error && !pin.clock) {
+        auto high_start = capacitance_point(context, pin.name, &state, true);
+        auto second = runner.run(high_start.spec);
+        if (!second.error) {
+          point = high_start;
+          run = second;
+        }
+      }
+      if (run.error) {
+        status = "error: " + run.reason + where;
+        break;
+      }
+
       // Rising input draws charge from the source, falling input returns it
-      rise = run.charge(point.rise_window) / swing * 1e15;
-      fall = -run.charge(point.fall_window) / swing * 1e15;
+      double state_rise = run.charge(point.rise_window) / swing * 1e15;
+      double state_fall = -run.charge(point.fall_window) / swing * 1e15;
       auto output = run.node(context.cell.output);
       double from = std::min(point.spec.charges[0].from_ps, point.spec.charges[1].from_ps);
-      output_held = first_crossing(output.mid, true, from) < 0 && first_crossing(output.mid, false, from) < 0;
+      bool output_held = first_crossing(output.mid, true, from) < 0 && first_crossing(output.mid, false, from) < 0;
       double vdd = context.setup.vdd;
       bool on_rail = output.final_value <= vdd * context.thresholds.lower_pct / 100 ||
                      output.final_value >= vdd * context.thresholds.upper_pct / 100;
-      if (!output_held) status = "error: output switched during the capacitance run";
-      else if (!on_rail) status = "error: output ends the capacitance run between the rails";
-      else if (rise <= 0 || fall <= 0) status = "error: charge of the wrong sign";
+      if (!output_held) status = "error: output switched during the capacitance run" + where;
+      else if (!on_rail) status = "error: output ends the capacitance run between the rails" + where;
+      else if (state_rise <= 0 || state_fall <= 0) status = "error: charge of the wrong sign" + where;
+      if (status != "ok") break;
+      rise = std::max(rise, state_rise);
+      fall = std::max(fall, state_fall);
     }
     bool ok = status == "ok";
     const std::pair<const char*, double> tables[] = {

@@ -47,9 +47,18 @@ struct CapacitancePoint {
   std::string fall_window;
 };
 
-// The other data inputs are held low, except that where the pin would not reach the next state
-// the fewest of them are raised that let it (SI needs SE high)
-CapacitancePoint capacitance_point(const CellContext& context, const std::string& pin);
+// The other data inputs are held at the given levels; without levels, low, except that where the
+// pin would not reach the next state the fewest of them are raised that let it (SI needs SE high)
+// A data pin can start high and fall first (start_high).
+CapacitancePoint capacitance_point(const CellContext& context, const std::string& pin,
+                                   const std::vector<std::pair<std::string, bool>>* held = nullptr,
+                                   bool start_high = false);
+// Every state of the data inputs that a pin's capacitance run holds, all low first; one empty state
+// where the run holds none
+std::vector<std::vector<std::pair<std::string, bool>>> capacitance_states(const CellContext& context,
+                                                                          const std::string& pin);
+// Each pin in every state of the other data inputs with the clock idle, so the output holds; each
+// table takes the largest charge over the states, as the kit's capacitance does
 std::vector<LedgerRow> measure_pin_capacitances(const CellContext& context, Runner& runner,
                                                 const std::string& group);
 

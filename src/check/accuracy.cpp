@@ -9,6 +9,7 @@
 #include <tuple>
 
 #include "common/error.h"
+#include "liberty/writer.h"
 
 namespace pl {
 
@@ -38,7 +39,7 @@ std::vector<double> added(const std::vector<double>& axis, const std::vector<dou
 
 }  // namespace
 
-std::string TableAccuracy::label() const { return pin + "/" + timing_type + "/" + table; }
+std::string TableAccuracy::label() const { return table_label(pin, timing_type, table, when); }
 
 std::string TableAccuracy::arc(const std::string& cell) const {
   std::string edge = table == "rise_constraint" ? "rise" : table == "fall_constraint" ? "fall" : table;

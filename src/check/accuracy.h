@@ -40,7 +40,7 @@ struct TableAccuracy {
   // Unseen points
   UnseenVerdict unseen;
 
-  std::string label() const;                        // PIN/TIMING_TYPE/TABLE, as the Liberty writer names it
+  std::string label() const;                        // as the Liberty writer names it (table_label)
   std::string arc(const std::string& cell) const;   // CELL/TIMING_TYPE/PIN/EDGE, as signoff/pending names it
   std::vector<std::string> misses() const;
 };

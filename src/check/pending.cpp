@@ -69,6 +69,16 @@ std::string arc_problem(const std::string& arc) {
   for (char c : arc) parts += c == '/';
   if (parts != 4 || empty_part)
     return "arc '" + arc + "' is not of the form CELL/TIMING_TYPE/PIN/EDGE";
+
+  // A cell with side states leaves out the whole set of an edge under one arc
+  for (std::size_t from = 0, slash = 0; from <= arc.size(); from = slash + 1) {
+    slash = std::min(arc.find('/', from), arc.size());
+    std::string part = arc.substr(from, slash - from);
+    if (!is_identifier(part))
+      return "arc '" + arc + "' has the part '" + part +
+             "', which is not letters, digits and underscores (an arc stands for every side "
+             "state, never one)";
+  }
   return "";
 }
 

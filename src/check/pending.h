@@ -23,8 +23,8 @@ struct OmittedTable {
 };
 
 // Lines ARC<TAB>REASON of one library's omitted file. Throws InputError naming the file and
-// line on a missing file, a line without a TAB, an arc not of the form CELL/A/B/C, an empty
-// reason and an arc listed twice.
+// line on a missing file, a line without a TAB, an arc not of the form CELL/A/B/C or with a
+// part that is not letters, digits and underscores, an empty reason and an arc listed twice.
 std::vector<OmittedTable> read_omitted(const std::string& path);
 
 // One test of the known-miss executable, SUITE.NAME

@@ -53,8 +53,8 @@ const std::vector<std::string> numeric_attributes = {
     "slew_derate_from_library",      "nom_process",
     "nom_temperature",               "nom_voltage"};
 
-// pin, related_pin, timing_type, table
-using TableKey = std::tuple<std::string, std::string, std::string, std::string>;
+// pin, related_pin, timing_type, table, when, derived
+using TableKey = std::tuple<std::string, std::string, std::string, std::string, std::string, bool>;
 using Entries = std::vector<const LedgerRow*>;
 
 struct Table {
@@ -67,6 +67,7 @@ struct Table {
 
 struct TimingGroup {
   const ArcConfig* arc;
+  const SideState* side;  // none for an unconditioned group
   std::vector<Table> tables;
 };
 
@@ -308,30 +309,63 @@ void check_cell(const CellConfig& cell) {
         throw fail("arc " + label + ": a combinational arc runs from a latch's data_in to an output");
       if (arc.timing_sense.empty()) throw fail("arc " + label + " has no timing_sense");
     }
+
+    // Side states
+    std::set<std::string> whens;
+    for (const SideState& side : arc.sides) {
+      if (side.when.empty() || side.sdf_cond.empty())
+        throw fail("arc " + label + " has a side state without when or sdf_cond");
+      if (has_quote(side.when) || has_quote(side.sdf_cond))
+        throw fail("arc " + label + ": side state \"" + side.when + "\" contains a quote");
+      if (!whens.insert(side.when).second)
+        throw fail("arc " + label + ": side state \"" + side.when + "\" appears twice");
+    }
   }
+}
+
+const SideState* side_named(const ArcConfig& arc, const std::string& when) {
+  for (const SideState& side : arc.sides)
+    if (side.when == when) return &side;
+  return nullptr;
 }
 
 const ArcKind& kind_of(const ArcConfig& arc) {
   return arc.kind == delay_kind.name ? delay_kind : constraint_kind;
 }
 
-bool belongs_to_cell(const CellConfig& cell, const LedgerRow& row) {
+// Why the row fits no table of the cell, or empty when it fits one
+std::string stray_problem(const CellConfig& cell, const LedgerRow& row) {
   if (row.timing_type.empty() && row.related_pin.empty() &&
       contains(capacitance_tables, row.table)) {
+    if (!row.when.empty() || row.derived()) return "a capacitance row has no side state";
     for (const PinConfig& pin : cell.pins)
-      if (pin.name == row.pin && pin.direction == "input") return true;
-    return false;
+      if (pin.name == row.pin && pin.direction == "input") return "";
+    return "belongs to no input pin of the cell";
   }
-  for (const ArcConfig& arc : cell.arcs)
-    if (arc.pin == row.pin && arc.related_pin == row.related_pin &&
-        arc.timing_type == row.timing_type && contains(kind_of(arc).tables, row.table))
-      return true;
-  return false;
+  for (const ArcConfig& arc : cell.arcs) {
+    if (arc.pin != row.pin || arc.related_pin != row.related_pin ||
+        arc.timing_type != row.timing_type || !contains(kind_of(arc).tables, row.table))
+      continue;
+    if (arc.sides.empty())
+      return row.when.empty() && !row.derived() ? "" : "names a side state, but the arc lists none";
+    if (!row.when.empty() && row.derived())
+      return "gives both when and set_by, so it is neither measured nor derived";
+    const std::string& state = row.derived() ? row.set_by : row.when;
+    if (state.empty())
+      return "gives neither when nor set_by, but the arc is measured in side states";
+    if (!side_named(arc, state))
+      return "names side state \"" + state + "\", which the arc does not list";
+    return "";
+  }
+  return "belongs to no arc of the cell";
 }
 
 std::string describe(const LedgerRow& row) {
-  return "group " + row.group + ", pin " + row.pin + ", related_pin " + row.related_pin +
-         ", timing_type " + row.timing_type + ", table " + row.table;
+  std::string text = "group " + row.group + ", pin " + row.pin + ", related_pin " +
+                     row.related_pin + ", timing_type " + row.timing_type + ", table " + row.table;
+  if (!row.when.empty()) text += ", when \"" + row.when + "\"";
+  if (row.derived()) text += ", set_by \"" + row.set_by + "\"";
+  return text;
 }
 
 // Why an entry cannot be written, or empty when it can
@@ -405,6 +439,84 @@ std::string fill_table(const Entries& entries, const std::string& where, Table& 
   return reason;
 }
 
+std::string point_text(double index_1, double index_2) {
+  return "index_1 " + number(index_1) + ", index_2 " + number(index_2);
+}
+
+// Throws unless the unconditioned entries and those of every side state lie on one grid, and
+// each unconditioned entry is the largest side-state value at its point and names in set_by a
+// state that gives it. Where a side state has no value, the entry has none and names such a state.
+void check_derived(const std::string& where,
+                   const std::vector<std::pair<const SideState*, const Entries*>>& states,
+                   const Entries& derived) {
+  using Point = std::pair<double, double>;
+  auto by_point = [&](const Entries& list, const std::string& name) {
+    std::map<Point, const LedgerRow*> points;
+    for (const LedgerRow* row : list)
+      if (!points.emplace(Point(row->index_1, row->index_2), row).second)
+        throw InputError(where + ": two " + name + " entries at " +
+                         point_text(row->index_1, row->index_2));
+    return points;
+  };
+
+  std::vector<std::string> missing;
+  for (const auto& [side, list] : states)
+    if (list->empty()) missing.push_back("\"" + side->when + "\"");
+  if (derived.empty())
+    throw InputError(where + ": rows of side states but no unconditioned rows derived from them "
+                     "(set_by), so the table that STA uses without a condition is missing");
+  if (missing.size() == states.size())
+    throw InputError(where + ": unconditioned rows (set_by) but no rows of the side states they "
+                     "are derived from");
+  if (!missing.empty()) {
+    std::string names;
+    for (const std::string& name : missing) names += (names.empty() ? "" : ", ") + name;
+    throw InputError(where + ": no rows with when " + names +
+                     ", although the unconditioned rows are derived from every side state");
+  }
+
+  auto unconditioned = by_point(derived, "unconditioned");
+  std::vector<std::map<Point, const LedgerRow*>> measured;
+  for (const auto& [side, list] : states) {
+    measured.push_back(by_point(*list, "\"" + side->when + "\""));
+    for (const auto& [point, row] : measured.back())
+      if (!unconditioned.count(point))
+        throw InputError(where + ": entry at " + point_text(point.first, point.second) +
+                         " with when \"" + side->when + "\" has no unconditioned entry");
+  }
+
+  for (const auto& [point, entry] : unconditioned) {
+    std::string at = where + ": unconditioned entry at " + point_text(point.first, point.second);
+    const LedgerRow* largest = nullptr;
+    const LedgerRow* gap = nullptr;
+    const LedgerRow* setter = nullptr;
+    for (std::size_t k = 0; k < states.size(); ++k) {
+      auto found = measured[k].find(point);
+      if (found == measured[k].end())
+        throw InputError(at + " has no entry with when \"" + states[k].first->when + "\"");
+      const LedgerRow* row = found->second;
+      if (row->when == entry->set_by) setter = row;
+      if (!row->has_value) {
+        if (!gap) gap = row;
+      } else if (!largest || row->value > largest->value) {
+        largest = row;
+      }
+    }
+    if (!setter) throw InputError(at + " names \"" + entry->set_by + "\", which gives no entry");
+    if (gap && entry->has_value)
+      throw InputError(at + " has a value, but side state \"" + gap->when + "\" has none");
+    if (gap && setter->has_value)
+      throw InputError(at + " has no value but names \"" + entry->set_by +
+                       "\", which has one, instead of a side state without value such as \"" +
+                       gap->when + "\"");
+    if (gap) continue;
+    if (!entry->has_value || entry->value != largest->value || setter->value != largest->value)
+      throw InputError(at + " gives " + (entry->has_value ? number(entry->value) : "no value") +
+                       " from \"" + entry->set_by + "\", but the larger side state is \"" +
+                       largest->when + "\" with " + number(largest->value));
+  }
+}
+
 void scale(std::vector<double>& values, double divisor) {
   for (double& value : values) value /= divisor;
 }
@@ -471,6 +583,9 @@ void write_timing_group(std::ostream& out, const TimingGroup& group) {
       << "        related_pin : \"" << arc.related_pin << "\";\n";
   if (!arc.timing_sense.empty()) out << "        timing_sense : " << arc.timing_sense << ";\n";
   out << "        timing_type : " << arc.timing_type << ";\n";
+  if (group.side)
+    out << "        when : \"" << group.side->when << "\";\n"
+        << "        sdf_cond : \"" << group.side->sdf_cond << "\";\n";
   for (const Table& table : group.tables) write_table(out, table, "        ");
   out << "      }\n";
 }
@@ -478,6 +593,12 @@ void write_timing_group(std::ostream& out, const TimingGroup& group) {
 }  // namespace
 
 double library_picoseconds(const LibertyHeader& header) { return picoseconds_per_unit(header); }
+
+std::string table_label(const std::string& pin, const std::string& timing_type,
+                        const std::string& table, const std::string& when) {
+  std::string label = pin + "/" + timing_type + "/" + table;
+  return when.empty() ? label : label + " when \"" + when + "\"";
+}
 
 std::string write_cell_library(const LibertyHeader& header, const CellConfig& cell,
                                const CellSize& size, const std::vector<LedgerRow>& rows,
@@ -505,9 +626,10 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
   // Rows by table
   std::map<TableKey, Entries> entries;
   for (const LedgerRow& row : rows) {
-    if (!belongs_to_cell(cell, row))
-      throw InputError(ledger + ": row (" + describe(row) + ") belongs to no arc of the cell");
-    entries[{row.pin, row.related_pin, row.timing_type, row.table}].push_back(&row);
+    std::string problem = stray_problem(cell, row);
+    if (!problem.empty()) throw InputError(ledger + ": row (" + describe(row) + ") " + problem);
+    entries[{row.pin, row.related_pin, row.timing_type, row.table, row.when, row.derived()}]
+        .push_back(&row);
   }
   auto entries_of = [&](const TableKey& key) -> const Entries& {
     static const Entries none;
@@ -517,33 +639,92 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
 
   // Timing tables, in the order of the cell config
   TemplateNames templates(header);
-  std::map<const ArcConfig*, TimingGroup> groups;
+  std::set<std::string> misses_taken;
+  auto miss_of = [&](const std::string& label) -> std::string {
+    auto found = misses.find(label);
+    if (found == misses.end()) return "";
+    misses_taken.insert(label);
+    return found->second;
+  };
+  auto place = [&](const ArcKind& kind, Table table, TimingGroup& group) {
+    scale(table.index_1, time_divisor);
+    scale(table.index_2, kind.index_2_is_load ? load_divisor : time_divisor);
+    for (auto& line : table.values) scale(line, time_divisor);
+    table.template_name = templates.name_for(kind, table);
+    group.tables.push_back(std::move(table));
+  };
+
+  std::map<const ArcConfig*, std::vector<TimingGroup>> groups;
   for (const ArcConfig& arc : cell.arcs) {
     const ArcKind& kind = kind_of(arc);
-    TimingGroup group{&arc, {}};
+    std::vector<TimingGroup>& list = groups[&arc];
+    if (&kind == &constraint_kind)
+      for (const SideState& side : arc.sides) list.push_back({&arc, &side, {}});
+    list.push_back({&arc, nullptr, {}});
+
     for (const std::string& name : kind.tables) {
-      std::string label = arc.pin + "/" + arc.timing_type + "/" + name;
-      auto missed = misses.find(label);
-      if (missed != misses.end()) {
-        omitted.push_back(label + ": " + missed->second);
+      std::string label = table_label(arc.pin, arc.timing_type, name);
+      std::string where = ledger + ": " + label;
+      if (arc.sides.empty()) {
+        std::string reason = miss_of(label);
+        Table table;
+        table.name = name;
+        if (reason.empty())
+          reason = fill_table(entries_of({arc.pin, arc.related_pin, arc.timing_type, name, "", false}),
+                              where, table);
+        if (reason.empty())
+          place(kind, std::move(table), list.back());
+        else
+          omitted.push_back(label + ": " + reason);
         continue;
       }
-      Table table;
-      table.name = name;
-      std::string reason = fill_table(entries_of({arc.pin, arc.related_pin, arc.timing_type, name}),
-                                      ledger + ": " + label, table);
+
+      // The side states' tables and the unconditioned one derived from them go together
+      const Entries& derived = entries_of({arc.pin, arc.related_pin, arc.timing_type, name, "", true});
+      std::vector<std::pair<const SideState*, const Entries*>> states;
+      for (const SideState& side : arc.sides)
+        states.emplace_back(&side, &entries_of({arc.pin, arc.related_pin, arc.timing_type, name,
+                                                side.when, false}));
+      if (derived.empty() && std::all_of(states.begin(), states.end(),
+                                         [](const auto& state) { return state.second->empty(); })) {
+        omitted.push_back(label + ": no ledger rows");
+        continue;
+      }
+      check_derived(where, states, derived);
+
+      std::string reason;
+      std::vector<Table> tables;
+      auto judge = [&](const SideState* side, const Entries& list_entries) {
+        std::string member = table_label(arc.pin, arc.timing_type, name, side ? side->when : "");
+        Table table;
+        table.name = name;
+        std::string problem = miss_of(member);
+        if (problem.empty()) problem = fill_table(list_entries, ledger + ": " + member, table);
+        if (!problem.empty())
+          reason += (reason.empty() ? "" : "; ") +
+                    (side ? "when \"" + side->when + "\"" : std::string("unconditioned")) + ": " +
+                    problem;
+        tables.push_back(std::move(table));
+      };
+      for (const auto& [side, state_entries] : states) judge(side, *state_entries);
+      judge(nullptr, derived);
       if (!reason.empty()) {
         omitted.push_back(label + ": " + reason);
         continue;
       }
-      scale(table.index_1, time_divisor);
-      scale(table.index_2, kind.index_2_is_load ? load_divisor : time_divisor);
-      for (auto& line : table.values) scale(line, time_divisor);
-      table.template_name = templates.name_for(kind, table);
-      group.tables.push_back(std::move(table));
+
+      // Delay arcs write only the unconditioned table, the slower side state at every point
+      if (&kind == &constraint_kind)
+        for (std::size_t k = 0; k < states.size(); ++k) place(kind, std::move(tables[k]), list[k]);
+      place(kind, std::move(tables.back()), list.back());
     }
-    if (!group.tables.empty()) groups.emplace(&arc, std::move(group));
   }
+
+  // A miss that names no table would let its table through
+  for (const auto& [label, reason] : misses)
+    if (!misses_taken.count(label))
+      throw InputError(ledger + ": accuracy miss of " + label + " names no table of the cell (" +
+                       reason + ")");
 
   // Pins
   std::ostringstream pins;
@@ -558,7 +739,7 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
       pins << "      function : \"" << pin.function << "\";\n";
     } else {
       for (const std::string& name : capacitance_tables) {
-        const Entries& found = entries_of({pin.name, "", "", name});
+        const Entries& found = entries_of({pin.name, "", "", name, "", false});
         std::string label = pin.name + "/" + name;
         if (found.size() > 1)
           throw InputError(ledger + ": " + label + " appears " + std::to_string(found.size()) +
@@ -577,8 +758,9 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
     }
 
     for (const ArcConfig& arc : cell.arcs) {
-      auto group = groups.find(&arc);
-      if (arc.pin == pin.name && group != groups.end()) write_timing_group(pins, group->second);
+      if (arc.pin != pin.name) continue;
+      for (const TimingGroup& group : groups[&arc])
+        if (!group.tables.empty()) write_timing_group(pins, group);
     }
     pins << "    }\n";
   }

@@ -15,13 +15,22 @@ namespace pl {
 // Tables with a missing, failed or absent entry are not written; each one is named in
 // *left_out. Throws InputError on a header attribute that is missing or garbled and on a
 // row that belongs to no arc of the cell.
-// Tables named in misses ("PIN/TIMING_TYPE/TABLE", as left_out names them) missed an accuracy
-// gate and are left out with the given reason.
+// Tables named in misses (by table_label) missed an accuracy gate and are left out with the
+// given reason. A miss that names no table of the cell throws.
+// An arc with side states has a table for each state and an unconditioned one derived from
+// them (set_by). For each table name they are written or left out together, in one left-out
+// item that names every state that failed. A constraint gets a timing group for each state
+// (when, sdf_cond) followed by the unconditioned group, and a delay the unconditioned group only.
 std::string write_cell_library(const LibertyHeader& header, const CellConfig& cell,
                                const CellSize& size, const std::vector<LedgerRow>& rows,
                                const std::string& criterion, const std::string& generator,
                                std::vector<std::string>* left_out,
                                const std::map<std::string, std::string>& misses = {});
+
+// PIN/TIMING_TYPE/TABLE, and for one side state its when after it
+// (D/setup_rising/rise_constraint when "!SE & SI")
+std::string table_label(const std::string& pin, const std::string& timing_type,
+                        const std::string& table, const std::string& when = "");
 
 // Picoseconds in one time unit of the header (time_unit "1ns" gives 1000)
 double library_picoseconds(const LibertyHeader& header);

@@ -13,6 +13,7 @@
 #include "common/error.h"
 #include "liberty/merge.h"
 #include "liberty/writer.h"
+#include "liberty_support.h"
 #include "test_support.h"
 
 namespace pl {
@@ -24,45 +25,6 @@ const std::string shipped_liberty =
     "/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib";
 const std::string shipped_lvt_liberty =
     "/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib";
-
-// Small library header
-
-LibertyHeader small_header() {
-  LibertyHeader header;
-  header.path = "small_header.lib";
-  header.library_name = "small";
-  header.attributes = {{"time_unit", "1ps"},
-                       {"voltage_unit", "1V"},
-                       {"current_unit", "1mA"},
-                       {"pulling_resistance_unit", "1kohm"},
-                       {"leakage_power_unit", "1pW"},
-                       {"input_threshold_pct_rise", "50"},
-                       {"input_threshold_pct_fall", "50"},
-                       {"output_threshold_pct_rise", "50"},
-                       {"output_threshold_pct_fall", "50"},
-                       {"slew_lower_threshold_pct_rise", "10"},
-                       {"slew_lower_threshold_pct_fall", "10"},
-                       {"slew_upper_threshold_pct_rise", "90"},
-                       {"slew_upper_threshold_pct_fall", "90"},
-                       {"slew_derate_from_library", "1"},
-                       {"nom_process", "1"},
-                       {"nom_temperature", "25"},
-                       {"nom_voltage", "0.7"},
-                       {"default_operating_conditions", "PVT_0P7V_25C"}};
-  header.voltage_map = {{"VDD", 0.7}, {"VSS", 0}};
-  header.operating_conditions = {{"PVT_0P7V_25C", 1, 25, 0.7}};
-  header.templates["constraint_template_2x2"] = {
-      "constraint_template_2x2",
-      "lu_table_template",
-      {"constrained_pin_transition", "related_pin_transition"},
-      {{5, 20}, {5, 20}}};
-  header.templates["delay_template_2x2"] = {
-      "delay_template_2x2",
-      "lu_table_template",
-      {"input_net_transition", "total_output_net_capacitance"},
-      {{5, 20}, {0.72, 1.44}}};
-  return header;
-}
 
 CellConfig flop() {
   CellConfig cell;
@@ -154,17 +116,6 @@ std::string write_flop(const std::vector<LedgerRow>& rows, std::vector<std::stri
   return write_cell_library(header, cell, flop_size, rows, "pushout10", generator, left_out);
 }
 
-bool has(const std::string& text, const std::string& part) {
-  return text.find(part) != std::string::npos;
-}
-
-std::size_t occurrences(const std::string& text, const std::string& part) {
-  std::size_t count = 0;
-  for (std::size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1))
-    ++count;
-  return count;
-}
-
 // Text of the timing group of D with this timing_type, or empty
 std::string timing_group(const std::string& text, const std::string& timing_type) {
   std::size_t type = text.find("timing_type : " + timing_type + ";");
@@ -228,42 +179,6 @@ std::string scratch_dir() {
              ("pushout_liberty_test_" + std::to_string(::getpid()));
   std::filesystem::create_directories(dir);
   return dir.string();
-}
-
-void save(const std::string& path, const std::string& text) {
-  std::ofstream out(path);
-  out << text;
-  ASSERT_TRUE(out.good()) << path;
-}
-
-// Output and errors of a shell command; a missing tool shows as status 127
-std::string run(const std::string& command, int& status) {
-  FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
-  if (!pipe) {
-    status = -1;
-    return "";
-  }
-  std::string output;
-  char buffer[4096];
-  while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
-  status = ::pclose(pipe);
-  return output;
-}
-
-std::string run_sta(const std::string& library, int& status) {
-  std::string script = scratch_dir() + "/read.tcl";
-  save(script, "read_liberty " + library + "\nputs \"cells: [llength [get_lib_cells */*]]\"\n");
-  return run("sta -no_init -exit " + script, status);
-}
-
-// OpenSTA reads the library without an error or warning and finds `cells` cells
-void expect_sta_reads(const std::string& library, int cells) {
-  int status = 0;
-  std::string output = run_sta(library, status);
-  EXPECT_EQ(status, 0) << output;
-  EXPECT_FALSE(has(output, "Error")) << output;
-  EXPECT_FALSE(has(output, "Warning")) << output;
-  EXPECT_TRUE(has(output, "cells: " + std::to_string(cells))) << output;
 }
 
 // Writer

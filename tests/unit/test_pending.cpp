@@ -20,6 +20,8 @@ const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/pending/";
 const std::string kCell = "DFFHQNx1_ASAP7_75t_R";
 const std::string kUnbuilt = "DFFMADEUPx1_ASAP7_75t_R";
 const std::string kHoldFall = kCell + "/hold_rising/D/fall";
+const std::string kScanFlop = "SDFHx1_ASAP7_75t_R";
+const std::string kScanFlopSetupRise = kScanFlop + "/setup_rising/D/rise";
 
 using Omitted = std::map<std::string, std::vector<OmittedTable>>;
 
@@ -140,6 +142,16 @@ TEST(PendingOmitted, GarbledLineFails) {
                      "omitted_twice:3: arc " + kHoldFall + " listed twice (first on line 1)");
 }
 
+TEST(PendingOmitted, ArcNamingASideStateFails) {
+  expect_input_error([] { pl::read_omitted(kCases + "omitted_side_state_when"); },
+                     "omitted_side_state_when:1: arc '" + kScanFlopSetupRise +
+                         "(!SE&SI)' has the part 'rise(!SE&SI)', which is not letters, digits and "
+                         "underscores");
+  expect_input_error([] { pl::read_pending(kCases + "list_side_state_when"); },
+                     "list_side_state_when:2: key 'study:arc:" + kScanFlopSetupRise + "(!SE&SI)'");
+  EXPECT_EQ(pl::read_omitted(kCases + "omitted_side_state").size(), 1u);
+}
+
 // Reading the known-miss report
 
 TEST(PendingReport, ReadsFailingAndPassingTests) {
@@ -222,6 +234,30 @@ TEST(PendingProblems, OmittedArcNeedsItsRow) {
 
   auto rows = with_row("study:arc:" + kHoldFall, "pushout: unseen points 3.1 ps over 2 ps");
   EXPECT_TRUE(problems_of(rows, omitted).empty()) << joined(problems_of(rows, omitted));
+}
+
+TEST(PendingProblems, SideStateSetNeedsItsRow) {
+  // The writer leaves out the set of every side state under one arc
+  Omitted omitted = {{"pushout", pl::read_omitted(kCases + "omitted_side_state")}, {"passfail", {}}};
+  std::vector<std::string> built = {kCell, kScanFlop};
+  auto problems = pl::pending_problems(pl::read_pending(kCases + "list_side_state_set"), built,
+                                       omitted, base_misses());
+  EXPECT_TRUE(problems.empty()) << joined(problems);
+
+  problems = pl::pending_problems(base_rows(), built, omitted, base_misses());
+  ASSERT_EQ(problems.size(), 1u) << joined(problems);
+  EXPECT_EQ(problems[0], "arc " + kScanFlopSetupRise +
+                             " is left out of the pushout library but has no row study:arc:" +
+                             kScanFlopSetupRise);
+
+  // A row that names one side state does not stand for the set
+  problems = pl::pending_problems(pl::read_pending(kCases + "list_side_state_only"), built, omitted,
+                                  base_misses());
+  ASSERT_EQ(problems.size(), 2u) << joined(problems);
+  EXPECT_TRUE(mentions(problems, "has no row study:arc:" + kScanFlopSetupRise)) << joined(problems);
+  EXPECT_TRUE(mentions(problems, "line 1: study:arc:" + kScanFlopSetupRise +
+                                     "_SE0_SI1 stands on the list but is written in every library"))
+      << joined(problems);
 }
 
 TEST(PendingProblems, ArcOmittedByBothCriteriaNeedsBothNames) {

@@ -5,7 +5,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-CELLS := DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_L DHLx1_ASAP7_75t_SL
+CELLS := DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_L DHLx1_ASAP7_75t_SL SDFHx1_ASAP7_75t_R
 CRITERIA := pushout passfail
 BUILD := build
 TOOL := $(BUILD)/pushout
@@ -171,20 +171,28 @@ clean:
 EDGE_DFFHQNx1_ASAP7_75t_R := rising
 EDGE_DFFLQNx2_ASAP7_75t_L := falling
 EDGE_DHLx1_ASAP7_75t_SL := falling
+EDGE_SDFHx1_ASAP7_75t_R := rising
 DELAY_GROUPS_DFFHQNx1_ASAP7_75t_R := delay.CLK.QN
 DELAY_GROUPS_DFFLQNx2_ASAP7_75t_L := delay.CLK.QN
 DELAY_GROUPS_DHLx1_ASAP7_75t_SL := delay.CLK.Q delay.D.Q
+DELAY_GROUPS_SDFHx1_ASAP7_75t_R := delay.CLK.QN
 cell_constraint_groups = setup_$(EDGE_$(1)).D.rise setup_$(EDGE_$(1)).D.fall hold_$(EDGE_$(1)).D.rise hold_$(EDGE_$(1)).D.fall
 SAMPLE_ENTRIES_DFFHQNx1_ASAP7_75t_R := 5:5,40:40,320:320,20:80,160:320
 SAMPLE_ENTRIES_DFFLQNx2_ASAP7_75t_L := 5:5
 SAMPLE_ENTRIES_DHLx1_ASAP7_75t_SL := 5:5
+SAMPLE_ENTRIES_SDFHx1_ASAP7_75t_R := 5:5
 REFERENCE_CI_GROUPS_DFFHQNx1_ASAP7_75t_R := $(call cell_constraint_groups,DFFHQNx1_ASAP7_75t_R)
 REFERENCE_CI_GROUPS_DFFLQNx2_ASAP7_75t_L := setup_falling.D.rise
 REFERENCE_CI_GROUPS_DHLx1_ASAP7_75t_SL := hold_falling.D.rise
+REFERENCE_CI_GROUPS_SDFHx1_ASAP7_75t_R := setup_rising.D.fall
+# A group with side states sweeps one of them in CI
+REFERENCE_CI_WHEN_SDFHx1_ASAP7_75t_R := !SE & SI
 UNSEEN_CI_POINTS_DFFHQNx1_ASAP7_75t_R := ci
 UNSEEN_CI_POINTS_DFFLQNx2_ASAP7_75t_L := last
 UNSEEN_CI_POINTS_DHLx1_ASAP7_75t_SL := last
+UNSEEN_CI_POINTS_SDFHx1_ASAP7_75t_R := last
 REPLAY_ENTRIES := 5:5,40:40
+REPLAY_ENTRIES_SDFHx1_ASAP7_75t_R := 5:5
 SAMPLE := $(BUILD)/sample
 
 unit: $(TOOL)
@@ -227,7 +235,7 @@ sample: $(SAMPLE_REPORTS)
 define replay_rules
 $(BUILD)/replay/$(1)/$(2).txt: $(TOOL) ledger/pushout/$(1).csv
 	$(TOOL) replay --cell cells/$(1).toml --group $(2) --ledger ledger/pushout/$(1).csv \
-	  --entries $(REPLAY_ENTRIES) --folder $(BUILD)/replay/$(1) --report $$@
+	  --entries $(or $(REPLAY_ENTRIES_$(1)),$(REPLAY_ENTRIES)) --folder $(BUILD)/replay/$(1) --report $$@
 endef
 $(foreach cell,$(CELLS),$(foreach group,$(call cell_constraint_groups,$(cell)),$(eval $(call replay_rules,$(cell),$(group)))))
 
@@ -295,6 +303,7 @@ define reference_ci_rules
 $(REFERENCE_CI)/$(1)/$(2).txt: $(REFERENCE_CI)/.empty $(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(1).csv)
 	@mkdir -p $$(@D)
 	$(TOOL) reference --cell cells/$(1).toml --group $(2) --entries 5:5 --coarse-steps 1 \
+	  $(if $(REFERENCE_CI_WHEN_$(1)),--when '$(REFERENCE_CI_WHEN_$(1))') \
 	  --cache $(REFERENCE_CI)/cache.sqlite --out $$(@:.txt=.csv) \
 	  $(foreach criterion,$(CRITERIA),--compare $(criterion)=ledger/$(criterion)/$(1).csv) --report $$@
 endef

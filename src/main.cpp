@@ -397,13 +397,17 @@ std::vector<TableEntry> in_every_table(const std::vector<Entry>& entries, size_t
 }
 
 // One linear reference sweep serves both criteria of an entry
-int reference(const std::string& cell_path, const std::string& group, const std::string& entries_text,
-              const std::vector<std::string>& parts, const std::string& shard_text, int coarse_steps,
-              const CacheFiles& cache, const std::string& out, const std::vector<std::string>& compare,
-              const std::string& report) {
+int reference(const std::string& cell_path, const std::string& group, const std::string& when,
+              const std::string& entries_text, const std::vector<std::string>& parts, const std::string& shard_text,
+              int coarse_steps, const CacheFiles& cache, const std::string& out,
+              const std::vector<std::string>& compare, const std::string& report) {
   auto start = std::chrono::steady_clock::now();
   CellContext context = load_cell_context(cell_path);
   std::vector<ConstraintTable> tables = constraint_tables(context.cell, group);
+  if (!when.empty()) {
+    if (!parts.empty()) throw InputError("--when goes with --entries or the grid, not with --parts");
+    tables = {constraint_table(context.cell, group, when)};
+  }
   Runner runner(context.setup, context.thresholds, cache);
   std::vector<std::unique_ptr<ConstraintSearch>> searches;
   for (const ConstraintTable& table : tables)
@@ -1027,7 +1031,8 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
 
 // The unmet list against the built cells, the libraries' left-out tables and the known misses
 int pending_check(const std::string& pending_path, const std::vector<std::string>& built,
-                  const std::vector<std::string>& omitted_folders, const std::string& misses_path) {
+                  const std::vector<std::string>& omitted_folders, const std::string& misses_path,
+                  const std::string& cells_folder) {
   std::map<std::string, std::vector<OmittedTable>> omitted;
   for (const auto& item : omitted_folders) {
     auto [criterion, folder] = named_path(item);
@@ -1037,7 +1042,17 @@ int pending_check(const std::string& pending_path, const std::vector<std::string
       list.insert(list.end(), tables.begin(), tables.end());
     }
   }
-  auto problems = pending_problems(read_pending(pending_path), built, omitted, read_gtest_report(misses_path));
+  // Constraint arcs of the built cells' descriptions; a row for any other arc is a part not built yet
+  std::set<std::string> described;
+  for (const auto& name : built) {
+    CellConfig cell = read_cell_config(cells_folder + "/" + name + ".toml");
+    for (const ArcConfig& arc : cell.arcs)
+      if (arc.kind == "constraint")
+        for (const char* edge : {"rise", "fall"})
+          described.insert(name + "/" + arc.timing_type + "/" + arc.pin + "/" + edge);
+  }
+  auto problems =
+      pending_problems(read_pending(pending_path), built, omitted, read_gtest_report(misses_path), &described);
   for (const auto& problem : problems) std::fprintf(stderr, "pending: %s\n", problem.c_str());
   if (problems.empty()) std::fprintf(stderr, "pending: every row stands, every left-out table and known miss is listed\n");
   return problems.empty() ? 0 : 1;
@@ -1421,10 +1436,12 @@ int main(int argc, char** argv) {
 
   std::string shard;
   int coarse_steps = kReferenceCoarseSteps;
+  std::string when;
   auto* reference_command = app.add_subcommand("reference", "linear reference sweeps of constraint entries");
   reference_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
   reference_command->add_option("--group", group)->required();
   reference_command->add_option("--entries", entries, "DATA:CLOCK slews, comma separated; default the grid");
+  reference_command->add_option("--when", when, "one side state, as its when or its label (SE0_SI1); default all");
   reference_command->add_option("--shard", shard, "K/N: the K-th of N shards, dealt by period");
   reference_command->add_option("--coarse-steps", coarse_steps, "1 ps steps a coarse step; 1 is the plain sweep");
   reference_command->add_option("--cache", cache, "run cache");
@@ -1447,7 +1464,6 @@ int main(int argc, char** argv) {
   auto* curve_command = app.add_subcommand("curve", "delay and capture of one entry from a quarter period to the cliff");
   curve_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
   curve_command->add_option("--group", group, "constraint group of a delay arc")->required();
-  std::string when;
   curve_command->add_option("--when", when, "side state, as its when or its label (SE0_SI1)");
   curve_command->add_option("--data-slew", data_slew, "ps")->required();
   curve_command->add_option("--clock-slew", clock_slew, "ps")->required();
@@ -1496,6 +1512,8 @@ int main(int argc, char** argv) {
   pending_command->add_option("--built", built, "cells that are built")->required();
   pending_command->add_option("--omitted", omitted_folders, "CRITERION=FOLDER of CELL.omitted files")->required();
   pending_command->add_option("--misses", misses_path, "JSON report of the known-miss tests")->required();
+  std::string cells_folder = "cells";
+  pending_command->add_option("--cells", cells_folder, "folder of the built cells' descriptions");
 
   std::string into;
   auto* cache_merge_command =
@@ -1533,7 +1551,7 @@ int main(int argc, char** argv) {
     if (*replay_command) return replay(cell, group, ledger, entries, folder, report);
     if (*recheck_command) return recheck(cell, criterion, liberty_path, omitted_path, entries, tolerance, cache_files, report);
     if (*reference_command)
-      return reference(cell, group, entries, parts, shard, coarse_steps, cache_files, out, compare, report);
+      return reference(cell, group, when, entries, parts, shard, coarse_steps, cache_files, out, compare, report);
     if (*kit_command) return kit_implied(cell, group, cache_files, out);
     if (*curve_command) return curve(cell, group, when, data_slew, clock_slew, step, cache_files, out);
     if (*unseen_command)
@@ -1541,7 +1559,7 @@ int main(int argc, char** argv) {
     if (*cache_merge_command) return cache_merge(into, inputs);
     if (*unseen_join_command) return unseen_join(cell, ledger, inputs, out);
     if (*accuracy_command) return accuracy(cells, criteria, ledgers, markdown);
-    if (*pending_command) return pending_check(pending_path, built, omitted_folders, misses_path);
+    if (*pending_command) return pending_check(pending_path, built, omitted_folders, misses_path, cells_folder);
     if (*groups_command) {
       for (const auto& item : read_cell_config(cell).groups()) std::printf("%s\n", item.c_str());
       return 0;

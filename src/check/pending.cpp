@@ -275,7 +275,7 @@ std::vector<KnownMiss> read_gtest_report(const std::string& path) {
 std::vector<std::string> pending_problems(
     const std::vector<PendingRow>& rows, const std::vector<std::string>& built_cells,
     const std::map<std::string, std::vector<OmittedTable>>& omitted_by_criterion,
-    const std::vector<KnownMiss>& misses) {
+    const std::vector<KnownMiss>& misses, const std::set<std::string>* described_arcs) {
   std::vector<std::string> problems;
   std::set<std::string> built(built_cells.begin(), built_cells.end());
 
@@ -335,9 +335,14 @@ std::vector<std::string> pending_problems(
   for (const PendingRow& row : rows) {
     if (!starts_with(row.key, kArcPrefix)) continue;
     std::string arc = row.key.substr(std::string(kArcPrefix).size());
-    if (arc_problem(arc).empty() && built.count(cell_of_arc(arc)) && !criteria_of_arc.count(arc))
-      problems.push_back(at_line(row) + row.key +
-                         " stands on the list but is written in every library");
+    if (!arc_problem(arc).empty() || !built.count(cell_of_arc(arc)) || criteria_of_arc.count(arc)) continue;
+    if (described_arcs && !described_arcs->count(arc)) {
+      if (!starts_with(row.reason, "not built yet"))
+        problems.push_back(at_line(row) + row.key + " names an arc that the description of " + cell_of_arc(arc) +
+                           " does not have, so its reason must begin \"not built yet\"");
+      continue;
+    }
+    problems.push_back(at_line(row) + row.key + " stands on the list but is written in every library");
   }
 
   // Known misses

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -39,10 +40,13 @@ struct KnownMiss {
 std::vector<KnownMiss> read_gtest_report(const std::string& path);
 
 // Problems of the unmet list against the built cells, the omitted tables of every written
-// library by criterion and the known-miss report; empty when the list is right
+// library by criterion and the known-miss report; empty when the list is right. With the
+// described arcs (CELL/TIMING_TYPE/PIN/EDGE of every constraint table in the built cells'
+// descriptions), a study:arc row of a built cell's arc that its description lacks stands for a
+// part not built yet, and its reason must begin "not built yet".
 std::vector<std::string> pending_problems(
     const std::vector<PendingRow>& rows, const std::vector<std::string>& built_cells,
     const std::map<std::string, std::vector<OmittedTable>>& omitted_by_criterion,
-    const std::vector<KnownMiss>& misses);
+    const std::vector<KnownMiss>& misses, const std::set<std::string>* described_arcs = nullptr);
 
 }  // namespace pl

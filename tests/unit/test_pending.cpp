@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -301,6 +302,29 @@ TEST(PendingProblems, ArcRowWrittenInEveryLibraryIsStale) {
   auto other = problems_of(with_row(key, "pushout: unseen points 3.1 ps over 2 ps"), omitted);
   ASSERT_EQ(other.size(), 1u) << joined(other);
   EXPECT_TRUE(mentions(other, "does not say passfail:")) << joined(other);
+}
+
+TEST(PendingProblems, ArcNotInTheDescriptionIsNotBuiltYet) {
+  // SDFHx1 is built with its D arcs only; SI and SE stand as parts not built yet
+  std::set<std::string> described = {kScanFlopSetupRise, kScanFlop + "/setup_rising/D/fall"};
+  std::vector<std::string> built = {kCell, kScanFlop};
+  Omitted omitted = {{"pushout", {}}, {"passfail", {}}};
+  std::string si = "study:arc:" + kScanFlop + "/setup_rising/SI/rise";
+
+  auto rows = with_row(si, "not built yet: SI follows in its own issue");
+  auto problems = pl::pending_problems(rows, built, omitted, base_misses(), &described);
+  EXPECT_TRUE(problems.empty()) << joined(problems);
+
+  // Another reason, or a described arc written in every library, fails
+  rows = with_row(si, "pushout: unseen points 3.1 ps over 2 ps");
+  problems = pl::pending_problems(rows, built, omitted, base_misses(), &described);
+  ASSERT_EQ(problems.size(), 1u) << joined(problems);
+  EXPECT_TRUE(mentions(problems, "does not have, so its reason must begin \"not built yet\"")) << joined(problems);
+
+  rows = with_row("study:arc:" + kScanFlopSetupRise, "not built yet");
+  problems = pl::pending_problems(rows, built, omitted, base_misses(), &described);
+  ASSERT_EQ(problems.size(), 1u) << joined(problems);
+  EXPECT_TRUE(mentions(problems, "stands on the list but is written in every library")) << joined(problems);
 }
 
 TEST(PendingProblems, ArcRowOfUnbuiltCellPasses) {

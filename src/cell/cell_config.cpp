@@ -133,9 +133,16 @@ bool BoolExpr::eval(int index, const std::map<std::string, bool>& values) const 
       return found->second;
     }
     case '!': return !eval(node.left, values);
-    case '&': return eval(node.left, values) && eval(node.right, values);
-    case '|': return eval(node.left, values) || eval(node.right, values);
-    case '^': return eval(node.left, values) != eval(node.right, values);
+    case '&':
+    case '|':
+    case '^': {
+      // Both sides always, so that a name without a level throws even where the other side decides
+      bool left = eval(node.left, values);
+      bool right = eval(node.right, values);
+      if (node.op == '&') return left && right;
+      if (node.op == '|') return left || right;
+      return left != right;
+    }
   }
   throw std::logic_error("unknown operator in a Boolean expression");
 }
@@ -312,6 +319,31 @@ bool plain_pin_name(const std::string& text) {
   });
 }
 
+std::string trimmed(const std::string& text) {
+  std::size_t begin = text.find_first_not_of(" \t");
+  if (begin == std::string::npos) return "";
+  return text.substr(begin, text.find_last_not_of(" \t") - begin + 1);
+}
+
+// Levels of an sdf_cond written as terms PIN == 1'b0 or PIN == 1'b1 joined by &&; empty when it is
+// not written so or sets a pin twice
+std::optional<std::map<std::string, bool>> sdf_levels(const std::string& text) {
+  std::map<std::string, bool> levels;
+  std::size_t at = 0;
+  while (true) {
+    std::size_t end = text.find("&&", at);
+    std::string term = text.substr(at, end == std::string::npos ? std::string::npos : end - at);
+    std::size_t equals = term.find("==");
+    if (equals == std::string::npos) return std::nullopt;
+    std::string pin = trimmed(term.substr(0, equals));
+    std::string level = trimmed(term.substr(equals + 2));
+    if (!plain_pin_name(pin) || (level != "1'b0" && level != "1'b1")) return std::nullopt;
+    if (!levels.emplace(pin, level == "1'b1").second) return std::nullopt;
+    if (end == std::string::npos) return levels;
+    at = end + 2;
+  }
+}
+
 toml::table parse(const std::string& path) {
   std::error_code error;
   if (!std::filesystem::exists(path, error)) throw input_error(path, 0, "cell description not found");
@@ -473,6 +505,11 @@ std::vector<SideState> read_side_states(const std::string& path, const CellConfi
                         "under when \"" + side.when + "\" a high " + moving +
                             " stores the level that the output shows " + (cell.output_inverted ? "uninverted" : "inverted") +
                             ", against output_inverted; such arcs are not built yet" + where);
+    // The library writes both, so they must name the same state
+    if (sdf_levels(side.sdf_cond) != std::optional<std::map<std::string, bool>>(levels))
+      throw input_error(path, fields.line("sdf_cond"),
+                        "sdf_cond \"" + side.sdf_cond + "\" does not name the levels of when \"" + side.when +
+                            "\" as terms such as SE == 1'b0 joined by &&" + where);
     std::string key = side.label();
     if (!seen.insert(key).second)
       throw input_error(path, when_line, "side state \"" + side.when + "\" is given twice" + where);

@@ -131,6 +131,8 @@ std::string row_problem(const LedgerRow& row, bool in_part) {
   if (!row.set_by.empty() && !row.when.empty()) return "a row with set_by is unconditioned and has no when";
   if (!row.set_by.empty() && in_part) return "set_by in a ledger part, which holds measured rows only";
   if (row.cache_hits < 0) return "negative cache_hits";
+  if (!row.set_by.empty() && (row.runs != 0 || row.cache_hits != 0))
+    return "an unconditioned row costs no run, but runs or cache_hits is not 0";
   if (!status_known(row.status))
     return "unknown status '" + row.status + "' (expected ok, cliff, error: ... or unconverged: ...)";
   if (status_has_value(row.status) && !row.has_value) return "status " + row.status + " but no value";

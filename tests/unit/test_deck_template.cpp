@@ -51,7 +51,7 @@ TEST(DeckTemplate, BuiltInTemplatesAreTheFilesInDecks) {
 }
 
 TEST(DeckTemplate, UnknownFieldFails) {
-  expect_input_error([] { parse_case("unknown_field.sp"); }, "unknown_field.sp:15: unknown field {final_time}");
+  expect_input_error([] { parse_case("unknown_field.sp"); }, "unknown_field.sp:16: unknown field {final_time}");
 }
 
 TEST(DeckTemplate, NoTitleLineFails) {
@@ -74,11 +74,11 @@ TEST(DeckTemplate, FieldNeverUsedFails) {
 }
 
 TEST(DeckTemplate, MeasureBeforeTranFails) {
-  expect_input_error([] { parse_case("meas_before_tran.sp"); }, "meas_before_tran.sp:12: .meas before the .tran line");
+  expect_input_error([] { parse_case("meas_before_tran.sp"); }, "meas_before_tran.sp:13: .meas before the .tran line");
 }
 
 TEST(DeckTemplate, NoTranLineFails) {
-  expect_input_error([] { parse_case("no_tran.sp"); }, "no_tran.sp:12: no .tran line");
+  expect_input_error([] { parse_case("no_tran.sp"); }, "no_tran.sp:13: no .tran line");
 }
 
 // Filling
@@ -89,12 +89,59 @@ TEST(DeckTemplate, FieldLeftUnfilledFails) {
   for (const auto& field : deck_fields("constraint")) values[field] = "x";
   EXPECT_NO_THROW(fill_deck_template(deck, values));
   values.erase("final_at");
-  expect_input_error([&] { fill_deck_template(deck, values); }, "good_constraint.sp:15: field {final_at} left unfilled");
+  expect_input_error([&] { fill_deck_template(deck, values); }, "good_constraint.sp:16: field {final_at} left unfilled");
 }
 
 TEST(DeckTemplate, FillReplacesEveryField) {
   DeckTemplate deck = parse_deck_template("two.sp", "* {title} {title}\n.tran {step} 1p\n.end\n", {"title", "step"});
   EXPECT_EQ(fill_deck_template(deck, {{"title", "a"}, {"step", "0.1p"}}), "* a a\n.tran 0.1p 1p\n.end\n");
+}
+
+// Held inputs: a field alone on its line and filled with nothing leaves the line out
+TEST(DeckTemplate, EmptyFieldAloneOnItsLineIsLeftOut) {
+  DeckTemplate deck = parse_deck_template("held.sp", "* {title}\n{held_sources}\n.tran {step} 1p\n.end\n",
+                                          {"title", "step", "held_sources"});
+  EXPECT_EQ(fill_deck_template(deck, {{"title", "a"}, {"step", "0.1p"}, {"held_sources", ""}}),
+            "* a\n.tran 0.1p 1p\n.end\n");
+  EXPECT_EQ(fill_deck_template(deck, {{"title", "a"}, {"step", "0.1p"}, {"held_sources", "vse se 0 0\nvsi si 0 0.7"}}),
+            "* a\nvse se 0 0\nvsi si 0 0.7\n.tran 0.1p 1p\n.end\n");
+
+  // Left unfilled, the line is an error all the same
+  expect_input_error([&] { fill_deck_template(deck, {{"title", "a"}, {"step", "0.1p"}}); },
+                     "held.sp:2: field {held_sources} left unfilled");
+}
+
+TEST(DeckTemplate, EmptyFieldBesideOtherTextKeepsItsLine) {
+  DeckTemplate deck = parse_deck_template("beside.sp", "* {title}\n* held: {held_sources}\n {held_sources}\n.tran {step} 1p\n.end\n",
+                                          {"title", "step", "held_sources"});
+  EXPECT_EQ(fill_deck_template(deck, {{"title", "a"}, {"step", "0.1p"}, {"held_sources", ""}}),
+            "* a\n* held: \n \n.tran 0.1p 1p\n.end\n");
+}
+
+TEST(DeckTemplate, HeldSourcesOneLineEach) {
+  SimulationSetup setup;
+  setup.vdd = 0.7;
+  DeckSpec spec;
+  spec.kind = "constraint";
+  spec.setup = &setup;
+  spec.clock_pin = "CLK";
+  spec.data_pin = "D";
+  spec.inputs["CLK"] = Stimulus();
+  spec.inputs["D"] = Stimulus();
+  EXPECT_EQ(held_source_lines(spec), "");
+  spec.held = {{"SE", false}, {"SI", true}};
+  EXPECT_EQ(held_source_lines(spec), "vse se 0 0\nvsi si 0 0.7");
+  spec.held = {{"SI", true}, {"SE", false}};
+  EXPECT_EQ(held_source_lines(spec), "vsi si 0 0.7\nvse se 0 0");
+
+  // A pin that is also driven, as data, as clock or as another input
+  for (const char* pin : {"D", "CLK"}) {
+    spec.held = {{"SE", false}, {pin, true}};
+    EXPECT_THROW(held_source_lines(spec), std::logic_error) << pin;
+  }
+  spec.inputs["SI"] = Stimulus();
+  spec.held = {{"SI", true}};
+  EXPECT_THROW(held_source_lines(spec), std::logic_error);
 }
 
 // The decks written before the templates, by `pushout deck` of the same points (commit 00f18f1),

@@ -21,18 +21,25 @@ const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/ledger/";
 const std::string kHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,step_divisor,"
     "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status,"
+    "reference_nonmonotone,when,set_by";
+// Ledgers written before side states
+const std::string kSecondHeader =
+    "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,step_divisor,"
+    "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status,"
     "reference_nonmonotone";
 const std::string kFirstHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,value,runs,cache_hits,status,"
     "reference,reference_origin,reference_coarse,reference_fine,reference_runs,reference_status";
 const std::string kReferenceHeader =
-    "index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,pushout_nonmonotone,status";
+    "when,index_1,index_2,origin,coarse,fine,runs,cache_hits,passfail,pushout,pushout_nonmonotone,status";
 
 // Ok reference figures for a constraint row of a joined ledger
 const std::string kOkReference = ",12.2500,102.2500,5,1,25,ok,no";
 const std::string kNoReference = ",,,,,,,";
 // Delay, slew and capacitance rows: no step_divisor and no reference figures
 const std::string kBareTail = "," + kNoReference;
+// Empty when and set_by: a table without side states
+const std::string kNoSide = ",,";
 
 class LedgerTest : public pl::FolderTest {
  protected:
@@ -41,9 +48,9 @@ class LedgerTest : public pl::FolderTest {
     return file(name);
   }
 
-  // A joined ledger of one row
+  // A joined ledger of one row of a table without side states
   std::string write_row(const std::string& name, const std::string& line) const {
-    return write_text(name, kHeader + "\n" + line + "\n");
+    return write_text(name, kHeader + "\n" + line + kNoSide + "\n");
   }
 };
 
@@ -415,12 +422,12 @@ TEST_F(LedgerTest, WriteFormatsNumbers) {
   pl::LedgerRow capacitance = row("pins", "capacitance", 0, 0, 0.52123456);
   pl::write_ledger(file("out.csv"), {entry, empty, capacitance});
   EXPECT_EQ(read_text(file("out.csv")),
-            kHeader + "\n" + "pins,D,CLK,pins,capacitance,0,0,0.521235,10,0,ok,,,,,,,,\n" +
+            kHeader + "\n" + "pins,D,CLK,pins,capacitance,0,0,0.521235,10,0,ok,,,,,,,,,,\n" +
                 "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,2.5,12.3457,10,0,ok,1,"
-                "11.1235,102.1235,2.5,0.5,25,ok,yes\n"
+                "11.1235,102.1235,2.5,0.5,25,ok,yes,,\n"
                 "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,40,80,,10,0,"
                 "unconverged: no pass after 20 runs,4,,496.0000,,,110,"
-                "\"error: at 3 ps, output ends between the rails\",\n");
+                "\"error: at 3 ps, output ends between the rails\",,,\n");
 }
 
 TEST_F(LedgerTest, WriteRejectsOkWithoutValue) {
@@ -555,12 +562,12 @@ TEST_F(LedgerTest, PartWithAnyReferenceFigureFails) {
   const std::string head =
       "# part cell=C criterion=pushout group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kHeader +
       "\n" + kConstraintRow;
-  EXPECT_NO_THROW(pl::read_ledger_part(write_text("good.csv", head + kNoReference + "\n")));
+  EXPECT_NO_THROW(pl::read_ledger_part(write_text("good.csv", head + kNoReference + kNoSide + "\n")));
   for (const std::string& figure :
        std::vector<std::string>{",12.2500,,,,,,", ",,102.2500,,,,,", ",,,5,,,,", ",,,,1,,,", ",,,,,25,,",
                                 ",,,,,,ok,", ",,,,,,,yes", ",,,,,,,no", kOkReference})
     expect_input_error(
-        [&] { pl::read_ledger_part(write_text("bad.csv", head + figure + "\n")); },
+        [&] { pl::read_ledger_part(write_text("bad.csv", head + figure + kNoSide + "\n")); },
         "bad.csv:3: reference figures in a ledger part");
 }
 
@@ -623,9 +630,9 @@ TEST_F(LedgerTest, ReferencePartRoundTrip) {
             "# reference cell=DFFHQNx1_ASAP7_75t_R group=hold_rising.D.fall measure_hash=0123abcd "
             "cell_hash=4567ef89\n" +
                 kReferenceHeader + "\n" +
-                "10,10,102.2500,5,1,25,3,7.2500,5.2500,no,ok\n"
-                "20,10,102.2500,5,1,25,3,4.2500,6.2500,yes,ok\n"
-                "320,5,,,,2,1,,,,\"error: no baseline, no output edge\"\n");
+                ",10,10,102.2500,5,1,25,3,7.2500,5.2500,no,ok\n"
+                ",20,10,102.2500,5,1,25,3,4.2500,6.2500,yes,ok\n"
+                ",320,5,,,,2,1,,,,\"error: no baseline, no output edge\"\n");
 
   auto read = pl::read_reference_part(file("reference.csv"));
   EXPECT_EQ(read.cell, written.cell);
@@ -675,35 +682,36 @@ TEST_F(LedgerTest, GarbledReferenceLineFails) {
 TEST_F(LedgerTest, GarbledReferenceEntryFails) {
   const std::string head =
       "# reference cell=C group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kReferenceHeader + "\n";
-  for (const char* line : {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "5,5,,,,3,0,,,,error: no baseline",
-                           "5,5,102.2500,5,1,3,0,,,,error: no baseline"})
+  for (const char* line : {",5,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", ",5,5,,,,3,0,,,,error: no baseline",
+                           ",5,5,102.2500,5,1,3,0,,,,error: no baseline",
+                           "!SE & SI,5,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok"})
     EXPECT_NO_THROW(pl::read_reference_part(write_text("good.csv", head + line + "\n"))) << line;
 
   const std::vector<std::pair<std::string, std::string>> cases = {
-      {"5ps,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_1 is not a number"},
-      {"5,,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_2 is empty"},
-      {"5,5,x,5,1,25,1,5.2500,8.2500,no,ok", "origin is not a number: 'x'"},
-      {"5,5,102.2500,5ps,1,25,1,5.2500,8.2500,no,ok", "coarse is not a number: '5ps'"},
-      {"5,5,102.2500,5,1ps,25,1,5.2500,8.2500,no,ok", "fine is not a number: '1ps'"},
-      {"5,5,102.2500,5,1,-1,1,5.2500,8.2500,no,ok", "runs is not a count: '-1'"},
-      {"5,5,102.2500,5,1,25,1.5,5.2500,8.2500,no,ok", "cache_hits is not a count: '1.5'"},
-      {"5,5,102.2500,5,1,25,1,5.25ps,8.2500,no,ok", "passfail is not a number: '5.25ps'"},
-      {"5,5,102.2500,5,1,25,1,5.2500,nan,no,ok", "pushout is not a number: 'nan'"},
-      {"5,5,102.2500,0,1,25,1,5.2500,8.2500,no,ok", "coarse is not positive"},
-      {"5,5,102.2500,5,0,25,1,5.2500,8.2500,no,ok", "fine is not positive"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no", "10 fields, expected 11"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok,", "12 fields, expected 11"},
-      {",5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_1 is empty"},
-      {"5,5,,5,1,25,1,5.2500,8.2500,no,ok", "status ok but no origin"},
-      {"5,5,102.2500,,1,25,1,5.2500,8.2500,no,ok", "status ok but no coarse"},
-      {"5,5,102.2500,5,,25,1,5.2500,8.2500,no,ok", "status ok but no fine"},
-      {"5,5,102.2500,5,1,25,1,,8.2500,no,ok", "status ok but no passfail"},
-      {"5,5,102.2500,5,1,25,1,5.2500,,no,ok", "status ok but no pushout"},
-      {"5,5,102.2500,5,1,25,1,5.2500,,,error: late", "passfail given with status 'error: late'"},
-      {"5,5,102.2500,5,1,25,1,,8.2500,,error: late", "pushout given with status 'error: late'"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,no,done", "unknown status 'done'"},
-      {"5,5,102.2500,5,1,25,1,,,,", "unknown status ''"},
-      {"5,5,102.2500,5,1,25,1,,,,unconverged: x", "unknown status 'unconverged: x'"},
+      {",5ps,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_1 is not a number"},
+      {",5,,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_2 is empty"},
+      {",5,5,x,5,1,25,1,5.2500,8.2500,no,ok", "origin is not a number: 'x'"},
+      {",5,5,102.2500,5ps,1,25,1,5.2500,8.2500,no,ok", "coarse is not a number: '5ps'"},
+      {",5,5,102.2500,5,1ps,25,1,5.2500,8.2500,no,ok", "fine is not a number: '1ps'"},
+      {",5,5,102.2500,5,1,-1,1,5.2500,8.2500,no,ok", "runs is not a count: '-1'"},
+      {",5,5,102.2500,5,1,25,1.5,5.2500,8.2500,no,ok", "cache_hits is not a count: '1.5'"},
+      {",5,5,102.2500,5,1,25,1,5.25ps,8.2500,no,ok", "passfail is not a number: '5.25ps'"},
+      {",5,5,102.2500,5,1,25,1,5.2500,nan,no,ok", "pushout is not a number: 'nan'"},
+      {",5,5,102.2500,0,1,25,1,5.2500,8.2500,no,ok", "coarse is not positive"},
+      {",5,5,102.2500,5,0,25,1,5.2500,8.2500,no,ok", "fine is not positive"},
+      {",5,5,102.2500,5,1,25,1,5.2500,8.2500,no", "11 fields, expected 12"},
+      {",5,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok,", "13 fields, expected 12"},
+      {",,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok", "index_1 is empty"},
+      {",5,5,,5,1,25,1,5.2500,8.2500,no,ok", "status ok but no origin"},
+      {",5,5,102.2500,,1,25,1,5.2500,8.2500,no,ok", "status ok but no coarse"},
+      {",5,5,102.2500,5,,25,1,5.2500,8.2500,no,ok", "status ok but no fine"},
+      {",5,5,102.2500,5,1,25,1,,8.2500,no,ok", "status ok but no passfail"},
+      {",5,5,102.2500,5,1,25,1,5.2500,,no,ok", "status ok but no pushout"},
+      {",5,5,102.2500,5,1,25,1,5.2500,,,error: late", "passfail given with status 'error: late'"},
+      {",5,5,102.2500,5,1,25,1,,8.2500,,error: late", "pushout given with status 'error: late'"},
+      {",5,5,102.2500,5,1,25,1,5.2500,8.2500,no,done", "unknown status 'done'"},
+      {",5,5,102.2500,5,1,25,1,,,,", "unknown status ''"},
+      {",5,5,102.2500,5,1,25,1,,,,unconverged: x", "unknown status 'unconverged: x'"},
   };
   for (const auto& [line, message] : cases)
     expect_input_error([&] { pl::read_reference_part(write_text("bad.csv", head + line + "\n")); },
@@ -1025,14 +1033,14 @@ TEST_F(LedgerTest, FirstFormatIsReadAtTheFullStep) {
   std::string written = read_text(file("out.csv"));
   EXPECT_EQ(written.substr(0, written.find('\n')), kHeader);
   for (const std::string& line : {
-           std::string("delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,ok,,,,,,,,"),
-           std::string("pins,D,,,capacitance,0,0,0.520000,1,0,ok,,,,,,,,"),
+           std::string("delay.CLK.QN,QN,CLK,rising_edge,cell_rise,5,0.72,40.1234,1,1,ok,,,,,,,,,,"),
+           std::string("pins,D,,,capacitance,0,0,0.520000,1,0,ok,,,,,,,,,,"),
            std::string("setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok,1,"
-                       "12.2500,102.2500,5,1,25,ok,"),
+                       "12.2500,102.2500,5,1,25,ok,,,"),
            std::string("setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,20,,9,0,"
-                       "unconverged: window too narrow,1,9.2500,102.2500,5,1,22,ok,"),
+                       "unconverged: window too narrow,1,9.2500,102.2500,5,1,22,ok,,,"),
            std::string("setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,10,10,,3,0,"
-                       "\"error: ngspice stopped, no convergence\",1,11.2500,102.2500,5,1,24,ok,"),
+                       "\"error: ngspice stopped, no convergence\",1,11.2500,102.2500,5,1,24,ok,,,"),
        })
     EXPECT_NE(written.find("\n" + line + "\n"), std::string::npos) << line << "\n" << written;
 
@@ -1043,20 +1051,30 @@ TEST_F(LedgerTest, FirstFormatIsReadAtTheFullStep) {
 }
 
 TEST_F(LedgerTest, FieldCountFollowsTheHeader) {
-  std::string current = kConstraintRow + kOkReference;
+  std::string current = kConstraintRow + kOkReference + kNoSide;
+  std::string second = kConstraintRow + kOkReference;
   std::string first = "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456,14,2,ok,"
                       "12.2500,102.2500,5,1,25,ok";
   EXPECT_NO_THROW(pl::read_ledger(write_text("current.csv", kHeader + "\n" + current + "\n")));
+  EXPECT_NO_THROW(pl::read_ledger(write_text("second.csv", kSecondHeader + "\n" + second + "\n")));
   EXPECT_NO_THROW(pl::read_ledger(write_text("first.csv", kFirstHeader + "\n" + first + "\n")));
   expect_input_error([&] { pl::read_ledger(write_text("a.csv", kHeader + "\n" + first + "\n")); },
-                     "a.csv:2: 17 fields, expected 19");
-  expect_input_error([&] { pl::read_ledger(write_text("b.csv", kFirstHeader + "\n" + current + "\n")); },
+                     "a.csv:2: 17 fields, expected 21");
+  expect_input_error([&] { pl::read_ledger(write_text("b.csv", kFirstHeader + "\n" + second + "\n")); },
                      "b.csv:2: 19 fields, expected 17");
   expect_input_error([&] { pl::read_ledger(write_text("c.csv", kHeader + "\n" + current + ",\n")); },
-                     "c.csv:2: 20 fields, expected 19");
-  std::string short_row = current.substr(0, current.rfind(','));
-  expect_input_error([&] { pl::read_ledger(write_text("d.csv", kHeader + "\n" + short_row + "\n")); },
-                     "d.csv:2: 18 fields, expected 19");
+                     "c.csv:2: 22 fields, expected 21");
+  expect_input_error([&] { pl::read_ledger(write_text("d.csv", kHeader + "\n" + second + ",\n")); },
+                     "d.csv:2: 20 fields, expected 21");
+  expect_input_error([&] { pl::read_ledger(write_text("e.csv", kHeader + "\n" + second + "\n")); },
+                     "e.csv:2: 19 fields, expected 21");
+  expect_input_error([&] { pl::read_ledger(write_text("f.csv", kSecondHeader + "\n" + current + "\n")); },
+                     "f.csv:2: 21 fields, expected 19");
+  expect_input_error([&] { pl::read_ledger(write_text("g.csv", kSecondHeader + "\n" + second + ",\n")); },
+                     "g.csv:2: 20 fields, expected 19");
+  std::string short_row = second.substr(0, second.rfind(','));
+  expect_input_error([&] { pl::read_ledger(write_text("h.csv", kSecondHeader + "\n" + short_row + "\n")); },
+                     "h.csv:2: 18 fields, expected 19");
 }
 
 TEST_F(LedgerTest, ReadsCurrentFormatCaseFile) {
@@ -1091,6 +1109,205 @@ TEST_F(LedgerTest, ReadsCurrentFormatCaseFile) {
   EXPECT_EQ(read_text(file("out.csv")), read_text(kCases + "cliff_and_step.csv"));
 }
 
+TEST_F(LedgerTest, SecondFormatReadsWithoutSideStates) {
+  std::string text = read_text(kCases + "cliff_and_step_second.csv");
+  ASSERT_EQ(text.substr(0, text.find('\n')), kSecondHeader);
+  auto rows = pl::read_ledger(kCases + "cliff_and_step_second.csv");
+  auto current = pl::read_ledger(kCases + "cliff_and_step.csv");
+  ASSERT_EQ(rows.size(), 6u);
+  ASSERT_EQ(current.size(), rows.size());
+  for (std::size_t i = 0; i < rows.size(); ++i) {
+    EXPECT_EQ(rows[i].when, "") << i;
+    EXPECT_EQ(rows[i].set_by, "") << i;
+    EXPECT_FALSE(rows[i].derived()) << i;
+    EXPECT_EQ(rows[i].value, current[i].value) << i;
+    EXPECT_EQ(rows[i].status, current[i].status) << i;
+    EXPECT_EQ(rows[i].reference_nonmonotone, current[i].reference_nonmonotone) << i;
+  }
+
+  // Written back in the current format
+  pl::write_ledger(file("out.csv"), rows);
+  EXPECT_EQ(read_text(file("out.csv")), read_text(kCases + "cliff_and_step.csv"));
+}
+
+// Side states
+
+TEST_F(LedgerTest, SideStateCaseFileReads) {
+  auto rows = pl::read_ledger(kCases + "side_states.csv");
+  ASSERT_EQ(rows.size(), 6u);
+
+  std::vector<std::string> order;
+  for (const auto& entry : rows)
+    order.push_back("[" + entry.when + "|" + entry.set_by + "] " + std::to_string(entry.index_2));
+  EXPECT_EQ(order, (std::vector<std::string>{
+                       "[|!SE & SI] 5.000000", "[|!SE & !SI] 10.000000",
+                       "[!SE & !SI|] 5.000000", "[!SE & !SI|] 10.000000",
+                       "[!SE & SI|] 5.000000", "[!SE & SI|] 10.000000"}));
+  EXPECT_TRUE(rows[0].derived());
+  EXPECT_TRUE(rows[1].derived());
+  EXPECT_EQ(rows[1].status, "cliff");
+  EXPECT_EQ(rows[1].step_divisor, 2);
+  EXPECT_EQ(rows[1].reference_runs, 26);
+  EXPECT_EQ(rows[1].runs, 0);
+  for (std::size_t i = 2; i < rows.size(); ++i) {
+    EXPECT_FALSE(rows[i].derived()) << i;
+    EXPECT_GT(rows[i].runs, 0) << i;
+  }
+
+  pl::write_ledger(file("out.csv"), rows);
+  EXPECT_EQ(read_text(file("out.csv")), read_text(kCases + "side_states.csv"));
+}
+
+TEST_F(LedgerTest, SetByOnAConditionedRowFails) {
+  const std::string measured = kConstraintRow + kOkReference;
+  auto read = [&](const std::string& side) {
+    return pl::read_ledger(write_text("ledger.csv", kHeader + "\n" + measured + side + "\n"));
+  };
+  EXPECT_EQ(read(",!SE & SI,").at(0).when, "!SE & SI");
+  expect_input_error([&] { read(",!SE & SI,!SE & SI"); },
+                     "ledger.csv:2: a row with set_by is unconditioned and has no when");
+
+  pl::LedgerRow both = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5), 12.25);
+  both.when = "!SE & SI";
+  both.set_by = "!SE & !SI";
+  EXPECT_THROW(pl::write_ledger(file("out.csv"), {both}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("out.csv")));
+}
+
+TEST_F(LedgerTest, DerivedRowCostsNoRun) {
+  auto read = [&](const std::string& counts) {
+    return pl::read_ledger(write_text(
+        "ledger.csv", kHeader + "\nsetup_rising.D.rise,D,CLK,setup_rising,rise_constraint,5,10,12.3456," + counts +
+                          ",ok,1" + kOkReference + ",,!SE & SI\n"));
+  };
+  EXPECT_TRUE(read("0,0").at(0).derived());
+  expect_input_error([&] { read("1,0"); }, "ledger.csv:2: an unconditioned row costs no run");
+  expect_input_error([&] { read("0,1"); }, "ledger.csv:2: an unconditioned row costs no run");
+
+  pl::LedgerRow derived = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5), 12.25);
+  derived.set_by = "!SE & SI";
+  derived.runs = 0;
+  EXPECT_NO_THROW(pl::write_ledger(file("good.csv"), {derived}));
+  derived.runs = 2;
+  EXPECT_THROW(pl::write_ledger(file("out.csv"), {derived}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("out.csv")));
+}
+
+TEST_F(LedgerTest, PartHoldsMeasuredSideStatesOnly) {
+  const std::string head =
+      "# part cell=C criterion=pushout group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kHeader + "\n";
+  auto rows = pl::read_ledger_part(write_text("good.csv", head + kConstraintRow + kNoReference + ",!SE & SI,\n")).rows;
+  ASSERT_EQ(rows.size(), 1u);
+  EXPECT_EQ(rows[0].when, "!SE & SI");
+  expect_input_error(
+      [&] { pl::read_ledger_part(write_text("bad.csv", head + kConstraintRow + kNoReference + ",,!SE & SI\n")); },
+      "bad.csv:3: set_by in a ledger part");
+
+  pl::LedgerPart written = part("setup_rising.D.rise");
+  written.rows[0].set_by = "!SE & SI";
+  written.rows[0].runs = 0;
+  written.rows[0].cache_hits = 0;
+  EXPECT_THROW(pl::write_ledger_part(file("part.csv"), written), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("part.csv")));
+}
+
+TEST_F(LedgerTest, LineBreakInWhenOrSetByFailsOnWrite) {
+  pl::LedgerRow measured = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5), 12.25);
+  measured.when = "!SE &\nSI";
+  EXPECT_THROW(pl::write_ledger(file("a.csv"), {measured}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("a.csv")));
+  pl::LedgerRow derived = with_reference(row("setup_rising.D.rise", "rise_constraint", 5, 10, 12.5), 12.25);
+  derived.set_by = "!SE &\rSI";
+  derived.runs = 0;
+  EXPECT_THROW(pl::write_ledger(file("b.csv"), {derived}), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("b.csv")));
+
+  pl::ReferencePart reference_part = reference("setup_rising.D.rise");
+  reference_part.entries[0].when = "!SE &\nSI";
+  EXPECT_THROW(pl::write_reference_part(file("c.csv"), reference_part), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("c.csv")));
+}
+
+TEST_F(LedgerTest, ReferencePartKeepsSideStatesApart) {
+  pl::ReferencePart written = reference("setup_rising.D.rise");
+  written.entries[0].when = "!SE & SI";
+  written.entries[1].when = "!SE & SI";
+  pl::ReferenceEntry other = reference_entry(20, 10, 3.25, 5.25);
+  other.when = "!SE & !SI";
+  written.entries.push_back(other);
+  pl::write_reference_part(file("reference.csv"), written);
+  std::string text = read_text(file("reference.csv"));
+  EXPECT_NE(text.find("\n" + kReferenceHeader + "\n!SE & !SI,20,10,102.2500,5,1,25,3,3.2500,5.2500,no,ok\n"
+                      "!SE & SI,10,10,"),
+            std::string::npos)
+      << text;
+
+  auto read = pl::read_reference_part(file("reference.csv"));
+  ASSERT_EQ(read.entries.size(), 3u);
+  EXPECT_EQ(read.entries[0].when, "!SE & !SI");
+  EXPECT_EQ(read.entries[0].passfail_ps, 3.25);
+  EXPECT_EQ(read.entries[2].when, "!SE & SI");
+  EXPECT_EQ(read.entries[2].passfail_ps, 4.25);
+
+  // The same point in one side state twice
+  const std::string head =
+      "# reference cell=C group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kReferenceHeader + "\n";
+  const std::string tail = ",5,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok\n";
+  EXPECT_NO_THROW(pl::read_reference_part(write_text("good.csv", head + "!SE & SI" + tail + "!SE & !SI" + tail)));
+  expect_input_error(
+      [&] { pl::read_reference_part(write_text("bad.csv", head + "!SE & SI" + tail + "!SE & !SI" + tail + "!SE & SI" + tail)); },
+      "bad.csv:5: entry setup_rising.D.rise (5, 5) when \"!SE & SI\" is also on line 3");
+  written.entries.push_back(other);
+  EXPECT_THROW(pl::write_reference_part(file("twice.csv"), written), std::runtime_error);
+  EXPECT_FALSE(fs::exists(file("twice.csv")));
+}
+
+// Two side states measured at the same points, each with its own reference figures
+TEST(LedgerJoin, TakesReferenceOfTheSideState) {
+  const std::vector<std::string> groups = {"setup_rising.D.rise"};
+  pl::LedgerPart measured = part("setup_rising.D.rise");
+  measured.rows.clear();
+  pl::ReferencePart sweeps = reference("setup_rising.D.rise");
+  sweeps.entries.clear();
+  const std::vector<std::pair<std::string, double>> states = {{"!SE & SI", 4.25}, {"!SE & !SI", 6.75}};
+  for (const auto& [when, passfail] : states) {
+    pl::LedgerRow entry = row("setup_rising.D.rise", "rise_constraint", 10, 10, passfail + 1);
+    entry.when = when;
+    measured.rows.push_back(entry);
+    pl::ReferenceEntry sweep = reference_entry(10, 10, passfail, passfail + 2, when == "!SE & !SI");
+    sweep.when = when;
+    sweeps.entries.push_back(sweep);
+  }
+  for (const char* criterion : {"passfail", "pushout"}) {
+    measured.criterion = criterion;
+    auto rows = pl::join_ledger_parts({measured}, groups, {sweeps});
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].when, "!SE & !SI");
+    EXPECT_EQ(rows[1].when, "!SE & SI");
+    bool pushout = criterion == std::string("pushout");
+    EXPECT_EQ(rows[0].reference_ps, pushout ? 8.75 : 6.75) << criterion;
+    EXPECT_EQ(rows[1].reference_ps, pushout ? 6.25 : 4.25) << criterion;
+    EXPECT_EQ(rows[0].reference_nonmonotone, pushout ? "yes" : "") << criterion;
+    EXPECT_EQ(rows[1].reference_nonmonotone, pushout ? "no" : "") << criterion;
+  }
+
+  // A side state without its sweep, and an entry of no side state where only side states were swept
+  pl::ReferencePart partial = sweeps;
+  partial.entries.pop_back();
+  expect_input_error([&] { pl::join_ledger_parts({measured}, groups, {partial}); },
+                     "no reference entry for setup_rising.D.rise (10, 10) when \"!SE & !SI\"");
+  pl::LedgerPart plain = measured;
+  plain.rows[1].when.clear();
+  expect_input_error([&] { pl::join_ledger_parts({plain}, groups, {sweeps}); },
+                     "no reference entry for setup_rising.D.rise (10, 10)");
+
+  // One side state's entry twice
+  pl::LedgerPart twice = measured;
+  twice.rows[1].when = "!SE & SI";
+  expect_input_error([&] { pl::join_ledger_parts({twice}, groups, {sweeps}); },
+                     "(10, 10) when \"!SE & SI\" is also in");
+}
+
 // Cliff status
 
 TEST_F(LedgerTest, CliffRowCarriesItsValue) {
@@ -1107,7 +1324,7 @@ TEST_F(LedgerTest, CliffRowCarriesItsValue) {
   // In a ledger part too
   const std::string head =
       "# part cell=C criterion=pushout group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kHeader + "\n";
-  auto part_rows = pl::read_ledger_part(write_text("part.csv", head + cliff + kNoReference + "\n")).rows;
+  auto part_rows = pl::read_ledger_part(write_text("part.csv", head + cliff + kNoReference + kNoSide + "\n")).rows;
   ASSERT_EQ(part_rows.size(), 1u);
   EXPECT_EQ(part_rows[0].status, "cliff");
   EXPECT_TRUE(part_rows[0].has_value);
@@ -1183,7 +1400,8 @@ TEST_F(LedgerTest, StepDivisorOnConstraintRowsOnly) {
   // A ledger part needs it as well
   const std::string head =
       "# part cell=C criterion=pushout group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kHeader + "\n";
-  expect_input_error([&] { pl::read_ledger_part(write_text("part.csv", head + constraint + kNoReference + "\n")); },
+  expect_input_error(
+      [&] { pl::read_ledger_part(write_text("part.csv", head + constraint + kNoReference + kNoSide + "\n")); },
                      "part.csv:3: constraint row has no step_divisor");
 
   // The writer refuses the same rows
@@ -1232,9 +1450,9 @@ TEST_F(LedgerTest, ReferencePartNonmonotoneFlag) {
   const std::string head =
       "# reference cell=C group=setup_rising.D.rise measure_hash=ab cell_hash=cd\n" + kReferenceHeader + "\n";
   std::string path = write_text("good.csv", head +
-                                                "5,5,102.2500,5,1,25,1,5.2500,8.2500,yes,ok\n"
-                                                "5,10,102.2500,5,1,25,1,5.2500,8.2500,no,ok\n"
-                                                "5,20,,,,3,0,,,,error: no baseline\n");
+                                                ",5,5,102.2500,5,1,25,1,5.2500,8.2500,yes,ok\n"
+                                                ",5,10,102.2500,5,1,25,1,5.2500,8.2500,no,ok\n"
+                                                ",5,20,,,,3,0,,,,error: no baseline\n");
   auto read = pl::read_reference_part(path);
   ASSERT_EQ(read.entries.size(), 3u);
   EXPECT_EQ(read.entries[0].pushout_nonmonotone, true);
@@ -1244,12 +1462,12 @@ TEST_F(LedgerTest, ReferencePartNonmonotoneFlag) {
   EXPECT_EQ(read_text(file("again.csv")), read_text(path));
 
   const std::vector<std::pair<std::string, std::string>> cases = {
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,,ok", "status ok but no pushout_nonmonotone"},
-      {"5,5,,,,3,0,,,no,error: no baseline", "pushout_nonmonotone given with status 'error: no baseline'"},
-      {"5,5,,,,3,0,,,yes,error: no baseline", "pushout_nonmonotone given with status 'error: no baseline'"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,y,ok", "pushout_nonmonotone is 'y', expected yes, no or empty"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,YES,ok", "pushout_nonmonotone is 'YES', expected yes, no or empty"},
-      {"5,5,102.2500,5,1,25,1,5.2500,8.2500,1,ok", "pushout_nonmonotone is '1', expected yes, no or empty"},
+      {",5,5,102.2500,5,1,25,1,5.2500,8.2500,,ok", "status ok but no pushout_nonmonotone"},
+      {",5,5,,,,3,0,,,no,error: no baseline", "pushout_nonmonotone given with status 'error: no baseline'"},
+      {",5,5,,,,3,0,,,yes,error: no baseline", "pushout_nonmonotone given with status 'error: no baseline'"},
+      {",5,5,102.2500,5,1,25,1,5.2500,8.2500,y,ok", "pushout_nonmonotone is 'y', expected yes, no or empty"},
+      {",5,5,102.2500,5,1,25,1,5.2500,8.2500,YES,ok", "pushout_nonmonotone is 'YES', expected yes, no or empty"},
+      {",5,5,102.2500,5,1,25,1,5.2500,8.2500,1,ok", "pushout_nonmonotone is '1', expected yes, no or empty"},
   };
   for (const auto& [line, message] : cases)
     expect_input_error([&] { pl::read_reference_part(write_text("bad.csv", head + line + "\n")); },

@@ -25,6 +25,10 @@ const std::string kCases = std::string(PROJECT_ROOT) + "/tests/cases/unseen/";
 const std::string kHashOne = "898992b8a9cf5f1107b3ad22e6dd25cfa5dba94e73764edee996765983af435b";
 const std::string kHashTwo = "cfdaca55fdf968f6c81c1d8e9554340ae73c5f39c84e0f80902cf7f860f15b38";
 const std::string kHeader =
+    "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status,guard,found,"
+    "when,set_by";
+// Results measured before side states
+const std::string kSecondHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status,guard,found";
 const std::string kFirstHeader =
     "group,pin,related_pin,timing_type,table,index_1,index_2,interpolated,direct,error,runs,status";
@@ -98,9 +102,8 @@ pl::UnseenFile results(const std::vector<pl::UnseenResult>& rows, const std::str
   return file;
 }
 
-const std::vector<pl::UnseenTableKey> kSetupTable = {
-    {"setup_rising.D.rise", "rise_constraint"}};
-const std::vector<pl::UnseenTableKey> kDelayTable = {{"delay.CLK.QN", "cell_rise"}};
+const std::vector<pl::UnseenTableKey> kSetupTable = {{"setup_rising.D.rise", "rise_constraint", ""}};
+const std::vector<pl::UnseenTableKey> kDelayTable = {{"delay.CLK.QN", "cell_rise", ""}};
 
 pl::UnseenVerdict judge_one(const pl::UnseenFile& file,
                             const std::vector<pl::UnseenTableKey>& expected) {
@@ -338,9 +341,9 @@ TEST_F(UnseenFileTest, WritesTheCommittedFormat) {
             "# unseen cell=DFFHQNx1_ASAP7_75t_R criterion=pushout ledger_sha256=" + kHashOne + "\n" +
                 kHeader + "\n" +
                 "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,6.666666667,6.666666667,"
-                "12.5000,12.3120,-0.1880,11,ok,,\n"
+                "12.5000,12.3120,-0.1880,11,ok,,,,\n"
                 "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,8.333333333,8.333333333,"
-                "12.7000,,,0,\"error: no convergence, after 3 runs\",,\n");
+                "12.7000,,,0,\"error: no convergence, after 3 runs\",,,,\n");
   EXPECT_FALSE(fs::exists(file("out.csv.tmp")));
 }
 
@@ -422,7 +425,7 @@ TEST_F(UnseenFileTest, ErrorColumnThatIsNotDirectMinusInterpolatedFails) {
 TEST_F(UnseenFileTest, InconsistentRowsFail) {
   const std::string first = "# unseen cell=A criterion=pushout ledger_sha256=" + kHashOne;
   const std::string row =
-      "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,51.2000,51.0100,-0.1900,1,ok,,";
+      "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,51.2000,51.0100,-0.1900,1,ok,,,,";
   expect_input_error(
       [&] {
         pl::read_unseen(
@@ -433,14 +436,14 @@ TEST_F(UnseenFileTest, InconsistentRowsFail) {
       [&] {
         pl::read_unseen(write_text("okempty.csv", first + "\n" + kHeader + "\n" +
                                                       "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,"
-                                                      "51.2000,,,1,ok,,\n"));
+                                                      "51.2000,,,1,ok,,,,\n"));
       },
       "okempty.csv:3: status ok but no direct value");
   expect_input_error(
       [&] {
         pl::read_unseen(write_text("capacitance.csv", first + "\n" + kHeader + "\n" +
                                                           "pins,D,CLK,x,capacitance,0,0,0.5000,0.5000,"
-                                                          "0.0000,1,ok,,\n"));
+                                                          "0.0000,1,ok,,,,\n"));
       },
       "capacitance.csv:3: table 'capacitance' is not a constraint, delay or slew table");
   expect_input_error(
@@ -487,7 +490,7 @@ TEST_F(UnseenFileTest, FirstFormatReadsWithoutGuard) {
   std::string written = read_text(file("out.csv"));
   EXPECT_NE(written.find("\n" + kHeader + "\n"), std::string::npos) << written;
   EXPECT_NE(written.find("\nsetup_rising.D.rise,D,CLK,setup_rising,rise_constraint,6.666666667,6.666666667,"
-                         "12.5000,12.3120,-0.1880,11,ok,,\n"),
+                         "12.5000,12.3120,-0.1880,11,ok,,,,\n"),
             std::string::npos)
       << written;
   pl::UnseenFile again = pl::read_unseen(file("out.csv"));
@@ -501,17 +504,20 @@ TEST_F(UnseenFileTest, FirstFormatReadsWithoutGuard) {
 TEST_F(UnseenFileTest, FieldCountFollowsTheHeader) {
   const std::string first = "# unseen cell=A criterion=pushout ledger_sha256=" + kHashOne;
   const std::string row = "delay.CLK.QN,QN,CLK,rising_edge,cell_rise,6.5,0.96,51.2000,51.0100,-0.1900,1,ok";
-  EXPECT_NO_THROW(pl::read_unseen(write_text("first.csv", first + "\n" + kFirstHeader + "\n" + row + "\n")));
-  EXPECT_NO_THROW(pl::read_unseen(write_text("current.csv", first + "\n" + kHeader + "\n" + row + ",,\n")));
-  expect_input_error(
-      [&] { pl::read_unseen(write_text("a.csv", first + "\n" + kHeader + "\n" + row + "\n")); },
-      "a.csv:3: 12 fields, expected 14");
-  expect_input_error(
-      [&] { pl::read_unseen(write_text("b.csv", first + "\n" + kHeader + "\n" + row + ",\n")); },
-      "b.csv:3: 13 fields, expected 14");
-  expect_input_error(
-      [&] { pl::read_unseen(write_text("c.csv", first + "\n" + kFirstHeader + "\n" + row + ",,\n")); },
-      "c.csv:3: 14 fields, expected 12");
+  auto read = [&](const std::string& name, const std::string& header, const std::string& line) {
+    return pl::read_unseen(write_text(name, first + "\n" + header + "\n" + line + "\n"));
+  };
+  EXPECT_NO_THROW(read("first.csv", kFirstHeader, row));
+  EXPECT_NO_THROW(read("second.csv", kSecondHeader, row + ",,"));
+  EXPECT_NO_THROW(read("current.csv", kHeader, row + ",,,,"));
+  expect_input_error([&] { read("a.csv", kHeader, row); }, "a.csv:3: 12 fields, expected 16");
+  expect_input_error([&] { read("b.csv", kHeader, row + ",,"); }, "b.csv:3: 14 fields, expected 16");
+  expect_input_error([&] { read("c.csv", kHeader, row + ",,,"); }, "c.csv:3: 15 fields, expected 16");
+  expect_input_error([&] { read("d.csv", kHeader, row + ",,,,,"); }, "d.csv:3: 17 fields, expected 16");
+  expect_input_error([&] { read("e.csv", kSecondHeader, row); }, "e.csv:3: 12 fields, expected 14");
+  expect_input_error([&] { read("f.csv", kSecondHeader, row + ","); }, "f.csv:3: 13 fields, expected 14");
+  expect_input_error([&] { read("g.csv", kSecondHeader, row + ",,,,"); }, "g.csv:3: 16 fields, expected 14");
+  expect_input_error([&] { read("h.csv", kFirstHeader, row + ",,"); }, "h.csv:3: 14 fields, expected 12");
 }
 
 TEST_F(UnseenFileTest, GuardAndFoundRoundTrip) {
@@ -547,10 +553,79 @@ TEST_F(UnseenFileTest, GuardAndFoundRoundTrip) {
   EXPECT_EQ(read_text(file("out.csv")), read_text(kCases + "guard.unseen.csv"));
 }
 
+TEST_F(UnseenFileTest, SecondFormatReadsWithoutSideStates) {
+  std::string text = read_text(kCases + "guard_second.unseen.csv");
+  ASSERT_EQ(text.substr(text.find('\n') + 1, kSecondHeader.size() + 1), kSecondHeader + "\n");
+  pl::UnseenFile read = pl::read_unseen(kCases + "guard_second.unseen.csv");
+  ASSERT_EQ(read.rows.size(), 5u);
+  for (const pl::UnseenResult& row : read.rows) {
+    EXPECT_EQ(row.when, "") << row.index_1;
+    EXPECT_EQ(row.set_by, "") << row.index_1;
+  }
+  EXPECT_EQ(read.rows[1].guard, "moved");
+  pl::write_unseen(file("out.csv"), read);
+  EXPECT_EQ(read_text(file("out.csv")), read_text(kCases + "guard.unseen.csv"));
+}
+
+// Side states
+
+TEST_F(UnseenFileTest, SideStateColumnsRoundTrip) {
+  pl::UnseenResult high = result("rise_constraint", 20.0 / 3, 20.0 / 3, 12.5, 12.75);
+  high.when = "!SE & SI";
+  pl::UnseenResult low = result("rise_constraint", 20.0 / 3, 20.0 / 3, 12.25, 12.0);
+  low.when = "!SE & !SI";
+  pl::UnseenResult derived = result("rise_constraint", 20.0 / 3, 20.0 / 3, 12.625, 12.75);
+  derived.set_by = "!SE & SI";
+  derived.runs = 0;
+  pl::write_unseen(file("out.csv"), results({high, low, derived}));
+
+  std::string text = read_text(file("out.csv"));
+  EXPECT_NE(text.find("\n" + kHeader + "\n"), std::string::npos) << text;
+  EXPECT_NE(text.find(",12.5000,12.7500,0.2500,11,ok,,,!SE & SI,\n"), std::string::npos) << text;
+  EXPECT_NE(text.find(",12.2500,12.0000,-0.2500,11,ok,,,!SE & !SI,\n"), std::string::npos) << text;
+  EXPECT_NE(text.find(",12.6250,12.7500,0.1250,0,ok,,,,!SE & SI\n"), std::string::npos) << text;
+
+  pl::UnseenFile read = pl::read_unseen(file("out.csv"));
+  ASSERT_EQ(read.rows.size(), 3u);
+  EXPECT_EQ(read.rows[0].when, "!SE & SI");
+  EXPECT_EQ(read.rows[1].when, "!SE & !SI");
+  EXPECT_EQ(read.rows[2].when, "");
+  EXPECT_EQ(read.rows[2].set_by, "!SE & SI");
+  EXPECT_NEAR(read.rows[2].error(), 0.125, 1e-9);
+}
+
+TEST_F(UnseenFileTest, SideStateChecks) {
+  const std::string first = "# unseen cell=A criterion=pushout ledger_sha256=" + kHashOne;
+  const std::string point = "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,6.5,6.5,12.5000,12.3120,-0.1880,";
+  auto read = [&](const std::string& rows) {
+    return pl::read_unseen(write_text("unseen.csv", first + "\n" + kHeader + "\n" + rows));
+  };
+  EXPECT_NO_THROW(read(point + "11,ok,,,!SE & SI,\n" + point + "11,ok,,,!SE & !SI,\n" + point + "0,ok,,,,!SE & SI\n"));
+  expect_input_error([&] { read(point + "11,ok,,,!SE & SI,\n" + point + "9,ok,,,!SE & SI,\n"); },
+                     "unseen.csv:4: setup_rising.D.rise rise_constraint when \"!SE & SI\" at 6.5:6.5 is also on line 3");
+  expect_input_error([&] { read(point + "0,ok,,,!SE & SI,!SE & SI\n"); },
+                     "unseen.csv:3: a point with set_by is unconditioned and has no when");
+  expect_input_error([&] { read(point + "1,ok,,,,!SE & SI\n"); },
+                     "unseen.csv:3: an unconditioned point costs no run, but runs is not 0");
+
+  pl::UnseenResult both = result("rise_constraint", 6.5, 6.5, 12.5, 12.312);
+  both.when = "!SE & SI";
+  both.set_by = "!SE & SI";
+  both.runs = 0;
+  pl::UnseenResult costly = result("rise_constraint", 6.5, 6.5, 12.5, 12.312);
+  costly.set_by = "!SE & SI";
+  pl::UnseenResult broken = result("rise_constraint", 6.5, 6.5, 12.5, 12.312);
+  broken.when = "!SE &\nSI";
+  for (const auto& row : {both, costly, broken}) {
+    EXPECT_THROW(pl::write_unseen(file("out.csv"), results({row})), std::runtime_error) << row.when;
+    EXPECT_FALSE(fs::exists(file("out.csv")));
+  }
+}
+
 TEST_F(UnseenFileTest, GuardAndCliffChecks) {
   const std::string first = "# unseen cell=A criterion=pushout ledger_sha256=" + kHashOne;
   auto read = [&](const std::string& row) {
-    return pl::read_unseen(write_text("unseen.csv", first + "\n" + kHeader + "\n" + row + "\n"));
+    return pl::read_unseen(write_text("unseen.csv", first + "\n" + kHeader + "\n" + row + ",,\n"));
   };
   const std::string constraint = "setup_rising.D.rise,D,CLK,setup_rising,rise_constraint,6.5,6.5,12.5000,";
   const std::string measured = constraint + "12.3120,-0.1880,11,";
@@ -581,9 +656,9 @@ TEST_F(UnseenFileTest, GuardAndCliffChecks) {
   // Only push-out points have a guard
   const std::string passfail = "# unseen cell=A criterion=passfail ledger_sha256=" + kHashOne;
   expect_input_error(
-      [&] { pl::read_unseen(write_text("passfail.csv", passfail + "\n" + kHeader + "\n" + measured + "ok,clear,\n")); },
+      [&] { pl::read_unseen(write_text("passfail.csv", passfail + "\n" + kHeader + "\n" + measured + "ok,clear,,,\n")); },
       "passfail.csv:3: guard on a point of a passfail file");
-  EXPECT_NO_THROW(pl::read_unseen(write_text("plain.csv", passfail + "\n" + kHeader + "\n" + measured + "ok,,\n")));
+  EXPECT_NO_THROW(pl::read_unseen(write_text("plain.csv", passfail + "\n" + kHeader + "\n" + measured + "ok,,,,\n")));
 
   // The writer refuses the same rows
   pl::UnseenResult unfound = result("rise_constraint", 6.5, 6.5, 12.5, 12.312);

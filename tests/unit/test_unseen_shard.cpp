@@ -330,7 +330,7 @@ TEST(UnseenShardJoin, JoinedFileIsNoPartAndJudgesLikeTheWhole) {
   EXPECT_EQ(joined.group, "");
   EXPECT_EQ(joined.shard.count, 0);
   std::vector<pl::UnseenVerdict> verdicts =
-      pl::judge_unseen(joined, part("setup_whole").ledger_sha256, {{kSetup, "rise_constraint"}}, 7);
+      pl::judge_unseen(joined, part("setup_whole").ledger_sha256, {{kSetup, "rise_constraint", ""}}, 7);
   ASSERT_EQ(verdicts.size(), 1u);
   EXPECT_FALSE(verdicts[0].pass);
   EXPECT_DOUBLE_EQ(verdicts[0].worst_error_ps, 2.5);

@@ -7,6 +7,7 @@ vvdd vdd 0 }{vdd}
 vvss vss 0 0
 v{clock_node} {clock_node} 0 pwl({clock_pwl})
 v{data_node} {data_node} 0 pwl({data_pwl})
+{held_sources}
 xdut {ports} {cell}
 cload {output_node} 0 {load_ff}f
 .tran {step} {stop} 0 {max_step}

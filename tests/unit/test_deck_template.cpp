@@ -89,7 +89,8 @@ TEST(DeckTemplate, FieldLeftUnfilledFails) {
   for (const auto& field : deck_fields("constraint")) values[field] = "x";
   EXPECT_NO_THROW(fill_deck_template(deck, values));
   values.erase("final_at");
-  expect_input_error([&] { fill_deck_template(deck, values); }, "good_constraint.sp:16: field {final_at} left unfilled");
+  expect_input_error([&] { fill_deck_template(deck, values); },
+                     "good_constraint.sp:16: field {final_at} left unfilled");
 }
 
 TEST(DeckTemplate, FillReplacesEveryField) {
@@ -112,8 +113,9 @@ TEST(DeckTemplate, EmptyFieldAloneOnItsLineIsLeftOut) {
 }
 
 TEST(DeckTemplate, EmptyFieldBesideOtherTextKeepsItsLine) {
-  DeckTemplate deck = parse_deck_template("beside.sp", "* {title}\n* held: {held_sources}\n {held_sources}\n.tran {step} 1p\n.end\n",
-                                          {"title", "step", "held_sources"});
+  DeckTemplate deck =
+      parse_deck_template("beside.sp", "* {title}\n* held: {held_sources}\n {held_sources}\n.tran {step} 1p\n.end\n",
+                          {"title", "step", "held_sources"});
   EXPECT_EQ(fill_deck_template(deck, {{"title", "a"}, {"step", "0.1p"}, {"held_sources", ""}}),
             "* a\n* held: \n \n.tran 0.1p 1p\n.end\n");
 }

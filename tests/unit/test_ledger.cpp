@@ -1255,7 +1255,10 @@ TEST_F(LedgerTest, ReferencePartKeepsSideStatesApart) {
   const std::string tail = ",5,5,102.2500,5,1,25,1,5.2500,8.2500,no,ok\n";
   EXPECT_NO_THROW(pl::read_reference_part(write_text("good.csv", head + "!SE & SI" + tail + "!SE & !SI" + tail)));
   expect_input_error(
-      [&] { pl::read_reference_part(write_text("bad.csv", head + "!SE & SI" + tail + "!SE & !SI" + tail + "!SE & SI" + tail)); },
+      [&] {
+        pl::read_reference_part(
+            write_text("bad.csv", head + "!SE & SI" + tail + "!SE & !SI" + tail + "!SE & SI" + tail));
+      },
       "bad.csv:5: entry setup_rising.D.rise (5, 5) when \"!SE & SI\" is also on line 3");
   written.entries.push_back(other);
   EXPECT_THROW(pl::write_reference_part(file("twice.csv"), written), std::runtime_error);

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <fstream>
+#include <iterator>
 #include <map>
 #include <optional>
 #include <stdexcept>
@@ -11,6 +12,7 @@
 
 #include "cell/cell_config.h"
 #include "common/error.h"
+#include "search/constraint.h"
 #include "test_support.h"
 
 namespace {
@@ -86,7 +88,8 @@ std::string delay_arc(const std::vector<std::string>& whens = {"!SE & !SI", "D &
 }
 
 std::string setup_arc(const std::vector<std::string>& whens = {"!SE & SI", "!SE & !SI"}) {
-  std::string text = "\n[[arc]]\nkind = \"constraint\"\npin = \"D\"\nrelated_pin = \"CLK\"\ntiming_type = \"setup_rising\"\n";
+  std::string text =
+      "\n[[arc]]\nkind = \"constraint\"\npin = \"D\"\nrelated_pin = \"CLK\"\ntiming_type = \"setup_rising\"\n";
   for (const auto& when : whens) text += side(when);
   return text;
 }
@@ -153,7 +156,10 @@ TEST_F(SideStateReader, ScanFlopReads) {
   EXPECT_TRUE(high.sets("SE"));
   EXPECT_FALSE(high.sets("D"));
   EXPECT_THROW(high.level("D"), std::logic_error);
-  EXPECT_EQ(high.line, 64);
+  std::ifstream in(kScanFlop);
+  std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+  std::size_t table = text.find("[[arc.side]]", text.find("timing_type = \"setup_rising\""));
+  EXPECT_EQ(high.line, 1 + std::count(text.begin(), text.begin() + static_cast<long>(table), '\n'));
   EXPECT_EQ(setup.sides[1].label(), "SE0_SI0");
   EXPECT_EQ(cell.side_pins(setup), (std::vector<std::string>{"SE", "SI"}));
 
@@ -298,7 +304,8 @@ TEST_F(SideStateReader, GarbledSideTableFails) {
   EXPECT_NE(message.find("scan.toml:" + std::to_string(line_of(text, "[[arc.side]]")) + ": "), std::string::npos)
       << message;
 
-  text = kHead + delay_arc() + setup_arc({"!SE & SI"}) + "\n[[arc.side]]\nwhen = \"!SE & !SI\"\nsdf_cond = \"x\"\nlevel = 1\n";
+  text = kHead + delay_arc() + setup_arc({"!SE & SI"}) +
+         "\n[[arc.side]]\nwhen = \"!SE & !SI\"\nsdf_cond = \"x\"\nlevel = 1\n";
   message = pl::input_error_of([&] { pl::read_cell_config(write(text)); });
   EXPECT_NE(message.find("scan.toml:" + std::to_string(line_of(text, "level = 1")) + ": unknown key 'level'"),
             std::string::npos)
@@ -313,7 +320,9 @@ TEST_F(SideStateReader, GarbledSideTableFails) {
 
 TEST_F(SideStateReader, SdfCondDisagreeingWithWhenFails) {
   const std::string head = kHead + delay_arc() + setup_arc({"!SE & !SI"});
-  auto read = [&](const std::string& sdf_cond) { return pl::read_cell_config(write(head + side("!SE & SI", sdf_cond))); };
+  auto read = [&](const std::string& sdf_cond) {
+    return pl::read_cell_config(write(head + side("!SE & SI", sdf_cond)));
+  };
   for (const char* sdf_cond : {"SE == 1'b0 && SI == 1'b1", "SI == 1'b1 && SE == 1'b0", "SE==1'b0&&SI==1'b1"})
     EXPECT_EQ(read(sdf_cond).arcs[1].sides[1].sdf_cond, sdf_cond);
 
@@ -326,6 +335,29 @@ TEST_F(SideStateReader, SdfCondDisagreeingWithWhenFails) {
                         "\" does not name the levels of when \"!SE & SI\"";
     EXPECT_NE(message.find(place), std::string::npos) << place << "\n" << message;
   }
+}
+
+TEST_F(SideStateReader, ConstraintTablesOneASideState) {
+  pl::CellConfig cell = pl::read_cell_config(kScanFlop);
+  std::vector<pl::ConstraintTable> tables = pl::constraint_tables(cell, "hold_rising.D.fall");
+  ASSERT_EQ(tables.size(), 2u);
+  EXPECT_EQ(tables[0].when(), "!SE & SI");
+  EXPECT_EQ(tables[1].when(), "!SE & !SI");
+  for (const auto& table : tables) {
+    EXPECT_EQ(table.group(), "hold_rising.D.fall");
+    EXPECT_FALSE(table.data_rising);
+  }
+  EXPECT_EQ(pl::constraint_table(cell, "setup_rising.D.rise", "!SE & !SI").side->label(), "SE0_SI0");
+  EXPECT_EQ(pl::constraint_table(cell, "setup_rising.D.rise", "SE0_SI1").when(), "!SE & SI");
+  pl::expect_input_error([&] { pl::constraint_table(cell, "setup_rising.D.rise", "SE & SI"); },
+                         "has no side state \"SE & SI\"; it has \"!SE & SI\", \"!SE & !SI\"");
+  pl::expect_input_error([&] { pl::constraint_table(cell, "setup_rising.D.rise", ""); }, "has no side state \"\"");
+
+  pl::CellConfig plain = pl::read_cell_config(std::string(PROJECT_ROOT) + "/cells/DFFHQNx1_ASAP7_75t_R.toml");
+  ASSERT_EQ(pl::constraint_tables(plain, "setup_rising.D.rise").size(), 1u);
+  EXPECT_FALSE(pl::constraint_table(plain, "setup_rising.D.rise", "").side);
+  pl::expect_input_error([&] { pl::constraint_table(plain, "setup_rising.D.rise", "!SE & SI"); },
+                         "group setup_rising.D.rise has no side states");
 }
 
 // Boolean expressions

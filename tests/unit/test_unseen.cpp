@@ -602,7 +602,8 @@ TEST_F(UnseenFileTest, SideStateChecks) {
   };
   EXPECT_NO_THROW(read(point + "11,ok,,,!SE & SI,\n" + point + "11,ok,,,!SE & !SI,\n" + point + "0,ok,,,,!SE & SI\n"));
   expect_input_error([&] { read(point + "11,ok,,,!SE & SI,\n" + point + "9,ok,,,!SE & SI,\n"); },
-                     "unseen.csv:4: setup_rising.D.rise rise_constraint when \"!SE & SI\" at 6.5:6.5 is also on line 3");
+                     "unseen.csv:4: setup_rising.D.rise rise_constraint when \"!SE & SI\" at 6.5:6.5 "
+                     "is also on line 3");
   expect_input_error([&] { read(point + "0,ok,,,!SE & SI,!SE & SI\n"); },
                      "unseen.csv:3: a point with set_by is unconditioned and has no when");
   expect_input_error([&] { read(point + "1,ok,,,,!SE & SI\n"); },
@@ -656,7 +657,9 @@ TEST_F(UnseenFileTest, GuardAndCliffChecks) {
   // Only push-out points have a guard
   const std::string passfail = "# unseen cell=A criterion=passfail ledger_sha256=" + kHashOne;
   expect_input_error(
-      [&] { pl::read_unseen(write_text("passfail.csv", passfail + "\n" + kHeader + "\n" + measured + "ok,clear,,,\n")); },
+      [&] {
+        pl::read_unseen(write_text("passfail.csv", passfail + "\n" + kHeader + "\n" + measured + "ok,clear,,,\n"));
+      },
       "passfail.csv:3: guard on a point of a passfail file");
   EXPECT_NO_THROW(pl::read_unseen(write_text("plain.csv", passfail + "\n" + kHeader + "\n" + measured + "ok,,,,\n")));
 

@@ -3,9 +3,9 @@ Design review
 
 This table keeps the findings of the architecture's design review (1 to 11), the four cases of the
 second review in issue 4 (12 to 15), the review of the revised linear reference, unseen points,
-refinement and budgets (16 to 20) and the first finding of the review of push-out at the cliff and
-on humps (21), each with its fix and the test or run that covers it. Where the
-part that a finding concerns is not built yet, the row names the part that will bring its test, and
+refinement and budgets (16 to 20), the first finding of the review of push-out at the cliff and
+on humps (21) and the side states of the scan flop (22 and 23), each with its fix and the test or
+run that covers it. Where the part that a finding concerns is not built yet, the row names the part that will bring its test, and
 ``signoff/pending`` carries that part as a ``study:`` row until it is built.
 
 Test names are GoogleTest names in ``tests/unit`` (``test_search.cpp``, ``test_simulation.cpp``,
@@ -285,8 +285,10 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
      - The side states of one pin and check type are refined together on the union of their flagged
        intervals, and every side state is measured on every inserted line. Derived entries take the
        bisection, reference, replay and convergence figures of the side state that sets them.
-     - Not built yet. The scan flop's first part brings a refinement of two side states with
-       different flagged intervals into one shared grid.
+     - ``JointRefinement.StatesCurvedAlongEitherAxisShareOneGrid`` (one state curved along each
+       axis ends on one grid), ``JointRefinement.UnionPastTheCapMisses`` and
+       ``UnconditionedRows.DerivedRowTakesTheSettersFigures``. The SDFHx1 study refines each D
+       table's two side states with ``plan_group`` in ``src/grid/joint.cpp``.
    * - 23
      - medium
      - SDFHx1 D setup with SI=1 misses a gate, and SI=0 is written alone under
@@ -295,8 +297,9 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        apply everywhere, 7.4 ps under the SI=1 value, with no warning.
      - The side-state groups of one pin and check type and their unconditioned group are written or
        left out together, and the unmet list names the whole set.
-     - Not built yet. The scan flop's first part brings a writer test that leaves out both side
-       states when one misses.
+     - ``LibertySideStates.SetLeftOutWhenEitherStateMisses`` (the first or the second state
+       misses), ``LibertySideStates.SetLeftOutWhenOnlyTheUnconditionedTableMisses`` and
+       ``PendingProblems.SideStateSetNeedsItsRow``, which wants the set's own ``study:arc`` row.
    * - 24
      - medium
      - The budget's goal of a third of the seconds cannot follow from the named levers: 13 of 49 grid

@@ -30,7 +30,7 @@ Before a change to the measuring code is used for a study, `make -j8 compare-too
 
 ## Cells
 
-The plan covers six cells. DFFHQNx1_ASAP7_75t_R (RVT, rising edge), DFFLQNx2_ASAP7_75t_L (LVT, falling edge) and DHLx1_ASAP7_75t_SL (SLVT, a latch that is open while CLK is high) are built now, and the other three stand on `signoff/pending`. Each cell is measured on the shipped cell's own grid, so the x2 flop's loads run from 1.44 to 92.16 fF where the x1 flop's run from 0.72 to 46.08 fF. Users asked for ASYNC_DFFHx1_ASAP7_75t_R, but the kit on this machine has no such cell in its netlists or libraries. DFFASRHQNx1_ASAP7_75t_R, its only asynchronous flop, will stand in for it.
+The plan covers six cells. DFFHQNx1_ASAP7_75t_R (RVT, rising edge), DFFLQNx2_ASAP7_75t_L (LVT, falling edge) and DHLx1_ASAP7_75t_SL (SLVT, a latch that is open while CLK is high) are built now. SDFHx1_ASAP7_75t_R (RVT, the scan flop) is built with its delay arc, its pin capacitances and the D pin's tables, and its SI and SE pins stand on `signoff/pending` with the other two cells. Each cell is measured on the shipped cell's own grid, so the x2 flop's loads run from 1.44 to 92.16 fF where the x1 flop's run from 0.72 to 46.08 fF. Users asked for ASYNC_DFFHx1_ASAP7_75t_R, but the kit on this machine has no such cell in its netlists or libraries. DFFASRHQNx1_ASAP7_75t_R, its only asynchronous flop, will stand in for it.
 
 ## How an entry is measured
 
@@ -45,6 +45,8 @@ A cell whose storage is clocked on `!CLK` stores and tests on falling CLK edges,
 A latch is described by its `latch` group (`enable` and `data_in`), and its arcs fall into three classes. Its CLK-to-Q arc is timed from the opening edge, and its D-to-Q arc (`combinational`) is measured with the latch held open. Setup is taken at the closing edge. D moves while the latch is open, pass-fail asks that Q holds the new value after the latch closes, and push-out takes the offset where the D-to-Q delay has grown 5% over its baseline with D a quarter period before the closing edge. Hold is a glitch arc. D moves after the closing edge and Q must not move, so pass-fail asks that Q stays within 50% of the swing and ends on its rail, and push-out takes the offset where the glitch peak (the largest excursion from the held rail, either way) reaches the baseline's glitch plus 5% of the swing. The three checking runs of a glitch arc (baseline, flatness run and quarter-period probe) must stay within 5% of the swing, the flatness run's glitch must be within 1 mV of the baseline's, and an output transition there is an error. Bisection, convergence and replay judge glitch arcs by the offset alone. The latch's setup with D falling is the plainest cliff: its D-to-Q delay falls by up to 3.9% toward the closing edge while the storage node stalls mid-rail, and capture stops before the delay ever grows, so most of its push-out entries are `cliff` entries.
 
 The testbenches are SPICE deck templates in `decks/` (`constraint.sp` for flops, `closing.sp` and `glitch.sp` for the latch's setup and hold, `delay.sp`, `transparent.sp` for D to Q, and `capacitance.sp`), built into the tool. Each holds its title line, the model include, the netlist, the supplies, the stimulus sources, the load, the `.tran` line and the `.meas` lines, with named fields such as `{clock_pwl}` and `{final_at}` that the tool fills. The filled template is the standalone deck, and its hash is the run's cache key. The session loads the lines before `.tran` and alters the sources and the load from one point to the next. A template without its title line, with an unknown or unclosed field, or with a field that the tool leaves unfilled is refused with the template's name and line. Every later testbench will be a template too. The move from decks built in C++ changed no deck: the filled templates give byte for byte the decks that the previous code wrote for five points of DFFHQNx1 (`tests/fixtures/previous_decks`, test `PreviousDecks`). Since the step cap follows the measured edges, the `.tran` line's step is the one difference, and the test swaps in the step of a hand calculation before it compares.
+
+The scan flop stores the output of its scan mux (`next_state = "!((SE & SI) | (!SE & D))"`), so each constraint pin matters only in some states of the other inputs. The cell description lists these side states under each arc as `[[arc.side]]` tables, each a `when` in Liberty syntax with its `sdf_cond`. D is measured with SE low and SI at either level (`!SE & SI` and `!SE & !SI`). The reader refuses a side state that names an unknown pin, sets the clock or the constrained pin itself, leaves another input unset, or leaves the constrained pin without effect on the next state (D with SE high), and it names the file and line. The deck templates hold each side pin at its level for the whole run with a DC source of its own (the `{held_sources}` field, which is left out for cells without side pins). Every side state is its own table with every gate, and the ledger's `when` column names it. The side states of one table are refined together, so both are measured on every inserted line. The unconditioned table is derived from them at the join without a run: each entry is the larger value and names in `set_by` the side state that set it, whose reference, replay and convergence figures it takes (the first state on a tie). Its unseen points compare its interpolation with the larger direct value. The writer emits one `timing ()` group per side state with its `when` and `sdf_cond`, then the unconditioned group, and it leaves an edge's tables out of all of them together when any one misses a gate, because OpenSTA applies a conditional check that no case analysis turns off, so one side state written alone would stand for both. The CLK-to-QN delay is measured with D captured (`!SE & !SI`) and with SI captured (`!D & SE`), and the library holds the slower of the two at every point. SI is captured with D low, because ngspice finds no operating point with D and SE high and SI and CLK low. Pin capacitance is measured in every state of the other data inputs with the clock idle, so the output holds, and each table takes the largest, as the kit does (SE's charge varies from 0.77 to 1.05 fF with the levels of D and SI). A capacitance run whose operating point fails starts with its data pin high.
 
 ## How the tables are checked
 

@@ -79,9 +79,35 @@ def quartiles(values):
     return low, middle, high
 
 
+def implied_line(path, cell, table, rows, column):
+    figures = []
+    fails = []
+    for row in rows:
+        status = row.get("status") or ""
+        if status == "ok":
+            try:
+                figures.append(float(row[column]))
+            except (KeyError, TypeError, ValueError):
+                sys.exit(f"{path}: unparsed row {row}")
+        elif status.startswith("fails to capture"):
+            fails.append(f"{row['index_1']}:{row['index_2']}")
+        else:
+            sys.exit(f"{path}: entry {row.get('index_1')}:{row.get('index_2')} has no outcome ({status})")
+    if figures:
+        low, middle, high = quartiles(sorted(figures))
+        quartile_text = f"{low:.2f} | {middle:.2f} | {high:.2f}"
+    else:
+        quartile_text = "- | - | -"
+    failed = ", ".join(fails) if fails else "none"
+    # A | in a when would end the Markdown cell
+    shown = table.replace("|", "\\|")
+    return f"| {cell} | {shown} | {len(rows)} | {len(figures)} | {quartile_text} | {failed} |"
+
+
 def implied_section(paths):
     delay_lines = []
     glitch_lines = []
+    side_states = False
     for path in paths:
         parts = path.split("/")
         if len(parts) < 2:
@@ -102,27 +128,20 @@ def implied_section(paths):
             sys.exit(f"{path}: rows of several arc classes {sorted(classes)}")
         glitch = classes == {"glitch"}
         column = "glitch_over_baseline_pct_of_swing" if glitch else "degradation_pct"
-        figures = []
-        fails = []
+
+        # Each side state is a table of its own. Files from before side states have no when column.
+        tables = {}
         for row in rows:
-            status = row.get("status") or ""
-            if status == "ok":
-                try:
-                    figures.append(float(row[column]))
-                except (KeyError, TypeError, ValueError):
-                    sys.exit(f"{path}: unparsed row {row}")
-            elif status.startswith("fails to capture"):
-                fails.append(f"{row['index_1']}:{row['index_2']}")
-            else:
-                sys.exit(f"{path}: entry {row.get('index_1')}:{row.get('index_2')} has no outcome ({status})")
-        if figures:
-            low, middle, high = quartiles(sorted(figures))
-            quartile_text = f"{low:.2f} | {middle:.2f} | {high:.2f}"
-        else:
-            quartile_text = "- | - | -"
-        failed = ", ".join(fails) if fails else "none"
-        line = f"| {cell} | {group} | {len(rows)} | {len(figures)} | {quartile_text} | {failed} |"
-        (glitch_lines if glitch else delay_lines).append(line)
+            when = row.get("when", "")
+            if when is None:
+                sys.exit(f"{path}: unparsed row {row}")
+            tables.setdefault(when.strip(), []).append(row)
+        if len(tables) > 1 and "" in tables:
+            sys.exit(f"{path}: rows with and without a side state (when)")
+        side_states |= "" not in tables
+        for when, chosen in tables.items():
+            line = implied_line(path, cell, group + (f" when {when}" if when else ""), chosen, column)
+            (glitch_lines if glitch else delay_lines).append(line)
 
     out = ["", "## The kit's implied push-out", "",
            "At every entry of the kit's own constraint tables of each cell, one run puts D at the kit's value"
@@ -131,7 +150,9 @@ def implied_section(paths):
            " A latch's setup at its closing edge gives the D-to-Q degradation in the same way."
            " Our push-out criterion sits at 5%, so a median near 5% would say the kit follows push-out, and a fail would"
            " say the kit's value is nearer the edge than pass-fail allows. The runs come from"
-           " `build/pushout kit-implied` (`make kit-implied`)."]
+           " `build/pushout kit-implied` (`make kit-implied`)."
+           + (" A cell with side states has a line for each (GROUP when WHEN), run in that state against the kit's"
+              " table of the same condition." if side_states else "")]
     if delay_lines:
         out += ["",
                 "| cell | group | entries | captured | degradation, lower quartile (%) | median (%) | upper quartile (%) | fails to capture |",

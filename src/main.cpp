@@ -901,24 +901,47 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
        << "| cell | criterion | group | table | entries | bisection - reference (ps) | at | unseen error (ps) | at | "
           "inserted index_1 | inserted index_2 | largest estimate (ps) / half bound | verdict |\n"
        << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  // A side state's table is named by its when, and the table derived from the side states as unconditioned.
+  // A | in a when would end the Markdown cell, so it is escaped.
+  auto cell_text = [](std::string text) {
+    for (std::size_t at = 0; (at = text.find('|', at)) != std::string::npos; at += 2) text.insert(at, "\\");
+    return text;
+  };
+  auto table_name = [&](const std::string& group, const std::string& when, bool unconditioned) {
+    return group + (unconditioned ? " unconditioned" : cell_text(when_suffix(when)));
+  };
+
   int missed = 0;
   std::vector<CellContext> contexts;
   for (const auto& cell_path : cells) contexts.push_back(load_cell_context(cell_path));
   std::vector<std::pair<std::string, UnseenFile>> unseen_files;
+  std::map<std::pair<std::string, std::string>, std::vector<LedgerRow>> ledger_rows;
   for (const auto& context : contexts) {
     for (const auto& criterion : criteria) {
       std::string base = ledgers + "/" + criterion + "/" + context.cell.name;
       UnseenFile unseen = read_unseen(base + ".unseen.csv");
-      auto tables =
-          assess_tables(read_ledger(base + ".csv"), shipped_grids(context), unseen, sha256_file(base + ".csv"));
+      auto& rows = ledger_rows[{context.cell.name, criterion}];
+      rows = read_ledger(base + ".csv");
+      auto tables = assess_tables(rows, shipped_grids(context), unseen, sha256_file(base + ".csv"));
+      auto verdicts = table_verdicts(tables);
       unseen_files.emplace_back(context.cell.name, std::move(unseen));
-      for (const auto& table : tables) {
-        auto misses = table.misses();
-        missed += !misses.empty();
-        std::string verdict;
-        for (const auto& miss : misses) verdict += (verdict.empty() ? "" : "; ") + miss;
-        text << "| " << context.cell.name << " | " << criterion << " | " << table.group << " | " << table.table
-             << " | " << table.entries << " | "
+      for (std::size_t k = 0; k < tables.size(); ++k) {
+        const auto& table = tables[k];
+        missed += !table.misses().empty();
+        bool unconditioned = !table.set_by.empty();
+
+        // An unconditioned table is refined through its side states, on their shared grid
+        const TableAccuracy* refined = &table;
+        if (unconditioned) {
+          for (const auto& other : tables)
+            if (other.group == table.group && other.table == table.table && !other.when.empty()) {
+              refined = &other;
+              break;
+            }
+        }
+        text << "| " << context.cell.name << " | " << criterion << " | "
+             << table_name(table.group, table.when, unconditioned) << " | " << table.table << " | " << table.entries
+             << " | "
              << (table.constraint ? format(table.worst_reference_ps, "%+.3f") : std::string("")) << " | "
              << (table.constraint ? format(table.worst_reference_1, "%g") + ":" + format(table.worst_reference_2, "%g")
                                   : std::string(""))
@@ -929,12 +952,15 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
                << ":" << format(table.unseen.worst_index_2, "%.4g");
         else
           text << " | ";
-        text << " | " << points_text(table.inserted_1) << " | " << points_text(table.inserted_2) << " | ";
-        if (table.largest.half_bound_ps > 0)
+        text << " | " << points_text(refined->inserted_1) << " | " << points_text(refined->inserted_2) << " | ";
+        if (unconditioned)
+          text << "side states";
+        else if (table.largest.half_bound_ps > 0)
           text << format(table.largest.estimate_ps, "%.3f") << " / " << format(table.largest.half_bound_ps, "%.3g");
-        text << " | " << (misses.empty() ? "pass" : "left out: " + verdict) << " |\n";
-        std::fprintf(stderr, "%s %s %s %s: %s\n", context.cell.name.c_str(), criterion.c_str(), table.group.c_str(),
-                     table.table.c_str(), misses.empty() ? "pass" : verdict.c_str());
+        text << " | " << cell_text(verdicts[k]) << " |\n";
+        std::fprintf(stderr, "%s %s %s %s: %s\n", context.cell.name.c_str(), criterion.c_str(),
+                     table_name(table.group, table.when, unconditioned).c_str(), table.table.c_str(),
+                     verdicts[k].c_str());
       }
     }
   }
@@ -957,11 +983,11 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
          << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& context : contexts) {
       std::string name = context.cell.name;
-      auto gaps = criterion_gaps(read_ledger(ledgers + "/pushout/" + name + ".csv"),
-                                 read_ledger(ledgers + "/passfail/" + name + ".csv"));
+      auto gaps = criterion_gaps(ledger_rows.at({name, "pushout"}), ledger_rows.at({name, "passfail"}));
       for (const auto& gap : gaps) {
         ArcClass arc_class = parse_constraint_group(context.cell, gap.group).arc_class;
-        text << "| " << name << " | " << gap.group << " | " << arc_class_name(arc_class) << " | " << gap.pairs << " | ";
+        text << "| " << name << " | " << table_name(gap.group, gap.when, gap.unconditioned) << " | "
+             << arc_class_name(arc_class) << " | " << gap.pairs << " | ";
         if (gap.pairs) {
           text << format(gap.median_ps, "%+.3f") << " | " << format(gap.least_ps, "%+.3f") << " | "
                << format(gap.least_1, "%g") << ":" << format(gap.least_2, "%g") << " | "
@@ -1004,7 +1030,8 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
            << "|---|---|---|---|---|---|---|---|\n";
     for (std::size_t k = 0; k < counts.size(); ++k) {
       for (const auto& point : counts[k].second.moved) {
-        text << "| " << counts[k].first << " | " << unseen_files[k].second.criterion << " | " << point.group << " | "
+        text << "| " << counts[k].first << " | " << unseen_files[k].second.criterion << " | "
+             << table_name(point.group, point.when, false) << " | "
              << format(point.index_1, "%.4g") << ":" << format(point.index_2, "%.4g") << " | "
              << format(point.interpolated, "%.3f") << " | " << format(*point.found, "%.3f") << " | "
              << format(*point.direct, "%.3f") << " | " << format(point.error(), "%+.3f") << " |\n";
@@ -1017,6 +1044,59 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
       if (unseen_files[k].second.criterion != "pushout") continue;
       text << "| " << cell << " | pushout | " << count.guarded << " of " << count.points
            << (count.guarded == 0 ? ", not guarded" : "") << " | " << count.moved.size() << " |\n";
+    }
+  }
+
+  // Side states of each table against each other, and which one sets the unconditioned table
+  std::vector<std::tuple<std::string, std::string, SideStateSpread>> spreads;
+  for (const auto& context : contexts)
+    for (const auto& criterion : criteria)
+      for (const SideStateTables& item : side_state_tables(context.cell))
+        spreads.emplace_back(context.cell.name, criterion,
+                             side_state_spread(ledger_rows.at({context.cell.name, criterion}), item.group, item.table,
+                                               item.whens));
+  if (!spreads.empty()) {
+    text << "\n## Side states\n\n"
+         << "Where the next state depends on inputs besides the data pin and the clock (SE and SI of a scan flop), "
+            "we measure each arc in every side state of those inputs that the cell description lists, and its "
+            "`when` gives the state in Liberty syntax. Each side state is a table of its own with every gate above, "
+            "listed as GROUP when WHEN. The table that STA uses without a condition costs no run. At every point it "
+            "takes the larger of the side states' values, the first state's on a tie, and the ledger's `set_by` "
+            "names the state that set it. That table is listed as GROUP unconditioned. It is refined through its "
+            "side states, so its row gives their shared grid's inserted points and no estimate of its own. Its "
+            "unseen points are derived from theirs in the same way and are not counted by the guard. The side-state "
+            "tables of a group and their unconditioned table are written or left out together, and a table left "
+            "out for another's miss says so in its verdict. OpenSTA applies a "
+            "conditional check whose condition no case analysis makes false, so one side state written alone would "
+            "stand for both.\n\n"
+         << "The first table below gives state 1 minus state 2 over the entries where both have a value, and counts "
+            "the entries where either has none. The second counts, for each side state, the unconditioned entries "
+            "that it sets.\n\n"
+         << "| cell | criterion | group | table | state 1 | state 2 | entries | median (ps) | least (ps) | at | "
+            "greatest (ps) | at | without value |\n"
+         << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& [cell, criterion, spread] : spreads) {
+      for (const auto& difference : spread.differences) {
+        text << "| " << cell << " | " << criterion << " | " << spread.group << " | " << spread.table << " | "
+             << cell_text(spread.whens.front()) << " | " << cell_text(difference.other) << " | " << difference.points
+             << " | ";
+        if (difference.points) {
+          text << format(difference.median_ps, "%+.3f") << " | " << format(difference.least_ps, "%+.3f") << " | "
+               << format(difference.least_1, "%g") << ":" << format(difference.least_2, "%g") << " | "
+               << format(difference.greatest_ps, "%+.3f") << " | " << format(difference.greatest_1, "%g") << ":"
+               << format(difference.greatest_2, "%g");
+        } else {
+          text << " |  |  |  | ";
+        }
+        text << " | " << difference.without_value << " |\n";
+      }
+    }
+    text << "\n| cell | criterion | group | table | side state | unconditioned entries it sets | of |\n"
+         << "|---|---|---|---|---|---|---|\n";
+    for (const auto& [cell, criterion, spread] : spreads) {
+      for (std::size_t k = 0; k < spread.whens.size(); ++k)
+        text << "| " << cell << " | " << criterion << " | " << spread.group << " | " << spread.table << " | "
+             << cell_text(spread.whens[k]) << " | " << spread.set_by[k] << " | " << spread.unconditioned << " |\n";
     }
   }
 

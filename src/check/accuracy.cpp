@@ -203,28 +203,66 @@ std::string omitted_line(const std::string& cell, const std::string& item) {
   return arc + "\t" + reason;
 }
 
+namespace {
+
+// A table of one group: its side state, or derived from the side states
+using TableKey = std::tuple<std::string, std::string, bool>;
+
+TableKey table_key(const LedgerRow& row) { return {row.group, row.when, row.derived()}; }
+
+std::string table_text(const TableKey& key) {
+  const auto& [group, when, derived] = key;
+  return group + (derived ? " unconditioned" : when.empty() ? "" : " when \"" + when + "\"");
+}
+
+std::string entry_of(double index_1, double index_2) { return number(index_1, "%g") + ":" + number(index_2, "%g"); }
+
+}  // namespace
+
 std::vector<CriterionGap> criterion_gaps(const std::vector<LedgerRow>& pushout, const std::vector<LedgerRow>& passfail) {
-  std::map<std::tuple<std::string, double, double>, double> passfail_values;
+  for (const auto* rows : {&pushout, &passfail})
+    for (const auto& row : *rows)
+      if (!row.when.empty() && row.derived())
+        throw InputError(row.group + " " + entry_of(row.index_1, row.index_2) + ": when \"" + row.when +
+                         "\" and set_by \"" + row.set_by + "\" on one row, so it is neither measured nor derived");
+
+  using EntryKey = std::tuple<std::string, std::string, bool, double, double>;
+  auto entry_key = [](const LedgerRow& row) {
+    return EntryKey(row.group, row.when, row.derived(), row.index_1, row.index_2);
+  };
+  std::map<EntryKey, double> passfail_values;
+  std::set<EntryKey> passfail_entries;
   for (const auto& row : passfail) {
-    if (is_constraint_table(row.table) && row.has_value)
-      passfail_values[{row.group, row.index_1, row.index_2}] = row.value;
+    if (!is_constraint_table(row.table)) continue;
+    if (!passfail_entries.insert(entry_key(row)).second)
+      throw InputError("pass-fail " + table_text(table_key(row)) + ": " + entry_of(row.index_1, row.index_2) +
+                       " is given twice");
+    if (row.has_value) passfail_values[entry_key(row)] = row.value;
   }
 
   std::vector<CriterionGap> gaps;
-  std::map<std::string, std::vector<std::tuple<double, double, double>>> differences;
-  std::map<std::string, std::pair<std::size_t, std::size_t>> flagged_of;  // swept rows with and without a flag
+  std::map<TableKey, std::vector<std::tuple<double, double, double>>> differences;
+  std::map<TableKey, std::pair<std::size_t, std::size_t>> flagged_of;  // swept rows with and without a flag
+  std::set<EntryKey> pushout_entries;
   for (const auto& row : pushout) {
     if (!is_constraint_table(row.table)) continue;
-    auto gap = std::find_if(gaps.begin(), gaps.end(), [&](const CriterionGap& item) { return item.group == row.group; });
+    TableKey key = table_key(row);
+    if (!pushout_entries.insert(entry_key(row)).second)
+      throw InputError("push-out " + table_text(key) + ": " + entry_of(row.index_1, row.index_2) + " is given twice");
+    auto gap = std::find_if(gaps.begin(), gaps.end(), [&](const CriterionGap& item) {
+      return item.group == row.group && item.when == row.when && item.unconditioned == row.derived();
+    });
     if (gap == gaps.end()) {
       gaps.push_back({});
       gaps.back().group = row.group;
+      gaps.back().when = row.when;
+      gaps.back().unconditioned = row.derived();
       gap = gaps.end() - 1;
     }
 
     // A reference that ended in error has no flag in any format, so only swept entries count
     if (row.reference_status == "ok") {
-      auto& [given, missing] = flagged_of[row.group];
+      auto& [given, missing] = flagged_of[key];
       ++(row.reference_nonmonotone.empty() ? missing : given);
     }
     if (row.reference_nonmonotone == "yes") gap->ill_conditioned.emplace_back(row.index_1, row.index_2);
@@ -234,21 +272,23 @@ std::vector<CriterionGap> criterion_gaps(const std::vector<LedgerRow>& pushout, 
       ++gap->pushout_without_value;
       continue;
     }
-    auto other = passfail_values.find({row.group, row.index_1, row.index_2});
+    auto other = passfail_values.find(entry_key(row));
     if (other != passfail_values.end())
-      differences[row.group].emplace_back(row.value - other->second, row.index_1, row.index_2);
+      differences[key].emplace_back(row.value - other->second, row.index_1, row.index_2);
   }
 
   for (auto& gap : gaps) {
-    auto [given, missing] = flagged_of[gap.group];
+    TableKey key(gap.group, gap.when, gap.unconditioned);
+    auto [given, missing] = flagged_of[key];
     if (given && missing) {
-      throw InputError("push-out group " + gap.group + ": reference_nonmonotone given on " + std::to_string(given) +
-                       " entries and empty on " + std::to_string(missing) + ", so the table cannot be judged");
+      throw InputError("push-out group " + table_text(key) + ": reference_nonmonotone given on " +
+                       std::to_string(given) + " entries and empty on " + std::to_string(missing) +
+                       ", so the table cannot be judged");
     }
     gap.nonmonotone_recorded = given > 0;
     std::sort(gap.ill_conditioned.begin(), gap.ill_conditioned.end());
 
-    auto& list = differences[gap.group];
+    auto& list = differences[key];
     gap.pairs = list.size();
     if (list.empty()) continue;
     std::sort(list.begin(), list.end());
@@ -264,13 +304,15 @@ GuardCount unseen_guard(const UnseenFile& file) {
   GuardCount count;
   std::string name = file.path.empty() ? file.cell + "/" + file.criterion + " unseen results" : file.path;
   for (const auto& row : file.rows) {
-    std::string point = row.group + " " + row.table + " " + number(row.index_1, "%g") + ":" + number(row.index_2, "%g");
+    std::string point = row.group + " " + row.table +
+                        (row.set_by.empty() ? row.when.empty() ? "" : " when \"" + row.when + "\"" : " unconditioned") +
+                        " " + entry_of(row.index_1, row.index_2);
     if (file.criterion != "pushout") {
       if (!row.guard.empty())
         throw InputError(name + ": guard " + row.guard + " at " + point + ", but only push-out points have one");
       continue;
     }
-    if (!is_constraint_table(row.table)) continue;
+    if (!is_constraint_table(row.table) || !row.set_by.empty()) continue;
     ++count.points;
     if (row.guard.empty()) continue;
     ++count.guarded;
@@ -280,6 +322,126 @@ GuardCount unseen_guard(const UnseenFile& file) {
     count.moved.push_back(row);
   }
   return count;
+}
+
+std::vector<std::string> table_verdicts(const std::vector<TableAccuracy>& tables) {
+  auto in_set = [](const TableAccuracy& table) { return !table.when.empty() || !table.set_by.empty(); };
+  auto member = [](const TableAccuracy& table) {
+    return table.set_by.empty() ? "when \"" + table.when + "\"" : std::string("unconditioned");
+  };
+  std::vector<std::string> verdicts;
+  for (const auto& table : tables) {
+    std::string reason;
+    for (const auto& miss : table.misses()) reason += (reason.empty() ? "" : "; ") + miss;
+    if (!reason.empty()) {
+      verdicts.push_back("left out: " + reason);
+      continue;
+    }
+
+    // The side states of a table and their unconditioned table are written or left out together
+    std::string others;
+    if (in_set(table)) {
+      for (const auto& other : tables) {
+        if (&other == &table || !in_set(other) || other.group != table.group || other.table != table.table) continue;
+        if (!other.misses().empty()) others += (others.empty() ? "" : ", ") + member(other) + " misses";
+      }
+    }
+    verdicts.push_back(others.empty() ? "pass" : "left out with its set: " + others);
+  }
+  return verdicts;
+}
+
+SideStateSpread side_state_spread(const std::vector<LedgerRow>& rows, const std::string& group,
+                                  const std::string& table, const std::vector<std::string>& whens) {
+  std::string name = group + " " + table;
+  if (whens.size() < 2) throw InputError(name + ": fewer than two side states");
+  using Point = std::pair<double, double>;
+  std::vector<std::map<Point, const LedgerRow*>> by_state(whens.size());
+  std::map<Point, const LedgerRow*> unconditioned;
+  for (const auto& row : rows) {
+    if (row.group != group || row.table != table) continue;
+    std::string at = entry_of(row.index_1, row.index_2);
+    if (!row.when.empty() && row.derived())
+      throw InputError(name + ": " + at + " gives both when and set_by, so it is neither measured nor derived");
+    std::map<Point, const LedgerRow*>* points = &unconditioned;
+    if (!row.derived()) {
+      auto state = std::find(whens.begin(), whens.end(), row.when);
+      if (state == whens.end())
+        throw InputError(name + ": " + at + " has side state \"" + row.when + "\", which the cell does not list");
+      points = &by_state[static_cast<std::size_t>(state - whens.begin())];
+    }
+    if (!points->emplace(Point(row.index_1, row.index_2), &row).second)
+      throw InputError(name + ": " + at + (row.derived() ? " unconditioned" : " when \"" + row.when + "\"") +
+                       " is given twice");
+  }
+  for (std::size_t i = 0; i < whens.size(); ++i)
+    if (by_state[i].empty()) throw InputError(name + ": side state \"" + whens[i] + "\" has no rows");
+  if (unconditioned.empty()) throw InputError(name + ": no unconditioned rows (set_by)");
+  auto same_points = [](const auto& a, const auto& b) {
+    if (a.size() != b.size()) return false;
+    for (const auto& item : a)
+      if (!b.count(item.first)) return false;
+    return true;
+  };
+  for (std::size_t i = 0; i < whens.size(); ++i)
+    if (!same_points(by_state[i], unconditioned))
+      throw InputError(name + ": side state \"" + whens[i] + "\" and the unconditioned table are not on one grid");
+
+  SideStateSpread spread;
+  spread.group = group;
+  spread.table = table;
+  spread.whens = whens;
+  spread.set_by.assign(whens.size(), 0);
+  spread.unconditioned = unconditioned.size();
+
+  // Who sets each unconditioned entry, as the ledger derives it
+  for (const auto& [point, derived] : unconditioned) {
+    std::size_t setter = 0;
+    for (std::size_t i = 0; i < whens.size(); ++i) {
+      const LedgerRow* row = by_state[i].at(point);
+      if (!row->has_value) {
+        setter = i;
+        break;
+      }
+      const LedgerRow* best = by_state[setter].at(point);
+      if (i == 0 || row->value > best->value) setter = i;
+    }
+    const LedgerRow* expected = by_state[setter].at(point);
+    std::string at = entry_of(point.first, point.second);
+    if (derived->set_by != whens[setter])
+      throw InputError(name + ": unconditioned " + at + " names set_by \"" + derived->set_by + "\", but the side state " +
+                       (expected->has_value ? "with the larger value" : "without a value") + " is \"" +
+                       whens[setter] + "\"");
+    if (derived->has_value != expected->has_value || (derived->has_value && derived->value != expected->value))
+      throw InputError(name + ": unconditioned " + at + " is not the value of \"" + whens[setter] + "\"");
+    if (derived->has_value) ++spread.set_by[setter];
+  }
+
+  // The first state minus each later one
+  for (std::size_t k = 1; k < whens.size(); ++k) {
+    SideStateDifference difference;
+    difference.other = whens[k];
+    std::vector<std::tuple<double, double, double>> list;
+    for (const auto& [point, first] : by_state[0]) {
+      const LedgerRow* other = by_state[k].at(point);
+      if (!first->has_value || !other->has_value) {
+        ++difference.without_value;
+        continue;
+      }
+      list.emplace_back(first->value - other->value, point.first, point.second);
+    }
+    difference.points = list.size();
+    if (!list.empty()) {
+      std::sort(list.begin(), list.end());
+      std::size_t half = list.size() / 2;
+      difference.median_ps =
+          list.size() % 2 ? std::get<0>(list[half]) : (std::get<0>(list[half - 1]) + std::get<0>(list[half])) / 2;
+      std::tie(difference.least_ps, difference.least_1, difference.least_2) = list.front();
+      std::tie(difference.greatest_ps, difference.greatest_1, difference.greatest_2) = list.back();
+    }
+    spread.differences.push_back(difference);
+  }
+  return spread;
 }
 
 }  // namespace pl

@@ -9,6 +9,8 @@ from report_support import ROOT, read, scratch_folder, section_of
 CASES = "tests/cases/reports"
 RISING = "DFFHQNx1_ASAP7_75t_R"
 FALLING = "DFFLQNx2_ASAP7_75t_L"
+SCAN = "SDFHx1_ASAP7_75t_R"
+SIDE_STATES = {name: f"{CASES}/side_states/{name}" for name in ("parts", "reference", "unseen")}
 
 
 def run(cell, into, study_seconds="600", **folders):
@@ -116,6 +118,63 @@ class Sections(unittest.TestCase):
         # Logs of the older tool keep the older sentence
         older = section_of(self.write(FALLING), FALLING)
         self.assertIn("each starts from its neighbour's result", older)
+
+
+class SideStates(unittest.TestCase):
+    # Lines of the scan flop's tables name their side state after the group
+    def setUp(self):
+        self.folder = scratch_folder()
+        self.into = os.path.relpath(os.path.join(self.folder, "benchmark.md"), ROOT)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def run_scan(self, **folders):
+        return run(SCAN, self.into, **{**SIDE_STATES, **folders})
+
+    def fails(self, result, text):
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(text, result.stderr)
+        self.assertFalse(os.path.exists(os.path.join(ROOT, self.into)))
+
+    def test_each_side_state_is_a_table(self):
+        result = self.run_scan()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = section_of(read(self.into), SCAN)
+        self.assertIn("Mean over the 4 constraint tables of the cell (`hold_rising.D.rise when !SE & !SI`,"
+                      " `hold_rising.D.rise when !SE & SI`, `setup_rising.D.fall when !SE & !SI`,"
+                      " `setup_rising.D.fall when !SE & SI`)", text)
+        self.assertIn("| passfail | 5 | 5 | 17.0 | 3.5 | 24.5 |", text)
+        self.assertIn("| pushout | 5 | 5 | 17.0 | 1.0 | 34.0 |", text)
+        self.assertIn("| pushout | 320 | 320 | 15.0 | 2.0 | 50.0 |", text)
+        self.assertIn("| pushout | 14 | 14.6 | 12 | 18 | 37.3 | 1 |", text)
+        self.assertIn("The sweeps ran as 4 tables of shards", text)
+        self.assertIn("| 12 | 55.2 | 30 | 110 | 139.7 | 0.47 | 1 |", text)
+        self.assertIn("| 320 | 320 | 93.5 | 342.5 |", text)
+        self.assertIn("| constraint | pushout | 4 | 13.5 | 12 | 15 | 31.5 | 0.04 |", text)
+
+        # A delay point takes a run in each side state, also where one of them fails
+        self.assertIn("| delay | both | 4 | 2 | 2 | 2 | 1.85 | 0.002 |", text)
+        self.assertIn("A delay point is one run in each side state of the arc", text)
+
+    def test_side_state_without_a_diagonal_entry_fails(self):
+        self.fails(self.run_scan(parts=f"{CASES}/side_states_gap/parts"),
+                   "pushout 320:320 has entries in ['setup_rising.D.fall when !SE & SI'], expected one in each of"
+                   " ['setup_rising.D.fall when !SE & !SI', 'setup_rising.D.fall when !SE & SI']")
+
+    def test_side_state_without_a_diagonal_reference_fails(self):
+        self.fails(self.run_scan(reference=f"{CASES}/side_states_gap/reference"), "reference 320:320 has entries in")
+
+    def test_side_state_line_without_its_state_fails(self):
+        self.fails(self.run_scan(parts=f"{CASES}/side_states_garbled/parts"),
+                   f"{CASES}/side_states_garbled/parts/pushout/{SCAN}/setup_rising.D.fall.progress: unparsed progress line:"
+                   " [50/98] pushout setup_rising.D.fall when data 5 ps")
+
+    def test_delay_point_in_fewer_side_states_fails(self):
+        garbled = f"{CASES}/side_states_garbled/unseen"
+        self.fails(self.run_scan(unseen=garbled),
+                   f"{garbled}/*/{SCAN}: unseen delay points of delay.CLK.QN in 1 side state"
+                   f" ({garbled}/pushout/{SCAN}/delay.CLK.QN.progress) and 2 side states")
 
 
 class Failures(unittest.TestCase):

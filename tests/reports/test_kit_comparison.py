@@ -10,6 +10,7 @@ CASES = os.path.join(ROOT, "tests/cases/reports/kit")
 FLOP = os.path.join(CASES, "DFFHQNx1_ASAP7_75t_R/setup_rising.D.rise.csv")
 SETUP = os.path.join(CASES, "DHLx1_ASAP7_75t_SL/setup_falling.D.rise.csv")
 HOLD = os.path.join(CASES, "DHLx1_ASAP7_75t_SL/hold_falling.D.rise.csv")
+SCAN = "SDFHx1_ASAP7_75t_R"
 
 
 def row_of(lines, cell, group):
@@ -54,6 +55,33 @@ class Implied(unittest.TestCase):
         with self.assertRaises(SystemExit) as caught:
             kit_comparison.implied_section([os.path.join(CASES, "DHLx1_ASAP7_75t_SL/absent.csv")])
         self.assertIn("absent.csv", str(caught.exception))
+
+
+class SideStates(unittest.TestCase):
+    def test_each_side_state_is_a_line_of_its_own(self):
+        lines = kit_comparison.implied_section([os.path.join(CASES, f"{SCAN}/setup_rising.D.rise.csv"), FLOP])
+        first = lines.index(row_of(lines, SCAN, "setup_rising.D.rise when !SE & SI"))
+        second = lines.index(row_of(lines, SCAN, "setup_rising.D.rise when !SE & !SI"))
+        self.assertEqual(second, first + 1)
+        self.assertEqual(lines[first], f"| {SCAN} | setup_rising.D.rise when !SE & SI | 3 | 2 | 5.00 | 5.56 | 6.11 | 10:5 |")
+        self.assertEqual(lines[second], f"| {SCAN} | setup_rising.D.rise when !SE & !SI | 3 | 3 | 3.00 | 4.00 | 5.00 | none |")
+        self.assertFalse(any(line.startswith(f"| {SCAN} | setup_rising.D.rise |") for line in lines))
+        self.assertTrue(any("A cell with side states has a line for each" in line for line in lines))
+        self.assertFalse(any("A cell with side states" in line for line in kit_comparison.implied_section([FLOP])))
+
+        # A file from before side states has no when column and stays one line
+        self.assertIn("| DFFHQNx1_ASAP7_75t_R | setup_rising.D.rise | 3 | 2 |",
+                      row_of(lines, "DFFHQNx1_ASAP7_75t_R", "setup_rising.D.rise"))
+
+    def test_rows_with_and_without_a_side_state_fail(self):
+        with self.assertRaises(SystemExit) as caught:
+            kit_comparison.implied_section([os.path.join(CASES, f"mixed/{SCAN}/setup_rising.D.rise.csv")])
+        self.assertIn("rows with and without a side state", str(caught.exception))
+
+    def test_row_without_its_when_fails(self):
+        with self.assertRaises(SystemExit) as caught:
+            kit_comparison.implied_section([os.path.join(CASES, f"garbled/{SCAN}/setup_rising.D.rise.csv")])
+        self.assertIn("unparsed row", str(caught.exception))
 
 
 if __name__ == "__main__":

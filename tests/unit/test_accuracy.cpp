@@ -438,3 +438,287 @@ TEST(GuardCount, MissingLedgerOrUnseenFileFails) {
 
 }  // namespace
 }  // namespace pl
+
+namespace pl {
+namespace {
+
+const std::string kFirst = "!SE & SI";
+const std::string kSecond = "!SE & !SI";
+
+// A push-out or pass-fail row of one side state, or unconditioned with set_by
+LedgerRow state_row(const std::string& when, double x1, double x2, std::optional<double> value,
+                    const std::string& set_by = "") {
+  LedgerRow row = gap_row("setup_rising.D.rise", x1, x2, value);
+  row.timing_type = "setup_rising";
+  row.when = when;
+  row.set_by = set_by;
+  return row;
+}
+
+// Both states of a 2 x 2 grid, the first state's value first at each point, and the rows that the
+// ledger derives from them
+std::vector<LedgerRow> state_rows(const std::vector<std::pair<std::optional<double>, std::optional<double>>>& values) {
+  const double points[][2] = {{5, 5}, {5, 10}, {10, 5}, {10, 10}};
+  std::vector<LedgerRow> rows;
+  for (std::size_t k = 0; k < values.size(); ++k) {
+    rows.push_back(state_row(kFirst, points[k][0], points[k][1], values[k].first));
+    rows.push_back(state_row(kSecond, points[k][0], points[k][1], values[k].second));
+  }
+  auto derived = unconditioned_rows(rows, "setup_rising.D.rise", "rise_constraint", {kFirst, kSecond});
+  rows.insert(rows.end(), derived.begin(), derived.end());
+  return rows;
+}
+
+SideStateSpread spread_of(const std::vector<LedgerRow>& rows) {
+  return side_state_spread(rows, "setup_rising.D.rise", "rise_constraint", {kFirst, kSecond});
+}
+
+TEST(SideStateSpread, DifferenceInBothOrders) {
+  // The first state is larger at 5:10 and the second at 10:5, then the other way round
+  auto forward = spread_of(state_rows({{1.0, 1.0}, {4.0, 1.0}, {1.0, 3.0}, {2.0, 1.5}}));
+  ASSERT_EQ(forward.differences.size(), 1u);
+  const auto& ahead = forward.differences[0];
+  EXPECT_EQ(ahead.other, kSecond);
+  EXPECT_EQ(ahead.points, 4u);
+  EXPECT_DOUBLE_EQ(ahead.median_ps, 0.25);
+  EXPECT_DOUBLE_EQ(ahead.least_ps, -2.0);
+  EXPECT_EQ(ahead.least_1, 10);
+  EXPECT_EQ(ahead.least_2, 5);
+  EXPECT_DOUBLE_EQ(ahead.greatest_ps, 3.0);
+  EXPECT_EQ(ahead.greatest_1, 5);
+  EXPECT_EQ(ahead.greatest_2, 10);
+
+  auto backward = spread_of(state_rows({{1.0, 1.0}, {1.0, 3.0}, {4.0, 1.0}, {2.0, 1.5}}));
+  const auto& behind = backward.differences[0];
+  EXPECT_DOUBLE_EQ(behind.least_ps, -2.0);
+  EXPECT_EQ(behind.least_1, 5);
+  EXPECT_EQ(behind.least_2, 10);
+  EXPECT_DOUBLE_EQ(behind.greatest_ps, 3.0);
+  EXPECT_EQ(behind.greatest_1, 10);
+  EXPECT_EQ(behind.greatest_2, 5);
+
+  // The order of the ledger's rows does not matter
+  auto rows = state_rows({{1.0, 1.0}, {4.0, 1.0}, {1.0, 3.0}, {2.0, 1.5}});
+  std::reverse(rows.begin(), rows.end());
+  auto reversed = spread_of(rows);
+  EXPECT_DOUBLE_EQ(reversed.differences[0].least_ps, -2.0);
+  EXPECT_EQ(reversed.differences[0].least_1, 10);
+  EXPECT_EQ(reversed.set_by, forward.set_by);
+}
+
+TEST(SideStateSpread, TieCountsToTheFirstStateAndJustPastItToTheSecond) {
+  auto tie = spread_of(state_rows({{2.0, 2.0}, {3.0, 1.0}, {1.0, 3.0}, {1.0, 3.0}}));
+  EXPECT_EQ(tie.set_by, (std::vector<std::size_t>{2, 2}));
+  EXPECT_EQ(tie.unconditioned, 4u);
+
+  auto past = spread_of(state_rows({{2.0, 2.0001}, {3.0, 1.0}, {1.0, 3.0}, {1.0, 3.0}}));
+  EXPECT_EQ(past.set_by, (std::vector<std::size_t>{1, 3}));
+
+  auto first_past = spread_of(state_rows({{2.0001, 2.0}, {3.0, 1.0}, {1.0, 3.0}, {1.0, 3.0}}));
+  EXPECT_EQ(first_past.set_by, (std::vector<std::size_t>{2, 2}));
+}
+
+TEST(SideStateSpread, EntriesWithoutValueAreCountedApart) {
+  auto spread = spread_of(state_rows({{1.0, 2.0}, {std::nullopt, 1.0}, {1.0, std::nullopt}, {3.0, 1.0}}));
+  EXPECT_EQ(spread.differences[0].points, 2u);
+  EXPECT_EQ(spread.differences[0].without_value, 2u);
+  EXPECT_DOUBLE_EQ(spread.differences[0].median_ps, 0.5);
+  EXPECT_EQ(spread.set_by, (std::vector<std::size_t>{1, 1}));
+  EXPECT_EQ(spread.unconditioned, 4u);
+}
+
+TEST(SideStateSpread, SetByThatIsNotTheLargerStateFails) {
+  auto rows = state_rows({{1.0, 2.0}, {3.0, 1.0}});
+  for (auto& row : rows)
+    if (row.derived() && row.index_2 == 5) row.set_by = kFirst;
+  expect_input_error([&] { spread_of(rows); }, "names set_by \"!SE & SI\"");
+
+  // On a tie the first state sets the entry, so the second is wrong there
+  rows = state_rows({{2.0, 2.0}});
+  rows.back().set_by = kSecond;
+  expect_input_error([&] { spread_of(rows); }, "5:5 names set_by \"!SE & !SI\"");
+}
+
+TEST(SideStateSpread, UnconditionedValueThatIsNotTheSettersFails) {
+  auto rows = state_rows({{1.0, 2.0}, {3.0, 1.0}});
+  rows.back().value += 0.0001;
+  expect_input_error([&] { spread_of(rows); }, "is not the value of");
+  rows = state_rows({{1.0, 2.0}, {3.0, 1.0}});
+  rows.back().has_value = false;
+  expect_input_error([&] { spread_of(rows); }, "is not the value of");
+}
+
+TEST(SideStateSpread, MissingOrGarbledRowsFail) {
+  auto rows = state_rows({{1.0, 2.0}, {3.0, 1.0}});
+  auto without = [&](auto keep) {
+    std::vector<LedgerRow> kept;
+    for (const auto& row : rows)
+      if (keep(row)) kept.push_back(row);
+    return kept;
+  };
+  expect_input_error([&] { spread_of(without([](const LedgerRow& row) { return row.when != kSecond; })); },
+                     "side state \"!SE & !SI\" has no rows");
+  expect_input_error([&] { spread_of(without([](const LedgerRow& row) { return !row.derived(); })); },
+                     "no unconditioned rows");
+  expect_input_error(
+      [&] {
+        spread_of(without([](const LedgerRow& row) { return !(row.when == kFirst && row.index_2 == 10); }));
+      },
+      "not on one grid");
+
+  auto twice = rows;
+  twice.push_back(rows.front());
+  expect_input_error([&] { spread_of(twice); }, "given twice");
+
+  auto unknown = rows;
+  unknown.front().when = "SE & SI";
+  expect_input_error([&] { spread_of(unknown); }, "has side state \"SE & SI\", which the cell does not list");
+
+  auto both = rows;
+  both.back().when = kFirst;
+  expect_input_error([&] { spread_of(both); }, "both when and set_by");
+
+  expect_input_error([&] { side_state_spread(rows, "setup_rising.D.rise", "rise_constraint", {kFirst}); },
+                     "fewer than two");
+}
+
+TEST(CriterionGap, EachSideStatePairsWithItsOwn) {
+  // Values of the states and the unconditioned table differ, so a pairing across them would show
+  std::vector<LedgerRow> pushout = {state_row(kFirst, 5, 5, 4.0), state_row(kFirst, 5, 10, 5.0),
+                                    state_row(kSecond, 5, 5, 14.0), state_row(kSecond, 5, 10, 25.0),
+                                    state_row("", 5, 5, 14.0, kSecond), state_row("", 5, 10, 25.0, kSecond)};
+  std::vector<LedgerRow> passfail = {state_row(kFirst, 5, 5, 3.0), state_row(kFirst, 5, 10, 3.0),
+                                     state_row(kSecond, 5, 5, 10.0), state_row(kSecond, 5, 10, 10.0),
+                                     state_row("", 5, 5, 10.0, kSecond), state_row("", 5, 10, 11.0, kSecond)};
+  for (int order = 0; order < 2; ++order) {
+    auto gaps = criterion_gaps(pushout, passfail);
+    ASSERT_EQ(gaps.size(), 3u);
+    auto of = [&](const std::string& when, bool unconditioned) {
+      auto found = std::find_if(gaps.begin(), gaps.end(), [&](const CriterionGap& gap) {
+        return gap.when == when && gap.unconditioned == unconditioned;
+      });
+      EXPECT_NE(found, gaps.end()) << when;
+      return *found;
+    };
+    CriterionGap first = of(kFirst, false);
+    EXPECT_EQ(first.pairs, 2u);
+    EXPECT_DOUBLE_EQ(first.least_ps, 1.0);
+    EXPECT_DOUBLE_EQ(first.greatest_ps, 2.0);
+    CriterionGap second = of(kSecond, false);
+    EXPECT_EQ(second.pairs, 2u);
+    EXPECT_DOUBLE_EQ(second.least_ps, 4.0);
+    EXPECT_DOUBLE_EQ(second.greatest_ps, 15.0);
+    EXPECT_EQ(second.greatest_2, 10);
+    CriterionGap unconditioned = of("", true);
+    EXPECT_EQ(unconditioned.pairs, 2u);
+    EXPECT_DOUBLE_EQ(unconditioned.least_ps, 4.0);
+    EXPECT_DOUBLE_EQ(unconditioned.greatest_ps, 14.0);
+    std::reverse(pushout.begin(), pushout.end());
+    std::reverse(passfail.begin(), passfail.end());
+  }
+}
+
+TEST(CriterionGap, SideStateWithoutPassFailRowsPairsWithNothing) {
+  std::vector<LedgerRow> pushout = {state_row(kFirst, 5, 5, 4.0), state_row(kSecond, 5, 5, 14.0)};
+  std::vector<LedgerRow> passfail = {state_row(kFirst, 5, 5, 3.0)};
+  auto gaps = criterion_gaps(pushout, passfail);
+  ASSERT_EQ(gaps.size(), 2u);
+  EXPECT_EQ(gaps[0].when, kFirst);
+  EXPECT_EQ(gaps[0].pairs, 1u);
+  EXPECT_EQ(gaps[1].when, kSecond);
+  EXPECT_EQ(gaps[1].pairs, 0u);
+}
+
+TEST(CriterionGap, GarbledSideStateRowsFail) {
+  auto both = state_row(kFirst, 5, 5, 4.0, kFirst);
+  expect_input_error([&] { criterion_gaps({both}, {}); }, "neither measured nor derived");
+  expect_input_error([&] { criterion_gaps({}, {both}); }, "neither measured nor derived");
+
+  std::vector<LedgerRow> twice = {state_row(kFirst, 5, 5, 4.0), state_row(kFirst, 5, 5, 4.5)};
+  expect_input_error([&] { criterion_gaps(twice, {}); }, "push-out setup_rising.D.rise when \"!SE & SI\": 5:5");
+  expect_input_error([&] { criterion_gaps({}, twice); }, "pass-fail setup_rising.D.rise when \"!SE & SI\": 5:5");
+
+  // The same point in two states is no duplicate
+  EXPECT_EQ(criterion_gaps({state_row(kFirst, 5, 5, 4.0), state_row(kSecond, 5, 5, 4.0)}, {}).size(), 2u);
+
+  // A half-recorded flag is judged per side state and names it
+  std::vector<LedgerRow> half = {swept_row("setup_rising.D.rise", 5, 5, "no"), swept_row("setup_rising.D.rise", 5, 10, "")};
+  half[0].when = kFirst;
+  half[1].when = kSecond;
+  EXPECT_EQ(criterion_gaps(half, {}).size(), 2u);
+  half[1].when = kFirst;
+  expect_input_error([&] { criterion_gaps(half, {}); }, "setup_rising.D.rise when \"!SE & SI\"");
+}
+
+TEST(GuardCount, UnconditionedPointsAreNotCounted) {
+  auto first = unseen_row("rise_constraint", 6.667, 6.667, "moved", 2.5);
+  first.when = kFirst;
+  auto second = unseen_row("rise_constraint", 6.667, 6.667, "clear");
+  second.when = kSecond;
+  auto derived = first;
+  derived.when.clear();
+  derived.set_by = kFirst;
+  derived.runs = 0;
+  auto count = unseen_guard(guard_file({first, second, derived}));
+  EXPECT_EQ(count.points, 2u);
+  EXPECT_EQ(count.guarded, 2u);
+  ASSERT_EQ(count.moved.size(), 1u);
+  EXPECT_EQ(count.moved[0].when, kFirst);
+
+  first.direct.reset();
+  first.status = "error: not measured";
+  expect_input_error([&] { unseen_guard(guard_file({first, second})); }, "when \"!SE & SI\" 6.667:6.667");
+}
+
+TableAccuracy set_member(const std::string& table, const std::string& when, const std::string& set_by,
+                         const std::string& miss = "") {
+  TableAccuracy accuracy;
+  accuracy.group = table == "rise_constraint" ? "setup_rising.D.rise" : "setup_rising.D.fall";
+  accuracy.pin = "D";
+  accuracy.timing_type = "setup_rising";
+  accuracy.table = table;
+  accuracy.when = when;
+  accuracy.set_by = set_by;
+  accuracy.constraint = true;
+  accuracy.unseen.pass = true;
+  accuracy.reference_miss = miss;
+  return accuracy;
+}
+
+TEST(TableVerdict, SetIsLeftOutWithTheMemberThatMisses) {
+  const std::string miss = "linear reference 2.01 ps over 2 ps at 10:20";
+  for (int missing = 0; missing < 3; ++missing) {
+    std::vector<TableAccuracy> tables = {
+        set_member("rise_constraint", "", kSecond, missing == 0 ? miss : ""),
+        set_member("rise_constraint", kSecond, "", missing == 1 ? miss : ""),
+        set_member("rise_constraint", kFirst, "", missing == 2 ? miss : ""),
+        set_member("fall_constraint", kFirst, ""),
+        set_member("fall_constraint", kSecond, ""),
+        set_member("fall_constraint", "", kFirst)};
+    auto verdicts = table_verdicts(tables);
+    ASSERT_EQ(verdicts.size(), tables.size());
+    const std::string member = missing == 0 ? "unconditioned" : missing == 1 ? "when \"!SE & !SI\"" : "when \"!SE & SI\"";
+    for (int k = 0; k < 3; ++k)
+      EXPECT_EQ(verdicts[k], k == missing ? "left out: " + miss : "left out with its set: " + member + " misses");
+    for (int k = 3; k < 6; ++k) EXPECT_EQ(verdicts[k], "pass");
+  }
+}
+
+TEST(TableVerdict, TablesWithoutSideStatesStandAlone) {
+  auto plain = set_member("rise_constraint", "", "");
+  auto missing = set_member("fall_constraint", "", "", "linear reference 2.01 ps over 2 ps at 10:20");
+  missing.group = "setup_rising.D.rise";  // same group, so only the side states join tables
+  auto verdicts = table_verdicts({plain, missing});
+  EXPECT_EQ(verdicts[0], "pass");
+  EXPECT_EQ(verdicts[1], "left out: linear reference 2.01 ps over 2 ps at 10:20");
+
+  // Two members that miss are both named on the third
+  auto first = set_member("rise_constraint", kFirst, "", "a");
+  auto second = set_member("rise_constraint", kSecond, "", "b");
+  auto unconditioned = set_member("rise_constraint", "", kFirst);
+  EXPECT_EQ(table_verdicts({first, second, unconditioned})[2],
+            "left out with its set: when \"!SE & SI\" misses, when \"!SE & !SI\" misses");
+}
+
+}  // namespace
+}  // namespace pl

@@ -1,0 +1,37 @@
+#include <gtest/gtest.h>
+
+#include <string>
+
+#include "search/context.h"
+#include "search/delay.h"
+#include "search/runner.h"
+#include "../unit/test_support.h"
+
+namespace pl {
+namespace {
+
+// SDFHx1 CLK to QN with D captured and SI low (SE, SI and CLK low at the start): ngspice stops with
+// "timestep too small" at 0.737 ps on internal node n_m14_g, in the session as in batch, at 7 of
+// the 49 grid points (slews of 20 ps and more, mostly at 1.44 fF). With SI high every grid point
+// runs, so the cell's delay arc captures D with SI high.
+class ScanFlopDelayMiss : public FolderTest {};
+
+TEST_F(ScanFlopDelayMiss, DCapturedWithSiLowRunsAt20PsAnd1p44Ff) {
+  kit_environment();
+  CellContext context = load_cell_context(std::string(PROJECT_ROOT) + "/cells/SDFHx1_ASAP7_75t_R.toml");
+  Runner runner(context.setup, context.thresholds, file("runs.sqlite"));
+  const ArcConfig* arc = nullptr;
+  for (const ArcConfig& item : context.cell.arcs)
+    if (item.kind == "delay") arc = &item;
+  ASSERT_NE(arc, nullptr);
+  SideState side = arc->sides.front();
+  side.when = "!SE & !SI";
+  side.levels = {{"SE", false}, {"SI", false}};
+  side.drive = "D";
+  DelayPoint point = delay_point(context, *arc, 20, 1.44, &side);
+  RunFigures run = runner.run(point.spec);
+  EXPECT_FALSE(run.error) << run.reason;
+}
+
+}  // namespace
+}  // namespace pl

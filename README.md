@@ -46,7 +46,7 @@ A latch is described by its `latch` group (`enable` and `data_in`), and its arcs
 
 The testbenches are SPICE deck templates in `decks/` (`constraint.sp` for flops, `closing.sp` and `glitch.sp` for the latch's setup and hold, `delay.sp`, `transparent.sp` for D to Q, and `capacitance.sp`), built into the tool. Each holds its title line, the model include, the netlist, the supplies, the stimulus sources, the load, the `.tran` line and the `.meas` lines, with named fields such as `{clock_pwl}` and `{final_at}` that the tool fills. The filled template is the standalone deck, and its hash is the run's cache key. The session loads the lines before `.tran` and alters the sources and the load from one point to the next. A template without its title line, with an unknown or unclosed field, or with a field that the tool leaves unfilled is refused with the template's name and line. Every later testbench will be a template too. The move from decks built in C++ changed no deck: the filled templates give byte for byte the decks that the previous code wrote for five points of DFFHQNx1 (`tests/fixtures/previous_decks`, test `PreviousDecks`). Since the step cap follows the measured edges, the `.tran` line's step is the one difference, and the test swaps in the step of a hand calculation before it compares.
 
-The scan flop stores the output of its scan mux (`next_state = "!((SE & SI) | (!SE & D))"`), so each constraint pin matters only in some states of the other inputs. The cell description lists these side states under each arc as `[[arc.side]]` tables, each a `when` in Liberty syntax with its `sdf_cond`. D is measured with SE low and SI at either level (`!SE & SI` and `!SE & !SI`). The reader refuses a side state that names an unknown pin, sets the clock or the constrained pin itself, leaves another input unset, or leaves the constrained pin without effect on the next state (D with SE high), and it names the file and line. The deck templates hold each side pin at its level for the whole run with a DC source of its own (the `{held_sources}` field, which is left out for cells without side pins). Every side state is its own table with every gate, and the ledger's `when` column names it. The side states of one table are refined together, so both are measured on every inserted line. The unconditioned table is derived from them at the join without a run: each entry is the larger value and names in `set_by` the side state that set it, whose reference, replay and convergence figures it takes (the first state on a tie). Its unseen points compare its interpolation with the larger direct value. The writer emits one `timing ()` group per side state with its `when` and `sdf_cond`, then the unconditioned group, and it leaves an edge's tables out of all of them together when any one misses a gate, because OpenSTA applies a conditional check that no case analysis turns off, so one side state written alone would stand for both. The CLK-to-QN delay is measured with D captured (`!SE & !SI`) and with SI captured (`!D & SE`), and the library holds the slower of the two at every point. SI is captured with D low, because ngspice finds no operating point with D and SE high and SI and CLK low. Pin capacitance is measured in every state of the other data inputs with the clock idle, so the output holds, and each table takes the largest, as the kit does. A capacitance run whose operating point fails starts with its data pin high.
+The scan flop stores the output of its scan mux (`next_state = "!((SE & SI) | (!SE & D))"`), so each constraint pin matters only in some states of the other inputs. The cell description lists these side states under each arc as `[[arc.side]]` tables, each a `when` in Liberty syntax with its `sdf_cond`. D is measured with SE low and SI at either level (`!SE & SI` and `!SE & !SI`). The reader refuses a side state that names an unknown pin, sets the clock or the constrained pin itself, leaves another input unset, or leaves the constrained pin without effect on the next state (D with SE high), and it names the file and line. The deck templates hold each side pin at its level for the whole run with a DC source of its own (the `{held_sources}` field, which is left out for cells without side pins). Every side state is its own table with every gate, and the ledger's `when` column names it. The side states of one table are refined together, so both are measured on every inserted line. The unconditioned table is derived from them at the join without a run: each entry is the larger value and names in `set_by` the side state that set it, whose reference, replay and convergence figures it takes (the first state on a tie). Its unseen points compare its interpolation with the larger direct value. The writer emits one `timing ()` group per side state with its `when` and `sdf_cond`, then the unconditioned group, and it leaves an edge's tables out of all of them together when any one misses a gate, because OpenSTA applies a conditional check that no case analysis turns off, so one side state written alone would stand for both. The CLK-to-QN delay is measured with D captured (`!SE & SI`) and with SI captured (`!D & SE`), and the library holds the slower of the two at every point. D is captured with SI high, because with SI low ngspice stops with "timestep too small" at 0.74 ps at 7 of the 49 grid points (the known miss `ScanFlopDelayMiss`), and SI is captured with D low, because ngspice finds no operating point with D and SE high and SI and CLK low. Pin capacitance is measured in every state of the other data inputs with the clock idle, so the output holds, and each table takes the largest, as the kit does. A capacitance run whose operating point fails starts with its data pin high.
 
 ## How the tables are checked
 

@@ -275,7 +275,10 @@ def section(args, command):
     out.append("|---|---|---|---|")
     out.append(f"| full {cell} characterisation, {' and '.join(criteria)}, {args.cores} cores | `{args.study_command}` |"
                f" {args.study_seconds / 60:.1f} min | {args.study_note} |")
-    out.append(f"| `make test` on two cores | `{args.test_command}` | {args.test_seconds / 60:.1f} min | {args.test_note} |")
+    if args.test_seconds is not None:
+        out.append(f"| `make test` on two cores | `{args.test_command}` | {args.test_seconds / 60:.1f} min | {args.test_note} |")
+    else:
+        out.append(f"| `make test` on two cores | `{args.test_command}` | not in this section | {args.test_note} |")
     out.append(f"<!-- end {cell} -->")
     return "".join(line + "\n" for line in out)
 
@@ -331,7 +334,8 @@ def main():
     parser.add_argument("--into", default="reports/benchmark.md", help="file whose section of the cell is replaced")
     parser.add_argument("--study-seconds", type=float, required=True, help="wall time of make -j8 from an empty cache")
     parser.add_argument("--study-command", required=True)
-    parser.add_argument("--test-seconds", type=float, required=True, help="wall time of make test on two cores")
+    parser.add_argument("--test-seconds", type=float,
+                        help="wall time of make test on two cores; without it the row says that the time is not in the section")
     parser.add_argument("--test-command", required=True)
     parser.add_argument("--study-note", default="")
     parser.add_argument("--test-note", default="")

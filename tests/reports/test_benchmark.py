@@ -13,13 +13,15 @@ SCAN = "SDFHx1_ASAP7_75t_R"
 SIDE_STATES = {name: f"{CASES}/side_states/{name}" for name in ("parts", "reference", "unseen")}
 
 
-def run(cell, into, study_seconds="600", **folders):
+def run(cell, into, study_seconds="600", test_seconds="120", **folders):
     logs = {name: f"{CASES}/study/{name}" for name in ("parts", "reference", "unseen")}
     logs.update(folders)
     command = [sys.executable, "reports/benchmark.py", "--cell", cell, "--into", into,
                "--study-seconds", study_seconds, "--study-command", "make -j8 all",
-               "--test-seconds", "120", "--test-command", "make test",
+               "--test-command", "make test",
                "--parts", logs["parts"], "--reference", logs["reference"], "--unseen", logs["unseen"]]
+    if test_seconds is not None:
+        command += ["--test-seconds", test_seconds]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
@@ -43,6 +45,15 @@ class Sections(unittest.TestCase):
         self.assertIn(f"\n## {RISING}\n", text)
         self.assertIn("\n### Whole runs\n", text)
         self.assertTrue(text.endswith(f"<!-- end {RISING} -->\n"))
+
+    def test_test_time_is_given_or_said_to_be_absent(self):
+        text = self.write(RISING)
+        self.assertIn("| `make test` on two cores | `make test` | 2.0 min |", text)
+        result = run(RISING, self.into, test_seconds=None)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("| `make test` on two cores | `make test` | not in this section |", read(self.into))
+        result = run(RISING, self.into, test_seconds="two")
+        self.assertNotEqual(result.returncode, 0)
 
     def test_absent_section_is_appended(self):
         first = self.write(RISING)

@@ -2,6 +2,7 @@
 
 #include <string>
 
+#include "search/constraint.h"
 #include "search/context.h"
 #include "search/delay.h"
 #include "search/runner.h"
@@ -31,6 +32,26 @@ TEST_F(ScanFlopDelayMiss, DCapturedWithSiLowRunsAt20PsAnd1p44Ff) {
   DelayPoint point = delay_point(context, *arc, 20, 1.44, &side);
   RunFigures run = runner.run(point.spec);
   EXPECT_FALSE(run.error) << run.reason;
+}
+
+}  // namespace
+}  // namespace pl
+
+namespace pl {
+namespace {
+
+// SDFHx1 setup with D rising and SI low at 10 ps / 160 ps: the baseline run stops with "timestep
+// too small" at 572.9 ps on internal node n_m2_g, near the test edge. The study met the same at
+// 5 ps / 320 ps and 80 ps / 320 ps, so the table has three entries without value.
+class ScanFlopSetupMiss : public FolderTest {};
+
+TEST_F(ScanFlopSetupMiss, DRiseWithSiLowBaselineRunsAt10And160) {
+  kit_environment();
+  CellContext context = load_cell_context(std::string(PROJECT_ROOT) + "/cells/SDFHx1_ASAP7_75t_R.toml");
+  Runner runner(context.setup, context.thresholds, file("runs.sqlite"));
+  ConstraintSearch search(context, runner, constraint_table(context.cell, "setup_rising.D.rise", "!SE & !SI"));
+  Baseline baseline = search.baseline(10, 160, 1, search.initial_period(10, 160));
+  EXPECT_TRUE(baseline.ok) << baseline.reason;
 }
 
 }  // namespace

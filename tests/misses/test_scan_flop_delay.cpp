@@ -40,9 +40,10 @@ TEST_F(ScanFlopDelayMiss, DCapturedWithSiLowRunsAt20PsAnd1p44Ff) {
 namespace pl {
 namespace {
 
-// SDFHx1 setup with D rising and SI low at 10 ps / 160 ps: the baseline run stops with "timestep
-// too small" at 572.9 ps on internal node n_m2_g, near the test edge. The study met the same at
-// 5 ps / 320 ps and 80 ps / 320 ps, so the table has three entries without value.
+// SDFHx1 setup with D rising and SI low at 10 ps / 160 ps: in the session the baseline run stops with
+// "timestep too small" at 572.9 ps on internal node n_m2_g, near the test edge, while batch ngspice
+// finishes the same standalone deck. The study met the same at 5 ps / 320 ps and 80 ps / 320 ps, so
+// the table has three entries without value.
 class ScanFlopSetupMiss : public FolderTest {};
 
 TEST_F(ScanFlopSetupMiss, DRiseWithSiLowBaselineRunsAt10And160) {

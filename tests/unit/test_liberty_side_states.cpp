@@ -313,7 +313,7 @@ TEST(LibertySideStates, GroupsLeftWithoutTablesAreNotWritten) {
 }
 
 TEST(LibertySideStates, DelaySetLeftOutWhenEitherStateMisses) {
-  for (const std::string& when : {std::string("!SE & !SI"), std::string("D & SE")}) {
+  for (const std::string& when : {std::string("!SE & SI"), std::string("!D & SE")}) {
     SCOPED_TRACE(when);
     std::vector<std::string> left_out;
     std::string text = write_scan_flop(

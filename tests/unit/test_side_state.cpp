@@ -167,10 +167,10 @@ TEST_F(SideStateReader, ScanFlopReads) {
   const pl::ArcConfig& delay = cell.arcs[0];
   ASSERT_EQ(delay.sides.size(), 2u);
   EXPECT_EQ(delay.sides[0].drive, "D");
-  EXPECT_EQ(delay.sides[0].label(), "SE0_SI0");
+  EXPECT_EQ(delay.sides[0].label(), "SE0_SI1");
   EXPECT_EQ(delay.sides[1].drive, "SI");
-  EXPECT_EQ(delay.sides[1].levels, (Levels{{"D", true}, {"SE", true}}));
-  EXPECT_EQ(delay.sides[1].label(), "D1_SE1");
+  EXPECT_EQ(delay.sides[1].levels, (Levels{{"D", false}, {"SE", true}}));
+  EXPECT_EQ(delay.sides[1].label(), "D0_SE1");
   EXPECT_EQ(cell.side_pins(delay), (std::vector<std::string>{"D", "SE", "SI"}));
 
   EXPECT_EQ(cell.arcs[2].sides.size(), 2u);

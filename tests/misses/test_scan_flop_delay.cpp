@@ -42,8 +42,9 @@ namespace {
 
 // SDFHx1 setup with D rising and SI low at 10 ps / 160 ps: in the session the baseline run stops with
 // "timestep too small" at 572.9 ps on internal node n_m2_g, near the test edge, while batch ngspice
-// finishes the same standalone deck. The study met the same at 5 ps / 320 ps and 80 ps / 320 ps, so
-// the table has three entries without value.
+// finishes the same standalone deck. Batch fails the same way when the deck's PWL sources are set
+// again by alter before tran, as the session sets them. The study met the failure at 5 ps / 320 ps
+// and 80 ps / 320 ps too, so the table has three entries without value.
 class ScanFlopSetupMiss : public FolderTest {};
 
 TEST_F(ScanFlopSetupMiss, DRiseWithSiLowBaselineRunsAt10And160) {

@@ -177,6 +177,9 @@ std::string points_text(const std::vector<double>& points) {
   return text.empty() ? "none" : text;
 }
 
+// The four tables that one run of a delay arc gives
+const std::vector<std::string> kDelayTables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
 // Every table that has side states, with their whens in the order of the description
 struct SideStateTables {
   std::string group, table;
@@ -190,7 +193,7 @@ std::vector<SideStateTables> side_state_tables(const CellConfig& cell) {
     std::vector<std::string> whens;
     for (const SideState& side : arc.sides) whens.push_back(side.when);
     if (arc.kind == "delay") {
-      for (const char* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+      for (const std::string& table : kDelayTables)
         list.push_back({"delay." + arc.related_pin + "." + arc.pin, table, whens});
     } else {
       for (bool rising : {true, false})
@@ -251,8 +254,7 @@ int characterise(const std::string& cell_path, const std::string& criterion_text
     for (int round = 0; refine; ++round) {
       std::vector<GroupTable> tables;
       for (const std::string& when : delay_whens(arc))
-        for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
-          tables.push_back({name, when});
+        for (const std::string& name : kDelayTables) tables.push_back({name, when});
       GroupPlan plan = plan_group(part.rows, tables, context.delay_index_1, context.delay_index_2, delay_bound(),
                                   group);
       if (!plan.stop.empty()) {
@@ -656,7 +658,7 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
   std::vector<std::string> incomplete;
   std::set<std::string> incomplete_whens;
   bool delay_group = group.rfind("delay.", 0) == 0;
-  std::vector<std::string> group_tables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+  std::vector<std::string> group_tables = kDelayTables;
   std::vector<ConstraintTable> constraint_list;
   std::vector<std::string> whens;
   if (delay_group) {

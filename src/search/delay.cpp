@@ -324,31 +324,29 @@ CapacitancePoint capacitance_point(const CellContext& context, const std::string
   const std::string& data_pin = pins.data_pin;
   bool idle_high = cell.idle_high();
 
-  // Held inputs: as given, or all low, or the fewest raised that let the moving data pin reach the next state
-  const std::vector<std::string>& others = pins.others;
+  // Held inputs: as given, or the state with the fewest raised that lets the moving data pin reach
+  // the next state (all low where none does)
   std::vector<std::pair<std::string, bool>> held;
   if (given) {
     held = *given;
-  } else if (!others.empty()) {
-    std::size_t count = others.size();
-    std::vector<unsigned> masks;
-    for (unsigned mask = 0; mask < (1u << count); ++mask) masks.push_back(mask);
-    std::stable_sort(masks.begin(), masks.end(), [](unsigned a, unsigned b) {
-      return __builtin_popcount(a) < __builtin_popcount(b);
-    });
-    unsigned chosen = 0;
-    for (unsigned mask : masks) {
-      std::map<std::string, bool> levels;
-      for (std::size_t k = 0; k < count; ++k) levels[others[k]] = (mask >> k) & 1u;
+  } else {
+    auto states = capacitance_states(context, pin);
+    auto raised = [](const std::vector<std::pair<std::string, bool>>& state) {
+      return std::count_if(state.begin(), state.end(), [](const auto& level) { return level.second; });
+    };
+    std::stable_sort(states.begin(), states.end(),
+                     [&](const auto& a, const auto& b) { return raised(a) < raised(b); });
+    held = states.front();
+    for (const auto& state : states) {
+      std::map<std::string, bool> levels(state.begin(), state.end());
       levels[data_pin] = false;
       bool low = cell.next_state_level(levels);
       levels[data_pin] = true;
       if (cell.next_state_level(levels) != low) {
-        chosen = mask;
+        held = state;
         break;
       }
     }
-    for (std::size_t k = 0; k < count; ++k) held.push_back({others[k], ((chosen >> k) & 1u) != 0});
   }
 
   // The output must hold: the clock rests where the cell holds its state, D moves while only the

@@ -1,9 +1,12 @@
 #include "grid/joint.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <set>
 
+#include "common/error.h"
 #include "grid/unseen.h"
 
 namespace pl {
@@ -24,11 +27,57 @@ std::string table_text(const GroupTable& table) {
   return table.first + (table.second.empty() ? "" : " when \"" + table.second + "\"");
 }
 
+std::string number_text(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%g", value);
+  return text;
+}
+
+// The points of one axis over a table's rows, with or without value
+std::vector<double> axis_points(const std::vector<LedgerRow>& rows, const std::string& group,
+                                const GroupTable& table, int axis) {
+  std::set<double> points;
+  for (const LedgerRow& row : rows)
+    if (row.group == group && row.table == table.first && row.when == table.second)
+      points.insert(axis == 1 ? row.index_1 : row.index_2);
+  return {points.begin(), points.end()};
+}
+
+// Empty when both axes match, else the first axis and point where they part
+std::string grid_difference(const std::vector<LedgerRow>& rows, const std::string& group, const GroupTable& first,
+                            const GroupTable& second) {
+  for (int axis : {1, 2}) {
+    std::vector<double> one = axis_points(rows, group, first, axis);
+    std::vector<double> other = axis_points(rows, group, second, axis);
+    if (one == other) continue;
+    std::string where = "axis " + std::to_string(axis);
+    for (std::size_t i = 0; i < std::min(one.size(), other.size()); ++i)
+      if (one[i] != other[i])
+        return where + " point " + std::to_string(i + 1) + " is " + number_text(one[i]) + " with \"" + first.second +
+               "\" and " + number_text(other[i]) + " with \"" + second.second + "\"";
+    return where + " has " + std::to_string(one.size()) + " points with \"" + first.second + "\" and " +
+           std::to_string(other.size()) + " with \"" + second.second + "\"";
+  }
+  return "";
+}
+
 }  // namespace
 
 GroupPlan plan_group(const std::vector<LedgerRow>& rows, const std::vector<GroupTable>& tables,
                      const std::vector<double>& shipped_1, const std::vector<double>& shipped_2,
                      const ErrorBound& bound, const std::string& group, bool verbose) {
+  // The side states of one table must share one grid, or no slower value can be taken at every point
+  std::map<std::string, const GroupTable*> first_state;
+  for (const auto& table : tables) {
+    if (axis_points(rows, group, table, 1).empty()) continue;
+    auto [found, fresh] = first_state.emplace(table.first, &table);
+    if (fresh) continue;
+    std::string difference = grid_difference(rows, group, *found->second, table);
+    if (!difference.empty())
+      throw InputError("group " + group + " table " + table.first + ": side states \"" + found->second->second +
+                       "\" and \"" + table.second + "\" are not on one grid, " + difference);
+  }
+
   GroupPlan result;
   std::set<double> axis_1, axis_2;
   std::set<double> insert_1, insert_2;

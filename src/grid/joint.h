@@ -23,7 +23,8 @@ struct GroupPlan {
 using GroupTable = std::pair<std::string, std::string>;
 
 // Stops when a table has an entry without value, when a table's own plan misses, or when the
-// merged midpoints would take an axis past kMaxInsertedPoints beyond the shipped grid
+// merged midpoints would take an axis past kMaxInsertedPoints beyond the shipped grid. Throws
+// InputError when two side states of one table are not on one grid.
 GroupPlan plan_group(const std::vector<LedgerRow>& rows, const std::vector<GroupTable>& tables,
                      const std::vector<double>& shipped_1, const std::vector<double>& shipped_2,
                      const ErrorBound& bound, const std::string& group, bool verbose = true);

@@ -191,3 +191,67 @@ TEST(JointRefinement, StateWithoutRowsFails) {
   EXPECT_THROW(plan(rows, {kHigh, kLow}, kEven, kEvenSecond), pl::InputError);
   EXPECT_THROW(plan(rows, {kLow, kHigh}, kEven, kEvenSecond), pl::InputError);
 }
+
+namespace {
+
+// The message plan_group refuses with, or a failure when it plans
+std::string refusal(const std::vector<pl::LedgerRow>& rows, const std::vector<std::string>& whens) {
+  try {
+    pl::GroupPlan planned = plan(rows, whens, kEven, kEvenSecond);
+    ADD_FAILURE() << "planned, stop '" << planned.stop << "'";
+  } catch (const pl::InputError& error) {
+    return error.what();
+  }
+  return "";
+}
+
+const std::string kRefused = "group " + kGroup + " table " + kTable + ": side states ";
+
+}  // namespace
+
+TEST(JointRefinement, SideStatesOnEqualGridsPlan) {
+  std::vector<pl::LedgerRow> rows;
+  add_table(rows, kHigh, kEven, kEvenSecond, kStartOne);
+  add_table(rows, kLow, kEven, kEvenSecond, kStartOne);
+  for (const auto& whens : kBothOrders) {
+    pl::GroupPlan both = plan(rows, whens, kEven, kEvenSecond);
+    EXPECT_EQ(both.insert_1, (std::vector<double>{5})) << whens.front();
+    EXPECT_TRUE(both.insert_2.empty());
+    EXPECT_EQ(both.stop, "");
+  }
+}
+
+TEST(JointRefinement, SideStateWithAnExtraPointOnAxisOneFails) {
+  std::vector<pl::LedgerRow> rows;
+  add_table(rows, kHigh, kEven, kEvenSecond, kStartOne);
+  add_table(rows, kLow, merged(kEven, {75}), kEvenSecond, [](double x, double) { return x == 0 ? 20.0 : 0.0; });
+  EXPECT_EQ(refusal(rows, {kHigh, kLow}),
+            kRefused + "\"!SE & SI\" and \"!SE & !SI\" are not on one grid, axis 1 has 8 points with \"!SE & SI\" "
+                       "and 9 with \"!SE & !SI\"");
+  EXPECT_EQ(refusal(rows, {kLow, kHigh}),
+            kRefused + "\"!SE & !SI\" and \"!SE & SI\" are not on one grid, axis 1 has 9 points with \"!SE & !SI\" "
+                       "and 8 with \"!SE & SI\"");
+}
+
+TEST(JointRefinement, SideStateWithAnotherPointOnAxisTwoFails) {
+  std::vector<pl::LedgerRow> rows;
+  add_table(rows, kHigh, kEven, kEvenSecond, kStartOne);
+  add_table(rows, kLow, kEven, {0, 10, 25}, kStartOne);
+  EXPECT_EQ(refusal(rows, {kHigh, kLow}),
+            kRefused + "\"!SE & SI\" and \"!SE & !SI\" are not on one grid, axis 2 point 3 is 20 with \"!SE & SI\" "
+                       "and 25 with \"!SE & !SI\"");
+  EXPECT_EQ(refusal(rows, {kLow, kHigh}),
+            kRefused + "\"!SE & !SI\" and \"!SE & SI\" are not on one grid, axis 2 point 3 is 25 with \"!SE & !SI\" "
+                       "and 20 with \"!SE & SI\"");
+}
+
+// A grid that does not match is refused even where an entry without value would stop refinement first
+TEST(JointRefinement, SideStatesOffOneGridFailBeforeAnEntryWithoutValue) {
+  std::vector<pl::LedgerRow> rows;
+  add_table(rows, kHigh, kEven, kEvenSecond, kStartOne);
+  rows.front().has_value = false;
+  rows.front().status = "error: no output edge";
+  add_table(rows, kLow, kEven, {0, 10, 25}, kStartOne);
+  for (const auto& whens : kBothOrders)
+    EXPECT_NE(refusal(rows, whens).find("are not on one grid, axis 2 point 3"), std::string::npos) << whens.front();
+}

@@ -2,11 +2,13 @@
 """Writes one cell's section of reports/benchmark.md from the progress logs of a full `make -j8` study."""
 import argparse
 import glob
+import itertools
 import os
 import re
 import shlex
 import statistics
 import sys
+import tomllib
 
 # A table of a cell with side states is its group and the state, e.g. "setup_rising.D.rise when !SE & SI"
 TABLE = r"(?P<group>\S+)(?: when (?P<when>\S.*?))?"
@@ -29,10 +31,6 @@ UNSEEN_CONSTRAINT = re.compile(
 UNSEEN_DELAY = re.compile(
     r"^\[\d+/\d+\] unseen (?P<group>delay\.\S+) slew (?P<data>[\d.]+) ps load (?P<clock>[\d.]+) fF: (?P<figures>.*)"
     r" \((?P<seconds>[\d.]+) s\)$")
-
-# A delay point of an arc with side states takes one run in each, and its line gives each state's
-# figures or reason followed by the state
-STATE_FIGURES = re.compile(r" when \S[^;]*$")
 
 ANY_PROGRESS = re.compile(r"^\[\d+/\d+\] (reference|unseen) ")
 
@@ -90,14 +88,48 @@ def name_table(entry):
     entry["table"] = entry["group"] + (f" when {entry['when']}" if entry["when"] else "")
 
 
-def delay_runs(entry):
+def delay_side_states(cell):
+    """The side states of each delay arc of the cell in the order they are measured, from cells/CELL.toml."""
+    path = f"cells/{cell}.toml"
+    try:
+        with open(path, "rb") as source:
+            config = tomllib.load(source)
+    except OSError as error:
+        sys.exit(f"{path}: {error.strerror}, so the side states of the delay arcs are unknown")
+    except tomllib.TOMLDecodeError as error:
+        sys.exit(f"{path}: {error}")
+    return {f"delay.{arc['related_pin']}.{arc['pin']}": [side["when"] for side in arc.get("side", [])]
+            for arc in config.get("arc", []) if arc.get("kind") == "delay"}
+
+
+def named_states(figures, whens):
+    """How many side states a delay line names, or None where no run of them in order splits it."""
+    # Each state's figures or reason is followed by " when " and the state, joined by "; ". A reason
+    # is free text that may itself hold " when " or "; ", so only the states the cell lists end a part.
+    if not whens:
+        return 0
+    for count in range(len(whens), 0, -1):
+        for chosen in itertools.combinations(whens, count):
+            pattern = "; ".join(r".+ when " + re.escape(when) for when in chosen)
+            if re.fullmatch(pattern, figures):
+                return count
+    return None
+
+
+def delay_runs(entry, side_states, path, text):
     """Runs of an unseen delay point: one, or one in each side state that its line names."""
     figures = entry.pop("figures")
-    entry["states"] = sum(1 for part in figures.split("; ") if STATE_FIGURES.search(part))
+    if entry["group"] not in side_states:
+        sys.exit(f"{path}: {entry['group']} is not a delay arc of the cell: {text}")
+    whens = side_states[entry["group"]]
+    entry["states"] = named_states(figures, whens)
+    if entry["states"] is None:
+        sys.exit(f"{path}: unparsed progress line, no side state of {entry['group']} "
+                 f"({', '.join(whens)}) ends its figures: {text}")
     entry["runs"] = max(entry["states"], 1)
 
 
-def read_lines(paths, patterns):
+def read_lines(paths, patterns, side_states):
     """Entries of every line that one of the patterns matches; a progress line that none matches fails."""
     entries = []
     for path in paths:
@@ -114,7 +146,7 @@ def read_lines(paths, patterns):
                             if key in entry:
                                 entry[key] = int(entry[key])
                         if "figures" in entry:
-                            delay_runs(entry)
+                            delay_runs(entry, side_states, path, text)
                         name_table(entry)
                         entry["path"] = path
                         entries.append(entry)
@@ -202,7 +234,7 @@ def section(args, command):
         out.append(f"| {criterion} | {len(chosen)} | {statistics.mean(runs):.1f} | {min(runs)} | {max(runs)} |"
                    f" {statistics.mean(e['seconds'] for e in chosen):.1f} | {failed} |")
 
-    references = read_lines(progress_logs(f"{reference}/*/*.progress", "reference"), [REFERENCE])
+    references = read_lines(progress_logs(f"{reference}/*/*.progress", "reference"), [REFERENCE], {})
     if not references:
         sys.exit(f"{reference}: no reference sweeps in the progress logs")
     out.append("")
@@ -233,7 +265,7 @@ def section(args, command):
 
     # A delay group writes one log, a constraint group one log a shard in a folder of its own
     unseen_logs = progress_logs(f"{unseen}/*.progress", "unseen", f"{unseen}/*/*.progress")
-    unseen_points = read_lines(unseen_logs, [UNSEEN_CONSTRAINT, UNSEEN_DELAY])
+    unseen_points = read_lines(unseen_logs, [UNSEEN_CONSTRAINT, UNSEEN_DELAY], delay_side_states(cell))
     constraint_points = [e for e in unseen_points if "criterion" in e]
     delay_points = [e for e in unseen_points if "criterion" not in e]
     if not constraint_points or not delay_points:

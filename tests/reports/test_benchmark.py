@@ -6,6 +6,9 @@ import unittest
 
 from report_support import ROOT, read, scratch_folder, section_of
 
+sys.path.insert(0, os.path.join(ROOT, "reports"))
+import benchmark  # noqa: E402
+
 CASES = "tests/cases/reports"
 RISING = "DFFHQNx1_ASAP7_75t_R"
 FALLING = "DFFLQNx2_ASAP7_75t_L"
@@ -188,6 +191,28 @@ class SideStates(unittest.TestCase):
                    f" ({garbled}/pushout/{SCAN}/delay.CLK.QN.progress) and 2 side states")
 
 
+    def test_delay_reason_with_when_and_semicolon_is_one_state(self):
+        # Each reason holds " when ", the second also "; ", and neither is a side state of its own
+        result = self.run_scan(unseen=f"{CASES}/delay_when/unseen")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = section_of(read(self.into), SCAN)
+        self.assertIn("| delay | both | 2 | 2 | 2 | 2 | 0.30 | 0.000 |", text)
+        self.assertIn("A delay point is one run in each side state of the arc", text)
+
+    def test_delay_reason_with_when_on_a_cell_without_side_states(self):
+        result = run(RISING, self.into, unseen=f"{CASES}/delay_when/unseen")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = section_of(read(self.into), RISING)
+        self.assertIn("| delay | both | 2 | 1 | 1 | 1 | 1.70 | 0.001 |", text)
+        self.assertIn("A delay point is one run, which gives all four delay and slew tables", text)
+
+    def test_delay_line_whose_reason_ends_in_when_but_not_in_a_state_fails(self):
+        garbled = f"{CASES}/delay_when_garbled/unseen"
+        self.fails(self.run_scan(unseen=garbled),
+                   f"{garbled}/pushout/{SCAN}/delay.CLK.QN.progress: unparsed progress line, no side state of"
+                   " delay.CLK.QN (!SE & SI, !D & SE) ends its figures: [2/2] unseen delay.CLK.QN slew 266.667 ps")
+
+
 class Failures(unittest.TestCase):
     def setUp(self):
         self.folder = scratch_folder()
@@ -275,6 +300,31 @@ class Failures(unittest.TestCase):
                                  "--unseen", f"{CASES}/study/unseen"],
                                 cwd=ROOT, capture_output=True, text=True)
         self.fails(result, f"section {RISING}, line 1: the absolute path {logs} would be written")
+
+
+
+class DelaySideStates(unittest.TestCase):
+    def setUp(self):
+        self.before = os.getcwd()
+        os.chdir(ROOT)
+
+    def tearDown(self):
+        os.chdir(self.before)
+
+    def test_side_states_of_each_delay_arc(self):
+        self.assertEqual(benchmark.delay_side_states(SCAN), {"delay.CLK.QN": ["!SE & SI", "!D & SE"]})
+        self.assertEqual(benchmark.delay_side_states(RISING), {"delay.CLK.QN": []})
+
+    def test_cell_without_configuration_fails(self):
+        with self.assertRaises(SystemExit) as stop:
+            benchmark.delay_side_states("nokit_cell")
+        self.assertIn("cells/nokit_cell.toml: No such file or directory", str(stop.exception))
+
+    def test_delay_group_that_the_cell_lacks_fails(self):
+        entry = {"group": "delay.CLK.Q", "figures": "cell_rise 45.2 ps against 45.0 ps"}
+        with self.assertRaises(SystemExit) as stop:
+            benchmark.delay_runs(entry, benchmark.delay_side_states(RISING), "delay.CLK.Q.progress", "[1/1] line")
+        self.assertIn("delay.CLK.Q.progress: delay.CLK.Q is not a delay arc of the cell", str(stop.exception))
 
 
 if __name__ == "__main__":

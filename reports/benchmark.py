@@ -13,24 +13,35 @@ import tomllib
 # A table of a cell with side states is its group and the state, e.g. "setup_rising.D.rise when !SE & SI"
 TABLE = r"(?P<group>\S+)(?: when (?P<when>\S.*?))?"
 
+# ngspice's own message follows a failed run on lines indented by two spaces or more, so the text
+# that ends a line (its status, or a delay point's figures) matches across line breaks
+CONTINUED = re.compile(r"^ {2,}")
+STATUS = r"(?P<status>(?s:.*))$"
+
 LINE = re.compile(
     r"^\[\d+/\d+\] (?P<criterion>\w+) " + TABLE + r" data (?P<data>[\d.]+) ps clock (?P<clock>[\d.]+) ps: "
-    r".* \((?P<runs>\d+) runs, (?P<cached>\d+) cached, (?P<seconds>[\d.]+) s\) (?P<status>.*)$")
+    r".* \((?P<runs>\d+) runs, (?P<cached>\d+) cached, (?P<seconds>[\d.]+) s\) " + STATUS)
 
+# Delay lines of a part are not counted, but a failed one can carry ngspice's message
+PART_DELAY = re.compile(r"^\[\d+/\d+\] delay\.\S+(?: when .+?)? slew [\d.]+ ps load [\d.]+ fF: " + STATUS)
 
 CONSTRAINT = re.compile(r"^\[\d+/\d+\] (pushout|passfail) ")
 
 REFERENCE = re.compile(
     r"^\[\d+/\d+\] reference " + TABLE + r" data (?P<data>[\d.]+) ps clock (?P<clock>[\d.]+) ps: "
-    r".* \((?P<runs>\d+) runs, (?P<cached>\d+) cached, (?P<seconds>[\d.]+) s\) (?P<status>.*)$")
+    r".* \((?P<runs>\d+) runs, (?P<cached>\d+) cached, (?P<seconds>[\d.]+) s\) " + STATUS)
 
 UNSEEN_CONSTRAINT = re.compile(
     r"^\[\d+/\d+\] unseen (?P<criterion>\w+) " + TABLE + r" data (?P<data>[\d.]+) ps clock (?P<clock>[\d.]+) ps: "
-    r".* \((?P<runs>\d+) runs, (?P<cached>\d+) cached, (?P<seconds>[\d.]+) s\) (?P<status>.*)$")
+    r"interpolated \S+ ps, direct (?P<direct>\S+)"
+    r".* \((?P<runs>\d+) runs, (?P<cached>\d+) cached, (?P<seconds>[\d.]+) s\) " + STATUS)
 
 UNSEEN_DELAY = re.compile(
-    r"^\[\d+/\d+\] unseen (?P<group>delay\.\S+) slew (?P<data>[\d.]+) ps load (?P<clock>[\d.]+) fF: (?P<figures>.*)"
-    r" \((?P<seconds>[\d.]+) s\)$")
+    r"^\[\d+/\d+\] unseen (?P<group>delay\.\S+) slew (?P<data>[\d.]+) ps load (?P<clock>[\d.]+) fF: "
+    r"(?P<figures>(?s:.*)) \((?P<seconds>[\d.]+) s\)$")
+
+# A delay point's figures in one side state, where a failed state gives its reason instead
+DELAY_FIGURES = "cell_rise "
 
 ANY_PROGRESS = re.compile(r"^\[\d+/\d+\] (reference|unseen) ")
 
@@ -102,79 +113,130 @@ def delay_side_states(cell):
             for arc in config.get("arc", []) if arc.get("kind") == "delay"}
 
 
-def named_states(figures, whens):
-    """How many side states a delay line names, or None where no run of them in order splits it."""
+def state_parts(figures, whens):
+    """Figures or reason of each side state a delay line names, or None where no run of them in order splits it."""
     # Each state's figures or reason is followed by " when " and the state, joined by "; ". A reason
     # is free text that may itself hold " when " or "; ", so only the states the cell lists end a part.
     if not whens:
-        return 0
+        return [figures]
     for count in range(len(whens), 0, -1):
         for chosen in itertools.combinations(whens, count):
-            pattern = "; ".join(r".+ when " + re.escape(when) for when in chosen)
-            if re.fullmatch(pattern, figures):
-                return count
+            pattern = "; ".join(r"(.+) when " + re.escape(when) for when in chosen)
+            match = re.fullmatch(pattern, figures, re.DOTALL)
+            if match:
+                return list(match.groups())
     return None
 
 
 def delay_runs(entry, side_states, path, text):
-    """Runs of an unseen delay point: one, or one in each side state that its line names."""
+    """Runs of an unseen delay point: one, or one in each side state that its line names; returns each state's part."""
     figures = entry.pop("figures")
     if entry["group"] not in side_states:
         sys.exit(f"{path}: {entry['group']} is not a delay arc of the cell: {text}")
     whens = side_states[entry["group"]]
-    entry["states"] = named_states(figures, whens)
-    if entry["states"] is None:
+    parts = state_parts(figures, whens)
+    if parts is None:
         sys.exit(f"{path}: unparsed progress line, no side state of {entry['group']} "
                  f"({', '.join(whens)}) ends its figures: {text}")
+    entry["states"] = len(parts) if whens else 0
     entry["runs"] = max(entry["states"], 1)
+    return parts
+
+
+def records(path):
+    """Every line of the log that is not indented, with the indented lines that follow it and their numbers."""
+    # Only a line feed ends a line, because ngspice may leave a carriage return inside its message
+    with open(path, newline="") as log:
+        lines = log.read().split("\n")
+    if lines[-1] == "":
+        lines.pop()
+    found = []
+    for number, line in enumerate(lines, 1):
+        if CONTINUED.match(line):
+            if not found:
+                sys.exit(f"{path}:{number}: unparsed progress line, indented at the start of the log: {line.strip()}")
+            found[-1][1].append((number, line.rstrip()))
+        else:
+            found.append((line.strip(), []))
+    return found
+
+
+def misplaced(path, continued):
+    """Fails on the first indented line of a line that is no failed entry."""
+    if continued:
+        number, line = continued[0]
+        sys.exit(f"{path}:{number}: unparsed progress line, indented but not after a failed entry: {line.strip()}")
+
+
+def joined(text, continued):
+    return "\n".join([text] + [line for _, line in continued])
+
+
+def first_line(text):
+    return text.split("\n", 1)[0]
 
 
 def read_lines(paths, patterns, side_states):
     """Entries of every line that one of the patterns matches; a progress line that none matches fails."""
     entries = []
     for path in paths:
-        with open(path) as log:
-            for text in log:
-                text = text.strip()
-                for pattern in patterns:
-                    match = pattern.match(text)
-                    if match:
-                        entry = match.groupdict()
-                        for key in ("data", "clock", "seconds"):
-                            entry[key] = float(entry[key])
-                        for key in ("runs", "cached"):
-                            if key in entry:
-                                entry[key] = int(entry[key])
-                        if "figures" in entry:
-                            delay_runs(entry, side_states, path, text)
-                        name_table(entry)
-                        entry["path"] = path
-                        entries.append(entry)
-                        break
-                else:
-                    if ANY_PROGRESS.match(text):
-                        sys.exit(f"{path}: unparsed progress line: {text}")
+        for text, continued in records(path):
+            whole = joined(text, continued)
+            match = next((found for found in (pattern.match(whole) for pattern in patterns) if found), None)
+            if not match:
+                if ANY_PROGRESS.match(text) and not any(pattern.match(text) for pattern in patterns):
+                    sys.exit(f"{path}: unparsed progress line: {text}")
+                misplaced(path, continued)
+                continue
+            entry = match.groupdict()
+            for key in ("data", "clock", "seconds"):
+                entry[key] = float(entry[key])
+            for key in ("runs", "cached"):
+                if key in entry:
+                    entry[key] = int(entry[key])
+            if "figures" in entry:
+                # Only a failed state's reason runs over several lines, never a state's figures
+                parts = delay_runs(entry, side_states, path, text)
+                reasons = [not part.startswith(DELAY_FIGURES) for part in parts]
+                failed = any(reasons) and all(reason for reason, part in zip(reasons, parts) if "\n" in part)
+            elif "direct" in entry:
+                failed = entry["direct"] == "none"
+            else:
+                failed = first_line(entry["status"]) != "ok"
+            if not failed:
+                misplaced(path, continued)
+            name_table(entry)
+            entry["path"] = path
+            entries.append(entry)
     return entries
 
 
 def read_entries(paths):
     entries = []
     for path in paths:
-        with open(path) as log:
-            for text in log:
-                match = LINE.match(text.strip())
-                if match:
-                    entry = match.groupdict()
-                    entry["warm"] = bool(START.search(entry["status"]))
-                    entry["status"] = START.sub("", entry["status"])
-                    for key in ("data", "clock", "seconds"):
-                        entry[key] = float(entry[key])
-                    for key in ("runs", "cached"):
-                        entry[key] = int(entry[key])
-                    name_table(entry)
-                    entries.append(entry)
-                elif CONSTRAINT.match(text):
-                    sys.exit(f"{path}: unparsed progress line: {text.strip()}")
+        for text, continued in records(path):
+            whole = joined(text, continued)
+            match = LINE.match(whole)
+            if match:
+                entry = match.groupdict()
+                if START.sub("", first_line(entry["status"])) in VALUED:
+                    misplaced(path, continued)
+
+                # A failed entry's message goes on below it, and where its bracket started ends the last line
+                entry["warm"] = bool(START.search(entry["status"]))
+                entry["status"] = START.sub("", entry["status"])
+                for key in ("data", "clock", "seconds"):
+                    entry[key] = float(entry[key])
+                for key in ("runs", "cached"):
+                    entry[key] = int(entry[key])
+                name_table(entry)
+                entries.append(entry)
+            elif CONSTRAINT.match(text):
+                sys.exit(f"{path}: unparsed progress line: {text}")
+            else:
+                delay = PART_DELAY.match(whole)
+                if not delay or not first_line(delay["status"]).startswith("error: "):
+                    misplaced(path, continued)
     return entries
 
 

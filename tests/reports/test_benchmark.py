@@ -213,6 +213,73 @@ class SideStates(unittest.TestCase):
                    " delay.CLK.QN (!SE & SI, !D & SE) ends its figures: [2/2] unseen delay.CLK.QN slew 266.667 ps")
 
 
+    # ngspice's message follows a failed entry on lines indented by two spaces or more
+    def test_failed_bisection_entry_with_ngspice_lines_counts_without_value(self):
+        # The part's failed delay run carries such lines too
+        result = self.run_scan(parts=f"{CASES}/continued/parts")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = section_of(read(self.into), SCAN)
+        self.assertIn("| pushout | 14 | 14.6 | 12 | 18 | 37.3 | 2 |", text)
+        self.assertIn("| pushout | 40 | 40 | 12.0 | 1.0 | 20.0 |", text)
+
+    def test_failed_reference_entry_with_ngspice_lines_counts_without_reference(self):
+        result = self.run_scan(reference=f"{CASES}/continued/reference")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = section_of(read(self.into), SCAN)
+        self.assertIn("| 12 | 55.2 | 30 | 110 | 139.7 | 0.47 | 2 |", text)
+        self.assertIn("| 5 | 5 | 32.5 | 27.0 |", text)
+
+    def test_failed_unseen_point_with_ngspice_lines_counts_once(self):
+        result = self.run_scan(unseen=f"{CASES}/continued/unseen")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("| constraint | pushout | 4 | 13.5 | 12 | 15 | 31.5 | 0.04 |", section_of(read(self.into), SCAN))
+
+    def test_failed_delay_state_with_ngspice_lines(self):
+        # The first state fails in one log and the second in the other, so the next state or the
+        # seconds follow on the last indented line; one of those lines holds a carriage return
+        result = self.run_scan(unseen=f"{CASES}/continued_delay/unseen")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("| delay | both | 4 | 2 | 2 | 2 | 1.85 | 0.002 |", section_of(read(self.into), SCAN))
+
+    def indented(self, case, kind, log, line, text):
+        folder = f"{CASES}/indented/{case}/{kind}"
+        self.fails(self.run_scan(**{kind: folder}), f"{folder}/{log}:{line}: unparsed progress line, {text}")
+
+    def test_indented_line_after_an_ok_reference_entry_fails(self):
+        # The failed entry above it has its own indented lines
+        self.indented("after_ok", "reference", f"{SCAN}/hold_rising.D.rise/1.progress", 6,
+                      "indented but not after a failed entry: tran simulation(s) aborted")
+
+    def test_indented_line_first_in_a_log_fails(self):
+        self.indented("first", "reference", f"{SCAN}/hold_rising.D.rise/1.progress", 1,
+                      "indented at the start of the log: doAnalyses: TRAN:  Timestep too small")
+
+    def test_indented_line_after_a_cliff_entry_fails(self):
+        # A cliff entry has a value, although its status is not ok
+        self.indented("after_cliff", "parts", f"pushout/{SCAN}/hold_rising.D.rise.progress", 3,
+                      "indented but not after a failed entry: tran simulation(s) aborted; plane through")
+
+    def test_indented_line_after_a_summary_line_fails(self):
+        self.indented("after_summary", "parts", f"pushout/{SCAN}/setup_rising.D.fall.progress", 3,
+                      "indented but not after a failed entry: tran simulation(s) aborted")
+
+    def test_indented_line_after_a_measured_delay_run_of_a_part_fails(self):
+        self.indented("after_delay", "parts", f"pushout/{SCAN}/delay.CLK.QN.progress", 2,
+                      "indented but not after a failed entry: tran simulation(s) aborted")
+
+    def test_indented_line_after_an_unseen_point_with_a_value_fails(self):
+        self.indented("after_ok", "unseen", f"pushout/{SCAN}/setup_rising.D.fall/1.progress", 2,
+                      "indented but not after a failed entry: tran simulation(s) aborted")
+
+    def test_indented_line_after_a_delay_point_with_figures_fails(self):
+        self.indented("after_figures", "unseen", f"pushout/{SCAN}/delay.CLK.QN.progress", 2,
+                      "indented but not after a failed entry: tran simulation(s) aborted")
+
+    def test_delay_figures_that_go_on_over_an_indented_line_fail(self):
+        self.indented("figures_broken", "unseen", f"pushout/{SCAN}/delay.CLK.QN.progress", 2,
+                      "indented but not after a failed entry: against 54.0 ps when !D & SE (3.2 s)")
+
+
 class Failures(unittest.TestCase):
     def setUp(self):
         self.folder = scratch_folder()

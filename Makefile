@@ -5,7 +5,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-CELLS := DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_L DHLx1_ASAP7_75t_SL
+CELLS := DFFHQNx1_ASAP7_75t_R DFFLQNx2_ASAP7_75t_L DHLx1_ASAP7_75t_SL SDFHx1_ASAP7_75t_R
 CRITERIA := pushout passfail
 BUILD := build
 TOOL := $(BUILD)/pushout

@@ -30,7 +30,7 @@ Before a change to the measuring code is used for a study, `make -j8 compare-too
 
 ## Cells
 
-The plan covers six cells. DFFHQNx1_ASAP7_75t_R (RVT, rising edge), DFFLQNx2_ASAP7_75t_L (LVT, falling edge) and DHLx1_ASAP7_75t_SL (SLVT, a latch that is open while CLK is high) are built now. For SDFHx1_ASAP7_75t_R (RVT, the scan flop) the tool measures side states, its delay arc, its pin capacitances and the D pin's tables, but its study has not ended, so it is not yet in `CELLS`, its ledgers and libraries are not written, and it stands on `signoff/pending` with its SI and SE pins and the other two cells. Each cell is measured on the shipped cell's own grid, so the x2 flop's loads run from 1.44 to 92.16 fF where the x1 flop's run from 0.72 to 46.08 fF. Users asked for ASYNC_DFFHx1_ASAP7_75t_R, but the kit on this machine has no such cell in its netlists or libraries. DFFASRHQNx1_ASAP7_75t_R, its only asynchronous flop, will stand in for it.
+The plan covers six cells. DFFHQNx1_ASAP7_75t_R (RVT, rising edge), DFFLQNx2_ASAP7_75t_L (LVT, falling edge), DHLx1_ASAP7_75t_SL (SLVT, a latch that is open while CLK is high) and SDFHx1_ASAP7_75t_R (RVT, the scan flop) are built now. Of the scan flop, the D pin's tables, the CLK to QN arc and the four pin capacitances are measured. Its SI and SE pins stand on `signoff/pending` with the other two cells. Each cell is measured on the shipped cell's own grid, so the x2 flop's loads run from 1.44 to 92.16 fF where the x1 flop's run from 0.72 to 46.08 fF. Users asked for ASYNC_DFFHx1_ASAP7_75t_R, but the kit on this machine has no such cell in its netlists or libraries. DFFASRHQNx1_ASAP7_75t_R, its only asynchronous flop, will stand in for it.
 
 ## How an entry is measured
 

@@ -61,6 +61,54 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | DHLx1_ASAP7_75t_SL | passfail | hold_falling.D.rise | rise_constraint | 49 | -0.902 | 5:80 | +0.469 | 53.33:213.3 | none | none | 0.990 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | passfail | setup_falling.D.fall | fall_constraint | 49 | -0.926 | 40:320 | +0.312 | 213.3:6.667 | none | none | 0.495 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | passfail | setup_falling.D.rise | rise_constraint | 49 | -0.945 | 5:20 | -0.469 | 33.33:266.7 | none | none | 0.990 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN unconditioned | cell_fall | 49 |  |  | +1.146 | 213.3:3.84 | none | none | side states | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: no direct value with "!D & SE") |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN when !D & SE | cell_fall | 49 |  |  | +1.147 | 213.3:3.84 | none | none | 1.293 / 2.06 | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: 'tran 0.0833p 3906.4250p 0 0.8333p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 1.08279e-09, timestep = 1.04162e-24: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  1.08078e-09     Reference value :  1.08128e-09     Reference value :  1.08168e-09     Reference value :  1.08195e-09     Reference value :  1.08279e-09    No. of Data Rows : 5014) |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN when !SE & SI | cell_fall | 49 |  |  | +1.146 | 213.3:3.84 | none | none | 1.289 / 2.06 | left out with its set: unconditioned misses, when "!D & SE" misses |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN unconditioned | cell_rise | 49 |  |  | +0.898 | 213.3:0.96 | none | none | side states | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: no direct value with "!D & SE") |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN when !D & SE | cell_rise | 49 |  |  | +0.896 | 213.3:0.96 | none | none | 1.294 / 2.06 | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: 'tran 0.0833p 3906.4250p 0 0.8333p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 1.08279e-09, timestep = 1.04162e-24: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  1.08078e-09     Reference value :  1.08128e-09     Reference value :  1.08168e-09     Reference value :  1.08195e-09     Reference value :  1.08279e-09    No. of Data Rows : 5014) |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN when !SE & SI | cell_rise | 49 |  |  | +0.898 | 213.3:0.96 | none | none | 1.297 / 2.06 | left out with its set: unconditioned misses, when "!D & SE" misses |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN unconditioned | fall_transition | 49 |  |  | +0.239 | 213.3:1.92 | none | none | side states | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: no direct value with "!D & SE") |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN when !D & SE | fall_transition | 49 |  |  | +0.238 | 213.3:1.92 | none | none | 0.727 / 4.23 | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: 'tran 0.0833p 3906.4250p 0 0.8333p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 1.08279e-09, timestep = 1.04162e-24: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  1.08078e-09     Reference value :  1.08128e-09     Reference value :  1.08168e-09     Reference value :  1.08195e-09     Reference value :  1.08279e-09    No. of Data Rows : 5014) |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN when !SE & SI | fall_transition | 49 |  |  | +0.241 | 213.3:1.92 | none | none | 0.727 / 4.23 | left out with its set: unconditioned misses, when "!D & SE" misses |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN unconditioned | rise_transition | 49 |  |  | +0.165 | 13.33:1.92 | none | none | side states | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: no direct value with "!D & SE") |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN when !D & SE | rise_transition | 49 |  |  | +0.168 | 13.33:1.92 | none | none | 0.527 / 5.27 | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: 'tran 0.0833p 3906.4250p 0 0.8333p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 1.08279e-09, timestep = 1.04162e-24: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  1.08078e-09     Reference value :  1.08128e-09     Reference value :  1.08168e-09     Reference value :  1.08195e-09     Reference value :  1.08279e-09    No. of Data Rows : 5014) |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN when !SE & SI | rise_transition | 49 |  |  | +0.168 | 213.3:1.92 | none | none | 0.534 / 5.27 | left out with its set: unconditioned misses, when "!D & SE" misses |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.fall unconditioned | fall_constraint | 64 | -0.980 | 40:240 | +0.547 | 6.667:106.7 | 240 | 240 | side states | pass |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.fall when !SE & !SI | fall_constraint | 64 | -0.980 | 40:240 | -0.547 | 133.3:16.67 | 240 | 240 | 0.405 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.fall when !SE & SI | fall_constraint | 64 | -0.897 | 80:80 | +0.547 | 6.667:106.7 | 240 | 240 | 0.398 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.rise unconditioned | rise_constraint | 56 | -0.923 | 320:40 | -0.391 | 133.3:16.67 | 240 | none | side states | left out: no linear reference at 240:320 (error: at 21.0000 ps 'tran 0.2000p 2151.1250p 0 2.0000p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 2.15112e-09, timestep = 2.5e-24: trouble with node "xdut.n_m14_g"   tran simulation(s) aborted    Reference value :  1.43247e-09     Reference value :  1.50008e-09     Reference value :  1.64612e-09     Reference value :  2.00319e-09     Reference value :  2.08600e-09    No. of Data Rows : 1192) |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.rise when !SE & !SI | rise_constraint | 56 | -0.934 | 5:80 | -0.391 | 133.3:16.67 | 240 | none | 0.684 / 1 | left out: no linear reference at 240:320 (error: at 21.0000 ps 'tran 0.2000p 2151.1250p 0 2.0000p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 2.15112e-09, timestep = 2.5e-24: trouble with node "xdut.n_m14_g"   tran simulation(s) aborted    Reference value :  1.43247e-09     Reference value :  1.50008e-09     Reference value :  1.64612e-09     Reference value :  2.00319e-09     Reference value :  2.08600e-09    No. of Data Rows : 1192) |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.rise when !SE & SI | rise_constraint | 56 | -0.955 | 240:160 | -0.391 | 133.3:16.67 | 240 | none | 0.633 / 1 | left out with its set: unconditioned misses, when "!SE & !SI" misses |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.fall unconditioned | fall_constraint | 72 | -0.966 | 80:10 | -7.891 | 213.3:213.3 | 240 | 120, 240 | side states | left out: unseen points 7.89 ps over 2.00 ps at 213.33:213.33 (7 of 72 points out of bound) |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.fall when !SE & !SI | fall_constraint | 72 | -17.692 | 20:160 | -8.750 | 213.3:213.3 | 240 | 120, 240 | 2.548 / 1 | left out: refinement needs 5 points past the shipped grid on axis 2: estimate 2.548 ps over 1 ps in [160, 240]; linear reference 17.69 ps over 2 ps at 20:160; unseen points 8.75 ps over 2.00 ps at 213.33:213.33 (7 of 72 points out of bound) |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.fall when !SE & SI | fall_constraint | 72 | -0.966 | 80:10 | -7.891 | 213.3:213.3 | 240 | 120, 240 | 2.633 / 1 | left out: refinement needs 5 points past the shipped grid on axis 2: estimate 2.633 ps over 1 ps in [160, 240]; unseen points 7.89 ps over 2.00 ps at 213.33:213.33 (7 of 72 points out of bound) |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.rise unconditioned | rise_constraint | 49 | -0.919 | 10:320 |  |  | none | none | side states | left out: no linear reference at 5:20 (error: at 36.6250 ps 'tran 0.0625p 661.6250p 0 0.6250p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 4.29775e-10, timestep = 7.8125e-25: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  2.92312e-10     Reference value :  3.59578e-10     Reference value :  3.86219e-10     Reference value :  4.26687e-10     Reference value :  4.29775e-10    No. of Data Rows : 792); no value at 5:320 (error: no value with "!SE & !SI"), so no unseen point |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.rise when !SE & !SI | rise_constraint | 49 | -0.986 | 160:80 |  |  | none | none |  | left out: no linear reference at 160:40 (error: at 211.0000 ps 'tran 0.2000p 1099.1250p 0 2.0000p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 5.95639e-10, timestep = 2.5e-24: trouble with node "xdut.n_m14_g"   tran simulation(s) aborted    Reference value :  2.40969e-10     Reference value :  5.56609e-10     Reference value :  5.95395e-10     Reference value :  5.95470e-10     Reference value :  5.95609e-10    No. of Data Rows : 576); no value at 5:320 (error: baseline: 'tran 0.0312p 1563.6250p 0 0.3125p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 8.30647e-10, timestep = 3.90625e-25: trouble with node "vvss#branch"   tran simulation(s) aborted    Reference value :  8.18648e-10     Reference value :  8.22790e-10     Reference value :  8.26821e-10     Reference value :  8.27919e-10     Reference value :  8.30647e-10    No. of Data Rows : 4299), so no unseen point |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.rise when !SE & SI | rise_constraint | 49 | -0.919 | 10:320 | +0.625 | 213.3:6.667 | none | none | 1.232 / 1 | left out: refinement not finished: estimate 1.232 ps over 1 ps in [160, 320] on axis 2; no linear reference at 5:20 (error: at 36.6250 ps 'tran 0.0625p 661.6250p 0 0.6250p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 4.29775e-10, timestep = 7.8125e-25: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  2.92312e-10     Reference value :  3.59578e-10     Reference value :  3.86219e-10     Reference value :  4.26687e-10     Reference value :  4.29775e-10    No. of Data Rows : 792); 1 of 72 points without a direct value, first at 66.667:33.333 (error: at 30.99 ps 'tran 0.2000p 849.1250p 0 2.0000p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 5.84219e-10, timestep = 2.5e-24: trouble with node "xdut.n_m14_g"   tran simulation(s) aborted    Reference value :  0.00000e+00     Reference value :  2.33875e-10     Reference value :  2.50711e-10     Reference value :  5.18219e-10     Reference value :  5.84219e-10    No. of Data Rows : 360) |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN unconditioned | cell_fall | 49 |  |  | +1.146 | 213.3:3.84 | none | none | side states | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: no direct value with "!D & SE") |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN when !D & SE | cell_fall | 49 |  |  | +1.147 | 213.3:3.84 | none | none | 1.293 / 2.06 | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: 'tran 0.0833p 3906.4250p 0 0.8333p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 1.08279e-09, timestep = 1.04162e-24: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  1.08098e-09     Reference value :  1.08143e-09     Reference value :  1.08172e-09     Reference value :  1.08257e-09     Reference value :  1.08279e-09    No. of Data Rows : 5014) |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN when !SE & SI | cell_fall | 49 |  |  | +1.146 | 213.3:3.84 | none | none | 1.289 / 2.06 | left out with its set: unconditioned misses, when "!D & SE" misses |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN unconditioned | cell_rise | 49 |  |  | +0.898 | 213.3:0.96 | none | none | side states | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: no direct value with "!D & SE") |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN when !D & SE | cell_rise | 49 |  |  | +0.896 | 213.3:0.96 | none | none | 1.294 / 2.06 | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: 'tran 0.0833p 3906.4250p 0 0.8333p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 1.08279e-09, timestep = 1.04162e-24: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  1.08098e-09     Reference value :  1.08143e-09     Reference value :  1.08172e-09     Reference value :  1.08257e-09     Reference value :  1.08279e-09    No. of Data Rows : 5014) |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN when !SE & SI | cell_rise | 49 |  |  | +0.898 | 213.3:0.96 | none | none | 1.297 / 2.06 | left out with its set: unconditioned misses, when "!D & SE" misses |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN unconditioned | fall_transition | 49 |  |  | +0.239 | 213.3:1.92 | none | none | side states | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: no direct value with "!D & SE") |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN when !D & SE | fall_transition | 49 |  |  | +0.238 | 213.3:1.92 | none | none | 0.727 / 4.23 | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: 'tran 0.0833p 3906.4250p 0 0.8333p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 1.08279e-09, timestep = 1.04162e-24: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  1.08098e-09     Reference value :  1.08143e-09     Reference value :  1.08172e-09     Reference value :  1.08257e-09     Reference value :  1.08279e-09    No. of Data Rows : 5014) |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN when !SE & SI | fall_transition | 49 |  |  | +0.241 | 213.3:1.92 | none | none | 0.727 / 4.23 | left out with its set: unconditioned misses, when "!D & SE" misses |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN unconditioned | rise_transition | 49 |  |  | +0.165 | 13.33:1.92 | none | none | side states | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: no direct value with "!D & SE") |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN when !D & SE | rise_transition | 49 |  |  | +0.168 | 13.33:1.92 | none | none | 0.527 / 5.27 | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: 'tran 0.0833p 3906.4250p 0 0.8333p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 1.08279e-09, timestep = 1.04162e-24: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  1.08098e-09     Reference value :  1.08143e-09     Reference value :  1.08172e-09     Reference value :  1.08257e-09     Reference value :  1.08279e-09    No. of Data Rows : 5014) |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN when !SE & SI | rise_transition | 49 |  |  | +0.168 | 213.3:1.92 | none | none | 0.534 / 5.27 | left out with its set: unconditioned misses, when "!D & SE" misses |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.fall unconditioned | fall_constraint | 64 | -0.947 | 320:240 | +0.547 | 6.667:106.7 | 240 | 240 | side states | pass |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.fall when !SE & !SI | fall_constraint | 64 | -0.947 | 320:240 | +0.547 | 6.667:106.7 | 240 | 240 | 0.413 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.fall when !SE & SI | fall_constraint | 64 | -0.919 | 320:160 | +0.547 | 6.667:106.7 | 240 | 240 | 0.433 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.rise unconditioned | rise_constraint | 56 | -0.968 | 240:10 | -0.391 | 106.7:6.667 | 240 | none | side states | left out: no linear reference at 240:320 (error: at 21.0000 ps 'tran 0.2000p 2151.1250p 0 2.0000p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 2.15112e-09, timestep = 2.5e-24: trouble with node "xdut.n_m14_g"   tran simulation(s) aborted    Reference value :  1.43247e-09     Reference value :  1.50008e-09     Reference value :  1.64612e-09     Reference value :  2.00319e-09     Reference value :  2.08600e-09    No. of Data Rows : 1192) |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.rise when !SE & !SI | rise_constraint | 56 | -0.968 | 240:10 | -0.391 | 106.7:6.667 | 240 | none | 0.833 / 1 | left out: no linear reference at 240:320 (error: at 21.0000 ps 'tran 0.2000p 2151.1250p 0 2.0000p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 2.15112e-09, timestep = 2.5e-24: trouble with node "xdut.n_m14_g"   tran simulation(s) aborted    Reference value :  1.43247e-09     Reference value :  1.50008e-09     Reference value :  1.64612e-09     Reference value :  2.00319e-09     Reference value :  2.08600e-09    No. of Data Rows : 1192) |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.rise when !SE & SI | rise_constraint | 56 | -0.953 | 160:20 | -0.391 | 106.7:6.667 | 240 | none | 0.795 / 1 | left out with its set: unconditioned misses, when "!SE & !SI" misses |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.fall unconditioned | fall_constraint | 64 | -0.959 | 20:240 | -0.547 | 6.667:106.7 | 240 | 240 | side states | pass |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.fall when !SE & !SI | fall_constraint | 64 | -0.976 | 320:240 | -0.547 | 6.667:106.7 | 240 | 240 | 0.421 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.fall when !SE & SI | fall_constraint | 64 | -0.959 | 20:240 | -0.547 | 6.667:106.7 | 240 | 240 | 0.432 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.rise unconditioned | rise_constraint | 49 | -0.942 | 160:80 |  |  | none | none | side states | left out: no linear reference at 5:20 (error: at 36.6250 ps 'tran 0.0625p 661.6250p 0 0.6250p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 4.29775e-10, timestep = 7.8125e-25: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  2.92312e-10     Reference value :  3.59578e-10     Reference value :  3.86219e-10     Reference value :  4.26687e-10     Reference value :  4.29775e-10    No. of Data Rows : 792); no value at 5:320 (error: no value with "!SE & !SI"), so no unseen point |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.rise when !SE & !SI | rise_constraint | 49 | -0.977 | 160:320 |  |  | none | none |  | left out: no linear reference at 160:40 (error: at 211.0000 ps 'tran 0.2000p 1099.1250p 0 2.0000p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 5.95639e-10, timestep = 2.5e-24: trouble with node "xdut.n_m14_g"   tran simulation(s) aborted    Reference value :  2.40969e-10     Reference value :  5.56609e-10     Reference value :  5.95395e-10     Reference value :  5.95470e-10     Reference value :  5.95609e-10    No. of Data Rows : 576); no value at 5:320 (error: baseline: 'tran 0.0312p 1563.6250p 0 0.3125p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 8.30647e-10, timestep = 3.90625e-25: trouble with node "vvss#branch"   tran simulation(s) aborted    Reference value :  8.17279e-10     Reference value :  8.18686e-10     Reference value :  8.24172e-10     Reference value :  8.27285e-10     Reference value :  8.30048e-10    No. of Data Rows : 4299), so no unseen point |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.rise when !SE & SI | rise_constraint | 49 | -0.957 | 320:320 | +0.703 | 213.3:6.667 | none | none | 1.124 / 1 | left out: refinement not finished: estimate 1.124 ps over 1 ps in [160, 320] on axis 1; no linear reference at 5:20 (error: at 36.6250 ps 'tran 0.0625p 661.6250p 0 0.6250p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 4.29775e-10, timestep = 7.8125e-25: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  2.92312e-10     Reference value :  3.59578e-10     Reference value :  3.86219e-10     Reference value :  4.26687e-10     Reference value :  4.29775e-10    No. of Data Rows : 792) |
 
 ## Push-out against pass-fail
 
@@ -82,6 +130,18 @@ A cliff entry is a push-out entry whose bracket closes on the capture cliff. Its
 | DHLx1_ASAP7_75t_SL | hold_falling.D.rise | glitch | 49 | +3.887 | +1.699 | 10:320 | +15.918 | 320:160 | 0 | 0 | none |
 | DHLx1_ASAP7_75t_SL | setup_falling.D.fall | closing edge | 49 | +0.000 | +0.000 | 5:5 | +46.172 | 5:320 | 0 | 26 | none |
 | DHLx1_ASAP7_75t_SL | setup_falling.D.rise | closing edge | 49 | +2.773 | +0.000 | 320:160 | +19.922 | 320:80 | 0 | 14 | 8: 160:40, 160:60, 240:40, 240:60, 240:80, 320:40, 320:60, 320:80 |
+| SDFHx1_ASAP7_75t_R | hold_rising.D.fall unconditioned | edge | 64 | +4.334 | +3.023 | 20:320 | +17.400 | 320:5 | 0 | 0 | none |
+| SDFHx1_ASAP7_75t_R | hold_rising.D.fall when !SE & !SI | edge | 64 | +4.261 | +3.023 | 20:320 | +17.100 | 320:5 | 0 | 0 | none |
+| SDFHx1_ASAP7_75t_R | hold_rising.D.fall when !SE & SI | edge | 64 | +5.139 | +3.677 | 20:320 | +19.074 | 320:5 | 0 | 0 | none |
+| SDFHx1_ASAP7_75t_R | hold_rising.D.rise unconditioned | edge | 56 | +1.642 | +0.550 | 5:320 | +4.380 | 320:5 | 0 | 0 | none |
+| SDFHx1_ASAP7_75t_R | hold_rising.D.rise when !SE & !SI | edge | 56 | +1.645 | +0.573 | 40:320 | +4.308 | 320:5 | 0 | 0 | none |
+| SDFHx1_ASAP7_75t_R | hold_rising.D.rise when !SE & SI | edge | 56 | +1.549 | +0.535 | 20:320 | +4.380 | 320:5 | 0 | 0 | none |
+| SDFHx1_ASAP7_75t_R | setup_rising.D.fall unconditioned | edge | 64 | +9.877 | +7.629 | 320:5 | +47.355 | 20:320 | 0 | 0 | 1: 10:240 |
+| SDFHx1_ASAP7_75t_R | setup_rising.D.fall when !SE & !SI | edge | 64 | +8.406 | +6.927 | 320:10 | +46.377 | 20:320 | 0 | 0 | 2: 20:160, 40:160 |
+| SDFHx1_ASAP7_75t_R | setup_rising.D.fall when !SE & SI | edge | 64 | +9.877 | +7.629 | 320:5 | +47.355 | 20:320 | 0 | 0 | 1: 10:240 |
+| SDFHx1_ASAP7_75t_R | setup_rising.D.rise unconditioned | edge | 41 | +6.702 | +1.478 | 10:320 | +9.719 | 320:10 | 8 | 0 | none |
+| SDFHx1_ASAP7_75t_R | setup_rising.D.rise when !SE & !SI | edge | 41 | +6.644 | +1.524 | 20:320 | +9.540 | 320:10 | 8 | 0 | none |
+| SDFHx1_ASAP7_75t_R | setup_rising.D.rise when !SE & SI | edge | 49 | +5.856 | +1.478 | 10:320 | +9.878 | 320:5 | 0 | 0 | none |
 
 ## Unseen points moved by the guard
 
@@ -94,3 +154,64 @@ The guard moved no point.
 | DFFHQNx1_ASAP7_75t_R | pushout | 288 of 288 | 0 |
 | DFFLQNx2_ASAP7_75t_L | pushout | 288 of 288 | 0 |
 | DHLx1_ASAP7_75t_SL | pushout | 288 of 288 | 0 |
+| SDFHx1_ASAP7_75t_R | pushout | 503 of 504 | 0 |
+
+## Side states
+
+Where the next state depends on inputs besides the data pin and the clock (SE and SI of a scan flop), we measure each arc in every side state of those inputs that the cell description lists, and its `when` gives the state in Liberty syntax. Each side state is a table of its own with every gate above, listed as GROUP when WHEN. The table that STA uses without a condition costs no run. At every point it takes the larger of the side states' values, the first state's on a tie, and the ledger's `set_by` names the state that set it. That table is listed as GROUP unconditioned. It is refined through its side states, so its row gives their shared grid's inserted points and no estimate of its own. Its unseen points are derived from theirs in the same way and are not counted by the guard. The side-state tables of a group and their unconditioned table are written or left out together, and a table left out for another's miss says so in its verdict. OpenSTA applies a conditional check whose condition no case analysis makes false, so one side state written alone would stand for both.
+
+The first table below gives state 1 minus state 2 over the entries where both have a value, and counts the entries where either has none. The second counts, for each side state, the unconditioned entries that it sets.
+
+| cell | criterion | group | table | state 1 | state 2 | entries | median (ps) | least (ps) | at | greatest (ps) | at | without value |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | cell_rise | !SE & SI | !D & SE | 49 | +0.024 | +0.013 | 40:46.08 | +0.116 | 320:1.44 | 0 |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | cell_fall | !SE & SI | !D & SE | 49 | +0.034 | -0.002 | 320:46.08 | +0.098 | 5:0.72 | 0 |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | rise_transition | !SE & SI | !D & SE | 49 | -0.001 | -0.028 | 80:2.88 | +0.017 | 40:5.76 | 0 |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | fall_transition | !SE & SI | !D & SE | 49 | +0.000 | -0.004 | 40:0.72 | +0.024 | 10:0.72 | 0 |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.rise | rise_constraint | !SE & SI | !SE & !SI | 41 | +0.432 | +0.122 | 5:10 | +0.911 | 160:320 | 8 |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.fall | fall_constraint | !SE & SI | !SE & !SI | 72 | +4.169 | +0.857 | 240:240 | +5.891 | 5:5 | 0 |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.rise | rise_constraint | !SE & SI | !SE & !SI | 56 | -0.164 | -0.785 | 320:320 | +0.233 | 5:320 | 0 |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.fall | fall_constraint | !SE & SI | !SE & !SI | 64 | -0.010 | -1.024 | 5:320 | +0.375 | 320:10 | 0 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | cell_rise | !SE & SI | !D & SE | 49 | +0.024 | +0.013 | 40:46.08 | +0.116 | 320:1.44 | 0 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | cell_fall | !SE & SI | !D & SE | 49 | +0.034 | -0.002 | 320:46.08 | +0.098 | 5:0.72 | 0 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | rise_transition | !SE & SI | !D & SE | 49 | -0.001 | -0.028 | 80:2.88 | +0.017 | 40:5.76 | 0 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | fall_transition | !SE & SI | !D & SE | 49 | +0.000 | -0.004 | 40:0.72 | +0.024 | 10:0.72 | 0 |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.rise | rise_constraint | !SE & SI | !SE & !SI | 41 | +0.423 | +0.100 | 5:10 | +0.967 | 160:320 | 8 |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.fall | fall_constraint | !SE & SI | !SE & !SI | 64 | +2.980 | +1.149 | 320:320 | +4.394 | 5:5 | 0 |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.rise | rise_constraint | !SE & SI | !SE & !SI | 56 | -0.133 | -0.775 | 240:320 | +0.272 | 5:320 | 0 |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.fall | fall_constraint | !SE & SI | !SE & !SI | 64 | -0.997 | -1.686 | 320:20 | -0.243 | 320:320 | 0 |
+
+| cell | criterion | group | table | side state | unconditioned entries it sets | of |
+|---|---|---|---|---|---|---|
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | cell_rise | !SE & SI | 49 | 49 |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | cell_rise | !D & SE | 0 | 49 |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | cell_fall | !SE & SI | 46 | 49 |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | cell_fall | !D & SE | 3 | 49 |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | rise_transition | !SE & SI | 18 | 49 |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | rise_transition | !D & SE | 31 | 49 |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | fall_transition | !SE & SI | 26 | 49 |
+| SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN | fall_transition | !D & SE | 23 | 49 |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.rise | rise_constraint | !SE & SI | 41 | 49 |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.rise | rise_constraint | !SE & !SI | 0 | 49 |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.fall | fall_constraint | !SE & SI | 72 | 72 |
+| SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.fall | fall_constraint | !SE & !SI | 0 | 72 |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.rise | rise_constraint | !SE & SI | 13 | 56 |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.rise | rise_constraint | !SE & !SI | 43 | 56 |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.fall | fall_constraint | !SE & SI | 31 | 64 |
+| SDFHx1_ASAP7_75t_R | pushout | hold_rising.D.fall | fall_constraint | !SE & !SI | 33 | 64 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | cell_rise | !SE & SI | 49 | 49 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | cell_rise | !D & SE | 0 | 49 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | cell_fall | !SE & SI | 46 | 49 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | cell_fall | !D & SE | 3 | 49 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | rise_transition | !SE & SI | 18 | 49 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | rise_transition | !D & SE | 31 | 49 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | fall_transition | !SE & SI | 26 | 49 |
+| SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN | fall_transition | !D & SE | 23 | 49 |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.rise | rise_constraint | !SE & SI | 41 | 49 |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.rise | rise_constraint | !SE & !SI | 0 | 49 |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.fall | fall_constraint | !SE & SI | 64 | 64 |
+| SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.fall | fall_constraint | !SE & !SI | 0 | 64 |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.rise | rise_constraint | !SE & SI | 16 | 56 |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.rise | rise_constraint | !SE & !SI | 40 | 56 |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.fall | fall_constraint | !SE & SI | 0 | 64 |
+| SDFHx1_ASAP7_75t_R | passfail | hold_rising.D.fall | fall_constraint | !SE & !SI | 64 | 64 |

@@ -26,6 +26,32 @@ def read_rows(path):
     return rows
 
 
+def side_state(row):
+    """The when of a conditional arc, which signoff writes after an @ (CLK-D@!SE&SI); empty for the unconditioned."""
+    arc = row.get("arc") or ""
+    if arc.count("@") > 1 or arc.endswith("@"):
+        sys.exit(f"unparsed arc {arc!r} in row {row}")
+    return arc.partition("@")[2]
+
+
+def table_lines(name, rows):
+    """One line per cell, timing type, table and side state, with the medians over its entries."""
+    lines = []
+    groups = sorted({(row["cell"], row["timing_type"], row["table"], side_state(row)) for row in rows})
+    for cell, timing_type, table, when in groups:
+        chosen = [row for row in rows
+                  if (row["cell"], row["timing_type"], row["table"], side_state(row)) == (cell, timing_type, table, when)]
+        errors = [abs(row["own_ps"] - row["kit_ps"]) / abs(row["kit_ps"]) * 100 for row in chosen if row["kit_ps"] != 0]
+        if not errors:
+            sys.exit(f"{cell} {timing_type} {table}: every kit value is zero, so no error can be taken")
+        differences = [row["own_ps"] - row["kit_ps"] for row in chosen]
+        # A | in a when would end the Markdown cell
+        shown = table + (f" when {when}".replace("|", "\\|") if when else "")
+        lines.append(f"| {name} | {cell} | {timing_type} | {shown} | {len(chosen)} | {statistics.median(errors):.1f} |"
+                     f" {statistics.median(differences):+.2f} | {max(errors):.1f} |")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--criterion", action="append", required=True, help="NAME=signoff folder, e.g. pushout=build/signoff/pushout")
@@ -44,6 +70,7 @@ def main():
            "| criterion | cell | timing type | table | entries | median error (%) | median difference (ps) | largest error (%) |",
            "|---|---|---|---|---|---|---|---|"]
     figures = []
+    conditional = False
     for item in args.criterion:
         name, folder = item.split("=", 1)
         rows = read_rows(f"{folder}/models/reference.tt.csv")
@@ -52,18 +79,16 @@ def main():
                 report_figures = json.load(report)["figures"]
         except (OSError, KeyError, ValueError) as error:
             sys.exit(f"{folder}/report.json: {error}")
-        groups = sorted({(row["cell"], row["timing_type"], row["table"]) for row in rows})
-        for cell, timing_type, table in groups:
-            chosen = [row for row in rows
-                      if row["cell"] == cell and row["timing_type"] == timing_type and row["table"] == table]
-            errors = [abs(row["own_ps"] - row["kit_ps"]) / abs(row["kit_ps"]) * 100 for row in chosen if row["kit_ps"] != 0]
-            differences = [row["own_ps"] - row["kit_ps"] for row in chosen]
-            out.append(f"| {name} | {cell} | {timing_type} | {table} | {len(chosen)} | {statistics.median(errors):.1f} |"
-                       f" {statistics.median(differences):+.2f} | {max(errors):.1f} |")
+        out += table_lines(name, rows)
+        conditional |= any(side_state(row) for row in rows)
         for key in ("kit_median_error_tt_plain_pct", "kit_median_error_tt_constraints_pct"):
             if key not in report_figures:
                 sys.exit(f"{folder}/report.json: no figure {key}")
             figures.append((name, key, report_figures[key]))
+    if conditional:
+        out += ["", "A table with side states has a line for each of its conditions (TABLE when WHEN), compared with the"
+                " kit's table of the same condition, and a line without when for its unconditioned table, compared with"
+                " the kit's unconditioned one."]
     out += ["", "| criterion | signoff figure | value (%) |", "|---|---|---|"]
     for name, key, value in figures:
         out.append(f"| {name} | `{key}` | {value:.2f} |")
@@ -82,6 +107,7 @@ def quartiles(values):
 def implied_line(path, cell, table, rows, column):
     figures = []
     fails = []
+    errors = []
     for row in rows:
         status = row.get("status") or ""
         if status == "ok":
@@ -91,6 +117,9 @@ def implied_line(path, cell, table, rows, column):
                 sys.exit(f"{path}: unparsed row {row}")
         elif status.startswith("fails to capture"):
             fails.append(f"{row['index_1']}:{row['index_2']}")
+        elif status.startswith("error: "):
+            # ngspice stopped, so the entry has no outcome; it is named and kept out of the quartiles
+            errors.append(f"{row['index_1']}:{row['index_2']}")
         else:
             sys.exit(f"{path}: entry {row.get('index_1')}:{row.get('index_2')} has no outcome ({status})")
     if figures:
@@ -99,9 +128,10 @@ def implied_line(path, cell, table, rows, column):
     else:
         quartile_text = "- | - | -"
     failed = ", ".join(fails) if fails else "none"
+    stopped = ", ".join(errors) if errors else "none"
     # A | in a when would end the Markdown cell
     shown = table.replace("|", "\\|")
-    return f"| {cell} | {shown} | {len(rows)} | {len(figures)} | {quartile_text} | {failed} |"
+    return f"| {cell} | {shown} | {len(rows)} | {len(figures)} | {quartile_text} | {failed} | {stopped} |"
 
 
 def implied_section(paths):
@@ -155,16 +185,16 @@ def implied_section(paths):
               " table of the same condition." if side_states else "")]
     if delay_lines:
         out += ["",
-                "| cell | group | entries | captured | degradation, lower quartile (%) | median (%) | upper quartile (%) | fails to capture |",
-                "|---|---|---|---|---|---|---|---|"] + delay_lines
+                "| cell | group | entries | captured | degradation, lower quartile (%) | median (%) | upper quartile (%) | fails to capture | simulator error |",
+                "|---|---|---|---|---|---|---|---|---|"] + delay_lines
     if glitch_lines:
         out += ["",
                 "A latch's hold has no output edge. Its figure is the glitch on the held output at the kit's value,"
                 " less the baseline's glitch, as a share of the supply swing. The push-out limit is 5% of the swing."
                 " A fail means that the output did not hold its value.",
                 "",
-                "| cell | group | entries | held | glitch over the baseline's, lower quartile (% of swing) | median (% of swing) | upper quartile (% of swing) | fails to capture |",
-                "|---|---|---|---|---|---|---|---|"] + glitch_lines
+                "| cell | group | entries | held | glitch over the baseline's, lower quartile (% of swing) | median (% of swing) | upper quartile (% of swing) | fails to capture | simulator error |",
+                "|---|---|---|---|---|---|---|---|---|"] + glitch_lines
     return out
 
 

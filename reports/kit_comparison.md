@@ -31,6 +31,9 @@ Each `signoff run signoff/CRITERION.toml` writes the kit's value beside ours for
 | pushout | DHLx1_ASAP7_75t_SL | rising_edge | fall_transition | 49 | 1.9 | +0.66 | 2.2 |
 | pushout | DHLx1_ASAP7_75t_SL | rising_edge | rise_transition | 49 | 1.2 | +0.52 | 1.7 |
 | pushout | DHLx1_ASAP7_75t_SL | setup_falling | fall_constraint | 56 | 18.3 | -0.54 | 194.0 |
+| pushout | SDFHx1_ASAP7_75t_R | hold_rising | fall_constraint | 64 | 46.8 | +6.39 | 8343.3 |
+| pushout | SDFHx1_ASAP7_75t_R | hold_rising | fall_constraint when !SE&!SI | 64 | 51.0 | +7.27 | 8343.3 |
+| pushout | SDFHx1_ASAP7_75t_R | hold_rising | fall_constraint when !SE&SI | 64 | 51.5 | +6.96 | 2668.7 |
 | passfail | DFFHQNx1_ASAP7_75t_R | hold_rising | fall_constraint | 56 | 17.5 | -3.17 | 2817.9 |
 | passfail | DFFHQNx1_ASAP7_75t_R | hold_rising | rise_constraint | 49 | 52.5 | -1.67 | 429.8 |
 | passfail | DFFHQNx1_ASAP7_75t_R | rising_edge | cell_fall | 49 | 5.4 | +5.81 | 11.0 |
@@ -59,34 +62,50 @@ Each `signoff run signoff/CRITERION.toml` writes the kit's value beside ours for
 | passfail | DHLx1_ASAP7_75t_SL | rising_edge | rise_transition | 49 | 1.2 | +0.52 | 1.7 |
 | passfail | DHLx1_ASAP7_75t_SL | setup_falling | fall_constraint | 49 | 24.9 | -3.38 | 149.4 |
 | passfail | DHLx1_ASAP7_75t_SL | setup_falling | rise_constraint | 49 | 20.3 | -0.78 | 338.7 |
+| passfail | SDFHx1_ASAP7_75t_R | hold_rising | fall_constraint | 64 | 23.5 | -1.05 | 4111.7 |
+| passfail | SDFHx1_ASAP7_75t_R | hold_rising | fall_constraint when !SE&!SI | 64 | 23.0 | -0.13 | 4111.7 |
+| passfail | SDFHx1_ASAP7_75t_R | hold_rising | fall_constraint when !SE&SI | 64 | 24.5 | -0.19 | 523.5 |
+| passfail | SDFHx1_ASAP7_75t_R | setup_rising | fall_constraint | 64 | 37.0 | -4.75 | 4052.7 |
+| passfail | SDFHx1_ASAP7_75t_R | setup_rising | fall_constraint when !SE&!SI | 64 | 31.1 | -3.56 | 76907.2 |
+| passfail | SDFHx1_ASAP7_75t_R | setup_rising | fall_constraint when !SE&SI | 64 | 36.5 | -4.73 | 1070.7 |
+
+A table with side states has a line for each of its conditions (TABLE when WHEN), compared with the kit's table of the same condition, and a line without when for its unconditioned table, compared with the kit's unconditioned one.
 
 | criterion | signoff figure | value (%) |
 |---|---|---|
 | pushout | `kit_median_error_tt_plain_pct` | 2.70 |
-| pushout | `kit_median_error_tt_constraints_pct` | 17.91 |
+| pushout | `kit_median_error_tt_constraints_pct` | 29.15 |
 | passfail | `kit_median_error_tt_plain_pct` | 2.70 |
-| passfail | `kit_median_error_tt_constraints_pct` | 31.39 |
+| passfail | `kit_median_error_tt_constraints_pct` | 29.41 |
 
 ## The kit's implied push-out
 
-At every entry of the kit's own constraint tables of each cell, one run puts D at the kit's value and judges it against the same baseline as our push-out search (the same output edge, a quarter period out). A flop that captures gives the CLK-to-QN degradation there, and one that does not capture is a fail. A latch's setup at its closing edge gives the D-to-Q degradation in the same way. Our push-out criterion sits at 5%, so a median near 5% would say the kit follows push-out, and a fail would say the kit's value is nearer the edge than pass-fail allows. The runs come from `build/pushout kit-implied` (`make kit-implied`).
+At every entry of the kit's own constraint tables of each cell, one run puts D at the kit's value and judges it against the same baseline as our push-out search (the same output edge, a quarter period out). A flop that captures gives the CLK-to-QN degradation there, and one that does not capture is a fail. A latch's setup at its closing edge gives the D-to-Q degradation in the same way. Our push-out criterion sits at 5%, so a median near 5% would say the kit follows push-out, and a fail would say the kit's value is nearer the edge than pass-fail allows. The runs come from `build/pushout kit-implied` (`make kit-implied`). A cell with side states has a line for each (GROUP when WHEN), run in that state against the kit's table of the same condition.
 
-| cell | group | entries | captured | degradation, lower quartile (%) | median (%) | upper quartile (%) | fails to capture |
-|---|---|---|---|---|---|---|---|
-| DFFHQNx1_ASAP7_75t_R | setup_rising.D.rise | 49 | 44 | 0.66 | 7.12 | 12.56 | 160:40, 160:160, 320:10, 320:40, 320:160 |
-| DFFHQNx1_ASAP7_75t_R | setup_rising.D.fall | 49 | 49 | 6.55 | 8.77 | 11.98 | none |
-| DFFHQNx1_ASAP7_75t_R | hold_rising.D.rise | 49 | 40 | -0.09 | 0.60 | 2.51 | 5:160, 5:320, 10:160, 10:320, 20:160, 20:320, 40:320, 80:320, 160:320 |
-| DFFHQNx1_ASAP7_75t_R | hold_rising.D.fall | 49 | 39 | 9.05 | 9.89 | 10.89 | 5:160, 5:320, 10:80, 10:160, 10:320, 20:160, 20:320, 40:320, 80:320, 160:320 |
-| DFFLQNx2_ASAP7_75t_L | setup_falling.D.rise | 49 | 43 | 8.17 | 9.53 | 11.07 | 320:5, 320:10, 320:20, 320:40, 320:80, 320:160 |
-| DFFLQNx2_ASAP7_75t_L | setup_falling.D.fall | 49 | 45 | 1.03 | 3.15 | 5.05 | 5:320, 10:320, 20:320, 80:320 |
-| DFFLQNx2_ASAP7_75t_L | hold_falling.D.rise | 49 | 49 | 3.36 | 4.13 | 5.49 | none |
-| DFFLQNx2_ASAP7_75t_L | hold_falling.D.fall | 49 | 47 | 1.66 | 3.94 | 6.89 | 160:320, 320:20 |
-| DHLx1_ASAP7_75t_SL | setup_falling.D.rise | 49 | 32 | 4.72 | 7.00 | 9.07 | 40:20, 40:320, 80:80, 160:5, 160:10, 160:20, 160:40, 160:80, 160:160, 160:320, 320:5, 320:10, 320:20, 320:40, 320:80, 320:160, 320:320 |
-| DHLx1_ASAP7_75t_SL | setup_falling.D.fall | 49 | 47 | -2.15 | -0.02 | 6.58 | 5:40, 40:10 |
+| cell | group | entries | captured | degradation, lower quartile (%) | median (%) | upper quartile (%) | fails to capture | simulator error |
+|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | setup_rising.D.rise | 49 | 43 | 0.50 | 6.81 | 11.91 | 160:40, 160:160, 320:10, 320:20, 320:40, 320:160 | none |
+| DFFHQNx1_ASAP7_75t_R | setup_rising.D.fall | 49 | 49 | 6.55 | 8.77 | 11.93 | none | none |
+| DFFHQNx1_ASAP7_75t_R | hold_rising.D.rise | 49 | 40 | -0.13 | 0.50 | 1.95 | 5:160, 5:320, 10:160, 10:320, 20:160, 20:320, 40:320, 80:320, 160:320 | none |
+| DFFHQNx1_ASAP7_75t_R | hold_rising.D.fall | 49 | 39 | 8.64 | 9.63 | 10.81 | 5:160, 5:320, 10:80, 10:160, 10:320, 20:160, 20:320, 40:320, 80:320, 160:320 | none |
+| DFFLQNx2_ASAP7_75t_L | setup_falling.D.rise | 49 | 43 | 8.17 | 9.53 | 11.07 | 320:5, 320:10, 320:20, 320:40, 320:80, 320:160 | none |
+| DFFLQNx2_ASAP7_75t_L | setup_falling.D.fall | 49 | 45 | 1.03 | 3.15 | 5.05 | 5:320, 10:320, 20:320, 80:320 | none |
+| DFFLQNx2_ASAP7_75t_L | hold_falling.D.rise | 49 | 49 | 3.36 | 4.13 | 5.49 | none | none |
+| DFFLQNx2_ASAP7_75t_L | hold_falling.D.fall | 49 | 47 | 1.66 | 3.94 | 6.89 | 160:320, 320:20 | none |
+| DHLx1_ASAP7_75t_SL | setup_falling.D.rise | 49 | 32 | 4.72 | 7.00 | 9.07 | 40:20, 40:320, 80:80, 160:5, 160:10, 160:20, 160:40, 160:80, 160:160, 160:320, 320:5, 320:10, 320:20, 320:40, 320:80, 320:160, 320:320 | none |
+| DHLx1_ASAP7_75t_SL | setup_falling.D.fall | 49 | 47 | -2.15 | -0.02 | 6.58 | 5:40, 40:10 | none |
+| SDFHx1_ASAP7_75t_R | setup_rising.D.rise when !SE & SI | 49 | 47 | 1.60 | 10.25 | 12.61 | 320:40, 320:80 | none |
+| SDFHx1_ASAP7_75t_R | setup_rising.D.rise when !SE & !SI | 49 | 42 | 5.68 | 9.19 | 12.20 | 320:20, 320:40 | 10:160, 80:320, 160:10, 320:80, 320:320 |
+| SDFHx1_ASAP7_75t_R | setup_rising.D.fall when !SE & SI | 49 | 49 | 8.60 | 9.94 | 17.80 | none | none |
+| SDFHx1_ASAP7_75t_R | setup_rising.D.fall when !SE & !SI | 49 | 45 | 6.41 | 11.78 | 14.29 | 320:5, 320:10, 320:20, 320:40 | none |
+| SDFHx1_ASAP7_75t_R | hold_rising.D.rise when !SE & SI | 49 | 41 | 1.47 | 2.10 | 3.44 | 5:160, 5:320, 10:160, 10:320, 20:320, 40:320, 80:160, 80:320 | none |
+| SDFHx1_ASAP7_75t_R | hold_rising.D.rise when !SE & !SI | 49 | 42 | 1.22 | 1.64 | 2.49 | 5:320, 10:320, 20:320, 40:160, 40:320, 80:320, 160:320 | none |
+| SDFHx1_ASAP7_75t_R | hold_rising.D.fall when !SE & SI | 49 | 31 | 13.67 | 18.07 | 49.93 | 5:80, 5:160, 5:320, 10:40, 10:80, 10:160, 10:320, 20:40, 20:80, 20:160, 20:320, 40:80, 40:160, 40:320, 80:160, 80:320, 160:320, 320:320 | none |
+| SDFHx1_ASAP7_75t_R | hold_rising.D.fall when !SE & !SI | 49 | 29 | 12.82 | 18.80 | 25.64 | 5:160, 5:320, 10:80, 10:160, 10:320, 20:40, 20:80, 20:160, 20:320, 40:10, 40:40, 40:80, 40:160, 40:320, 80:80, 80:160, 80:320, 160:160, 160:320, 320:320 | none |
 
 A latch's hold has no output edge. Its figure is the glitch on the held output at the kit's value, less the baseline's glitch, as a share of the supply swing. The push-out limit is 5% of the swing. A fail means that the output did not hold its value.
 
-| cell | group | entries | held | glitch over the baseline's, lower quartile (% of swing) | median (% of swing) | upper quartile (% of swing) | fails to capture |
-|---|---|---|---|---|---|---|---|
-| DHLx1_ASAP7_75t_SL | hold_falling.D.rise | 49 | 49 | 0.99 | 1.49 | 3.08 | none |
-| DHLx1_ASAP7_75t_SL | hold_falling.D.fall | 49 | 49 | 3.40 | 5.22 | 7.15 | none |
+| cell | group | entries | held | glitch over the baseline's, lower quartile (% of swing) | median (% of swing) | upper quartile (% of swing) | fails to capture | simulator error |
+|---|---|---|---|---|---|---|---|---|
+| DHLx1_ASAP7_75t_SL | hold_falling.D.rise | 49 | 49 | 0.99 | 1.49 | 3.08 | none | none |
+| DHLx1_ASAP7_75t_SL | hold_falling.D.fall | 49 | 49 | 3.40 | 5.22 | 7.15 | none | none |

@@ -34,6 +34,27 @@ TEST_F(ScanFlopDelayMiss, DCapturedWithSiLowRunsAt20PsAnd1p44Ff) {
   EXPECT_FALSE(run.error) << run.reason;
 }
 
+// SDFHx1 CLK to QN with SI captured (!D & SE), at the unseen point of clock slew 6.667 ps and
+// 30.72 fF: ngspice stops with "timestep too small" on vse#branch, the held SE source, at 1.083 ns
+// of the 3.906 ns run, in the session and in batch. The study met it there and at 66.67 ps / 1.2 fF,
+// so the delay arc's unseen points miss and the arc is left out of both libraries.
+TEST_F(ScanFlopDelayMiss, SiCapturedRunsAt6p667PsAnd30p72Ff) {
+  kit_environment();
+  CellContext context = load_cell_context(std::string(PROJECT_ROOT) + "/cells/SDFHx1_ASAP7_75t_R.toml");
+  Runner runner(context.setup, context.thresholds, file("runs.sqlite"));
+  const ArcConfig* arc = nullptr;
+  for (const ArcConfig& item : context.cell.arcs)
+    if (item.kind == "delay") arc = &item;
+  ASSERT_NE(arc, nullptr);
+  const SideState* side = nullptr;
+  for (const SideState& item : arc->sides)
+    if (item.when == "!D & SE") side = &item;
+  ASSERT_NE(side, nullptr);
+  DelayPoint point = delay_point(context, *arc, 20.0 / 3.0, 30.72, side);
+  RunFigures run = runner.run(point.spec);
+  EXPECT_FALSE(run.error) << run.reason;
+}
+
 }  // namespace
 }  // namespace pl
 
@@ -43,8 +64,9 @@ namespace {
 // SDFHx1 setup with D rising and SI low at 10 ps / 160 ps: in the session the baseline run stops with
 // "timestep too small" at 572.9 ps on internal node n_m2_g, near the test edge, while batch ngspice
 // finishes the same standalone deck. Batch fails the same way when the deck's PWL sources are set
-// again by alter before tran, as the session sets them. The study met the failure at 5 ps / 320 ps
-// and 80 ps / 320 ps too, so the table has three entries without value.
+// again by alter before tran, as the session sets them. The study met the failure in the baselines at
+// 5 ps / 320 ps and 80 ps / 320 ps too, and at an offset at five more entries, so the table has eight
+// entries without value.
 class ScanFlopSetupMiss : public FolderTest {};
 
 TEST_F(ScanFlopSetupMiss, DRiseWithSiLowBaselineRunsAt10And160) {

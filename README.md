@@ -95,8 +95,8 @@ DFFHQNx1_ASAP7_75t_R is characterised under both criteria. At a data slew of 20 
 
 | figure | value | command |
 |---|---|---|
-| sign-off of the push-out library, three cells | SIGNOFF PASS, with the planted baseline fault and the latch fault caught | `signoff run signoff/pushout.toml` (in `make test`) |
-| sign-off of the pass-fail library, three cells | SIGNOFF PASS, with the planted latch fault caught | `signoff run signoff/passfail.toml` (in `make test`) |
+| sign-off of the push-out library, four cells | SIGNOFF PASS, with the planted baseline fault and the latch fault caught | `signoff run signoff/pushout.toml` (in `make test`) |
+| sign-off of the pass-fail library, four cells | SIGNOFF PASS, with the planted latch fault caught | `signoff run signoff/passfail.toml` (in `make test`) |
 | median error of delays and slews against the kit, DFFHQNx1 alone | 3.97% | signoff's `kit_median_error_tt_plain_pct`, when the libraries held DFFHQNx1 alone (commit 00f18f1) |
 | median error of constraints against the kit, push-out, DFFHQNx1 alone | 22.69% | signoff's `kit_median_error_tt_constraints_pct`, when the libraries held DFFHQNx1 alone (commit 00f18f1) |
 | median error of constraints against the kit, pass-fail, DFFHQNx1 alone | 34.93% | signoff's `kit_median_error_tt_constraints_pct`, when the libraries held DFFHQNx1 alone (commit 00f18f1) |
@@ -105,7 +105,7 @@ DFFHQNx1_ASAP7_75t_R is characterised under both criteria. At a data slew of 20 
 | unseen points, worst error of a written table | 0.86 ps (constraints), 1.14 ps (cell_fall at 213 ps slew, 3.84 fF) | `make` (the unseen jobs and `reports/accuracy.md`) |
 | unseen points, push-out setup with D falling | 3.20 ps at 13.3 ps / 106.7 ps, left out; the guard moved none of the 288 push-out constraint points | `make` (the unseen jobs, measured again with the guard) and `reports/accuracy.md` |
 | push-out setup with D falling at a data slew of 5 ps, clock slews 80 to 120 ps | hump maximum 4.748% to 5.399%; 5% crossings -11.85 ps (80), -13.41 ps (90), -1.40, -8.76 and -14.73 ps (100), -0.38, -13.53 and -15.42 ps (110), +0.23 ps (120); last capture -20.38 to -26.88 ps | `make plots` (`reports/degradation.md`, `reports/degradation.png`) |
-| kit's implied push-out, median per table | setup D rising 7.12%, setup D falling 8.77%, hold D rising 0.60%, hold D falling 9.89%; 24 of 196 kit entries fail to capture | `make kit-implied`, then `make kit-report` |
+| kit's implied push-out, median per table | setup D rising 6.81%, setup D falling 8.77%, hold D rising 0.50%, hold D falling 9.63%; 25 of 196 kit entries fail to capture. The runs were made again with the measuring code of the scan flop's study, and the figures before were 7.12%, 8.77%, 0.60% and 9.89% with 24 fails | `make kit-implied`, then `make kit-report` |
 | replay of every push-out entry in batch ngspice | 231 of 231 pass, degradation 4.508% to 5.000% | `make` (target `replay-all`) |
 
 DFFLQNx2_ASAP7_75t_L, the falling-edge flop, is characterised under both criteria, and every one of its tables passes every gate, so both libraries hold all of its arcs. Its ledgers were measured again from an empty cache by the tool of measure hash a5f5c14d, with the step cap by measured edges and the warm brackets, and each of its 428 constraint entries lies within 0.42 ps of the value that the tool before measured. At a data slew of 20 ps and a clock slew of 40 ps (D rising), its setup is -3.52 ps under push-out and -11.37 ps under pass-fail, where the kit's library gives -6.09 ps. Refinement added a slew of 240 ps to the clock axis of three tables and to both axes of the push-out setup with D rising. No entry of the cell is a cliff entry, and the linear reference finds no ill-conditioned entry.
@@ -133,6 +133,20 @@ DHLx1_ASAP7_75t_SL, the latch, is characterised under both criteria. The pass-fa
 | kit medians per table (push-out / pass-fail) | setup D rising -, 20.3%; setup D falling 18.3%, 24.9%; hold D rising 13.5%, 57.3%; hold D falling 17.7%, 114.0%; CLK-to-Q cell_rise 3.0%, cell_fall 4.1%; D-to-Q cell_rise 2.6%, cell_fall 1.8% | both `signoff run`s of `make test`, then `make kit-report` (`reports/kit_comparison.md`) |
 | the latch fault (setup written as `setup_rising`) | caught in both libraries. Pass-fail: the stated setup_rising has no failing offset down to -100 ps, against the written -0.59 ps (D rising) and 8.11 ps (D falling). Push-out: the stated setup_rising with D falling re-measures to -6.54 ps against the written 8.11 ps, and the library no longer states the setup_falling table | `signoff run signoff/passfail.toml` and `signoff run signoff/pushout.toml`, fault `latch_setup_edge` (`make latch-fault-check LATCH_CRITERION=...` on the patched copy) |
 
-With the three cells in the libraries, signoff's median error against the kit is 2.70% for delays and slews, and 17.91% (push-out) and 31.39% (pass-fail) for constraints (both `signoff run`s of `make test`). The delays and slews of DFFLQNx2 moved with the step cap of its delay runs, by 0.1 to 0.2 points of median error per table. `reports/kit_comparison.md` gives each cell's medians by table.
+SDFHx1_ASAP7_75t_R, the scan flop, is characterised for its D pin under both criteria, in each of D's two side states (`!SE & SI` and `!SE & !SI`). Each written table has a conditional `timing ()` group per side state with its `when` and `sdf_cond`, and an unconditioned group that takes the larger side state at every entry. The pass-fail library holds the setup and hold of D falling, and the push-out library the hold of D falling. Every other set is left out and stands on `signoff/pending` with its measured error. Most of the losses are ngspice's: runs with SI low, and the CLK to QN run with SI captured, stop with "timestep too small" on an internal node or on a held pin's source (setup D rising, 8 entries without value; hold D rising, one reference; CLK to QN, 2 of 72 unseen points), in the session and in batch. The cell therefore has no CLK to QN arc in either library yet, although every grid point of both of its side states has a value and the two lie within 0.12 ps of each other. Push-out setup with D falling misses on its own terms: refinement asks for 5 points past the shipped grid on the clock axis, and with SI low bisection lies 17.69 ps from the reference at 20 ps / 160 ps. At a data slew of 20 ps and a clock slew of 40 ps, the setup with D falling is 14.57 ps (SI high) and 9.11 ps (SI low) under push-out and 4.82 and 1.16 ps under pass-fail, where the kit gives 6.82 and 6.04 ps. SI high sets the setup with D falling at every entry. Under pass-fail SI low sets the hold with D falling at every entry, and under push-out the two states set it at 31 and 33 of its 64 entries. On the hold tables the two side states lie within 1.7 ps of each other.
+
+| figure (SDFHx1_ASAP7_75t_R) | value | command |
+|---|---|---|
+| sign-off of both libraries, four cells | SIGNOFF PASS (push-out: 7 passed, faults 2 of 2; pass-fail: 7 passed, faults 1 of 1) | `signoff run signoff/pushout.toml` and `signoff run signoff/passfail.toml` (in `make test`) |
+| kit medians per written table (push-out / pass-fail), unconditioned, `!SE & SI`, `!SE & !SI` | hold D falling: 46.8%, 51.5%, 51.0% / 23.5%, 24.5%, 23.0%; setup D falling: - / 37.0%, 36.5%, 31.1% | both `signoff run`s of `make test`, then `make kit-report` (`reports/kit_comparison.md`) |
+| bisection against the linear reference, worst per table (push-out / pass-fail) | setup D falling -0.97 ps (SI high), -17.69 ps (SI low, left out) / -0.96, -0.98 ps; setup D rising -0.92, -0.99 ps / -0.96, -0.98 ps, 8 entries without reference; hold D rising -0.96, -0.93 ps / -0.95, -0.97 ps, one entry without reference; hold D falling -0.90, -0.98 ps / -0.92, -0.95 ps | `make` (the reference sweeps and `reports/accuracy.md`) |
+| unseen points, worst error per table (push-out / pass-fail) | setup D falling 7.89 and 8.75 ps (left out) / 0.55 ps; setup D rising 0.63 ps with SI high, none with SI low / 0.70 ps; hold D rising 0.39 ps / 0.39 ps; hold D falling 0.55 ps / 0.55 ps; CLK to QN 1.15 ps (cell_fall), 2 of 72 points without a direct value | `make` (the unseen jobs and `reports/accuracy.md`) |
+| `!SE & SI` minus `!SE & !SI`, median and range | setup D falling +4.17 ps (+0.86 to +5.89) / +2.98 ps (+1.15 to +4.39); setup D rising +0.43 ps / +0.42 ps; hold D rising -0.16 ps / -0.13 ps; hold D falling -0.01 ps (-1.02 to +0.38) / -1.00 ps (-1.69 to -0.24); CLK to QN, D captured minus SI captured, at most +0.12 ps | `make` (`reports/accuracy.md`, section "Side states") |
+| kit's implied push-out, median per table (SI high / SI low) | setup D rising 10.25% / 9.19%; setup D falling 9.94% / 11.78%; hold D rising 2.10% / 1.64%; hold D falling 18.07% / 18.80%; 61 of 392 kit entries fail to capture and 5 end in a simulator error | `make kit-implied`, then `make kit-report` |
+| replay of the push-out entries in batch ngspice | hold D rising 112 of 112, hold D falling 128 of 128 and setup D falling 144 of 144 pass, degradation 4.506% to 5.020%; setup D rising stopped at its entries without value after 66 passes | `make -k replay-all CELLS=SDFHx1_ASAP7_75t_R` |
+| the 5/5 entry of every D table in both side states, from an empty cache | equal to the ledger in all 16 cases (difference below 0.0001 ps) | `make sample` (in `make test`) |
+| the study on 8 cores | 324.5 min over three runs of one command, of which the first started from an empty cache | `make -j8 -k CELLS=SDFHx1_ASAP7_75t_R ledger unseen kit-implied lib/pushout/SDFHx1_ASAP7_75t_R.lib lib/passfail/SDFHx1_ASAP7_75t_R.lib replay-all` (`reports/benchmark.md`) |
+
+With the four cells in the libraries, signoff's median error against the kit is 2.70% for delays and slews, and 29.15% (push-out) and 29.41% (pass-fail) for constraints (both `signoff run`s of `make test`). SDFHx1 adds no delay or slew, and its hold with D falling lies 6 to 7 ps above the kit's under push-out, which lifts the push-out figure from the 17.91% of the three cells before it. The delays and slews of DFFLQNx2 moved with the step cap of its delay runs, by 0.1 to 0.2 points of median error per table. `reports/kit_comparison.md` gives each cell's medians by table.
 
 `reports/accuracy.md` gives every table's reference difference, unseen error and inserted points. `reports/kit_comparison.md` breaks the comparison with the kit down by table and gives the kit's implied push-out, and `reports/benchmark.md` gives the cost of bisection, reference and unseen entries, the whole study on 8 cores and `make test` on two cores. Each names the commands that made it.

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <stdexcept>
 #include <string>
 
 #include "search/constraint.h"
@@ -15,22 +16,35 @@ namespace {
 // "timestep too small" at 0.737 ps on internal node n_m14_g, in the session as in batch, at 7 of
 // the 49 grid points (slews of 20 ps and more, mostly at 1.44 fF). With SI high every grid point
 // runs, so the cell's delay arc captures D with SI high.
-class ScanFlopDelayMiss : public FolderTest {};
+class ScanFlopDelayMiss : public FolderTest {
+ protected:
+  static CellContext scan_flop() {
+    kit_environment();
+    return load_cell_context(std::string(PROJECT_ROOT) + "/cells/SDFHx1_ASAP7_75t_R.toml");
+  }
+
+  // One run of the cell's delay arc in the given side state
+  RunFigures delay_run(const CellContext& context, const SideState& side, double clock_slew, double load) {
+    Runner runner(context.setup, context.thresholds, file("runs.sqlite"));
+    const ArcConfig& arc = delay_arc(context);
+    DelayPoint point = delay_point(context, arc, clock_slew, load, &side);
+    return runner.run(point.spec);
+  }
+
+  static const ArcConfig& delay_arc(const CellContext& context) {
+    for (const ArcConfig& item : context.cell.arcs)
+      if (item.kind == "delay") return item;
+    throw std::runtime_error("SDFHx1 has no delay arc");
+  }
+};
 
 TEST_F(ScanFlopDelayMiss, DCapturedWithSiLowRunsAt20PsAnd1p44Ff) {
-  kit_environment();
-  CellContext context = load_cell_context(std::string(PROJECT_ROOT) + "/cells/SDFHx1_ASAP7_75t_R.toml");
-  Runner runner(context.setup, context.thresholds, file("runs.sqlite"));
-  const ArcConfig* arc = nullptr;
-  for (const ArcConfig& item : context.cell.arcs)
-    if (item.kind == "delay") arc = &item;
-  ASSERT_NE(arc, nullptr);
-  SideState side = arc->sides.front();
+  CellContext context = scan_flop();
+  SideState side = delay_arc(context).sides.front();
   side.when = "!SE & !SI";
   side.levels = {{"SE", false}, {"SI", false}};
   side.drive = "D";
-  DelayPoint point = delay_point(context, *arc, 20, 1.44, &side);
-  RunFigures run = runner.run(point.spec);
+  RunFigures run = delay_run(context, side, 20, 1.44);
   EXPECT_FALSE(run.error) << run.reason;
 }
 
@@ -39,19 +53,12 @@ TEST_F(ScanFlopDelayMiss, DCapturedWithSiLowRunsAt20PsAnd1p44Ff) {
 // of the 3.906 ns run, in the session and in batch. The study met it there and at 66.67 ps / 1.2 fF,
 // so the delay arc's unseen points miss and the arc is left out of both libraries.
 TEST_F(ScanFlopDelayMiss, SiCapturedRunsAt6p667PsAnd30p72Ff) {
-  kit_environment();
-  CellContext context = load_cell_context(std::string(PROJECT_ROOT) + "/cells/SDFHx1_ASAP7_75t_R.toml");
-  Runner runner(context.setup, context.thresholds, file("runs.sqlite"));
-  const ArcConfig* arc = nullptr;
-  for (const ArcConfig& item : context.cell.arcs)
-    if (item.kind == "delay") arc = &item;
-  ASSERT_NE(arc, nullptr);
+  CellContext context = scan_flop();
   const SideState* side = nullptr;
-  for (const SideState& item : arc->sides)
+  for (const SideState& item : delay_arc(context).sides)
     if (item.when == "!D & SE") side = &item;
   ASSERT_NE(side, nullptr);
-  DelayPoint point = delay_point(context, *arc, 20.0 / 3.0, 30.72, side);
-  RunFigures run = runner.run(point.spec);
+  RunFigures run = delay_run(context, *side, 20.0 / 3.0, 30.72);
   EXPECT_FALSE(run.error) << run.reason;
 }
 

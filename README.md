@@ -146,6 +146,7 @@ SDFHx1_ASAP7_75t_R, the scan flop, is characterised for its D pin under both cri
 | replay of the push-out entries in batch ngspice | hold D rising 112 of 112, hold D falling 128 of 128 and setup D falling 144 of 144 pass, degradation 4.506% to 5.020%; setup D rising stopped at its entries without value after 66 passes | `make -k replay-all CELLS=SDFHx1_ASAP7_75t_R` |
 | the 5/5 entry of every D table in both side states, from an empty cache | equal to the ledger in all 16 cases (difference below 0.0001 ps) | `make sample` (in `make test`) |
 | the study on 8 cores | 324.5 min over three runs of one command, of which the first started from an empty cache | `make -j8 -k CELLS=SDFHx1_ASAP7_75t_R ledger unseen kit-implied lib/pushout/SDFHx1_ASAP7_75t_R.lib lib/passfail/SDFHx1_ASAP7_75t_R.lib replay-all` (`reports/benchmark.md`) |
+| `make test` on two cores with the four cells, build included | 29.3 min (commit 71182b5) | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone (`reports/benchmark.md`) |
 
 With the four cells in the libraries, signoff's median error against the kit is 2.70% for delays and slews, and 29.15% (push-out) and 29.41% (pass-fail) for constraints (both `signoff run`s of `make test`). SDFHx1 adds no delay or slew, and its hold with D falling lies 6 to 7 ps above the kit's under push-out, which lifts the push-out figure from the 17.91% of the three cells before it. The delays and slews of DFFLQNx2 moved with the step cap of its delay runs, by 0.1 to 0.2 points of median error per table. `reports/kit_comparison.md` gives each cell's medians by table.
 

@@ -15,7 +15,8 @@ namespace {
 // SDFHx1 CLK to QN with D captured and SI low (SE, SI and CLK low at the start): ngspice stops with
 // "timestep too small" at 0.737 ps on internal node n_m14_g, in the session as in batch, at 7 of
 // the 49 grid points (slews of 20 ps and more, mostly at 1.44 fF). With SI high every grid point
-// runs, so the cell's delay arc captures D with SI high.
+// runs, so the cell's delay arc captures D with SI high. Batch ngspice finishes the failing decks of
+// this file once abstol=1e-10 is added to their .option line.
 class ScanFlopDelayMiss : public FolderTest {
  protected:
   static CellContext scan_flop() {

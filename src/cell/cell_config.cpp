@@ -518,7 +518,117 @@ std::vector<SideState> read_side_states(const std::string& path, const CellConfi
   return sides;
 }
 
+// The pulse-width tables of the storage clock, each side state a product of every data input's level
+PulseConfig read_pulse(const std::string& path, const CellConfig& cell, const toml::table& table) {
+  int table_line = line_of(table);
+  std::string where = " in [[pulse]] at line " + std::to_string(table_line);
+  Fields fields(path, table, where, table_line);
+  fields.only({"pin", "data_pin", "widths", "side"});
+  PulseConfig pulse;
+  pulse.line = table_line;
+  pulse.pin = fields.text("pin");
+  pulse.data_pin = fields.text("data_pin");
+  if (pulse.pin != cell.storage_clock.pin)
+    throw input_error(path, fields.line("pin"),
+                      "pin " + pulse.pin + " is not the storage clock " + cell.storage_clock.pin + where);
+  if (!std::any_of(cell.pins.begin(), cell.pins.end(), [&](const PinConfig& p) { return p.name == pulse.data_pin; }) ||
+      cell.pin(pulse.data_pin).direction != "input" || cell.pin(pulse.data_pin).clock)
+    throw input_error(path, fields.line("data_pin"), "data_pin " + pulse.data_pin + " is not a data input" + where);
+
+  bool latch = cell.storage == "latch";
+  // A latch captures only while open: the pulse that opens it
+  std::string opening = cell.storage_clock.falling ? "high" : "low";
+  std::set<std::string> widths;
+  for (const std::string& width : fields.texts("widths")) {
+    if (width != "high" && width != "low")
+      throw input_error(path, fields.line("widths"), "width '" + width + "' is neither high nor low" + where);
+    if (!widths.insert(width).second)
+      throw input_error(path, fields.line("widths"), "width '" + width + "' is given twice" + where);
+    if (latch && width != opening)
+      throw input_error(path, fields.line("widths"),
+                        "a latch captures nothing while closed, so it has no " + width + " pulse table" + where);
+    pulse.widths.push_back(width);
+  }
+  if (pulse.widths.empty()) throw input_error(path, fields.line("widths"), "widths is empty" + where);
+
+  std::vector<std::string> inputs;
+  for (const PinConfig& pin : cell.pins)
+    if (pin.direction == "input" && !pin.clock) inputs.push_back(pin.name);
+  std::set<std::string> seen;
+  for (const toml::table* side_table : fields.tables("side")) {
+    int line = line_of(*side_table);
+    std::string side_where = " in [[pulse.side]] at line " + std::to_string(line);
+    Fields side_fields(path, *side_table, side_where, line);
+    side_fields.only({"when", "sdf_cond"});
+    SideState side;
+    side.when = side_fields.text("when");
+    side.sdf_cond = side_fields.text("sdf_cond");
+    side.line = line;
+    side.drive = pulse.data_pin;
+    int when_line = side_fields.line("when");
+    if (side.sdf_cond.find('"') != std::string::npos)
+      throw input_error(path, side_fields.line("sdf_cond"), "sdf_cond contains a quote" + side_where);
+    BoolExpr expr;
+    try {
+      expr = BoolExpr::parse(side.when);
+    } catch (const std::invalid_argument& failure) {
+      throw input_error(path, when_line, "when: " + std::string(failure.what()) + side_where);
+    }
+    auto literals = expr.product();
+    if (!literals)
+      throw input_error(path, when_line,
+                        "when \"" + side.when + "\" is not one product of pin levels such as \"D & !SE\"" + side_where);
+    std::map<std::string, bool> levels;
+    for (const auto& [pin, high] : *literals) {
+      if (std::find(inputs.begin(), inputs.end(), pin) == inputs.end())
+        throw input_error(path, when_line,
+                          "when \"" + side.when + "\" names " + pin + ", which is not a data input" + side_where);
+      if (!levels.emplace(pin, high).second)
+        throw input_error(path, when_line, "when \"" + side.when + "\" sets pin " + pin + " twice" + side_where);
+    }
+    for (const std::string& pin : inputs)
+      if (!levels.count(pin))
+        throw input_error(path, when_line,
+                          "when \"" + side.when + "\" does not set input " + pin +
+                              "; a pulse's side state sets every input but the clock" + side_where);
+    std::map<std::string, bool> opposite = levels;
+    opposite[pulse.data_pin] = !levels[pulse.data_pin];
+    bool next = false, stored = false;
+    try {
+      next = cell.next_state_level(levels);
+      stored = cell.next_state_level(opposite);
+    } catch (const std::invalid_argument& failure) {
+      throw input_error(path, when_line,
+                        "when \"" + side.when + "\": the next state has " + std::string(failure.what()) + side_where);
+    }
+    if (next == stored)
+      throw input_error(path, when_line,
+                        "under when \"" + side.when + "\" pin " + pulse.data_pin +
+                            " has no effect on the next state (" + (next ? "1" : "0") +
+                            " at either level), so no run can move the output" + side_where);
+    if (sdf_levels(side.sdf_cond) != std::optional<std::map<std::string, bool>>(levels))
+      throw input_error(path, side_fields.line("sdf_cond"),
+                        "sdf_cond \"" + side.sdf_cond + "\" does not name the levels of when \"" + side.when +
+                            "\" as terms such as D == 1'b1 joined by &&" + side_where);
+    for (const PinConfig& pin : cell.pins)
+      if (levels.count(pin.name)) side.levels.push_back({pin.name, levels[pin.name]});
+    if (!seen.insert(side.label()).second)
+      throw input_error(path, when_line, "side state \"" + side.when + "\" is given twice" + side_where);
+    pulse.sides.push_back(side);
+  }
+  return pulse;
+}
+
 }  // namespace
+
+std::string PulseConfig::group(const std::string& width) const { return "min_pulse_width." + pin + "." + width; }
+
+std::vector<std::string> CellConfig::pulse_groups() const {
+  std::vector<std::string> list;
+  for (const PulseConfig& pulse : pulses)
+    for (const std::string& width : pulse.widths) list.push_back(pulse.group(width));
+  return list;
+}
 
 CellConfig read_cell_config(const std::string& path) {
   toml::table document = parse(path);
@@ -528,7 +638,7 @@ CellConfig read_cell_config(const std::string& path) {
   // Top level
   Fields top(path, document, "", 0);
   top.only({"name", "flavour", "netlist", "liberty", "lef", "output", "output_inverted",
-            "nominal_delay_ps", "storage", "pin", "arc"});
+            "nominal_delay_ps", "storage", "pin", "arc", "pulse"});
   cell.name = top.text("name");
   cell.flavour = top.word("flavour", {"RVT", "LVT", "SLVT", "SRAM"});
   cell.netlist = top.text("netlist");
@@ -710,6 +820,13 @@ CellConfig read_cell_config(const std::string& path) {
     }
     arc.sides = read_side_states(path, cell, arc, *table, where);
     cell.arcs.push_back(arc);
+  }
+
+  // Pulse widths of the storage clock
+  if (top.find("pulse")) {
+    for (const toml::table* table : top.tables("pulse")) cell.pulses.push_back(read_pulse(path, cell, *table));
+    if (cell.pulses.size() > 1)
+      throw input_error(path, cell.pulses[1].line, "a cell has one [[pulse]] table, for its storage clock");
   }
 
   // Each group is one ledger part, so two arcs must never share one.

@@ -63,6 +63,19 @@ struct ArcConfig {
   std::vector<SideState> sides;  // empty where the cell has no input besides the clock and the pin
 };
 
+// The clock's minimum pulse width: one table a pulse (high, low) and side state. Each side state sets
+// every input but the clock; its data pin is set to the state's level a quarter period before the
+// pulse, and the opposite level is stored before it, so every run moves the output.
+struct PulseConfig {
+  std::string pin;                  // the storage clock
+  std::string data_pin;             // the input that moves before the pulse
+  std::vector<std::string> widths;  // "high" (rise_constraint), "low" (fall_constraint)
+  std::vector<SideState> sides;     // levels name every input but the clock; drive is data_pin
+  int line = 0;
+
+  std::string group(const std::string& width) const;  // min_pulse_width.CLK.high
+};
+
 // Pin and storing edge: the active edge of a flop, the closing edge of a latch
 struct StorageClock {
   std::string pin;
@@ -88,6 +101,7 @@ struct CellConfig {
   double nominal_delay_ps = 0;  // sizes the period and window only
   std::vector<PinConfig> pins;
   std::vector<ArcConfig> arcs;
+  std::vector<PulseConfig> pulses;  // none, or one for the storage clock
   BoolExpr next_state_expr;     // next_state, or a latch's data_in
 
   const PinConfig& pin(const std::string& name) const;
@@ -95,6 +109,7 @@ struct CellConfig {
   // moving the output
   bool idle_high() const;
   std::vector<std::string> groups() const;  // one ledger part each
+  std::vector<std::string> pulse_groups() const;  // min_pulse_width.CLK.high, ...: the pulse ledger's parts
   // Inputs that are neither a clock nor the arc's own pin or related pin: those a side state sets
   std::vector<std::string> side_pins(const ArcConfig& arc) const;
   // Level of the stored next state with the inputs at these levels (ff: next_state, latch: data_in)

@@ -18,7 +18,7 @@ APT_PACKAGES := cmake g++ make pkg-config patch ccache libsqlite3-dev libssl-dev
 	nlohmann-json3-dev libcli11-dev libgtest-dev libeigen3-dev
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h' -o -name '*.in') $(wildcard decks/*.sp) CMakeLists.txt
 
-.PHONY: all deps tool ledger unseen kit-implied libs test unit sample replay replay-all reference-ci unseen-ci \
+.PHONY: all deps tool ledger unseen kit-implied pulse libs test unit sample replay replay-all reference-ci unseen-ci \
 	accuracy-check signoff pending clean compare-tools merge-caches cluster-cache slurm-test
 
 all: libs replay-all kit-implied reports/accuracy.md $(if $(strip $(LAUNCH)),merge-caches)
@@ -44,9 +44,10 @@ $(TOOL): $(BUILD)/.deps $(SOURCES)
 $(BUILD)/groups.mk: $(TOOL) $(wildcard cells/*.toml)
 	@for cell in $(CELLS); do \
 	  echo "GROUPS_$$cell := $$($(TOOL) groups --cell cells/$$cell.toml | tr '\n' ' ')"; \
+	  echo "PULSE_GROUPS_$$cell := $$($(TOOL) pulse-groups --cell cells/$$cell.toml | tr '\n' ' ')"; \
 	done > $@
 
-ifneq ($(filter all ledger libs unseen kit-implied merge-caches,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all ledger libs unseen kit-implied merge-caches pulse,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/groups.mk
 endif
 
@@ -130,6 +131,46 @@ $(BUILD)/kit/$(1)/$(2).csv: $(TOOL) $(foreach criterion,$(CRITERIA),$(BUILD)/par
 	  2> $$(@:.csv=.progress)
 endef
 $(foreach cell,$(CELLS),$(foreach group,$(call constraint_groups,$(cell)),$(eval $(call kit_rules,$(cell),$(group)))))
+
+# Pulse widths of the clock: a ledger of their own beside each cell's ledger, with its references
+# and unseen points, all sharded as the constraint groups are
+PULSE_SHARDS := 1 2 3 4
+define pulse_rules
+$(BUILD)/pulse-parts/$(2)/$(1)/%.csv: $(TOOL) cells/$(1).toml
+	@mkdir -p $$(@D)
+	$(TOOL) pulse-characterise --cell cells/$(1).toml --criterion $(2) --group $$* --refine --cache $(CACHE) \
+	  --out $$@ 2> $$(@:.csv=.progress)
+
+ledger/$(2)/$(1).pulse.csv: $$(foreach group,$$(PULSE_GROUPS_$(1)),$(BUILD)/pulse-parts/$(2)/$(1)/$$(group).csv \
+    $$(foreach shard,$(PULSE_SHARDS),$(BUILD)/pulse-reference/$(1)/$$(group)/$$(shard).csv))
+	$(TOOL) pulse-join --cell cells/$(1).toml --criterion $(2) --out $$@ \
+	  --references $$(filter $(BUILD)/pulse-reference/%,$$^) -- $$(filter $(BUILD)/pulse-parts/%,$$^)
+
+ledger/$(2)/$(1).pulse.unseen.csv: ledger/$(2)/$(1).pulse.csv \
+    $$(foreach group,$$(PULSE_GROUPS_$(1)),$$(foreach shard,$(PULSE_SHARDS),$(BUILD)/pulse-unseen/$(2)/$(1)/$$(group)/$$(shard).csv))
+	$(TOOL) pulse-unseen-join --cell cells/$(1).toml --ledger $$< --out $$@ $$(filter $(BUILD)/pulse-unseen/%,$$^)
+endef
+$(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(eval $(call pulse_rules,$(cell),$(criterion)))))
+
+define pulse_reference_rules
+$(BUILD)/pulse-reference/$(1)/$(2)/%.csv: $(TOOL) $(foreach criterion,$(CRITERIA),$(BUILD)/pulse-parts/$(criterion)/$(1)/$(2).csv)
+	@mkdir -p $$(@D)
+	$(TOOL) pulse-reference --cell cells/$(1).toml --group $(2) --shard $$*/$(words $(PULSE_SHARDS)) \
+	  --parts $(foreach criterion,$(CRITERIA),$(BUILD)/pulse-parts/$(criterion)/$(1)/$(2).csv) \
+	  --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+endef
+$(foreach cell,$(CELLS),$(foreach group,$(PULSE_GROUPS_$(cell)),$(eval $(call pulse_reference_rules,$(cell),$(group)))))
+
+define pulse_unseen_rules
+$(BUILD)/pulse-unseen/$(2)/$(1)/$(3)/%.csv: ledger/$(2)/$(1).pulse.csv $(TOOL)
+	@mkdir -p $$(@D)
+	$(TOOL) pulse-unseen --cell cells/$(1).toml --criterion $(2) --group $(3) --ledger $$< --points all \
+	  --shard $$*/$(words $(PULSE_SHARDS)) --cache $(CACHE) --out $$@ 2> $$(@:.csv=.progress)
+endef
+$(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(PULSE_GROUPS_$(cell)),\
+  $(eval $(call pulse_unseen_rules,$(cell),$(criterion),$(group))))))
+
+pulse: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).pulse.csv ledger/$(criterion)/$(cell).pulse.unseen.csv))
 
 # The job files of a cell go into the shared cache once all of its jobs have ended. Jobs run without
 # LAUNCH leave none, and a cluster job that can't hand its file back fails.

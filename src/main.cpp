@@ -35,6 +35,7 @@
 #include "common/shard.h"
 #include "common/progress.h"
 #include "search/runner.h"
+#include "pulse/commands.h"
 
 namespace {
 
@@ -1617,6 +1618,9 @@ int main(int argc, char** argv) {
   deck_command->add_option("--step-divisor", step_divisor);
   deck_command->add_option("--out", out)->required();
 
+  PulseCommands pulse_commands;
+  pulse_commands.add(app, cache);
+
   CLI11_PARSE(app, argc, argv);
   if (job_cache.empty() && !job_cache_dir.empty()) {
     std::fprintf(stderr, "pushout: --job-cache-dir needs --job-cache\n");
@@ -1624,6 +1628,7 @@ int main(int argc, char** argv) {
   }
   CacheFiles cache_files{cache, job_cache, job_cache_dir};
   try {
+    if (pulse_commands.chosen()) return pulse_commands.run(cache_files);
     if (*characterise_command) return characterise(cell, criterion, group, out, entries, cache_files, refine);
     if (*join_command) return join(cell, criterion, inputs, reference_parts, out);
     if (*tool_command) return tool_file(cell, criterion, ledger, tool);

@@ -42,8 +42,14 @@ std::string progress_line(const ProgressEntry& entry) {
   std::string name = heading(entry.cell, entry.job, entry.criterion, entry.group);
   check_heading(name, entry.cell, entry.job, entry.criterion, entry.group);
   std::string point = format_number("%g", entry.index_1) + ":" + format_number("%g", entry.index_2);
-  if (!std::isfinite(entry.index_1) || !std::isfinite(entry.index_2) || entry.index_1 <= 0 || entry.index_2 <= 0)
+  if (entry.one_axis) {
+    if (!std::isfinite(entry.index_1) || entry.index_1 <= 0 || entry.index_2 != 0)
+      fail(name, "one-axis entry " + point + " is not one positive number and 0");
+    point = format_number("%g", entry.index_1);
+  } else if (!std::isfinite(entry.index_1) || !std::isfinite(entry.index_2) || entry.index_1 <= 0 ||
+             entry.index_2 <= 0) {
     fail(name, "entry " + point + " is not two positive numbers");
+  }
   if (entry.total == 0) fail(name, "entry " + point + " of a total of 0");
   if (entry.done == 0 || entry.done > entry.total)
     fail(name, "entry " + point + " counted " + std::to_string(entry.done) + " of " + std::to_string(entry.total));

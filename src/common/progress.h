@@ -20,6 +20,7 @@ struct ProgressEntry {
   double seconds = 0;
   std::size_t done = 0;
   std::size_t total = 0;
+  bool one_axis = false;  // a pulse-width entry: index_1 alone, index_2 is 0
 };
 
 struct ProgressGroup {

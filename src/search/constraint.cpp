@@ -537,7 +537,7 @@ Search search_entry(EntryProbe& probe, ArcClass arc_class, Criterion criterion, 
 
   // Both ends of the search must behave before bisection
   bracket.pass_ps = period / 4;
-  bracket.fail_ps = -period / 4;
+  bracket.fail_ps = probe.far_offset_ps(period);
   auto quarter = judge(bracket.pass_ps, true);
   if (quarter.outcome != Outcome::Pass) {
     found.error = "error: quarter-period probe " + outcome_name(quarter.outcome) + " " + quarter.reason;

@@ -185,6 +185,8 @@ class EntryProbe {
   virtual Baseline baseline(int step_divisor, double fixed_period) = 0;
   virtual Judgement judge(double offset_ps, double period_ps, int step_divisor, Criterion criterion,
                           double reference, bool checking) = 0;
+  // The far end of the search, which must fail: a quarter period past the edge
+  virtual double far_offset_ps(double period_ps) const { return -period_ps / 4; }
   virtual int runs() const = 0;
   virtual int cache_hits() const = 0;
 };

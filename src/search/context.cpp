@@ -105,6 +105,23 @@ CellContext load_cell_context(const std::string& cell_toml) {
     index_2 = shipped.index_2;
     read = true;
   }
+
+  // Pulse widths: the kit's one-axis template over the clock's slew
+  if (!cell.pulses.empty()) {
+    for (const auto& [name, table] : header.templates)
+      if (table.group == "lu_table_template" && table.variables.size() == 1 &&
+          table.variables[0] == "constrained_pin_transition" && table.indices.size() == 1) {
+        if (!context.pulse_template.empty())
+          throw InputError(header.path + ": two lu_table_templates over constrained_pin_transition alone, " +
+                           context.pulse_template + " and " + name);
+        context.pulse_template = name;
+        context.pulse_index = table.indices[0];
+      }
+    if (context.pulse_template.empty())
+      throw InputError(header.path + ": no lu_table_template over constrained_pin_transition alone");
+    if (context.pulse_index.size() < 3)
+      throw InputError(header.path + ": template " + context.pulse_template + " has fewer than three points");
+  }
   return context;
 }
 

@@ -35,6 +35,8 @@ struct CellContext {
   std::vector<double> constraint_index_2;  // related pin slew
   std::vector<double> delay_index_1;       // input slew
   std::vector<double> delay_index_2;       // load
+  std::string pulse_template;              // cells with pulse-width tables
+  std::vector<double> pulse_index;         // clock slew of the pulse
   std::string liberty_path;
 
   double ramp(double slew) const { return slew * ramp_per_slew; }

@@ -31,19 +31,42 @@ static std::string format_number(double value) {
 std::string source_name(const std::string& pin) { return "v" + lower(pin); }
 
 std::string pwl_values(const Stimulus& stimulus, double vdd) {
-  double level = stimulus.start_high ? vdd : 0;
-  std::string text = "0 " + format_number(level);
+  // Corners in time order. An edge that starts before the one before it has ended (a pulse narrower
+  // than its ramps) meets it where the two ramps cross, so the pulse peaks short of the rail.
+  std::vector<std::pair<double, double>> corners = {{0, stimulus.start_high ? vdd : 0}};
+  double level = corners.front().second;
   double last = 0;
+  const Edge* previous = nullptr;
   for (const auto& edge : stimulus.edges) {
     double start = edge.t50 - edge.ramp / 2;
     double end = edge.t50 + edge.ramp / 2;
-    if (start <= last) throw std::logic_error("stimulus edges overlap or start before 0 ps");
     double target = edge.rising ? vdd : 0;
-    text += " " + format_ps(start) + " " + format_number(level);
-    text += " " + format_ps(end) + " " + format_number(target);
+    if (start > last) {
+      corners.push_back({start, level});
+    } else {
+      if (!previous || previous->rising == edge.rising || !(edge.ramp > 0) || !(previous->ramp > 0))
+        throw std::logic_error("stimulus edges overlap or start before 0 ps");
+      // Previous ramp from (from, 0 or vdd) toward the other rail, this one back from the other rail
+      double from = previous->t50 - previous->ramp / 2;
+      double slope_before = (previous->rising ? vdd : -vdd) / previous->ramp;
+      double slope_after = (edge.rising ? vdd : -vdd) / edge.ramp;
+      double start_before = previous->rising ? 0 : vdd;
+      double start_after = previous->rising ? vdd : 0;
+      // start_before + slope_before (t - from) = start_after + slope_after (t - start)
+      double meet = (start_after - start_before + slope_before * from - slope_after * start) /
+                    (slope_before - slope_after);
+      if (!(meet > from) || !(meet < end) || (corners.size() > 1 && !(meet > corners[corners.size() - 2].first)))
+        throw std::logic_error("stimulus edges meet outside their ramps");
+      corners.back() = {meet, start_before + slope_before * (meet - from)};
+    }
+    corners.push_back({end, target});
     level = target;
     last = end;
+    previous = &edge;
   }
+  std::string text;
+  for (const auto& [time, value] : corners)
+    text += (text.empty() ? "" : " ") + (time == 0 ? std::string("0") : format_ps(time)) + " " + format_number(value);
   return text;
 }
 

@@ -268,17 +268,20 @@ TEST(DeckPwl, EdgesFormatted) {
 }
 
 TEST(DeckPwl, OverlappingEdgesThrow) {
+  // Two edges of one sense cannot overlap; opposite ones meet (DeckPwl.NarrowPulse...)
   Stimulus overlap;
-  overlap.edges = {{100, 10, true}, {104, 10, false}};
+  overlap.edges = {{100, 10, true}, {104, 10, true}};
   EXPECT_THROW(pwl_values(overlap, 0.7), std::logic_error);
-
-  // An edge that starts where the last one ends is refused, one just after is taken
   Stimulus touching;
-  touching.edges = {{100, 10, true}, {110, 10, false}};
+  touching.edges = {{100, 10, true}, {110, 10, true}};
   EXPECT_THROW(pwl_values(touching, 0.7), std::logic_error);
   Stimulus apart;
   apart.edges = {{100, 10, true}, {110.001, 10, false}};
   EXPECT_NO_THROW(pwl_values(apart, 0.7));
+  // The first edge cannot start at or before 0 ps
+  Stimulus early;
+  early.edges = {{5, 10, true}};
+  EXPECT_THROW(pwl_values(early, 0.7), std::logic_error);
 
   Stimulus reversed;
   reversed.edges = {{200, 10, true}, {100, 10, false}};
@@ -408,7 +411,7 @@ TEST_F(DeckText, AlterLinesCarryThePoint) {
 }
 
 TEST_F(DeckText, OverlappingStimulusRefused) {
-  spec_.inputs["CLK"].edges = {{100, 10, true}, {102, 10, false}};
+  spec_.inputs["CLK"].edges = {{100, 10, true}, {102, 10, true}};
   EXPECT_THROW(standalone_deck(spec_), std::logic_error);
   EXPECT_THROW(alter_lines(spec_), std::logic_error);
 }

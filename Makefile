@@ -430,9 +430,60 @@ slurm-test: $(TOOL)
 	  --entries $(SAMPLE_ENTRIES_$(SLURM_CELL))
 .PHONY: slurm-pass-1 slurm-pass-2 slurm-passes
 
+# Pulse widths in CI (design review row 28), each from an empty cache: every pulse table's 5 ps
+# entry under both criteria, one 320 ps entry, one plain 1 ps sweep from a quarter period, two
+# unseen points, and the replay of the 5 ps push-out entries in batch ngspice
+PULSE_CI := $(BUILD)/pulse-ci
+PULSE_CI_GROUPS_DFFHQNx1_ASAP7_75t_R := min_pulse_width.CLK.high min_pulse_width.CLK.low
+PULSE_CI_GROUPS_DFFLQNx2_ASAP7_75t_L := min_pulse_width.CLK.high min_pulse_width.CLK.low
+PULSE_CI_GROUPS_DHLx1_ASAP7_75t_SL := min_pulse_width.CLK.high
+PULSE_CI_GROUPS_SDFHx1_ASAP7_75t_R := min_pulse_width.CLK.high min_pulse_width.CLK.low
+PULSE_CI_CELL := DFFHQNx1_ASAP7_75t_R
+$(PULSE_CI)/.empty: $(TOOL)
+	rm -rf $(PULSE_CI) && mkdir -p $(PULSE_CI) && touch $@
+
+define pulse_ci_rules
+$(PULSE_CI)/sample/$(1)/$(2)/$(3).txt: $(PULSE_CI)/.empty ledger/$(2)/$(1).pulse.csv
+	@mkdir -p $$(@D)
+	$(TOOL) pulse-sample --cell cells/$(1).toml --criterion $(2) --group $(3) --ledger ledger/$(2)/$(1).pulse.csv \
+	  --slews 5 --tolerance 0.5 --cache $(PULSE_CI)/cache.sqlite --report $$@
+endef
+$(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(PULSE_CI_GROUPS_$(cell)),\
+  $(eval $(call pulse_ci_rules,$(cell),$(criterion),$(group))))))
+
+define pulse_replay_rules
+$(PULSE_CI)/replay/$(1)/$(2).txt: $(PULSE_CI)/.empty ledger/pushout/$(1).pulse.csv
+	@mkdir -p $$(@D)
+	$(TOOL) pulse-replay --cell cells/$(1).toml --group $(2) --ledger ledger/pushout/$(1).pulse.csv --slews 5 \
+	  --folder $(PULSE_CI)/replay/$(1) --report $$@
+endef
+$(foreach cell,$(CELLS),$(foreach group,$(PULSE_CI_GROUPS_$(cell)),$(eval $(call pulse_replay_rules,$(cell),$(group)))))
+
+$(PULSE_CI)/long.txt: $(PULSE_CI)/.empty ledger/pushout/$(PULSE_CI_CELL).pulse.csv
+	$(TOOL) pulse-sample --cell cells/$(PULSE_CI_CELL).toml --criterion pushout --group min_pulse_width.CLK.high \
+	  --ledger ledger/pushout/$(PULSE_CI_CELL).pulse.csv --slews 320 --tolerance 0.5 --cache $(PULSE_CI)/cache.sqlite \
+	  --report $@
+
+$(PULSE_CI)/sweep.txt: $(PULSE_CI)/.empty $(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(PULSE_CI_CELL).pulse.csv)
+	$(TOOL) pulse-reference --cell cells/$(PULSE_CI_CELL).toml --group min_pulse_width.CLK.high --when D --slews 5 \
+	  --coarse-steps 1 --cache $(PULSE_CI)/cache.sqlite --out $(@:.txt=.csv) \
+	  $(foreach criterion,$(CRITERIA),--compare $(criterion)=ledger/$(criterion)/$(PULSE_CI_CELL).pulse.csv) --report $@
+
+$(PULSE_CI)/unseen.txt: $(PULSE_CI)/.empty ledger/passfail/$(PULSE_CI_CELL).pulse.csv \
+    ledger/passfail/$(PULSE_CI_CELL).pulse.unseen.csv
+	$(TOOL) pulse-unseen --cell cells/$(PULSE_CI_CELL).toml --criterion passfail --group min_pulse_width.CLK.low \
+	  --ledger ledger/passfail/$(PULSE_CI_CELL).pulse.csv --points last \
+	  --compare ledger/passfail/$(PULSE_CI_CELL).pulse.unseen.csv --cache $(PULSE_CI)/cache.sqlite \
+	  --out $(@:.txt=.csv) --report $@
+
+pulse-ci: $(foreach cell,$(CELLS),$(foreach group,$(PULSE_CI_GROUPS_$(cell)),$(PULSE_CI)/replay/$(cell)/$(group).txt \
+    $(foreach criterion,$(CRITERIA),$(PULSE_CI)/sample/$(cell)/$(criterion)/$(group).txt))) \
+    $(PULSE_CI)/long.txt $(PULSE_CI)/sweep.txt $(PULSE_CI)/unseen.txt
+.PHONY: pulse-ci
+
 test: $(BUILD)/.deps
 	$(MAKE) unit
-	$(MAKE) -j$(JOBS) rebuilt sample replay reference-ci unseen-ci accuracy-check
+	$(MAKE) -j$(JOBS) rebuilt sample replay reference-ci unseen-ci accuracy-check pulse-ci
 	status=0; $(MAKE) slurm-test || status=1; $(MAKE) signoff || status=1; $(MAKE) pending || status=1; exit $$status
 .PHONY: fault-check rebuilt
 

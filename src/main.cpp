@@ -919,6 +919,51 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
   };
 
   int missed = 0;
+  // One row a table; a pulse-width table has one axis, the clock slew
+  auto emit = [&](const CellContext& context, const std::string& criterion, const std::vector<TableAccuracy>& tables,
+                  bool one_axis) {
+    auto verdicts = table_verdicts(tables);
+    auto at_text = [&](double index_1, double index_2, const char* pattern) {
+      return one_axis ? format(index_1, pattern) : format(index_1, pattern) + ":" + format(index_2, pattern);
+    };
+    for (std::size_t k = 0; k < tables.size(); ++k) {
+      const auto& table = tables[k];
+      missed += !table.misses().empty();
+      bool unconditioned = !table.set_by.empty();
+
+      // An unconditioned table is refined through its side states, on their shared grid
+      const TableAccuracy* refined = &table;
+      if (unconditioned) {
+        for (const auto& other : tables)
+          if (other.group == table.group && other.table == table.table && !other.when.empty()) {
+            refined = &other;
+            break;
+          }
+      }
+      text << "| " << context.cell.name << " | " << criterion << " | "
+           << table_name(table.group, table.when, unconditioned) << " | " << table.table << " | " << table.entries
+           << " | "
+           << (table.constraint ? format(table.worst_reference_ps, "%+.3f") : std::string("")) << " | "
+           << (table.constraint ? at_text(table.worst_reference_1, table.worst_reference_2, "%g") : std::string(""))
+           << " | ";
+      // A table without a value at some entry has neither unseen points nor a refinement estimate
+      if (table.unseen.points > 0)
+        text << format(table.unseen.worst_error_ps, "%+.3f") << " | "
+             << at_text(table.unseen.worst_index_1, table.unseen.worst_index_2, "%.4g");
+      else
+        text << " | ";
+      text << " | " << points_text(refined->inserted_1) << " | "
+           << (one_axis ? std::string("one axis") : points_text(refined->inserted_2)) << " | ";
+      if (unconditioned)
+        text << "side states";
+      else if (table.largest.half_bound_ps > 0)
+        text << format(table.largest.estimate_ps, "%.3f") << " / " << format(table.largest.half_bound_ps, "%.3g");
+      text << " | " << cell_text(verdicts[k]) << " |\n";
+      std::fprintf(stderr, "%s %s %s %s: %s\n", context.cell.name.c_str(), criterion.c_str(),
+                   table_name(table.group, table.when, unconditioned).c_str(), table.table.c_str(),
+                   verdicts[k].c_str());
+    }
+  };
   std::vector<CellContext> contexts;
   for (const auto& cell_path : cells) contexts.push_back(load_cell_context(cell_path));
   std::vector<std::pair<std::string, UnseenFile>> unseen_files;
@@ -930,44 +975,16 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
       auto& rows = ledger_rows[{context.cell.name, criterion}];
       rows = read_ledger(base + ".csv");
       auto tables = assess_tables(rows, shipped_grids(context), unseen, sha256_file(base + ".csv"));
-      auto verdicts = table_verdicts(tables);
       unseen_files.emplace_back(context.cell.name, std::move(unseen));
-      for (std::size_t k = 0; k < tables.size(); ++k) {
-        const auto& table = tables[k];
-        missed += !table.misses().empty();
-        bool unconditioned = !table.set_by.empty();
+      emit(context, criterion, tables, false);
 
-        // An unconditioned table is refined through its side states, on their shared grid
-        const TableAccuracy* refined = &table;
-        if (unconditioned) {
-          for (const auto& other : tables)
-            if (other.group == table.group && other.table == table.table && !other.when.empty()) {
-              refined = &other;
-              break;
-            }
-        }
-        text << "| " << context.cell.name << " | " << criterion << " | "
-             << table_name(table.group, table.when, unconditioned) << " | " << table.table << " | " << table.entries
-             << " | "
-             << (table.constraint ? format(table.worst_reference_ps, "%+.3f") : std::string("")) << " | "
-             << (table.constraint ? format(table.worst_reference_1, "%g") + ":" + format(table.worst_reference_2, "%g")
-                                  : std::string(""))
-             << " | ";
-        // A table without a value at some entry has neither unseen points nor a refinement estimate
-        if (table.unseen.points > 0)
-          text << format(table.unseen.worst_error_ps, "%+.3f") << " | " << format(table.unseen.worst_index_1, "%.4g")
-               << ":" << format(table.unseen.worst_index_2, "%.4g");
-        else
-          text << " | ";
-        text << " | " << points_text(refined->inserted_1) << " | " << points_text(refined->inserted_2) << " | ";
-        if (unconditioned)
-          text << "side states";
-        else if (table.largest.half_bound_ps > 0)
-          text << format(table.largest.estimate_ps, "%.3f") << " / " << format(table.largest.half_bound_ps, "%.3g");
-        text << " | " << cell_text(verdicts[k]) << " |\n";
-        std::fprintf(stderr, "%s %s %s %s: %s\n", context.cell.name.c_str(), criterion.c_str(),
-                     table_name(table.group, table.when, unconditioned).c_str(), table.table.c_str(),
-                     verdicts[k].c_str());
+      // Pulse widths, where the cell has them: a ledger and unseen results of their own
+      if (!context.cell.pulses.empty() && std::filesystem::exists(base + ".pulse.csv")) {
+        auto pulse_rows = read_ledger(base + ".pulse.csv");
+        emit(context, criterion,
+             assess_pulse_tables(pulse_rows, context.pulse_index, read_unseen(base + ".pulse.unseen.csv"),
+                                 sha256_file(base + ".pulse.csv")),
+             true);
       }
     }
   }
@@ -1133,6 +1150,9 @@ int pending_check(const std::string& pending_path, const std::vector<std::string
       if (arc.kind == "constraint")
         for (const char* edge : {"rise", "fall"})
           described.insert(name + "/" + arc.timing_type + "/" + arc.pin + "/" + edge);
+    for (const PulseConfig& pulse : cell.pulses)
+      for (const std::string& width : pulse.widths)
+        described.insert(name + "/min_pulse_width/" + pulse.pin + "/" + (width == "high" ? "rise" : "fall"));
   }
   auto problems =
       pending_problems(read_pending(pending_path), built, omitted, read_gtest_report(misses_path), &described);

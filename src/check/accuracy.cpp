@@ -9,6 +9,7 @@
 #include <tuple>
 
 #include "common/error.h"
+#include "grid/joint.h"
 #include "liberty/writer.h"
 
 namespace pl {
@@ -35,6 +36,89 @@ std::vector<double> added(const std::vector<double>& axis, const std::vector<dou
     if (!known) points.push_back(point);
   }
   return points;
+}
+
+// One verdict a table, in the order of tables. A table with an entry without value cannot be
+// interpolated, so it has no unseen point.
+std::vector<UnseenVerdict> unseen_verdicts(const std::vector<LedgerRow>& rows, const std::vector<UnseenTableKey>& tables,
+                                           const UnseenFile& unseen, const std::string& ledger_sha256,
+                                           std::size_t points) {
+  std::vector<UnseenTableKey> complete;
+  for (const auto& table : tables)
+    if (table_complete(rows, table.group, table.table, table.when)) complete.push_back(table);
+  std::vector<UnseenVerdict> judged = judge_unseen(unseen, ledger_sha256, complete, points);
+  std::vector<UnseenVerdict> verdicts;
+  for (const auto& key : tables) {
+    auto found = std::find_if(judged.begin(), judged.end(), [&](const UnseenVerdict& verdict) {
+      return verdict.group == key.group && verdict.table == key.table && verdict.when == key.when;
+    });
+    if (found != judged.end()) {
+      verdicts.push_back(*found);
+      continue;
+    }
+    UnseenVerdict none;
+    none.group = key.group;
+    none.table = key.table;
+    none.when = key.when;
+    none.reason = "no value at " + first_entry_without_value(rows, key.group, key.table, key.when) +
+                  ", so no unseen point";
+    verdicts.push_back(none);
+  }
+
+  return verdicts;
+}
+
+// Refinement: the committed table against the estimate, with no run. An unconditioned table
+// derived from side states is refined through them, on their shared grid.
+void judge_refinement(TableAccuracy& accuracy, const std::vector<LedgerRow>& rows, const std::vector<double>& shipped_1,
+                      const std::vector<double>& shipped_2) {
+  const std::string& group = accuracy.group;
+  const std::string& name = accuracy.table;
+  const std::string& when = accuracy.when;
+  if (!accuracy.set_by.empty() || !table_complete(rows, group, name, when)) return;
+  UnseenTable table = table_from_rows(rows, group, name, "ledger", when);
+  accuracy.inserted_1 = added(table.index_1, shipped_1);
+  accuracy.inserted_2 = added(table.index_2, shipped_2);
+  RefinementPlan plan = plan_refinement(shipped_1, shipped_2, table.index_1, table.index_2, table.values,
+                                        accuracy.constraint ? constraint_bound() : delay_bound());
+  accuracy.largest = plan.largest;
+  if (plan.misses) {
+    accuracy.refinement_miss = plan.reason;
+  } else if (!plan.done()) {
+    accuracy.refinement_miss = "refinement not finished: estimate " + number(plan.largest.estimate_ps) + " ps over " +
+                               number(plan.largest.half_bound_ps) + " ps in [" + number(plan.largest.from, "%g") +
+                               ", " + number(plan.largest.to, "%g") + "] on axis " +
+                               std::to_string(plan.largest.axis);
+  }
+}
+
+// Linear reference at every entry of a constraint table
+void judge_reference(TableAccuracy& accuracy, const std::vector<LedgerRow>& rows, bool one_axis = false) {
+  bool first = true;
+  auto entry_text = [&](double index_1, double index_2) {
+    return one_axis ? number(index_1, "%g") : number(index_1, "%g") + ":" + number(index_2, "%g");
+  };
+  for (const auto& row : rows) {
+    if (row.group != accuracy.group || row.table != accuracy.table || row.when != accuracy.when || !row.has_value)
+      continue;
+    if (row.reference_status != "ok" || !row.reference_ps) {
+      if (accuracy.reference_miss.empty())
+        accuracy.reference_miss =
+            "no linear reference at " + entry_text(row.index_1, row.index_2) + " (" + row.reference_status + ")";
+      continue;
+    }
+    double difference = row.value - *row.reference_ps;
+    if (first || std::abs(difference) > std::abs(accuracy.worst_reference_ps)) {
+      first = false;
+      accuracy.worst_reference_ps = difference;
+      accuracy.worst_reference_1 = row.index_1;
+      accuracy.worst_reference_2 = row.index_2;
+    }
+  }
+  if (accuracy.reference_miss.empty() && std::abs(accuracy.worst_reference_ps) > kReferenceBoundPs) {
+    accuracy.reference_miss = "linear reference " + number(std::abs(accuracy.worst_reference_ps), "%.2f") +
+                              " ps over 2 ps at " + entry_text(accuracy.worst_reference_1, accuracy.worst_reference_2);
+  }
 }
 
 }  // namespace
@@ -72,29 +156,7 @@ std::vector<TableAccuracy> assess_tables(const std::vector<LedgerRow>& rows, con
   if (unseen_points(grids.delay_1, grids.delay_2).size() != points)
     throw InputError("constraint and delay grids give different numbers of unseen points");
 
-  // A table with an entry without value cannot be interpolated, so it has no unseen point
-  std::vector<UnseenTableKey> complete;
-  for (const auto& table : tables)
-    if (table_complete(rows, table.group, table.table, table.when)) complete.push_back(table);
-  std::vector<UnseenVerdict> judged = judge_unseen(unseen, ledger_sha256, complete, points);
-  std::vector<UnseenVerdict> verdicts;
-  for (const auto& key : tables) {
-    auto found = std::find_if(judged.begin(), judged.end(), [&](const UnseenVerdict& verdict) {
-      return verdict.group == key.group && verdict.table == key.table && verdict.when == key.when;
-    });
-    if (found != judged.end()) {
-      verdicts.push_back(*found);
-      continue;
-    }
-    UnseenVerdict none;
-    none.group = key.group;
-    none.table = key.table;
-    none.when = key.when;
-    none.reason = "no value at " + first_entry_without_value(rows, key.group, key.table, key.when) +
-                  ", so no unseen point";
-    verdicts.push_back(none);
-  }
-
+  std::vector<UnseenVerdict> verdicts = unseen_verdicts(rows, tables, unseen, ledger_sha256, points);
   std::vector<TableAccuracy> result;
   for (std::size_t k = 0; k < tables.size(); ++k) {
     const std::string& group = tables[k].group;
@@ -115,52 +177,41 @@ std::vector<TableAccuracy> assess_tables(const std::vector<LedgerRow>& rows, con
       ++accuracy.entries;
     }
 
-    // Refinement: the committed table against the estimate, with no run. An unconditioned table
-    // derived from side states is refined through them, on their shared grid.
     const auto& shipped_1 = accuracy.constraint ? grids.constraint_1 : grids.delay_1;
     const auto& shipped_2 = accuracy.constraint ? grids.constraint_2 : grids.delay_2;
-    if (accuracy.set_by.empty() && table_complete(rows, group, name, when)) {
-      UnseenTable table = table_from_rows(rows, group, name, "ledger", when);
-      accuracy.inserted_1 = added(table.index_1, shipped_1);
-      accuracy.inserted_2 = added(table.index_2, shipped_2);
-      RefinementPlan plan = plan_refinement(shipped_1, shipped_2, table.index_1, table.index_2, table.values,
-                                            accuracy.constraint ? constraint_bound() : delay_bound());
-      accuracy.largest = plan.largest;
-      if (plan.misses) {
-        accuracy.refinement_miss = plan.reason;
-      } else if (!plan.done()) {
-        accuracy.refinement_miss = "refinement not finished: estimate " + number(plan.largest.estimate_ps) +
-                                   " ps over " + number(plan.largest.half_bound_ps) + " ps in [" +
-                                   number(plan.largest.from, "%g") + ", " + number(plan.largest.to, "%g") +
-                                   "] on axis " + std::to_string(plan.largest.axis);
-      }
-    }
+    judge_refinement(accuracy, rows, shipped_1, shipped_2);
+    if (accuracy.constraint) judge_reference(accuracy, rows);
+    result.push_back(accuracy);
+  }
+  return result;
+}
 
-    // Linear reference at every entry
-    if (accuracy.constraint) {
-      bool first = true;
-      for (const auto& row : rows) {
-        if (row.group != group || row.table != name || row.when != when || !row.has_value) continue;
-        std::string entry = number(row.index_1, "%g") + ":" + number(row.index_2, "%g");
-        if (row.reference_status != "ok" || !row.reference_ps) {
-          if (accuracy.reference_miss.empty())
-            accuracy.reference_miss = "no linear reference at " + entry + " (" + row.reference_status + ")";
-          continue;
-        }
-        double difference = row.value - *row.reference_ps;
-        if (first || std::abs(difference) > std::abs(accuracy.worst_reference_ps)) {
-          first = false;
-          accuracy.worst_reference_ps = difference;
-          accuracy.worst_reference_1 = row.index_1;
-          accuracy.worst_reference_2 = row.index_2;
-        }
-      }
-      if (accuracy.reference_miss.empty() && std::abs(accuracy.worst_reference_ps) > kReferenceBoundPs) {
-        accuracy.reference_miss = "linear reference " + number(std::abs(accuracy.worst_reference_ps), "%.2f") +
-                                  " ps over 2 ps at " + number(accuracy.worst_reference_1, "%g") + ":" +
-                                  number(accuracy.worst_reference_2, "%g");
-      }
+std::vector<TableAccuracy> assess_pulse_tables(const std::vector<LedgerRow>& rows, const std::vector<double>& shipped,
+                                               const UnseenFile& unseen, const std::string& ledger_sha256) {
+  auto tables = timing_tables(rows);
+  if (shipped.size() < 2) throw InputError("a pulse-width axis needs two points or more");
+  std::vector<UnseenVerdict> verdicts = unseen_verdicts(rows, tables, unseen, ledger_sha256, 2 * (shipped.size() - 1));
+  std::vector<LedgerRow> lifted = lift_one_axis(rows);
+  std::vector<TableAccuracy> result;
+  for (std::size_t k = 0; k < tables.size(); ++k) {
+    TableAccuracy accuracy;
+    accuracy.group = tables[k].group;
+    accuracy.table = tables[k].table;
+    accuracy.when = tables[k].when;
+    accuracy.constraint = true;
+    accuracy.unseen = verdicts[k];
+    for (const auto& row : rows) {
+      if (row.group != accuracy.group || row.table != accuracy.table || row.when != accuracy.when) continue;
+      if (row.timing_type != "min_pulse_width")
+        throw InputError("pulse-width ledger holds a " + row.timing_type + " row of group " + row.group);
+      accuracy.pin = row.pin;
+      accuracy.related_pin = row.related_pin;
+      accuracy.timing_type = row.timing_type;
+      if (accuracy.set_by.empty()) accuracy.set_by = row.set_by;
+      ++accuracy.entries;
     }
+    judge_refinement(accuracy, lifted, shipped, kFlatAxis);
+    judge_reference(accuracy, rows, true);
     result.push_back(accuracy);
   }
   return result;

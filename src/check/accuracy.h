@@ -53,6 +53,12 @@ std::vector<UnseenTableKey> timing_tables(const std::vector<LedgerRow>& rows);
 std::vector<TableAccuracy> assess_tables(const std::vector<LedgerRow>& rows, const ShippedGrids& grids,
                                          const UnseenFile& unseen, const std::string& ledger_sha256);
 
+// Judges every pulse-width table of one pulse ledger (one axis over the clock slew, shipped is
+// the kit's axis): refinement, the linear reference at every entry and 12 unseen points a table
+// on a 7-point axis. Throws as assess_tables does, and on a row that is not min_pulse_width.
+std::vector<TableAccuracy> assess_pulse_tables(const std::vector<LedgerRow>& rows, const std::vector<double>& shipped,
+                                               const UnseenFile& unseen, const std::string& ledger_sha256);
+
 // Reason of each table that misses a gate, keyed by its label, for the Liberty writer
 std::map<std::string, std::string> accuracy_misses(const std::vector<TableAccuracy>& tables);
 

@@ -1,5 +1,7 @@
 #include "check/replay.h"
 
+#include "search/pulse.h"
+
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -83,7 +85,7 @@ static std::string text(const char* format, double value) {
 }
 
 DeckJudgement judge_replay_deck(ArcClass arc_class, const Measures& figures, bool output_rising, double vdd,
-                                const Thresholds& thresholds, double baseline, bool checking) {
+                                const Thresholds& thresholds, double baseline, bool checking, bool level_capture) {
   auto missing = [&](const std::string& name) {
     return DeckJudgement{Outcome::Error, -1, "the deck printed no " + name};
   };
@@ -92,6 +94,15 @@ DeckJudgement judge_replay_deck(ArcClass arc_class, const Measures& figures, boo
   double low = vdd * thresholds.lower_pct / 100;
   double high = vdd * thresholds.upper_pct / 100;
   double level = final_value->second;
+  if (level_capture) {
+    low = kPulseCaptureShare * vdd;
+    high = (1 - kPulseCaptureShare) * vdd;
+    bool captured = output_rising ? level >= high : level <= low;
+    if (!captured) {
+      std::string reason = "output ends the window at " + text("%.4g", level) + " V, not within 10% of the new rail";
+      return {checking ? Outcome::Error : Outcome::Fail, -1, reason};
+    }
+  }
   if (level > low && level < high)
     return {Outcome::Error, -1, "output ends the window between the rails at " + text("%.4g", level) + " V"};
   bool ends_right = output_rising ? level >= high : level <= low;
@@ -161,7 +172,7 @@ bool replay_baseline_flat(ArcClass arc_class, const Measures& baseline, const Me
 }
 
 ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool output_rising, double vdd,
-                          const Thresholds& thresholds, bool cliff) {
+                          const Thresholds& thresholds, bool cliff, bool level_capture) {
   ReplayResult result;
   result.arc_class = arc_class;
   bool glitch = arc_class == ArcClass::Glitch;
@@ -172,8 +183,8 @@ ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool out
   result.cliff = cliff;
 
   // Checking decks
-  auto base = judge_replay_deck(arc_class, decks.baseline, output_rising, vdd, thresholds, 0, true);
-  auto flat = judge_replay_deck(arc_class, decks.flatness, output_rising, vdd, thresholds, 0, true);
+  auto base = judge_replay_deck(arc_class, decks.baseline, output_rising, vdd, thresholds, 0, true, level_capture);
+  auto flat = judge_replay_deck(arc_class, decks.flatness, output_rising, vdd, thresholds, 0, true, level_capture);
   result.baseline = base.figure;
   result.flatness = flat.figure;
   if (base.outcome != Outcome::Pass) {
@@ -194,9 +205,9 @@ ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool out
 
   // Written offset and 0.5 ps nearer; at a cliff, nearer must not capture at all
   auto written = judge_replay_deck(arc_class, decks.written, output_rising, vdd, thresholds,
-                                   glitch ? base.figure : 0, false);
+                                   glitch ? base.figure : 0, false, level_capture);
   auto nearer = judge_replay_deck(arc_class, decks.nearer, output_rising, vdd, thresholds,
-                                  cliff ? 0 : base.figure, false);
+                                  cliff ? 0 : base.figure, false, level_capture);
   result.at_written = written.figure;
   result.at_nearer = nearer.figure;
   result.written_outcome = outcome_name(written.outcome);
@@ -266,6 +277,33 @@ ReplayResult replay_pushout(const ConstraintSearch& search, double data_slew, do
   decks.nearer = measure(written_ps - kConvergenceProbePs, "nearer");
 
   ReplayResult result = judge_replay(arc_class, decks, output_rising, vdd, thresholds, cliff);
+  result.written_ps = written_ps;
+  result.period_ps = period;
+  result.step_divisor = step_divisor;
+  return result;
+}
+
+ReplayResult replay_pulse(const PulseSearch& search, double slew, double written_ps, double vdd,
+                          const std::string& folder, int step_divisor, bool cliff) {
+  const Thresholds& thresholds = search.context().thresholds;
+  double period = search.initial_period(slew);
+  auto measure = [&](double width, const std::string& name) {
+    return run_batch(standalone_deck(search.point(slew, width, period, step_divisor).spec), folder, name);
+  };
+  bool output_rising = search.point(slew, written_ps, period).output_rising;
+  ReplayDecks decks;
+  for (int doubling = 0;; ++doubling, period *= 2) {
+    decks.baseline = measure(period / 2, "baseline");
+    decks.flatness = measure(period / 2 + kFlatnessShiftPs, "flatness");
+    if (doubling == kMaxPeriodDoublings ||
+        judgements_flat(ArcClass::Edge,
+                        judge_replay_deck(ArcClass::Edge, decks.baseline, output_rising, vdd, thresholds, 0, true, true),
+                        judge_replay_deck(ArcClass::Edge, decks.flatness, output_rising, vdd, thresholds, 0, true, true)))
+      break;
+  }
+  decks.written = measure(written_ps, "written");
+  decks.nearer = measure(written_ps - kConvergenceProbePs, "nearer");
+  ReplayResult result = judge_replay(ArcClass::Edge, decks, output_rising, vdd, thresholds, cliff, true);
   result.written_ps = written_ps;
   result.period_ps = period;
   result.step_divisor = step_divisor;

@@ -40,8 +40,11 @@ struct DeckJudgement {
   double figure = -1;
   std::string reason;
 };
+// With level_capture (pulse widths) a deck captures only when out_final lies within 10% of the
+// swing from the new rail, and one that ends anywhere else fails, or is an error where it must capture.
 DeckJudgement judge_replay_deck(ArcClass arc_class, const Measures& figures, bool output_rising, double vdd,
-                                const Thresholds& thresholds, double baseline, bool checking);
+                                const Thresholds& thresholds, double baseline, bool checking,
+                                bool level_capture = false);
 
 struct ReplayDecks {
   Measures baseline;
@@ -75,7 +78,7 @@ struct ReplayResult {
 // judged by offset: a baseline on its rail whose glitch is flat within 1 mV, a pass at the
 // written offset and a fail 0.5 ps nearer.
 ReplayResult judge_replay(ArcClass arc_class, const ReplayDecks& decks, bool output_rising, double vdd,
-                          const Thresholds& thresholds, bool cliff = false);
+                          const Thresholds& thresholds, bool cliff = false, bool level_capture = false);
 
 // Baseline and flatness decks agree, so the period can stay
 bool replay_baseline_flat(ArcClass arc_class, const Measures& baseline, const Measures& flatness,
@@ -92,6 +95,13 @@ ReplayResult replay_pushout(const ConstraintSearch& search, double data_slew, do
                             double written_ps, double vdd, const Thresholds& thresholds,
                             const std::string& folder, int step_divisor = 1, bool cliff = false,
                             const std::string& step_cap = kStepCapMeasuredEdges);
+
+// Replay of a written push-out pulse width: baseline and flatness pulses of half the period and
+// 20 ps more, the written width and 0.5 ps narrower, capture judged by the output's level at the
+// end of the window
+class PulseSearch;
+ReplayResult replay_pulse(const PulseSearch& search, double slew, double written_ps, double vdd,
+                          const std::string& folder, int step_divisor = 1, bool cliff = false);
 
 // The report line of one entry, from PASS or FAIL onward
 std::string replay_line(const std::string& name, const ReplayResult& result);

@@ -125,4 +125,19 @@ GroupPlan plan_group(const std::vector<LedgerRow>& rows, const std::vector<Group
   return result;
 }
 
+std::vector<LedgerRow> lift_one_axis(const std::vector<LedgerRow>& rows) {
+  std::vector<LedgerRow> lifted;
+  for (const LedgerRow& row : rows) {
+    if (row.index_2 != 0)
+      throw InputError("one-axis row " + row.group + " " + row.table + " at " + number_text(row.index_1) +
+                       " has index_2 " + number_text(row.index_2) + ", not 0");
+    for (double second : kFlatAxis) {
+      LedgerRow copy = row;
+      copy.index_2 = second;
+      lifted.push_back(copy);
+    }
+  }
+  return lifted;
+}
+
 }  // namespace pl

@@ -29,4 +29,11 @@ GroupPlan plan_group(const std::vector<LedgerRow>& rows, const std::vector<Group
                      const std::vector<double>& shipped_1, const std::vector<double>& shipped_2,
                      const ErrorBound& bound, const std::string& group, bool verbose = true);
 
+// A one-axis table (pulse width over the clock slew) as a two-axis one: every row stands at
+// index_2 = 0, 1 and 2 with the same value, so the grid code (refinement, interpolation, unseen
+// points) serves it unchanged and finds no curvature on the second axis. Throws InputError on a
+// row whose index_2 is not 0.
+inline const std::vector<double> kFlatAxis = {0, 1, 2};
+std::vector<LedgerRow> lift_one_axis(const std::vector<LedgerRow>& rows);
+
 }  // namespace pl

@@ -11,6 +11,7 @@
 
 #include "build_info.h"
 #include "check/accuracy.h"
+#include "check/replay.h"
 #include "common/error.h"
 #include "common/progress.h"
 #include "common/shard.h"
@@ -564,6 +565,98 @@ int unseen_join(const std::string& cell_path, const std::string& ledger_path, co
   return 0;
 }
 
+// Listed entries measured afresh against the ledger: within the tolerance and with the same status
+int sample(const std::string& cell_path, const std::string& criterion_text, const std::string& group,
+           const std::string& ledger_path, const std::string& slews_text, double tolerance, const CacheFiles& cache,
+           const std::string& report) {
+  CellContext context = load_cell_context(cell_path);
+  Criterion criterion = parse_criterion(criterion_text);
+  std::vector<PulseTable> tables = pulse_tables(context.cell, group);
+  std::vector<LedgerRow> rows = read_ledger(ledger_path);
+  Runner runner(context.setup, context.thresholds, cache);
+  std::ostringstream lines;
+  int misses = 0;
+  for (const PulseTable& table : tables) {
+    PulseSearch search(context, runner, table);
+    for (double slew : parse_slews(slews_text)) {
+      std::string shown = group + when_suffix(table.when()) + " " + format(slew, "%g");
+      const LedgerRow* ledger = find_pulse_row(rows, group, table.when(), slew);
+      if (!ledger) throw InputError(ledger_path + ": no entry " + shown);
+      auto entry_start = std::chrono::steady_clock::now();
+      EntryResult result = search.measure(slew, criterion, std::nullopt);
+      bool agree;
+      std::string detail;
+      if (!ledger->has_value || !result.ok) {
+        agree = !ledger->has_value && !result.ok && misses_agree(ledger->status, result.status);
+        detail = "ledger " + (ledger->has_value ? format(ledger->value) : ledger->status) + ", fresh " +
+                 (result.ok ? format(result.value_ps) : result.status);
+      } else {
+        agree = sample_agrees(ledger->value, result.value_ps, tolerance) && ledger->status == result.status;
+        detail = "ledger " + format(ledger->value) + " ps, fresh " + format(result.value_ps) + " ps, difference " +
+                 format(result.value_ps - ledger->value) + " ps";
+        if (ledger->status != result.status) detail += ", ledger status " + ledger->status + ", fresh " + result.status;
+      }
+      misses += !agree;
+      std::string line = std::string(agree ? "PASS" : "FAIL") + " " + criterion_name(criterion) + " " + shown + " " +
+                         detail + " (" + std::to_string(result.runs) + " runs, " +
+                         std::to_string(result.cache_hits) + " cached, " +
+                         format(seconds_since(entry_start), "%.1f") + " s)";
+      std::fprintf(stderr, "%s\n", line.c_str());
+      lines << line << "\n";
+    }
+  }
+  if (!report.empty()) write_text(report, lines.str());
+  runner.hand_back_cache();
+  return misses == 0 ? 0 : 1;
+}
+
+// Written push-out widths in batch ngspice: every entry of the ledger ("all") or a list of slews
+int replay(const std::string& cell_path, const std::string& group, const std::string& ledger_path,
+           const std::string& slews_text, const std::string& folder, const std::string& report) {
+  CellContext context = load_cell_context(cell_path);
+  std::vector<PulseTable> tables = pulse_tables(context.cell, group);
+  std::vector<LedgerRow> rows = read_ledger(ledger_path);
+  Runner runner(context.setup, context.thresholds, kPrivateCache);
+  std::vector<PulseEntry> entries;
+  for (std::size_t index = 0; index < tables.size(); ++index) {
+    if (slews_text == "all") {
+      for (const auto& row : rows)
+        if (row.group == group && row.set_by.empty() && row.when == tables[index].when())
+          entries.push_back({index, row.index_1});
+    } else {
+      for (double slew : parse_slews(slews_text)) entries.push_back({index, slew});
+    }
+  }
+  if (entries.empty()) throw InputError(ledger_path + ": no entries of " + group);
+
+  std::ostringstream lines;
+  int misses = 0;
+  for (const auto& [index, slew] : entries) {
+    const PulseTable& table = tables[index];
+    std::string name = group + when_suffix(table.when()) + " " + format(slew, "%g");
+    const LedgerRow* ledger = find_pulse_row(rows, group, table.when(), slew);
+    std::string line;
+    if (ledger && !ledger->has_value && !ledger->status.empty()) {
+      line = "LEFT OUT " + name + " has no written value (" + ledger->status +
+             "), so its table is left out of the library";
+    } else if (!ledger || !ledger->has_value || !ledger->step_divisor) {
+      ++misses;
+      line = "FAIL " + name + " has no written value to replay";
+    } else {
+      PulseSearch search(context, runner, table);
+      std::string run_folder = folder + "/" + group + "_" + table.side.label() + "_" + format(slew, "%g");
+      ReplayResult result = replay_pulse(search, slew, ledger->value, context.setup.vdd, run_folder,
+                                         *ledger->step_divisor, ledger->status == kCliffStatus);
+      misses += !result.pass;
+      line = replay_line(name, result);
+    }
+    std::fprintf(stderr, "%s\n", line.c_str());
+    lines << line << "\n";
+  }
+  if (!report.empty()) write_text(report, lines.str());
+  return misses == 0 ? 0 : 1;
+}
+
 // One run as a standalone deck for batch ngspice; the period defaults to the search's first one
 int deck(const std::string& cell_path, const std::string& group, const std::string& when, double slew, double width,
          double period, int step_divisor, const std::string& out) {
@@ -578,20 +671,6 @@ int deck(const std::string& cell_path, const std::string& group, const std::stri
 }
 
 }  // namespace
-
-std::vector<LedgerRow> lift_one_axis(const std::vector<LedgerRow>& rows) {
-  std::vector<LedgerRow> lifted;
-  for (const LedgerRow& row : rows) {
-    if (row.index_2 != 0) throw InputError("one-axis row " + row.group + " at " + format(row.index_1, "%g") +
-                                           " has index_2 " + format(row.index_2, "%g") + ", not 0");
-    for (double second : kFlatAxis) {
-      LedgerRow copy = row;
-      copy.index_2 = second;
-      lifted.push_back(copy);
-    }
-  }
-  return lifted;
-}
 
 std::vector<LedgerRow> unconditioned_pulse_rows(const std::string& cell_path, const std::vector<LedgerRow>& rows) {
   CellConfig cell = read_cell_config(cell_path);
@@ -667,12 +746,30 @@ void PulseCommands::add(CLI::App& app, std::string& cache_path) {
   deck_->add_option("--step-divisor", step_divisor_);
   deck_->add_option("--out", out_)->required();
 
+  sample_ = app.add_subcommand("pulse-sample", "measure listed pulse-width entries afresh and compare with the ledger");
+  sample_->add_option("--cell", cell_)->required()->check(CLI::ExistingFile);
+  sample_->add_option("--criterion", criterion_)->required();
+  sample_->add_option("--group", group_)->required();
+  sample_->add_option("--ledger", ledger_, "the criterion's pulse ledger")->required()->check(CLI::ExistingFile);
+  sample_->add_option("--slews", slews_, "clock slews in ps")->required();
+  sample_->add_option("--tolerance", tolerance_, "ps");
+  sample_->add_option("--cache", cache_path, "run cache");
+  sample_->add_option("--report", report_);
+
+  replay_ = app.add_subcommand("pulse-replay", "replay written push-out pulse widths in batch ngspice");
+  replay_->add_option("--cell", cell_)->required()->check(CLI::ExistingFile);
+  replay_->add_option("--group", group_)->required();
+  replay_->add_option("--ledger", ledger_, "the push-out pulse ledger")->required()->check(CLI::ExistingFile);
+  replay_->add_option("--slews", slews_, "all, or clock slews in ps")->required();
+  replay_->add_option("--folder", folder_);
+  replay_->add_option("--report", report_);
+
   groups_ = app.add_subcommand("pulse-groups", "print the pulse-width groups of a cell, one job each");
   groups_->add_option("--cell", cell_)->required()->check(CLI::ExistingFile);
 }
 
 bool PulseCommands::chosen() const {
-  return *characterise_ || *reference_ || *unseen_ || *join_ || *unseen_join_ || *groups_ || *deck_;
+  return *characterise_ || *reference_ || *unseen_ || *join_ || *unseen_join_ || *groups_ || *deck_ || *replay_ || *sample_;
 }
 
 int PulseCommands::run(const CacheFiles& cache) const {
@@ -682,6 +779,8 @@ int PulseCommands::run(const CacheFiles& cache) const {
   if (*unseen_) return unseen(cell_, criterion_, group_, ledger_, points_, shard_, cache, out_, compare_, report_);
   if (*join_) return join(cell_, criterion_, inputs_, references_, out_);
   if (*unseen_join_) return unseen_join(cell_, ledger_, inputs_, out_);
+  if (*sample_) return sample(cell_, criterion_, group_, ledger_, slews_, tolerance_, cache, report_);
+  if (*replay_) return replay(cell_, group_, ledger_, slews_, folder_, report_);
   if (*deck_) return deck(cell_, group_, when_, slew_, width_, period_, step_divisor_, out_);
   for (const auto& item : read_cell_config(cell_).pulse_groups()) std::printf("%s\n", item.c_str());
   return 0;

@@ -10,17 +10,11 @@
 
 namespace pl {
 
-// A one-axis table (pulse width over the clock slew) as a two-axis one: every row stands at
-// index_2 = 0, 1 and 2 with the same value, so the grid code (refinement, interpolation, unseen
-// points) serves it unchanged and finds no curvature on the second axis
-inline const std::vector<double> kFlatAxis = {0, 1, 2};
-std::vector<LedgerRow> lift_one_axis(const std::vector<LedgerRow>& rows);
-
 // The unconditioned pulse tables from their side states' rows, for each group and pulse of the cell
 std::vector<LedgerRow> unconditioned_pulse_rows(const std::string& cell_path, const std::vector<LedgerRow>& rows);
 
 // The pulse-width commands: pulse-characterise, pulse-reference, pulse-unseen, pulse-join,
-// pulse-unseen-join, pulse-groups and pulse-deck
+// pulse-unseen-join, pulse-sample, pulse-replay, pulse-groups and pulse-deck
 class PulseCommands {
  public:
   void add(CLI::App& app, std::string& cache_path);
@@ -35,6 +29,10 @@ class PulseCommands {
   CLI::App* unseen_join_ = nullptr;
   CLI::App* groups_ = nullptr;
   CLI::App* deck_ = nullptr;
+  CLI::App* replay_ = nullptr;
+  CLI::App* sample_ = nullptr;
+  double tolerance_ = 0.5;
+  std::string folder_ = "build/pulse-replay";
   std::string cell_, criterion_, group_, when_, slews_, out_, ledger_, points_ = "all", shard_, compare_, report_;
   std::vector<std::string> inputs_, parts_, references_, compares_;
   bool refine_ = false;

@@ -395,7 +395,8 @@ TEST_F(LatchVariant, ComplementEnableOpensOnTheFallingEdge) {
   for (auto [from, to] : {std::pair<std::string, std::string>{"\"rising_edge\"", "\"falling_edge\""},
                           {"\"setup_falling\"", "\"setup_rising\""},
                           {"\"hold_falling\"", "\"hold_rising\""},
-                          {"enable = \"CLK\"", "enable = \"!CLK\""}})
+                          {"enable = \"CLK\"", "enable = \"!CLK\""},
+                          {"widths = [\"high\"]", "widths = [\"low\"]"}})
     text.replace(text.find(from), from.size(), to);
   std::ofstream(file("turned.toml")) << text;
   pl::CellConfig cell = pl::read_cell_config(file("turned.toml"));

@@ -13,7 +13,9 @@
 #include "pulse/commands.h"
 #include "search/context.h"
 #include "search/pulse.h"
+#include "check/replay.h"
 #include "synthetic_entry.h"
+#include "test_support.h"
 
 using namespace pl;
 
@@ -105,9 +107,17 @@ struct PointCase {
 
 }  // namespace
 
+class PulseKit : public FolderTest {
+ protected:
+  void SetUp() override {
+    kit_environment();
+    FolderTest::SetUp();
+  }
+};
+
 // In both side states the data pin holds the opposite level through the store, the output must
 // move to the state's next state, and the capturing edge is the second of its sense
-TEST(PulsePoint, StoresTheOppositeValueAndChecksTheCapturingEdge) {
+TEST_F(PulseKit, StoresTheOppositeValueAndChecksTheCapturingEdge) {
   const std::vector<PointCase> cases = {
       {"DFFHQNx1_ASAP7_75t_R", "min_pulse_width.CLK.high", true, {}},
       {"DFFHQNx1_ASAP7_75t_R", "min_pulse_width.CLK.low", true, {}},
@@ -299,4 +309,29 @@ TEST(PulseInterpolation, OffTheGridAndInTheLastInterval) {
 
   rows[1].index_2 = 1;
   EXPECT_THROW(lift_one_axis(rows), InputError);
+}
+
+// DFFHQNx1's high pulse with D=1 at 5 ps: at 36 ps QN crosses 50% near 47.9 ps, dips and returns
+// to its old rail. The session and batch ngspice both judge it a failure by the output's level at
+// the end of the window, and at 40 ps both capture with the same CLK-to-QN delay.
+TEST_F(PulseKit, OneEntryAgainstBatchNgspice) {
+  CellContext context = load_cell_context(kCells + "DFFHQNx1_ASAP7_75t_R.toml");
+  Runner runner(context.setup, context.thresholds, file("cache.sqlite"));
+  PulseSearch search(context, runner, pulse_table(context.cell, "min_pulse_width.CLK.high", "D"));
+  double period = search.initial_period(5);
+  for (double width : {36.0, 40.0}) {
+    SCOPED_TRACE(width);
+    PulsePoint point = search.point(5, width, period);
+    Judgement session = search.judge_at(5, width, period, 1, Criterion::PassFail, 0, false);
+    Measures batch = run_batch(standalone_deck(point.spec), file("batch"), "w" + std::to_string(int(width)));
+    DeckJudgement deck = judge_replay_deck(ArcClass::Edge, batch, point.output_rising, context.setup.vdd,
+                                           context.thresholds, 0, false, true);
+    EXPECT_EQ(session.outcome, width < 38 ? Outcome::Fail : Outcome::Pass) << session.reason;
+    EXPECT_EQ(deck.outcome, session.outcome) << deck.reason;
+    ASSERT_EQ(batch.count("t_out"), 1u);
+    ASSERT_EQ(batch.count("t_clk"), 1u);
+    EXPECT_NEAR(batch.at("t_clk") * 1e12, point.capture_edge_ps, 0.5);
+    if (session.outcome == Outcome::Pass) EXPECT_NEAR(deck.figure, session.delay_ps, 0.1);
+    else EXPECT_NEAR((batch.at("t_out") - batch.at("t_clk")) * 1e12, 47.9, 0.5);
+  }
 }

@@ -9,6 +9,7 @@
 #include <map>
 #include <set>
 #include <sstream>
+#include <stdexcept>
 #include <tuple>
 #include <utility>
 
@@ -22,21 +23,42 @@ struct ArcKind {
   std::string name;
   std::vector<std::string> tables;
   std::string variable_1;
-  std::string variable_2;
+  std::string variable_2;  // empty for a table over one axis
   bool index_2_is_load;
+  std::string template_base;
+  bool state_groups;  // a timing group for each side state ahead of the unconditioned one
 };
 
 const ArcKind delay_kind{"delay",
                          {"cell_rise", "rise_transition", "cell_fall", "fall_transition"},
                          "input_net_transition",
                          "total_output_net_capacitance",
-                         true};
+                         true,
+                         "delay_template",
+                         false};
 
 const ArcKind constraint_kind{"constraint",
                               {"rise_constraint", "fall_constraint"},
                               "constrained_pin_transition",
                               "related_pin_transition",
-                              false};
+                              false,
+                              "constraint_template",
+                              true};
+
+const ArcKind pulse_kind{"pulse",
+                         {"rise_constraint", "fall_constraint"},
+                         "constrained_pin_transition",
+                         "",
+                         false,
+                         "mpw_constraint_template",
+                         true};
+
+const std::map<std::string, std::string> pulse_tables = {{"high", "rise_constraint"},
+                                                         {"low", "fall_constraint"}};
+const char* const pulse_timing_type = "min_pulse_width";
+
+const char* const leakage_group = "leakage";
+const char* const leakage_table = "leakage_power";
 
 const std::vector<std::string> capacitance_tables = {"capacitance", "rise_capacitance",
                                                      "fall_capacitance"};
@@ -63,6 +85,14 @@ struct Table {
   std::vector<double> index_2;
   std::vector<std::vector<double>> values;  // [index_1][index_2]
   std::string template_name;
+};
+
+// An arc of the description, or the clock's pulse widths as an arc from the clock to itself
+struct TimingArc {
+  ArcConfig arc;
+  const ArcKind* kind;
+  std::vector<std::string> tables;
+  std::map<std::string, std::string> groups;  // ledger group of a table, where it is fixed
 };
 
 struct TimingGroup {
@@ -233,6 +263,20 @@ std::string header_text(const LibertyHeader& header) {
 
 // Cell checks
 
+void check_sides(const CellConfig& cell, const std::string& label,
+                 const std::vector<SideState>& sides) {
+  std::set<std::string> whens;
+  for (const SideState& side : sides) {
+    if (side.when.empty() || side.sdf_cond.empty())
+      throw input_error(cell.path, 0, label + " has a side state without when or sdf_cond");
+    if (has_quote(side.when) || has_quote(side.sdf_cond))
+      throw input_error(cell.path, 0,
+                        label + ": side state \"" + side.when + "\" contains a quote");
+    if (!whens.insert(side.when).second)
+      throw input_error(cell.path, 0, label + ": side state \"" + side.when + "\" appears twice");
+  }
+}
+
 void check_cell(const CellConfig& cell) {
   auto fail = [&](const std::string& what) { return input_error(cell.path, 0, what); };
 
@@ -309,17 +353,21 @@ void check_cell(const CellConfig& cell) {
         throw fail("arc " + label + ": a combinational arc runs from a latch's data_in to an output");
       if (arc.timing_sense.empty()) throw fail("arc " + label + " has no timing_sense");
     }
+    check_sides(cell, "arc " + label, arc.sides);
+  }
 
-    // Side states
-    std::set<std::string> whens;
-    for (const SideState& side : arc.sides) {
-      if (side.when.empty() || side.sdf_cond.empty())
-        throw fail("arc " + label + " has a side state without when or sdf_cond");
-      if (has_quote(side.when) || has_quote(side.sdf_cond))
-        throw fail("arc " + label + ": side state \"" + side.when + "\" contains a quote");
-      if (!whens.insert(side.when).second)
-        throw fail("arc " + label + ": side state \"" + side.when + "\" appears twice");
+  for (const PulseConfig& pulse : cell.pulses) {
+    std::string label = "pulse width of " + pulse.pin;
+    if (direction_of(pulse.pin) != "input")
+      throw fail(label + ": " + pulse.pin + " is not an input of the cell");
+    if (pulse.widths.empty()) throw fail(label + " has no width");
+    std::set<std::string> widths;
+    for (const std::string& width : pulse.widths) {
+      if (!pulse_tables.count(width))
+        throw fail(label + ": width \"" + width + "\" is neither high nor low");
+      if (!widths.insert(width).second) throw fail(label + ": width " + width + " appears twice");
     }
+    check_sides(cell, label, pulse.sides);
   }
 }
 
@@ -333,8 +381,30 @@ const ArcKind& kind_of(const ArcConfig& arc) {
   return arc.kind == delay_kind.name ? delay_kind : constraint_kind;
 }
 
+// The description's arcs in its order, then the pulse widths when the library states them
+std::vector<TimingArc> timing_arcs(const CellConfig& cell, bool pulse_width) {
+  std::vector<TimingArc> arcs;
+  for (const ArcConfig& arc : cell.arcs)
+    arcs.push_back({arc, &kind_of(arc), kind_of(arc).tables, {}});
+  if (!pulse_width) return arcs;
+
+  for (const PulseConfig& pulse : cell.pulses) {
+    TimingArc item{{pulse_kind.name, pulse.pin, pulse.pin, pulse_timing_type, "", pulse.sides},
+                   &pulse_kind, {}, {}};
+    for (const std::string& table : pulse_kind.tables)
+      for (const std::string& width : pulse.widths)
+        if (pulse_tables.at(width) == table) {
+          item.tables.push_back(table);
+          item.groups[table] = pulse.group(width);
+        }
+    arcs.push_back(std::move(item));
+  }
+  return arcs;
+}
+
 // Why the row fits no table of the cell, or empty when it fits one
-std::string stray_problem(const CellConfig& cell, const LedgerRow& row) {
+std::string stray_problem(const std::vector<TimingArc>& arcs, const CellConfig& cell,
+                          const CellParts& parts, const LedgerRow& row) {
   if (row.timing_type.empty() && row.related_pin.empty() &&
       contains(capacitance_tables, row.table)) {
     if (!row.when.empty() || row.derived()) return "a capacitance row has no side state";
@@ -342,10 +412,18 @@ std::string stray_problem(const CellConfig& cell, const LedgerRow& row) {
       if (pin.name == row.pin && pin.direction == "input") return "";
     return "belongs to no input pin of the cell";
   }
-  for (const ArcConfig& arc : cell.arcs) {
+  if (row.timing_type == pulse_timing_type && !parts.pulse_width)
+    return "is a pulse-width row, but the library is written without the pulse widths";
+  for (const TimingArc& item : arcs) {
+    const ArcConfig& arc = item.arc;
     if (arc.pin != row.pin || arc.related_pin != row.related_pin ||
-        arc.timing_type != row.timing_type || !contains(kind_of(arc).tables, row.table))
+        arc.timing_type != row.timing_type || !contains(item.tables, row.table))
       continue;
+    auto group = item.groups.find(row.table);
+    if (group != item.groups.end() && row.group != group->second)
+      return "belongs to group " + group->second + ", not " + row.group;
+    if (item.kind->variable_2.empty() && row.index_2 != 0)
+      return "has index_2 " + number(row.index_2) + ", but its table has one axis, so index_2 is 0";
     if (arc.sides.empty())
       return row.when.empty() && !row.derived() ? "" : "names a side state, but the arc lists none";
     if (!row.when.empty() && row.derived())
@@ -366,6 +444,29 @@ std::string describe(const LedgerRow& row) {
   if (!row.when.empty()) text += ", when \"" + row.when + "\"";
   if (row.derived()) text += ", set_by \"" + row.set_by + "\"";
   return text;
+}
+
+// Why a leakage row is garbled or not wanted, or empty when it fits the cell
+std::string leakage_problem(const CellConfig& cell, const CellParts& parts, const LedgerRow& row) {
+  if (!parts.leakage) return "is a leakage row, but the library is written without leakage";
+  if (row.group != leakage_group || !row.pin.empty() || !row.related_pin.empty() ||
+      !row.timing_type.empty())
+    return std::string("a leakage row has group ") + leakage_group +
+           " and no pin, related_pin or timing_type";
+  if (row.derived()) return "a leakage row is measured, never derived (set_by)";
+  if (row.when.empty()) return "a leakage row names its state in when";
+  if (has_quote(row.when)) return "when contains a quote";
+  BoolExpr condition;
+  try {
+    condition = BoolExpr::parse(row.when);
+  } catch (const std::invalid_argument& failure) {
+    return "when is not a Liberty condition: " + std::string(failure.what());
+  }
+  for (const std::string& name : condition.names())
+    if (std::none_of(cell.pins.begin(), cell.pins.end(),
+                     [&](const PinConfig& pin) { return pin.name == name; }))
+      return "when names " + name + ", which is not a pin of the cell";
+  return "";
 }
 
 // Why an entry cannot be written, or empty when it can
@@ -532,8 +633,8 @@ class TemplateNames {
 
     std::string name = from_header(kind, table);
     if (name.empty()) {
-      std::string base = kind.name + "_template_" + std::to_string(table.index_1.size()) + "x" +
-                         std::to_string(table.index_2.size());
+      std::string base = kind.template_base + "_" + std::to_string(table.index_1.size());
+      if (!kind.variable_2.empty()) base += "x" + std::to_string(table.index_2.size());
       name = base;
       for (int suffix = 2; header_.templates.count(name) || written_.count(name); ++suffix)
         name = base + "_" + std::to_string(suffix);
@@ -551,11 +652,12 @@ class TemplateNames {
     for (const auto& [name, candidate] : header_.templates) {
       if (written_.count(name)) continue;
       if (candidate.group != "lu_table_template") continue;
-      if (candidate.variables != std::vector<std::string>{kind.variable_1, kind.variable_2})
+      std::vector<std::string> variables = {kind.variable_1};
+      if (!kind.variable_2.empty()) variables.push_back(kind.variable_2);
+      if (candidate.variables != variables || candidate.indices.size() != variables.size())
         continue;
-      if (candidate.indices.size() != 2) continue;
       if (same_axis(candidate.indices[0], table.index_1) &&
-          same_axis(candidate.indices[1], table.index_2))
+          (variables.size() == 1 || same_axis(candidate.indices[1], table.index_2)))
         return name;
     }
     return "";
@@ -568,9 +670,10 @@ class TemplateNames {
 
 void write_table(std::ostream& out, const Table& table, const std::string& indent) {
   out << indent << table.name << " (" << table.template_name << ") {\n"
-      << indent << "  index_1 (\"" << number_list(table.index_1) << "\");\n"
-      << indent << "  index_2 (\"" << number_list(table.index_2) << "\");\n"
-      << indent << "  values ( \\\n";
+      << indent << "  index_1 (\"" << number_list(table.index_1) << "\");\n";
+  if (!table.index_2.empty())
+    out << indent << "  index_2 (\"" << number_list(table.index_2) << "\");\n";
+  out << indent << "  values ( \\\n";
   for (std::size_t i = 0; i < table.values.size(); ++i)
     out << indent << "    \"" << number_list(table.values[i]) << "\""
         << (i + 1 < table.values.size() ? ", \\\n" : " \\\n");
@@ -594,6 +697,8 @@ void write_timing_group(std::ostream& out, const TimingGroup& group) {
 
 double library_picoseconds(const LibertyHeader& header) { return picoseconds_per_unit(header); }
 
+std::string leakage_label() { return table_label("VDD", leakage_group, leakage_table); }
+
 std::string table_label(const std::string& pin, const std::string& timing_type,
                         const std::string& table, const std::string& when) {
   std::string label = pin + "/" + timing_type + "/" + table;
@@ -604,7 +709,8 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
                                const CellSize& size, const std::vector<LedgerRow>& rows,
                                const std::string& criterion, const std::string& generator,
                                std::vector<std::string>* left_out,
-                               const std::map<std::string, std::string>& misses) {
+                               const std::map<std::string, std::string>& misses,
+                               const CellParts& parts) {
   std::vector<std::string> omitted;
   std::string ledger = "ledger of " + cell.name + " (" + criterion + ")";
 
@@ -624,9 +730,18 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
   double load_divisor = femtofarads_per_unit(header);
 
   // Rows by table
+  std::vector<TimingArc> arcs = timing_arcs(cell, parts.pulse_width);
   std::map<TableKey, Entries> entries;
+  std::map<std::string, const LedgerRow*> leakage;
   for (const LedgerRow& row : rows) {
-    std::string problem = stray_problem(cell, row);
+    if (row.table == leakage_table) {
+      std::string problem = leakage_problem(cell, parts, row);
+      if (!problem.empty()) throw InputError(ledger + ": row (" + describe(row) + ") " + problem);
+      if (!leakage.emplace(row.when, &row).second)
+        throw InputError(ledger + ": two leakage rows with when \"" + row.when + "\"");
+      continue;
+    }
+    std::string problem = stray_problem(arcs, cell, parts, row);
     if (!problem.empty()) throw InputError(ledger + ": row (" + describe(row) + ") " + problem);
     entries[{row.pin, row.related_pin, row.timing_type, row.table, row.when, row.derived()}]
         .push_back(&row);
@@ -648,21 +763,30 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
   };
   auto place = [&](const ArcKind& kind, Table table, TimingGroup& group) {
     scale(table.index_1, time_divisor);
-    scale(table.index_2, kind.index_2_is_load ? load_divisor : time_divisor);
+    if (kind.variable_2.empty()) {
+      // One axis: the ledger's index_2 is 0 throughout, and the values are one line
+      std::vector<double> line;
+      for (const auto& values : table.values) line.push_back(values.front());
+      table.values = {line};
+      table.index_2.clear();
+    } else {
+      scale(table.index_2, kind.index_2_is_load ? load_divisor : time_divisor);
+    }
     for (auto& line : table.values) scale(line, time_divisor);
     table.template_name = templates.name_for(kind, table);
     group.tables.push_back(std::move(table));
   };
 
   std::map<const ArcConfig*, std::vector<TimingGroup>> groups;
-  for (const ArcConfig& arc : cell.arcs) {
-    const ArcKind& kind = kind_of(arc);
+  for (const TimingArc& item : arcs) {
+    const ArcConfig& arc = item.arc;
+    const ArcKind& kind = *item.kind;
     std::vector<TimingGroup>& list = groups[&arc];
-    if (&kind == &constraint_kind)
+    if (kind.state_groups)
       for (const SideState& side : arc.sides) list.push_back({&arc, &side, {}});
     list.push_back({&arc, nullptr, {}});
 
-    for (const std::string& name : kind.tables) {
+    for (const std::string& name : item.tables) {
       std::string label = table_label(arc.pin, arc.timing_type, name);
       std::string where = ledger + ": " + label;
       if (arc.sides.empty()) {
@@ -714,7 +838,7 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
       }
 
       // Delay arcs write only the unconditioned table, the slower side state at every point
-      if (&kind == &constraint_kind)
+      if (kind.state_groups)
         for (std::size_t k = 0; k < states.size(); ++k) place(kind, std::move(tables[k]), list[k]);
       place(kind, std::move(tables.back()), list.back());
     }
@@ -757,12 +881,40 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
       }
     }
 
-    for (const ArcConfig& arc : cell.arcs) {
-      if (arc.pin != pin.name) continue;
-      for (const TimingGroup& group : groups[&arc])
+    for (const TimingArc& item : arcs) {
+      if (item.arc.pin != pin.name) continue;
+      for (const TimingGroup& group : groups[&item.arc])
         if (!group.tables.empty()) write_timing_group(pins, group);
     }
     pins << "    }\n";
+  }
+
+  // Leakage, every state or none
+  std::ostringstream leakage_groups;
+  std::string cell_leakage;
+  if (parts.leakage && leakage.empty()) omitted.push_back(leakage_label() + ": no ledger rows");
+  if (!leakage.empty()) {
+    std::string reason;
+    double sum = 0;
+    for (const auto& [when, row] : leakage) {
+      std::string problem = entry_problem(*row);
+      if (problem.empty() && row->value < 0) problem = "with a negative value";
+      if (!problem.empty())
+        reason += (reason.empty() ? "" : "; ") + ("when \"" + when + "\": ") + problem + " (" +
+                  status_text(*row) + ")";
+      sum += row->value;
+      leakage_groups << "    leakage_power () {\n"
+                     << "      value : " << number(row->value) << ";\n"
+                     << "      when : \"" << when << "\";\n"
+                     << "      related_pg_pin : VDD;\n"
+                     << "    }\n";
+    }
+    if (reason.empty()) {
+      cell_leakage = number(sum / static_cast<double>(leakage.size()));
+    } else {
+      omitted.push_back(leakage_label() + ": " + reason);
+      leakage_groups.str("");
+    }
   }
 
   // Library
@@ -770,17 +922,19 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
   out << "/* Generated by " << generator << " from the ledger; do not edit. */\n"
       << "library (pushout_ledger_" << criterion << "_" << cell.name << ") {\n"
       << header_section;
-  for (const auto& [name, text] : templates.written())
+  for (const auto& [name, text] : templates.written()) {
     out << "  lu_table_template (" << name << ") {\n"
-        << "    variable_1 : " << text.variable_1 << ";\n"
-        << "    variable_2 : " << text.variable_2 << ";\n"
-        << "    index_1 (\"" << number_list(text.index_1) << "\");\n"
-        << "    index_2 (\"" << number_list(text.index_2) << "\");\n"
-        << "  }\n";
+        << "    variable_1 : " << text.variable_1 << ";\n";
+    if (!text.variable_2.empty()) out << "    variable_2 : " << text.variable_2 << ";\n";
+    out << "    index_1 (\"" << number_list(text.index_1) << "\");\n";
+    if (!text.variable_2.empty()) out << "    index_2 (\"" << number_list(text.index_2) << "\");\n";
+    out << "  }\n";
+  }
 
   out << "  cell (" << cell.name << ") {\n"
-      << "    area : " << format("%.10g", area) << ";\n"
-      << "    pg_pin (VDD) {\n"
+      << "    area : " << format("%.10g", area) << ";\n";
+  if (!cell_leakage.empty()) out << "    cell_leakage_power : " << cell_leakage << ";\n";
+  out << "    pg_pin (VDD) {\n"
       << "      pg_type : primary_power;\n"
       << "      voltage_name : \"VDD\";\n"
       << "    }\n"
@@ -788,7 +942,7 @@ std::string write_cell_library(const LibertyHeader& header, const CellConfig& ce
       << "      pg_type : primary_ground;\n"
       << "      voltage_name : \"VSS\";\n"
       << "    }\n"
-      << "    " << cell.storage << " (" << cell.storage_variables[0] << "," << cell.storage_variables[1]
+      << leakage_groups.str() << "    " << cell.storage << " (" << cell.storage_variables[0] << "," << cell.storage_variables[1]
       << ") {\n";
   if (cell.storage == "latch") {
     out << "      enable : \"" << cell.enable << "\";\n"

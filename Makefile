@@ -74,6 +74,11 @@ SHARDS := 1 2 3 4 5 6 7 8
 constraint_groups = $(filter-out delay.% pins,$(GROUPS_$(1)))
 delay_groups = $(filter delay.%,$(GROUPS_$(1)))
 
+# A cell's pulse-width and leakage ledgers (criterion, cell) join its library once they are committed
+part_ledgers = $(wildcard ledger/$(1)/$(2).pulse.csv ledger/leakage/$(2).csv)
+part_options = $(if $(wildcard ledger/$(1)/$(2).pulse.csv),--pulse ledger/$(1)/$(2).pulse.csv) \
+  $(if $(wildcard ledger/leakage/$(2).csv),--leakage ledger/leakage/$(2).csv)
+
 define cell_rules
 $(BUILD)/parts/$(2)/$(1)/%.csv: $(TOOL) cells/$(1).toml | $(CLUSTER_CACHE)
 	@mkdir -p $$(@D)
@@ -96,9 +101,9 @@ ledger/$(2)/$(1).unseen.csv: ledger/$(2)/$(1).csv \
     $$(foreach group,$$(call constraint_groups,$(1)),$$(foreach shard,$(SHARDS),$(BUILD)/unseen/$(2)/$(1)/$$(group)/$$(shard).csv))
 	$(TOOL) unseen-join --cell cells/$(1).toml --ledger $$< --out $$@ $$(filter $(BUILD)/unseen/%,$$^)
 
-lib/$(2)/$(1).lib: ledger/$(2)/$(1).csv ledger/$(2)/$(1).unseen.csv $(TOOL)
+lib/$(2)/$(1).lib: ledger/$(2)/$(1).csv ledger/$(2)/$(1).unseen.csv $(call part_ledgers,$(2),$(1)) $(TOOL)
 	$(TOOL) liberty --cell cells/$(1).toml --criterion $(2) --ledger $$< --unseen ledger/$(2)/$(1).unseen.csv \
-	  --omitted $(BUILD)/lib/$(2)/$(1).omitted --out $$@
+	  $(call part_options,$(2),$(1)) --omitted $(BUILD)/lib/$(2)/$(1).omitted --out $$@
 endef
 $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(eval $(call cell_rules,$(cell),$(criterion)))))
 
@@ -243,10 +248,13 @@ unit: $(TOOL)
 	$(BUILD)/known_misses --gtest_brief=1 --gtest_output=json:$(BUILD)/known_misses.json || true
 	@test -s $(BUILD)/known_misses.json || { echo "known_misses wrote no report"; exit 1; }
 
+# A pattern rule cannot name the stem's own part ledgers as prerequisites, so every cell's
+# library follows all of them; each takes seconds to write
 define rebuilt_rules
-$(BUILD)/lib/$(1)/cells/%.lib: ledger/$(1)/%.csv ledger/$(1)/%.unseen.csv $(TOOL)
+$(BUILD)/lib/$(1)/cells/%.lib: ledger/$(1)/%.csv ledger/$(1)/%.unseen.csv \
+    $(wildcard ledger/$(1)/*.pulse.csv ledger/leakage/*.csv) $(TOOL)
 	$(TOOL) liberty --cell cells/$$*.toml --criterion $(1) --ledger $$< --unseen ledger/$(1)/$$*.unseen.csv \
-	  --omitted $(BUILD)/lib/$(1)/cells/$$*.omitted --out $$@
+	  $$(call part_options,$(1),$$*) --omitted $(BUILD)/lib/$(1)/cells/$$*.omitted --out $$@
 
 $(BUILD)/lib/$(1)/rebuilt.stamp: $(foreach cell,$(CELLS),$(BUILD)/lib/$(1)/cells/$(cell).lib)
 	$(TOOL) merge --name pushout_ledger_$(1)_tt --out $(BUILD)/lib/$(1)/tt/pushout_ledger_$(1)_tt.lib $$^

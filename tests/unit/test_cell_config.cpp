@@ -387,7 +387,7 @@ class LatchVariant : public CellVariant {
 };
 
 TEST_F(LatchVariant, ComplementEnableOpensOnTheFallingEdge) {
-  // With enable "!CLK" every arc from CLK must turn over
+  // With enable "!CLK" every arc from CLK must turn over, and the pulse that opens the latch
   std::string path = variant("enable = \"CLK\"", "enable = \"!CLK\"");
   expect_input_error([&] { pl::read_cell_config(path); }, "cell.toml:37:");
 
@@ -403,6 +403,7 @@ TEST_F(LatchVariant, ComplementEnableOpensOnTheFallingEdge) {
   EXPECT_EQ(cell.storage_clock.pin, "CLK");
   EXPECT_FALSE(cell.storage_clock.falling);
   EXPECT_TRUE(cell.idle_high());
+  EXPECT_EQ(cell.pulse_groups(), std::vector<std::string>{"min_pulse_width.CLK.low"});
 }
 
 TEST_F(LatchVariant, HoldOnOpeningEdgeFails) {

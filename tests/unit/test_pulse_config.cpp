@@ -70,6 +70,10 @@ TEST(PulseConfig, LatchHasItsHighPulseOnly) {
 
   expect_refused("pulse_latch_low.toml", "widths = ",
                  "a latch captures nothing while closed, so it has no low pulse table");
+
+  // Open while CLK is low, the latch has its low pulse only
+  expect_refused("pulse_latch_open_low.toml", "widths = ",
+                 "a latch captures nothing while closed, so it has no high pulse table");
 }
 
 TEST(PulseConfig, SideStateWhereDataCannotChangeTheNextStateFails) {

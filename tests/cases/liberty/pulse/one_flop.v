@@ -1,0 +1,8 @@
+// One DFFHQNx1 on a clock port, for the pulse-width checks
+module one_flop (clk, d, qn);
+  input clk;
+  input d;
+  output qn;
+
+  DFFHQNx1_ASAP7_75t_R flop (.CLK(clk), .D(d), .QN(qn));
+endmodule

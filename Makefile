@@ -75,9 +75,9 @@ constraint_groups = $(filter-out delay.% pins,$(GROUPS_$(1)))
 delay_groups = $(filter delay.%,$(GROUPS_$(1)))
 
 # A cell's pulse-width and leakage ledgers (criterion, cell) join its library once they are committed
-part_ledgers = $(wildcard ledger/$(1)/$(2).pulse.csv ledger/leakage/$(2).csv)
-part_options = $(if $(wildcard ledger/$(1)/$(2).pulse.csv),--pulse ledger/$(1)/$(2).pulse.csv) \
-  $(if $(wildcard ledger/leakage/$(2).csv),--leakage ledger/leakage/$(2).csv)
+part_ledgers = $(wildcard ledger/$(1)/$(2).pulse.csv ledger/$(1)/$(2).pulse.unseen.csv ledger/leakage/$(2).csv)
+part_options = $(if $(wildcard ledger/$(1)/$(2).pulse.csv),--pulse ledger/$(1)/$(2).pulse.csv \
+  --pulse-unseen ledger/$(1)/$(2).pulse.unseen.csv) $(if $(wildcard ledger/leakage/$(2).csv),--leakage ledger/leakage/$(2).csv)
 
 define cell_rules
 $(BUILD)/parts/$(2)/$(1)/%.csv: $(TOOL) cells/$(1).toml | $(CLUSTER_CACHE)
@@ -252,7 +252,7 @@ unit: $(TOOL)
 # library follows all of them; each takes seconds to write
 define rebuilt_rules
 $(BUILD)/lib/$(1)/cells/%.lib: ledger/$(1)/%.csv ledger/$(1)/%.unseen.csv \
-    $(wildcard ledger/$(1)/*.pulse.csv ledger/leakage/*.csv) $(TOOL)
+    $(wildcard ledger/$(1)/*.pulse.csv ledger/$(1)/*.pulse.unseen.csv ledger/leakage/*.csv) $(TOOL)
 	$(TOOL) liberty --cell cells/$$*.toml --criterion $(1) --ledger $$< --unseen ledger/$(1)/$$*.unseen.csv \
 	  $$(call part_options,$(1),$$*) --omitted $(BUILD)/lib/$(1)/cells/$$*.omitted --out $$@
 

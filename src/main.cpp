@@ -1221,22 +1221,29 @@ int tool_file(const std::string& cell_path, const std::string& criterion, const 
 }
 
 int liberty(const std::string& cell_path, const std::string& criterion, const std::string& ledger_path,
-            const std::string& unseen_path, const std::string& pulse_path, const std::string& leakage_path,
-            const std::string& omitted_path, const std::string& out) {
+            const std::string& unseen_path, const std::string& pulse_path, const std::string& pulse_unseen_path,
+            const std::string& leakage_path, const std::string& omitted_path, const std::string& out) {
   CellContext context = load_cell_context(cell_path);
   auto rows = read_ledger(ledger_path);
   auto misses = accuracy_misses(assess_ledger(context, ledger_path, unseen_path));
+  std::string generator = std::string(kVersion) + ", " + ledger_path;
 
   // Pulse widths and leakage join from their own ledgers; without one the part stays on the unmet list
-  std::string generator = std::string(kVersion) + ", " + ledger_path;
   CellParts parts;
-  for (const auto& [path, given] : {std::make_pair(pulse_path, &parts.pulse_width),
-                                    std::make_pair(leakage_path, &parts.leakage)}) {
-    if (path.empty()) continue;
-    auto more = read_ledger(path);
-    rows.insert(rows.end(), more.begin(), more.end());
-    *given = true;
-    generator += ", " + path;
+  if (!pulse_path.empty()) {
+    auto pulse_rows = read_ledger(pulse_path);
+    auto pulse_misses = accuracy_misses(assess_pulse_tables(pulse_rows, context.pulse_index,
+                                                            read_unseen(pulse_unseen_path), sha256_file(pulse_path)));
+    misses.insert(pulse_misses.begin(), pulse_misses.end());
+    rows.insert(rows.end(), pulse_rows.begin(), pulse_rows.end());
+    parts.pulse_width = true;
+    generator += ", " + pulse_path;
+  }
+  if (!leakage_path.empty()) {
+    auto leakage_rows = read_ledger(leakage_path);
+    rows.insert(rows.end(), leakage_rows.begin(), leakage_rows.end());
+    parts.leakage = true;
+    generator += ", " + leakage_path;
   }
 
   std::vector<std::string> left_out;
@@ -1515,8 +1522,13 @@ int main(int argc, char** argv) {
   liberty_command->add_option("--unseen", unseen_path, "committed unseen results of the ledger")->required();
   liberty_command->add_option("--omitted", omitted_path, "where the left-out tables are listed");
   std::string pulse_path;
+  std::string pulse_unseen_path;
   std::string leakage_path;
-  liberty_command->add_option("--pulse", pulse_path, "pulse-width ledger of the cell under this criterion");
+  auto* pulse_option =
+      liberty_command->add_option("--pulse", pulse_path, "pulse-width ledger of the cell under this criterion");
+  liberty_command->add_option("--pulse-unseen", pulse_unseen_path, "committed unseen results of the pulse-width ledger")
+      ->needs(pulse_option);
+  pulse_option->needs("--pulse-unseen");
   liberty_command->add_option("--leakage", leakage_path, "leakage ledger of the cell, the same for both criteria");
 
   auto* merge_command = app.add_subcommand("merge", "merge per-cell libraries whose headers agree");
@@ -1671,7 +1683,8 @@ int main(int argc, char** argv) {
     if (*join_command) return join(cell, criterion, inputs, reference_parts, out);
     if (*tool_command) return tool_file(cell, criterion, ledger, tool);
     if (*liberty_command)
-      return liberty(cell, criterion, ledger, unseen_path, pulse_path, leakage_path, omitted_path, out);
+      return liberty(cell, criterion, ledger, unseen_path, pulse_path, pulse_unseen_path, leakage_path, omitted_path,
+                     out);
     if (*merge_command) return merge(inputs, name, out);
     if (*sample_command) return sample(cell, criterion, group, ledger, entries, tolerance, cache_files, report);
     if (*replay_command) return replay(cell, group, ledger, entries, folder, report);

@@ -509,6 +509,14 @@ kit-report:
 	mv reports/kit_comparison.md.tmp reports/kit_comparison.md
 .PHONY: kit-report
 
+# Pulse widths and leakage against the kit, from the ledgers written so far (not part of all or test)
+PULSE_LEAKAGE_LEDGERS := $(wildcard $(foreach cell,$(CELLS),ledger/leakage/$(cell).csv \
+  $(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).pulse.csv)))
+reports/pulse_leakage.md: reports/pulse_leakage.py reports/benchmark.py $(foreach cell,$(CELLS),cells/$(cell).toml) \
+    $(PULSE_LEAKAGE_LEDGERS)
+	python3 reports/pulse_leakage.py --out $@ $(foreach cell,$(CELLS),--cell $(cell)) \
+	  $(foreach criterion,$(CRITERIA),--criterion $(criterion))
+
 # Degradation against offset near the setup cliff, from the curve runs (not part of all or test).
 # The plot runs under Debian's python3, which has matplotlib; CI's python3 does not.
 CURVES := $(BUILD)/curves

@@ -1,0 +1,16 @@
+# The flop's pulse tables, read against the kit's kit.lib
+name = "DFFHQNx1_ASAP7_75t_R"
+liberty = "kit.lib"
+
+[[pulse]]
+pin = "CLK"
+data_pin = "D"
+widths = ["high", "low"]
+
+[[pulse.side]]
+when = "D"
+sdf_cond = "D == 1'b1"
+
+[[pulse.side]]
+when = "!D"
+sdf_cond = "D == 1'b0"

@@ -652,7 +652,7 @@ def report(args, command):
             "## Leakage",
             "",
             "Each state of the leakage ledger is compared with the kit's `leakage_power` group on VDD with the same"
-            " `when`. The mean over our states is what our library states as `cell_leakage_power`. The kit's figure"
+            " `when`. The mean over our states is our `cell_leakage_power`. The kit's figure"
             " for the whole cell is its `cell_leakage_power`, and where the cell has none, its `leakage_power` group"
             " on VDD without `when`, as the mean line says. A state without value shows its status, and then the cell"
             " has no mean.",

@@ -604,7 +604,10 @@ def leakage_lines(cell, path, kit_cell, liberty_path):
 
 
 def report(args, command):
-    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    # The Makefile exports FLOW_HOME with its default
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        sys.exit("FLOW_HOME is not set, so the kit's Liberty files can't be found (make sets it)")
     libraries = {}
     pulse = []
     leakage = []

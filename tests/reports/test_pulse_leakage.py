@@ -14,14 +14,17 @@ FLOP = "DFFHQNx1_ASAP7_75t_R"
 SCAN = "SDFHx1_ASAP7_75t_R"
 
 
-def run(out, cells="cells", ledgers="ledger", names=(FLOP, SCAN), criteria=("pushout", "passfail")):
+def run(out, cells="cells", ledgers="ledger", names=(FLOP, SCAN), criteria=("pushout", "passfail"),
+        flow_home=f"{CASES}/kit"):
     command = [sys.executable, "reports/pulse_leakage.py", "--out", out,
                "--cells", f"{CASES}/{cells}", "--ledgers", f"{CASES}/{ledgers}"]
     for name in names:
         command += ["--cell", name]
     for criterion in criteria:
         command += ["--criterion", criterion]
-    environment = dict(os.environ, FLOW_HOME=f"{CASES}/kit")
+    environment = {name: value for name, value in os.environ.items() if name != "FLOW_HOME"}
+    if flow_home is not None:
+        environment["FLOW_HOME"] = flow_home
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
@@ -145,6 +148,9 @@ class Report(unittest.TestCase):
     def test_missing_kit_library_fails(self):
         self.fails(f"{CASES}/kit/platforms/asap7/lib/NLDM/absent.lib: No such file or directory",
                    cells="cells_no_kit", names=(FLOP,))
+
+    def test_unset_flow_home_fails(self):
+        self.fails("FLOW_HOME is not set", flow_home=None)
 
     def test_garbled_kit_library_fails(self):
         self.fails("garbled.lib: ends inside a group", cells="cells_garbled_kit", names=(FLOP,))

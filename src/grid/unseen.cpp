@@ -448,6 +448,11 @@ UnseenTable table_from_rows(const std::vector<LedgerRow>& rows, const std::strin
   return result;
 }
 
+std::string unseen_status(bool has_value, const std::string& search_status) {
+  if (has_value || search_status.rfind("error: ", 0) == 0) return search_status;
+  return "error: " + search_status;
+}
+
 double interpolate_unseen(const UnseenTable& table, double index_1, double index_2) {
   return bilinear(table.index_1, table.index_2, table.values, index_1, index_2);
 }

@@ -92,6 +92,10 @@ struct UnseenResult {
   double error() const;  // direct - interpolated; throws std::logic_error without a direct value
 };
 
+// Status of a direct value in the results file: ok or cliff with a value, otherwise error: and the
+// search's status (an unconverged bracket is an error of the point)
+std::string unseen_status(bool has_value, const std::string& search_status);
+
 // Results with the interpolated value filled in and the direct value still to be measured
 // (status "error: not measured"). Throws InputError when a point lies outside the table.
 std::vector<UnseenResult> plan_unseen(const UnseenTable& table,

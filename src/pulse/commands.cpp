@@ -412,7 +412,7 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
       UnseenResult& result = state.planned[k];
       EntryResult entry = state.search->measure(result.index_1, criterion, result.interpolated, options);
       result.runs = entry.runs;
-      result.status = entry.status;
+      result.status = unseen_status(entry.ok, entry.status);
       if (entry.ok) result.direct = entry.value_ps;
 
       // Push-out need not be monotone: a failing window wider than the bracket moves the point

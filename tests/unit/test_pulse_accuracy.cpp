@@ -128,3 +128,18 @@ TEST(PulseAccuracy, StaleMissingOrForeignInputFails) {
 
 }  // namespace
 }  // namespace pl
+
+namespace pl {
+namespace {
+
+// An unconverged bracket leaves the point without a direct value, written as an error
+TEST(UnseenStatus, UnconvergedIsAnErrorOfThePoint) {
+  EXPECT_EQ(unseen_status(true, "ok"), "ok");
+  EXPECT_EQ(unseen_status(true, "cliff"), "cliff");
+  EXPECT_EQ(unseen_status(false, "error: at 3 ps timestep too small"), "error: at 3 ps timestep too small");
+  EXPECT_EQ(unseen_status(false, "unconverged: push-out 4.484% at the passing end"),
+            "error: unconverged: push-out 4.484% at the passing end");
+}
+
+}  // namespace
+}  // namespace pl

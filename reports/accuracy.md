@@ -13,6 +13,12 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | DFFHQNx1_ASAP7_75t_R | pushout | hold_rising.D.rise | rise_constraint | 49 | -0.988 | 20:160 | -0.312 | 213.3:6.667 | none | none | 0.625 / 1 | pass |
 | DFFHQNx1_ASAP7_75t_R | pushout | setup_rising.D.fall | fall_constraint | 70 | -0.946 | 5:80 | +3.203 | 13.33:106.7 | none | 60, 120, 240 | 1.966 / 1 | left out: refinement needs a fourth point on axis 2: estimate 1.406 ps over 1 ps in [80, 120]; unseen points 3.20 ps over 2.00 ps at 13.333:106.67 (5 of 72 points out of bound) |
 | DFFHQNx1_ASAP7_75t_R | pushout | setup_rising.D.rise | rise_constraint | 56 | -0.985 | 10:20 | +0.469 | 266.7:8.333 | none | 240 | 0.872 / 1 | pass |
+| DFFHQNx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.high unconditioned | rise_constraint | 8 | -0.975 | 320 | +0.781 | 106.7 | 240 | one axis | side states | pass |
+| DFFHQNx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.high when !D | rise_constraint | 8 | -0.634 | 160 | +0.938 | 106.7 | 240 | one axis | 0.688 / 1 | pass |
+| DFFHQNx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.high when D | rise_constraint | 8 | -0.975 | 320 | +0.781 | 106.7 | 240 | one axis | 0.638 / 1 | pass |
+| DFFHQNx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.low unconditioned | fall_constraint | 8 | -0.846 | 20 | +0.781 | 106.7 | 240 | one axis | side states | pass |
+| DFFHQNx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.low when !D | fall_constraint | 8 | -0.846 | 20 | +0.781 | 106.7 | 240 | one axis | 0.556 / 1 | pass |
+| DFFHQNx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.low when D | fall_constraint | 8 | -0.918 | 20 | +0.815 | 106.7 | 240 | one axis | 0.577 / 1 | pass |
 | DFFHQNx1_ASAP7_75t_R | passfail | delay.CLK.QN | cell_fall | 49 |  |  | +1.140 | 213.3:3.84 | none | none | 1.266 / 2 | pass |
 | DFFHQNx1_ASAP7_75t_R | passfail | delay.CLK.QN | cell_rise | 49 |  |  | +1.045 | 213.3:3.84 | none | none | 1.265 / 2 | pass |
 | DFFHQNx1_ASAP7_75t_R | passfail | delay.CLK.QN | fall_transition | 49 |  |  | +0.218 | 106.7:1.92 | none | none | 0.745 / 4.22 | pass |
@@ -21,6 +27,12 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | DFFHQNx1_ASAP7_75t_R | passfail | hold_rising.D.rise | rise_constraint | 49 | -0.968 | 5:80 | -0.391 | 213.3:6.667 | none | none | 0.742 / 1 | pass |
 | DFFHQNx1_ASAP7_75t_R | passfail | setup_rising.D.fall | fall_constraint | 56 | -0.933 | 320:40 | -0.547 | 6.667:106.7 | none | 240 | 0.964 / 1 | pass |
 | DFFHQNx1_ASAP7_75t_R | passfail | setup_rising.D.rise | rise_constraint | 49 | -0.967 | 80:10 | +0.469 | 213.3:6.667 | none | none | 0.846 / 1 | pass |
+| DFFHQNx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.high unconditioned | rise_constraint | 8 | -0.951 | 5 | +0.703 | 106.7 | 240 | one axis | side states | pass |
+| DFFHQNx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.high when !D | rise_constraint | 8 | -0.557 | 80 | +0.703 | 106.7 | 240 | one axis | 0.513 / 1 | pass |
+| DFFHQNx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.high when D | rise_constraint | 8 | -0.951 | 5 | +0.703 | 106.7 | 240 | one axis | 0.559 / 1 | pass |
+| DFFHQNx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.low unconditioned | fall_constraint | 8 | -0.811 | 40 | +0.781 | 106.7 | 240 | one axis | side states | pass |
+| DFFHQNx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.low when !D | fall_constraint | 8 | -0.811 | 40 | +0.781 | 106.7 | 240 | one axis | 0.584 / 1 | pass |
+| DFFHQNx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.low when D | fall_constraint | 8 | -0.634 | 10 | +0.859 | 106.7 | 240 | one axis | 0.589 / 1 | pass |
 | DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | cell_fall | 49 |  |  | +0.921 | 213.3:7.68 | none | none | 0.966 / 1.89 | pass |
 | DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | cell_rise | 49 |  |  | +0.837 | 213.3:7.68 | none | none | 0.977 / 1.84 | pass |
 | DFFLQNx2_ASAP7_75t_L | pushout | delay.CLK.QN | fall_transition | 49 |  |  | +0.215 | 16.67:4.8 | none | none | 0.658 / 3.76 | pass |
@@ -29,6 +41,12 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | DFFLQNx2_ASAP7_75t_L | pushout | hold_falling.D.rise | rise_constraint | 56 | -0.927 | 5:240 | +0.625 | 106.7:106.7 | none | 240 | 0.703 / 1 | pass |
 | DFFLQNx2_ASAP7_75t_L | pushout | setup_falling.D.fall | fall_constraint | 49 | -0.953 | 80:10 | -0.391 | 106.7:213.3 | none | none | 0.687 / 1 | pass |
 | DFFLQNx2_ASAP7_75t_L | pushout | setup_falling.D.rise | rise_constraint | 64 | -0.959 | 40:5 | -1.328 | 106.7:106.7 | 240 | 240 | 0.666 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | min_pulse_width.CLK.high unconditioned | rise_constraint | 8 | -0.961 | 10 | +0.547 | 106.7 | 240 | one axis | side states | left out: 1 of 12 points without a direct value, first at 213.33:0 (error: no direct value with "D") |
+| DFFLQNx2_ASAP7_75t_L | pushout | min_pulse_width.CLK.high when !D | rise_constraint | 8 | -0.961 | 10 | +0.547 | 106.7 | 240 | one axis | 0.395 / 1 | left out with its set: unconditioned misses, when "D" misses |
+| DFFLQNx2_ASAP7_75t_L | pushout | min_pulse_width.CLK.high when D | rise_constraint | 8 | -0.847 | 40 | +0.471 | 106.7 | 240 | one axis | 0.377 / 1 | left out: 1 of 12 points without a direct value, first at 213.33:0 (error: unconverged: push-out 4.484% at the passing end, outside 5 +- 0.5%: the delay jumps past the limit within 1 fs, at 41.4983 ps) |
+| DFFLQNx2_ASAP7_75t_L | pushout | min_pulse_width.CLK.low unconditioned | fall_constraint | 8 | -0.954 | 40 | +0.625 | 106.7 | 240 | one axis | side states | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | min_pulse_width.CLK.low when !D | fall_constraint | 8 | -0.775 | 320 | +0.625 | 106.7 | 240 | one axis | 0.474 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | pushout | min_pulse_width.CLK.low when D | fall_constraint | 8 | -0.954 | 40 | +0.547 | 106.7 | 240 | one axis | 0.486 / 1 | pass |
 | DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | cell_fall | 49 |  |  | +0.921 | 213.3:7.68 | none | none | 0.966 / 1.89 | pass |
 | DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | cell_rise | 49 |  |  | +0.837 | 213.3:7.68 | none | none | 0.977 / 1.84 | pass |
 | DFFLQNx2_ASAP7_75t_L | passfail | delay.CLK.QN | fall_transition | 49 |  |  | +0.215 | 16.67:4.8 | none | none | 0.658 / 3.76 | pass |
@@ -37,6 +55,12 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | DFFLQNx2_ASAP7_75t_L | passfail | hold_falling.D.rise | rise_constraint | 56 | -0.954 | 5:160 | +0.547 | 106.7:106.7 | none | 240 | 0.555 / 1 | pass |
 | DFFLQNx2_ASAP7_75t_L | passfail | setup_falling.D.fall | fall_constraint | 49 | -0.939 | 40:320 | -0.312 | 106.7:213.3 | none | none | 0.510 / 1 | pass |
 | DFFLQNx2_ASAP7_75t_L | passfail | setup_falling.D.rise | rise_constraint | 56 | -0.959 | 80:240 | -0.469 | 66.67:133.3 | none | 240 | 0.703 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | min_pulse_width.CLK.high unconditioned | rise_constraint | 8 | -0.900 | 160 | +0.547 | 106.7 | 240 | one axis | side states | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | min_pulse_width.CLK.high when !D | rise_constraint | 8 | -0.900 | 160 | +0.547 | 106.7 | 240 | one axis | 0.394 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | min_pulse_width.CLK.high when D | rise_constraint | 8 | -0.901 | 40 | +0.547 | 106.7 | 240 | one axis | 0.366 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | min_pulse_width.CLK.low unconditioned | fall_constraint | 8 | -0.873 | 80 | +0.469 | 106.7 | 240 | one axis | side states | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | min_pulse_width.CLK.low when !D | fall_constraint | 8 | -0.873 | 80 | +0.469 | 106.7 | 240 | one axis | 0.351 / 1 | pass |
+| DFFLQNx2_ASAP7_75t_L | passfail | min_pulse_width.CLK.low when D | fall_constraint | 8 | -0.848 | 240 | +0.312 | 106.7 | 240 | one axis | 0.248 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | pushout | delay.CLK.Q | cell_fall | 49 |  |  | +0.514 | 213.3:1.92 | none | none | 0.725 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | pushout | delay.CLK.Q | cell_rise | 49 |  |  | +0.438 | 213.3:0.96 | none | none | 0.687 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | pushout | delay.CLK.Q | fall_transition | 49 |  |  | -0.120 | 213.3:7.68 | none | none | 0.328 / 3.18 | pass |
@@ -49,6 +73,9 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | DHLx1_ASAP7_75t_SL | pushout | hold_falling.D.rise | rise_constraint | 56 | -0.922 | 5:160 | +0.312 | 26.67:106.7 | none | 240 | 0.417 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | pushout | setup_falling.D.fall | fall_constraint | 56 | -0.957 | 160:160 | -0.859 | 53.33:213.3 | none | 240 | 0.557 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | pushout | setup_falling.D.rise | rise_constraint | 80 | -18.773 | 320:60 | +7.969 | 266.7:66.67 | 240 | 60, 120, 240 | 4.473 / 1 | left out: refinement needs a fourth point on axis 1: estimate 2.461 ps over 1 ps in [160, 240]; refinement needs 7 points past the shipped grid on axis 2: estimate 4.473 ps over 1 ps in [40, 60]; linear reference 18.77 ps over 2 ps at 320:60; unseen points 7.97 ps over 2.00 ps at 266.67:66.667 (3 of 72 points out of bound) |
+| DHLx1_ASAP7_75t_SL | pushout | min_pulse_width.CLK.high unconditioned | rise_constraint | 8 | -0.856 | 80 | +0.625 | 106.7 | 240 | one axis | side states | pass |
+| DHLx1_ASAP7_75t_SL | pushout | min_pulse_width.CLK.high when !D | rise_constraint | 8 | -0.856 | 80 | +0.625 | 106.7 | 240 | one axis | 0.450 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | pushout | min_pulse_width.CLK.high when D | rise_constraint | 8 | -0.907 | 10 | +0.469 | 106.7 | 240 | one axis | 0.352 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | passfail | delay.CLK.Q | cell_fall | 49 |  |  | +0.514 | 213.3:1.92 | none | none | 0.725 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | passfail | delay.CLK.Q | cell_rise | 49 |  |  | +0.438 | 213.3:0.96 | none | none | 0.687 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | passfail | delay.CLK.Q | fall_transition | 49 |  |  | -0.120 | 213.3:7.68 | none | none | 0.328 / 3.18 | pass |
@@ -61,6 +88,9 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | DHLx1_ASAP7_75t_SL | passfail | hold_falling.D.rise | rise_constraint | 49 | -0.902 | 5:80 | +0.469 | 53.33:213.3 | none | none | 0.990 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | passfail | setup_falling.D.fall | fall_constraint | 49 | -0.926 | 40:320 | +0.312 | 213.3:6.667 | none | none | 0.495 / 1 | pass |
 | DHLx1_ASAP7_75t_SL | passfail | setup_falling.D.rise | rise_constraint | 49 | -0.945 | 5:20 | -0.469 | 33.33:266.7 | none | none | 0.990 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | min_pulse_width.CLK.high unconditioned | rise_constraint | 8 | -0.922 | 80 | +0.547 | 106.7 | 240 | one axis | side states | pass |
+| DHLx1_ASAP7_75t_SL | passfail | min_pulse_width.CLK.high when !D | rise_constraint | 8 | -0.922 | 80 | +0.547 | 106.7 | 240 | one axis | 0.377 / 1 | pass |
+| DHLx1_ASAP7_75t_SL | passfail | min_pulse_width.CLK.high when D | rise_constraint | 8 | -0.838 | 80 | +0.391 | 106.7 | 240 | one axis | 0.256 / 1 | pass |
 | SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN unconditioned | cell_fall | 49 |  |  | +1.146 | 213.3:3.84 | none | none | side states | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: no direct value with "!D & SE") |
 | SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN when !D & SE | cell_fall | 49 |  |  | +1.147 | 213.3:3.84 | none | none | 1.293 / 2.06 | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: 'tran 0.0833p 3906.4250p 0 0.8333p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 1.08279e-09, timestep = 1.04162e-24: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  1.08078e-09     Reference value :  1.08128e-09     Reference value :  1.08168e-09     Reference value :  1.08195e-09     Reference value :  1.08279e-09    No. of Data Rows : 5014) |
 | SDFHx1_ASAP7_75t_R | pushout | delay.CLK.QN when !SE & SI | cell_fall | 49 |  |  | +1.146 | 213.3:3.84 | none | none | 1.289 / 2.06 | left out with its set: unconditioned misses, when "!D & SE" misses |
@@ -85,6 +115,12 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.rise unconditioned | rise_constraint | 49 | -0.919 | 10:320 |  |  | none | none | side states | left out: no linear reference at 5:20 (error: at 36.6250 ps 'tran 0.0625p 661.6250p 0 0.6250p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 4.29775e-10, timestep = 7.8125e-25: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  2.92312e-10     Reference value :  3.59578e-10     Reference value :  3.86219e-10     Reference value :  4.26687e-10     Reference value :  4.29775e-10    No. of Data Rows : 792); no value at 5:320 (error: no value with "!SE & !SI"), so no unseen point |
 | SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.rise when !SE & !SI | rise_constraint | 49 | -0.986 | 160:80 |  |  | none | none |  | left out: no linear reference at 160:40 (error: at 211.0000 ps 'tran 0.2000p 1099.1250p 0 2.0000p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 5.95639e-10, timestep = 2.5e-24: trouble with node "xdut.n_m14_g"   tran simulation(s) aborted    Reference value :  2.40969e-10     Reference value :  5.56609e-10     Reference value :  5.95395e-10     Reference value :  5.95470e-10     Reference value :  5.95609e-10    No. of Data Rows : 576); no value at 5:320 (error: baseline: 'tran 0.0312p 1563.6250p 0 0.3125p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 8.30647e-10, timestep = 3.90625e-25: trouble with node "vvss#branch"   tran simulation(s) aborted    Reference value :  8.18648e-10     Reference value :  8.22790e-10     Reference value :  8.26821e-10     Reference value :  8.27919e-10     Reference value :  8.30647e-10    No. of Data Rows : 4299), so no unseen point |
 | SDFHx1_ASAP7_75t_R | pushout | setup_rising.D.rise when !SE & SI | rise_constraint | 49 | -0.919 | 10:320 | +0.625 | 213.3:6.667 | none | none | 1.232 / 1 | left out: refinement not finished: estimate 1.232 ps over 1 ps in [160, 320] on axis 2; no linear reference at 5:20 (error: at 36.6250 ps 'tran 0.0625p 661.6250p 0 0.6250p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 4.29775e-10, timestep = 7.8125e-25: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  2.92312e-10     Reference value :  3.59578e-10     Reference value :  3.86219e-10     Reference value :  4.26687e-10     Reference value :  4.29775e-10    No. of Data Rows : 792); 1 of 72 points without a direct value, first at 66.667:33.333 (error: at 30.99 ps 'tran 0.2000p 849.1250p 0 2.0000p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 5.84219e-10, timestep = 2.5e-24: trouble with node "xdut.n_m14_g"   tran simulation(s) aborted    Reference value :  0.00000e+00     Reference value :  2.33875e-10     Reference value :  2.50711e-10     Reference value :  5.18219e-10     Reference value :  5.84219e-10    No. of Data Rows : 360) |
+| SDFHx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.high unconditioned | rise_constraint | 8 | -0.957 | 10 | +0.781 | 106.7 | 240 | one axis | side states | pass |
+| SDFHx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.high when !D & !SE & SI | rise_constraint | 8 | -0.638 | 240 | +0.938 | 106.7 | 240 | one axis | 0.692 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.high when D & !SE & SI | rise_constraint | 8 | -0.957 | 10 | +0.781 | 106.7 | 240 | one axis | 0.636 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.low unconditioned | fall_constraint | 8 | -0.777 | 320 | -0.938 | 26.67 | 240 | one axis | side states | pass |
+| SDFHx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.low when !D & !SE & SI | fall_constraint | 8 | -0.777 | 320 | -1.172 | 26.67 | 240 | one axis | 0.563 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | pushout | min_pulse_width.CLK.low when D & !SE & SI | fall_constraint | 8 | -0.956 | 160 | -0.938 | 26.67 | 240 | one axis | 0.336 / 1 | pass |
 | SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN unconditioned | cell_fall | 49 |  |  | +1.146 | 213.3:3.84 | none | none | side states | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: no direct value with "!D & SE") |
 | SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN when !D & SE | cell_fall | 49 |  |  | +1.147 | 213.3:3.84 | none | none | 1.293 / 2.06 | left out: 2 of 72 points without a direct value, first at 6.6667:30.72 (error: 'tran 0.0833p 3906.4250p 0 0.8333p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 1.08279e-09, timestep = 1.04162e-24: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  1.08098e-09     Reference value :  1.08143e-09     Reference value :  1.08172e-09     Reference value :  1.08257e-09     Reference value :  1.08279e-09    No. of Data Rows : 5014) |
 | SDFHx1_ASAP7_75t_R | passfail | delay.CLK.QN when !SE & SI | cell_fall | 49 |  |  | +1.146 | 213.3:3.84 | none | none | 1.289 / 2.06 | left out with its set: unconditioned misses, when "!D & SE" misses |
@@ -109,6 +145,12 @@ Every table is judged three ways from the committed ledger (`ledger/CRITERION/CE
 | SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.rise unconditioned | rise_constraint | 49 | -0.942 | 160:80 |  |  | none | none | side states | left out: no linear reference at 5:20 (error: at 36.6250 ps 'tran 0.0625p 661.6250p 0 0.6250p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 4.29775e-10, timestep = 7.8125e-25: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  2.92312e-10     Reference value :  3.59578e-10     Reference value :  3.86219e-10     Reference value :  4.26687e-10     Reference value :  4.29775e-10    No. of Data Rows : 792); no value at 5:320 (error: no value with "!SE & !SI"), so no unseen point |
 | SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.rise when !SE & !SI | rise_constraint | 49 | -0.977 | 160:320 |  |  | none | none |  | left out: no linear reference at 160:40 (error: at 211.0000 ps 'tran 0.2000p 1099.1250p 0 2.0000p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 5.95639e-10, timestep = 2.5e-24: trouble with node "xdut.n_m14_g"   tran simulation(s) aborted    Reference value :  2.40969e-10     Reference value :  5.56609e-10     Reference value :  5.95395e-10     Reference value :  5.95470e-10     Reference value :  5.95609e-10    No. of Data Rows : 576); no value at 5:320 (error: baseline: 'tran 0.0312p 1563.6250p 0 0.3125p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 8.30647e-10, timestep = 3.90625e-25: trouble with node "vvss#branch"   tran simulation(s) aborted    Reference value :  8.17279e-10     Reference value :  8.18686e-10     Reference value :  8.24172e-10     Reference value :  8.27285e-10     Reference value :  8.30048e-10    No. of Data Rows : 4299), so no unseen point |
 | SDFHx1_ASAP7_75t_R | passfail | setup_rising.D.rise when !SE & SI | rise_constraint | 49 | -0.957 | 320:320 | +0.703 | 213.3:6.667 | none | none | 1.124 / 1 | left out: refinement not finished: estimate 1.124 ps over 1 ps in [160, 320] on axis 1; no linear reference at 5:20 (error: at 36.6250 ps 'tran 0.0625p 661.6250p 0 0.6250p' did not complete   doAnalyses: TRAN:  Timestep too small; time = 4.29775e-10, timestep = 7.8125e-25: trouble with node "vse#branch"   tran simulation(s) aborted    Reference value :  2.92312e-10     Reference value :  3.59578e-10     Reference value :  3.86219e-10     Reference value :  4.26687e-10     Reference value :  4.29775e-10    No. of Data Rows : 792) |
+| SDFHx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.high unconditioned | rise_constraint | 8 | -0.957 | 10 | +0.703 | 106.7 | 240 | one axis | side states | pass |
+| SDFHx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.high when !D & !SE & SI | rise_constraint | 8 | -0.733 | 240 | +0.703 | 106.7 | 240 | one axis | 0.519 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.high when D & !SE & SI | rise_constraint | 8 | -0.957 | 10 | +0.703 | 106.7 | 240 | one axis | 0.547 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.low unconditioned | fall_constraint | 8 | -0.840 | 10 | +0.781 | 106.7 | 240 | one axis | side states | pass |
+| SDFHx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.low when !D & !SE & SI | fall_constraint | 8 | -0.840 | 10 | +0.781 | 106.7 | 240 | one axis | 0.593 / 1 | pass |
+| SDFHx1_ASAP7_75t_R | passfail | min_pulse_width.CLK.low when D & !SE & SI | fall_constraint | 8 | -0.767 | 80 | +0.703 | 106.7 | 240 | one axis | 0.536 / 1 | pass |
 
 ## Push-out against pass-fail
 

@@ -15,15 +15,20 @@ using InitFn = int (*)(SendChar*, SendStat*, ControlledExit*, SendData*, SendIni
 using CommandFn = int (*)(char*);
 using CircFn = int (*)(char**);
 using VecInfoFn = pvector_info (*)(char*);
+using CurPlotFn = char* (*)();
+using AllVecsFn = char** (*)(char*);
 
 struct SpiceSession::State {
   InitFn init = nullptr;
   CommandFn command = nullptr;
   CircFn circ = nullptr;
   VecInfoFn vec_info = nullptr;
+  CurPlotFn current_plot = nullptr;
+  AllVecsFn all_vectors = nullptr;
   bool exited = false;
   std::vector<std::string> errors;
   std::deque<std::string> recent;  // last lines printed, which carry an error's cause
+  bool stepping_completed = false;  // gmin or source stepping found an operating point
   std::string version;
 };
 
@@ -51,6 +56,7 @@ int on_output(char* text, int, void* user) {
                line.find("singular") != std::string::npos ||
                line.find("aborted") != std::string::npos;
   if (error) state->errors.push_back(line);
+  if (line.find("stepping completed") != std::string::npos) state->stepping_completed = true;
   return 0;
 }
 
@@ -102,6 +108,8 @@ void SpiceSession::start() {
   state_->command = symbol<CommandFn>(library_, "ngSpice_Command");
   state_->circ = symbol<CircFn>(library_, "ngSpice_Circ");
   state_->vec_info = symbol<VecInfoFn>(library_, "ngGet_Vec_Info");
+  state_->current_plot = symbol<CurPlotFn>(library_, "ngSpice_CurPlot");
+  state_->all_vectors = symbol<AllVecsFn>(library_, "ngSpice_AllVecs");
   state_->init(on_output, on_status, on_exit, nullptr, nullptr, on_thread, state_.get());
 
   command("version");
@@ -198,6 +206,66 @@ Waveforms SpiceSession::transient(const std::string& tran_line,
                           std::to_string(stop_time * 1e12) + " ps");
   }
   return result;
+}
+
+std::map<std::string, double> SpiceSession::last_values(const std::string& analysis) {
+  // The plot's name list and ngGet_Vec_Info's storage are the library's, so names are copied first
+  std::vector<std::string> names;
+  char* plot = state_->current_plot();
+  char** listed = plot ? state_->all_vectors(plot) : nullptr;
+  for (int i = 0; listed && listed[i]; ++i) names.emplace_back(listed[i]);
+
+  std::map<std::string, double> values;
+  for (const auto& name : names) {
+    std::string copy = name;
+    pvector_info info = state_->vec_info(copy.data());
+    if (!info || !info->v_realdata || info->v_length < 1) {
+      command("destroy all");
+      fail("vector " + name + " is empty after '" + analysis + "'");
+    }
+    double value = info->v_realdata[info->v_length - 1];
+    if (!std::isfinite(value)) {
+      command("destroy all");
+      fail("vector " + name + " holds NaN or Inf after '" + analysis + "'");
+    }
+    values[name] = value;
+  }
+  command("destroy all");
+  if (values.empty()) fail("'" + analysis + "' left no vectors");
+  return values;
+}
+
+std::map<std::string, double> SpiceSession::transient_end(const std::string& tran_line, double stop_time) {
+  state_->errors.clear();
+  state_->recent.clear();
+  command(tran_line);
+  if (!state_->errors.empty()) fail("'" + tran_line + "' did not complete");
+  auto values = last_values(tran_line);
+  auto time = values.find("time");
+  if (time == values.end()) fail("'" + tran_line + "' left no time vector");
+  if (time->second < stop_time - 1e-15) {
+    throw SimulationError("run cut short at " + std::to_string(time->second * 1e12) + " ps of " +
+                          std::to_string(stop_time * 1e12) + " ps");
+  }
+  return values;
+}
+
+std::map<std::string, double> SpiceSession::operating_point() {
+  state_->errors.clear();
+  state_->recent.clear();
+  state_->stepping_completed = false;
+  command("op");
+
+  // ngspice warns of a singular matrix when its first Newton attempt fails (a BSIM-CMG thermal node
+  // in some states of the scan flop) and then finds the point by gmin or source stepping. Only
+  // that warning is forgiven, and only when the stepping completed.
+  auto& errors = state_->errors;
+  if (state_->stepping_completed)
+    errors.erase(std::remove_if(errors.begin(), errors.end(),
+                                [](const std::string& line) { return line.find("singular matrix") != std::string::npos; }),
+                 errors.end());
+  if (!errors.empty()) fail("'op' did not complete");
+  return last_values("op");
 }
 
 }  // namespace pl

@@ -37,6 +37,11 @@ class SpiceSession {
   Waveforms transient(const std::string& tran_line, const std::vector<std::string>& vectors,
                       double stop_time);
 
+  // Every vector of the analysis at its last point (node voltages, device nodes, source currents);
+  // throw as transient does
+  std::map<std::string, double> transient_end(const std::string& tran_line, double stop_time);
+  std::map<std::string, double> operating_point();
+
   std::string version() const { return version_; }
   int restarts() const { return restarts_; }
 
@@ -47,6 +52,7 @@ class SpiceSession {
   void start();
   void stop();
   void fail(const std::string& what);
+  std::map<std::string, double> last_values(const std::string& analysis);
 
   std::string osdi_path_;
   std::vector<std::string> circuit_;

@@ -683,4 +683,30 @@ std::vector<LibraryConstraint> read_constraint_tables(const std::string& path, c
   return tables;
 }
 
+std::vector<KitLeakageState> read_leakage_states(const std::string& path, const std::string& cell,
+                                                 const std::string& pg_pin) {
+  CellFilter filter;
+  filter.wanted = cell;
+  Group library = parse(path, filter);
+  const Group& cell_group = find_cell(path, library, cell);
+
+  std::vector<KitLeakageState> states;
+  for (const Group& group : cell_group.groups) {
+    if (group.type != "leakage_power") continue;
+    const Attribute* related = group.attribute("related_pg_pin");
+    if (!related || related->complex || related->values.front().empty())
+      throw input_error(path, group.line, "leakage_power group of " + cell + " has no related_pg_pin");
+    if (related->values.front() != pg_pin) continue;
+    const Attribute* when = group.attribute("when");
+    if (!when) continue;
+    if (when->complex || when->values.front().find_first_not_of(" \t") == std::string::npos)
+      throw input_error(path, when->line, "leakage_power group of " + cell + " has an empty when");
+    states.push_back({when->values.front(), when->line});
+  }
+  if (states.empty())
+    throw input_error(path, cell_group.line,
+                      "cell " + cell + " has no leakage_power group with related_pg_pin " + pg_pin + " and a when");
+  return states;
+}
+
 }  // namespace pl

@@ -72,4 +72,16 @@ struct LibraryConstraint {
 // when the cell is absent or a table is garbled
 std::vector<LibraryConstraint> read_constraint_tables(const std::string& path, const std::string& cell);
 
+// One leakage state of a shipped cell: the `when` of a leakage_power group, as the kit writes it
+struct KitLeakageState {
+  std::string when;
+  int line = 0;  // of the when attribute
+};
+
+// The states of every leakage_power group of the cell that is related to pg_pin; a group without a
+// when (the kit's mean) is not a state. Throws naming the file and line when the cell is absent, a
+// group has no related_pg_pin or an empty when, or no group of that pin has a when.
+std::vector<KitLeakageState> read_leakage_states(const std::string& path, const std::string& cell,
+                                                 const std::string& pg_pin);
+
 }  // namespace pl

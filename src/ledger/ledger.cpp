@@ -123,7 +123,10 @@ std::string reference_problem(const LedgerRow& row, bool in_part) {
 
 std::string row_problem(const LedgerRow& row, bool in_part) {
   if (row.group.empty()) return "empty group";
-  if (row.pin.empty()) return "empty pin";
+  // A leakage state belongs to the cell, not to a pin, and is named by its when
+  bool leakage = row.table == "leakage_power";
+  if (row.pin.empty() && !leakage) return "empty pin";
+  if (leakage && row.when.empty()) return "leakage_power row has no when";
   if (row.table.empty()) return "empty table";
   if (!std::isfinite(row.index_1) || !std::isfinite(row.index_2)) return "index is not a finite number";
   if (row.has_value && !std::isfinite(row.value)) return "value is not a finite number";

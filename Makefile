@@ -194,6 +194,13 @@ $(foreach cell,$(CELLS),$(eval $(call cache_merge_rules,$(cell))))
 merge-caches: $(foreach cell,$(CELLS),$(BUILD)/cache/merged/$(cell))
 
 ledger: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).csv))
+
+# Leakage in every state of the kit's leakage_power groups, one job a cell; not part of all
+ledger/leakage/%.csv: $(TOOL) cells/%.toml
+	@mkdir -p $(@D)
+	$(TOOL) leakage --cell cells/$*.toml --cache $(CACHE) --out $@
+leakage: $(foreach cell,$(CELLS),ledger/leakage/$(cell).csv)
+.PHONY: leakage
 unseen: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).unseen.csv))
 kit-implied: $(foreach cell,$(CELLS),$(foreach group,$(call constraint_groups,$(cell)),$(BUILD)/kit/$(cell)/$(group).csv))
 

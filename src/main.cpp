@@ -34,6 +34,7 @@
 #include "common/csv.h"
 #include "common/shard.h"
 #include "common/progress.h"
+#include "leakage/command.h"
 #include "search/runner.h"
 #include "pulse/commands.h"
 
@@ -1654,6 +1655,13 @@ int main(int argc, char** argv) {
   cache_merge_command->add_option("--into", into, "shared run cache")->required();
   cache_merge_command->add_option("jobs", inputs, "job caches");
 
+  auto* leakage_command = app.add_subcommand("leakage", "leakage power in every state of the kit's leakage_power groups");
+  leakage_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
+  leakage_command->add_option("--out", out, "leakage ledger")->required();
+  leakage_command->add_option("--cache", cache, "run cache");
+  std::string deck_folder;
+  leakage_command->add_option("--decks", deck_folder, "folder for each state's standalone decks");
+
   auto* groups_command = app.add_subcommand("groups", "print the ledger groups of a cell, one job each");
   groups_command->add_option("--cell", cell)->required()->check(CLI::ExistingFile);
 
@@ -1697,6 +1705,7 @@ int main(int argc, char** argv) {
       return unseen(cell, criterion, group, ledger, points, shard, cache_files, out, compare_path, report);
     if (*cache_merge_command) return cache_merge(into, inputs);
     if (*unseen_join_command) return unseen_join(cell, ledger, inputs, out);
+    if (*leakage_command) return pl::leakage_command(cell, out, cache_files, deck_folder);
     if (*accuracy_command) return accuracy(cells, criteria, ledgers, markdown);
     if (*pending_command) return pending_check(pending_path, built, omitted_folders, misses_path, cells_folder);
     if (*groups_command) {

@@ -1,0 +1,5 @@
+library (leakage_unit) {
+  time_unit : "1ps";
+  cell (ANY) {
+  }
+}

@@ -1,0 +1,6 @@
+library (leakage_unit) {
+  time_unit : "1ps";
+  leakage_power_unit : "10nW";
+  cell (ANY) {
+  }
+}

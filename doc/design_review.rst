@@ -4,8 +4,8 @@ Design review
 This table keeps the findings of the architecture's design review (1 to 11), the four cases of the
 second review in issue 4 (12 to 15), the review of the revised linear reference, unseen points,
 refinement and budgets (16 to 20), the first finding of the review of push-out at the cliff and
-on humps (21) and the side states of the scan flop (22 and 23), each with its fix and the test or
-run that covers it. Where the part that a finding concerns is not built yet, the row names the part that will bring its test, and
+on humps (21), the side states of the scan flop (22 and 23), the budgets (24) and leakage (25),
+each with its fix and the test or run that covers it. Where the part that a finding concerns is not built yet, the row names the part that will bring its test, and
 ``signoff/pending`` carries that part as a ``study:`` row until it is built.
 
 Test names are GoogleTest names in ``tests/unit`` (``test_search.cpp``, ``test_simulation.cpp``,
@@ -322,3 +322,19 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        75.5 min with the tool before on another day, and a bisection entry takes 12.1 runs on
        average, against 17.0. One reference entry measured by both tools side by side costs 0.96
        of its old seconds at 5:5 and 0.51 at 320:320, so the aim of a third is not reached.
+   * - 25
+     - high
+     - DFFHQNx1 leakage with CLK high and D=1 stored: the supply current averaged over 100 ps after
+       a 1 ns hold is 2.03 nA, 8.7% from flat, against 0.228 nA at the operating point, and still
+       0.243 nA at 100 ns. In the state !CLK, !D, QN it is flat within 0.8% at 1 ns and 15% low. A
+       transient with a flatness test either errs or passes a wrong figure.
+     - The transient only sets the state. The figure comes from a DC operating point with every
+       node of the cell nodeset to the transient's final value (``src/leakage/leakage.cpp``). The
+       output must end the transient and solve on the rail that the state's ``when`` names, and a
+       node that ended the transient within 10% of a rail must not solve within 10% of the other.
+     - ``LeakageSimulation.OperatingPointOfTheOtherStoredValueIsAnError`` (each of two real states
+       judged against the other's operating point, in both orders), ``LeakageJudge.*`` and
+       ``LeakageSimulation.*AgreesWithBatchNgspice`` (one state a cell in batch ngspice, within
+       2%). The known misses ``LeakageMiss.*`` (``signoff/pending``) hold the states where a stack
+       node left on a rail by the transient solves on the other rail while the output and the
+       storage keep their levels, and the scan flop's states where ngspice finds no operating point.

@@ -9,6 +9,7 @@ On a fresh machine of this project's kind, two commands do all set-up (missing D
 | command | what it does |
 |---|---|
 | `make` | the study: bisection with refinement of every table under both criteria, the linear reference of every constraint entry, the unseen points, the kit's implied push-out, the ledger parts joined, `lib/CRITERION/CELL.lib`, the merged `build/lib/CRITERION/tt/pushout_ledger_CRITERION_tt.lib`, the replay of every push-out entry and `reports/accuracy.md`, all as `make -j` jobs |
+| `make leakage` | the leakage of every cell in each state of the kit's `leakage_power` groups, into `ledger/leakage/CELL.csv` (not part of `make`) |
 | `make test` | unit tests and the known misses, the libraries rewritten from the committed ledger and unseen results, the fixed sample, the plain reference sweeps and the fixed unseen points measured afresh, the push-out replay, the accuracy gates, both `signoff run`s and the unmet list |
 
 While the study runs, every characterise, reference, unseen and kit job prints one console line for each entry it finishes, with the value (or `no value` and the status), the runs, the seconds and the count done of its table (`17/49`), and a line of totals when the job ends. The characterise job of a delay or pin group prints only its totals. The full log of every job stays in its `.progress` file under `build/`, beside the job's output (`build/parts/CRITERION/CELL/GROUP.progress` for a table). Like the reference sweeps of a constraint table, its unseen points under each criterion are split over eight shard jobs (`build/unseen/CRITERION/CELL/GROUP/K.progress` for shard K), and `pushout unseen-join` puts their points back in grid order, while the unseen points of a delay arc take one run each and stay one job.
@@ -79,11 +80,31 @@ build/pushout curve --cell cells/DFFHQNx1_ASAP7_75t_R.toml --group setup_rising.
 
 `make plots` sweeps the six curves of `reports/degradation.png` and writes the figure and `reports/degradation.md` with `reports/degradation_plot.py` (Debian's python3-matplotlib, installed when missing).
 
+## Leakage
+
+`pushout leakage --cell cells/CELL.toml --out ledger/leakage/CELL.csv` measures a cell's leakage in every state that its kit library names in a `leakage_power` group on VDD (8 states for each flop, 6 for the latch and 32 for the scan flop). Each state keeps its `when` as the kit writes it, for example `(CLK * D * !QN)`, and only the states come from the kit, never its values. A `when` must set every input and the output once. One that cannot be read, names another pin or leaves a pin unset is refused with the library's file and line.
+
+We set each state with a short transient from `decks/leakage.sp`. The inputs start at levels that store the value the `when` asks for, which are the state's own levels where they do and otherwise those with the fewest inputs changed. The storing edge follows with the grid's fastest ramp (a flop's active edge, or the latch opening and closing). Then the clock and the other inputs move to the state's levels, four nominal delays apart, and hold for four more. The transient alone gives no figure, because floating nodes inside the cell charge through leakage with time constants of tens of nanoseconds. The figure comes from a DC operating point of the same circuit with the inputs held at the state's levels and every circuit node nodeset to its value at the end of the transient. The supply current there times the supply is the state's value, in the header's `leakage_power_unit`, and `cell_leakage_power` is the mean over the states, as the kit takes it.
+
+A state is an error with no value in these cases:
+
+- the cell cannot hold it, such as a latch open with Q unlike D (the kit lists no such state),
+- the transient ends with the output off the rail that the `when` names,
+- a node that ended the transient within 10% of a rail solves within 10% of the other rail, which is the operating point landing in the other stored value,
+- the output at the operating point is not within 10% of the `when`'s rail,
+- ngspice fails.
+
+At the operating point a warning of a singular matrix is forgiven only when ngspice's gmin or source stepping then completes. The scan flop cannot start a transient at some input levels, so its state is stored with the next store levels whose transient ngspice completes.
+
+The transient and the operating point of a state are cached as one run. The key is the hash of the transient's standalone deck, the model files, the ngspice version and a hash of the leakage code (`src/leakage/` and `decks/leakage.sp`). That code is kept out of the measure hash, so that adding leakage changed no key of the constraint and delay runs. `--decks FOLDER` writes both standalone decks of every state. Batch ngspice prints the operating point of the second as `supply_start` and `out_start`.
+
+A leakage ledger row has the group `leakage`, the table `leakage_power`, no pin, the state's `when` and the value in the header's unit. The files in `ledger/leakage/` are written by the tool.
+
 ## Layout
 
 | folder | contents |
 |---|---|
-| `src/` | the tool: `kit/` readers, `spice/` session and deck filling, `measure/`, `search/`, `cache/`, `ledger/`, `liberty/` |
+| `src/` | the tool: `kit/` readers, `spice/` session and deck filling, `measure/`, `search/`, `cache/`, `ledger/`, `liberty/`, `leakage/` |
 | `decks/` | the SPICE deck templates of the testbenches |
 | `cells/` | one description per cell |
 | `ledger/`, `lib/`, `reports/` | committed results (generated; `lib/` files say so in their first line, and each report names its generator) |
@@ -151,5 +172,13 @@ SDFHx1_ASAP7_75t_R, the scan flop, is characterised for its D pin under both cri
 | `make test` on two cores with the four cells, build included | 29.3 min (commit 71182b5) | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone (`reports/benchmark.md`) |
 
 With the four cells in the libraries, signoff's median error against the kit is 2.70% for delays and slews, and 29.15% (push-out) and 29.41% (pass-fail) for constraints (both `signoff run`s of `make test`). SDFHx1 adds no delay or slew, and its hold with D falling lies 6 to 7 ps above the kit's under push-out, which lifts the push-out figure from the 17.91% of the three cells before it. The delays and slews of DFFLQNx2 moved with the step cap of its delay runs, by 0.1 to 0.2 points of median error per table. `reports/kit_comparison.md` gives each cell's medians by table.
+
+Leakage is measured for the four cells, but every cell has at least one state without value, so none has a `cell_leakage_power` yet and the libraries hold no leakage. The flops' and the latch's missing states are the known misses `LeakageMiss.*StackNodeLeftOnARail*` and `LeakageMiss.OpenLatchNodeLeftOnARail*`: a stack node between two transistors that are off ends the transient on one rail and solves on the other, while the output and the storage keep their levels. The scan flop's are its four states with D and SE high and SI low, where ngspice finds no operating point (`LeakageMiss.ScanFlopWithDAndSeHighAndSiLowHasAnOperatingPoint`).
+
+| figure (leakage) | value | command |
+|---|---|---|
+| states with a value, and their range | DFFHQNx1 7 of 8 (145.02 to 212.79 pW), DFFLQNx2 7 of 8 (1704.01 to 2127.00 pW), DHLx1 5 of 6 (11028.25 to 13843.56 pW), SDFHx1 28 of 32 (164.95 to 282.01 pW) | `make JOBS=2 -j2 leakage`, rows of `ledger/leakage/CELL.csv` |
+| one state a cell in batch ngspice, from the tool's standalone decks | the operating point's figure within 0.001% of the tool's in all four cells, and each transient ends on the `when`'s rail | `build/unit_tests --gtest_filter='LeakageSimulation.*'` |
+| `make leakage` from an empty cache, two jobs | 2.0 min, of which the scan flop's job took 92.4 s | `make JOBS=2 -j2 leakage` |
 
 `reports/accuracy.md` gives every table's reference difference, unseen error and inserted points. `reports/kit_comparison.md` breaks the comparison with the kit down by table and gives the kit's implied push-out, and `reports/benchmark.md` gives the cost of bisection, reference and unseen entries, the whole study on 8 cores and `make test` on two cores. Each names the commands that made it.

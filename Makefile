@@ -201,6 +201,7 @@ ledger/leakage/%.csv: $(TOOL) cells/%.toml
 	$(TOOL) leakage --cell cells/$*.toml --cache $(CACHE) --out $@
 leakage: $(foreach cell,$(CELLS),ledger/leakage/$(cell).csv)
 .PHONY: leakage
+
 unseen: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).unseen.csv))
 kit-implied: $(foreach cell,$(CELLS),$(foreach group,$(call constraint_groups,$(cell)),$(BUILD)/kit/$(cell)/$(group).csv))
 

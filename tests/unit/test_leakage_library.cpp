@@ -6,15 +6,14 @@
 #include "cell/cell_config.h"
 #include "ledger/ledger.h"
 #include "liberty/writer.h"
-#include "../unit/liberty_support.h"
+#include "liberty_support.h"
 
 namespace pl {
 namespace {
 
 // A leakage ledger holds one row a state with group leakage and no pin, related_pin or
-// timing_type, and the liberty command reads it with read_ledger. The reader refuses a row
-// with an empty pin, so no such ledger reaches the library yet.
-TEST(LeakageLedgerMiss, RowsWithoutPinAreRead) {
+// timing_type, and the liberty command reads it with read_ledger
+TEST(LeakageLibrary, RowsWithoutPinAreRead) {
   std::vector<LedgerRow> rows;
   ASSERT_NO_THROW(rows = read_ledger(std::string(PROJECT_ROOT) + "/tests/cases/ledger/leakage.csv"));
   ASSERT_EQ(rows.size(), 8u);

@@ -195,12 +195,15 @@ merge-caches: $(foreach cell,$(CELLS),$(BUILD)/cache/merged/$(cell))
 
 ledger: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).csv))
 
-# Leakage in every state of the kit's leakage_power groups, one job a cell; not part of all
-ledger/leakage/%.csv: $(TOOL) cells/%.toml
-	@mkdir -p $(@D)
-	$(TOOL) leakage --cell cells/$*.toml --cache $(CACHE) --out $@
-leakage: $(foreach cell,$(CELLS),ledger/leakage/$(cell).csv)
-.PHONY: leakage
+# Leakage in every state of the kit's leakage_power groups, one job a cell; not part of all. The
+# jobs are phony, because the libraries take the committed ledgers and a newer tool must not
+# measure them again in make test.
+LEAKAGE_JOBS := $(foreach cell,$(CELLS),leakage-$(cell))
+$(LEAKAGE_JOBS): leakage-%: $(TOOL)
+	@mkdir -p ledger/leakage
+	$(TOOL) leakage --cell cells/$*.toml --cache $(CACHE) --out ledger/leakage/$*.csv
+leakage: $(LEAKAGE_JOBS)
+.PHONY: leakage $(LEAKAGE_JOBS)
 
 unseen: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).unseen.csv))
 kit-implied: $(foreach cell,$(CELLS),$(foreach group,$(call constraint_groups,$(cell)),$(BUILD)/kit/$(cell)/$(group).csv))

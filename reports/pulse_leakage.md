@@ -13,7 +13,66 @@ No pulse-width ledger has been written yet.
 
 Each state of the leakage ledger is compared with the kit's `leakage_power` group on VDD with the same `when`. The mean over our states is our `cell_leakage_power`. The kit's figure for the whole cell is its `cell_leakage_power`, and where the cell has none, its `leakage_power` group on VDD without `when`, as the mean line says. A state without value shows its status, and then the cell has no mean.
 
-No leakage ledger has been written yet.
+| cell | state | ours (pW) | kit (pW) | ratio |
+|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | (!CLK * !D * !QN) | 212.79 | 260.15 | 0.818 |
+| DFFHQNx1_ASAP7_75t_R | (!CLK * !D * QN) | 184.34 | 231.71 | 0.796 |
+| DFFHQNx1_ASAP7_75t_R | (!CLK * D * !QN) | 194.13 | 230.67 | 0.842 |
+| DFFHQNx1_ASAP7_75t_R | (!CLK * D * QN) | 205.79 | 260.53 | 0.790 |
+| DFFHQNx1_ASAP7_75t_R | (CLK * !D * !QN) | 171.75 | 224.47 | 0.765 |
+| DFFHQNx1_ASAP7_75t_R | (CLK * !D * QN) | error: the operating point landed in the other stored value: 6 nodes solved on the other rail (xdut.n_12_1 from 0.682 V to 0.026 V), QN at 0.700 V | 205.31 | - |
+| DFFHQNx1_ASAP7_75t_R | (CLK * D * !QN) | 145.02 | 192.23 | 0.754 |
+| DFFHQNx1_ASAP7_75t_R | (CLK * D * QN) | 160.56 | 232.82 | 0.690 |
+| DFFHQNx1_ASAP7_75t_R | mean; the kit's `leakage_power` on VDD without `when` | none, 1 of 8 states without value | 229.74 | - |
+| DFFLQNx2_ASAP7_75t_L | (!CLK * !D * !QN) | 2011.85 | 2681.00 | 0.750 |
+| DFFLQNx2_ASAP7_75t_L | (!CLK * !D * QN) | error: the operating point landed in the other stored value: 6 nodes solved on the other rail (xdut.n_12_1 from 0.688 V to 0.026 V), QN at 0.700 V | 2453.63 | - |
+| DFFLQNx2_ASAP7_75t_L | (!CLK * D * !QN) | 1746.94 | 2340.02 | 0.747 |
+| DFFLQNx2_ASAP7_75t_L | (!CLK * D * QN) | 1704.01 | 2786.61 | 0.611 |
+| DFFLQNx2_ASAP7_75t_L | (CLK * !D * !QN) | 2127.00 | 3040.29 | 0.700 |
+| DFFLQNx2_ASAP7_75t_L | (CLK * !D * QN) | 1709.61 | 2773.00 | 0.617 |
+| DFFLQNx2_ASAP7_75t_L | (CLK * D * !QN) | 1961.41 | 2669.44 | 0.735 |
+| DFFLQNx2_ASAP7_75t_L | (CLK * D * QN) | 1987.46 | 3063.85 | 0.649 |
+| DFFLQNx2_ASAP7_75t_L | mean; the kit's `leakage_power` on VDD without `when` | none, 1 of 8 states without value | 2725.98 | - |
+| DHLx1_ASAP7_75t_SL | (!CLK * !D * !Q) | 12030.49 | 17093.60 | 0.704 |
+| DHLx1_ASAP7_75t_SL | (!CLK * !D * Q) | 13808.00 | 20367.30 | 0.678 |
+| DHLx1_ASAP7_75t_SL | (!CLK * D * !Q) | 13843.56 | 20412.70 | 0.678 |
+| DHLx1_ASAP7_75t_SL | (!CLK * D * Q) | 11028.25 | 16781.40 | 0.657 |
+| DHLx1_ASAP7_75t_SL | (CLK * !D * !Q) | 13182.65 | 19210.10 | 0.686 |
+| DHLx1_ASAP7_75t_SL | (CLK * D * Q) | error: the operating point landed in the other stored value: 8 nodes solved on the other rail (xdut.n_11_1 from -0.027 V to 0.670 V), Q at 0.700 V | 19016.30 | - |
+| DHLx1_ASAP7_75t_SL | mean; the kit's `leakage_power` on VDD without `when` | none, 1 of 6 states without value | 18813.60 | - |
+| SDFHx1_ASAP7_75t_R | (!CLK * !D * !SE * !SI * !QN) | 263.75 | 303.91 | 0.868 |
+| SDFHx1_ASAP7_75t_R | (!CLK * !D * !SE * !SI * QN) | 239.56 | 275.48 | 0.870 |
+| SDFHx1_ASAP7_75t_R | (!CLK * !D * !SE * SI * !QN) | 282.01 | 326.87 | 0.863 |
+| SDFHx1_ASAP7_75t_R | (!CLK * !D * !SE * SI * QN) | 253.55 | 298.43 | 0.850 |
+| SDFHx1_ASAP7_75t_R | (!CLK * !D * SE * !SI * !QN) | 259.38 | 302.47 | 0.858 |
+| SDFHx1_ASAP7_75t_R | (!CLK * !D * SE * !SI * QN) | 227.12 | 274.03 | 0.829 |
+| SDFHx1_ASAP7_75t_R | (!CLK * !D * SE * SI * !QN) | 251.12 | 293.07 | 0.857 |
+| SDFHx1_ASAP7_75t_R | (!CLK * !D * SE * SI * QN) | 262.00 | 322.93 | 0.811 |
+| SDFHx1_ASAP7_75t_R | (!CLK * D * !SE * !SI * !QN) | 258.02 | 292.76 | 0.881 |
+| SDFHx1_ASAP7_75t_R | (!CLK * D * !SE * !SI * QN) | 268.99 | 322.62 | 0.834 |
+| SDFHx1_ASAP7_75t_R | (!CLK * D * !SE * SI * !QN) | 256.85 | 293.57 | 0.875 |
+| SDFHx1_ASAP7_75t_R | (!CLK * D * !SE * SI * QN) | 268.02 | 323.43 | 0.829 |
+| SDFHx1_ASAP7_75t_R | (!CLK * D * SE * !SI * !QN) | error: ngspice: 'op' did not complete; Warning: singular matrix:  check node xdut.n_13_12 | 325.42 | - |
+| SDFHx1_ASAP7_75t_R | (!CLK * D * SE * !SI * QN) | error: ngspice: 'op' did not complete; Warning: singular matrix:  check node xdut.n_13_12 | 296.99 | - |
+| SDFHx1_ASAP7_75t_R | (!CLK * D * SE * SI * !QN) | 251.02 | 294.24 | 0.853 |
+| SDFHx1_ASAP7_75t_R | (!CLK * D * SE * SI * QN) | 262.00 | 324.10 | 0.808 |
+| SDFHx1_ASAP7_75t_R | (CLK * !D * !SE * !SI * !QN) | 207.11 | 244.51 | 0.847 |
+| SDFHx1_ASAP7_75t_R | (CLK * !D * !SE * !SI * QN) | 176.03 | 229.19 | 0.768 |
+| SDFHx1_ASAP7_75t_R | (CLK * !D * !SE * SI * !QN) | 208.38 | 245.68 | 0.848 |
+| SDFHx1_ASAP7_75t_R | (CLK * !D * !SE * SI * QN) | 183.31 | 232.39 | 0.789 |
+| SDFHx1_ASAP7_75t_R | (CLK * !D * SE * !SI * !QN) | 193.71 | 243.07 | 0.797 |
+| SDFHx1_ASAP7_75t_R | (CLK * !D * SE * !SI * QN) | 165.83 | 227.75 | 0.728 |
+| SDFHx1_ASAP7_75t_R | (CLK * !D * SE * SI * !QN) | 164.95 | 218.50 | 0.755 |
+| SDFHx1_ASAP7_75t_R | (CLK * !D * SE * SI * QN) | 179.43 | 251.42 | 0.714 |
+| SDFHx1_ASAP7_75t_R | (CLK * D * !SE * !SI * !QN) | 171.65 | 219.57 | 0.782 |
+| SDFHx1_ASAP7_75t_R | (CLK * D * !SE * !SI * QN) | 180.20 | 252.87 | 0.713 |
+| SDFHx1_ASAP7_75t_R | (CLK * D * !SE * SI * !QN) | 170.68 | 220.93 | 0.773 |
+| SDFHx1_ASAP7_75t_R | (CLK * D * !SE * SI * QN) | 187.00 | 254.03 | 0.736 |
+| SDFHx1_ASAP7_75t_R | (CLK * D * SE * !SI * !QN) | error: ngspice: 'op' did not complete; Warning: singular matrix:  check node xdut.n_13_12 | 244.23 | - |
+| SDFHx1_ASAP7_75t_R | (CLK * D * SE * !SI * QN) | error: ngspice: 'op' did not complete; Warning: singular matrix:  check node xdut.n_13_12 | 230.95 | - |
+| SDFHx1_ASAP7_75t_R | (CLK * D * SE * SI * !QN) | 168.74 | 219.66 | 0.768 |
+| SDFHx1_ASAP7_75t_R | (CLK * D * SE * SI * QN) | 181.76 | 252.59 | 0.720 |
+| SDFHx1_ASAP7_75t_R | mean; the kit's `leakage_power` on VDD without `when` | none, 4 of 32 states without value | 270.55 | - |
 
 ## Ledgers not yet written
 
@@ -21,13 +80,9 @@ These ledgers did not exist when the report was made, so they have no lines abov
 
 - `ledger/pushout/DFFHQNx1_ASAP7_75t_R.pulse.csv`
 - `ledger/passfail/DFFHQNx1_ASAP7_75t_R.pulse.csv`
-- `ledger/leakage/DFFHQNx1_ASAP7_75t_R.csv`
 - `ledger/pushout/DFFLQNx2_ASAP7_75t_L.pulse.csv`
 - `ledger/passfail/DFFLQNx2_ASAP7_75t_L.pulse.csv`
-- `ledger/leakage/DFFLQNx2_ASAP7_75t_L.csv`
 - `ledger/pushout/DHLx1_ASAP7_75t_SL.pulse.csv`
 - `ledger/passfail/DHLx1_ASAP7_75t_SL.pulse.csv`
-- `ledger/leakage/DHLx1_ASAP7_75t_SL.csv`
 - `ledger/pushout/SDFHx1_ASAP7_75t_R.pulse.csv`
 - `ledger/passfail/SDFHx1_ASAP7_75t_R.pulse.csv`
-- `ledger/leakage/SDFHx1_ASAP7_75t_R.csv`

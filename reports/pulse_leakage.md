@@ -7,7 +7,50 @@ We compare the clock's minimum pulse width and the cell's leakage in our ledgers
 
 The high pulse is the `rise_constraint` table and the low pulse the `fall_constraint` table, over the clock slew. Each side state is compared with the kit's `min_pulse_width` group whose `when` holds at the state's pin levels, and exactly one group must hold. The line of the larger side state is our unconditioned table, which names in parentheses the state that set it, against the larger of the kit's groups at the same slew. An entry without value shows its status.
 
-No pulse-width ledger has been written yet.
+| cell | criterion | pulse | side state | kit's when | ours at 5 ps (ps) | kit at 5 ps (ps) | ratio | ours at 320 ps (ps) | kit at 320 ps (ps) | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1_ASAP7_75t_R | pushout | high | D | D | 36.30 (cliff) | 35.40 | 1.025 | 110.03 | 321.05 | 0.343 |
+| DFFHQNx1_ASAP7_75t_R | pushout | high | !D | !D | 27.89 | 28.08 | 0.994 | 99.49 | 321.05 | 0.310 |
+| DFFHQNx1_ASAP7_75t_R | pushout | high | larger side state | larger group | 36.30 (cliff) (D) | 35.40 | 1.025 | 110.03 (D) | 321.05 | 0.343 |
+| DFFHQNx1_ASAP7_75t_R | pushout | low | D | D | 22.56 | 21.97 | 1.027 | 85.87 (cliff) | 321.05 | 0.267 |
+| DFFHQNx1_ASAP7_75t_R | pushout | low | !D | !D | 28.69 | 25.94 | 1.106 | 87.63 (cliff) | 321.05 | 0.273 |
+| DFFHQNx1_ASAP7_75t_R | pushout | low | larger side state | larger group | 28.69 (!D) | 25.94 | 1.106 | 87.63 (cliff) (!D) | 321.05 | 0.273 |
+| DFFHQNx1_ASAP7_75t_R | passfail | high | D | D | 36.30 | 35.40 | 1.025 | 93.84 | 321.05 | 0.292 |
+| DFFHQNx1_ASAP7_75t_R | passfail | high | !D | !D | 27.10 | 28.08 | 0.965 | 80.69 | 321.05 | 0.251 |
+| DFFHQNx1_ASAP7_75t_R | passfail | high | larger side state | larger group | 36.30 (D) | 35.40 | 1.025 | 93.84 (D) | 321.05 | 0.292 |
+| DFFHQNx1_ASAP7_75t_R | passfail | low | D | D | 18.30 | 21.97 | 0.833 | 85.90 | 321.05 | 0.268 |
+| DFFHQNx1_ASAP7_75t_R | passfail | low | !D | !D | 24.24 | 25.94 | 0.934 | 87.64 | 321.05 | 0.273 |
+| DFFHQNx1_ASAP7_75t_R | passfail | low | larger side state | larger group | 24.24 (!D) | 25.94 | 0.934 | 87.64 (!D) | 321.05 | 0.273 |
+| DFFLQNx2_ASAP7_75t_L | pushout | high | D | D | 16.82 | 18.31 | 0.919 | 45.41 (cliff) | 321.05 | 0.141 |
+| DFFLQNx2_ASAP7_75t_L | pushout | high | !D | !D | 16.52 | 15.26 | 1.083 | 45.21 (cliff) | 321.05 | 0.141 |
+| DFFLQNx2_ASAP7_75t_L | pushout | high | larger side state | larger group | 16.82 (D) | 18.31 | 0.919 | 45.41 (cliff) (D) | 321.05 | 0.141 |
+| DFFLQNx2_ASAP7_75t_L | pushout | low | D | D | 36.69 | 35.40 | 1.037 | 93.84 | 321.05 | 0.292 |
+| DFFLQNx2_ASAP7_75t_L | pushout | low | !D | !D | 36.00 (cliff) | 37.29 | 0.966 | 103.23 | 321.05 | 0.322 |
+| DFFLQNx2_ASAP7_75t_L | pushout | low | larger side state | larger group | 36.69 (D) | 37.29 | 0.984 | 103.23 (!D) | 321.05 | 0.322 |
+| DFFLQNx2_ASAP7_75t_L | passfail | high | D | D | 15.83 | 18.31 | 0.865 | 45.44 | 321.05 | 0.142 |
+| DFFLQNx2_ASAP7_75t_L | passfail | high | !D | !D | 15.93 | 15.26 | 1.044 | 45.19 | 321.05 | 0.141 |
+| DFFLQNx2_ASAP7_75t_L | passfail | high | larger side state | larger group | 15.93 (!D) | 18.31 | 0.870 | 45.44 (D) | 321.05 | 0.142 |
+| DFFLQNx2_ASAP7_75t_L | passfail | low | D | D | 34.52 | 35.40 | 0.975 | 80.97 | 321.05 | 0.252 |
+| DFFLQNx2_ASAP7_75t_L | passfail | low | !D | !D | 36.00 | 37.29 | 0.966 | 92.21 | 321.05 | 0.287 |
+| DFFLQNx2_ASAP7_75t_L | passfail | low | larger side state | larger group | 36.00 (!D) | 37.29 | 0.966 | 92.21 (!D) | 321.05 | 0.287 |
+| DHLx1_ASAP7_75t_SL | pushout | high | D | D | 12.31 | 13.43 | 0.917 | 30.57 | 321.05 | 0.095 |
+| DHLx1_ASAP7_75t_SL | pushout | high | !D | !D | 14.73 (cliff) | 15.87 | 0.928 | 37.24 | 321.05 | 0.116 |
+| DHLx1_ASAP7_75t_SL | pushout | high | larger side state | larger group | 14.73 (cliff) (!D) | 15.87 | 0.928 | 37.24 (!D) | 321.05 | 0.116 |
+| DHLx1_ASAP7_75t_SL | passfail | high | D | D | 11.83 | 13.43 | 0.881 | 20.33 | 321.05 | 0.063 |
+| DHLx1_ASAP7_75t_SL | passfail | high | !D | !D | 14.73 | 15.87 | 0.928 | 22.33 | 321.05 | 0.070 |
+| DHLx1_ASAP7_75t_SL | passfail | high | larger side state | larger group | 14.73 (!D) | 15.87 | 0.928 | 22.33 (!D) | 321.05 | 0.070 |
+| SDFHx1_ASAP7_75t_R | pushout | high | D & !SE & SI | (D * SE * SI) + (D * !SE) + (!D * SE * SI) | 37.39 (cliff) | 37.84 | 0.988 | 112.23 | 321.05 | 0.350 |
+| SDFHx1_ASAP7_75t_R | pushout | high | !D & !SE & SI | (D * SE * !SI) + (!D * SE * !SI) + (!D * !SE) | 28.88 | 28.08 | 1.029 | 101.72 | 321.05 | 0.317 |
+| SDFHx1_ASAP7_75t_R | pushout | high | larger side state | larger group | 37.39 (cliff) (D & !SE & SI) | 37.84 | 0.988 | 112.23 (D & !SE & SI) | 321.05 | 0.350 |
+| SDFHx1_ASAP7_75t_R | pushout | low | D & !SE & SI | (D * SE * SI) + (D * !SE) + (!D * SE * SI) | 36.89 | 32.96 | 1.119 | 89.71 (cliff) | 321.05 | 0.279 |
+| SDFHx1_ASAP7_75t_R | pushout | low | !D & !SE & SI | (D * SE * !SI) + (!D * SE * !SI) + (!D * !SE) | 36.60 | 32.96 | 1.110 | 90.22 (cliff) | 321.05 | 0.281 |
+| SDFHx1_ASAP7_75t_R | pushout | low | larger side state | larger group | 36.89 (D & !SE & SI) | 32.96 | 1.119 | 90.22 (cliff) (!D & !SE & SI) | 321.05 | 0.281 |
+| SDFHx1_ASAP7_75t_R | passfail | high | D & !SE & SI | (D * SE * SI) + (D * !SE) + (!D * SE * SI) | 37.39 | 37.84 | 0.988 | 95.69 | 321.05 | 0.298 |
+| SDFHx1_ASAP7_75t_R | passfail | high | !D & !SE & SI | (D * SE * !SI) + (!D * SE * !SI) + (!D * !SE) | 27.89 | 28.08 | 0.994 | 82.39 | 321.05 | 0.257 |
+| SDFHx1_ASAP7_75t_R | passfail | high | larger side state | larger group | 37.39 (D & !SE & SI) | 37.84 | 0.988 | 95.69 (D & !SE & SI) | 321.05 | 0.298 |
+| SDFHx1_ASAP7_75t_R | passfail | low | D & !SE & SI | (D * SE * SI) + (D * !SE) + (!D * SE * SI) | 27.80 | 32.96 | 0.843 | 89.69 | 321.05 | 0.279 |
+| SDFHx1_ASAP7_75t_R | passfail | low | !D & !SE & SI | (D * SE * !SI) + (!D * SE * !SI) + (!D * !SE) | 28.19 | 32.96 | 0.855 | 90.25 | 321.05 | 0.281 |
+| SDFHx1_ASAP7_75t_R | passfail | low | larger side state | larger group | 28.19 (!D & !SE & SI) | 32.96 | 0.855 | 90.25 (!D & !SE & SI) | 321.05 | 0.281 |
 
 ## Leakage
 
@@ -73,16 +116,3 @@ Each state of the leakage ledger is compared with the kit's `leakage_power` grou
 | SDFHx1_ASAP7_75t_R | (CLK * D * SE * SI * !QN) | 168.74 | 219.66 | 0.768 |
 | SDFHx1_ASAP7_75t_R | (CLK * D * SE * SI * QN) | 181.76 | 252.59 | 0.720 |
 | SDFHx1_ASAP7_75t_R | mean; the kit's `leakage_power` on VDD without `when` | none, 4 of 32 states without value | 270.55 | - |
-
-## Ledgers not yet written
-
-These ledgers did not exist when the report was made, so they have no lines above:
-
-- `ledger/pushout/DFFHQNx1_ASAP7_75t_R.pulse.csv`
-- `ledger/passfail/DFFHQNx1_ASAP7_75t_R.pulse.csv`
-- `ledger/pushout/DFFLQNx2_ASAP7_75t_L.pulse.csv`
-- `ledger/passfail/DFFLQNx2_ASAP7_75t_L.pulse.csv`
-- `ledger/pushout/DHLx1_ASAP7_75t_SL.pulse.csv`
-- `ledger/passfail/DHLx1_ASAP7_75t_SL.pulse.csv`
-- `ledger/pushout/SDFHx1_ASAP7_75t_R.pulse.csv`
-- `ledger/passfail/SDFHx1_ASAP7_75t_R.pulse.csv`

@@ -76,6 +76,12 @@ TEST_F(LeakageSimulation, ScanFlopStateAgreesWithBatchNgspice) {
   agrees_with_batch("SDFHx1_ASAP7_75t_R", "(!CLK * !D * SE * SI * QN)");
 }
 
+// ngspice meets a singular matrix at a thermal node of this state's first Newton attempt and finds
+// the point by gmin stepping, in the session and in batch alike
+TEST_F(LeakageSimulation, ScanFlopStateFoundByGminSteppingAgreesWithBatchNgspice) {
+  agrees_with_batch("SDFHx1_ASAP7_75t_R", "(CLK * D * !SE * !SI * !QN)");
+}
+
 // The two states of CLK and D high differ only in the stored value. Each one's transient judged
 // against the other's operating point has landed in the other stored value, in either order.
 TEST_F(LeakageSimulation, OperatingPointOfTheOtherStoredValueIsAnError) {

@@ -361,4 +361,35 @@ PreparedNetlist prepare_netlist(const std::string& sp_path, const std::string& c
   return prepared;
 }
 
+std::vector<std::string> output_stage_gates(const PreparedNetlist& netlist, const std::string& output) {
+  auto lower = [](std::string text) {
+    for (char& letter : text) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
+    return text;
+  };
+  std::string instance = lower("x_PM_" + netlist.cell + "%" + output + " ");
+  std::istringstream lines(netlist.text);
+  std::string line;
+  while (std::getline(lines, line)) {
+    if (lower(line).rfind(instance, 0) != 0) continue;
+    std::istringstream words(line);
+    std::string word;
+    std::set<std::string> gates;
+    words >> word;
+    while (words >> word) {
+      std::string name = lower(word);
+      // n_m11_d or n_m11_s: a drain or source of transistor M11
+      if (name.size() < 6 || name.rfind("n_m", 0) != 0 || name[name.size() - 2] != '_' ||
+          (name.back() != 'd' && name.back() != 's'))
+        continue;
+      std::string number = name.substr(3, name.size() - 5);
+      if (std::all_of(number.begin(), number.end(), [](char digit) { return std::isdigit(static_cast<unsigned char>(digit)); }))
+        gates.insert("xdut." + name.substr(0, name.size() - 1) + "g");
+    }
+    if (gates.empty())
+      throw InputError(netlist.cell + ": the PM_ subcircuit of output " + output + " joins no transistor");
+    return {gates.begin(), gates.end()};
+  }
+  throw InputError(netlist.cell + ": no PM_ subcircuit of output " + output + " in the netlist");
+}
+
 }  // namespace pl

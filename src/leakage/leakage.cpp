@@ -327,7 +327,8 @@ LeakageDeck hold_deck(const CellContext& context, const LeakageState& state,
 }
 
 LeakageJudgement judge_leakage(const std::map<std::string, double>& stored, const std::map<std::string, double>& held,
-                               const std::string& output, bool output_high, double vdd) {
+                               const std::string& output, bool output_high, double vdd,
+                               const std::vector<std::string>& storage_nodes) {
   LeakageJudgement judgement;
   double band = kLeakageRailShare * vdd;
   auto rail = [&](double value) { return value <= band ? 0 : value >= vdd - band ? 1 : -1; };
@@ -352,24 +353,28 @@ LeakageJudgement judge_leakage(const std::map<std::string, double>& stored, cons
     return judgement;
   }
 
-  // A node that solves on the other rail than the transient left it on: the other stored value
-  int moved = 0;
-  std::string example;
-  for (const auto& [name, value] : stored) {
-    if (!is_circuit_node(name) || rail(value) < 0) continue;
+  // The storage node is the output stage's input: it must end the transient on the rail opposite the
+  // output and solve there. Other nodes are not judged: a stack node between two off transistors
+  // floats, and its operating point need not be where a transient of nanoseconds left it.
+  for (const std::string& name : storage_nodes) {
+    auto before = stored.find(name);
     auto solved = held.find(name);
-    if (solved == held.end()) {
-      judgement.reason = "the operating point reported no " + name;
+    if (before == stored.end() || solved == held.end()) {
+      judgement.reason = "the " + std::string(before == stored.end() ? "storing transient" : "operating point") +
+                         " reported no storage node " + name;
       return judgement;
     }
-    if (rail(solved->second) != 1 - rail(value)) continue;
-    if (moved++ == 0) example = name + " from " + volts(value) + " to " + volts(solved->second);
-  }
-  if (moved > 0) {
-    judgement.reason = "the operating point landed in the other stored value: " + std::to_string(moved) +
-                       " nodes solved on the other rail (" + example + "), " + output + " at " +
-                       volts(held_output->second);
-    return judgement;
+    if (rail(before->second) >= 0 && rail(solved->second) == 1 - rail(before->second)) {
+      judgement.reason = "the operating point landed in the other stored value: storage node " + name + " from " +
+                         volts(before->second) + " to " + volts(solved->second) + ", " + output + " at " +
+                         volts(held_output->second);
+      return judgement;
+    }
+    if (rail(before->second) != 1 - wanted || rail(solved->second) != 1 - wanted) {
+      judgement.reason = "storage node " + name + " at " + volts(before->second) + " after the transient and " +
+                         volts(solved->second) + " at the operating point, not on the rail opposite " + output;
+      return judgement;
+    }
   }
   if (rail(held_output->second) != wanted) {
     judgement.reason = "the operating point has " + output + " at " + volts(held_output->second) + ", not on " + named;
@@ -470,7 +475,8 @@ LeakageEntry measure_leakage_state(const CellContext& context, LeakageRunner& ru
     } else {
       entry.hold_deck = hold_deck(context, state, run.stored).text;
       LeakageJudgement judgement =
-          judge_leakage(run.stored, run.held, context.cell.output, state.output_high, context.setup.vdd);
+          judge_leakage(run.stored, run.held, context.cell.output, state.output_high, context.setup.vdd,
+                        output_stage_gates(context.netlist, context.cell.output));
       if (judgement.ok) {
         row.has_value = true;
         row.value = leakage_in_unit(judgement.current_a, context.setup.vdd, unit_watts);

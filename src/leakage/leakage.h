@@ -71,14 +71,18 @@ LeakageDeck hold_deck(const CellContext& context, const LeakageState& state,
 // Vectors that name circuit nodes: not time, a branch current or a device's own node
 bool is_circuit_node(const std::string& vector);
 
-// Verdict on one state from the transient's final values and the operating point
+// Verdict on one state from the transient's final values and the operating point: the output on the
+// rail that the when names and the storage nodes (the output stage's gates) on the other, after the
+// transient and at the operating point; a storage node that solves on the other rail is the other
+// stored value
 struct LeakageJudgement {
   bool ok = false;
   double current_a = 0;  // drawn from VDD at the operating point
   std::string reason;
 };
 LeakageJudgement judge_leakage(const std::map<std::string, double>& stored, const std::map<std::string, double>& held,
-                               const std::string& output, bool output_high, double vdd);
+                               const std::string& output, bool output_high, double vdd,
+                               const std::vector<std::string>& storage_nodes);
 
 struct LeakageRun {
   bool error = false;  // ngspice failed

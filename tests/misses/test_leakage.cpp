@@ -20,29 +20,6 @@ class LeakageMiss : public FolderTest {
   }
 };
 
-// The stack node between two transistors that are off (n_m2_d, one net of six nodes) ends the
-// storing transient at 0.682 V and solves at 0.026 V, while QN and the storage loop keep their
-// levels. The node relaxes with a time constant of microseconds (0.653 V after a 100 ns hold), so
-// no short transient leaves it where the operating point puts it, and the rail check reads the
-// relaxed node as the other stored value.
-TEST_F(LeakageMiss, FlopStackNodeLeftOnARailIsNotTheOtherStoredValue) {
-  LedgerRow row = measure("DFFHQNx1_ASAP7_75t_R", "(CLK * !D * QN)");
-  EXPECT_TRUE(row.has_value) << row.status;
-}
-
-// The same net of the falling-edge flop, from 0.688 V to 0.026 V
-TEST_F(LeakageMiss, FallingEdgeFlopStackNodeLeftOnARailIsNotTheOtherStoredValue) {
-  LedgerRow row = measure("DFFLQNx2_ASAP7_75t_L", "(!CLK * !D * QN)");
-  EXPECT_TRUE(row.has_value) << row.status;
-}
-
-// The open latch: its stack node n_m12_d (one net of eight nodes) ends the transient at -0.027 V
-// and solves at 0.670 V, while Q stays high
-TEST_F(LeakageMiss, OpenLatchNodeLeftOnARailIsNotTheOtherStoredValue) {
-  LedgerRow row = measure("DHLx1_ASAP7_75t_SL", "(CLK * D * Q)");
-  EXPECT_TRUE(row.has_value) << row.status;
-}
-
 // With D and SE high and SI low, ngspice finds no operating point (singular matrix at n_m15_g and
 // n_13_12, gmin and source stepping fail) with the nodesets or without them, although the storing
 // transient holds the state. The same holds for the three other states of those levels. The op

@@ -209,15 +209,17 @@ TEST(LeakageStates, OpenLatchHoldsOnlyItsDataLevel) {
 
 class LeakageJudge : public ::testing::Test {
  protected:
-  // QN low is stored; a storage node high and a floating node in the middle
-  std::map<std::string, double> stored_ = {{"time", 4e-10},         {"qn", 0.0001},          {"xdut.store", 0.699},
-                                           {"xdut.float", 0.35},    {"vvdd#branch", -2e-9},  {"n.xdut.n0#di", 0.7}};
-  std::map<std::string, double> held_ = {{"qn", 0.0001},  {"xdut.store", 0.6999}, {"xdut.float", 0.02},
-                                         {"vvdd#branch", -2.07e-10}, {"n.xdut.n0#di", 0.0}};
+  // QN low is stored: its storage node (the output stage's gate) high, a floating node in the
+  // middle and a stack node that ends the transient high and solves low
+  std::map<std::string, double> stored_ = {{"time", 4e-10},      {"qn", 0.0001},         {"xdut.store", 0.699},
+                                           {"xdut.float", 0.35}, {"xdut.stack", 0.682},  {"vvdd#branch", -2e-9},
+                                           {"n.xdut.n0#di", 0.7}};
+  std::map<std::string, double> held_ = {{"qn", 0.0001},      {"xdut.store", 0.6999},     {"xdut.float", 0.02},
+                                         {"xdut.stack", 0.026}, {"vvdd#branch", -2.07e-10}, {"n.xdut.n0#di", 0.0}};
   const double vdd_ = 0.7;
 
   LeakageJudgement judge(bool output_high = false) const {
-    return judge_leakage(stored_, held_, "QN", output_high, vdd_);
+    return judge_leakage(stored_, held_, "QN", output_high, vdd_, {"xdut.store"});
   }
 };
 
@@ -227,30 +229,47 @@ TEST_F(LeakageJudge, PointThatKeepsTheStateGivesItsCurrent) {
   EXPECT_DOUBLE_EQ(judgement.current_a, 2.07e-10);
 }
 
-TEST_F(LeakageJudge, NodeOnEitherRailThatSolvesOnTheOtherIsTheOtherStoredValue) {
+// The storage node on either rail that solves on the other is the other stored value, in both
+// directions; a stack node that does so is not judged
+TEST_F(LeakageJudge, StorageNodeThatSolvesOnTheOtherRailIsTheOtherStoredValue) {
   held_["xdut.store"] = 0.0002;
   LeakageJudgement high_to_low = judge();
   EXPECT_FALSE(high_to_low.ok);
-  EXPECT_NE(high_to_low.reason.find("landed in the other stored value: 1 nodes"), std::string::npos) << high_to_low.reason;
-  EXPECT_NE(high_to_low.reason.find("xdut.store from 0.699 V to 0.000 V"), std::string::npos) << high_to_low.reason;
+  EXPECT_NE(high_to_low.reason.find("landed in the other stored value: storage node xdut.store from 0.699 V to 0.000 V"),
+            std::string::npos)
+      << high_to_low.reason;
 
-  stored_["xdut.store"] = 0.001;
-  held_["xdut.store"] = 0.6995;
-  LeakageJudgement low_to_high = judge();
+  stored_ = {{"qn", 0.6999}, {"xdut.store", 0.001}, {"vvdd#branch", -2e-9}};
+  held_ = {{"qn", 0.6999}, {"xdut.store", 0.6995}, {"vvdd#branch", -2.07e-10}};
+  LeakageJudgement low_to_high = judge(true);
   EXPECT_FALSE(low_to_high.ok);
-  EXPECT_NE(low_to_high.reason.find("xdut.store from 0.001 V to 0.700 V"), std::string::npos) << low_to_high.reason;
+  EXPECT_NE(low_to_high.reason.find("storage node xdut.store from 0.001 V to 0.700 V"), std::string::npos)
+      << low_to_high.reason;
+  held_["xdut.store"] = 0.0001;
+  EXPECT_TRUE(judge(true).ok) << judge(true).reason;
+}
+
+TEST_F(LeakageJudge, StorageNodeOnTheOutputsRailIsAnError) {
+  stored_["xdut.store"] = 0.0001;
+  held_["xdut.store"] = 0.0001;
+  LeakageJudgement judgement = judge();
+  EXPECT_FALSE(judgement.ok);
+  EXPECT_NE(judgement.reason.find("not on the rail opposite QN"), std::string::npos) << judgement.reason;
 }
 
 TEST_F(LeakageJudge, RailBandsJustInsideAndJustPast) {
-  // Within 10% of a rail at the transient's end, and at the other rail
-  stored_["xdut.store"] = 0.07 - 1e-6;
+  // The storage node within 10% of the high rail after the transient and at the operating point
+  stored_["xdut.store"] = 0.63 + 1e-6;
   held_["xdut.store"] = 0.63 + 1e-6;
-  EXPECT_FALSE(judge().ok);
-  stored_["xdut.store"] = 0.07 + 1e-6;
   EXPECT_TRUE(judge().ok) << judge().reason;
-  stored_["xdut.store"] = 0.07 - 1e-6;
+  stored_["xdut.store"] = 0.63 - 1e-6;
+  EXPECT_NE(judge().reason.find("not on the rail opposite QN"), std::string::npos) << judge().reason;
+  stored_["xdut.store"] = 0.63 + 1e-6;
   held_["xdut.store"] = 0.63 - 1e-6;
-  EXPECT_TRUE(judge().ok) << judge().reason;
+  EXPECT_NE(judge().reason.find("not on the rail opposite QN"), std::string::npos) << judge().reason;
+  held_["xdut.store"] = 0.07 - 1e-6;
+  EXPECT_NE(judge().reason.find("landed in the other stored value"), std::string::npos) << judge().reason;
+  held_["xdut.store"] = 0.6999;
 
   // The output within 10% of the rail that the when names
   held_["qn"] = 0.07 - 1e-6;
@@ -281,7 +300,8 @@ TEST_F(LeakageJudge, MissingOrWrongFiguresFail) {
   without(stored_, "qn", "the storing transient reported no qn");
   without(held_, "qn", "the operating point reported no qn");
   without(held_, "vvdd#branch", "the operating point reported no vvdd#branch");
-  without(held_, "xdut.store", "the operating point reported no xdut.store");
+  without(held_, "xdut.store", "the operating point reported no storage node xdut.store");
+  without(stored_, "xdut.store", "the storing transient reported no storage node xdut.store");
 
   held_["vvdd#branch"] = 1e-12;
   EXPECT_NE(judge().reason.find("draws -1e-12 A from VDD"), std::string::npos) << judge().reason;
@@ -289,6 +309,25 @@ TEST_F(LeakageJudge, MissingOrWrongFiguresFail) {
   EXPECT_FALSE(judge().ok);
   held_["vvdd#branch"] = std::nan("");
   EXPECT_FALSE(judge().ok);
+}
+
+// The output stage's gates from each cell's netlist
+TEST(LeakageNodes, StorageNodesAreTheOutputStagesGates) {
+  kit_environment();
+  auto gates = [](const std::string& cell) {
+    CellContext context = load_cell_context(std::string(PROJECT_ROOT) + "/cells/" + cell + ".toml");
+    return output_stage_gates(context.netlist, context.cell.output);
+  };
+  EXPECT_EQ(gates("DFFHQNx1_ASAP7_75t_R"), (std::vector<std::string>{"xdut.n_m11_g", "xdut.n_m23_g"}));
+  EXPECT_EQ(gates("DFFLQNx2_ASAP7_75t_L"),
+            (std::vector<std::string>{"xdut.n_m11_g", "xdut.n_m12_g", "xdut.n_m24_g", "xdut.n_m25_g"}));
+  EXPECT_EQ(gates("DHLx1_ASAP7_75t_SL"), (std::vector<std::string>{"xdut.n_m15_g", "xdut.n_m7_g"}));
+  EXPECT_EQ(gates("SDFHx1_ASAP7_75t_R"), (std::vector<std::string>{"xdut.n_m15_g", "xdut.n_m31_g"}));
+  PreparedNetlist garbled;
+  garbled.cell = "nokit_cell";
+  garbled.text = "x_PM_nokit_cell%QN vss QN N_QN_1\n";
+  EXPECT_THROW(output_stage_gates(garbled, "QN"), InputError);
+  EXPECT_THROW(output_stage_gates(garbled, "Q"), InputError);
 }
 
 TEST(LeakageNodes, CircuitNodesAreNotTimeBranchesOrDeviceNodes) {

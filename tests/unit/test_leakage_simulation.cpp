@@ -58,7 +58,14 @@ class LeakageSimulation : public FolderTest {
   }
 };
 
-}  // namespace
+
+// A state measured afresh from an empty cache
+LedgerRow measure_state(const std::string& folder, const std::string& cell, const std::string& when) {
+  CellContext context = load_cell_context(std::string(PROJECT_ROOT) + "/cells/" + cell + ".toml");
+  LeakageRunner runner(context, {folder + "/runs.sqlite", "", ""});
+  LeakageState state = parse_leakage_state(context.cell, when, "case:1");
+  return measure_leakage_state(context, runner, state, header_leakage_unit_watts(context.header)).row;
+}
 
 TEST_F(LeakageSimulation, FlopStateAgreesWithBatchNgspice) {
   agrees_with_batch("DFFHQNx1_ASAP7_75t_R", "(CLK * D * !QN)");
@@ -94,12 +101,13 @@ TEST_F(LeakageSimulation, OperatingPointOfTheOtherStoredValueIsAnError) {
   ASSERT_FALSE(low_run.error) << low_run.reason;
   ASSERT_FALSE(high_run.error) << high_run.reason;
   double vdd = context.setup.vdd;
-  ASSERT_TRUE(judge_leakage(low_run.stored, low_run.held, "QN", false, vdd).ok);
-  ASSERT_TRUE(judge_leakage(high_run.stored, high_run.held, "QN", true, vdd).ok);
+  std::vector<std::string> gates = output_stage_gates(context.netlist, "QN");
+  ASSERT_TRUE(judge_leakage(low_run.stored, low_run.held, "QN", false, vdd, gates).ok);
+  ASSERT_TRUE(judge_leakage(high_run.stored, high_run.held, "QN", true, vdd, gates).ok);
 
   for (const auto& [judgement, output] :
-       {std::pair{judge_leakage(low_run.stored, high_run.held, "QN", false, vdd), "QN at 0.700 V"},
-        std::pair{judge_leakage(high_run.stored, low_run.held, "QN", true, vdd), "QN at 0.000 V"}}) {
+       {std::pair{judge_leakage(low_run.stored, high_run.held, "QN", false, vdd, gates), "QN at 0.700 V"},
+        std::pair{judge_leakage(high_run.stored, low_run.held, "QN", true, vdd, gates), "QN at 0.000 V"}}) {
     EXPECT_FALSE(judgement.ok);
     EXPECT_NE(judgement.reason.find("the operating point landed in the other stored value"), std::string::npos)
         << judgement.reason;
@@ -119,4 +127,28 @@ TEST_F(LeakageSimulation, OpenLatchWithQUnlikeDIsAnErrorWithoutRuns) {
   EXPECT_EQ(entry.store_deck, "");
 }
 
+// The stack node between two transistors that are off (n_m2_d, one net of six nodes) ends the
+// storing transient at 0.682 V and solves at 0.026 V, while QN and the storage loop keep their
+// levels. The node relaxes with a time constant of microseconds (0.653 V after a 100 ns hold), so
+// no short transient leaves it where the operating point puts it. Only the storage node (the
+// output stage's gates) is judged, so the state has its value.
+TEST_F(LeakageSimulation, FlopStackNodeLeftOnARailIsNotTheOtherStoredValue) {
+  LedgerRow row = measure_state(folder_.string(), "DFFHQNx1_ASAP7_75t_R", "(CLK * !D * QN)");
+  EXPECT_TRUE(row.has_value) << row.status;
+}
+
+// The same net of the falling-edge flop, from 0.688 V to 0.026 V
+TEST_F(LeakageSimulation, FallingEdgeFlopStackNodeLeftOnARailIsNotTheOtherStoredValue) {
+  LedgerRow row = measure_state(folder_.string(), "DFFLQNx2_ASAP7_75t_L", "(!CLK * !D * QN)");
+  EXPECT_TRUE(row.has_value) << row.status;
+}
+
+// The open latch: its stack node n_m12_d (one net of eight nodes) ends the transient at -0.027 V
+// and solves at 0.670 V, while Q stays high
+TEST_F(LeakageSimulation, OpenLatchNodeLeftOnARailIsNotTheOtherStoredValue) {
+  LedgerRow row = measure_state(folder_.string(), "DHLx1_ASAP7_75t_SL", "(CLK * D * Q)");
+  EXPECT_TRUE(row.has_value) << row.status;
+}
+
+}  // namespace
 }  // namespace pl

@@ -63,26 +63,26 @@ Each state of the leakage ledger is compared with the kit's `leakage_power` grou
 | DFFHQNx1_ASAP7_75t_R | (!CLK * D * !QN) | 194.13 | 230.67 | 0.842 |
 | DFFHQNx1_ASAP7_75t_R | (!CLK * D * QN) | 205.79 | 260.53 | 0.790 |
 | DFFHQNx1_ASAP7_75t_R | (CLK * !D * !QN) | 171.75 | 224.47 | 0.765 |
-| DFFHQNx1_ASAP7_75t_R | (CLK * !D * QN) | error: the operating point landed in the other stored value: 6 nodes solved on the other rail (xdut.n_12_1 from 0.682 V to 0.026 V), QN at 0.700 V | 205.31 | - |
+| DFFHQNx1_ASAP7_75t_R | (CLK * !D * QN) | 147.43 | 205.31 | 0.718 |
 | DFFHQNx1_ASAP7_75t_R | (CLK * D * !QN) | 145.02 | 192.23 | 0.754 |
 | DFFHQNx1_ASAP7_75t_R | (CLK * D * QN) | 160.56 | 232.82 | 0.690 |
-| DFFHQNx1_ASAP7_75t_R | mean; the kit's `leakage_power` on VDD without `when` | none, 1 of 8 states without value | 229.74 | - |
+| DFFHQNx1_ASAP7_75t_R | mean; the kit's `leakage_power` on VDD without `when` | 177.73 | 229.74 | 0.774 |
 | DFFLQNx2_ASAP7_75t_L | (!CLK * !D * !QN) | 2011.85 | 2681.00 | 0.750 |
-| DFFLQNx2_ASAP7_75t_L | (!CLK * !D * QN) | error: the operating point landed in the other stored value: 6 nodes solved on the other rail (xdut.n_12_1 from 0.688 V to 0.026 V), QN at 0.700 V | 2453.63 | - |
+| DFFLQNx2_ASAP7_75t_L | (!CLK * !D * QN) | 1527.40 | 2453.63 | 0.623 |
 | DFFLQNx2_ASAP7_75t_L | (!CLK * D * !QN) | 1746.94 | 2340.02 | 0.747 |
 | DFFLQNx2_ASAP7_75t_L | (!CLK * D * QN) | 1704.01 | 2786.61 | 0.611 |
 | DFFLQNx2_ASAP7_75t_L | (CLK * !D * !QN) | 2127.00 | 3040.29 | 0.700 |
 | DFFLQNx2_ASAP7_75t_L | (CLK * !D * QN) | 1709.61 | 2773.00 | 0.617 |
 | DFFLQNx2_ASAP7_75t_L | (CLK * D * !QN) | 1961.41 | 2669.44 | 0.735 |
 | DFFLQNx2_ASAP7_75t_L | (CLK * D * QN) | 1987.46 | 3063.85 | 0.649 |
-| DFFLQNx2_ASAP7_75t_L | mean; the kit's `leakage_power` on VDD without `when` | none, 1 of 8 states without value | 2725.98 | - |
+| DFFLQNx2_ASAP7_75t_L | mean; the kit's `leakage_power` on VDD without `when` | 1846.96 | 2725.98 | 0.678 |
 | DHLx1_ASAP7_75t_SL | (!CLK * !D * !Q) | 12030.49 | 17093.60 | 0.704 |
 | DHLx1_ASAP7_75t_SL | (!CLK * !D * Q) | 13808.00 | 20367.30 | 0.678 |
 | DHLx1_ASAP7_75t_SL | (!CLK * D * !Q) | 13843.56 | 20412.70 | 0.678 |
 | DHLx1_ASAP7_75t_SL | (!CLK * D * Q) | 11028.25 | 16781.40 | 0.657 |
 | DHLx1_ASAP7_75t_SL | (CLK * !D * !Q) | 13182.65 | 19210.10 | 0.686 |
-| DHLx1_ASAP7_75t_SL | (CLK * D * Q) | error: the operating point landed in the other stored value: 8 nodes solved on the other rail (xdut.n_11_1 from -0.027 V to 0.670 V), Q at 0.700 V | 19016.30 | - |
-| DHLx1_ASAP7_75t_SL | mean; the kit's `leakage_power` on VDD without `when` | none, 1 of 6 states without value | 18813.60 | - |
+| DHLx1_ASAP7_75t_SL | (CLK * D * Q) | 12762.46 | 19016.30 | 0.671 |
+| DHLx1_ASAP7_75t_SL | mean; the kit's `leakage_power` on VDD without `when` | 12775.90 | 18813.60 | 0.679 |
 | SDFHx1_ASAP7_75t_R | (!CLK * !D * !SE * !SI * !QN) | 263.75 | 303.91 | 0.868 |
 | SDFHx1_ASAP7_75t_R | (!CLK * !D * !SE * !SI * QN) | 239.56 | 275.48 | 0.870 |
 | SDFHx1_ASAP7_75t_R | (!CLK * !D * !SE * SI * !QN) | 282.01 | 326.87 | 0.863 |

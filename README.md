@@ -80,6 +80,17 @@ build/pushout curve --cell cells/DFFHQNx1_ASAP7_75t_R.toml --group setup_rising.
 
 `make plots` sweeps the six curves of `reports/degradation.png` and writes the figure and `reports/degradation.md` with `reports/degradation_plot.py` (Debian's python3-matplotlib, installed when missing).
 
+## Minimum pulse width
+
+The clock's minimum pulse width is measured for each pulse and side state that a cell's `[[pulse]]` table names: the high and the low pulse on the flops, the high pulse (the opening one) on the latch, with D at either level (`D`, `!D`), and on the scan flop with D captured, SE low and SI held high (`D & !SE & SI`, `!D & !SE & SI`). A run stores the value opposite to the state's next state, moves D to the state's level a quarter period before the pulse, and gives one clock pulse whose two edges both have the table's slew (`decks/constraint.sp`, whose `t_clk` is the capturing edge, the second of its sense in every run). The width is taken between the 50% points. Where the width is shorter than the ramp, the two ramps meet where they cross and the pulse peaks below the rail (0.625 of the supply for 100 ps at a 320 ps slew). A flop's high pulse captures on its first edge and its low pulse on its second; a falling-edge flop is the mirror. Capture is judged from the output's level at the end of the window, within 10% of the new rail, in the tool and in the replay's `.meas` (`find ... at=`), because near the limit the output can cross 50% and return: DFFHQNx1's high pulse with D=1 at 5 ps and 36 ps crosses at 47.9 ps after the clock and ends on its old rail (test `PulseKit.OneEntryAgainstBatchNgspice`). Under push-out the CLK-to-output delay from the capturing edge must stay within 5% of its baseline, a pulse of half the period proven flat by one 20 ps wider.
+
+Bisection runs between a quarter period and the narrowest pulse, 1 ps, which must fail; a pulse that fails at every width, or passes at every width, is an error entry with no value. The linear reference steps down from a quarter period in 5 ps and then 1 ps steps. The time step is capped at a tenth of the pulse's own ramp and at 2 ps. The half-step proof, refinement (on the clock slew alone, with the side states of a pulse on one axis), the unseen points (one third and two thirds into every interval of the kit's 7-point axis, 12 a table, with the push-out guard) and the replay work as on the constraint tables, with the same 2 ps bounds. The jobs are `pushout pulse-characterise`, `pulse-reference`, `pulse-unseen`, `pulse-join` and `pulse-unseen-join` (`make pulse`), and `pulse-replay` replays the push-out entries in batch ngspice. `pushout pulse-deck` writes one run as a standalone deck:
+
+```
+build/pushout pulse-deck --cell cells/DFFHQNx1_ASAP7_75t_R.toml --group min_pulse_width.CLK.high --when D \
+  --slew 5 --width 36 --out pulse.sp
+```
+
 ## Leakage
 
 `pushout leakage --cell cells/CELL.toml --out ledger/leakage/CELL.csv` measures a cell's leakage in every state that its kit library names in a `leakage_power` group on VDD (8 states for each flop, 6 for the latch and 32 for the scan flop). Each state keeps its `when` as the kit writes it, for example `(CLK * D * !QN)`, and only the states come from the kit, never its values. A `when` must set every input and the output once. One that cannot be read, names another pin or leaves a pin unset is refused with the library's file and line.
@@ -90,9 +101,11 @@ A state is an error with no value in these cases:
 
 - the cell cannot hold it, such as a latch open with Q unlike D (the kit lists no such state),
 - the transient ends with the output off the rail that the `when` names,
-- a node that ended the transient within 10% of a rail solves within 10% of the other rail, which is the operating point landing in the other stored value,
+- the storage node, the gates of the transistors that drive the output (read from the netlist's PM_ subcircuit of the output, such as `xdut.n_m11_g` and `xdut.n_m23_g` on DFFHQNx1), is not within 10% of the rail opposite the output after the transient and at the operating point; where it ends the transient on one rail and solves on the other, the operating point has landed in the other stored value,
 - the output at the operating point is not within 10% of the `when`'s rail,
 - ngspice fails.
+
+Other nodes are not judged. A stack node between two transistors that are off floats: on DFFHQNx1 with `(CLK * !D * QN)` one such net ends the transient at 0.682 V and solves at 0.026 V while QN and the storage node keep their rails, and it relaxes over microseconds (0.653 V after a 100 ns hold), so no short transient leaves it where the operating point puts it.
 
 At the operating point a warning of a singular matrix is forgiven only when ngspice's gmin or source stepping then completes. The scan flop cannot start a transient at some input levels, so its state is stored with the next store levels whose transient ngspice completes.
 
@@ -183,3 +196,15 @@ Leakage is measured for the four cells, but every cell has at least one state wi
 | `make leakage` from an empty cache, two jobs | 2.0 min with the check of the tool's build, of which the scan flop's job took 92.4 s | `make JOBS=2 -j2 leakage` |
 
 `reports/accuracy.md` gives every table's reference difference, unseen error and inserted points. `reports/kit_comparison.md` breaks the comparison with the kit down by table and gives the kit's implied push-out, and `reports/benchmark.md` gives the cost of bisection, reference and unseen entries, the whole study on 8 cores and `make test` on two cores. Each names the commands that made it.
+
+Every built cell's clock has `min_pulse_width` tables in both libraries, but for DFFLQNx2's high pulse under push-out, and DFFHQNx1, DFFLQNx2 and DHLx1 have `leakage_power` in every state that the kit names. The figures against the kit are in `reports/pulse_leakage.md` (`make reports/pulse_leakage.md`). At a 5 ps slew our widths lie within 0.83 to 1.12 times the kit's. At 320 ps they are 0.06 to 0.35 times the kit's: the kit asks for about the slew itself (321.045 ps on every flop), while our pulse, whose ramps meet below the rail when it is narrower than them, is taken by DFFHQNx1 at 93.8 ps (pass-fail, D=1), where it peaks at 62% of the supply. Our leakage is 0.61 to 0.88 times the kit's in every state; we did not find the cause.
+
+| figure (pulse width and leakage) | value | command |
+|---|---|---|
+| DFFHQNx1 high pulse at 5 ps / 320 ps (larger side state) | push-out 36.30 / 110.03 ps, pass-fail 36.30 / 93.84 ps, kit 35.40 / 321.05 ps | `make pulse`, then `make reports/pulse_leakage.md` |
+| DFFHQNx1 low pulse at 5 ps / 320 ps (larger side state) | push-out 28.69 / 87.63 ps, pass-fail 24.24 / 87.64 ps, kit 25.94 / 321.05 ps | the same |
+| bisection against the linear reference, every pulse entry (8 a table, 240 ps inserted on every table) | largest difference 0.975 ps (DFFHQNx1, push-out high pulse, D=1, 320 ps) | `make pulse`, then `pushout accuracy` (`reports/accuracy.md`) |
+| unseen points, worst error of a pulse table | 1.17 ps (SDFHx1, push-out low pulse, `!D & !SE & SI`, 26.67 ps); DFFLQNx2's push-out high pulse with D=1 has no direct value at 213.33 ps (unconverged) and is left out | the same |
+| replay of every push-out pulse entry in batch ngspice | 112 of 112 pass | `pushout pulse-replay --slews all` for each cell and pulse |
+| the pulse-width study, four cells, both criteria, every gate | 35.9 min with `make -k -j6 pulse` on the 8-core machine, while two other developers' builds and tests shared it | `make -k -j6 pulse` in a clone of commit 7ce5f78 (one unseen shard that stopped on an unreadable status ran again afterwards from the cache) |
+| leakage, `cell_leakage_power` against the kit | DFFHQNx1 177.73 pW (0.774), DFFLQNx2 1846.96 pW (0.678), DHLx1 12775.90 pW (0.679); SDFHx1 has none (4 of 32 states without an operating point) | `make leakage`, then `make reports/pulse_leakage.md` |

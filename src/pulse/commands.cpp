@@ -11,6 +11,7 @@
 
 #include "build_info.h"
 #include "check/accuracy.h"
+#include "check/compare.h"
 #include "check/replay.h"
 #include "common/error.h"
 #include "common/progress.h"
@@ -297,33 +298,7 @@ int reference(const std::string& cell_path, const std::string& group, const std:
     // Against the committed ledger: the same lattice width exactly, and bisection within 2 ps
     for (const auto& [criterion, rows] : ledgers) {
       std::string name = criterion_name(criterion) + " " + shown + " " + format(slew, "%g");
-      const LedgerRow* row = find_pulse_row(rows, group, table_when, slew);
-      std::string verdict;
-      if (!result.ok) {
-        verdict = "FAIL " + name + " sweep gave no reference (" + result.status + ")";
-      } else if (!row || !row->reference_ps || !row->reference_origin_ps) {
-        verdict = "FAIL " + name + " the ledger has no reference figures for this entry";
-      } else {
-        double fresh = result.reference(criterion);
-        bool same = format(fresh) == format(*row->reference_ps) &&
-                    format(result.origin_ps) == format(*row->reference_origin_ps);
-        verdict = std::string(same ? "PASS" : "FAIL") + " " + name + " plain sweep " + format(fresh) + " ps from " +
-                  format(result.origin_ps) + " ps, committed " + format(*row->reference_ps) + " ps from " +
-                  format(*row->reference_origin_ps) + " ps";
-        if (same) {
-          lines << verdict << "\n";
-          std::fprintf(stderr, "%s\n", verdict.c_str());
-          double difference = fresh - row->value;
-          bool near = row->has_value && std::abs(difference) <= kReferenceBoundPs;
-          verdict = std::string(near ? "PASS" : "FAIL") + " " + name + " plain sweep " + format(fresh) +
-                    " ps against bisection " +
-                    (row->has_value ? format(row->value) + " ps, difference " + format(difference) + " ps"
-                                    : "without value");
-        }
-      }
-      misses += verdict.rfind("FAIL", 0) == 0;
-      lines << verdict << "\n";
-      std::fprintf(stderr, "%s\n", verdict.c_str());
+      misses += compare_reference(name, result, criterion, find_pulse_row(rows, group, table_when, slew), lines);
     }
   }
   write_reference_part(out, part);
@@ -349,7 +324,6 @@ std::vector<UnseenPoint> pulse_points(const std::vector<double>& axis, const std
   return shard_points(points, shard);
 }
 
-bool same_point(double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(1.0, std::abs(a)); }
 
 int unseen(const std::string& cell_path, const std::string& criterion_text, const std::string& group,
            const std::string& ledger_path, const std::string& points_text, const std::string& shard_text,
@@ -457,44 +431,8 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
   // CI: the fresh direct values against the committed ones
   int misses = 0;
   if (!compare.empty()) {
-    UnseenFile committed = read_unseen(compare);
-    if (committed.ledger_sha256 != part.ledger_sha256)
-      throw InputError(compare + ": stale: results judged ledger " + committed.ledger_sha256 + ", ledger is now " +
-                       part.ledger_sha256);
     std::ostringstream lines;
-    for (const auto& text : incomplete) {
-      bool committed_rows = std::any_of(committed.rows.begin(), committed.rows.end(), [&](const UnseenResult& row) {
-        return row.group == group && row.set_by.empty() && incomplete_whens.count(row.when);
-      });
-      std::string line = std::string(committed_rows ? "FAIL " : "LEFT OUT ") + part.criterion + " " + group + " " +
-                         text + (committed_rows ? ", but the committed results hold points of it"
-                                                : ": no unseen point, as in the committed results");
-      misses += committed_rows;
-      std::fprintf(stderr, "%s\n", line.c_str());
-      lines << line << "\n";
-    }
-    for (const auto& fresh : part.rows) {
-      const UnseenResult* found = nullptr;
-      for (const auto& row : committed.rows)
-        if (row.group == fresh.group && row.table == fresh.table && row.when == fresh.when && row.set_by.empty() &&
-            same_point(row.index_1, fresh.index_1))
-          found = &row;
-      std::string name = part.criterion + " " + fresh.group + " " + fresh.table + when_suffix(fresh.when) + " " +
-                         format(fresh.index_1, "%g");
-      std::string line;
-      if (!found || !found->direct) {
-        line = "FAIL " + name + " has no committed direct value";
-      } else if (!fresh.direct) {
-        line = "FAIL " + name + " fresh run gave no value (" + fresh.status + ")";
-      } else {
-        bool agree = unseen_agrees(fresh.table, *found->direct, *fresh.direct);
-        line = std::string(agree ? "PASS " : "FAIL ") + name + " committed " + format(*found->direct) + ", fresh " +
-               format(*fresh.direct) + ", difference " + format(*fresh.direct - *found->direct);
-      }
-      misses += line.rfind("FAIL", 0) == 0;
-      std::fprintf(stderr, "%s\n", line.c_str());
-      lines << line << "\n";
-    }
+    misses = compare_unseen(part, compare, group, incomplete, incomplete_whens, true, lines);
     if (!report.empty()) write_text(report, lines.str());
   }
   double seconds = seconds_since(start);
@@ -514,16 +452,7 @@ int join(const std::string& cell_path, const std::string& criterion, const std::
   CellConfig cell = read_cell_config(cell_path);
   std::vector<LedgerPart> parts;
   for (const auto& path : inputs) parts.push_back(read_ledger_part(path));
-  for (const auto& part : parts) {
-    if (part.cell != cell.name || part.criterion != criterion)
-      throw InputError("ledger part of " + part.cell + "/" + part.criterion + " given for " + cell.name + "/" +
-                       criterion);
-    if (part.cell_hash != sha256_file(cell_path))
-      throw InputError("ledger part " + part.group + " was measured from another version of " + cell_path);
-    if (part.measure_hash != kMeasureHash)
-      throw InputError("ledger part " + part.group + " was measured by the tool of measure_hash " +
-                       part.measure_hash + ", not by this one (" + kMeasureHash + ")");
-  }
+  check_join_parts(parts, cell, criterion, cell_path, kMeasureHash);
   std::vector<ReferencePart> references;
   for (const auto& path : reference_paths) references.push_back(read_reference_part(path));
   std::vector<LedgerRow> rows = join_ledger_parts(parts, cell.pulse_groups(), references);
@@ -584,18 +513,9 @@ int sample(const std::string& cell_path, const std::string& criterion_text, cons
       if (!ledger) throw InputError(ledger_path + ": no entry " + shown);
       auto entry_start = std::chrono::steady_clock::now();
       EntryResult result = search.measure(slew, criterion, std::nullopt);
-      bool agree;
-      std::string detail;
-      if (!ledger->has_value || !result.ok) {
-        agree = !ledger->has_value && !result.ok && misses_agree(ledger->status, result.status);
-        detail = "ledger " + (ledger->has_value ? format(ledger->value) : ledger->status) + ", fresh " +
-                 (result.ok ? format(result.value_ps) : result.status);
-      } else {
-        agree = sample_agrees(ledger->value, result.value_ps, tolerance) && ledger->status == result.status;
-        detail = "ledger " + format(ledger->value) + " ps, fresh " + format(result.value_ps) + " ps, difference " +
-                 format(result.value_ps - ledger->value) + " ps";
-        if (ledger->status != result.status) detail += ", ledger status " + ledger->status + ", fresh " + result.status;
-      }
+      SampleVerdict verdict = sample_verdict(*ledger, result, tolerance);
+      bool agree = verdict.agree;
+      const std::string& detail = verdict.detail;
       misses += !agree;
       std::string line = std::string(agree ? "PASS" : "FAIL") + " " + criterion_name(criterion) + " " + shown + " " +
                          detail + " (" + std::to_string(result.runs) + " runs, " +

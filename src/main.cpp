@@ -734,30 +734,8 @@ int unseen(const std::string& cell_path, const std::string& criterion_text, cons
         auto point_start = std::chrono::steady_clock::now();
         UnseenResult& result = state.planned[k];
         EntryResult entry = search.measure(result.index_1, result.index_2, criterion, result.interpolated, options);
-        result.runs = entry.runs;
-        result.status = unseen_status(entry.ok, entry.status);
-        if (entry.ok) result.direct = entry.value_ps;
-
-        // Push-out need not be monotone: a failing window farther out than the bracket moves the point
-        std::string guard_text;
-        if (criterion == Criterion::PushOut && entry.ok) {
-          SimulatedEntryProbe probe(search, result.index_1, result.index_2);
-          GuardResult guard = guard_pushout_point(probe, table.arc_class, entry);
-          result.runs += guard.runs;
-          if (guard.status == "moved") {
-            result.guard = "moved";
-            result.found = entry.value_ps;
-            result.direct = guard.value_ps;
-            result.status = guard.value_status;
-            guard_text = ", guard moved it from " + format(entry.value_ps) + " ps (failure at " +
-                         format(guard.failure_ps) + " ps)";
-          } else if (guard.status == "clear") {
-            result.guard = "clear";
-          } else {
-            result.direct.reset();
-            result.status = guard.status;
-          }
-        }
+        SimulatedEntryProbe probe(search, result.index_1, result.index_2);
+        std::string guard_text = measured_unseen_point(probe, table.arc_class, criterion, entry, result);
         part.rows.push_back(result);
         ++done;
         double seconds = seconds_since(point_start);

@@ -107,6 +107,32 @@ SampleVerdict sample_verdict(const LedgerRow& ledger, const EntryResult& fresh, 
   return verdict;
 }
 
+std::string measured_unseen_point(EntryProbe& probe, ArcClass arc_class, Criterion criterion, const EntryResult& entry,
+                                  UnseenResult& result) {
+  result.runs = entry.runs;
+  result.status = unseen_status(entry.ok, entry.status);
+  if (entry.ok) result.direct = entry.value_ps;
+
+  // Push-out need not be monotone: a failing window farther out than the bracket moves the point
+  if (criterion != Criterion::PushOut || !entry.ok) return "";
+  GuardResult guard = guard_pushout_point(probe, arc_class, entry);
+  result.runs += guard.runs;
+  if (guard.status == "moved") {
+    result.guard = "moved";
+    result.found = entry.value_ps;
+    result.direct = guard.value_ps;
+    result.status = guard.value_status;
+    return ", guard moved it from " + format(entry.value_ps) + " ps (failure at " + format(guard.failure_ps) + " ps)";
+  }
+  if (guard.status == "clear") {
+    result.guard = "clear";
+  } else {
+    result.direct.reset();
+    result.status = guard.status;
+  }
+  return "";
+}
+
 void check_join_parts(const std::vector<LedgerPart>& parts, const CellConfig& cell, const std::string& criterion,
                       const std::string& cell_path, const std::string& measure_hash) {
   for (const auto& part : parts) {

@@ -36,6 +36,11 @@ struct SampleVerdict {
 };
 SampleVerdict sample_verdict(const LedgerRow& ledger, const EntryResult& fresh, double tolerance_ps);
 
+// The direct value of one unseen point from its bisection, and under push-out the guard sweep,
+// which can move it to a failing window farther out. Returns the progress text of a move.
+std::string measured_unseen_point(EntryProbe& probe, ArcClass arc_class, Criterion criterion, const EntryResult& entry,
+                                  UnseenResult& result);
+
 // The parts of one join: of this cell and criterion, measured from this description by this tool
 void check_join_parts(const std::vector<LedgerPart>& parts, const CellConfig& cell, const std::string& criterion,
                       const std::string& cell_path, const std::string& measure_hash);

@@ -5,6 +5,7 @@
 
 #include "check/compare.h"
 #include "common/error.h"
+#include "synthetic_entry.h"
 #include "test_support.h"
 
 namespace pl {
@@ -127,6 +128,42 @@ TEST_F(CompareUnseen, FreshPointAgainstTheCommittedOne) {
                InputError);
   EXPECT_THROW(compare_unseen(results(80.2), file("missing.csv"), "min_pulse_width.CLK.low", {}, {}, true, lines),
                InputError);
+}
+
+// The unseen point's direct value: bisection alone under pass-fail, and under push-out the guard,
+// which moves it to a hump's limit farther out
+TEST(MeasuredUnseenPoint, GuardMovesOnlyPushOutPoints) {
+  double cliff = 10;
+  SearchOptions options;
+  options.warm_width_ps = 2.5;
+  options.convergence = false;
+  for (Criterion criterion : {Criterion::PassFail, Criterion::PushOut}) {
+    SyntheticEntry probe(hump_above(cliff, cliff + 12));
+    EntryResult entry = measure_entry(probe, ArcClass::Edge, criterion, cliff + 0.5, options);
+    ASSERT_TRUE(entry.ok) << entry.status;
+    UnseenResult result;
+    std::string text = measured_unseen_point(probe, ArcClass::Edge, criterion, entry, result);
+    ASSERT_TRUE(result.direct);
+    if (criterion == Criterion::PassFail) {
+      EXPECT_EQ(result.guard, "");
+      EXPECT_EQ(*result.direct, entry.value_ps);
+      EXPECT_EQ(result.runs, entry.runs);
+    } else {
+      EXPECT_EQ(result.guard, "moved");
+      EXPECT_EQ(*result.found, entry.value_ps);
+      EXPECT_GE(*result.direct, hump_limit(cliff + 12));
+      EXPECT_GT(result.runs, entry.runs);
+      EXPECT_NE(text.find("guard moved it from"), std::string::npos) << text;
+    }
+  }
+  // A point whose bisection gives no value gets no guard and an error status
+  SyntheticEntry probe([](double, int) { return CellResponse{false, 0}; });
+  EntryResult entry = measure_entry(probe, ArcClass::Edge, Criterion::PushOut, 5.0, options);
+  UnseenResult result;
+  EXPECT_EQ(measured_unseen_point(probe, ArcClass::Edge, Criterion::PushOut, entry, result), "");
+  EXPECT_FALSE(result.direct);
+  EXPECT_EQ(result.status.rfind("error: ", 0), 0u) << result.status;
+  EXPECT_EQ(result.guard, "");
 }
 
 TEST(CheckJoinParts, CellCriterionDescriptionAndTool) {

@@ -65,9 +65,10 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
      - A longer FF1-to-FF2 wire makes setup bind with 30% margin over the pulse widths, the high
        phase is held at 1.3 times the measured pulse width, and a run with a wider pulse is made at
        the period found. The criterion-only period comes from ngspice's own arrivals (row 12).
-     - Not built yet. The shift register bench brings the wider-pulse run, which must fail at the
-       period found, and the report's pulse-limited period. The pulse-width measurement brings the
-       widths it needs.
+     - The shift register bench is not built yet; it brings the wider-pulse run, which must fail at
+       the period found, and the report's pulse-limited period. The widths it needs are measured:
+       DFFHQNx1's high and low pulse widths stand in both libraries (``ledger/CRITERION/CELL.pulse.csv``,
+       ``reports/pulse_leakage.md``).
    * - 4
      - medium
      - The unseen-point gate checked the same midpoints that grid refinement had already driven
@@ -330,11 +331,15 @@ in ps. Severities of rows 12 to 15 are ours, because issue 4 gives none.
        transient with a flatness test either errs or passes a wrong figure.
      - The transient only sets the state. The figure comes from a DC operating point with every
        node of the cell nodeset to the transient's final value (``src/leakage/leakage.cpp``). The
-       output must end the transient and solve on the rail that the state's ``when`` names, and a
-       node that ended the transient within 10% of a rail must not solve within 10% of the other.
+       output must end the transient and solve on the rail that the state's ``when`` names, and the
+       storage node, the gates of the transistors that drive the output (from the netlist's PM_
+       subcircuit of the output), must lie within 10% of the other rail after the transient and at
+       the operating point. Other nodes are not judged: a stack node between two off transistors
+       floats and relaxes over microseconds.
      - ``LeakageSimulation.OperatingPointOfTheOtherStoredValueIsAnError`` (each of two real states
        judged against the other's operating point, in both orders), ``LeakageJudge.*`` and
        ``LeakageSimulation.*AgreesWithBatchNgspice`` (one state a cell in batch ngspice, within
-       2%). The known misses ``LeakageMiss.*`` (``signoff/pending``) hold the states where a stack
-       node left on a rail by the transient solves on the other rail while the output and the
-       storage keep their levels, and the scan flop's states where ngspice finds no operating point.
+       2%), and ``LeakageSimulation.*StackNodeLeftOnARailIsNotTheOtherStoredValue`` (one state a
+       cell whose stack node solves on the other rail while the storage node keeps its level). The
+       known miss ``LeakageMiss.ScanFlopWithDAndSeHighAndSiLowHasAnOperatingPoint``
+       (``signoff/pending``) holds the scan flop's states where ngspice finds no operating point.

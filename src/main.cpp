@@ -452,24 +452,7 @@ int reference(const std::string& cell_path, const std::string& group, const std:
     const std::string when = tables[table_index].when();
     const std::string shown = group + when_suffix(when);
     SweepResult result = sweep_entry(*searches[table_index], entry.data_slew, entry.clock_slew, coarse_steps);
-    ReferenceEntry item;
-    item.when = when;
-    item.index_1 = entry.data_slew;
-    item.index_2 = entry.clock_slew;
-    if (result.origin_ps > 0) {
-      item.origin_ps = result.origin_ps;
-      item.coarse_ps = result.coarse_ps;
-      item.fine_ps = result.fine_ps;
-    }
-    item.runs = result.runs;
-    item.cache_hits = result.cache_hits;
-    if (result.ok) {
-      item.passfail_ps = result.passfail_ps;
-      item.pushout_ps = result.pushout_ps;
-      item.pushout_nonmonotone = result.pushout_nonmonotone;
-    }
-    item.status = result.status;
-    part.entries.push_back(item);
+    part.entries.push_back(reference_entry(when, entry.data_slew, entry.clock_slew, result));
     ++done;
     without_value += !result.ok;
     double seconds = seconds_since(entry_start);

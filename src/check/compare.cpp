@@ -107,6 +107,27 @@ SampleVerdict sample_verdict(const LedgerRow& ledger, const EntryResult& fresh, 
   return verdict;
 }
 
+ReferenceEntry reference_entry(const std::string& when, double index_1, double index_2, const SweepResult& result) {
+  ReferenceEntry item;
+  item.when = when;
+  item.index_1 = index_1;
+  item.index_2 = index_2;
+  if (result.origin_ps > 0) {
+    item.origin_ps = result.origin_ps;
+    item.coarse_ps = result.coarse_ps;
+    item.fine_ps = result.fine_ps;
+  }
+  item.runs = result.runs;
+  item.cache_hits = result.cache_hits;
+  if (result.ok) {
+    item.passfail_ps = result.passfail_ps;
+    item.pushout_ps = result.pushout_ps;
+    item.pushout_nonmonotone = result.pushout_nonmonotone;
+  }
+  item.status = result.status;
+  return item;
+}
+
 std::string measured_unseen_point(EntryProbe& probe, ArcClass arc_class, Criterion criterion, const EntryResult& entry,
                                   UnseenResult& result) {
   result.runs = entry.runs;

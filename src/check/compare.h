@@ -36,6 +36,9 @@ struct SampleVerdict {
 };
 SampleVerdict sample_verdict(const LedgerRow& ledger, const EntryResult& fresh, double tolerance_ps);
 
+// The reference part's entry of one sweep
+ReferenceEntry reference_entry(const std::string& when, double index_1, double index_2, const SweepResult& result);
+
 // The direct value of one unseen point from its bisection, and under push-out the guard sweep,
 // which can move it to a failing window farther out. Returns the progress text of a move.
 std::string measured_unseen_point(EntryProbe& probe, ArcClass arc_class, Criterion criterion, const EntryResult& entry,

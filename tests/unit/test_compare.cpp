@@ -55,6 +55,30 @@ TEST(CompareReference, SameLatticeAndWithinTwoPicoseconds) {
   EXPECT_EQ(compare_reference("h", sweep(37.25, 38.25, 102.25), Criterion::PassFail, &bare, lines), 1);
 }
 
+TEST(ReferenceEntry, FiguresOfASweepWithAndWithoutValue) {
+  SweepResult result = sweep(37.25, 38.25, 102.25);
+  result.coarse_ps = 5;
+  result.fine_ps = 1;
+  result.runs = 18;
+  result.cache_hits = 3;
+  result.pushout_nonmonotone = true;
+  ReferenceEntry entry = reference_entry("D", 5, 0, result);
+  EXPECT_EQ(entry.when, "D");
+  EXPECT_EQ(entry.index_1, 5);
+  EXPECT_EQ(*entry.passfail_ps, 37.25);
+  EXPECT_EQ(*entry.pushout_ps, 38.25);
+  EXPECT_EQ(*entry.origin_ps, 102.25);
+  EXPECT_EQ(*entry.coarse_ps, 5);
+  EXPECT_TRUE(*entry.pushout_nonmonotone);
+  EXPECT_EQ(entry.runs, 18);
+  SweepResult failed;
+  failed.status = "error: baseline: timestep too small";
+  ReferenceEntry none = reference_entry("!D", 320, 0, failed);
+  EXPECT_FALSE(none.passfail_ps);
+  EXPECT_FALSE(none.origin_ps);
+  EXPECT_EQ(none.status, failed.status);
+}
+
 TEST(SampleVerdict, ToleranceAndStatus) {
   LedgerRow ledger = committed_row(36.30, 37.25, 102.25);
   EntryResult fresh;

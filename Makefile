@@ -21,7 +21,7 @@ SOURCES := $(shell find src -name '*.cpp' -o -name '*.h' -o -name '*.in') $(wild
 .PHONY: all deps tool ledger unseen kit-implied pulse libs test unit sample replay replay-all reference-ci unseen-ci \
 	accuracy-check signoff pending clean compare-tools merge-caches cluster-cache slurm-test
 
-all: libs replay-all kit-implied reports/accuracy.md $(if $(strip $(LAUNCH)),merge-caches)
+all: pulse leakage libs replay-all pulse-replay-all kit-implied reports/accuracy.md $(if $(strip $(LAUNCH)),merge-caches)
 
 # Set-up
 deps: $(BUILD)/.deps
@@ -47,7 +47,7 @@ $(BUILD)/groups.mk: $(TOOL) $(wildcard cells/*.toml)
 	  echo "PULSE_GROUPS_$$cell := $$($(TOOL) pulse-groups --cell cells/$$cell.toml | tr '\n' ' ')"; \
 	done > $@
 
-ifneq ($(filter all ledger libs unseen kit-implied merge-caches pulse,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all ledger libs unseen kit-implied merge-caches pulse pulse-replay-all,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/groups.mk
 endif
 
@@ -174,6 +174,18 @@ $(BUILD)/pulse-unseen/$(2)/$(1)/$(3)/%.csv: ledger/$(2)/$(1).pulse.csv $(TOOL)
 endef
 $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),$(foreach group,$(PULSE_GROUPS_$(cell)),\
   $(eval $(call pulse_unseen_rules,$(cell),$(criterion),$(group))))))
+
+# The study replays every written push-out pulse width in batch ngspice
+define pulse_replay_all_rules
+$(BUILD)/pulse-replay-all/$(1)/$(2).txt: $(TOOL) ledger/pushout/$(1).pulse.csv
+	@mkdir -p $$(@D)
+	$(TOOL) pulse-replay --cell cells/$(1).toml --group $(2) --ledger ledger/pushout/$(1).pulse.csv --slews all \
+	  --folder $(BUILD)/pulse-replay-all/$(1) --report $$@
+endef
+$(foreach cell,$(CELLS),$(foreach group,$(PULSE_GROUPS_$(cell)),$(eval $(call pulse_replay_all_rules,$(cell),$(group)))))
+pulse-replay-all: $(foreach cell,$(CELLS),$(foreach group,$(PULSE_GROUPS_$(cell)),$(BUILD)/pulse-replay-all/$(cell)/$(group).txt))
+	@grep -c '^PASS' $^
+.PHONY: pulse-replay-all
 
 pulse: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).pulse.csv ledger/$(criterion)/$(cell).pulse.unseen.csv))
 

@@ -8,9 +8,9 @@ On a fresh machine of this project's kind, two commands do all set-up (missing D
 
 | command | what it does |
 |---|---|
-| `make` | the study: bisection with refinement of every table under both criteria, the linear reference of every constraint entry, the unseen points, the kit's implied push-out, the ledger parts joined, `lib/CRITERION/CELL.lib`, the merged `build/lib/CRITERION/tt/pushout_ledger_CRITERION_tt.lib`, the replay of every push-out entry and `reports/accuracy.md`, all as `make -j` jobs |
+| `make` | the study: bisection with refinement of every table under both criteria, the clock's pulse widths (`make pulse`) and the leakage states (`make leakage`), the linear reference of every constraint and pulse entry, the unseen points, the kit's implied push-out, the ledger parts joined, `lib/CRITERION/CELL.lib`, the merged `build/lib/CRITERION/tt/pushout_ledger_CRITERION_tt.lib`, the replay of every push-out entry and pulse width (`make replay-all pulse-replay-all`) and `reports/accuracy.md`, all as `make -j` jobs |
 | `make leakage` | the leakage of every cell in each state of the kit's `leakage_power` groups, into `ledger/leakage/CELL.csv` (not part of `make`) |
-| `make test` | unit tests and the known misses, the libraries rewritten from the committed ledger and unseen results, the fixed sample, the plain reference sweeps and the fixed unseen points measured afresh, the push-out replay, the accuracy gates, both `signoff run`s and the unmet list |
+| `make test` | unit tests and the known misses, the libraries rewritten from the committed ledger and unseen results, the fixed sample, the plain reference sweeps and the fixed unseen points measured afresh, the push-out replay, the pulse widths' CI list (`make pulse-ci`: every pulse table's 5 ps entry under both criteria, one 320 ps entry, one plain 1 ps sweep, two unseen points and the replay of the 5 ps push-out entries), the accuracy gates, both `signoff run`s and the unmet list |
 
 While the study runs, every characterise, reference, unseen and kit job prints one console line for each entry it finishes, with the value (or `no value` and the status), the runs, the seconds and the count done of its table (`17/49`), and a line of totals when the job ends. The characterise job of a delay or pin group prints only its totals. The full log of every job stays in its `.progress` file under `build/`, beside the job's output (`build/parts/CRITERION/CELL/GROUP.progress` for a table). Like the reference sweeps of a constraint table, its unseen points under each criterion are split over eight shard jobs (`build/unseen/CRITERION/CELL/GROUP/K.progress` for shard K), and `pushout unseen-join` puts their points back in grid order, while the unseen points of a delay arc take one run each and stay one job.
 
@@ -205,6 +205,6 @@ Every built cell's clock has `min_pulse_width` tables in both libraries, but for
 | DFFHQNx1 low pulse at 5 ps / 320 ps (larger side state) | push-out 28.69 / 87.63 ps, pass-fail 24.24 / 87.64 ps, kit 25.94 / 321.05 ps | the same |
 | bisection against the linear reference, every pulse entry (8 a table, 240 ps inserted on every table) | largest difference 0.975 ps (DFFHQNx1, push-out high pulse, D=1, 320 ps) | `make pulse`, then `pushout accuracy` (`reports/accuracy.md`) |
 | unseen points, worst error of a pulse table | 1.17 ps (SDFHx1, push-out low pulse, `!D & !SE & SI`, 26.67 ps); DFFLQNx2's push-out high pulse with D=1 has no direct value at 213.33 ps (unconverged) and is left out | the same |
-| replay of every push-out pulse entry in batch ngspice | 112 of 112 pass | `pushout pulse-replay --slews all` for each cell and pulse |
+| replay of every push-out pulse entry in batch ngspice | 112 of 112 pass | `pushout pulse-replay --slews all` for each cell and pulse (now `make pulse-replay-all`) |
 | the pulse-width study, four cells, both criteria, every gate | 35.9 min with `make -k -j6 pulse` on the 8-core machine, while two other developers' builds and tests shared it | `make -k -j6 pulse` in a clone of commit 7ce5f78 (one unseen shard that stopped on an unreadable status ran again afterwards from the cache) |
 | leakage, `cell_leakage_power` against the kit | DFFHQNx1 177.73 pW (0.774), DFFLQNx2 1846.96 pW (0.678), DHLx1 12775.90 pW (0.679); SDFHx1 has none (4 of 32 states without an operating point) | `make leakage`, then `make reports/pulse_leakage.md` |

@@ -1181,13 +1181,10 @@ int sample(const std::string& cell_path, const std::string& criterion_text, cons
     auto result = searches[table_index]->measure(entry.data_slew, entry.clock_slew, criterion, std::nullopt);
     double seconds = seconds_since(entry_start);
     SampleVerdict verdict = sample_verdict(*ledger, result, tolerance);
-    bool agree = verdict.agree;
-    const std::string& detail = verdict.detail;
-    misses += !agree;
-    std::string line = std::string(agree ? "PASS" : "FAIL") + " " + criterion_name(criterion) + " " + shown + " " +
-                       format(entry.data_slew, "%g") + ":" + format(entry.clock_slew, "%g") + " " + detail + " (" +
-                       std::to_string(result.runs) + " runs, " + std::to_string(result.cache_hits) + " cached, " +
-                       format(seconds, "%.1f") + " s)";
+    misses += !verdict.agree;
+    std::string line = sample_line(verdict, criterion,
+                                   shown + " " + format(entry.data_slew, "%g") + ":" + format(entry.clock_slew, "%g"),
+                                   result, seconds);
     std::fprintf(stderr, "%s\n", line.c_str());
     lines << line << "\n";
   }

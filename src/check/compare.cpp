@@ -154,6 +154,13 @@ std::string measured_unseen_point(EntryProbe& probe, ArcClass arc_class, Criteri
   return "";
 }
 
+std::string sample_line(const SampleVerdict& verdict, Criterion criterion, const std::string& name,
+                        const EntryResult& fresh, double seconds) {
+  return std::string(verdict.agree ? "PASS" : "FAIL") + " " + criterion_name(criterion) + " " + name + " " +
+         verdict.detail + " (" + std::to_string(fresh.runs) + " runs, " + std::to_string(fresh.cache_hits) +
+         " cached, " + format(seconds, "%.1f") + " s)";
+}
+
 void check_join_parts(const std::vector<LedgerPart>& parts, const CellConfig& cell, const std::string& criterion,
                       const std::string& cell_path, const std::string& measure_hash) {
   for (const auto& part : parts) {

@@ -35,6 +35,9 @@ struct SampleVerdict {
   std::string detail;
 };
 SampleVerdict sample_verdict(const LedgerRow& ledger, const EntryResult& fresh, double tolerance_ps);
+// Its report line: PASS or FAIL, the criterion, the entry's name, the detail, runs and seconds
+std::string sample_line(const SampleVerdict& verdict, Criterion criterion, const std::string& name,
+                        const EntryResult& fresh, double seconds);
 
 // The reference part's entry of one sweep
 ReferenceEntry reference_entry(const std::string& when, double index_1, double index_2, const SweepResult& result);

@@ -475,13 +475,8 @@ int sample(const std::string& cell_path, const std::string& criterion_text, cons
       auto entry_start = std::chrono::steady_clock::now();
       EntryResult result = search.measure(slew, criterion, std::nullopt);
       SampleVerdict verdict = sample_verdict(*ledger, result, tolerance);
-      bool agree = verdict.agree;
-      const std::string& detail = verdict.detail;
-      misses += !agree;
-      std::string line = std::string(agree ? "PASS" : "FAIL") + " " + criterion_name(criterion) + " " + shown + " " +
-                         detail + " (" + std::to_string(result.runs) + " runs, " +
-                         std::to_string(result.cache_hits) + " cached, " +
-                         format(seconds_since(entry_start), "%.1f") + " s)";
+      misses += !verdict.agree;
+      std::string line = sample_line(verdict, criterion, shown, result, seconds_since(entry_start));
       std::fprintf(stderr, "%s\n", line.c_str());
       lines << line << "\n";
     }

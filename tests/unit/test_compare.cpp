@@ -108,6 +108,22 @@ TEST(SampleVerdict, ToleranceAndStatus) {
   EXPECT_FALSE(sample_verdict(ledger, none, 0.5).agree);
 }
 
+TEST(SampleLine, NamesVerdictCriterionEntryRunsAndSeconds) {
+  LedgerRow ledger = committed_row(36.30, 37.25, 102.25);
+  EntryResult fresh;
+  fresh.ok = true;
+  fresh.status = "ok";
+  fresh.value_ps = 36.40;
+  fresh.runs = 17;
+  fresh.cache_hits = 2;
+  EXPECT_EQ(sample_line(sample_verdict(ledger, fresh, 0.5), Criterion::PushOut, "setup_rising.D.rise 5:5", fresh, 20.61),
+            "PASS pushout setup_rising.D.rise 5:5 ledger 36.3000 ps, fresh 36.4000 ps, difference 0.1000 ps "
+            "(17 runs, 2 cached, 20.6 s)");
+  fresh.value_ps = 36.90;
+  EXPECT_EQ(sample_line(sample_verdict(ledger, fresh, 0.5), Criterion::PassFail, "x", fresh, 1).rfind("FAIL passfail x ", 0),
+            0u);
+}
+
 class CompareUnseen : public FolderTest {
  protected:
   UnseenFile results(double direct, const std::string& hash = std::string(64, 'a')) {

@@ -74,10 +74,10 @@ SHARDS := 1 2 3 4 5 6 7 8
 constraint_groups = $(filter-out delay.% pins,$(GROUPS_$(1)))
 delay_groups = $(filter delay.%,$(GROUPS_$(1)))
 
-# A cell's pulse-width and leakage ledgers (criterion, cell) join its library once they are committed
-part_ledgers = $(wildcard ledger/$(1)/$(2).pulse.csv ledger/$(1)/$(2).pulse.unseen.csv ledger/leakage/$(2).csv)
-part_options = $(if $(wildcard ledger/$(1)/$(2).pulse.csv),--pulse ledger/$(1)/$(2).pulse.csv \
-  --pulse-unseen ledger/$(1)/$(2).pulse.unseen.csv) $(if $(wildcard ledger/leakage/$(2).csv),--leakage ledger/leakage/$(2).csv)
+# A cell's pulse-width and leakage ledgers (criterion, cell) join its library; every built cell has them
+part_ledgers = ledger/$(1)/$(2).pulse.csv ledger/$(1)/$(2).pulse.unseen.csv ledger/leakage/$(2).csv
+part_options = --pulse ledger/$(1)/$(2).pulse.csv --pulse-unseen ledger/$(1)/$(2).pulse.unseen.csv \
+  --leakage ledger/leakage/$(2).csv
 
 define cell_rules
 $(BUILD)/parts/$(2)/$(1)/%.csv: $(TOOL) cells/$(1).toml | $(CLUSTER_CACHE)
@@ -275,7 +275,7 @@ unit: $(TOOL)
 # library follows all of them; each takes seconds to write
 define rebuilt_rules
 $(BUILD)/lib/$(1)/cells/%.lib: ledger/$(1)/%.csv ledger/$(1)/%.unseen.csv \
-    $(wildcard ledger/$(1)/*.pulse.csv ledger/$(1)/*.pulse.unseen.csv ledger/leakage/*.csv) $(TOOL)
+    $(foreach cell,$(CELLS),$(call part_ledgers,$(1),$(cell))) $(TOOL)
 	$(TOOL) liberty --cell cells/$$*.toml --criterion $(1) --ledger $$< --unseen ledger/$(1)/$$*.unseen.csv \
 	  $$(call part_options,$(1),$$*) --omitted $(BUILD)/lib/$(1)/cells/$$*.omitted --out $$@
 

@@ -879,7 +879,8 @@ int accuracy(const std::vector<std::string>& cells, const std::vector<std::strin
       emit(context, criterion, tables, false);
 
       // Pulse widths, where the cell has them: a ledger and unseen results of their own
-      if (!context.cell.pulses.empty() && std::filesystem::exists(base + ".pulse.csv")) {
+      if (!context.cell.pulses.empty()) {
+        // read_ledger fails on a missing file: a cell that lists pulse widths must have them judged
         auto pulse_rows = read_ledger(base + ".pulse.csv");
         emit(context, criterion,
              assess_pulse_tables(pulse_rows, context.pulse_index, read_unseen(base + ".pulse.unseen.csv"),

@@ -207,9 +207,9 @@ merge-caches: $(foreach cell,$(CELLS),$(BUILD)/cache/merged/$(cell))
 
 ledger: $(foreach cell,$(CELLS),$(foreach criterion,$(CRITERIA),ledger/$(criterion)/$(cell).csv))
 
-# Leakage in every state of the kit's leakage_power groups, one job a cell; not part of all. The
-# jobs are phony, because the libraries take the committed ledgers and a newer tool must not
-# measure them again in make test.
+# Leakage in every state of the kit's leakage_power groups, one job a cell, run by all. The jobs
+# are phony and no file rule writes the ledgers, because the libraries of make test take the
+# committed ledgers and a newer tool must not measure them again there.
 LEAKAGE_JOBS := $(foreach cell,$(CELLS),leakage-$(cell))
 $(LEAKAGE_JOBS): leakage-%: $(TOOL)
 	@mkdir -p ledger/leakage

@@ -9,7 +9,7 @@ On a fresh machine of this project's kind, two commands do all set-up (missing D
 | command | what it does |
 |---|---|
 | `make` | the study: bisection with refinement of every table under both criteria, the clock's pulse widths (`make pulse`) and the leakage states (`make leakage`), the linear reference of every constraint and pulse entry, the unseen points, the kit's implied push-out, the ledger parts joined, `lib/CRITERION/CELL.lib`, the merged `build/lib/CRITERION/tt/pushout_ledger_CRITERION_tt.lib`, the replay of every push-out entry and pulse width (`make replay-all pulse-replay-all`) and `reports/accuracy.md`, all as `make -j` jobs |
-| `make leakage` | the leakage of every cell in each state of the kit's `leakage_power` groups, into `ledger/leakage/CELL.csv` (not part of `make`) |
+| `make leakage` | the leakage of every cell in each state of the kit's `leakage_power` groups, into `ledger/leakage/CELL.csv` |
 | `make test` | unit tests and the known misses, the libraries rewritten from the committed ledger and unseen results, the fixed sample, the plain reference sweeps and the fixed unseen points measured afresh, the push-out replay, the pulse widths' CI list (`make pulse-ci`: every pulse table's 5 ps entry under both criteria, one 320 ps entry, one plain 1 ps sweep, two unseen points and the replay of the 5 ps push-out entries), the accuracy gates, both `signoff run`s and the unmet list |
 
 While the study runs, every characterise, reference, unseen and kit job prints one console line for each entry it finishes, with the value (or `no value` and the status), the runs, the seconds and the count done of its table (`17/49`), and a line of totals when the job ends. The characterise job of a delay or pin group prints only its totals. The full log of every job stays in its `.progress` file under `build/`, beside the job's output (`build/parts/CRITERION/CELL/GROUP.progress` for a table). Like the reference sweeps of a constraint table, its unseen points under each criterion are split over eight shard jobs (`build/unseen/CRITERION/CELL/GROUP/K.progress` for shard K), and `pushout unseen-join` puts their points back in grid order, while the unseen points of a delay arc take one run each and stay one job.
@@ -35,7 +35,7 @@ The plan covers six cells. DFFHQNx1_ASAP7_75t_R (RVT, rising edge), DFFLQNx2_ASA
 
 ## How an entry is measured
 
-Every constraint run stores a value at a first clock edge, waits one period and moves D relative to the second (test) edge. Only the test edge has the table's clock slew. Each run ends as a pass, a fail or an error, and only an error stops the search. The baseline is taken a quarter period from the edge on the same output edge, and a run 20 ps further out must agree within 0.1%. The time step of a flop's constraint run is capped at a tenth of the faster of its data ramp and its test edge's clock ramp, and at 2 ps. A delay run is capped at a tenth of its input ramp. The store edge always has the grid's fastest ramp, and its PWL corners are breakpoints, so ngspice's error control resolves it without the cap. The latch's closing-edge and glitch arcs keep a tenth of the grid's fastest ramp (0.625 ps), because their figure is set by the latch's internal nodes and not by the input ramps. At a 2 ps cap a glitch peak at 266.7 ps / 266.7 ps came out 4 mV low, which moved its hold limit by 0.78 ps, and at 40 ps / 40 ps the closing-edge cliff moved past a written setup value, while a quarter of the step agreed with the fine cap (`reports/benchmark.md`). Bisection starts from a warm bracket wherever the table already has values. With three neighbours on the corners of a grid cell, the bracket is ±0.3 ps around their plane. With two in a row or column it is at least ±0.75 ps around their line, and with one it is ±10 ps. The bracket is widened by doubling until its ends pass and fail. The first entry of a table, and every entry of a fixed list such as the CI sample, starts cold, between the quarter period and the far side. Bisection stops at 0.1 ps and writes the passing end. The result is then rerun at half the time step, where 0.5 ps farther must pass and 0.5 ps nearer must fail. Where that proof fails, the entry is measured again at half the step and proven at a quarter step, at most twice, and the ledger's `step_divisor` column records the step that the value was measured at. An entry that errs or still does not converge gets no value, and its table is left out of the library.
+Every constraint run stores a value at a first clock edge, waits one period and moves D relative to the second (test) edge. Only the test edge has the table's clock slew. Each run ends as a pass, a fail or an error, and only an error stops the search. The baseline is taken a quarter period from the edge on the same output edge, and a run 20 ps further out must agree within 0.1%. Every constraint and pulse-width run loads the output with the smallest load of the cell's delay grid (0.72 fF, and 1.44 fF on the x2 flop), and the push-out tables hold for that load. The time step of a flop's constraint run is capped at a tenth of the faster of its data ramp and its test edge's clock ramp, and at 2 ps. A delay run is capped at a tenth of its input ramp. The store edge always has the grid's fastest ramp, and its PWL corners are breakpoints, so ngspice's error control resolves it without the cap. The latch's closing-edge and glitch arcs keep a tenth of the grid's fastest ramp (0.625 ps), because their figure is set by the latch's internal nodes and not by the input ramps. At a 2 ps cap a glitch peak at 266.7 ps / 266.7 ps came out 4 mV low, which moved its hold limit by 0.78 ps, and at 40 ps / 40 ps the closing-edge cliff moved past a written setup value, while a quarter of the step agreed with the fine cap (`reports/benchmark.md`). Bisection starts from a warm bracket wherever the table already has values. With three neighbours on the corners of a grid cell, the bracket is ±0.3 ps around their plane. With two in a row or column it is at least ±0.75 ps around their line, and with one it is ±10 ps. The bracket is widened by doubling until its ends pass and fail. The first entry of a table, and every entry of a fixed list such as the CI sample, starts cold, between the quarter period and the far side. Bisection stops at 0.1 ps and writes the passing end. The result is then rerun at half the time step, where 0.5 ps farther must pass and 0.5 ps nearer must fail. Where that proof fails, the entry is measured again at half the step and proven at a quarter step, at most twice, and the ledger's `step_divisor` column records the step that the value was measured at. An entry that errs or still does not converge gets no value, and its table is left out of the library.
 
 A failed capture counts as an infinite delay, as a sweep from the quarter period meets it. So the push-out limit is the 5% crossing or the capture cliff, whichever comes first. Where the cell stops capturing while its delay is still under 4.5%, the bracket closes on the cliff at 0.1 ps, and the entry is written with the ledger status `cliff`. There push-out and pass-fail coincide. The bracket is not halved further toward a cliff, because runs within femtoseconds of it end the window metastable, between the rails, which is an error. A 5% crossing within 0.1 ps of the cliff keeps halving down to 1 fs until its passing end lies in the 5 +- 0.5% band. If the nearer end still captures late there, the delay jumps past 5% in one step and the entry is left unconverged.
 
@@ -47,7 +47,7 @@ A latch is described by its `latch` group (`enable` and `data_in`), and its arcs
 
 The testbenches are SPICE deck templates in `decks/` (`constraint.sp` for flops, `closing.sp` and `glitch.sp` for the latch's setup and hold, `delay.sp`, `transparent.sp` for D to Q, and `capacitance.sp`), built into the tool. Each holds its title line, the model include, the netlist, the supplies, the stimulus sources, the load, the `.tran` line and the `.meas` lines, with named fields such as `{clock_pwl}` and `{final_at}` that the tool fills. The filled template is the standalone deck, and its hash is the run's cache key. The session loads the lines before `.tran` and alters the sources and the load from one point to the next. A template without its title line, with an unknown or unclosed field, or with a field that the tool leaves unfilled is refused with the template's name and line. Every later testbench will be a template too. The move from decks built in C++ changed no deck: the filled templates give byte for byte the decks that the previous code wrote for five points of DFFHQNx1 (`tests/fixtures/previous_decks`, test `PreviousDecks`). Since the step cap follows the measured edges, the `.tran` line's step is the one difference, and the test swaps in the step of a hand calculation before it compares.
 
-The scan flop stores the output of its scan mux (`next_state = "!((SE & SI) | (!SE & D))"`), so each constraint pin matters only in some states of the other inputs. The cell description lists these side states under each arc as `[[arc.side]]` tables, each a `when` in Liberty syntax with its `sdf_cond`. D is measured with SE low and SI at either level (`!SE & SI` and `!SE & !SI`). The reader refuses a side state that names an unknown pin, sets the clock or the constrained pin itself, leaves another input unset, or leaves the constrained pin without effect on the next state (D with SE high), and it names the file and line. The deck templates hold each side pin at its level for the whole run with a DC source of its own (the `{held_sources}` field, which is left out for cells without side pins). Every side state is its own table with every gate, and the ledger's `when` column names it. The side states of one table are refined together, so both are measured on every inserted line. The unconditioned table is derived from them at the join without a run: each entry is the larger value and names in `set_by` the side state that set it, whose reference, replay and convergence figures it takes (the first state on a tie). Its unseen points compare its interpolation with the larger direct value. The writer emits one `timing ()` group per side state with its `when` and `sdf_cond`, then the unconditioned group, and it leaves an edge's tables out of all of them together when any one misses a gate, because OpenSTA applies a conditional check that no case analysis turns off, so one side state written alone would stand for both. The CLK-to-QN delay is measured with D captured (`!SE & SI`) and with SI captured (`!D & SE`), and the library holds the slower of the two at every point. D is captured with SI high, because with SI low ngspice stops with "timestep too small" at 0.74 ps at 7 of the 49 grid points (the known miss `ScanFlopDelayMiss`), and SI is captured with D low, because ngspice finds no operating point with D and SE high and SI and CLK low. Pin capacitance is measured in every state of the other data inputs with the clock idle, so the output holds, and each table takes the largest, as the kit does. A capacitance run whose operating point fails starts with its data pin high.
+The scan flop stores the output of its scan mux (`next_state = "!((SE & SI) | (!SE & D))"`), so each constraint pin matters only in some states of the other inputs. The cell description lists these side states under each arc as `[[arc.side]]` tables, each a `when` in Liberty syntax with its `sdf_cond`. D is measured with SE low and SI at either level (`!SE & SI` and `!SE & !SI`). The reader refuses a side state that names an unknown pin, sets the clock or the constrained pin itself, leaves another input unset, or leaves the constrained pin without effect on the next state (D with SE high), and it names the file and line. The deck templates hold each side pin at its level for the whole run with a DC source of its own (the `{held_sources}` field, which is left out for cells without side pins). Every side state is its own table with every gate, and the ledger's `when` column names it. The side states of one table are refined together, so both are measured on every inserted line. The unconditioned table is derived from them at the join without a run: each entry is the larger value and names in `set_by` the side state that set it, whose reference, replay and convergence figures it takes (the first state on a tie). Its unseen points compare its interpolation with the larger direct value. The writer emits one `timing ()` group per side state with its `when` and `sdf_cond`, then the unconditioned group, and it leaves an edge's tables out of all of them together when any one misses a gate, because OpenSTA applies a conditional check that no case analysis turns off, so one side state written alone would stand for both. The CLK-to-QN delay is measured with D captured (`!SE & SI`) and with SI captured (`!D & SE`), and the library holds the slower of the two at every point. D is captured with SI high, because with SI low ngspice stops with "timestep too small" at 0.74 ps at 7 of the 49 grid points (the known miss `ScanFlopDelayMiss`), and SI is captured with D low, because ngspice finds no operating point with D and SE high and SI and CLK low. Pin capacitance is measured in every state of the other data inputs with the clock idle, so the output holds, and each table takes the largest of those states. For the latch the clock idle means closed, so its D is not measured open, where it also drives the storage node and draws more. A capacitance run whose operating point fails starts with its data pin high.
 
 The clock's minimum pulse width and the cell's leakage come from ledgers of their own, `ledger/CRITERION/CELL.pulse.csv` (with its unseen results in `CELL.pulse.unseen.csv`) and `ledger/leakage/CELL.csv`. `pushout liberty` takes them with `--pulse`, `--pulse-unseen` and `--leakage`, and the Makefile passes each one once it is committed. Until then a library states neither, and `signoff/pending` names both. The clock pin gets a `min_pulse_width` group for each side state of the cell's `[[pulse]]` table, with `rise_constraint` for the high pulse and `fall_constraint` for the low one over the clock slew (the kit's `mpw_constraint_template_7x7`, or a template named after its size on a refined axis). The latch has its high pulse only. After them comes an unconditioned group that holds the larger side state at every slew. It must be the last `min_pulse_width` group on the pin, because OpenSTA ignores `when` there and keeps the last group it reads, for its check and for the `WIDTH` that `write_sdf` writes. With the kit's DFFHQNx1 it reports 28.08 ps for the high pulse, the `!D` value, where D=1 needs 35.40 ps. The tables of one pulse pass the accuracy gates of `pushout accuracy` and are written or left out together, as the constraint tables are. Leakage is a `leakage_power` group per state with its `when` and `related_pg_pin : VDD`, and `cell_leakage_power` is the mean over the states (229.737 pW for the kit's eight DFFHQNx1 states). A state without a value, or with a negative one, leaves all of the cell's leakage out, listed as `CELL/leakage/VDD/leakage_power`. Both criteria's libraries take the same leakage ledger.
 
@@ -186,13 +186,13 @@ SDFHx1_ASAP7_75t_R, the scan flop, is characterised for its D pin under both cri
 
 With the four cells in the libraries, signoff's median error against the kit is 2.70% for delays and slews, and 29.15% (push-out) and 29.41% (pass-fail) for constraints (both `signoff run`s of `make test`). SDFHx1 adds no delay or slew, and its hold with D falling lies 6 to 7 ps above the kit's under push-out, which lifts the push-out figure from the 17.91% of the three cells before it. The delays and slews of DFFLQNx2 moved with the step cap of its delay runs, by 0.1 to 0.2 points of median error per table. `reports/kit_comparison.md` gives each cell's medians by table.
 
-Leakage is measured for the four cells, but every cell has at least one state without value, so none has a `cell_leakage_power` yet and the libraries hold no leakage. The flops' and the latch's missing states are the known misses `LeakageMiss.*StackNodeLeftOnARail*` and `LeakageMiss.OpenLatchNodeLeftOnARail*`: a stack node between two transistors that are off ends the transient on one rail and solves on the other, while the output and the storage keep their levels. The scan flop's are its four states with D and SE high and SI low, where ngspice finds no operating point (`LeakageMiss.ScanFlopWithDAndSeHighAndSiLowHasAnOperatingPoint`).
+Leakage is measured for the four cells. DFFHQNx1, DFFLQNx2 and DHLx1 have a value in every state and a `cell_leakage_power`. The scan flop's four states with D and SE high and SI low have no operating point (the known miss `LeakageMiss.ScanFlopWithDAndSeHighAndSiLowHasAnOperatingPoint`), so its leakage is left out of both libraries.
 
 | figure (leakage) | value | command |
 |---|---|---|
-| states with a value, and their range | DFFHQNx1 7 of 8 (145.02 to 212.79 pW), DFFLQNx2 7 of 8 (1704.01 to 2127.00 pW), DHLx1 5 of 6 (11028.25 to 13843.56 pW), SDFHx1 28 of 32 (164.95 to 282.01 pW) | `make JOBS=2 -j2 leakage`, rows of `ledger/leakage/CELL.csv` |
+| states with a value, and their range | DFFHQNx1 8 of 8 (145.02 to 212.79 pW), DFFLQNx2 8 of 8 (1527.40 to 2127.00 pW), DHLx1 6 of 6 (11028.25 to 13843.56 pW), SDFHx1 28 of 32 (164.95 to 282.01 pW) | `make JOBS=2 -j2 leakage`, rows of `ledger/leakage/CELL.csv` |
 | one state a cell in batch ngspice, from the tool's standalone decks | the operating point's figure within 0.001% of the tool's in all four cells, and each transient ends on the `when`'s rail | `build/unit_tests --gtest_filter='LeakageSimulation.*'` |
-| each state against the kit's value of the same `when` | ours / kit from 0.611 to 0.881 over the 47 states with a value: DFFHQNx1 0.690 to 0.842, DFFLQNx2 0.611 to 0.750, DHLx1 0.657 to 0.704, SDFHx1 0.713 to 0.881 | `make reports/pulse_leakage.md` |
+| each state against the kit's value of the same `when` | ours / kit from 0.611 to 0.881 over the 50 states with a value: DFFHQNx1 0.690 to 0.842, DFFLQNx2 0.611 to 0.750, DHLx1 0.657 to 0.704, SDFHx1 0.713 to 0.881 | `make reports/pulse_leakage.md` |
 | `make leakage` from an empty cache, two jobs | 2.0 min with the check of the tool's build, of which the scan flop's job took 92.4 s | `make JOBS=2 -j2 leakage` |
 
 `reports/accuracy.md` gives every table's reference difference, unseen error and inserted points. `reports/kit_comparison.md` breaks the comparison with the kit down by table and gives the kit's implied push-out, and `reports/benchmark.md` gives the cost of bisection, reference and unseen entries, the whole study on 8 cores and `make test` on two cores. Each names the commands that made it.

@@ -49,7 +49,7 @@ The testbenches are SPICE deck templates in `decks/` (`constraint.sp` for flops,
 
 The scan flop stores the output of its scan mux (`next_state = "!((SE & SI) | (!SE & D))"`), so each constraint pin matters only in some states of the other inputs. The cell description lists these side states under each arc as `[[arc.side]]` tables, each a `when` in Liberty syntax with its `sdf_cond`. D is measured with SE low and SI at either level (`!SE & SI` and `!SE & !SI`). The reader refuses a side state that names an unknown pin, sets the clock or the constrained pin itself, leaves another input unset, or leaves the constrained pin without effect on the next state (D with SE high), and it names the file and line. The deck templates hold each side pin at its level for the whole run with a DC source of its own (the `{held_sources}` field, which is left out for cells without side pins). Every side state is its own table with every gate, and the ledger's `when` column names it. The side states of one table are refined together, so both are measured on every inserted line. The unconditioned table is derived from them at the join without a run: each entry is the larger value and names in `set_by` the side state that set it, whose reference, replay and convergence figures it takes (the first state on a tie). Its unseen points compare its interpolation with the larger direct value. The writer emits one `timing ()` group per side state with its `when` and `sdf_cond`, then the unconditioned group, and it leaves an edge's tables out of all of them together when any one misses a gate, because OpenSTA applies a conditional check that no case analysis turns off, so one side state written alone would stand for both. The CLK-to-QN delay is measured with D captured (`!SE & SI`) and with SI captured (`!D & SE`), and the library holds the slower of the two at every point. D is captured with SI high, because with SI low ngspice stops with "timestep too small" at 0.74 ps at 7 of the 49 grid points (the known miss `ScanFlopDelayMiss`), and SI is captured with D low, because ngspice finds no operating point with D and SE high and SI and CLK low. Pin capacitance is measured in every state of the other data inputs with the clock idle, so the output holds, and each table takes the largest of those states. For the latch the clock idle means closed, so its D is not measured open, where it also drives the storage node and draws more. A capacitance run whose operating point fails starts with its data pin high.
 
-The clock's minimum pulse width and the cell's leakage come from ledgers of their own, `ledger/CRITERION/CELL.pulse.csv` (with its unseen results in `CELL.pulse.unseen.csv`) and `ledger/leakage/CELL.csv`. `pushout liberty` takes them with `--pulse`, `--pulse-unseen` and `--leakage`, and the Makefile passes each one once it is committed. Until then a library states neither, and `signoff/pending` names both. The clock pin gets a `min_pulse_width` group for each side state of the cell's `[[pulse]]` table, with `rise_constraint` for the high pulse and `fall_constraint` for the low one over the clock slew (the kit's `mpw_constraint_template_7x7`, or a template named after its size on a refined axis). The latch has its high pulse only. After them comes an unconditioned group that holds the larger side state at every slew. It must be the last `min_pulse_width` group on the pin, because OpenSTA ignores `when` there and keeps the last group it reads, for its check and for the `WIDTH` that `write_sdf` writes. With the kit's DFFHQNx1 it reports 28.08 ps for the high pulse, the `!D` value, where D=1 needs 35.40 ps. The tables of one pulse pass the accuracy gates of `pushout accuracy` and are written or left out together, as the constraint tables are. Leakage is a `leakage_power` group per state with its `when` and `related_pg_pin : VDD`, and `cell_leakage_power` is the mean over the states (229.737 pW for the kit's eight DFFHQNx1 states). A state without a value, or with a negative one, leaves all of the cell's leakage out, listed as `CELL/leakage/VDD/leakage_power`. Both criteria's libraries take the same leakage ledger.
+The clock's minimum pulse width and the cell's leakage come from ledgers of their own, `ledger/CRITERION/CELL.pulse.csv` (with its unseen results in `CELL.pulse.unseen.csv`) and `ledger/leakage/CELL.csv`. `pushout liberty` takes them with `--pulse`, `--pulse-unseen` and `--leakage`, and the Makefile passes all three for every built cell, so its library is written only with them. The clock pin gets a `min_pulse_width` group for each side state of the cell's `[[pulse]]` table, with `rise_constraint` for the high pulse and `fall_constraint` for the low one over the clock slew (the kit's `mpw_constraint_template_7x7`, or a template named after its size on a refined axis). The latch has its high pulse only. After them comes an unconditioned group that holds the larger side state at every slew. It must be the last `min_pulse_width` group on the pin, because OpenSTA ignores `when` there and keeps the last group it reads, for its check and for the `WIDTH` that `write_sdf` writes. With the kit's DFFHQNx1 it reports 28.08 ps for the high pulse, the `!D` value, where D=1 needs 35.40 ps. The tables of one pulse pass the accuracy gates of `pushout accuracy` and are written or left out together, as the constraint tables are. Leakage is a `leakage_power` group per state with its `when` and `related_pg_pin : VDD`, and `cell_leakage_power` is the mean over the states (229.737 pW for the kit's eight DFFHQNx1 states). A state without a value, or with a negative one, leaves all of the cell's leakage out, listed as `CELL/leakage/VDD/leakage_power`. Both criteria's libraries take the same leakage ledger.
 
 ## How the tables are checked
 

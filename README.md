@@ -190,7 +190,7 @@ Leakage is measured for the four cells. DFFHQNx1, DFFLQNx2 and DHLx1 have a valu
 
 | figure (leakage) | value | command |
 |---|---|---|
-| states with a value, and their range | DFFHQNx1 8 of 8 (145.02 to 212.79 pW), DFFLQNx2 8 of 8 (1527.40 to 2127.00 pW), DHLx1 6 of 6 (11028.25 to 13843.56 pW), SDFHx1 28 of 32 (164.95 to 282.01 pW) | `make JOBS=2 -j2 leakage`, rows of `ledger/leakage/CELL.csv` |
+| states with a value, and their range | DFFHQNx1 8 of 8 (145.02 to 212.79 pW), DFFLQNx2 8 of 8 (1527.40 to 2127.00 pW), DHLx1 6 of 6 (11028.25 to 13843.56 pW), SDFHx1 28 of 32 (164.95 to 282.01 pW) | `make leakage`, rows of `ledger/leakage/CELL.csv` |
 | one state a cell in batch ngspice, from the tool's standalone decks | the operating point's figure within 0.001% of the tool's in all four cells, and each transient ends on the `when`'s rail | `build/unit_tests --gtest_filter='LeakageSimulation.*'` |
 | each state against the kit's value of the same `when` | ours / kit from 0.611 to 0.881 over the 50 states with a value: DFFHQNx1 0.690 to 0.842, DFFLQNx2 0.611 to 0.750, DHLx1 0.657 to 0.704, SDFHx1 0.713 to 0.881 | `make reports/pulse_leakage.md` |
 | `make leakage` from an empty cache, two jobs | 2.0 min with the check of the tool's build, of which the scan flop's job took 92.4 s | `make JOBS=2 -j2 leakage` |
